@@ -1,0 +1,41 @@
+# ---------------------------------------------------------------------------
+# Makefile    set-up, main job and test command
+# ---------------------------------------------------------------------------
+
+PYTHON  ?= python3
+VENV    := .venv
+JOBS    ?= $(shell nproc)
+BIN     := $(VENV)/bin
+
+.PHONY: venv main test unit ci-sample signoff-ci pending
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+# main job on the default mission
+main: venv
+	$(BIN)/ucpathage characterise --set main --jobs $(JOBS)
+	signoff run signoff/lpflow.toml
+	$(MAKE) --no-print-directory pending
+
+# unit tests, the CI sample afresh, and its sign-off
+test: unit ci-sample signoff-ci pending
+
+unit: venv
+	$(BIN)/pytest -q
+
+ci-sample: venv
+	$(BIN)/ucpathage characterise --set ci --jobs $(JOBS)
+
+signoff-ci: venv
+	signoff run signoff/lpflow_ci.toml
+	$(BIN)/ucpathage report signoff/lpflow_ci.toml --out build/reports/signoff_ci.md
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending

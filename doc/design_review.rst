@@ -1,0 +1,138 @@
+========================================
+ucpathage design review, findings status
+========================================
+
+1 Scope
+=======
+
+The design review of the architecture raised nine findings, DR-1 to DR-9. A
+second review of the plan raised three more cases, which were each run in
+ngspice before they were entered here. This table names, for each finding,
+what fails, how severe it is, the fix in the design, and the test or run that
+covers it. A finding whose part is not built yet says so, and the part stands
+in ``signoff/pending``.
+
+2 Findings of the design review
+===============================
+
+The nine findings and their cover are as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 35
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - DR-1
+     - The latch's special_nfet_01v8 aliased to nfet_01v8 finds no model bin
+       below W = 0.42 um, so the latch and two paths cannot run.
+     - high
+     - special_nfet_01v8 is simulated as its own kit device from the model
+       files that the tt section includes.
+     - ``tests/test_cells_op.py`` runs one operating point of each of the six
+       cells, the latch among them. The device-table session of
+       special_nfet_01v8 is not built yet.
+   * - DR-2
+     - The device grid stopped at Vbs = -0.2 V and Vgs = 0, while the latch's
+       X5 sits at Vbs = -1.37 V and closed pass devices at negative Vgs.
+     - high
+     - The grid spans Vgs from -Vmax and Vbs from -Vmax, and a lookup outside
+       it raises.
+     - Not built yet. The device tables stand in ``signoff/pending``.
+   * - DR-3
+     - Merged parallel devices cannot carry separate Monte Carlo draws.
+     - high
+     - Only devices with equal shifts merge.
+     - Not built yet. The solver stands in ``signoff/pending``.
+   * - DR-4
+     - A closed latch starts in whichever state the operating point finds.
+     - high
+     - Every latch deck and path stimulus sets the state and asserts that Q
+       starts at the opposite rail.
+     - Not built yet. The latch stands in ``signoff/pending``. The
+       combinational arc deck already rejects an output that does not start
+       at the expected rail (``measure_point`` in ``characterise.py``).
+   * - DR-5
+     - Setup and hold defined on a clock-to-Q delay that does not exist at the
+       closing edge.
+     - medium
+     - Setup from a 10 % push-out of the D to Q delay, hold from a Q
+       disturbance of at most 10 % of the swing.
+     - Not built yet. The latch constraints stand in ``signoff/pending``.
+   * - DR-6
+     - A behavioural source cannot read ``@m[id]`` in ngspice 45.
+     - high
+     - The stress deck saves the vectors and integrates with ``let`` and
+       ``meas tran ... integ``.
+     - Not built yet. The stress model stands in ``signoff/pending``.
+   * - DR-7
+     - Dropping Vdsat moves the calibration and the mission stress alike, so
+       the delay shift check cannot catch it.
+     - medium
+     - The fault is aimed at the second-simulation integral of a pull-down
+       NMOS.
+     - Not built yet. The fault field_without_vdsat stands in
+       ``signoff/pending``.
+   * - DR-8
+     - The CI sample and the solver budget did not add up.
+     - high
+     - Three corners in the CI sample, checked points only for twins and
+       faults, 30 unseen points in CI, deck steps of window/2000.
+     - The arc deck uses window/2000 (``ngspice.STEPS_PER_WINDOW``). The CI
+       time of each landing is recorded in its closing note. The solver
+       benchmark is not built yet.
+   * - DR-9
+     - At the default mission the shift lies below the table resolution.
+     - high
+     - Fresh and aged twins in one deck, and a measured zero-shift floor.
+     - Not built yet. The ageing checks stand in ``signoff/pending``.
+
+3 Cases of the second review
+============================
+
+Each case below was run in ngspice at one point before it was entered. The
+decks were short and outside the repository, and the numbers come from those
+runs.
+
+3.1 The asinh current table near Vds = 0
+----------------------------------------
+
+For nfet_01v8 at W = 0.42 um, Vgs = 1.8 V and 25 C, the current is 10.70 uA
+at Vds = 25 mV and 5.40 uA at 12.5 mV. With I0 = 1 pA on a 25 mV grid, cubic
+Hermite interpolation of asinh(Id/I0) with difference slopes gives 17.5 nA at
+12.5 mV, which is 300 times too low. Dividing Id by 1 - exp(-Vds/Vt) before the
+asinh brings the worst ratio in the first interval to 0.9995, provided the
+value at Vds = 0 is taken from the swept current's own slope. The device's
+``@m[gds]`` at Vds = 0 is 24 % higher than that slope and would leave a 23 %
+error.
+
+The case holds for the interpolation. Its side claim of an 18 mV drop across
+the supply-side PMOS of lpflow_inputiso1p_1 at 0.60 V does not hold, since
+that device carries only leakage and drops 6.9 uV. The device-table row of
+``signoff/pending`` carries the rule that the playback holds points in the
+first Vds interval.
+
+3.2 The latch's enable inverter never ages
+------------------------------------------
+
+With D toggling and SLEEP_B held at 1, the latch's X12 stays on at Vds near
+zero and its stress integral is zero. With SLEEP_B toggling and D set opposite
+to Q before each opening, X12 collects 6.79e-12 C/m over four SLEEP_B edges,
+2.4 times the output pull-down X6 in the same run (1.80 V, 25 C, 2 ns slew,
+5.2 fF load). The case holds. ``cells.toml`` gives the latch a second stress
+vector that clocks SLEEP_B, and the stress row of ``signoff/pending`` names it.
+
+3.3 The never-faster check at slow input slews
+----------------------------------------------
+
+With every NMOS of lpflow_clkinvkapwr_8 shifted by 27 mV at 1.80 V, -40 C and
+a 1.5 ns input slew, the aged rising output comes earlier than the fresh one
+by 6.3, 4.0, 1.7 and 0.3 ps at 0.5, 5, 20 and 100 fF. The fresh rising delays
+there are 254 to 640 ps, so no arc breaks the bound of 5 % or 2 ps, whichever
+is larger. The case does not hold as stated. The same run shows a fresh falling
+delay of -31.3 ps at 0.5 fF, so the check must judge a negative delay by its
+2 ps floor and not by a percentage. The ageing-checks row of
+``signoff/pending`` stands until that check is built.

@@ -1,0 +1,62 @@
+# ---------------------------------------------------------------------------
+# cli.py    ucpathage command line
+# ---------------------------------------------------------------------------
+
+import argparse
+import os
+import time
+import tomllib
+from pathlib import Path
+
+from . import liberty, report
+from .characterise import Characteriser, load_cells, write_tables
+from .kit import Kit
+
+
+def corner_set(name, path="configs/corners.toml"):
+    sets = tomllib.loads(Path(path).read_text())["set"]
+    if name not in sets:
+        raise SystemExit(f"no corner set {name!r} in {path}; sets are {sorted(sets)}")
+    return sets[name]
+
+
+def characterise(arguments):
+    chosen = corner_set(arguments.set)
+    kit = Kit()
+    specs = load_cells()
+    command = f"ucpathage characterise --set {arguments.set}"
+    build = Path(arguments.build)
+    for corner in chosen["corners"]:
+        started = time.time()
+        characteriser = Characteriser(corner, chosen["cells"], kit=kit, build=build, jobs=arguments.jobs,
+                                      log=lambda text: print(text, flush=True))
+        tables = characteriser.run()
+        write_tables(tables, build / "tables" / f"{corner}.json")
+        path = liberty.write(build / "lib" / f"{corner}.lib", corner, chosen["cells"], specs, tables,
+                             kit.header(), kit, command)
+        worst = max(t.worst_midpoint_miss for t in tables.values())
+        print(f"{corner}: wrote {path} in {time.time() - started:.0f} s; "
+              f"worst midpoint error {worst:.2f} of the refinement bound", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ucpathage")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("characterise", help="Liberty for every corner of a set")
+    run.add_argument("--set", default="main", help="corner set of configs/corners.toml")
+    run.add_argument("--jobs", type=int, default=os.cpu_count())
+    run.add_argument("--build", default="build")
+    run.set_defaults(handler=characterise)
+
+    summary = commands.add_parser("report", help="short Markdown report of a signoff run")
+    summary.add_argument("config", help="signoff configuration, such as signoff/lpflow_ci.toml")
+    summary.add_argument("--out", required=True)
+    summary.set_defaults(handler=report.signoff_report)
+
+    arguments = parser.parse_args(argv)
+    arguments.handler(arguments)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,114 @@
+# ---------------------------------------------------------------------------
+# report.py    short Markdown reports of the runs
+# ---------------------------------------------------------------------------
+
+import json
+import subprocess
+from pathlib import Path
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ReportError(f"cannot read the commit: {error}") from error
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def arc_error(item):
+    """Relative error of a table delay or slew against the worst of signoff's ngspice values."""
+    table = item["table_ps"]
+    simulated = item["ngspice_ps"]
+    simulated = simulated if isinstance(simulated, list) else [simulated]
+    if not simulated:
+        raise ReportError(f"{item['name']} has no ngspice value")
+    errors = [(abs(table - value), abs(table - value) / abs(value) if value else float("inf"), value)
+              for value in simulated]
+    return max(errors, key=lambda error: error[1])
+
+
+def worst_arc(report):
+    items = [item for item in report["checks"]["arcs"]["items"] if "table_ps" in item]
+    if not items:
+        raise ReportError("the arcs check has no delay or slew item")
+    scored = [(arc_error(item), item) for item in items]
+    return max(scored, key=lambda pair: pair[0][1]), len(items)
+
+
+def signoff_report(arguments):
+    config = Path(arguments.config)
+    path = Path("build/signoff") / config.stem / "report.json"
+    try:
+        report = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ReportError(f"cannot read {path}: {error}") from error
+    text = render(report, config, commit())
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"wrote {out}")
+
+
+def render(report, config, revision):
+    checks = report["checks"]
+    medians = {name: figure["value"] if isinstance(figure, dict) else figure
+               for name, figure in report["figures"].items() if name.startswith("kit_median_error_")}
+    if not medians:
+        raise ReportError("the report has no kit median figure")
+    ((absolute, relative, simulated), item), count = worst_arc(report)
+
+    lines = [
+        f"# Sign-off of {report['name']}",
+        "",
+        f"This report was written by `ucpathage report {config}` from `signoff run {config}` "
+        f"at commit {revision}. Its verdict line was `SIGNOFF {report['verdict']}`.",
+        "",
+        "## 1 Checks",
+        "",
+        "Each check of the run ended as follows.",
+        "",
+        "| check | status | items passed |",
+        "|---|---|---|",
+    ]
+    for name, check in checks.items():
+        items = check.get("items", [])
+        passed = sum(1 for entry in items if entry.get("status") == "pass")
+        lines.append(f"| {name} | {check['status']} | {passed} of {len(items)} |")
+
+    lines += [
+        "",
+        "## 2 Figures",
+        "",
+        "The kit median compares every delay and slew of the fresh tables with the kit's own at that corner. "
+        f"The worst arc is the largest relative error of the {count} delay and slew items that signoff "
+        "simulated again.",
+        "",
+        "| figure | value | bound |",
+        "|---|---|---|",
+    ]
+    for name, value in sorted(medians.items()):
+        lines.append(f"| {name} | {value:.1f} % | 25 % |")
+    lines.append(f"| worst arc error | {100 * relative:.2f} % ({absolute:.2f} ps), {item['name']}, "
+                 f"table {item['table_ps']:.2f} ps against ngspice {simulated:.2f} ps | 5 % or 2 ps |")
+
+    failed = [(name, entry) for name, check in checks.items() for entry in check.get("items", [])
+              if entry.get("status") not in ("pass", None)]
+    lines += ["", "## 3 Items not passed", ""]
+    if failed:
+        if report["verdict"] == "OPEN":
+            lead = "The items below did not pass. signoff found each of them in `signoff/pending`."
+        else:
+            lead = f"The items below did not pass. The verdict {report['verdict']} means that one or more of them is not in `signoff/pending`."
+        lines += [lead, "",
+                  "| check | item | status |", "|---|---|---|"]
+        lines += [f"| {name} | {entry['name']} | {entry['status']} |" for name, entry in failed]
+    else:
+        lines.append("Every item passed.")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,57 @@
+# ucpathage
+
+ucpathage characterises the sky130_fd_sc_hd lpflow cells of an always-on sensor block at near- and subthreshold supplies, fresh and after a mission of hot-carrier stress, and tells how far static timing of the block's paths still holds. Every number in its Liberty files comes from its own ngspice runs on the kit's cell netlists and device models.
+
+## 1 Set-up
+
+The two commands below are all a new machine needs. Each makes the virtual environment `.venv` on first use.
+
+| command | what it does |
+|---|---|
+| `make main` | the main job on the default mission (`configs/mission.toml`), every built corner of `configs/corners.toml` set `main`, then `signoff run signoff/lpflow.toml` |
+| `make test` | the test command: pytest, the CI sample characterised afresh (set `ci`), `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
+
+CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
+
+## 2 Tools
+
+The tools below must be on the machine. The Python packages come from PyPI through `pyproject.toml`.
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation |
+| sky130A under `$PDK_ROOT` | cell netlists, device models, Liberty header conventions and index grids |
+| `signoff` | the project's sign-off of the written Liberty |
+| OpenSTA (`sta`) and Yosys | read by `signoff`, and later by the path stage |
+| Python 3.11 with numpy, scipy, liberty-parser, matplotlib, pytest | the package and its tests |
+
+Only the last line `SIGNOFF PASS` of a `signoff run` is signed off. A run that ends in `SIGNOFF OPEN` has items that stand in `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
+
+## 3 Outputs
+
+A corner writes the files below. Nothing under `build/` is committed.
+
+| file | contents |
+|---|---|
+| `build/netlists/{corner}/{cell}.spice` | the netlist that signoff simulates, the kit's subcircuit as it is at fresh corners |
+| `build/tables/{corner}.json` | every simulated point with its index grids |
+| `build/lib/{corner}.lib` | the Liberty of the corner |
+| `lib/tt_025C_1v80.lib` | committed sample, a copy of the file that `make test` writes |
+| `reports/signoff_ci.md` | the verdict of the CI sample with the run that made it |
+
+## 4 Layout
+
+The source follows the stages of the design.
+
+| path | contents |
+|---|---|
+| `src/ucpathage/kit.py` | kit netlists, model sections and Liberty conventions |
+| `src/ucpathage/ngspice.py` | one deck in its own run folder, with log checks |
+| `src/ucpathage/measure.py` | crossings, delays, slews and charges of waveforms |
+| `src/ucpathage/characterise.py` | row decks, index refinement and capacitance |
+| `src/ucpathage/liberty.py` | the Liberty writer |
+| `src/ucpathage/cells.toml` | logic, pins, arcs and stress vectors of the six cells |
+| `src/ucpathage/decks/arc.sp` | deck template of one table row |
+| `configs/` | the mission and the corner sets |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `doc/design_review.rst` | the findings of the design review and where each is covered |
