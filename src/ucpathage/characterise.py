@@ -20,7 +20,7 @@ from .kit import Kit, KitError
 
 REFINE_LIMIT = 0.025      # half the arcs bound of 5 % or 2 ps
 REFINE_FLOOR = 1e-12
-REFINE_PASSES = 3
+REFINE_PASSES = 4
 SETTLE_RETRIES = 4
 PROBE_DOUBLINGS = 24
 SETTLED_FRACTION = 0.01   # of the supply, at the end of each hold
@@ -107,30 +107,35 @@ def combinational_arcs(cell):
 
 @dataclass
 class Row:
-    """One slew of one arc and side state, with the loads still to simulate."""
+    """One slew of one arc and side state, with the loads still to simulate.
+
+    Slew and loads are in the library's units, which time_scale and cap_scale give in s and F.
+    """
     arc: Arc
     side: int
-    slew_ns: float
-    loads_pf: list
-    holds_s: list
+    slew: float
+    loads: list
+    holds: list
     corner: Corner
     netlist: str
     ports: list
     models: tuple
     thresholds: dict
     name: str = ""
+    time_scale: float = 1e-9
+    cap_scale: float = 1e-12
 
 
-def ramp_seconds(slew_ns, thresholds):
+def ramp_seconds(slew, thresholds, time_scale=1e-9):
     """Full 0 to 100 % time of a straight ramp whose lower-to-upper time is the slew."""
     fraction = thresholds["slew_upper_rise"] - thresholds["slew_lower_rise"]
-    return slew_ns * 1e-9 * thresholds["derate"] / fraction
+    return slew * time_scale * thresholds["derate"] / fraction
 
 
 def deck_text(row, holds):
     arc, corner = row.arc, row.corner
     side = dict(arc.sides[row.side])
-    ramp = ramp_seconds(row.slew_ns, row.thresholds)
+    ramp = ramp_seconds(row.slew, row.thresholds, row.time_scale)
     lead = max(ramp, 1e-12)
 
     nets = []
@@ -153,11 +158,11 @@ def deck_text(row, holds):
             raise CharacteriseError(f"{arc.key}: port {port} has no level")
 
     runs = []
-    for index, (load, hold) in enumerate(zip(row.loads_pf, holds)):
+    for index, (load, hold) in enumerate(zip(row.loads, holds)):
         stop = lead + 2 * (ramp + hold)
         step = stop / ngspice.STEPS_PER_WINDOW
         runs += [
-            f"alterparam cload={load * 1e-12:.9e}",
+            f"alterparam cload={load * row.cap_scale:.9e}",
             f"alterparam hold={hold:.9e}",
             "reset",
             f"tran {step:.9e} {stop:.9e} 0 {step:.9e}",
@@ -165,10 +170,10 @@ def deck_text(row, holds):
         ]
     template = string.Template(resources.files("ucpathage").joinpath("decks/arc.sp").read_text())
     return template.substitute(
-        cell=arc.cell, related=arc.related, pin=arc.pin, corner=corner.name, slew_ns=f"{row.slew_ns:g}",
+        cell=arc.cell, related=arc.related, pin=arc.pin, corner=corner.name, slew=f"{row.slew:g}",
         process=corner.process, models="\n".join(row.models), netlist=row.netlist, temp=corner.temp,
         lead=f"{lead:.9e}", ramp=f"{ramp:.9e}", hold=f"{holds[0]:.9e}",
-        cload=f"{row.loads_pf[0] * 1e-12:.9e}", supplies="\n".join(supplies),
+        cload=f"{row.loads[0] * row.cap_scale:.9e}", supplies="\n".join(supplies),
         vdd=corner.vdd, ports=" ".join(nets), runs="\n".join(runs))
 
 
@@ -176,7 +181,7 @@ def measure_point(data, row, hold):
     """Delays, slews and input charges of both edges of one load."""
     vdd = row.corner.vdd
     thresholds = row.thresholds
-    ramp = ramp_seconds(row.slew_ns, thresholds)
+    ramp = ramp_seconds(row.slew, thresholds, row.time_scale)
     lead = max(ramp, 1e-12)
     middle = lead + ramp + hold
     stop = middle + ramp + hold
@@ -215,12 +220,14 @@ def _start_worker(folder):
 
 def simulate_row(row, retries=SETTLE_RETRIES):
     """Run one row deck; loads that have not settled are run again with their hold doubled."""
-    folder = _worker_folder or Path("build/run/serial")
-    holds = list(row.holds_s)
-    results = [None] * len(row.loads_pf)
-    pending = list(range(len(row.loads_pf)))
+    folder = _worker_folder
+    if folder is None:
+        raise CharacteriseError("no run folder: a row runs in a worker started by _start_worker")
+    holds = list(row.holds)
+    results = [None] * len(row.loads)
+    pending = list(range(len(row.loads)))
     for attempt in range(retries + 1):
-        sub = Row(**{**row.__dict__, "loads_pf": [row.loads_pf[i] for i in pending]})
+        sub = Row(**{**row.__dict__, "loads": [row.loads[i] for i in pending]})
         sub_holds = [holds[i] for i in pending]
         outputs = [f"{row.name}.{n}.dat" for n in range(len(pending))]
         ngspice.run(deck_text(sub, sub_holds), folder, row.name, outputs)
@@ -236,9 +243,9 @@ def simulate_row(row, retries=SETTLE_RETRIES):
         pending = still
         if not pending:
             return results
-    raise CharacteriseError(f"{row.arc.key} slew {row.slew_ns} ns: output not settled after "
+    raise CharacteriseError(f"{row.arc.key} slew {row.slew}: output not settled after "
                             f"{retries} doublings of the hold at loads "
-                            f"{[row.loads_pf[i] for i in pending]} pF; see {folder}/{row.name}.log")
+                            f"{[row.loads[i] for i in pending]}; see {folder}/{row.name}.log")
 
 
 # ---------------------------------------------------------------------------
@@ -314,30 +321,31 @@ def _miss(simulated, interpolated, limit, floor):
 
 @dataclass
 class ArcTables:
+    """Index grids in the library's units and simulated points in s and F."""
     arc: Arc
-    slews_ns: list
-    loads_pf: list
+    slews: list
+    loads: list
     values: dict = field(default_factory=dict)
     passes: int = 0
     worst_midpoint_miss: float = 0.0
     within_bound: bool = False
 
-    def table(self, quantity):
-        return [[self.values[(s, l)][quantity] / 1e-9 for l in self.loads_pf] for s in self.slews_ns]
+    def table(self, quantity, time_scale=1e-9):
+        return [[self.values[(s, l)][quantity] / time_scale for l in self.loads] for s in self.slews]
 
     def to_json(self):
         return {
             "arc": self.arc.__dict__ | {"sides": [dict(s) for s in self.arc.sides]},
-            "slews_ns": self.slews_ns, "loads_pf": self.loads_pf, "passes": self.passes,
+            "slews": self.slews, "loads": self.loads, "passes": self.passes,
             "worst_midpoint_miss": self.worst_midpoint_miss, "within_bound": self.within_bound,
-            "tables_ns": {q: self.table(q) for q in QUANTITIES},
-            "cap_rise_pf": self.capacitance("cap_rise"), "cap_fall_pf": self.capacitance("cap_fall"),
+            "tables_s": {q: self.table(q, 1.0) for q in QUANTITIES},
+            "cap_rise_f": self.capacitance("cap_rise", 1.0), "cap_fall_f": self.capacitance("cap_fall", 1.0),
         }
 
-    def capacitance(self, which):
-        """Charge over swing at the middle index slew and the smallest load, in pF."""
-        slew = self.slews_ns[len(self.slews_ns) // 2]
-        return self.values[(slew, self.loads_pf[0])][which] / 1e-12
+    def capacitance(self, which, cap_scale=1e-12):
+        """Charge over swing at the middle index slew and the smallest load, in units of cap_scale."""
+        slew = self.slews[len(self.slews) // 2]
+        return self.values[(slew, self.loads[0])][which] / cap_scale
 
 
 # ---------------------------------------------------------------------------
@@ -355,7 +363,10 @@ class Characteriser:
         self.build = Path(build)
         self.jobs = jobs or os.cpu_count() or 1
         self.log = log
-        self.thresholds = self.kit.header().thresholds()
+        header = self.kit.header()
+        self.thresholds = header.thresholds()
+        self.time_scale = header.time_scale
+        self.cap_scale = header.capacitance_scale
         self.models = self.kit.model_lines(self.corner.process)
         self.netlist_folder = self.build / "netlists" / self.corner.name
         self.run_folder = self.build / "run" / self.corner.name
@@ -370,7 +381,7 @@ class Characteriser:
         name = f"{arc.cell.split('__')[-1]}_{arc.related}_s{side}_{counter:04d}"
         netlist = str((self.netlist_folder / f"{arc.cell}.spice").resolve())
         return Row(arc, side, slew, loads, holds, self.corner, netlist, cell.ports, self.models,
-                   self.thresholds, name)
+                   self.thresholds, name, self.time_scale, self.cap_scale)
 
     def run(self):
         self.write_netlists()
@@ -391,12 +402,14 @@ class Characteriser:
                 self.simulate(pool, tables, done, estimates, check_points, f"pass {number}")
                 added = 0
                 for entry in tables.values():
-                    add_slews, add_loads, worst = refinement(entry.slews_ns, entry.loads_pf, entry.values)
+                    if entry.within_bound:
+                        continue
+                    add_slews, add_loads, worst = refinement(entry.slews, entry.loads, entry.values)
                     entry.passes = number
                     entry.worst_midpoint_miss = worst
                     entry.within_bound = not (add_slews or add_loads)
-                    entry.slews_ns = sorted(entry.slews_ns + add_slews)
-                    entry.loads_pf = sorted(entry.loads_pf + add_loads)
+                    entry.slews = sorted(entry.slews + add_slews)
+                    entry.loads = sorted(entry.loads + add_loads)
                     added += len(add_slews) + len(add_loads)
                 self.log(f"{self.corner.name}: pass {number} added {added} index points")
                 if added == 0:
@@ -410,7 +423,7 @@ class Characteriser:
         """Row decks for every wanted point not yet simulated; the slowest side state fills each table."""
         rows = []
         for key, entry in tables.items():
-            wanted = points_of(entry.slews_ns, entry.loads_pf)
+            wanted = points_of(entry.slews, entry.loads)
             for side in range(len(entry.arc.sides)):
                 for slew in sorted({s for s, _ in wanted}):
                     loads = sorted(l for s, l in wanted if s == slew and (side, s, l) not in done[key])
@@ -420,16 +433,16 @@ class Characteriser:
 
         # longest decks first, so that no worker is left with one at the end
         size = {cell: len(self.kit.subcircuit(cell).transistors) for cell in self.cells}
-        rows.sort(key=lambda row: -len(row.loads_pf) * size[row.arc.cell])
+        rows.sort(key=lambda row: -len(row.loads) * size[row.arc.cell])
         self.log(f"{self.corner.name}: {label}, {len(rows)} row decks")
         for row, results in zip(rows, pool.map(simulate_row, rows)):
-            for load, result in zip(row.loads_pf, results):
-                done[row.arc.key][(row.side, row.slew_ns, load)] = result
+            for load, result in zip(row.loads, results):
+                done[row.arc.key][(row.side, row.slew, load)] = result
 
         for key, entry in tables.items():
             sides = range(len(entry.arc.sides))
             entry.values = {point: slowest([done[key][(side, *point)] for side in sides])
-                            for point in points_of(entry.slews_ns, entry.loads_pf)}
+                            for point in points_of(entry.slews, entry.loads)}
 
     def grid_slews(self, kit_slews):
         if abs(self.corner.vdd - 1.8) < 1e-9:
@@ -446,17 +459,17 @@ class Characteriser:
         rows = []
         for arc in arcs:
             entry = tables[arc.key]
-            loads = [entry.loads_pf[0], entry.loads_pf[-1]]
+            loads = [entry.loads[0], entry.loads[-1]]
             for side in range(len(arc.sides)):
-                for slew in (entry.slews_ns[0], entry.slews_ns[-1]):
+                for slew in (entry.slews[0], entry.slews[-1]):
                     rows.append(self._row(arc, side, slew, loads, [1e-9, 1e-9], 8000 + len(rows)))
         results = list(pool.map(functools.partial(simulate_row, retries=PROBE_DOUBLINGS), rows))
         estimates = {}
         for row, points in zip(rows, results):
             corner_times = estimates.setdefault(row.arc.key, {})
-            for load, point in zip(row.loads_pf, points):
+            for load, point in zip(row.loads, points):
                 edge = max(point[f"delay_{e}"] + 2 * point[f"slew_{e}"] for e in ("rise", "fall"))
-                corner_times[(row.slew_ns, load)] = max(corner_times.get((row.slew_ns, load), 0.0), edge)
+                corner_times[(row.slew, load)] = max(corner_times.get((row.slew, load), 0.0), edge)
         return estimates
 
     def hold(self, estimate, slew, load):
@@ -464,7 +477,7 @@ class Characteriser:
         loads = sorted({l for _, l in estimate})
         table = [[estimate[(s, l)] for l in loads] for s in slews]
         edge = bilinear(slews, loads, table, slew, load)
-        return ramp_seconds(slew, self.thresholds) + EDGES_TO_HOLD * max(edge, 1e-12)
+        return ramp_seconds(slew, self.thresholds, self.time_scale) + EDGES_TO_HOLD * max(edge, 1e-12)
 
 
 def write_tables(tables, path):

@@ -52,6 +52,7 @@ def main(argv=None):
     summary = commands.add_parser("report", help="short Markdown report of a signoff run")
     summary.add_argument("config", help="signoff configuration, such as signoff/lpflow_ci.toml")
     summary.add_argument("--out", required=True)
+    summary.add_argument("--tables", default="build/tables", help="folder of the characterised tables")
     summary.set_defaults(handler=report.signoff_report)
 
     arguments = parser.parse_args(argv)

@@ -66,7 +66,10 @@ def spice_number(token):
     match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", token.strip().lower())
     if not match:
         raise KitError(f"not a SPICE number: {token!r}")
-    value = float(match.group(1))
+    try:
+        value = float(match.group(1))
+    except ValueError as error:
+        raise KitError(f"not a SPICE number: {token!r}") from error
     return value * _SI[match.group(2)] if match.group(2) else value
 
 

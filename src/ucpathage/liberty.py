@@ -82,7 +82,7 @@ class Writer:
             for line in text.strip().splitlines():
                 self.line(1, line)
 
-        sizes = sorted({(len(t.slews_ns), len(t.loads_pf)) for t in tables.values()})
+        sizes = sorted({(len(t.slews), len(t.loads)) for t in tables.values()})
         for rows, columns in sizes:
             self.line(1, f'lu_table_template ("{self.template(rows, columns)}") {{')
             self.attribute(2, "variable_1", "input_net_transition")
@@ -141,34 +141,35 @@ class Writer:
             own = [t for t in tables.values() if t.arc.related == pin["name"]]
             if not own:
                 raise LibertyError(f"{spec['name']}/{pin['name']} drives no characterised arc")
-            rise = max(t.capacitance("cap_rise") for t in own)
-            fall = max(t.capacitance("cap_fall") for t in own)
+            scale = self.header.capacitance_scale
+            rise = max(t.capacitance("cap_rise", scale) for t in own)
+            fall = max(t.capacitance("cap_fall", scale) for t in own)
             self.attribute(3, "clock", "true" if pin.get("clock") else "false")
             self.attribute(3, "capacitance", _number((rise + fall) / 2), quoted=False)
             self.attribute(3, "rise_capacitance", _number(rise), quoted=False)
             self.attribute(3, "fall_capacitance", _number(fall), quoted=False)
-            self.attribute(3, "max_transition", _number(max(t.slews_ns[-1] for t in own)), quoted=False)
+            self.attribute(3, "max_transition", _number(max(t.slews[-1] for t in own)), quoted=False)
         else:
             own = [t for t in tables.values() if t.arc.pin == pin["name"]]
             self.attribute(3, "function", pin["function"])
             self.attribute(3, "power_down_function", f"(!{spec['power']}+{spec['ground']})")
-            self.attribute(3, "max_capacitance", _number(min(t.loads_pf[-1] for t in own)), quoted=False)
+            self.attribute(3, "max_capacitance", _number(min(t.loads[-1] for t in own)), quoted=False)
             for table in sorted(own, key=lambda t: t.arc.related):
                 self.timing(table)
         self.line(2, "}")
 
     def timing(self, table):
         arc = table.arc
-        template = self.template(len(table.slews_ns), len(table.loads_pf))
+        template = self.template(len(table.slews), len(table.loads))
         self.line(3, "timing () {")
         self.attribute(4, "related_pin", arc.related)
         self.attribute(4, "timing_sense", arc.sense)
         self.attribute(4, "timing_type", arc.type)
         for quantity in QUANTITIES:
             self.line(4, f'{TABLE_GROUPS[quantity]} ("{template}") {{')
-            self.line(5, f"index_1 ({_list(table.slews_ns)});")
-            self.line(5, f"index_2 ({_list(table.loads_pf)});")
-            rows = table.table(quantity)
+            self.line(5, f"index_1 ({_list(table.slews)});")
+            self.line(5, f"index_2 ({_list(table.loads)});")
+            rows = table.table(quantity, self.header.time_scale)
             self.line(5, "values ( \\")
             for number, row in enumerate(rows):
                 end = ", \\" if number < len(rows) - 1 else " \\"

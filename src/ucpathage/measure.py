@@ -58,6 +58,9 @@ def charge(time, current, start, stop):
     """Integral of a current from start to stop, trapezoidal on the time points."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2:
+        raise MeasureError("time and current must be equal arrays of two or more points")
+
     # ngspice ends the run within rounding of the requested stop time
     slack = 1e-6 * (time[-1] - time[0])
     if not (time[0] - slack <= start < stop <= time[-1] + slack):

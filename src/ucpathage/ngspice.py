@@ -84,14 +84,14 @@ def read_table(path):
     """A wrdata file written with wr_singlescale and wr_vecnames, as named columns."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
     except OSError as error:
         raise NgspiceError(f"cannot read {path}: {error}") from error
     if len(lines) < 3:
         raise NgspiceError(f"{path}: fewer than two data rows")
     names = lines[0].split()
     try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
     except ValueError as error:
         raise NgspiceError(f"{path}: garbled data row: {error}") from error
     if data.ndim != 2 or data.shape[1] != len(names):

@@ -49,14 +49,17 @@ def signoff_report(arguments):
         report = json.loads(path.read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise ReportError(f"cannot read {path}: {error}") from error
-    text = render(report, config, commit())
+    tables = {}
+    for table_path in sorted(Path(arguments.tables).glob("*.json")):
+        tables[table_path.stem] = json.loads(table_path.read_text())
+    text = render(report, config, commit(), tables)
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(f"wrote {out}")
 
 
-def render(report, config, revision):
+def render(report, config, revision, tables=None):
     checks = report["checks"]
     medians = {name: figure["value"] if isinstance(figure, dict) else figure
                for name, figure in report["figures"].items() if name.startswith("kit_median_error_")}
@@ -111,4 +114,16 @@ def render(report, config, revision):
         lines += [f"| {name} | {entry['name']} | {entry['status']} |" for name, entry in failed]
     else:
         lines.append("Every item passed.")
+
+    if tables:
+        lines += ["", "## 4 Index grids", "",
+                  "Each arc starts from the kit's index grid and gains the midpoint of every interval whose "
+                  "simulated midpoint misses the interpolated table by more than 2.5 % and 1 ps. The last "
+                  "column gives the worst such miss of the last pass as a share of that bound.", "",
+                  "| corner | arc | slews by loads | passes | worst midpoint miss |", "|---|---|---|---|---|"]
+        for corner, arcs in sorted(tables.items()):
+            for key, entry in sorted(arcs.items()):
+                note = "" if entry["within_bound"] else ", points added in the last pass"
+                lines.append(f"| {corner} | {key} | {len(entry['slews'])} by {len(entry['loads'])} | "
+                             f"{entry['passes']} | {entry['worst_midpoint_miss']:.2f}{note} |")
     return "\n".join(lines) + "\n"

@@ -1,4 +1,4 @@
-* ucpathage arc row ${cell} ${related} to ${pin} at ${corner}, slew ${slew_ns} ns
+* ucpathage arc row ${cell} ${related} to ${pin} at ${corner}, slew ${slew}
 * ---------------------------------------------------------------------------
 * arc.sp    one table row of one arc, both output edges
 * ---------------------------------------------------------------------------

@@ -1,0 +1,107 @@
+# ---------------------------------------------------------------------------
+# test_ngspice.py    ngspice logs, runs and wrdata tables
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from ucpathage import ngspice
+from ucpathage.ngspice import NgspiceError
+
+# a 3k over 6k divider of 1.8 V
+MIDDLE = 1.2
+
+TABLE_HEADER = " time            v(in)           v(out)         \n"
+TABLE_ROWS = [
+    " 0.00000000e+00  0.00000000e+00  1.80000000e+00 \n",
+    " 1.00000000e-11  9.00000000e-01  1.79000000e+00 \n",
+    " 2.00000000e-11  1.80000000e+00  1.20000000e+00 \n",
+]
+
+
+# ---------------------------------------------------------------------------
+# Logs of real runs
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("log", ["ngspice_error.log", "ngspice_failed_measure.log"])
+def test_failed_log_raises(cases, log):
+    text = (cases / log).read_text()
+    with pytest.raises(NgspiceError, match=log):
+        ngspice.check_log(text, cases / log)
+
+
+def test_clean_log_passes():
+    ngspice.check_log("Note: Simulation executed from .control section\nmid = 1.200000e+00\n", "clean.log")
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+@pytest.mark.ngspice
+def test_run_divider(cases, tmp_path):
+    log = ngspice.run((cases / "divider.sp").read_text(), tmp_path, "divider", ["divider.dat"])
+
+    assert ngspice.measured_values(log, ["mid"])["mid"] == pytest.approx(MIDDLE, rel=1e-6)
+    table = ngspice.read_table(tmp_path / "divider.dat")
+    assert list(table) == ["time", "v(top)", "v(mid)"]
+    assert table["time"][-1] == pytest.approx(200e-12)
+    assert np.allclose(table["v(mid)"], MIDDLE, rtol=1e-6)
+
+
+@pytest.mark.ngspice
+def test_run_without_wrdata_output_raises(cases, tmp_path):
+    deck = (cases / "divider.sp").read_text()
+    ngspice.run(deck, tmp_path, "divider", ["divider.dat"])
+
+    # the file of the first run must not stand in for the second
+    silent = deck.replace("wrdata divider.dat v(top) v(mid)\n", "")
+    assert silent != deck
+    with pytest.raises(NgspiceError, match="divider.dat"):
+        ngspice.run(silent, tmp_path, "divider", ["divider.dat"])
+
+
+@pytest.mark.ngspice
+def test_run_of_failing_deck_raises(cases, tmp_path):
+    with pytest.raises(NgspiceError):
+        ngspice.run((cases / "ngspice_error.sp").read_text(), tmp_path, "ngspice_error")
+
+
+# ---------------------------------------------------------------------------
+# wrdata tables
+# ---------------------------------------------------------------------------
+
+def test_read_table(tmp_path):
+    path = tmp_path / "row.dat"
+    path.write_text(TABLE_HEADER + "".join(TABLE_ROWS))
+
+    table = ngspice.read_table(path)
+
+    assert list(table) == ["time", "v(in)", "v(out)"]
+    assert table["v(out)"].tolist() == [1.8, 1.79, 1.2]
+
+
+BROKEN = {
+    "cut_inside_row": TABLE_HEADER + "".join(TABLE_ROWS[:2]) + TABLE_ROWS[2][:20],
+    "cut_inside_exponent": TABLE_HEADER + "".join(TABLE_ROWS[:2]) + TABLE_ROWS[2][:45],
+    "header_only": TABLE_HEADER,
+    "one_row": TABLE_HEADER + TABLE_ROWS[0],
+    "one_row_and_blank_line": TABLE_HEADER + TABLE_ROWS[0] + "\n",
+    "garbled_number": TABLE_HEADER + TABLE_ROWS[0] + TABLE_ROWS[1].replace("9.00000000e-01", "9.0000x000e-01"),
+    "missing_column": TABLE_HEADER + "".join(row.rsplit(None, 1)[0] + "\n" for row in TABLE_ROWS),
+    "not_finite": TABLE_HEADER + TABLE_ROWS[0] + TABLE_ROWS[1].replace("9.00000000e-01", "nan"),
+    "time_backwards": TABLE_HEADER + TABLE_ROWS[1] + TABLE_ROWS[0],
+}
+
+
+@pytest.mark.parametrize("case", sorted(BROKEN))
+def test_broken_table_raises(tmp_path, case):
+    path = tmp_path / "broken.dat"
+    path.write_text(BROKEN[case])
+    with pytest.raises(NgspiceError):
+        ngspice.read_table(path)
+
+
+def test_missing_table_raises(tmp_path):
+    with pytest.raises(NgspiceError):
+        ngspice.read_table(tmp_path / "absent.dat")

@@ -1,0 +1,86 @@
+# ---------------------------------------------------------------------------
+# test_report.py    sign-off report figures against hand values
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from ucpathage import report
+
+
+def arcs_report(items, verdict="OPEN"):
+    return {
+        "name": "lpflow_ci",
+        "verdict": verdict,
+        "figures": {"kit_median_error_tt_025C_1v80_plain_pct": {"value": 18.25}},
+        "checks": {
+            "arcs": {"status": "pass", "items": items},
+            "liberty": {"status": "open", "items": [{"name": "tt_n40C_0v60/present", "status": "fail"}]},
+        },
+    }
+
+
+def item(name, table, simulated):
+    return {"name": name, "status": "pass", "table_ps": table, "ngspice_ps": simulated}
+
+
+# ---------------------------------------------------------------------------
+# Worst arc
+# ---------------------------------------------------------------------------
+
+def test_arc_error_against_hand_value():
+    absolute, relative, simulated = report.arc_error(item("a", 103.0, [100.0, 100.0]))
+    assert absolute == pytest.approx(3.0)
+    assert relative == pytest.approx(0.03)
+    assert simulated == 100.0
+
+
+def test_arc_error_takes_the_worse_of_two_simulations_in_both_orders():
+    for values in ([100.0, 98.0], [98.0, 100.0]):
+        _, relative, simulated = report.arc_error(item("a", 100.0, values))
+        assert simulated == 98.0
+        assert relative == pytest.approx(2.0 / 98.0)
+
+
+def test_worst_arc_in_both_orders():
+    small = item("small", 101.0, [100.0])
+    large = item("large", 20.0, [19.0])
+    for items in ([small, large], [large, small]):
+        (_, worst), count = report.worst_arc(arcs_report(items))
+        assert worst["name"] == "large"
+        assert count == 2
+
+
+def test_arc_without_simulation_fails():
+    with pytest.raises(report.ReportError):
+        report.arc_error(item("a", 1.0, []))
+
+
+def test_report_without_delay_items_fails():
+    with pytest.raises(report.ReportError):
+        report.worst_arc(arcs_report([{"name": "c", "status": "pass"}]))
+
+
+# ---------------------------------------------------------------------------
+# Rendering
+# ---------------------------------------------------------------------------
+
+def test_render_names_command_commit_and_figures():
+    text = report.render(arcs_report([item("x/delay/A-X/rise", 103.0, [100.0])]), "signoff/lpflow_ci.toml", "abc123")
+    assert "commit abc123" in text
+    assert "signoff run signoff/lpflow_ci.toml" in text
+    assert "18.2 %" in text
+    assert "3.00 %" in text
+    assert "tt_n40C_0v60/present" in text
+    assert "signoff found each of them" in text
+
+
+def test_render_of_a_failed_run_says_so():
+    text = report.render(arcs_report([item("x", 1.0, [1.0])], verdict="FAIL"), "signoff/lpflow_ci.toml", "abc")
+    assert "one or more of them is not in" in text
+
+
+def test_render_without_kit_median_fails():
+    broken = arcs_report([item("x", 1.0, [1.0])])
+    broken["figures"] = {}
+    with pytest.raises(report.ReportError):
+        report.render(broken, "signoff/lpflow_ci.toml", "abc")
