@@ -21,6 +21,7 @@ $(VENV)/installed: pyproject.toml
 main: venv
 	$(BIN)/ucpathage characterise --set main --jobs $(JOBS)
 	signoff run signoff/lpflow.toml
+	$(BIN)/ucpathage report signoff/lpflow.toml --out build/reports/signoff_main.md
 	$(MAKE) --no-print-directory pending
 
 # unit tests, the CI sample afresh, and its sign-off

@@ -219,7 +219,7 @@ def _start_worker(folder):
 
 
 def simulate_row(row, retries=SETTLE_RETRIES):
-    """Run one row deck; loads that have not settled are run again with their hold doubled."""
+    """Run one row deck, and again with a doubled hold for each load that has not settled."""
     folder = _worker_folder
     if folder is None:
         raise CharacteriseError("no run folder: a row runs in a worker started by _start_worker")
@@ -420,7 +420,7 @@ class Characteriser:
         return tables
 
     def simulate(self, pool, tables, done, estimates, points_of, label):
-        """Row decks for every wanted point not yet simulated; the slowest side state fills each table."""
+        """Row decks for every wanted point not yet simulated, then each table from the slowest side state."""
         rows = []
         for key, entry in tables.items():
             wanted = points_of(entry.slews, entry.loads)

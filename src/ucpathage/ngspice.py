@@ -54,7 +54,7 @@ def check_log(text, log_path):
 
 
 def run(deck, folder, name, outputs=()):
-    """Run one deck in its folder and return the log; any error raises with the log's path."""
+    """Run one deck in its folder and return the log, raising with the log's path on any error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -104,7 +104,7 @@ def read_table(path):
 
 
 def measured_values(text, names, log_path="log"):
-    """name = value lines printed by meas or print; every name must be there once."""
+    """Values of name = value lines from meas or print, each name exactly once."""
     values = {}
     for line in text.splitlines():
         match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", line)

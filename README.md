@@ -8,7 +8,7 @@ The two commands below are all a new machine needs. Each makes the virtual envir
 
 | command | what it does |
 |---|---|
-| `make main` | the main job on the default mission (`configs/mission.toml`), every built corner of `configs/corners.toml` set `main`, then `signoff run signoff/lpflow.toml` |
+| `make main` | the main job on the default mission (`configs/mission.toml`), every built corner of `configs/corners.toml` set `main`, then `signoff run signoff/lpflow.toml` and its report |
 | `make test` | the test command: pytest, the CI sample characterised afresh (set `ci`), `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
 
 CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
@@ -38,6 +38,7 @@ A corner writes the files below. Nothing under `build/` is committed.
 | `build/lib/{corner}.lib` | the Liberty of the corner |
 | `lib/tt_025C_1v80.lib` | committed sample, a copy of the file that `make test` writes |
 | `reports/signoff_ci.md` | the verdict of the CI sample with the run that made it |
+| `reports/signoff_main.md` | the verdict of the main job with the run that made it |
 
 ## 4 Layout
 
