@@ -42,7 +42,7 @@ def test_corner_parse(name, process, vdd, temp, aged):
 
 
 @pytest.mark.parametrize("name", ["", "tt_025C_1v8", "xx_025C_1v80", "tt_025c_1v80", "tt_025C_1v80_old",
-                                  "tt_025C_1v80aged", "tt_-40C_1v80"])
+                                  "tt_025C_1v80aged", "tt_-40C_1v80", "tt_25C_1v80", "tt_n040C_1v80"])
 def test_garbled_corner_fails(name):
     with pytest.raises(CharacteriseError):
         Corner.parse(name)

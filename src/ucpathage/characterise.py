@@ -48,11 +48,12 @@ class Corner:
 
     @classmethod
     def parse(cls, name):
-        match = re.fullmatch(r"(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)(_aged)?", name)
+        # the kit writes three digits above zero and n with two below, so each corner has one name
+        match = re.fullmatch(r"(tt|ss|ff|sf|fs)_(n\d\d|\d{3})C_(\d)v(\d\d)(_aged)?", name)
         if not match:
             raise CharacteriseError(f"corner name {name!r} is not like tt_025C_1v80 or tt_n40C_0v60_aged")
-        process, negative, degrees, volts, hundredths, aged = match.groups()
-        temp = -int(degrees) if negative else int(degrees)
+        process, degrees, volts, hundredths, aged = match.groups()
+        temp = -int(degrees[1:]) if degrees.startswith("n") else int(degrees)
         return cls(name, process, int(volts) + int(hundredths) / 100, temp, bool(aged))
 
 

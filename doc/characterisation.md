@@ -8,7 +8,7 @@ The input is a straight ramp whose 20 to 80 % time is the index slew, so its ful
 
 ## 2 Hold and settling
 
-The hold after each input edge is the ramp plus three times the edge time of the output, where the edge time is the delay plus twice the slew. Before the rows run, one probe deck of each arc and side state simulates the smallest and largest load at the smallest and largest slew. Its hold starts at 1 ns and doubles until the output has settled. The edge time of any other point is interpolated between these four.
+The hold after each input edge is the ramp plus three times the edge time of the output, where the edge time is the delay plus twice the slew. Before the rows run, two probe decks of each arc and side state, at the smallest and the largest slew, simulate the smallest and the largest load. Their hold starts at 1 ns and doubles until the output has settled, at most 24 times. The edge time of any other point is interpolated between these four.
 
 The output must start within 10 % of the supply from the rail that the arc's sense gives, or the deck fails as not sensitised. It must also lie within 1 % of the supply from its rail at the end of each hold. A load that has not settled is run again with its hold doubled, at most four times, and then the row fails.
 
