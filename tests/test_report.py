@@ -28,25 +28,33 @@ def item(name, table, simulated):
 # ---------------------------------------------------------------------------
 
 def test_arc_error_against_hand_value():
-    absolute, relative, simulated = report.arc_error(item("a", 103.0, [100.0, 100.0]))
+    absolute, relative, simulated, share = report.arc_error(item("a", 103.0, [100.0, 100.0]))
     assert absolute == pytest.approx(3.0)
     assert relative == pytest.approx(0.03)
     assert simulated == 100.0
+    assert share == pytest.approx(3.0 / 5.0)
+
+
+def test_share_of_bound_uses_the_2_ps_floor_below_40_ps():
+    _, relative, _, share = report.arc_error(item("a", 21.0, [20.0]))
+    assert relative == pytest.approx(0.05)
+    assert share == pytest.approx(0.5)
 
 
 def test_arc_error_takes_the_worse_of_two_simulations_in_both_orders():
     for values in ([100.0, 98.0], [98.0, 100.0]):
-        _, relative, simulated = report.arc_error(item("a", 100.0, values))
+        _, relative, simulated, _ = report.arc_error(item("a", 100.0, values))
         assert simulated == 98.0
         assert relative == pytest.approx(2.0 / 98.0)
 
 
-def test_worst_arc_in_both_orders():
-    small = item("small", 101.0, [100.0])
-    large = item("large", 20.0, [19.0])
-    for items in ([small, large], [large, small]):
-        (_, worst), count = report.worst_arc(arcs_report(items))
-        assert worst["name"] == "large"
+@pytest.mark.parametrize("by, expected", [("relative", "short"), ("share", "long")])
+def test_worst_arc_in_both_orders(by, expected):
+    short = item("short", 20.0, [19.0])
+    long = item("long", 103.0, [100.0])
+    for items in ([short, long], [long, short]):
+        (_, worst), count = report.worst_arc(arcs_report(items), by)
+        assert worst["name"] == expected
         assert count == 2
 
 
@@ -69,7 +77,7 @@ def test_render_names_command_commit_and_figures():
     assert "commit abc123" in text
     assert "signoff run signoff/lpflow_ci.toml" in text
     assert "18.2 %" in text
-    assert "3.00 %" in text
+    assert "3.00 % (3.00 ps, 60 % of the bound)" in text
     assert "tt_n40C_0v60/present" in text
     assert "signoff found each of them" in text
 

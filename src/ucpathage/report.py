@@ -7,6 +7,10 @@ import subprocess
 from pathlib import Path
 
 
+ARC_BOUND_PCT = 5.0
+ARC_BOUND_PS = 2.0
+
+
 class ReportError(RuntimeError):
     pass
 
@@ -23,23 +27,33 @@ def commit():
 
 
 def arc_error(item):
-    """Relative error of a table delay or slew against the worst of signoff's ngspice values."""
+    """Error of a table delay or slew against the worst of signoff's ngspice values.
+
+    Gives the absolute error in ps, the relative error, the ngspice value, and the error as a
+    share of the arcs bound of 5 % or 2 ps, whichever is larger.
+    """
     table = item["table_ps"]
     simulated = item["ngspice_ps"]
     simulated = simulated if isinstance(simulated, list) else [simulated]
     if not simulated:
         raise ReportError(f"{item['name']} has no ngspice value")
-    errors = [(abs(table - value), abs(table - value) / abs(value) if value else float("inf"), value)
-              for value in simulated]
-    return max(errors, key=lambda error: error[1])
+    errors = []
+    for value in simulated:
+        absolute = abs(table - value)
+        relative = absolute / abs(value) if value else float("inf")
+        share = absolute / max(ARC_BOUND_PCT / 100 * abs(value), ARC_BOUND_PS)
+        errors.append((absolute, relative, value, share))
+    return max(errors, key=lambda error: error[3])
 
 
-def worst_arc(report):
+def worst_arc(report, by="share"):
+    """The item with the largest relative error, or the largest share of the bound."""
+    column = {"relative": 1, "share": 3}[by]
     items = [item for item in report["checks"]["arcs"]["items"] if "table_ps" in item]
     if not items:
         raise ReportError("the arcs check has no delay or slew item")
     scored = [(arc_error(item), item) for item in items]
-    return max(scored, key=lambda pair: pair[0][1]), len(items)
+    return max(scored, key=lambda pair: pair[0][column]), len(items)
 
 
 def signoff_report(arguments):
@@ -65,7 +79,8 @@ def render(report, config, revision, tables=None):
                for name, figure in report["figures"].items() if name.startswith("kit_median_error_")}
     if not medians:
         raise ReportError("the report has no kit median figure")
-    ((absolute, relative, simulated), item), count = worst_arc(report)
+    worst = {by: worst_arc(report, by)[0] for by in ("relative", "share")}
+    count = worst_arc(report)[1]
 
     lines = [
         f"# Sign-off of {report['name']}",
@@ -90,16 +105,19 @@ def render(report, config, revision, tables=None):
         "## 2 Figures",
         "",
         "The kit median compares every delay and slew of the fresh tables with the kit's own at that corner. "
-        f"The worst arc is the largest relative error of the {count} delay and slew items that signoff "
-        "simulated again.",
+        f"The two worst arcs are taken over the {count} delay and slew items that signoff simulated again, "
+        "one by relative error and one by its share of the bound of 5 % or 2 ps, whichever is larger.",
         "",
         "| figure | value | bound |",
         "|---|---|---|",
     ]
     for name, value in sorted(medians.items()):
         lines.append(f"| {name} | {value:.1f} % | 25 % |")
-    lines.append(f"| worst arc error | {100 * relative:.2f} % ({absolute:.2f} ps), {item['name']}, "
-                 f"table {item['table_ps']:.2f} ps against ngspice {simulated:.2f} ps | 5 % or 2 ps |")
+    for by, label in (("relative", "largest relative arc error"), ("share", "largest arc error against its bound")):
+        (absolute, relative, simulated, share), item = worst[by]
+        lines.append(f"| {label} | {100 * relative:.2f} % ({absolute:.2f} ps, {100 * share:.0f} % of the bound), "
+                     f"{item['name']}, table {item['table_ps']:.2f} ps against ngspice {simulated:.2f} ps | "
+                     "5 % or 2 ps |")
 
     failed = [(name, entry) for name, check in checks.items() for entry in check.get("items", [])
               if entry.get("status") not in ("pass", None)]
