@@ -7,7 +7,7 @@ import pytest
 
 from conftest import PREFIX
 from ucpathage import characterise, ngspice
-from ucpathage.characterise import GROUND_PINS, SUPPLY_PINS, Characteriser, combinational_arcs
+from ucpathage.characterise import Characteriser, combinational_arcs
 
 CELL = PREFIX + "lpflow_clkinvkapwr_8"
 HOLD = 2e-9
@@ -19,20 +19,7 @@ COARSE_AGREEMENT = 0.005
 
 def quasi_static_deck(row):
     vdd = row.corner.vdd
-    nets, supplies = [], []
-    for port in row.ports:
-        if port == row.arc.related:
-            nets.append("IN")
-        elif port == row.arc.pin:
-            nets.append("OUT")
-        elif port in SUPPLY_PINS:
-            nets.append(port)
-            supplies.append(f"V{port} {port} 0 {vdd}")
-        elif port in GROUND_PINS:
-            nets.append(port)
-            supplies.append(f"V{port} {port} 0 0")
-        else:
-            raise AssertionError(f"{port} has no level in the quasi-static deck")
+    nets, supplies = characterise.port_nets(row)
 
     steps = round(vdd / PITCH)
     return "\n".join([

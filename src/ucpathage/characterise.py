@@ -133,12 +133,10 @@ def ramp_seconds(slew, thresholds, time_scale=1e-9):
     return slew * time_scale * thresholds["derate"] / fraction
 
 
-def deck_text(row, holds):
-    arc, corner = row.arc, row.corner
+def port_nets(row):
+    """Nets of the cell's ports in a row deck, and the sources of supplies and side inputs."""
+    arc, vdd = row.arc, row.corner.vdd
     side = dict(arc.sides[row.side])
-    ramp = ramp_seconds(row.slew, row.thresholds, row.time_scale)
-    lead = max(ramp, 1e-12)
-
     nets = []
     supplies = []
     for port in row.ports:
@@ -148,15 +146,24 @@ def deck_text(row, holds):
             nets.append("OUT")
         elif port in SUPPLY_PINS:
             nets.append(port)
-            supplies.append(f"V{port} {port} 0 {corner.vdd}")
+            supplies.append(f"V{port} {port} 0 {vdd}")
         elif port in GROUND_PINS:
             nets.append(port)
             supplies.append(f"V{port} {port} 0 0")
         elif port in side:
             nets.append(port)
-            supplies.append(f"Vside_{port} {port} 0 {corner.vdd if side[port] else 0}")
+            supplies.append(f"Vside_{port} {port} 0 {vdd if side[port] else 0}")
         else:
             raise CharacteriseError(f"{arc.key}: port {port} has no level")
+    return nets, supplies
+
+
+def deck_text(row, holds):
+    arc, corner = row.arc, row.corner
+    ramp = ramp_seconds(row.slew, row.thresholds, row.time_scale)
+    lead = max(ramp, 1e-12)
+
+    nets, supplies = port_nets(row)
 
     runs = []
     for index, (load, hold) in enumerate(zip(row.loads, holds)):
@@ -227,7 +234,7 @@ def simulate_row(row, retries=SETTLE_RETRIES):
     holds = list(row.holds)
     results = [None] * len(row.loads)
     pending = list(range(len(row.loads)))
-    for attempt in range(retries + 1):
+    for _ in range(retries + 1):
         sub = Row(**{**row.__dict__, "loads": [row.loads[i] for i in pending]})
         sub_holds = [holds[i] for i in pending]
         outputs = [f"{row.name}.{n}.dat" for n in range(len(pending))]
