@@ -9,7 +9,7 @@ import pytest
 
 from conftest import PREFIX
 from ucpathage import characterise
-from ucpathage.characterise import CharacteriseError, Corner, Row, combinational_arcs
+from ucpathage.characterise import Characteriser, CharacteriseError, Corner, Row, combinational_arcs
 
 NS = 1e-9
 PS = 1e-12
@@ -273,3 +273,74 @@ def test_measure_point_start_rail(specs, thresholds, start, sensitised):
     else:
         with pytest.raises(CharacteriseError):
             characterise.measure_point(data, row, 2 * NS)
+
+
+# ---------------------------------------------------------------------------
+# Settling retries
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("settles_on, retries, passes", [(3, 2, True), (4, 2, False)])
+def test_settling_retries_are_counted(specs, thresholds, tmp_path, monkeypatch, settles_on, retries, passes):
+    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
+    runs = []
+    monkeypatch.setattr(characterise, "_worker_folder", tmp_path)
+    monkeypatch.setattr(characterise.ngspice, "run", lambda *arguments: runs.append(arguments))
+    monkeypatch.setattr(characterise.ngspice, "read_table", lambda path: None)
+    monkeypatch.setattr(characterise, "measure_point",
+                        lambda data, sub, hold: {"hold": hold} if len(runs) >= settles_on else None)
+
+    if passes:
+        result = characterise.simulate_row(row, retries=retries)
+        assert result[0]["hold"] == pytest.approx(row.holds[0] * 2 ** (settles_on - 1))
+    else:
+        with pytest.raises(CharacteriseError, match="not settled"):
+            characterise.simulate_row(row, retries=retries)
+    assert len(runs) == min(settles_on, retries + 1)
+
+
+# ---------------------------------------------------------------------------
+# Refinement passes
+# ---------------------------------------------------------------------------
+
+class InlinePool:
+    """Stands in for the process pool, so that a pass runs in this process."""
+
+    def __init__(self, *arguments, **keywords):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *arguments):
+        return False
+
+    def map(self, function, rows):
+        return [function(row) for row in rows]
+
+
+def synthetic_row(kink):
+    """Row results of a delay linear in load and, with a kink, bent at a slew off every midpoint."""
+    def simulate(row, retries=None):
+        results = []
+        for load in row.loads:
+            delay = (50 + 200 * row.slew + kink * abs(row.slew - 0.3) + 800 * load) * 1e-12
+            results.append({"delay_rise": delay, "delay_fall": delay, "slew_rise": delay, "slew_fall": delay,
+                            "cap_rise": 2e-15, "cap_fall": 2e-15})
+        return results
+    return simulate
+
+
+@pytest.mark.parametrize("kink, converges", [(0.0, True), (2000.0, False)])
+def test_refinement_passes_are_counted(kit, tmp_path, monkeypatch, kink, converges):
+    cell = PREFIX + "lpflow_clkinvkapwr_8"
+    monkeypatch.setattr(characterise, "ProcessPoolExecutor", InlinePool)
+    monkeypatch.setattr(characterise, "simulate_row", synthetic_row(kink))
+    characteriser = Characteriser("tt_025C_1v80", [cell], kit=kit, build=tmp_path, jobs=1, log=lambda text: None)
+
+    entry = next(iter(characteriser.run().values()))
+
+    assert entry.within_bound == converges
+    assert entry.passes == (1 if converges else characterise.REFINE_PASSES)
+    assert {(s, l) for s in entry.slews for l in entry.loads} <= set(entry.values)
+    assert len(entry.loads) == 7
+    assert (len(entry.slews) == 7) == converges
