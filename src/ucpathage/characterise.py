@@ -133,6 +133,14 @@ def ramp_seconds(slew, thresholds, time_scale=1e-9):
     return slew * time_scale * thresholds["derate"] / fraction
 
 
+def stimulus_times(row, hold):
+    """Ramp, start of the rising edge, start of the falling edge and end of one load's run, in s."""
+    ramp = ramp_seconds(row.slew, row.thresholds, row.time_scale)
+    lead = max(ramp, 1e-12)
+    middle = lead + ramp + hold
+    return ramp, lead, middle, middle + ramp + hold
+
+
 def port_nets(row):
     """Nets of the cell's ports in a row deck, and the sources of supplies and side inputs."""
     arc, vdd = row.arc, row.corner.vdd
@@ -160,14 +168,12 @@ def port_nets(row):
 
 def deck_text(row, holds):
     arc, corner = row.arc, row.corner
-    ramp = ramp_seconds(row.slew, row.thresholds, row.time_scale)
-    lead = max(ramp, 1e-12)
-
+    ramp, lead, _, _ = stimulus_times(row, holds[0])
     nets, supplies = port_nets(row)
 
     runs = []
     for index, (load, hold) in enumerate(zip(row.loads, holds)):
-        stop = lead + 2 * (ramp + hold)
+        _, _, _, stop = stimulus_times(row, hold)
         step = stop / ngspice.STEPS_PER_WINDOW
         runs += [
             f"alterparam cload={load * row.cap_scale:.9e}",
@@ -189,10 +195,7 @@ def measure_point(data, row, hold):
     """Delays, slews and input charges of both edges of one load."""
     vdd = row.corner.vdd
     thresholds = row.thresholds
-    ramp = ramp_seconds(row.slew, thresholds, row.time_scale)
-    lead = max(ramp, 1e-12)
-    middle = lead + ramp + hold
-    stop = middle + ramp + hold
+    _, lead, middle, stop = stimulus_times(row, hold)
     time, vin, vout, iin = data["time"], data["v(in)"], data["v(out)"], data["i(vin)"]
     first_rises = row.arc.output_rises_first
     tolerance = SETTLED_FRACTION * vdd
