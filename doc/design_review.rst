@@ -93,9 +93,11 @@ The nine findings and their cover are as follows.
 3 Cases of the second review
 ============================
 
-Each case below was run in ngspice at one point before it was entered. The
-decks were short and outside the repository, and the numbers come from those
-runs.
+Each case below was run in ngspice 45 at one point before it was entered, with
+one thread and the tt section's model files included one by one. The decks
+were short runs made for this check and were not committed. Every number in
+this section comes from those runs, at the supply, temperature, slew and load
+that its paragraph states.
 
 3.1 The asinh current table near Vds = 0
 ----------------------------------------
