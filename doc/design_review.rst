@@ -7,10 +7,11 @@ ucpathage design review, findings status
 
 The design review of the architecture raised nine findings, DR-1 to DR-9. A
 second review of the plan raised three more cases, which were each run in
-ngspice before they were entered here. This table names, for each finding,
-what fails, how severe it is, the fix in the design, and the test or run that
-covers it. A finding whose part is not built yet says so, and the part stands
-in ``signoff/pending``.
+ngspice before they were entered here. A later finding, DR-10, came from
+measuring what had been built. The tables name, for each finding, what fails,
+how severe it is, the fix in the design, and the test or run that covers it. A
+finding whose part is not built yet says so, and the part stands in
+``signoff/pending``.
 
 2 Findings of the design review
 ===============================
@@ -138,3 +139,34 @@ is larger. The case does not hold as stated. The same run shows a fresh falling
 delay of -31.3 ps at 0.5 fF, so the check must judge a negative delay by its
 2 ps floor and not by a percentage. The ageing-checks row of
 ``signoff/pending`` stands until that check is built.
+
+4 Later findings
+================
+
+The finding below was made by measuring the built library, and is covered as
+follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 35
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - DR-10
+     - Rise and fall capacitance were both the charge over the whole settled
+       edge, which is the same on both edges. On lpflow_clkinvkapwr_8 A at
+       tt_025C_1v80 the capacitor that gives a driver the real pin's delay is
+       18.4 to 18.8 fF rising and 13.0 to 13.2 fF falling, against 17.98 fF
+       written for both, so OpenSTA timed a driving stage up to 14 % slow
+       (design review, section 3).
+     - high
+     - Each edge's capacitance is the charge to the input's delay threshold
+       over the voltage to it (characterisation document, section 5).
+     - The stage check of every input pin at every built corner
+       (``src/ucpathage/stage.py``), which gates the flow. Its real-pin delay
+       is compared with a hand-written two-stage ngspice deck in
+       ``tests/test_stage.py``, and the definition with a linear capacitor
+       and with edges of unequal charge in ``tests/test_characterise.py``.

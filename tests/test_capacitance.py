@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_capacitance.py    input charge against a quasi-static AC sweep
+# test_capacitance.py    charge over swing against a quasi-static sweep
 # ---------------------------------------------------------------------------
 
 import numpy as np
@@ -69,10 +69,10 @@ def test_input_capacitance_against_quasi_static(kit, tmp_path, monkeypatch):
 
     quasi_static = np.trapezoid(capacitance, level) / vdd
     coarse = np.trapezoid(capacitance[::2], level[::2]) / vdd
-    print(f"\n{CELL} A: cap_rise {point['cap_rise'] / 1e-15:.3f} fF, cap_fall {point['cap_fall'] / 1e-15:.3f} fF, "
-          f"quasi-static {quasi_static / 1e-15:.3f} fF")
+    print(f"\n{CELL} A: charge over swing {point['swing_cap_rise'] / 1e-15:.3f} fF rising and "
+          f"{point['swing_cap_fall'] / 1e-15:.3f} fF falling, quasi-static {quasi_static / 1e-15:.3f} fF")
 
     # half the points must give the same integral, or the Miller peak is not resolved
     assert coarse == pytest.approx(quasi_static, rel=COARSE_AGREEMENT)
-    assert point["cap_rise"] == pytest.approx(quasi_static, rel=AGREEMENT)
-    assert point["cap_fall"] == pytest.approx(quasi_static, rel=AGREEMENT)
+    assert point["swing_cap_rise"] == pytest.approx(quasi_static, rel=AGREEMENT)
+    assert point["swing_cap_fall"] == pytest.approx(quasi_static, rel=AGREEMENT)

@@ -58,9 +58,9 @@ def test_ramp_seconds(thresholds):
 
 # the slower delay of each edge comes with the smaller slew, so a mixed-up pick shows
 SIDE_FAST_RISE = {"delay_rise": 120 * PS, "slew_rise": 40 * PS, "delay_fall": 95 * PS, "slew_fall": 33 * PS,
-                  "cap_rise": 2.1e-15, "cap_fall": 2.6e-15}
+                  "cap_rise": 2.1e-15, "cap_fall": 2.6e-15, "swing_cap_rise": 3.3e-15, "swing_cap_fall": 3.0e-15}
 SIDE_SLOW_RISE = {"delay_rise": 135 * PS, "slew_rise": 31 * PS, "delay_fall": 88 * PS, "slew_fall": 47 * PS,
-                  "cap_rise": 2.4e-15, "cap_fall": 2.2e-15}
+                  "cap_rise": 2.4e-15, "cap_fall": 2.2e-15, "swing_cap_rise": 3.1e-15, "swing_cap_fall": 3.2e-15}
 
 
 @pytest.mark.parametrize("order", [(SIDE_FAST_RISE, SIDE_SLOW_RISE), (SIDE_SLOW_RISE, SIDE_FAST_RISE)])
@@ -68,7 +68,7 @@ def test_slowest_side(order):
     result = characterise.slowest(list(order))
 
     assert result == {"delay_rise": 135 * PS, "slew_rise": 31 * PS, "delay_fall": 95 * PS, "slew_fall": 33 * PS,
-                      "cap_rise": 2.4e-15, "cap_fall": 2.6e-15}
+                      "cap_rise": 2.4e-15, "cap_fall": 2.6e-15, "swing_cap_rise": 3.3e-15, "swing_cap_fall": 3.2e-15}
 
 
 def test_slowest_of_nothing_fails():
@@ -238,7 +238,98 @@ def test_measure_point(specs, thresholds):
         "delay_rise": 0.9 * NS, "slew_rise": 1.2 * NS,
         "delay_fall": 0.35 * NS, "slew_fall": 0.3 * NS,
         "cap_rise": 2.0e-15, "cap_fall": 3.0e-15,
+        "swing_cap_rise": 2.0e-15, "swing_cap_fall": 3.0e-15,
     }, rel=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Capacitance of each edge
+# ---------------------------------------------------------------------------
+
+def ramp_current(capacitance, start, ramp, rising):
+    """Current of the input source into a linear capacitor along one straight ramp."""
+    slope = VDD / ramp if rising else -VDD / ramp
+    inside = (TIME >= start) & (TIME <= start + ramp)
+    return np.where(inside, -capacitance * slope, 0.0)
+
+
+def test_linear_capacitor_gives_its_value_on_both_edges(specs, thresholds):
+    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
+    data = waveforms()
+    capacitance = 5.0e-15
+    data["i(vin)"] = (ramp_current(capacitance, 1 * NS, 1 * NS, True)
+                      + ramp_current(capacitance, 4 * NS, 1 * NS, False))
+
+    result = characterise.measure_point(data, row, 2 * NS)
+
+    # C dV/dt for 1 ns over 1.8 V is 9 uA, so 4.5 fC by the 0.9 V threshold
+    for name in characterise.CAPACITANCES:
+        assert result[name] == pytest.approx(capacitance, rel=1e-3), name
+
+
+def pulse(start, width, charge):
+    """A square current pulse carrying the given charge."""
+    return np.where((TIME >= start) & (TIME < start + width), charge / width, 0.0)
+
+
+@pytest.mark.parametrize("early_rise", [True, False])
+def test_edge_charge_before_and_after_the_threshold(specs, thresholds, early_rise):
+    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
+    data = waveforms()
+
+    # input 50 % at 1.5 and 4.5 ns; one edge draws its charge before it, the other after
+    rise_start, fall_start = (1.1 * NS, 4.6 * NS) if early_rise else (1.6 * NS, 4.1 * NS)
+    data["i(vin)"] = pulse(rise_start, 0.3 * NS, -9.0e-15) + pulse(fall_start, 0.3 * NS, 18.0e-15)
+
+    result = characterise.measure_point(data, row, 2 * NS)
+
+    assert result["swing_cap_rise"] == pytest.approx(5.0e-15, rel=1e-3)
+    assert result["swing_cap_fall"] == pytest.approx(10.0e-15, rel=1e-3)
+    if early_rise:
+        assert result["cap_rise"] == pytest.approx(10.0e-15, rel=1e-3)
+        assert result["cap_fall"] == pytest.approx(0.0, abs=1e-20)
+    else:
+        assert result["cap_rise"] == pytest.approx(0.0, abs=1e-20)
+        assert result["cap_fall"] == pytest.approx(20.0e-15, rel=1e-3)
+
+
+def test_measure_point_without_current_fails(specs, thresholds):
+    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
+    data = waveforms()
+    del data["i(vin)"]
+    with pytest.raises(CharacteriseError, match="i\\(vin\\)"):
+        characterise.measure_point(data, row, 2 * NS)
+
+
+def test_measure_point_with_garbled_current_fails(specs, thresholds):
+    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
+    data = waveforms()
+    data["i(vin)"] = data["i(vin)"].copy()
+    data["i(vin)"][1200] = np.nan
+    with pytest.raises(characterise.measure.MeasureError):
+        characterise.measure_point(data, row, 2 * NS)
+
+
+def test_written_capacitance_is_the_largest_over_arcs(specs):
+    arcs = combinational_arcs(specs[ISOBUFSRC_4])
+    tables = {}
+    for number, arc in enumerate(arcs):
+        entry = characterise.ArcTables(dataclasses.replace(arc, related="A"), [0.1, 0.2, 0.4], [0.01, 0.02, 0.04])
+        values = {"cap_rise": (2.0 + number) * 1e-15, "cap_fall": (4.0 - number) * 1e-15}
+        entry.values = {entry.capacitance_point: values}
+        tables[f"arc{number}"] = entry
+
+    assert characterise.pin_capacitance(tables, ISOBUFSRC_4, "A", 1e-15) == pytest.approx((3.0, 4.0))
+    with pytest.raises(CharacteriseError):
+        characterise.pin_capacitance(tables, ISOBUFSRC_4, "SLEEP")
+
+
+def test_capacitance_point_not_simulated_fails(specs):
+    entry = characterise.ArcTables(arc_of(specs, ISOBUFSRC_4, "A"), [0.1, 0.2, 0.4], [0.01, 0.02, 0.04])
+    entry.values = {(0.2, 0.01): {"cap_rise": 1e-15}}
+    assert entry.capacitance_point == (0.2, 0.02)
+    with pytest.raises(CharacteriseError):
+        entry.capacitance("cap_rise")
 
 
 @pytest.mark.parametrize("edge, residual, settled", [
@@ -325,7 +416,7 @@ def synthetic_row(kink):
         for load in row.loads:
             delay = (50 + 200 * row.slew + kink * abs(row.slew - 0.3) + 800 * load) * 1e-12
             results.append({"delay_rise": delay, "delay_fall": delay, "slew_rise": delay, "slew_fall": delay,
-                            "cap_rise": 2e-15, "cap_fall": 2e-15})
+                            "cap_rise": 2e-15, "cap_fall": 2e-15, "swing_cap_rise": 2e-15, "swing_cap_fall": 2e-15})
         return results
     return simulate
 

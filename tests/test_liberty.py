@@ -107,8 +107,8 @@ def test_input_capacitance_in_pf(written, cell, pin, cell_offset):
     library, _ = written
     group = pins_of(library, cell)[pin]
 
-    # the middle index slew of two is the second, at the smallest load
-    expected = point_values(pin, SLEWS_NS[1], LOADS_PF[0], cell_offset)
+    # the middle of an index of two is its second point, and of three its second too
+    expected = point_values(pin, SLEWS_NS[1], LOADS_PF[1], cell_offset)
     rise, fall = expected["cap_rise"] / 1e-12, expected["cap_fall"] / 1e-12
 
     assert float(group["rise_capacitance"]) == pytest.approx(rise, abs=1e-9)

@@ -92,3 +92,43 @@ def test_render_without_kit_median_fails():
     broken["figures"] = {}
     with pytest.raises(report.ReportError):
         report.render(broken, "signoff/lpflow_ci.toml", "abc")
+
+
+# ---------------------------------------------------------------------------
+# Capacitance report
+# ---------------------------------------------------------------------------
+
+def stage_record(pin, share, passed=True, edge="fall"):
+    return {"cell": "inv_8", "pin": pin, "side": 0, "driver": "buf_2", "driver_pin": "A", "slew": 0.0531329,
+            "edge": edge, "real_ps": 116.83, "capacitor_ps": 116.78, "error_ps": -0.05, "share": share,
+            "passed": passed}
+
+
+def capacitance_result(records):
+    return {"capacitance": [{"cell": "inv_8", "pin": "A", "cap_rise_ff": 18.61, "cap_fall_ff": 13.12,
+                             "swing_cap_rise_ff": 17.98, "swing_cap_fall_ff": 17.97}],
+            "stages": records}
+
+
+def test_capacitance_report_names_command_commit_and_values():
+    text = report.render_capacitance({"tt_025C_1v80": capacitance_result([stage_record("A", 0.01)])},
+                                     "ucpathage characterise --set ci", "abc123")
+
+    assert "`ucpathage characterise --set ci` at commit abc123" in text
+    assert "| tt_025C_1v80 | inv_8 | A | 18.610 | 13.120 | 17.980 |" in text
+    assert "| fall | 116.83 | 116.78 | -0.05 | 1 % | pass |" in text
+
+
+def test_capacitance_report_gives_the_worst_stage_in_both_orders():
+    low, high = stage_record("A", 0.2, edge="rise"), stage_record("A", 0.9, passed=False)
+    for records in ([low, high], [high, low]):
+        text = report.render_capacitance({"c": capacitance_result(records)}, "x", "abc")
+        assert "| fall | 116.83 | 116.78 | -0.05 | 90 % | miss |" in text
+        assert "20 %" not in text
+
+
+def test_capacitance_report_without_stages_fails():
+    with pytest.raises(report.ReportError):
+        report.render_capacitance({"c": capacitance_result([])}, "x", "abc")
+    with pytest.raises(report.ReportError):
+        report.render_capacitance({}, "x", "abc")

@@ -134,7 +134,10 @@ def ramp_seconds(slew, thresholds, time_scale=1e-9):
 
 
 def stimulus_times(row, hold):
-    """Ramp, start of the rising edge, start of the falling edge and end of one load's run, in s."""
+    """Ramp, start of the rising edge, start of the falling edge and end of one run, in s.
+
+    A row or a stage serves, as both carry slew, thresholds and time_scale.
+    """
     ramp = ramp_seconds(row.slew, row.thresholds, row.time_scale)
     lead = max(ramp, 1e-12)
     middle = lead + ramp + hold
@@ -143,27 +146,36 @@ def stimulus_times(row, hold):
 
 def port_nets(row):
     """Nets of the cell's ports in a row deck, and the sources of supplies and side inputs."""
-    arc, vdd = row.arc, row.corner.vdd
-    side = dict(arc.sides[row.side])
+    return instance_nets(row.ports, row.arc, row.side, row.corner.vdd, "IN", "OUT")
+
+
+def instance_nets(ports, arc, side, vdd, input_net, output_net, prefix=""):
+    """Nets of one instance's ports, and the sources of its supplies and side inputs.
+
+    Side inputs take the prefix in their net names, so that two instances in one deck keep
+    their own levels. Supplies keep their port names and are shared.
+    """
+    levels = dict(arc.sides[side])
     nets = []
-    supplies = []
-    for port in row.ports:
+    sources = []
+    for port in ports:
         if port == arc.related:
-            nets.append("IN")
+            nets.append(input_net)
         elif port == arc.pin:
-            nets.append("OUT")
+            nets.append(output_net)
         elif port in SUPPLY_PINS:
             nets.append(port)
-            supplies.append(f"V{port} {port} 0 {vdd}")
+            sources.append(f"V{port} {port} 0 {vdd}")
         elif port in GROUND_PINS:
             nets.append(port)
-            supplies.append(f"V{port} {port} 0 0")
-        elif port in side:
-            nets.append(port)
-            supplies.append(f"Vside_{port} {port} 0 {vdd if side[port] else 0}")
+            sources.append(f"V{port} {port} 0 0")
+        elif port in levels:
+            net = prefix + port
+            nets.append(net)
+            sources.append(f"Vside_{net} {net} 0 {vdd if levels[port] else 0}")
         else:
             raise CharacteriseError(f"{arc.key}: port {port} has no level")
-    return nets, supplies
+    return nets, sources
 
 
 def deck_text(row, holds):
@@ -196,6 +208,9 @@ def measure_point(data, row, hold):
     vdd = row.corner.vdd
     thresholds = row.thresholds
     _, lead, middle, stop = stimulus_times(row, hold)
+    missing = [name for name in ("time", "v(in)", "v(out)", "i(vin)") if name not in data]
+    if missing:
+        raise CharacteriseError(f"{row.name}: no column {', '.join(missing)} in the row's waveforms")
     time, vin, vout, iin = data["time"], data["v(in)"], data["v(out)"], data["i(vin)"]
     first_rises = row.arc.output_rises_first
     tolerance = SETTLED_FRACTION * vdd
@@ -215,9 +230,20 @@ def measure_point(data, row, hold):
         edge = "rise" if output_rises else "fall"
         result[f"delay_{edge}"] = t_out - t_in
         result[f"slew_{edge}"] = slew
-        charge = measure.charge(time, iin, start, end)
-        result["cap_rise" if rising_input else "cap_fall"] = (-charge if rising_input else charge) / vdd
+
+        # the source current is negative while it charges the pin
+        sign, pin_edge = (-1.0, "rise") if rising_input else (1.0, "fall")
+        result[f"cap_{pin_edge}"] = sign * measure.charge(time, iin, start, t_in) / threshold_swing(
+            thresholds, rising_input, vdd)
+        result[f"swing_cap_{pin_edge}"] = sign * measure.charge(time, iin, start, end) / vdd
     return result
+
+
+def threshold_swing(thresholds, rising, vdd):
+    """Voltage an input moves from its rail to its delay threshold."""
+    if rising:
+        return thresholds["input_rise"] * vdd
+    return (1.0 - thresholds["input_fall"]) * vdd
 
 
 _worker_folder = None
@@ -264,6 +290,7 @@ def simulate_row(row, retries=SETTLE_RETRIES):
 # ---------------------------------------------------------------------------
 
 QUANTITIES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
+CAPACITANCES = ("cap_rise", "cap_fall", "swing_cap_rise", "swing_cap_fall")
 
 
 def slowest(per_side):
@@ -276,8 +303,8 @@ def slowest(per_side):
             if other[f"delay_{edge}"] > result[f"delay_{edge}"]:
                 result[f"delay_{edge}"] = other[f"delay_{edge}"]
                 result[f"slew_{edge}"] = other[f"slew_{edge}"]
-        result["cap_rise"] = max(result["cap_rise"], other["cap_rise"])
-        result["cap_fall"] = max(result["cap_fall"], other["cap_fall"])
+        for name in CAPACITANCES:
+            result[name] = max(result[name], other[name])
     return result
 
 
@@ -332,7 +359,11 @@ def _miss(simulated, interpolated, limit, floor):
 
 @dataclass
 class ArcTables:
-    """Index grids in the library's units and simulated points in s and F."""
+    """Index grids in the library's units and simulated points in s and F.
+
+    The capacitance point is the middle slew and load of the starting index, which stays a grid
+    point through refinement.
+    """
     arc: Arc
     slews: list
     loads: list
@@ -340,6 +371,11 @@ class ArcTables:
     passes: int = 0
     worst_midpoint_miss: float = 0.0
     within_bound: bool = False
+    capacitance_point: tuple = None
+
+    def __post_init__(self):
+        if self.capacitance_point is None:
+            self.capacitance_point = (self.slews[len(self.slews) // 2], self.loads[len(self.loads) // 2])
 
     def table(self, quantity, time_scale=1e-9):
         return [[self.values[(s, l)][quantity] / time_scale for l in self.loads] for s in self.slews]
@@ -350,13 +386,23 @@ class ArcTables:
             "slews": self.slews, "loads": self.loads, "passes": self.passes,
             "worst_midpoint_miss": self.worst_midpoint_miss, "within_bound": self.within_bound,
             "tables_s": {q: self.table(q, 1.0) for q in QUANTITIES},
-            "cap_rise_f": self.capacitance("cap_rise", 1.0), "cap_fall_f": self.capacitance("cap_fall", 1.0),
+            "capacitance_point": list(self.capacitance_point),
+            "capacitance_f": {name: self.capacitance(name, 1.0) for name in CAPACITANCES},
         }
 
     def capacitance(self, which, cap_scale=1e-12):
-        """Charge over swing at the middle index slew and the smallest load, in units of cap_scale."""
-        slew = self.slews[len(self.slews) // 2]
-        return self.values[(slew, self.loads[0])][which] / cap_scale
+        """One input capacitance at the capacitance point, in units of cap_scale."""
+        if self.capacitance_point not in self.values:
+            raise CharacteriseError(f"{self.arc.key}: capacitance point {self.capacitance_point} was not simulated")
+        return self.values[self.capacitance_point][which] / cap_scale
+
+
+def pin_capacitance(tables, cell, pin, cap_scale=1e-12, names=("cap_rise", "cap_fall")):
+    """Input capacitances of a pin, each the largest over the arcs it drives; by default those written."""
+    own = [t for t in tables.values() if t.arc.cell == cell and t.arc.related == pin]
+    if not own:
+        raise CharacteriseError(f"{cell}/{pin} drives no characterised arc")
+    return tuple(max(t.capacitance(name, cap_scale) for t in own) for name in names)
 
 
 # ---------------------------------------------------------------------------
@@ -381,17 +427,21 @@ class Characteriser:
         self.models = self.kit.model_lines(self.corner.process)
         self.netlist_folder = self.build / "netlists" / self.corner.name
         self.run_folder = self.build / "run" / self.corner.name
+        self.starting_grids = {}
+        self.estimates = {}
 
     def write_netlists(self):
         self.netlist_folder.mkdir(parents=True, exist_ok=True)
         for cell in self.cells:
             (self.netlist_folder / f"{cell}.spice").write_text(self.kit.subcircuit(cell).text)
 
+    def netlist(self, cell):
+        return str((self.netlist_folder / f"{cell}.spice").resolve())
+
     def _row(self, arc, side, slew, loads, holds, counter):
         cell = self.kit.subcircuit(arc.cell)
         name = f"{arc.cell.split('__')[-1]}_{arc.related}_s{side}_{counter:04d}"
-        netlist = str((self.netlist_folder / f"{arc.cell}.spice").resolve())
-        return Row(arc, side, slew, loads, holds, self.corner, netlist, cell.ports, self.models,
+        return Row(arc, side, slew, loads, holds, self.corner, self.netlist(arc.cell), cell.ports, self.models,
                    self.thresholds, name, self.time_scale, self.cap_scale)
 
     def run(self):
@@ -403,11 +453,12 @@ class Characteriser:
             if (arc.related, arc.pin) not in grids:
                 raise KitError(f"{arc.key}: the kit has no index grid for this arc")
             slews, loads = grids[(arc.related, arc.pin)]
-            tables[arc.key] = ArcTables(arc, self.grid_slews(slews), list(loads))
+            self.starting_grids[arc.key] = (self.grid_slews(slews), list(loads))
+            tables[arc.key] = ArcTables(arc, *(list(index) for index in self.starting_grids[arc.key]))
 
         with ProcessPoolExecutor(self.jobs, initializer=_start_worker, initargs=(str(self.run_folder),)) as pool:
             self.log(f"{self.corner.name}: probing {len(arcs)} arcs for their settling times")
-            estimates = self.probe(pool, arcs, tables)
+            estimates = self.estimates = self.probe(pool, arcs, tables)
             done = {key: {} for key in tables}
             for number in range(1, REFINE_PASSES + 1):
                 self.simulate(pool, tables, done, estimates, check_points, f"pass {number}")

@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from .characterise import QUANTITIES, Corner
+from .characterise import QUANTITIES, Corner, pin_capacitance
 
 TABLE_GROUPS = {
     "delay_rise": "cell_rise",
@@ -141,9 +141,7 @@ class Writer:
             own = [t for t in tables.values() if t.arc.related == pin["name"]]
             if not own:
                 raise LibertyError(f"{spec['name']}/{pin['name']} drives no characterised arc")
-            scale = self.header.capacitance_scale
-            rise = max(t.capacitance("cap_rise", scale) for t in own)
-            fall = max(t.capacitance("cap_fall", scale) for t in own)
+            rise, fall = pin_capacitance(tables, spec["name"], pin["name"], self.header.capacitance_scale)
             self.attribute(3, "clock", "true" if pin.get("clock") else "false")
             self.attribute(3, "capacitance", _number((rise + fall) / 2), quoted=False)
             self.attribute(3, "rise_capacitance", _number(rise), quoted=False)

@@ -60,6 +60,8 @@ def charge(time, current, start, stop):
     current = np.asarray(current, dtype=float)
     if time.shape != current.shape or time.size < 2:
         raise MeasureError("time and current must be equal arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise MeasureError("time or current holds a value that is not finite")
 
     # ngspice ends the run within rounding of the requested stop time
     slack = 1e-6 * (time[-1] - time[0])

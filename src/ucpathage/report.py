@@ -6,6 +6,7 @@ import json
 import subprocess
 from pathlib import Path
 
+from . import stage
 
 ARC_BOUND_PCT = 5.0
 ARC_BOUND_PS = 2.0
@@ -144,4 +145,65 @@ def render(report, config, revision, tables=None):
                 note = "" if entry["within_bound"] else ", points added in the last pass"
                 lines.append(f"| {corner} | {key} | {len(entry['slews'])} by {len(entry['loads'])} | "
                              f"{entry['passes']} | {entry['worst_midpoint_miss']:.2f}{note} |")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Input capacitance
+# ---------------------------------------------------------------------------
+
+def capacitance_report(checked, command, out, revision=None):
+    """Written capacitances and the worst stage of each pin, for every corner of a run."""
+    text = render_capacitance(checked, command, revision or commit())
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"wrote {out}")
+
+
+def render_capacitance(checked, command, revision):
+    if not checked:
+        raise ReportError("no corner was checked")
+    lines = [
+        "# Input capacitance and the stage check",
+        "",
+        f"This report was written by `{command}` at commit {revision}.",
+        "",
+        "## 1 Capacitance",
+        "",
+        "Each edge's capacitance is the charge that the input draws from the start of its edge to its delay "
+        "threshold, over the voltage to that threshold, at the middle slew and load of the arc's starting index. "
+        "The charge over the whole settled edge, over the supply, is given beside it. It is the same on both "
+        "edges and is not written.",
+        "",
+        "| corner | cell | pin | rise_capacitance (fF) | fall_capacitance (fF) | charge over swing (fF) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner, result in checked.items():
+        for pin in result["capacitance"]:
+            swing = max(pin["swing_cap_rise_ff"], pin["swing_cap_fall_ff"])
+            lines.append(f"| {corner} | {pin['cell']} | {pin['pin']} | {pin['cap_rise_ff']:.3f} | "
+                         f"{pin['cap_fall_ff']:.3f} | {swing:.3f} |")
+
+    lines += [
+        "",
+        "## 2 Stage check",
+        "",
+        f"Each pin is driven by {len(stage.DRIVERS)} driver arcs at {len(stage.DRIVER_SLEW_POSITIONS)} input slews "
+        "each, once into the real pin, whose cell drives the middle load of its index, and once into a capacitor "
+        "of the written value of that pin edge. The driver's delays must agree within 5 % or 2 ps, whichever is "
+        "larger. The table gives the worst of the stages of each pin by its share of that bound.",
+        "",
+        "| corner | cell | pin | driver | driver slew (ns) | pin edge | real pin (ps) | capacitor (ps) | "
+        "error (ps) | share of bound | result |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, result in checked.items():
+        worst = stage.worst_by_pin(result["stages"])
+        if not worst:
+            raise ReportError(f"{corner} has no stage")
+        for (cell, pin), row in sorted(worst.items()):
+            lines.append(f"| {corner} | {cell} | {pin} | {row['driver']} {row['driver_pin']} | {row['slew']:.4g} | "
+                         f"{row['edge']} | {row['real_ps']:.2f} | {row['capacitor_ps']:.2f} | {row['error_ps']:+.2f} | "
+                         f"{100 * row['share']:.0f} % | {'pass' if row['passed'] else 'miss'} |")
     return "\n".join(lines) + "\n"

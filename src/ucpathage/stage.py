@@ -1,0 +1,266 @@
+# ---------------------------------------------------------------------------
+# stage.py    stage check of the written input capacitance
+# ---------------------------------------------------------------------------
+
+import json
+import string
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+
+from . import characterise, measure, ngspice
+from .characterise import Arc, CharacteriseError, Corner, combinational_arcs, pin_capacitance
+
+# The drivers are a weak clock buffer and an isolation buffer's negative SLEEP arc, so that each
+# pin edge is driven both by a rising and by a falling driver input.
+DRIVERS = (
+    ("sky130_fd_sc_hd__lpflow_clkbufkapwr_2", "A"),
+    ("sky130_fd_sc_hd__lpflow_isobufsrc_4",   "SLEEP"),
+)
+DRIVER_SLEW_POSITIONS = (2, 5)   # of the driver arc's starting slew index
+BOUND_SHARE = 0.05
+BOUND_FLOOR = 2e-12
+START_FRACTION = 0.1             # of the supply, from the rail a net starts at
+NETS = ("in", "pin", "load", "crise", "cfall")
+
+
+class StageError(CharacteriseError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Cases
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Stage:
+    """One driver and slew into one input pin, its real cell and two capacitors.
+
+    Slew and load are in the library's units, capacitances and hold in F and s.
+    """
+    receiver: Arc
+    side: int
+    receiver_ports: list
+    load: float
+    driver: Arc
+    driver_ports: list
+    slew: float
+    cap_rise: float
+    cap_fall: float
+    hold: float
+    corner: Corner
+    models: tuple
+    netlists: tuple
+    thresholds: dict
+    name: str
+    time_scale: float = 1e-9
+    cap_scale: float = 1e-12
+
+
+def middle(values):
+    return values[len(values) // 2]
+
+
+def driver_arcs(specs, cells):
+    arcs = []
+    for cell, related in DRIVERS:
+        if cell not in cells:
+            raise StageError(f"driver {cell} is not among the corner's cells")
+        arcs.append(next(arc for arc in combinational_arcs(specs[cell]) if arc.related == related))
+    return arcs
+
+
+def stages(characteriser, tables):
+    """Every stage of every input pin, two drivers at two slews each."""
+    grids = characteriser.starting_grids
+    estimates = characteriser.estimates
+    scale = characteriser.cap_scale
+    result = []
+    for driver in driver_arcs(characteriser.specs, characteriser.cells):
+        for position in DRIVER_SLEW_POSITIONS:
+            slew = grids[driver.key][0][position]
+            for key, entry in sorted(tables.items()):
+                receiver = entry.arc
+                rise, fall = pin_capacitance(tables, receiver.cell, receiver.related, scale)
+                receiver_slews, receiver_loads = grids[key]
+                load = middle(receiver_loads)
+
+                # the pin's edge and then the receiver's; a short hold doubles until settled
+                hold = (characteriser.hold(estimates[driver.key], slew, max(rise, fall))
+                        + characteriser.hold(estimates[key], receiver_slews[0], load))
+
+                netlists = tuple(sorted({characteriser.netlist(receiver.cell), characteriser.netlist(driver.cell)}))
+                for side in range(len(receiver.sides)):
+                    name = (f"stage_{receiver.cell.split('__')[-1]}_{receiver.related}_{receiver.pin}_s{side}_"
+                            f"{driver.cell.split('__')[-1]}_{driver.related}_{position}")
+                    result.append(Stage(
+                        receiver, side, characteriser.kit.subcircuit(receiver.cell).ports, load,
+                        driver, characteriser.kit.subcircuit(driver.cell).ports, slew, rise * scale, fall * scale,
+                        hold, characteriser.corner, characteriser.models, netlists, characteriser.thresholds, name,
+                        characteriser.time_scale, scale))
+    return result
+
+
+def check(characteriser, tables):
+    """Every stage of the corner, one record for each stage and pin edge, and each pin's capacitances."""
+    stage_list = stages(characteriser, tables)
+    characteriser.log(f"{characteriser.corner.name}: stage check, {len(stage_list)} decks")
+    with characterise.ProcessPoolExecutor(characteriser.jobs, initializer=characterise._start_worker,
+                                          initargs=(str(characteriser.run_folder),)) as pool:
+        results = list(pool.map(simulate_stage, stage_list))
+    return {"capacitance": capacitances(tables), "stages": records(stage_list, results)}
+
+
+def capacitances(tables):
+    """Each input pin's capacitances in fF, written and over the swing."""
+    pins = sorted({(t.arc.cell, t.arc.related) for t in tables.values()})
+    result = []
+    for cell, pin in pins:
+        values = pin_capacitance(tables, cell, pin, 1e-15, characterise.CAPACITANCES)
+        result.append({"cell": cell, "pin": pin} | {f"{name}_ff": value
+                                                     for name, value in zip(characterise.CAPACITANCES, values)})
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Deck and measurement
+# ---------------------------------------------------------------------------
+
+def deck_text(stage, hold):
+    vdd = stage.corner.vdd
+    ramp, lead, _, stop = characterise.stimulus_times(stage, hold)
+    step = stop / ngspice.STEPS_PER_WINDOW
+
+    sources = []
+    ports = {}
+    for copy, output in (("pin", "PIN"), ("rise", "CRISE"), ("fall", "CFALL")):
+        nets, lines = characterise.instance_nets(stage.driver_ports, stage.driver, 0, vdd, "IN", output, "D_")
+        ports[copy] = nets
+        sources += lines
+    nets, lines = characterise.instance_nets(stage.receiver_ports, stage.receiver, stage.side, vdd, "PIN", "LOAD",
+                                             "R_")
+    sources += lines
+
+    template = string.Template(resources.files("ucpathage").joinpath("decks/stage.sp").read_text())
+    return template.substitute(
+        driver=stage.driver.cell, related=stage.driver.related, receiver=stage.receiver.cell,
+        pin=stage.receiver.related, corner=stage.corner.name, slew=f"{stage.slew:g}",
+        process=stage.corner.process, models="\n".join(stage.models),
+        includes="\n".join(f".include {path}" for path in stage.netlists), temp=stage.corner.temp,
+        lead=f"{lead:.9e}", ramp=f"{ramp:.9e}", hold=f"{hold:.9e}",
+        sources="\n".join(dict.fromkeys(sources)), vdd=vdd,
+        driver_pin_ports=" ".join(ports["pin"]), driver_rise_ports=" ".join(ports["rise"]),
+        driver_fall_ports=" ".join(ports["fall"]), receiver_ports=" ".join(nets),
+        cload=f"{stage.load * stage.cap_scale:.9e}", cap_rise=f"{stage.cap_rise:.9e}",
+        cap_fall=f"{stage.cap_fall:.9e}", step=f"{step:.9e}", stop=f"{stop:.9e}", name=stage.name)
+
+
+def follows(arc, input_high):
+    """Whether the arc's output is high for a given input level."""
+    return input_high if arc.output_rises_first else not input_high
+
+
+def measure_stage(data, stage, hold):
+    """Driver delay into the real pin and into the capacitor of the same pin edge, for both edges.
+
+    Returns None when a net has not settled at the end of a hold.
+    """
+    vdd = stage.corner.vdd
+    thresholds = stage.thresholds
+    _, lead, middle_time, stop = characterise.stimulus_times(stage, hold)
+    columns = ["time"] + [f"v({name})" for name in NETS]
+    missing = [name for name in columns if name not in data]
+    if missing:
+        raise StageError(f"{stage.name}: no column {', '.join(missing)} in the stage's waveforms")
+    time = data["time"]
+    nets = {name: data[f"v({name})"] for name in NETS}
+
+    # pin and capacitor nets follow the driver, the load net follows the receiver
+    def level(net, input_high):
+        pin_high = follows(stage.driver, input_high)
+        high = follows(stage.receiver, pin_high) if net == "load" else pin_high
+        return vdd if high else 0.0
+
+    for net in ("pin", "load", "crise", "cfall"):
+        if not measure.settled(time, nets[net], level(net, False), START_FRACTION * vdd, 0.0):
+            raise StageError(f"{stage.name}: v({net}) does not start at {level(net, False)} V")
+    tolerance = characterise.SETTLED_FRACTION * vdd
+    for net in ("pin", "load", "crise", "cfall"):
+        if not (measure.settled(time, nets[net], level(net, True), tolerance, middle_time)
+                and measure.settled(time, nets[net], level(net, False), tolerance, stop)):
+            return None
+
+    edges = []
+    for rising_input, start, end in ((True, lead, middle_time), (False, middle_time, stop)):
+        pin_rises = follows(stage.driver, rising_input)
+        t_in, _ = measure.edge(time, nets["in"], vdd, rising_input, thresholds, start=start, stop=end, output=False)
+        t_pin, _ = measure.edge(time, nets["pin"], vdd, pin_rises, thresholds, start=start, stop=end)
+        t_cap, _ = measure.edge(time, nets["crise" if pin_rises else "cfall"], vdd, pin_rises, thresholds,
+                                start=start, stop=end)
+        edges.append(judge("rise" if pin_rises else "fall", t_pin - t_in, t_cap - t_in))
+    return edges
+
+
+def judge(edge, real, capacitor):
+    """Error of the capacitor's delay against the real pin's, as a share of 5 % or 2 ps."""
+    error = capacitor - real
+    share = abs(error) / max(BOUND_SHARE * abs(real), BOUND_FLOOR)
+    return {"edge": edge, "real_delay": real, "capacitor_delay": capacitor, "error": error, "share": share,
+            "passed": share <= 1.0}
+
+
+def simulate_stage(stage, retries=characterise.SETTLE_RETRIES):
+    """Run one stage deck, and again with a doubled hold until every net has settled."""
+    folder = characterise._worker_folder
+    if folder is None:
+        raise StageError("no run folder: a stage runs in a worker started by _start_worker")
+    hold = stage.hold
+    for _ in range(retries + 1):
+        output = f"{stage.name}.dat"
+        ngspice.run(deck_text(stage, hold), folder, stage.name, [output])
+        edges = measure_stage(ngspice.read_table(folder / output), stage, hold)
+        if edges is not None:
+            return edges
+        hold *= 2
+    raise StageError(f"{stage.name}: not settled after {retries} doublings of the hold; "
+                     f"see {folder}/{stage.name}.log")
+
+
+# ---------------------------------------------------------------------------
+# Results
+# ---------------------------------------------------------------------------
+
+def records(stage_list, results):
+    """One record for each stage and pin edge, in ps and fF."""
+    rows = []
+    for stage, edges in zip(stage_list, results):
+        for edge in edges:
+            rows.append({
+                "cell": stage.receiver.cell, "pin": stage.receiver.related, "side": stage.side,
+                "driver": stage.driver.cell, "driver_pin": stage.driver.related,
+                "slew": stage.slew, "edge": edge["edge"],
+                "cap_rise_ff": stage.cap_rise / 1e-15, "cap_fall_ff": stage.cap_fall / 1e-15,
+                "real_ps": edge["real_delay"] / 1e-12, "capacitor_ps": edge["capacitor_delay"] / 1e-12,
+                "error_ps": edge["error"] / 1e-12, "share": edge["share"], "passed": edge["passed"],
+            })
+    return rows
+
+
+def worst_by_pin(rows):
+    """The record of each pin with the largest share of the bound."""
+    worst = {}
+    for row in rows:
+        key = (row["cell"], row["pin"])
+        if key not in worst or row["share"] > worst[key]["share"]:
+            worst[key] = row
+    return worst
+
+
+def missed_cells(rows):
+    return sorted({row["cell"] for row in rows if not row["passed"]})
+
+
+def write(path, result):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1))

@@ -11,7 +11,7 @@ The two commands below are all a new machine needs. Each makes the virtual envir
 | `make main` | the main job on the default mission (`configs/mission.toml`), every built corner of `configs/corners.toml` set `main`, then `signoff run signoff/lpflow.toml` and its report |
 | `make test` | the test command: pytest, the CI sample characterised afresh (set `ci`), `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
 
-CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
+Characterisation ends with the stage check of every input capacitance, and a pin that misses it fails both commands after the rest of the corner is written. CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
 
 ## 2 Tools
 
@@ -35,10 +35,13 @@ A corner writes the files below. Nothing under `build/` is committed.
 |---|---|
 | `build/netlists/{corner}/{cell}.spice` | the netlist that signoff simulates, the kit's subcircuit as it is at fresh corners |
 | `build/tables/{corner}.json` | every simulated point with its index grids |
-| `build/lib/{corner}.lib` | the Liberty of the corner |
+| `build/stage/{corner}.json` | every stage of the input-capacitance stage check |
+| `build/lib/{corner}.lib` | the Liberty of the corner, without a cell whose pin missed the stage check |
+| `build/reports/capacitance_{set}.md` | written capacitances and the worst stage of each pin |
 | `lib/tt_025C_1v80.lib` | committed sample, a copy of the file that `make test` writes |
 | `reports/signoff_ci.md` | the verdict of the CI sample with the run that made it |
 | `reports/signoff_main.md` | the verdict of the main job with the run that made it |
+| `reports/capacitance.md` | the capacitance report of the main job with the run that made it |
 
 ## 4 Layout
 
@@ -50,9 +53,11 @@ The source follows the stages of the design.
 | `src/ucpathage/ngspice.py` | one deck in its own run folder, with log checks |
 | `src/ucpathage/measure.py` | crossings, delays, slews and charges of waveforms |
 | `src/ucpathage/characterise.py` | row decks, index refinement and capacitance |
+| `src/ucpathage/stage.py` | stage check of the written input capacitance |
 | `src/ucpathage/liberty.py` | the Liberty writer |
 | `src/ucpathage/cells.toml` | logic, pins, arcs and stress vectors of the six cells |
 | `src/ucpathage/decks/arc.sp` | deck template of one table row |
+| `src/ucpathage/decks/stage.sp` | deck template of one stage of the stage check |
 | `configs/` | the mission and the corner sets |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `doc/design_review.rst` | the findings of the design review and where each is covered |

@@ -22,8 +22,25 @@ Each arc starts from the kit's own index grid for that cell and pin. A pass simu
 
 ## 5 Capacitance
 
-The rise and fall capacitance of an input is the charge drawn from its source over the whole settled edge, divided by the supply. The charge is integrated from the source current of the middle index slew and the smallest load. Over a settled edge this charge depends only on the start and end states, so it does not depend on the slew or the load. The `capacitance` attribute is the mean of the two. Where a pin drives several arcs, the largest value is written. A test compares one pin with a quasi-static second simulation, an `ac` analysis at each of a sweep of input levels whose capacitance is integrated over the swing.
+The rise and fall capacitance of an input each come from their own edge. Each is the charge that the input draws from its source from the start of that edge to the input's delay threshold, divided by the voltage from the rail to that threshold (0.9 V at 1.80 V, with the header's 50 % thresholds). The charge is integrated from the source current of the row deck at the middle slew and the middle load of the arc's starting index, a point that the first pass always simulates. Where a pin drives several arcs or an arc has several side states, the largest value is written. The `capacitance` attribute is the mean of the two.
 
-## 6 Liberty
+A driver's 50 % delay is set by the charge it has delivered by the time its output crosses 50 %. The receiving gate draws that charge differently on its two edges, because its own output has moved by different amounts at that time and the gate-to-drain charge moves with it. The charge over the whole settled edge depends only on the two end states, so it is the same on both edges and cannot show this. It is still measured, as the charge over swing, and reported beside the written values. A test compares it with a quasi-static second simulation, an `ac` analysis at each of a sweep of input levels whose capacitance is integrated over the swing.
+
+## 6 Stage check
+
+The stage check tests each written capacitance against the delay that a driver sees. It is part of the flow and runs at every built corner. For every input pin, two driver arcs of the library drive the pin at two slews each, as the table below gives.
+
+| driver arc | sense | driver slews |
+|---|---|---|
+| lpflow_clkbufkapwr_2 A to X | positive | third and sixth slew of its index |
+| lpflow_isobufsrc_4 SLEEP to X | negative | third and sixth slew of its index |
+
+At 1.80 V the two slews are 0.053 and 0.65 ns. One deck, written from `src/ucpathage/decks/stage.sp`, holds three copies of the driver on one input ramp. The first drives the real pin. Its cell has its side inputs at the levels of the arc and drives the middle load of the arc's index. The second and third drive a capacitor of the written rise and of the written fall capacitance. The input rises, holds, falls and holds, so each deck gives both pin edges, and every copy shares the same time points. For each pin edge, the driver's delay into the capacitor of that edge must agree with its delay into the real pin within 5 % or 2 ps, whichever is larger.
+
+The hold is the driver's settling estimate at the pin's capacitance plus the receiving arc's at its smallest slew and middle load. A hold after which any net lies more than 1 % of the supply from its rail doubles, at most four times, and then the deck fails. A net that does not start within 10 % of its rail fails the deck at once.
+
+A pin that misses leaves its cell out of the written Liberty of that corner, and `ucpathage characterise` ends with an error that names the pin and its share of the bound. The cell then stands in `signoff/pending` by name with that error until it passes. The capacitance report gives, for each corner and pin, the written values, the charge over swing and the worst stage.
+
+## 7 Liberty
 
 The writer takes units, thresholds, the slew derate, the driver waveform and the naming of delay templates from the kit's tt_025C_1v80 header through liberty-parser, and no table. Area comes from the SIZE of each cell in the kit's LEF. Each corner writes its operating conditions and voltage_map entries for VPWR, KAPWR, VPB, VGND and VNB. An input's `max_transition` is the last slew of its arcs' index and an output's `max_capacitance` the last load.
