@@ -1,6 +1,6 @@
 # Sign-off of lpflow_ci
 
-This report was written by `ucpathage report signoff/lpflow_ci.toml` from `signoff run signoff/lpflow_ci.toml` at commit ff60c0355a16. Its verdict line was `SIGNOFF OPEN`.
+This report was written by `ucpathage report signoff/lpflow_ci.toml` from `signoff run signoff/lpflow_ci.toml` at commit b07276f19b32. Its verdict line was `SIGNOFF OPEN`.
 
 ## 1 Checks
 
@@ -11,7 +11,7 @@ Each check of the run ended as follows.
 | lock | pass | 2 of 2 |
 | logic | pass | 5 of 5 |
 | liberty | open | 19 of 22 |
-| arcs | pass | 72 of 72 |
+| arcs | open | 71 of 72 |
 | reference | pass | 1 of 1 |
 | spec | n/a | 0 of 0 |
 | rebuilt | pass | 1 of 1 |
@@ -37,6 +37,7 @@ The items below did not pass. signoff found each of them in `signoff/pending`.
 | liberty | sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80/present | fail |
 | liberty | tt_n40C_1v80_aged/present | fail |
 | liberty | tt_n40C_0v60/present | fail |
+| arcs | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_025C_1v80/capacitance/A | fail |
 
 ## 4 Index grids
 

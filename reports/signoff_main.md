@@ -1,6 +1,6 @@
 # Sign-off of lpflow
 
-This report was written by `ucpathage report signoff/lpflow.toml` from `signoff run signoff/lpflow.toml` at commit ff60c0355a16. Its verdict line was `SIGNOFF OPEN`.
+This report was written by `ucpathage report signoff/lpflow.toml` from `signoff run signoff/lpflow.toml` at commit b07276f19b32. Its verdict line was `SIGNOFF OPEN`.
 
 ## 1 Checks
 
@@ -11,7 +11,7 @@ Each check of the run ended as follows.
 | lock | pass | 2 of 2 |
 | logic | pass | 15 of 15 |
 | liberty | open | 57 of 81 |
-| arcs | pass | 216 of 216 |
+| arcs | open | 214 of 216 |
 | reference | pass | 1 of 1 |
 | spec | n/a | 0 of 0 |
 | rebuilt | n/a | 0 of 0 |
@@ -58,6 +58,8 @@ The items below did not pass. signoff found each of them in `signoff/pending`.
 | liberty | tt_n40C_1v80_aged/present | fail |
 | liberty | tt_025C_1v80_aged/present | fail |
 | liberty | tt_125C_1v80_aged/present | fail |
+| arcs | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_n40C_1v80/capacitance/A | fail |
+| arcs | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_025C_1v80/capacitance/A | fail |
 
 ## 4 Index grids
 
