@@ -37,6 +37,13 @@ The stage check tests each written capacitance against the delay that a driver s
 
 At 1.80 V the two slews are 0.053 and 0.65 ns. One deck, written from `src/ucpathage/decks/stage.sp`, holds three copies of the driver on one input ramp. The first drives the real pin. Its cell has its side inputs at the levels of the arc and drives the middle load of the arc's index. The second and third drive a capacitor of the written rise and of the written fall capacitance. The input rises, holds, falls and holds, so each deck gives both pin edges, and every copy shares the same time points. For each pin edge, the driver's delay into the capacitor of that edge must agree with its delay into the real pin within 5 % or 2 ps, whichever is larger.
 
+Two tests hold the check to ngspice at one stage, lpflow_clkbufkapwr_2 driving lpflow_clkinvkapwr_8 A at 0.053 ns and tt_025C_1v80. The table below gives the driver's delays from `pytest -s tests/test_stage.py` at commit 3e08445. The real-pin delay agrees within 0.001 ps with a hand-written two-stage deck measured with `.meas`, and capacitors of the charge over swing miss the falling stage where the edge capacitances pass.
+
+| pin edge | real pin (ps) | edge capacitance (ps) | charge over swing (ps) | share of the bound, edge and swing |
+|---|---|---|---|---|
+| rise | 132.21 | 132.70 | 130.57 | 7 % and 25 % |
+| fall | 116.83 | 116.90 | 130.10 | 1 % and 227 % |
+
 The hold is the driver's settling estimate at the pin's capacitance plus the receiving arc's at its smallest slew and middle load. A hold after which any net lies more than 1 % of the supply from its rail doubles, at most four times, and then the deck fails. A net that does not start within 10 % of its rail fails the deck at once.
 
 A pin that misses leaves its cell out of the written Liberty of that corner, and `ucpathage characterise` ends with an error that names the pin and its share of the bound. The cell then stands in `signoff/pending` by name with that error until it passes. The capacitance report gives, for each corner and pin, the written values, the charge over swing and the worst stage.
