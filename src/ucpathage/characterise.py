@@ -18,8 +18,10 @@ import numpy as np
 from . import measure, ngspice
 from .kit import Kit, KitError
 
-REFINE_LIMIT = 0.025      # half the arcs bound of 5 % or 2 ps
-REFINE_FLOOR = 1e-12
+ARCS_BOUND_SHARE = 0.05   # 5 % or 2 ps, whichever is larger
+ARCS_BOUND_FLOOR = 2e-12
+REFINE_LIMIT = ARCS_BOUND_SHARE / 2
+REFINE_FLOOR = ARCS_BOUND_FLOOR / 2
 REFINE_PASSES = 4
 SETTLE_RETRIES = 4
 PROBE_DOUBLINGS = 24
@@ -351,6 +353,11 @@ def refinement(slews, loads, values, limit=REFINE_LIMIT, floor=REFINE_FLOOR):
                 if miss > 1:
                     add_loads.add(middle)
     return sorted(add_slews), sorted(add_loads), worst
+
+
+def share_of_bound(error, reference):
+    """An error in s as a share of 5 % of the reference or 2 ps, whichever is larger."""
+    return abs(error) / max(ARCS_BOUND_SHARE * abs(reference), ARCS_BOUND_FLOOR)
 
 
 def _miss(simulated, interpolated, limit, floor):

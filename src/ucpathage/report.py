@@ -7,9 +7,9 @@ import subprocess
 from pathlib import Path
 
 from . import stage
+from .characterise import share_of_bound
 
-ARC_BOUND_PCT = 5.0
-ARC_BOUND_PS = 2.0
+PS = 1e-12
 
 
 class ReportError(RuntimeError):
@@ -42,7 +42,7 @@ def arc_error(item):
     for value in simulated:
         absolute = abs(table - value)
         relative = absolute / abs(value) if value else float("inf")
-        share = absolute / max(ARC_BOUND_PCT / 100 * abs(value), ARC_BOUND_PS)
+        share = share_of_bound(absolute * PS, value * PS)
         errors.append((absolute, relative, value, share))
     return max(errors, key=lambda error: error[3])
 

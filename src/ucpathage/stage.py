@@ -18,8 +18,6 @@ DRIVERS = (
     ("sky130_fd_sc_hd__lpflow_isobufsrc_4",   "SLEEP"),
 )
 DRIVER_SLEW_POSITIONS = (2, 5)   # of the driver arc's starting slew index
-BOUND_SHARE = 0.05
-BOUND_FLOOR = 2e-12
 START_FRACTION = 0.1             # of the supply, from the rail a net starts at
 NETS = ("in", "pin", "load", "crise", "cfall")
 
@@ -204,7 +202,7 @@ def measure_stage(data, stage, hold):
 def judge(edge, real, capacitor):
     """Error of the capacitor's delay against the real pin's, as a share of 5 % or 2 ps."""
     error = capacitor - real
-    share = abs(error) / max(BOUND_SHARE * abs(real), BOUND_FLOOR)
+    share = characterise.share_of_bound(error, real)
     return {"edge": edge, "real_delay": real, "capacitor_delay": capacitor, "error": error, "share": share,
             "passed": share <= 1.0}
 
