@@ -48,7 +48,7 @@ The hold is the driver's settling estimate at the pin's capacitance plus the rec
 
 A pin that misses leaves its cell out of the written Liberty of that corner, and `ucpathage characterise` ends with an error that names the pin and its share of the bound. The cell then stands in `signoff/pending` by name with that error until it passes. The capacitance report gives, for each corner and pin, the written values, the charge over swing and the worst stage.
 
-`signoff` compares each written pin capacitance with its own charge over swing within a factor of 1.35. The falling capacitance of lpflow_clkinvkapwr_8 A lies further from it at tt_025C_1v80 and tt_n40C_1v80. Those items stand in `signoff/pending` as rows whose reason starts with 'tool:', and the stage check stands in for them.
+`signoff` compares each written pin capacitance with its own charge over swing within a factor of 1.35. In the sign-off runs that the CI and main-job sign-off reports name, the falling capacitance of lpflow_clkinvkapwr_8 A lies further from it at tt_025C_1v80 and tt_n40C_1v80. Those items stand in `signoff/pending` as rows whose reason starts with 'tool:', and the stage check stands in for them.
 
 ## 7 Liberty
 
