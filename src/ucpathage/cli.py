@@ -3,12 +3,13 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import json
 import os
 import time
 import tomllib
 from pathlib import Path
 
-from . import liberty, report, stage
+from . import devices, liberty, report, stage
 from .characterise import Characteriser, load_cells, write_tables
 from .kit import Kit
 
@@ -57,6 +58,45 @@ def characterise(arguments):
         raise SystemExit("stage check missed at " + "; ".join(failures))
 
 
+def tables(arguments):
+    chosen = corner_set(arguments.set)
+    settings = tomllib.loads(Path("configs/corners.toml").read_text())
+    temperatures = chosen.get("table_temperatures")
+    if not temperatures:
+        raise SystemExit(f"corner set {arguments.set!r} names no table_temperatures")
+    kit = Kit()
+    grid = devices.Grid.standard(devices.vmax_of(settings["supplies"]), arguments.coarse_step)
+    grid.check()
+    geometries = devices.geometries(kit, sorted(load_cells()))
+    models = kit.model_lines(settings["process"])
+    sessions = [devices.Session(geometry, float(temperature), grid, models, settings["process"])
+                for geometry in geometries for temperature in temperatures]
+    command = f"ucpathage tables --set {arguments.set}"
+    if arguments.coarse_step != devices.COARSE_STEP:
+        command += f" --coarse-step {arguments.coarse_step:g}"
+    build = Path(arguments.build)
+    print(f"tables: {len(geometries)} geometries at {', '.join(f'{t:g}' for t in temperatures)} C, "
+          f"grid of {' x '.join(str(n) for n in grid.shape)} points (Vbs x Vgs x Vds)", flush=True)
+
+    started = time.time()
+    results = devices.run_sessions(sessions, build / "cache" / "devices", build / "run" / "devices",
+                                   arguments.jobs, devices.load_points(),
+                                   log=lambda text: print(text, flush=True))
+    wall = time.time() - started
+
+    suffix = "" if arguments.coarse_step == devices.COARSE_STEP else f"_coarse{arguments.coarse_step:g}"
+    out = build / "reports" / f"device_tables_{arguments.set}{suffix}.md"
+    report.device_tables_report(results, grid, command, wall, arguments.jobs, out)
+    (build / "devices").mkdir(parents=True, exist_ok=True)
+    (build / "devices" / f"{arguments.set}{suffix}.json").write_text(json.dumps(results, indent=1))
+    print(f"tables: wrote {out} after {wall:.0f} s", flush=True)
+
+    misses = [f"{r['session']} {m['quantity']} at {m['why']} ({100 * m['share']:.0f} % of the bound)"
+              for r in results for m in r["records"] if m["share"] > 1]
+    if misses:
+        raise SystemExit("device playback missed at " + "; ".join(misses))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ucpathage")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -66,6 +106,14 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, default=os.cpu_count())
     run.add_argument("--build", default="build")
     run.set_defaults(handler=characterise)
+
+    sweep = commands.add_parser("tables", help="device tables of a set's geometries, played back in ngspice")
+    sweep.add_argument("--set", default="main", help="corner set of configs/corners.toml")
+    sweep.add_argument("--jobs", type=int, default=os.cpu_count())
+    sweep.add_argument("--build", default="build")
+    sweep.add_argument("--coarse-step", type=float, default=devices.COARSE_STEP,
+                       help="grid step in V above 1 V, for trying another step against the playback")
+    sweep.set_defaults(handler=tables)
 
     summary = commands.add_parser("report", help="short Markdown report of a signoff run")
     summary.add_argument("config", help="signoff configuration, such as signoff/lpflow_ci.toml")

@@ -207,3 +207,82 @@ def render_capacitance(checked, command, revision):
                          f"{row['edge']} | {row['real_ps']:.2f} | {row['capacitor_ps']:.2f} | {row['error_ps']:+.2f} | "
                          f"{100 * row['share']:.0f} % | {'pass' if row['passed'] else 'miss'} |")
     return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Device tables
+# ---------------------------------------------------------------------------
+
+QUANTITY_UNITS = {"id": ("drain current", 1e-6, "uA"), "ib": ("bulk current", 1e-6, "uA"),
+                  "qg": ("gate charge", 1e-15, "fC"), "qd": ("drain charge", 1e-15, "fC"),
+                  "qs": ("source charge", 1e-15, "fC"), "qb": ("bulk charge", 1e-15, "fC")}
+
+
+def device_tables_report(results, grid, command, wall, jobs, out, revision=None):
+    text = render_device_tables(results, grid, command, wall, jobs, revision or commit())
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+
+
+def render_device_tables(results, grid, command, wall, jobs, revision):
+    from .devices import CHARGE_FLOOR, CHARGE_SHARE, CURRENT_FLOOR, CURRENT_SHARE, worst
+
+    if not results:
+        raise ReportError("no device session was run")
+    lines = [
+        "# Device tables and their playback",
+        "",
+        f"This report was written by `{command}` at commit {revision}.",
+        "",
+        "## 1 Grid",
+        "",
+        "Every table of the run shares the grid below, in volts of the device's own polarity.",
+        "",
+        "| axis | from | to | steps (V) | nodes |",
+        "|---|---|---|---|---|",
+    ]
+    for name in ("vds", "vgs", "vbs"):
+        nodes = grid.nodes(name)
+        steps = ", ".join(sorted({f"{segment.step * 1000:.4g} m" for segment in getattr(grid, name)
+                                  if segment.intervals}))
+        lines.append(f"| {name.capitalize()} | {nodes[0]:.3f} | {nodes[-1]:.3f} | {steps} | {len(nodes)} |")
+
+    built = [r for r in results if not r["cached"]]
+    seconds = [r["seconds"] for r in results]
+    lines += [
+        "",
+        "## 2 Sessions and playback",
+        "",
+        f"One ngspice session of one thread sweeps each geometry at each temperature. The playback then runs "
+        f"ngspice operating points at {len(results[0]['records']) // 6} bias points off the grid of every table "
+        f"and compares the drain and bulk currents with the table within {100 * CURRENT_SHARE:g} % or "
+        f"{CURRENT_FLOOR * 1e12:g} pA and the four terminal charges within {100 * CHARGE_SHARE:g} % or "
+        f"{CHARGE_FLOOR * 1e15:g} fC, whichever is larger. The table gives each session's time and its worst "
+        "point by its share of that bound.",
+        "",
+        "| geometry | temperature (C) | session (s) | worst quantity | point | ngspice | table | share of bound "
+        "| result |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        top = worst(result["records"])
+        title, scale, unit = QUANTITY_UNITS[top["quantity"]]
+        point = f"{top['why']} (Vgs {top['vgs']:g}, Vds {top['vds']:g}, Vbs {top['vbs']:g})"
+        time_text = f"{result['seconds']:.1f}" + ("" if not result["cached"] else " (cached)")
+        lines.append(f"| {result['label']} | {result['temperature']:g} | {time_text} | {title} | {point} | "
+                     f"{top['ngspice'] / scale:.6g} {unit} | {top['table'] / scale:.6g} {unit} | "
+                     f"{100 * top['share']:.1f} % | {'pass' if top['share'] <= 1 else 'miss'} |")
+
+    lines += [
+        "",
+        "## 3 Time",
+        "",
+        f"A session took {sum(seconds) / len(seconds):.1f} s on average and {max(seconds):.1f} s at most. "
+        f"The {len(results)} sessions took {sum(seconds):.0f} thread-seconds together, and the command took "
+        f"{wall:.0f} s of wall time with {jobs} jobs. "
+        + (f"{len(results) - len(built)} of the tables came from the cache, and their time is that of the "
+           "session that built them." if len(built) < len(results) else "Every table was swept in this run."),
+    ]
+    return "\n".join(lines) + "\n"
+
