@@ -35,14 +35,18 @@ The nine findings and their cover are as follows.
        files that the tt section includes.
      - ``tests/test_cells_op.py`` runs one operating point of each of the six
        cells, the latch among them. The device-table session of
-       special_nfet_01v8 is not built yet.
+       special_nfet_01v8 at W = 0.36 um runs in CI at -40 and 25 C, and its
+       playback gates CI (device tables document, section 6).
    * - DR-2
      - The device grid stopped at Vbs = -0.2 V and Vgs = 0, while the latch's
        X5 sits at Vbs = -1.37 V and closed pass devices at negative Vgs.
      - high
      - The grid spans Vgs from -Vmax and Vbs from -Vmax, and a lookup outside
        it raises.
-     - Not built yet. The device tables stand in ``signoff/pending``.
+     - The playback of every table holds points at Vbs = -1.37 V, at
+       negative Vgs and in the first interval of each axis, and gates CI.
+       ``tests/test_interpolate.py`` checks that a lookup just past each edge
+       of each axis raises.
    * - DR-3
      - Merged parallel devices cannot carry separate Monte Carlo draws.
      - high
@@ -114,9 +118,16 @@ error.
 
 The case holds for the interpolation. Its side claim of an 18 mV drop across
 the supply-side PMOS of lpflow_inputiso1p_1 at 0.60 V does not hold, since
-that device carries only leakage and drops 6.9 uV. The device-table row of
-``signoff/pending`` carries the rule that the playback holds points in the
-first Vds interval.
+that device carries only leakage and drops 6.9 uV.
+
+The divisor alone proved too little near threshold when the tables were
+built. In a development run on 25 mV Vds steps, with the value at Vds = 0 taken
+from a fit of the first three nodes, the playback of nfet_01v8 at W = 0.42 um
+and 25 C put the current at Vgs = 0.612 V and Vds = 6.3 mV 4.8 times its bound
+off. The code of that run was not committed. The reduced current bends within
+the first 25 mV on the scale of Vt there, so the grid now steps Vds by 5 mV up
+to 25 mV, and the playback holds points below 5 mV (device tables document,
+sections 2 and 5).
 
 3.2 The latch's enable inverter never ages
 ------------------------------------------
@@ -143,8 +154,8 @@ delay of -31.3 ps at 0.5 fF, so the check must judge a negative delay by its
 4 Later findings
 ================
 
-The finding below was made by measuring the built library, and is covered as
-follows.
+The findings below were made by measuring what had been built, and are covered
+as follows.
 
 .. list-table::
    :header-rows: 1
@@ -170,3 +181,18 @@ follows.
        is compared with a hand-written two-stage ngspice deck in
        ``tests/test_stage.py``, and the definition with a linear capacitor
        and with edges of unequal charge in ``tests/test_characterise.py``.
+   * - DR-11
+     - ngspice 45 reports ``@m[qg]``, ``[qd]``, ``[qs]`` and ``[qb]`` of a
+       BSIM4 device without its overlap and junction charges, and with the
+       drain and source charges of a reversed device in reversed roles. Tables
+       of those charges alone miss 31 % of the gate charge swing of
+       nfet_01v8 at W = 0.42 um along a transient path (``pytest -s
+       tests/test_device_sessions.py`` at commit 4060080).
+     - high
+     - Each session measures the overlap and junction charges by integrating
+       the gate and bulk currents over voltage ramps, and the tables hold
+       the four terminal charges with both added (device tables document,
+       section 3).
+     - ``tests/test_device_sessions.py`` integrates each terminal's current
+       less the table's DC current along a transient path with two legs at
+       Vds below zero, for an NMOS and a PMOS, against the table's charges.

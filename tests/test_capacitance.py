@@ -73,6 +73,6 @@ def test_input_capacitance_against_quasi_static(kit, tmp_path, monkeypatch):
           f"{point['swing_cap_fall'] / 1e-15:.3f} fF falling, quasi-static {quasi_static / 1e-15:.3f} fF")
 
     # half the points must give the same integral, or the Miller peak is not resolved
-    assert coarse == pytest.approx(quasi_static, rel=COARSE_AGREEMENT)
-    assert point["swing_cap_rise"] == pytest.approx(quasi_static, rel=AGREEMENT)
-    assert point["swing_cap_fall"] == pytest.approx(quasi_static, rel=AGREEMENT)
+    assert coarse == pytest.approx(quasi_static, rel=COARSE_AGREEMENT, abs=0)
+    assert point["swing_cap_rise"] == pytest.approx(quasi_static, rel=AGREEMENT, abs=0)
+    assert point["swing_cap_fall"] == pytest.approx(quasi_static, rel=AGREEMENT, abs=0)

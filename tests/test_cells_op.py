@@ -83,4 +83,4 @@ def test_operating_point(kit, specs, tmp_path, name):
         rail = VDD * level
         assert abs(values[f"out{number}"] - rail) <= RAIL_SHARE * VDD, (levels, values[f"out{number}"])
     if "inputisolatch" in cell:
-        assert values["special_w"] == pytest.approx(0.36e-6, rel=1e-9)
+        assert values["special_w"] == pytest.approx(0.36e-6, rel=1e-9, abs=0)

@@ -90,7 +90,7 @@ def test_unknown_kit_is_refused():
     ("150000U", 0.15),
 ])
 def test_spice_number(token, value):
-    assert spice_number(token) == pytest.approx(value, rel=1e-12)
+    assert spice_number(token) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("token", ["", "w", "u420", "0.42.0u"])
@@ -179,7 +179,7 @@ def test_header_case_parses(cases):
     assert header.driver_waveform_name == "ramp"
     assert header.delay_template_prefix == "del_1"
     assert header.time_scale == 1e-9
-    assert header.capacitance_scale == pytest.approx(1e-15)
+    assert header.capacitance_scale == pytest.approx(1e-15, rel=1e-9, abs=0)
     assert header.thresholds() == pytest.approx({
         "input_rise": 0.5, "input_fall": 0.5, "output_rise": 0.5, "output_fall": 0.5,
         "slew_lower_rise": 0.3, "slew_upper_rise": 0.7, "slew_lower_fall": 0.3, "slew_upper_fall": 0.7,

@@ -33,7 +33,7 @@ def test_crossing_on_ramp(rising, level, at_ns):
 
     # a falling ramp passes each level at the mirrored time
     expected = at_ns if rising else 3.0 - at_ns
-    assert measure.crossing(time, value, level, rising) == pytest.approx(expected * NS, rel=1e-12)
+    assert measure.crossing(time, value, level, rising) == pytest.approx(expected * NS, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("rising", [True, False])
@@ -43,8 +43,8 @@ def test_edge_on_ramp(thresholds, rising, output):
 
     delay, slew = measure.edge(time, value, VDD, rising, thresholds, output=output)
 
-    assert delay == pytest.approx(1.5 * NS, rel=1e-12)
-    assert slew == pytest.approx(0.6 * NS, rel=1e-12)
+    assert delay == pytest.approx(1.5 * NS, rel=1e-12, abs=0)
+    assert slew == pytest.approx(0.6 * NS, rel=1e-12, abs=0)
 
 
 def test_crossing_in_wrong_direction_fails():
@@ -62,7 +62,7 @@ def test_crossing_in_wrong_direction_fails():
 def test_crossing_window(start, stop, found):
     time, value = ramp(rising=True)
     if found:
-        assert measure.crossing(time, value, 0.9, True, start, stop) == pytest.approx(1.5 * NS)
+        assert measure.crossing(time, value, 0.9, True, start, stop) == pytest.approx(1.5 * NS, rel=1e-12, abs=0)
     else:
         with pytest.raises(MeasureError):
             measure.crossing(time, value, 0.9, True, start, stop)
@@ -82,7 +82,7 @@ def test_charge_of_constant_current():
     time = np.array([0.0, 0.3, 1.1, 1.7, 2.6, 4.0]) * NS
     current = np.full(time.shape, -2.5e-6)
 
-    assert measure.charge(time, current, 0.5 * NS, 3.2 * NS) == pytest.approx(-2.5e-6 * 2.7 * NS, rel=1e-12)
+    assert measure.charge(time, current, 0.5 * NS, 3.2 * NS) == pytest.approx(-2.5e-6 * 2.7 * NS, rel=1e-12, abs=0)
 
 
 def test_charge_window_limits():
@@ -90,7 +90,7 @@ def test_charge_window_limits():
     current = np.full(time.shape, 1e-6)
     slack = 1e-6 * 4.0 * NS
 
-    assert measure.charge(time, current, 0.0, 4.0 * NS + 0.5 * slack) == pytest.approx(4e-15)
+    assert measure.charge(time, current, 0.0, 4.0 * NS + 0.5 * slack) == pytest.approx(4e-15, rel=1e-9, abs=0)
     with pytest.raises(MeasureError):
         measure.charge(time, current, 0.0, 4.0 * NS + 2 * slack)
     with pytest.raises(MeasureError):

@@ -45,7 +45,7 @@ def test_run_divider(cases, tmp_path):
     assert ngspice.measured_values(log, ["mid"])["mid"] == pytest.approx(MIDDLE, rel=1e-6)
     table = ngspice.read_table(tmp_path / "divider.dat")
     assert list(table) == ["time", "v(top)", "v(mid)"]
-    assert table["time"][-1] == pytest.approx(200e-12)
+    assert table["time"][-1] == pytest.approx(200e-12, rel=1e-6, abs=0)
     assert np.allclose(table["v(mid)"], MIDDLE, rtol=1e-6)
 
 

@@ -4,7 +4,7 @@
 
 import pytest
 
-from ucpathage import report
+from ucpathage import devices, report
 
 
 def arcs_report(items, verdict="OPEN"):
@@ -132,3 +132,48 @@ def test_capacitance_report_without_stages_fails():
         report.render_capacitance({"c": capacitance_result([])}, "x", "abc")
     with pytest.raises(report.ReportError):
         report.render_capacitance({}, "x", "abc")
+
+
+# ---------------------------------------------------------------------------
+# Device tables
+# ---------------------------------------------------------------------------
+
+def device_record(quantity, share, reference=2e-6):
+    error = share * 0.01 * reference
+    return {"vgs": 0.737, "vds": 0.063, "vbs": -0.013, "why": "linear region", "quantity": quantity,
+            "ngspice": reference, "table": reference + error, "error": error, "bound": 0.01 * reference,
+            "share": share}
+
+
+def device_result(temperature, records, cached=False):
+    return {"session": f"nfet_01v8_w0p42_l0p15_{temperature}C", "label": "nfet_01v8 W = 0.42 um, L = 0.15 um",
+            "geometry": "nfet_01v8_w0p42_l0p15", "temperature": temperature, "cached": cached,
+            "seconds": 20.0 + temperature / 10, "points": 100, "entry": "x.npz", "records": records}
+
+
+def test_device_tables_report_names_worst_and_time():
+    grid = devices.Grid.standard(1.98)
+    results = [device_result(-40, [device_record("id", 0.12), device_record("qg", 0.3, 4e-16)]),
+               device_result(25, [device_record("ib", 1.2), device_record("id", 0.05)], cached=True)]
+    text = report.render_device_tables(results, grid, "ucpathage tables --set ci", 30.0, 2, "abc123")
+    lines = text.splitlines()
+
+    assert "This report was written by `ucpathage tables --set ci` at commit abc123." in lines
+    assert any(line.startswith("| nfet_01v8 W = 0.42 um, L = 0.15 um | -40 | 16.0 | gate charge |")
+               and "400 aC" in line and "30.0 %" in line and line.endswith("| pass |") for line in lines)
+    assert any(line.startswith("| nfet_01v8 W = 0.42 um, L = 0.15 um | 25 | 22.5 (cached) | bulk current |")
+               and "120.0 %" in line and line.endswith("| miss |") for line in lines)
+    assert "A session took 19.2 s on average and 22.5 s at most." in text
+    assert "1 of the tables came from the cache" in text
+
+
+def test_device_tables_report_of_nothing_fails():
+    with pytest.raises(report.ReportError):
+        report.render_device_tables([], devices.Grid.standard(1.98), "ucpathage tables", 1.0, 1, "abc123")
+
+
+def test_engineering_prefixes():
+    assert report.engineering(-3.9214e-11, "A") == "-39.214 pA"
+    assert report.engineering(1.2e-3, "A") == "1.2 mA"
+    assert report.engineering(4e-16, "C") == "400 aC"
+    assert report.engineering(5.01e-12, "A", 9.9e-13) == "5010 fA"

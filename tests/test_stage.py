@@ -60,7 +60,7 @@ def test_judge(real_ps, error_ps, passed, sign):
 
     bound = max(0.05 * abs(real), 2 * PS)
     assert result["edge"] == "rise"
-    assert result["error"] == pytest.approx(error, rel=1e-9)
+    assert result["error"] == pytest.approx(error, rel=1e-9, abs=0)
     assert result["share"] == pytest.approx(error_ps * PS / bound, rel=1e-9)
     assert result["passed"] == passed
 
@@ -132,13 +132,13 @@ def test_stages_of_a_corner(kit, tmp_path, thresholds):
     case = next(case for case in stages if case.receiver.cell == CLKINV_8 and case.slew == 0.650743
                 and case.driver.cell == CLKBUF_2)
     rise, fall = characterise.pin_capacitance(tables, CLKINV_8, "A", 1e-15)
-    assert (case.cap_rise, case.cap_fall) == pytest.approx((rise * FF, fall * FF))
+    assert (case.cap_rise, case.cap_fall) == pytest.approx((rise * FF, fall * FF), rel=1e-9, abs=0)
     assert case.load == 0.0266887
     assert case.netlists == tuple(sorted({characteriser.netlist(CLKINV_8), characteriser.netlist(CLKBUF_2)}))
 
     # both holds are a ramp and three edge times
     ramps = (characterise.ramp_seconds(0.650743, thresholds) + characterise.ramp_seconds(0.01, thresholds))
-    assert case.hold == pytest.approx(ramps + 6 * EDGE_TIME)
+    assert case.hold == pytest.approx(ramps + 6 * EDGE_TIME, rel=1e-9, abs=0)
 
 
 def test_stages_without_a_driver_fails(kit, tmp_path):
@@ -292,7 +292,7 @@ def test_settling_retries_are_counted(specs, thresholds, tmp_path, monkeypatch, 
 
     if passes:
         edges = stage.simulate_stage(case, retries=retries)
-        assert edges[0]["hold"] == pytest.approx(case.hold * 2 ** (settles_on - 1))
+        assert edges[0]["hold"] == pytest.approx(case.hold * 2 ** (settles_on - 1), rel=1e-9, abs=0)
     else:
         with pytest.raises(StageError, match="not settled"):
             stage.simulate_stage(case, retries=retries)

@@ -213,9 +213,18 @@ def render_capacitance(checked, command, revision):
 # Device tables
 # ---------------------------------------------------------------------------
 
-QUANTITY_UNITS = {"id": ("drain current", 1e-6, "uA"), "ib": ("bulk current", 1e-6, "uA"),
-                  "qg": ("gate charge", 1e-15, "fC"), "qd": ("drain charge", 1e-15, "fC"),
-                  "qs": ("source charge", 1e-15, "fC"), "qb": ("bulk charge", 1e-15, "fC")}
+QUANTITY_NAMES = {"id": ("drain current", "A"), "ib": ("bulk current", "A"), "qg": ("gate charge", "C"),
+                  "qd": ("drain charge", "C"), "qs": ("source charge", "C"), "qb": ("bulk charge", "C")}
+PREFIXES = ((1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f"), (1e-18, "a"))
+
+
+def engineering(value, unit, reference=None):
+    """A value in the prefix of reference (or its own), to six significant digits."""
+    size = abs(reference if reference is not None else value)
+    for scale, prefix in PREFIXES:
+        if size >= scale:
+            return f"{value / scale:.6g} {prefix}{unit}"
+    return f"{value / 1e-18:.6g} a{unit}"
 
 
 def device_tables_report(results, grid, command, wall, jobs, out, revision=None):
@@ -267,11 +276,11 @@ def render_device_tables(results, grid, command, wall, jobs, revision):
     ]
     for result in results:
         top = worst(result["records"])
-        title, scale, unit = QUANTITY_UNITS[top["quantity"]]
+        title, unit = QUANTITY_NAMES[top["quantity"]]
         point = f"{top['why']} (Vgs {top['vgs']:g}, Vds {top['vds']:g}, Vbs {top['vbs']:g})"
         time_text = f"{result['seconds']:.1f}" + ("" if not result["cached"] else " (cached)")
         lines.append(f"| {result['label']} | {result['temperature']:g} | {time_text} | {title} | {point} | "
-                     f"{top['ngspice'] / scale:.6g} {unit} | {top['table'] / scale:.6g} {unit} | "
+                     f"{engineering(top['ngspice'], unit)} | {engineering(top['table'], unit, top['ngspice'])} | "
                      f"{100 * top['share']:.1f} % | {'pass' if top['share'] <= 1 else 'miss'} |")
 
     lines += [

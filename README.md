@@ -8,10 +8,10 @@ The two commands below are all a new machine needs. Each makes the virtual envir
 
 | command | what it does |
 |---|---|
-| `make main` | the main job on the default mission (`configs/mission.toml`), every built corner of `configs/corners.toml` set `main`, then `signoff run signoff/lpflow.toml` and its report |
-| `make test` | the test command: pytest, the CI sample characterised afresh (set `ci`), `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
+| `make main` | the main job on the default mission (`configs/mission.toml`): the device tables and every built corner of `configs/corners.toml` set `main`, then `signoff run signoff/lpflow.toml` and its report |
+| `make test` | the test command: pytest, the device tables and the CI sample afresh (set `ci`), `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
 
-Characterisation ends with the stage check of every input capacitance, and a pin that misses it fails both commands after the rest of the corner is written. CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
+The device tables end with their playback in ngspice, and a point that misses fails both commands. Characterisation ends with the stage check of every input capacitance, and a pin that misses it fails both commands after the rest of the corner is written. CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
 
 ## 2 Tools
 
@@ -29,10 +29,13 @@ Only the last line `SIGNOFF PASS` of a `signoff run` is signed off. A run that e
 
 ## 3 Outputs
 
-A corner writes the files below. Nothing under `build/` is committed.
+The commands write the files below. Nothing under `build/` is committed.
 
 | file | contents |
 |---|---|
+| `build/cache/devices/{key}.npz` | one device table, keyed by the SHA-256 of its deck and of every file the deck includes |
+| `build/devices/{set}.json` | every playback point of a set with its errors |
+| `build/reports/device_tables_{set}.md` | the grid, the time of each session and the worst playback point of each table |
 | `build/netlists/{corner}/{cell}.spice` | the netlist that signoff simulates, the kit's subcircuit as it is at fresh corners |
 | `build/tables/{corner}.json` | every simulated point with its index grids |
 | `build/stage/{corner}.json` | every stage of the input-capacitance stage check |
@@ -42,6 +45,7 @@ A corner writes the files below. Nothing under `build/` is committed.
 | `reports/signoff_ci.md` | the verdict of the CI sample with the run that made it |
 | `reports/signoff_main.md` | the verdict of the main job with the run that made it |
 | `reports/capacitance.md` | the capacitance report of the main job with the run that made it |
+| `reports/device_tables.md` | the device-table report of the main job with the run that made it |
 
 ## 4 Layout
 
@@ -51,13 +55,18 @@ The source follows the stages of the design.
 |---|---|
 | `src/ucpathage/kit.py` | kit netlists, model sections and Liberty conventions |
 | `src/ucpathage/ngspice.py` | one deck in its own run folder, with log checks |
+| `src/ucpathage/devices.py` | device sweeps, their cache, the terminal charges and the playback |
+| `src/ucpathage/interpolate.py` | cubic Hermite tables with gradients |
 | `src/ucpathage/measure.py` | crossings, delays, slews and charges of waveforms |
 | `src/ucpathage/characterise.py` | row decks, index refinement and capacitance |
 | `src/ucpathage/stage.py` | stage check of the written input capacitance |
 | `src/ucpathage/liberty.py` | the Liberty writer |
 | `src/ucpathage/cells.toml` | logic, pins, arcs and stress vectors of the six cells |
+| `src/ucpathage/playback.toml` | bias points of the device-table playback |
+| `src/ucpathage/decks/device_sweep.sp` | deck template of one device session and of its playback |
 | `src/ucpathage/decks/arc.sp` | deck template of one table row |
 | `src/ucpathage/decks/stage.sp` | deck template of one stage of the stage check |
 | `configs/` | the mission and the corner sets |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
+| `doc/device_tables.md` | the device tables, their grid, interpolation and playback |
 | `doc/design_review.rst` | the findings of the design review and where each is covered |
