@@ -177,3 +177,12 @@ def test_engineering_prefixes():
     assert report.engineering(1.2e-3, "A") == "1.2 mA"
     assert report.engineering(4e-16, "C") == "400 aC"
     assert report.engineering(5.01e-12, "A", 9.9e-13) == "5010 fA"
+
+
+def test_device_tables_report_lists_grid_steps():
+    text = report.render_device_tables([device_result(25, [device_record("id", 0.1)])],
+                                       devices.Grid.standard(1.98), "ucpathage tables", 1.0, 1, "abc123")
+
+    assert "| Vds | 0.000 | 1.980 | 5, 25, 49 | 65 |" in text
+    assert "| Vgs | -1.980 | 1.980 | 25, 49 | 121 |" in text
+    assert "| Vbs | -1.980 | 0.200 | 25, 49 | 69 |" in text

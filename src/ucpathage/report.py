@@ -248,14 +248,14 @@ def render_device_tables(results, grid, command, wall, jobs, revision):
         "",
         "Every table of the run shares the grid below, in volts of the device's own polarity.",
         "",
-        "| axis | from | to | steps (V) | nodes |",
+        "| axis | from (V) | to (V) | steps (mV) | nodes |",
         "|---|---|---|---|---|",
     ]
     for name in ("vds", "vgs", "vbs"):
         nodes = grid.nodes(name)
-        steps = ", ".join(sorted({f"{segment.step * 1000:.4g} m" for segment in getattr(grid, name)
-                                  if segment.intervals}))
-        lines.append(f"| {name.capitalize()} | {nodes[0]:.3f} | {nodes[-1]:.3f} | {steps} | {len(nodes)} |")
+        steps = sorted({round(segment.step * 1000, 3) for segment in getattr(grid, name) if segment.intervals})
+        lines.append(f"| {name.capitalize()} | {nodes[0]:.3f} | {nodes[-1]:.3f} | "
+                     f"{', '.join(f'{step:g}' for step in steps)} | {len(nodes)} |")
 
     built = [r for r in results if not r["cached"]]
     seconds = [r["seconds"] for r in results]
