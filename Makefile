@@ -7,7 +7,7 @@ VENV    := .venv
 JOBS    ?= $(shell nproc)
 BIN     := $(VENV)/bin
 
-.PHONY: venv main test unit tables-ci ci-sample signoff-ci pending
+.PHONY: venv main test unit tables-ci unseen-ci ci-sample signoff-ci pending
 
 venv: $(VENV)/installed
 
@@ -20,19 +20,23 @@ $(VENV)/installed: pyproject.toml
 # main job on the default mission
 main: venv
 	$(BIN)/ucpathage tables --set main --jobs $(JOBS)
+	$(BIN)/ucpathage unseen --set main --benchmark --jobs $(JOBS)
 	$(BIN)/ucpathage characterise --set main --jobs $(JOBS)
 	signoff run signoff/lpflow.toml
 	$(BIN)/ucpathage report signoff/lpflow.toml --out build/reports/signoff_main.md
 	$(MAKE) --no-print-directory pending
 
 # unit tests, the CI sample afresh, and its sign-off
-test: unit tables-ci ci-sample signoff-ci pending
+test: unit tables-ci unseen-ci ci-sample signoff-ci pending
 
 unit: venv
 	$(BIN)/pytest -q
 
 tables-ci: venv
 	$(BIN)/ucpathage tables --set ci --jobs $(JOBS)
+
+unseen-ci: venv
+	$(BIN)/ucpathage unseen --set ci --jobs $(JOBS)
 
 ci-sample: venv
 	$(BIN)/ucpathage characterise --set ci --jobs $(JOBS)

@@ -12,9 +12,9 @@ from ucpathage import devices
 from ucpathage.devices import DeviceError, DeviceTable, Geometry, Grid, Segment
 from ucpathage.interpolate import OutsideGrid
 
-PR = "sky130_fd_pr__"
-NFET = Geometry(PR + "nfet_01v8", 0.42, 0.15)
-PFET = Geometry(PR + "pfet_01v8_hvt", 1.0, 0.15)
+DEVICE_PREFIX = "sky130_fd_pr__"
+NFET = Geometry(DEVICE_PREFIX + "nfet_01v8", 0.42, 0.15)
+PFET = Geometry(DEVICE_PREFIX + "pfet_01v8_hvt", 1.0, 0.15)
 TEMPERATURE = 27.0
 STEP = 1e-6    # V of the finite differences
 
@@ -77,20 +77,20 @@ def central_difference(function, point, axis):
 def test_geometries_of_the_six_cells(kit, specs):
     assert len(specs) == 6
     assert devices.geometries(kit, list(specs)) == [
-        Geometry(PR + "nfet_01v8",         0.42, 0.15),
-        Geometry(PR + "nfet_01v8",         0.65, 0.15),
-        Geometry(PR + "pfet_01v8_hvt",     0.42, 0.15),
-        Geometry(PR + "pfet_01v8_hvt",     0.55, 0.15),
-        Geometry(PR + "pfet_01v8_hvt",     0.64, 0.15),
-        Geometry(PR + "pfet_01v8_hvt",     1.0,  0.15),
-        Geometry(PR + "special_nfet_01v8", 0.36, 0.15),
+        Geometry(DEVICE_PREFIX + "nfet_01v8",         0.42, 0.15),
+        Geometry(DEVICE_PREFIX + "nfet_01v8",         0.65, 0.15),
+        Geometry(DEVICE_PREFIX + "pfet_01v8_hvt",     0.42, 0.15),
+        Geometry(DEVICE_PREFIX + "pfet_01v8_hvt",     0.55, 0.15),
+        Geometry(DEVICE_PREFIX + "pfet_01v8_hvt",     0.64, 0.15),
+        Geometry(DEVICE_PREFIX + "pfet_01v8_hvt",     1.0,  0.15),
+        Geometry(DEVICE_PREFIX + "special_nfet_01v8", 0.36, 0.15),
     ]
 
 
 @pytest.mark.parametrize("model, polarity", [
-    (PR + "nfet_01v8",          1),
-    (PR + "special_nfet_01v8",  1),
-    (PR + "pfet_01v8_hvt",     -1),
+    (DEVICE_PREFIX + "nfet_01v8",          1),
+    (DEVICE_PREFIX + "special_nfet_01v8",  1),
+    (DEVICE_PREFIX + "pfet_01v8_hvt",     -1),
 ])
 def test_polarity(model, polarity):
     assert Geometry(model, 0.42, 0.15).polarity == polarity

@@ -127,6 +127,7 @@ class Row:
     name: str = ""
     time_scale: float = 1e-9
     cap_scale: float = 1e-12
+    steps: int = ngspice.STEPS_PER_WINDOW
 
 
 def ramp_seconds(slew, thresholds, time_scale=1e-9):
@@ -188,7 +189,7 @@ def deck_text(row, holds):
     runs = []
     for index, (load, hold) in enumerate(zip(row.loads, holds)):
         _, _, _, stop = stimulus_times(row, hold)
-        step = stop / ngspice.STEPS_PER_WINDOW
+        step = stop / row.steps
         runs += [
             f"alterparam cload={load * row.cap_scale:.9e}",
             f"alterparam hold={hold:.9e}",
@@ -259,6 +260,11 @@ def _start_worker(folder):
 
 def simulate_row(row, retries=SETTLE_RETRIES):
     """Run one row deck, and again with a doubled hold for each load that has not settled."""
+    return settle_row(row, retries)[0]
+
+
+def settle_row(row, retries=SETTLE_RETRIES):
+    """As simulate_row, with the hold at which each load settled."""
     folder = _worker_folder
     if folder is None:
         raise CharacteriseError("no run folder: a row runs in a worker started by _start_worker")
@@ -281,7 +287,7 @@ def simulate_row(row, retries=SETTLE_RETRIES):
                 results[index] = point
         pending = still
         if not pending:
-            return results
+            return results, holds
     raise CharacteriseError(f"{row.arc.key} slew {row.slew}: output not settled after "
                             f"{retries} doublings of the hold at loads "
                             f"{[row.loads[i] for i in pending]}; see {folder}/{row.name}.log")

@@ -9,7 +9,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import devices, liberty, report, stage
+from . import devices, liberty, report, stage, unseen
 from .characterise import Characteriser, load_cells, write_tables
 from .kit import Kit
 
@@ -97,6 +97,39 @@ def tables(arguments):
         raise SystemExit("device playback missed at " + "; ".join(misses))
 
 
+def unseen_points(arguments):
+    settings = tomllib.loads(Path("configs/corners.toml").read_text())
+    points = unseen.load_points(arguments.points)
+    if arguments.set == "ci":
+        points = [point for point in points if point.ci]
+    elif arguments.set != "main":
+        raise SystemExit(f"unseen points run for set ci or main, not {arguments.set!r}")
+    command = f"ucpathage unseen --set {arguments.set}"
+    build = Path(arguments.build)
+    print(f"unseen: {len(points)} points", flush=True)
+    records = unseen.run_points(points, build / "cache" / "devices", build / "run" / "unseen", arguments.jobs,
+                                settings["supplies"], log=lambda text: print(text, flush=True))
+
+    measured = None
+    if arguments.benchmark:
+        command += " --benchmark"
+        print(f"unseen: benchmark of {unseen.BENCHMARK_SAMPLES} samples on one thread", flush=True)
+        measured = unseen.benchmark(build / "cache" / "devices", build / "run" / "benchmark", settings["supplies"])
+        print(f"unseen: benchmark {measured['ngspice_seconds']:.1f} s of ngspice against "
+              f"{measured['solver_seconds']:.1f} s of solver", flush=True)
+
+    out = build / "reports" / f"solver_accuracy_{arguments.set}.md"
+    report.solver_accuracy_report(records, command, out, measured)
+    (build / "unseen").mkdir(parents=True, exist_ok=True)
+    (build / "unseen" / f"{arguments.set}.json").write_text(json.dumps(records, indent=1))
+    print(f"unseen: wrote {out}", flush=True)
+
+    misses = [f"{record['label']} {name} ({100 * entry['share']:.0f} % of the bound)"
+              for record in records for name, entry in record["errors"].items() if entry["share"] > 1]
+    if misses:
+        raise SystemExit("solver missed at " + "; ".join(misses))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ucpathage")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -114,6 +147,15 @@ def main(argv=None):
     sweep.add_argument("--coarse-step", type=float, default=devices.COARSE_STEP,
                        help="grid step in V above 1 V, for trying another step against the playback")
     sweep.set_defaults(handler=tables)
+
+    accuracy = commands.add_parser("unseen", help="solver against ngspice at the unseen points")
+    accuracy.add_argument("--set", default="main", help="ci runs the fixed subset of 30 points, main the list")
+    accuracy.add_argument("--jobs", type=int, default=os.cpu_count())
+    accuracy.add_argument("--build", default="build")
+    accuracy.add_argument("--points", default="tests/cases/unseen_points.toml")
+    accuracy.add_argument("--benchmark", action="store_true",
+                          help="also run the solver batch against ngspice decks of the same samples")
+    accuracy.set_defaults(handler=unseen_points)
 
     summary = commands.add_parser("report", help="short Markdown report of a signoff run")
     summary.add_argument("config", help="signoff configuration, such as signoff/lpflow_ci.toml")

@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
-from .interpolate import Axis, GridError, Table, from_asinh, to_asinh
+from .interpolate import Axis, GridError, Stack, from_asinh, to_asinh
 
 VMAX_FACTOR = 1.1         # of the highest corner supply
 FINE_STEP = 0.025         # V, at or below FINE_LIMIT in magnitude
@@ -526,6 +526,9 @@ def zero_bias_weights(vds_nodes, vt):
     return inverse[0] + vt * inverse[1]
 
 
+VOLUME = ("id_reduced", "ib", *CHARGES, "vdsat")
+
+
 class DeviceTable:
     """Terminal currents and charges of one geometry at one temperature, in device polarity.
 
@@ -556,42 +559,76 @@ class DeviceTable:
         reduced = np.empty_like(current)
         reduced[:, :, 1:] = (current[:, :, 1:] - self.zero_bias[:, :, None]) / divisor
         reduced[:, :, 0] = (current[:, :, 1:4] - self.zero_bias[:, :, None]) @ zero_bias_weights(vds, self.vt)
-        self.tables = {
-            "id_reduced": Table(self.axes, to_asinh(reduced, CURRENT_SCALE)),
-            "id_zero": Table(self.axes[:2], self.zero_bias),
-            "ib": Table(self.axes, to_asinh(self.arrays["ib"], CURRENT_SCALE)),
-        }
-        for name in (*CHARGES, "vdsat"):
-            self.tables[name] = Table(self.axes, self.arrays[name])
+        prepared = {"id_reduced": to_asinh(reduced, CURRENT_SCALE), "ib": to_asinh(self.arrays["ib"], CURRENT_SCALE)}
+        prepared.update({name: self.arrays[name] for name in (*CHARGES, "vdsat")})
+        self.volume = np.stack([prepared[name] for name in VOLUME], axis=-1)
+        self._set = None
 
     def lookup(self, vgs, vds, vbs):
         """Values and gradients (d/dVgs, d/dVds, d/dVbs) at Vds >= 0; a point off the grid raises."""
-        vgs, vds, vbs = np.broadcast_arrays(*(np.asarray(v, dtype=float) for v in (vgs, vds, vbs)))
-        result = {}
-
-        reduced, (r_bs, r_gs, r_ds) = self.tables["id_reduced"](vbs, vgs, vds)
-        zero, (z_bs, z_gs) = self.tables["id_zero"](vbs, vgs)
-        value, slope = from_asinh(reduced, CURRENT_SCALE)
-        factor = -np.expm1(-vds / self.vt)
-        factor_ds = np.exp(-vds / self.vt) / self.vt
-        result["id"] = (zero + value * factor,
-                        [z_gs + slope * r_gs * factor,
-                         slope * r_ds * factor + value * factor_ds,
-                         z_bs + slope * r_bs * factor])
-
-        body, (b_bs, b_gs, b_ds) = self.tables["ib"](vbs, vgs, vds)
-        value, slope = from_asinh(body, CURRENT_SCALE)
-        result["ib"] = (value, [slope * b_gs, slope * b_ds, slope * b_bs])
-
-        for name in (*CHARGES, "vdsat"):
-            value, (d_bs, d_gs, d_ds) = self.tables[name](vbs, vgs, vds)
-            result[name] = (value, [d_gs, d_ds, d_bs])
-        return result
+        return self._own_set().lookup(0, vgs, vds, vbs)
 
     def evaluate(self, vgs, vds, vbs):
         """As lookup, for any sign of Vds: below zero the drain and source exchange roles."""
+        return self._own_set().evaluate(0, vgs, vds, vbs)
+
+    def _own_set(self):
+        if self._set is None:
+            self._set = DeviceSet([self])
+        return self._set
+
+
+class DeviceSet:
+    """Tables of one grid read together, each point from the table its index names."""
+
+    def __init__(self, tables):
+        if not tables:
+            raise DeviceError("a device set needs a table")
+        first = tables[0].axes
+        for table in tables[1:]:
+            if any(not np.array_equal(a.nodes, b.nodes) for a, b in zip(first, table.axes)):
+                raise DeviceError(f"{table.geometry.name} at {table.temperature:g} C has another grid")
+        self.tables = list(tables)
+        self.volume = Stack(first, np.stack([table.volume for table in tables]))
+        self.plane = Stack(first[:2], np.stack([table.zero_bias[..., None] for table in tables]))
+        self.vt = np.array([table.vt for table in tables])
+
+    def lookup(self, index, vgs, vds, vbs):
         vgs, vds, vbs = np.broadcast_arrays(*(np.atleast_1d(np.asarray(v, dtype=float)) for v in (vgs, vds, vbs)))
-        forward = self.lookup(np.where(vds >= 0, vgs, vgs - vds), np.abs(vds), np.where(vds >= 0, vbs, vbs - vds))
+        shape = vgs.shape
+        index = np.broadcast_to(np.asarray(index, dtype=int), shape).ravel()
+        vgs, vds, vbs = vgs.ravel(), vds.ravel(), vbs.ravel()
+
+        along = [axis.weights(v) for axis, v in zip(self.volume.axes, (vbs, vgs, vds))]
+        value, (d_bs, d_gs, d_ds) = self.volume.read(index, along)
+        zero, (z_bs, z_gs) = self.plane.read(index, along[:2])
+        columns = {name: number for number, name in enumerate(VOLUME)}
+        result = {}
+
+        vt = self.vt[index]
+        reduced = columns["id_reduced"]
+        current, slope = from_asinh(value[:, reduced], CURRENT_SCALE)
+        factor = -np.expm1(-vds / vt)
+        factor_ds = np.exp(-vds / vt) / vt
+        result["id"] = (zero[:, 0] + current * factor,
+                        [z_gs[:, 0] + slope * d_gs[:, reduced] * factor,
+                         slope * d_ds[:, reduced] * factor + current * factor_ds,
+                         z_bs[:, 0] + slope * d_bs[:, reduced] * factor])
+
+        body = columns["ib"]
+        current, slope = from_asinh(value[:, body], CURRENT_SCALE)
+        result["ib"] = (current, [slope * d_gs[:, body], slope * d_ds[:, body], slope * d_bs[:, body]])
+
+        for name in (*CHARGES, "vdsat"):
+            column = columns[name]
+            result[name] = (value[:, column], [d_gs[:, column], d_ds[:, column], d_bs[:, column]])
+        return {name: (v.reshape(shape), [g.reshape(shape) for g in grads]) for name, (v, grads) in result.items()}
+
+    def evaluate(self, index, vgs, vds, vbs):
+        """As lookup, for any sign of Vds: below zero the drain and source exchange roles."""
+        vgs, vds, vbs = np.broadcast_arrays(*(np.atleast_1d(np.asarray(v, dtype=float)) for v in (vgs, vds, vbs)))
+        forward = self.lookup(index, np.where(vds >= 0, vgs, vgs - vds), np.abs(vds),
+                              np.where(vds >= 0, vbs, vbs - vds))
         exchanged = vds < 0
         if not np.any(exchanged):
             return forward
@@ -777,3 +814,20 @@ def run_sessions(sessions, cache, folder, jobs, points, log=print):
             log(f"tables {done}/{len(sessions)}: {result['label']} at {session.temperature:g} C {how}, "
                 f"playback worst {100 * top['share']:.0f} % of its bound ({top['quantity']}, {top['why']})")
     return [results[session.name] for session in sessions]
+
+
+# ---------------------------------------------------------------------------
+# Tables of a corner
+# ---------------------------------------------------------------------------
+
+def load_set(geometries, temperature, models, cache, grid, process="tt"):
+    """The device set of the geometries at one temperature, from the cache; a missing table is an error."""
+    tables = []
+    for geometry in geometries:
+        session = Session(geometry, float(temperature), grid, tuple(models), process)
+        path = entry_path(cache, session.deck)
+        if not path.exists():
+            raise DeviceError(f"no table of {geometry.label} at {temperature:g} C in {cache}; "
+                              f"run ucpathage tables for a set with this temperature")
+        tables.append(load(path))
+    return DeviceSet(tables)

@@ -144,6 +144,34 @@ def _device(line, source, number):
     return Device(words[0], drain, gate, source_net, bulk, model, round(width, 6), round(length, 6))
 
 
+def shifted_text(subcircuit, shifts, name=None):
+    """The subcircuit with a series gate source on each shifted transistor.
+
+    A shift is a threshold shift in volts in the device's own polarity, so an NMOS gate sits
+    that much below its net and a PMOS gate that much above, as an ideal source puts it.
+    """
+    unknown = sorted(set(shifts) - {device.name for device in subcircuit.transistors})
+    if unknown:
+        raise KitError(f"{subcircuit.name} has no transistor {', '.join(unknown)}")
+    name = name or subcircuit.name
+    lines = [f".subckt {name} {' '.join(subcircuit.ports)}"]
+    for device in subcircuit.devices:
+        if not isinstance(device, Device):
+            raise KitError(f"{subcircuit.name}: {device.name} is not a transistor")
+        gate = device.gate
+        if device.name in shifts:
+            gate = f"{device.name}_gate"
+            shift = float(shifts[device.name])
+            if device.is_nmos:
+                lines.append(f"Vshift_{device.name} {device.gate} {gate} dc {shift:.9g}")
+            else:
+                lines.append(f"Vshift_{device.name} {gate} {device.gate} dc {shift:.9g}")
+        lines.append(f"{device.name} {device.drain} {gate} {device.source} {device.bulk} {device.model} "
+                     f"w={device.width_um:g} l={device.length_um:g}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
 # ---------------------------------------------------------------------------
 # Kit
 # ---------------------------------------------------------------------------

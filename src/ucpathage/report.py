@@ -295,3 +295,74 @@ def render_device_tables(results, grid, command, wall, jobs, revision):
     ]
     return "\n".join(lines) + "\n"
 
+
+
+# ---------------------------------------------------------------------------
+# Solver accuracy
+# ---------------------------------------------------------------------------
+
+QUANTITY_TITLES = {"delay_rise": "rise delay", "delay_fall": "fall delay", "slew_rise": "rise slew",
+                   "slew_fall": "fall slew"}
+
+
+def solver_accuracy_report(records, command, out, benchmark=None, revision=None):
+    text = render_solver_accuracy(records, command, revision or commit(), benchmark)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+
+
+def render_solver_accuracy(records, command, revision, benchmark=None):
+    from .unseen import QUANTITIES, worst
+
+    top, quantity = worst(records)
+    lines = [
+        "# Solver accuracy at unseen points",
+        "",
+        f"This report was written by `{command}` at commit {revision}.",
+        "",
+        "## 1 Points",
+        "",
+        f"Each point is simulated by ngspice on the kit's netlist and by the solver on the device tables, with "
+        f"the same stimulus, hold and largest time step, and both are read by the same measurement. The "
+        f"{len(QUANTITIES)} figures of each point are both edges' delay and slew. Each must agree within 5 % "
+        f"or 2 ps, whichever is larger. The table gives each point's worst figure by its share of that bound.",
+        "",
+        "| cell | arc from | supply (V) | temperature (C) | slew (ns) | load (pF) | worst figure | ngspice | solver "
+        "| share of bound | result | solver (s) | ngspice (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for record in records:
+        point = record["point"]
+        name = max(QUANTITIES, key=lambda q: record["errors"][q]["share"])
+        entry = record["errors"][name]
+        lines.append(
+            f"| {point['cell'].removeprefix('sky130_fd_sc_hd__')} | {point['related']} | {point['supply']:.2f} | "
+            f"{point['temperature']:g} | {point['slew']:g} | {point['load']:g} | {QUANTITY_TITLES[name]} | "
+            f"{engineering(entry['ngspice'], 's')} | {engineering(entry['solver'], 's', entry['ngspice'])} | "
+            f"{100 * entry['share']:.1f} % | {'pass' if entry['share'] <= 1 else 'miss'} | "
+            f"{record['solver_seconds']:.1f} | {record['ngspice_seconds']:.1f} |")
+
+    misses = sum(1 for record in records for q in QUANTITIES if record["errors"][q]["share"] > 1)
+    lines += [
+        "",
+        "## 2 Result",
+        "",
+        f"The worst of the {len(records) * len(QUANTITIES)} figures is the {QUANTITY_TITLES[quantity]} of "
+        f"{top['label']}, at {100 * top['errors'][quantity]['share']:.1f} % of its bound. "
+        + (f"{misses} figures miss the bound." if misses else "No figure misses the bound."),
+    ]
+    if benchmark:
+        lines += ["", "## 3 Benchmark", "", render_benchmark(benchmark)]
+    return "\n".join(lines) + "\n"
+
+
+def render_benchmark(benchmark):
+    return (f"One run simulated {benchmark['samples']} samples of {benchmark['cell']} {benchmark['related']} at "
+            f"{benchmark['corner']}, each with its own threshold shift on every transistor (normal, sigma "
+            f"{1000 * benchmark['sigma']:g} mV, seed {benchmark['seed']}), as one solver batch and as "
+            f"{benchmark['samples']} ngspice decks with series gate sources, one after another on one thread. "
+            f"The solver batch took {benchmark['solver_seconds']:.1f} s and the decks {benchmark['ngspice_seconds']:.1f} s, "
+            f"so the solver is {benchmark['ngspice_seconds'] / benchmark['solver_seconds']:.2f} times as fast per "
+            f"sample. Its worst error against the decks over the samples is {100 * benchmark['worst_share']:.1f} % "
+            f"of the bound.")

@@ -1,0 +1,226 @@
+# ---------------------------------------------------------------------------
+# unseen.py    solver against ngspice at points off every grid
+# ---------------------------------------------------------------------------
+
+import os
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise, devices, solver
+from .characterise import Corner, Row, combinational_arcs, load_cells, share_of_bound
+from .kit import Kit
+
+QUANTITIES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
+FIRST_HOLD = 1e-9          # s, doubled until every output settles
+HOLD_DOUBLINGS = 20
+
+# The reference steps ten times finer than a row deck. At 0.66 V one edge can be hundreds of
+# times slower than the other, and a window/2000 step then moves the fast edge's slew by 5 %.
+REFERENCE_STEPS = 20_000
+
+
+class UnseenError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    cell: str
+    related: str
+    supply: float
+    temperature: float
+    slew: float           # library time unit
+    load: float           # library capacitance unit
+    ci: bool
+
+    @property
+    def corner(self):
+        degrees = f"n{-self.temperature:02.0f}" if self.temperature < 0 else f"{self.temperature:03.0f}"
+        volts = int(round(self.supply * 100))
+        return Corner.parse(f"tt_{degrees}C_{volts // 100}v{volts % 100:02d}")
+
+    @property
+    def label(self):
+        return (f"{self.cell.removeprefix('sky130_fd_sc_hd__')} {self.related} at {self.supply:.2f} V, "
+                f"{self.temperature:g} C, {self.slew:g} ns, {self.load:g} pF")
+
+
+def load_points(path):
+    try:
+        entries = tomllib.loads(Path(path).read_text())["point"]
+        points = [Point(str(e["cell"]), str(e["related"]), float(e["supply"]), float(e["temperature"]),
+                        float(e["slew"]), float(e["load"]), bool(e["ci"])) for e in entries]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise UnseenError(f"unseen points {path}: {error}") from error
+    for point in points:
+        if not (point.supply > 0 and point.slew > 0 and point.load > 0):
+            raise UnseenError(f"unseen point {point.label}: supply, slew and load must be positive")
+    return points
+
+
+# ---------------------------------------------------------------------------
+# One point in a worker
+# ---------------------------------------------------------------------------
+
+_worker = {}
+
+
+def _start_worker(folder, cache, supplies):
+    _worker["folder"] = Path(folder) / f"worker-{os.getpid()}"
+    _worker["folder"].mkdir(parents=True, exist_ok=True)
+    _worker["cache"] = Path(cache)
+    _worker["supplies"] = supplies
+    _worker["sets"] = {}
+    characterise._start_worker(folder)
+
+
+def _device_set(kit, temperature):
+    if temperature not in _worker["sets"]:
+        geometries = devices.geometries(kit, sorted(load_cells()))
+        grid = devices.Grid.standard(devices.vmax_of(_worker["supplies"]))
+        devices_of = devices.load_set(geometries, temperature, kit.model_lines("tt"), _worker["cache"], grid)
+        index = {(g.model, g.width_um, g.length_um): n for n, g in enumerate(geometries)}
+        _worker["sets"][temperature] = (devices_of, index)
+    return _worker["sets"][temperature]
+
+
+def run_point(point):
+    """ngspice and the solver at one point, both edges, with the solver's errors."""
+    kit = Kit()
+    header = kit.header()
+    spec = load_cells()[point.cell]
+    arcs = [arc for arc in combinational_arcs(spec) if arc.related == point.related]
+    if not arcs:
+        raise UnseenError(f"{point.cell} has no arc from {point.related}")
+    folder = _worker["folder"]
+    netlist = folder / f"{point.cell}.spice"
+    netlist.write_text(kit.subcircuit(point.cell).text)
+    row = Row(arcs[0], 0, point.slew, [point.load], [FIRST_HOLD], point.corner, str(netlist),
+              kit.subcircuit(point.cell).ports, kit.model_lines("tt"), header.thresholds(),
+              f"unseen_{os.getpid()}", header.time_scale, header.capacitance_scale)
+
+    started = time.perf_counter()
+    _, holds = characterise.settle_row(row, retries=HOLD_DOUBLINGS)
+    hold = holds[0]
+    fine = Row(**{**row.__dict__, "holds": [hold], "steps": REFERENCE_STEPS})
+    reference = characterise.simulate_row(fine, retries=0)[0]
+    ngspice_seconds = time.perf_counter() - started
+
+    device_set, index = _device_set(kit, point.temperature)
+    started = time.perf_counter()
+    waveforms, run = solver.arc_waveforms(row, hold, kit, device_set, index)
+    result = characterise.measure_point(waveforms[0], row, hold)
+    solver_seconds = time.perf_counter() - started
+    if result is None:
+        raise UnseenError(f"{point.label}: the solver's output has not settled in ngspice's hold")
+
+    errors = {}
+    for name in QUANTITIES:
+        error = result[name] - reference[name]
+        errors[name] = {"ngspice": reference[name], "solver": result[name], "error": error,
+                        "share": share_of_bound(abs(error), reference[name])}
+    return {"point": point.__dict__, "label": point.label, "errors": errors, "hold": hold,
+            "ngspice_seconds": ngspice_seconds, "solver_seconds": solver_seconds,
+            "newton_iterations": run.newton_iterations}
+
+
+# ---------------------------------------------------------------------------
+# Every point of a set
+# ---------------------------------------------------------------------------
+
+def worst(records):
+    if not records:
+        raise UnseenError("no unseen point was run")
+    return max(((record, name) for record in records for name in QUANTITIES),
+               key=lambda pair: pair[0]["errors"][pair[1]]["share"])
+
+
+def run_points(points, cache, folder, jobs, supplies, log=print):
+    records = {}
+    with ProcessPoolExecutor(max_workers=max(1, jobs), initializer=_start_worker,
+                             initargs=(folder, cache, supplies)) as pool:
+        futures = {pool.submit(run_point, point): number for number, point in enumerate(points)}
+        for done, future in enumerate(as_completed(futures), 1):
+            number = futures[future]
+            try:
+                record = future.result()
+            except Exception as error:
+                for other in futures:
+                    other.cancel()
+                raise UnseenError(f"{points[number].label}: {error}") from error
+            records[number] = record
+            top = max(record["errors"].values(), key=lambda entry: entry["share"])
+            log(f"unseen {done}/{len(points)}: {record['label']}, worst {100 * top['share']:.0f} % of the bound, "
+                f"solver {record['solver_seconds']:.1f} s, ngspice {record['ngspice_seconds']:.1f} s")
+    return [records[number] for number in range(len(points))]
+
+
+# ---------------------------------------------------------------------------
+# Benchmark
+# ---------------------------------------------------------------------------
+
+BENCHMARK_CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+BENCHMARK_CORNER = "tt_025C_1v80"
+BENCHMARK_SAMPLES = 100
+BENCHMARK_SIGMA = 0.02    # V of threshold shift on every transistor
+BENCHMARK_SEED = 20261219
+
+# The solver steps by its own truncation error with at most window/200 a step, as a Monte
+# Carlo batch runs, while each ngspice deck keeps the row deck's window/2000.
+BENCHMARK_STEPS = 200
+
+
+def benchmark(cache, folder, supplies, samples=BENCHMARK_SAMPLES):
+    """One batch of shifted samples in the solver against as many ngspice decks, on one thread."""
+    from .kit import shifted_text
+
+    kit = Kit()
+    header = kit.header()
+    spec = load_cells()[BENCHMARK_CELL]
+    arc = combinational_arcs(spec)[0]
+    slews, loads = kit.index_grids(BENCHMARK_CELL)[(arc.related, arc.pin)]
+    slew, load = slews[len(slews) // 2], loads[len(loads) // 2]
+    corner = Corner.parse(BENCHMARK_CORNER)
+    subcircuit = kit.subcircuit(BENCHMARK_CELL)
+    names = [device.name for device in subcircuit.transistors]
+    draws = np.random.default_rng(BENCHMARK_SEED).normal(0.0, BENCHMARK_SIGMA, (samples, len(names)))
+    _start_worker(folder, cache, supplies)
+    folder = _worker["folder"]
+
+    def row_of(netlist, hold, name):
+        path = folder / f"{name}.spice"
+        path.write_text(netlist)
+        return Row(arc, 0, slew, [load], [hold], corner, str(path), subcircuit.ports, kit.model_lines("tt"),
+                   header.thresholds(), name, header.time_scale, header.capacitance_scale)
+
+    _, holds = characterise.settle_row(row_of(subcircuit.text, FIRST_HOLD, "fresh"), retries=HOLD_DOUBLINGS)
+    hold = holds[0]
+
+    started = time.perf_counter()
+    references = []
+    for sample in range(samples):
+        text = shifted_text(subcircuit, dict(zip(names, draws[sample])))
+        references.append(characterise.simulate_row(row_of(text, hold, f"sample{sample:03d}"), retries=0)[0])
+    ngspice_seconds = time.perf_counter() - started
+
+    device_set, index = _device_set(kit, corner.temp)
+    row = row_of(subcircuit.text, hold, "batch")
+    shifts = {name: draws[:, number] for number, name in enumerate(names)}
+    started = time.perf_counter()
+    waveforms, run = solver.arc_waveforms(row, hold, kit, device_set, index, shifts=shifts, batch=samples,
+                                          steps=BENCHMARK_STEPS)
+    results = [characterise.measure_point(waveform, row, hold) for waveform in waveforms]
+    solver_seconds = time.perf_counter() - started
+
+    shares = [share_of_bound(found[name] - reference[name], reference[name])
+              for found, reference in zip(results, references) for name in QUANTITIES]
+    return {"cell": BENCHMARK_CELL.removeprefix("sky130_fd_sc_hd__"), "related": arc.related,
+            "corner": BENCHMARK_CORNER, "samples": samples, "sigma": BENCHMARK_SIGMA, "seed": BENCHMARK_SEED,
+            "slew": slew, "load": load, "hold": hold, "ngspice_seconds": ngspice_seconds,
+            "solver_seconds": solver_seconds, "worst_share": max(shares), "steps": BENCHMARK_STEPS,
+            "newton_iterations": run.newton_iterations}

@@ -1,0 +1,231 @@
+# ---------------------------------------------------------------------------
+# test_solver.py    transient solver against exact answers and ngspice
+# ---------------------------------------------------------------------------
+
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import PREFIX
+from ucpathage import characterise, devices, solver
+from ucpathage.characterise import Corner, Row, combinational_arcs, share_of_bound
+from ucpathage.devices import Geometry
+from ucpathage.kit import KitError, shifted_text
+from ucpathage.solver import Circuit, Pwl, Solver, SolverError
+
+# the shared cache, so that a table built here serves ucpathage tables too
+CACHE = Path(__file__).resolve().parents[1] / "build" / "cache" / "devices"
+INVERTER = PREFIX + "lpflow_clkinvkapwr_8"
+NFET = Geometry("sky130_fd_pr__nfet_01v8", 0.42, 0.15)
+PFET = Geometry("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)
+TEMPERATURE = 25.0
+SUPPLIES = [0.60, 0.75, 0.90, 1.80]
+
+# DR-3 draws, sigma 55.4 mV on each of the eight NMOS
+MISMATCH_SIGMA = 0.0554
+MISMATCH_SEED = 20261219
+
+
+# ---------------------------------------------------------------------------
+# Linear circuits
+# ---------------------------------------------------------------------------
+
+def ramp_response(time, ramp, tau):
+    """Exact output of an RC low-pass driven by a 0 to 1 V ramp of length ramp starting at 0."""
+    during = (time - tau * (1 - np.exp(-time / tau))) / ramp
+    end = (ramp - tau * (1 - np.exp(-ramp / tau))) / ramp
+    after = 1 - (1 - end) * np.exp(-(time - ramp) / tau)
+    return np.where(time <= 0, 0.0, np.where(time <= ramp, during, after))
+
+
+def test_rc_step_against_exact_exponential():
+    start, ramp, tau = 1e-9, 10e-12, 1e-9
+    circuit = Circuit()
+    circuit.source("in", Pwl((0.0, start, start + ramp), (0.0, 0.0, 1.0)))
+    circuit.resistor("in", "out", 1e3)
+    circuit.capacitor("out", "0", 1e-12)
+
+    times, voltages, _ = Solver(circuit, None).transient(8e-9, 2e-11)
+    out = voltages[0, :, circuit.names.index("out")]
+    exact = ramp_response(times - start, ramp, tau)
+    assert np.max(np.abs(out - exact)) < 1e-3
+    assert out[-1] == pytest.approx(1 - np.exp(-7e-9 / tau) * 1.0, abs=2e-3)
+
+
+def test_capacitor_divider_conserves_charge():
+    """Trapezoidal steps on charges keep C1 (Vin - Vx) = C2 Vx at every time point."""
+    first, second = 3e-15, 7e-15
+    circuit = Circuit()
+    circuit.source("in", Pwl((0.0, 1e-10, 3e-10, 5e-10), (0.0, 0.0, 1.2, 0.3)))
+    circuit.capacitor("in", "x", first)
+    circuit.capacitor("x", "0", second)
+
+    # a node of capacitors alone has no operating point, so bleed it; 10 s of time constant
+    circuit.resistor("x", "0", 1e15)
+
+    times, voltages, currents = Solver(circuit, None).transient(6e-10, 1e-11)
+    vin = voltages[0, :, circuit.names.index("in")]
+    vx = voltages[0, :, circuit.names.index("x")]
+    assert np.max(np.abs(first * (vin - vx) - second * vx)) < 1e-6 * first
+    assert vx[-1] == pytest.approx(0.3 * first / (first + second), rel=1e-6, abs=0)
+
+    # charge delivered by the source equals the charge on the series pair
+    source = list(Solver(circuit, None).fixed).index(circuit.names.index("in"))
+    delivered = -np.sum(0.5 * np.diff(times) * (currents[0, 1:, source] + currents[0, :-1, source]))
+    assert delivered == pytest.approx(0.3 * first * second / (first + second), rel=1e-6, abs=0)
+
+
+def test_newton_limit_just_past_its_count():
+    circuit = Circuit()
+    circuit.source("in", Pwl.constant(1.0))
+    circuit.resistor("in", "x", 2e3)
+    circuit.resistor("x", "0", 1e3)
+
+    # a linear circuit needs one update and one check
+    voltages = Solver(circuit, None, newton_limit=2).operating_point()
+    assert voltages[0, circuit.names.index("x")] == pytest.approx(1 / 3, rel=1e-9, abs=0)
+    with pytest.raises(SolverError, match="operating point not found"):
+        Solver(circuit, None, newton_limit=1).operating_point()
+
+
+def test_bad_circuits_fail():
+    circuit = Circuit()
+    with pytest.raises(SolverError):
+        circuit.capacitor("a", "0", 0.0)
+    with pytest.raises(SolverError):
+        circuit.resistor("a", "0", -1.0)
+    circuit.source("a", Pwl.constant(1.0))
+    with pytest.raises(SolverError, match="two sources"):
+        circuit.source("a", Pwl.constant(2.0))
+    with pytest.raises(SolverError, match="no free node"):
+        Solver(circuit, None)
+    with pytest.raises(SolverError):
+        Pwl((0.0, 2.0, 1.0), (0.0, 1.0, 0.0))
+    with pytest.raises(SolverError):
+        solver.source_level("VVPWR VPWR 0 one")
+    with pytest.raises(SolverError):
+        solver.source_level("VVPWR VPWR VGND 1.8")
+
+
+# ---------------------------------------------------------------------------
+# Cells on the tables
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def tables(kit, tmp_path_factory):
+    grid = devices.Grid.standard(devices.vmax_of(SUPPLIES))
+    models = kit.model_lines("tt")
+    run = tmp_path_factory.mktemp("tables")
+    sessions = [devices.Session(geometry, TEMPERATURE, grid, models) for geometry in (NFET, PFET)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(lambda pair: devices.build(pair[1], CACHE, run / str(pair[0])), enumerate(sessions)))
+    device_set = devices.load_set([NFET, PFET], TEMPERATURE, models, CACHE, grid)
+    index = {(g.model, g.width_um, g.length_um): n for n, g in enumerate([NFET, PFET])}
+    return device_set, index
+
+
+def inverter_row(kit, specs, thresholds, netlist, vdd, slew, load):
+    header = kit.header()
+    arc = combinational_arcs(specs[INVERTER])[0]
+    corner = Corner.parse(f"tt_025C_{int(vdd)}v{round(vdd * 100) % 100:02d}")
+    return Row(arc, 0, slew, [load], [2e-9], corner, str(netlist), kit.subcircuit(INVERTER).ports,
+               kit.model_lines("tt"), thresholds, "inverter", header.time_scale, header.capacitance_scale)
+
+
+def compare(kit, row, tables, shifts=None, worker=None):
+    characterise._start_worker(worker)
+    references, holds = characterise.settle_row(row, retries=16)
+    device_set, index = tables
+    waveforms, _ = solver.arc_waveforms(row, holds[0], kit, device_set, index, shifts=shifts)
+    result = characterise.measure_point(waveforms[0], row, holds[0])
+    return {name: (references[0][name], result[name],
+                   share_of_bound(result[name] - references[0][name], references[0][name]))
+            for name in ("delay_rise", "delay_fall", "slew_rise", "slew_fall")}
+
+
+@pytest.mark.ngspice
+def test_inverter_against_ngspice(kit, specs, thresholds, tables, tmp_path):
+    netlist = tmp_path / "inverter.spice"
+    netlist.write_text(kit.subcircuit(INVERTER).text)
+    row = inverter_row(kit, specs, thresholds, netlist, 1.8, 0.1, 0.01)
+
+    figures = compare(kit, row, tables, worker=tmp_path)
+    for name, (reference, found, share) in figures.items():
+        print(f"{name}: ngspice {reference * 1e12:.2f} ps, solver {found * 1e12:.2f} ps, {100 * share:.1f} %")
+        assert share <= 1.0, name
+
+
+@pytest.mark.ngspice
+def test_eight_parallel_nmos_with_unequal_shifts(kit, specs, thresholds, tables, tmp_path):
+    """Design review DR-3: each pull-down NMOS keeps its own draw, at 0.60 V."""
+    subcircuit = kit.subcircuit(INVERTER)
+    nmos = [device.name for device in subcircuit.transistors if device.is_nmos]
+    assert len(nmos) == 8
+    draws = np.random.default_rng(MISMATCH_SEED).normal(0.0, MISMATCH_SIGMA, len(nmos))
+    shifts = dict(zip(nmos, draws))
+    assert len({round(value, 6) for value in draws}) == 8
+
+    netlist = tmp_path / "shifted.spice"
+    netlist.write_text(shifted_text(subcircuit, shifts))
+    row = inverter_row(kit, specs, thresholds, netlist, 0.6, 0.1, 0.01)
+    figures = compare(kit, row, tables, shifts=shifts, worker=tmp_path)
+    for name, (reference, found, share) in figures.items():
+        print(f"{name}: ngspice {reference * 1e9:.4f} ns, solver {found * 1e9:.4f} ns, {100 * share:.1f} %")
+        assert share <= 1.0, name
+
+    # one merged device at the mean shift, the error that DR-3 names
+    mean = {name: float(np.mean(draws)) for name in nmos}
+    merged = compare(kit, row, tables, shifts=mean, worker=tmp_path)
+    assert merged["delay_fall"][2] > 1.0
+
+
+def test_parallel_devices_merge_only_with_equal_shifts():
+    first = solver.Transistor("X1", (1, 2, 0, 0), 0, 1, 1.0, 0.01)
+    flipped = solver.Transistor("X2", (0, 2, 1, 0), 0, 1, 1.0, 0.01)
+    other = solver.Transistor("X3", (1, 2, 0, 0), 0, 1, 1.0, 0.02)
+    groups = solver.merged([first, flipped, other], batch=1)
+    assert [group.multiplier for group in groups] == [2.0, 1.0]
+
+    batch = solver.merged([solver.Transistor("X1", (1, 2, 0, 0), 0, 1, 1.0, np.array([0.0, 0.01])),
+                           solver.Transistor("X2", (1, 2, 0, 0), 0, 1, 1.0, np.array([0.0, 0.02]))], batch=2)
+    assert len(batch) == 2
+
+
+def test_device_without_table_fails(kit):
+    circuit = Circuit()
+    nets = kit.subcircuit(INVERTER).ports
+    with pytest.raises(SolverError, match="no table"):
+        solver.add_subcircuit(circuit, kit.subcircuit(INVERTER), nets, {})
+    with pytest.raises(SolverError, match="ports"):
+        solver.add_subcircuit(circuit, kit.subcircuit(INVERTER), nets[:-1], {})
+
+
+def test_missing_table_fails(kit, tmp_path):
+    grid = devices.Grid.standard(devices.vmax_of(SUPPLIES))
+    with pytest.raises(devices.DeviceError, match="no table"):
+        devices.load_set([NFET], 77.0, kit.model_lines("tt"), tmp_path, grid)
+
+
+def test_shifted_netlist_of_unknown_device_fails(kit):
+    with pytest.raises(KitError, match="no transistor"):
+        shifted_text(kit.subcircuit(INVERTER), {"X99": 0.01})
+
+
+@pytest.mark.ngspice
+def test_batch_members_match_separate_runs(kit, specs, thresholds, tables, tmp_path):
+    netlist = tmp_path / "inverter.spice"
+    netlist.write_text(kit.subcircuit(INVERTER).text)
+    row = inverter_row(kit, specs, thresholds, netlist, 1.8, 0.1, 0.01)
+    device_set, index = tables
+    nmos = [d.name for d in kit.subcircuit(INVERTER).transistors if d.is_nmos]
+    shifts = {name: np.array([0.0, 0.03]) for name in nmos}
+
+    together, _ = solver.arc_waveforms(row, 1e-9, kit, device_set, index, shifts=shifts, batch=2)
+    alone, _ = solver.arc_waveforms(row, 1e-9, kit, device_set, index, shifts={n: 0.03 for n in nmos})
+    fall_together = characterise.measure_point(together[1], row, 1e-9)["delay_fall"]
+    fall_alone = characterise.measure_point(alone[0], row, 1e-9)["delay_fall"]
+    fall_fresh = characterise.measure_point(together[0], row, 1e-9)["delay_fall"]
+    assert fall_together == pytest.approx(fall_alone, rel=2e-3, abs=0)
+    assert fall_together > fall_fresh
