@@ -186,3 +186,44 @@ def test_device_tables_report_lists_grid_steps():
     assert "| Vds | 0.000 | 1.980 | 5, 25, 49 | 65 |" in text
     assert "| Vgs | -1.980 | 1.980 | 25, 49 | 121 |" in text
     assert "| Vbs | -1.980 | 0.200 | 25, 49 | 69 |" in text
+
+
+# ---------------------------------------------------------------------------
+# Solver accuracy
+# ---------------------------------------------------------------------------
+
+def unseen_record(cell, shares, solver_seconds=5.0):
+    point = {"cell": "sky130_fd_sc_hd__" + cell, "related": "A", "supply": 0.66, "temperature": -40.0,
+             "slew": 0.015, "load": 0.0147, "ci": True}
+    errors = {name: {"ngspice": 2e-9, "solver": 2e-9 * (1 + 0.05 * share), "error": 2e-9 * 0.05 * share,
+                     "share": share}
+              for name, share in zip(("delay_rise", "delay_fall", "slew_rise", "slew_fall"), shares)}
+    return {"point": point, "label": f"{cell} A", "errors": errors, "hold": 1e-8,
+            "ngspice_seconds": 2.0, "solver_seconds": solver_seconds, "newton_iterations": 100}
+
+
+def test_solver_accuracy_report_rows_and_result():
+    records = [unseen_record("lpflow_clkinvkapwr_8", [0.1, 0.2, 0.4, 0.3]),
+               unseen_record("lpflow_isobufsrc_4", [0.1, 1.5, 0.2, 0.3])]
+    text = report.render_solver_accuracy(records, "ucpathage unseen --set ci", "abc123")
+    lines = text.splitlines()
+
+    assert any(line.startswith("| lpflow_clkinvkapwr_8 | A | 0.66 | -40 | 0.015 | 0.0147 | rise slew | 2 ns |")
+               and "40.0 %" in line and line.endswith("| pass | 5.0 | 2.0 |") for line in lines)
+    assert any(line.startswith("| lpflow_isobufsrc_4 |") and "fall delay" in line and "150.0 %" in line
+               and "| miss |" in line for line in lines)
+    assert ("The worst of the 8 figures is the fall delay of lpflow_isobufsrc_4 A, at 150.0 % of its bound. "
+            "1 figures miss the bound.") in text
+    assert "## 3 Benchmark" not in text
+
+
+def test_benchmark_ratio_against_hand_value():
+    benchmark = {"cell": "lpflow_clkinvkapwr_8", "related": "A", "corner": "tt_025C_1v80", "samples": 100,
+                 "sigma": 0.02, "seed": 20261219, "ngspice_seconds": 90.0, "solver_seconds": 8.0,
+                 "worst_share": 0.25}
+    text = report.render_solver_accuracy([unseen_record("lpflow_clkinvkapwr_8", [0.1] * 4)], "ucpathage unseen",
+                                         "abc123", benchmark)
+
+    # 90 s over 8 s
+    assert "so the solver is 11.25 times as fast per sample" in text
+    assert "is 25.0 % of the bound" in text

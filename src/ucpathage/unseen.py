@@ -71,7 +71,8 @@ _worker = {}
 
 
 def _start_worker(folder, cache, supplies):
-    _worker["folder"] = Path(folder) / f"worker-{os.getpid()}"
+    # ngspice runs inside the folder, so every path it reads is absolute
+    _worker["folder"] = (Path(folder) / f"worker-{os.getpid()}").resolve()
     _worker["folder"].mkdir(parents=True, exist_ok=True)
     _worker["cache"] = Path(cache)
     _worker["supplies"] = supplies
