@@ -51,7 +51,11 @@ The nine findings and their cover are as follows.
      - Merged parallel devices cannot carry separate Monte Carlo draws.
      - high
      - Only devices with equal shifts merge.
-     - Not built yet. The solver stands in ``signoff/pending``.
+     - ``tests/test_solver.py`` draws a shift for each of the eight parallel
+       NMOS of lpflow_clkinvkapwr_8 and compares the solver with ngspice and
+       eight gate sources at 0.60 V. The same test shows that one merged
+       device at the mean shift misses the falling delay (solver document,
+       section 8).
    * - DR-4
      - A closed latch starts in whichever state the operating point finds.
      - high
@@ -88,7 +92,8 @@ The nine findings and their cover are as follows.
        faults, 30 unseen points in CI, deck steps of window/2000.
      - The arc deck uses window/2000 (``ngspice.STEPS_PER_WINDOW``). The CI
        time of each landing is recorded in its closing note. The solver
-       benchmark is not built yet.
+       benchmark runs 100 samples against 100 ngspice decks in one run of
+       the main job, and ``reports/solver_accuracy.md`` gives the ratio.
    * - DR-9
      - At the default mission the shift lies below the table resolution.
      - high
@@ -196,3 +201,20 @@ as follows.
      - ``tests/test_device_sessions.py`` integrates each terminal's current
        less the table's DC current along a transient path with two legs at
        Vds below zero, for an NMOS and a PMOS, against the table's charges.
+   * - DR-12
+     - The device grid stopped at 1.1 times the highest supply and at 0.2 V
+       of forward body bias, while a cell's output kicks past its rails
+       through its gate-drain charge at small loads. Run in ngspice at
+       0.01 ns and 0.5 fF, lpflow_clkinvkapwr_8 A went 0.52 V beyond its
+       rails at 0.90 V and 125 C and 0.47 V above its supply at 1.80 V and
+       -40 C. At 0.66 V and 25 C an unseen point with 0.97 fF kicked 0.29 V
+       above the supply, which the solver could not follow on the grid. These
+       were development runs whose decks were not kept.
+     - high
+     - Every node may sit 0.6 V beyond a rail, so Vds and Vgs reach the
+       highest supply plus 1.2 V and Vbs 0.6 V of forward bias (device tables
+       document, section 2), and the solver keeps its Newton iterates within
+       the same margin.
+     - The playback holds points at biases that only a kicked node reaches.
+       The unseen points at 0.66 V and the smallest loads of their arcs run
+       in CI.

@@ -18,6 +18,9 @@ PFET = Geometry(DEVICE_PREFIX + "pfet_01v8_hvt", 1.0, 0.15)
 TEMPERATURE = 27.0
 STEP = 1e-6    # V of the finite differences
 
+# the corner supplies' grid, 1.80 V plus a kick of 0.6 V at each rail
+VMAX = 3.0
+
 # five Vds nodes, the fewest a table takes
 TINY = Grid(vds=(Segment(0.0, 0.02, 4),),
             vgs=(Segment(0.0, 0.6, 3),),
@@ -106,7 +109,7 @@ def test_polarity_of_neither_fails():
 # ---------------------------------------------------------------------------
 
 def test_standard_grid_vds_axis():
-    vds = Grid.standard(1.98).nodes("vds")
+    vds = Grid.standard(VMAX).nodes("vds")
 
     assert vds[0] == 0.0
     np.testing.assert_allclose(vds[:6], [0.0, 0.005, 0.01, 0.015, 0.02, 0.025], rtol=0, atol=1e-12)
@@ -118,16 +121,16 @@ def test_standard_grid_vds_axis():
     coarse = vds[vds >= 1.0 - 1e-9]
     assert len(coarse) > 2
     assert np.all(np.diff(coarse) <= devices.COARSE_STEP + 1e-9)
-    assert coarse[-1] == pytest.approx(1.98, abs=1e-12)
+    assert coarse[-1] == pytest.approx(VMAX, abs=1e-12)
 
 
 @pytest.mark.parametrize("name, low, high", [
-    ("vds",  0.0,  1.98),
-    ("vgs", -1.98, 1.98),
-    ("vbs", -1.98, 0.2),
+    ("vds",  0.0,  3.0),
+    ("vgs", -3.0,  3.0),
+    ("vbs", -2.4,  0.6),
 ])
 def test_standard_grid_axis(name, low, high):
-    grid = Grid.standard(1.98)
+    grid = Grid.standard(VMAX)
     nodes = grid.nodes(name)
     steps = np.diff(nodes)
 
@@ -143,7 +146,7 @@ def test_standard_grid_axis(name, low, high):
 
 
 def test_vmax_of_corner_supplies():
-    assert devices.vmax_of([0.6, 0.75, 0.9, 1.8]) == 1.98
+    assert devices.vmax_of([0.6, 0.75, 0.9, 1.8]) == VMAX
 
 
 # ---------------------------------------------------------------------------
@@ -356,7 +359,7 @@ VT = 0.025693
     (2e-8, 0.0,   0.0),
 ])
 def test_zero_bias_weights(a, b, c):
-    nodes = Grid.standard(1.98).nodes("vds")
+    nodes = Grid.standard(VMAX).nodes("vds")
     v = nodes[1:4]
     current = a * -np.expm1(-v / VT) + b * v + c * v**2
 
@@ -386,10 +389,12 @@ def test_lookup_at_nodes():
     (0.263, 0.187,  -0.213),
 ])
 def test_lookup_gradient(point):
-    table = smooth_table()
-    current = lambda vgs, vds, vbs: float(table.lookup(vgs, vds, vbs)["id"][0][0])
+    assert_gradient_of_current(smooth_table().lookup, point)
 
-    gradient = table.lookup(*point)["id"][1]
+
+def assert_gradient_of_current(read, point):
+    current = lambda vgs, vds, vbs: float(read(vgs, vds, vbs)["id"][0][0])
+    gradient = read(*point)["id"][1]
 
     for axis in range(3):
         expected = central_difference(current, point, axis)
@@ -438,14 +443,7 @@ def test_exchange_values(vgs, vds, vbs):
 
 @pytest.mark.parametrize("point", EXCHANGED)
 def test_exchange_gradient(point):
-    table = smooth_table()
-    current = lambda vgs, vds, vbs: float(table.evaluate(vgs, vds, vbs)["id"][0][0])
-
-    gradient = table.evaluate(*point)["id"][1]
-
-    for axis in range(3):
-        expected = central_difference(current, point, axis)
-        assert float(gradient[axis][0]) == pytest.approx(expected, rel=1e-6, abs=0), axis
+    assert_gradient_of_current(smooth_table().evaluate, point)
 
 
 # ---------------------------------------------------------------------------
@@ -453,7 +451,7 @@ def test_exchange_gradient(point):
 # ---------------------------------------------------------------------------
 
 def standard_axes():
-    grid = Grid.standard(1.98)
+    grid = Grid.standard(VMAX)
     return {name: grid.nodes(name) for name in ("vbs", "vgs", "vds")}
 
 
@@ -475,9 +473,9 @@ def test_packaged_points():
     ((0.5,   0.0021, -0.013), "vgs = 0.5 lies on a grid node"),
     ((0.612, 0.0021, -0.3),   "vbs = -0.3 lies on a grid node"),
     ((0.612, 0.025,  -0.013), "vds = 0.025 lies on a grid node"),
-    ((2.1,   0.0021, -0.013), "vgs = 2.1 lies outside the grid"),
-    ((0.612, 0.0021,  0.25),  "vbs = 0.25 lies outside the grid"),
-    ((0.612, 2.0,    -0.013), "vds = 2.0 lies outside the grid"),
+    ((3.1,   0.0021, -0.013), "vgs = 3.1 lies outside the grid"),
+    ((0.612, 0.0021,  0.65),  "vbs = 0.65 lies outside the grid"),
+    ((0.612, 3.05,   -0.013), "vds = 3.05 lies outside the grid"),
 ])
 def test_off_grid_check_fails(point, message):
     with pytest.raises(DeviceError, match=message):

@@ -152,7 +152,7 @@ def device_result(temperature, records, cached=False):
 
 
 def test_device_tables_report_names_worst_and_time():
-    grid = devices.Grid.standard(1.98)
+    grid = devices.Grid.standard(3.0)
     results = [device_result(-40, [device_record("id", 0.12), device_record("qg", 0.3, 4e-16)]),
                device_result(25, [device_record("ib", 1.2), device_record("id", 0.05)], cached=True)]
     text = report.render_device_tables(results, grid, "ucpathage tables --set ci", 30.0, 2, "abc123")
@@ -169,7 +169,7 @@ def test_device_tables_report_names_worst_and_time():
 
 def test_device_tables_report_of_nothing_fails():
     with pytest.raises(report.ReportError):
-        report.render_device_tables([], devices.Grid.standard(1.98), "ucpathage tables", 1.0, 1, "abc123")
+        report.render_device_tables([], devices.Grid.standard(3.0), "ucpathage tables", 1.0, 1, "abc123")
 
 
 def test_engineering_prefixes():
@@ -181,11 +181,11 @@ def test_engineering_prefixes():
 
 def test_device_tables_report_lists_grid_steps():
     text = report.render_device_tables([device_result(25, [device_record("id", 0.1)])],
-                                       devices.Grid.standard(1.98), "ucpathage tables", 1.0, 1, "abc123")
+                                       devices.Grid.standard(3.0), "ucpathage tables", 1.0, 1, "abc123")
 
-    assert "| Vds | 0.000 | 1.980 | 5, 25, 49 | 65 |" in text
-    assert "| Vgs | -1.980 | 1.980 | 25, 49 | 121 |" in text
-    assert "| Vbs | -1.980 | 0.200 | 25, 49 | 69 |" in text
+    assert "| Vds | 0.000 | 3.000 | 5, 25, 50 | 85 |" in text
+    assert "| Vgs | -3.000 | 3.000 | 25, 50 | 161 |" in text
+    assert "| Vbs | -2.400 | 0.600 | 25, 50 | 93 |" in text
 
 
 # ---------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # devices.py    I-V and charge tables of each device geometry
 # ---------------------------------------------------------------------------
 
+import functools
 import hashlib
 import json
 import os
@@ -9,7 +10,6 @@ import re
 import string
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
@@ -19,13 +19,15 @@ import numpy as np
 from . import ngspice
 from .interpolate import Axis, GridError, Stack, from_asinh, to_asinh
 
-VMAX_FACTOR = 1.1         # of the highest corner supply
+
+# A cell's output kicks past its rails through its gate-drain charge when its load is small,
+# by up to 0.52 V measured, so every node may sit KICK beyond a rail (design review DR-12).
+KICK = 0.6                # V
 FINE_STEP = 0.025         # V, at or below FINE_LIMIT in magnitude
 FINE_LIMIT = 1.0
 ORIGIN_STEP = 0.005       # V of the Vds steps up to ORIGIN_SPAN, where the current bends on the Vt scale
 ORIGIN_SPAN = 0.025
 COARSE_STEP = 0.05        # V above FINE_LIMIT, set by the playback
-FORWARD_BODY = 0.2        # V of forward body bias at the top of the Vbs axis
 CURRENT_SCALE = 1e-12     # A, the I0 of asinh(I / I0)
 RAMP_RATE = 1e9           # V/s of the overlap and junction ramps
 RAMP_STEP = 2e-12         # s, largest step of those ramps
@@ -141,11 +143,12 @@ class Grid:
 
     @classmethod
     def standard(cls, vmax, coarse_step=COARSE_STEP):
+        """Vds to vmax, Vgs within vmax and Vbs from a kick below the source's highest level to a kick above."""
         origin = Segment(0.0, ORIGIN_SPAN - ORIGIN_STEP, int(round(ORIGIN_SPAN / ORIGIN_STEP)) - 1)
         rest = axis_segments(ORIGIN_SPAN, vmax, coarse_step=coarse_step)
         return cls((origin,) + rest,
                    axis_segments(-vmax, vmax, coarse_step=coarse_step),
-                   axis_segments(-vmax, FORWARD_BODY, coarse_step=coarse_step))
+                   axis_segments(-(vmax - KICK), KICK, coarse_step=coarse_step))
 
     def nodes(self, name):
         return np.concatenate([segment.nodes for segment in getattr(self, name)])
@@ -166,7 +169,8 @@ class Grid:
 
 
 def vmax_of(supplies):
-    return round(VMAX_FACTOR * max(supplies), 6)
+    """The largest Vds and Vgs, between a node a kick above the highest supply and one a kick below 0."""
+    return round(max(supplies) + 2 * KICK, 6)
 
 
 # ---------------------------------------------------------------------------
@@ -798,21 +802,17 @@ def run_session(session, cache, points):
 def run_sessions(sessions, cache, folder, jobs, points, log=print):
     """Every session in a pool of one ngspice thread a worker, in the order given."""
     results = {}
-    with ProcessPoolExecutor(max_workers=max(1, jobs), initializer=_start_worker, initargs=(folder,)) as pool:
-        futures = {pool.submit(run_session, session, cache, points): session for session in sessions}
-        for done, future in enumerate(as_completed(futures), 1):
-            session = futures[future]
-            try:
-                result = future.result()
-            except Exception as error:
-                for other in futures:
-                    other.cancel()
-                raise DeviceError(f"session {session.name}: {error}") from error
+    task = functools.partial(run_session, cache=cache, points=points)
+    try:
+        for done, (position, result) in enumerate(ngspice.in_pool(task, sessions, jobs, _start_worker, (folder,)), 1):
+            session = sessions[position]
             results[session.name] = result
             top = worst(result["records"])
             how = "from the cache" if result["cached"] else f"swept in {result['seconds']:.0f} s"
             log(f"tables {done}/{len(sessions)}: {result['label']} at {session.temperature:g} C {how}, "
                 f"playback worst {100 * top['share']:.0f} % of its bound ({top['quantity']}, {top['why']})")
+    except ngspice.PoolError as error:
+        raise DeviceError(f"session {sessions[error.position].name}: {error}") from error
     return [results[session.name] for session in sessions]
 
 

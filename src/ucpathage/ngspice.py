@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -117,3 +118,26 @@ def measured_values(text, names, log_path="log"):
     if missing:
         raise NgspiceError(f"{log_path}: no value for {', '.join(missing)}")
     return values
+
+
+class PoolError(RuntimeError):
+    def __init__(self, position, error):
+        super().__init__(str(error))
+        self.position = position
+
+
+def in_pool(function, items, jobs, initializer, initargs):
+    """(position, result) of function on each item as workers finish, one ngspice thread a worker.
+
+    The first item that raises stops the pool, and its error names the item's position.
+    """
+    with ProcessPoolExecutor(max_workers=max(1, jobs), initializer=initializer, initargs=initargs) as pool:
+        futures = {pool.submit(function, item): position for position, item in enumerate(items)}
+        for future in as_completed(futures):
+            try:
+                result = future.result()
+            except Exception as error:
+                for other in futures:
+                    other.cancel()
+                raise PoolError(futures[future], error) from error
+            yield futures[future], result

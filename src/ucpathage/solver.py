@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from .devices import KICK
 from .interpolate import OutsideGrid
 from .ngspice import STEPS_PER_WINDOW
 
@@ -19,7 +20,6 @@ VOLTAGE_TOLERANCE = 1e-6   # V of the last Newton update
 RELATIVE_TOLERANCE = 1e-3  # of a node's charge, for the local truncation error
 CHARGE_TOLERANCE = 1e-18   # C, floor of the local truncation error
 NEWTON_STEP = 0.3          # V, largest update of one node in one iteration
-RAIL_MARGIN = 0.15         # V a free node may stray past the fixed voltages while iterating
 GROWTH = 2.0               # largest growth of the step from one step to the next
 
 TERMINALS = ("d", "g", "s", "b")
@@ -249,8 +249,8 @@ class Solver:
     # -----------------------------------------------------------------------
 
     def _limits(self, fixed):
-        low = min(0.0, float(np.min(fixed))) - RAIL_MARGIN
-        high = max(0.0, float(np.max(fixed))) + RAIL_MARGIN
+        low = min(0.0, float(np.min(fixed))) - KICK
+        high = max(0.0, float(np.max(fixed))) + KICK
         return low, high
 
     def newton(self, voltages, residual_of, fixed):

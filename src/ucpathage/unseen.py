@@ -5,13 +5,12 @@
 import os
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import characterise, devices, solver
+from . import characterise, devices, ngspice, solver
 from .characterise import Corner, Row, combinational_arcs, load_cells, share_of_bound
 from .kit import Kit
 
@@ -143,21 +142,15 @@ def worst(records):
 
 def run_points(points, cache, folder, jobs, supplies, log=print):
     records = {}
-    with ProcessPoolExecutor(max_workers=max(1, jobs), initializer=_start_worker,
-                             initargs=(folder, cache, supplies)) as pool:
-        futures = {pool.submit(run_point, point): number for number, point in enumerate(points)}
-        for done, future in enumerate(as_completed(futures), 1):
-            number = futures[future]
-            try:
-                record = future.result()
-            except Exception as error:
-                for other in futures:
-                    other.cancel()
-                raise UnseenError(f"{points[number].label}: {error}") from error
+    try:
+        pool = ngspice.in_pool(run_point, points, jobs, _start_worker, (folder, cache, supplies))
+        for done, (number, record) in enumerate(pool, 1):
             records[number] = record
             top = max(record["errors"].values(), key=lambda entry: entry["share"])
             log(f"unseen {done}/{len(points)}: {record['label']}, worst {100 * top['share']:.0f} % of the bound, "
                 f"solver {record['solver_seconds']:.1f} s, ngspice {record['ngspice_seconds']:.1f} s")
+    except ngspice.PoolError as error:
+        raise UnseenError(f"{points[error.position].label}: {error}") from error
     return [records[number] for number in range(len(points))]
 
 

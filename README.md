@@ -8,10 +8,10 @@ The two commands below are all a new machine needs. Each makes the virtual envir
 
 | command | what it does |
 |---|---|
-| `make main` | the main job on the default mission (`configs/mission.toml`): the device tables and every built corner of `configs/corners.toml` set `main`, then `signoff run signoff/lpflow.toml` and its report |
-| `make test` | the test command: pytest, the device tables and the CI sample afresh (set `ci`), `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
+| `make main` | the main job on the default mission (`configs/mission.toml`): the device tables, the solver's whole list of unseen points and its benchmark, every built corner of `configs/corners.toml` set `main`, then `signoff run signoff/lpflow.toml` and its report |
+| `make test` | the test command: pytest, the device tables, the solver's 30 CI points and the CI sample afresh (set `ci`), `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
 
-The device tables end with their playback in ngspice, and a point that misses fails both commands. Characterisation ends with the stage check of every input capacitance, and a pin that misses it fails both commands after the rest of the corner is written. CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
+The device tables end with their playback in ngspice, and a point that misses fails both commands, as does an unseen point where the solver misses ngspice. Characterisation ends with the stage check of every input capacitance, and a pin that misses it fails both commands after the rest of the corner is written. CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
 
 ## 2 Tools
 
@@ -25,6 +25,8 @@ The tools below must be on the machine. The Python packages come from PyPI throu
 | OpenSTA (`sta`) and Yosys | read by `signoff`, and later by the path stage |
 | Python 3.11 with numpy, scipy, liberty-parser, matplotlib, pytest | the package and its tests |
 
+The solver's table lookups run in plain numpy. The benchmark in `reports/solver_accuracy.md` met the aim of ten times the speed of ngspice per sample without compiling them, so numba is not used.
+
 Only the last line `SIGNOFF PASS` of a `signoff run` is signed off. A run that ends in `SIGNOFF OPEN` has items that stand in `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
 
 ## 3 Outputs
@@ -36,6 +38,8 @@ The commands write the files below. Nothing under `build/` is committed.
 | `build/cache/devices/{key}.npz` | one device table, keyed by the SHA-256 of its deck and of every file the deck includes |
 | `build/devices/{set}.json` | every playback point of a set with its errors |
 | `build/reports/device_tables_{set}.md` | the grid, the time of each session and the worst playback point of each table |
+| `build/unseen/{set}.json` | every unseen point with ngspice's and the solver's delays and slews |
+| `build/reports/solver_accuracy_{set}.md` | the worst figure of each unseen point, and the benchmark in the main job |
 | `build/netlists/{corner}/{cell}.spice` | the netlist that signoff simulates, the kit's subcircuit as it is at fresh corners |
 | `build/tables/{corner}.json` | every simulated point with its index grids |
 | `build/stage/{corner}.json` | every stage of the input-capacitance stage check |
@@ -46,6 +50,7 @@ The commands write the files below. Nothing under `build/` is committed.
 | `reports/signoff_main.md` | the verdict of the main job with the run that made it |
 | `reports/capacitance.md` | the capacitance report of the main job with the run that made it |
 | `reports/device_tables.md` | the device-table report of the main job with the run that made it |
+| `reports/solver_accuracy.md` | the solver-accuracy report of the main job with the run that made it |
 
 ## 4 Layout
 
@@ -57,6 +62,8 @@ The source follows the stages of the design.
 | `src/ucpathage/ngspice.py` | one deck in its own run folder, with log checks |
 | `src/ucpathage/devices.py` | device sweeps, their cache, the terminal charges and the playback |
 | `src/ucpathage/interpolate.py` | cubic Hermite tables with gradients |
+| `src/ucpathage/solver.py` | the nodal trapezoidal Newton solver on the device tables |
+| `src/ucpathage/unseen.py` | the solver against ngspice at unseen points, and its benchmark |
 | `src/ucpathage/measure.py` | crossings, delays, slews and charges of waveforms |
 | `src/ucpathage/characterise.py` | row decks, index refinement and capacitance |
 | `src/ucpathage/stage.py` | stage check of the written input capacitance |
@@ -67,6 +74,8 @@ The source follows the stages of the design.
 | `src/ucpathage/decks/arc.sp` | deck template of one table row |
 | `src/ucpathage/decks/stage.sp` | deck template of one stage of the stage check |
 | `configs/` | the mission and the corner sets |
+| `tests/cases/unseen_points.toml` | the solver's unseen points, written by `tests/cases/make_unseen_points.py` |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `doc/device_tables.md` | the device tables, their grid, interpolation and playback |
+| `doc/solver.md` | the solver, its unseen points and its benchmark |
 | `doc/design_review.rst` | the findings of the design review and where each is covered |

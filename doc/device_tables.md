@@ -18,21 +18,21 @@ special_nfet_01v8 is swept as its own kit device, from the model that the tt sec
 
 ## 2 Grid
 
-All voltages are in the device's own polarity, negated for a PMOS. Vmax is 1.1 times the highest corner supply, 1.98 V. Only Vds of zero or more is swept, and the grid is the same for every geometry and temperature.
+All voltages are in the device's own polarity, negated for a PMOS. Only Vds of zero or more is swept, and the grid is the same for every geometry and temperature. A cell's output kicks past its rails through its gate-drain charge when its load is small and its input fast. Run directly in ngspice at the smallest index slew and load (0.01 ns, 0.5 fF), lpflow_clkinvkapwr_8 A went 0.52 V above its supply and below ground at 0.90 V and 125 C, and 0.47 V above at 1.80 V and -40 C. Those runs were development runs whose decks were not kept. Every node may therefore sit a kick of 0.6 V beyond a rail (design review DR-12). Vmax is the highest corner supply plus two kicks, 3.0 V, and Vbs reaches from 2.4 V of reverse bias to 0.6 V of forward bias.
 
 | axis | range (V) | steps |
 |---|---|---|
-| Vds | 0 to 1.98 | 5 mV to 25 mV, 25 mV to 1 V, 49 mV above |
-| Vgs | -1.98 to 1.98 | 49 mV beyond 1 V in magnitude, 25 mV within |
-| Vbs | -1.98 to 0.2 | 49 mV below -1 V, 25 mV above |
+| Vds | 0 to 3.0 | 5 mV to 25 mV, 25 mV to 1 V, 50 mV above |
+| Vgs | -3.0 to 3.0 | 50 mV beyond 1 V in magnitude, 25 mV within |
+| Vbs | -2.4 to 0.6 | 50 mV below -1 V, 25 mV above |
 
-This gives 65 Vds, 121 Vgs and 69 Vbs nodes, 542,685 points a table. The negative Vgs and strong reverse body bias are needed because the latch's X5 sits at Vbs = -1.37 V and closed pass devices at negative Vgs (design review DR-2). The 5 mV steps near Vds = 0 are explained in section 5. The step above 1 V is the largest of the trials in section 7 that leaves the playback a wide margin. `axis_segments` splits the span above 1 V into equal steps no larger than 50 mV, which comes to 49 mV on these spans.
+This gives 85 Vds, 161 Vgs and 93 Vbs nodes, 1,272,705 points a table. The design asked for at least 1.1 times the highest supply in Vds and Vgs and for Vbs from that in reverse to 0.2 V forward, which this span holds. The negative Vgs and strong reverse body bias are needed because the latch's X5 sits at Vbs = -1.37 V and closed pass devices at negative Vgs (design review DR-2). The 5 mV steps near Vds = 0 are explained in section 5. The step above 1 V is the one that section 7 chose.
 
 ## 3 Sessions
 
 One ngspice session sweeps one geometry at one temperature, written from `src/ucpathage/decks/device_sweep.sp`. It loads the tt section's model files one `.include` each and places one transistor with a voltage source on every terminal and the source at 0 V. A PMOS has its sources reversed, so that each swept value is in device polarity and the negated source current is the device's current in both polarities. For each Vbs node the control block runs nested `dc` sweeps of Vds inside Vgs, one for each pair of uniform segments, and appends them to one file with `wrdata`. Each row carries its own node voltages, and the reader places it by them. A node that is missing or repeated fails the session as partial.
 
-The session keeps the drain and bulk terminal currents and the device's Vdsat. ngspice's `@m[qg]`, `[qd]`, `[qs]` and `[qb]` of a BSIM4 device leave out the gate overlap charges and the junction charges, which the transient solver needs (design review DR-11). The session therefore also runs one transient before the sweeps. The gate ramps at 1 V/ns from 0 to -3.96 V and up to +1.98 V with the other terminals at 0, and then the bulk ramps from 0 to -3.96 V and up to +0.2 V with the gate at 0. Half of the integrated gate current, less the change of the reported gate charge, is the overlap charge of one side as a function of its gate voltage. The bulk ramp gives the junction charge of one diffusion in the same way. The stored terminal charges are then as follows, where f is the overlap charge and j the junction charge.
+The session keeps the drain and bulk terminal currents and the device's Vdsat. ngspice's `@m[qg]`, `[qd]`, `[qs]` and `[qb]` of a BSIM4 device leave out the gate overlap charges and the junction charges, which the transient solver needs (design review DR-11). The session therefore also runs one transient before the sweeps. The gate ramps at 1 V/ns from 0 to -6.0 V and up to +3.0 V with the other terminals at 0, and then the bulk ramps from 0 to -5.4 V and up to +0.6 V with the gate at 0, which covers every gate-drain and bulk-drain voltage of the grid. Half of the integrated gate current, less the change of the reported gate charge, is the overlap charge of one side as a function of its gate voltage. The bulk ramp gives the junction charge of one diffusion in the same way. The stored terminal charges are then as follows, where f is the overlap charge and j the junction charge.
 
 | terminal | charge |
 |---|---|
@@ -41,7 +41,7 @@ The session keeps the drain and bulk terminal currents and the device's Vdsat. n
 | source | qs - f(Vgs) - j(Vbs) |
 | bulk | qb + j(Vbs) + j(Vbd) |
 
-The four sum to zero at every node, as the reported charges do. The gate-to-bulk overlap is carried in both ramps' curves rather than as its own term. The kit's model cards set cgbo to at most 1e-13 F/m, which over L = 0.15 um and the 3.96 V of the ramps moves a charge by less than 0.0001 fC.
+The four sum to zero at every node, as the reported charges do. The gate-to-bulk overlap is carried in both ramps' curves rather than as its own term. The kit's model cards set cgbo to at most 1e-13 F/m, which over L = 0.15 um and the 6 V of the ramps moves a charge by less than 0.0001 fC.
 
 ## 4 Cache
 
@@ -57,13 +57,13 @@ A device whose drain lies below its source is read with the terminals exchanged,
 
 ## 6 Playback
 
-Each run plays every table back in ngspice. `src/ucpathage/playback.toml` lists 32 bias points, and `devices.check_off_grid` refuses a point that lies on a node or outside the grid of any axis as the table reads it. The points include points in the first Vds interval below 5 mV, in the last interval of each axis, at Vbs = -1.37 V, at negative Vgs, and with Vds below zero. A second deck from the same template runs an operating point at each. The drain and bulk currents must agree within 1 % or 1 pA and each terminal charge within 1 % or 0.01 fC, whichever is larger. The overlap and junction parts of the reference charge come from the same session's curves, so the playback checks the three-axis interpolation of the whole charge and leaves the curves to the transient check of section 8.
+Each run plays every table back in ngspice. `src/ucpathage/playback.toml` lists 34 bias points, and `devices.check_off_grid` refuses a point that lies on a node or outside the grid of any axis as the table reads it. The points include points in the first Vds interval below 5 mV, in the last interval of each axis, at Vbs = -1.37 V, at negative Vgs, with Vds below zero, and at biases that only a kicked node reaches. A second deck from the same template runs an operating point at each. The drain and bulk currents must agree within 1 % or 1 pA and each terminal charge within 1 % or 0.01 fC, whichever is larger. The overlap and junction parts of the reference charge come from the same session's curves, so the playback checks the three-axis interpolation of the whole charge and leaves the curves to the transient check of section 8.
 
 ngspice reports the intrinsic charges of a reversed device with drain and source in reversed roles, and the reference swaps them back. A miss fails `ucpathage tables` and so CI. `reports/device_tables.md` gives each table's worst point and the time of every session.
 
 ## 7 Step above 1 V
 
-The design left the step above 1 V to the playback. The main set's tables were built at three steps with `ucpathage tables --set main --coarse-step S` at commit e3edd8c, one run after another with six jobs on an eight-core machine that was doing other work as well, so the times compare only roughly. The table below gives the worst playback point over the 21 tables and the mean time of a session.
+The design left the step above 1 V to the playback. The main set's tables were built at three steps with `ucpathage tables --set main --coarse-step S` at commit e3edd8c, on the earlier span of 1.98 V in Vds and Vgs and 0.2 V of forward body bias, one run after another with six jobs on an eight-core machine that was doing other work as well, so the times compare only roughly. The table below gives the worst playback point over the 21 tables and the mean time of a session.
 
 | step above 1 V | nodes (Vbs x Vgs x Vds) | worst share of the bound | mean session (s) |
 |---|---|---|---|
@@ -71,7 +71,9 @@ The design left the step above 1 V to the playback. The main set's tables were b
 | 50 mV (49 mV) | 69 x 121 x 65 | 13.3 % | 24.9 |
 | 100 mV (98 mV) | 59 x 101 x 55 | 66.6 % | 13.3 |
 
-At 25 and 50 mV the worst point is the same, the linear-region point of special_nfet_01v8 at -40 C, which lies below 1 V on every axis. At 100 mV the worst is the drain current of pfet_01v8_hvt at W = 1.0 um and -40 C, at Vgs = 1.213 V, Vds = 21 mV and Vbs = -0.587 V. The 50 mV step keeps the worst point where the finer step has it and halves the session, so the grid uses it. `reports/device_tables.md` comes from a later run of the main set, which read the 50 mV tables from the cache and gives the time of the sessions that built them.
+The steps in brackets are what `axis_segments` made of each step on the 0.98 V spans of that grid.
+
+At 25 and 50 mV the worst point is the same, the linear-region point of special_nfet_01v8 at -40 C, which lies below 1 V on every axis. At 100 mV the worst is the drain current of pfet_01v8_hvt at W = 1.0 um and -40 C, at Vgs = 1.213 V, Vds = 21 mV and Vbs = -0.587 V. The 50 mV step keeps the worst point where the finer step has it and halves the session, so the grid uses it, and the wider span of section 2 keeps it. `reports/device_tables.md` gives the playback of the wider span.
 
 ## 8 Second simulations
 

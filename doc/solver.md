@@ -1,0 +1,52 @@
+# Transient solver
+
+## 1 Equations
+
+`src/ucpathage/solver.py` solves a circuit of transistors, linear capacitors, linear resistors and grounded piecewise-linear sources. Every node that no source fixes is free. At each free node the sum of the currents leaving it into the elements and the time derivative of the charges on them is zero. The trapezoidal rule is applied to the charges, so a step from t to t + h solves
+
+    Q(v') - Q(v) + h/2 (I(v') + I(v)) = 0
+
+for the free node voltages v'. Newton iteration solves it with the analytic Jacobian C(v') + h/2 G(v'), where C and G are the derivatives of the node charges and currents that the device tables return. One update moves no node by more than 0.3 V, and an iterate is kept within 0.15 V of the fixed voltages. A step has converged when the next update is below 1 uV. That last update is not applied, so the stored currents and charges belong to the stored voltages.
+
+## 2 Devices
+
+Each transistor reads its currents and four terminal charges from the device tables of its geometry at the circuit's temperature (device tables document). All transistors of a circuit, and all circuits of a batch, are read in one vectorised call per Newton iteration, since every table shares one grid. A threshold shift is applied by reading the tables at a gate voltage lowered by the shift in the device's own polarity, which is what a series gate source does in ngspice.
+
+Parallel transistors on the same four nets, with the same table and the same shift in every circuit of the batch, are merged into one with a multiplier. Drain and source are put in one order before the comparison, because the tables read a device with its drain below its source as the same device exchanged. Transistors whose shifts differ anywhere in the batch stay apart (design review DR-3). A batch is a set of circuits of one topology that differ only in their shifts. They advance on one time grid and their Newton systems are solved together.
+
+## 3 Time steps
+
+The step follows the local truncation error of the free nodes' charges, estimated as h^3/12 times the third derivative of each charge from divided differences over the last four time points. Its bound is 0.1 % of the charge plus 1e-18 C. A step over its bound is repeated with a shorter step, and the next step grows by at most a factor of 2. The step stops at every corner of a source, and the charge history starts again there. A step whose Newton iteration fails within 50 iterations is quartered, at most 10 times, and then the run stops with an error. A run stops after 200,000 accepted steps. The caller also gives a largest step.
+
+## 4 Operating point
+
+The transient starts from the DC operating point at time 0, found by Newton iteration on the currents alone. When that fails within its count, the sources are stepped up from zero in 16 equal fractions, each solved from the last. A fraction that fails stops the run with an error.
+
+## 5 Measurement
+
+`solver.arc_waveforms` builds the cell's circuit from the kit's subcircuit, with the supplies, side inputs, input ramp and load of a row deck (characterisation document, section 1). It returns the time, input, output and input-source current as the columns that `wrdata` writes, so that `characterise.measure_point` reads the solver's waveforms with the same thresholds and the same linear interpolation between time points as ngspice's. The input-source current is carried by the trapezoidal rule from the change of the input node's charge.
+
+## 6 Unseen points
+
+`tests/cases/unseen_points.toml` lists 72 points, written by `tests/cases/make_unseen_points.py`. They cover the eight arcs of the five combinational cells at 0.66, 0.83 and 1.80 V and at -40, 25 and 125 C. Each slew and load is the geometric mean of two neighbouring index points of its arc, so it lies off the kit's index and off the midpoints that refinement adds. CI runs the fixed subset of 30 points that the list marks, all at -40 and 25 C, where CI builds tables. The main job runs the whole list with `ucpathage unseen --set main --benchmark`.
+
+For each point ngspice first finds the hold at which both output edges settle, doubling it from 1 ns, and then runs the row deck once more with a largest step of the window over 20,000. The solver runs the same stimulus and hold with a largest step of the window over 2,000 and its own step control. The reference steps ten times finer because the row deck's window over 2,000 is too coarse at 0.66 V. There one edge can take hundreds of times longer than the other. At lpflow_isobufsrc_4 SLEEP, 0.66 V and -40 C the falling slew came out 3.98 ns at window/2000 and 3.78 ns at window/20000, and the solver gave 3.77 ns. Both figures are from development runs of that point on a scratch build, which were not kept.
+
+Each point's delays and slews of both edges must agree within 5 % or 2 ps, whichever is larger. A miss fails `ucpathage unseen` and so CI. `reports/solver_accuracy.md` gives every point of the main job's list with its worst figure, and the benchmark of section 7.
+
+## 7 Benchmark
+
+The benchmark runs 100 samples of lpflow_clkinvkapwr_8 A at tt_025C_1v80, at the middle slew and load of its index, with a threshold shift on every transistor drawn from a normal distribution of 20 mV from a fixed seed. The same samples run as one solver batch and as 100 ngspice decks with series gate sources from `kit.shifted_text`, one after another on one thread in one run. The solver steps by its truncation error with a largest step of the window over 200, as a Monte Carlo batch would, while each deck keeps the row deck's window over 2,000. The report gives both times, their ratio and the worst error of a sample against its deck. Plain numpy met the aim of ten times faster per sample in that run, so the lookup kernel is not compiled with numba.
+
+## 8 Tests
+
+`tests/test_solver.py` holds the solver to exact answers and to ngspice. A linear RC circuit driven by a 10 ps ramp follows the exact response within 1 mV. A capacitor divider keeps the charge of its two capacitors equal at every time point, and the charge that its source delivers equals the series charge. A linear circuit converges in a limit of two Newton iterations and fails at one.
+
+Two tests compare the solver with ngspice on lpflow_clkinvkapwr_8 at 25 C, with the middle index slew of 0.1 ns and a load of 0.01 pF. The table below gives their figures from `pytest -s tests/test_solver.py` at commit 78d6f26. The second test draws a shift for each of the eight parallel NMOS from a normal distribution of 55.4 mV with a fixed seed, and runs ngspice with eight series gate sources at 0.60 V (design review DR-3). The same test shows that one merged device at the mean shift misses the falling delay by more than the bound.
+
+| test | figure | ngspice | solver | share of the bound |
+|---|---|---|---|---|
+| 1.80 V, no shift | rise delay | 50.16 ps | 49.98 ps | 7.1 % |
+| 1.80 V, no shift | fall delay | 40.31 ps | 40.23 ps | 3.9 % |
+| 0.60 V, eight shifts | rise delay | 34.2792 ns | 34.2897 ns | 0.6 % |
+| 0.60 V, eight shifts | fall delay | 7.8193 ns | 7.8155 ns | 1.0 % |
