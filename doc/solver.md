@@ -6,7 +6,7 @@
 
     Q(v') - Q(v) + h/2 (I(v') + I(v)) = 0
 
-for the free node voltages v'. Newton iteration solves it with the analytic Jacobian C(v') + h/2 G(v'), where C and G are the derivatives of the node charges and currents that the device tables return. One update moves no node by more than 0.3 V, and an iterate is kept within 0.15 V of the fixed voltages. A step has converged when the next update is below 1 uV. That last update is not applied, so the stored currents and charges belong to the stored voltages.
+for the free node voltages v'. Newton iteration solves it with the analytic Jacobian C(v') + h/2 G(v'), where C and G are the derivatives of the node charges and currents that the device tables return. One update moves no node by more than 0.3 V, and an iterate is kept within the kick of 0.6 V beyond the fixed voltages that the device grid holds (device tables document, section 2). A step has converged when the next update is below 1 uV. That last update is not applied, so the stored currents and charges belong to the stored voltages.
 
 ## 2 Devices
 
@@ -42,7 +42,7 @@ The benchmark runs 100 samples of lpflow_clkinvkapwr_8 A at tt_025C_1v80, at the
 
 `tests/test_solver.py` holds the solver to exact answers and to ngspice. A linear RC circuit driven by a 10 ps ramp follows the exact response within 1 mV. A capacitor divider keeps the charge of its two capacitors equal at every time point, and the charge that its source delivers equals the series charge. A linear circuit converges in a limit of two Newton iterations and fails at one.
 
-Two tests compare the solver with ngspice on lpflow_clkinvkapwr_8 at 25 C, with the middle index slew of 0.1 ns and a load of 0.01 pF. The table below gives their figures from `pytest -s tests/test_solver.py` at commit 78d6f26. The second test draws a shift for each of the eight parallel NMOS from a normal distribution of 55.4 mV with a fixed seed, and runs ngspice with eight series gate sources at 0.60 V (design review DR-3). The same test shows that one merged device at the mean shift misses the falling delay by more than the bound.
+Two tests compare the solver with ngspice on lpflow_clkinvkapwr_8 at 25 C, with the middle index slew of 0.1 ns and a load of 0.01 pF. The table below gives their figures from `pytest -s tests/test_solver.py` at commit f547f6a. The second test draws a shift for each of the eight parallel NMOS from a normal distribution of 55.4 mV with a fixed seed, and runs ngspice with eight series gate sources at 0.60 V (design review DR-3). The same test shows that one merged device at the mean shift misses the falling delay by more than the bound.
 
 | test | figure | ngspice | solver | share of the bound |
 |---|---|---|---|---|
