@@ -212,9 +212,10 @@ as follows.
        were development runs whose decks were not kept.
      - high
      - Every node may sit 0.6 V beyond a rail, so Vds and Vgs reach the
-       highest supply plus 1.2 V and Vbs 0.6 V of forward bias (device tables
-       document, section 2), and the solver keeps its Newton iterates within
-       the same margin.
+       highest supply plus 1.2 V and Vbs 0.7 V of forward bias, with finer
+       steps where the junctions conduct, and the drain current is reduced
+       by the drain junction's own curve (device tables document, sections 2
+       and 5). The solver keeps its Newton iterates within the same margin.
      - The playback holds points at biases that only a kicked node reaches.
        The unseen points at 0.66 V and the smallest loads of their arcs run
        in CI.

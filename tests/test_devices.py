@@ -57,7 +57,9 @@ def smooth_arrays(grid):
 
 def smooth_curves():
     volts = np.linspace(-2.3, 1.98, 41)
-    return {"overlap": (volts, 1e-16 * volts), "junction": (volts, 2e-16 * np.tanh(volts))}
+    diode = np.linspace(-6.0, 0.7, 1341)
+    return {"overlap": (volts, 1e-16 * volts), "junction": (volts, 2e-16 * np.tanh(volts)),
+            "diode": (diode, 1e-12 * diode + 1e-17 * np.expm1(diode / 0.0257))}
 
 
 def smooth_table():
@@ -127,7 +129,7 @@ def test_standard_grid_vds_axis():
 @pytest.mark.parametrize("name, low, high", [
     ("vds",  0.0,  3.0),
     ("vgs", -3.0,  3.0),
-    ("vbs", -2.4,  0.6),
+    ("vbs", -2.4,  0.7),
 ])
 def test_standard_grid_axis(name, low, high):
     grid = Grid.standard(VMAX)
@@ -474,7 +476,7 @@ def test_packaged_points():
     ((0.612, 0.0021, -0.3),   "vbs = -0.3 lies on a grid node"),
     ((0.612, 0.025,  -0.013), "vds = 0.025 lies on a grid node"),
     ((3.1,   0.0021, -0.013), "vgs = 3.1 lies outside the grid"),
-    ((0.612, 0.0021,  0.65),  "vbs = 0.65 lies outside the grid"),
+    ((0.612, 0.0021,  0.72),  "vbs = 0.72 lies outside the grid"),
     ((0.612, 3.05,   -0.013), "vds = 3.05 lies outside the grid"),
 ])
 def test_off_grid_check_fails(point, message):

@@ -105,3 +105,28 @@ def test_broken_table_raises(tmp_path, case):
 def test_missing_table_raises(tmp_path):
     with pytest.raises(NgspiceError):
         ngspice.read_table(tmp_path / "absent.dat")
+
+
+# ---------------------------------------------------------------------------
+# Pool
+# ---------------------------------------------------------------------------
+
+def square_unless_three(value):
+    if value == 3:
+        raise ValueError("three is refused")
+    return value * value
+
+
+def no_setup():
+    pass
+
+
+def test_pool_gives_each_result_with_its_position():
+    found = dict(ngspice.in_pool(square_unless_three, [5, 1, 2], 2, no_setup, ()))
+    assert found == {0: 25, 1: 1, 2: 4}
+
+
+def test_pool_error_names_the_failing_position():
+    with pytest.raises(ngspice.PoolError, match="three is refused") as caught:
+        list(ngspice.in_pool(square_unless_three, [1, 3], 1, no_setup, ()))
+    assert caught.value.position == 1

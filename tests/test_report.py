@@ -185,7 +185,7 @@ def test_device_tables_report_lists_grid_steps():
 
     assert "| Vds | 0.000 | 3.000 | 5, 25, 50 | 85 |" in text
     assert "| Vgs | -3.000 | 3.000 | 25, 50 | 161 |" in text
-    assert "| Vbs | -2.400 | 0.600 | 25, 50 | 93 |" in text
+    assert "| Vbs | -2.400 | 0.700 | 6.25, 12.5, 25, 50 | 121 |" in text
 
 
 # ---------------------------------------------------------------------------

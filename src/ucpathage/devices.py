@@ -17,21 +17,34 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
-from .interpolate import Axis, GridError, Stack, from_asinh, to_asinh
+from .interpolate import Axis, GridError, Stack, Table, from_asinh, to_asinh
 
 
 # A cell's output kicks past its rails through its gate-drain charge when its load is small,
 # by up to 0.52 V measured, so every node may sit KICK beyond a rail (design review DR-12).
 KICK = 0.6                # V
+
+# Vbs reaches a tenth of a volt past the kick. Its steps halve above 0.2 V and again in the
+# last 50 mV, where the forward-biased junction bends the currents and charges most.
+BODY_MARGIN = 0.1         # V
+FORWARD_START = 0.2       # V
+FORWARD_STEP = 0.0125     # V
+TOP_SPAN = 0.05           # V
+TOP_STEP = 0.00625        # V
 FINE_STEP = 0.025         # V, at or below FINE_LIMIT in magnitude
 FINE_LIMIT = 1.0
 ORIGIN_STEP = 0.005       # V of the Vds steps up to ORIGIN_SPAN, where the current bends on the Vt scale
 ORIGIN_SPAN = 0.025
 COARSE_STEP = 0.05        # V above FINE_LIMIT, set by the playback
 CURRENT_SCALE = 1e-12     # A, the I0 of asinh(I / I0)
+
+# The bulk current changes sign where a forward-biased junction overtakes impact ionisation,
+# and asinh of it is steep there at 1 pA, so it is read nearly linearly below 10 uA.
+BULK_SCALE = 1e-5         # A
+DIODE_STEP = 0.005        # V of the drain-junction sweep
 RAMP_RATE = 1e9           # V/s of the overlap and junction ramps
 RAMP_STEP = 2e-12         # s, largest step of those ramps
-TABLE_FORMAT = 1          # part of the cache key, raised when the stored arrays change
+TABLE_FORMAT = 2          # part of the cache key, raised when the stored arrays change
 NODE_TOLERANCE = 1e-6     # V between a row's bias and its grid node
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
@@ -143,12 +156,16 @@ class Grid:
 
     @classmethod
     def standard(cls, vmax, coarse_step=COARSE_STEP):
-        """Vds to vmax, Vgs within vmax and Vbs from a kick below the source's highest level to a kick above."""
+        """Vds to vmax, Vgs within vmax, and Vbs from a kick below the highest source level to past a kick above."""
         origin = Segment(0.0, ORIGIN_SPAN - ORIGIN_STEP, int(round(ORIGIN_SPAN / ORIGIN_STEP)) - 1)
         rest = axis_segments(ORIGIN_SPAN, vmax, coarse_step=coarse_step)
+        top = KICK + BODY_MARGIN
+        forward = (Segment(FORWARD_START + FORWARD_STEP, top - TOP_SPAN,
+                           int(round((top - TOP_SPAN - FORWARD_START) / FORWARD_STEP)) - 1),
+                   Segment(top - TOP_SPAN + TOP_STEP, top, int(round(TOP_SPAN / TOP_STEP)) - 1))
         return cls((origin,) + rest,
                    axis_segments(-vmax, vmax, coarse_step=coarse_step),
-                   axis_segments(-(vmax - KICK), KICK, coarse_step=coarse_step))
+                   axis_segments(-(vmax - KICK), FORWARD_START, coarse_step=coarse_step) + forward)
 
     def nodes(self, name):
         return np.concatenate([segment.nodes for segment in getattr(self, name)])
@@ -226,8 +243,12 @@ def columns(geometry):
 
 def sweep_runs(geometry, grid):
     _, _, stop = ramp_plan(grid)
+    low, high = diode_range(grid)
     runs = [f"tran {RAMP_STEP:.3e} {stop + 1e-9:.6e} 0 {RAMP_STEP:.3e}",
             f"wrdata ramps.txt v(g) v(b) i(vg) i(vb) @{geometry.instance}[qg] @{geometry.instance}[qb]",
+            "destroy all",
+            f"dc vb {low:.6f} {high:.6f} {DIODE_STEP:.6f}",
+            "wrdata diode.txt i(vd)",
             "destroy all"]
     wanted = " ".join(columns(geometry))
     for vbs in grid.nodes("vbs"):
@@ -239,6 +260,16 @@ def sweep_runs(geometry, grid):
                 runs.append(f"wrdata sweep.txt {wanted}")
                 runs.append("destroy all")
     return runs
+
+
+def diode_range(grid):
+    """Every bulk-to-drain voltage of the grid, on whole steps of the diode sweep."""
+    low = grid.nodes("vbs")[0] - grid.nodes("vds")[-1]
+    high = grid.nodes("vbs")[-1]
+    count = int(round((high - low) / DIODE_STEP))
+    if abs(count * DIODE_STEP - (high - low)) > 1e-9:
+        raise DeviceError(f"the diode sweep from {low} to {high} V is not a whole number of {DIODE_STEP} V steps")
+    return low, high
 
 
 def sweep_deck(geometry, temperature, grid, models, process="tt"):
@@ -456,7 +487,7 @@ def build(session, cache, folder):
 
     started = time.perf_counter()
     folder = Path(folder)
-    outputs = ("ramps.txt", "sweep.txt")
+    outputs = ("ramps.txt", "diode.txt", "sweep.txt")
     ngspice.run(deck, folder, session.name, outputs)
     seconds = time.perf_counter() - started
     source = folder / f"{session.name}.log"
@@ -465,6 +496,8 @@ def build(session, cache, folder):
                                                f"@{session.geometry.instance}[qg]",
                                                f"@{session.geometry.instance}[qb]"])
     curves = ramp_charges(ramps, session.geometry, session.grid)
+    diode = read_blocks(folder / "diode.txt", ["v-sweep", "i(vd)"])
+    curves["diode"] = (diode["v-sweep"], -diode["i(vd)"])
     data = read_blocks(folder / "sweep.txt", ["v-sweep"] + columns(session.geometry))
     arrays = terminal_charges(assemble(data, session.geometry, session.grid, source), curves, session.grid)
     for output in outputs:
@@ -486,6 +519,7 @@ def save(path, grid, arrays, curves, meta):
     np.savez(temporary, vds=grid.nodes("vds"), vgs=grid.nodes("vgs"), vbs=grid.nodes("vbs"),
              overlap_v=curves["overlap"][0], overlap_q=curves["overlap"][1],
              junction_v=curves["junction"][0], junction_q=curves["junction"][1],
+             diode_v=curves["diode"][0], diode_i=curves["diode"][1],
              meta=np.array(json.dumps(meta)), **arrays)
     os.replace(temporary, path)
 
@@ -498,7 +532,8 @@ def load(path):
             content = {name: stored[name] for name in stored.files}
     except Exception as error:
         raise DeviceError(f"cache entry {path} does not load: {error}") from error
-    wanted = ["vds", "vgs", "vbs", "overlap_v", "overlap_q", "junction_v", "junction_q", "meta", *SWEPT]
+    wanted = ["vds", "vgs", "vbs", "overlap_v", "overlap_q", "junction_v", "junction_q", "diode_v", "diode_i",
+              "meta", *SWEPT]
     missing = [name for name in wanted if name not in content]
     if missing:
         raise DeviceError(f"cache entry {path} has no {', '.join(missing)}")
@@ -506,7 +541,8 @@ def load(path):
         meta = json.loads(str(content["meta"]))
         geometry = Geometry(meta["model"], float(meta["width_um"]), float(meta["length_um"]))
         curves = {"overlap": (content["overlap_v"], content["overlap_q"]),
-                  "junction": (content["junction_v"], content["junction_q"])}
+                  "junction": (content["junction_v"], content["junction_q"]),
+                  "diode": (content["diode_v"], content["diode_i"])}
         return DeviceTable(geometry, float(meta["temperature"]),
                            (content["vbs"], content["vgs"], content["vds"]),
                            {name: content[name] for name in SWEPT}, curves, meta)
@@ -536,9 +572,12 @@ VOLUME = ("id_reduced", "ib", *CHARGES, "vdsat")
 class DeviceTable:
     """Terminal currents and charges of one geometry at one temperature, in device polarity.
 
-    The drain current is tabulated as asinh of (Id - Id(Vds = 0)) / (1 - exp(-Vds / Vt)),
-    which stays smooth through the first Vds interval where asinh(Id) alone does not.
-    Its value at Vds = 0 is extrapolated from the swept current above it.
+    The drain current less its junction term J is tabulated as asinh of that difference over
+    1 - exp(-Vds / Vt), which stays smooth through the first Vds interval where asinh(Id)
+    alone does not. J is the current at Vds = 0, moved along the drain junction's own curve
+    D to the bulk-drain voltage, J = Id(Vds = 0) - D(Vbs) + D(Vbs - Vds). A forward-biased
+    drain junction thus never cancels against the channel current. The reduced value at
+    Vds = 0 is extrapolated from the swept current above it.
     """
 
     def __init__(self, geometry, temperature, axes, arrays, curves, meta=None):
@@ -557,13 +596,21 @@ class DeviceTable:
         self.arrays = {name: np.asarray(arrays[name], dtype=float) for name in SWEPT}
         self.vt = thermal_voltage(temperature)
 
+        volts, diode = (np.asarray(a, dtype=float) for a in curves["diode"])
+        self.diode_axis = Axis("vbd", volts)
+        self.diode = to_asinh(diode, CURRENT_SCALE)
+        diode_table = Table([self.diode_axis], self.diode)
+        at_source = from_asinh(diode_table(vbs)[0], CURRENT_SCALE)[0]
+        at_drain = from_asinh(diode_table(vbs[:, None] - vds[None, :])[0], CURRENT_SCALE)[0]
+
         current = self.arrays["id"]
         self.zero_bias = current[:, :, 0]
+        junction = self.zero_bias[:, :, None] - at_source[:, None, None] + at_drain[:, None, :]
         divisor = -np.expm1(-vds[1:] / self.vt)
         reduced = np.empty_like(current)
-        reduced[:, :, 1:] = (current[:, :, 1:] - self.zero_bias[:, :, None]) / divisor
-        reduced[:, :, 0] = (current[:, :, 1:4] - self.zero_bias[:, :, None]) @ zero_bias_weights(vds, self.vt)
-        prepared = {"id_reduced": to_asinh(reduced, CURRENT_SCALE), "ib": to_asinh(self.arrays["ib"], CURRENT_SCALE)}
+        reduced[:, :, 1:] = (current[:, :, 1:] - junction[:, :, 1:]) / divisor
+        reduced[:, :, 0] = (current[:, :, 1:4] - junction[:, :, 1:4]) @ zero_bias_weights(vds, self.vt)
+        prepared = {"id_reduced": to_asinh(reduced, CURRENT_SCALE), "ib": to_asinh(self.arrays["ib"], BULK_SCALE)}
         prepared.update({name: self.arrays[name] for name in (*CHARGES, "vdsat")})
         self.volume = np.stack([prepared[name] for name in VOLUME], axis=-1)
         self._set = None
@@ -593,8 +640,13 @@ class DeviceSet:
             if any(not np.array_equal(a.nodes, b.nodes) for a, b in zip(first, table.axes)):
                 raise DeviceError(f"{table.geometry.name} at {table.temperature:g} C has another grid")
         self.tables = list(tables)
+        diode = tables[0].diode_axis
+        for table in tables[1:]:
+            if not np.array_equal(diode.nodes, table.diode_axis.nodes):
+                raise DeviceError(f"{table.geometry.name} at {table.temperature:g} C has another diode sweep")
         self.volume = Stack(first, np.stack([table.volume for table in tables]))
         self.plane = Stack(first[:2], np.stack([table.zero_bias[..., None] for table in tables]))
+        self.diode = Stack([diode], np.stack([table.diode[:, None] for table in tables]))
         self.vt = np.array([table.vt for table in tables])
 
     def lookup(self, index, vgs, vds, vbs):
@@ -609,18 +661,28 @@ class DeviceSet:
         columns = {name: number for number, name in enumerate(VOLUME)}
         result = {}
 
+        # junction term J = Id(Vds = 0) - D(Vbs) + D(Vbs - Vds)
+        axis = self.diode.axes[0]
+        source_side, (source_slope,) = self.diode.read(index, [axis.weights(vbs)])
+        drain_side, (drain_slope,) = self.diode.read(index, [axis.weights(vbs - vds)])
+        source_current, source_scale = from_asinh(source_side[:, 0], CURRENT_SCALE)
+        drain_current, drain_scale = from_asinh(drain_side[:, 0], CURRENT_SCALE)
+        source_slope = source_scale * source_slope[:, 0]
+        drain_slope = drain_scale * drain_slope[:, 0]
+        junction = zero[:, 0] - source_current + drain_current
+
         vt = self.vt[index]
         reduced = columns["id_reduced"]
         current, slope = from_asinh(value[:, reduced], CURRENT_SCALE)
         factor = -np.expm1(-vds / vt)
         factor_ds = np.exp(-vds / vt) / vt
-        result["id"] = (zero[:, 0] + current * factor,
+        result["id"] = (junction + current * factor,
                         [z_gs[:, 0] + slope * d_gs[:, reduced] * factor,
-                         slope * d_ds[:, reduced] * factor + current * factor_ds,
-                         z_bs[:, 0] + slope * d_bs[:, reduced] * factor])
+                         -drain_slope + slope * d_ds[:, reduced] * factor + current * factor_ds,
+                         z_bs[:, 0] - source_slope + drain_slope + slope * d_bs[:, reduced] * factor])
 
         body = columns["ib"]
-        current, slope = from_asinh(value[:, body], CURRENT_SCALE)
+        current, slope = from_asinh(value[:, body], BULK_SCALE)
         result["ib"] = (current, [slope * d_gs[:, body], slope * d_ds[:, body], slope * d_bs[:, body]])
 
         for name in (*CHARGES, "vdsat"):

@@ -18,15 +18,15 @@ special_nfet_01v8 is swept as its own kit device, from the model that the tt sec
 
 ## 2 Grid
 
-All voltages are in the device's own polarity, negated for a PMOS. Only Vds of zero or more is swept, and the grid is the same for every geometry and temperature. A cell's output kicks past its rails through its gate-drain charge when its load is small and its input fast. Run directly in ngspice at the smallest index slew and load (0.01 ns, 0.5 fF), lpflow_clkinvkapwr_8 A went 0.52 V above its supply and below ground at 0.90 V and 125 C, and 0.47 V above at 1.80 V and -40 C. Those runs were development runs whose decks were not kept. Every node may therefore sit a kick of 0.6 V beyond a rail (design review DR-12). Vmax is the highest corner supply plus two kicks, 3.0 V, and Vbs reaches from 2.4 V of reverse bias to 0.6 V of forward bias.
+All voltages are in the device's own polarity, negated for a PMOS. Only Vds of zero or more is swept, and the grid is the same for every geometry and temperature. A cell's output kicks past its rails through its gate-drain charge when its load is small and its input fast. Run directly in ngspice at the smallest index slew and load (0.01 ns, 0.5 fF), lpflow_clkinvkapwr_8 A went 0.52 V above its supply and below ground at 0.90 V and 125 C, and 0.47 V above at 1.80 V and -40 C. Those runs were development runs whose decks were not kept. Every node may therefore sit a kick of 0.6 V beyond a rail (design review DR-12). Vmax is the highest corner supply plus two kicks, 3.0 V. Vbs reaches from 2.4 V of reverse bias to 0.7 V of forward bias, a tenth of a volt past the kick. Its steps halve above 0.2 V and again in the last 50 mV, because the forward-biased junctions bend the currents and charges there. With 25 mV steps to 0.6 V the playback missed there by up to 6 times its bound in a development run.
 
 | axis | range (V) | steps |
 |---|---|---|
 | Vds | 0 to 3.0 | 5 mV to 25 mV, 25 mV to 1 V, 50 mV above |
 | Vgs | -3.0 to 3.0 | 50 mV beyond 1 V in magnitude, 25 mV within |
-| Vbs | -2.4 to 0.6 | 50 mV below -1 V, 25 mV above |
+| Vbs | -2.4 to 0.7 | 50 mV below -1 V, 25 mV to 0.2 V, 12.5 mV to 0.65 V, 6.25 mV above |
 
-This gives 85 Vds, 161 Vgs and 93 Vbs nodes, 1,272,705 points a table. The design asked for at least 1.1 times the highest supply in Vds and Vgs and for Vbs from that in reverse to 0.2 V forward, which this span holds. The negative Vgs and strong reverse body bias are needed because the latch's X5 sits at Vbs = -1.37 V and closed pass devices at negative Vgs (design review DR-2). The 5 mV steps near Vds = 0 are explained in section 5. The step above 1 V is the one that section 7 chose.
+This gives 85 Vds, 161 Vgs and 121 Vbs nodes, 1,655,885 points a table. The design asked for at least 1.1 times the highest supply in Vds and Vgs and for Vbs from that in reverse to 0.2 V forward, which this span holds. The negative Vgs and strong reverse body bias are needed because the latch's X5 sits at Vbs = -1.37 V and closed pass devices at negative Vgs (design review DR-2). The 5 mV steps near Vds = 0 are explained in section 5. The step above 1 V is the one that section 7 chose.
 
 ## 3 Sessions
 
@@ -51,13 +51,13 @@ A finished session is stored as one file under `build/cache/devices/`, named by 
 
 `src/ucpathage/interpolate.py` interpolates a table by tensor-product cubic Hermite polynomials over a window of four nodes on each axis. The slope at a node is the derivative of the parabola through it and its two neighbours, one-sided at the ends, so a quadratic in each axis is reproduced exactly. The interpolant returns its partial derivatives along each axis for the solver's Newton step. A lookup outside the grid raises and is never clamped or extrapolated.
 
-The drain current spans about seven decades, so it is interpolated as asinh of a reduced current with I0 = 1 pA. The reduced current is (Id - Id0) / (1 - exp(-Vds/Vt)), where Id0 is the current at Vds = 0 (junction leakage and gmin), which a two-axis table of Vgs and Vbs holds. The divisor takes out the subthreshold dependence on Vds, which asinh of the current alone cannot follow through the first interval (second review, case 1). At Vds = 0 the reduced value comes from a fit of A (1 - exp(-Vds/Vt)) + B Vds + C Vds^2 to the first three nodes above zero, whose limit is A + B Vt. Near threshold the reduced current still bends within the first 25 mV on the scale of Vt, which 25 mV steps could not follow. The 5 mV steps there bring the playback points below 25 mV within a few percent of their bound. The bulk current is interpolated as asinh of itself, and the charges and Vdsat directly.
+The drain current spans about seven decades, so it is interpolated as asinh of a reduced current with I0 = 1 pA. The reduced current is (Id - J) / (1 - exp(-Vds/Vt)). J is the junction term Id0(Vgs, Vbs) - D(Vbs) + D(Vbs - Vds), where Id0 is the current at Vds = 0 (junction leakage and gmin), which a two-axis table of Vgs and Vbs holds. D is the drain junction's current as a function of its own voltage, from a `dc` sweep of the bulk with the other terminals at 0 in the same session. J equals Id0 at Vds = 0 and follows the drain junction as Vds grows, so a forward-biased drain junction never cancels against the channel current in the difference. The divisor takes out the subthreshold dependence on Vds, which asinh of the current alone cannot follow through the first interval (second review, case 1). At Vds = 0 the reduced value comes from a fit of A (1 - exp(-Vds/Vt)) + B Vds + C Vds^2 to the first three nodes above zero, whose limit is A + B Vt. Near threshold the reduced current still bends within the first 25 mV on the scale of Vt, which 25 mV steps could not follow. The 5 mV steps there bring the playback points below 25 mV within a few percent of their bound. The bulk current changes sign where a forward-biased junction overtakes impact ionisation, so it is interpolated as asinh of itself over 10 uA, which is nearly linear where the sign changes. The charges and Vdsat are interpolated directly.
 
 A device whose drain lies below its source is read with the terminals exchanged, at Vgs - Vds, -Vds and Vbs - Vds. Its drain current is then the negated sum of the table's drain and bulk currents, and the drain and source charges trade places. The gradients follow by the chain rule.
 
 ## 6 Playback
 
-Each run plays every table back in ngspice. `src/ucpathage/playback.toml` lists 34 bias points, and `devices.check_off_grid` refuses a point that lies on a node or outside the grid of any axis as the table reads it. The points include points in the first Vds interval below 5 mV, in the last interval of each axis, at Vbs = -1.37 V, at negative Vgs, with Vds below zero, and at biases that only a kicked node reaches. A second deck from the same template runs an operating point at each. The drain and bulk currents must agree within 1 % or 1 pA and each terminal charge within 1 % or 0.01 fC, whichever is larger. The overlap and junction parts of the reference charge come from the same session's curves, so the playback checks the three-axis interpolation of the whole charge and leaves the curves to the transient check of section 8.
+Each run plays every table back in ngspice. `src/ucpathage/playback.toml` lists 35 bias points, and `devices.check_off_grid` refuses a point that lies on a node or outside the grid of any axis as the table reads it. The points include points in the first Vds interval below 5 mV, in the last interval of each axis, at Vbs = -1.37 V, at negative Vgs, with Vds below zero, and at biases that only a kicked node reaches. A second deck from the same template runs an operating point at each. The drain and bulk currents must agree within 1 % or 1 pA and each terminal charge within 1 % or 0.01 fC, whichever is larger. The overlap and junction parts of the reference charge come from the same session's curves, so the playback checks the three-axis interpolation of the whole charge and leaves the curves to the transient check of section 8.
 
 ngspice reports the intrinsic charges of a reversed device with drain and source in reversed roles, and the reference swaps them back. A miss fails `ucpathage tables` and so CI. `reports/device_tables.md` gives each table's worst point and the time of every session.
 
