@@ -212,9 +212,22 @@ def test_solver_accuracy_report_rows_and_result():
                and "40.0 %" in line and line.endswith("| pass | 5.0 | 2.0 |") for line in lines)
     assert any(line.startswith("| lpflow_isobufsrc_4 |") and "fall delay" in line and "150.0 %" in line
                and "| miss |" in line for line in lines)
-    assert ("The worst of the 8 figures is the fall delay of lpflow_isobufsrc_4 A, at 150.0 % of its bound. "
-            "1 figures miss the bound.") in text
+    assert ("The worst of the 8 judged figures is the fall delay of lpflow_isobufsrc_4 A, at 150.0 % of its "
+            "bound. 1 figures miss the bound.") in text
     assert "## 3 Benchmark" not in text
+    assert "could not be judged" not in text
+
+
+def test_solver_accuracy_report_lists_points_not_judged():
+    failure = {"point": unseen_record("lpflow_isobufsrc_16", [0.0] * 4)["point"], "label": "lpflow_isobufsrc_16 A",
+               "errors": {}, "failure": "solver: a device left its table"}
+    records = [failure, unseen_record("lpflow_clkinvkapwr_8", [0.1, 0.2, 0.4, 0.3])]
+    text = report.render_solver_accuracy(records, "ucpathage unseen --set ci", "abc123")
+
+    assert "| lpflow_isobufsrc_16 | A | 0.66 | -40 | 0.015 | 0.0147 | not judged | | | | miss | | |" in text
+    assert "The worst of the 4 judged figures is the rise slew of lpflow_clkinvkapwr_8 A" in text
+    assert "1 points could not be judged, and each counts as a miss." in text
+    assert "| lpflow_isobufsrc_16 A | solver: a device left its table |" in text
 
 
 def test_benchmark_ratio_against_hand_value():

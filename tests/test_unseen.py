@@ -106,3 +106,12 @@ def test_worst_picks_the_largest_share_in_both_orders():
 def test_worst_of_nothing_fails():
     with pytest.raises(UnseenError):
         unseen.worst([])
+    with pytest.raises(UnseenError):
+        unseen.worst([{"label": "x", "errors": {}, "failure": "solver: no table"}])
+
+
+def test_worst_passes_over_points_not_judged():
+    judged = record("judged", [0.1, 0.2, 0.3, 0.4])
+    failure = {"label": "failed", "errors": {}, "failure": "ngspice: not settled"}
+    for records in ([judged, failure], [failure, judged]):
+        assert unseen.worst(records)[0]["label"] == "judged"

@@ -126,6 +126,7 @@ def unseen_points(arguments):
 
     misses = [f"{record['label']} {name} ({100 * entry['share']:.0f} % of the bound)"
               for record in records for name, entry in record["errors"].items() if entry["share"] > 1]
+    misses += [f"{record['label']} ({record['failure']})" for record in records if record.get("failure")]
     if misses:
         raise SystemExit("solver missed at " + "; ".join(misses))
 

@@ -315,6 +315,8 @@ def solver_accuracy_report(records, command, out, benchmark=None, revision=None)
 def render_solver_accuracy(records, command, revision, benchmark=None):
     from .unseen import QUANTITIES, worst
 
+    if not records:
+        raise ReportError("no unseen point was run")
     top, quantity = worst(records)
     lines = [
         "# Solver accuracy at unseen points",
@@ -334,24 +336,34 @@ def render_solver_accuracy(records, command, revision, benchmark=None):
     ]
     for record in records:
         point = record["point"]
+        head = (f"| {point['cell'].removeprefix('sky130_fd_sc_hd__')} | {point['related']} | {point['supply']:.2f} | "
+                f"{point['temperature']:g} | {point['slew']:g} | {point['load']:g} |")
+        if record.get("failure"):
+            lines.append(f"{head} not judged | | | | miss | | |")
+            continue
         name = max(QUANTITIES, key=lambda q: record["errors"][q]["share"])
         entry = record["errors"][name]
         lines.append(
-            f"| {point['cell'].removeprefix('sky130_fd_sc_hd__')} | {point['related']} | {point['supply']:.2f} | "
-            f"{point['temperature']:g} | {point['slew']:g} | {point['load']:g} | {QUANTITY_TITLES[name]} | "
+            f"{head} {QUANTITY_TITLES[name]} | "
             f"{engineering(entry['ngspice'], 's')} | {engineering(entry['solver'], 's', entry['ngspice'])} | "
             f"{100 * entry['share']:.1f} % | {'pass' if entry['share'] <= 1 else 'miss'} | "
             f"{record['solver_seconds']:.1f} | {record['ngspice_seconds']:.1f} |")
 
-    misses = sum(1 for record in records for q in QUANTITIES if record["errors"][q]["share"] > 1)
+    judged = [record for record in records if not record.get("failure")]
+    failures = [record for record in records if record.get("failure")]
+    misses = sum(1 for record in judged for q in QUANTITIES if record["errors"][q]["share"] > 1)
     lines += [
         "",
         "## 2 Result",
         "",
-        f"The worst of the {len(records) * len(QUANTITIES)} figures is the {QUANTITY_TITLES[quantity]} of "
+        f"The worst of the {len(judged) * len(QUANTITIES)} judged figures is the {QUANTITY_TITLES[quantity]} of "
         f"{top['label']}, at {100 * top['errors'][quantity]['share']:.1f} % of its bound. "
-        + (f"{misses} figures miss the bound." if misses else "No figure misses the bound."),
+        + (f"{misses} figures miss the bound." if misses else "No judged figure misses the bound."),
     ]
+    if failures:
+        lines += ["", f"{len(failures)} points could not be judged, and each counts as a miss.", "",
+                  "| point | reason |", "|---|---|"]
+        lines += [f"| {record['label']} | {record['failure']} |" for record in failures]
     if benchmark:
         lines += ["", "## 3 Benchmark", "", render_benchmark(benchmark)]
     return "\n".join(lines) + "\n"

@@ -18,6 +18,10 @@ QUANTITIES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
 FIRST_HOLD = 1e-9          # s, doubled until every output settles
 HOLD_DOUBLINGS = 20
 
+# Both engines run at twice the hold at which ngspice settled. At that hold itself a slow tail
+# at 0.66 V and -40 C sat 0.1 mV inside the 1 % band in ngspice and 0.1 mV outside in the solver.
+HOLD_MARGIN = 2.0
+
 # The reference steps ten times finer than a row deck. At 0.66 V one edge can be hundreds of
 # times slower than the other, and a window/2000 step then moves the fast edge's slew by 5 %.
 REFERENCE_STEPS = 20_000
@@ -105,19 +109,25 @@ def run_point(point):
               f"unseen_{os.getpid()}", header.time_scale, header.capacitance_scale)
 
     started = time.perf_counter()
-    _, holds = characterise.settle_row(row, retries=HOLD_DOUBLINGS)
-    hold = holds[0]
-    fine = Row(**{**row.__dict__, "holds": [hold], "steps": REFERENCE_STEPS})
-    reference = characterise.simulate_row(fine, retries=0)[0]
+    try:
+        _, holds = characterise.settle_row(row, retries=HOLD_DOUBLINGS)
+        hold = HOLD_MARGIN * holds[0]
+        fine = Row(**{**row.__dict__, "holds": [hold], "steps": REFERENCE_STEPS})
+        reference = characterise.simulate_row(fine, retries=0)[0]
+    except (characterise.CharacteriseError, ngspice.NgspiceError) as error:
+        return failed(point, f"ngspice: {error}")
     ngspice_seconds = time.perf_counter() - started
 
     device_set, index = _device_set(kit, point.temperature)
     started = time.perf_counter()
-    waveforms, run = solver.arc_waveforms(row, hold, kit, device_set, index)
-    result = characterise.measure_point(waveforms[0], row, hold)
+    try:
+        waveforms, run = solver.arc_waveforms(row, hold, kit, device_set, index)
+        result = characterise.measure_point(waveforms[0], row, hold)
+    except (solver.SolverError, characterise.CharacteriseError) as error:
+        return failed(point, f"solver: {error}")
     solver_seconds = time.perf_counter() - started
     if result is None:
-        raise UnseenError(f"{point.label}: the solver's output has not settled in ngspice's hold")
+        return failed(point, "solver: the output has not settled in the hold at which ngspice's has")
 
     errors = {}
     for name in QUANTITIES:
@@ -129,14 +139,21 @@ def run_point(point):
             "newton_iterations": run.newton_iterations}
 
 
+def failed(point, reason):
+    """A point that could not be judged, which counts as a miss."""
+    return {"point": point.__dict__, "label": point.label, "errors": {}, "failure": reason}
+
+
 # ---------------------------------------------------------------------------
 # Every point of a set
 # ---------------------------------------------------------------------------
 
 def worst(records):
-    if not records:
-        raise UnseenError("no unseen point was run")
-    return max(((record, name) for record in records for name in QUANTITIES),
+    """The judged record and figure with the largest share of the bound."""
+    judged = [record for record in records if not record.get("failure")]
+    if not judged:
+        raise UnseenError("no unseen point was judged")
+    return max(((record, name) for record in judged for name in QUANTITIES),
                key=lambda pair: pair[0]["errors"][pair[1]]["share"])
 
 
@@ -146,6 +163,9 @@ def run_points(points, cache, folder, jobs, supplies, log=print):
         pool = ngspice.in_pool(run_point, points, jobs, _start_worker, (folder, cache, supplies))
         for done, (number, record) in enumerate(pool, 1):
             records[number] = record
+            if record.get("failure"):
+                log(f"unseen {done}/{len(points)}: {record['label']} failed, {record['failure']}")
+                continue
             top = max(record["errors"].values(), key=lambda entry: entry["share"])
             log(f"unseen {done}/{len(points)}: {record['label']}, worst {100 * top['share']:.0f} % of the bound, "
                 f"solver {record['solver_seconds']:.1f} s, ngspice {record['ngspice_seconds']:.1f} s")
