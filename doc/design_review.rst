@@ -192,7 +192,7 @@ as follows.
        drain and source charges of a reversed device in reversed roles. Tables
        of those charges alone miss 31 % of the gate charge swing of
        nfet_01v8 at W = 0.42 um along a transient path (``pytest -s
-       tests/test_device_sessions.py`` at commit 4060080).
+       tests/test_device_sessions.py`` at commits 4060080 and a442177).
      - high
      - Each session measures the overlap and junction charges by integrating
        the gate and bulk currents over voltage ramps, and the tables hold

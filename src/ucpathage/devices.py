@@ -630,9 +630,13 @@ class DeviceTable:
 
 
 class DeviceSet:
-    """Tables of one grid read together, each point from the table its index names."""
+    """Tables of one grid read together, each point from the table its index names.
 
-    def __init__(self, tables):
+    With release, each table gives up its own arrays once they are stacked, and the stack is
+    kept in single precision, since seven tables in double precision fill 0.7 GB a copy.
+    """
+
+    def __init__(self, tables, release=False):
         if not tables:
             raise DeviceError("a device set needs a table")
         first = tables[0].axes
@@ -644,10 +648,17 @@ class DeviceSet:
         for table in tables[1:]:
             if not np.array_equal(diode.nodes, table.diode_axis.nodes):
                 raise DeviceError(f"{table.geometry.name} at {table.temperature:g} C has another diode sweep")
-        self.volume = Stack(first, np.stack([table.volume for table in tables]))
+        # released sets serve the solver, whose 5 % bound leaves room for single precision
+        self.volume = Stack(first, np.stack([table.volume for table in tables]),
+                            dtype=np.float32 if release else float)
         self.plane = Stack(first[:2], np.stack([table.zero_bias[..., None] for table in tables]))
         self.diode = Stack([diode], np.stack([table.diode[:, None] for table in tables]))
         self.vt = np.array([table.vt for table in tables])
+        if release:
+            for table in tables:
+                table.volume = None
+                table.arrays = None
+                table.zero_bias = None
 
     def lookup(self, index, vgs, vds, vbs):
         vgs, vds, vbs = np.broadcast_arrays(*(np.atleast_1d(np.asarray(v, dtype=float)) for v in (vgs, vds, vbs)))
@@ -891,5 +902,10 @@ def load_set(geometries, temperature, models, cache, grid, process="tt"):
         if not path.exists():
             raise DeviceError(f"no table of {geometry.label} at {temperature:g} C in {cache}; "
                               f"run ucpathage tables for a set with this temperature")
-        tables.append(load(path))
-    return DeviceSet(tables)
+        table = load(path)
+
+        # drop what the set does not read before the next table loads
+        table.arrays = None
+        table.volume = table.volume.astype(np.float32)
+        tables.append(table)
+    return DeviceSet(tables, release=True)

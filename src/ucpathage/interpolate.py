@@ -112,9 +112,9 @@ class Stack:
     values has the shape (tables, *grid, quantities); the last grid axis varies fastest.
     """
 
-    def __init__(self, axes, values):
+    def __init__(self, axes, values, dtype=float):
         self.axes = list(axes)
-        values = np.asarray(values, dtype=float)
+        values = np.asarray(values, dtype=dtype)
         shape = tuple(len(axis.nodes) for axis in self.axes)
         if not 1 <= len(shape) <= 3:
             raise GridError("tables have one to three axes")
@@ -155,14 +155,14 @@ class Stack:
         dimensions = len(self.axes)
         weights = [np.ascontiguousarray(w.T) for w in weights]
         slopes = [np.ascontiguousarray(d.T) for d in slopes]
-        rows = np.empty((dimensions + 1, STENCIL ** dimensions, count))
+        rows = np.empty((dimensions + 1, STENCIL ** dimensions, count), dtype=self.values.dtype)
         for row in range(dimensions + 1):
             product = slopes[0] if row == 1 else weights[0]
             for axis in range(1, dimensions):
                 factor = slopes[axis] if row == axis + 1 else weights[axis]
                 product = (product[:, None, :] * factor[None, :, :]).reshape(-1, count)
             rows[row] = product
-        combined = np.matmul(rows.transpose(2, 0, 1), block)
+        combined = np.matmul(rows.transpose(2, 0, 1), block).astype(float)
         return combined[:, 0], [combined[:, 1 + axis] for axis in range(dimensions)]
 
 

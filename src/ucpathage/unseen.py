@@ -84,7 +84,9 @@ def _start_worker(folder, cache, supplies):
 
 
 def _device_set(kit, temperature):
+    """The device set of one temperature, the only one a worker keeps."""
     if temperature not in _worker["sets"]:
+        _worker["sets"] = {}
         geometries = devices.geometries(kit, sorted(load_cells()))
         grid = devices.Grid.standard(devices.vmax_of(_worker["supplies"]))
         devices_of = devices.load_set(geometries, temperature, kit.model_lines("tt"), _worker["cache"], grid)

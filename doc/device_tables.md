@@ -79,7 +79,7 @@ At 25 and 50 mV the worst point is the same, the linear-region point of special_
 
 Two tests hold the tables to ngspice decks written by hand in `tests/test_device_sessions.py`, on a small grid of the same kind at 25 C. The first runs an operating point of nfet_01v8 at W = 0.42 um and pfet_01v8_hvt at W = 1.0 um with the drain 0.27 V below the source, and the exchanged table must agree within 1 % or 1 pA in drain and bulk current.
 
-The second drives the gate, drain and bulk of the same two devices along a path of 700 ps, two legs of which run with Vds below zero. For each terminal, the current less the table's DC current is integrated and compared with the change of the table's terminal charge. The table below gives the worst disagreement from `pytest -s tests/test_device_sessions.py` at commit 4060080, as a share of each charge's swing, against a bound of 2 %. The same comparison without the overlap charge misses the gate of nfet_01v8 by 31 % of its swing.
+The second drives the gate, drain and bulk of the same two devices along a path of 700 ps, two legs of which run with Vds below zero. For each terminal, the current less the table's DC current is integrated and compared with the change of the table's terminal charge. The table below gives the worst disagreement from `pytest -s tests/test_device_sessions.py` at commit a442177, as a share of each charge's swing, against a bound of 2 %. The same comparison without the overlap charge misses the gate of nfet_01v8 by 31 % of its swing.
 
 | device | terminal | charge swing (fC) | worst disagreement |
 |---|---|---|---|
@@ -89,3 +89,7 @@ The second drives the gate, drain and bulk of the same two devices along a path 
 | pfet_01v8_hvt W = 1.0 um | gate | 0.998 | 0.13 % |
 | pfet_01v8_hvt W = 1.0 um | drain | 0.362 | 0.36 % |
 | pfet_01v8_hvt W = 1.0 um | bulk | 0.882 | 0.13 % |
+
+## 9 Time
+
+The design budgets 25 s of one thread for a session and 10 min on two cores for the 21 sessions of the main set (architecture, section 8.4). The wider grid of section 2 has three times the points of the span that budget assumed, and `reports/device_tables.md` gives the time of each session of the main set. On two cores the main set's sessions take longer than the 10 min, and the CI sample's 14 sessions about two thirds of that.

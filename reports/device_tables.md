@@ -1,6 +1,6 @@
 # Device tables and their playback
 
-This report was written by `ucpathage tables --set main` at commit 240f88beca4f.
+This report was written by `ucpathage tables --set main` at commit ab29e29a7ddc.
 
 ## 1 Grid
 
@@ -8,38 +8,38 @@ Every table of the run shares the grid below, in volts of the device's own polar
 
 | axis | from (V) | to (V) | steps (mV) | nodes |
 |---|---|---|---|---|
-| Vds | 0.000 | 1.980 | 5, 25, 49 | 65 |
-| Vgs | -1.980 | 1.980 | 25, 49 | 121 |
-| Vbs | -1.980 | 0.200 | 25, 49 | 69 |
+| Vds | 0.000 | 3.000 | 5, 25, 50 | 85 |
+| Vgs | -3.000 | 3.000 | 25, 50 | 161 |
+| Vbs | -2.400 | 0.700 | 6.25, 12.5, 25, 50 | 121 |
 
 ## 2 Sessions and playback
 
-One ngspice session of one thread sweeps each geometry at each temperature. The playback then runs ngspice operating points at 32 bias points off the grid of every table and compares the drain and bulk currents with the table within 1 % or 1 pA and the four terminal charges within 1 % or 0.01 fC, whichever is larger. The table gives each session's time and its worst point by its share of that bound.
+One ngspice session of one thread sweeps each geometry at each temperature. The playback then runs ngspice operating points at 35 bias points off the grid of every table and compares the drain and bulk currents with the table within 1 % or 1 pA and the four terminal charges within 1 % or 0.01 fC, whichever is larger. The table gives each session's time and its worst point by its share of that bound.
 
 | geometry | temperature (C) | session (s) | worst quantity | point | ngspice | table | share of bound | result |
 |---|---|---|---|---|---|---|---|---|
-| nfet_01v8 W = 0.42 um, L = 0.15 um | -40 | 19.4 (cached) | drain current | linear region (Vgs 0.737, Vds 0.063, Vbs -0.013) | 175.931 nA | 176.142 nA | 12.0 % | pass |
-| nfet_01v8 W = 0.42 um, L = 0.15 um | 25 | 21.5 (cached) | drain current | linear region (Vgs 0.737, Vds 0.063, Vbs -0.013) | 568.993 nA | 569.286 nA | 5.1 % | pass |
-| nfet_01v8 W = 0.42 um, L = 0.15 um | 125 | 20.3 (cached) | drain current | linear region (Vgs 0.737, Vds 0.063, Vbs -0.013) | 1.43042 uA | 1.43009 uA | 2.3 % | pass |
-| nfet_01v8 W = 0.65 um, L = 0.15 um | -40 | 22.6 (cached) | drain current | linear region (Vgs 0.737, Vds 0.063, Vbs -0.013) | 364.176 nA | 364.631 nA | 12.5 % | pass |
-| nfet_01v8 W = 0.65 um, L = 0.15 um | 25 | 22.7 (cached) | drain current | linear region (Vgs 0.737, Vds 0.063, Vbs -0.013) | 999.847 nA | 1000.19 nA | 3.4 % | pass |
-| nfet_01v8 W = 0.65 um, L = 0.15 um | 125 | 21.6 (cached) | drain current | linear region (Vgs 0.737, Vds 0.063, Vbs -0.013) | 2.1455 uA | 2.14504 uA | 2.2 % | pass |
-| pfet_01v8_hvt W = 0.42 um, L = 0.15 um | -40 | 26.6 (cached) | drain current | linear region (Vgs 0.737, Vds 0.063, Vbs -0.013) | 2.44526 nA | 2.44811 nA | 11.6 % | pass |
-| pfet_01v8_hvt W = 0.42 um, L = 0.15 um | 25 | 23.5 (cached) | drain current | linear region (Vgs 0.737, Vds 0.063, Vbs -0.013) | 44.7352 nA | 44.7765 nA | 9.2 % | pass |
-| pfet_01v8_hvt W = 0.42 um, L = 0.15 um | 125 | 25.7 (cached) | bulk charge | first Vds interval, strong inversion (Vgs 1.787, Vds 0.0021, Vbs -0.013) | -309.621 aC | -309.523 aC | 1.0 % | pass |
-| pfet_01v8_hvt W = 0.55 um, L = 0.15 um | -40 | 24.3 (cached) | bulk current | last interval of all three axes (Vgs 1.97, Vds 1.97, Vbs 0.19) | -39.214 pA | -39.0978 pA | 11.6 % | pass |
-| pfet_01v8_hvt W = 0.55 um, L = 0.15 um | 25 | 25.6 (cached) | drain current | linear region (Vgs 0.737, Vds 0.063, Vbs -0.013) | 69.0797 nA | 69.1345 nA | 7.9 % | pass |
-| pfet_01v8_hvt W = 0.55 um, L = 0.15 um | 125 | 25.6 (cached) | bulk charge | first Vds interval, strong inversion (Vgs 1.787, Vds 0.0021, Vbs -0.013) | -405.379 aC | -405.25 aC | 1.3 % | pass |
-| pfet_01v8_hvt W = 0.64 um, L = 0.15 um | -40 | 27.4 (cached) | bulk current | last interval of all three axes (Vgs 1.97, Vds 1.97, Vbs 0.19) | -55.4004 pA | -55.2815 pA | 11.9 % | pass |
-| pfet_01v8_hvt W = 0.64 um, L = 0.15 um | 25 | 29.1 (cached) | drain current | linear region (Vgs 0.737, Vds 0.063, Vbs -0.013) | 70.4906 nA | 70.559 nA | 9.7 % | pass |
-| pfet_01v8_hvt W = 0.64 um, L = 0.15 um | 125 | 29.8 (cached) | bulk charge | first Vds interval, strong inversion (Vgs 1.787, Vds 0.0021, Vbs -0.013) | -471.727 aC | -471.577 aC | 1.5 % | pass |
-| pfet_01v8_hvt W = 1 um, L = 0.15 um | -40 | 29.1 (cached) | bulk current | last interval of all three axes (Vgs 1.97, Vds 1.97, Vbs 0.19) | -129.423 pA | -129.29 pA | 10.3 % | pass |
-| pfet_01v8_hvt W = 1 um, L = 0.15 um | 25 | 27.7 (cached) | drain current | linear region (Vgs 0.737, Vds 0.063, Vbs -0.013) | 66.2131 nA | 66.2996 nA | 13.1 % | pass |
-| pfet_01v8_hvt W = 1 um, L = 0.15 um | 125 | 27.2 (cached) | bulk charge | first Vds interval, strong inversion (Vgs 1.787, Vds 0.0021, Vbs -0.013) | -737.205 aC | -736.97 aC | 2.3 % | pass |
-| special_nfet_01v8 W = 0.36 um, L = 0.15 um | -40 | 24.6 (cached) | drain current | linear region (Vgs 0.737, Vds 0.063, Vbs -0.013) | 300.233 nA | 300.631 nA | 13.3 % | pass |
-| special_nfet_01v8 W = 0.36 um, L = 0.15 um | 25 | 25.1 (cached) | bulk current | last Vbs interval, forward body bias (Vgs 0.907, Vds 0.487, Vbs 0.19) | 2.9233 pA | 2.90404 pA | 1.9 % | pass |
-| special_nfet_01v8 W = 0.36 um, L = 0.15 um | 125 | 23.7 (cached) | drain current | linear region (Vgs 0.737, Vds 0.063, Vbs -0.013) | 1.992 uA | 1.99169 uA | 1.5 % | pass |
+| nfet_01v8 W = 0.42 um, L = 0.15 um | -40 | 78.6 | bulk current | last Vds interval at Vbs = -1.37 V (Vgs 0.612, Vds 2.99, Vbs -1.37) | -29.9213 pA | -29.6602 pA | 26.1 % | pass |
+| nfet_01v8 W = 0.42 um, L = 0.15 um | 25 | 71.8 | bulk current | last Vds interval at Vbs = -1.37 V (Vgs 0.612, Vds 2.99, Vbs -1.37) | -340.231 pA | -339.127 pA | 32.4 % | pass |
+| nfet_01v8 W = 0.42 um, L = 0.15 um | 125 | 80.1 | bulk current | above 1 V on all three axes (Vgs 1.213, Vds 1.437, Vbs -1.063) | -306.154 pA | -305.5 pA | 21.4 % | pass |
+| nfet_01v8 W = 0.65 um, L = 0.15 um | -40 | 75.8 | bulk current | last Vds interval at Vbs = -1.37 V (Vgs 0.612, Vds 2.99, Vbs -1.37) | -200.992 pA | -199.331 pA | 82.6 % | pass |
+| nfet_01v8 W = 0.65 um, L = 0.15 um | 25 | 77.7 | bulk current | last Vds interval at Vbs = -1.37 V (Vgs 0.612, Vds 2.99, Vbs -1.37) | -1.67292 nA | -1.66891 nA | 23.9 % | pass |
+| nfet_01v8 W = 0.65 um, L = 0.15 um | 125 | 69.7 | bulk current | above 1 V on all three axes (Vgs 1.213, Vds 1.437, Vbs -1.063) | -512.095 pA | -510.99 pA | 21.6 % | pass |
+| pfet_01v8_hvt W = 0.42 um, L = 0.15 um | -40 | 82.4 | drain current | last Vbs interval, forward body bias (Vgs 0.907, Vds 0.487, Vbs 0.697) | 419.167 nA | 419.941 nA | 18.5 % | pass |
+| pfet_01v8_hvt W = 0.42 um, L = 0.15 um | 25 | 85.8 | bulk current | forward body bias of a kicked node (Vgs 1.413, Vds 0.587, Vbs 0.583) | 385.283 nA | 384.925 nA | 9.3 % | pass |
+| pfet_01v8_hvt W = 0.42 um, L = 0.15 um | 125 | 92.7 | bulk current | forward body bias of a kicked node (Vgs 1.413, Vds 0.587, Vbs 0.583) | 4.50457 nA | 4.50281 nA | 3.9 % | pass |
+| pfet_01v8_hvt W = 0.55 um, L = 0.15 um | -40 | 87.3 | drain current | last Vbs interval, forward body bias (Vgs 0.907, Vds 0.487, Vbs 0.697) | 531.438 nA | 532.605 nA | 22.0 % | pass |
+| pfet_01v8_hvt W = 0.55 um, L = 0.15 um | 25 | 83.1 | bulk current | forward body bias of a kicked node (Vgs 1.413, Vds 0.587, Vbs 0.583) | 412.944 nA | 412.55 nA | 9.5 % | pass |
+| pfet_01v8_hvt W = 0.55 um, L = 0.15 um | 125 | 82.4 | bulk current | forward body bias of a kicked node (Vgs 1.413, Vds 0.587, Vbs 0.583) | 4.73718 nA | 4.73532 nA | 3.9 % | pass |
+| pfet_01v8_hvt W = 0.64 um, L = 0.15 um | -40 | 85.0 | drain current | last Vbs interval, forward body bias (Vgs 0.907, Vds 0.487, Vbs 0.697) | 568.639 nA | 570.085 nA | 25.4 % | pass |
+| pfet_01v8_hvt W = 0.64 um, L = 0.15 um | 25 | 83.7 | drain current | linear region (Vgs 0.737, Vds 0.063, Vbs -0.013) | 70.4906 nA | 70.559 nA | 9.7 % | pass |
+| pfet_01v8_hvt W = 0.64 um, L = 0.15 um | 125 | 80.2 | bulk current | forward body bias of a kicked node (Vgs 1.413, Vds 0.587, Vbs 0.583) | 4.79881 nA | 4.79692 nA | 3.9 % | pass |
+| pfet_01v8_hvt W = 1 um, L = 0.15 um | -40 | 91.2 | drain current | last Vbs interval, forward body bias (Vgs 0.907, Vds 0.487, Vbs 0.697) | 727.119 nA | 729.79 nA | 36.7 % | pass |
+| pfet_01v8_hvt W = 1 um, L = 0.15 um | 25 | 81.8 | drain current | linear region (Vgs 0.737, Vds 0.063, Vbs -0.013) | 66.2131 nA | 66.2996 nA | 13.1 % | pass |
+| pfet_01v8_hvt W = 1 um, L = 0.15 um | 125 | 80.2 | bulk current | forward body bias of a kicked node (Vgs 1.413, Vds 0.587, Vbs 0.583) | 4.97166 nA | 4.96971 nA | 3.9 % | pass |
+| special_nfet_01v8 W = 0.36 um, L = 0.15 um | -40 | 78.5 | bulk current | last Vds interval at Vbs = -1.37 V (Vgs 0.612, Vds 2.99, Vbs -1.37) | -57.6433 pA | -57.0805 pA | 56.3 % | pass |
+| special_nfet_01v8 W = 0.36 um, L = 0.15 um | 25 | 81.5 | bulk current | last Vds interval at Vbs = -1.37 V (Vgs 0.612, Vds 2.99, Vbs -1.37) | -624.022 pA | -622.059 pA | 31.5 % | pass |
+| special_nfet_01v8 W = 0.36 um, L = 0.15 um | 125 | 74.1 | bulk current | above 1 V on all three axes (Vgs 1.213, Vds 1.437, Vbs -1.063) | -375.964 pA | -375.161 pA | 21.4 % | pass |
 
 ## 3 Time
 
-A session took 24.9 s on average and 29.8 s at most. The 21 sessions took 523 thread-seconds together, and the command took 3 s of wall time with 7 jobs. 21 of the tables came from the cache, and their time is that of the session that built them.
+A session took 81.1 s on average and 92.7 s at most. The 21 sessions took 1704 thread-seconds together, and the command took 307 s of wall time with 7 jobs. Every table was swept in this run.
