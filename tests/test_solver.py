@@ -54,6 +54,22 @@ def test_rc_step_against_exact_exponential():
     assert out[-1] == pytest.approx(1 - np.exp(-7e-9 / tau) * 1.0, abs=2e-3)
 
 
+def test_step_restarts_small_after_a_source_corner():
+    """A fast edge after a long flat lead, where the largest step is many time constants."""
+    start, ramp, tau = 10e-9, 100e-12, 20e-12
+    circuit = Circuit()
+    circuit.source("in", Pwl((0.0, start, start + ramp), (0.0, 0.0, 1.0)))
+    circuit.resistor("in", "out", 1e3)
+    circuit.capacitor("out", "0", 20e-15)
+
+    times, voltages, _ = Solver(circuit, None).transient(start + 1e-9, 1e-9)
+    out = voltages[0, :, circuit.names.index("out")]
+    after = times > start
+    assert np.sum(after & (times < start + ramp)) >= 3
+    exact = ramp_response(times[after] - start, ramp, tau)
+    assert np.max(np.abs(out[after] - exact)) < 1e-2
+
+
 def test_capacitor_divider_conserves_charge():
     """Trapezoidal steps on charges keep C1 (Vin - Vx) = C2 Vx at every time point."""
     first, second = 3e-15, 7e-15

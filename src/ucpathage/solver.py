@@ -368,13 +368,17 @@ class Solver:
             history.append(solved)
             current, charge = new_current, new_charge
             charges.append((time, new_charge[:, free]))
-            if any(abs(time - c) <= 1e-12 * max(1.0, abs(c)) + 1e-30 for c in corners):
-                charges = [(time, new_charge[:, free])]
             accepted += 1
             if accepted > STEP_LIMIT:
                 raise SolverError(f"more than {STEP_LIMIT} time steps")
             grow = GROWTH if error <= 0 else min(GROWTH, 0.9 * error ** (-1 / 3))
             step = width * max(grow, 0.25)
+
+            # A source corner starts the charge history again, and the step with it, since the
+            # truncation error cannot be judged until four points lie past the corner.
+            if any(abs(time - c) <= 1e-12 * max(1.0, abs(c)) + 1e-30 for c in corners):
+                charges = [(time, new_charge[:, free])]
+                step = first_step
 
         return np.array(times), np.stack(history, axis=1), np.stack(source_currents, axis=1)
 
