@@ -2,6 +2,7 @@
 # interpolate.py    tensor-product cubic Hermite tables with gradients
 # ---------------------------------------------------------------------------
 
+import numba
 import numpy as np
 
 STENCIL = 4
@@ -81,25 +82,18 @@ class Axis:
 
     def weights(self, values):
         """First node of each point's four-node window, its weights and their derivatives."""
-        values = np.asarray(values, dtype=float)
+        values = np.ascontiguousarray(np.ravel(values), dtype=float)
         if not (np.all(values >= self.low) and np.all(values <= self.high)):
             outside = ~((values >= self.low) & (values <= self.high))
             worst = values[outside].flat[0]
             raise OutsideGrid(f"{self.name} = {worst:.6g} lies outside the grid "
                               f"[{self.nodes[0]:.6g}, {self.nodes[-1]:.6g}]")
         starts, widths, matrices = self._intervals
-        interval = np.searchsorted(self.nodes, values, side="right") - 1
-        interval = np.minimum(np.maximum(interval, 0), len(self.nodes) - 2)
-        width = widths[interval]
-        t = (values - self.nodes[interval]) / width
-        square = t * t
-        one = np.ones_like(t)
-        cubic = np.stack([square * t, square, t, one], axis=-1)
-        slope = np.stack([3 * square, 2 * t, one, 0 * t], axis=-1) / width[..., None]
-        matrix = matrices[interval]
-        w = np.einsum("nk,nkj->nj", cubic, matrix)
-        dw = np.einsum("nk,nkj->nj", slope, matrix)
-        return starts[interval], w, dw
+        start = np.empty(values.shape[0], dtype=np.int64)
+        weight = np.empty((values.shape[0], STENCIL))
+        slope = np.empty((values.shape[0], STENCIL))
+        _weights(self.nodes, starts, widths, matrices, values, start, weight, slope)
+        return start, weight, slope
 
 
 # ---------------------------------------------------------------------------
@@ -126,10 +120,6 @@ class Stack:
         self._flat = values.reshape(-1, values.shape[-1])
         self._table_size = int(np.prod(shape))
         self._strides = [int(np.prod(shape[axis + 1:])) for axis in range(len(shape))]
-        offsets = np.zeros(1, dtype=int)
-        for stride in self._strides:
-            offsets = (offsets[:, None] + np.arange(STENCIL) * stride).ravel()
-        self._offsets = offsets
 
     def __call__(self, index, *coordinates):
         """Values (points, quantities) of table index[i] at each point, and the gradient along each axis."""
@@ -143,27 +133,100 @@ class Stack:
         starts, weights, slopes = zip(*axis_weights)
         count = starts[0].shape[0]
         index = np.broadcast_to(np.ravel(np.asarray(index, dtype=int)), (count,))
-
-        # flat position of every node of every point's window, first axis slowest
-        base = index * self._table_size
-        for start, stride in zip(starts, self._strides):
-            base = base + start * stride
-        block = np.take(self._flat, base[:, None] + self._offsets, axis=0)
-
-        # The value's weights and each gradient's, as one outer product a point. Points run
-        # along the last axis here, since numpy is slow over short inner loops.
         dimensions = len(self.axes)
-        weights = [np.ascontiguousarray(w.T) for w in weights]
-        slopes = [np.ascontiguousarray(d.T) for d in slopes]
-        rows = np.empty((dimensions + 1, STENCIL ** dimensions, count), dtype=self.values.dtype)
-        for row in range(dimensions + 1):
-            product = slopes[0] if row == 1 else weights[0]
-            for axis in range(1, dimensions):
-                factor = slopes[axis] if row == axis + 1 else weights[axis]
-                product = (product[:, None, :] * factor[None, :, :]).reshape(-1, count)
-            rows[row] = product
-        combined = np.matmul(rows.transpose(2, 0, 1), block).astype(float)
+        combined = np.zeros((count, dimensions + 1, self._flat.shape[1]))
+        arrays = [np.ascontiguousarray(a) for a in (*starts, *weights, *slopes)]
+        index = np.ascontiguousarray(index, dtype=np.int64)
+        if dimensions == 3:
+            _read_volume(self._flat, self._table_size, np.array(self._strides), index, *arrays, combined)
+        elif dimensions == 2:
+            _read_plane(self._flat, self._table_size, np.array(self._strides), index, *arrays, combined)
+        else:
+            _read_line(self._flat, self._table_size, index, *arrays, combined)
         return combined[:, 0], [combined[:, 1 + axis] for axis in range(dimensions)]
+
+
+@numba.njit(cache=True)
+def _weights(nodes, starts, widths, matrices, values, start, weight, slope):
+    """Axis.weights for a line of points."""
+    last = nodes.shape[0] - 2
+    for point in range(values.shape[0]):
+        interval = np.searchsorted(nodes, values[point], side="right") - 1
+        interval = min(max(interval, 0), last)
+        width = widths[interval]
+        t = (values[point] - nodes[interval]) / width
+        square = t * t
+        start[point] = starts[interval]
+        for node in range(4):
+            weight[point, node] = (matrices[interval, 0, node] * square * t + matrices[interval, 1, node] * square
+                                   + matrices[interval, 2, node] * t + matrices[interval, 3, node])
+            slope[point, node] = (matrices[interval, 0, node] * 3 * square + matrices[interval, 1, node] * 2 * t
+                                  + matrices[interval, 2, node]) / width
+
+
+@numba.njit(cache=True)
+def _read_line(flat, table_size, index, start, weight, slope, out):
+    """Value and gradient of every point of a one-axis stack, into out (points, 2, quantities)."""
+    quantities = flat.shape[1]
+    for point in range(index.shape[0]):
+        base = index[point] * table_size + start[point]
+        for a in range(4):
+            for quantity in range(quantities):
+                node = flat[base + a, quantity]
+                out[point, 0, quantity] += weight[point, a] * node
+                out[point, 1, quantity] += slope[point, a] * node
+
+
+@numba.njit(cache=True)
+def _read_plane(flat, table_size, strides, index, start_a, start_b, weight_a, weight_b, slope_a, slope_b, out):
+    """Value and two gradients of every point of a two-axis stack, into out (points, 3, quantities)."""
+    quantities = flat.shape[1]
+    for point in range(index.shape[0]):
+        base = index[point] * table_size + start_a[point] * strides[0] + start_b[point] * strides[1]
+        for a in range(4):
+            for b in range(4):
+                position = base + a * strides[0] + b * strides[1]
+                value = weight_a[point, a] * weight_b[point, b]
+                first = slope_a[point, a] * weight_b[point, b]
+                second = weight_a[point, a] * slope_b[point, b]
+                for quantity in range(quantities):
+                    node = flat[position, quantity]
+                    out[point, 0, quantity] += value * node
+                    out[point, 1, quantity] += first * node
+                    out[point, 2, quantity] += second * node
+
+
+@numba.njit(cache=True, fastmath=True)
+def _read_volume(flat, table_size, strides, index, start_a, start_b, start_c, weight_a, weight_b, weight_c,
+                 slope_a, slope_b, slope_c, out):
+    """Value and three gradients of every point of a three-axis stack, into out (points, 4, quantities).
+
+    The window of each point is gathered and weighted in one pass, which numpy cannot fuse.
+    """
+    quantities = flat.shape[1]
+    sums = np.zeros((4, quantities))
+    for point in range(index.shape[0]):
+        sums[:] = 0.0
+        base = (index[point] * table_size + start_a[point] * strides[0] + start_b[point] * strides[1]
+                + start_c[point] * strides[2])
+        for a in range(4):
+            for b in range(4):
+                both = weight_a[point, a] * weight_b[point, b]
+                along_a = slope_a[point, a] * weight_b[point, b]
+                along_b = weight_a[point, a] * slope_b[point, b]
+                row = base + a * strides[0] + b * strides[1]
+                for c in range(4):
+                    value = both * weight_c[point, c]
+                    first = along_a * weight_c[point, c]
+                    second = along_b * weight_c[point, c]
+                    third = both * slope_c[point, c]
+                    for quantity in range(quantities):
+                        node = flat[row + c, quantity]
+                        sums[0, quantity] += value * node
+                        sums[1, quantity] += first * node
+                        sums[2, quantity] += second * node
+                        sums[3, quantity] += third * node
+        out[point] = sums
 
 
 class Table:

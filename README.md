@@ -23,9 +23,9 @@ The tools below must be on the machine. The Python packages come from PyPI throu
 | sky130A under `$PDK_ROOT` | cell netlists, device models, Liberty header conventions and index grids |
 | `signoff` | the project's sign-off of the written Liberty |
 | OpenSTA (`sta`) and Yosys | read by `signoff`, and later by the path stage |
-| Python 3.11 with numpy, scipy, liberty-parser, matplotlib, pytest | the package and its tests |
+| Python 3.11 with numpy, scipy, liberty-parser, matplotlib, numba, pytest | the package and its tests |
 
-The solver's table lookups run in plain numpy. The benchmark in `reports/solver_accuracy.md` met the aim of ten times the speed of ngspice per sample without compiling them, so numba is not used.
+The solver's table lookups are compiled with numba. In plain numpy the solver missed the aim of ten times the speed of ngspice per sample (solver document, section 7).
 
 Only the last line `SIGNOFF PASS` of a `signoff run` is signed off. A run that ends in `SIGNOFF OPEN` has items that stand in `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
 

@@ -10,7 +10,7 @@ for the free node voltages v'. Newton iteration solves it with the analytic Jaco
 
 ## 2 Devices
 
-Each transistor reads its currents and four terminal charges from the device tables of its geometry at the circuit's temperature (device tables document). All transistors of a circuit, and all circuits of a batch, are read in one vectorised call per Newton iteration, since every table shares one grid. A threshold shift is applied by reading the tables at a gate voltage lowered by the shift in the device's own polarity, which is what a series gate source does in ngspice.
+Each transistor reads its currents and four terminal charges from the device tables of its geometry at the circuit's temperature (device tables document). All transistors of a circuit, and all circuits of a batch, are read in one call per Newton iteration, since every table shares one grid. A threshold shift is applied by reading the tables at a gate voltage lowered by the shift in the device's own polarity, which is what a series gate source does in ngspice.
 
 Parallel transistors on the same four nets, with the same table and the same shift in every circuit of the batch, are merged into one with a multiplier. Drain and source are put in one order before the comparison, because the tables read a device with its drain below its source as the same device exchanged. Transistors whose shifts differ anywhere in the batch stay apart (design review DR-3). A batch is a set of circuits of one topology that differ only in their shifts. They advance on one time grid and their Newton systems are solved together.
 
@@ -36,17 +36,17 @@ Each point's delays and slews of both edges must agree within 5 % or 2 ps, which
 
 ## 7 Benchmark
 
-The benchmark runs 100 samples of lpflow_clkinvkapwr_8 A at tt_025C_1v80, at the middle slew and load of its index, with a threshold shift on every transistor drawn from a normal distribution of 20 mV from a fixed seed. The same samples run as one solver batch and as 100 ngspice decks with series gate sources from `kit.shifted_text`, one after another on one thread in one run. The solver steps by its truncation error with a largest step of the window over 200, as a Monte Carlo batch would, while each deck keeps the row deck's window over 2,000. The report gives both times, their ratio and the worst error of a sample against its deck. Plain numpy met the aim of ten times faster per sample in that run, so the lookup kernel is not compiled with numba.
+The benchmark runs 100 samples of lpflow_clkinvkapwr_8 A at tt_025C_1v80, at the middle slew and load of its index, with a threshold shift on every transistor drawn from a normal distribution of 20 mV from a fixed seed. The same samples run as one solver batch and as 100 ngspice decks with series gate sources from `kit.shifted_text`, one after another on one thread in one run. The solver steps by its truncation error with a largest step of the window over 200, as a Monte Carlo batch would, while each deck keeps the row deck's window over 2,000. The report gives both times, their ratio and the worst error of a sample against its deck. In plain numpy, `ucpathage unseen --set main --benchmark` at commit 35a1a26 measured 92.2 s of ngspice against 10.4 s of solver, 8.9 times, short of the aim of ten. The table lookups (`interpolate.Axis.weights` and the reads of `interpolate.Stack`) are therefore compiled with numba, each as one loop over the points that gathers and weights a point's window in one pass.
 
 ## 8 Tests
 
-`tests/test_solver.py` holds the solver to exact answers and to ngspice. A linear RC circuit driven by a 10 ps ramp follows the exact response within 1 mV. A capacitor divider keeps the charge of its two capacitors equal at every time point, and the charge that its source delivers equals the series charge. A linear circuit converges in a limit of two Newton iterations and fails at one.
+`tests/test_solver.py` holds the solver to exact answers and to ngspice. A linear RC circuit driven by a 10 ps ramp follows the exact response within 1 mV, and one whose 100 ps ramp comes after a flat 10 ns with a largest step of 1 ns follows it within 10 mV. A capacitor divider keeps the charge of its two capacitors equal at every time point, and the charge that its source delivers equals the series charge. A linear circuit converges in a limit of two Newton iterations and fails at one.
 
-Two tests compare the solver with ngspice on lpflow_clkinvkapwr_8 at 25 C, with the middle index slew of 0.1 ns and a load of 0.01 pF. The table below gives their figures from `pytest -s tests/test_solver.py` at commit f547f6a. The second test draws a shift for each of the eight parallel NMOS from a normal distribution of 55.4 mV with a fixed seed, and runs ngspice with eight series gate sources at 0.60 V (design review DR-3). The same test shows that one merged device at the mean shift misses the falling delay by more than the bound.
+Two tests compare the solver with ngspice on lpflow_clkinvkapwr_8 at 25 C, with the middle index slew of 0.1 ns and a load of 0.01 pF. The table below gives their figures from `pytest -s tests/test_solver.py` at commit 35a1a26. The second test draws a shift for each of the eight parallel NMOS from a normal distribution of 55.4 mV with a fixed seed, and runs ngspice with eight series gate sources at 0.60 V (design review DR-3). The same test shows that one merged device at the mean shift misses the falling delay by more than the bound.
 
 | test | figure | ngspice | solver | share of the bound |
 |---|---|---|---|---|
-| 1.80 V, no shift | rise delay | 50.16 ps | 49.98 ps | 7.1 % |
-| 1.80 V, no shift | fall delay | 40.31 ps | 40.23 ps | 3.9 % |
-| 0.60 V, eight shifts | rise delay | 34.2792 ns | 34.2897 ns | 0.6 % |
-| 0.60 V, eight shifts | fall delay | 7.8193 ns | 7.8155 ns | 1.0 % |
+| 1.80 V, no shift | rise delay | 50.16 ps | 49.98 ps | 7.2 % |
+| 1.80 V, no shift | fall delay | 40.31 ps | 40.23 ps | 4.1 % |
+| 0.60 V, eight shifts | rise delay | 34.2792 ns | 34.2750 ns | 0.2 % |
+| 0.60 V, eight shifts | fall delay | 7.8193 ns | 7.8087 ns | 2.7 % |
