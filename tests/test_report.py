@@ -216,6 +216,7 @@ def test_solver_accuracy_report_rows_and_result():
             "bound. 1 figures miss the bound.") in text
     assert "## 3 Benchmark" not in text
     assert "could not be judged" not in text
+    assert "ngspice steps at most a 20,000th of the window and the solver at most a 2,000th" in text
 
 
 def test_solver_accuracy_report_lists_points_not_judged():
@@ -233,10 +234,11 @@ def test_solver_accuracy_report_lists_points_not_judged():
 def test_benchmark_ratio_against_hand_value():
     benchmark = {"cell": "lpflow_clkinvkapwr_8", "related": "A", "corner": "tt_025C_1v80", "samples": 100,
                  "sigma": 0.02, "seed": 20261219, "ngspice_seconds": 90.0, "solver_seconds": 8.0,
-                 "worst_share": 0.25}
+                 "worst_share": 0.25, "steps": 200}
     text = report.render_solver_accuracy([unseen_record("lpflow_clkinvkapwr_8", [0.1] * 4)], "ucpathage unseen",
                                          "abc123", benchmark)
 
     # 90 s over 8 s
     assert "so the solver is 11.25 times as fast per sample" in text
+    assert "The decks step at most a 2,000th of the window and the batch at most a 200th" in text
     assert "is 25.0 % of the bound" in text
