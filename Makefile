@@ -26,8 +26,8 @@ main: venv
 	$(BIN)/ucpathage report signoff/lpflow.toml --out build/reports/signoff_main.md
 	$(MAKE) --no-print-directory pending
 
-# unit tests, the CI sample afresh, and its sign-off
-test: unit tables-ci unseen-ci ci-sample signoff-ci pending
+# The device tables go first, since the solver tests read their cache.
+test: tables-ci unit unseen-ci ci-sample signoff-ci pending
 
 unit: venv
 	$(BIN)/pytest -q

@@ -22,8 +22,6 @@ CHARGE_TOLERANCE = 1e-18   # C, floor of the local truncation error
 NEWTON_STEP = 0.3          # V, largest update of one node in one iteration
 GROWTH = 2.0               # largest growth of the step from one step to the next
 
-TERMINALS = ("d", "g", "s", "b")
-
 
 class SolverError(RuntimeError):
     pass
@@ -214,9 +212,8 @@ class Solver:
             quantities = np.empty((2, batch, count, 4))
             derivatives = np.empty((2, batch, count, 4, 4))
             zero = np.zeros((batch, count))
-            sources = {"id": values["id"], "ib": values["ib"]}
-            drain_and_bulk = (sources["id"][0] + sources["ib"][0],
-                              [a + b for a, b in zip(sources["id"][1], sources["ib"][1])])
+            drain_and_bulk = (values["id"][0] + values["ib"][0],
+                              [a + b for a, b in zip(values["id"][1], values["ib"][1])])
             current_terms = [values["id"], (zero, [zero, zero, zero]),
                              (-drain_and_bulk[0], [-g for g in drain_and_bulk[1]]), values["ib"]]
             charge_terms = [values["qd"], values["qg"], values["qs"], values["qb"]]

@@ -9,7 +9,7 @@ The two commands below are all a new machine needs. Each makes the virtual envir
 | command | what it does |
 |---|---|
 | `make main` | the main job on the default mission (`configs/mission.toml`): the device tables, the solver's whole list of unseen points and its benchmark, every built corner of `configs/corners.toml` set `main`, then `signoff run signoff/lpflow.toml` and its report |
-| `make test` | the test command: pytest, the device tables, the solver's 30 CI points and the CI sample afresh (set `ci`), `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
+| `make test` | the test command: the device tables, pytest, the solver's 30 CI points and the CI sample afresh (set `ci`), `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
 
 The device tables end with their playback in ngspice, and a point that misses fails both commands, as does an unseen point where the solver misses ngspice. Characterisation ends with the stage check of every input capacitance, and a pin that misses it fails both commands after the rest of the corner is written. CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
 
