@@ -40,12 +40,18 @@ def ramp_response(time, ramp, tau):
     return np.where(time <= 0, 0.0, np.where(time <= ramp, during, after))
 
 
-def test_rc_step_against_exact_exponential():
-    start, ramp, tau = 1e-9, 10e-12, 1e-9
+def low_pass(start, ramp, tau):
+    """A 1 kOhm resistor into a capacitor, driven by a 0 to 1 V ramp."""
     circuit = Circuit()
     circuit.source("in", Pwl((0.0, start, start + ramp), (0.0, 0.0, 1.0)))
     circuit.resistor("in", "out", 1e3)
-    circuit.capacitor("out", "0", 1e-12)
+    circuit.capacitor("out", "0", tau / 1e3)
+    return circuit
+
+
+def test_rc_step_against_exact_exponential():
+    start, ramp, tau = 1e-9, 10e-12, 1e-9
+    circuit = low_pass(start, ramp, tau)
 
     times, voltages, _ = Solver(circuit, None).transient(8e-9, 2e-11)
     out = voltages[0, :, circuit.names.index("out")]
@@ -57,10 +63,7 @@ def test_rc_step_against_exact_exponential():
 def test_step_restarts_small_after_a_source_corner():
     """A fast edge after a long flat lead, where the largest step is many time constants."""
     start, ramp, tau = 10e-9, 100e-12, 20e-12
-    circuit = Circuit()
-    circuit.source("in", Pwl((0.0, start, start + ramp), (0.0, 0.0, 1.0)))
-    circuit.resistor("in", "out", 1e3)
-    circuit.capacitor("out", "0", 20e-15)
+    circuit = low_pass(start, ramp, tau)
 
     times, voltages, _ = Solver(circuit, None).transient(start + 1e-9, 1e-9)
     out = voltages[0, :, circuit.names.index("out")]

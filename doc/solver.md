@@ -10,7 +10,7 @@ for the free node voltages v'. Newton iteration solves it with the analytic Jaco
 
 ## 2 Devices
 
-Each transistor reads its currents and four terminal charges from the device tables of its geometry at the circuit's temperature (device tables document). All transistors of a circuit, and all circuits of a batch, are read in one call per Newton iteration, since every table shares one grid. A threshold shift is applied by reading the tables at a gate voltage lowered by the shift in the device's own polarity, which is what a series gate source does in ngspice.
+Each transistor reads its currents and four terminal charges from the device tables of its geometry at the circuit's temperature (device tables document). All transistors of a circuit, and all circuits of a batch, are read in one call per Newton iteration, since every table shares one grid. A threshold shift is applied by reading the tables at a gate voltage lowered by the shift in the device's own polarity, which is what a series gate source does in ngspice. The solver keeps its tables in single precision and a pool worker keeps those of one temperature, since the seven tables of one temperature fill 0.7 GB in double precision.
 
 Parallel transistors on the same four nets, with the same table and the same shift in every circuit of the batch, are merged into one with a multiplier. Drain and source are put in one order before the comparison, because the tables read a device with its drain below its source as the same device exchanged. Transistors whose shifts differ anywhere in the batch stay apart (design review DR-3). A batch is a set of circuits of one topology that differ only in their shifts. They advance on one time grid and their Newton systems are solved together.
 
