@@ -73,6 +73,13 @@ def test_step_restarts_small_after_a_source_corner():
     assert np.max(np.abs(out[after] - exact)) < 1e-2
 
 
+def test_truncation_bound_unmet_within_the_step_cuts_raises(monkeypatch):
+    circuit = low_pass(10e-9, 100e-12, 20e-12)
+    monkeypatch.setattr(solver, "STEP_CUTS", 0)
+    with pytest.raises(SolverError, match="truncation error"):
+        Solver(circuit, None).transient(10e-9 + 1e-9, 1e-9)
+
+
 def test_capacitor_divider_conserves_charge():
     """Trapezoidal steps on charges keep C1 (Vin - Vx) = C2 Vx at every time point."""
     first, second = 3e-15, 7e-15

@@ -14,8 +14,12 @@ from .characterise import Characteriser, load_cells, write_tables
 from .kit import Kit
 
 
+def corner_settings(path="configs/corners.toml"):
+    return tomllib.loads(Path(path).read_text())
+
+
 def corner_set(name, path="configs/corners.toml"):
-    sets = tomllib.loads(Path(path).read_text())["set"]
+    sets = corner_settings(path)["set"]
     if name not in sets:
         raise SystemExit(f"no corner set {name!r} in {path}; sets are {sorted(sets)}")
     return sets[name]
@@ -60,7 +64,7 @@ def characterise(arguments):
 
 def tables(arguments):
     chosen = corner_set(arguments.set)
-    settings = tomllib.loads(Path("configs/corners.toml").read_text())
+    settings = corner_settings()
     temperatures = chosen.get("table_temperatures")
     if not temperatures:
         raise SystemExit(f"corner set {arguments.set!r} names no table_temperatures")
@@ -98,7 +102,7 @@ def tables(arguments):
 
 
 def unseen_points(arguments):
-    settings = tomllib.loads(Path("configs/corners.toml").read_text())
+    settings = corner_settings()
     points = unseen.load_points(arguments.points)
     if arguments.set == "ci":
         points = [point for point in points if point.ci]

@@ -623,6 +623,11 @@ class DeviceTable:
         """As lookup, for any sign of Vds: below zero the drain and source exchange roles."""
         return self._own_set().evaluate(0, vgs, vds, vbs)
 
+    def shrink(self):
+        """Drop the swept arrays and keep the volume in single precision, as a released set needs."""
+        self.arrays = None
+        self.volume = self.volume.astype(np.float32, copy=False)
+
     def _own_set(self):
         if self._set is None:
             self._set = DeviceSet([self])
@@ -632,8 +637,9 @@ class DeviceTable:
 class DeviceSet:
     """Tables of one grid read together, each point from the table its index names.
 
-    With release, each table gives up its own arrays once they are stacked, and the stack is
-    kept in single precision, since seven tables in double precision fill 0.7 GB a copy.
+    With release, each table gives up what the set has stacked, and the volume is kept in
+    single precision, since seven tables in double precision fill 0.7 GB a copy. The solver's
+    5 % bound leaves room for that.
     """
 
     def __init__(self, tables, release=False):
@@ -648,7 +654,9 @@ class DeviceSet:
         for table in tables[1:]:
             if not np.array_equal(diode.nodes, table.diode_axis.nodes):
                 raise DeviceError(f"{table.geometry.name} at {table.temperature:g} C has another diode sweep")
-        # released sets serve the solver, whose 5 % bound leaves room for single precision
+        if release:
+            for table in tables:
+                table.shrink()
         self.volume = Stack(first, np.stack([table.volume for table in tables]),
                             dtype=np.float32 if release else float)
         self.plane = Stack(first[:2], np.stack([table.zero_bias[..., None] for table in tables]))
@@ -657,7 +665,6 @@ class DeviceSet:
         if release:
             for table in tables:
                 table.volume = None
-                table.arrays = None
                 table.zero_bias = None
 
     def lookup(self, index, vgs, vds, vbs):
@@ -904,8 +911,7 @@ def load_set(geometries, temperature, models, cache, grid, process="tt"):
                               f"run ucpathage tables for a set with this temperature")
         table = load(path)
 
-        # drop what the set does not read before the next table loads
-        table.arrays = None
-        table.volume = table.volume.astype(np.float32)
+        # before the next table loads
+        table.shrink()
         tables.append(table)
     return DeviceSet(tables, release=True)

@@ -13,7 +13,7 @@ from .ngspice import STEPS_PER_WINDOW
 GROUND = "0"
 
 NEWTON_LIMIT = 50          # iterations of one step or operating point
-STEP_CUTS = 10             # quarterings of a step whose Newton iteration fails
+STEP_CUTS = 10             # shortenings of one step, for Newton or the truncation error
 STEP_LIMIT = 200_000       # accepted time steps of one transient
 SOURCE_STEPS = 16          # supply fractions of the source-stepped operating point
 VOLTAGE_TOLERANCE = 1e-6   # V of the last Newton update
@@ -350,8 +350,11 @@ class Solver:
 
                 solved, (new_current, new_charge, _, _) = result
                 error = self._truncation(charges, target, new_charge[:, free])
-                if error > 1.0 and cuts <= STEP_CUTS and width > 1e-6 * first_step:
+                if error > 1.0:
                     cuts += 1
+                    if cuts > STEP_CUTS:
+                        raise SolverError(f"truncation error {error:.2f} times its bound at {time:.4e} s after "
+                                          f"{STEP_CUTS} step cuts")
                     step = width * max(0.25, 0.9 * error ** (-1 / 3))
                     continue
                 break

@@ -51,7 +51,7 @@ A finished session is stored as one file under `build/cache/devices/`, named by 
 
 `src/ucpathage/interpolate.py` interpolates a table by tensor-product cubic Hermite polynomials over a window of four nodes on each axis. The slope at a node is the derivative of the parabola through it and its two neighbours, one-sided at the ends, so a quadratic in each axis is reproduced exactly. The interpolant returns its partial derivatives along each axis for the solver's Newton step. A lookup outside the grid raises and is never clamped or extrapolated.
 
-The drain current spans about seven decades, so it is interpolated as asinh of a reduced current with I0 = 1 pA. The reduced current is (Id - J) / (1 - exp(-Vds/Vt)). J is the junction term Id0(Vgs, Vbs) - D(Vbs) + D(Vbs - Vds), where Id0 is the current at Vds = 0 (junction leakage and gmin), which a two-axis table of Vgs and Vbs holds. D is the drain junction's current as a function of its own voltage, from a `dc` sweep of the bulk with the other terminals at 0 in the same session. J equals Id0 at Vds = 0 and follows the drain junction as Vds grows, so a forward-biased drain junction never cancels against the channel current in the difference. The divisor takes out the subthreshold dependence on Vds, which asinh of the current alone cannot follow through the first interval (second review, case 1). At Vds = 0 the reduced value comes from a fit of A (1 - exp(-Vds/Vt)) + B Vds + C Vds^2 to the first three nodes above zero, whose limit is A + B Vt. Near threshold the reduced current still bends within the first 25 mV on the scale of Vt, which 25 mV steps could not follow. The 5 mV steps there bring the playback points below 25 mV within a few percent of their bound. The bulk current changes sign where a forward-biased junction overtakes impact ionisation, so it is interpolated as asinh of itself over 10 uA, which is nearly linear where the sign changes. The charges and Vdsat are interpolated directly.
+The drain current spans about seven decades, so it is interpolated as asinh of a reduced current with I0 = 1 pA. The reduced current is (Id - J) / (1 - exp(-Vds/Vt)). J is the junction term Id0(Vgs, Vbs) - D(Vbs) + D(Vbs - Vds), where Id0 is the current at Vds = 0 (junction leakage and gmin), which a two-axis table of Vgs and Vbs holds. D is the drain junction's current as a function of its own voltage, from a `dc` sweep of the bulk with the other terminals at 0 in the same session. J equals Id0 at Vds = 0 and follows the drain junction as Vds grows, so a forward-biased drain junction never cancels against the channel current in the difference. The divisor takes out the subthreshold dependence on Vds, which asinh of the current alone cannot follow through the first interval (second review, case 1). At Vds = 0 the reduced value comes from a fit of A (1 - exp(-Vds/Vt)) + B Vds + C Vds^2 to the first three nodes above zero, whose limit is A + B Vt. Near threshold the reduced current still bends within the first 25 mV on the scale of Vt, which 25 mV steps could not follow. With the 5 mV steps the playback points below 25 mV pass, and `reports/device_tables.md` gives each table's worst point. The bulk current changes sign where a forward-biased junction overtakes impact ionisation, so it is interpolated as asinh of itself over 10 uA, which is nearly linear where the sign changes. The charges and Vdsat are interpolated directly.
 
 A device whose drain lies below its source is read with the terminals exchanged, at Vgs - Vds, -Vds and Vbs - Vds. Its drain current is then the negated sum of the table's drain and bulk currents, and the drain and source charges trade places. The gradients follow by the chain rule.
 

@@ -16,7 +16,7 @@ Parallel transistors on the same four nets, with the same table and the same shi
 
 ## 3 Time steps
 
-The step follows the local truncation error of the free nodes' charges, estimated as h^3/12 times the third derivative of each charge from divided differences over the last four time points. Its bound is 0.1 % of the charge plus 1e-18 C. A step over its bound is repeated with a shorter step, and the next step grows by at most a factor of 2. The step stops at every corner of a source. The charge history starts again there, and so does the step, at a hundredth of the largest step, because the truncation error cannot be judged until four points lie past the corner. Without that restart a fast edge at 0.83 V missed its bound by 5.4 times in a development run of the unseen points. A step whose Newton iteration fails within 50 iterations is quartered, at most 10 times, and then the run stops with an error. A run stops after 200,000 accepted steps. The caller also gives a largest step.
+The step follows the local truncation error of the free nodes' charges, estimated as h^3/12 times the third derivative of each charge from divided differences over the last four time points. Its bound is 0.1 % of the charge plus 1e-18 C. A step over its bound is repeated with a shorter step, and the next step grows by at most a factor of 2. The step stops at every corner of a source. The charge history starts again there, and so does the step, at a hundredth of the largest step, because the truncation error cannot be judged until four points lie past the corner. Without that restart a fast edge at 0.83 V missed its bound by 5.4 times in a development run of the unseen points. A step whose Newton iteration fails within 50 iterations is quartered. A step is shortened at most 10 times, for Newton or for its truncation error, and then the run stops with an error and never keeps a step over its bound. A run stops after 200,000 accepted steps. The caller also gives a largest step.
 
 ## 4 Operating point
 
