@@ -24,6 +24,7 @@ main: venv
 	$(BIN)/ucpathage characterise --set main --jobs $(JOBS)
 	signoff run signoff/lpflow.toml
 	$(BIN)/ucpathage report signoff/lpflow.toml --out build/reports/signoff_main.md
+	$(BIN)/ucpathage low-supplies signoff/lpflow.toml --out build/reports/low_supplies.md
 	$(MAKE) --no-print-directory pending
 
 # The device tables go first, since the solver tests read their cache.
@@ -44,6 +45,7 @@ ci-sample: venv
 signoff-ci: venv
 	signoff run signoff/lpflow_ci.toml
 	$(BIN)/ucpathage report signoff/lpflow_ci.toml --out build/reports/signoff_ci.md
+	$(BIN)/ucpathage low-supplies signoff/lpflow_ci.toml --out build/reports/low_supplies_ci.md
 
 pending:
 	@echo "signoff/pending:"

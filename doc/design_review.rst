@@ -7,8 +7,8 @@ ucpathage design review, findings status
 
 The design review of the architecture raised nine findings, DR-1 to DR-9. A
 second review of the plan raised three more cases, which were each run in
-ngspice before they were entered here. A later finding, DR-10, came from
-measuring what had been built. The tables name, for each finding, what fails,
+ngspice before they were entered here. Later findings, DR-10 to DR-13, came
+from measuring what had been built. The tables name, for each finding, what fails,
 how severe it is, the fix in the design, and the test or run that covers it. A
 finding whose part is not built yet says so, and the part stands in
 ``signoff/pending``.
@@ -219,3 +219,22 @@ as follows.
      - The playback holds points at biases that only a kicked node reaches.
        The unseen points at 0.66 V and the smallest loads of their arcs run
        in CI.
+   * - DR-13
+     - A row deck ran both input edges in one transient with one largest
+       step, the window over 2,000. Below 1.80 V one output edge can take a
+       hundred times longer than the other, and the fast edge then had only
+       a few steps of that size. At lpflow_isobufsrc_4 SLEEP, 0.66 V and
+       -40 C the falling slew came out 3.98 ns against 3.78 ns at the window
+       over 20,000 (solver document, section 6). In the fanout-of-four chain
+       at tt_n40C_0v60 the first stage falls in about 150 ns and the second
+       rises over about 10 us. These were development runs whose decks were
+       not kept.
+     - high
+     - Each input edge runs as its own transient from its own operating
+       point, with its own hold and a largest step of its own window over
+       1,000 (characterisation document, sections 1 and 2). The solver and
+       the unseen points run the same two transients.
+     - signoff arcs at tt_n40C_0v60 in CI, and at the nine corners below
+       1.80 V in the main job (``reports/low_supplies.md``). The deck lines
+       and the settling of each edge on its own are tested in
+       ``tests/test_characterise.py``.

@@ -12,6 +12,9 @@ from ucpathage.kit import Kit
 CASES = Path(__file__).parent / "cases"
 PREFIX = "sky130_fd_sc_hd__"
 
+# supplies of the corner list in configs/corners.toml
+SUPPLIES = [0.60, 0.75, 0.90, 1.80]
+
 # 50 % delay and 20 to 80 % slew, in the shape of kit.Header.thresholds()
 THRESHOLDS = {
     "input_rise":      0.5,

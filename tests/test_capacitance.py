@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from conftest import PREFIX
+from conftest import PREFIX, SUPPLIES
 from ucpathage import characterise, ngspice
 from ucpathage.characterise import Characteriser, combinational_arcs
 
@@ -49,11 +49,11 @@ def quasi_static_deck(row):
 
 @pytest.mark.ngspice
 def test_input_capacitance_against_quasi_static(kit, tmp_path, monkeypatch):
-    characteriser = Characteriser("tt_025C_1v80", [CELL], kit=kit, build=tmp_path, jobs=1)
+    characteriser = Characteriser("tt_025C_1v80", [CELL], SUPPLIES, kit=kit, build=tmp_path, jobs=1)
     characteriser.write_netlists()
     arc = combinational_arcs(characteriser.specs[CELL])[0]
     slews, loads = kit.index_grids(CELL)[(arc.related, arc.pin)]
-    row = characteriser._row(arc, 0, slews[len(slews) // 2], [loads[0]], [HOLD], 0)
+    row = characteriser._row(arc, 0, slews[len(slews) // 2], [loads[0]], [(HOLD, HOLD)], 0)
 
     # simulate_row needs the run folder that a pool worker would have
     monkeypatch.setattr(characterise, "_worker_folder", tmp_path / "run")

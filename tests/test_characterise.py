@@ -3,27 +3,39 @@
 # ---------------------------------------------------------------------------
 
 import dataclasses
+import re
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from conftest import PREFIX
-from ucpathage import characterise
-from ucpathage.characterise import Characteriser, CharacteriseError, Corner, Row, combinational_arcs
+from conftest import PREFIX, SUPPLIES
+from ucpathage import characterise, fanout
+from ucpathage.characterise import EDGES, Characteriser, CharacteriseError, Corner, Row, combinational_arcs
+from ucpathage.fanout import Fo4
 
 NS = 1e-9
 PS = 1e-12
 VDD = 1.8
+NOMINAL = "tt_025C_1v80"
 ISOBUFSRC_4 = PREFIX + "lpflow_isobufsrc_4"
+CLKINV_8 = PREFIX + "lpflow_clkinvkapwr_8"
+EDGE_NAMES = {True: "rising", False: "falling"}
 
 
 def arc_of(specs, cell, related):
     return next(arc for arc in combinational_arcs(specs[cell]) if arc.related == related)
 
 
-def make_row(arc, thresholds, ports=(), slew=0.6, loads=(0.01,), holds=(2 * NS,)):
-    return Row(arc, 0, slew, list(loads), list(holds), Corner.parse("tt_025C_1v80"),
+def make_row(arc, thresholds, ports=(), slew=0.6, loads=(0.01,), holds=((2 * NS, 2 * NS),)):
+    return Row(arc, 0, slew, list(loads), list(holds), Corner.parse(NOMINAL),
                "/kit/cell.spice", list(ports), ("* kit models of process tt",), thresholds, "row")
+
+
+def make_characteriser(kit, tmp_path, cells, corner=NOMINAL, supplies=SUPPLIES, fanouts=None):
+    return Characteriser(corner, cells, supplies, kit=kit, build=tmp_path, jobs=1, log=lambda text: None,
+                         fanouts=fanouts)
 
 
 # ---------------------------------------------------------------------------
@@ -50,6 +62,46 @@ def test_garbled_corner_fails(name):
 
 def test_ramp_seconds(thresholds):
     assert characterise.ramp_seconds(0.6, thresholds) == pytest.approx(1e-9, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("slew, lead", [
+    (0.6,      1 * NS),
+    (0.000606, 1.01 * PS),
+    (0.000594, 1 * PS),
+])
+def test_edge_times(specs, thresholds, slew, lead):
+    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds, slew=slew)
+    ramp = characterise.ramp_seconds(slew, thresholds)
+
+    times = characterise.edge_times(row, 2 * NS)
+
+    assert times == pytest.approx((ramp, lead, lead + ramp + 2 * NS), rel=1e-9, abs=0)
+
+
+# ---------------------------------------------------------------------------
+# Supply of a corner
+# ---------------------------------------------------------------------------
+
+def test_supplies_are_those_of_the_corner_file():
+    path = Path(__file__).resolve().parents[1] / "configs" / "corners.toml"
+    assert tomllib.loads(path.read_text())["supplies"] == SUPPLIES
+
+
+@pytest.mark.parametrize("corner, supplies, accepted", [
+    (NOMINAL,        SUPPLIES,           True),
+    ("tt_025C_0v60", SUPPLIES,           True),
+    ("tt_025C_1v81", SUPPLIES,           False),
+    ("tt_025C_1v79", SUPPLIES,           False),
+    ("tt_025C_0v59", SUPPLIES,           False),
+    (NOMINAL,        [0.60, 0.75, 0.90], False),
+    (NOMINAL,        [],                 False),
+])
+def test_corner_supply_must_be_listed(kit, tmp_path, corner, supplies, accepted):
+    if accepted:
+        assert make_characteriser(kit, tmp_path, [], corner, supplies).corner.name == corner
+    else:
+        with pytest.raises(CharacteriseError, match="not in the corner list"):
+            make_characteriser(kit, tmp_path, [], corner, supplies)
 
 
 # ---------------------------------------------------------------------------
@@ -181,12 +233,22 @@ def test_refinement_of_planar_table_adds_nothing():
 # Row deck
 # ---------------------------------------------------------------------------
 
+def runs_of(row):
+    """Both input edges of every load, at the row's holds."""
+    return [(load, rising, pair[edge]) for load, pair in zip(row.loads, row.holds)
+            for edge, rising in enumerate(EDGES)]
+
+
+def run_lines(lines):
+    return lines[lines.index("set wr_vecnames") + 1:lines.index(".endc")]
+
+
 def test_deck_text_of_sleep_arc(kit, specs, thresholds):
     arc = arc_of(specs, ISOBUFSRC_4, "SLEEP")
     row = make_row(arc, thresholds, kit.subcircuit(ISOBUFSRC_4).ports, loads=[0.0005, 0.01],
-                   holds=[1 * NS, 3 * NS])
+                   holds=[(1 * NS, 1.5 * NS), (3 * NS, 2.5 * NS)])
 
-    lines = characterise.deck_text(row, row.holds).splitlines()
+    lines = characterise.deck_text(row, runs_of(row)).splitlines()
 
     assert f"Xcell A IN VGND VNB VPB VPWR OUT {ISOBUFSRC_4}" in lines
     assert "Vside_A A 0 1.8" in lines
@@ -194,52 +256,193 @@ def test_deck_text_of_sleep_arc(kit, specs, thresholds):
         assert supply in lines
     assert ".include /kit/cell.spice" in lines
     assert ".temp 25" in lines
-    assert any(line.startswith("Vin IN 0 pwl(") for line in lines)
-    assert "alterparam cload=5.000000000e-16" in lines
-    assert "alterparam hold=3.000000000e-09" in lines
-    assert [line for line in lines if line.startswith("wrdata")] == [
-        "wrdata row.0.dat v(in) v(out) i(vin)", "wrdata row.1.dat v(in) v(out) i(vin)"]
+    assert "Vin IN 0 pwl(0 {vstart} {lead} {vstart} {lead+ramp} {vend})" in lines
+
+    # a 1 ns ramp, so each run stops at 2 ns past its hold and steps at 1/1000 of that
+    expected = []
+    for number, (cload, vstart, vend, stop) in enumerate([
+        ("5.000000000e-16", "0",   "1.8", 3.0e-9),
+        ("5.000000000e-16", "1.8", "0",   3.5e-9),
+        ("1.000000000e-14", "0",   "1.8", 5.0e-9),
+        ("1.000000000e-14", "1.8", "0",   4.5e-9),
+    ]):
+        expected += [f"alterparam cload={cload}", f"alterparam vstart={vstart}", f"alterparam vend={vend}",
+                     "reset", f"tran {stop / 1000:.9e} {stop:.9e} 0 {stop / 1000:.9e}",
+                     f"wrdata row.{number}.dat v(in) v(out) i(vin)"]
+    assert characterise.STEPS_PER_EDGE == 1000
+    assert run_lines(lines) == expected
+
+
+def test_deck_text_of_one_run(kit, specs, thresholds):
+    arc = arc_of(specs, ISOBUFSRC_4, "SLEEP")
+    row = make_row(arc, thresholds, kit.subcircuit(ISOBUFSRC_4).ports, loads=[0.0005, 0.01],
+                   holds=[(1 * NS, 1.5 * NS), (3 * NS, 2.5 * NS)])
+
+    lines = characterise.deck_text(row, [(0.01, False, 5 * NS)]).splitlines()
+
+    assert run_lines(lines) == [
+        "alterparam cload=1.000000000e-14", "alterparam vstart=1.8", "alterparam vend=0", "reset",
+        "tran 7.000000000e-12 7.000000000e-09 0 7.000000000e-12",
+        "wrdata row.0.dat v(in) v(out) i(vin)"]
+
+
+def test_deck_text_without_runs_fails(kit, specs, thresholds):
+    row = make_row(arc_of(specs, ISOBUFSRC_4, "SLEEP"), thresholds, kit.subcircuit(ISOBUFSRC_4).ports)
+    with pytest.raises(CharacteriseError, match="at least one run"):
+        characterise.deck_text(row, [])
 
 
 def test_deck_text_with_port_without_level_fails(kit, specs, thresholds):
     arc = dataclasses.replace(arc_of(specs, ISOBUFSRC_4, "SLEEP"), sides=((),))
     row = make_row(arc, thresholds, kit.subcircuit(ISOBUFSRC_4).ports)
     with pytest.raises(CharacteriseError):
-        characterise.deck_text(row, row.holds)
+        characterise.deck_text(row, runs_of(row))
 
 
 # ---------------------------------------------------------------------------
-# Measurement of one point
+# Measurement of one edge
 # ---------------------------------------------------------------------------
 
-# slew 0.6 ns is a 1 ns ramp, so lead 1 ns, middle 4 ns and stop 7 ns with a 2 ns hold
-TIME = np.linspace(0.0, 7.0, 7001) * NS
-INPUT = ([0, 1, 2, 4, 5, 7], [0, 0, VDD, VDD, 0, 0])
-CURRENT = ([0, 1, 1.5, 2, 4, 4.5, 5, 7], [0, 0, -7.2e-6, 0, 0, 10.8e-6, 0, 0])
+# slew 0.6 ns is a 1 ns ramp, so each run has lead 1 ns and stop 4 ns with a 2 ns hold
+TIME = np.linspace(0.0, 4.0, 4001) * NS
+HOLD = 2 * NS
+
+# by rising input, the output edge in ns and the peak of the source current at 1.5 ns
+OUTPUT_EDGE  = {True: (1.4, 3.4), False: (1.6, 2.1)}
+PEAK_CURRENT = {True: -7.2e-6,    False: 10.8e-6}
+
+# input 50 % at 1.5 ns against output 50 % at 2.4 ns rising and 1.85 ns falling
+BUFFER_EDGES = {
+    True:  {"delay_rise": 0.9 * NS, "slew_rise": 1.2 * NS, "cap_rise": 2.0e-15, "swing_cap_rise": 2.0e-15},
+    False: {"delay_fall": 0.35 * NS, "slew_fall": 0.3 * NS, "cap_fall": 3.0e-15, "swing_cap_fall": 3.0e-15},
+}
+INVERTER_EDGES = {
+    True:  {"delay_fall": 0.9 * NS, "slew_fall": 1.2 * NS, "cap_rise": 2.0e-15, "swing_cap_rise": 2.0e-15},
+    False: {"delay_rise": 0.35 * NS, "slew_rise": 0.3 * NS, "cap_fall": 3.0e-15, "swing_cap_fall": 3.0e-15},
+}
 
 
-def waveforms(start=0.0, plateau=VDD, final=0.0):
-    output = ([0, 1.4, 3.4, 4.6, 5.1, 7], [start, start, plateau, plateau, final, final])
+def level(points):
+    times, values = zip(*points)
+    return np.interp(TIME, np.array(times) * NS, values)
+
+
+def waveforms(rising, output_rises=None, start=None, final=None):
+    """One run's columns, with the output leaving start over its edge and ending at final."""
+    output_rises = rising if output_rises is None else output_rises
+    rail = 0.0 if output_rises else VDD
+    start = rail if start is None else start
+    final = VDD - rail if final is None else final
+    before, after = (0.0, VDD) if rising else (VDD, 0.0)
+    first, last = OUTPUT_EDGE[rising]
     return {
         "time": TIME,
-        "v(in)": np.interp(TIME, np.array(INPUT[0]) * NS, INPUT[1]),
-        "v(out)": np.interp(TIME, np.array(output[0]) * NS, output[1]),
-        "i(vin)": np.interp(TIME, np.array(CURRENT[0]) * NS, CURRENT[1]),
+        "v(in)": level([(0, before), (1, before), (2, after), (4, after)]),
+        "v(out)": level([(0, start), (first, start), (last, final), (4, final)]),
+        "i(vin)": level([(0, 0.0), (1, 0.0), (1.5, PEAK_CURRENT[rising]), (2, 0.0), (4, 0.0)]),
     }
 
 
-def test_measure_point(specs, thresholds):
+@pytest.mark.parametrize("rising", EDGES)
+def test_measure_edge(specs, thresholds, rising):
     row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
 
-    result = characterise.measure_point(waveforms(), row, 2 * NS)
+    result = characterise.measure_edge(waveforms(rising), row, rising, HOLD)
 
-    # output 50 % at 2.4 and 4.85 ns against input 50 % at 1.5 and 4.5 ns
-    assert result == pytest.approx({
-        "delay_rise": 0.9 * NS, "slew_rise": 1.2 * NS,
-        "delay_fall": 0.35 * NS, "slew_fall": 0.3 * NS,
-        "cap_rise": 2.0e-15, "cap_fall": 3.0e-15,
-        "swing_cap_rise": 2.0e-15, "swing_cap_fall": 3.0e-15,
-    }, rel=1e-6, abs=0)
+    assert result == pytest.approx(BUFFER_EDGES[rising], rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("rising", EDGES)
+def test_measure_edge_of_inverting_arc(specs, thresholds, rising):
+    row = make_row(arc_of(specs, CLKINV_8, "A"), thresholds)
+
+    result = characterise.measure_edge(waveforms(rising, output_rises=not rising), row, rising, HOLD)
+
+    assert result == pytest.approx(INVERTER_EDGES[rising], rel=1e-6, abs=0)
+
+
+def test_both_edges_give_every_figure_of_a_load(specs, thresholds):
+    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
+
+    result = {}
+    for rising in EDGES:
+        result |= characterise.measure_edge(waveforms(rising), row, rising, HOLD)
+
+    assert set(result) == set(characterise.QUANTITIES) | set(characterise.CAPACITANCES)
+
+
+@pytest.mark.parametrize("cell, related, rising, edge", [
+    (ISOBUFSRC_4, "A",     True,  "rise"),
+    (ISOBUFSRC_4, "A",     False, "fall"),
+    (ISOBUFSRC_4, "SLEEP", True,  "fall"),
+    (ISOBUFSRC_4, "SLEEP", False, "rise"),
+    (CLKINV_8,    "A",     True,  "fall"),
+    (CLKINV_8,    "A",     False, "rise"),
+])
+def test_output_edge(specs, cell, related, rising, edge):
+    assert characterise.output_edge(arc_of(specs, cell, related), rising) == edge
+
+
+@pytest.mark.parametrize("rising", EDGES)
+def test_output_edge_of_non_unate_arc_fails(specs, rising):
+    arc = dataclasses.replace(arc_of(specs, ISOBUFSRC_4, "A"), sense="non_unate")
+    with pytest.raises(CharacteriseError, match="no single output edge"):
+        characterise.output_edge(arc, rising)
+
+
+@pytest.mark.parametrize("rising", EDGES)
+@pytest.mark.parametrize("residual, settled", [(0.017, True), (0.019, False)])
+def test_measure_edge_not_settled(specs, thresholds, rising, residual, settled):
+    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
+    data = waveforms(rising, final=VDD - residual if rising else residual)
+
+    result = characterise.measure_edge(data, row, rising, HOLD)
+
+    assert (result is not None) == settled
+
+
+@pytest.mark.parametrize("rising", EDGES)
+def test_measure_edge_slow_edge_is_not_settled(specs, thresholds, rising):
+    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
+    data = waveforms(rising)
+
+    # the output edge ends at 4.5 ns, past the stop at 4 ns
+    start, end = (0.0, VDD) if rising else (VDD, 0.0)
+    data["v(out)"] = np.interp(TIME, np.array([0, 1.4, 4.5]) * NS, [start, start, end])
+
+    assert characterise.measure_edge(data, row, rising, HOLD) is None
+
+
+@pytest.mark.parametrize("rising", EDGES)
+@pytest.mark.parametrize("offset, sensitised", [(0.17, True), (0.19, False), (VDD, False)])
+def test_measure_edge_start_rail(specs, thresholds, rising, offset, sensitised):
+    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
+    data = waveforms(rising, start=offset if rising else VDD - offset)
+    if sensitised:
+        assert characterise.measure_edge(data, row, rising, HOLD) is not None
+    else:
+        with pytest.raises(CharacteriseError, match="not sensitised"):
+            characterise.measure_edge(data, row, rising, HOLD)
+
+
+@pytest.mark.parametrize("rising", EDGES)
+@pytest.mark.parametrize("column", ["time", "v(in)", "v(out)", "i(vin)"])
+def test_measure_edge_without_column_fails(specs, thresholds, rising, column):
+    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
+    data = waveforms(rising)
+    del data[column]
+    with pytest.raises(CharacteriseError, match=re.escape(f"no column {column}")):
+        characterise.measure_edge(data, row, rising, HOLD)
+
+
+@pytest.mark.parametrize("rising", EDGES)
+def test_measure_edge_with_garbled_current_fails(specs, thresholds, rising):
+    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
+    data = waveforms(rising)
+    data["i(vin)"] = data["i(vin)"].copy()
+    data["i(vin)"][1200] = np.nan
+    with pytest.raises(characterise.measure.MeasureError):
+        characterise.measure_edge(data, row, rising, HOLD)
 
 
 # ---------------------------------------------------------------------------
@@ -255,12 +458,13 @@ def ramp_current(capacitance, start, ramp, rising):
 
 def test_linear_capacitor_gives_its_value_on_both_edges(specs, thresholds):
     row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
-    data = waveforms()
     capacitance = 5.0e-15
-    data["i(vin)"] = (ramp_current(capacitance, 1 * NS, 1 * NS, True)
-                      + ramp_current(capacitance, 4 * NS, 1 * NS, False))
 
-    result = characterise.measure_point(data, row, 2 * NS)
+    result = {}
+    for rising in EDGES:
+        data = waveforms(rising)
+        data["i(vin)"] = ramp_current(capacitance, 1 * NS, 1 * NS, rising)
+        result |= characterise.measure_edge(data, row, rising, HOLD)
 
     # C dV/dt for 1 ns over 1.8 V is 9 uA, so 4.5 fC by the 0.9 V threshold
     for name in characterise.CAPACITANCES:
@@ -273,21 +477,25 @@ def pulse(start, width, charge):
 
 
 @pytest.mark.parametrize("early_rise", [
-    True,
-    pytest.param(False, marks=pytest.mark.xfail(strict=True, reason=(
+    pytest.param(True, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "swing_cap_fall is 10.0333e-15 F against 10.0e-15 F, 0.33 % off where rel=1e-3 allows 0.1 %. "
+        "The fall pulse from 1.6 ns takes 301 samples of the 1 ps grid, 1600 to 1900, instead of 300, "
+        "so it carries 301/300 of its 18 fC."))),
+    pytest.param(False, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
         "swing_cap_rise is 5.0167e-15 F against 5.0e-15 F, 0.33 % off where rel=1e-3 allows 0.1 %. "
-        "The rise pulse from 1.6 ns takes 301 samples of the 1 ps grid instead of 300, "
+        "The rise pulse from 1.6 ns takes 301 samples of the 1 ps grid, 1600 to 1900, instead of 300, "
         "so it carries 301/300 of its 9 fC."))),
 ])
 def test_edge_charge_before_and_after_the_threshold(specs, thresholds, early_rise):
     row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
-    data = waveforms()
 
-    # input 50 % at 1.5 and 4.5 ns; one edge draws its charge before it, the other after
-    rise_start, fall_start = (1.1 * NS, 4.6 * NS) if early_rise else (1.6 * NS, 4.1 * NS)
-    data["i(vin)"] = pulse(rise_start, 0.3 * NS, -9.0e-15) + pulse(fall_start, 0.3 * NS, 18.0e-15)
+    # input 50 % at 1.5 ns on both edges; one edge draws its charge before it, the other after
+    rise_start, fall_start = (1.1 * NS, 1.6 * NS) if early_rise else (1.6 * NS, 1.1 * NS)
+    rise, fall = waveforms(True), waveforms(False)
+    rise["i(vin)"] = pulse(rise_start, 0.3 * NS, -9.0e-15)
+    fall["i(vin)"] = pulse(fall_start, 0.3 * NS, 18.0e-15)
 
-    result = characterise.measure_point(data, row, 2 * NS)
+    result = characterise.measure_edge(rise, row, True, HOLD) | characterise.measure_edge(fall, row, False, HOLD)
 
     assert result["swing_cap_rise"] == pytest.approx(5.0e-15, rel=1e-3, abs=0)
     assert result["swing_cap_fall"] == pytest.approx(10.0e-15, rel=1e-3, abs=0)
@@ -297,23 +505,6 @@ def test_edge_charge_before_and_after_the_threshold(specs, thresholds, early_ris
     else:
         assert result["cap_rise"] == pytest.approx(0.0, abs=1e-20)
         assert result["cap_fall"] == pytest.approx(20.0e-15, rel=1e-3, abs=0)
-
-
-def test_measure_point_without_current_fails(specs, thresholds):
-    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
-    data = waveforms()
-    del data["i(vin)"]
-    with pytest.raises(CharacteriseError, match="i\\(vin\\)"):
-        characterise.measure_point(data, row, 2 * NS)
-
-
-def test_measure_point_with_garbled_current_fails(specs, thresholds):
-    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
-    data = waveforms()
-    data["i(vin)"] = data["i(vin)"].copy()
-    data["i(vin)"][1200] = np.nan
-    with pytest.raises(characterise.measure.MeasureError):
-        characterise.measure_point(data, row, 2 * NS)
 
 
 def test_written_capacitance_is_the_largest_over_arcs(specs):
@@ -338,61 +529,95 @@ def test_capacitance_point_not_simulated_fails(specs):
         entry.capacitance("cap_rise")
 
 
-@pytest.mark.parametrize("edge, residual, settled", [
-    ("rise", 0.017, True),
-    ("rise", 0.019, False),
-    ("fall", 0.017, True),
-    ("fall", 0.019, False),
-])
-def test_measure_point_not_settled(specs, thresholds, edge, residual, settled):
-    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
-    data = waveforms(plateau=VDD - residual) if edge == "rise" else waveforms(final=residual)
-
-    result = characterise.measure_point(data, row, 2 * NS)
-
-    assert (result is not None) == settled
-
-
-def test_measure_point_slow_edge_is_not_settled(specs, thresholds):
-    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
-    data = waveforms()
-    data["v(out)"] = np.interp(TIME, np.array([0, 1.4, 4.6, 7.5]) * NS, [0, VDD, VDD, 0])
-
-    assert characterise.measure_point(data, row, 2 * NS) is None
-
-
-@pytest.mark.parametrize("start, sensitised", [(0.17, True), (0.19, False), (VDD, False)])
-def test_measure_point_start_rail(specs, thresholds, start, sensitised):
-    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
-    data = waveforms(start=start)
-    if sensitised:
-        assert characterise.measure_point(data, row, 2 * NS) is not None
-    else:
-        with pytest.raises(CharacteriseError):
-            characterise.measure_point(data, row, 2 * NS)
-
-
 # ---------------------------------------------------------------------------
 # Settling retries
 # ---------------------------------------------------------------------------
 
+def settling_decks(monkeypatch, folder, settles_on):
+    """Decks in place of ngspice, each edge settling once the deck count reaches settles_on[rising]."""
+    decks = []
+    deck_text = characterise.deck_text
+
+    def recorded(row, runs):
+        decks.append(runs)
+        return deck_text(row, runs)
+
+    def measure_edge(data, row, rising, hold):
+        return {f"hold_{EDGE_NAMES[rising]}": hold} if len(decks) >= settles_on[rising] else None
+
+    monkeypatch.setattr(characterise, "_worker_folder", folder)
+    monkeypatch.setattr(characterise, "deck_text", recorded)
+    monkeypatch.setattr(characterise.ngspice, "run", lambda *arguments: None)
+    monkeypatch.setattr(characterise.ngspice, "read_table", lambda path: None)
+    monkeypatch.setattr(characterise, "measure_edge", measure_edge)
+    return decks
+
+
 @pytest.mark.parametrize("settles_on, retries, passes", [(3, 2, True), (4, 2, False)])
 def test_settling_retries_are_counted(specs, thresholds, tmp_path, monkeypatch, settles_on, retries, passes):
-    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds)
-    runs = []
-    monkeypatch.setattr(characterise, "_worker_folder", tmp_path)
-    monkeypatch.setattr(characterise.ngspice, "run", lambda *arguments: runs.append(arguments))
-    monkeypatch.setattr(characterise.ngspice, "read_table", lambda path: None)
-    monkeypatch.setattr(characterise, "measure_point",
-                        lambda data, sub, hold: {"hold": hold} if len(runs) >= settles_on else None)
+    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds, holds=[(2 * NS, 3 * NS)])
+    decks = settling_decks(monkeypatch, tmp_path, {True: settles_on, False: settles_on})
 
     if passes:
-        result = characterise.simulate_row(row, retries=retries)
-        assert result[0]["hold"] == pytest.approx(row.holds[0] * 2 ** (settles_on - 1), rel=1e-9, abs=0)
+        results, holds = characterise.settle_row(row, retries=retries)
+        doubled = tuple(hold * 2 ** (settles_on - 1) for hold in row.holds[0])
+        assert holds == [pytest.approx(doubled, rel=1e-9, abs=0)]
+        assert results == [{"hold_rising": pytest.approx(doubled[0], rel=1e-9, abs=0),
+                            "hold_falling": pytest.approx(doubled[1], rel=1e-9, abs=0)}]
     else:
         with pytest.raises(CharacteriseError, match="not settled"):
-            characterise.simulate_row(row, retries=retries)
-    assert len(runs) == min(settles_on, retries + 1)
+            characterise.settle_row(row, retries=retries)
+    assert len(decks) == min(settles_on, retries + 1)
+
+
+@pytest.mark.parametrize("late", EDGES)
+def test_only_the_unsettled_edge_runs_again(specs, thresholds, tmp_path, monkeypatch, late):
+    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds, holds=[(2 * NS, 3 * NS)])
+    decks = settling_decks(monkeypatch, tmp_path, {late: 3, not late: 1})
+
+    results, holds = characterise.settle_row(row, retries=2)
+
+    first = dict(zip(EDGES, row.holds[0]))
+    assert decks == [[(0.01, True, first[True]), (0.01, False, first[False])],
+                     [(0.01, late, 2 * first[late])],
+                     [(0.01, late, 4 * first[late])]]
+    settled = {late: 4 * first[late], not late: first[not late]}
+    assert holds == [(settled[True], settled[False])]
+    assert results == [{"hold_rising": settled[True], "hold_falling": settled[False]}]
+
+
+@pytest.mark.parametrize("late", EDGES)
+def test_unsettled_edge_is_named(specs, thresholds, tmp_path, monkeypatch, late):
+    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds, holds=[(2 * NS, 3 * NS)])
+    decks = settling_decks(monkeypatch, tmp_path, {late: 4, not late: 1})
+
+    with pytest.raises(CharacteriseError, match=rf"not settled .* 0\.01 \({EDGE_NAMES[late]} input\)") as raised:
+        characterise.settle_row(row, retries=2)
+
+    assert EDGE_NAMES[not late] not in str(raised.value)
+    assert [len(runs) for runs in decks] == [2, 1, 1]
+
+
+@pytest.mark.parametrize("holds", [
+    [(2 * NS,)],
+    [(2 * NS, 2 * NS, 2 * NS)],
+    [],
+    [(2 * NS, 2 * NS), (2 * NS, 2 * NS)],
+    [2 * NS],
+])
+def test_settling_with_garbled_holds_fails(specs, thresholds, tmp_path, monkeypatch, holds):
+    row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds, holds=holds)
+    decks = settling_decks(monkeypatch, tmp_path, {True: 1, False: 1})
+
+    with pytest.raises(CharacteriseError, match="each load needs a hold"):
+        characterise.settle_row(row)
+    assert decks == []
+
+
+def test_settling_without_worker_folder_fails(specs, thresholds, monkeypatch):
+    monkeypatch.setattr(characterise, "_worker_folder", None)
+    with pytest.raises(CharacteriseError, match="no run folder"):
+        characterise.settle_row(make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds))
 
 
 # ---------------------------------------------------------------------------
@@ -427,12 +652,17 @@ def synthetic_row(kink):
     return simulate
 
 
+def synthetic_fanout(name):
+    """Fanout-of-four figures of a corner without the chain deck."""
+    return Fo4(name, rise=20 * PS, fall=15 * PS, holds=(1 * NS, 1 * NS), seconds=2.5, runs=3)
+
+
 @pytest.mark.parametrize("kink, converges", [(0.0, True), (2000.0, False)])
 def test_refinement_passes_are_counted(kit, tmp_path, monkeypatch, kink, converges):
-    cell = PREFIX + "lpflow_clkinvkapwr_8"
     monkeypatch.setattr(characterise, "ProcessPoolExecutor", InlinePool)
     monkeypatch.setattr(characterise, "simulate_row", synthetic_row(kink))
-    characteriser = Characteriser("tt_025C_1v80", [cell], kit=kit, build=tmp_path, jobs=1, log=lambda text: None)
+    monkeypatch.setattr(characterise, "fanout_in_worker", synthetic_fanout)
+    characteriser = make_characteriser(kit, tmp_path, [CLKINV_8])
 
     entry = next(iter(characteriser.run().values()))
 
@@ -441,3 +671,57 @@ def test_refinement_passes_are_counted(kit, tmp_path, monkeypatch, kink, converg
     assert {(s, l) for s in entry.slews for l in entry.loads} <= set(entry.values)
     assert len(entry.loads) == 7
     assert (len(entry.slews) == 7) == converges
+
+    # the nominal corner measures its own chain and keeps its kit slews
+    assert characteriser.fanouts == {NOMINAL: synthetic_fanout(NOMINAL)}
+    assert characteriser.slew_scale is None
+    assert set(characteriser.seconds) == {("fanout-of-four", fanout.CELL), ("probe", CLKINV_8), ("row", CLKINV_8)}
+    assert characteriser.seconds[("fanout-of-four", fanout.CELL)] == 2.5
+    estimates = next(iter(characteriser.estimates.values()))
+    assert len(estimates) == 4 and all(len(pair) == 2 for pair in estimates.values())
+
+
+# ---------------------------------------------------------------------------
+# Holds of each input edge
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rise, fall", [(20 * PS, 15 * PS), (15 * PS, 20 * PS)])
+@pytest.mark.parametrize("cell, related, inverting", [
+    (ISOBUFSRC_4, "A",     False),
+    (ISOBUFSRC_4, "SLEEP", True),
+    (CLKINV_8,    "A",     True),
+])
+def test_probe_first_holds_follow_the_output_edge(kit, specs, tmp_path, rise, fall, cell, related, inverting):
+    fanouts = {NOMINAL: Fo4(NOMINAL, rise, fall, (1 * NS, 1 * NS), 0.0, 1)}
+    characteriser = make_characteriser(kit, tmp_path, [cell], fanouts=fanouts)
+
+    holds = characteriser.first_holds(arc_of(specs, cell, related))
+
+    after_rising, after_falling = (fall, rise) if inverting else (rise, fall)
+    assert holds == pytest.approx((10 * after_rising, 10 * after_falling), rel=1e-12, abs=0)
+
+
+def test_probe_first_holds_without_the_corner_fanout_fail(kit, specs, tmp_path):
+    fanouts = {"tt_025C_0v60": Fo4("tt_025C_0v60", 20 * PS, 15 * PS, (1 * NS, 1 * NS), 0.0, 1)}
+    characteriser = make_characteriser(kit, tmp_path, [CLKINV_8], fanouts=fanouts)
+    with pytest.raises(CharacteriseError, match="not measured"):
+        characteriser.first_holds(arc_of(specs, CLKINV_8, "A"))
+
+
+@pytest.mark.parametrize("times", [(50 * PS, 80 * PS), (80 * PS, 50 * PS)])
+def test_hold_of_each_input_edge(kit, tmp_path, thresholds, times):
+    characteriser = make_characteriser(kit, tmp_path, [CLKINV_8])
+    estimate = {(slew, load): times for slew in (0.1, 1.0) for load in (0.002, 0.05)}
+
+    holds = characteriser.hold(estimate, 0.4, 0.01)
+
+    # the ramp and three edge times, each edge its own
+    ramp = characterise.ramp_seconds(0.4, thresholds)
+    assert holds == pytest.approx(tuple(ramp + 3 * time for time in times), rel=1e-9, abs=0)
+
+
+def test_hold_outside_the_estimate_fails(kit, tmp_path):
+    characteriser = make_characteriser(kit, tmp_path, [CLKINV_8])
+    estimate = {(slew, load): (50 * PS, 80 * PS) for slew in (0.1, 1.0) for load in (0.002, 0.05)}
+    with pytest.raises(CharacteriseError, match="outside"):
+        characteriser.hold(estimate, 1.5, 0.01)

@@ -2,15 +2,16 @@
 # test_solver.py    transient solver against exact answers and ngspice
 # ---------------------------------------------------------------------------
 
+import dataclasses
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from conftest import PREFIX
-from ucpathage import characterise, devices, solver
-from ucpathage.characterise import Corner, Row, combinational_arcs, share_of_bound
+from conftest import PREFIX, SUPPLIES
+from ucpathage import characterise, devices, solver, unseen
+from ucpathage.characterise import EDGES, Corner, Row, combinational_arcs, share_of_bound
 from ucpathage.devices import Geometry
 from ucpathage.kit import KitError, shifted_text
 from ucpathage.solver import Circuit, Pwl, Solver, SolverError
@@ -21,7 +22,6 @@ INVERTER = PREFIX + "lpflow_clkinvkapwr_8"
 NFET = Geometry("sky130_fd_pr__nfet_01v8", 0.42, 0.15)
 PFET = Geometry("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)
 TEMPERATURE = 25.0
-SUPPLIES = [0.60, 0.75, 0.90, 1.80]
 
 # DR-3 draws, sigma 55.4 mV on each of the eight NMOS
 MISMATCH_SIGMA = 0.0554
@@ -156,18 +156,31 @@ def inverter_row(kit, specs, thresholds, netlist, vdd, slew, load):
     header = kit.header()
     arc = combinational_arcs(specs[INVERTER])[0]
     corner = Corner.parse(f"tt_025C_{int(vdd)}v{round(vdd * 100) % 100:02d}")
-    return Row(arc, 0, slew, [load], [2e-9], corner, str(netlist), kit.subcircuit(INVERTER).ports,
+    return Row(arc, 0, slew, [load], [(2e-9, 2e-9)], corner, str(netlist), kit.subcircuit(INVERTER).ports,
                kit.model_lines("tt"), thresholds, "inverter", header.time_scale, header.capacitance_scale)
+
+
+def solver_edge(kit, row, tables, rising, hold, shifts=None, batch=1):
+    """Figures of one input edge of each batch member, none of them unsettled."""
+    device_set, index = tables
+    waveforms, _ = solver.arc_waveforms(row, rising, hold, kit, device_set, index, shifts=shifts, batch=batch)
+    results = [characterise.measure_edge(waveform, row, rising, hold) for waveform in waveforms]
+    assert all(result is not None for result in results), "solver output not settled"
+    return results
 
 
 def compare(kit, row, tables, shifts=None, worker=None):
     characterise._start_worker(worker)
-    references, holds = characterise.settle_row(row, retries=16)
-    device_set, index = tables
-    waveforms, _ = solver.arc_waveforms(row, holds[0], kit, device_set, index, shifts=shifts)
-    result = characterise.measure_point(waveforms[0], row, holds[0])
-    return {name: (references[0][name], result[name],
-                   share_of_bound(result[name] - references[0][name], references[0][name]))
+    _, holds = characterise.settle_row(row, retries=16)
+
+    # Both engines run at the unseen points' margin over ngspice's settled holds. Each edge now
+    # has its own hold, and a solver edge slower than ngspice's would not settle in it.
+    pair = tuple(unseen.HOLD_MARGIN * hold for hold in holds[0])
+    reference = characterise.simulate_row(dataclasses.replace(row, holds=[pair]), retries=0)[0]
+    result = {}
+    for rising, hold in zip(EDGES, pair):
+        result |= solver_edge(kit, row, tables, rising, hold, shifts)[0]
+    return {name: (reference[name], result[name], share_of_bound(result[name] - reference[name], reference[name]))
             for name in ("delay_rise", "delay_fall", "slew_rise", "slew_fall")}
 
 
@@ -244,14 +257,15 @@ def test_batch_members_match_separate_runs(kit, specs, thresholds, tables, tmp_p
     netlist = tmp_path / "inverter.spice"
     netlist.write_text(kit.subcircuit(INVERTER).text)
     row = inverter_row(kit, specs, thresholds, netlist, 1.8, 0.1, 0.01)
-    device_set, index = tables
     nmos = [d.name for d in kit.subcircuit(INVERTER).transistors if d.is_nmos]
     shifts = {name: np.array([0.0, 0.03]) for name in nmos}
 
-    together, _ = solver.arc_waveforms(row, 1e-9, kit, device_set, index, shifts=shifts, batch=2)
-    alone, _ = solver.arc_waveforms(row, 1e-9, kit, device_set, index, shifts={n: 0.03 for n in nmos})
-    fall_together = characterise.measure_point(together[1], row, 1e-9)["delay_fall"]
-    fall_alone = characterise.measure_point(alone[0], row, 1e-9)["delay_fall"]
-    fall_fresh = characterise.measure_point(together[0], row, 1e-9)["delay_fall"]
-    assert fall_together == pytest.approx(fall_alone, rel=2e-3, abs=0)
-    assert fall_together > fall_fresh
+    for rising in EDGES:
+        delay = f"delay_{characterise.output_edge(row.arc, rising)}"
+        fresh, together = solver_edge(kit, row, tables, rising, 1e-9, shifts, batch=2)
+        [alone] = solver_edge(kit, row, tables, rising, 1e-9, {n: 0.03 for n in nmos})
+        assert together[delay] == pytest.approx(alone[delay], rel=2e-3, abs=0), delay
+
+        # the NMOS pull the output down, so only the falling output slows with their shift
+        if delay == "delay_fall":
+            assert together[delay] > fresh[delay]

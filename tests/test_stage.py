@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from conftest import PREFIX
+from conftest import PREFIX, SUPPLIES
 from ucpathage import characterise, ngspice, stage
 from ucpathage.characterise import ArcTables, Characteriser, CharacteriseError, Corner, combinational_arcs
 from ucpathage.stage import Stage, StageError
@@ -105,20 +105,32 @@ def test_missed_cells():
 CI_CELLS = [PREFIX + name for name in ("lpflow_inputiso1p_1", "lpflow_isobufsrc_4", "lpflow_isobufsrc_16",
                                        "lpflow_clkbufkapwr_2", "lpflow_clkinvkapwr_8")]
 EDGE_TIME = 50 * PS
+LATE_EDGE_TIME = 80 * PS
 
 
-def corner_stages(kit, tmp_path, cells=CI_CELLS):
-    characteriser = Characteriser("tt_025C_1v80", cells, kit=kit, build=tmp_path, jobs=1, log=lambda text: None)
+def corner_stages(kit, tmp_path, cells=CI_CELLS, times=(EDGE_TIME, EDGE_TIME)):
+    """Stages of a corner whose arcs settle in times after the rising and the falling input, drivers reversed."""
+    characteriser = Characteriser("tt_025C_1v80", cells, SUPPLIES, kit=kit, build=tmp_path, jobs=1,
+                                  log=lambda text: None)
+    drivers = set(stage.DRIVERS)
     tables = {}
     for number, arc in enumerate(arc for cell in cells for arc in combinational_arcs(characteriser.specs[cell])):
         slews, loads = kit.index_grids(arc.cell)[(arc.related, arc.pin)]
         characteriser.starting_grids[arc.key] = (slews, loads)
-        characteriser.estimates[arc.key] = {(s, l): EDGE_TIME for s in (slews[0], slews[-1])
+        pair = times[::-1] if (arc.cell, arc.related) in drivers else times
+        characteriser.estimates[arc.key] = {(s, l): pair for s in (slews[0], slews[-1])
                                             for l in (loads[0], loads[-1])}
         entry = ArcTables(arc, list(slews), list(loads))
-        entry.values = {entry.capacitance_point: {"cap_rise": (10 + number) * FF, "cap_fall": (5 + number) * FF}}
+        entry.values = {entry.capacitance_point: {"cap_rise": (10 + number) * FF, "cap_fall": (5 + number) * FF,
+                                                  "swing_cap_rise": (12 + number) * FF,
+                                                  "swing_cap_fall": (7 + number) * FF}}
         tables[arc.key] = entry
     return characteriser, tables, stage.stages(characteriser, tables)
+
+
+def inverter_stage(stages):
+    return next(case for case in stages if case.receiver.cell == CLKINV_8 and case.slew == 0.650743
+                and case.driver.cell == CLKBUF_2)
 
 
 def test_stages_of_a_corner(kit, tmp_path, thresholds):
@@ -129,8 +141,7 @@ def test_stages_of_a_corner(kit, tmp_path, thresholds):
     assert {(case.driver.cell, case.driver.related) for case in stages} == set(stage.DRIVERS)
     assert {case.slew for case in stages} == {0.0531329, 0.650743}
 
-    case = next(case for case in stages if case.receiver.cell == CLKINV_8 and case.slew == 0.650743
-                and case.driver.cell == CLKBUF_2)
+    case = inverter_stage(stages)
     rise, fall = characterise.pin_capacitance(tables, CLKINV_8, "A", 1e-15)
     assert (case.cap_rise, case.cap_fall) == pytest.approx((rise * FF, fall * FF), rel=1e-9, abs=0)
     assert case.load == 0.0266887
@@ -141,9 +152,49 @@ def test_stages_of_a_corner(kit, tmp_path, thresholds):
     assert case.hold == pytest.approx(ramps + 6 * EDGE_TIME, rel=1e-9, abs=0)
 
 
+@pytest.mark.parametrize("times", [(EDGE_TIME, LATE_EDGE_TIME), (LATE_EDGE_TIME, EDGE_TIME)])
+def test_stage_hold_takes_the_slower_input_edge(kit, tmp_path, thresholds, times):
+    _, _, stages = corner_stages(kit, tmp_path, times=times)
+    case = inverter_stage(stages)
+
+    # driver and receiver each settle later after opposite input edges
+    ramps = (characterise.ramp_seconds(0.650743, thresholds) + characterise.ramp_seconds(0.01, thresholds))
+    assert case.hold == pytest.approx(ramps + 6 * LATE_EDGE_TIME, rel=1e-9, abs=0)
+
+
 def test_stages_without_a_driver_fails(kit, tmp_path):
     with pytest.raises(StageError, match="driver"):
         corner_stages(kit, tmp_path, [cell for cell in CI_CELLS if cell != CLKBUF_2])
+
+
+class InlinePool:
+    """Stands in for the process pool, so that the check runs in this process."""
+
+    def __init__(self, *arguments, **keywords):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *arguments):
+        return False
+
+    def map(self, function, cases):
+        return [function(case) for case in cases]
+
+
+def test_check_counts_worker_seconds_by_receiver(kit, tmp_path, monkeypatch):
+    characteriser, tables, stages = corner_stages(kit, tmp_path)
+    edge = {"edge": "rise", "real_delay": 40 * PS, "capacitor_delay": 41 * PS, "error": 1 * PS, "share": 0.5,
+            "passed": True}
+    monkeypatch.setattr(characterise, "ProcessPoolExecutor", InlinePool)
+    monkeypatch.setattr(stage, "simulate_stage", lambda case: [edge])
+
+    result = stage.check(characteriser, tables)
+
+    assert len(result["stages"]) == len(stages)
+    assert set(characteriser.seconds) == {("stage", cell) for cell in CI_CELLS}
+    assert all(seconds >= 0 for seconds in characteriser.seconds.values())
 
 
 # ---------------------------------------------------------------------------
@@ -153,6 +204,11 @@ def test_stages_without_a_driver_fails(kit, tmp_path):
 # slew 0.6 ns is a 1 ns ramp, so lead 1 ns, middle 4 ns and stop 7 ns with a 2 ns hold
 TIME = np.linspace(0.0, 7.0, 7001) * NS
 INPUT = [(0, 0), (1, 0), (2, VDD), (4, VDD), (5, 0), (7, 0)]
+
+
+def test_stimulus_times(specs, thresholds):
+    times = stage.stimulus_times(make_stage(specs, thresholds), 2 * NS)
+    assert times == pytest.approx((1 * NS, 1 * NS, 4 * NS, 7 * NS), rel=1e-9, abs=0)
 
 
 def pwl(points):
@@ -412,7 +468,7 @@ def test_real_pin_delay_against_two_stage_deck(kit, specs, thresholds, tmp_path,
 
 @pytest.mark.ngspice
 def test_charge_over_swing_misses_where_the_edge_charge_passes(kit, specs, thresholds, tmp_path, monkeypatch):
-    characteriser = Characteriser("tt_025C_1v80", [CLKBUF_2, CLKINV_8], kit=kit, build=tmp_path, jobs=1)
+    characteriser = Characteriser("tt_025C_1v80", [CLKBUF_2, CLKINV_8], SUPPLIES, kit=kit, build=tmp_path, jobs=1)
     characteriser.write_netlists()
     arc = arc_of(specs, CLKINV_8, "A")
     entry = ArcTables(arc, *kit.index_grids(CLKINV_8)[("A", "Y")])
@@ -420,7 +476,7 @@ def test_charge_over_swing_misses_where_the_edge_charge_passes(kit, specs, thres
 
     # simulate_row and simulate_stage need the run folder that a pool worker would have
     monkeypatch.setattr(characterise, "_worker_folder", tmp_path / "run")
-    point = characterise.simulate_row(characteriser._row(arc, 0, slew, [load], [2 * NS], 0))[0]
+    point = characterise.simulate_row(characteriser._row(arc, 0, slew, [load], [(2 * NS, 2 * NS)], 0))[0]
 
     case = make_stage(specs, thresholds, receiver_ports=kit.subcircuit(CLKINV_8).ports, load=load,
                       driver_ports=kit.subcircuit(CLKBUF_2).ports, slew=SLEW, hold=HOLD,

@@ -4,12 +4,13 @@
 
 import itertools
 import math
+from types import SimpleNamespace
 
 import pytest
 
 from conftest import CASES, PREFIX
-from ucpathage import unseen
-from ucpathage.characterise import combinational_arcs
+from ucpathage import characterise, unseen
+from ucpathage.characterise import EDGES, CharacteriseError, combinational_arcs
 from ucpathage.unseen import Point, UnseenError
 
 POINTS = CASES / "unseen_points.toml"
@@ -115,3 +116,60 @@ def test_worst_passes_over_points_not_judged():
     failure = {"label": "failed", "errors": {}, "failure": "ngspice: not settled"}
     for records in ([judged, failure], [failure, judged]):
         assert unseen.worst(records)[0]["label"] == "judged"
+
+
+# ---------------------------------------------------------------------------
+# Both edges in the solver
+# ---------------------------------------------------------------------------
+
+NS = 1e-9
+EDGE_NAMES = {True: "rising", False: "falling"}
+NEWTON_ITERATIONS = {True: 40, False: 25}
+
+
+def solver_stand_ins(monkeypatch, unsettled=()):
+    """Solver runs in place of the tables, and edges that settle except the (member, rising) pairs listed."""
+    calls = []
+
+    def arc_waveforms(row, rising, hold, kit, devices, geometries, shifts, batch, steps):
+        calls.append((rising, hold, batch, steps))
+        run = SimpleNamespace(newton_iterations=NEWTON_ITERATIONS[rising])
+        return [(member, rising) for member in range(batch)], run
+
+    def measure_edge(waveform, row, rising, hold):
+        member, _ = waveform
+        if (member, rising) in unsettled:
+            return None
+        return {f"hold_{EDGE_NAMES[rising]}": hold, f"member_{EDGE_NAMES[rising]}": member}
+
+    monkeypatch.setattr(unseen.solver, "arc_waveforms", arc_waveforms)
+    monkeypatch.setattr(characterise, "measure_edge", measure_edge)
+    return calls
+
+
+def test_solver_point_merges_both_edges_of_each_member(monkeypatch):
+    calls = solver_stand_ins(monkeypatch)
+
+    results, iterations = unseen.solver_point("row", (1 * NS, 3 * NS), None, None, None, batch=2, steps=500)
+
+    assert calls == [(True, 1 * NS, 2, 500), (False, 3 * NS, 2, 500)]
+    assert results == [{"hold_rising": 1 * NS, "member_rising": member, "hold_falling": 3 * NS,
+                        "member_falling": member} for member in range(2)]
+    assert iterations == 65
+
+
+@pytest.mark.parametrize("rising", EDGES)
+def test_solver_point_member_unsettled_on_one_edge(monkeypatch, rising):
+    solver_stand_ins(monkeypatch, unsettled={(1, rising)})
+
+    results, _ = unseen.solver_point("row", (1 * NS, 3 * NS), None, None, None, batch=2)
+
+    assert results[0] == {"hold_rising": 1 * NS, "member_rising": 0, "hold_falling": 3 * NS, "member_falling": 0}
+    assert results[1] is None
+
+
+@pytest.mark.parametrize("pair", [(1 * NS,), (1 * NS, 3 * NS, 5 * NS)])
+def test_solver_point_without_a_hold_for_each_edge_fails(monkeypatch, pair):
+    solver_stand_ins(monkeypatch)
+    with pytest.raises((UnseenError, CharacteriseError)):
+        unseen.solver_point("row", pair, None, None, None)

@@ -7,7 +7,9 @@ import json
 import os
 import re
 import string
+import time
 import tomllib
+from collections import Counter
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from importlib import resources
@@ -15,8 +17,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, ngspice
-from .kit import Kit, KitError
+from . import fanout, measure, ngspice
+from .kit import REFERENCE_CORNER, Kit, KitError
 
 ARCS_BOUND_SHARE = 0.05   # 5 % or 2 ps, whichever is larger
 ARCS_BOUND_FLOOR = 2e-12
@@ -27,6 +29,7 @@ SETTLE_RETRIES = 4
 PROBE_DOUBLINGS = 24
 SETTLED_FRACTION = 0.01   # of the supply, at the end of each hold
 EDGES_TO_HOLD = 3.0       # hold is the ramp plus this many estimated edge times
+PROBE_FIRST_HOLD = 10.0   # fanout-of-four delays of the output edge
 
 SUPPLY_PINS = {"VPWR", "KAPWR", "VPB"}
 GROUND_PINS = {"VGND", "VNB"}
@@ -108,11 +111,19 @@ def combinational_arcs(cell):
 # Row decks
 # ---------------------------------------------------------------------------
 
+EDGES = (True, False)     # rising input, then falling
+
+# One edge's window over 1,000 is about the step of the earlier two-edge window over 2,000,
+# at which delays stop moving within 0.3 %, and finer where one edge is much the slower.
+STEPS_PER_EDGE = 1000
+
+
 @dataclass
 class Row:
     """One slew of one arc and side state, with the loads still to simulate.
 
-    Slew and loads are in the library's units, which time_scale and cap_scale give in s and F.
+    Each load has a pair of holds, after the rising and after the falling input edge. Slew and
+    loads are in the library's units, which time_scale and cap_scale give in s and F.
     """
     arc: Arc
     side: int
@@ -127,7 +138,7 @@ class Row:
     name: str = ""
     time_scale: float = 1e-9
     cap_scale: float = 1e-12
-    steps: int = ngspice.STEPS_PER_WINDOW
+    steps: int = STEPS_PER_EDGE
 
 
 def ramp_seconds(slew, thresholds, time_scale=1e-9):
@@ -136,15 +147,11 @@ def ramp_seconds(slew, thresholds, time_scale=1e-9):
     return slew * time_scale * thresholds["derate"] / fraction
 
 
-def stimulus_times(row, hold):
-    """Ramp, start of the rising edge, start of the falling edge and end of one run, in s.
-
-    A row or a stage serves, as both carry slew, thresholds and time_scale.
-    """
+def edge_times(row, hold):
+    """Ramp, start of the input edge and end of one run, in s."""
     ramp = ramp_seconds(row.slew, row.thresholds, row.time_scale)
     lead = max(ramp, 1e-12)
-    middle = lead + ramp + hold
-    return ramp, lead, middle, middle + ramp + hold
+    return ramp, lead, lead + ramp + hold
 
 
 def port_nets(row):
@@ -181,65 +188,77 @@ def instance_nets(ports, arc, side, vdd, input_net, output_net, prefix=""):
     return nets, sources
 
 
-def deck_text(row, holds):
+def run_output(row, number):
+    return f"{row.name}.{number}.dat"
+
+
+def deck_text(row, runs):
+    """Row deck of one transient a (load, rising input, hold) run, each from its own operating point."""
+    if not runs:
+        raise CharacteriseError(f"{row.name}: a row deck needs at least one run")
     arc, corner = row.arc, row.corner
-    ramp, lead, _, _ = stimulus_times(row, holds[0])
     nets, supplies = port_nets(row)
 
-    runs = []
-    for index, (load, hold) in enumerate(zip(row.loads, holds)):
-        _, _, _, stop = stimulus_times(row, hold)
+    lines = []
+    for number, (load, rising, hold) in enumerate(runs):
+        _, _, stop = edge_times(row, hold)
         step = stop / row.steps
-        runs += [
+        start, end = (0, corner.vdd) if rising else (corner.vdd, 0)
+        lines += [
             f"alterparam cload={load * row.cap_scale:.9e}",
-            f"alterparam hold={hold:.9e}",
+            f"alterparam vstart={start}",
+            f"alterparam vend={end}",
             "reset",
             f"tran {step:.9e} {stop:.9e} 0 {step:.9e}",
-            f"wrdata {row.name}.{index}.dat v(in) v(out) i(vin)",
+            f"wrdata {run_output(row, number)} v(in) v(out) i(vin)",
         ]
+
+    load, _, hold = runs[0]
+    ramp, lead, _ = edge_times(row, hold)
     template = string.Template(resources.files("ucpathage").joinpath("decks/arc.sp").read_text())
     return template.substitute(
         cell=arc.cell, related=arc.related, pin=arc.pin, corner=corner.name, slew=f"{row.slew:g}",
         process=corner.process, models="\n".join(row.models), netlist=row.netlist, temp=corner.temp,
-        lead=f"{lead:.9e}", ramp=f"{ramp:.9e}", hold=f"{holds[0]:.9e}",
-        cload=f"{row.loads[0] * row.cap_scale:.9e}", supplies="\n".join(supplies),
-        vdd=corner.vdd, ports=" ".join(nets), runs="\n".join(runs))
+        lead=f"{lead:.9e}", ramp=f"{ramp:.9e}", cload=f"{load * row.cap_scale:.9e}",
+        supplies="\n".join(supplies), vdd=corner.vdd, ports=" ".join(nets), runs="\n".join(lines))
 
 
-def measure_point(data, row, hold):
-    """Delays, slews and input charges of both edges of one load."""
+def output_edge(arc, rising_input):
+    """'rise' or 'fall', the output edge that one input edge drives."""
+    return "rise" if arc.output_rises_first == rising_input else "fall"
+
+
+def measure_edge(data, row, rising_input, hold):
+    """Delay and slew of the output edge after one input edge, and the input's charges.
+
+    Returns None when the output has not settled at the end of the hold.
+    """
     vdd = row.corner.vdd
     thresholds = row.thresholds
-    _, lead, middle, stop = stimulus_times(row, hold)
+    _, lead, stop = edge_times(row, hold)
     missing = [name for name in ("time", "v(in)", "v(out)", "i(vin)") if name not in data]
     if missing:
         raise CharacteriseError(f"{row.name}: no column {', '.join(missing)} in the row's waveforms")
-    time, vin, vout, iin = data["time"], data["v(in)"], data["v(out)"], data["i(vin)"]
-    first_rises = row.arc.output_rises_first
-    tolerance = SETTLED_FRACTION * vdd
+    times, vin, vout, iin = data["time"], data["v(in)"], data["v(out)"], data["i(vin)"]
+    edge = output_edge(row.arc, rising_input)
 
-    start_level = 0.0 if first_rises else vdd
-    if not measure.settled(time, vout, start_level, 0.1 * vdd, 0.0):
+    start_level = 0.0 if edge == "rise" else vdd
+    if not measure.settled(times, vout, start_level, 0.1 * vdd, 0.0):
         raise CharacteriseError(f"{row.arc.key}: output does not start at {start_level} V; the arc is not sensitised")
-    if not (measure.settled(time, vout, vdd - start_level, tolerance, middle)
-            and measure.settled(time, vout, start_level, tolerance, stop)):
+    if not measure.settled(times, vout, vdd - start_level, SETTLED_FRACTION * vdd, stop):
         return None
 
-    result = {}
-    for rising_input, start, end in ((True, lead, middle), (False, middle, stop)):
-        output_rises = first_rises if rising_input else not first_rises
-        t_in, _ = measure.edge(time, vin, vdd, rising_input, thresholds, start=start, stop=end, output=False)
-        t_out, slew = measure.edge(time, vout, vdd, output_rises, thresholds, start=start, stop=end)
-        edge = "rise" if output_rises else "fall"
-        result[f"delay_{edge}"] = t_out - t_in
-        result[f"slew_{edge}"] = slew
+    t_in, _ = measure.edge(times, vin, vdd, rising_input, thresholds, start=lead, stop=stop, output=False)
+    t_out, slew = measure.edge(times, vout, vdd, edge == "rise", thresholds, start=lead, stop=stop)
 
-        # the source current is negative while it charges the pin
-        sign, pin_edge = (-1.0, "rise") if rising_input else (1.0, "fall")
-        result[f"cap_{pin_edge}"] = sign * measure.charge(time, iin, start, t_in) / threshold_swing(
-            thresholds, rising_input, vdd)
-        result[f"swing_cap_{pin_edge}"] = sign * measure.charge(time, iin, start, end) / vdd
-    return result
+    # the source current is negative while it charges the pin
+    sign, pin_edge = (-1.0, "rise") if rising_input else (1.0, "fall")
+    return {
+        f"delay_{edge}": t_out - t_in,
+        f"slew_{edge}": slew,
+        f"cap_{pin_edge}": sign * measure.charge(times, iin, lead, t_in) / threshold_swing(thresholds, rising_input, vdd),
+        f"swing_cap_{pin_edge}": sign * measure.charge(times, iin, lead, stop) / vdd,
+    }
 
 
 def threshold_swing(thresholds, rising, vdd):
@@ -259,38 +278,47 @@ def _start_worker(folder):
 
 
 def simulate_row(row, retries=SETTLE_RETRIES):
-    """Run one row deck, and again with a doubled hold for each load that has not settled."""
+    """Run one row deck, and again with a doubled hold for each load and edge that has not settled."""
     return settle_row(row, retries)[0]
 
 
+def timed_row(row, retries=SETTLE_RETRIES):
+    """As simulate_row, with the worker's seconds."""
+    started = time.perf_counter()
+    results = simulate_row(row, retries)
+    return results, time.perf_counter() - started
+
+
 def settle_row(row, retries=SETTLE_RETRIES):
-    """As simulate_row, with the hold at which each load settled."""
+    """As simulate_row, with the pair of holds at which each load settled."""
     folder = _worker_folder
     if folder is None:
         raise CharacteriseError("no run folder: a row runs in a worker started by _start_worker")
-    holds = list(row.holds)
-    results = [None] * len(row.loads)
-    pending = list(range(len(row.loads)))
+    if len(row.holds) != len(row.loads) or not all(
+            isinstance(pair, (tuple, list)) and len(pair) == len(EDGES) for pair in row.holds):
+        raise CharacteriseError(f"{row.name}: each load needs a hold for the rising and the falling input")
+    holds = [list(pair) for pair in row.holds]
+    results = [{} for _ in row.loads]
+    pending = [(index, edge) for index in range(len(row.loads)) for edge in range(len(EDGES))]
     for _ in range(retries + 1):
-        sub = Row(**{**row.__dict__, "loads": [row.loads[i] for i in pending]})
-        sub_holds = [holds[i] for i in pending]
-        outputs = [f"{row.name}.{n}.dat" for n in range(len(pending))]
-        ngspice.run(deck_text(sub, sub_holds), folder, row.name, outputs)
+        runs = [(row.loads[index], EDGES[edge], holds[index][edge]) for index, edge in pending]
+        outputs = [run_output(row, number) for number in range(len(runs))]
+        ngspice.run(deck_text(row, runs), folder, row.name, outputs)
         still = []
-        for n, index in enumerate(pending):
-            data = ngspice.read_table(folder / outputs[n])
-            point = measure_point(data, sub, sub_holds[n])
-            if point is None:
-                holds[index] *= 2
-                still.append(index)
+        for output, (index, edge), (_, rising, hold) in zip(outputs, pending, runs):
+            part = measure_edge(ngspice.read_table(folder / output), row, rising, hold)
+            if part is None:
+                holds[index][edge] *= 2
+                still.append((index, edge))
             else:
-                results[index] = point
+                results[index] |= part
         pending = still
         if not pending:
-            return results, holds
-    raise CharacteriseError(f"{row.arc.key} slew {row.slew}: output not settled after "
-                            f"{retries} doublings of the hold at loads "
-                            f"{[row.loads[i] for i in pending]}; see {folder}/{row.name}.log")
+            return results, [tuple(pair) for pair in holds]
+    unsettled = ", ".join(f"{row.loads[index]} ({'rising' if EDGES[edge] else 'falling'} input)"
+                          for index, edge in pending)
+    raise CharacteriseError(f"{row.arc.key} slew {row.slew}: output not settled after {retries} doublings "
+                            f"of the hold at loads {unsettled}; see {folder}/{row.name}.log")
 
 
 # ---------------------------------------------------------------------------
@@ -423,10 +451,11 @@ def pin_capacitance(tables, cell, pin, cap_scale=1e-12, names=("cap_rise", "cap_
 # ---------------------------------------------------------------------------
 
 class Characteriser:
-    def __init__(self, corner, cells, kit=None, build="build", jobs=None, log=print):
+    def __init__(self, corner, cells, supplies, kit=None, build="build", jobs=None, log=print, fanouts=None):
         self.corner = Corner.parse(corner) if isinstance(corner, str) else corner
         if self.corner.aged:
             raise CharacteriseError(f"{self.corner.name}: aged corners are not built yet")
+        check_supply(self.corner, supplies)
         self.kit = kit or Kit()
         self.specs = load_cells()
         self.cells = cells
@@ -442,6 +471,11 @@ class Characteriser:
         self.run_folder = self.build / "run" / self.corner.name
         self.starting_grids = {}
         self.estimates = {}
+
+        # fanout-of-four delays by corner name, shared between the corners of one run
+        self.fanouts = {} if fanouts is None else fanouts
+        self.slew_scale = None
+        self.seconds = Counter()   # worker seconds by (deck kind, cell)
 
     def write_netlists(self):
         self.netlist_folder.mkdir(parents=True, exist_ok=True)
@@ -460,16 +494,18 @@ class Characteriser:
     def run(self):
         self.write_netlists()
         arcs = [arc for cell in self.cells for arc in combinational_arcs(self.specs[cell])]
-        tables = {}
-        for arc in arcs:
-            grids = self.kit.index_grids(arc.cell)
-            if (arc.related, arc.pin) not in grids:
-                raise KitError(f"{arc.key}: the kit has no index grid for this arc")
-            slews, loads = grids[(arc.related, arc.pin)]
-            self.starting_grids[arc.key] = (self.grid_slews(slews), list(loads))
-            tables[arc.key] = ArcTables(arc, *(list(index) for index in self.starting_grids[arc.key]))
-
         with ProcessPoolExecutor(self.jobs, initializer=_start_worker, initargs=(str(self.run_folder),)) as pool:
+            self.measure_fanouts(pool)
+
+            tables = {}
+            for arc in arcs:
+                grids = self.kit.index_grids(arc.cell)
+                if (arc.related, arc.pin) not in grids:
+                    raise KitError(f"{arc.key}: the kit has no index grid for this arc")
+                slews, loads = grids[(arc.related, arc.pin)]
+                self.starting_grids[arc.key] = (self.grid_slews(slews), list(loads))
+                tables[arc.key] = ArcTables(arc, *(list(index) for index in self.starting_grids[arc.key]))
+
             self.log(f"{self.corner.name}: probing {len(arcs)} arcs for their settling times")
             estimates = self.estimates = self.probe(pool, arcs, tables)
             done = {key: {} for key in tables}
@@ -510,7 +546,8 @@ class Characteriser:
         size = {cell: len(self.kit.subcircuit(cell).transistors) for cell in self.cells}
         rows.sort(key=lambda row: -len(row.loads) * size[row.arc.cell])
         self.log(f"{self.corner.name}: {label}, {len(rows)} row decks")
-        for row, results in zip(rows, pool.map(simulate_row, rows)):
+        for row, (results, seconds) in zip(rows, pool.map(timed_row, rows)):
+            self.seconds[("row", row.arc.cell)] += seconds
             for load, result in zip(row.loads, results):
                 done[row.arc.key][(row.side, row.slew, load)] = result
 
@@ -519,15 +556,43 @@ class Characteriser:
             entry.values = {point: slowest([done[key][(side, *point)] for side in sides])
                             for point in points_of(entry.slews, entry.loads)}
 
+    # ------------------------------------------------------------------
+    # Slew index
+    # ------------------------------------------------------------------
+
+    def measure_fanouts(self, pool):
+        """Fanout-of-four delays of this corner and, below 1.80 V, of the reference corner."""
+        wanted = [self.corner.name]
+        if not fanout.is_nominal(self.corner):
+            wanted.append(REFERENCE_CORNER)
+        missing = [name for name in wanted if name not in self.fanouts]
+        if missing:
+            self.log(f"{self.corner.name}: fanout-of-four chain at {', '.join(missing)}")
+        for name, measured in zip(missing, pool.map(fanout_in_worker, missing)):
+            self.fanouts[name] = measured
+            self.seconds[("fanout-of-four", fanout.CELL)] += measured.seconds
+        if not fanout.is_nominal(self.corner):
+            self.slew_scale = fanout.slew_scale(self.fanouts[self.corner.name].delay,
+                                                self.fanouts[REFERENCE_CORNER].delay)
+            self.log(f"{self.corner.name}: slew index scaled by {self.slew_scale:g}")
+
     def grid_slews(self, kit_slews):
-        if abs(self.corner.vdd - 1.8) < 1e-9:
+        if fanout.is_nominal(self.corner):
             return list(kit_slews)
-        raise CharacteriseError(f"{self.corner.name}: the slew index of a supply below 1.80 V "
-                                "needs the fanout-of-four scale, which is not built yet")
+        if self.slew_scale is None:
+            raise CharacteriseError(f"{self.corner.name}: the slew scale is not measured yet")
+        return [float(f"{slew * self.slew_scale:.9g}") for slew in kit_slews]
 
     # ------------------------------------------------------------------
     # Settling estimate
     # ------------------------------------------------------------------
+
+    def first_holds(self, arc):
+        """Probe holds after the rising and the falling input, from the corner's fanout-of-four delays."""
+        measured = self.fanouts.get(self.corner.name)
+        if measured is None:
+            raise CharacteriseError(f"{self.corner.name}: the fanout-of-four delays are not measured yet")
+        return tuple(PROBE_FIRST_HOLD * getattr(measured, output_edge(arc, rising)) for rising in EDGES)
 
     def probe(self, pool, arcs, tables):
         """Edge times at the four corners of each arc's index, from decks whose hold doubles until settled."""
@@ -537,22 +602,42 @@ class Characteriser:
             loads = [entry.loads[0], entry.loads[-1]]
             for side in range(len(arc.sides)):
                 for slew in (entry.slews[0], entry.slews[-1]):
-                    rows.append(self._row(arc, side, slew, loads, [1e-9, 1e-9], 8000 + len(rows)))
-        results = list(pool.map(functools.partial(simulate_row, retries=PROBE_DOUBLINGS), rows))
+                    holds = [self.first_holds(arc)] * len(loads)
+                    rows.append(self._row(arc, side, slew, loads, holds, 8000 + len(rows)))
         estimates = {}
-        for row, points in zip(rows, results):
+        for row, (points, seconds) in zip(rows, pool.map(functools.partial(timed_row, retries=PROBE_DOUBLINGS),
+                                                         rows)):
+            self.seconds[("probe", row.arc.cell)] += seconds
             corner_times = estimates.setdefault(row.arc.key, {})
             for load, point in zip(row.loads, points):
-                edge = max(point[f"delay_{e}"] + 2 * point[f"slew_{e}"] for e in ("rise", "fall"))
-                corner_times[(row.slew, load)] = max(corner_times.get((row.slew, load), 0.0), edge)
+                times = [point[f"delay_{e}"] + 2 * point[f"slew_{e}"] for e in
+                         (output_edge(row.arc, rising) for rising in EDGES)]
+                before = corner_times.get((row.slew, load), (0.0, 0.0))
+                corner_times[(row.slew, load)] = tuple(max(a, b) for a, b in zip(before, times))
         return estimates
 
     def hold(self, estimate, slew, load):
+        """Holds after the rising and the falling input, each the ramp and three of its edge times."""
         slews = sorted({s for s, _ in estimate})
         loads = sorted({l for _, l in estimate})
-        table = [[estimate[(s, l)] for l in loads] for s in slews]
-        edge = bilinear(slews, loads, table, slew, load)
-        return ramp_seconds(slew, self.thresholds, self.time_scale) + EDGES_TO_HOLD * max(edge, 1e-12)
+        ramp = ramp_seconds(slew, self.thresholds, self.time_scale)
+        holds = []
+        for edge in range(len(EDGES)):
+            table = [[estimate[(s, l)][edge] for l in loads] for s in slews]
+            holds.append(ramp + EDGES_TO_HOLD * max(bilinear(slews, loads, table, slew, load), 1e-12))
+        return tuple(holds)
+
+
+def check_supply(corner, supplies):
+    """Refuse a corner whose supply the corner list does not hold."""
+    if not any(abs(corner.vdd - supply) < 1e-9 for supply in supplies):
+        listed = ", ".join(f"{supply:.2f}" for supply in supplies)
+        raise CharacteriseError(f"{corner.name}: supply {corner.vdd:.2f} V is not in the corner list ({listed} V)")
+
+
+def fanout_in_worker(name):
+    kit = Kit()
+    return fanout.fo4_delay(Corner.parse(name), kit, _worker_folder, kit.header().thresholds())
 
 
 def write_tables(tables, path):

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import devices, liberty, report, stage, unseen
 from .characterise import Characteriser, load_cells, write_tables
-from .kit import Kit
+from .kit import REFERENCE_CORNER, Kit
 
 
 def corner_settings(path="configs/corners.toml"):
@@ -27,15 +27,17 @@ def corner_set(name, path="configs/corners.toml"):
 
 def characterise(arguments):
     chosen = corner_set(arguments.set)
+    supplies = corner_settings()["supplies"]
     kit = Kit()
     specs = load_cells()
     command = f"ucpathage characterise --set {arguments.set}"
     build = Path(arguments.build)
     checked = {}
+    fanouts = {}
     for corner in chosen["corners"]:
         started = time.time()
-        characteriser = Characteriser(corner, chosen["cells"], kit=kit, build=build, jobs=arguments.jobs,
-                                      log=lambda text: print(text, flush=True))
+        characteriser = Characteriser(corner, chosen["cells"], supplies, kit=kit, build=build, jobs=arguments.jobs,
+                                      log=lambda text: print(text, flush=True), fanouts=fanouts)
         tables = characteriser.run()
         write_tables(tables, build / "tables" / f"{corner}.json")
 
@@ -52,6 +54,9 @@ def characterise(arguments):
             print(f"{corner}: {cell} left out, a pin missed the stage check", flush=True)
         worst = max(t.worst_midpoint_miss for t in tables.values())
         print(f"{corner}: worst midpoint error {worst:.2f} of the refinement bound", flush=True)
+        print(f"{corner}: {sum(characteriser.seconds.values()):.0f} thread-seconds in {time.time() - started:.0f} s "
+              f"on {arguments.jobs} workers", flush=True)
+        write_cost(build / "cost" / f"{corner}.json", characteriser, command, time.time() - started, arguments.jobs)
 
     out = build / "reports" / f"capacitance_{arguments.set}.md"
     report.capacitance_report(checked, command, out)
@@ -60,6 +65,23 @@ def characterise(arguments):
                 for row in stage.worst_by_pin(result["stages"]).values() if not row["passed"]]
     if failures:
         raise SystemExit("stage check missed at " + "; ".join(failures))
+
+
+def write_cost(path, characteriser, command, wall, jobs):
+    """Fanout-of-four delays, slew scale and thread-seconds of one corner, for the low-supply report."""
+    wanted = {characteriser.corner.name, REFERENCE_CORNER}
+    fanouts = {name: {"rise": f.rise, "fall": f.fall, "delay": f.delay, "holds": list(f.holds),
+                      "seconds": f.seconds, "runs": f.runs}
+               for name, f in characteriser.fanouts.items() if name in wanted}
+    seconds = [{"kind": kind, "cell": cell, "seconds": value}
+               for (kind, cell), value in sorted(characteriser.seconds.items())]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({
+        "corner": characteriser.corner.name, "command": command, "commit": report.commit(),
+        "slew_scale": characteriser.slew_scale,
+        "fanouts": fanouts, "thread_seconds": sum(characteriser.seconds.values()), "by_deck": seconds,
+        "wall_seconds": wall, "jobs": jobs,
+    }, indent=1))
 
 
 def tables(arguments):
@@ -167,6 +189,12 @@ def main(argv=None):
     summary.add_argument("--out", required=True)
     summary.add_argument("--tables", default="build/tables", help="folder of the characterised tables")
     summary.set_defaults(handler=report.signoff_report)
+
+    low = commands.add_parser("low-supplies", help="short Markdown report of the corners below 1.80 V")
+    low.add_argument("config", help="signoff configuration that judged them, such as signoff/lpflow.toml")
+    low.add_argument("--out", required=True)
+    low.add_argument("--build", default="build")
+    low.set_defaults(handler=report.low_supplies_report)
 
     arguments = parser.parse_args(argv)
     arguments.handler(arguments)

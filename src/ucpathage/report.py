@@ -327,7 +327,7 @@ def render_solver_accuracy(records, command, revision, benchmark=None):
         "## 1 Points",
         "",
         f"Each point is simulated by ngspice on the kit's netlist and by the solver on the device tables, with "
-        f"the same stimulus and hold, and both are read by the same measurement. ngspice steps at most a "
+        f"the same transient for each input edge and the same holds, and both are read by the same measurement. ngspice steps at most a "
         f"{REFERENCE_STEPS:,}th of the window and the solver at most a {STEPS_PER_WINDOW:,}th, with its own step "
         f"control. The {len(QUANTITIES)} figures of each point are both edges' delay and slew. Each must agree "
         f"within 5 % or 2 ps, whichever is larger. The table gives each point's worst figure by its share of "
@@ -383,3 +383,138 @@ def render_benchmark(benchmark):
             f"so the solver is {benchmark['ngspice_seconds'] / benchmark['solver_seconds']:.2f} times as fast per "
             f"sample. Its worst error against the decks over the samples is {100 * benchmark['worst_share']:.1f} % "
             f"of the bound.")
+
+
+# ---------------------------------------------------------------------------
+# Low supplies
+# ---------------------------------------------------------------------------
+
+CORNER_BUDGET = 830.0     # thread-seconds of one corner (architecture 8.4)
+LARGEST_DECKS = 3
+
+
+def low_supplies_report(arguments):
+    config = Path(arguments.config)
+    build = Path(arguments.build)
+    path = build / "signoff" / config.stem / "report.json"
+    try:
+        report = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ReportError(f"cannot read {path}: {error}") from error
+    costs = {}
+    for cost_path in sorted((build / "cost").glob("*.json")):
+        cost = json.loads(cost_path.read_text())
+        if cost["slew_scale"] is not None:
+            costs[cost["corner"]] = cost
+    tables = {corner: json.loads((build / "tables" / f"{corner}.json").read_text()) for corner in costs}
+    text = render_low_supplies(costs, tables, report, config, commit())
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"wrote {out}")
+
+
+def corner_arcs(report, corner):
+    """Delay and slew items of one corner in a signoff report, each with its error."""
+    items = [item for item in report["checks"]["arcs"]["items"]
+             if "table_ps" in item and f"/{corner}/" in item["name"]]
+    return [(arc_error(item), item) for item in items]
+
+
+def render_low_supplies(costs, tables, report, config, revision):
+    from .kit import REFERENCE_CORNER
+
+    if not costs:
+        raise ReportError("no corner below 1.80 V was characterised")
+    runs = sorted({f"`{cost['command']}` at commit {cost['commit']}" for cost in costs.values()})
+    lines = [
+        "# Corners below 1.80 V",
+        "",
+        f"This report was written by `ucpathage low-supplies {config}` at commit {revision}. The corners were "
+        f"built by {' and '.join(runs)}, and judged by `signoff run {config}`, whose verdict line was "
+        f"`SIGNOFF {report['verdict']}`.",
+        "",
+        "## 1 Slew scale",
+        "",
+        "The slew index of each corner is the kit's, scaled by the ratio of the lpflow_clkinvkapwr_8 "
+        f"fanout-of-four delay at that corner to the one at {REFERENCE_CORNER}, rounded to two significant "
+        "digits. The delay is the mean of the rising and falling delays of the third stage of a chain in "
+        "which every node drives four inputs.",
+        "",
+        "| corner | rise (ns) | fall (ns) | fanout-of-four delay (ns) | ratio to the reference | slew scale |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner, cost in sorted(costs.items(), key=lambda pair: corner_order(pair[0])):
+        own, reference = cost["fanouts"][corner], cost["fanouts"][REFERENCE_CORNER]
+        lines.append(f"| {corner} | {own['rise'] / 1e-9:.5g} | {own['fall'] / 1e-9:.5g} | {own['delay'] / 1e-9:.5g} | "
+                     f"{own['delay'] / reference['delay']:.5g} | {cost['slew_scale']:g} |")
+    reference = next(iter(costs.values()))["fanouts"][REFERENCE_CORNER]
+    lines += ["", f"At {REFERENCE_CORNER} the chain gave {reference['rise'] / 1e-12:.2f} ps rising and "
+              f"{reference['fall'] / 1e-12:.2f} ps falling, a delay of {reference['delay'] / 1e-12:.2f} ps."]
+
+    lines += [
+        "",
+        "## 2 Index grids",
+        "",
+        "Each arc starts from the scaled slew index and the kit's load index and gains points where a "
+        "simulated midpoint misses the table by more than 2.5 % and 1 ps.",
+        "",
+        "| corner | arc | slews by loads | passes | worst midpoint miss |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in sorted(costs, key=corner_order):
+        for key, entry in sorted(tables[corner].items()):
+            note = "" if entry["within_bound"] else ", points added in the last pass"
+            lines.append(f"| {corner} | {key.removeprefix('sky130_fd_sc_hd__')} | {len(entry['slews'])} by "
+                         f"{len(entry['loads'])} | {entry['passes']} | {entry['worst_midpoint_miss']:.2f}{note} |")
+
+    lines += [
+        "",
+        "## 3 Arcs against signoff",
+        "",
+        "signoff simulates every delay and slew table again at one grid point and one point between grid "
+        "points, and each must lie within 5 % or 2 ps of its ngspice value. The table gives the worst item of "
+        "each corner by its share of that bound. The kit ships no tables at these corners, so signoff's "
+        "comparison with the kit's median does not apply to them.",
+        "",
+        "| corner | items | worst item | table (ns) | ngspice (ns) | error | share of the bound |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner in sorted(costs, key=corner_order):
+        scored = corner_arcs(report, corner)
+        if not scored:
+            raise ReportError(f"the signoff report holds no delay or slew item of {corner}")
+        (absolute, relative, simulated, share), item = max(scored, key=lambda pair: pair[0][3])
+        lines.append(f"| {corner} | {len(scored)} | {item['name']} | {item['table_ps'] / 1e3:.5g} | "
+                     f"{simulated / 1e3:.5g} | {100 * relative:.2f} % | {100 * share:.0f} % |")
+
+    lines += [
+        "",
+        "## 4 Cost",
+        "",
+        "The thread-seconds of a corner are the seconds that its workers spent on the fanout-of-four chain, the "
+        "probes, the row decks and the stage check, each worker running one ngspice thread. Architecture "
+        f"section 8.4 budgets {CORNER_BUDGET:.0f} s of one thread for a corner. Where a corner costs more, the "
+        f"last column names its {LARGEST_DECKS} largest kinds of deck by cell.",
+        "",
+        "| corner | thread-seconds | workers | wall (s) | share of 830 s | largest decks |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner, cost in sorted(costs.items(), key=lambda pair: corner_order(pair[0])):
+        total = cost["thread_seconds"]
+        largest = ""
+        if total > CORNER_BUDGET:
+            decks = sorted(cost["by_deck"], key=lambda deck: -deck["seconds"])[:LARGEST_DECKS]
+            largest = ", ".join(f"{deck['kind']} {deck['cell'].removeprefix('sky130_fd_sc_hd__')} "
+                                f"{deck['seconds']:.0f} s" for deck in decks)
+        lines.append(f"| {corner} | {total:.0f} | {cost['jobs']} | {cost['wall_seconds']:.0f} | "
+                     f"{100 * total / CORNER_BUDGET:.0f} % | {largest} |")
+    return "\n".join(lines) + "\n"
+
+
+def corner_order(name):
+    """Corners by supply, then temperature."""
+    from .characterise import Corner
+
+    corner = Corner.parse(name)
+    return corner.vdd, corner.temp

@@ -4,6 +4,7 @@
 
 import json
 import string
+import time
 from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
@@ -83,9 +84,9 @@ def stages(characteriser, tables):
                 receiver_slews, receiver_loads = grids[key]
                 load = middle(receiver_loads)
 
-                # the pin's edge and then the receiver's; a short hold doubles until settled
-                hold = (characteriser.hold(estimates[driver.key], slew, max(rise, fall))
-                        + characteriser.hold(estimates[key], receiver_slews[0], load))
+                # the pin's slower edge and then the receiver's; a short hold doubles until settled
+                hold = (max(characteriser.hold(estimates[driver.key], slew, max(rise, fall)))
+                        + max(characteriser.hold(estimates[key], receiver_slews[0], load)))
 
                 netlists = tuple(sorted({characteriser.netlist(receiver.cell), characteriser.netlist(driver.cell)}))
                 for side in range(len(receiver.sides)):
@@ -105,7 +106,10 @@ def check(characteriser, tables):
     characteriser.log(f"{characteriser.corner.name}: stage check, {len(stage_list)} decks")
     with characterise.ProcessPoolExecutor(characteriser.jobs, initializer=characterise._start_worker,
                                           initargs=(str(characteriser.run_folder),)) as pool:
-        results = list(pool.map(simulate_stage, stage_list))
+        results = []
+        for case, (edges, seconds) in zip(stage_list, pool.map(timed_stage, stage_list)):
+            results.append(edges)
+            characteriser.seconds[("stage", case.receiver.cell)] += seconds
     return {"capacitance": capacitances(tables), "stages": records(stage_list, results)}
 
 
@@ -124,9 +128,17 @@ def capacitances(tables):
 # Deck and measurement
 # ---------------------------------------------------------------------------
 
+def stimulus_times(stage, hold):
+    """Ramp, start of the rising edge, start of the falling edge and end of the run, in s."""
+    ramp = characterise.ramp_seconds(stage.slew, stage.thresholds, stage.time_scale)
+    lead = max(ramp, 1e-12)
+    middle_time = lead + ramp + hold
+    return ramp, lead, middle_time, middle_time + ramp + hold
+
+
 def deck_text(stage, hold):
     vdd = stage.corner.vdd
-    ramp, lead, _, stop = characterise.stimulus_times(stage, hold)
+    ramp, lead, _, stop = stimulus_times(stage, hold)
     step = stop / ngspice.STEPS_PER_WINDOW
 
     sources = []
@@ -165,7 +177,7 @@ def measure_stage(data, stage, hold):
     """
     vdd = stage.corner.vdd
     thresholds = stage.thresholds
-    _, lead, middle_time, stop = characterise.stimulus_times(stage, hold)
+    _, lead, middle_time, stop = stimulus_times(stage, hold)
     columns = ["time"] + [f"v({name})" for name in NETS]
     missing = [name for name in columns if name not in data]
     if missing:
@@ -205,6 +217,13 @@ def judge(edge, real, capacitor):
     share = characterise.share_of_bound(error, real)
     return {"edge": edge, "real_delay": real, "capacitor_delay": capacitor, "error": error, "share": share,
             "passed": share <= 1.0}
+
+
+def timed_stage(stage):
+    """As simulate_stage, with the worker's seconds."""
+    started = time.perf_counter()
+    edges = simulate_stage(stage)
+    return edges, time.perf_counter() - started
 
 
 def simulate_stage(stage, retries=characterise.SETTLE_RETRIES):

@@ -22,8 +22,8 @@ HOLD_DOUBLINGS = 20
 # at 0.66 V and -40 C sat 0.1 mV inside the 1 % band in ngspice and 0.1 mV outside in the solver.
 HOLD_MARGIN = 2.0
 
-# The reference steps ten times finer than a row deck. At 0.66 V one edge can be hundreds of
-# times slower than the other, and a window/2000 step then moves the fast edge's slew by 5 %.
+# The reference steps ten times finer than a row deck, so that its own step error stays far
+# inside the bound it judges.
 REFERENCE_STEPS = 20_000
 
 
@@ -106,15 +106,15 @@ def run_point(point):
     folder = _worker["folder"]
     netlist = folder / f"{point.cell}.spice"
     netlist.write_text(kit.subcircuit(point.cell).text)
-    row = Row(arcs[0], 0, point.slew, [point.load], [FIRST_HOLD], point.corner, str(netlist),
+    row = Row(arcs[0], 0, point.slew, [point.load], [(FIRST_HOLD, FIRST_HOLD)], point.corner, str(netlist),
               kit.subcircuit(point.cell).ports, kit.model_lines("tt"), header.thresholds(),
               f"unseen_{os.getpid()}", header.time_scale, header.capacitance_scale)
 
     started = time.perf_counter()
     try:
         _, holds = characterise.settle_row(row, retries=HOLD_DOUBLINGS)
-        hold = HOLD_MARGIN * holds[0]
-        fine = Row(**{**row.__dict__, "holds": [hold], "steps": REFERENCE_STEPS})
+        pair = tuple(HOLD_MARGIN * hold for hold in holds[0])
+        fine = Row(**{**row.__dict__, "holds": [pair], "steps": REFERENCE_STEPS})
         reference = characterise.simulate_row(fine, retries=0)[0]
     except (characterise.CharacteriseError, ngspice.NgspiceError) as error:
         return failed(point, f"ngspice: {error}")
@@ -123,11 +123,11 @@ def run_point(point):
     device_set, index = _device_set(kit, point.temperature)
     started = time.perf_counter()
     try:
-        waveforms, run = solver.arc_waveforms(row, hold, kit, device_set, index)
-        result = characterise.measure_point(waveforms[0], row, hold)
+        results, iterations = solver_point(row, pair, kit, device_set, index)
     except (solver.SolverError, characterise.CharacteriseError) as error:
         return failed(point, f"solver: {error}")
     solver_seconds = time.perf_counter() - started
+    result = results[0]
     if result is None:
         return failed(point, "solver: the output has not settled in the hold at which ngspice's has")
 
@@ -136,9 +136,24 @@ def run_point(point):
         error = result[name] - reference[name]
         errors[name] = {"ngspice": reference[name], "solver": result[name], "error": error,
                         "share": share_of_bound(abs(error), reference[name])}
-    return {"point": point.__dict__, "label": point.label, "errors": errors, "hold": hold,
+    return {"point": point.__dict__, "label": point.label, "errors": errors, "holds": list(pair),
             "ngspice_seconds": ngspice_seconds, "solver_seconds": solver_seconds,
-            "newton_iterations": run.newton_iterations}
+            "newton_iterations": iterations}
+
+
+def solver_point(row, pair, kit, device_set, index, shifts=None, batch=1, steps=ngspice.STEPS_PER_WINDOW):
+    """Both edges of the row's first load in the solver, one result a batch member or None if unsettled."""
+    if len(pair) != len(characterise.EDGES):
+        raise UnseenError(f"the solver needs a hold for the rising and the falling input, not {pair}")
+    results = [{} for _ in range(batch)]
+    iterations = 0
+    for rising, hold in zip(characterise.EDGES, pair):
+        waveforms, run = solver.arc_waveforms(row, rising, hold, kit, device_set, index, shifts, batch, steps)
+        iterations += run.newton_iterations
+        for member, waveform in enumerate(waveforms):
+            part = characterise.measure_edge(waveform, row, rising, hold)
+            results[member] = None if part is None or results[member] is None else results[member] | part
+    return results, iterations
 
 
 def failed(point, reason):
@@ -208,35 +223,36 @@ def benchmark(cache, folder, supplies, samples=BENCHMARK_SAMPLES):
     _start_worker(folder, cache, supplies)
     folder = _worker["folder"]
 
-    def row_of(netlist, hold, name):
+    def row_of(netlist, pair, name):
         path = folder / f"{name}.spice"
         path.write_text(netlist)
-        return Row(arc, 0, slew, [load], [hold], corner, str(path), subcircuit.ports, kit.model_lines("tt"),
+        return Row(arc, 0, slew, [load], [pair], corner, str(path), subcircuit.ports, kit.model_lines("tt"),
                    header.thresholds(), name, header.time_scale, header.capacitance_scale)
 
-    _, holds = characterise.settle_row(row_of(subcircuit.text, FIRST_HOLD, "fresh"), retries=HOLD_DOUBLINGS)
-    hold = holds[0]
+    first = (FIRST_HOLD, FIRST_HOLD)
+    _, holds = characterise.settle_row(row_of(subcircuit.text, first, "fresh"), retries=HOLD_DOUBLINGS)
+    pair = holds[0]
 
     started = time.perf_counter()
     references = []
     for sample in range(samples):
         text = shifted_text(subcircuit, dict(zip(names, draws[sample])))
-        references.append(characterise.simulate_row(row_of(text, hold, f"sample{sample:03d}"), retries=0)[0])
+        references.append(characterise.simulate_row(row_of(text, pair, f"sample{sample:03d}"), retries=0)[0])
     ngspice_seconds = time.perf_counter() - started
 
     device_set, index = _device_set(kit, corner.temp)
-    row = row_of(subcircuit.text, hold, "batch")
+    row = row_of(subcircuit.text, pair, "batch")
     shifts = {name: draws[:, number] for number, name in enumerate(names)}
     started = time.perf_counter()
-    waveforms, run = solver.arc_waveforms(row, hold, kit, device_set, index, shifts=shifts, batch=samples,
-                                          steps=BENCHMARK_STEPS)
-    results = [characterise.measure_point(waveform, row, hold) for waveform in waveforms]
+    results, iterations = solver_point(row, pair, kit, device_set, index, shifts, samples, BENCHMARK_STEPS)
     solver_seconds = time.perf_counter() - started
+    if any(result is None for result in results):
+        raise UnseenError("benchmark: a solver sample has not settled in the hold at which ngspice's has")
 
     shares = [share_of_bound(found[name] - reference[name], reference[name])
               for found, reference in zip(results, references) for name in QUANTITIES]
     return {"cell": BENCHMARK_CELL.removeprefix("sky130_fd_sc_hd__"), "related": arc.related,
             "corner": BENCHMARK_CORNER, "samples": samples, "sigma": BENCHMARK_SIGMA, "seed": BENCHMARK_SEED,
-            "slew": slew, "load": load, "hold": hold, "ngspice_seconds": ngspice_seconds,
+            "slew": slew, "load": load, "holds": list(pair), "ngspice_seconds": ngspice_seconds,
             "solver_seconds": solver_seconds, "worst_share": max(shares), "steps": BENCHMARK_STEPS,
-            "newton_iterations": run.newton_iterations}
+            "newton_iterations": iterations}

@@ -1,6 +1,6 @@
 * ucpathage arc row ${cell} ${related} to ${pin} at ${corner}, slew ${slew}
 * ---------------------------------------------------------------------------
-* arc.sp    one table row of one arc, both output edges
+* arc.sp    one table row of one arc, one input edge a run
 * ---------------------------------------------------------------------------
 
 * models of process ${process}
@@ -9,13 +9,13 @@ ${models}
 .include ${netlist}
 .temp ${temp}
 
-* the input rises at lead, holds, then falls and holds again
-.param lead=${lead} ramp=${ramp} hold=${hold} cload=${cload}
+* the input leaves vstart at lead and reaches vend a ramp later
+.param lead=${lead} ramp=${ramp} cload=${cload} vstart=0 vend=${vdd}
 
 * supplies and side inputs
 ${supplies}
 
-Vin IN 0 pwl(0 0 {lead} 0 {lead+ramp} ${vdd} {lead+ramp+hold} ${vdd} {lead+2*ramp+hold} 0)
+Vin IN 0 pwl(0 {vstart} {lead} {vstart} {lead+ramp} {vend})
 Xcell ${ports} ${cell}
 Cload OUT 0 {cload}
 

@@ -1,0 +1,204 @@
+# ---------------------------------------------------------------------------
+# fanout.py    fanout-of-four delay and the slew scale of a supply
+# ---------------------------------------------------------------------------
+
+import math
+import string
+import time
+from dataclasses import dataclass
+from decimal import ROUND_HALF_UP, Decimal
+from importlib import resources
+from pathlib import Path
+
+from . import measure, ngspice
+from .kit import REFERENCE_CORNER
+
+CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+INPUT = "A"
+OUTPUT = "Y"
+STAGES = 4                # chain N0 to N4
+FANOUT = 4
+MEASURED_STAGE = 3        # N2 to N3, after two shaping stages
+FIRST_HOLD = 1e-9         # s, grown until every node settles
+HOLD_GROWTH = 4
+GROWTHS = 12
+SEARCH_STEPS = 200        # while the hold grows
+STEPS = 2000              # largest time step is the window over this
+INPUT_RAMP = 10e-12       # s, 0 to 100 %
+SETTLED_FRACTION = 0.01   # of the supply
+DIGITS = 2                # significant digits of the slew scale
+NOMINAL_SUPPLY = 1.8
+
+SUPPLY_PINS = {"VPWR", "KAPWR", "VPB"}
+GROUND_PINS = {"VGND", "VNB"}
+
+
+class FanoutError(RuntimeError):
+    pass
+
+
+@dataclass
+class Fo4:
+    corner: str
+    rise: float          # s, output of the measured stage rising
+    fall: float
+    holds: tuple         # s, after the rising and the falling chain input
+    seconds: float       # of ngspice, over every run of the deck
+    runs: int
+
+    @property
+    def delay(self):
+        return (self.rise + self.fall) / 2
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def edge_times(hold):
+    """Ramp, start of the input edge and end of one run, in s."""
+    return INPUT_RAMP, INPUT_RAMP, 2 * INPUT_RAMP + hold
+
+
+def deck_text(corner, subcircuit, models, runs, name, steps=STEPS):
+    """Chain deck of one transient a (rising input, hold) run, each from its own operating point."""
+    ports = subcircuit.ports
+    unknown = [p for p in ports if p not in SUPPLY_PINS | GROUND_PINS | {INPUT, OUTPUT}]
+    if unknown:
+        raise FanoutError(f"{subcircuit.name}: ports {unknown} have no role in the fanout-of-four chain")
+
+    supplies = [f"V{p} {p} 0 {corner.vdd}" for p in sorted(SUPPLY_PINS & set(ports))]
+    supplies += [f"V{p} {p} 0 0" for p in sorted(GROUND_PINS & set(ports))]
+
+    def instance(label, input_net, output_net):
+        nets = [input_net if p == INPUT else output_net if p == OUTPUT else p for p in ports]
+        return f"X{label} {' '.join(nets)} {subcircuit.name}"
+
+    instances = []
+    for stage in range(1, STAGES + 1):
+        instances.append(instance(f"S{stage}", f"N{stage - 1}", f"N{stage}"))
+        copies = FANOUT - 1 if stage < STAGES else FANOUT
+        instances += [instance(f"L{stage}_{copy}", f"N{stage}", f"N{stage}_{copy}") for copy in range(1, copies + 1)]
+
+    lines = []
+    vectors = " ".join(f"v(n{n})" for n in range(STAGES + 1))
+    for number, (rising, hold) in enumerate(runs):
+        _, _, stop = edge_times(hold)
+        start, end = (0, corner.vdd) if rising else (corner.vdd, 0)
+        lines += [f"alterparam vstart={start}", f"alterparam vend={end}", "reset",
+                  f"tran {stop / steps:.9e} {stop:.9e} 0 {stop / steps:.9e}",
+                  f"wrdata {name}.{number}.dat {vectors}"]
+
+    ramp, lead, _ = edge_times(runs[0][1])
+    template = string.Template(resources.files("ucpathage").joinpath("decks/fo4.sp").read_text())
+    return template.substitute(
+        cell=subcircuit.name, corner=corner.name, process=corner.process, models="\n".join(models),
+        subcircuit=subcircuit.text.strip(), temp=corner.temp, lead=f"{lead:.9e}", ramp=f"{ramp:.9e}",
+        supplies="\n".join(supplies), vdd=corner.vdd, instances="\n".join(instances),
+        runs="\n".join(lines))
+
+
+# ---------------------------------------------------------------------------
+# Measurement
+# ---------------------------------------------------------------------------
+
+def measure_edge(data, vdd, rising, hold, thresholds):
+    """Delay of the measured stage after one chain input edge, or None while a node has not settled.
+
+    The stage's output falls after a rising chain input, since the measured stage is odd.
+    """
+    names = [f"v(n{n})" for n in range(STAGES + 1)]
+    missing = [name for name in ["time"] + names if name not in data]
+    if missing:
+        raise FanoutError(f"no column {', '.join(missing)} in the chain's waveforms")
+    _, lead, stop = edge_times(hold)
+    time_points = data["time"]
+
+    for n in range(1, STAGES + 1):
+        # a rising chain input leaves odd nodes low
+        high = (n % 2 == 0) == rising
+        if not measure.settled(time_points, data[names[n]], vdd if high else 0.0, SETTLED_FRACTION * vdd, stop):
+            return None
+
+    stage_in = data[names[MEASURED_STAGE - 1]]
+    stage_out = data[names[MEASURED_STAGE]]
+    input_rises = (MEASURED_STAGE % 2 == 1) == rising
+    t_in, _ = measure.edge(time_points, stage_in, vdd, input_rises, thresholds, lead, stop, output=False)
+    t_out, _ = measure.edge(time_points, stage_out, vdd, not input_rises, thresholds, lead, stop)
+    return t_out - t_in
+
+
+def fo4_delay(corner, kit, folder, thresholds, first_hold=FIRST_HOLD, growths=GROWTHS):
+    """Fanout-of-four delays of the chain at one corner.
+
+    Each edge's hold grows on coarse runs until every node settles, and one run at the full step
+    count then measures both edges at those holds.
+    """
+    folder = Path(folder)
+    subcircuit = kit.subcircuit(CELL)
+    models = kit.model_lines(corner.process)
+    name = f"fo4_{corner.name}"
+    holds = {True: first_hold, False: first_hold}
+    settled = set()
+    seconds = 0.0
+    runs = 0
+
+    def run(pending, steps):
+        nonlocal seconds, runs
+        outputs = [f"{name}.{number}.dat" for number in range(len(pending))]
+        started = time.perf_counter()
+        ngspice.run(deck_text(corner, subcircuit, models, pending, name, steps), folder, name, outputs)
+        seconds += time.perf_counter() - started
+        runs += 1
+        return [measure_edge(ngspice.read_table(folder / output), corner.vdd, rising, hold, thresholds)
+                for output, (rising, hold) in zip(outputs, pending)]
+
+    for _ in range(growths + 1):
+        pending = [(rising, holds[rising]) for rising in (True, False) if rising not in settled]
+        for (rising, _), delay in zip(pending, run(pending, SEARCH_STEPS)):
+            if delay is None:
+                holds[rising] *= HOLD_GROWTH
+            else:
+                settled.add(rising)
+        if len(settled) == 2:
+            break
+    else:
+        raise FanoutError(f"{corner.name}: fanout-of-four chain not settled after {growths} growths "
+                          f"of the hold; see {folder / name}.log")
+
+    rise_input, fall_input = run([(True, holds[True]), (False, holds[False])], STEPS)
+    if rise_input is None or fall_input is None:
+        raise FanoutError(f"{corner.name}: fanout-of-four chain settled at {SEARCH_STEPS} steps but not at "
+                          f"{STEPS}; see {folder / name}.log")
+    if not (rise_input > 0 and fall_input > 0):
+        raise FanoutError(f"{corner.name}: fanout-of-four stage delays {rise_input} and {fall_input} s are not "
+                          f"both positive; see {folder / name}.log")
+
+    # the measured stage falls after a rising chain input
+    return Fo4(corner.name, rise=fall_input, fall=rise_input, holds=(holds[True], holds[False]),
+               seconds=seconds, runs=runs)
+
+
+# ---------------------------------------------------------------------------
+# Slew scale
+# ---------------------------------------------------------------------------
+
+def significant(value, digits=DIGITS):
+    """A positive value rounded half up to a number of significant digits."""
+    if not (math.isfinite(value) and value > 0):
+        raise FanoutError(f"cannot round {value!r}: a delay ratio is finite and positive")
+    exact = Decimal(repr(value))
+    quantum = Decimal(1).scaleb(exact.adjusted() - digits + 1)
+    return float(exact.quantize(quantum, rounding=ROUND_HALF_UP))
+
+
+def slew_scale(delay, reference_delay):
+    """Ratio of a corner's fanout-of-four delay to the reference corner's, to two significant digits."""
+    for label, value in (("corner", delay), (REFERENCE_CORNER, reference_delay)):
+        if not (math.isfinite(value) and value > 0):
+            raise FanoutError(f"fanout-of-four delay of the {label} is {value!r}, not a positive time")
+    return significant(delay / reference_delay)
+
+
+def is_nominal(corner):
+    return abs(corner.vdd - NOMINAL_SUPPLY) < 1e-9

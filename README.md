@@ -8,7 +8,7 @@ The two commands below are all a new machine needs. Each makes the virtual envir
 
 | command | what it does |
 |---|---|
-| `make main` | the main job on the default mission (`configs/mission.toml`): the device tables, the solver's whole list of unseen points and its benchmark, every built corner of `configs/corners.toml` set `main`, then `signoff run signoff/lpflow.toml` and its report |
+| `make main` | the main job on the default mission (`configs/mission.toml`): the device tables, the solver's whole list of unseen points and its benchmark, every built corner of `configs/corners.toml` set `main`, then `signoff run signoff/lpflow.toml` and its two reports |
 | `make test` | the test command: the device tables, pytest, the solver's 30 CI points and the CI sample afresh (set `ci`), `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
 
 The device tables end with their playback in ngspice, and a point that misses fails both commands, as does an unseen point where the solver misses ngspice. Characterisation ends with the stage check of every input capacitance, and a pin that misses it fails both commands after the rest of the corner is written. CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
@@ -45,12 +45,15 @@ The commands write the files below. Nothing under `build/` is committed.
 | `build/stage/{corner}.json` | every stage of the input-capacitance stage check |
 | `build/lib/{corner}.lib` | the Liberty of the corner, without a cell whose pin missed the stage check |
 | `build/reports/capacitance_{set}.md` | written capacitances and the worst stage of each pin |
-| `lib/tt_025C_1v80.lib` | committed sample, a copy of the file that `make test` writes |
+| `build/cost/{corner}.json` | the fanout-of-four delays, the slew scale and the thread-seconds of a corner by kind of deck |
+| `build/reports/low_supplies_{set}.md` | slew scale, grids, worst arc against signoff and cost of each corner below 1.80 V |
+| `lib/tt_025C_1v80.lib`, `lib/tt_n40C_0v60.lib` | committed samples, copies of the files that `make test` writes |
 | `reports/signoff_ci.md` | the verdict of the CI sample with the run that made it |
 | `reports/signoff_main.md` | the verdict of the main job with the run that made it |
 | `reports/capacitance.md` | the capacitance report of the main job with the run that made it |
 | `reports/device_tables.md` | the device-table report of the main job with the run that made it |
 | `reports/solver_accuracy.md` | the solver-accuracy report of the main job with the run that made it |
+| `reports/low_supplies.md` | the low-supply report of the main job with the run that made it |
 
 ## 4 Layout
 
@@ -66,12 +69,14 @@ The source follows the stages of the design.
 | `src/ucpathage/unseen.py` | the solver against ngspice at unseen points, and its benchmark |
 | `src/ucpathage/measure.py` | crossings, delays, slews and charges of waveforms |
 | `src/ucpathage/characterise.py` | row decks, index refinement and capacitance |
+| `src/ucpathage/fanout.py` | fanout-of-four delay and the slew scale of a supply below 1.80 V |
 | `src/ucpathage/stage.py` | stage check of the written input capacitance |
 | `src/ucpathage/liberty.py` | the Liberty writer |
 | `src/ucpathage/cells.toml` | logic, pins, arcs and stress vectors of the six cells |
 | `src/ucpathage/playback.toml` | bias points of the device-table playback |
 | `src/ucpathage/decks/device_sweep.sp` | deck template of one device session and of its playback |
 | `src/ucpathage/decks/arc.sp` | deck template of one table row |
+| `src/ucpathage/decks/fo4.sp` | deck template of the fanout-of-four chain |
 | `src/ucpathage/decks/stage.sp` | deck template of one stage of the stage check |
 | `configs/` | the mission and the corner sets |
 | `tests/cases/unseen_points.toml` | the solver's unseen points, written by `tests/cases/make_unseen_points.py` |

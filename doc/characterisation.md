@@ -4,13 +4,15 @@
 
 One deck covers one row of one arc's table, that is one input slew and a list of loads. It is written from `src/ucpathage/decks/arc.sp` and loads the models of the kit's tt section as one `.include` a file. The cell is the kit's subcircuit as it stands in `build/netlists/{corner}/{cell}.spice`, which is also the netlist that `signoff` simulates. Every supply pin of the cell (VPWR, KAPWR, VPB) has its own source at the corner's supply, and VGND and VNB sit at 0 V. The side inputs sit at the levels that `src/ucpathage/cells.toml` gives for the arc.
 
-The input is a straight ramp whose 20 to 80 % time is the index slew, so its full swing takes the slew divided by 0.6. It rises, holds, falls and holds again, so that one transient gives both output edges. Each load is a transient of its own in the deck's control block, with `alterparam` and `reset` between them. The largest time step is the window of that transient divided by 2,000.
+The input is a straight ramp whose 20 to 80 % time is the index slew, so its full swing takes the slew divided by 0.6. Each load takes two transients in the deck's control block, one for the rising and one for the falling input, with `alterparam` and `reset` between them. Each starts from the operating point at its input's first level and runs to the end of its own hold. The largest time step is the window of that transient divided by 1,000.
+
+The two edges run apart because below 1.80 V one output edge can take a hundred times longer than the other. In one shared window the fast edge then gets only a few steps of the largest size. An edge's window over 1,000 is about the step of the earlier shared window over 2,000, at which delays had stopped moving within 0.3 %, and it is finer wherever the edges differ. At lpflow_isobufsrc_4 SLEEP, at tt_025C_1v80 with a slew of 0.1 ns and at tt_n40C_0v60 with a slew of 11,000 ns, each at loads of 0.001 and 0.1 pF, the window over 1,000 agreed with the window over 20,000 within 0.2 % on every delay and slew. Those comparisons were development runs on a scratch build before this change was committed, and their files were not kept.
 
 ## 2 Hold and settling
 
-The hold after each input edge is the ramp plus three times the edge time of the output, where the edge time is the delay plus twice the slew. Before the rows run, two probe decks of each arc and side state, at the smallest and the largest slew, simulate the smallest and the largest load. Their hold starts at 1 ns and doubles until the output has settled, at most 24 times. The edge time of any other point is interpolated between these four.
+The hold after each input edge is the ramp plus three times the edge time of the output that the edge drives, where the edge time is the delay plus twice the slew. Before the rows run, two probe decks of each arc and side state, at the smallest and the largest slew, simulate the smallest and the largest load. The probe's first hold after each input edge is ten fanout-of-four delays of the corner (section 8) for the output edge that it drives, which is about 1 ns at 1.80 V. The hold of each edge doubles until its output has settled, at most 24 times, and then the probe fails the corner with the path of its log. The edge time of any other point is interpolated between these four.
 
-The output must start within 10 % of the supply from the rail that the arc's sense gives, or the deck fails as not sensitised. It must also lie within 1 % of the supply from its rail at the end of each hold. A load that has not settled is run again with its hold doubled, at most four times, and then the row fails.
+The output must start within 10 % of the supply from the rail that the arc's sense gives, or the deck fails as not sensitised. It must also lie within 1 % of the supply from its rail at the end of each hold. A load and edge that has not settled is run again with its own hold doubled, at most four times, and then the row fails with the path of its log. An edge that has not settled never becomes a number.
 
 ## 3 Measurement
 
