@@ -47,3 +47,19 @@ def kit():
 @pytest.fixture(scope="session")
 def specs():
     return load_cells()
+
+
+class InlinePool:
+    """Stands in for a process pool, so that its work runs in this process."""
+
+    def __init__(self, *arguments, **keywords):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *arguments):
+        return False
+
+    def map(self, function, items):
+        return [function(item) for item in items]

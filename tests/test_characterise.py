@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import PREFIX, SUPPLIES
+from conftest import InlinePool, PREFIX, SUPPLIES
 from ucpathage import characterise, fanout
 from ucpathage.characterise import EDGES, Characteriser, CharacteriseError, Corner, Row, combinational_arcs
 from ucpathage.fanout import Fo4
@@ -623,22 +623,6 @@ def test_settling_without_worker_folder_fails(specs, thresholds, monkeypatch):
 # ---------------------------------------------------------------------------
 # Refinement passes
 # ---------------------------------------------------------------------------
-
-class InlinePool:
-    """Stands in for the process pool, so that a pass runs in this process."""
-
-    def __init__(self, *arguments, **keywords):
-        pass
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *arguments):
-        return False
-
-    def map(self, function, rows):
-        return [function(row) for row in rows]
-
 
 def synthetic_row(kink):
     """Row results of a delay linear in load and, with a kink, bent at a slew off every midpoint."""

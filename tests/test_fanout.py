@@ -7,14 +7,13 @@ import string
 import numpy as np
 import pytest
 
-from conftest import PREFIX
+from conftest import InlinePool, PREFIX, SUPPLIES
 from ucpathage import characterise, fanout, ngspice
 from ucpathage.characterise import Characteriser, CharacteriseError, Corner, Row, combinational_arcs
 from ucpathage.fanout import FanoutError, Fo4
 
 NS = 1e-9
 US = 1e-6
-SUPPLIES = [0.60, 0.75, 0.90, 1.80]
 ISOBUFSRC_4 = PREFIX + "lpflow_isobufsrc_4"
 
 
@@ -197,13 +196,6 @@ def test_chain_deck_loads_every_node_with_four_inputs(kit):
 # ---------------------------------------------------------------------------
 # Probe at low supply
 # ---------------------------------------------------------------------------
-
-class InlinePool:
-    """Stands in for the process pool, so that a probe runs in this process."""
-
-    def map(self, function, items):
-        return [function(item) for item in items]
-
 
 def low_supply_characteriser(kit, tmp_path):
     characteriser = Characteriser("tt_n40C_0v60", [ISOBUFSRC_4], SUPPLIES, kit=kit, build=tmp_path,

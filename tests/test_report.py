@@ -216,7 +216,7 @@ def test_solver_accuracy_report_rows_and_result():
             "bound. 1 figures miss the bound.") in text
     assert "## 3 Benchmark" not in text
     assert "could not be judged" not in text
-    assert "ngspice steps at most a 20,000th of the window and the solver at most a 2,000th" in text
+    assert "ngspice steps at most a 10,000th of the window and the solver at most a 1,000th" in text
 
 
 def test_solver_accuracy_report_lists_points_not_judged():
@@ -240,5 +240,87 @@ def test_benchmark_ratio_against_hand_value():
 
     # 90 s over 8 s
     assert "so the solver is 11.25 times as fast per sample" in text
-    assert "The decks step at most a 2,000th of the window and the batch at most a 200th" in text
+    assert "The decks step at most a 1,000th of its window and the batch at most a 200th" in text
     assert "is 25.0 % of the bound" in text
+
+
+# ---------------------------------------------------------------------------
+# Corners below 1.80 V
+# ---------------------------------------------------------------------------
+
+REFERENCE_FO4 = {"rise": 98.6e-12, "fall": 76.6e-12, "delay": 87.6e-12, "holds": [1e-9, 1e-9], "seconds": 20.0,
+                 "runs": 2}
+
+
+def cost(corner, delay, thread_seconds, by_deck):
+    return {
+        "corner": corner, "command": "ucpathage characterise --set ci", "commit": "abc123", "slew_scale": 110000.0,
+        "fanouts": {corner: {"rise": 0.8 * delay, "fall": 1.2 * delay, "delay": delay, "holds": [1e-5, 1e-5],
+                             "seconds": 50.0, "runs": 9},
+                    "tt_025C_1v80": REFERENCE_FO4},
+        "thread_seconds": thread_seconds, "by_deck": by_deck, "wall_seconds": 400.0, "jobs": 8,
+    }
+
+
+def grid_tables():
+    return {"sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X": {"slews": [1, 2, 3], "loads": [1, 2], "passes": 2,
+                                                        "worst_midpoint_miss": 0.8, "within_bound": True}}
+
+
+DECKS = [{"kind": "row", "cell": "sky130_fd_sc_hd__lpflow_isobufsrc_4", "seconds": 300.0},
+         {"kind": "row", "cell": "sky130_fd_sc_hd__lpflow_isobufsrc_16", "seconds": 900.0},
+         {"kind": "probe", "cell": "sky130_fd_sc_hd__lpflow_isobufsrc_16", "seconds": 40.0},
+         {"kind": "stage", "cell": "sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "seconds": 60.0}]
+
+
+def low_report(items):
+    signoff = arcs_report(items)
+    return report.render_low_supplies({"tt_n40C_0v60": cost("tt_n40C_0v60", 9.72e-6, 1300.0, DECKS)},
+                                      {"tt_n40C_0v60": grid_tables()}, signoff, "signoff/lpflow_ci.toml", "def456")
+
+
+def low_items():
+    return [item("sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_n40C_0v60/delay/A-X/rise/on_grid", 10300.0, [10000.0]),
+            item("sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_n40C_0v60/slew/A-X/rise/on_grid", 20400.0, [20000.0]),
+            item("sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_025C_1v80/delay/A-X/rise/on_grid", 50.0, [40.0])]
+
+
+def test_low_supplies_ratio_share_and_largest_decks_against_hand_values():
+    text = low_report(low_items())
+
+    # 9.72 us over 87.6 ps, 1300 s over 830 s, and 3 % against 5 %
+    row = next(line for line in text.splitlines() if line.startswith("| tt_n40C_0v60 | 7776"))
+    assert "| 1.1096e+05 | 110000 |" in row
+    cost_row = next(line for line in text.splitlines() if line.startswith("| tt_n40C_0v60 | 1300 |"))
+    assert "| 157 % |" in cost_row
+    assert cost_row.endswith("row lpflow_isobufsrc_16 900 s, row lpflow_isobufsrc_4 300 s, stage lpflow_clkinvkapwr_8 60 s |")
+    arcs_row = next(line for line in text.splitlines() if "delay/A-X" in line)
+    assert "| 2 |" in arcs_row and "| 3.00 % | 60 % |" in arcs_row
+    assert "`ucpathage characterise --set ci` at commit abc123" in text
+    assert "at commit def456" in text
+
+
+def test_low_supplies_worst_arc_in_both_orders():
+    items = low_items()
+    for ordered in (items, list(reversed(items))):
+        text = low_report(ordered)
+        assert "tt_n40C_0v60/delay/A-X/rise/on_grid" in text
+        assert "tt_n40C_0v60/slew/A-X/rise/on_grid" not in text
+
+
+def test_low_supplies_without_items_of_the_corner_fails():
+    with pytest.raises(report.ReportError, match="tt_n40C_0v60"):
+        low_report(low_items()[2:])
+
+
+def test_low_supplies_without_corners_fails():
+    with pytest.raises(report.ReportError, match="below 1.80 V"):
+        report.render_low_supplies({}, {}, arcs_report([]), "signoff/lpflow_ci.toml", "def456")
+
+
+def test_low_supplies_within_budget_names_no_decks():
+    costs = {"tt_025C_0v90": cost("tt_025C_0v90", 2e-10, 829.0, DECKS)}
+    signoff = arcs_report([item("sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_025C_0v90/delay/A-X/rise/on_grid", 100.0, [99.0])])
+    text = report.render_low_supplies(costs, {"tt_025C_0v90": grid_tables()}, signoff, "signoff/lpflow.toml", "def456")
+    cost_row = next(line for line in text.splitlines() if line.startswith("| tt_025C_0v90 | 829 |"))
+    assert cost_row.endswith("| 100 % |  |")

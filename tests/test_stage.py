@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from conftest import PREFIX, SUPPLIES
+from conftest import InlinePool, PREFIX, SUPPLIES
 from ucpathage import characterise, ngspice, stage
 from ucpathage.characterise import ArcTables, Characteriser, CharacteriseError, Corner, combinational_arcs
 from ucpathage.stage import Stage, StageError
@@ -165,22 +165,6 @@ def test_stage_hold_takes_the_slower_input_edge(kit, tmp_path, thresholds, times
 def test_stages_without_a_driver_fails(kit, tmp_path):
     with pytest.raises(StageError, match="driver"):
         corner_stages(kit, tmp_path, [cell for cell in CI_CELLS if cell != CLKBUF_2])
-
-
-class InlinePool:
-    """Stands in for the process pool, so that the check runs in this process."""
-
-    def __init__(self, *arguments, **keywords):
-        pass
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *arguments):
-        return False
-
-    def map(self, function, cases):
-        return [function(case) for case in cases]
 
 
 def test_check_counts_worker_seconds_by_receiver(kit, tmp_path, monkeypatch):

@@ -313,7 +313,7 @@ def solver_accuracy_report(records, command, out, benchmark=None, revision=None)
 
 
 def render_solver_accuracy(records, command, revision, benchmark=None):
-    from .ngspice import STEPS_PER_WINDOW
+    from .characterise import STEPS_PER_EDGE
     from .unseen import QUANTITIES, REFERENCE_STEPS, worst
 
     if not records:
@@ -328,7 +328,7 @@ def render_solver_accuracy(records, command, revision, benchmark=None):
         "",
         f"Each point is simulated by ngspice on the kit's netlist and by the solver on the device tables, with "
         f"the same transient for each input edge and the same holds, and both are read by the same measurement. ngspice steps at most a "
-        f"{REFERENCE_STEPS:,}th of the window and the solver at most a {STEPS_PER_WINDOW:,}th, with its own step "
+        f"{REFERENCE_STEPS:,}th of the window and the solver at most a {STEPS_PER_EDGE:,}th, with its own step "
         f"control. The {len(QUANTITIES)} figures of each point are both edges' delay and slew. Each must agree "
         f"within 5 % or 2 ps, whichever is larger. The table gives each point's worst figure by its share of "
         f"that bound.",
@@ -373,12 +373,14 @@ def render_solver_accuracy(records, command, revision, benchmark=None):
 
 
 def render_benchmark(benchmark):
+    from .characterise import STEPS_PER_EDGE
+
     return (f"One run simulated {benchmark['samples']} samples of {benchmark['cell']} {benchmark['related']} at "
             f"{benchmark['corner']}, each with its own threshold shift on every transistor (normal, sigma "
             f"{1000 * benchmark['sigma']:g} mV, seed {benchmark['seed']}), as one solver batch and as "
             f"{benchmark['samples']} ngspice decks with series gate sources, one after another on one thread. "
-            f"The decks step at most a 2,000th of the window and the batch at most a {benchmark['steps']:,}th "
-            f"with its own step control. "
+            f"Each input edge is a transient of its own. The decks step at most a {STEPS_PER_EDGE:,}th of its window "
+            f"and the batch at most a {benchmark['steps']:,}th with its own step control. "
             f"The solver batch took {benchmark['solver_seconds']:.1f} s and the decks {benchmark['ngspice_seconds']:.1f} s, "
             f"so the solver is {benchmark['ngspice_seconds'] / benchmark['solver_seconds']:.2f} times as fast per "
             f"sample. Its worst error against the decks over the samples is {100 * benchmark['worst_share']:.1f} % "

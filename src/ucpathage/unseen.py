@@ -24,7 +24,7 @@ HOLD_MARGIN = 2.0
 
 # The reference steps ten times finer than a row deck, so that its own step error stays far
 # inside the bound it judges.
-REFERENCE_STEPS = 20_000
+REFERENCE_STEPS = 10_000
 
 
 class UnseenError(RuntimeError):
@@ -141,7 +141,7 @@ def run_point(point):
             "newton_iterations": iterations}
 
 
-def solver_point(row, pair, kit, device_set, index, shifts=None, batch=1, steps=ngspice.STEPS_PER_WINDOW):
+def solver_point(row, pair, kit, device_set, index, shifts=None, batch=1, steps=characterise.STEPS_PER_EDGE):
     """Both edges of the row's first load in the solver, one result a batch member or None if unsettled."""
     if len(pair) != len(characterise.EDGES):
         raise UnseenError(f"the solver needs a hold for the rising and the falling input, not {pair}")

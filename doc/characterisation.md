@@ -55,3 +55,11 @@ A pin that misses leaves its cell out of the written Liberty of that corner, and
 ## 7 Liberty
 
 The writer takes units, thresholds, the slew derate, the driver waveform and the naming of delay templates from the kit's tt_025C_1v80 header through liberty-parser, and no table. Area comes from the SIZE of each cell in the kit's LEF. Each corner writes its operating conditions and voltage_map entries for VPWR, KAPWR, VPB, VGND and VNB. An input's `max_transition` is the last slew of its arcs' index and an output's `max_capacitance` the last load.
+
+## 8 Supplies below 1.80 V
+
+At 1.80 V each arc starts from the kit's own index grid. Below 1.80 V the load index stays the kit's and the slew index is the kit's, scaled by the ratio of the lpflow_clkinvkapwr_8 fanout-of-four delay at that corner to the one at tt_025C_1v80, rounded half up to two significant digits. A corner whose supply is not in the corner list of `configs/corners.toml` is refused.
+
+The fanout-of-four delay comes from a chain of four lpflow_clkinvkapwr_8 in `src/ucpathage/decks/fo4.sp`, in which each of the four nodes drives four inputs. Its input is a 10 ps ramp and two stages shape it, so the third stage sees the edge of a real driver. The delay is the mean of that stage's rising and falling 50 % delays. Each chain input edge runs as its own transient, as in the row decks. Its hold starts at 1 ns and grows four times on runs of 200 steps until every node of the chain lies within 1 % of its rail, at most 12 times. One run at the window over 2,000 then measures both edges. A test holds that measurement at tt_n40C_0v60 to a hand-written chain deck measured with `.meas`, within 2 % on each edge.
+
+Every rising node of the chain is pulled up through high-threshold PMOS, which at 0.60 V and -40 C conduct in deep subthreshold. The edges there last microseconds, and the scale of the slew index grows by five orders of magnitude over the corner list, as the table below shows.
