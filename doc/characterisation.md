@@ -62,4 +62,18 @@ At 1.80 V each arc starts from the kit's own index grid. Below 1.80 V the load i
 
 The fanout-of-four delay comes from a chain of four lpflow_clkinvkapwr_8 in `src/ucpathage/decks/fo4.sp`, in which each of the four nodes drives four inputs. Its input is a 10 ps ramp and two stages shape it, so the third stage sees the edge of a real driver. The delay is the mean of that stage's rising and falling 50 % delays. Each chain input edge runs as its own transient, as in the row decks. Its hold starts at 1 ns and grows four times on runs of 200 steps until every node of the chain lies within 1 % of its rail, at most 12 times. One run at the window over 2,000 then measures both edges. A test holds that measurement at tt_n40C_0v60 to a hand-written chain deck measured with `.meas`, within 2 % on each edge.
 
-Every rising node of the chain is pulled up through high-threshold PMOS, which at 0.60 V and -40 C conduct in deep subthreshold. The edges there last microseconds, and the scale of the slew index grows by five orders of magnitude over the corner list, as the table below shows.
+Every rising node of the chain is pulled up through high-threshold PMOS, which at 0.60 V and -40 C conduct in deep subthreshold. The edges there last microseconds, and the scale of the slew index spans four orders of magnitude over the corner list, as the table below shows.
+
+The table below gives the fanout-of-four delay, its ratio to the 87.61 ps of tt_025C_1v80 and the slew scale of each corner. They come from `make main` at commit bc1ccbe, whose step `ucpathage characterise --set main` measured them, and `reports/low_supplies.md` gives each edge.
+
+| corner | fanout-of-four delay (ns) | ratio | slew scale |
+|---|---|---|---|
+| tt_n40C_0v60 | 9725 | 1.11e+05 | 110000 |
+| tt_025C_0v60 | 162.77 | 1857.8 | 1900 |
+| tt_125C_0v60 | 9.7183 | 110.93 | 110 |
+| tt_n40C_0v75 | 276.38 | 3154.6 | 3200 |
+| tt_025C_0v75 | 14.029 | 160.13 | 160 |
+| tt_125C_0v75 | 1.6938 | 19.333 | 19 |
+| tt_n40C_0v90 | 16.156 | 184.41 | 180 |
+| tt_025C_0v90 | 1.805 | 20.602 | 21 |
+| tt_125C_0v90 | 0.56848 | 6.4886 | 6.5 |
