@@ -242,7 +242,7 @@ def test_probe_that_never_settles_fails_after_its_count(kit, specs, tmp_path, mo
 @pytest.mark.ngspice
 def test_fo4_against_hand_written_chain(kit, cases, tmp_path, thresholds):
     corner = Corner.parse("tt_n40C_0v60")
-    measured = fanout.fo4_delay(corner, kit, tmp_path / "product", thresholds, first_hold=32 * US)
+    measured = fanout.fo4_delay(corner, kit, tmp_path / "product", thresholds, first_hold=128 * US)
 
     netlist = tmp_path / "clkinvkapwr_8.spice"
     netlist.write_text(kit.subcircuit(fanout.CELL).text)

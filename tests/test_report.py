@@ -240,7 +240,7 @@ def test_benchmark_ratio_against_hand_value():
 
     # 90 s over 8 s
     assert "so the solver is 11.25 times as fast per sample" in text
-    assert "The decks step at most a 1,000th of its window and the batch at most a 200th" in text
+    assert "The decks step at most a 1,000th of each window and the batch at most a 200th" in text
     assert "is 25.0 % of the bound" in text
 
 

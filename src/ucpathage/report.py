@@ -379,7 +379,7 @@ def render_benchmark(benchmark):
             f"{benchmark['corner']}, each with its own threshold shift on every transistor (normal, sigma "
             f"{1000 * benchmark['sigma']:g} mV, seed {benchmark['seed']}), as one solver batch and as "
             f"{benchmark['samples']} ngspice decks with series gate sources, one after another on one thread. "
-            f"Each input edge is a transient of its own. The decks step at most a {STEPS_PER_EDGE:,}th of its window "
+            f"Each input edge is a transient of its own. The decks step at most a {STEPS_PER_EDGE:,}th of each window "
             f"and the batch at most a {benchmark['steps']:,}th with its own step control. "
             f"The solver batch took {benchmark['solver_seconds']:.1f} s and the decks {benchmark['ngspice_seconds']:.1f} s, "
             f"so the solver is {benchmark['ngspice_seconds'] / benchmark['solver_seconds']:.2f} times as fast per "

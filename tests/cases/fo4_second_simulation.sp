@@ -35,7 +35,7 @@ XL4b  N4 KAPWR VGND VNB VPB VPWR N4b  sky130_fd_sc_hd__lpflow_clkinvkapwr_8
 XL4c  N4 KAPWR VGND VNB VPB VPWR N4c  sky130_fd_sc_hd__lpflow_clkinvkapwr_8
 XL4d  N4 KAPWR VGND VNB VPB VPWR N4d  sky130_fd_sc_hd__lpflow_clkinvkapwr_8
 
-.tran 25n 256.05u 0 25n
+.tran 50n 256.05u 0 50n
 
 * third stage, N2 to N3, at half the supply
 .meas tran stage_fall trig v(N2) val=0.3 rise=1 targ v(N3) val=0.3 fall=1
