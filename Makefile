@@ -7,7 +7,7 @@ VENV    := .venv
 JOBS    ?= $(shell nproc)
 BIN     := $(VENV)/bin
 
-.PHONY: venv main test unit tables-ci unseen-ci ci-sample signoff-ci pending
+.PHONY: venv main test unit tables-ci unseen-ci ci-sample stress-ci stress-fault signoff-ci pending
 
 venv: $(VENV)/installed
 
@@ -22,13 +22,14 @@ main: venv
 	$(BIN)/ucpathage tables --set main --jobs $(JOBS)
 	$(BIN)/ucpathage unseen --set main --benchmark --jobs $(JOBS)
 	$(BIN)/ucpathage characterise --set main --jobs $(JOBS)
+	$(BIN)/ucpathage stress --set main --harsh tests/cases/harsh_mission.toml --jobs $(JOBS)
 	signoff run signoff/lpflow.toml
 	$(BIN)/ucpathage report signoff/lpflow.toml --out build/reports/signoff_main.md
 	$(BIN)/ucpathage low-supplies signoff/lpflow.toml --out build/reports/low_supplies.md
 	$(MAKE) --no-print-directory pending
 
 # The device tables go first, since the solver tests read their cache.
-test: tables-ci unit unseen-ci ci-sample signoff-ci pending
+test: tables-ci unit unseen-ci ci-sample stress-ci signoff-ci pending
 
 unit: venv
 	$(BIN)/pytest -q
@@ -41,6 +42,13 @@ unseen-ci: venv
 
 ci-sample: venv
 	$(BIN)/ucpathage characterise --set ci --jobs $(JOBS)
+
+stress-ci: venv
+	$(BIN)/ucpathage stress --set ci --harsh tests/cases/harsh_mission.toml --jobs $(JOBS)
+
+# the second simulation of one cell, which the planted fault field_without_vdsat must fail
+stress-fault: venv
+	$(BIN)/ucpathage stress --set ci --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_8 --build build/fault --jobs $(JOBS)
 
 signoff-ci: venv
 	signoff run signoff/lpflow_ci.toml

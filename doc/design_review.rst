@@ -76,15 +76,20 @@ The nine findings and their cover are as follows.
      - high
      - The stress deck saves the vectors and integrates with ``let`` and
        ``meas tran ... integ``.
-     - Not built yet. The stress model stands in ``signoff/pending``.
+     - ``ucpathage stress`` compares both integrals of every NMOS,
+       transition and static state of the six cells at tt_025C_1v80 and
+       tt_n40C_1v80, and of the reference stress, within 2 %, and a miss
+       fails CI (stress document, section 4). The latch's second vector is
+       not built yet and stands in ``signoff/pending``.
    * - DR-7
      - Dropping Vdsat moves the calibration and the mission stress alike, so
        the delay shift check cannot catch it.
      - medium
      - The fault is aimed at the second-simulation integral of a pull-down
        NMOS.
-     - Not built yet. The fault field_without_vdsat stands in
-       ``signoff/pending``.
+     - The [[fault]] entry field_without_vdsat of
+       ``signoff/lpflow_ci.toml``, which must fail the second simulation of
+       lpflow_clkinvkapwr_8 X1 in signoff's faults check.
    * - DR-8
      - The CI sample and the solver budget did not add up.
      - high
@@ -142,7 +147,8 @@ zero and its stress integral is zero. With SLEEP_B toggling and D set opposite
 to Q before each opening, X12 collects 6.79e-12 C/m over four SLEEP_B edges,
 2.4 times the output pull-down X6 in the same run (1.80 V, 25 C, 2 ns slew,
 5.2 fF load). The case holds. ``cells.toml`` gives the latch a second stress
-vector that clocks SLEEP_B, and the stress row of ``signoff/pending`` names it.
+vector that clocks SLEEP_B. The stress decks do not build that vector yet, so
+it stands in ``signoff/pending`` and the latch gets no aged netlist.
 
 3.3 The never-faster check at slow input slews
 ----------------------------------------------

@@ -9,7 +9,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import devices, liberty, report, stage, unseen
+from . import ageing, devices, liberty, report, stage, stress, unseen
 from .characterise import Characteriser, load_cells, write_tables
 from .kit import REFERENCE_CORNER, Kit
 
@@ -123,6 +123,39 @@ def tables(arguments):
         raise SystemExit("device playback missed at " + "; ".join(misses))
 
 
+def stress_run(arguments):
+    chosen = corner_set(arguments.set)
+    corners = chosen.get("stress_corners")
+    if not corners:
+        raise SystemExit(f"corner set {arguments.set!r} names no stress_corners")
+    mission = stress.load_mission(arguments.mission)
+    harsh = stress.load_mission(arguments.harsh) if arguments.harsh else None
+    harsh_cases = {tuple(pair) for pair in chosen.get("harsh_cases", [])}
+    command = f"ucpathage stress --set {arguments.set}" + (f" --harsh {arguments.harsh}" if arguments.harsh else "")
+    build = Path(arguments.build)
+    specs = load_cells()
+    if arguments.cells:
+        unknown = sorted(set(arguments.cells) - set(specs))
+        if unknown:
+            raise SystemExit(f"no cell {', '.join(unknown)} in cells.toml")
+        specs = {cell: specs[cell] for cell in arguments.cells}
+        command += " --cells " + " ".join(arguments.cells)
+    result = ageing.run(corners, specs, mission, harsh, harsh_cases, build, arguments.jobs,
+                        log=lambda text: print(text, flush=True))
+    result["command"] = command
+    ageing.write(build / "stress" / f"{arguments.set}.json", result)
+    if result["misses"]:
+        for item, share in result["misses"]:
+            print(f"second simulation missed at {item}: {100 * share:.2f} % apart", flush=True)
+        raise SystemExit(f"second simulation missed at {len(result['misses'])} items; "
+                         f"see {build / 'stress' / arguments.set}.json")
+
+    result["commit"] = report.commit()
+    out = build / "reports" / f"stress_{arguments.set}.md"
+    report.stress_report(result, out)
+    print(f"stress: calibration constant {result['constant']:.4e}, wrote {out}", flush=True)
+
+
 def unseen_points(arguments):
     settings = corner_settings()
     points = unseen.load_points(arguments.points)
@@ -189,6 +222,15 @@ def main(argv=None):
     summary.add_argument("--out", required=True)
     summary.add_argument("--tables", default="build/tables", help="folder of the characterised tables")
     summary.set_defaults(handler=report.signoff_report)
+
+    ageing_run = commands.add_parser("stress", help="stress of every NMOS, its second simulation and aged netlists")
+    ageing_run.add_argument("--set", default="main", help="corner set of configs/corners.toml")
+    ageing_run.add_argument("--mission", default="configs/mission.toml")
+    ageing_run.add_argument("--harsh", help="a second mission, run at the set's harsh_cases")
+    ageing_run.add_argument("--cells", nargs="+", help="only these cells, as the planted fault's check runs")
+    ageing_run.add_argument("--jobs", type=int, default=os.cpu_count())
+    ageing_run.add_argument("--build", default="build")
+    ageing_run.set_defaults(handler=stress_run)
 
     low = commands.add_parser("low-supplies", help="short Markdown report of the corners below 1.80 V")
     low.add_argument("config", help="signoff configuration that judged them, such as signoff/lpflow.toml")

@@ -520,3 +520,124 @@ def corner_order(name):
 
     corner = Corner.parse(name)
     return corner.vdd, corner.temp
+
+
+# ---------------------------------------------------------------------------
+# Stress
+# ---------------------------------------------------------------------------
+
+def stress_report(result, out):
+    text = render_stress(result)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+
+
+def render_stress(result):
+    from . import ageing, stress
+    from .kit import Kit
+
+    records = result["records"]
+    if not records:
+        raise ReportError("the stress run holds no case")
+    reference = result["reference"]
+    lines = [
+        "# Hot-carrier stress of the NMOS",
+        "",
+        f"This report was written by `{result['command']}` at commit {result['commit']}.",
+        "",
+        "## 1 Assumptions",
+        "",
+        "The model rests on the assumptions below. They are this project's choices, not the kit's.",
+        "",
+        "| assumption | value |",
+        "|---|---|",
+        f"| barrier height phi_b | {stress.BARRIER:g} eV |",
+        f"| mean free path lambda at 25 C | {stress.MEAN_FREE_PATH_25 * 1e9:g} nm |",
+        f"| optical phonon energy E_p of lambda(T) | {stress.PHONON_ENERGY * 1e3:g} meV |",
+        "| pinch-off length | l = sqrt(3 tox xj) |",
+        f"| power law of the shift | dVt = (A S)^n, n = {stress.EXPONENT:g} |",
+        f"| reference stress | {stress.REFERENCE_MODEL}, W = {stress.REFERENCE_WIDTH * 1e6:g} um, "
+        f"L = {stress.REFERENCE_LENGTH * 1e6:g} um, VGS = {stress.REFERENCE_VGS:g} V, VDS = {stress.REFERENCE_VDS:g} V, "
+        f"{stress.REFERENCE_TEMPERATURE:g} C, {stress.REFERENCE_SHIFT * 1e3:g} mV in {stress.REFERENCE_YEARS:g} years |",
+        "| current | per unit width, Id / W |",
+        f"| stress load and vector | {ageing.FANOUT} times the toggled pin's own charge over swing, the vectors of "
+        "`src/ucpathage/cells.toml` |",
+        "| dwell at static bias | the integrand at each static state's operating point, times the half period less "
+        "the edge's transient |",
+        "| devices | NMOS only |",
+        "| shift | a uniform gate offset, with no change of mobility and no drain-side asymmetry |",
+        "",
+        "## 2 Kit data",
+        "",
+        "The model reads the data below from the kit, through ngspice's model card of each device's bin.",
+        "",
+        "| device | W (um) | L (um) | toxe (nm) | xj (nm) |",
+        "|---|---|---|---|---|",
+    ]
+    kit = Kit()
+    seen = {}
+    for record in records:
+        subcircuit = kit.subcircuit(record["cell"])
+        for device in subcircuit.transistors:
+            if device.name in record["cards"]:
+                toxe, xj = record["cards"][device.name]
+                seen[(device.model, device.width_um, device.length_um)] = (toxe, xj)
+    seen[(stress.REFERENCE_MODEL, stress.REFERENCE_WIDTH * 1e6, stress.REFERENCE_LENGTH * 1e6)] = (
+        reference["toxe"], reference["xj"])
+    for (model, width, length), (toxe, xj) in sorted(seen.items()):
+        lines.append(f"| {model} | {width:g} | {length:g} | {toxe * 1e9:.4g} | {xj * 1e9:.4g} |")
+
+    lines += [
+        "",
+        "## 3 Calibration",
+        "",
+        "The reference stress per second comes from stress.py and a second time from the deck's own integrand in "
+        "ngspice.",
+        "",
+        "| figure | value |",
+        "|---|---|",
+        f"| reference Id | {reference['current'] * 1e6:.4g} uA |",
+        f"| reference Vdsat | {reference['vdsat']:.4g} V |",
+        f"| integrand, stress.py | {reference['stress']:.6g} A/m |",
+        f"| integrand, ngspice | {reference['ngspice']:.6g} A/m |",
+        f"| calibration constant A | {result['constant']:.6g} m/(A s) |",
+    ]
+
+    lines += ["", "## 4 Second simulation", "",
+              f"Each NMOS integral of every transition and static state must agree with ngspice's own within "
+              f"{100 * ageing.AGREEMENT:g} % of the larger. An integral below {ageing.NEGLIGIBLE:g} of its vector's "
+              "largest is not judged.", ""]
+    judged = [(ageing.agreement(e[label]["stress"], e[label]["ngspice"]), ageing.item_name(r, name, label))
+              for r in records for name, e in r["devices"].items() for label in ageing.LABELS
+              if max(abs(e[label]["stress"]), abs(e[label]["ngspice"])) >= ageing.NEGLIGIBLE * max(
+                  max(abs(x[label]["stress"]), abs(x[label]["ngspice"])) for x in r["devices"].values())]
+    if not judged:
+        raise ReportError("no stress integral was judged")
+    share, item = max(judged)
+    lines.append(f"{len(judged)} integrals were judged. The largest difference is {100 * share:.2g} % at {item}, "
+                 f"and {len(result['misses'])} miss the bound.")
+
+    for label in ("default", "harsh"):
+        shifts = result["shifts"].get(label)
+        mission = result["missions"][label]
+        if not shifts:
+            continue
+        lines += ["", f"## {5 if label == 'default' else 6} Shifts at the {label} mission", "",
+                  f"The mission runs {mission['years']:g} years at {mission['toggle_rate']:g} Hz with an input slew "
+                  f"of {mission['input_slew'] * 1e9:g} ns. The table gives every NMOS's shift, the larger over a "
+                  "cell's vectors.", "",
+                  "| corner | cell | NMOS and shift (mV) |", "|---|---|---|"]
+        for corner, cells in sorted(shifts.items()):
+            for cell, devices in sorted(cells.items()):
+                listed = ", ".join(f"{name} {value * 1e3:.3g}" for name, value in
+                                   sorted(devices.items(), key=lambda pair: int(pair[0][1:])))
+                lines.append(f"| {corner} | {cell.removeprefix('sky130_fd_sc_hd__')} | {listed} |")
+
+    if result["unbuilt"]:
+        lines += ["", "## 7 Not built", "",
+                  "The vectors below are not built yet, and their cells get no aged netlist.", "",
+                  "| corner | cell | vector |", "|---|---|---|"]
+        lines += [f"| {corner} | {cell.removeprefix('sky130_fd_sc_hd__')} | {number} |"
+                  for corner, cell, number in result["unbuilt"]]
+    return "\n".join(lines) + "\n"

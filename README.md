@@ -8,8 +8,8 @@ The two commands below are all a new machine needs. Each makes the virtual envir
 
 | command | what it does |
 |---|---|
-| `make main` | the main job on the default mission (`configs/mission.toml`): the device tables, the solver's whole list of unseen points and its benchmark, every built corner of `configs/corners.toml` set `main`, then `signoff run signoff/lpflow.toml` and its two reports |
-| `make test` | the test command: the device tables, pytest, the solver's 30 CI points and the CI sample afresh (set `ci`), `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
+| `make main` | the main job on the default mission (`configs/mission.toml`): the device tables, the solver's whole list of unseen points and its benchmark, every built corner of `configs/corners.toml` set `main`, the stress of every NMOS at the 1.80 V corners with its aged netlists, then `signoff run signoff/lpflow.toml` and its two reports |
+| `make test` | the test command: the device tables, pytest, the solver's 30 CI points, the CI sample afresh (set `ci`), the stress and its second simulation at the CI set's two 1.80 V corners, `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
 
 The device tables end with their playback in ngspice, and a point that misses fails both commands, as does an unseen point where the solver misses ngspice. Characterisation ends with the stage check of every input capacitance, and a pin that misses it fails both commands after the rest of the corner is written. CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
 
@@ -47,6 +47,9 @@ The commands write the files below. Nothing under `build/` is committed.
 | `build/reports/capacitance_{set}.md` | written capacitances and the worst stage of each pin |
 | `build/cost/{corner}.json` | the fanout-of-four delays, the slew scale and the thread-seconds of a corner by kind of deck |
 | `build/reports/low_supplies_{set}.md` | slew scale, grids, worst arc against signoff and cost of each corner below 1.80 V |
+| `build/stress/{set}.json` | both integrals of every NMOS, transition and static state, the calibration and the shifts |
+| `build/netlists/{corner}_aged/{cell}.spice` | the aged netlist, the kit subcircuit with a series gate source on each NMOS |
+| `build/reports/stress_{set}.md` | assumptions, kit data, calibration, second simulation and shifts |
 | `lib/tt_025C_1v80.lib`, `lib/tt_n40C_0v60.lib` | committed samples, copies of the files that `make test` writes |
 | `reports/signoff_ci.md` | the verdict of the CI sample with the run that made it |
 | `reports/signoff_main.md` | the verdict of the main job with the run that made it |
@@ -54,6 +57,7 @@ The commands write the files below. Nothing under `build/` is committed.
 | `reports/device_tables.md` | the device-table report of the main job with the run that made it |
 | `reports/solver_accuracy.md` | the solver-accuracy report of the main job with the run that made it |
 | `reports/low_supplies.md` | the low-supply report of the main job with the run that made it |
+| `reports/stress.md` | the stress report of the main job with the run that made it |
 
 ## 4 Layout
 
@@ -70,6 +74,8 @@ The source follows the stages of the design.
 | `src/ucpathage/measure.py` | crossings, delays, slews and charges of waveforms |
 | `src/ucpathage/characterise.py` | row decks, index refinement and capacitance |
 | `src/ucpathage/fanout.py` | fanout-of-four delay and the slew scale of a supply below 1.80 V |
+| `src/ucpathage/stress.py` | the lucky-electron integral, the mission file, the calibration and the shift |
+| `src/ucpathage/ageing.py` | stress decks, the second simulation and aged netlists |
 | `src/ucpathage/stage.py` | stage check of the written input capacitance |
 | `src/ucpathage/liberty.py` | the Liberty writer |
 | `src/ucpathage/cells.toml` | logic, pins, arcs and stress vectors of the six cells |
@@ -77,10 +83,14 @@ The source follows the stages of the design.
 | `src/ucpathage/decks/device_sweep.sp` | deck template of one device session and of its playback |
 | `src/ucpathage/decks/arc.sp` | deck template of one table row |
 | `src/ucpathage/decks/fo4.sp` | deck template of the fanout-of-four chain |
+| `src/ucpathage/decks/stress.sp`, `reference_stress.sp` | deck templates of a cell's stress and of the reference stress |
 | `src/ucpathage/decks/stage.sp` | deck template of one stage of the stage check |
 | `configs/` | the mission and the corner sets |
 | `tests/cases/unseen_points.toml` | the solver's unseen points, written by `tests/cases/make_unseen_points.py` |
+| `tests/cases/harsh_mission.toml` | the harsh mission of the planted faults |
+| `tests/faults/` | planted faults, each a patch that a `[[fault]]` entry applies to a copy of the project |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `doc/device_tables.md` | the device tables, their grid, interpolation and playback |
 | `doc/solver.md` | the solver, its unseen points and its benchmark |
+| `doc/stress.md` | the stress integral, its second simulation and the aged netlists |
 | `doc/design_review.rst` | the findings of the design review and where each is covered |
