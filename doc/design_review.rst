@@ -95,8 +95,11 @@ The nine findings and their cover are as follows.
      - high
      - Three corners in the CI sample, checked points only for twins and
        faults, 30 unseen points in CI, deck steps of window/2000.
-     - The arc deck uses window/2000 (``ngspice.STEPS_PER_WINDOW``). The CI
-       time of each landing is recorded in its closing note. The solver
+     - The arc deck runs each input edge as its own transient with a
+       largest step of its window over 1,000
+       (``characterise.STEPS_PER_EDGE``), the step of the earlier two-edge
+       window over 2,000 (DR-13). The CI time of each landing is recorded in
+       its closing note. The solver
        benchmark runs 100 samples against 100 ngspice decks in one run of
        the main job, and ``reports/solver_accuracy.md`` gives the ratio.
    * - DR-9
