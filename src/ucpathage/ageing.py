@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import json
-import os
 import string
 import time
 from dataclasses import dataclass
@@ -263,22 +262,12 @@ def agreement(ours, theirs):
 # One vector of one cell at one corner
 # ---------------------------------------------------------------------------
 
-_worker_folder = None
-
-
-def _start_worker(folder):
-    global _worker_folder
-    _worker_folder = Path(folder) / f"worker-{os.getpid()}"
-    _worker_folder.mkdir(parents=True, exist_ok=True)
-    characterise._start_worker(folder)
-
-
 def stress_case(job):
     """Pin capacitance, settled holds at the stress load, and both integrals of one vector."""
     vector, corner_name, slew_ns, netlist = job
-    folder = _worker_folder
+    folder = characterise._worker_folder
     if folder is None:
-        raise AgeingError("no run folder: a stress case runs in a worker started by _start_worker")
+        raise AgeingError("no run folder: a stress case runs in a worker started by characterise._start_worker")
     started = time.perf_counter()
     kit = Kit()
     header = kit.header()
@@ -390,25 +379,27 @@ def write_aged_netlists(build, corner, shifts, kit):
     return folder
 
 
-def misses(records, reference):
-    """Every NMOS, transition and the reference whose two integrals differ by more than the agreement.
+def judged(records):
+    """(item, share) of every NMOS integral that the second simulation judges.
 
     An integral below a millionth of the largest of its vector and transition is not judged.
     """
-    found = []
-    share = agreement(reference["stress"], reference["ngspice"])
-    if share > AGREEMENT:
-        found.append(("reference stress", share))
     for record in records:
         for label in LABELS:
             largest = max(max(abs(e[label]["stress"]), abs(e[label]["ngspice"])) for e in record["devices"].values())
             for name, entry in record["devices"].items():
                 ours, theirs = entry[label]["stress"], entry[label]["ngspice"]
-                if max(abs(ours), abs(theirs)) < NEGLIGIBLE * largest:
-                    continue
-                share = agreement(ours, theirs)
-                if share > AGREEMENT:
-                    found.append((item_name(record, name, label), share))
+                if max(abs(ours), abs(theirs)) >= NEGLIGIBLE * largest:
+                    yield item_name(record, name, label), agreement(ours, theirs)
+
+
+def misses(records, reference):
+    """The reference and every judged integral whose two values differ by more than the agreement."""
+    found = []
+    share = agreement(reference["stress"], reference["ngspice"])
+    if share > AGREEMENT:
+        found.append(("reference stress", share))
+    found += [(item, share) for item, share in judged(records) if share > AGREEMENT]
     return found
 
 
@@ -457,7 +448,7 @@ def run(corners, specs, mission, harsh, harsh_cases, build, jobs, log=print):
 
     log(f"stress: {len(jobs_list)} cases on {jobs} workers")
     records = [None] * len(jobs_list)
-    for position, record in ngspice.in_pool(stress_case, jobs_list, jobs, _start_worker, (str(folder),)):
+    for position, record in ngspice.in_pool(stress_case, jobs_list, jobs, characterise._start_worker, (str(folder),)):
         records[position] = record | {"mission": labels[position]}
         log(f"stress {record['cell'].split('__')[-1]} vector {record['vector']} at {record['corner']} "
             f"({labels[position]} slew) in {record['seconds']:.0f} s")

@@ -608,10 +608,7 @@ def render_stress(result):
               f"Each NMOS integral of every transition and static state must agree with ngspice's own within "
               f"{100 * ageing.AGREEMENT:g} % of the larger. An integral below {ageing.NEGLIGIBLE:g} of its vector's "
               "largest is not judged.", ""]
-    judged = [(ageing.agreement(e[label]["stress"], e[label]["ngspice"]), ageing.item_name(r, name, label))
-              for r in records for name, e in r["devices"].items() for label in ageing.LABELS
-              if max(abs(e[label]["stress"]), abs(e[label]["ngspice"])) >= ageing.NEGLIGIBLE * max(
-                  max(abs(x[label]["stress"]), abs(x[label]["ngspice"])) for x in r["devices"].values())]
+    judged = [(share, item) for item, share in ageing.judged(records)]
     if not judged:
         raise ReportError("no stress integral was judged")
     share, item = max(judged)
