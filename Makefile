@@ -22,6 +22,7 @@ main: venv
 	$(BIN)/ucpathage tables --set main --jobs $(JOBS)
 	$(BIN)/ucpathage unseen --set main --benchmark --jobs $(JOBS)
 	$(BIN)/ucpathage characterise --set main --jobs $(JOBS)
+	$(BIN)/ucpathage cost --set main --out build/reports/cost_main.md
 	$(BIN)/ucpathage stress --set main --harsh tests/cases/harsh_mission.toml --jobs $(JOBS)
 	signoff run signoff/lpflow.toml
 	$(BIN)/ucpathage report signoff/lpflow.toml --out build/reports/signoff_main.md
@@ -42,6 +43,7 @@ unseen-ci: venv
 
 ci-sample: venv
 	$(BIN)/ucpathage characterise --set ci --jobs $(JOBS)
+	$(BIN)/ucpathage cost --set ci --out build/reports/cost_ci.md
 
 stress-ci: venv
 	$(BIN)/ucpathage stress --set ci --harsh tests/cases/harsh_mission.toml --jobs $(JOBS)

@@ -5,11 +5,13 @@
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from ucpathage.characterise import load_cells
 from ucpathage.kit import Kit
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
 PREFIX = "sky130_fd_sc_hd__"
 
 # supplies of the corner list in configs/corners.toml
@@ -63,3 +65,20 @@ class InlinePool:
 
     def map(self, function, items):
         return [function(item) for item in items]
+
+
+def sample_table(path, cell, related, pin, group):
+    """Index grids and values of one timing table of a written Liberty file."""
+    library = parse_liberty(Path(path).read_text())
+    unquoted = lambda value: str(value).strip('"')
+    cells = [c for c in library.get_groups("cell") if unquoted(c.args[0]) == cell]
+    pins = [p for c in cells for p in c.get_groups("pin") if unquoted(p.args[0]) == pin]
+    timings = [t for p in pins for t in p.get_groups("timing") if unquoted(t["related_pin"]) == related]
+    tables = [table for t in timings for table in t.get_groups(group)]
+    if len(tables) != 1:
+        raise LookupError(f"{path}: {len(tables)} {group} tables of {cell} {related} to {pin}")
+    table = tables[0]
+    slews = [float(x) for x in table.get_array("index_1").flatten()]
+    loads = [float(x) for x in table.get_array("index_2").flatten()]
+    values = table.get_array("values").reshape(len(slews), len(loads)).astype(float).tolist()
+    return slews, loads, values

@@ -196,9 +196,9 @@ def test_aged_netlist_with_a_missing_nmos_fails(kit, tmp_path):
 
 
 def test_stress_case_without_worker_folder_fails(specs, monkeypatch):
-    monkeypatch.setattr(ageing.characterise, "_worker_folder", None)
+    monkeypatch.setattr(ageing.ngspice, "_worker_folder", None)
     vector = ageing.stress_vectors(specs[CLKINV_8])[0][0]
-    with pytest.raises(AgeingError, match="no run folder"):
+    with pytest.raises(ageing.ngspice.NgspiceError, match="no run folder"):
         ageing.stress_case((vector, "tt_025C_1v80", 2.0, "/kit/cell.spice"))
 
 
@@ -207,7 +207,7 @@ def test_both_integrals_of_one_cell(kit, specs, tmp_path):
     cell = PREFIX + "lpflow_inputiso1p_1"
     netlist = tmp_path / f"{cell}.spice"
     netlist.write_text(kit.subcircuit(cell).text)
-    ageing.characterise._start_worker(tmp_path / "run")
+    ageing.ngspice.start_worker(tmp_path / "run")
     vector = ageing.stress_vectors(specs[cell])[0][0]
 
     result = ageing.stress_case((vector, "tt_025C_1v80", 2.0, str(netlist)))

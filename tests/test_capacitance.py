@@ -56,7 +56,7 @@ def test_input_capacitance_against_quasi_static(kit, tmp_path, monkeypatch):
     row = characteriser._row(arc, 0, slews[len(slews) // 2], [loads[0]], [(HOLD, HOLD)], 0)
 
     # simulate_row needs the run folder that a pool worker would have
-    monkeypatch.setattr(characterise, "_worker_folder", tmp_path / "run")
+    monkeypatch.setattr(characterise.ngspice, "_worker_folder", tmp_path / "run")
     point = characterise.simulate_row(row)[0]
 
     log = ngspice.run(quasi_static_deck(row), tmp_path / "quasistatic", "quasistatic")

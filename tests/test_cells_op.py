@@ -6,7 +6,7 @@ import pytest
 
 from conftest import PREFIX
 from ucpathage import ngspice
-from ucpathage.characterise import GROUND_PINS, SUPPLY_PINS
+from ucpathage.kit import GROUND_PINS, SUPPLY_PINS
 
 VDD = 1.8
 RAIL_SHARE = 0.1

@@ -211,12 +211,13 @@ def test_refinement(point, quantity, share, added, sign):
     values[point][quantity] = simulated
     miss = abs(simulated - interpolated)
 
-    add_slews, add_loads, worst = characterise.refinement(REFINE_SLEWS, REFINE_LOADS, values)
+    add_slews, add_loads, worst, worst_centre = characterise.refinement(REFINE_SLEWS, REFINE_LOADS, values)
 
     on_slew_axis = point == SLEW_MIDPOINT
     assert add_slews == ([point[0]] if added and on_slew_axis else [])
     assert add_loads == ([point[1]] if added and not on_slew_axis else [])
     assert worst == pytest.approx(miss / max(0.025 * simulated, 1 * PS), rel=1e-6)
+    assert worst_centre == 0.0
     if added:
         assert miss > 1 * PS
     elif share > 0.025:
@@ -224,9 +225,105 @@ def test_refinement(point, quantity, share, added, sign):
 
 
 def test_refinement_of_planar_table_adds_nothing():
-    add_slews, add_loads, worst = characterise.refinement(REFINE_SLEWS, REFINE_LOADS, planar_values())
+    add_slews, add_loads, worst, worst_centre = characterise.refinement(REFINE_SLEWS, REFINE_LOADS,
+                                                                        planar_values())
     assert (add_slews, add_loads) == ([], [])
-    assert worst < 1e-9
+    assert worst < 1e-9 and worst_centre == 0.0
+
+
+# ---------------------------------------------------------------------------
+# Centres of table cells
+# ---------------------------------------------------------------------------
+
+# the last cell of the 3 by 3 grid, whose four corners all differ on the twisted planes
+LAST_CENTRE = ((0.3 + 0.9) / 2, (0.005 + 0.021) / 2)
+LAST_SLEW_EDGES = [(LAST_CENTRE[0], 0.005), (LAST_CENTRE[0], 0.021)]
+LAST_LOAD_EDGES = [(0.3, LAST_CENTRE[1]), (0.9, LAST_CENTRE[1])]
+
+
+def values_with_centres(slew_share=0.0, load_share=0.0, centre_share=0.0, quantity="delay_rise"):
+    """Twisted planes at every check point and centre, with the last cell's edges and centre missing
+    by the given shares of the refinement limit, each simulated value above its interpolation."""
+    values = {}
+    centres = {(a, b) for a in characterise.midpoints(REFINE_SLEWS) for b in characterise.midpoints(REFINE_LOADS)}
+    for slew, load in characterise.check_points(REFINE_SLEWS, REFINE_LOADS) | centres:
+        values[(slew, load)] = {name: base + per_slew * slew + per_load * load + cross * slew * load
+                                for name, (base, per_slew, per_load, cross) in PLANES.items()}
+    for points, share in ((LAST_SLEW_EDGES, slew_share), (LAST_LOAD_EDGES, load_share), ([LAST_CENTRE], centre_share)):
+        for point in points:
+            values[point][quantity] /= 1 - share * characterise.REFINE_LIMIT
+    return values
+
+
+def test_corners_of_the_last_cell_all_differ():
+    values = values_with_centres()
+    corners = [values[(s, l)]["delay_rise"] for s in (0.3, 0.9) for l in (0.005, 0.021)]
+    assert len(set(corners)) == 4
+
+
+def test_twisted_table_checks_and_adds_nothing():
+    values = values_with_centres()
+    assert characterise.centres_to_check(REFINE_SLEWS, REFINE_LOADS, values) == set()
+    add_slews, add_loads, worst, worst_centre = characterise.refinement(REFINE_SLEWS, REFINE_LOADS, values)
+    assert (add_slews, add_loads) == ([], [])
+    assert worst < 1e-9 and worst_centre < 1e-9
+
+
+def test_centre_missing_inside_passing_edges_adds_a_point():
+    values = values_with_centres(0.6, 0.6, 1.2)
+    assert characterise.centres_to_check(REFINE_SLEWS, REFINE_LOADS, values) == {LAST_CENTRE}
+
+    add_slews, add_loads, worst, worst_centre = characterise.refinement(REFINE_SLEWS, REFINE_LOADS, values)
+
+    assert (add_slews, add_loads) in (([LAST_CENTRE[0]], []), ([], [LAST_CENTRE[1]]))
+    assert worst == pytest.approx(0.6, rel=1e-6)
+    assert worst_centre == pytest.approx(1.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("slew_share, load_share, axis", [(0.7, 0.5, "slew"), (0.5, 0.7, "load")])
+def test_centre_adds_on_the_axis_whose_edges_miss_more(slew_share, load_share, axis):
+    values = values_with_centres(slew_share, load_share, 1.2)
+    add_slews, add_loads, _, _ = characterise.refinement(REFINE_SLEWS, REFINE_LOADS, values)
+    if axis == "slew":
+        assert (add_slews, add_loads) == ([LAST_CENTRE[0]], [])
+    else:
+        assert (add_slews, add_loads) == ([], [LAST_CENTRE[1]])
+
+
+@pytest.mark.parametrize("centre_share, added", [(1.004, True), (0.996, False)])
+def test_centre_just_past_the_limit_adds_a_point(centre_share, added):
+    values = values_with_centres(0.7, 0.5, centre_share)
+    add_slews, add_loads, _, worst_centre = characterise.refinement(REFINE_SLEWS, REFINE_LOADS, values)
+    assert add_slews == ([LAST_CENTRE[0]] if added else [])
+    assert add_loads == []
+    assert worst_centre == pytest.approx(centre_share, rel=1e-6)
+
+
+@pytest.mark.parametrize("edge_share, checked", [(0.26, True), (0.24, False)])
+def test_centre_is_checked_where_edge_misses_add_past_half_the_limit(edge_share, checked):
+    values = values_with_centres(edge_share, edge_share)
+    assert characterise.centres_to_check(REFINE_SLEWS, REFINE_LOADS, values) == ({LAST_CENTRE} if checked else set())
+
+
+@pytest.mark.parametrize("slew_share, load_share", [(0.45, 0.1), (0.1, 0.45)])
+def test_centre_is_checked_on_either_axis_alone(slew_share, load_share):
+    values = values_with_centres(slew_share, load_share)
+    assert characterise.centres_to_check(REFINE_SLEWS, REFINE_LOADS, values) == {LAST_CENTRE}
+
+
+def test_centre_not_simulated_is_not_judged():
+    values = values_with_centres(0.6, 0.6, 1.2)
+    del values[LAST_CENTRE]
+    add_slews, add_loads, _, worst_centre = characterise.refinement(REFINE_SLEWS, REFINE_LOADS, values)
+    assert (add_slews, add_loads) == ([], [])
+    assert worst_centre < 1e-9
+
+
+def test_missing_edge_midpoint_fails():
+    values = values_with_centres()
+    del values[LAST_SLEW_EDGES[0]]
+    with pytest.raises(KeyError):
+        characterise.refinement(REFINE_SLEWS, REFINE_LOADS, values)
 
 
 # ---------------------------------------------------------------------------
@@ -545,7 +642,7 @@ def settling_decks(monkeypatch, folder, settles_on):
     def measure_edge(data, row, rising, hold):
         return {f"hold_{EDGE_NAMES[rising]}": hold} if len(decks) >= settles_on[rising] else None
 
-    monkeypatch.setattr(characterise, "_worker_folder", folder)
+    monkeypatch.setattr(characterise.ngspice, "_worker_folder", folder)
     monkeypatch.setattr(characterise, "deck_text", recorded)
     monkeypatch.setattr(characterise.ngspice, "run", lambda *arguments: None)
     monkeypatch.setattr(characterise.ngspice, "read_table", lambda path: None)
@@ -615,8 +712,8 @@ def test_settling_with_garbled_holds_fails(specs, thresholds, tmp_path, monkeypa
 
 
 def test_settling_without_worker_folder_fails(specs, thresholds, monkeypatch):
-    monkeypatch.setattr(characterise, "_worker_folder", None)
-    with pytest.raises(CharacteriseError, match="no run folder"):
+    monkeypatch.setattr(characterise.ngspice, "_worker_folder", None)
+    with pytest.raises(characterise.ngspice.NgspiceError, match="no run folder"):
         characterise.settle_row(make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds))
 
 
@@ -643,7 +740,7 @@ def synthetic_fanout(name):
 
 @pytest.mark.parametrize("kink, converges", [(0.0, True), (2000.0, False)])
 def test_refinement_passes_are_counted(kit, tmp_path, monkeypatch, kink, converges):
-    monkeypatch.setattr(characterise, "ProcessPoolExecutor", InlinePool)
+    monkeypatch.setattr(characterise.ngspice, "pool_of", InlinePool)
     monkeypatch.setattr(characterise, "simulate_row", synthetic_row(kink))
     monkeypatch.setattr(characterise, "fanout_in_worker", synthetic_fanout)
     characteriser = make_characteriser(kit, tmp_path, [CLKINV_8])
@@ -663,6 +760,19 @@ def test_refinement_passes_are_counted(kit, tmp_path, monkeypatch, kink, converg
     assert characteriser.seconds[("fanout-of-four", fanout.CELL)] == 2.5
     estimates = next(iter(characteriser.estimates.values()))
     assert len(estimates) == 4 and all(len(pair) == 2 for pair in estimates.values())
+
+
+def test_signoff_netlist_as_the_kit_has_it_and_the_deck_netlist_merged(kit, tmp_path):
+    characteriser = make_characteriser(kit, tmp_path, [CLKINV_8, ISOBUFSRC_4])
+    characteriser.write_netlists()
+    for cell in (CLKINV_8, ISOBUFSRC_4):
+        signoff_netlist = tmp_path / "netlists" / NOMINAL / f"{cell}.spice"
+        assert signoff_netlist.read_text() == kit.subcircuit(cell).text
+        deck_netlist = Path(characteriser.netlist(cell))
+        assert deck_netlist.parent == (tmp_path / "run" / NOMINAL / "cells").resolve()
+        assert " m=" in deck_netlist.read_text()
+    row = characteriser._row(arc_of(characteriser.specs, CLKINV_8, "A"), 0, 0.01, [0.0005], [(NS, NS)], 1)
+    assert row.netlist == characteriser.netlist(CLKINV_8)
 
 
 # ---------------------------------------------------------------------------

@@ -219,7 +219,7 @@ def test_probe_that_never_settles_fails_after_its_count(kit, specs, tmp_path, mo
     arc = combinational_arcs(specs[ISOBUFSRC_4])[0]
     tables = {arc.key: characterise.ArcTables(arc, [1100.0, 165000.0], [0.0005, 0.5])}
     runs = []
-    monkeypatch.setattr(characterise, "_worker_folder", tmp_path)
+    monkeypatch.setattr(characterise.ngspice, "_worker_folder", tmp_path)
     monkeypatch.setattr(characterise.ngspice, "run", lambda deck, *arguments: runs.append(deck))
     monkeypatch.setattr(characterise.ngspice, "read_table", lambda path: None)
     monkeypatch.setattr(characterise, "measure_edge", lambda data, row, rising, hold: None)

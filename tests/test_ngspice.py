@@ -2,9 +2,13 @@
 # test_ngspice.py    ngspice logs, runs and wrdata tables
 # ---------------------------------------------------------------------------
 
+import os
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from conftest import PREFIX
 from ucpathage import ngspice
 from ucpathage.ngspice import NgspiceError
 
@@ -117,16 +121,51 @@ def square_unless_three(value):
     return value * value
 
 
-def no_setup():
-    pass
-
-
-def test_pool_gives_each_result_with_its_position():
-    found = dict(ngspice.in_pool(square_unless_three, [5, 1, 2], 2, no_setup, ()))
+def test_pool_gives_each_result_with_its_position(tmp_path):
+    found = dict(ngspice.in_pool(square_unless_three, [5, 1, 2], 2, tmp_path))
     assert found == {0: 25, 1: 1, 2: 4}
 
 
-def test_pool_error_names_the_failing_position():
+def test_pool_error_names_the_failing_position(tmp_path):
     with pytest.raises(ngspice.PoolError, match="three is refused") as caught:
-        list(ngspice.in_pool(square_unless_three, [1, 3], 1, no_setup, ()))
+        list(ngspice.in_pool(square_unless_three, [1, 3], 1, tmp_path))
     assert caught.value.position == 1
+
+
+def pid_and_folder(_):
+    return os.getpid(), str(ngspice.worker_folder())
+
+
+def test_each_worker_has_its_own_folder(tmp_path):
+    found = dict(ngspice.in_pool(pid_and_folder, range(4), 2, tmp_path / "run"))
+    for pid, folder in found.values():
+        assert folder == str((tmp_path / "run" / f"worker-{pid}").resolve())
+
+
+def test_worker_folder_outside_a_pool_fails(monkeypatch):
+    monkeypatch.setattr(ngspice, "_worker_folder", None)
+    with pytest.raises(ngspice.NgspiceError, match="no run folder"):
+        ngspice.worker_folder()
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def test_transient_lines():
+    lines = ngspice.transient_lines({"cload": "1.0e-14", "vstart": 0}, 2e-9, 1000, "row.0.dat", ["v(in)", "v(out)"],
+                                    ["save all"])
+    assert lines == ["alterparam cload=1.0e-14", "alterparam vstart=0", "reset", "save all",
+                     "tran 2.000000000e-12 2.000000000e-09 0 2.000000000e-12", "wrdata row.0.dat v(in) v(out)"]
+
+
+def test_deck_with_a_field_left_empty_fails():
+    with pytest.raises(ngspice.NgspiceError, match="arc.sp"):
+        ngspice.deck("arc.sp", cell="sky130_fd_sc_hd__lpflow_inputiso1p_1")
+
+
+def test_cell_netlist_is_merged(kit, tmp_path):
+    path = ngspice.cell_netlist(tmp_path / "cells" / "inv.spice", kit.subcircuit(PREFIX + "lpflow_clkinvkapwr_8"))
+    text = Path(path).read_text()
+    assert Path(path).is_absolute()
+    assert [line.split()[-1] for line in text.splitlines() if line.startswith("X")] == ["m=12", "m=8"]

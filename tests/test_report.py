@@ -264,7 +264,8 @@ def cost(corner, delay, thread_seconds, by_deck):
 
 def grid_tables():
     return {"sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X": {"slews": [1, 2, 3], "loads": [1, 2], "passes": 2,
-                                                        "worst_midpoint_miss": 0.8, "within_bound": True}}
+                                                        "worst_midpoint_miss": 0.8, "centres": 3,
+                                                        "worst_centre_miss": 0.9, "within_bound": True}}
 
 
 DECKS = [{"kind": "row", "cell": "sky130_fd_sc_hd__lpflow_isobufsrc_4", "seconds": 300.0},
@@ -288,12 +289,11 @@ def low_items():
 def test_low_supplies_ratio_share_and_largest_decks_against_hand_values():
     text = low_report(low_items())
 
-    # 9.72 us over 87.6 ps, 1300 s over 830 s, and 3 % against 5 %
+    # 9.72 us over 87.6 ps, and 3 % against 5 %
     row = next(line for line in text.splitlines() if line.startswith("| tt_n40C_0v60 | 7776"))
     assert "| 1.1096e+05 | 110000 |" in row
-    cost_row = next(line for line in text.splitlines() if line.startswith("| tt_n40C_0v60 | 1300 |"))
-    assert "| 157 % |" in cost_row
-    assert cost_row.endswith("row lpflow_isobufsrc_16 900 s, row lpflow_isobufsrc_4 300 s, stage lpflow_clkinvkapwr_8 60 s |")
+    grid_row = next(line for line in text.splitlines() if "| 3 by 2 |" in line)
+    assert grid_row.endswith("| 2 | 0.80 | 3 | 0.90 |")
     arcs_row = next(line for line in text.splitlines() if "delay/A-X" in line)
     assert "| 2 |" in arcs_row and "| 3.00 % | 60 % |" in arcs_row
     assert "`ucpathage characterise --set ci` at commit abc123" in text
@@ -318,9 +318,69 @@ def test_low_supplies_without_corners_fails():
         report.render_low_supplies({}, {}, arcs_report([]), "signoff/lpflow_ci.toml", "def456")
 
 
-def test_low_supplies_within_budget_names_no_decks():
-    costs = {"tt_025C_0v90": cost("tt_025C_0v90", 2e-10, 829.0, DECKS)}
-    signoff = arcs_report([item("sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_025C_0v90/delay/A-X/rise/on_grid", 100.0, [99.0])])
-    text = report.render_low_supplies(costs, {"tt_025C_0v90": grid_tables()}, signoff, "signoff/lpflow.toml", "def456")
-    cost_row = next(line for line in text.splitlines() if line.startswith("| tt_025C_0v90 | 829 |"))
-    assert cost_row.endswith("| 100 % |  |")
+def test_low_supplies_grid_without_centre_figures_fails():
+    tables = grid_tables()
+    del tables["sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X"]["worst_centre_miss"]
+    with pytest.raises(KeyError):
+        report.render_low_supplies({"tt_n40C_0v60": cost("tt_n40C_0v60", 9.72e-6, 1300.0, DECKS)},
+                                   {"tt_n40C_0v60": tables}, arcs_report(low_items()), "signoff/lpflow.toml",
+                                   "def456")
+
+
+# ---------------------------------------------------------------------------
+# Cost of the corners
+# ---------------------------------------------------------------------------
+
+def cost_line(text, corner):
+    return next(line for line in text.splitlines() if line.startswith(f"| {corner} |"))
+
+
+def test_cost_by_kind_share_and_largest_decks_against_hand_values():
+    text = report.render_cost({"tt_n40C_0v60": cost("tt_n40C_0v60", 9.72e-6, 1300.0, DECKS)},
+                              "ucpathage cost --set ci", "def456")
+
+    # rows 300 + 900, and 1300 s over 700 s
+    assert cost_line(text, "tt_n40C_0v60") == (
+        "| tt_n40C_0v60 | 0 | 40 | 1200 | 60 | 1300 | 186 % | 8 | 400 | row lpflow_isobufsrc_16 900 s, "
+        "row lpflow_isobufsrc_4 300 s, stage lpflow_clkinvkapwr_8 60 s |")
+    assert "1 of 1 corners cost more than the budget." in text
+    assert "`ucpathage characterise --set ci` at commit abc123" in text
+    assert "`ucpathage cost --set ci` at commit def456" in text
+
+
+@pytest.mark.parametrize("seconds, over", [(700.0, False), (701.0, True)])
+def test_cost_just_past_the_budget_names_its_decks(seconds, over):
+    decks = [{"kind": "row", "cell": "sky130_fd_sc_hd__lpflow_isobufsrc_4", "seconds": seconds}]
+    text = report.render_cost({"tt_025C_1v80": cost("tt_025C_1v80", 8.76e-11, seconds, decks)}, "c", "d")
+    assert cost_line(text, "tt_025C_1v80").endswith("| 8 | 400 | row lpflow_isobufsrc_4 "
+                                                    f"{seconds:.0f} s |" if over else "| 8 | 400 |  |")
+
+
+def test_cost_of_corners_in_supply_order():
+    costs = {name: cost(name, 1e-9, 600.0, [{"kind": "row", "cell": "c", "seconds": 600.0}])
+             for name in ("tt_025C_1v80", "tt_n40C_0v60", "tt_125C_0v75")}
+    lines = [line for line in report.render_cost(costs, "c", "d").splitlines() if line.startswith("| tt_")]
+    assert [line.split()[1] for line in lines] == ["tt_n40C_0v60", "tt_125C_0v75", "tt_025C_1v80"]
+
+
+@pytest.mark.parametrize("garble", ["lacks", "kind", "sum"])
+def test_garbled_cost_file_fails(garble):
+    entry = cost("tt_n40C_0v60", 9.72e-6, 1300.0, DECKS)
+    if garble == "lacks":
+        del entry["wall_seconds"]
+    elif garble == "kind":
+        entry["by_deck"] = entry["by_deck"] + [{"kind": "latch", "cell": "c", "seconds": 0.0}]
+    else:
+        entry["thread_seconds"] = 1299.0
+    with pytest.raises(report.ReportError, match="tt_n40C_0v60"):
+        report.render_cost({"tt_n40C_0v60": entry}, "c", "d")
+
+
+def test_cost_without_corners_fails():
+    with pytest.raises(report.ReportError, match="no corner"):
+        report.render_cost({}, "c", "d")
+
+
+def test_cost_report_of_a_corner_without_its_file_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="ucpathage characterise writes it"):
+        report.cost_report(["tt_025C_1v80"], tmp_path, "c", tmp_path / "cost.md")

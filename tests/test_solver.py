@@ -13,7 +13,7 @@ from conftest import PREFIX, SUPPLIES
 from ucpathage import characterise, devices, solver, unseen
 from ucpathage.characterise import EDGES, Corner, Row, combinational_arcs, share_of_bound
 from ucpathage.devices import Geometry
-from ucpathage.kit import KitError, shifted_text
+from ucpathage.kit import KitError, netlist_text
 from ucpathage.solver import Circuit, Pwl, Solver, SolverError
 
 # the shared cache, so that a table built here serves ucpathage tables too
@@ -170,7 +170,7 @@ def solver_edge(kit, row, tables, rising, hold, shifts=None, batch=1):
 
 
 def compare(kit, row, tables, shifts=None, worker=None):
-    characterise._start_worker(worker)
+    characterise.ngspice.start_worker(worker)
     _, holds = characterise.settle_row(row, retries=16)
 
     # Both engines run at the unseen points' margin over ngspice's settled holds. Each edge now
@@ -207,7 +207,7 @@ def test_eight_parallel_nmos_with_unequal_shifts(kit, specs, thresholds, tables,
     assert len({round(value, 6) for value in draws}) == 8
 
     netlist = tmp_path / "shifted.spice"
-    netlist.write_text(shifted_text(subcircuit, shifts))
+    netlist.write_text(netlist_text(subcircuit, shifts))
     row = inverter_row(kit, specs, thresholds, netlist, 0.6, 0.1, 0.01)
     figures = compare(kit, row, tables, shifts=shifts, worker=tmp_path)
     for name, (reference, found, share) in figures.items():
@@ -249,7 +249,7 @@ def test_missing_table_fails(kit, tmp_path):
 
 def test_shifted_netlist_of_unknown_device_fails(kit):
     with pytest.raises(KitError, match="no transistor"):
-        shifted_text(kit.subcircuit(INVERTER), {"X99": 0.01})
+        netlist_text(kit.subcircuit(INVERTER), {"X99": 0.01})
 
 
 @pytest.mark.ngspice

@@ -171,7 +171,7 @@ def test_check_counts_worker_seconds_by_receiver(kit, tmp_path, monkeypatch):
     characteriser, tables, stages = corner_stages(kit, tmp_path)
     edge = {"edge": "rise", "real_delay": 40 * PS, "capacitor_delay": 41 * PS, "error": 1 * PS, "share": 0.5,
             "passed": True}
-    monkeypatch.setattr(characterise, "ProcessPoolExecutor", InlinePool)
+    monkeypatch.setattr(characterise.ngspice, "pool_of", InlinePool)
     monkeypatch.setattr(stage, "simulate_stage", lambda case: [edge])
 
     result = stage.check(characteriser, tables)
@@ -324,7 +324,7 @@ def test_measure_stage_missing_column_fails(specs, thresholds, column):
 def test_settling_retries_are_counted(specs, thresholds, tmp_path, monkeypatch, settles_on, retries, passes):
     case = make_stage(specs, thresholds)
     runs = []
-    monkeypatch.setattr(characterise, "_worker_folder", tmp_path)
+    monkeypatch.setattr(characterise.ngspice, "_worker_folder", tmp_path)
     monkeypatch.setattr(stage.ngspice, "run", lambda *arguments: runs.append(arguments))
     monkeypatch.setattr(stage.ngspice, "read_table", lambda path: None)
     monkeypatch.setattr(stage, "measure_stage",
@@ -340,8 +340,8 @@ def test_settling_retries_are_counted(specs, thresholds, tmp_path, monkeypatch, 
 
 
 def test_simulate_stage_without_worker_folder_fails(specs, thresholds, monkeypatch):
-    monkeypatch.setattr(characterise, "_worker_folder", None)
-    with pytest.raises(StageError, match="no run folder"):
+    monkeypatch.setattr(characterise.ngspice, "_worker_folder", None)
+    with pytest.raises(stage.ngspice.NgspiceError, match="no run folder"):
         stage.simulate_stage(make_stage(specs, thresholds))
 
 
@@ -438,7 +438,7 @@ def test_real_pin_delay_against_two_stage_deck(kit, specs, thresholds, tmp_path,
                       netlists=(str(driver_netlist), str(receiver_netlist)), name="stage_clkinvkapwr_8_A")
 
     # simulate_stage needs the run folder that a pool worker would have
-    monkeypatch.setattr(characterise, "_worker_folder", tmp_path / "run")
+    monkeypatch.setattr(characterise.ngspice, "_worker_folder", tmp_path / "run")
     edges = {edge["edge"]: edge for edge in stage.simulate_stage(case)}
 
     # a doubled hold would change the time step, and the comparison with it
@@ -459,7 +459,7 @@ def test_charge_over_swing_misses_where_the_edge_charge_passes(kit, specs, thres
     slew, load = entry.capacitance_point
 
     # simulate_row and simulate_stage need the run folder that a pool worker would have
-    monkeypatch.setattr(characterise, "_worker_folder", tmp_path / "run")
+    monkeypatch.setattr(characterise.ngspice, "_worker_folder", tmp_path / "run")
     point = characterise.simulate_row(characteriser._row(arc, 0, slew, [load], [(2 * NS, 2 * NS)], 0))[0]
 
     case = make_stage(specs, thresholds, receiver_ports=kit.subcircuit(CLKINV_8).ports, load=load,

@@ -3,17 +3,15 @@
 # ---------------------------------------------------------------------------
 
 import json
-import string
 import time
 from dataclasses import dataclass
-from importlib import resources
 from pathlib import Path
 
 import numpy as np
 
 from . import characterise, ngspice, stress
 from .characterise import EDGES, Arc, Corner, Row
-from .kit import Kit, shifted_text
+from .kit import Kit, netlist_text
 
 FANOUT         = 4          # stress load, in the toggled pin's own capacitances
 PROBE_LOAD     = 0.0005     # pF, the kit's smallest index load, for the pin's own capacitance
@@ -145,7 +143,7 @@ def deck_text(case):
     lines = []
     for label, level in STATES:
         value = level * corner.vdd
-        lines += [f"alterparam vstart={value:g}", f"alterparam vend={value:g}", "reset", *saves, "op"]
+        lines += [*ngspice.restart_lines({"vstart": f"{value:g}", "vend": f"{value:g}"}, saves), "op"]
         lines += constant_lines(corner.temp)
         printed = []
         for device in case.devices:
@@ -162,10 +160,8 @@ def deck_text(case):
         label = "rise" if rising else "fall"
         _, lead, stop = characterise.edge_times(row, hold)
         start, end = (0, corner.vdd) if rising else (corner.vdd, 0)
-        step = stop / STRESS_STEPS
-        lines += [f"alterparam vstart={start}", f"alterparam vend={end}", "reset", *saves,
-                  f"tran {step:.9e} {stop:.9e} 0 {step:.9e}",
-                  f"wrdata {case.name}.{label}.dat {' '.join(vectors)}"]
+        lines += ngspice.transient_lines({"vstart": start, "vend": end}, stop, STRESS_STEPS,
+                                         f"{case.name}.{label}.dat", vectors, saves)
         lines += constant_lines(corner.temp)
         for device in case.devices:
             tag = f"{label}_{device.name.lower()}"
@@ -175,9 +171,8 @@ def deck_text(case):
             lines.append(f"meas tran integral_{tag} integ rate_{tag} from={lead:.9e} to={stop:.9e}")
 
     ramp, lead, _ = characterise.edge_times(row, case.holds[0])
-    template = string.Template(resources.files("ucpathage").joinpath("decks/stress.sp").read_text())
-    return template.substitute(
-        cell=row.arc.cell, toggle=row.arc.related, corner=corner.name, process=corner.process,
+    return ngspice.deck(
+        "stress.sp", cell=row.arc.cell, toggle=row.arc.related, corner=corner.name, process=corner.process,
         models="\n".join(case.models), netlist=case.netlist, temp=corner.temp, lead=f"{lead:.9e}",
         ramp=f"{ramp:.9e}", cload=f"{case.load * case.cap_scale:.9e}", vdd=corner.vdd,
         supplies="\n".join(supplies), ports=" ".join(nets), runs="\n".join(lines))
@@ -265,9 +260,7 @@ def agreement(ours, theirs):
 def stress_case(job):
     """Pin capacitance, settled holds at the stress load, and both integrals of one vector."""
     vector, corner_name, slew_ns, netlist = job
-    folder = characterise._worker_folder
-    if folder is None:
-        raise AgeingError("no run folder: a stress case runs in a worker started by characterise._start_worker")
+    folder = ngspice.worker_folder()
     started = time.perf_counter()
     kit = Kit()
     header = kit.header()
@@ -323,11 +316,10 @@ def reference_case(folder):
     lines += rate_lines("reference", path, "v(d)", "0", stress.REFERENCE_WIDTH, parameters["toxe"], parameters["xj"])
     lines += [f"let current_reference = {path}[id]", f"let vdsat_reference = {path}[vdsat]"]
     names = ["rate_reference", "current_reference", "vdsat_reference"]
-    template = string.Template(resources.files("ucpathage").joinpath("decks/reference_stress.sp").read_text())
-    deck = template.substitute(model=model, width=f"{width_um:g}", length=f"{length_um:g}", process="tt",
-                               models="\n".join(kit.model_lines("tt")), temp=temperature,
-                               vds=stress.REFERENCE_VDS, vgs=stress.REFERENCE_VGS, device=path,
-                               lets="\n".join(lines), printed=" ".join(names))
+    deck = ngspice.deck("reference_stress.sp", model=model, width=f"{width_um:g}", length=f"{length_um:g}",
+                        process="tt", models="\n".join(kit.model_lines("tt")), temp=temperature,
+                        vds=stress.REFERENCE_VDS, vgs=stress.REFERENCE_VGS, device=path,
+                        lets="\n".join(lines), printed=" ".join(names))
     folder = Path(folder)
     log = ngspice.run(deck, folder, "reference_stress")
     printed = ngspice.measured_values(log, names, folder / "reference_stress.log")
@@ -375,7 +367,7 @@ def write_aged_netlists(build, corner, shifts, kit):
         nmos = {d.name for d in subcircuit.transistors if d.is_nmos}
         if set(by_device) != nmos:
             raise AgeingError(f"{cell}: shifts for {sorted(by_device)} where the NMOS are {sorted(nmos)}")
-        (folder / f"{cell}.spice").write_text(shifted_text(subcircuit, by_device))
+        (folder / f"{cell}.spice").write_text(netlist_text(subcircuit, by_device))
     return folder
 
 
@@ -448,7 +440,7 @@ def run(corners, specs, mission, harsh, harsh_cases, build, jobs, log=print):
 
     log(f"stress: {len(jobs_list)} cases on {jobs} workers")
     records = [None] * len(jobs_list)
-    for position, record in ngspice.in_pool(stress_case, jobs_list, jobs, characterise._start_worker, (str(folder),)):
+    for position, record in ngspice.in_pool(stress_case, jobs_list, jobs, folder):
         records[position] = record | {"mission": labels[position]}
         log(f"stress {record['cell'].split('__')[-1]} vector {record['vector']} at {record['corner']} "
             f"({labels[position]} slew) in {record['seconds']:.0f} s")

@@ -6,11 +6,9 @@ import functools
 import json
 import os
 import re
-import string
 import time
 import tomllib
 from collections import Counter
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from importlib import resources
 from pathlib import Path
@@ -18,21 +16,18 @@ from pathlib import Path
 import numpy as np
 
 from . import fanout, measure, ngspice
-from .kit import REFERENCE_CORNER, Kit, KitError
+from .kit import GROUND_PINS, REFERENCE_CORNER, SUPPLY_PINS, Kit, KitError, parallel_groups
 
 ARCS_BOUND_SHARE = 0.05   # 5 % or 2 ps, whichever is larger
 ARCS_BOUND_FLOOR = 2e-12
 REFINE_LIMIT = ARCS_BOUND_SHARE / 2
 REFINE_FLOOR = ARCS_BOUND_FLOOR / 2
 REFINE_PASSES = 4
+CENTRE_SHARE = 0.5        # of the refinement limit, a cell's mean edge misses added
 SETTLE_RETRIES = 4
 PROBE_DOUBLINGS = 24
-SETTLED_FRACTION = 0.01   # of the supply, at the end of each hold
 EDGES_TO_HOLD = 3.0       # hold is the ramp plus this many estimated edge times
 PROBE_FIRST_HOLD = 10.0   # fanout-of-four delays of the output edge
-
-SUPPLY_PINS = {"VPWR", "KAPWR", "VPB"}
-GROUND_PINS = {"VGND", "VNB"}
 
 
 class CharacteriseError(RuntimeError):
@@ -202,22 +197,15 @@ def deck_text(row, runs):
     lines = []
     for number, (load, rising, hold) in enumerate(runs):
         _, _, stop = edge_times(row, hold)
-        step = stop / row.steps
         start, end = (0, corner.vdd) if rising else (corner.vdd, 0)
-        lines += [
-            f"alterparam cload={load * row.cap_scale:.9e}",
-            f"alterparam vstart={start}",
-            f"alterparam vend={end}",
-            "reset",
-            f"tran {step:.9e} {stop:.9e} 0 {step:.9e}",
-            f"wrdata {run_output(row, number)} v(in) v(out) i(vin)",
-        ]
+        parameters = {"cload": f"{load * row.cap_scale:.9e}", "vstart": start, "vend": end}
+        lines += ngspice.transient_lines(parameters, stop, row.steps, run_output(row, number),
+                                         ["v(in)", "v(out)", "i(vin)"])
 
     load, _, hold = runs[0]
     ramp, lead, _ = edge_times(row, hold)
-    template = string.Template(resources.files("ucpathage").joinpath("decks/arc.sp").read_text())
-    return template.substitute(
-        cell=arc.cell, related=arc.related, pin=arc.pin, corner=corner.name, slew=f"{row.slew:g}",
+    return ngspice.deck(
+        "arc.sp", cell=arc.cell, related=arc.related, pin=arc.pin, corner=corner.name, slew=f"{row.slew:g}",
         process=corner.process, models="\n".join(row.models), netlist=row.netlist, temp=corner.temp,
         lead=f"{lead:.9e}", ramp=f"{ramp:.9e}", cload=f"{load * row.cap_scale:.9e}",
         supplies="\n".join(supplies), vdd=corner.vdd, ports=" ".join(nets), runs="\n".join(lines))
@@ -245,7 +233,7 @@ def measure_edge(data, row, rising_input, hold):
     start_level = 0.0 if edge == "rise" else vdd
     if not measure.settled(times, vout, start_level, 0.1 * vdd, 0.0):
         raise CharacteriseError(f"{row.arc.key}: output does not start at {start_level} V; the arc is not sensitised")
-    if not measure.settled(times, vout, vdd - start_level, SETTLED_FRACTION * vdd, stop):
+    if not measure.settled(times, vout, vdd - start_level, measure.SETTLED_FRACTION * vdd, stop):
         return None
 
     t_in, _ = measure.edge(times, vin, vdd, rising_input, thresholds, start=lead, stop=stop, output=False)
@@ -268,15 +256,6 @@ def threshold_swing(thresholds, rising, vdd):
     return (1.0 - thresholds["input_fall"]) * vdd
 
 
-_worker_folder = None
-
-
-def _start_worker(folder):
-    global _worker_folder
-    _worker_folder = Path(folder) / f"worker-{os.getpid()}"
-    _worker_folder.mkdir(parents=True, exist_ok=True)
-
-
 def simulate_row(row, retries=SETTLE_RETRIES):
     """Run one row deck, and again with a doubled hold for each load and edge that has not settled."""
     return settle_row(row, retries)[0]
@@ -291,9 +270,7 @@ def timed_row(row, retries=SETTLE_RETRIES):
 
 def settle_row(row, retries=SETTLE_RETRIES):
     """As simulate_row, with the pair of holds at which each load settled."""
-    folder = _worker_folder
-    if folder is None:
-        raise CharacteriseError("no run folder: a row runs in a worker started by _start_worker")
+    folder = ngspice.worker_folder()
     if len(row.holds) != len(row.loads) or not all(
             isinstance(pair, (tuple, list)) and len(pair) == len(EDGES) for pair in row.holds):
         raise CharacteriseError(f"{row.name}: each load needs a hold for the rising and the falling input")
@@ -367,26 +344,87 @@ def check_points(slews, loads):
     return points
 
 
+def edge_misses(slews, loads, values, limit=REFINE_LIMIT, floor=REFINE_FLOOR):
+    """Miss of every edge midpoint against its two neighbours, as a share of the limit.
+
+    Returns the misses along the slew index, [slew interval][load], and along the load index,
+    [slew][load interval], each by quantity.
+    """
+    along_slews, along_loads = {}, {}
+    for quantity in QUANTITIES:
+        def miss(point, first, second):
+            interpolated = (values[first][quantity] + values[second][quantity]) / 2
+            return _miss(values[point][quantity], interpolated, limit, floor)
+
+        along_slews[quantity] = [[miss((middle, load), (slews[i], load), (slews[i + 1], load)) for load in loads]
+                                 for i, middle in enumerate(midpoints(slews))]
+        along_loads[quantity] = [[miss((slew, middle), (slew, loads[j]), (slew, loads[j + 1]))
+                                  for j, middle in enumerate(midpoints(loads))] for slew in slews]
+    return along_slews, along_loads
+
+
+def cell_edge_means(along_slews, along_loads, quantity, i, j):
+    """Mean miss of the two slew edges and of the two load edges of table cell (i, j)."""
+    slew_edges = (along_slews[quantity][i][j] + along_slews[quantity][i][j + 1]) / 2
+    load_edges = (along_loads[quantity][i][j] + along_loads[quantity][i + 1][j]) / 2
+    return slew_edges, load_edges
+
+
+def centres_to_check(slews, loads, values, limit=REFINE_LIMIT, floor=REFINE_FLOOR):
+    """Centres of the table cells whose mean slew-edge and load-edge misses add past CENTRE_SHARE.
+
+    Each edge of x² + y² on a unit cell misses by a quarter and the centre by a half, so a
+    centre can miss by about the sum of its cell's edge misses while each edge passes.
+    """
+    along_slews, along_loads = edge_misses(slews, loads, values, limit, floor)
+    centres = set()
+    for i, middle_slew in enumerate(midpoints(slews)):
+        for j, middle_load in enumerate(midpoints(loads)):
+            if any(sum(cell_edge_means(along_slews, along_loads, quantity, i, j)) > CENTRE_SHARE
+                   for quantity in QUANTITIES):
+                centres.add((middle_slew, middle_load))
+    return centres
+
+
 def refinement(slews, loads, values, limit=REFINE_LIMIT, floor=REFINE_FLOOR):
-    """Midpoints to add to each index, and the worst midpoint error as a share of its bound."""
+    """Points to add to each index, and the worst edge-midpoint and centre misses as shares of the limit.
+
+    An edge midpoint that misses joins its index. A centre that misses adds its slew or its load,
+    on the axis whose two edges of that cell miss more on average. A centre that values does not
+    hold was not chosen for simulation and is not judged.
+    """
+    along_slews, along_loads = edge_misses(slews, loads, values, limit, floor)
     add_slews, add_loads = set(), set()
-    worst = 0.0
+    worst_edge = worst_centre = 0.0
     for quantity in QUANTITIES:
         for i, middle in enumerate(midpoints(slews)):
-            for load in loads:
-                interpolated = (values[(slews[i], load)][quantity] + values[(slews[i + 1], load)][quantity]) / 2
-                miss = _miss(values[(middle, load)][quantity], interpolated, limit, floor)
-                worst = max(worst, miss)
+            for j, _ in enumerate(loads):
+                miss = along_slews[quantity][i][j]
+                worst_edge = max(worst_edge, miss)
                 if miss > 1:
                     add_slews.add(middle)
-        for j, middle in enumerate(midpoints(loads)):
-            for slew in slews:
-                interpolated = (values[(slew, loads[j])][quantity] + values[(slew, loads[j + 1])][quantity]) / 2
-                miss = _miss(values[(slew, middle)][quantity], interpolated, limit, floor)
-                worst = max(worst, miss)
+        for i, slew in enumerate(slews):
+            for j, middle in enumerate(midpoints(loads)):
+                miss = along_loads[quantity][i][j]
+                worst_edge = max(worst_edge, miss)
                 if miss > 1:
                     add_loads.add(middle)
-    return sorted(add_slews), sorted(add_loads), worst
+
+        for i, middle_slew in enumerate(midpoints(slews)):
+            for j, middle_load in enumerate(midpoints(loads)):
+                centre = (middle_slew, middle_load)
+                if centre not in values:
+                    continue
+                corners = [values[(slews[a], loads[b])][quantity] for a in (i, i + 1) for b in (j, j + 1)]
+                miss = _miss(values[centre][quantity], sum(corners) / 4, limit, floor)
+                worst_centre = max(worst_centre, miss)
+                if miss > 1:
+                    slew_edges, load_edges = cell_edge_means(along_slews, along_loads, quantity, i, j)
+                    if slew_edges >= load_edges:
+                        add_slews.add(middle_slew)
+                    else:
+                        add_loads.add(middle_load)
+    return sorted(add_slews), sorted(add_loads), worst_edge, worst_centre
 
 
 def share_of_bound(error, reference):
@@ -411,6 +449,8 @@ class ArcTables:
     values: dict = field(default_factory=dict)
     passes: int = 0
     worst_midpoint_miss: float = 0.0
+    worst_centre_miss: float = 0.0
+    centres: int = 0
     within_bound: bool = False
     capacitance_point: tuple = None
 
@@ -425,7 +465,8 @@ class ArcTables:
         return {
             "arc": self.arc.__dict__ | {"sides": [dict(s) for s in self.arc.sides]},
             "slews": self.slews, "loads": self.loads, "passes": self.passes,
-            "worst_midpoint_miss": self.worst_midpoint_miss, "within_bound": self.within_bound,
+            "worst_midpoint_miss": self.worst_midpoint_miss, "worst_centre_miss": self.worst_centre_miss,
+            "centres": self.centres, "within_bound": self.within_bound,
             "tables_s": {q: self.table(q, 1.0) for q in QUANTITIES},
             "capacitance_point": list(self.capacitance_point),
             "capacitance_f": {name: self.capacitance(name, 1.0) for name in CAPACITANCES},
@@ -469,6 +510,7 @@ class Characteriser:
         self.models = self.kit.model_lines(self.corner.process)
         self.netlist_folder = self.build / "netlists" / self.corner.name
         self.run_folder = self.build / "run" / self.corner.name
+        self.deck_folder = self.run_folder / "cells"
         self.starting_grids = {}
         self.estimates = {}
 
@@ -478,12 +520,16 @@ class Characteriser:
         self.seconds = Counter()   # worker seconds by (deck kind, cell)
 
     def write_netlists(self):
+        """signoff's netlists as the kit has them, and the merged netlists of the project's decks."""
         self.netlist_folder.mkdir(parents=True, exist_ok=True)
         for cell in self.cells:
-            (self.netlist_folder / f"{cell}.spice").write_text(self.kit.subcircuit(cell).text)
+            subcircuit = self.kit.subcircuit(cell)
+            (self.netlist_folder / f"{cell}.spice").write_text(subcircuit.text)
+            ngspice.cell_netlist(self.deck_folder / f"{cell}.spice", subcircuit)
 
     def netlist(self, cell):
-        return str((self.netlist_folder / f"{cell}.spice").resolve())
+        """The merged netlist that the corner's decks include."""
+        return str((self.deck_folder / f"{cell}.spice").resolve())
 
     def _row(self, arc, side, slew, loads, holds, counter):
         cell = self.kit.subcircuit(arc.cell)
@@ -494,7 +540,7 @@ class Characteriser:
     def run(self):
         self.write_netlists()
         arcs = [arc for cell in self.cells for arc in combinational_arcs(self.specs[cell])]
-        with ProcessPoolExecutor(self.jobs, initializer=_start_worker, initargs=(str(self.run_folder),)) as pool:
+        with ngspice.pool_of(self.jobs, self.run_folder) as pool:
             self.measure_fanouts(pool)
 
             tables = {}
@@ -510,14 +556,23 @@ class Characteriser:
             estimates = self.estimates = self.probe(pool, arcs, tables)
             done = {key: {} for key in tables}
             for number in range(1, REFINE_PASSES + 1):
-                self.simulate(pool, tables, done, estimates, check_points, f"pass {number}")
+                open_tables = {key: entry for key, entry in tables.items() if not entry.within_bound}
+
+                # grid points and edge midpoints, then the centres that their misses call for
+                wanted = {key: check_points(entry.slews, entry.loads) for key, entry in open_tables.items()}
+                self.simulate(pool, open_tables, done, estimates, wanted, f"pass {number}")
+                wanted = {key: centres_to_check(entry.slews, entry.loads, entry.values)
+                          for key, entry in open_tables.items()}
+                self.simulate(pool, open_tables, done, estimates, wanted, f"pass {number} centres")
+
                 added = 0
-                for entry in tables.values():
-                    if entry.within_bound:
-                        continue
-                    add_slews, add_loads, worst = refinement(entry.slews, entry.loads, entry.values)
+                for key, entry in open_tables.items():
+                    add_slews, add_loads, worst_edge, worst_centre = refinement(entry.slews, entry.loads,
+                                                                                entry.values)
                     entry.passes = number
-                    entry.worst_midpoint_miss = worst
+                    entry.worst_midpoint_miss = worst_edge
+                    entry.worst_centre_miss = worst_centre
+                    entry.centres = len(wanted[key])
                     entry.within_bound = not (add_slews or add_loads)
                     entry.slews = sorted(entry.slews + add_slews)
                     entry.loads = sorted(entry.loads + add_loads)
@@ -526,24 +581,24 @@ class Characteriser:
                 if added == 0:
                     break
             else:
-                grid = lambda slews, loads: {(s, l) for s in slews for l in loads}
-                self.simulate(pool, tables, done, estimates, grid, "grid points of the last pass")
+                wanted = {key: {(s, l) for s in entry.slews for l in entry.loads} for key, entry in tables.items()}
+                self.simulate(pool, tables, done, estimates, wanted, "grid points of the last pass")
         return tables
 
-    def simulate(self, pool, tables, done, estimates, points_of, label):
-        """Row decks for every wanted point not yet simulated, then each table from the slowest side state."""
+    def simulate(self, pool, tables, done, estimates, wanted, label):
+        """Row decks for every wanted point not yet simulated, then those points from the slowest side state."""
         rows = []
         for key, entry in tables.items():
-            wanted = points_of(entry.slews, entry.loads)
+            points = wanted[key]
             for side in range(len(entry.arc.sides)):
-                for slew in sorted({s for s, _ in wanted}):
-                    loads = sorted(l for s, l in wanted if s == slew and (side, s, l) not in done[key])
+                for slew in sorted({s for s, _ in points}):
+                    loads = sorted(l for s, l in points if s == slew and (side, s, l) not in done[key])
                     if loads:
                         holds = [self.hold(estimates[key], slew, l) for l in loads]
                         rows.append(self._row(entry.arc, side, slew, loads, holds, len(rows)))
 
         # longest decks first, so that no worker is left with one at the end
-        size = {cell: len(self.kit.subcircuit(cell).transistors) for cell in self.cells}
+        size = {cell: len(parallel_groups(self.kit.subcircuit(cell).transistors)) for cell in self.cells}
         rows.sort(key=lambda row: -len(row.loads) * size[row.arc.cell])
         self.log(f"{self.corner.name}: {label}, {len(rows)} row decks")
         for row, (results, seconds) in zip(rows, pool.map(timed_row, rows)):
@@ -553,8 +608,8 @@ class Characteriser:
 
         for key, entry in tables.items():
             sides = range(len(entry.arc.sides))
-            entry.values = {point: slowest([done[key][(side, *point)] for side in sides])
-                            for point in points_of(entry.slews, entry.loads)}
+            entry.values.update({point: slowest([done[key][(side, *point)] for side in sides])
+                                 for point in wanted[key]})
 
     # ------------------------------------------------------------------
     # Slew index
@@ -637,7 +692,7 @@ def check_supply(corner, supplies):
 
 def fanout_in_worker(name):
     kit = Kit()
-    return fanout.fo4_delay(Corner.parse(name), kit, _worker_folder, kit.header().thresholds())
+    return fanout.fo4_delay(Corner.parse(name), kit, ngspice.worker_folder(), kit.header().thresholds())
 
 
 def write_tables(tables, path):

@@ -84,6 +84,12 @@ def write_cost(path, characteriser, command, wall, jobs):
     }, indent=1))
 
 
+def cost_run(arguments):
+    corners = corner_set(arguments.set)["corners"]
+    out = report.cost_report(corners, arguments.build, f"ucpathage cost --set {arguments.set}", arguments.out)
+    print(f"cost: wrote {out}", flush=True)
+
+
 def tables(arguments):
     chosen = corner_set(arguments.set)
     settings = corner_settings()
@@ -237,6 +243,12 @@ def main(argv=None):
     low.add_argument("--out", required=True)
     low.add_argument("--build", default="build")
     low.set_defaults(handler=report.low_supplies_report)
+
+    cost = commands.add_parser("cost", help="short Markdown report of the thread-seconds of a set's corners")
+    cost.add_argument("--set", default="main", help="corner set of configs/corners.toml")
+    cost.add_argument("--out", required=True)
+    cost.add_argument("--build", default="build")
+    cost.set_defaults(handler=cost_run)
 
     arguments = parser.parse_args(argv)
     arguments.handler(arguments)

@@ -7,7 +7,6 @@ import hashlib
 import json
 import os
 import re
-import string
 import time
 import tomllib
 from dataclasses import dataclass
@@ -194,10 +193,6 @@ def vmax_of(supplies):
 # Decks
 # ---------------------------------------------------------------------------
 
-def _template():
-    return string.Template(resources.files("ucpathage").joinpath("decks/device_sweep.sp").read_text())
-
-
 def _pwl(points):
     return " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
 
@@ -229,8 +224,8 @@ def deck_text(geometry, temperature, models, process, runs, kind, grid=None):
     reversed_sources = geometry.polarity < 0
     nodes = (lambda net: f"0 {net}") if reversed_sources else (lambda net: f"{net} 0")
     asked = " ".join(f"@{geometry.instance}[{name}]" for name in ASKED)
-    return _template().substitute(
-        kind=kind, model=geometry.model, width=f"{geometry.width_um:g}", length=f"{geometry.length_um:g}",
+    return ngspice.deck(
+        "device_sweep.sp", kind=kind, model=geometry.model, width=f"{geometry.width_um:g}", length=f"{geometry.length_um:g}",
         temp=f"{temperature:g}", process=process, models="\n".join(models),
         drain_nodes=nodes("d"), gate_nodes=nodes("g"), bulk_nodes=nodes("b"),
         gate_ramp=_pwl(gate), bulk_ramp=_pwl(bulk + [(bulk[-1][0] + 1e-9, 0.0)]),
@@ -858,22 +853,12 @@ def play(table, points, models, folder, name, process="tt"):
 # Sessions of a set
 # ---------------------------------------------------------------------------
 
-_worker_folder = None
-
-
-def _start_worker(folder):
-    global _worker_folder
-    _worker_folder = Path(folder) / f"worker-{os.getpid()}"
-    _worker_folder.mkdir(parents=True, exist_ok=True)
-
-
 def run_session(session, cache, points):
     """Build or load one session's table and play it back."""
-    if _worker_folder is None:
-        raise DeviceError("no run folder: a session runs in a worker started by _start_worker")
-    path, cached = build(session, cache, _worker_folder)
+    folder = ngspice.worker_folder()
+    path, cached = build(session, cache, folder)
     table = load(path)
-    records = play(table, points, session.models, _worker_folder, f"{session.name}_playback", session.process)
+    records = play(table, points, session.models, folder, f"{session.name}_playback", session.process)
     return {"session": session.name, "label": session.geometry.label, "geometry": session.geometry.name,
             "temperature": session.temperature, "cached": cached, "seconds": table.meta["seconds"],
             "points": table.meta["points"], "entry": str(path), "records": records}
@@ -884,7 +869,7 @@ def run_sessions(sessions, cache, folder, jobs, points, log=print):
     results = {}
     task = functools.partial(run_session, cache=cache, points=points)
     try:
-        for done, (position, result) in enumerate(ngspice.in_pool(task, sessions, jobs, _start_worker, (folder,)), 1):
+        for done, (position, result) in enumerate(ngspice.in_pool(task, sessions, jobs, folder), 1):
             session = sessions[position]
             results[session.name] = result
             top = worst(result["records"])

@@ -3,15 +3,13 @@
 # ---------------------------------------------------------------------------
 
 import math
-import string
 import time
 from dataclasses import dataclass
 from decimal import ROUND_HALF_UP, Decimal
-from importlib import resources
 from pathlib import Path
 
 from . import measure, ngspice
-from .kit import REFERENCE_CORNER
+from .kit import GROUND_PINS, REFERENCE_CORNER, SUPPLY_PINS, netlist_text
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
 INPUT = "A"
@@ -25,12 +23,8 @@ GROWTHS = 12
 SEARCH_STEPS = 200        # while the hold grows
 STEPS = 2000              # largest time step is the window over this
 INPUT_RAMP = 10e-12       # s, 0 to 100 %
-SETTLED_FRACTION = 0.01   # of the supply
 DIGITS = 2                # significant digits of the slew scale
 NOMINAL_SUPPLY = 1.8
-
-SUPPLY_PINS = {"VPWR", "KAPWR", "VPB"}
-GROUND_PINS = {"VGND", "VNB"}
 
 
 class FanoutError(RuntimeError):
@@ -63,12 +57,12 @@ def edge_times(hold):
 def deck_text(corner, subcircuit, models, runs, name, steps=STEPS):
     """Chain deck of one transient a (rising input, hold) run, each from its own operating point."""
     ports = subcircuit.ports
-    unknown = [p for p in ports if p not in SUPPLY_PINS | GROUND_PINS | {INPUT, OUTPUT}]
+    unknown = [p for p in ports if p not in {*SUPPLY_PINS, *GROUND_PINS, INPUT, OUTPUT}]
     if unknown:
         raise FanoutError(f"{subcircuit.name}: ports {unknown} have no role in the fanout-of-four chain")
 
-    supplies = [f"V{p} {p} 0 {corner.vdd}" for p in sorted(SUPPLY_PINS & set(ports))]
-    supplies += [f"V{p} {p} 0 0" for p in sorted(GROUND_PINS & set(ports))]
+    supplies = [f"V{p} {p} 0 {corner.vdd}" for p in sorted(set(SUPPLY_PINS) & set(ports))]
+    supplies += [f"V{p} {p} 0 0" for p in sorted(set(GROUND_PINS) & set(ports))]
 
     def instance(label, input_net, output_net):
         nets = [input_net if p == INPUT else output_net if p == OUTPUT else p for p in ports]
@@ -81,19 +75,18 @@ def deck_text(corner, subcircuit, models, runs, name, steps=STEPS):
         instances += [instance(f"L{stage}_{copy}", f"N{stage}", f"N{stage}_{copy}") for copy in range(1, copies + 1)]
 
     lines = []
-    vectors = " ".join(f"v(n{n})" for n in range(STAGES + 1))
+    vectors = [f"v(n{n})" for n in range(STAGES + 1)]
     for number, (rising, hold) in enumerate(runs):
         _, _, stop = edge_times(hold)
         start, end = (0, corner.vdd) if rising else (corner.vdd, 0)
-        lines += [f"alterparam vstart={start}", f"alterparam vend={end}", "reset",
-                  f"tran {stop / steps:.9e} {stop:.9e} 0 {stop / steps:.9e}",
-                  f"wrdata {name}.{number}.dat {vectors}"]
+        lines += ngspice.transient_lines({"vstart": start, "vend": end}, stop, steps, f"{name}.{number}.dat",
+                                         vectors)
 
     ramp, lead, _ = edge_times(runs[0][1])
-    template = string.Template(resources.files("ucpathage").joinpath("decks/fo4.sp").read_text())
-    return template.substitute(
-        cell=subcircuit.name, corner=corner.name, process=corner.process, models="\n".join(models),
-        subcircuit=subcircuit.text.strip(), temp=corner.temp, lead=f"{lead:.9e}", ramp=f"{ramp:.9e}",
+    return ngspice.deck(
+        "fo4.sp", cell=subcircuit.name, corner=corner.name, process=corner.process, models="\n".join(models),
+        subcircuit=netlist_text(subcircuit, merge=True).strip(), temp=corner.temp, lead=f"{lead:.9e}",
+        ramp=f"{ramp:.9e}",
         supplies="\n".join(supplies), vdd=corner.vdd, instances="\n".join(instances),
         runs="\n".join(lines))
 
@@ -117,7 +110,7 @@ def measure_edge(data, vdd, rising, hold, thresholds):
     for n in range(1, STAGES + 1):
         # a rising chain input leaves odd nodes low
         high = (n % 2 == 0) == rising
-        if not measure.settled(time_points, data[names[n]], vdd if high else 0.0, SETTLED_FRACTION * vdd, stop):
+        if not measure.settled(time_points, data[names[n]], vdd if high else 0.0, measure.SETTLED_FRACTION * vdd, stop):
             return None
 
     stage_in = data[names[MEASURED_STAGE - 1]]

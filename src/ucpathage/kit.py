@@ -14,6 +14,10 @@ KITS = {"sky130": "sky130A"}
 LIBRARY = "sky130_fd_sc_hd"
 REFERENCE_CORNER = "tt_025C_1v80"
 
+# supply and ground pins of the library's cells, in the order Liberty's voltage_map lists them
+SUPPLY_PINS = ("VPWR", "KAPWR", "VPB")
+GROUND_PINS = ("VGND", "VNB")
+
 
 class KitError(RuntimeError):
     pass
@@ -136,6 +140,11 @@ def _device(line, source, number):
         return Other(words[0], tuple(positional[:-1]), model)
     if len(positional) != 5 or "w" not in params or "l" not in params:
         raise KitError(f"{source}:{number}: not a four-terminal device with w and l: {line}")
+
+    # A multiplier or a drain area would be lost in the merge of parallel devices, so refuse it.
+    other = sorted(set(params) - {"w", "l"})
+    if other:
+        raise KitError(f"{source}:{number}: transistor parameter {', '.join(other)} is not read: {line}")
     drain, gate, source_net, bulk, _ = positional
 
     # w=420000u is 0.42 in the kit's scale of 1e-6, so microns
@@ -144,20 +153,47 @@ def _device(line, source, number):
     return Device(words[0], drain, gate, source_net, bulk, model, round(width, 6), round(length, 6))
 
 
-def shifted_text(subcircuit, shifts, name=None):
-    """The subcircuit with a series gate source on each shifted transistor.
+def parallel_groups(transistors, shifts=None):
+    """Transistors that one instance with a multiplier can stand for, each group in netlist order.
+
+    Members share model, W, L, gate, body, the pair of drain and source nets in either order, and
+    shift. A device without a shift never joins one with a shift of zero, since only the shifted
+    one has a gate source.
+    """
+    shifts = shifts or {}
+    groups = {}
+    for device in transistors:
+        shift = shifts.get(device.name)
+        key = (device.model, device.width_um, device.length_um, device.gate, device.bulk,
+               frozenset((device.drain, device.source)), None if shift is None else float(shift))
+        groups.setdefault(key, []).append(device)
+    return list(groups.values())
+
+
+def netlist_text(subcircuit, shifts=None, merge=False, name=None):
+    """The subcircuit as a netlist, with a series gate source on each shifted transistor.
 
     A shift is a threshold shift in volts in the device's own polarity, so an NMOS gate sits
-    that much below its net and a PMOS gate that much above, as an ideal source puts it.
+    that much below its net and a PMOS gate that much above, as an ideal source puts it. With
+    merge, each parallel group is one instance with the multiplier m and one gate source, and
+    takes the name and the drain and source order of its first member.
     """
+    shifts = shifts or {}
     unknown = sorted(set(shifts) - {device.name for device in subcircuit.transistors})
     if unknown:
         raise KitError(f"{subcircuit.name} has no transistor {', '.join(unknown)}")
-    name = name or subcircuit.name
-    lines = [f".subckt {name} {' '.join(subcircuit.ports)}"]
     for device in subcircuit.devices:
         if not isinstance(device, Device):
             raise KitError(f"{subcircuit.name}: {device.name} is not a transistor")
+    if merge:
+        groups = parallel_groups(subcircuit.transistors, shifts)
+    else:
+        groups = [[device] for device in subcircuit.transistors]
+
+    name = name or subcircuit.name
+    lines = [f".subckt {name} {' '.join(subcircuit.ports)}"]
+    for group in groups:
+        device = group[0]
         gate = device.gate
         if device.name in shifts:
             gate = f"{device.name}_gate"
@@ -166,8 +202,9 @@ def shifted_text(subcircuit, shifts, name=None):
                 lines.append(f"Vshift_{device.name} {device.gate} {gate} dc {shift:.9g}")
             else:
                 lines.append(f"Vshift_{device.name} {gate} {device.gate} dc {shift:.9g}")
+        multiplier = f" m={len(group)}" if len(group) > 1 else ""
         lines.append(f"{device.name} {device.drain} {gate} {device.source} {device.bulk} {device.model} "
-                     f"w={device.width_um:g} l={device.length_um:g}")
+                     f"w={device.width_um:g} l={device.length_um:g}{multiplier}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

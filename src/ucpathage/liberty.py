@@ -5,6 +5,7 @@
 from pathlib import Path
 
 from .characterise import QUANTITIES, Corner, pin_capacitance
+from .kit import GROUND_PINS, SUPPLY_PINS
 
 TABLE_GROUPS = {
     "delay_rise": "cell_rise",
@@ -12,8 +13,6 @@ TABLE_GROUPS = {
     "slew_rise": "rise_transition",
     "slew_fall": "fall_transition",
 }
-GROUND_VOLTAGE_PINS = ("VGND", "VNB")
-POWER_VOLTAGE_PINS = ("VPWR", "KAPWR", "VPB")
 
 
 class LibertyError(RuntimeError):
@@ -73,9 +72,9 @@ class Writer:
         self.attribute(2, "tree_type", "balanced_tree")
         self.line(1, "}")
 
-        for name in POWER_VOLTAGE_PINS:
+        for name in SUPPLY_PINS:
             self.line(1, f'voltage_map ("{name}", {corner.vdd:.4f});')
-        for name in GROUND_VOLTAGE_PINS:
+        for name in GROUND_PINS:
             self.line(1, f'voltage_map ("{name}", 0.0000);')
 
         for text in (self.header.driver_template, self.header.driver_waveform):

@@ -4,6 +4,8 @@
 
 import numpy as np
 
+SETTLED_FRACTION = 0.01   # of the supply, from the rail at the end of a hold
+
 
 class MeasureError(RuntimeError):
     pass

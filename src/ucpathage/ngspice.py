@@ -5,11 +5,15 @@
 import os
 import re
 import shutil
+import string
 import subprocess
 from concurrent.futures import ProcessPoolExecutor, as_completed
+from importlib import resources
 from pathlib import Path
 
 import numpy as np
+
+from .kit import netlist_text
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 STEPS_PER_WINDOW = 2000
@@ -38,6 +42,65 @@ ERROR_PATTERNS = [
 
 class NgspiceError(RuntimeError):
     pass
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def deck(template, **fields):
+    """A deck from one of the package's templates in decks/, every field filled."""
+    text = resources.files("ucpathage").joinpath("decks", template).read_text()
+    try:
+        return string.Template(text).substitute(fields)
+    except (KeyError, ValueError) as error:
+        raise NgspiceError(f"deck template {template}: field {error} is not filled") from error
+
+
+def restart_lines(parameters, saves=()):
+    """alterparam of each parameter, then reset, so that the next analysis starts afresh."""
+    return [*(f"alterparam {name}={value}" for name, value in parameters.items()), "reset", *saves]
+
+
+def transient_lines(parameters, stop, steps, output, vectors, saves=()):
+    """One transient from its own operating point, its largest step the window over steps."""
+    step = stop / steps
+    return [*restart_lines(parameters, saves), f"tran {step:.9e} {stop:.9e} 0 {step:.9e}",
+            f"wrdata {output} {' '.join(vectors)}"]
+
+
+def cell_netlist(path, subcircuit, shifts=None):
+    """Write a cell's netlist for the project's own decks, parallel transistors merged.
+
+    The merged instance carries the multiplier m, which ngspice evaluates once. signoff simulates
+    the kit's subcircuit as it is, so its arcs check judges the merge.
+    """
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist_text(subcircuit, shifts, merge=True))
+    return str(path.resolve())
+
+
+# ---------------------------------------------------------------------------
+# Workers and runs
+# ---------------------------------------------------------------------------
+
+_worker_folder = None
+
+
+def start_worker(folder):
+    """Pool initializer that gives this worker a run folder of its own under folder."""
+    global _worker_folder
+
+    # ngspice runs inside the folder, so every path it reads is absolute
+    _worker_folder = (Path(folder) / f"worker-{os.getpid()}").resolve()
+    _worker_folder.mkdir(parents=True, exist_ok=True)
+
+
+def worker_folder():
+    if _worker_folder is None:
+        raise NgspiceError("no run folder: decks run in a pool worker started by ngspice.start_worker")
+    return _worker_folder
 
 
 def executable():
@@ -120,18 +183,23 @@ def measured_values(text, names, log_path="log"):
     return values
 
 
+def pool_of(jobs, folder):
+    """A process pool whose workers each run in their own folder under folder."""
+    return ProcessPoolExecutor(max_workers=max(1, jobs), initializer=start_worker, initargs=(str(folder),))
+
+
 class PoolError(RuntimeError):
     def __init__(self, position, error):
         super().__init__(str(error))
         self.position = position
 
 
-def in_pool(function, items, jobs, initializer, initargs):
+def in_pool(function, items, jobs, folder):
     """(position, result) of function on each item as workers finish, one ngspice thread a worker.
 
     The first item that raises stops the pool, and its error names the item's position.
     """
-    with ProcessPoolExecutor(max_workers=max(1, jobs), initializer=initializer, initargs=initargs) as pool:
+    with pool_of(jobs, folder) as pool:
         futures = {pool.submit(function, item): position for position, item in enumerate(items)}
         for future in as_completed(futures):
             try:

@@ -7,9 +7,11 @@ import subprocess
 from pathlib import Path
 
 from . import stage
-from .characterise import share_of_bound
+from .characterise import ARCS_BOUND_FLOOR, ARCS_BOUND_SHARE, REFINE_FLOOR, REFINE_LIMIT, share_of_bound
 
 PS = 1e-12
+ARCS_BOUND = f"{100 * ARCS_BOUND_SHARE:g} % or {ARCS_BOUND_FLOOR / PS:g} ps"
+REFINE_BOUND = f"{100 * REFINE_LIMIT:g} % and {REFINE_FLOOR / PS:g} ps"
 
 
 class ReportError(RuntimeError):
@@ -107,7 +109,7 @@ def render(report, config, revision, tables=None):
         "",
         "The kit median compares every delay and slew of the fresh tables with the kit's own at that corner. "
         f"The two worst arcs are taken over the {count} delay and slew items that signoff simulated again, "
-        "one by relative error and one by its share of the bound of 5 % or 2 ps, whichever is larger.",
+        f"one by relative error and one by its share of the bound of {ARCS_BOUND}, whichever is larger.",
         "",
         "| figure | value | bound |",
         "|---|---|---|",
@@ -118,7 +120,7 @@ def render(report, config, revision, tables=None):
         (absolute, relative, simulated, share), item = worst[by]
         lines.append(f"| {label} | {100 * relative:.2f} % ({absolute:.2f} ps, {100 * share:.0f} % of the bound), "
                      f"{item['name']}, table {item['table_ps']:.2f} ps against ngspice {simulated:.2f} ps | "
-                     "5 % or 2 ps |")
+                     f"{ARCS_BOUND} |")
 
     failed = [(name, entry) for name, check in checks.items() for entry in check.get("items", [])
               if entry.get("status") not in ("pass", None)]
@@ -136,15 +138,17 @@ def render(report, config, revision, tables=None):
 
     if tables:
         lines += ["", "## 4 Index grids", "",
-                  "Each arc starts from the kit's index grid and gains the midpoint of every interval whose "
-                  "simulated midpoint misses the interpolated table by more than 2.5 % and 1 ps. The last "
-                  "column gives the worst such miss of the last pass as a share of that bound.", "",
-                  "| corner | arc | slews by loads | passes | worst midpoint miss |", "|---|---|---|---|---|"]
+                  "Each arc starts from its starting grid and gains points where a simulated edge midpoint or "
+                  f"cell centre misses the interpolated table by more than {REFINE_BOUND}. The misses are "
+                  "shares of that limit in the last pass, and the centres are those simulated in it.", "",
+                  "| corner | arc | slews by loads | passes | worst midpoint miss | centres | worst centre miss |",
+                  "|---|---|---|---|---|---|---|"]
         for corner, arcs in sorted(tables.items()):
             for key, entry in sorted(arcs.items()):
                 note = "" if entry["within_bound"] else ", points added in the last pass"
                 lines.append(f"| {corner} | {key} | {len(entry['slews'])} by {len(entry['loads'])} | "
-                             f"{entry['passes']} | {entry['worst_midpoint_miss']:.2f}{note} |")
+                             f"{entry['passes']} | {entry['worst_midpoint_miss']:.2f}{note} | {entry['centres']} | "
+                             f"{entry['worst_centre_miss']:.2f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -191,7 +195,7 @@ def render_capacitance(checked, command, revision):
         "",
         f"Each pin is driven by {len(stage.DRIVERS)} driver arcs at {len(stage.DRIVER_SLEW_POSITIONS)} input slews "
         "each, once into the real pin, whose cell drives the middle load of its index, and once into a capacitor "
-        "of the written value of that pin edge. The driver's delays must agree within 5 % or 2 ps, whichever is "
+        f"of the written value of that pin edge. The driver's delays must agree within {ARCS_BOUND}, whichever is "
         "larger. The table gives the worst of the stages of each pin by its share of that bound.",
         "",
         "| corner | cell | pin | driver | driver slew (ns) | pin edge | real pin (ps) | capacitor (ps) | "
@@ -326,11 +330,12 @@ def render_solver_accuracy(records, command, revision, benchmark=None):
         "",
         "## 1 Points",
         "",
-        f"Each point is simulated by ngspice on the kit's netlist and by the solver on the device tables, with "
+        f"Each point is simulated by ngspice on the kit's netlist, its parallel transistors merged, and by the "
+        f"solver on the device tables, with "
         f"the same transient for each input edge and the same holds, and both are read by the same measurement. ngspice steps at most a "
         f"{REFERENCE_STEPS:,}th of the window and the solver at most a {STEPS_PER_EDGE:,}th, with its own step "
         f"control. The {len(QUANTITIES)} figures of each point are both edges' delay and slew. Each must agree "
-        f"within 5 % or 2 ps, whichever is larger. The table gives each point's worst figure by its share of "
+        f"within {ARCS_BOUND}, whichever is larger. The table gives each point's worst figure by its share of "
         f"that bound.",
         "",
         "| cell | arc from | supply (V) | temperature (C) | slew (ns) | load (pF) | worst figure | ngspice | solver "
@@ -390,10 +395,6 @@ def render_benchmark(benchmark):
 # ---------------------------------------------------------------------------
 # Low supplies
 # ---------------------------------------------------------------------------
-
-CORNER_BUDGET = 830.0     # thread-seconds of one corner (architecture 8.4)
-LARGEST_DECKS = 3
-
 
 def low_supplies_report(arguments):
     config = Path(arguments.config)
@@ -459,23 +460,25 @@ def render_low_supplies(costs, tables, report, config, revision):
         "## 2 Index grids",
         "",
         "Each arc starts from the scaled slew index and the kit's load index and gains points where a "
-        "simulated midpoint misses the table by more than 2.5 % and 1 ps.",
+        f"simulated edge midpoint or cell centre misses the table by more than {REFINE_BOUND}. The misses are "
+        "shares of that limit, in the last pass, and the centres are those simulated in it.",
         "",
-        "| corner | arc | slews by loads | passes | worst midpoint miss |",
-        "|---|---|---|---|---|",
+        "| corner | arc | slews by loads | passes | worst midpoint miss | centres | worst centre miss |",
+        "|---|---|---|---|---|---|---|",
     ]
     for corner in sorted(costs, key=corner_order):
         for key, entry in sorted(tables[corner].items()):
             note = "" if entry["within_bound"] else ", points added in the last pass"
             lines.append(f"| {corner} | {key.removeprefix('sky130_fd_sc_hd__')} | {len(entry['slews'])} by "
-                         f"{len(entry['loads'])} | {entry['passes']} | {entry['worst_midpoint_miss']:.2f}{note} |")
+                         f"{len(entry['loads'])} | {entry['passes']} | {entry['worst_midpoint_miss']:.2f}{note} | "
+                         f"{entry['centres']} | {entry['worst_centre_miss']:.2f} |")
 
     lines += [
         "",
         "## 3 Arcs against signoff",
         "",
         "signoff simulates every delay and slew table again at one grid point and one point between grid "
-        "points, and each must lie within 5 % or 2 ps of its ngspice value. The table gives the worst item of "
+        f"points, and each must lie within {ARCS_BOUND} of its ngspice value. The table gives the worst item of "
         "each corner by its share of that bound. The kit ships no tables at these corners, so signoff's "
         "comparison with the kit's median does not apply to them.",
         "",
@@ -490,17 +493,77 @@ def render_low_supplies(costs, tables, report, config, revision):
         lines.append(f"| {corner} | {len(scored)} | {item['name']} | {item['table_ps'] / 1e3:.5g} | "
                      f"{simulated / 1e3:.5g} | {100 * relative:.2f} % | {100 * share:.0f} % |")
 
-    lines += [
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Cost of the corners
+# ---------------------------------------------------------------------------
+
+CORNER_BUDGET = 700.0     # thread-seconds of the five combinational cells of a corner (architecture 8.4)
+LARGEST_DECKS = 3
+DECK_KINDS = ("fanout-of-four", "probe", "row", "stage")
+
+
+def cost_report(corners, build, command, out):
+    """The cost report of the given corners from their build/cost files."""
+    costs = {}
+    for corner in corners:
+        path = Path(build) / "cost" / f"{corner}.json"
+        try:
+            costs[corner] = json.loads(path.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise ReportError(f"cannot read {path}: {error}; ucpathage characterise writes it") from error
+    text = render_cost(costs, command, commit())
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def deck_seconds(cost, kind):
+    """Thread-seconds of one kind of deck over the corner's cells."""
+    return sum(deck["seconds"] for deck in cost["by_deck"] if deck["kind"] == kind)
+
+
+def render_cost(costs, command, revision):
+    if not costs:
+        raise ReportError("no corner to report")
+    for corner, cost in costs.items():
+        missing = [key for key in ("command", "commit", "thread_seconds", "by_deck", "wall_seconds", "jobs")
+                   if key not in cost]
+        if missing:
+            raise ReportError(f"the cost file of {corner} lacks {', '.join(missing)}")
+        unknown = sorted({deck["kind"] for deck in cost["by_deck"]} - set(DECK_KINDS))
+        if unknown:
+            raise ReportError(f"the cost file of {corner} holds decks of unknown kind {', '.join(unknown)}")
+        total = sum(deck["seconds"] for deck in cost["by_deck"])
+        if abs(total - cost["thread_seconds"]) > 1e-6 * max(total, 1.0):
+            raise ReportError(f"the cost file of {corner} gives {cost['thread_seconds']} thread-seconds, "
+                              f"its decks {total}")
+    runs = sorted({f"`{cost['command']}` at commit {cost['commit']}" for cost in costs.values()})
+    lines = [
+        "# Cost of the corners",
         "",
-        "## 4 Cost",
+        f"This report was written by `{command}` at commit {revision} from the cost files of "
+        f"{' and '.join(runs)}.",
         "",
-        "The thread-seconds of a corner are the seconds that its workers spent on the fanout-of-four chain, the "
-        "probes, the row decks and the stage check, each worker running one ngspice thread. Architecture "
-        f"section 8.4 budgets {CORNER_BUDGET:.0f} s of one thread for a corner. Where a corner costs more, the "
-        f"last column names its {LARGEST_DECKS} largest kinds of deck by cell.",
+        "## 1 Budget",
         "",
-        "| corner | thread-seconds | workers | wall (s) | share of 830 s | largest decks |",
-        "|---|---|---|---|---|---|",
+        "The thread-seconds of a corner are the seconds that its workers spent in ngspice decks, each worker "
+        "running one ngspice thread. They cover the fanout-of-four chain, the probes, the row decks with their "
+        "edge midpoints and cell centres, and the stage check of the five combinational cells. Architecture "
+        f"section 8.4 budgets {CORNER_BUDGET:.0f} s of one thread for them. Seconds on a loaded machine run "
+        "longer, so the workers and the wall time of each run are given beside them.",
+        "",
+        "## 2 Corners",
+        "",
+        "The table below gives each corner's thread-seconds by kind of deck. Where a corner costs more than "
+        f"its budget, the last column names its {LARGEST_DECKS} largest kinds of deck by cell.",
+        "",
+        "| corner | chain (s) | probes (s) | rows (s) | stage check (s) | thread-seconds | share of "
+        f"{CORNER_BUDGET:.0f} s | workers | wall (s) | largest decks |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, cost in sorted(costs.items(), key=lambda pair: corner_order(pair[0])):
         total = cost["thread_seconds"]
@@ -509,8 +572,11 @@ def render_low_supplies(costs, tables, report, config, revision):
             decks = sorted(cost["by_deck"], key=lambda deck: -deck["seconds"])[:LARGEST_DECKS]
             largest = ", ".join(f"{deck['kind']} {deck['cell'].removeprefix('sky130_fd_sc_hd__')} "
                                 f"{deck['seconds']:.0f} s" for deck in decks)
-        lines.append(f"| {corner} | {total:.0f} | {cost['jobs']} | {cost['wall_seconds']:.0f} | "
-                     f"{100 * total / CORNER_BUDGET:.0f} % | {largest} |")
+        kinds = " | ".join(f"{deck_seconds(cost, kind):.0f}" for kind in DECK_KINDS)
+        lines.append(f"| {corner} | {kinds} | {total:.0f} | {100 * total / CORNER_BUDGET:.0f} % | {cost['jobs']} | "
+                     f"{cost['wall_seconds']:.0f} | {largest} |")
+    over = [corner for corner, cost in costs.items() if cost["thread_seconds"] > CORNER_BUDGET]
+    lines += ["", f"{len(over)} of {len(costs)} corners cost more than the budget."]
     return "\n".join(lines) + "\n"
 
 

@@ -3,10 +3,8 @@
 # ---------------------------------------------------------------------------
 
 import json
-import string
 import time
 from dataclasses import dataclass
-from importlib import resources
 from pathlib import Path
 
 from . import characterise, measure, ngspice
@@ -104,8 +102,7 @@ def check(characteriser, tables):
     """Every stage of the corner, one record for each stage and pin edge, and each pin's capacitances."""
     stage_list = stages(characteriser, tables)
     characteriser.log(f"{characteriser.corner.name}: stage check, {len(stage_list)} decks")
-    with characterise.ProcessPoolExecutor(characteriser.jobs, initializer=characterise._start_worker,
-                                          initargs=(str(characteriser.run_folder),)) as pool:
+    with ngspice.pool_of(characteriser.jobs, characteriser.run_folder) as pool:
         results = []
         for case, (edges, seconds) in zip(stage_list, pool.map(timed_stage, stage_list)):
             results.append(edges)
@@ -151,9 +148,8 @@ def deck_text(stage, hold):
                                              "R_")
     sources += lines
 
-    template = string.Template(resources.files("ucpathage").joinpath("decks/stage.sp").read_text())
-    return template.substitute(
-        driver=stage.driver.cell, related=stage.driver.related, receiver=stage.receiver.cell,
+    return ngspice.deck(
+        "stage.sp", driver=stage.driver.cell, related=stage.driver.related, receiver=stage.receiver.cell,
         pin=stage.receiver.related, corner=stage.corner.name, slew=f"{stage.slew:g}",
         process=stage.corner.process, models="\n".join(stage.models),
         includes="\n".join(f".include {path}" for path in stage.netlists), temp=stage.corner.temp,
@@ -194,7 +190,7 @@ def measure_stage(data, stage, hold):
     for net in ("pin", "load", "crise", "cfall"):
         if not measure.settled(time, nets[net], level(net, False), START_FRACTION * vdd, 0.0):
             raise StageError(f"{stage.name}: v({net}) does not start at {level(net, False)} V")
-    tolerance = characterise.SETTLED_FRACTION * vdd
+    tolerance = measure.SETTLED_FRACTION * vdd
     for net in ("pin", "load", "crise", "cfall"):
         if not (measure.settled(time, nets[net], level(net, True), tolerance, middle_time)
                 and measure.settled(time, nets[net], level(net, False), tolerance, stop)):
@@ -228,9 +224,7 @@ def timed_stage(stage):
 
 def simulate_stage(stage, retries=characterise.SETTLE_RETRIES):
     """Run one stage deck, and again with a doubled hold until every net has settled."""
-    folder = characterise._worker_folder
-    if folder is None:
-        raise StageError("no run folder: a stage runs in a worker started by _start_worker")
+    folder = ngspice.worker_folder()
     hold = stage.hold
     for _ in range(retries + 1):
         output = f"{stage.name}.dat"

@@ -2,6 +2,7 @@
 # unseen.py    solver against ngspice at points off every grid
 # ---------------------------------------------------------------------------
 
+import functools
 import os
 import time
 import tomllib
@@ -70,43 +71,35 @@ def load_points(path):
 # One point in a worker
 # ---------------------------------------------------------------------------
 
-_worker = {}
+_device_sets = {}
 
 
-def _start_worker(folder, cache, supplies):
-    # ngspice runs inside the folder, so every path it reads is absolute
-    _worker["folder"] = (Path(folder) / f"worker-{os.getpid()}").resolve()
-    _worker["folder"].mkdir(parents=True, exist_ok=True)
-    _worker["cache"] = Path(cache)
-    _worker["supplies"] = supplies
-    _worker["sets"] = {}
-    characterise._start_worker(folder)
-
-
-def _device_set(kit, temperature):
+def _device_set(kit, temperature, cache, supplies):
     """The device set of one temperature, the only one a worker keeps."""
-    if temperature not in _worker["sets"]:
-        _worker["sets"] = {}
+    if temperature not in _device_sets:
+        _device_sets.clear()
         geometries = devices.geometries(kit, sorted(load_cells()))
-        grid = devices.Grid.standard(devices.vmax_of(_worker["supplies"]))
-        devices_of = devices.load_set(geometries, temperature, kit.model_lines("tt"), _worker["cache"], grid)
+        grid = devices.Grid.standard(devices.vmax_of(supplies))
+        devices_of = devices.load_set(geometries, temperature, kit.model_lines("tt"), Path(cache), grid)
         index = {(g.model, g.width_um, g.length_um): n for n, g in enumerate(geometries)}
-        _worker["sets"][temperature] = (devices_of, index)
-    return _worker["sets"][temperature]
+        _device_sets[temperature] = (devices_of, index)
+    return _device_sets[temperature]
 
 
-def run_point(point):
-    """ngspice and the solver at one point, both edges, with the solver's errors."""
+def run_point(point, cache, supplies):
+    """ngspice and the solver at one point, both edges, with the solver's errors.
+
+    ngspice simulates the cell with its parallel transistors merged, as the row decks do.
+    """
     kit = Kit()
     header = kit.header()
     spec = load_cells()[point.cell]
     arcs = [arc for arc in combinational_arcs(spec) if arc.related == point.related]
     if not arcs:
         raise UnseenError(f"{point.cell} has no arc from {point.related}")
-    folder = _worker["folder"]
-    netlist = folder / f"{point.cell}.spice"
-    netlist.write_text(kit.subcircuit(point.cell).text)
-    row = Row(arcs[0], 0, point.slew, [point.load], [(FIRST_HOLD, FIRST_HOLD)], point.corner, str(netlist),
+    folder = ngspice.worker_folder()
+    netlist = ngspice.cell_netlist(folder / f"{point.cell}.spice", kit.subcircuit(point.cell))
+    row = Row(arcs[0], 0, point.slew, [point.load], [(FIRST_HOLD, FIRST_HOLD)], point.corner, netlist,
               kit.subcircuit(point.cell).ports, kit.model_lines("tt"), header.thresholds(),
               f"unseen_{os.getpid()}", header.time_scale, header.capacitance_scale)
 
@@ -120,7 +113,7 @@ def run_point(point):
         return failed(point, f"ngspice: {error}")
     ngspice_seconds = time.perf_counter() - started
 
-    device_set, index = _device_set(kit, point.temperature)
+    device_set, index = _device_set(kit, point.temperature, cache, supplies)
     started = time.perf_counter()
     try:
         results, iterations = solver_point(row, pair, kit, device_set, index)
@@ -177,7 +170,8 @@ def worst(records):
 def run_points(points, cache, folder, jobs, supplies, log=print):
     records = {}
     try:
-        pool = ngspice.in_pool(run_point, points, jobs, _start_worker, (folder, cache, supplies))
+        task = functools.partial(run_point, cache=cache, supplies=supplies)
+        pool = ngspice.in_pool(task, points, jobs, folder)
         for done, (number, record) in enumerate(pool, 1):
             records[number] = record
             if record.get("failure"):
@@ -208,7 +202,7 @@ BENCHMARK_STEPS = 200
 
 def benchmark(cache, folder, supplies, samples=BENCHMARK_SAMPLES):
     """One batch of shifted samples in the solver against as many ngspice decks, on one thread."""
-    from .kit import shifted_text
+    from .kit import netlist_text
 
     kit = Kit()
     header = kit.header()
@@ -220,8 +214,8 @@ def benchmark(cache, folder, supplies, samples=BENCHMARK_SAMPLES):
     subcircuit = kit.subcircuit(BENCHMARK_CELL)
     names = [device.name for device in subcircuit.transistors]
     draws = np.random.default_rng(BENCHMARK_SEED).normal(0.0, BENCHMARK_SIGMA, (samples, len(names)))
-    _start_worker(folder, cache, supplies)
-    folder = _worker["folder"]
+    ngspice.start_worker(folder)
+    folder = ngspice.worker_folder()
 
     def row_of(netlist, pair, name):
         path = folder / f"{name}.spice"
@@ -236,11 +230,11 @@ def benchmark(cache, folder, supplies, samples=BENCHMARK_SAMPLES):
     started = time.perf_counter()
     references = []
     for sample in range(samples):
-        text = shifted_text(subcircuit, dict(zip(names, draws[sample])))
+        text = netlist_text(subcircuit, dict(zip(names, draws[sample])))
         references.append(characterise.simulate_row(row_of(text, pair, f"sample{sample:03d}"), retries=0)[0])
     ngspice_seconds = time.perf_counter() - started
 
-    device_set, index = _device_set(kit, corner.temp)
+    device_set, index = _device_set(kit, corner.temp, cache, supplies)
     row = row_of(subcircuit.text, pair, "batch")
     shifts = {name: draws[:, number] for number, name in enumerate(names)}
     started = time.perf_counter()
