@@ -7,11 +7,13 @@ ucpathage design review, findings status
 
 The design review of the architecture raised nine findings, DR-1 to DR-9. A
 second review of the plan raised three more cases, which were each run in
-ngspice before they were entered here. Later findings, DR-10 to DR-13, came
-from measuring what had been built. The tables name, for each finding, what fails,
-how severe it is, the fix in the design, and the test or run that covers it. A
-finding whose part is not built yet says so, and the part stands in
-``signoff/pending``.
+ngspice before they were entered here. Later findings, DR-10 to DR-15, came
+from measuring what had been built. A review of the plan's third turn raised
+DR-16 to DR-26, and the two of them that the cost and refinement work covers,
+DR-17 and DR-20, are entered in section 5. The tables name, for each finding,
+what fails, how severe it is, the fix in the design, and the test or run that
+covers it. A finding whose part is not built yet says so, and the part stands
+in ``signoff/pending``.
 
 2 Findings of the design review
 ===============================
@@ -247,3 +249,81 @@ as follows.
        1.80 V in the main job (``reports/low_supplies.md``). The deck lines
        and the settling of each edge on its own are tested in
        ``tests/test_characterise.py``.
+   * - DR-14
+     - The refinement judged only the midpoints of grid edges, never the
+       inside of a table cell. At tt_n40C_0v60 the committed sample of
+       lpflow_clkbufkapwr_2 read a falling slew of 6,135.5 ns at 154,379 ns
+       and 0.198946 pF, where ngspice gives 5,902.1 ns, 3.95 % apart and 0.79
+       of the arcs bound, while the worst edge midpoint of that arc was 0.97
+       of the 2.5 % refinement limit (``pytest -s
+       tests/test_table_interior.py`` on the sample of commit a975a7a).
+     - medium
+     - The centre of a table cell joins the refinement where its cell's mean
+       slew-edge and mean load-edge misses add past half the limit, and a
+       centre that misses adds a point on the axis whose edges miss more
+       (characterisation document, section 4).
+     - ``tests/test_table_interior.py`` runs that point in ngspice against
+       the committed sample of ``lib/tt_n40C_0v60.lib`` and holds it to
+       2.5 %. ``tests/test_characterise.py`` holds the choice and the judging
+       of centres to hand-built tables.
+   * - DR-15
+     - A corner cost more than twice its budget. lpflow_isobufsrc_16 has 72
+       transistors in six parallel groups, which ngspice evaluated one by one,
+       and its row decks took about half of each corner. tt_025C_1v80 took
+       2,111 thread-seconds in the main job at bc1ccbe.
+     - medium
+     - Parallel transistors with the same model, W, L, gate and body nets,
+       the same pair of drain and source nets in either order, and the same
+       shift are one instance with the multiplier ``m`` in the
+       characteriser's decks. signoff simulates the kit's subcircuit as it is
+       (characterisation document, section 1).
+     - ``tests/test_merge.py`` runs one row point of each of the five cells
+       at tt_025C_1v80 and tt_n40C_0v60 merged and as the kit has it, within
+       0.05 % on both edges' delay and slew. signoff's arcs check judges the
+       merged tables against the unmerged netlists at every built corner, and
+       ``reports/cost.md`` gives the cost of every corner.
+
+5 Findings of the review of the third turn
+==========================================
+
+The two findings below concern the cost of a corner and the refinement, and
+are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 35
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - DR-17
+     - The corner budget of 830 s left out the latch and the cell centres.
+       Fitted to the costs at tt_n40C_0v60, merged rows, centres and the latch
+       come to about 1,200 s. Each shifted NMOS of an aged netlist also got a
+       gate net of its own, so no merge by nets could join parallel aged
+       devices.
+     - high
+     - The corner budget is 700 s of one thread for the five combinational
+       cells and 300 s for the latch (architecture, section 8.4). The merge
+       groups transistors by shift before their gate sources are written, so
+       a group of equal shifts gets one source (``kit.netlist_text``).
+     - ``reports/cost.md`` gives the thread-seconds of every corner of the
+       main job by kind of deck. ``tests/test_merge.py`` checks that eight
+       parallel NMOS with one shift become one instance behind one gate
+       source, and that unequal shifts stay apart. The latch is not built
+       yet and stands in ``signoff/pending``.
+   * - DR-20
+     - A rule on a cell's twist was offered to choose which centres to
+       simulate. Bilinear interpolation reproduces a twist exactly, and for
+       x² + y² on a unit cell each edge midpoint misses by a quarter and the
+       centre by a half, so a twist rule passes the DR-14 case.
+     - medium
+     - A centre is simulated where its cell's mean slew-edge and load-edge
+       misses add past half the refinement limit (characterisation document,
+       section 4).
+     - ``tests/test_characterise.py`` checks a table with four unequal
+       corners and no twist whose edges miss at 0.6 of the limit and whose
+       centre at 1.2, which adds a point, edge sums just past and just under
+       half the limit, and a twisted table that adds nothing.

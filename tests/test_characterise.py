@@ -332,7 +332,7 @@ def test_missing_edge_midpoint_fails():
 
 def runs_of(row):
     """Both input edges of every load, at the row's holds."""
-    return [(load, rising, pair[edge]) for load, pair in zip(row.loads, row.holds)
+    return [(row, load, rising, pair[edge]) for load, pair in zip(row.loads, row.holds)
             for edge, rising in enumerate(EDGES)]
 
 
@@ -345,7 +345,7 @@ def test_deck_text_of_sleep_arc(kit, specs, thresholds):
     row = make_row(arc, thresholds, kit.subcircuit(ISOBUFSRC_4).ports, loads=[0.0005, 0.01],
                    holds=[(1 * NS, 1.5 * NS), (3 * NS, 2.5 * NS)])
 
-    lines = characterise.deck_text(row, runs_of(row)).splitlines()
+    lines = characterise.deck_text(runs_of(row)).splitlines()
 
     assert f"Xcell A IN VGND VNB VPB VPWR OUT {ISOBUFSRC_4}" in lines
     assert "Vside_A A 0 1.8" in lines
@@ -363,7 +363,8 @@ def test_deck_text_of_sleep_arc(kit, specs, thresholds):
         ("1.000000000e-14", "0",   "1.8", 5.0e-9),
         ("1.000000000e-14", "1.8", "0",   4.5e-9),
     ]):
-        expected += [f"alterparam cload={cload}", f"alterparam vstart={vstart}", f"alterparam vend={vend}",
+        expected += ["alterparam lead=1.000000000e-09", "alterparam ramp=1.000000000e-09",
+                     f"alterparam cload={cload}", f"alterparam vstart={vstart}", f"alterparam vend={vend}",
                      "reset", f"tran {stop / 1000:.9e} {stop:.9e} 0 {stop / 1000:.9e}",
                      f"wrdata row.{number}.dat v(in) v(out) i(vin)"]
     assert characterise.STEPS_PER_EDGE == 1000
@@ -375,10 +376,10 @@ def test_deck_text_of_one_run(kit, specs, thresholds):
     row = make_row(arc, thresholds, kit.subcircuit(ISOBUFSRC_4).ports, loads=[0.0005, 0.01],
                    holds=[(1 * NS, 1.5 * NS), (3 * NS, 2.5 * NS)])
 
-    lines = characterise.deck_text(row, [(0.01, False, 5 * NS)]).splitlines()
+    lines = characterise.deck_text([(row, 0.01, False, 5 * NS)]).splitlines()
 
     assert run_lines(lines) == [
-        "alterparam cload=1.000000000e-14", "alterparam vstart=1.8", "alterparam vend=0", "reset",
+        "alterparam lead=1.000000000e-09", "alterparam ramp=1.000000000e-09", "alterparam cload=1.000000000e-14", "alterparam vstart=1.8", "alterparam vend=0", "reset",
         "tran 7.000000000e-12 7.000000000e-09 0 7.000000000e-12",
         "wrdata row.0.dat v(in) v(out) i(vin)"]
 
@@ -386,14 +387,62 @@ def test_deck_text_of_one_run(kit, specs, thresholds):
 def test_deck_text_without_runs_fails(kit, specs, thresholds):
     row = make_row(arc_of(specs, ISOBUFSRC_4, "SLEEP"), thresholds, kit.subcircuit(ISOBUFSRC_4).ports)
     with pytest.raises(CharacteriseError, match="at least one run"):
-        characterise.deck_text(row, [])
+        characterise.deck_text([])
 
 
 def test_deck_text_with_port_without_level_fails(kit, specs, thresholds):
     arc = dataclasses.replace(arc_of(specs, ISOBUFSRC_4, "SLEEP"), sides=((),))
     row = make_row(arc, thresholds, kit.subcircuit(ISOBUFSRC_4).ports)
     with pytest.raises(CharacteriseError):
-        characterise.deck_text(row, runs_of(row))
+        characterise.deck_text(runs_of(row))
+
+
+def test_deck_of_two_rows_sets_each_slew(kit, specs, thresholds):
+    arc = arc_of(specs, ISOBUFSRC_4, "SLEEP")
+    ports = kit.subcircuit(ISOBUFSRC_4).ports
+    fast = make_row(arc, thresholds, ports, slew=0.6, loads=[0.01], holds=[(1 * NS, 1 * NS)])
+    slow = make_row(arc, thresholds, ports, slew=1.2, loads=[0.02], holds=[(1 * NS, 1 * NS)])
+
+    lines = run_lines(characterise.deck_text([(fast, 0.01, True, 1 * NS), (slow, 0.02, False, 1 * NS)]).splitlines())
+
+    # ramps of 1 and 2 ns, each run's lead its own ramp
+    assert lines[:2] == ["alterparam lead=1.000000000e-09", "alterparam ramp=1.000000000e-09"]
+    assert lines[8:10] == ["alterparam lead=2.000000000e-09", "alterparam ramp=2.000000000e-09"]
+    assert lines[2] == "alterparam cload=1.000000000e-14" and lines[10] == "alterparam cload=2.000000000e-14"
+    assert lines[7] == "wrdata row.0.dat v(in) v(out) i(vin)" and lines[15] == "wrdata row.1.dat v(in) v(out) i(vin)"
+
+
+@pytest.mark.parametrize("other", ["arc", "side", "corner", "netlist"])
+def test_deck_of_rows_that_differ_fails(kit, specs, thresholds, other):
+    arc = arc_of(specs, ISOBUFSRC_4, "SLEEP")
+    row = make_row(arc, thresholds, kit.subcircuit(ISOBUFSRC_4).ports)
+    changed = {"arc": {"arc": arc_of(specs, ISOBUFSRC_4, "A")}, "side": {"side": 1},
+               "corner": {"corner": Corner.parse("tt_n40C_0v60")}, "netlist": {"netlist": "/kit/other.spice"}}[other]
+    second = dataclasses.replace(row, **changed)
+    with pytest.raises(CharacteriseError, match="not of the same arc"):
+        characterise.deck_text([(row, 0.01, True, 1 * NS), (second, 0.01, True, 1 * NS)])
+
+
+def test_rows_packed_by_arc_and_side_in_slew_order(specs, thresholds):
+    a_arc, sleep_arc = arc_of(specs, ISOBUFSRC_4, "A"), arc_of(specs, ISOBUFSRC_4, "SLEEP")
+    rows = [make_row(sleep_arc, thresholds, slew=0.3, loads=[0.01] * 9),
+            make_row(a_arc, thresholds, slew=0.9, loads=[0.01] * 7),
+            make_row(a_arc, thresholds, slew=0.1, loads=[0.01] * 9),
+            make_row(sleep_arc, thresholds, slew=0.1, loads=[0.01] * 7),
+            make_row(a_arc, thresholds, slew=0.3, loads=[0.01] * 17)]
+
+    decks = characterise.packed(rows)
+
+    # 9 and 7 loads fill one deck of 16, and a row of 17 stands alone
+    assert [[(row.arc.related, row.slew) for row in deck] for deck in decks] == [
+        [("A", 0.1)], [("A", 0.3)], [("A", 0.9)], [("SLEEP", 0.1), ("SLEEP", 0.3)]]
+
+
+@pytest.mark.parametrize("loads, decks", [(8, 1), (9, 2)])
+def test_pack_just_past_its_loads_splits(specs, thresholds, loads, decks):
+    arc = arc_of(specs, ISOBUFSRC_4, "A")
+    rows = [make_row(arc, thresholds, slew=slew, loads=[0.01] * loads) for slew in (0.1, 0.3)]
+    assert len(characterise.packed(rows)) == decks
 
 
 # ---------------------------------------------------------------------------
@@ -635,9 +684,9 @@ def settling_decks(monkeypatch, folder, settles_on):
     decks = []
     deck_text = characterise.deck_text
 
-    def recorded(row, runs):
-        decks.append(runs)
-        return deck_text(row, runs)
+    def recorded(runs):
+        decks.append([(load, rising, hold) for _, load, rising, hold in runs])
+        return deck_text(runs)
 
     def measure_edge(data, row, rising, hold):
         return {f"hold_{EDGE_NAMES[rising]}": hold} if len(decks) >= settles_on[rising] else None
@@ -695,6 +744,37 @@ def test_unsettled_edge_is_named(specs, thresholds, tmp_path, monkeypatch, late)
     assert [len(runs) for runs in decks] == [2, 1, 1]
 
 
+def test_rows_of_one_deck_settle_apart(specs, thresholds, tmp_path, monkeypatch):
+    arc = arc_of(specs, ISOBUFSRC_4, "A")
+    first = make_row(arc, thresholds, slew=0.6, holds=[(2 * NS, 3 * NS)])
+    second = make_row(arc, thresholds, slew=1.2, holds=[(5 * NS, 7 * NS)])
+    decks = []
+    deck_text = characterise.deck_text
+
+    def recorded(runs):
+        decks.append([(row.slew, rising, hold) for row, _, rising, hold in runs])
+        return deck_text(runs)
+
+    # the second row's rising edge settles in the second deck, every other edge in the first
+    def measure_edge(data, row, rising, hold):
+        late = row is second and rising
+        return {f"hold_{EDGE_NAMES[rising]}": hold} if len(decks) >= (2 if late else 1) else None
+
+    monkeypatch.setattr(characterise.ngspice, "_worker_folder", tmp_path)
+    monkeypatch.setattr(characterise, "deck_text", recorded)
+    monkeypatch.setattr(characterise.ngspice, "run", lambda *arguments: None)
+    monkeypatch.setattr(characterise.ngspice, "read_table", lambda path: None)
+    monkeypatch.setattr(characterise, "measure_edge", measure_edge)
+
+    (first_results, first_holds), (second_results, second_holds) = characterise.settle_rows([first, second])
+
+    assert decks == [[(0.6, True, 2 * NS), (0.6, False, 3 * NS), (1.2, True, 5 * NS), (1.2, False, 7 * NS)],
+                     [(1.2, True, 10 * NS)]]
+    assert first_holds == [(2 * NS, 3 * NS)] and second_holds == [(10 * NS, 7 * NS)]
+    assert first_results == [{"hold_rising": 2 * NS, "hold_falling": 3 * NS}]
+    assert second_results == [{"hold_rising": 10 * NS, "hold_falling": 7 * NS}]
+
+
 @pytest.mark.parametrize("holds", [
     [(2 * NS,)],
     [(2 * NS, 2 * NS, 2 * NS)],
@@ -740,8 +820,9 @@ def synthetic_fanout(name):
 
 @pytest.mark.parametrize("kink, converges", [(0.0, True), (2000.0, False)])
 def test_refinement_passes_are_counted(kit, tmp_path, monkeypatch, kink, converges):
+    simulate = synthetic_row(kink)
     monkeypatch.setattr(characterise.ngspice, "pool_of", InlinePool)
-    monkeypatch.setattr(characterise, "simulate_row", synthetic_row(kink))
+    monkeypatch.setattr(characterise, "timed_rows", lambda deck, retries=None: ([simulate(row) for row in deck], 0.0))
     monkeypatch.setattr(characterise, "fanout_in_worker", synthetic_fanout)
     characteriser = make_characteriser(kit, tmp_path, [CLKINV_8])
 
@@ -760,6 +841,15 @@ def test_refinement_passes_are_counted(kit, tmp_path, monkeypatch, kink, converg
     assert characteriser.seconds[("fanout-of-four", fanout.CELL)] == 2.5
     estimates = next(iter(characteriser.estimates.values()))
     assert len(estimates) == 4 and all(len(pair) == 2 for pair in estimates.values())
+
+
+@pytest.mark.parametrize("jobs, accepted", [(1, True), (0, False), (-1, False)])
+def test_characteriser_needs_one_worker_or_more(kit, tmp_path, jobs, accepted):
+    if accepted:
+        assert Characteriser(NOMINAL, [CLKINV_8], SUPPLIES, kit=kit, build=tmp_path, jobs=jobs).jobs == jobs
+    else:
+        with pytest.raises(CharacteriseError, match="one worker or more"):
+            Characteriser(NOMINAL, [CLKINV_8], SUPPLIES, kit=kit, build=tmp_path, jobs=jobs)
 
 
 def test_signoff_netlist_as_the_kit_has_it_and_the_deck_netlist_merged(kit, tmp_path):

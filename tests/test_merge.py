@@ -146,10 +146,10 @@ def row_point(kit, cell, corner_name, tmp_path, merge):
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(netlist_text(subcircuit, merge=merge))
 
-    # the input ramp is a first hold of the right order at both supplies
+    # eight input ramps are a first hold of the right order at both supplies
     ramp = characterise.ramp_seconds(slew, header.thresholds(), header.time_scale)
-    return Row(arc, 0, slew, [load], [(ramp, ramp)], Corner.parse(corner_name), str(netlist), subcircuit.ports,
-               kit.model_lines("tt"), header.thresholds(), f"{'merged' if merge else 'kit'}",
+    return Row(arc, 0, slew, [load], [(8 * ramp, 8 * ramp)], Corner.parse(corner_name), str(netlist),
+               subcircuit.ports, kit.model_lines("tt"), header.thresholds(), "merged" if merge else "kit",
                header.time_scale, header.capacitance_scale)
 
 

@@ -17,6 +17,7 @@ import numpy as np
 
 from . import fanout, measure, ngspice
 from .kit import GROUND_PINS, REFERENCE_CORNER, SUPPLY_PINS, Kit, KitError, parallel_groups
+from .project import write_text
 
 ARCS_BOUND_SHARE = 0.05   # 5 % or 2 ps, whichever is larger
 ARCS_BOUND_FLOOR = 2e-12
@@ -25,6 +26,7 @@ REFINE_FLOOR = ARCS_BOUND_FLOOR / 2
 REFINE_PASSES = 4
 CENTRE_SHARE = 0.5        # of the refinement limit, a cell's mean edge misses added
 SETTLE_RETRIES = 4
+LOADS_PER_DECK = 16       # two transients each
 PROBE_DOUBLINGS = 24
 EDGES_TO_HOLD = 3.0       # hold is the ramp plus this many estimated edge times
 PROBE_FIRST_HOLD = 10.0   # fanout-of-four delays of the output edge
@@ -187,25 +189,35 @@ def run_output(row, number):
     return f"{row.name}.{number}.dat"
 
 
-def deck_text(row, runs):
-    """Row deck of one transient a (load, rising input, hold) run, each from its own operating point."""
+def deck_text(runs):
+    """Row deck of one transient a (row, load, rising input, hold) run, each from its own operating point.
+
+    The rows of one deck share their arc, side state, corner and netlist, and each run sets its own
+    slew through lead and ramp.
+    """
     if not runs:
-        raise CharacteriseError(f"{row.name}: a row deck needs at least one run")
+        raise CharacteriseError("a row deck needs at least one run")
+    row = runs[0][0]
     arc, corner = row.arc, row.corner
+    for other, _, _, _ in runs:
+        if (other.arc, other.side, other.corner, other.netlist) != (arc, row.side, corner, row.netlist):
+            raise CharacteriseError(f"{row.name}: {other.name} is not of the same arc, side, corner and netlist")
     nets, supplies = port_nets(row)
 
     lines = []
-    for number, (load, rising, hold) in enumerate(runs):
-        _, _, stop = edge_times(row, hold)
+    for number, (own, load, rising, hold) in enumerate(runs):
+        ramp, lead, stop = edge_times(own, hold)
         start, end = (0, corner.vdd) if rising else (corner.vdd, 0)
-        parameters = {"cload": f"{load * row.cap_scale:.9e}", "vstart": start, "vend": end}
-        lines += ngspice.transient_lines(parameters, stop, row.steps, run_output(row, number),
+        parameters = {"lead": f"{lead:.9e}", "ramp": f"{ramp:.9e}", "cload": f"{load * own.cap_scale:.9e}",
+                      "vstart": start, "vend": end}
+        lines += ngspice.transient_lines(parameters, stop, own.steps, run_output(row, number),
                                          ["v(in)", "v(out)", "i(vin)"])
 
-    load, _, hold = runs[0]
+    _, load, _, hold = runs[0]
     ramp, lead, _ = edge_times(row, hold)
+    slews = " ".join(dict.fromkeys(f"{own.slew:g}" for own, _, _, _ in runs))
     return ngspice.deck(
-        "arc.sp", cell=arc.cell, related=arc.related, pin=arc.pin, corner=corner.name, slew=f"{row.slew:g}",
+        "arc.sp", cell=arc.cell, related=arc.related, pin=arc.pin, corner=corner.name, slew=slews,
         process=corner.process, models="\n".join(row.models), netlist=row.netlist, temp=corner.temp,
         lead=f"{lead:.9e}", ramp=f"{ramp:.9e}", cload=f"{load * row.cap_scale:.9e}",
         supplies="\n".join(supplies), vdd=corner.vdd, ports=" ".join(nets), runs="\n".join(lines))
@@ -261,41 +273,75 @@ def simulate_row(row, retries=SETTLE_RETRIES):
     return settle_row(row, retries)[0]
 
 
-def timed_row(row, retries=SETTLE_RETRIES):
-    """As simulate_row, with the worker's seconds."""
+def settle_row(row, retries=SETTLE_RETRIES):
+    """As simulate_row, with the pair of holds at which each load settled."""
+    return settle_rows([row], retries)[0]
+
+
+def timed_rows(rows, retries=SETTLE_RETRIES):
+    """Each row's results from one deck, and the worker's seconds."""
     started = time.perf_counter()
-    results = simulate_row(row, retries)
+    results = [results for results, _ in settle_rows(rows, retries)]
     return results, time.perf_counter() - started
 
 
-def settle_row(row, retries=SETTLE_RETRIES):
-    """As simulate_row, with the pair of holds at which each load settled."""
+def settle_rows(rows, retries=SETTLE_RETRIES):
+    """Rows of one arc and side state in one deck, each with its results and the holds at which they settled.
+
+    A load and edge that has not settled runs again with its hold doubled, alone with the others
+    that have not.
+    """
     folder = ngspice.worker_folder()
-    if len(row.holds) != len(row.loads) or not all(
-            isinstance(pair, (tuple, list)) and len(pair) == len(EDGES) for pair in row.holds):
-        raise CharacteriseError(f"{row.name}: each load needs a hold for the rising and the falling input")
-    holds = [list(pair) for pair in row.holds]
-    results = [{} for _ in row.loads]
-    pending = [(index, edge) for index in range(len(row.loads)) for edge in range(len(EDGES))]
+    for row in rows:
+        if len(row.holds) != len(row.loads) or not all(
+                isinstance(pair, (tuple, list)) and len(pair) == len(EDGES) for pair in row.holds):
+            raise CharacteriseError(f"{row.name}: each load needs a hold for the rising and the falling input")
+    name = rows[0].name
+    holds = [[list(pair) for pair in row.holds] for row in rows]
+    results = [[{} for _ in row.loads] for row in rows]
+    pending = [(number, index, edge) for number, row in enumerate(rows)
+               for index in range(len(row.loads)) for edge in range(len(EDGES))]
     for _ in range(retries + 1):
-        runs = [(row.loads[index], EDGES[edge], holds[index][edge]) for index, edge in pending]
-        outputs = [run_output(row, number) for number in range(len(runs))]
-        ngspice.run(deck_text(row, runs), folder, row.name, outputs)
+        runs = [(rows[number], rows[number].loads[index], EDGES[edge], holds[number][index][edge])
+                for number, index, edge in pending]
+        outputs = [run_output(rows[0], position) for position in range(len(runs))]
+        ngspice.run(deck_text(runs), folder, name, outputs)
         still = []
-        for output, (index, edge), (_, rising, hold) in zip(outputs, pending, runs):
+        for output, (number, index, edge), (row, _, rising, hold) in zip(outputs, pending, runs):
             part = measure_edge(ngspice.read_table(folder / output), row, rising, hold)
             if part is None:
-                holds[index][edge] *= 2
-                still.append((index, edge))
+                holds[number][index][edge] *= 2
+                still.append((number, index, edge))
             else:
-                results[index] |= part
+                results[number][index] |= part
         pending = still
         if not pending:
-            return results, [tuple(pair) for pair in holds]
-    unsettled = ", ".join(f"{row.loads[index]} ({'rising' if EDGES[edge] else 'falling'} input)"
-                          for index, edge in pending)
-    raise CharacteriseError(f"{row.arc.key} slew {row.slew}: output not settled after {retries} doublings "
-                            f"of the hold at loads {unsettled}; see {folder}/{row.name}.log")
+            return [(own, [tuple(pair) for pair in pairs]) for own, pairs in zip(results, holds)]
+    unsettled = ", ".join(f"slew {rows[number].slew} load {rows[number].loads[index]} "
+                          f"({'rising' if EDGES[edge] else 'falling'} input)" for number, index, edge in pending)
+    raise CharacteriseError(f"{rows[0].arc.key}: output not settled after {retries} doublings of the hold at "
+                            f"{unsettled}; see {folder}/{name}.log")
+
+
+def packed(rows, loads_per_deck=LOADS_PER_DECK):
+    """Rows of one arc and side state gathered into decks of up to loads_per_deck loads, slews in order.
+
+    A row with more loads than that is a deck of its own. Each deck loads the kit's models once,
+    which costs about as much as three transients of a row.
+    """
+    groups = {}
+    for row in sorted(rows, key=lambda row: row.slew):
+        groups.setdefault((row.arc.key, row.side), []).append(row)
+    decks = []
+    for group in groups.values():
+        deck = []
+        for row in group:
+            if deck and sum(len(other.loads) for other in deck) + len(row.loads) > loads_per_deck:
+                decks.append(deck)
+                deck = []
+            deck.append(row)
+        decks.append(deck)
+    return decks
 
 
 # ---------------------------------------------------------------------------
@@ -501,7 +547,9 @@ class Characteriser:
         self.specs = load_cells()
         self.cells = cells
         self.build = Path(build)
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = (os.cpu_count() or 1) if jobs is None else jobs
+        if not (isinstance(self.jobs, int) and self.jobs >= 1):
+            raise CharacteriseError(f"{self.corner.name}: jobs is {jobs!r}, not one worker or more")
         self.log = log
         header = self.kit.header()
         self.thresholds = header.thresholds()
@@ -599,12 +647,14 @@ class Characteriser:
 
         # longest decks first, so that no worker is left with one at the end
         size = {cell: len(parallel_groups(self.kit.subcircuit(cell).transistors)) for cell in self.cells}
-        rows.sort(key=lambda row: -len(row.loads) * size[row.arc.cell])
-        self.log(f"{self.corner.name}: {label}, {len(rows)} row decks")
-        for row, (results, seconds) in zip(rows, pool.map(timed_row, rows)):
-            self.seconds[("row", row.arc.cell)] += seconds
-            for load, result in zip(row.loads, results):
-                done[row.arc.key][(row.side, row.slew, load)] = result
+        decks = packed(rows)
+        decks.sort(key=lambda deck: -sum(len(row.loads) for row in deck) * size[deck[0].arc.cell])
+        self.log(f"{self.corner.name}: {label}, {len(rows)} rows in {len(decks)} decks")
+        for deck, (results, seconds) in zip(decks, pool.map(timed_rows, decks)):
+            self.seconds[("row", deck[0].arc.cell)] += seconds
+            for row, row_results in zip(deck, results):
+                for load, result in zip(row.loads, row_results):
+                    done[row.arc.key][(row.side, row.slew, load)] = result
 
         for key, entry in tables.items():
             sides = range(len(entry.arc.sides))
@@ -660,15 +710,17 @@ class Characteriser:
                     holds = [self.first_holds(arc)] * len(loads)
                     rows.append(self._row(arc, side, slew, loads, holds, 8000 + len(rows)))
         estimates = {}
-        for row, (points, seconds) in zip(rows, pool.map(functools.partial(timed_row, retries=PROBE_DOUBLINGS),
-                                                         rows)):
-            self.seconds[("probe", row.arc.cell)] += seconds
-            corner_times = estimates.setdefault(row.arc.key, {})
-            for load, point in zip(row.loads, points):
-                times = [point[f"delay_{e}"] + 2 * point[f"slew_{e}"] for e in
-                         (output_edge(row.arc, rising) for rising in EDGES)]
-                before = corner_times.get((row.slew, load), (0.0, 0.0))
-                corner_times[(row.slew, load)] = tuple(max(a, b) for a, b in zip(before, times))
+        decks = packed(rows)
+        for deck, (results, seconds) in zip(decks, pool.map(functools.partial(timed_rows, retries=PROBE_DOUBLINGS),
+                                                            decks)):
+            self.seconds[("probe", deck[0].arc.cell)] += seconds
+            for row, points in zip(deck, results):
+                corner_times = estimates.setdefault(row.arc.key, {})
+                for load, point in zip(row.loads, points):
+                    times = [point[f"delay_{e}"] + 2 * point[f"slew_{e}"] for e in
+                             (output_edge(row.arc, rising) for rising in EDGES)]
+                    before = corner_times.get((row.slew, load), (0.0, 0.0))
+                    corner_times[(row.slew, load)] = tuple(max(a, b) for a, b in zip(before, times))
         return estimates
 
     def hold(self, estimate, slew, load):
@@ -696,6 +748,4 @@ def fanout_in_worker(name):
 
 
 def write_tables(tables, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({key: entry.to_json() for key, entry in tables.items()}, indent=1))
+    write_text(path, json.dumps({key: entry.to_json() for key, entry in tables.items()}, indent=1))

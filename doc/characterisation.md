@@ -2,9 +2,21 @@
 
 ## 1 Decks
 
-One deck covers one row of one arc's table, that is one input slew and a list of loads. It is written from `src/ucpathage/decks/arc.sp` and loads the models of the kit's tt section as one `.include` a file. The cell is the kit's subcircuit as it stands in `build/netlists/{corner}/{cell}.spice`, which is also the netlist that `signoff` simulates. Every supply pin of the cell (VPWR, KAPWR, VPB) has its own source at the corner's supply, and VGND and VNB sit at 0 V. The side inputs sit at the levels that `src/ucpathage/cells.toml` gives for the arc.
+A row of an arc's table is one input slew and a list of loads. One deck holds rows of one arc and side state, in slew order, up to 16 loads in all, and a row of more loads is a deck of its own. It is written from `src/ucpathage/decks/arc.sp` and loads the models of the kit's tt section as one `.include` a file. Rows share a deck because loading the models costs about as much as three transients. In a development run of one merged lpflow_isobufsrc_16 row deck at tt_025C_1v80, taken from the main job at commit 0ab4e33 and not kept, the deck alone took 0.5 s and its 30 transients 3.9 s. Every supply pin of the cell (VPWR, KAPWR, VPB) has its own source at the corner's supply, and VGND and VNB sit at 0 V. The side inputs sit at the levels that `src/ucpathage/cells.toml` gives for the arc.
 
-The input is a straight ramp whose 20 to 80 % time is the index slew, so its full swing takes the slew divided by 0.6. Each load takes two transients in the deck's control block, one for the rising and one for the falling input, with `alterparam` and `reset` between them. Each starts from the operating point at its input's first level and runs to the end of its own hold. The largest time step is the window of that transient divided by 1,000.
+The input is a straight ramp whose 20 to 80 % time is the index slew, so its full swing takes the slew divided by 0.6. Each load takes two transients in the deck's control block, one for the rising and one for the falling input. Before each, `alterparam` sets the ramp, its start, the load and the input's two levels, and `reset` applies them. Each starts from the operating point at its input's first level and runs to the end of its own hold. The largest time step is the window of that transient divided by 1,000.
+
+The cell in the deck is the kit's subcircuit with its parallel transistors merged, written to `build/run/{corner}/cells/{cell}.spice`. Transistors with the same model, W, L, gate and body nets, the same pair of drain and source nets in either order, and the same threshold shift become one instance with the multiplier `m`, which ngspice evaluates once. The kit's instances carry no drain or source areas and the kit's transistor subcircuits declare `mult` and not `m`, so a merged instance is the same circuit. The table below gives the instances of each cell.
+
+| cell | transistors | merged instances |
+|---|---|---|
+| lpflow_inputiso1p_1 | 6 | 6 |
+| lpflow_isobufsrc_4 | 18 | 6 |
+| lpflow_isobufsrc_16 | 72 | 6 |
+| lpflow_clkbufkapwr_2 | 6 | 4 |
+| lpflow_clkinvkapwr_8 | 20 | 2 |
+
+The netlist that `signoff` simulates stays the kit's subcircuit as it is, in `build/netlists/{corner}/{cell}.spice`, so signoff's arcs check judges the merged tables against the unmerged cell. The probes, the stage check, the fanout-of-four chain and the ngspice side of the solver's unseen points use the merged netlist too. The stress decks and the Monte Carlo samples keep every transistor, because each device has an integral or a draw of its own. A test runs one row point of each cell at tt_025C_1v80 and at tt_n40C_0v60 both ways, and in `pytest -s tests/test_merge.py` at commit 0ab4e33 no delay or slew moved by more than 0.00001 %.
 
 The two edges run apart because below 1.80 V one output edge can take a hundred times longer than the other. In one shared window the fast edge then gets only a few steps of the largest size. An edge's window over 1,000 is about the step of the earlier shared window over 2,000, at which delays had stopped moving within 0.3 %, and it is finer wherever the edges differ. At lpflow_isobufsrc_4 SLEEP, at tt_025C_1v80 with a slew of 0.1 ns and at tt_n40C_0v60 with a slew of 11,000 ns, each at loads of 0.001 and 0.1 pF, the window over 1,000 agreed with the window over 20,000 within 0.2 % on every delay and slew. Those comparisons were development runs on a scratch build before this change was committed, and their files were not kept.
 
@@ -20,7 +32,18 @@ Delays and slews are read from the waveforms that `wrdata` writes, by `src/ucpat
 
 ## 4 Index refinement
 
-Each arc starts from the kit's own index grid for that cell and pin. A pass simulates every grid point, the midpoint of every load interval at each grid slew, and the midpoint of every slew interval at each grid load. A midpoint is added to its index when its simulated value of any of the four tables misses the linear interpolation of its two neighbours by more than 2.5 % and by more than 1 ps. That is half of the arcs bound of 5 % or 2 ps. Passes repeat until no point is added, at most four times, and an arc that adds nothing is not simulated again. The CI report lists the final grids.
+Each arc starts from the kit's own index grid for that cell and pin. A pass simulates every grid point, the midpoint of every load interval at each grid slew, and the midpoint of every slew interval at each grid load. A midpoint is added to its index when its simulated value of any of the four tables misses the linear interpolation of its two neighbours by more than 2.5 % and by more than 1 ps. That is half of the arcs bound of 5 % or 2 ps.
+
+The inside of a table cell can miss by more than any midpoint of its edges. Bilinear interpolation reproduces a twist exactly, but for x² + y² on a unit cell each edge midpoint misses by a quarter and the centre by a half. So after the edges of a pass, the centre of each cell is simulated where the mean miss of its two slew edges and the mean miss of its two load edges, as shares of the limit, add past one half for any of the four tables. A centre that misses the mean of the cell's four corners by more than 2.5 % and 1 ps adds a point on the axis whose two edges miss more on average, its slew or its load.
+
+Passes repeat until no point is added, at most four times, and an arc that adds nothing is not simulated again. The CI report lists the final grids with the worst edge-midpoint and centre misses of the last pass.
+
+A test holds one point inside a cell of the committed sample `lib/tt_n40C_0v60.lib` to ngspice within 2.5 %. It is the point of design review DR-14, lpflow_clkbufkapwr_2 falling slew at 154,379 ns and 0.198946 pF. The table below gives the sample's value there before and after the centres joined the refinement, from `pytest -s tests/test_table_interior.py` at commits a975a7a and 0ab4e33.
+
+| sample | table (ns) | ngspice (ns) | miss |
+|---|---|---|---|
+| a975a7a, edge midpoints only | 6135.46 | 5902.12 | 3.95 % |
+| 0ab4e33, with cell centres | 6004.33 | 5902.12 | 1.73 % |
 
 ## 5 Capacitance
 

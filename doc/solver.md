@@ -28,7 +28,7 @@ The transient starts from the DC operating point at time 0, found by Newton iter
 
 ## 6 Unseen points
 
-`tests/cases/unseen_points.toml` lists 72 points, written by `tests/cases/make_unseen_points.py`. They cover the eight arcs of the five combinational cells at 0.66, 0.83 and 1.80 V and at -40, 25 and 125 C. Each slew and load is the geometric mean of two neighbouring index points of its arc, so it lies off the kit's index and off the midpoints that refinement adds. CI runs the fixed subset of 30 points that the list marks, all at -40 and 25 C, where CI builds tables. The main job runs the whole list with `ucpathage unseen --set main --benchmark`.
+`tests/cases/unseen_points.toml` lists 72 points, written by `tests/cases/make_unseen_points.py`. They cover the eight arcs of the five combinational cells at 0.66, 0.83 and 1.80 V and at -40, 25 and 125 C. Each slew and load is the geometric mean of two neighbouring index points of its arc, so it lies off the kit's index and off the midpoints that refinement adds. CI runs the fixed subset of 30 points that the list marks, all at -40 and 25 C, where CI builds tables. The main job runs the whole list with `ucpathage unseen --set main --benchmark`. ngspice simulates each point on the cell's netlist with its parallel transistors merged, as the row decks do (characterisation document, section 1).
 
 For each point ngspice first finds the hold after each input edge at which its output settles, doubling it from 1 ns. Each input edge runs as a transient of its own from its operating point, as in the row decks (characterisation document, section 1). Both engines then run at twice those holds, because at the hold itself a slow tail can sit just inside the 1 % band in one engine and just outside in the other. ngspice runs the row deck with a largest step of the window over 10,000, and the solver runs the same two transients with a largest step of the window over 1,000, as a row deck does, and its own step control. The reference steps ten times finer than a row deck so that its own step error stays far inside the bound it judges. Before each edge had its own window, one shared window over 2,000 was too coarse at 0.66 V, where one edge can take hundreds of times longer than the other. At lpflow_isobufsrc_4 SLEEP, 0.66 V and -40 C the falling slew came out 3.98 ns at window/2000 and 3.78 ns at window/20000, and the solver gave 3.77 ns. Both figures are from development runs of that point on a scratch build, which were not kept.
 
@@ -36,7 +36,7 @@ Each point's delays and slews of both edges must agree within 5 % or 2 ps, which
 
 ## 7 Benchmark
 
-The benchmark runs 100 samples of lpflow_clkinvkapwr_8 A at tt_025C_1v80, at the middle slew and load of its index, with a threshold shift on every transistor drawn from a normal distribution of 20 mV from a fixed seed. The same samples run as one solver batch and as 100 ngspice decks with series gate sources from `kit.shifted_text`, one after another on one thread in one run. Each input edge runs as its own transient in both engines. The solver steps by its truncation error with a largest step of the window over 200, as a Monte Carlo batch would, while each deck keeps the row deck's window over 1,000. The report gives both times, their ratio and the worst error of a sample against its deck. In plain numpy, `ucpathage unseen --set main --benchmark` at commit 35a1a26 measured 92.2 s of ngspice against 10.4 s of solver, 8.9 times, short of the aim of ten. The table lookups (`interpolate.Axis.weights` and the reads of `interpolate.Stack`) are therefore compiled with numba, each as one loop over the points that gathers and weights a point's window in one pass.
+The benchmark runs 100 samples of lpflow_clkinvkapwr_8 A at tt_025C_1v80, at the middle slew and load of its index, with a threshold shift on every transistor drawn from a normal distribution of 20 mV from a fixed seed. The same samples run as one solver batch and as 100 ngspice decks with series gate sources from `kit.netlist_text`, every transistor kept, one after another on one thread in one run. Each input edge runs as its own transient in both engines. The solver steps by its truncation error with a largest step of the window over 200, as a Monte Carlo batch would, while each deck keeps the row deck's window over 1,000. The report gives both times, their ratio and the worst error of a sample against its deck. In plain numpy, `ucpathage unseen --set main --benchmark` at commit 35a1a26 measured 92.2 s of ngspice against 10.4 s of solver, 8.9 times, short of the aim of ten. The table lookups (`interpolate.Axis.weights` and the reads of `interpolate.Stack`) are therefore compiled with numba, each as one loop over the points that gathers and weights a point's window in one pass.
 
 ## 8 Tests
 
