@@ -26,7 +26,7 @@ main: venv
 	$(BIN)/ucpathage stress --set main --harsh tests/cases/harsh_mission.toml --jobs $(JOBS)
 	signoff run signoff/lpflow.toml
 	$(BIN)/ucpathage report signoff/lpflow.toml --out build/reports/signoff_main.md
-	$(BIN)/ucpathage low-supplies signoff/lpflow.toml --out build/reports/low_supplies.md
+	$(BIN)/ucpathage low-supplies signoff/lpflow.toml --out build/reports/low_supplies_main.md
 	$(MAKE) --no-print-directory pending
 
 # The device tables go first, since the solver tests read their cache.

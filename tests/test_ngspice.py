@@ -169,3 +169,9 @@ def test_cell_netlist_is_merged(kit, tmp_path):
     text = Path(path).read_text()
     assert Path(path).is_absolute()
     assert [line.split()[-1] for line in text.splitlines() if line.startswith("X")] == ["m=12", "m=8"]
+
+
+@pytest.mark.parametrize("jobs", [0, -1, 1.5])
+def test_pool_without_a_worker_is_refused(tmp_path, jobs):
+    with pytest.raises(ngspice.NgspiceError, match="one worker or more"):
+        ngspice.pool_of(jobs, tmp_path)

@@ -382,5 +382,6 @@ def test_cost_without_corners_fails():
 
 
 def test_cost_report_of_a_corner_without_its_file_fails(tmp_path):
-    with pytest.raises(report.ReportError, match="ucpathage characterise writes it"):
+    with pytest.raises(report.ReportError, match="run `ucpathage characterise` first, which writes it"):
         report.cost_report(["tt_025C_1v80"], tmp_path, "c", tmp_path / "cost.md")
+    assert not (tmp_path / "cost.md").exists()

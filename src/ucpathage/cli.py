@@ -4,39 +4,254 @@
 
 import argparse
 import json
+import math
 import os
+import sys
 import time
 import tomllib
 from pathlib import Path
 
-from . import ageing, devices, liberty, report, stage, stress, unseen
-from .characterise import Characteriser, load_cells, write_tables
-from .kit import REFERENCE_CORNER, Kit
+from . import ageing, devices, liberty, project, report, stage, stress, unseen
+from .characterise import Characteriser, CharacteriseError, Corner, check_supply, load_cells, write_tables
+from .kit import REFERENCE_CORNER, Kit, KitError
+from .project import UserError, write_text
+
+ROOT = project.root()
 
 
-def corner_settings(path="configs/corners.toml"):
-    return tomllib.loads(Path(path).read_text())
+def under_root(*parts):
+    """A default path in the project, or None when the package lies in no checkout."""
+    return ROOT.joinpath(*parts) if ROOT else None
 
 
-def corner_set(name, path="configs/corners.toml"):
-    sets = corner_settings(path)["set"]
+# ---------------------------------------------------------------------------
+# Corner file
+# ---------------------------------------------------------------------------
+
+FILE_KEYS = ("process", "supplies", "temperatures", "set")
+SET_KEYS  = ("corners", "cells", "table_temperatures", "stress_corners", "harsh_cases")
+SET_NEEDS = ("corners", "cells")
+ANY_CELL  = "*"
+
+
+def load_corner_file(path):
+    """The corner file, every key known and every corner within its process, supplies and temperatures."""
+    path = Path(path)
+    try:
+        settings = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise UserError(f"{path}: cannot read the corner file ({error})") from error
+    except tomllib.TOMLDecodeError as error:
+        raise UserError(f"{path}: not TOML ({error})") from error
+
+    known_keys(settings, FILE_KEYS, FILE_KEYS, path)
+    if not isinstance(settings["process"], str):
+        raise UserError(f"{path}: process is {settings['process']!r}, not a name")
+    numbers(settings, "supplies", path, positive=True)
+    numbers(settings, "temperatures", path)
+    sets = settings["set"]
+    if not isinstance(sets, dict) or not sets:
+        raise UserError(f"{path}: set holds no corner set")
+
+    specs = load_cells()
+    for name, chosen in sets.items():
+        where = f"set.{name}"
+        if not isinstance(chosen, dict):
+            raise UserError(f"{path}: {where} is not a table")
+        known_keys(chosen, SET_KEYS, SET_NEEDS, path, where)
+        for key in ("corners", "stress_corners"):
+            if key in chosen:
+                for corner in names(chosen, key, path, where):
+                    check_corner(corner, settings, path, f"{where}.{key}")
+
+        unknown = [cell for cell in names(chosen, "cells", path, where) if cell not in specs]
+        if unknown:
+            raise UserError(f"{path}: {where}.cells: {', '.join(unknown)} not in the package's cells.toml")
+
+        if "table_temperatures" in chosen:
+            for temperature in numbers(chosen, "table_temperatures", path, where):
+                check_temperature(temperature, settings["temperatures"], path, f"{where}.table_temperatures")
+
+        for case in chosen.get("harsh_cases", []):
+            if not (isinstance(case, list) and len(case) == 2 and all(isinstance(part, str) for part in case)):
+                raise UserError(f"{path}: {where}.harsh_cases: {case!r} is not a pair of a corner and a cell")
+            corner, cell = case
+            if corner not in chosen.get("stress_corners", []):
+                raise UserError(f"{path}: {where}.harsh_cases: {corner} is not among the set's stress_corners")
+            if cell != ANY_CELL and cell not in specs:
+                raise UserError(f"{path}: {where}.harsh_cases: {cell} not in the package's cells.toml")
+    return settings
+
+
+def known_keys(table, known, needed, path, where=None):
+    place = f"{path}: {where}" if where else str(path)
+    unknown = [key for key in table if key not in known]
+    if unknown:
+        raise UserError(f"{place}: unknown key {', '.join(unknown)}; the keys are {', '.join(known)}")
+    missing = [key for key in needed if key not in table]
+    if missing:
+        raise UserError(f"{place}: missing key {', '.join(missing)}")
+
+
+def numbers(table, key, path, where=None, positive=False):
+    """A non-empty list of finite numbers, each above 0 if positive."""
+    place = f"{path}: {where}.{key}" if where else f"{path}: {key}"
+    values = table[key]
+    if not isinstance(values, list) or not values:
+        raise UserError(f"{place} is {values!r}, not a list of numbers")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise UserError(f"{place}: {value!r} is not a number")
+        if positive and value <= 0:
+            raise UserError(f"{place}: {value!r} is not positive")
+    return values
+
+
+def names(table, key, path, where):
+    """A non-empty list of names, each once."""
+    values = table[key]
+    if not isinstance(values, list) or not values or not all(isinstance(value, str) for value in values):
+        raise UserError(f"{path}: {where}.{key} is {values!r}, not a list of names")
+    repeated = sorted({value for value in values if values.count(value) > 1})
+    if repeated:
+        raise UserError(f"{path}: {where}.{key} lists {', '.join(repeated)} more than once")
+    return values
+
+
+def check_temperature(temperature, temperatures, path, where):
+    if temperature not in temperatures:
+        raise UserError(f"{path}: {where}: {temperature:g} C is not in temperatures "
+                        f"({', '.join(f'{other:g}' for other in temperatures)} C)")
+
+
+def check_corner(name, settings, path, where):
+    """A fresh corner of the file's process, at one of its supplies and temperatures."""
+    try:
+        corner = Corner.parse(name)
+        check_supply(corner, settings["supplies"])
+    except CharacteriseError as error:
+        raise UserError(f"{path}: {where}: {error}") from error
+    if corner.aged:
+        raise UserError(f"{path}: {where}: {name} is an aged corner, and aged corners are not built yet")
+    if corner.process != settings["process"]:
+        raise UserError(f"{path}: {where}: {name} is of process {corner.process}, "
+                        f"the file's process is {settings['process']!r}")
+    check_temperature(corner.temp, settings["temperatures"], path, f"{where}: {name}")
+
+
+def corner_file(arguments):
+    """The checked corner file of --config, and its path."""
+    if arguments.config is None:
+        raise UserError("argument --config: the package lies in no checkout with "
+                        f"{project.CORNER_FILE}, so name the corner file")
+    return load_corner_file(arguments.config), Path(arguments.config)
+
+
+def corner_set(settings, name, path):
+    sets = settings["set"]
     if name not in sets:
-        raise SystemExit(f"no corner set {name!r} in {path}; sets are {sorted(sets)}")
+        raise UserError(f"argument --set: no set {name!r} in {path}; the sets are {', '.join(sets)}")
     return sets[name]
 
 
+def chosen_part(given, members, option, name, path):
+    """The names of the set in its own order, all or those given."""
+    if not given:
+        return list(members)
+    unknown = [item for item in given if item not in members]
+    if unknown:
+        raise UserError(f"argument {option}: {', '.join(unknown)} not in set {name} of {path}")
+    return [item for item in members if item in given]
+
+
+# ---------------------------------------------------------------------------
+# Kit
+# ---------------------------------------------------------------------------
+
+def open_kit():
+    try:
+        return Kit()
+    except KitError as error:
+        raise UserError(f"{error}; PDK_ROOT names the folder that holds sky130A") from error
+
+
+def model_lines(kit, settings, path):
+    try:
+        return kit.model_lines(settings["process"])
+    except KitError as error:
+        raise UserError(f"{path}: process {settings['process']!r}: {error}") from error
+
+
+def check_cells(kit, cells, place):
+    for cell in cells:
+        try:
+            kit.subcircuit(cell)
+        except KitError as error:
+            raise UserError(f"{place}: {error}") from error
+
+
+# ---------------------------------------------------------------------------
+# Options
+# ---------------------------------------------------------------------------
+
+def positive_integer(text):
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive integer")
+    return value
+
+
+def positive_number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive number")
+    return value
+
+
+# ---------------------------------------------------------------------------
+# Commands
+# ---------------------------------------------------------------------------
+
 def characterise(arguments):
-    chosen = corner_set(arguments.set)
-    supplies = corner_settings()["supplies"]
-    kit = Kit()
+    settings, path = corner_file(arguments)
+    chosen = corner_set(settings, arguments.set, path)
+    corners = chosen_part(arguments.corner, chosen["corners"], "--corner", arguments.set, path)
+    wanted = chosen_part(arguments.cells, chosen["cells"], "--cells", arguments.set, path)
+
+    # the stage check drives every pin from its drivers, so they join any run without them
+    drivers = [cell for cell, _ in stage.DRIVERS]
+    absent = [cell for cell in drivers if cell not in chosen["cells"]]
+    if absent:
+        raise UserError(f"{path}: set.{arguments.set}.cells: no {', '.join(absent)}, "
+                        "which the stage check drives every pin from")
+    cells = [cell for cell in chosen["cells"] if cell in wanted or cell in drivers]
+    added = [cell for cell in cells if cell not in wanted]
+
+    kit = open_kit()
+    model_lines(kit, settings, path)
+    check_cells(kit, cells, f"{path}: set.{arguments.set}.cells")
+    supplies = settings["supplies"]
     specs = load_cells()
     command = f"ucpathage characterise --set {arguments.set}"
+    if arguments.corner:
+        command += " --corner " + " ".join(corners)
+    if arguments.cells:
+        command += " --cells " + " ".join(wanted)
     build = Path(arguments.build)
+    if added:
+        print(f"characterise: the stage check's drivers {', '.join(added)} join the run", flush=True)
+
     checked = {}
     fanouts = {}
-    for corner in chosen["corners"]:
+    for corner in corners:
         started = time.time()
-        characteriser = Characteriser(corner, chosen["cells"], supplies, kit=kit, build=build, jobs=arguments.jobs,
+        characteriser = Characteriser(corner, cells, supplies, kit=kit, build=build, jobs=arguments.jobs,
                                       log=lambda text: print(text, flush=True), fanouts=fanouts)
         tables = characteriser.run()
         write_tables(tables, build / "tables" / f"{corner}.json")
@@ -44,12 +259,12 @@ def characterise(arguments):
         checked[corner] = stage.check(characteriser, tables)
         stage.write(build / "stage" / f"{corner}.json", checked[corner])
         missed = stage.missed_cells(checked[corner]["stages"])
-        cells = [cell for cell in chosen["cells"] if cell not in missed]
-        if cells:
-            path = liberty.write(build / "lib" / f"{corner}.lib", corner, cells, specs,
-                                 {key: entry for key, entry in tables.items() if entry.arc.cell in cells},
-                                 kit.header(), kit, command)
-            print(f"{corner}: wrote {path} in {time.time() - started:.0f} s", flush=True)
+        written = [cell for cell in cells if cell not in missed]
+        if written:
+            library = liberty.write(build / "lib" / f"{corner}.lib", corner, written, specs,
+                                    {key: entry for key, entry in tables.items() if entry.arc.cell in written},
+                                    kit.header(), kit, command)
+            print(f"{corner}: wrote {library} in {time.time() - started:.0f} s", flush=True)
         for cell in missed:
             print(f"{corner}: {cell} left out, a pin missed the stage check", flush=True)
         worst = max(t.worst_midpoint_miss for t in tables.values())
@@ -75,8 +290,7 @@ def write_cost(path, characteriser, command, wall, jobs):
                for name, f in characteriser.fanouts.items() if name in wanted}
     seconds = [{"kind": kind, "cell": cell, "seconds": value}
                for (kind, cell), value in sorted(characteriser.seconds.items())]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({
+    write_text(path, json.dumps({
         "corner": characteriser.corner.name, "command": command, "commit": report.commit(),
         "slew_scale": characteriser.slew_scale,
         "fanouts": fanouts, "thread_seconds": sum(characteriser.seconds.values()), "by_deck": seconds,
@@ -85,22 +299,29 @@ def write_cost(path, characteriser, command, wall, jobs):
 
 
 def cost_run(arguments):
-    corners = corner_set(arguments.set)["corners"]
-    out = report.cost_report(corners, arguments.build, f"ucpathage cost --set {arguments.set}", arguments.out)
+    settings, path = corner_file(arguments)
+    corners = corner_set(settings, arguments.set, path)["corners"]
+    out = report.cost_report(corners, arguments.build, f"ucpathage cost --set {arguments.set}", arguments.out,
+                             source=f"ucpathage characterise --set {arguments.set}")
     print(f"cost: wrote {out}", flush=True)
 
 
 def tables(arguments):
-    chosen = corner_set(arguments.set)
-    settings = corner_settings()
+    settings, path = corner_file(arguments)
+    chosen = corner_set(settings, arguments.set, path)
     temperatures = chosen.get("table_temperatures")
     if not temperatures:
-        raise SystemExit(f"corner set {arguments.set!r} names no table_temperatures")
-    kit = Kit()
+        raise UserError(f"{path}: set.{arguments.set} names no table_temperatures")
+
+    # a coarse step finer than the fine one would only grow the grid past what a session can hold
+    if arguments.coarse_step < devices.FINE_STEP:
+        raise UserError(f"argument --coarse-step: {arguments.coarse_step:g} V is finer than the "
+                        f"{devices.FINE_STEP:g} V step below {devices.FINE_LIMIT:g} V")
     grid = devices.Grid.standard(devices.vmax_of(settings["supplies"]), arguments.coarse_step)
     grid.check()
+    kit = open_kit()
+    models = model_lines(kit, settings, path)
     geometries = devices.geometries(kit, sorted(load_cells()))
-    models = kit.model_lines(settings["process"])
     sessions = [devices.Session(geometry, float(temperature), grid, models, settings["process"])
                 for geometry in geometries for temperature in temperatures]
     command = f"ucpathage tables --set {arguments.set}"
@@ -119,8 +340,7 @@ def tables(arguments):
     suffix = "" if arguments.coarse_step == devices.COARSE_STEP else f"_coarse{arguments.coarse_step:g}"
     out = build / "reports" / f"device_tables_{arguments.set}{suffix}.md"
     report.device_tables_report(results, grid, command, wall, arguments.jobs, out)
-    (build / "devices").mkdir(parents=True, exist_ok=True)
-    (build / "devices" / f"{arguments.set}{suffix}.json").write_text(json.dumps(results, indent=1))
+    write_text(build / "devices" / f"{arguments.set}{suffix}.json", json.dumps(results, indent=1))
     print(f"tables: wrote {out} after {wall:.0f} s", flush=True)
 
     misses = [f"{r['session']} {m['quantity']} at {m['why']} ({100 * m['share']:.0f} % of the bound)"
@@ -130,10 +350,11 @@ def tables(arguments):
 
 
 def stress_run(arguments):
-    chosen = corner_set(arguments.set)
+    settings, path = corner_file(arguments)
+    chosen = corner_set(settings, arguments.set, path)
     corners = chosen.get("stress_corners")
     if not corners:
-        raise SystemExit(f"corner set {arguments.set!r} names no stress_corners")
+        raise UserError(f"{path}: set.{arguments.set} names no stress_corners")
     mission = stress.load_mission(arguments.mission)
     harsh = stress.load_mission(arguments.harsh) if arguments.harsh else None
     harsh_cases = {tuple(pair) for pair in chosen.get("harsh_cases", [])}
@@ -143,9 +364,13 @@ def stress_run(arguments):
     if arguments.cells:
         unknown = sorted(set(arguments.cells) - set(specs))
         if unknown:
-            raise SystemExit(f"no cell {', '.join(unknown)} in cells.toml")
+            raise UserError(f"argument --cells: {', '.join(unknown)} not in the package's cells.toml")
         specs = {cell: specs[cell] for cell in arguments.cells}
         command += " --cells " + " ".join(arguments.cells)
+    kit = open_kit()
+    model_lines(kit, settings, path)
+    check_cells(kit, specs, "the package's cells.toml")
+
     result = ageing.run(corners, specs, mission, harsh, harsh_cases, build, arguments.jobs,
                         log=lambda text: print(text, flush=True))
     result["command"] = command
@@ -163,12 +388,14 @@ def stress_run(arguments):
 
 
 def unseen_points(arguments):
-    settings = corner_settings()
-    points = unseen.load_points(arguments.points)
+    settings, _ = corner_file(arguments)
+    try:
+        points = unseen.load_points(arguments.points)
+    except unseen.UnseenError as error:
+        raise UserError(str(error)) from error
     if arguments.set == "ci":
         points = [point for point in points if point.ci]
-    elif arguments.set != "main":
-        raise SystemExit(f"unseen points run for set ci or main, not {arguments.set!r}")
+    open_kit()
     command = f"ucpathage unseen --set {arguments.set}"
     build = Path(arguments.build)
     print(f"unseen: {len(points)} points", flush=True)
@@ -185,8 +412,7 @@ def unseen_points(arguments):
 
     out = build / "reports" / f"solver_accuracy_{arguments.set}.md"
     report.solver_accuracy_report(records, command, out, measured)
-    (build / "unseen").mkdir(parents=True, exist_ok=True)
-    (build / "unseen" / f"{arguments.set}.json").write_text(json.dumps(records, indent=1))
+    write_text(build / "unseen" / f"{arguments.set}.json", json.dumps(records, indent=1))
     print(f"unseen: wrote {out}", flush=True)
 
     misses = [f"{record['label']} {name} ({100 * entry['share']:.0f} % of the bound)"
@@ -196,62 +422,143 @@ def unseen_points(arguments):
         raise SystemExit("solver missed at " + "; ".join(misses))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ucpathage")
-    commands = parser.add_subparsers(dest="command", required=True)
+def list_corners(arguments):
+    settings, path = corner_file(arguments)
+    print(f"{path}: process {settings['process']}, supplies "
+          f"{', '.join(f'{supply:.2f}' for supply in settings['supplies'])} V, temperatures "
+          f"{', '.join(f'{temperature:g}' for temperature in settings['temperatures'])} C")
+    for name, chosen in settings["set"].items():
+        print(f"\nset {name}")
+        print(f"  corners             {' '.join(chosen['corners'])}")
+        if "stress_corners" in chosen:
+            print(f"  stress corners      {' '.join(chosen['stress_corners'])}")
+        if "table_temperatures" in chosen:
+            print(f"  table temperatures  {' '.join(f'{t:g}' for t in chosen['table_temperatures'])} C")
+        print("  cells")
+        for cell in chosen["cells"]:
+            print(f"    {cell}")
 
-    run = commands.add_parser("characterise", help="Liberty for every corner of a set")
-    run.add_argument("--set", default="main", help="corner set of configs/corners.toml")
-    run.add_argument("--jobs", type=int, default=os.cpu_count())
-    run.add_argument("--build", default="build")
-    run.set_defaults(handler=characterise)
 
-    sweep = commands.add_parser("tables", help="device tables of a set's geometries, played back in ngspice")
-    sweep.add_argument("--set", default="main", help="corner set of configs/corners.toml")
-    sweep.add_argument("--jobs", type=int, default=os.cpu_count())
-    sweep.add_argument("--build", default="build")
-    sweep.add_argument("--coarse-step", type=float, default=devices.COARSE_STEP,
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+class Parser(argparse.ArgumentParser):
+    """Refuses an option in one line, without the usage text above it."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: error: {message}\n")
+
+
+class Formatter(argparse.ArgumentDefaultsHelpFormatter):
+    """Each option's default, or that it is required."""
+
+    def _get_help_string(self, action):
+        text = action.help or ""
+        if action.required and action.option_strings:
+            return text + " (required)"
+        if action.default is None or "(default" in text:
+            return text
+        return super()._get_help_string(action)
+
+
+def command_line():
+    parser = Parser(prog="ucpathage", formatter_class=Formatter,
+                    description="Characterisation of the sky130 lpflow cells with ngspice.")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="command")
+    jobs = os.cpu_count() or 1
+
+    def command(name, handler, text):
+        sub = commands.add_parser(name, help=text, description=text, formatter_class=Formatter)
+        sub.set_defaults(handler=handler)
+        return sub
+
+    def corner_options(sub, pick=True):
+        sub.add_argument("--config", default=under_root(project.CORNER_FILE), help="corner file of the sets")
+        if pick:
+            sub.add_argument("--set", required=True, help="corner set of the corner file")
+
+    def run_options(sub):
+        sub.add_argument("--jobs", type=positive_integer, default=jobs,
+                         help="ngspice runs at once (default: %(default)s, the machine's cores)")
+        sub.add_argument("--build", default=under_root("build") or Path("build"), help="folder of the outputs")
+
+    sets = command("corners", list_corners, "list the corner sets with their corners and cells")
+    corner_options(sets, pick=False)
+
+    sweep = command("tables", tables, "device tables of a set's geometries, played back in ngspice")
+    corner_options(sweep)
+    run_options(sweep)
+    sweep.add_argument("--coarse-step", type=positive_number, default=devices.COARSE_STEP,
                        help="grid step in V above 1 V, for trying another step against the playback")
-    sweep.set_defaults(handler=tables)
 
-    accuracy = commands.add_parser("unseen", help="solver against ngspice at the unseen points")
-    accuracy.add_argument("--set", default="main", help="ci runs the fixed subset of 30 points, main the list")
-    accuracy.add_argument("--jobs", type=int, default=os.cpu_count())
-    accuracy.add_argument("--build", default="build")
-    accuracy.add_argument("--points", default="tests/cases/unseen_points.toml")
+    accuracy = command("unseen", unseen_points, "solver against ngspice at the unseen points")
+    corner_options(accuracy, pick=False)
+    accuracy.add_argument("--set", required=True, choices=("ci", "main"),
+                          help="ci runs the fixed subset of 30 points, main the list")
+    run_options(accuracy)
+    accuracy.add_argument("--points", default=under_root("tests", "cases", "unseen_points.toml"),
+                          help="list of unseen points")
     accuracy.add_argument("--benchmark", action="store_true",
                           help="also run the solver batch against ngspice decks of the same samples")
-    accuracy.set_defaults(handler=unseen_points)
 
-    summary = commands.add_parser("report", help="short Markdown report of a signoff run")
+    run = command("characterise", characterise, "Liberty for the corners of a set")
+    corner_options(run)
+    run_options(run)
+    run.add_argument("--corner", nargs="+", metavar="CORNER",
+                     help="only these corners of the set (default: every corner of the set)")
+    run.add_argument("--cells", nargs="+", metavar="CELL",
+                     help="only these cells of the set and the stage check's drivers (default: every cell of "
+                          "the set)")
+
+    cost = command("cost", cost_run, "short Markdown report of the thread-seconds of a set's corners")
+    corner_options(cost)
+    cost.add_argument("--out", required=True, help="report file")
+    cost.add_argument("--build", default=under_root("build") or Path("build"), help="folder of the outputs")
+
+    ageing_run = command("stress", stress_run, "stress of every NMOS, its second simulation and aged netlists")
+    corner_options(ageing_run)
+    ageing_run.add_argument("--mission", default=under_root("configs", "mission.toml"), help="mission file")
+    ageing_run.add_argument("--harsh", help="a second mission, run at the set's harsh_cases (default: none)")
+    ageing_run.add_argument("--cells", nargs="+", metavar="CELL",
+                            help="only these cells, as the planted fault's check runs (default: every cell of "
+                                 "cells.toml)")
+    run_options(ageing_run)
+
+    summary = command("report", report.signoff_report, "short Markdown report of a signoff run")
     summary.add_argument("config", help="signoff configuration, such as signoff/lpflow_ci.toml")
-    summary.add_argument("--out", required=True)
-    summary.add_argument("--tables", default="build/tables", help="folder of the characterised tables")
-    summary.set_defaults(handler=report.signoff_report)
+    summary.add_argument("--out", required=True, help="report file")
+    summary.add_argument("--build", default=under_root("build") or Path("build"),
+                         help="folder of the outputs, which holds signoff/NAME/report.json")
+    summary.add_argument("--tables", help="folder of the characterised tables (default: tables under --build)")
 
-    ageing_run = commands.add_parser("stress", help="stress of every NMOS, its second simulation and aged netlists")
-    ageing_run.add_argument("--set", default="main", help="corner set of configs/corners.toml")
-    ageing_run.add_argument("--mission", default="configs/mission.toml")
-    ageing_run.add_argument("--harsh", help="a second mission, run at the set's harsh_cases")
-    ageing_run.add_argument("--cells", nargs="+", help="only these cells, as the planted fault's check runs")
-    ageing_run.add_argument("--jobs", type=int, default=os.cpu_count())
-    ageing_run.add_argument("--build", default="build")
-    ageing_run.set_defaults(handler=stress_run)
-
-    low = commands.add_parser("low-supplies", help="short Markdown report of the corners below 1.80 V")
+    low = command("low-supplies", report.low_supplies_report, "short Markdown report of the corners below 1.80 V")
     low.add_argument("config", help="signoff configuration that judged them, such as signoff/lpflow.toml")
-    low.add_argument("--out", required=True)
-    low.add_argument("--build", default="build")
-    low.set_defaults(handler=report.low_supplies_report)
+    low.add_argument("--out", required=True, help="report file")
+    low.add_argument("--build", default=under_root("build") or Path("build"),
+                     help="folder of the outputs, which holds signoff/NAME/report.json")
+    return parser
 
-    cost = commands.add_parser("cost", help="short Markdown report of the thread-seconds of a set's corners")
-    cost.add_argument("--set", default="main", help="corner set of configs/corners.toml")
-    cost.add_argument("--out", required=True)
-    cost.add_argument("--build", default="build")
-    cost.set_defaults(handler=cost_run)
 
-    arguments = parser.parse_args(argv)
-    arguments.handler(arguments)
+def from_user(error):
+    """Whether error, or one it was raised from, is an input that the run refuses."""
+    while error is not None:
+        if isinstance(error, UserError):
+            return True
+        error = error.__cause__
+    return False
+
+
+def main(argv=None):
+    arguments = command_line().parse_args(argv)
+    try:
+        arguments.handler(arguments)
+    except Exception as error:
+        if not from_user(error):
+            raise
+        message = " ".join(str(error).splitlines())
+        print(f"ucpathage {arguments.command}: error: {message}", file=sys.stderr)
+        raise SystemExit(2) from None
 
 
 if __name__ == "__main__":

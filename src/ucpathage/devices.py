@@ -17,6 +17,7 @@ import numpy as np
 
 from . import ngspice
 from .interpolate import Axis, GridError, Stack, Table, from_asinh, to_asinh
+from .project import UserError
 
 
 # A cell's output kicks past its rails through its gate-drain charge when its load is small,
@@ -55,6 +56,10 @@ CHARGES = ("qg", "qd", "qs", "qb")
 
 
 class DeviceError(RuntimeError):
+    pass
+
+
+class CacheError(DeviceError, UserError):
     pass
 
 
@@ -519,6 +524,9 @@ def save(path, grid, arrays, curves, meta):
     os.replace(temporary, path)
 
 
+REBUILD = "delete it and run `ucpathage tables --set SET` again"
+
+
 def load(path):
     """A DeviceTable from a cache entry. An entry that does not load is an error, never a rebuild."""
     path = Path(path)
@@ -526,12 +534,12 @@ def load(path):
         with np.load(path, allow_pickle=False) as stored:
             content = {name: stored[name] for name in stored.files}
     except Exception as error:
-        raise DeviceError(f"cache entry {path} does not load: {error}") from error
+        raise CacheError(f"cache entry {path} does not load ({error}); {REBUILD}") from error
     wanted = ["vds", "vgs", "vbs", "overlap_v", "overlap_q", "junction_v", "junction_q", "diode_v", "diode_i",
               "meta", *SWEPT]
     missing = [name for name in wanted if name not in content]
     if missing:
-        raise DeviceError(f"cache entry {path} has no {', '.join(missing)}")
+        raise CacheError(f"cache entry {path} has no {', '.join(missing)}; {REBUILD}")
     try:
         meta = json.loads(str(content["meta"]))
         geometry = Geometry(meta["model"], float(meta["width_um"]), float(meta["length_um"]))
@@ -542,7 +550,7 @@ def load(path):
                            (content["vbs"], content["vgs"], content["vds"]),
                            {name: content[name] for name in SWEPT}, curves, meta)
     except (KeyError, ValueError, TypeError, GridError) as error:
-        raise DeviceError(f"cache entry {path} is garbled: {error}") from error
+        raise CacheError(f"cache entry {path} is garbled ({error}); {REBUILD}") from error
 
 
 # ---------------------------------------------------------------------------
@@ -892,8 +900,8 @@ def load_set(geometries, temperature, models, cache, grid, process="tt"):
         session = Session(geometry, float(temperature), grid, tuple(models), process)
         path = entry_path(cache, session.deck)
         if not path.exists():
-            raise DeviceError(f"no table of {geometry.label} at {temperature:g} C in {cache}; "
-                              f"run ucpathage tables for a set with this temperature")
+            raise CacheError(f"no table of {geometry.label} at {temperature:g} C in {cache}; "
+                             f"run `ucpathage tables --set SET` for a set SET with this temperature")
         table = load(path)
 
         # before the next table loads

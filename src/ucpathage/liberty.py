@@ -2,10 +2,9 @@
 # liberty.py    Liberty writer for one corner
 # ---------------------------------------------------------------------------
 
-from pathlib import Path
-
 from .characterise import QUANTITIES, Corner, pin_capacitance
 from .kit import GROUND_PINS, SUPPLY_PINS
+from .project import write_text
 
 TABLE_GROUPS = {
     "delay_rise": "cell_rise",
@@ -178,7 +177,4 @@ class Writer:
 
 def write(path, corner, cells, specs, tables, header, kit, command):
     text = Writer(header, kit, command).library(corner, cells, specs, tables)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+    return write_text(path, text)

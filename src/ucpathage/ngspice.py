@@ -185,7 +185,9 @@ def measured_values(text, names, log_path="log"):
 
 def pool_of(jobs, folder):
     """A process pool whose workers each run in their own folder under folder."""
-    return ProcessPoolExecutor(max_workers=max(1, jobs), initializer=start_worker, initargs=(str(folder),))
+    if not (isinstance(jobs, int) and jobs >= 1):
+        raise NgspiceError(f"a pool needs one worker or more, not {jobs!r}")
+    return ProcessPoolExecutor(max_workers=jobs, initializer=start_worker, initargs=(str(folder),))
 
 
 class PoolError(RuntimeError):

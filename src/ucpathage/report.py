@@ -6,8 +6,9 @@ import json
 import subprocess
 from pathlib import Path
 
-from . import stage
+from . import project, stage
 from .characterise import ARCS_BOUND_FLOOR, ARCS_BOUND_SHARE, REFINE_FLOOR, REFINE_LIMIT, share_of_bound
+from .project import UserError, write_text
 
 PS = 1e-12
 ARCS_BOUND = f"{100 * ARCS_BOUND_SHARE:g} % or {ARCS_BOUND_FLOOR / PS:g} ps"
@@ -18,16 +19,86 @@ class ReportError(RuntimeError):
     pass
 
 
+class ResultError(ReportError, UserError):
+    pass
+
+
 def commit():
+    # the project's commit, from whichever folder the command runs
+    folder = project.root()
     try:
         head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True,
-                              check=True).stdout.strip()
+                              check=True, cwd=folder).stdout.strip()
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True).stdout.strip()
+                               text=True, check=True, cwd=folder).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise ReportError(f"cannot read the commit: {error}") from error
     return head + (" with uncommitted changes" if dirty else "")
 
+
+# ---------------------------------------------------------------------------
+# Result files
+# ---------------------------------------------------------------------------
+
+SIGNOFF_SECTIONS = ("name", "verdict", "figures", "checks")
+TABLE_KEYS       = ("slews", "loads", "passes", "worst_midpoint_miss", "within_bound", "centres",
+                    "worst_centre_miss")
+COST_KEYS        = ("corner", "command", "commit", "slew_scale", "fanouts", "thread_seconds", "by_deck",
+                    "wall_seconds", "jobs")
+
+
+def read_result(path, source):
+    """A JSON result file, or an error that names it and the command that writes it."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultError(f"{path} does not exist; run `{source}` first, which writes it")
+    try:
+        return json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ResultError(f"{path} is not readable JSON ({error}); run `{source}` again") from error
+
+
+def require(content, keys, path, within=None):
+    """content itself, once it is a table that holds every key."""
+    place = f"{within} of {path}" if within else str(path)
+    if not isinstance(content, dict):
+        raise ResultError(f"{place} is not a table")
+    missing = [key for key in keys if key not in content]
+    if missing:
+        raise ResultError(f"{place} has no {', '.join(repr(key) for key in missing)}")
+    return content
+
+
+def signoff_result(config, build):
+    """report.json of `signoff run config`, with the sections that the reports read."""
+    config = Path(config)
+    if not config.is_file():
+        raise ResultError(f"signoff configuration {config} does not exist")
+    path = Path(build) / "signoff" / config.stem / "report.json"
+    result = require(read_result(path, f"signoff run {config}"), SIGNOFF_SECTIONS, path)
+    require(result["figures"], (), path, "'figures'")
+    require(result["checks"], ("arcs",), path, "'checks'")
+    require(result["checks"]["arcs"], ("items",), path, "'checks.arcs'")
+    if not isinstance(result["checks"]["arcs"]["items"], list):
+        raise ResultError(f"'checks.arcs.items' of {path} is not a list")
+    return result
+
+
+def table_result(path):
+    """One corner's tables, each arc with the figures that the reports read."""
+    tables = require(read_result(path, "ucpathage characterise"), (), path)
+    for key, entry in tables.items():
+        require(entry, TABLE_KEYS, path, repr(key))
+    return tables
+
+
+def cost_result(path, source="ucpathage characterise"):
+    return require(read_result(path, source), COST_KEYS, path)
+
+
+# ---------------------------------------------------------------------------
+# Sign-off
+# ---------------------------------------------------------------------------
 
 def arc_error(item):
     """Error of a table delay or slew against the worst of signoff's ngspice values.
@@ -61,18 +132,11 @@ def worst_arc(report, by="share"):
 
 def signoff_report(arguments):
     config = Path(arguments.config)
-    path = Path("build/signoff") / config.stem / "report.json"
-    try:
-        report = json.loads(path.read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise ReportError(f"cannot read {path}: {error}") from error
-    tables = {}
-    for table_path in sorted(Path(arguments.tables).glob("*.json")):
-        tables[table_path.stem] = json.loads(table_path.read_text())
+    report = signoff_result(config, arguments.build)
+    folder = Path(arguments.tables) if arguments.tables else Path(arguments.build) / "tables"
+    tables = {path.stem: table_result(path) for path in sorted(folder.glob("*.json"))}
     text = render(report, config, commit(), tables)
-    out = Path(arguments.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    out = write_text(arguments.out, text)
     print(f"wrote {out}")
 
 
@@ -159,10 +223,7 @@ def render(report, config, revision, tables=None):
 def capacitance_report(checked, command, out, revision=None):
     """Written capacitances and the worst stage of each pin, for every corner of a run."""
     text = render_capacitance(checked, command, revision or commit())
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    print(f"wrote {out}")
+    print(f"wrote {write_text(out, text)}")
 
 
 def render_capacitance(checked, command, revision):
@@ -233,9 +294,7 @@ def engineering(value, unit, reference=None):
 
 def device_tables_report(results, grid, command, wall, jobs, out, revision=None):
     text = render_device_tables(results, grid, command, wall, jobs, revision or commit())
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    write_text(out, text)
 
 
 def render_device_tables(results, grid, command, wall, jobs, revision):
@@ -311,9 +370,7 @@ QUANTITY_TITLES = {"delay_rise": "rise delay", "delay_fall": "fall delay", "slew
 
 def solver_accuracy_report(records, command, out, benchmark=None, revision=None):
     text = render_solver_accuracy(records, command, revision or commit(), benchmark)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    write_text(out, text)
 
 
 def render_solver_accuracy(records, command, revision, benchmark=None):
@@ -399,21 +456,18 @@ def render_benchmark(benchmark):
 def low_supplies_report(arguments):
     config = Path(arguments.config)
     build = Path(arguments.build)
-    path = build / "signoff" / config.stem / "report.json"
-    try:
-        report = json.loads(path.read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise ReportError(f"cannot read {path}: {error}") from error
+    report = signoff_result(config, build)
     costs = {}
     for cost_path in sorted((build / "cost").glob("*.json")):
-        cost = json.loads(cost_path.read_text())
+        cost = cost_result(cost_path)
         if cost["slew_scale"] is not None:
             costs[cost["corner"]] = cost
-    tables = {corner: json.loads((build / "tables" / f"{corner}.json").read_text()) for corner in costs}
+    if not costs:
+        raise ResultError(f"{build / 'cost'} holds no cost file of a corner below 1.80 V; "
+                          "run `ucpathage characterise` at such a corner first")
+    tables = {corner: table_result(build / "tables" / f"{corner}.json") for corner in costs}
     text = render_low_supplies(costs, tables, report, config, commit())
-    out = Path(arguments.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    out = write_text(arguments.out, text)
     print(f"wrote {out}")
 
 
@@ -505,20 +559,11 @@ LARGEST_DECKS = 3
 DECK_KINDS = ("fanout-of-four", "probe", "row", "stage")
 
 
-def cost_report(corners, build, command, out):
-    """The cost report of the given corners from their build/cost files."""
-    costs = {}
-    for corner in corners:
-        path = Path(build) / "cost" / f"{corner}.json"
-        try:
-            costs[corner] = json.loads(path.read_text())
-        except (OSError, json.JSONDecodeError) as error:
-            raise ReportError(f"cannot read {path}: {error}; ucpathage characterise writes it") from error
+def cost_report(corners, build, command, out, source="ucpathage characterise"):
+    """The cost report of the given corners from their build/cost files, which source writes."""
+    costs = {corner: cost_result(Path(build) / "cost" / f"{corner}.json", source) for corner in corners}
     text = render_cost(costs, command, commit())
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out
+    return write_text(out, text)
 
 
 def deck_seconds(cost, kind):
@@ -594,9 +639,7 @@ def corner_order(name):
 
 def stress_report(result, out):
     text = render_stress(result)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    write_text(out, text)
 
 
 def render_stress(result):

@@ -5,10 +5,10 @@
 import json
 import time
 from dataclasses import dataclass
-from pathlib import Path
 
 from . import characterise, measure, ngspice
 from .characterise import Arc, CharacteriseError, Corner, combinational_arcs, pin_capacitance
+from .project import write_text
 
 # The drivers are a weak clock buffer and an isolation buffer's negative SLEEP arc, so that each
 # pin edge is driven both by a rising and by a falling driver input.
@@ -272,6 +272,4 @@ def missed_cells(rows):
 
 
 def write(path, result):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(result, indent=1))
+    write_text(path, json.dumps(result, indent=1))

@@ -11,9 +11,14 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
+from .project import UserError
 
 
 class StressError(RuntimeError):
+    pass
+
+
+class MissionError(StressError, UserError):
     pass
 
 
@@ -72,28 +77,28 @@ def load_mission(path):
     try:
         entries = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
-        raise StressError(f"mission {path}: not TOML: {error}") from error
+        raise MissionError(f"mission {path}: not TOML: {error}") from error
     except (OSError, UnicodeDecodeError) as error:
-        raise StressError(f"mission {path}: cannot read: {error}") from error
+        raise MissionError(f"mission {path}: cannot read: {error}") from error
 
     unknown = [key for key in entries if key not in MISSION_KEYS]
     if unknown:
-        raise StressError(f"mission {path}: unknown key {', '.join(unknown)}")
+        raise MissionError(f"mission {path}: unknown key {', '.join(unknown)}")
     missing = [key for key in MISSION_KEYS if key not in entries]
     if missing:
-        raise StressError(f"mission {path}: missing key {', '.join(missing)}")
+        raise MissionError(f"mission {path}: missing key {', '.join(missing)}")
 
     stress_load = entries["stress_load"]
     if stress_load not in STRESS_LOADS:
-        raise StressError(f"mission {path}: stress_load is {stress_load!r}, only {', '.join(STRESS_LOADS)} is built")
+        raise MissionError(f"mission {path}: stress_load is {stress_load!r}, only {', '.join(STRESS_LOADS)} is built")
 
     samples = _integer(entries, "samples", path)
     if not SAMPLES[0] <= samples <= SAMPLES[1]:
-        raise StressError(f"mission {path}: samples is {samples}, outside {SAMPLES[0]} to {SAMPLES[1]}")
+        raise MissionError(f"mission {path}: samples is {samples}, outside {SAMPLES[0]} to {SAMPLES[1]}")
 
     seed = _integer(entries, "seed", path)
     if seed < 0:
-        raise StressError(f"mission {path}: seed is {seed}, negative")
+        raise MissionError(f"mission {path}: seed is {seed}, negative")
 
     return Mission(years=_positive(entries, "years", path),
                    toggle_rate=_positive(entries, "toggle_rate", path),
@@ -104,16 +109,16 @@ def load_mission(path):
 def _positive(entries, key, path):
     value = entries[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise StressError(f"mission {path}: {key} is {value!r}, not a number")
+        raise MissionError(f"mission {path}: {key} is {value!r}, not a number")
     if not (math.isfinite(value) and value > 0):
-        raise StressError(f"mission {path}: {key} is {value!r}, not a positive finite number")
+        raise MissionError(f"mission {path}: {key} is {value!r}, not a positive finite number")
     return float(value)
 
 
 def _integer(entries, key, path):
     value = entries[key]
     if isinstance(value, bool) or not isinstance(value, int):
-        raise StressError(f"mission {path}: {key} is {value!r}, not an integer")
+        raise MissionError(f"mission {path}: {key} is {value!r}, not an integer")
     return value
 
 

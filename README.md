@@ -2,20 +2,58 @@
 
 ucpathage characterises the sky130_fd_sc_hd lpflow cells of an always-on sensor block at near- and subthreshold supplies, fresh and after a mission of hot-carrier stress, and tells how far static timing of the block's paths still holds. Every number in its Liberty files comes from its own ngspice runs on the kit's cell netlists and device models.
 
-## 1 Set-up
+## 1 Quick start
+
+The smallest useful run characterises one cell at one corner and writes its Liberty file. `PDK_ROOT` names the folder that holds the kit's `sky130A`, which is `/opt/pdk` on the project's machine image.
+
+```
+export PDK_ROOT=/opt/pdk
+make venv
+.venv/bin/ucpathage corners
+.venv/bin/ucpathage characterise --set ci --corner tt_025C_1v80 --cells sky130_fd_sc_hd__lpflow_clkbufkapwr_2 --build build/quick
+```
+
+`ucpathage corners` lists the sets of `configs/corners.toml` with their corners and cells. The stage check drives every input pin from lpflow_clkbufkapwr_2 and lpflow_isobufsrc_4, so the run characterises lpflow_isobufsrc_4 as well and writes both cells to `build/quick/lib/tt_025C_1v80.lib`.
+
+## 2 Set-up
 
 The two commands below are all a new machine needs. Each makes the virtual environment `.venv` on first use.
 
 | command | what it does |
 |---|---|
-| `make main` | the main job on the default mission (`configs/mission.toml`): the device tables, the solver's whole list of unseen points and its benchmark, every built corner of `configs/corners.toml` set `main`, the stress of every NMOS at the 1.80 V corners with its aged netlists, then `signoff run signoff/lpflow.toml` and its two reports |
-| `make test` | the test command: the device tables, pytest, the solver's 30 CI points, the CI sample afresh (set `ci`), the stress and its second simulation at the CI set's two 1.80 V corners, `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
+| `make main` | the main job on the default mission (`configs/mission.toml`): the device tables, the solver's whole list of unseen points and its benchmark, every built corner of `configs/corners.toml` set `main` with the cost of each, the stress of every NMOS at the 1.80 V corners with its aged netlists, then `signoff run signoff/lpflow.toml` and its two reports |
+| `make test` | the test command: the device tables, pytest, the solver's 30 CI points, the CI sample afresh (set `ci`) with its cost, the stress and its second simulation at the CI set's two 1.80 V corners, `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
 
 The device tables end with their playback in ngspice, and a point that misses fails both commands, as does an unseen point where the solver misses ngspice. Characterisation ends with the stage check of every input capacitance, and a pin that misses it fails both commands after the rest of the corner is written. CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
 
-## 2 Tools
+## 3 Command line
 
-The tools below must be on the machine. The Python packages come from PyPI through `pyproject.toml`.
+The `ucpathage` command has the subcommands below. Each lists its options with their defaults under `--help`, and each that runs ngspice takes `--jobs`, which defaults to the machine's cores.
+
+| subcommand | what it does |
+|---|---|
+| `corners` | lists the corner sets with their corners and cells |
+| `tables --set SET` | the device tables of every geometry at the set's table temperatures, played back in ngspice |
+| `unseen --set ci` or `--set main` | the solver against ngspice at the unseen points, with `--benchmark` the benchmark too |
+| `characterise --set SET` | the tables, stage check, Liberty and cost of every corner of the set |
+| `cost --set SET --out FILE` | the cost report of the set's corners |
+| `stress --set SET` | the stress of every NMOS at the set's stress corners, its second simulation and the aged netlists |
+| `report CONFIG --out FILE` | the sign-off report of `signoff run CONFIG` |
+| `low-supplies CONFIG --out FILE` | the low-supply report of the corners below 1.80 V that `signoff run CONFIG` judged |
+
+`characterise` runs part of a set with `--corner` and `--cells`, each followed by one or more names of the set. A run of part of a set writes the same files as a run of the whole, holding only that part, so `--build` keeps it apart.
+
+The project root is the folder two levels above the package, `src/ucpathage`, when it holds `configs/corners.toml`. The defaults of the corner file (`--config`), the mission, the unseen points and the build folder lie under that root, so a command reads and writes the same files from any working folder. A path given on the command line is read from the working folder. An installed package lies in no such root and needs `--config`.
+
+Every key of the corner file and of a mission file must be one that ucpathage reads. Each corner of a set must be of the file's `process`, at one of its `supplies` and `temperatures`, and the device tables use that process's model section.
+
+An input that a command refuses ends it with one line on standard error and exit status 2. The line names the option or the file and what is wrong with it. Such inputs are an option out of range, the corner file, a mission, a cell, the kit folder, a missing or garbled device-table cache entry and a result that a report reads but an earlier command has not written. A check that misses, such as the playback or the stage check, ends a command with exit status 1, and a traceback means a fault in the program.
+
+A command writes its Liberty files, reports and JSON results under a temporary name and moves each into place once it is whole, so a command that stops leaves the earlier file as it was. The netlists under `build/netlists/` and `build/run/`, and `build/stress/{set}.json`, are written in place.
+
+## 4 Tools
+
+The tools below must be on the machine. ngspice, OpenSTA, Yosys and `signoff` are tools of the machine image on `PATH`, which no registry serves, and `.ci/run` stops when one of them is missing. The Python packages come from PyPI through `pyproject.toml`.
 
 | tool | use |
 |---|---|
@@ -23,15 +61,15 @@ The tools below must be on the machine. The Python packages come from PyPI throu
 | sky130A under `$PDK_ROOT` | cell netlists, device models, Liberty header conventions and index grids |
 | `signoff` | the project's sign-off of the written Liberty |
 | OpenSTA (`sta`) and Yosys | read by `signoff`, and later by the path stage |
-| Python 3.11 with numpy, scipy, liberty-parser, matplotlib, numba, pytest | the package and its tests |
+| Python 3.11 with numpy, liberty-parser, numba, pytest | the package and its tests |
 
 The solver's table lookups are compiled with numba. In plain numpy the solver missed the aim of ten times the speed of ngspice per sample (solver document, section 7).
 
 Only the last line `SIGNOFF PASS` of a `signoff run` is signed off. A run that ends in `SIGNOFF OPEN` has items that stand in `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
 
-## 3 Outputs
+## 5 Outputs
 
-The commands write the files below. Nothing under `build/` is committed.
+The commands write the files below, with `build/` under the project root unless `--build` names another folder. Nothing under `build/` is committed. A `tables` run with another `--coarse-step` adds `_coarse{step}` to the names of its playback file and report. `report`, `low-supplies` and `cost` write where `--out` says, and the rows give the names that `make` uses.
 
 | file | contents |
 |---|---|
@@ -41,12 +79,16 @@ The commands write the files below. Nothing under `build/` is committed.
 | `build/unseen/{set}.json` | every unseen point with ngspice's and the solver's delays and slews |
 | `build/reports/solver_accuracy_{set}.md` | the worst figure of each unseen point, and the benchmark in the main job |
 | `build/netlists/{corner}/{cell}.spice` | the netlist that signoff simulates, the kit's subcircuit as it is at fresh corners |
+| `build/run/{corner}/cells/{cell}.spice` | the netlist of the characteriser's decks, with parallel transistors merged |
 | `build/tables/{corner}.json` | every simulated point with its index grids |
 | `build/stage/{corner}.json` | every stage of the input-capacitance stage check |
 | `build/lib/{corner}.lib` | the Liberty of the corner, without a cell whose pin missed the stage check |
 | `build/reports/capacitance_{set}.md` | written capacitances and the worst stage of each pin |
 | `build/cost/{corner}.json` | the fanout-of-four delays, the slew scale and the thread-seconds of a corner by kind of deck |
-| `build/reports/low_supplies_{set}.md` | slew scale, grids, worst arc against signoff and cost of each corner below 1.80 V |
+| `build/reports/cost_{set}.md` | the thread-seconds of every corner of a set against the corner budget |
+| `build/signoff/{name}/report.json` | verdict, figures and checks of `signoff run signoff/{name}.toml`, which `report` and `low-supplies` read |
+| `build/reports/signoff_main.md`, `build/reports/signoff_ci.md` | the sign-off report of the main job and of the CI sample |
+| `build/reports/low_supplies_{set}.md` | slew scale, grids and worst arc against signoff of each corner below 1.80 V, in the main job and in the CI sample |
 | `build/stress/{set}.json` | both integrals of every NMOS, transition and static state, the calibration and the shifts |
 | `build/netlists/{corner}_aged/{cell}.spice` | the aged netlist, the kit subcircuit with a series gate source on each NMOS |
 | `build/reports/stress_{set}.md` | assumptions, kit data, calibration, second simulation and shifts |
@@ -57,16 +99,17 @@ The commands write the files below. Nothing under `build/` is committed.
 | `reports/device_tables.md` | the device-table report of the main job with the run that made it |
 | `reports/solver_accuracy.md` | the solver-accuracy report of the main job with the run that made it |
 | `reports/low_supplies.md` | the low-supply report of the main job with the run that made it |
+| `reports/cost.md` | the cost report of the main job with the run that made it |
 | `reports/stress.md` | the stress report of the main job with the run that made it |
 
-## 4 Layout
+## 6 Layout
 
 The source follows the stages of the design.
 
 | path | contents |
 |---|---|
-| `src/ucpathage/kit.py` | kit netlists, model sections and Liberty conventions |
-| `src/ucpathage/ngspice.py` | one deck in its own run folder, with log checks |
+| `src/ucpathage/kit.py` | kit netlists, parallel groups of transistors, model sections and Liberty conventions |
+| `src/ucpathage/ngspice.py` | deck templates and run blocks, merged cell netlists, worker run folders and runs with log checks |
 | `src/ucpathage/devices.py` | device sweeps, their cache, the terminal charges and the playback |
 | `src/ucpathage/interpolate.py` | cubic Hermite tables with gradients |
 | `src/ucpathage/solver.py` | the nodal trapezoidal Newton solver on the device tables |
@@ -78,6 +121,9 @@ The source follows the stages of the design.
 | `src/ucpathage/ageing.py` | stress decks, the second simulation and aged netlists |
 | `src/ucpathage/stage.py` | stage check of the written input capacitance |
 | `src/ucpathage/liberty.py` | the Liberty writer |
+| `src/ucpathage/report.py` | the short Markdown reports, and the checks of the result files they read |
+| `src/ucpathage/cli.py` | the `ucpathage` command, its subcommands and options, and the checks of the corner file |
+| `src/ucpathage/project.py` | the project root, the error of a refused input, and outputs written whole |
 | `src/ucpathage/cells.toml` | logic, pins, arcs and stress vectors of the six cells |
 | `src/ucpathage/playback.toml` | bias points of the device-table playback |
 | `src/ucpathage/decks/device_sweep.sp` | deck template of one device session and of its playback |
@@ -90,6 +136,7 @@ The source follows the stages of the design.
 | `tests/cases/harsh_mission.toml` | the harsh mission of the planted faults |
 | `tests/faults/` | planted faults, each a patch that a `[[fault]]` entry applies to a copy of the project |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
+| `doc/characterisation.md` | row decks, holds, measurement, index refinement, capacitance, stage check and the supplies below 1.80 V |
 | `doc/device_tables.md` | the device tables, their grid, interpolation and playback |
 | `doc/solver.md` | the solver, its unseen points and its benchmark |
 | `doc/stress.md` | the stress integral, its second simulation and the aged netlists |
