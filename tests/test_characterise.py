@@ -425,22 +425,24 @@ def test_deck_of_rows_that_differ_fails(kit, specs, thresholds, other):
 
 def test_rows_packed_by_arc_and_side_in_slew_order(specs, thresholds):
     a_arc, sleep_arc = arc_of(specs, ISOBUFSRC_4, "A"), arc_of(specs, ISOBUFSRC_4, "SLEEP")
-    rows = [make_row(sleep_arc, thresholds, slew=0.3, loads=[0.01] * 9),
-            make_row(a_arc, thresholds, slew=0.9, loads=[0.01] * 7),
-            make_row(a_arc, thresholds, slew=0.1, loads=[0.01] * 9),
-            make_row(sleep_arc, thresholds, slew=0.1, loads=[0.01] * 7),
-            make_row(a_arc, thresholds, slew=0.3, loads=[0.01] * 17)]
+    half, whole = characterise.LOADS_PER_DECK // 2, characterise.LOADS_PER_DECK
+    rows = [make_row(sleep_arc, thresholds, slew=0.3, loads=[0.01] * (half + 1)),
+            make_row(a_arc, thresholds, slew=0.9, loads=[0.01] * (half - 1)),
+            make_row(a_arc, thresholds, slew=0.1, loads=[0.01] * (half + 1)),
+            make_row(sleep_arc, thresholds, slew=0.1, loads=[0.01] * (half - 1)),
+            make_row(a_arc, thresholds, slew=0.3, loads=[0.01] * (whole + 1))]
 
     decks = characterise.packed(rows)
 
-    # 9 and 7 loads fill one deck of 16, and a row of 17 stands alone
+    # rows one over and one under half a deck fill one, and a row of more than a deck stands alone
     assert [[(row.arc.related, row.slew) for row in deck] for deck in decks] == [
         [("A", 0.1)], [("A", 0.3)], [("A", 0.9)], [("SLEEP", 0.1), ("SLEEP", 0.3)]]
 
 
-@pytest.mark.parametrize("loads, decks", [(8, 1), (9, 2)])
-def test_pack_just_past_its_loads_splits(specs, thresholds, loads, decks):
+@pytest.mark.parametrize("over, decks", [(0, 1), (1, 2)])
+def test_pack_just_past_its_loads_splits(specs, thresholds, over, decks):
     arc = arc_of(specs, ISOBUFSRC_4, "A")
+    loads = characterise.LOADS_PER_DECK // 2 + over
     rows = [make_row(arc, thresholds, slew=slew, loads=[0.01] * loads) for slew in (0.1, 0.3)]
     assert len(characterise.packed(rows)) == decks
 

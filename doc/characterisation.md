@@ -2,7 +2,7 @@
 
 ## 1 Decks
 
-A row of an arc's table is one input slew and a list of loads. One deck holds rows of one arc and side state, in slew order, up to 16 loads in all, and a row of more loads is a deck of its own. It is written from `src/ucpathage/decks/arc.sp` and loads the models of the kit's tt section as one `.include` a file. Rows share a deck because loading the models costs about as much as three transients. In a development run of one merged lpflow_isobufsrc_16 row deck at tt_025C_1v80, taken from the main job at commit 0ab4e33 and not kept, the deck alone took 0.5 s and its 30 transients 3.9 s. Every supply pin of the cell (VPWR, KAPWR, VPB) has its own source at the corner's supply, and VGND and VNB sit at 0 V. The side inputs sit at the levels that `src/ucpathage/cells.toml` gives for the arc.
+A row of an arc's table is one input slew and a list of loads. One deck holds rows of one arc and side state, in slew order, up to 32 loads in all, and a row of more loads is a deck of its own. It is written from `src/ucpathage/decks/arc.sp` and loads the models of the kit's tt section as one `.include` a file. Rows share a deck because loading the models costs about as much as three transients. In a development run of one merged lpflow_isobufsrc_16 row deck at tt_025C_1v80, taken from the main job at commit 0ab4e33 and not kept, the deck alone took 0.5 s and its 30 transients 3.9 s. Every supply pin of the cell (VPWR, KAPWR, VPB) has its own source at the corner's supply, and VGND and VNB sit at 0 V. The side inputs sit at the levels that `src/ucpathage/cells.toml` gives for the arc.
 
 The input is a straight ramp whose 20 to 80 % time is the index slew, so its full swing takes the slew divided by 0.6. Each load takes two transients in the deck's control block, one for the rising and one for the falling input. Before each, `alterparam` sets the ramp, its start, the load and the input's two levels, and `reset` applies them. Each starts from the operating point at its input's first level and runs to the end of its own hold. The largest time step is the window of that transient divided by 1,000.
 
@@ -87,7 +87,7 @@ The fanout-of-four delay comes from a chain of four lpflow_clkinvkapwr_8 in `src
 
 Every rising node of the chain is pulled up through high-threshold PMOS, which at 0.60 V and -40 C conduct in deep subthreshold. The edges there last microseconds, and the scale of the slew index spans four orders of magnitude over the corner list, as the table below shows.
 
-The table below gives the fanout-of-four delay, its ratio to the 87.61 ps of tt_025C_1v80 and the slew scale of each corner. They come from `make main` at commit bc1ccbe, whose step `ucpathage characterise --set main` measured them, and `reports/low_supplies.md` gives each edge.
+The table below gives the fanout-of-four delay, its ratio to the 87.61 ps of tt_025C_1v80 and the slew scale of each corner. They come from `make main` at commit bc1ccbe, whose step `ucpathage characterise --set main` measured them. The same step at commit 0ab4e33, with the chain's parallel transistors merged, gave the same figures to the digits shown, and `reports/low_supplies.md` gives each edge from that run.
 
 | corner | fanout-of-four delay (ns) | ratio | slew scale |
 |---|---|---|---|
