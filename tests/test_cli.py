@@ -339,6 +339,15 @@ def test_cost_before_characterise_names_the_characteriser(folder, capsys):
                                 if path != Path("build/cost/tt_025C_1v80.json")}
 
 
+def test_unseen_points_of_another_process_are_refused(folder, capsys):
+    path = folder / "configs" / "corners.toml"
+    path.write_text(path.read_text().replace('process      = "tt"', 'process      = "ss"').replace('"tt_', '"ss_'))
+    before = snapshot(folder)
+    line = refused(capsys, ["unseen", "--set", "ci", "--points", POINTS])
+    assert line == (f"ucpathage unseen: error: {path}: process is 'ss', and the unseen points are of process tt")
+    assert snapshot(folder) == before
+
+
 def test_made_up_cell_in_a_set_writes_no_netlist(folder, capsys):
     path = edit_corner_file(folder, f'"{INVERTER}",\n]', f'"{INVERTER}",\n    "{MADE_UP_CELL}",\n]')
     before = snapshot(folder)

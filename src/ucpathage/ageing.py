@@ -12,6 +12,7 @@ import numpy as np
 from . import characterise, ngspice, stress
 from .characterise import EDGES, Arc, Corner, Row
 from .kit import Kit, netlist_text
+from .project import write_text
 
 FANOUT         = 4          # stress load, in the toggled pin's own capacitances
 PROBE_LOAD     = 0.0005     # pF, the kit's smallest index load, for the pin's own capacitance
@@ -403,9 +404,7 @@ def item_name(record, device, label):
 
 
 def write(path, content):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(content, indent=1))
+    write_text(path, json.dumps(content, indent=1))
 
 
 # ---------------------------------------------------------------------------

@@ -388,7 +388,10 @@ def stress_run(arguments):
 
 
 def unseen_points(arguments):
-    settings, _ = corner_file(arguments)
+    settings, path = corner_file(arguments)
+    if settings["process"] != unseen.PROCESS:
+        raise UserError(f"{path}: process is {settings['process']!r}, and the unseen points are of process "
+                        f"{unseen.PROCESS}")
     try:
         points = unseen.load_points(arguments.points)
     except unseen.UnseenError as error:

@@ -28,6 +28,10 @@ HOLD_MARGIN = 2.0
 REFERENCE_STEPS = 10_000
 
 
+# the points are of the typical process, whose device tables the solver reads
+PROCESS = "tt"
+
+
 class UnseenError(RuntimeError):
     pass
 
@@ -46,7 +50,7 @@ class Point:
     def corner(self):
         degrees = f"n{-self.temperature:02.0f}" if self.temperature < 0 else f"{self.temperature:03.0f}"
         volts = int(round(self.supply * 100))
-        return Corner.parse(f"tt_{degrees}C_{volts // 100}v{volts % 100:02d}")
+        return Corner.parse(f"{PROCESS}_{degrees}C_{volts // 100}v{volts % 100:02d}")
 
     @property
     def label(self):
@@ -80,7 +84,7 @@ def _device_set(kit, temperature, cache, supplies):
         _device_sets.clear()
         geometries = devices.geometries(kit, sorted(load_cells()))
         grid = devices.Grid.standard(devices.vmax_of(supplies))
-        devices_of = devices.load_set(geometries, temperature, kit.model_lines("tt"), Path(cache), grid)
+        devices_of = devices.load_set(geometries, temperature, kit.model_lines(PROCESS), Path(cache), grid, PROCESS)
         index = {(g.model, g.width_um, g.length_um): n for n, g in enumerate(geometries)}
         _device_sets[temperature] = (devices_of, index)
     return _device_sets[temperature]
@@ -100,7 +104,7 @@ def run_point(point, cache, supplies):
     folder = ngspice.worker_folder()
     netlist = ngspice.cell_netlist(folder / f"{point.cell}.spice", kit.subcircuit(point.cell))
     row = Row(arcs[0], 0, point.slew, [point.load], [(FIRST_HOLD, FIRST_HOLD)], point.corner, netlist,
-              kit.subcircuit(point.cell).ports, kit.model_lines("tt"), header.thresholds(),
+              kit.subcircuit(point.cell).ports, kit.model_lines(PROCESS), header.thresholds(),
               f"unseen_{os.getpid()}", header.time_scale, header.capacitance_scale)
 
     started = time.perf_counter()
@@ -190,7 +194,7 @@ def run_points(points, cache, folder, jobs, supplies, log=print):
 # ---------------------------------------------------------------------------
 
 BENCHMARK_CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
-BENCHMARK_CORNER = "tt_025C_1v80"
+BENCHMARK_CORNER = f"{PROCESS}_025C_1v80"
 BENCHMARK_SAMPLES = 100
 BENCHMARK_SIGMA = 0.02    # V of threshold shift on every transistor
 BENCHMARK_SEED = 20261219
@@ -220,7 +224,7 @@ def benchmark(cache, folder, supplies, samples=BENCHMARK_SAMPLES):
     def row_of(netlist, pair, name):
         path = folder / f"{name}.spice"
         path.write_text(netlist)
-        return Row(arc, 0, slew, [load], [pair], corner, str(path), subcircuit.ports, kit.model_lines("tt"),
+        return Row(arc, 0, slew, [load], [pair], corner, str(path), subcircuit.ports, kit.model_lines(PROCESS),
                    header.thresholds(), name, header.time_scale, header.capacitance_scale)
 
     first = (FIRST_HOLD, FIRST_HOLD)

@@ -49,7 +49,7 @@ Every key of the corner file and of a mission file must be one that ucpathage re
 
 An input that a command refuses ends it with one line on standard error and exit status 2. The line names the option or the file and what is wrong with it. Such inputs are an option out of range, the corner file, a mission, a cell, the kit folder, a missing or garbled device-table cache entry and a result that a report reads but an earlier command has not written. A check that misses, such as the playback or the stage check, ends a command with exit status 1, and a traceback means a fault in the program.
 
-A command writes its Liberty files, reports and JSON results under a temporary name and moves each into place once it is whole, so a command that stops leaves the earlier file as it was. The netlists under `build/netlists/` and `build/run/`, and `build/stress/{set}.json`, are written in place.
+A command writes its Liberty files, reports and JSON results under a temporary name and moves each into place once it is whole, so a command that stops leaves the earlier file as it was. The netlists under `build/netlists/` and `build/run/` are written in place.
 
 ## 4 Tools
 
