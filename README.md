@@ -13,7 +13,7 @@ make venv
 .venv/bin/ucpathage characterise --set ci --corner tt_025C_1v80 --cells sky130_fd_sc_hd__lpflow_clkbufkapwr_2 --build build/quick
 ```
 
-`ucpathage corners` lists the sets of `configs/corners.toml` with their corners and cells. The stage check drives every input pin from lpflow_clkbufkapwr_2 and lpflow_isobufsrc_4, so the run characterises lpflow_isobufsrc_4 as well and writes both cells to `build/quick/lib/tt_025C_1v80.lib`.
+`ucpathage corners` lists the sets of `configs/corners.toml` with their corners and cells. The stage check drives every input pin from lpflow_clkbufkapwr_2 and lpflow_isobufsrc_4, so the run characterises lpflow_isobufsrc_4 as well and writes both cells to `build/quick/lib/tt_025C_1v80.lib`. At commit a152243 on the eight cores of the project's machine, otherwise idle, the run took 60 s of wall time and 241 thread-seconds.
 
 ## 2 Set-up
 

@@ -1,6 +1,6 @@
 # Input capacitance and the stage check
 
-This report was written by `ucpathage characterise --set main` at commit bc1ccbeb2547.
+This report was written by `ucpathage characterise --set main` at commit 0ab4e33fcece.
 
 ## 1 Capacitance
 
@@ -135,18 +135,18 @@ Each pin is driven by 2 driver arcs at 2 input slews each, once into the real pi
 | tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | rise | 316.80 | 304.50 | -12.30 | 78 % | pass |
 | tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 48.38 | 48.12 | -0.26 | 11 % | pass |
 | tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 73.24 | 72.46 | -0.78 | 21 % | pass |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13536774.53 | 13549011.23 | +12236.69 | 2 % | pass |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 14850652.42 | 14868757.44 | +18105.02 | 2 % | pass |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13405156.25 | 13416109.87 | +10953.62 | 2 % | pass |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13405049.12 | 13415560.52 | +10511.40 | 2 % | pass |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 14297306.27 | 14315793.06 | +18486.79 | 3 % | pass |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 5845 | rise | 33717408.36 | 33491454.45 | -225953.91 | 13 % | pass |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13599035.77 | 13612720.43 | +13684.66 | 2 % | pass |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 14290687.21 | 14308769.88 | +18082.67 | 3 % | pass |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 212734.30 | 212888.62 | +154.32 | 1 % | pass |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13536773.87 | 13549010.51 | +12236.64 | 2 % | pass |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 14850652.41 | 14868757.44 | +18105.03 | 2 % | pass |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13405155.80 | 13416109.75 | +10953.95 | 2 % | pass |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13405049.93 | 13415561.30 | +10511.37 | 2 % | pass |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 14297306.27 | 14315792.98 | +18486.70 | 3 % | pass |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 5845 | rise | 33717406.61 | 33491453.84 | -225952.76 | 13 % | pass |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13599036.81 | 13612721.46 | +13684.65 | 2 % | pass |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 14290687.29 | 14308769.97 | +18082.68 | 3 % | pass |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 212734.30 | 212888.61 | +154.32 | 1 % | pass |
 | tt_025C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | rise | 231945.78 | 232630.90 | +685.12 | 6 % | pass |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 210436.30 | 210593.22 | +156.91 | 1 % | pass |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 210443.79 | 210585.41 | +141.62 | 1 % | pass |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 210436.31 | 210593.23 | +156.91 | 1 % | pass |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 210443.78 | 210585.40 | +141.62 | 1 % | pass |
 | tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | rise | 169421.48 | 169653.20 | +231.72 | 3 % | pass |
 | tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 260094.27 | 260686.80 | +592.53 | 5 % | pass |
 | tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 214031.04 | 214209.79 | +178.75 | 2 % | pass |
@@ -159,12 +159,12 @@ Each pin is driven by 2 driver arcs at 2 input slews each, once into the real pi
 | tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 5.845 | fall | 7234.00 | 7268.68 | +34.67 | 10 % | pass |
 | tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 9505.83 | 9513.44 | +7.61 | 2 % | pass |
 | tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 10897.03 | 10917.38 | +20.34 | 4 % | pass |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 386413.39 | 387032.05 | +618.66 | 3 % | pass |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 386413.38 | 387032.04 | +618.66 | 3 % | pass |
 | tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | rise | 388207.27 | 389567.50 | +1360.24 | 7 % | pass |
 | tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 383144.19 | 383780.85 | +636.67 | 3 % | pass |
 | tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 383154.52 | 383769.98 | +615.47 | 3 % | pass |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 406615.55 | 407554.62 | +939.06 | 5 % | pass |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 435780.15 | 437023.44 | +1243.29 | 6 % | pass |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 406615.56 | 407554.62 | +939.06 | 5 % | pass |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 435780.25 | 437023.54 | +1243.29 | 6 % | pass |
 | tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 388118.26 | 388831.11 | +712.85 | 4 % | pass |
 | tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 406399.11 | 407307.09 | +907.98 | 4 % | pass |
 | tt_025C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | fall | 18618.94 | 18639.83 | +20.90 | 2 % | pass |

@@ -1,6 +1,6 @@
 # Sign-off of lpflow_ci
 
-This report was written by `ucpathage report signoff/lpflow_ci.toml` from `signoff run signoff/lpflow_ci.toml` at commit b07276f19b32. Its verdict line was `SIGNOFF OPEN`.
+This report was written by `ucpathage report signoff/lpflow_ci.toml` from `signoff run signoff/lpflow_ci.toml` at commit 0ab4e33fcece. Its verdict line was `SIGNOFF OPEN`.
 
 ## 1 Checks
 
@@ -9,24 +9,24 @@ Each check of the run ended as follows.
 | check | status | items passed |
 |---|---|---|
 | lock | pass | 2 of 2 |
-| logic | pass | 5 of 5 |
-| liberty | open | 19 of 22 |
-| arcs | open | 71 of 72 |
+| logic | pass | 10 of 10 |
+| liberty | open | 38 of 41 |
+| arcs | open | 143 of 144 |
 | reference | pass | 1 of 1 |
 | spec | n/a | 0 of 0 |
-| rebuilt | pass | 1 of 1 |
+| rebuilt | pass | 2 of 2 |
 | goals | n/a | 0 of 0 |
-| faults | n/a | 0 of 0 |
+| faults | pass | 1 of 1 |
 
 ## 2 Figures
 
-The kit median compares every delay and slew of the fresh tables with the kit's own at that corner. The two worst arcs are taken over the 64 delay and slew items that signoff simulated again, one by relative error and one by its share of the bound of 5 % or 2 ps, whichever is larger.
+The kit median compares every delay and slew of the fresh tables with the kit's own at that corner. The two worst arcs are taken over the 128 delay and slew items that signoff simulated again, one by relative error and one by its share of the bound of 5 % or 2 ps, whichever is larger.
 
 | figure | value | bound |
 |---|---|---|
-| kit_median_error_tt_025C_1v80_plain_pct | 17.1 % | 25 % |
-| largest relative arc error | 3.56 % (0.54 ps, 27 % of the bound), sky130_fd_sc_hd__lpflow_isobufsrc_16/tt_025C_1v80/delay/SLEEP-X/fall/between, table 14.60 ps against ngspice 15.14 ps | 5 % or 2 ps |
-| largest arc error against its bound | 2.13 % (2.14 ps, 43 % of the bound), sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_025C_1v80/delay/A-X/rise/between, table 98.72 ps against ngspice 100.86 ps | 5 % or 2 ps |
+| kit_median_error_tt_025C_1v80_plain_pct | 17.4 % | 25 % |
+| largest relative arc error | 2.13 % (40184.25 ps, 43 % of the bound), sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_n40C_0v60/slew/SLEEP-X/fall/between, table 1843605.12 ps against ngspice 1883789.37 ps | 5 % or 2 ps |
+| largest arc error against its bound | 2.13 % (40184.25 ps, 43 % of the bound), sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_n40C_0v60/slew/SLEEP-X/fall/between, table 1843605.12 ps against ngspice 1883789.37 ps | 5 % or 2 ps |
 
 ## 3 Items not passed
 
@@ -35,21 +35,29 @@ The items below did not pass. signoff found each of them in `signoff/pending`.
 | check | item | status |
 |---|---|---|
 | liberty | sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80/present | fail |
+| liberty | sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_n40C_0v60/present | fail |
 | liberty | tt_n40C_1v80_aged/present | fail |
-| liberty | tt_n40C_0v60/present | fail |
 | arcs | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_025C_1v80/capacitance/A | fail |
 
 ## 4 Index grids
 
-Each arc starts from the kit's index grid and gains the midpoint of every interval whose simulated midpoint misses the interpolated table by more than 2.5 % and 1 ps. The last column gives the worst such miss of the last pass as a share of that bound.
+Each arc starts from its starting grid and gains points where a simulated edge midpoint or cell centre misses the interpolated table by more than 2.5 % and 1 ps. The misses are shares of that limit in the last pass, and the centres are those simulated in it.
 
-| corner | arc | slews by loads | passes | worst midpoint miss |
-|---|---|---|---|---|
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 9 by 7 | 2 | 0.91 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 11 by 15 | 4 | 0.99 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.92 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.91 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 7 | 2 | 0.93 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 13 by 14 | 3 | 0.97 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 10 by 7 | 2 | 0.65 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 12 by 11 | 3 | 0.70 |
+| corner | arc | slews by loads | passes | worst midpoint miss | centres | worst centre miss |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 9 by 7 | 2 | 0.91 | 18 | 0.96 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 12 by 16 | 3 | 0.74 | 45 | 0.99 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.92 | 12 | 0.96 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.91 | 12 | 0.94 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 7 | 2 | 0.93 | 14 | 0.93 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 16 by 15 | 4 | 0.83 | 21 | 0.70 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 10 by 7 | 2 | 0.72 | 5 | 0.65 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 13 by 12 | 3 | 0.70 | 40 | 0.81 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 10 by 8 | 3 | 0.97 | 16 | 0.78 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 18 by 15 | 4 | 0.75 | 38 | 0.99 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 12 by 7 | 4 | 0.72 | 11 | 0.65 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 11 by 7 | 4 | 0.89 | 22 | 0.70 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 7 | 2 | 0.66 | 10 | 0.51 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 13 by 11 | 3 | 0.83 | 30 | 0.98 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 7 by 7 | 1 | 0.68 | 2 | 0.69 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 13 by 13 | 3 | 0.68 | 30 | 0.99 |

@@ -1,6 +1,6 @@
 # Hot-carrier stress of the NMOS
 
-This report was written by `ucpathage stress --set main --harsh tests/cases/harsh_mission.toml` at commit 081cc8960d7c.
+This report was written by `ucpathage stress --set main --harsh tests/cases/harsh_mission.toml` at commit 0ab4e33fcece.
 
 ## 1 Assumptions
 
