@@ -169,7 +169,8 @@ GOOD_MISSION = {"years": "10", "toggle_rate": "32768", "input_slew": "2.0", "str
     ({"years": "-1"},        "years is -1, not a positive finite number"),
     ({"toggle_rate": "0"},   "toggle_rate is 0, not a positive finite number"),
     ({"seed": None},         "missing key seed"),
-    ({"supply": "1.8"},      "unknown key supply"),
+    ({"supply": "1.8"},      "unknown key supply; the keys are years, toggle_rate, input_slew, stress_load, "
+                             "samples, seed"),
 ], ids=["negative_years", "zero_toggle_rate", "missing_key", "unknown_key"])
 def test_bad_mission_is_refused_in_one_line(folder, capsys, change, told):
     entries = GOOD_MISSION | change

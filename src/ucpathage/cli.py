@@ -44,7 +44,7 @@ def load_corner_file(path):
     except tomllib.TOMLDecodeError as error:
         raise UserError(f"{path}: not TOML ({error})") from error
 
-    known_keys(settings, FILE_KEYS, FILE_KEYS, path)
+    project.check_keys(settings, FILE_KEYS, FILE_KEYS, path)
     if not isinstance(settings["process"], str):
         raise UserError(f"{path}: process is {settings['process']!r}, not a name")
     numbers(settings, "supplies", path, positive=True)
@@ -58,7 +58,7 @@ def load_corner_file(path):
         where = f"set.{name}"
         if not isinstance(chosen, dict):
             raise UserError(f"{path}: {where} is not a table")
-        known_keys(chosen, SET_KEYS, SET_NEEDS, path, where)
+        project.check_keys(chosen, SET_KEYS, SET_NEEDS, f"{path}: {where}")
         for key in ("corners", "stress_corners"):
             if key in chosen:
                 for corner in names(chosen, key, path, where):
@@ -81,16 +81,6 @@ def load_corner_file(path):
             if cell != ANY_CELL and cell not in specs:
                 raise UserError(f"{path}: {where}.harsh_cases: {cell} not in the package's cells.toml")
     return settings
-
-
-def known_keys(table, known, needed, path, where=None):
-    place = f"{path}: {where}" if where else str(path)
-    unknown = [key for key in table if key not in known]
-    if unknown:
-        raise UserError(f"{place}: unknown key {', '.join(unknown)}; the keys are {', '.join(known)}")
-    missing = [key for key in needed if key not in table]
-    if missing:
-        raise UserError(f"{place}: missing key {', '.join(missing)}")
 
 
 def numbers(table, key, path, where=None, positive=False):

@@ -12,6 +12,16 @@ class UserError(Exception):
     """An input that the run refuses, told in one line with exit status 2."""
 
 
+def check_keys(table, known, needed, place, error=UserError):
+    """Refuse a key that is not known and a needed key that is missing, naming the place."""
+    unknown = [key for key in table if key not in known]
+    if unknown:
+        raise error(f"{place}: unknown key {', '.join(unknown)}; the keys are {', '.join(known)}")
+    missing = [key for key in needed if key not in table]
+    if missing:
+        raise error(f"{place}: missing key {', '.join(missing)}")
+
+
 def root():
     """The checkout that holds the package under src/, or None for an installed package."""
     folder = Path(__file__).resolve().parents[2]

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
-from .project import UserError
+from .project import UserError, check_keys
 
 
 class StressError(RuntimeError):
@@ -81,12 +81,7 @@ def load_mission(path):
     except (OSError, UnicodeDecodeError) as error:
         raise MissionError(f"mission {path}: cannot read: {error}") from error
 
-    unknown = [key for key in entries if key not in MISSION_KEYS]
-    if unknown:
-        raise MissionError(f"mission {path}: unknown key {', '.join(unknown)}")
-    missing = [key for key in MISSION_KEYS if key not in entries]
-    if missing:
-        raise MissionError(f"mission {path}: missing key {', '.join(missing)}")
+    check_keys(entries, MISSION_KEYS, MISSION_KEYS, f"mission {path}", MissionError)
 
     stress_load = entries["stress_load"]
     if stress_load not in STRESS_LOADS:

@@ -100,3 +100,7 @@ The table below gives the fanout-of-four delay, its ratio to the 87.61 ps of tt_
 | tt_n40C_0v90 | 16.156 | 184.41 | 180 |
 | tt_025C_0v90 | 1.805 | 20.602 | 21 |
 | tt_125C_0v90 | 0.56848 | 6.4886 | 6.5 |
+
+## 9 Cost
+
+Each corner writes its thread-seconds by kind of deck and cell to `build/cost/{corner}.json`, and `ucpathage cost --set SET` gathers a set's corners into one report. The budget of architecture section 8.4 is 700 s of one ngspice thread for the five combinational cells of a corner. `reports/cost.md` gives every corner of the main job from the run that it names, and a corner over the budget stands in `signoff/pending` with its figure. Thread-seconds grow when other work shares the machine, so the report gives the workers and the wall time of the run beside them.
