@@ -2,6 +2,7 @@
 # conftest.py    shared fixtures of the unit tests
 # ---------------------------------------------------------------------------
 
+from concurrent.futures import Future
 from pathlib import Path
 
 import pytest
@@ -66,6 +67,14 @@ class InlinePool:
     def map(self, function, items):
         return [function(item) for item in items]
 
+    def submit(self, function, *arguments):
+        future = Future()
+        try:
+            future.set_result(function(*arguments))
+        except Exception as error:
+            future.set_exception(error)
+        return future
+
 
 def sample_table(path, cell, related, pin, group):
     """Index grids and values of one timing table of a written Liberty file."""
@@ -82,3 +91,28 @@ def sample_table(path, cell, related, pin, group):
     loads = [float(x) for x in table.get_array("index_2").flatten()]
     values = table.get_array("values").reshape(len(slews), len(loads)).astype(float).tolist()
     return slews, loads, values
+
+
+def sample_edge(path, cell, pin, corner):
+    """The driver edge that a written Liberty names for an input pin, or None for the header's ramp."""
+    from ucpathage import edges
+
+    library = parse_liberty(Path(path).read_text())
+    unquoted = lambda value: str(value).strip('"')
+    group = next(c for c in library.get_groups("cell") if unquoted(c.args[0]) == cell)
+    pin_group = next(p for p in group.get_groups("pin") if unquoted(p.args[0]) == pin)
+
+    # a pin's own names, else its cell's, as a reader of Liberty takes them
+    names = [unquoted(pin_group.get(f"driver_waveform_{sense}") or group.get(f"driver_waveform_{sense}"))
+             for sense in ("rise", "fall")]
+    if names == ["ramp", "ramp"]:
+        return None
+    times = []
+    for name in names:
+        waveform = next(g for g in library.get_groups("normalized_driver_waveform")
+                        if unquoted(g.get("driver_waveform_name")) == name)
+        slews = [float(x) for x in waveform.get_array("index_1").flatten()]
+        levels = tuple(float(x) for x in waveform.get_array("index_2").flatten())
+        values = waveform.get_array("values").reshape(len(slews), len(levels)).astype(float)
+        times.append(tuple(float(v) / (slews[-1] * THRESHOLDS["derate"]) for v in values[-1]))
+    return edges.Edge(corner, names[0].rsplit("_", 1)[0], levels, times[0], times[1])

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from conftest import PREFIX
+from conftest import PREFIX, THRESHOLDS
 from ucpathage import ageing, stress
 from ucpathage.ageing import AgeingError
 from ucpathage.characterise import Corner
@@ -51,9 +51,9 @@ def make_case(kit, specs, cell=CLKINV_8):
     vector = ageing.stress_vectors(specs[cell])[0][0]
     subcircuit = kit.subcircuit(cell)
     nmos = [d for d in subcircuit.transistors if d.is_nmos]
-    return ageing.Case(vector, Corner.parse("tt_n40C_1v80"), 2.0, 0.072, (1e-9, 2e-9), "/kit/cell.spice",
+    return ageing.Case(vector, Corner.parse("tt_n40C_1v80"), 2.0, 0.072, (3e-9, 4e-9), "/kit/cell.spice",
                        subcircuit.ports, nmos, {d.name: (4.148e-9, 1.5e-7) for d in nmos}, ("* models",),
-                       {"slew_lower_rise": 0.2, "slew_upper_rise": 0.8, "derate": 1.0}, "stress")
+                       dict(THRESHOLDS), "stress")
 
 
 def test_deck_saves_device_vectors_after_every_reset(kit, specs):
@@ -80,10 +80,12 @@ def test_deck_takes_the_drain_as_the_higher_terminal(kit, specs):
 def test_deck_transients_end_at_their_own_holds(kit, specs):
     lines = ageing.deck_text(make_case(kit, specs)).splitlines()
 
-    # a 2 ns slew is a 3.333 ns ramp, so the runs stop at 7.667 and 8.667 ns
+    # A 2 ns slew is a 3.333 ns ramp with a 0.333 ns lead and its delay threshold 1.667 ns in, so the
+    # runs stop at 0.333 + 1.667 + 3 = 5 and 6 ns. Holds under 2 ns would leave both at the 4 ns floor
+    # of a lead past the ramp.
     assert [line for line in lines if line.startswith("tran ")] == [
-        "tran 3.833333333e-12 7.666666667e-09 0 3.833333333e-12",
-        "tran 4.333333333e-12 8.666666667e-09 0 4.333333333e-12",
+        "tran 2.500000000e-12 5.000000000e-09 0 2.500000000e-12",
+        "tran 3.000000000e-12 6.000000000e-09 0 3.000000000e-12",
     ]
 
 

@@ -50,6 +50,7 @@ def quasi_static_deck(row):
 @pytest.mark.ngspice
 def test_input_capacitance_against_quasi_static(kit, tmp_path, monkeypatch):
     characteriser = Characteriser("tt_025C_1v80", [CELL], SUPPLIES, kit=kit, build=tmp_path, jobs=1)
+    characteriser.use_ramp()
     characteriser.write_netlists()
     arc = combinational_arcs(characteriser.specs[CELL])[0]
     slews, loads = kit.index_grids(CELL)[(arc.related, arc.pin)]

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import InlinePool, PREFIX, SUPPLIES
-from ucpathage import characterise, fanout
+from conftest import THRESHOLDS, InlinePool, PREFIX, SUPPLIES
+from ucpathage import characterise, edges, fanout
 from ucpathage.characterise import EDGES, Characteriser, CharacteriseError, Corner, Row, combinational_arcs
 from ucpathage.fanout import Fo4
 
@@ -34,8 +34,10 @@ def make_row(arc, thresholds, ports=(), slew=0.6, loads=(0.01,), holds=((2 * NS,
 
 
 def make_characteriser(kit, tmp_path, cells, corner=NOMINAL, supplies=SUPPLIES, fanouts=None):
-    return Characteriser(corner, cells, supplies, kit=kit, build=tmp_path, jobs=1, log=lambda text: None,
-                         fanouts=fanouts)
+    characteriser = Characteriser(corner, cells, supplies, kit=kit, build=tmp_path, jobs=1, log=lambda text: None,
+                                  fanouts=fanouts)
+    characteriser.use_ramp()
+    return characteriser
 
 
 # ---------------------------------------------------------------------------
@@ -64,18 +66,23 @@ def test_ramp_seconds(thresholds):
     assert characterise.ramp_seconds(0.6, thresholds) == pytest.approx(1e-9, rel=1e-12, abs=0)
 
 
-@pytest.mark.parametrize("slew, lead", [
-    (0.6,      1 * NS),
-    (0.000606, 1.01 * PS),
-    (0.000594, 1 * PS),
+# A ramp of 0.6 ns runs 1 ns from rail to rail and crosses its delay threshold 0.5 ns in. Its lead
+# is a tenth of that, 1 ps at least, and the run ends at the later of a lead past the ramp and the
+# hold past the threshold.
+@pytest.mark.parametrize("slew, hold, lead, stop", [
+    (0.6,      2 * NS,    0.1 * NS,  0.1 * NS + 2.5 * NS),
+    (0.6,      0.601 * NS, 0.1 * NS, 0.1 * NS + 1.101 * NS),
+    (0.6,      0.599 * NS, 0.1 * NS, 0.1 * NS + 1.1 * NS),
+    (0.00606,  0.0,       1.01 * PS, 1.01 * PS + 10.1 * PS + 1.01 * PS),
+    (0.00594,  0.0,       1 * PS,    1 * PS + 9.9 * PS + 1 * PS),
 ])
-def test_edge_times(specs, thresholds, slew, lead):
+def test_edge_times(specs, thresholds, slew, hold, lead, stop):
     row = make_row(arc_of(specs, ISOBUFSRC_4, "A"), thresholds, slew=slew)
     ramp = characterise.ramp_seconds(slew, thresholds)
 
-    times = characterise.edge_times(row, 2 * NS)
+    times = characterise.edge_times(row, hold)
 
-    assert times == pytest.approx((ramp, lead, lead + ramp + 2 * NS), rel=1e-9, abs=0)
+    assert times == pytest.approx((ramp, lead, stop), rel=1e-9, abs=0)
 
 
 # ---------------------------------------------------------------------------
@@ -353,17 +360,22 @@ def test_deck_text_of_sleep_arc(kit, specs, thresholds):
         assert supply in lines
     assert ".include /kit/cell.spice" in lines
     assert ".temp 25" in lines
-    assert "Vin IN 0 pwl(0 {vstart} {lead} {vstart} {lead+ramp} {vend})" in lines
 
-    # a 1 ns ramp, so each run stops at 2 ns past its hold and steps at 1/1000 of that
+    # the header's ramp reaches 20, 80 and 100 % at 1/3, 4/3 and 5/3 of a span
+    assert ("Vin IN 0 pwl(0 {vstart} {lead+span*0} {vstart+(vend-vstart)*0} "
+            "{lead+span*0.333333333} {vstart+(vend-vstart)*0.2} {lead+span*1.33333333} {vstart+(vend-vstart)*0.8} "
+            "{lead+span*1.66666667} {vstart+(vend-vstart)*1})") in lines
+
+    # A 1 ns ramp has a 0.1 ns lead and its delay threshold 0.5 ns in, so each run, its hold 1 ns or
+    # more, stops 0.6 ns past its hold and steps at 1/1000 of that.
     expected = []
-    for number, (cload, vstart, vend, stop) in enumerate([
-        ("5.000000000e-16", "0",   "1.8", 3.0e-9),
-        ("5.000000000e-16", "1.8", "0",   3.5e-9),
-        ("1.000000000e-14", "0",   "1.8", 5.0e-9),
-        ("1.000000000e-14", "1.8", "0",   4.5e-9),
+    for number, (rise, cload, vstart, vend, stop) in enumerate([
+        ("1", "5.000000000e-16", "0",   "1.8", 1.6e-9),
+        ("0", "5.000000000e-16", "1.8", "0",   2.1e-9),
+        ("1", "1.000000000e-14", "0",   "1.8", 3.6e-9),
+        ("0", "1.000000000e-14", "1.8", "0",   3.1e-9),
     ]):
-        expected += ["alterparam lead=1.000000000e-09", "alterparam ramp=1.000000000e-09",
+        expected += ["alterparam lead=1.000000000e-10", "alterparam span=6.000000000e-10", f"alterparam rise={rise}",
                      f"alterparam cload={cload}", f"alterparam vstart={vstart}", f"alterparam vend={vend}",
                      "reset", f"tran {stop / 1000:.9e} {stop:.9e} 0 {stop / 1000:.9e}",
                      f"wrdata row.{number}.dat v(in) v(out) i(vin)"]
@@ -378,9 +390,11 @@ def test_deck_text_of_one_run(kit, specs, thresholds):
 
     lines = characterise.deck_text([(row, 0.01, False, 5 * NS)]).splitlines()
 
+    # stop 0.1 ns lead + 0.5 ns to the threshold + 5 ns hold = 5.6 ns
     assert run_lines(lines) == [
-        "alterparam lead=1.000000000e-09", "alterparam ramp=1.000000000e-09", "alterparam cload=1.000000000e-14", "alterparam vstart=1.8", "alterparam vend=0", "reset",
-        "tran 7.000000000e-12 7.000000000e-09 0 7.000000000e-12",
+        "alterparam lead=1.000000000e-10", "alterparam span=6.000000000e-10", "alterparam rise=0",
+        "alterparam cload=1.000000000e-14", "alterparam vstart=1.8", "alterparam vend=0", "reset",
+        "tran 5.600000000e-12 5.600000000e-09 0 5.600000000e-12",
         "wrdata row.0.dat v(in) v(out) i(vin)"]
 
 
@@ -405,11 +419,11 @@ def test_deck_of_two_rows_sets_each_slew(kit, specs, thresholds):
 
     lines = run_lines(characterise.deck_text([(fast, 0.01, True, 1 * NS), (slow, 0.02, False, 1 * NS)]).splitlines())
 
-    # ramps of 1 and 2 ns, each run's lead its own ramp
-    assert lines[:2] == ["alterparam lead=1.000000000e-09", "alterparam ramp=1.000000000e-09"]
-    assert lines[8:10] == ["alterparam lead=2.000000000e-09", "alterparam ramp=2.000000000e-09"]
-    assert lines[2] == "alterparam cload=1.000000000e-14" and lines[10] == "alterparam cload=2.000000000e-14"
-    assert lines[7] == "wrdata row.0.dat v(in) v(out) i(vin)" and lines[15] == "wrdata row.1.dat v(in) v(out) i(vin)"
+    # ramps of 1 and 2 ns, each run's lead a tenth of its own ramp and its span 0.6 of it
+    assert lines[:2] == ["alterparam lead=1.000000000e-10", "alterparam span=6.000000000e-10"]
+    assert lines[9:11] == ["alterparam lead=2.000000000e-10", "alterparam span=1.200000000e-09"]
+    assert lines[3] == "alterparam cload=1.000000000e-14" and lines[12] == "alterparam cload=2.000000000e-14"
+    assert lines[8] == "wrdata row.0.dat v(in) v(out) i(vin)" and lines[17] == "wrdata row.1.dat v(in) v(out) i(vin)"
 
 
 @pytest.mark.parametrize("other", ["arc", "side", "corner", "netlist"])
@@ -451,9 +465,10 @@ def test_pack_just_past_its_loads_splits(specs, thresholds, over, decks):
 # Measurement of one edge
 # ---------------------------------------------------------------------------
 
-# slew 0.6 ns is a 1 ns ramp, so each run has lead 1 ns and stop 4 ns with a 2 ns hold
+# Slew 0.6 ns is a 1 ns ramp with a 0.1 ns lead and its delay threshold 0.5 ns in, so a 3.4 ns
+# hold stops each run at 4 ns. The waveforms start their input at 1 ns, inside the window.
 TIME = np.linspace(0.0, 4.0, 4001) * NS
-HOLD = 2 * NS
+HOLD = 3.4 * NS
 
 # by rising input, the output edge in ns and the peak of the source current at 1.5 ns
 OUTPUT_EDGE  = {True: (1.4, 3.4), False: (1.6, 2.1)}
@@ -598,10 +613,14 @@ def test_measure_edge_with_garbled_current_fails(specs, thresholds, rising):
 # ---------------------------------------------------------------------------
 
 def ramp_current(capacitance, start, ramp, rising):
-    """Current of the input source into a linear capacitor along one straight ramp."""
-    slope = VDD / ramp if rising else -VDD / ramp
-    inside = (TIME >= start) & (TIME <= start + ramp)
-    return np.where(inside, -capacitance * slope, 0.0)
+    """Current of the input source into a linear capacitor along one straight ramp.
+
+    The current is the slope of the sampled ramp, half of it on the sample at each corner. A step
+    of the whole current there would add half a sample's charge at each corner once the window
+    opens before the ramp, 0.1 % of each capacitance, where rel=1e-3 allows no more.
+    """
+    voltage = np.interp(TIME, [start, start + ramp], [0.0, VDD] if rising else [VDD, 0.0])
+    return -capacitance * np.gradient(voltage, TIME)
 
 
 def test_linear_capacitor_gives_its_value_on_both_edges(specs, thresholds):
@@ -777,6 +796,33 @@ def test_rows_of_one_deck_settle_apart(specs, thresholds, tmp_path, monkeypatch)
     assert second_results == [{"hold_rising": 10 * NS, "hold_falling": 7 * NS}]
 
 
+def test_retry_without_the_first_row_reads_the_outputs_its_deck_writes(specs, thresholds, tmp_path, monkeypatch):
+    arc = arc_of(specs, ISOBUFSRC_4, "A")
+    first = make_row(arc, thresholds, slew=0.6, holds=[(2 * NS, 3 * NS)])
+    second = make_row(arc, thresholds, slew=1.2, holds=[(5 * NS, 7 * NS)])
+    first.name, second.name = "row_0001", "row_0002"
+    written = []
+
+    # ngspice writes what the deck's wrdata lines name, and the reader finds only those files
+    def run(deck, folder, name, outputs):
+        names = [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata")]
+        written.append(names)
+        assert names == list(outputs)
+
+    def measure_edge(data, row, rising, hold):
+        late = row is second and rising
+        return {f"hold_{EDGE_NAMES[rising]}": hold} if len(written) >= (2 if late else 1) else None
+
+    monkeypatch.setattr(characterise.ngspice, "_worker_folder", tmp_path)
+    monkeypatch.setattr(characterise.ngspice, "run", run)
+    monkeypatch.setattr(characterise.ngspice, "read_table", lambda path: None)
+    monkeypatch.setattr(characterise, "measure_edge", measure_edge)
+
+    characterise.settle_rows([first, second])
+
+    assert written == [["row_0001.0.dat", "row_0001.1.dat", "row_0001.2.dat", "row_0001.3.dat"], ["row_0002.0.dat"]]
+
+
 @pytest.mark.parametrize("holds", [
     [(2 * NS,)],
     [(2 * NS, 2 * NS, 2 * NS)],
@@ -820,12 +866,20 @@ def synthetic_fanout(name):
     return Fo4(name, rise=20 * PS, fall=15 * PS, holds=(1 * NS, 1 * NS), seconds=2.5, runs=3)
 
 
+def synthetic_edge(job):
+    """A pin's driver edge without the source chain's deck, the header's ramp in shape."""
+    name, _, _, first_hold = job
+    assert first_hold == 1 * NS
+    return edges.ramp(name, THRESHOLDS), 4.0
+
+
 @pytest.mark.parametrize("kink, converges", [(0.0, True), (2000.0, False)])
 def test_refinement_passes_are_counted(kit, tmp_path, monkeypatch, kink, converges):
     simulate = synthetic_row(kink)
     monkeypatch.setattr(characterise.ngspice, "pool_of", InlinePool)
     monkeypatch.setattr(characterise, "timed_rows", lambda deck, retries=None: ([simulate(row) for row in deck], 0.0))
     monkeypatch.setattr(characterise, "fanout_in_worker", synthetic_fanout)
+    monkeypatch.setattr(characterise, "edge_in_worker", synthetic_edge)
     characteriser = make_characteriser(kit, tmp_path, [CLKINV_8])
 
     entry = next(iter(characteriser.run().values()))
@@ -839,8 +893,12 @@ def test_refinement_passes_are_counted(kit, tmp_path, monkeypatch, kink, converg
     # the nominal corner measures its own chain and keeps its kit slews
     assert characteriser.fanouts == {NOMINAL: synthetic_fanout(NOMINAL)}
     assert characteriser.slew_scale is None
-    assert set(characteriser.seconds) == {("fanout-of-four", fanout.CELL), ("probe", CLKINV_8), ("row", CLKINV_8)}
+    # and records the driver edge of its one input pin, counted to the pin's cell
+    assert set(characteriser.seconds) == {("fanout-of-four", fanout.CELL), ("driver edge", CLKINV_8),
+                                          ("probe", CLKINV_8), ("row", CLKINV_8)}
     assert characteriser.seconds[("fanout-of-four", fanout.CELL)] == 2.5
+    assert characteriser.seconds[("driver edge", CLKINV_8)] == 4.0
+    assert set(characteriser.input_edges) == {(CLKINV_8, "A")}
     estimates = next(iter(characteriser.estimates.values()))
     assert len(estimates) == 4 and all(len(pair) == 2 for pair in estimates.values())
 
@@ -895,15 +953,14 @@ def test_probe_first_holds_without_the_corner_fanout_fail(kit, specs, tmp_path):
 
 
 @pytest.mark.parametrize("times", [(50 * PS, 80 * PS), (80 * PS, 50 * PS)])
-def test_hold_of_each_input_edge(kit, tmp_path, thresholds, times):
+def test_hold_of_each_input_edge(kit, tmp_path, times):
     characteriser = make_characteriser(kit, tmp_path, [CLKINV_8])
     estimate = {(slew, load): times for slew in (0.1, 1.0) for load in (0.002, 0.05)}
 
     holds = characteriser.hold(estimate, 0.4, 0.01)
 
-    # the ramp and three edge times, each edge its own
-    ramp = characterise.ramp_seconds(0.4, thresholds)
-    assert holds == pytest.approx(tuple(ramp + 3 * time for time in times), rel=1e-9, abs=0)
+    # three edge times past the input's delay threshold, each edge its own
+    assert holds == pytest.approx(tuple(3 * time for time in times), rel=1e-9, abs=0)
 
 
 def test_hold_outside_the_estimate_fails(kit, tmp_path):

@@ -201,6 +201,7 @@ def low_supply_characteriser(kit, tmp_path):
     characteriser = Characteriser("tt_n40C_0v60", [ISOBUFSRC_4], SUPPLIES, kit=kit, build=tmp_path,
                                   log=lambda text: None,
                                   fanouts={"tt_n40C_0v60": Fo4("tt_n40C_0v60", 8e-6, 11e-6, (0, 0), 0, 0)})
+    characteriser.use_ramp()
     characteriser.write_netlists()
     return characteriser
 
@@ -228,9 +229,10 @@ def test_probe_that_never_settles_fails_after_its_count(kit, specs, tmp_path, mo
         characteriser.probe(InlinePool(), [arc], tables)
     assert len(runs) == characterise.PROBE_DOUBLINGS + 1
 
-    # the last run holds the rising input for its first hold doubled 24 times
+    # The last run holds the rising input for its first hold doubled 24 times, from its delay
+    # threshold half a ramp past a lead of a tenth of the ramp.
     ramp = characterise.ramp_seconds(1100.0, characteriser.thresholds)
-    stop = 2 * ramp + 80e-6 * 2 ** 24
+    stop = 0.1 * ramp + 0.5 * ramp + 80e-6 * 2 ** 24
     step = stop / characterise.STEPS_PER_EDGE
     assert f"tran {step:.9e} {stop:.9e} 0 {step:.9e}" in runs[-1]
 

@@ -98,10 +98,13 @@ def test_render_without_kit_median_fails():
 # Capacitance report
 # ---------------------------------------------------------------------------
 
+# the two-stage path sums 117 and 36 ps against 150 ps whole, +2 %, and the receiver 36 ps against 35 ps
 def stage_record(pin, share, passed=True, edge="fall"):
     return {"cell": "inv_8", "pin": pin, "side": 0, "driver": "buf_2", "driver_pin": "A", "slew": 0.0531329,
             "edge": edge, "real_ps": 116.83, "capacitor_ps": 116.78, "error_ps": -0.05, "share": share,
-            "passed": passed}
+            "passed": passed, "path_ps": 150.0, "sum_ps": 153.0, "table_driver_ps": 117.0, "table_pin_slew": 0.0713,
+            "table_receiver_ps": 36.0, "receiver_ps": 35.0, "path_error": 0.02, "path_passed": True,
+            "receiver_error": 1.0 / 35.0}
 
 
 def capacitance_result(records):
@@ -125,6 +128,38 @@ def test_capacitance_report_gives_the_worst_stage_in_both_orders():
         text = report.render_capacitance({"c": capacitance_result(records)}, "x", "abc")
         assert "| fall | 116.83 | 116.78 | -0.05 | 90 % | miss |" in text
         assert "20 %" not in text
+
+
+def path_record(error, receiver_error, driver="buf_2", cell="inv_8"):
+    return stage_record("A", 0.1) | {"driver": driver, "cell": cell, "path_error": error,
+                                     "path_passed": abs(error) <= 0.1, "receiver_error": receiver_error,
+                                     "path_ps": 100.0, "sum_ps": 100.0 * (1 + error)}
+
+
+def test_two_stage_section_gives_the_worst_path_and_receiver_in_both_orders():
+    small, large = path_record(0.04, -0.21), path_record(-0.09, 0.05)
+    for records in ([small, large], [large, small]):
+        text = report.render_capacitance({"c": capacitance_result(records) | {"edge": "buffer_chain"}}, "x", "abc")
+        row = next(line for line in text.splitlines() if line.startswith("| c | buffer_chain |"))
+        assert "| 2 | 2 |" in row
+        assert "| 100.00 | 91.00 | -9.0 % |" in row
+        assert row.endswith("| -21.0 % |")
+
+
+def test_two_stage_section_counts_a_path_past_the_bound():
+    records = [path_record(0.101, 0.0), path_record(0.099, 0.0)]
+    text = report.render_capacitance({"c": capacitance_result(records)}, "x", "abc")
+    assert "| 2 | 1 |" in text
+    assert "+10.1 %" in text
+
+
+def test_two_stage_section_gives_each_named_pair():
+    clkbuf, clkinv = "sky130_fd_sc_hd__lpflow_clkbufkapwr_2", "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+    records = [path_record(-0.031, -0.071, clkbuf, clkinv), path_record(0.02, 0.01, clkbuf, clkinv)]
+    text = report.render_capacitance({"c": capacitance_result(records)}, "x", "abc")
+    assert f"| c | {clkbuf} | {clkinv} | 2 | -3.1 % | -7.1 % |" in text
+    assert "| c | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 0 | not checked | |" \
+        in text
 
 
 def test_capacitance_report_without_stages_fails():

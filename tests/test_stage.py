@@ -70,7 +70,7 @@ def test_judge(real_ps, error_ps, passed, sign):
 # ---------------------------------------------------------------------------
 
 def record(cell, pin, edge, share):
-    return {"cell": cell, "pin": pin, "edge": edge, "share": share, "passed": share <= 1.0}
+    return {"cell": cell, "pin": pin, "edge": edge, "share": share, "passed": share <= 1.0, "path_passed": True}
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -106,12 +106,15 @@ CI_CELLS = [PREFIX + name for name in ("lpflow_inputiso1p_1", "lpflow_isobufsrc_
                                        "lpflow_clkbufkapwr_2", "lpflow_clkinvkapwr_8")]
 EDGE_TIME = 50 * PS
 LATE_EDGE_TIME = 80 * PS
+TABLE_DELAY = 40 * PS
+TABLE_SLEW = 30 * PS
 
 
 def corner_stages(kit, tmp_path, cells=CI_CELLS, times=(EDGE_TIME, EDGE_TIME)):
     """Stages of a corner whose arcs settle in times after the rising and the falling input, drivers reversed."""
     characteriser = Characteriser("tt_025C_1v80", cells, SUPPLIES, kit=kit, build=tmp_path, jobs=1,
                                   log=lambda text: None)
+    characteriser.use_ramp()
     drivers = set(stage.DRIVERS)
     tables = {}
     for number, arc in enumerate(arc for cell in cells for arc in combinational_arcs(characteriser.specs[cell])):
@@ -121,9 +124,13 @@ def corner_stages(kit, tmp_path, cells=CI_CELLS, times=(EDGE_TIME, EDGE_TIME)):
         characteriser.estimates[arc.key] = {(s, l): pair for s in (slews[0], slews[-1])
                                             for l in (loads[0], loads[-1])}
         entry = ArcTables(arc, list(slews), list(loads))
-        entry.values = {entry.capacitance_point: {"cap_rise": (10 + number) * FF, "cap_fall": (5 + number) * FF,
+
+        # flat delay and slew tables, which the two-stage paths read
+        entry.values = {(s, l): {"delay_rise": TABLE_DELAY, "delay_fall": TABLE_DELAY, "slew_rise": TABLE_SLEW,
+                                 "slew_fall": TABLE_SLEW} for s in slews for l in loads}
+        entry.values[entry.capacitance_point] |= {"cap_rise": (10 + number) * FF, "cap_fall": (5 + number) * FF,
                                                   "swing_cap_rise": (12 + number) * FF,
-                                                  "swing_cap_fall": (7 + number) * FF}}
+                                                  "swing_cap_fall": (7 + number) * FF}
         tables[arc.key] = entry
     return characteriser, tables, stage.stages(characteriser, tables)
 
@@ -133,7 +140,7 @@ def inverter_stage(stages):
                 and case.driver.cell == CLKBUF_2)
 
 
-def test_stages_of_a_corner(kit, tmp_path, thresholds):
+def test_stages_of_a_corner(kit, tmp_path):
     characteriser, tables, stages = corner_stages(kit, tmp_path)
 
     # eight pins, two drivers, two slews
@@ -147,19 +154,17 @@ def test_stages_of_a_corner(kit, tmp_path, thresholds):
     assert case.load == 0.0266887
     assert case.netlists == tuple(sorted({characteriser.netlist(CLKINV_8), characteriser.netlist(CLKBUF_2)}))
 
-    # both holds are a ramp and three edge times
-    ramps = (characterise.ramp_seconds(0.650743, thresholds) + characterise.ramp_seconds(0.01, thresholds))
-    assert case.hold == pytest.approx(ramps + 6 * EDGE_TIME, rel=1e-9, abs=0)
+    # both holds are three edge times, each from its input's delay threshold
+    assert case.hold == pytest.approx(6 * EDGE_TIME, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("times", [(EDGE_TIME, LATE_EDGE_TIME), (LATE_EDGE_TIME, EDGE_TIME)])
-def test_stage_hold_takes_the_slower_input_edge(kit, tmp_path, thresholds, times):
+def test_stage_hold_takes_the_slower_input_edge(kit, tmp_path, times):
     _, _, stages = corner_stages(kit, tmp_path, times=times)
     case = inverter_stage(stages)
 
     # driver and receiver each settle later after opposite input edges
-    ramps = (characterise.ramp_seconds(0.650743, thresholds) + characterise.ramp_seconds(0.01, thresholds))
-    assert case.hold == pytest.approx(ramps + 6 * LATE_EDGE_TIME, rel=1e-9, abs=0)
+    assert case.hold == pytest.approx(6 * LATE_EDGE_TIME, rel=1e-9, abs=0)
 
 
 def test_stages_without_a_driver_fails(kit, tmp_path):
@@ -170,7 +175,7 @@ def test_stages_without_a_driver_fails(kit, tmp_path):
 def test_check_counts_worker_seconds_by_receiver(kit, tmp_path, monkeypatch):
     characteriser, tables, stages = corner_stages(kit, tmp_path)
     edge = {"edge": "rise", "real_delay": 40 * PS, "capacitor_delay": 41 * PS, "error": 1 * PS, "share": 0.5,
-            "passed": True}
+            "passed": True, "path_delay": 2 * TABLE_DELAY, "receiver_delay": TABLE_DELAY}
     monkeypatch.setattr(characterise.ngspice, "pool_of", InlinePool)
     monkeypatch.setattr(stage, "simulate_stage", lambda case: [edge])
 
@@ -185,14 +190,17 @@ def test_check_counts_worker_seconds_by_receiver(kit, tmp_path, monkeypatch):
 # Measurement of one stage
 # ---------------------------------------------------------------------------
 
-# slew 0.6 ns is a 1 ns ramp, so lead 1 ns, middle 4 ns and stop 7 ns with a 2 ns hold
-TIME = np.linspace(0.0, 7.0, 7001) * NS
-INPUT = [(0, 0), (1, 0), (2, VDD), (4, VDD), (5, 0), (7, 0)]
+# Slew 0.6 ns is a 1 ns ramp with a 0.1 ns lead and its delay threshold 0.5 ns in, so a 3.4 ns hold
+# puts the middle at 0.1 + 0.5 + 3.4 = 4 ns and the stop 3.9 ns later at 7.9 ns. The waveforms
+# start their input at 1 ns, inside the window, and its falling edge at the middle.
+STAGE_HOLD = 3.4 * NS
+TIME = np.linspace(0.0, 7.9, 7901) * NS
+INPUT = [(0, 0), (1, 0), (2, VDD), (4, VDD), (5, 0), (7.9, 0)]
 
 
 def test_stimulus_times(specs, thresholds):
-    times = stage.stimulus_times(make_stage(specs, thresholds), 2 * NS)
-    assert times == pytest.approx((1 * NS, 1 * NS, 4 * NS, 7 * NS), rel=1e-9, abs=0)
+    times = stage.stimulus_times(make_stage(specs, thresholds), STAGE_HOLD)
+    assert times == pytest.approx((1 * NS, 0.1 * NS, 4 * NS, 7.9 * NS), rel=1e-9, abs=0)
 
 
 def pwl(points):
@@ -204,7 +212,7 @@ def swing(start, first, second):
     """A net that leaves its starting rail over the first edge and comes back over the second, in ns."""
     other = VDD - start
     return pwl([(0, start), (first[0], start), (first[1], other), (second[0], other), (second[1], start),
-                (7, start)])
+                (7.9, start)])
 
 
 def waveforms(pin, load, crise, cfall):
@@ -240,7 +248,7 @@ def test_measure_stage(specs, thresholds):
 
     # both capacitor nets 50 % at 1.91 and 4.695 ns
     capacitor = ((1.61, 2.21), (4.495, 4.895))
-    edges = stage.measure_stage(waveforms(PIN, LOAD, capacitor, capacitor), case, 2 * NS)
+    edges = stage.measure_stage(waveforms(PIN, LOAD, capacitor, capacitor), case, STAGE_HOLD)
 
     assert delays(edges) == [("rise", pytest.approx(0.4), pytest.approx(0.41)),
                              ("fall", pytest.approx(0.2), pytest.approx(0.195))]
@@ -255,7 +263,7 @@ def test_measure_stage_takes_capacitor_of_pin_edge(specs, thresholds):
     # the other edge's capacitor net crosses 0.1 ns after the input on both edges, so a swap shows
     crise = ((1.6, 2.3), (4.4, 4.8))
     cfall = ((1.4, 1.8), (4.6, 5.1))
-    edges = stage.measure_stage(waveforms(PIN, LOAD, crise, cfall), case, 2 * NS)
+    edges = stage.measure_stage(waveforms(PIN, LOAD, crise, cfall), case, STAGE_HOLD)
 
     assert delays(edges) == [("rise", pytest.approx(0.4), pytest.approx(0.45)),
                              ("fall", pytest.approx(0.2), pytest.approx(0.35))]
@@ -273,21 +281,21 @@ def test_measure_stage_of_negative_driver(specs, thresholds):
         "v(crise)": swing(VDD, (1.4, 1.8), (4.7, 5.3)),
         "v(cfall)": swing(VDD, (1.7, 2.1), (4.4, 4.8)),
     }
-    edges = stage.measure_stage(data, case, 2 * NS)
+    edges = stage.measure_stage(data, case, STAGE_HOLD)
 
     assert delays(edges) == [("fall", pytest.approx(0.3), pytest.approx(0.4)),
                              ("rise", pytest.approx(0.4), pytest.approx(0.5))]
 
 
 @pytest.mark.parametrize("net", DRIVEN_NETS)
-@pytest.mark.parametrize("at", [4.0, 7.0])
+@pytest.mark.parametrize("at", [4.0, 7.9])
 @pytest.mark.parametrize("residual, settled", [(0.017, True), (0.019, False)])
 def test_measure_stage_not_settled(specs, thresholds, net, at, residual, settled):
     case = make_stage(specs, thresholds)
     data = waveforms(PIN, LOAD, PIN, PIN)
     disturb(data, net, at, residual)
 
-    result = stage.measure_stage(data, case, 2 * NS)
+    result = stage.measure_stage(data, case, STAGE_HOLD)
 
     assert (result is not None) == settled
 
@@ -300,10 +308,10 @@ def test_measure_stage_start_rail(specs, thresholds, net, offset, at_rail):
     disturb(data, net, 0.0, offset)
 
     if at_rail:
-        assert stage.measure_stage(data, case, 2 * NS) is not None
+        assert stage.measure_stage(data, case, STAGE_HOLD) is not None
     else:
         with pytest.raises(StageError, match=rf"v\({net}\) does not start"):
-            stage.measure_stage(data, case, 2 * NS)
+            stage.measure_stage(data, case, STAGE_HOLD)
 
 
 @pytest.mark.parametrize("column", ["time", "v(in)", "v(cfall)"])
@@ -313,7 +321,7 @@ def test_measure_stage_missing_column_fails(specs, thresholds, column):
     del data[column]
 
     with pytest.raises(StageError, match=re.escape(f"no column {column}")):
-        stage.measure_stage(data, case, 2 * NS)
+        stage.measure_stage(data, case, STAGE_HOLD)
 
 
 # ---------------------------------------------------------------------------
@@ -392,10 +400,19 @@ AGREEMENT       = 0.005
 AGREEMENT_FLOOR = 0.2 * PS
 
 
-def two_stage_deck(kit, driver_netlist, receiver_netlist):
+def stimulus_window():
+    """Ramp, lead, middle and stop of the stage deck's straight ramp, in s.
+
+    The hold runs from the 50 % crossing, half a ramp in, and the falling edge starts at the middle.
+    """
     ramp = SLEW * NS / (0.8 - 0.2)
-    lead = max(ramp, 1 * PS)
-    stop = lead + 2 * ramp + 2 * HOLD
+    lead = max(0.1 * ramp, 1 * PS)
+    middle = lead + max(ramp + lead, ramp / 2 + HOLD)
+    return ramp, lead, middle, middle + (middle - lead)
+
+
+def two_stage_deck(kit, driver_netlist, receiver_netlist):
+    ramp, lead, middle, stop = stimulus_window()
     step = stop / ngspice.STEPS_PER_WINDOW
     supplies = {"KAPWR": VDD, "VPWR": VDD, "VPB": VDD, "VGND": 0, "VNB": 0}
     driver_nets = {"A": "in", "X": "pin"} | {name: name for name in supplies}
@@ -410,8 +427,7 @@ def two_stage_deck(kit, driver_netlist, receiver_netlist):
         f".include {receiver_netlist}",
         ".temp 25",
         *(f"Vsupply_{name} {name} 0 {level}" for name, level in supplies.items()),
-        f"Vstimulus in 0 pwl(0 0 {lead:.9e} 0 {lead + ramp:.9e} {VDD} {lead + ramp + HOLD:.9e} {VDD} "
-        f"{lead + 2 * ramp + HOLD:.9e} 0)",
+        f"Vstimulus in 0 pwl(0 0 {lead:.9e} 0 {lead + ramp:.9e} {VDD} {middle:.9e} {VDD} {middle + ramp:.9e} 0)",
         f"Xdriver {driver_ports} {CLKBUF_2}",
         f"Xreceiver {receiver_ports} {CLKINV_8}",
         f"Cload load 0 {LOAD_PF * 1e-12:.9e}",
@@ -442,7 +458,9 @@ def test_real_pin_delay_against_two_stage_deck(kit, specs, thresholds, tmp_path,
     edges = {edge["edge"]: edge for edge in stage.simulate_stage(case)}
 
     # a doubled hold would change the time step, and the comparison with it
-    assert f"hold={HOLD:.9e}" in (tmp_path / "run" / f"{case.name}.sp").read_text()
+    stop = stimulus_window()[3]
+    step = stop / ngspice.STEPS_PER_WINDOW
+    assert f"tran {step:.9e} {stop:.9e} 0 {step:.9e}" in (tmp_path / "run" / f"{case.name}.sp").read_text()
     for name in ("rise", "fall"):
         product, expected = edges[name]["real_delay"], reference[f"delay_{name}"]
         print(f"\npin {name}: simulate_stage {product / PS:.3f} ps, .meas {expected / PS:.3f} ps, "
@@ -453,6 +471,7 @@ def test_real_pin_delay_against_two_stage_deck(kit, specs, thresholds, tmp_path,
 @pytest.mark.ngspice
 def test_charge_over_swing_misses_where_the_edge_charge_passes(kit, specs, thresholds, tmp_path, monkeypatch):
     characteriser = Characteriser("tt_025C_1v80", [CLKBUF_2, CLKINV_8], SUPPLIES, kit=kit, build=tmp_path, jobs=1)
+    characteriser.use_ramp()
     characteriser.write_netlists()
     arc = arc_of(specs, CLKINV_8, "A")
     entry = ArcTables(arc, *kit.index_grids(CLKINV_8)[("A", "Y")])

@@ -6,7 +6,7 @@ import dataclasses
 
 import pytest
 
-from conftest import PREFIX, ROOT, sample_table
+from conftest import PREFIX, ROOT, sample_edge, sample_table
 from ucpathage import characterise, ngspice
 from ucpathage.characterise import Corner, Row, combinational_arcs
 from ucpathage.unseen import REFERENCE_STEPS
@@ -32,9 +32,12 @@ def test_sample_inside_a_cell_within_the_refinement_limit(kit, tmp_path, sample,
     arc = next(a for a in combinational_arcs(characterise.load_cells()[cell]) if a.related == related)
     netlist = tmp_path / f"{cell}.spice"
     netlist.write_text(kit.subcircuit(cell).text)
+    # the sample's own input edge, as signoff reads it from the Liberty
+    edge = sample_edge(ROOT / sample, cell, related, corner)
     ramp = characterise.ramp_seconds(slew, header.thresholds(), header.time_scale)
     row = Row(arc, 0, slew, [load], [(ramp, ramp)], Corner.parse(corner), str(netlist), kit.subcircuit(cell).ports,
-              kit.model_lines("tt"), header.thresholds(), "interior", header.time_scale, header.capacitance_scale)
+              kit.model_lines("tt"), header.thresholds(), "interior", header.time_scale, header.capacitance_scale,
+              edge=edge)
     ngspice.start_worker(tmp_path / "run")
     _, holds = characterise.settle_row(row, retries=24)
     fine = dataclasses.replace(row, holds=holds, steps=REFERENCE_STEPS)

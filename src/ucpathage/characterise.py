@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fanout, measure, ngspice
+from . import edges, fanout, measure, ngspice
 from .kit import GROUND_PINS, REFERENCE_CORNER, SUPPLY_PINS, Kit, KitError, parallel_groups
 from .project import write_text
 
@@ -28,7 +28,8 @@ CENTRE_SHARE = 0.5        # of the refinement limit, a cell's mean edge misses a
 SETTLE_RETRIES = 4
 LOADS_PER_DECK = 32       # two transients each
 PROBE_DOUBLINGS = 24
-EDGES_TO_HOLD = 3.0       # hold is the ramp plus this many estimated edge times
+EDGES_TO_HOLD = 3.0       # hold is this many estimated output edge times
+LEAD_SHARE = 0.1          # of the input edge, before it starts
 PROBE_FIRST_HOLD = 10.0   # fanout-of-four delays of the output edge
 
 
@@ -120,7 +121,8 @@ class Row:
     """One slew of one arc and side state, with the loads still to simulate.
 
     Each load has a pair of holds, after the rising and after the falling input edge. Slew and
-    loads are in the library's units, which time_scale and cap_scale give in s and F.
+    loads are in the library's units, which time_scale and cap_scale give in s and F. The input
+    is the corner's driver edge stretched to the slew, or the header's ramp where edge is None.
     """
     arc: Arc
     side: int
@@ -136,6 +138,7 @@ class Row:
     time_scale: float = 1e-9
     cap_scale: float = 1e-12
     steps: int = STEPS_PER_EDGE
+    edge: edges.Edge = None
 
 
 def ramp_seconds(slew, thresholds, time_scale=1e-9):
@@ -144,11 +147,45 @@ def ramp_seconds(slew, thresholds, time_scale=1e-9):
     return slew * time_scale * thresholds["derate"] / fraction
 
 
+def input_edge(row):
+    return row.edge or edges.ramp(row.corner.name, row.thresholds)
+
+
+def window(edge, slew, thresholds, time_scale, hold):
+    """Longer input edge, its start and the end of its run, in s.
+
+    The hold runs from the input's delay threshold, and the run lasts a lead past the end of the
+    input edge at least, since ngspice stops on a breakpoint at the end of a run. A driver edge's
+    tail is several spans long, and a window that added the hold after it would leave too few
+    steps on a fast output edge.
+    """
+    span = edges.span_seconds(slew, thresholds, time_scale)
+    duration = span * edge.duration()
+    lead = max(LEAD_SHARE * duration, 1e-12)
+    return duration, lead, lead + max(duration + lead, span * edge.delay_time(thresholds) + hold)
+
+
 def edge_times(row, hold):
-    """Ramp, start of the input edge and end of one run, in s."""
-    ramp = ramp_seconds(row.slew, row.thresholds, row.time_scale)
-    lead = max(ramp, 1e-12)
-    return ramp, lead, lead + ramp + hold
+    """Longer input edge, start of the input edge and end of one run, in s."""
+    return window(input_edge(row), row.slew, row.thresholds, row.time_scale, hold)
+
+
+def input_points(row, rising, hold):
+    """The input's (time, voltage) points over one run."""
+    _, lead, stop = edge_times(row, hold)
+    vdd = row.corner.vdd
+    span = edges.span_seconds(row.slew, row.thresholds, row.time_scale)
+    points = input_edge(row).points(rising, span, lead, vdd)
+    return [(0.0, points[0][1]), *points, (stop, points[-1][1])]
+
+
+def pwl_text(edge):
+    """The input source's pwl, whose times follow lead, span and rise, and voltages vstart and vend."""
+    words = ["0 {vstart}"]
+    for level, rise, fall in zip(edge.levels, edge.rise, edge.fall):
+        at = f"{rise:.9g}" if rise == fall else f"(rise*{rise:.9g}+(1-rise)*{fall:.9g})"
+        words.append(f"{{lead+span*{at}}} {{vstart+(vend-vstart)*{level:.9g}}}")
+    return "pwl(" + " ".join(words) + ")"
 
 
 def port_nets(row):
@@ -204,22 +241,28 @@ def deck_text(runs):
             raise CharacteriseError(f"{row.name}: {other.name} is not of the same arc, side, corner and netlist")
     nets, supplies = port_nets(row)
 
+    edge = input_edge(row)
+    for other, _, _, _ in runs:
+        if input_edge(other) != edge:
+            raise CharacteriseError(f"{row.name}: {other.name} has another input edge")
+
     lines = []
     for number, (own, load, rising, hold) in enumerate(runs):
-        ramp, lead, stop = edge_times(own, hold)
+        _, lead, stop = edge_times(own, hold)
         start, end = (0, corner.vdd) if rising else (corner.vdd, 0)
-        parameters = {"lead": f"{lead:.9e}", "ramp": f"{ramp:.9e}", "cload": f"{load * own.cap_scale:.9e}",
-                      "vstart": start, "vend": end}
+        parameters = {"lead": f"{lead:.9e}", "span": f"{edges.span_seconds(own.slew, own.thresholds, own.time_scale):.9e}",
+                      "rise": int(rising), "cload": f"{load * own.cap_scale:.9e}", "vstart": start, "vend": end}
         lines += ngspice.transient_lines(parameters, stop, own.steps, run_output(row, number),
                                          ["v(in)", "v(out)", "i(vin)"])
 
     _, load, _, hold = runs[0]
-    ramp, lead, _ = edge_times(row, hold)
+    _, lead, _ = edge_times(row, hold)
     slews = " ".join(dict.fromkeys(f"{own.slew:g}" for own, _, _, _ in runs))
     return ngspice.deck(
         "arc.sp", cell=arc.cell, related=arc.related, pin=arc.pin, corner=corner.name, slew=slews,
         process=corner.process, models="\n".join(row.models), netlist=row.netlist, temp=corner.temp,
-        lead=f"{lead:.9e}", ramp=f"{ramp:.9e}", cload=f"{load * row.cap_scale:.9e}",
+        lead=f"{lead:.9e}", span=f"{edges.span_seconds(row.slew, row.thresholds, row.time_scale):.9e}",
+        cload=f"{load * row.cap_scale:.9e}", edge=edge.name, pwl=pwl_text(edge),
         supplies="\n".join(supplies), vdd=corner.vdd, ports=" ".join(nets), runs="\n".join(lines))
 
 
@@ -304,7 +347,8 @@ def settle_rows(rows, retries=SETTLE_RETRIES):
     for _ in range(retries + 1):
         runs = [(rows[number], rows[number].loads[index], EDGES[edge], holds[number][index][edge])
                 for number, index, edge in pending]
-        outputs = [run_output(rows[0], position) for position in range(len(runs))]
+        # the deck names its outputs after its first run's row, which a retry may have left out
+        outputs = [run_output(runs[0][0], position) for position in range(len(runs))]
         ngspice.run(deck_text(runs), folder, name, outputs)
         still = []
         for output, (number, index, edge), (row, _, rising, hold) in zip(outputs, pending, runs):
@@ -371,13 +415,16 @@ def midpoints(index):
     return [(a + b) / 2 for a, b in zip(index[:-1], index[1:])]
 
 
-def bilinear(slews, loads, table, slew, load):
-    """Table value at one point, linear in both axes as OpenSTA reads a table."""
+def bilinear(slews, loads, table, slew, load, extrapolate=False):
+    """Table value at one point, linear in both axes as OpenSTA reads a table, and beyond the index
+    from its end intervals where extrapolate is set."""
+    if len(slews) < 2 or len(loads) < 2:
+        raise CharacteriseError("a table needs two or more points on each index")
     i = int(np.clip(np.searchsorted(slews, slew) - 1, 0, len(slews) - 2))
     j = int(np.clip(np.searchsorted(loads, load) - 1, 0, len(loads) - 2))
     x = (slew - slews[i]) / (slews[i + 1] - slews[i])
     y = (load - loads[j]) / (loads[j + 1] - loads[j])
-    if not (-1e-9 <= x <= 1 + 1e-9 and -1e-9 <= y <= 1 + 1e-9):
+    if not extrapolate and not (-1e-9 <= x <= 1 + 1e-9 and -1e-9 <= y <= 1 + 1e-9):
         raise CharacteriseError(f"point ({slew}, {load}) lies outside the table")
     return ((1 - x) * (1 - y) * table[i][j] + x * (1 - y) * table[i + 1][j]
             + (1 - x) * y * table[i][j + 1] + x * y * table[i + 1][j + 1])
@@ -538,7 +585,8 @@ def pin_capacitance(tables, cell, pin, cap_scale=1e-12, names=("cap_rise", "cap_
 # ---------------------------------------------------------------------------
 
 class Characteriser:
-    def __init__(self, corner, cells, supplies, kit=None, build="build", jobs=None, log=print, fanouts=None):
+    def __init__(self, corner, cells, supplies, kit=None, build="build", jobs=None, log=print, fanouts=None,
+                 edge_source=edges.SOURCE):
         self.corner = Corner.parse(corner) if isinstance(corner, str) else corner
         if self.corner.aged:
             raise CharacteriseError(f"{self.corner.name}: aged corners are not built yet")
@@ -567,6 +615,13 @@ class Characteriser:
         self.slew_scale = None
         self.seconds = Counter()   # worker seconds by (deck kind, cell)
 
+        # each input pin's driver edge by (cell, pin), recorded before the rows run
+        if edge_source != edges.RAMP and edge_source not in edges.SOURCES:
+            raise CharacteriseError(f"{self.corner.name}: driver edge source {edge_source!r} is not one of "
+                                    f"{', '.join(edges.SOURCES)} or {edges.RAMP}")
+        self.edge_source = edge_source
+        self.input_edges = {}
+
     def write_netlists(self):
         """signoff's netlists as the kit has them, and the merged netlists of the project's decks."""
         self.netlist_folder.mkdir(parents=True, exist_ok=True)
@@ -583,13 +638,14 @@ class Characteriser:
         cell = self.kit.subcircuit(arc.cell)
         name = f"{arc.cell.split('__')[-1]}_{arc.related}_s{side}_{counter:04d}"
         return Row(arc, side, slew, loads, holds, self.corner, self.netlist(arc.cell), cell.ports, self.models,
-                   self.thresholds, name, self.time_scale, self.cap_scale)
+                   self.thresholds, name, self.time_scale, self.cap_scale, edge=self.input_edge(arc))
 
     def run(self):
         self.write_netlists()
         arcs = [arc for cell in self.cells for arc in combinational_arcs(self.specs[cell])]
         with ngspice.pool_of(self.jobs, self.run_folder) as pool:
             self.measure_fanouts(pool)
+            self.record_edges(pool)
 
             tables = {}
             for arc in arcs:
@@ -681,6 +737,52 @@ class Characteriser:
                                                 self.fanouts[REFERENCE_CORNER].delay)
             self.log(f"{self.corner.name}: slew index scaled by {self.slew_scale:g}")
 
+    def edge_pins(self):
+        """Each input pin of the corner's cells, loaded as its first arc's middle index load."""
+        pins = []
+        for cell in self.cells:
+            grids = self.kit.index_grids(cell)
+            for arc in combinational_arcs(self.specs[cell]):
+                if any(pin.cell == cell and pin.pin == arc.related for pin in pins):
+                    continue
+                if (arc.related, arc.pin) not in grids:
+                    raise KitError(f"{arc.key}: the kit has no index grid for this arc")
+                loads = grids[(arc.related, arc.pin)][1]
+                pins.append(edges.Pin(cell, arc.related, arc.pin, tuple(sorted(dict(arc.sides[0]).items())),
+                                      loads[len(loads) // 2] * self.cap_scale))
+        return pins
+
+    def record_edges(self, pool):
+        """Each input pin's driver edge from the source stage driving that pin."""
+        pins = self.edge_pins()
+        if self.edge_source == edges.RAMP:
+            self.use_ramp()
+        else:
+            self.log(f"{self.corner.name}: driver edges of {len(pins)} pins from the {self.edge_source}")
+            # the chain's hold starts where the fanout-of-four chain of the corner settled
+            first_hold = max(self.fanouts[self.corner.name].holds)
+            jobs = [(self.corner.name, self.edge_source, pin, first_hold) for pin in pins]
+            for pin, (edge, seconds) in zip(pins, pool.map(edge_in_worker, jobs)):
+                self.seconds[("driver edge", pin.cell)] += seconds
+                self.input_edges[(pin.cell, pin.pin)] = edge
+        edges.save(self.edge_path, self.corner.name, self.edge_source,
+                   {f"{cell}/{pin}": edge for (cell, pin), edge in self.input_edges.items()})
+
+    def use_ramp(self):
+        """The header's ramp at every input pin, as with the ramp source."""
+        ramp = edges.ramp(self.corner.name, self.thresholds)
+        self.input_edges = {(pin.cell, pin.pin): ramp for pin in self.edge_pins()}
+
+    def input_edge(self, arc):
+        """The driver edge of an arc's input pin."""
+        if (arc.cell, arc.related) not in self.input_edges:
+            raise CharacteriseError(f"{self.corner.name}: no driver edge of {arc.cell}/{arc.related} is recorded")
+        return self.input_edges[(arc.cell, arc.related)]
+
+    @property
+    def edge_path(self):
+        return self.build / "edges" / f"{self.corner.name}.json"
+
     def grid_slews(self, kit_slews):
         if fanout.is_nominal(self.corner):
             return list(kit_slews)
@@ -724,14 +826,13 @@ class Characteriser:
         return estimates
 
     def hold(self, estimate, slew, load):
-        """Holds after the rising and the falling input, each the ramp and three of its edge times."""
+        """Holds after the rising and the falling input's delay threshold, each three output edge times."""
         slews = sorted({s for s, _ in estimate})
         loads = sorted({l for _, l in estimate})
-        ramp = ramp_seconds(slew, self.thresholds, self.time_scale)
         holds = []
         for edge in range(len(EDGES)):
             table = [[estimate[(s, l)][edge] for l in loads] for s in slews]
-            holds.append(ramp + EDGES_TO_HOLD * max(bilinear(slews, loads, table, slew, load), 1e-12))
+            holds.append(EDGES_TO_HOLD * max(bilinear(slews, loads, table, slew, load), 1e-12))
         return tuple(holds)
 
 
@@ -745,6 +846,13 @@ def check_supply(corner, supplies):
 def fanout_in_worker(name):
     kit = Kit()
     return fanout.fo4_delay(Corner.parse(name), kit, ngspice.worker_folder(), kit.header().thresholds())
+
+
+def edge_in_worker(job):
+    name, source, pin, first_hold = job
+    kit = Kit()
+    return edges.record(Corner.parse(name), kit, ngspice.worker_folder(), kit.header().thresholds(), source, pin,
+                        first_hold)
 
 
 def write_tables(tables, path):

@@ -11,7 +11,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import ageing, devices, liberty, project, report, stage, stress, unseen
+from . import ageing, devices, edges, liberty, project, report, stage, stress, unseen
 from .characterise import Characteriser, CharacteriseError, Corner, check_supply, load_cells, write_tables
 from .kit import REFERENCE_CORNER, Kit, KitError
 from .project import UserError, write_text
@@ -233,6 +233,8 @@ def characterise(arguments):
         command += " --corner " + " ".join(corners)
     if arguments.cells:
         command += " --cells " + " ".join(wanted)
+    if arguments.driver_edge != edges.SOURCE:
+        command += f" --driver-edge {arguments.driver_edge}"
     build = Path(arguments.build)
     if added:
         print(f"characterise: the stage check's drivers {', '.join(added)} join the run", flush=True)
@@ -242,7 +244,8 @@ def characterise(arguments):
     for corner in corners:
         started = time.time()
         characteriser = Characteriser(corner, cells, supplies, kit=kit, build=build, jobs=arguments.jobs,
-                                      log=lambda text: print(text, flush=True), fanouts=fanouts)
+                                      log=lambda text: print(text, flush=True), fanouts=fanouts,
+                                      edge_source=arguments.driver_edge)
         tables = characteriser.run()
         write_tables(tables, build / "tables" / f"{corner}.json")
 
@@ -253,10 +256,15 @@ def characterise(arguments):
         if written:
             library = liberty.write(build / "lib" / f"{corner}.lib", corner, written, specs,
                                     {key: entry for key, entry in tables.items() if entry.arc.cell in written},
-                                    kit.header(), kit, command)
+                                    kit.header(), kit, command, characteriser.input_edges)
             print(f"{corner}: wrote {library} in {time.time() - started:.0f} s", flush=True)
         for cell in missed:
-            print(f"{corner}: {cell} left out, a pin missed the stage check", flush=True)
+            print(f"{corner}: {cell} left out, a pin missed the stage check or a two-stage path its bound",
+                  flush=True)
+        worst_path = stage.worst_path(checked[corner]["stages"])
+        worst_receiver = stage.worst_path(checked[corner]["stages"], "receiver_error")
+        print(f"{corner}: worst two-stage path {100 * worst_path['path_error']:+.1f} %, worst receiver "
+              f"{100 * worst_receiver['receiver_error']:+.1f} %", flush=True)
         worst = max(t.worst_midpoint_miss for t in tables.values())
         print(f"{corner}: worst midpoint error {worst:.2f} of the refinement bound", flush=True)
         print(f"{corner}: {sum(characteriser.seconds.values()):.0f} thread-seconds in {time.time() - started:.0f} s "
@@ -268,6 +276,9 @@ def characterise(arguments):
     failures = [f"{corner} {row['cell']}/{row['pin']} ({100 * row['share']:.0f} % of the bound)"
                 for corner, result in checked.items()
                 for row in stage.worst_by_pin(result["stages"]).values() if not row["passed"]]
+    failures += [f"{corner} {row['driver']} into {row['cell']}/{row['pin']} ({100 * row['path_error']:+.1f} %)"
+                 for corner, result in checked.items()
+                 for row in stage.worst_by_pin(result["stages"], "path_error").values() if not row["path_passed"]]
     if failures:
         raise SystemExit("stage check missed at " + "; ".join(failures))
 
@@ -503,6 +514,8 @@ def command_line():
     run.add_argument("--cells", nargs="+", metavar="CELL",
                      help="only these cells of the set and the stage check's drivers (default: every cell of "
                           "the set)")
+    run.add_argument("--driver-edge", choices=(*edges.SOURCES, edges.RAMP), default=edges.SOURCE,
+                     help=f"source stage of the input edge, for trying another (default: {edges.SOURCE})")
 
     cost = command("cost", cost_run, "short Markdown report of the thread-seconds of a set's corners")
     corner_options(cost)

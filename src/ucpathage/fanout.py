@@ -31,6 +31,16 @@ class FanoutError(RuntimeError):
     pass
 
 
+@dataclass(frozen=True)
+class Receiver:
+    """A cell whose input pin loads a node of the chain, its other inputs held and its output loaded."""
+    subcircuit: object
+    input: str
+    output: str
+    levels: dict
+    capacitance: float   # F
+
+
 @dataclass
 class Fo4:
     corner: str
@@ -54,23 +64,50 @@ def edge_times(hold):
     return INPUT_RAMP, INPUT_RAMP, 2 * INPUT_RAMP + hold
 
 
-def deck_text(corner, subcircuit, models, runs, name, steps=STEPS):
-    """Chain deck of one transient a (rising input, hold) run, each from its own operating point."""
+def deck_text(corner, subcircuit, models, runs, name, steps=STEPS, input=INPUT, output=OUTPUT, levels=None,
+              receivers=None):
+    """Chain deck of one transient a (rising input, hold) run, each from its own operating point.
+
+    levels holds the side inputs of the chain's cell, each at 0 or 1, and each stage takes its own.
+    receivers maps a node to the cells that load it in place of the chain cell's copies, beside the
+    next stage. Each is a Receiver, whose output drives its own capacitor.
+    """
+    levels = levels or {}
+    receivers = receivers or {}
     ports = subcircuit.ports
-    unknown = [p for p in ports if p not in {*SUPPLY_PINS, *GROUND_PINS, INPUT, OUTPUT}]
+    unknown = [p for p in ports if p not in {*SUPPLY_PINS, *GROUND_PINS, input, output, *levels}]
     if unknown:
         raise FanoutError(f"{subcircuit.name}: ports {unknown} have no role in the fanout-of-four chain")
+    loads = [entry for entries in receivers.values() for entry in entries]
+    for load in loads:
+        unknown = [p for p in load.subcircuit.ports
+                   if p not in {*SUPPLY_PINS, *GROUND_PINS, load.input, load.output, *load.levels}]
+        if unknown:
+            raise FanoutError(f"{load.subcircuit.name}: ports {unknown} have no role as a receiver in the chain")
 
-    supplies = [f"V{p} {p} 0 {corner.vdd}" for p in sorted(set(SUPPLY_PINS) & set(ports))]
-    supplies += [f"V{p} {p} 0 0" for p in sorted(set(GROUND_PINS) & set(ports))]
+    every_port = set(ports).union(*(load.subcircuit.ports for load in loads))
+    supplies = [f"V{p} {p} 0 {corner.vdd}" for p in sorted(set(SUPPLY_PINS) & every_port)]
+    supplies += [f"V{p} {p} 0 0" for p in sorted(set(GROUND_PINS) & every_port)]
+    supplies += [f"Vside_{p} SIDE_{p} 0 {corner.vdd if levels[p] else 0}" for p in sorted(levels)]
 
-    def instance(label, input_net, output_net):
-        nets = [input_net if p == INPUT else output_net if p == OUTPUT else p for p in ports]
-        return f"X{label} {' '.join(nets)} {subcircuit.name}"
+    def instance(label, input_net, output_net, cell=subcircuit, cell_input=input, cell_output=output,
+                 sides=levels, prefix="SIDE_"):
+        nets = [input_net if p == cell_input else output_net if p == cell_output else f"{prefix}{p}" if p in sides
+                else p for p in cell.ports]
+        return f"X{label} {' '.join(nets)} {cell.name}"
 
     instances = []
     for stage in range(1, STAGES + 1):
         instances.append(instance(f"S{stage}", f"N{stage - 1}", f"N{stage}"))
+        if stage in receivers:
+            for number, load in enumerate(receivers[stage], start=1):
+                label = f"R{stage}_{number}"
+                supplies += [f"V{label}_{p} {label}_{p} 0 {corner.vdd if level else 0}"
+                             for p, level in sorted(load.levels.items())]
+                instances.append(instance(label, f"N{stage}", f"N{stage}_r{number}", load.subcircuit, load.input,
+                                          load.output, load.levels, f"{label}_"))
+                instances.append(f"C{label} N{stage}_r{number} 0 {load.capacitance:.9e}")
+            continue
         copies = FANOUT - 1 if stage < STAGES else FANOUT
         instances += [instance(f"L{stage}_{copy}", f"N{stage}", f"N{stage}_{copy}") for copy in range(1, copies + 1)]
 
@@ -85,7 +122,9 @@ def deck_text(corner, subcircuit, models, runs, name, steps=STEPS):
     ramp, lead, _ = edge_times(runs[0][1])
     return ngspice.deck(
         "fo4.sp", cell=subcircuit.name, corner=corner.name, process=corner.process, models="\n".join(models),
-        subcircuit=netlist_text(subcircuit, merge=True).strip(), temp=corner.temp, lead=f"{lead:.9e}",
+        subcircuit="\n".join(dict.fromkeys(netlist_text(cell, merge=True).strip()
+                                            for cell in [subcircuit, *(load.subcircuit for load in loads)])),
+        temp=corner.temp, lead=f"{lead:.9e}",
         ramp=f"{ramp:.9e}",
         supplies="\n".join(supplies), vdd=corner.vdd, instances="\n".join(instances),
         runs="\n".join(lines))
@@ -121,16 +160,18 @@ def measure_edge(data, vdd, rising, hold, thresholds):
     return t_out - t_in
 
 
-def fo4_delay(corner, kit, folder, thresholds, first_hold=FIRST_HOLD, growths=GROWTHS):
-    """Fanout-of-four delays of the chain at one corner.
+def settle_chain(corner, kit, folder, judge, cell=CELL, input=INPUT, output=OUTPUT, levels=None,
+                 first_hold=FIRST_HOLD, growths=GROWTHS, receivers=None):
+    """judge's result of each chain input edge, at the holds where every node settles.
 
-    Each edge's hold grows on coarse runs until every node settles, and one run at the full step
-    count then measures both edges at those holds.
+    judge(data, rising, hold) gives None while a node has not settled. Each edge's hold grows on
+    coarse runs until it settles, and one run at the full step count then judges both edges at
+    those holds. Returns the results by rising input, the holds, the ngspice seconds and the runs.
     """
     folder = Path(folder)
-    subcircuit = kit.subcircuit(CELL)
+    subcircuit = kit.subcircuit(cell)
     models = kit.model_lines(corner.process)
-    name = f"fo4_{corner.name}"
+    name = f"fo4_{corner.name}" if cell == CELL else f"fo4_{cell.split('__')[-1]}_{corner.name}"
     holds = {True: first_hold, False: first_hold}
     settled = set()
     seconds = 0.0
@@ -140,16 +181,17 @@ def fo4_delay(corner, kit, folder, thresholds, first_hold=FIRST_HOLD, growths=GR
         nonlocal seconds, runs
         outputs = [f"{name}.{number}.dat" for number in range(len(pending))]
         started = time.perf_counter()
-        ngspice.run(deck_text(corner, subcircuit, models, pending, name, steps), folder, name, outputs)
+        deck = deck_text(corner, subcircuit, models, pending, name, steps, input, output, levels, receivers)
+        ngspice.run(deck, folder, name, outputs)
         seconds += time.perf_counter() - started
         runs += 1
-        return [measure_edge(ngspice.read_table(folder / output), corner.vdd, rising, hold, thresholds)
-                for output, (rising, hold) in zip(outputs, pending)]
+        return [judge(ngspice.read_table(folder / output_name), rising, hold)
+                for output_name, (rising, hold) in zip(outputs, pending)]
 
     for _ in range(growths + 1):
         pending = [(rising, holds[rising]) for rising in (True, False) if rising not in settled]
-        for (rising, _), delay in zip(pending, run(pending, SEARCH_STEPS)):
-            if delay is None:
+        for (rising, _), result in zip(pending, run(pending, SEARCH_STEPS)):
+            if result is None:
                 holds[rising] *= HOLD_GROWTH
             else:
                 settled.add(rising)
@@ -163,13 +205,22 @@ def fo4_delay(corner, kit, folder, thresholds, first_hold=FIRST_HOLD, growths=GR
     if rise_input is None or fall_input is None:
         raise FanoutError(f"{corner.name}: fanout-of-four chain settled at {SEARCH_STEPS} steps but not at "
                           f"{STEPS}; see {folder / name}.log")
+    return {True: rise_input, False: fall_input}, (holds[True], holds[False]), seconds, runs
+
+
+def fo4_delay(corner, kit, folder, thresholds, first_hold=FIRST_HOLD, growths=GROWTHS):
+    """Fanout-of-four delays of the chain at one corner."""
+    def judge(data, rising, hold):
+        return measure_edge(data, corner.vdd, rising, hold, thresholds)
+
+    delays, holds, seconds, runs = settle_chain(corner, kit, folder, judge, first_hold=first_hold, growths=growths)
+    rise_input, fall_input = delays[True], delays[False]
     if not (rise_input > 0 and fall_input > 0):
         raise FanoutError(f"{corner.name}: fanout-of-four stage delays {rise_input} and {fall_input} s are not "
-                          f"both positive; see {folder / name}.log")
+                          f"both positive; see {Path(folder) / f'fo4_{corner.name}'}.log")
 
     # the measured stage falls after a rising chain input
-    return Fo4(corner.name, rise=fall_input, fall=rise_input, holds=(holds[True], holds[False]),
-               seconds=seconds, runs=runs)
+    return Fo4(corner.name, rise=fall_input, fall=rise_input, holds=holds, seconds=seconds, runs=runs)
 
 
 # ---------------------------------------------------------------------------

@@ -354,6 +354,7 @@ class Header:
     driver_waveform: str
     driver_waveform_name: str
     delay_template_prefix: str
+    driver_template_name: str = "driver_waveform_template"
 
     def number(self, name):
         return float(self.attributes[name])
@@ -452,7 +453,7 @@ def parse_header(text, source="liberty"):
     if not delay_templates:
         raise KitError(f"{source}: no delay template named like del_1_7_7")
     prefix = delay_templates[0].rsplit("_", 2)[0]
-    return Header(attributes, capacitive, str(templates[0]), str(waveform), _strip(name), prefix)
+    return Header(attributes, capacitive, str(templates[0]), str(waveform), _strip(name), prefix, template_name)
 
 
 @functools.lru_cache(maxsize=None)

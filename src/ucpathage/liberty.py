@@ -2,6 +2,7 @@
 # liberty.py    Liberty writer for one corner
 # ---------------------------------------------------------------------------
 
+from . import edges
 from .characterise import QUANTITIES, Corner, pin_capacitance
 from .kit import GROUND_PINS, SUPPLY_PINS
 from .project import write_text
@@ -27,10 +28,11 @@ def _list(values):
 
 
 class Writer:
-    def __init__(self, header, kit, command):
+    def __init__(self, header, kit, command, pin_edges=None):
         self.header = header
         self.kit = kit
         self.command = command
+        self.pin_edges = pin_edges or {}
         self.lines = []
 
     def line(self, depth, text):
@@ -45,6 +47,7 @@ class Writer:
 
     def library(self, corner, cells, specs, tables):
         corner = Corner.parse(corner) if isinstance(corner, str) else corner
+        self.corner = corner
         attributes = self.header.attributes
         self.line(0, f"/* {corner.name}: written by ucpathage from its own ngspice runs")
         self.line(0, f"   command: {self.command} */")
@@ -80,6 +83,19 @@ class Writer:
             for line in text.strip().splitlines():
                 self.line(1, line)
 
+        # each input pin's driver edge, with which its tables were characterised
+        for cell in cells:
+            for pin in sorted({t.arc.related for t in tables.values() if t.arc.cell == cell}):
+                edge = self.edge_of(corner, cell, pin)
+                if edge is None:
+                    continue
+                slews = sorted({slew for t in tables.values() if (t.arc.cell, t.arc.related) == (cell, pin)
+                                for slew in t.slews})
+                for rising in (True, False):
+                    for line in edges.waveform_group(edge, rising, slews, self.header.thresholds(),
+                                                     self.header.driver_template_name):
+                        self.line(1, line)
+
         sizes = sorted({(len(t.slews), len(t.loads)) for t in tables.values()})
         for rows, columns in sizes:
             self.line(1, f'lu_table_template ("{self.template(rows, columns)}") {{')
@@ -93,6 +109,15 @@ class Writer:
             self.cell(specs[cell], {k: t for k, t in tables.items() if t.arc.cell == cell})
         self.line(0, "}")
         return "\n".join(self.lines) + "\n"
+
+    def edge_of(self, corner, cell, pin):
+        """A pin's recorded edge, or None where the pin takes the header's ramp."""
+        edge = self.pin_edges.get((cell, pin))
+        if edge is None or edge.name == edges.RAMP:
+            return None
+        if edge.corner != corner.name:
+            raise LibertyError(f"{corner.name}: the driver edge of {cell}/{pin} is of {edge.corner}")
+        return edge
 
     def template(self, rows, columns):
         return f"{self.header.delay_template_prefix}_{rows}_{columns}"
@@ -109,9 +134,6 @@ class Writer:
         self.attribute(2, "area", f"{self.kit.area(name):.6f}", quoted=False)
         for key, value in spec.get("attributes", {}).items():
             self.attribute(2, key, value)
-        waveform = self.header.driver_waveform_name
-        self.attribute(2, "driver_waveform_rise", waveform)
-        self.attribute(2, "driver_waveform_fall", waveform)
 
         for pg in spec["pg_pin"]:
             self.line(2, f'pg_pin ("{pg["name"]}") {{')
@@ -141,6 +163,10 @@ class Writer:
                 raise LibertyError(f"{spec['name']}/{pin['name']} drives no characterised arc")
             rise, fall = pin_capacitance(tables, spec["name"], pin["name"], self.header.capacitance_scale)
             self.attribute(3, "clock", "true" if pin.get("clock") else "false")
+            edge = self.edge_of(self.corner, spec["name"], pin["name"])
+            for rising in (True, False):
+                name = self.header.driver_waveform_name if edge is None else edge.waveform_name(rising)
+                self.attribute(3, f"driver_waveform_{'rise' if rising else 'fall'}", name)
             self.attribute(3, "capacitance", _number((rise + fall) / 2), quoted=False)
             self.attribute(3, "rise_capacitance", _number(rise), quoted=False)
             self.attribute(3, "fall_capacitance", _number(fall), quoted=False)
@@ -175,6 +201,6 @@ class Writer:
         self.line(3, "}")
 
 
-def write(path, corner, cells, specs, tables, header, kit, command):
-    text = Writer(header, kit, command).library(corner, cells, specs, tables)
+def write(path, corner, cells, specs, tables, header, kit, command, pin_edges=None):
+    text = Writer(header, kit, command, pin_edges).library(corner, cells, specs, tables)
     return write_text(path, text)

@@ -271,7 +271,62 @@ def render_capacitance(checked, command, revision):
             lines.append(f"| {corner} | {cell} | {pin} | {row['driver']} {row['driver_pin']} | {row['slew']:.4g} | "
                          f"{row['edge']} | {row['real_ps']:.2f} | {row['capacitor_ps']:.2f} | {row['error_ps']:+.2f} | "
                          f"{100 * row['share']:.0f} % | {'pass' if row['passed'] else 'miss'} |")
+
+    lines += [
+        "",
+        "## 3 Two-stage paths",
+        "",
+        "The same decks are two-stage paths. The whole delay from the driver's input to the receiver's output is "
+        "compared with the sum that OpenSTA forms from the tables, the driver's delay into the pin's written "
+        "capacitance and the receiver's delay at the slew that the driver's table gives there. Every path must "
+        f"agree within {PATH_BOUND}. The receiver's own error, its table delay at that slew against its delay from "
+        "the real pin in the same deck, is a reported figure. The table gives each corner's input edge, its worst "
+        "path and its worst receiver.",
+        "",
+        "| corner | input edge | paths | within bound | worst path | whole (ps) | sum (ps) | error | "
+        "worst receiver | receiver error |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, result in checked.items():
+        rows = result["stages"]
+        path = stage.worst_path(rows)
+        receiver = stage.worst_path(rows, "receiver_error")
+        passed = sum(1 for row in rows if row["path_passed"])
+        lines.append(f"| {corner} | {result.get('edge', 'ramp')} | {len(rows)} | {passed} | {pair_text(path)} | "
+                     f"{path['path_ps']:.2f} | {path['sum_ps']:.2f} | {100 * path['path_error']:+.1f} % | "
+                     f"{pair_text(receiver)} | {100 * receiver['receiver_error']:+.1f} % |")
+
+    lines += [
+        "",
+        "The pairs of the hidden path set that first showed the ramp's error (design review DR-21) are among the "
+        "paths. The table gives the worst path of each pair at each corner.",
+        "",
+        "| corner | driver | receiver | paths | worst error | receiver error there |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner, result in checked.items():
+        for driver, receiver in NAMED_PAIRS:
+            rows = [row for row in result["stages"] if row["driver"] == driver and row["cell"] == receiver]
+            if not rows:
+                lines.append(f"| {corner} | {driver} | {receiver} | 0 | not checked | |")
+                continue
+            worst = stage.worst_path(rows)
+            lines.append(f"| {corner} | {driver} | {receiver} | {len(rows)} | {100 * worst['path_error']:+.1f} % | "
+                         f"{100 * worst['receiver_error']:+.1f} % |")
     return "\n".join(lines) + "\n"
+
+
+NAMED_PAIRS = (
+    ("sky130_fd_sc_hd__lpflow_clkbufkapwr_2", "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"),
+    ("sky130_fd_sc_hd__lpflow_isobufsrc_4",   "sky130_fd_sc_hd__lpflow_isobufsrc_16"),
+)
+PATH_BOUND = f"{100 * stage.PATH_BOUND:.0f} %"
+
+
+def pair_text(row):
+    """A two-stage path in words: driver and pin into receiver and pin, slew and pin edge."""
+    return (f"{row['driver'].split('__')[-1]} {row['driver_pin']} into {row['cell'].split('__')[-1]} {row['pin']}, "
+            f"{row['slew']:.4g} ns, pin {row['edge']}")
 
 
 # ---------------------------------------------------------------------------

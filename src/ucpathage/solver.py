@@ -437,17 +437,16 @@ def add_subcircuit(circuit, subcircuit, nets, geometries, prefix="", shifts=None
 
 def arc_waveforms(row, rising_input, hold, kit, devices, geometries, shifts=None, batch=1, steps=STEPS_PER_WINDOW):
     """The row's first load after one input edge, as the columns that ngspice's wrdata gives."""
-    from .characterise import edge_times, port_nets
+    from .characterise import edge_times, input_points, port_nets
 
-    ramp, lead, stop = edge_times(row, hold)
-    vdd = row.corner.vdd
-    start, end = (0.0, vdd) if rising_input else (vdd, 0.0)
+    _, _, stop = edge_times(row, hold)
     circuit = Circuit()
     nets, sources = port_nets(row)
     for line in sources:
         node, level = source_level(line)
         circuit.source(node, Pwl.constant(level))
-    circuit.source("IN", Pwl((0.0, lead, lead + ramp, stop), (start, start, end, end)))
+    times, voltages = zip(*input_points(row, rising_input, hold))
+    circuit.source("IN", Pwl(times, voltages))
     add_subcircuit(circuit, kit.subcircuit(row.arc.cell), nets, geometries, "xcell.", shifts)
     circuit.capacitor("OUT", GROUND, row.loads[0] * row.cap_scale)
 

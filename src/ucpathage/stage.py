@@ -1,13 +1,15 @@
 # ---------------------------------------------------------------------------
-# stage.py    stage check of the written input capacitance
+# stage.py    stage check of input capacitance and two-stage paths
 # ---------------------------------------------------------------------------
 
 import json
 import time
 from dataclasses import dataclass
 
-from . import characterise, measure, ngspice
-from .characterise import Arc, CharacteriseError, Corner, combinational_arcs, pin_capacitance
+import numpy as np
+
+from . import characterise, edges, measure, ngspice
+from .characterise import Arc, CharacteriseError, Corner, combinational_arcs, output_edge, pin_capacitance
 from .project import write_text
 
 # The drivers are a weak clock buffer and an isolation buffer's negative SLEEP arc, so that each
@@ -19,6 +21,7 @@ DRIVERS = (
 DRIVER_SLEW_POSITIONS = (2, 5)   # of the driver arc's starting slew index
 START_FRACTION = 0.1             # of the supply, from the rail a net starts at
 NETS = ("in", "pin", "load", "crise", "cfall")
+PATH_BOUND = 0.10                # of the whole two-stage delay
 
 
 class StageError(CharacteriseError):
@@ -52,6 +55,11 @@ class Stage:
     name: str
     time_scale: float = 1e-9
     cap_scale: float = 1e-12
+    edge: edges.Edge = None
+
+    @property
+    def input_edge(self):
+        return self.edge or edges.ramp(self.corner.name, self.thresholds)
 
 
 def middle(values):
@@ -94,7 +102,7 @@ def stages(characteriser, tables):
                         receiver, side, characteriser.kit.subcircuit(receiver.cell).ports, load,
                         driver, characteriser.kit.subcircuit(driver.cell).ports, slew, rise * scale, fall * scale,
                         hold, characteriser.corner, characteriser.models, netlists, characteriser.thresholds, name,
-                        characteriser.time_scale, scale))
+                        characteriser.time_scale, scale, characteriser.input_edge(driver)))
     return result
 
 
@@ -107,7 +115,8 @@ def check(characteriser, tables):
         for case, (edges, seconds) in zip(stage_list, pool.map(timed_stage, stage_list)):
             results.append(edges)
             characteriser.seconds[("stage", case.receiver.cell)] += seconds
-    return {"capacitance": capacitances(tables), "stages": records(stage_list, results)}
+    return {"capacitance": capacitances(tables), "stages": records(stage_list, results, tables),
+            "edge": characteriser.edge_source}
 
 
 def capacitances(tables):
@@ -126,16 +135,25 @@ def capacitances(tables):
 # ---------------------------------------------------------------------------
 
 def stimulus_times(stage, hold):
-    """Ramp, start of the rising edge, start of the falling edge and end of the run, in s."""
-    ramp = characterise.ramp_seconds(stage.slew, stage.thresholds, stage.time_scale)
-    lead = max(ramp, 1e-12)
-    middle_time = lead + ramp + hold
-    return ramp, lead, middle_time, middle_time + ramp + hold
+    """Longer input edge, start of the rising edge, start of the falling edge and end of the run, in s."""
+    duration, lead, middle_time = characterise.window(stage.input_edge, stage.slew, stage.thresholds,
+                                                      stage.time_scale, hold)
+    return duration, lead, middle_time, middle_time + (middle_time - lead)
+
+
+def stimulus_pwl(stage, hold):
+    """The driver input's pwl: the rising edge at lead and the falling edge a hold after it."""
+    _, lead, middle_time, _ = stimulus_times(stage, hold)
+    span = edges.span_seconds(stage.slew, stage.thresholds, stage.time_scale)
+    points = [(0.0, 0.0)]
+    points += stage.input_edge.points(True, span, lead, stage.corner.vdd)
+    points += stage.input_edge.points(False, span, middle_time, stage.corner.vdd)
+    return "pwl(" + " ".join(f"{t:.12e} {v:.9g}" for t, v in points) + ")"
 
 
 def deck_text(stage, hold):
     vdd = stage.corner.vdd
-    ramp, lead, _, stop = stimulus_times(stage, hold)
+    _, _, _, stop = stimulus_times(stage, hold)
     step = stop / ngspice.STEPS_PER_WINDOW
 
     sources = []
@@ -153,7 +171,7 @@ def deck_text(stage, hold):
         pin=stage.receiver.related, corner=stage.corner.name, slew=f"{stage.slew:g}",
         process=stage.corner.process, models="\n".join(stage.models),
         includes="\n".join(f".include {path}" for path in stage.netlists), temp=stage.corner.temp,
-        lead=f"{lead:.9e}", ramp=f"{ramp:.9e}", hold=f"{hold:.9e}",
+        edge=stage.input_edge.name, pwl=stimulus_pwl(stage, hold),
         sources="\n".join(dict.fromkeys(sources)), vdd=vdd,
         driver_pin_ports=" ".join(ports["pin"]), driver_rise_ports=" ".join(ports["rise"]),
         driver_fall_ports=" ".join(ports["fall"]), receiver_ports=" ".join(nets),
@@ -167,7 +185,8 @@ def follows(arc, input_high):
 
 
 def measure_stage(data, stage, hold):
-    """Driver delay into the real pin and into the capacitor of the same pin edge, for both edges.
+    """Driver delay into the real pin and into the capacitor of the same pin edge, the receiver's
+    delay and the whole two-stage delay, for both edges.
 
     Returns None when a net has not settled at the end of a hold.
     """
@@ -196,15 +215,21 @@ def measure_stage(data, stage, hold):
                 and measure.settled(time, nets[net], level(net, False), tolerance, stop)):
             return None
 
-    edges = []
+    results = []
     for rising_input, start, end in ((True, lead, middle_time), (False, middle_time, stop)):
         pin_rises = follows(stage.driver, rising_input)
+        load_rises = follows(stage.receiver, pin_rises)
         t_in, _ = measure.edge(time, nets["in"], vdd, rising_input, thresholds, start=start, stop=end, output=False)
         t_pin, _ = measure.edge(time, nets["pin"], vdd, pin_rises, thresholds, start=start, stop=end)
+        t_pin_input, _ = measure.edge(time, nets["pin"], vdd, pin_rises, thresholds, start=start, stop=end,
+                                      output=False)
         t_cap, _ = measure.edge(time, nets["crise" if pin_rises else "cfall"], vdd, pin_rises, thresholds,
                                 start=start, stop=end)
-        edges.append(judge("rise" if pin_rises else "fall", t_pin - t_in, t_cap - t_in))
-    return edges
+        t_load, _ = measure.edge(time, nets["load"], vdd, load_rises, thresholds, start=start, stop=end)
+        result = judge("rise" if pin_rises else "fall", t_pin - t_in, t_cap - t_in)
+        result |= {"path_delay": t_load - t_in, "receiver_delay": t_load - t_pin_input}
+        results.append(result)
+    return results
 
 
 def judge(edge, real, capacitor):
@@ -241,11 +266,12 @@ def simulate_stage(stage, retries=characterise.SETTLE_RETRIES):
 # Results
 # ---------------------------------------------------------------------------
 
-def records(stage_list, results):
-    """One record for each stage and pin edge, in ps and fF."""
+def records(stage_list, results, tables):
+    """One record for each stage and pin edge, in ps and fF, with its two-stage path."""
     rows = []
-    for stage, edges in zip(stage_list, results):
-        for edge in edges:
+    for stage, edge_results in zip(stage_list, results):
+        for edge in edge_results:
+            path = two_stage(stage, edge, tables)
             rows.append({
                 "cell": stage.receiver.cell, "pin": stage.receiver.related, "side": stage.side,
                 "driver": stage.driver.cell, "driver_pin": stage.driver.related,
@@ -253,22 +279,79 @@ def records(stage_list, results):
                 "cap_rise_ff": stage.cap_rise / 1e-15, "cap_fall_ff": stage.cap_fall / 1e-15,
                 "real_ps": edge["real_delay"] / 1e-12, "capacitor_ps": edge["capacitor_delay"] / 1e-12,
                 "error_ps": edge["error"] / 1e-12, "share": edge["share"], "passed": edge["passed"],
-            })
+            } | path)
     return rows
 
 
-def worst_by_pin(rows):
-    """The record of each pin with the largest share of the bound."""
+# ---------------------------------------------------------------------------
+# Two-stage paths
+# ---------------------------------------------------------------------------
+
+def read(entry, quantity, slew, load):
+    """One quantity of an arc's tables in s, at a slew and load in the library's units, read as OpenSTA
+    reads a table, beyond the index too."""
+    return characterise.bilinear(entry.slews, entry.loads, entry.table(quantity, 1.0), slew, load, extrapolate=True)
+
+
+def path_sum(driver, receiver, pin_edge, receiver_edge, slew, capacitance, load, time_scale):
+    """The sum that OpenSTA forms from the tables: the driver's delay into the pin's capacitance, and
+    the receiver's delay at the slew that the driver's table gives there. Slews and loads are in the
+    library's units, the delays in s."""
+    driver_delay = read(driver, f"delay_{pin_edge}", slew, capacitance)
+    pin_slew = read(driver, f"slew_{pin_edge}", slew, capacitance) / time_scale
+    receiver_delay = read(receiver, f"delay_{receiver_edge}", pin_slew, load)
+    return driver_delay, pin_slew, receiver_delay
+
+
+def judge_path(whole, table_sum, bound=PATH_BOUND):
+    """Error of the tables' sum against the whole two-stage delay, and whether it is within the bound."""
+    if not (np.isfinite(whole) and np.isfinite(table_sum) and whole > 0):
+        raise StageError(f"a two-stage delay of {whole!r} s against a sum of {table_sum!r} s cannot be judged")
+    error = (table_sum - whole) / whole
+    return error, abs(error) <= bound
+
+
+def two_stage(stage, edge, tables):
+    """The two-stage path of one stage and pin edge against its sum from the tables, in ps."""
+    for arc in (stage.driver, stage.receiver):
+        if arc.key not in tables:
+            raise StageError(f"{stage.name}: no tables of {arc.key}")
+    pin_edge = edge["edge"]
+    capacitance = (stage.cap_rise if pin_edge == "rise" else stage.cap_fall) / stage.cap_scale
+    receiver_edge = output_edge(stage.receiver, pin_edge == "rise")
+    driver_delay, pin_slew, receiver_delay = path_sum(
+        tables[stage.driver.key], tables[stage.receiver.key], pin_edge, receiver_edge, stage.slew, capacitance,
+        stage.load, stage.time_scale)
+    error, passed = judge_path(edge["path_delay"], driver_delay + receiver_delay)
+    receiver_error = (receiver_delay - edge["receiver_delay"]) / edge["receiver_delay"]
+    return {
+        "path_ps": edge["path_delay"] / 1e-12, "sum_ps": (driver_delay + receiver_delay) / 1e-12,
+        "table_driver_ps": driver_delay / 1e-12, "table_pin_slew": pin_slew,
+        "table_receiver_ps": receiver_delay / 1e-12, "receiver_ps": edge["receiver_delay"] / 1e-12,
+        "path_error": error, "path_passed": passed, "receiver_error": receiver_error,
+    }
+
+
+def worst_path(rows, key="path_error"):
+    """The record with the largest error in size."""
+    if not rows:
+        raise StageError("no two-stage path to judge")
+    return max(rows, key=lambda row: abs(row[key]))
+
+
+def worst_by_pin(rows, by="share"):
+    """The record of each pin with the largest share of the bound, or the largest error in size."""
     worst = {}
     for row in rows:
         key = (row["cell"], row["pin"])
-        if key not in worst or row["share"] > worst[key]["share"]:
+        if key not in worst or abs(row[by]) > abs(worst[key][by]):
             worst[key] = row
     return worst
 
 
 def missed_cells(rows):
-    return sorted({row["cell"] for row in rows if not row["passed"]})
+    """Receivers with a pin that missed the capacitance check or a two-stage path that missed its bound."""
+    return sorted({row["cell"] for row in rows if not (row["passed"] and row["path_passed"])})
 
 
 def write(path, result):

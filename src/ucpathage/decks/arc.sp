@@ -9,13 +9,14 @@ ${models}
 .include ${netlist}
 .temp ${temp}
 
-* the input leaves vstart at lead and reaches vend a ramp later
-.param lead=${lead} ramp=${ramp} cload=${cload} vstart=0 vend=${vdd}
+* the input leaves vstart at lead and crosses its slew thresholds a span apart
+.param lead=${lead} span=${span} rise=1 cload=${cload} vstart=0 vend=${vdd}
 
 * supplies and side inputs
 ${supplies}
 
-Vin IN 0 pwl(0 {vstart} {lead} {vstart} {lead+ramp} {vend})
+* driver edge ${edge}
+Vin IN 0 ${pwl}
 Xcell ${ports} ${cell}
 Cload OUT 0 {cload}
 

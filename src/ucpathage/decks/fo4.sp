@@ -1,4 +1,4 @@
-* ucpathage fanout-of-four delay of ${cell} at ${corner}
+* ucpathage fanout-of-four chain of ${cell} at ${corner}
 * ---------------------------------------------------------------------------
 * fo4.sp    inverter chain, each stage loaded by four inputs
 * ---------------------------------------------------------------------------

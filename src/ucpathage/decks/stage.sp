@@ -9,13 +9,11 @@ ${models}
 ${includes}
 .temp ${temp}
 
-* the driver input rises at lead, holds, then falls and holds again
-.param lead=${lead} ramp=${ramp} hold=${hold}
-
 * supplies and side inputs
 ${sources}
 
-Vin IN 0 pwl(0 0 {lead} 0 {lead+ramp} ${vdd} {lead+ramp+hold} ${vdd} {lead+2*ramp+hold} 0)
+* driver edge ${edge}, rising, held, then falling and held again
+Vin IN 0 ${pwl}
 
 * driver into the real pin, whose cell drives its middle index load
 Xdriver_pin ${driver_pin_ports} ${driver}

@@ -24,7 +24,7 @@ The two commands below are all a new machine needs. Each makes the virtual envir
 | `make main` | the main job on the default mission (`configs/mission.toml`): the device tables, the solver's whole list of unseen points and its benchmark, every built corner of `configs/corners.toml` set `main` with the cost of each, the stress of every NMOS at the 1.80 V corners with its aged netlists, then `signoff run signoff/lpflow.toml` and its two reports |
 | `make test` | the test command: the device tables, pytest, the solver's 30 CI points, the CI sample afresh (set `ci`) with its cost, the stress and its second simulation at the CI set's two 1.80 V corners, `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
 
-The device tables end with their playback in ngspice, and a point that misses fails both commands, as does an unseen point where the solver misses ngspice. Characterisation ends with the stage check of every input capacitance, and a pin that misses it fails both commands after the rest of the corner is written. CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
+The device tables end with their playback in ngspice, and a point that misses fails both commands, as does an unseen point where the solver misses ngspice. Characterisation ends with the stage check of every input capacitance and of every two-stage path, and a pin or a path that misses fails both commands after the rest of the corner is written. CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
 
 ## 3 Command line
 
@@ -35,13 +35,13 @@ The `ucpathage` command has the subcommands below. Each lists its options with t
 | `corners` | lists the corner sets with their corners and cells |
 | `tables --set SET` | the device tables of every geometry at the set's table temperatures, played back in ngspice |
 | `unseen --set ci` or `--set main` | the solver against ngspice at the unseen points, with `--benchmark` the benchmark too |
-| `characterise --set SET` | the tables, stage check, Liberty and cost of every corner of the set |
+| `characterise --set SET` | the driver edge, tables, stage check, Liberty and cost of every corner of the set |
 | `cost --set SET --out FILE` | the cost report of the set's corners |
 | `stress --set SET` | the stress of every NMOS at the set's stress corners, its second simulation and the aged netlists |
 | `report CONFIG --out FILE` | the sign-off report of `signoff run CONFIG` |
 | `low-supplies CONFIG --out FILE` | the low-supply report of the corners below 1.80 V that `signoff run CONFIG` judged |
 
-`characterise` runs part of a set with `--corner` and `--cells`, each followed by one or more names of the set. A run of part of a set writes the same files as a run of the whole, holding only that part, so `--build` keeps it apart.
+`characterise` runs part of a set with `--corner` and `--cells`, each followed by one or more names of the set. A run of part of a set writes the same files as a run of the whole, holding only that part, so `--build` keeps it apart. `--driver-edge` takes the input edge from another source stage, or the kit header's straight ramp (`ramp`), for trying one against the two-stage paths. Its Liberty then carries that edge.
 
 The project root is the folder two levels above the package, `src/ucpathage`, when it holds `configs/corners.toml`. The defaults of the corner file (`--config`), the mission, the unseen points and the build folder lie under that root, so a command reads and writes the same files from any working folder. A path given on the command line is read from the working folder. An installed package lies in no such root and needs `--config`.
 
@@ -81,9 +81,10 @@ The commands write the files below, with `build/` under the project root unless 
 | `build/netlists/{corner}/{cell}.spice` | the netlist that signoff simulates, the kit's subcircuit as it is at fresh corners |
 | `build/run/{corner}/cells/{cell}.spice` | the netlist of the characteriser's decks, with parallel transistors merged |
 | `build/tables/{corner}.json` | every simulated point with its index grids |
-| `build/stage/{corner}.json` | every stage of the input-capacitance stage check |
-| `build/lib/{corner}.lib` | the Liberty of the corner, without a cell whose pin missed the stage check |
-| `build/reports/capacitance_{set}.md` | written capacitances and the worst stage of each pin |
+| `build/edges/{corner}.json` | the corner's driver edge, normalised, with which every row and stage deck drives its input |
+| `build/stage/{corner}.json` | every stage of the stage check, with its two-stage path |
+| `build/lib/{corner}.lib` | the Liberty of the corner with its driver edge, without a cell whose pin or path missed the stage check |
+| `build/reports/capacitance_{set}.md` | written capacitances, the worst stage of each pin and the worst two-stage path of each corner |
 | `build/cost/{corner}.json` | the fanout-of-four delays, the slew scale and the thread-seconds of a corner by kind of deck |
 | `build/reports/cost_{set}.md` | the thread-seconds of every corner of a set against the corner budget |
 | `build/signoff/{name}/report.json` | verdict, figures and checks of `signoff run signoff/{name}.toml`, which `report` and `low-supplies` read |
@@ -115,11 +116,12 @@ The source follows the stages of the design.
 | `src/ucpathage/solver.py` | the nodal trapezoidal Newton solver on the device tables |
 | `src/ucpathage/unseen.py` | the solver against ngspice at unseen points, and its benchmark |
 | `src/ucpathage/measure.py` | crossings, delays, slews and charges of waveforms |
-| `src/ucpathage/characterise.py` | row decks, index refinement and capacitance |
-| `src/ucpathage/fanout.py` | fanout-of-four delay and the slew scale of a supply below 1.80 V |
+| `src/ucpathage/characterise.py` | row decks, their windows, index refinement and capacitance |
+| `src/ucpathage/edges.py` | driver edges recorded in a chain, stretched to a slew and written to Liberty |
+| `src/ucpathage/fanout.py` | fanout-of-four chains, their delay and the slew scale of a supply below 1.80 V |
 | `src/ucpathage/stress.py` | the lucky-electron integral, the mission file, the calibration and the shift |
 | `src/ucpathage/ageing.py` | stress decks, the second simulation and aged netlists |
-| `src/ucpathage/stage.py` | stage check of the written input capacitance |
+| `src/ucpathage/stage.py` | stage check of the written input capacitance and of two-stage paths |
 | `src/ucpathage/liberty.py` | the Liberty writer |
 | `src/ucpathage/report.py` | the short Markdown reports, and the checks of the result files they read |
 | `src/ucpathage/cli.py` | the `ucpathage` command, its subcommands and options, and the checks of the corner file |
@@ -128,7 +130,7 @@ The source follows the stages of the design.
 | `src/ucpathage/playback.toml` | bias points of the device-table playback |
 | `src/ucpathage/decks/device_sweep.sp` | deck template of one device session and of its playback |
 | `src/ucpathage/decks/arc.sp` | deck template of one table row |
-| `src/ucpathage/decks/fo4.sp` | deck template of the fanout-of-four chain |
+| `src/ucpathage/decks/fo4.sp` | deck template of a fanout-of-four chain, which also records the driver edge |
 | `src/ucpathage/decks/stress.sp`, `reference_stress.sp` | deck templates of a cell's stress and of the reference stress |
 | `src/ucpathage/decks/stage.sp` | deck template of one stage of the stage check |
 | `configs/` | the mission and the corner sets |
@@ -136,7 +138,7 @@ The source follows the stages of the design.
 | `tests/cases/harsh_mission.toml` | the harsh mission of the planted faults |
 | `tests/faults/` | planted faults, each a patch that a `[[fault]]` entry applies to a copy of the project |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/characterisation.md` | row decks, holds, measurement, index refinement, capacitance, stage check and the supplies below 1.80 V |
+| `doc/characterisation.md` | row decks, holds, measurement, index refinement, capacitance, stage check, the supplies below 1.80 V and the input edge |
 | `doc/device_tables.md` | the device tables, their grid, interpolation and playback |
 | `doc/solver.md` | the solver, its unseen points and its benchmark |
 | `doc/stress.md` | the stress integral, its second simulation and the aged netlists |

@@ -4,7 +4,7 @@
 
 A row of an arc's table is one input slew and a list of loads. One deck holds rows of one arc and side state, in slew order, up to 32 loads in all, and a row of more loads is a deck of its own. It is written from `src/ucpathage/decks/arc.sp` and loads the models of the kit's tt section as one `.include` a file. Rows share a deck because loading the models costs about as much as three transients. In a development run of one merged lpflow_isobufsrc_16 row deck at tt_025C_1v80, taken from the main job at commit 0ab4e33 and not kept, the deck alone took 0.5 s and its 30 transients 3.9 s. Every supply pin of the cell (VPWR, KAPWR, VPB) has its own source at the corner's supply, and VGND and VNB sit at 0 V. The side inputs sit at the levels that `src/ucpathage/cells.toml` gives for the arc.
 
-The input is a straight ramp whose 20 to 80 % time is the index slew, so its full swing takes the slew divided by 0.6. Each load takes two transients in the deck's control block, one for the rising and one for the falling input. Before each, `alterparam` sets the ramp, its start, the load and the input's two levels, and `reset` applies them. Each starts from the operating point at its input's first level and runs to the end of its own hold. The largest time step is the window of that transient divided by 1,000.
+The input is the corner's driver edge (section 10), stretched so that its 20 to 80 % time is the index slew. Each load takes two transients in the deck's control block, one for the rising and one for the falling input. The source's `pwl` gives each point of the edge as an expression of `lead`, `span` and `rise`, the start of the edge, its time between the slew thresholds and its sense, and of the input's two levels. Before each transient, `alterparam` sets these and the load, and `reset` applies them, so one deck serves both edges and every slew of its rows. Each transient starts from the operating point at its input's first level and runs to the end of its own hold. The largest time step is the window of that transient divided by 1,000.
 
 The cell in the deck is the kit's subcircuit with its parallel transistors merged, written to `build/run/{corner}/cells/{cell}.spice`. Transistors with the same model, W, L, gate and body nets, the same pair of drain and source nets in either order, and the same threshold shift become one instance with the multiplier `m`, which ngspice evaluates once. The kit's instances carry no drain or source areas and the kit's transistor subcircuits declare `mult` and not `m`, so a merged instance is the same circuit. The table below gives the instances of each cell.
 
@@ -22,7 +22,7 @@ The two edges run apart because below 1.80 V one output edge can take a hundred 
 
 ## 2 Hold and settling
 
-The hold after each input edge is the ramp plus three times the edge time of the output that the edge drives, where the edge time is the delay plus twice the slew. Before the rows run, two probe decks of each arc and side state, at the smallest and the largest slew, simulate the smallest and the largest load. The probe's first hold after each input edge is ten fanout-of-four delays of the corner (section 8) for the output edge that it drives, which is about 1 ns at 1.80 V. The hold of each edge doubles until its output has settled, at most 24 times, and then the probe fails the corner with the path of its log. The edge time of any other point is interpolated between these four.
+The input edge starts a tenth of its own length after the start of the run. The hold after each input edge runs from the input's delay threshold and is three times the edge time of the output that the edge drives, where the edge time is the delay plus twice the slew. The run ends at the end of the hold, or a tenth of the edge's length after the input edge ends if that is later, because ngspice fails on a breakpoint at the very end of a run. A driver edge's tail lasts several spans (section 10), and a hold counted from its end would stretch the window so far that a fast output edge got only a few steps. In a development run of the CI set at tt_025C_1v80 with the hold counted from the end of the edge, that noise kept two buffer arcs from converging in four passes, and the run was not kept. Before the rows run, two probe decks of each arc and side state, at the smallest and the largest slew, simulate the smallest and the largest load. The probe's first hold after each input edge is ten fanout-of-four delays of the corner (section 8) for the output edge that it drives, which is about 1 ns at 1.80 V. The hold of each edge doubles until its output has settled, at most 24 times, and then the probe fails the corner with the path of its log. The edge time of any other point is interpolated between these four.
 
 The output must start within 10 % of the supply from the rail that the arc's sense gives, or the deck fails as not sensitised. It must also lie within 1 % of the supply from its rail at the end of each hold. A load and edge that has not settled is run again with its own hold doubled, at most four times, and then the row fails with the path of its log. An edge that has not settled never becomes a number.
 
@@ -60,7 +60,7 @@ The stage check tests each written capacitance against the delay that a driver s
 | lpflow_clkbufkapwr_2 A to X | positive | third and sixth slew of its index |
 | lpflow_isobufsrc_4 SLEEP to X | negative | third and sixth slew of its index |
 
-At 1.80 V the two slews are 0.053 and 0.65 ns. One deck, written from `src/ucpathage/decks/stage.sp`, holds three copies of the driver on one input ramp. The first drives the real pin. Its cell has its side inputs at the levels of the arc and drives the middle load of the arc's index. The second and third drive a capacitor of the written rise and of the written fall capacitance. The input rises, holds, falls and holds, so each deck gives both pin edges, and every copy shares the same time points. For each pin edge, the driver's delay into the capacitor of that edge must agree with its delay into the real pin within 5 % or 2 ps, whichever is larger.
+At 1.80 V the two slews are 0.053 and 0.65 ns. One deck, written from `src/ucpathage/decks/stage.sp`, holds three copies of the driver on one input, the corner's driver edge at the driver slew. The first drives the real pin. Its cell has its side inputs at the levels of the arc and drives the middle load of the arc's index. The second and third drive a capacitor of the written rise and of the written fall capacitance. The input rises, holds, falls and holds, so each deck gives both pin edges, and every copy shares the same time points. For each pin edge, the driver's delay into the capacitor of that edge must agree with its delay into the real pin within 5 % or 2 ps, whichever is larger.
 
 Two tests hold the check to ngspice at one stage, lpflow_clkbufkapwr_2 driving lpflow_clkinvkapwr_8 A at 0.053 ns and tt_025C_1v80. The table below gives the driver's delays from `pytest -s tests/test_stage.py` at commit 3e08445. The real-pin delay agrees within 0.001 ps with a hand-written two-stage deck measured with `.meas`, and capacitors of the charge over swing miss the falling stage where the edge capacitances pass.
 
@@ -71,7 +71,9 @@ Two tests hold the check to ngspice at one stage, lpflow_clkbufkapwr_2 driving l
 
 The hold is the driver's settling estimate at the pin's capacitance plus the receiving arc's at its smallest slew and middle load. A hold after which any net lies more than 1 % of the supply from its rail doubles, at most four times, and then the deck fails. A net that does not start within 10 % of its rail fails the deck at once.
 
-A pin that misses leaves its cell out of the written Liberty of that corner, and `ucpathage characterise` ends with an error that names the pin and its share of the bound. The cell then stands in `signoff/pending` by name with that error until it passes. The capacitance report gives, for each corner and pin, the written values, the charge over swing and the worst stage.
+The same decks are two-stage paths. The whole delay from the driver's input to the receiver's output is compared with the sum that OpenSTA forms from the tables, the driver's delay at the pin edge's written capacitance and the receiver's delay at the slew that the driver's table gives there, each read linearly between index points and beyond the index from its end intervals. Every path must agree within 10 %, and the receiver's own error, its table delay at that slew against its delay from the real pin in the same deck, is reported beside it. This gate covers the edge of section 10. A ramp-characterised table gave lpflow_clkinvkapwr_8 after lpflow_clkbufkapwr_2 a receiver error of -17.4 % at tt_025C_1v80, while the driver's delay kept the whole path within 5.8 % (`ucpathage characterise --set ci --driver-edge ramp` at commit 0372a02 with this change applied, a development run that was not kept).
+
+A pin that misses, or a receiver whose path misses, leaves its cell out of the written Liberty of that corner, and `ucpathage characterise` ends with an error that names the pin and its share of the bound or its path error. The cell then stands in `signoff/pending` by name with that error until it passes. The capacitance report gives, for each corner and pin, the written values, the charge over swing and the worst stage.
 
 `signoff` compares each written pin capacitance with its own charge over swing within a factor of 1.35. In the sign-off runs that the CI and main-job sign-off reports name, the falling capacitance of lpflow_clkinvkapwr_8 A lies further from it at tt_025C_1v80 and tt_n40C_1v80. Those items stand in `signoff/pending` as rows whose reason starts with 'tool:', and the stage check stands in for them.
 
