@@ -8,9 +8,10 @@ ucpathage design review, findings status
 The design review of the architecture raised nine findings, DR-1 to DR-9. A
 second review of the plan raised three more cases, which were each run in
 ngspice before they were entered here. Later findings, DR-10 to DR-15, came
-from measuring what had been built. A review of the plan's third turn raised
-DR-16 to DR-26, and the two of them that the cost and refinement work covers,
-DR-17 and DR-20, are entered in section 5. The tables name, for each finding,
+from measuring what had been built, and so did DR-21. A review of the plan's
+third turn raised DR-16 to DR-20 and a review of the change of input edge
+raised DR-22 to DR-26. Those that the work so far covers, DR-17, DR-20 and
+DR-22 to DR-26, are entered in section 5. The tables name, for each finding,
 what fails, how severe it is, the fix in the design, and the test or run that
 covers it. A finding whose part is not built yet says so, and the part stands
 in ``signoff/pending``.
@@ -282,12 +283,31 @@ as follows.
        0.05 % on both edges' delay and slew. signoff's arcs check judges the
        merged tables against the unmerged netlists at every built corner, and
        ``reports/cost.md`` gives the cost of every corner.
+   * - DR-21
+     - Every table was characterised with a straight ramp at its input. At
+       tt_n40C_0v60 OpenSTA on the sample was 12.4 % fast on a five-cell
+       path of the hidden path set and 28.8 % on lpflow_clkinvkapwr_8 after
+       lpflow_clkbufkapwr_2, because the real edge has a long tail and that
+       receiver switches at 82 % of the swing. A development run of
+       ``ucpathage characterise --set ci --driver-edge ramp`` gave that pair
+       as a two-stage path 13.9 % fast (characterisation document, section
+       10.1).
+     - high
+     - Each input pin's tables are characterised with its own driver edge,
+       the output of a chain of lpflow_isobufsrc_4 while it drives that pin,
+       stretched to the index slew. The Liberty carries each edge as the
+       pin's ``normalized_driver_waveform`` (characterisation document,
+       sections 7 and 10).
+     - ``tests/test_edges.py`` replays a recorded edge into the chain's
+       fourth stage within 0.5 % of the chain's own delay. The two-stage
+       paths of the stage check at every built corner, with the receiver's
+       own error reported (``reports/capacitance.md``, section 3).
 
-5 Findings of the review of the third turn
-==========================================
+5 Findings of the reviews of the third turn
+===========================================
 
-The two findings below concern the cost of a corner and the refinement, and
-are covered as follows.
+The findings below concern the cost of a corner, the refinement and the
+change of input edge, and are covered as follows.
 
 .. list-table::
    :header-rows: 1
@@ -327,3 +347,55 @@ are covered as follows.
        corners and no twist whose edges miss at 0.6 of the limit and whose
        centre at 1.2, which adds a point, edge sums just past and just under
        half the limit, and a twisted table that adds nothing.
+   * - DR-22
+     - A path input driven by a ramp in ngspice would meet tables made with
+       a shaped edge. On the fanout path at 0.60 V, rising input at
+       55,000 ns, a ramp reaches lpflow_clkbufkapwr_2's switching level 0.55
+       slews after 50 % and a shaped edge 0.78 slews after it, so the first
+       stage would read about 20 % of the path late.
+     - high
+     - Each path input is driven through a library cell in both engines
+       (architecture, section 7.2).
+     - The path stage is not built yet, and its row in ``signoff/pending``
+       names this.
+   * - DR-23
+     - A pending row was planned for a signoff input edge that differs from
+       the tables', where a missed delay or slew can never be pending.
+     - high
+     - A trial read signoff's decks with two named waveforms, on the cell and
+       then on the pin, before the edges were built, and the tables use
+       exactly the edges that the Liberty names (characterisation document,
+       section 10.2).
+     - signoff's arcs check at every built corner, which re-simulates each
+       delay and slew with the pin's named waveforms.
+   * - DR-24
+     - One edge captured from an inverter chain was to serve every stage,
+       tested only against the chain. Edges of different stages differ, and
+       no single edge kept the two-stage paths within 10 % at both CI
+       corners.
+     - high
+     - The source stage was chosen by the two-stage paths among three chains
+       and nine single edges, and each pin gets the edge that the source
+       makes while it drives that pin (characterisation document, section
+       10.4).
+     - The two-stage gate of the stage check at every built corner.
+   * - DR-25
+     - Nothing failed CI at the corner where DR-21 fails, since the
+       receiver's error was only a reported figure.
+     - high
+     - Two-stage paths of the stage check are an accuracy gate at every
+       built corner. A receiver whose path misses leaves the corner's
+       Liberty, stands in ``signoff/pending`` with its error, and fails the
+       command (characterisation document, section 6).
+     - The gate at both CI corners in CI. ``tests/test_two_stage.py`` holds
+       the sum to hand values, a path just inside and just outside 10 % in
+       both orders, and the sum of the committed sample to OpenSTA's arrival.
+   * - DR-26
+     - The kit's tables were made with its header's ramp, so the comparison
+       with them measures the edge as well as the netlist.
+     - medium
+     - The kit median at tt_025C_1v80 is stated with the ramp and with the
+       recorded edges, and stays within its limit with the recorded edges,
+       so the 1.80 V corners take them too (characterisation document,
+       section 10.5).
+     - The reference check at tt_025C_1v80 in CI.

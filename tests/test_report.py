@@ -304,7 +304,8 @@ def grid_tables():
 
 
 DECKS = [{"kind": "row", "cell": "sky130_fd_sc_hd__lpflow_isobufsrc_4", "seconds": 300.0},
-         {"kind": "row", "cell": "sky130_fd_sc_hd__lpflow_isobufsrc_16", "seconds": 900.0},
+         {"kind": "row", "cell": "sky130_fd_sc_hd__lpflow_isobufsrc_16", "seconds": 870.0},
+         {"kind": "driver edge", "cell": "sky130_fd_sc_hd__lpflow_isobufsrc_16", "seconds": 30.0},
          {"kind": "probe", "cell": "sky130_fd_sc_hd__lpflow_isobufsrc_16", "seconds": 40.0},
          {"kind": "stage", "cell": "sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "seconds": 60.0}]
 
@@ -374,9 +375,9 @@ def test_cost_by_kind_share_and_largest_decks_against_hand_values():
     text = report.render_cost({"tt_n40C_0v60": cost("tt_n40C_0v60", 9.72e-6, 1300.0, DECKS)},
                               "ucpathage cost --set ci", "def456")
 
-    # rows 300 + 900, and 1300 s over 700 s
+    # rows 300 + 870, and 1300 s over 700 s
     assert cost_line(text, "tt_n40C_0v60") == (
-        "| tt_n40C_0v60 | 0 | 40 | 1200 | 60 | 1300 | 186 % | 8 | 400 | row lpflow_isobufsrc_16 900 s, "
+        "| tt_n40C_0v60 | 0 | 30 | 40 | 1170 | 60 | 1300 | 186 % | 8 | 400 | row lpflow_isobufsrc_16 870 s, "
         "row lpflow_isobufsrc_4 300 s, stage lpflow_clkinvkapwr_8 60 s |")
     assert "1 of 1 corners cost more than the budget." in text
     assert "`ucpathage characterise --set ci` at commit abc123" in text

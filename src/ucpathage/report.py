@@ -611,7 +611,7 @@ def render_low_supplies(costs, tables, report, config, revision):
 
 CORNER_BUDGET = 700.0     # thread-seconds of the five combinational cells of a corner (architecture 8.4)
 LARGEST_DECKS = 3
-DECK_KINDS = ("fanout-of-four", "probe", "row", "stage")
+DECK_KINDS = ("fanout-of-four", "driver edge", "probe", "row", "stage")
 
 
 def cost_report(corners, build, command, out, source="ucpathage characterise"):
@@ -651,8 +651,9 @@ def render_cost(costs, command, revision):
         "## 1 Budget",
         "",
         "The thread-seconds of a corner are the seconds that its workers spent in ngspice decks, each worker "
-        "running one ngspice thread. They cover the fanout-of-four chain, the probes, the row decks with their "
-        "edge midpoints and cell centres, and the stage check of the five combinational cells. Architecture "
+        "running one ngspice thread. They cover the fanout-of-four chain, the chains that record each input "
+        "pin's driver edge, the probes, the row decks with their edge midpoints and cell centres, and the stage "
+        "check of the five combinational cells. Architecture "
         f"section 8.4 budgets {CORNER_BUDGET:.0f} s of one thread for them. Seconds on a loaded machine run "
         "longer, so the workers and the wall time of each run are given beside them.",
         "",
@@ -661,9 +662,9 @@ def render_cost(costs, command, revision):
         "The table below gives each corner's thread-seconds by kind of deck. Where a corner costs more than "
         f"its budget, the last column names its {LARGEST_DECKS} largest kinds of deck by cell.",
         "",
-        "| corner | chain (s) | probes (s) | rows (s) | stage check (s) | thread-seconds | share of "
-        f"{CORNER_BUDGET:.0f} s | workers | wall (s) | largest decks |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| corner | chain (s) | driver edges (s) | probes (s) | rows (s) | stage check (s) | thread-seconds | "
+        f"share of {CORNER_BUDGET:.0f} s | workers | wall (s) | largest decks |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, cost in sorted(costs.items(), key=lambda pair: corner_order(pair[0])):
         total = cost["thread_seconds"]

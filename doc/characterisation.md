@@ -4,7 +4,7 @@
 
 A row of an arc's table is one input slew and a list of loads. One deck holds rows of one arc and side state, in slew order, up to 32 loads in all, and a row of more loads is a deck of its own. It is written from `src/ucpathage/decks/arc.sp` and loads the models of the kit's tt section as one `.include` a file. Rows share a deck because loading the models costs about as much as three transients. In a development run of one merged lpflow_isobufsrc_16 row deck at tt_025C_1v80, taken from the main job at commit 0ab4e33 and not kept, the deck alone took 0.5 s and its 30 transients 3.9 s. Every supply pin of the cell (VPWR, KAPWR, VPB) has its own source at the corner's supply, and VGND and VNB sit at 0 V. The side inputs sit at the levels that `src/ucpathage/cells.toml` gives for the arc.
 
-The input is the corner's driver edge (section 10), stretched so that its 20 to 80 % time is the index slew. Each load takes two transients in the deck's control block, one for the rising and one for the falling input. The source's `pwl` gives each point of the edge as an expression of `lead`, `span` and `rise`, the start of the edge, its time between the slew thresholds and its sense, and of the input's two levels. Before each transient, `alterparam` sets these and the load, and `reset` applies them, so one deck serves both edges and every slew of its rows. Each transient starts from the operating point at its input's first level and runs to the end of its own hold. The largest time step is the window of that transient divided by 1,000.
+The input is the driver edge of the arc's input pin at that corner (section 10), stretched so that its 20 to 80 % time is the index slew. Each load takes two transients in the deck's control block, one for the rising and one for the falling input. The source's `pwl` gives each point of the edge as an expression of `lead`, `span` and `rise`, the start of the edge, its time between the slew thresholds and its sense, and of the input's two levels. Before each transient, `alterparam` sets these and the load, and `reset` applies them, so one deck serves both edges and every slew of its rows. Each transient starts from the operating point at its input's first level and runs to the end of its own hold. The largest time step is the window of that transient divided by 1,000.
 
 The cell in the deck is the kit's subcircuit with its parallel transistors merged, written to `build/run/{corner}/cells/{cell}.spice`. Transistors with the same model, W, L, gate and body nets, the same pair of drain and source nets in either order, and the same threshold shift become one instance with the multiplier `m`, which ngspice evaluates once. The kit's instances carry no drain or source areas and the kit's transistor subcircuits declare `mult` and not `m`, so a merged instance is the same circuit. The table below gives the instances of each cell.
 
@@ -22,7 +22,7 @@ The two edges run apart because below 1.80 V one output edge can take a hundred 
 
 ## 2 Hold and settling
 
-The input edge starts a tenth of its own length after the start of the run. The hold after each input edge runs from the input's delay threshold and is three times the edge time of the output that the edge drives, where the edge time is the delay plus twice the slew. The run ends at the end of the hold, or a tenth of the edge's length after the input edge ends if that is later, because ngspice fails on a breakpoint at the very end of a run. A driver edge's tail lasts several spans (section 10), and a hold counted from its end would stretch the window so far that a fast output edge got only a few steps. In a development run of the CI set at tt_025C_1v80 with the hold counted from the end of the edge, that noise kept two buffer arcs from converging in four passes, and the run was not kept. Before the rows run, two probe decks of each arc and side state, at the smallest and the largest slew, simulate the smallest and the largest load. The probe's first hold after each input edge is ten fanout-of-four delays of the corner (section 8) for the output edge that it drives, which is about 1 ns at 1.80 V. The hold of each edge doubles until its output has settled, at most 24 times, and then the probe fails the corner with the path of its log. The edge time of any other point is interpolated between these four.
+The input edge starts a tenth of its own length after the start of the run. The hold after each input edge runs from the input's delay threshold and is three times the edge time of the output that the edge drives, where the edge time is the delay plus twice the slew. The run ends at the end of the hold, or a tenth of the edge's length after the input edge ends if that is later, because ngspice stops with a time step too small on a breakpoint at the very end of a run. A driver edge's tail lasts several spans (section 10), and a hold counted from its end would stretch the window so far that a fast output edge got only a few steps. In a development run of lpflow_clkinvkapwr_8 and the two stage drivers at tt_025C_1v80 with the hold counted from the end of the edge, that noise kept the two buffer arcs from converging in four passes. Its files were not kept. Before the rows run, two probe decks of each arc and side state, at the smallest and the largest slew, simulate the smallest and the largest load. The probe's first hold after each input edge is ten fanout-of-four delays of the corner (section 8) for the output edge that it drives, which is about 1 ns at 1.80 V. The hold of each edge doubles until its output has settled, at most 24 times, and then the probe fails the corner with the path of its log. The edge time of any other point is interpolated between these four.
 
 The output must start within 10 % of the supply from the rail that the arc's sense gives, or the deck fails as not sensitised. It must also lie within 1 % of the supply from its rail at the end of each hold. A load and edge that has not settled is run again with its own hold doubled, at most four times, and then the row fails with the path of its log. An edge that has not settled never becomes a number.
 
@@ -71,7 +71,7 @@ Two tests hold the check to ngspice at one stage, lpflow_clkbufkapwr_2 driving l
 
 The hold is the driver's settling estimate at the pin's capacitance plus the receiving arc's at its smallest slew and middle load. A hold after which any net lies more than 1 % of the supply from its rail doubles, at most four times, and then the deck fails. A net that does not start within 10 % of its rail fails the deck at once.
 
-The same decks are two-stage paths. The whole delay from the driver's input to the receiver's output is compared with the sum that OpenSTA forms from the tables, the driver's delay at the pin edge's written capacitance and the receiver's delay at the slew that the driver's table gives there, each read linearly between index points and beyond the index from its end intervals. Every path must agree within 10 %, and the receiver's own error, its table delay at that slew against its delay from the real pin in the same deck, is reported beside it. This gate covers the edge of section 10. A ramp-characterised table gave lpflow_clkinvkapwr_8 after lpflow_clkbufkapwr_2 a receiver error of -17.4 % at tt_025C_1v80, while the driver's delay kept the whole path within 5.8 % (`ucpathage characterise --set ci --driver-edge ramp` at commit 0372a02 with this change applied, a development run that was not kept).
+The same decks are two-stage paths. The whole delay from the driver's input to the receiver's output is compared with the sum that OpenSTA forms from the tables, the driver's delay at the pin edge's written capacitance and the receiver's delay at the slew that the driver's table gives there, each read linearly between index points and beyond the index from its end intervals. Every path must agree within 10 %, and the receiver's own error, its table delay at that slew against its delay from the real pin in the same deck, is reported beside it. A test runs OpenSTA on the committed sample `lib/tt_025C_1v80.lib` for lpflow_clkbufkapwr_2 into lpflow_clkinvkapwr_8 and holds the sum to its arrival within 2 fs on both edges.
 
 A pin that misses, or a receiver whose path misses, leaves its cell out of the written Liberty of that corner, and `ucpathage characterise` ends with an error that names the pin and its share of the bound or its path error. The cell then stands in `signoff/pending` by name with that error until it passes. The capacitance report gives, for each corner and pin, the written values, the charge over swing and the worst stage.
 
@@ -79,7 +79,9 @@ A pin that misses, or a receiver whose path misses, leaves its cell out of the w
 
 ## 7 Liberty
 
-The writer takes units, thresholds, the slew derate, the driver waveform and the naming of delay templates from the kit's tt_025C_1v80 header through liberty-parser, and no table. Area comes from the SIZE of each cell in the kit's LEF. Each corner writes its operating conditions and voltage_map entries for VPWR, KAPWR, VPB, VGND and VNB. An input's `max_transition` is the last slew of its arcs' index and an output's `max_capacitance` the last load.
+The writer takes units, thresholds, the slew derate, the driver waveform template and the naming of delay templates from the kit's tt_025C_1v80 header through liberty-parser, and no table. Area comes from the SIZE of each cell in the kit's LEF. Each corner writes its operating conditions and voltage_map entries for VPWR, KAPWR, VPB, VGND and VNB. An input's `max_transition` is the last slew of its arcs' index and an output's `max_capacitance` the last load.
+
+Each input pin carries `driver_waveform_rise` and `driver_waveform_fall`, which name the two `normalized_driver_waveform` groups of its own edge (section 10), such as `lpflow_isobufsrc_16_SLEEP_rise`. Each group's index_1 holds every slew of the pin's arcs, and each row is the edge's times at its levels multiplied by that slew, so a reader that interpolates between rows gets the stretched edge exactly. The kit header's `ramp` group is copied as it is and named by no pin.
 
 ## 8 Supplies below 1.80 V
 
@@ -106,3 +108,51 @@ The table below gives the fanout-of-four delay, its ratio to the 87.61 ps of tt_
 ## 9 Cost
 
 Each corner writes its thread-seconds by kind of deck and cell to `build/cost/{corner}.json`, and `ucpathage cost --set SET` gathers a set's corners into one report. The budget of architecture section 8.4 is 700 s of one ngspice thread for the five combinational cells of a corner. `reports/cost.md` gives every corner of the main job from the run that it names, and a corner over the budget stands in `signoff/pending` with its figure. Thread-seconds grow when other work shares the machine, so the report gives the workers and the wall time of the run beside them.
+
+## 10 Input edge
+
+### 10.1 Why not a ramp
+
+Below 1 V a real edge is far from a straight ramp. It is fast below its middle and has a long tail above it, and a receiver that switches high on that tail is timed fast from tables made with a ramp (design review DR-21). In a development run of `ucpathage characterise --set ci --driver-edge ramp` on the working tree of commit 29a46be, whose files were not kept, lpflow_clkinvkapwr_8 after lpflow_clkbufkapwr_2 at tt_n40C_0v60 was a two-stage path 13.9 % fast, with the receiver alone 28.9 % fast.
+
+### 10.2 The edges that signoff applies
+
+signoff re-simulates each delay and slew with the edge that the Liberty names, and a missed delay or slew can never stand in `signoff/pending`, so the tables are characterised with exactly those edges (design review DR-23). A trial gave a copy of the tt_n40C_0v60 sample with lpflow_clkinvkapwr_8 alone two waveforms of different shapes, one named by `driver_waveform_rise` and one by `driver_waveform_fall`, and `signoff run --only arcs` wrote its decks. They applied each edge's own waveform, took a falling edge's normalised voltage as the share of the swing travelled down from the supply, and scaled every time with the slew between the rows of index_1. With the names on the input pin and the header's ramp on the cell, the decks applied the pin's waveforms. The trial ran signoff 1.6c in a scratch folder that was not kept.
+
+### 10.3 One edge for each pin
+
+The source stage is lpflow_isobufsrc_4 from A to X, with SLEEP low, in a fanout-of-four chain of `src/ucpathage/decks/fo4.sp`. The chain's input is a 10 ps ramp, and two stages of the same cell shape it. The third stage drives the fourth and one instance of the pin's cell, whose other inputs sit at the levels of the pin's first arc and whose output drives the middle load of that arc's starting index. The edge of the third stage's output, one rising and one falling, is the pin's driver edge at that corner. It carries the charge that this pin draws, at the time it draws it. The chain's hold starts where the corner's fanout-of-four chain settled and grows as in section 8.
+
+Each edge is normalised in time to its 20 to 80 % span and in voltage to the swing. It starts where it has left its rail by 1 % and ends within 0.5 % of the other, and its levels are 0, 2, 5, 10, 15, 20, 25, 30, 40 to 70 in steps of 10, 75, 80, 85, 90, 93, 95, 97, 98, 99 and 100 % of the swing, with the header's thresholds among them. Below 1 % a buffer's output creeps for several spans before it moves, which would only lengthen every window. A recorded edge whose time goes backwards, or a level outside 0 to 1, fails the corner with its name. `build/edges/{corner}.json` holds every pin's edge.
+
+A row, probe or stage deck stretches the edge of its input pin so that its 20 to 80 % time is the index slew, so the header's thresholds and the meaning of a slew are unchanged. A test holds the stretched edge's 20 and 80 % crossings one slew apart on both edges at 0.01, 1.5 and 165,000 ns, and runs a deck whose two edges differ in ngspice to check each point. Another test replays a recorded edge into the chain's fourth stage, whose delay agrees with the chain's within 0.5 %. In `pytest -s tests/test_edges.py` on commit 29a46be the rising and falling delays agreed within 0.14 %.
+
+### 10.4 Choice of the source
+
+The source was chosen against the two-stage paths of section 6 at the two CI corners. Development runs of `ucpathage characterise --set ci` on the working tree of commit 29a46be tried one edge for every pin of a corner, and then one edge for each pin. Their files were not kept. The table below gives the worst two-stage path of each, where 10 % is the bound.
+
+| input edge | tt_025C_1v80 | tt_n40C_0v60 |
+|---|---|---|
+| the kit header's ramp | -5.8 % | -13.9 % |
+| one edge, lpflow_clkinvkapwr_8 chain | +11.3 % | -13.2 % |
+| one edge, lpflow_clkbufkapwr_2 chain | +9.7 % | -10.3 % |
+| one edge, lpflow_clkbufkapwr_2 chain, fanout of two | +8.4 % | -10.1 % |
+| one edge, lpflow_clkbufkapwr_2 chain, fanout of eight | +11.5 % | -11.4 % |
+| one edge, lpflow_clkbufkapwr_2 chain, fanout of sixteen | +13.5 % | -14.2 % |
+| one edge, lpflow_clkbufkapwr_2 into one lpflow_clkinvkapwr_8 | +12.8 % | -11.8 % |
+| one edge, lpflow_clkbufkapwr_2 into one lpflow_isobufsrc_16 SLEEP | +15.3 % | +7.1 % |
+| one edge, lpflow_isobufsrc_4 chain | +5.8 % | -12.5 % |
+| each pin's edge, lpflow_clkinvkapwr_8 chain | +6.8 % | -12.6 % |
+| each pin's edge, lpflow_clkbufkapwr_2 chain | +8.1 % | -8.3 % |
+| each pin's edge, lpflow_isobufsrc_4 chain | +5.7 % | -8.2 % |
+
+No single edge served both corners. At tt_n40C_0v60 the worst path was always lpflow_clkbufkapwr_2 into lpflow_isobufsrc_16 SLEEP at the driver slew of 5,845 ns. That pin draws most of its charge as its own cell switches, so the real edge there is flat from 60 to 70 % of the swing and its 20 to 80 % time is 36,000 ns, where OpenSTA's slew into the written capacitance is 24,375 ns. Tables made with an edge that has the same flat part at the same level read that receiver within 5.4 %, but timed the other paths slow, up to 15.3 % at tt_025C_1v80. An edge recorded at each pin puts each receiver's own flat part into its own tables. Of the sources tried, the lpflow_isobufsrc_4 chain gave the smallest worst path of the two corners taken together, and it is the source.
+
+### 10.5 The kit median
+
+The kit's tables were made with its header's ramp, so the comparison with them measures the edge as well as the netlist (design review DR-26). The table below gives the median error of delays and slews at tt_025C_1v80 against the kit's tables, from `signoff run signoff/lpflow_ci.toml --only arcs,reference` on the libraries of the development runs above. It stays within the 25 % of plain netlists with each pin's edge, so the 1.80 V corners take the recorded edges as well.
+
+| input edge | kit median |
+|---|---|
+| the kit header's ramp | 17.3 % |
+| each pin's edge, lpflow_isobufsrc_4 chain | 15.8 % |
