@@ -3,11 +3,16 @@
 # ---------------------------------------------------------------------------
 
 import math
+import re
+import shutil
+import subprocess
 
 import pytest
+from liberty.parser import parse_liberty
 
+from conftest import ROOT, sample_table
 from ucpathage import stage
-from ucpathage.characterise import ArcTables, CharacteriseError, Corner, bilinear, combinational_arcs
+from ucpathage.characterise import ArcTables, CharacteriseError, Corner, bilinear, combinational_arcs, load_cells
 from ucpathage.stage import Stage, StageError
 
 PS = 1e-12
@@ -204,9 +209,8 @@ exit
 
 
 def sample_tables(path, cell, related, pin, quantities):
-    from conftest import sample_table
-
-    arc = next(a for a in combinational_arcs(characterise_cells()[cell]) if a.related == related)
+    """ArcTables of one arc read back from a written Liberty, in s."""
+    arc = next(a for a in combinational_arcs(load_cells()[cell]) if a.related == related)
     groups = {"delay_rise": "cell_rise", "delay_fall": "cell_fall", "slew_rise": "rise_transition",
               "slew_fall": "fall_transition"}
     entry = None
@@ -219,19 +223,8 @@ def sample_tables(path, cell, related, pin, quantities):
     return entry
 
 
-def characterise_cells():
-    from ucpathage.characterise import load_cells
-    return load_cells()
-
-
 @pytest.mark.parametrize("rising", [True, False])
 def test_sum_of_the_committed_sample_against_opensta(kit, tmp_path, rising):
-    import re
-    import shutil
-    import subprocess
-
-    from conftest import ROOT
-
     sta = shutil.which("sta")
     assert sta, "OpenSTA (sta) is not on PATH"
     library = ROOT / "lib" / "tt_025C_1v80.lib"
@@ -251,7 +244,7 @@ def test_sum_of_the_committed_sample_against_opensta(kit, tmp_path, rising):
     receiver_edge = "fall" if rising else "rise"
     driver = sample_tables(library, DRIVER, "A", "X", ("delay_rise", "delay_fall", "slew_rise", "slew_fall"))
     receiver = sample_tables(library, RECEIVER, "A", "Y", ("delay_rise", "delay_fall"))
-    pin = kit_pin_capacitance(library, RECEIVER, "A", pin_edge)
+    pin = pin_capacitance(library, RECEIVER, "A", pin_edge)
     driver_delay, _, receiver_delay = stage.path_sum(driver, receiver, pin_edge, receiver_edge, slew, pin, load,
                                                      1e-9)
 
@@ -260,9 +253,8 @@ def test_sum_of_the_committed_sample_against_opensta(kit, tmp_path, rising):
     assert 1e9 * (driver_delay + receiver_delay) == pytest.approx(opensta, abs=2e-6)
 
 
-def kit_pin_capacitance(path, cell, pin, edge):
-    from liberty.parser import parse_liberty
-
+def pin_capacitance(path, cell, pin, edge):
+    """A pin's written capacitance of one edge."""
     library = parse_liberty(path.read_text())
     unquoted = lambda value: str(value).strip('"')
     group = next(c for c in library.get_groups("cell") if unquoted(c.args[0]) == cell)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fanout, measure, ngspice
+from . import fanout, measure
 from .project import write_text
 
 # Source stages of the driver edge, each a fanout-of-four chain of one library cell. A pin's edge is
