@@ -122,7 +122,8 @@ class Row:
 
     Each load has a pair of holds, after the rising and after the falling input edge. Slew and
     loads are in the library's units, which time_scale and cap_scale give in s and F. The input
-    is the corner's driver edge stretched to the slew, or the header's ramp where edge is None.
+    is the driver edge of the arc's input pin stretched to the slew, or the header's ramp where
+    edge is None.
     """
     arc: Arc
     side: int
@@ -250,8 +251,9 @@ def deck_text(runs):
     for number, (own, load, rising, hold) in enumerate(runs):
         _, lead, stop = edge_times(own, hold)
         start, end = (0, corner.vdd) if rising else (corner.vdd, 0)
-        parameters = {"lead": f"{lead:.9e}", "span": f"{edges.span_seconds(own.slew, own.thresholds, own.time_scale):.9e}",
-                      "rise": int(rising), "cload": f"{load * own.cap_scale:.9e}", "vstart": start, "vend": end}
+        span = edges.span_seconds(own.slew, own.thresholds, own.time_scale)
+        parameters = {"lead": f"{lead:.9e}", "span": f"{span:.9e}", "rise": int(rising),
+                      "cload": f"{load * own.cap_scale:.9e}", "vstart": start, "vend": end}
         lines += ngspice.transient_lines(parameters, stop, own.steps, run_output(row, number),
                                          ["v(in)", "v(out)", "i(vin)"])
 

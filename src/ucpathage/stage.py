@@ -112,8 +112,8 @@ def check(characteriser, tables):
     characteriser.log(f"{characteriser.corner.name}: stage check, {len(stage_list)} decks")
     with ngspice.pool_of(characteriser.jobs, characteriser.run_folder) as pool:
         results = []
-        for case, (edges, seconds) in zip(stage_list, pool.map(timed_stage, stage_list)):
-            results.append(edges)
+        for case, (edge_results, seconds) in zip(stage_list, pool.map(timed_stage, stage_list)):
+            results.append(edge_results)
             characteriser.seconds[("stage", case.receiver.cell)] += seconds
     return {"capacitance": capacitances(tables), "stages": records(stage_list, results, tables),
             "edge": characteriser.edge_source}
@@ -243,8 +243,8 @@ def judge(edge, real, capacitor):
 def timed_stage(stage):
     """As simulate_stage, with the worker's seconds."""
     started = time.perf_counter()
-    edges = simulate_stage(stage)
-    return edges, time.perf_counter() - started
+    edge_results = simulate_stage(stage)
+    return edge_results, time.perf_counter() - started
 
 
 def simulate_stage(stage, retries=characterise.SETTLE_RETRIES):

@@ -38,12 +38,13 @@ The inside of a table cell can miss by more than any midpoint of its edges. Bili
 
 Passes repeat until no point is added, at most four times, and an arc that adds nothing is not simulated again. The CI report lists the final grids with the worst edge-midpoint and centre misses of the last pass.
 
-A test holds one point inside a cell of the committed sample `lib/tt_n40C_0v60.lib` to ngspice within 2.5 %. It is the point of design review DR-14, lpflow_clkbufkapwr_2 falling slew at 154,379 ns and 0.198946 pF. The table below gives the sample's value there before and after the centres joined the refinement, from `pytest -s tests/test_table_interior.py` at commits a975a7a and 0ab4e33.
+A test holds one point inside a cell of the committed sample `lib/tt_n40C_0v60.lib` to ngspice within 2.5 %. It is the point of design review DR-14, lpflow_clkbufkapwr_2 falling slew at 154,379 ns and 0.198946 pF, simulated with the input edge that the sample names for that pin. The table below gives the sample's value there before and after the centres joined the refinement, and after the ramp gave way to the pin's driver edge, from `pytest -s tests/test_table_interior.py` at commits a975a7a, 0ab4e33 and 9d626ba.
 
-| sample | table (ns) | ngspice (ns) | miss |
-|---|---|---|---|
-| a975a7a, edge midpoints only | 6135.46 | 5902.12 | 3.95 % |
-| 0ab4e33, with cell centres | 6004.33 | 5902.12 | 1.73 % |
+| sample | input edge | table (ns) | ngspice (ns) | miss |
+|---|---|---|---|---|
+| a975a7a, edge midpoints only | ramp | 6135.46 | 5902.12 | 3.95 % |
+| 0ab4e33, with cell centres | ramp | 6004.33 | 5902.12 | 1.73 % |
+| 9d626ba, with cell centres | the pin's edge | 7137.70 | 6994.99 | 2.04 % |
 
 ## 5 Capacitance
 
@@ -91,7 +92,7 @@ The fanout-of-four delay comes from a chain of four lpflow_clkinvkapwr_8 in `src
 
 Every rising node of the chain is pulled up through high-threshold PMOS, which at 0.60 V and -40 C conduct in deep subthreshold. The edges there last microseconds, and the scale of the slew index spans four orders of magnitude over the corner list, as the table below shows.
 
-The table below gives the fanout-of-four delay, its ratio to the 87.61 ps of tt_025C_1v80 and the slew scale of each corner. They come from `make main` at commit bc1ccbe, whose step `ucpathage characterise --set main` measured them. The same step at commit 0ab4e33, with the chain's parallel transistors merged, gave the same figures to the digits shown, and `reports/low_supplies.md` gives each edge from that run.
+The table below gives the fanout-of-four delay, its ratio to the 87.61 ps of tt_025C_1v80 and the slew scale of each corner. They come from `make main` at commit bc1ccbe, whose step `ucpathage characterise --set main` measured them. The same step at commit 0ab4e33, with the chain's parallel transistors merged, and at commit e55b1b8 gave the same figures to the digits shown, and `reports/low_supplies.md` gives each edge from the run of e55b1b8.
 
 | corner | fanout-of-four delay (ns) | ratio | slew scale |
 |---|---|---|---|
@@ -150,9 +151,9 @@ No single edge served both corners. At tt_n40C_0v60 the worst path was always lp
 
 ### 10.5 The kit median
 
-The kit's tables were made with its header's ramp, so the comparison with them measures the edge as well as the netlist (design review DR-26). The table below gives the median error of delays and slews at tt_025C_1v80 against the kit's tables, from `signoff run signoff/lpflow_ci.toml --only arcs,reference` on the libraries of the development runs above. It stays within the 25 % of plain netlists with each pin's edge, so the 1.80 V corners take the recorded edges as well.
+The kit's tables were made with its header's ramp, so the comparison with them measures the edge as well as the netlist (design review DR-26). The table below gives signoff's median error of delays and slews at tt_025C_1v80 against the kit's tables before and after this change, from the CI runs that the sign-off reports of those commits name. It stays within the 25 % of plain netlists with each pin's edge, so the 1.80 V corners take the recorded edges as well.
 
-| input edge | kit median |
-|---|---|
-| the kit header's ramp | 17.3 % |
-| each pin's edge, lpflow_isobufsrc_4 chain | 15.8 % |
+| tables | run | kit median |
+|---|---|---|
+| the kit header's ramp | CI at commit 0ab4e33 | 17.1 % |
+| each pin's edge from the lpflow_isobufsrc_4 chain | CI at commit 9d626ba | 15.8 % |

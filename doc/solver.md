@@ -38,7 +38,7 @@ Each point's delays and slews of both edges must agree within 5 % or 2 ps, which
 
 The benchmark runs 100 samples of lpflow_clkinvkapwr_8 A at tt_025C_1v80, at the middle slew and load of its index, with a threshold shift on every transistor drawn from a normal distribution of 20 mV from a fixed seed. The same samples run as one solver batch and as 100 ngspice decks with series gate sources from `kit.netlist_text`, every transistor kept, one after another on one thread in one run. Each input edge runs as its own transient in both engines. The solver steps by its truncation error with a largest step of the window over 200, as a Monte Carlo batch would, while each deck keeps the row deck's window over 1,000. The report gives both times, their ratio and the worst error of a sample against its deck. In plain numpy, `ucpathage unseen --set main --benchmark` at commit 35a1a26 measured 92.2 s of ngspice against 10.4 s of solver, 8.9 times, short of the aim of ten. The table lookups (`interpolate.Axis.weights` and the reads of `interpolate.Stack`) are therefore compiled with numba, each as one loop over the points that gathers and weights a point's window in one pass.
 
-With numba the ratio spreads by about a fifth from run to run on the project's machine. The main job's run that `reports/solver_accuracy.md` names, at commit 126ad94 on an otherwise idle machine, missed the aim of ten. Two development runs of the benchmark alone right after it, whose outputs were not kept, gave 12.0 times at the same commit and 8.4 times at commit a975a7a, which differs from it only outside the benchmark's hot loop. The aim stands in `signoff/pending` until a run that the report names meets it.
+With numba the ratio spreads by about a fifth from run to run on the project's machine. The main job's run at commit 126ad94, on an otherwise idle machine, gave 8.44 times. Two development runs of the benchmark alone right after it, whose outputs were not kept, gave 12.0 times at the same commit and 8.4 times at commit a975a7a, which differs from it only outside the benchmark's hot loop. The run that `reports/solver_accuracy.md` names, `make main` at commit e55b1b8 on six cores beside a CI run on the other two, gave 8.22 times. Each missed the aim of ten. The aim stands in `signoff/pending` until a run that the report names meets it.
 
 ## 8 Tests
 

@@ -1,6 +1,6 @@
 # Input capacitance and the stage check
 
-This report was written by `ucpathage characterise --set main` at commit 0ab4e33fcece.
+This report was written by `ucpathage characterise --set main` at commit e55b1b882e97.
 
 ## 1 Capacitance
 
@@ -8,102 +8,102 @@ Each edge's capacitance is the charge that the input draws from the start of its
 
 | corner | cell | pin | rise_capacitance (fF) | fall_capacitance (fF) | charge over swing (fF) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.689 | 1.294 | 1.709 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 18.555 | 13.050 | 17.981 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.938 | 0.902 | 1.090 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.947 | 0.901 | 1.082 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 7.674 | 6.541 | 8.226 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 30.519 | 25.871 | 32.903 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.918 | 1.635 | 2.056 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 7.653 | 6.465 | 8.147 |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.642 | 1.240 | 1.656 |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 18.062 | 12.385 | 17.361 |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.917 | 0.885 | 1.068 |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.928 | 0.882 | 1.057 |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 7.501 | 6.337 | 8.005 |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 29.603 | 25.162 | 32.018 |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.875 | 1.584 | 2.001 |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 7.467 | 6.268 | 7.900 |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.732 | 1.403 | 1.793 |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 18.967 | 14.381 | 18.958 |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.967 | 0.929 | 1.124 |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.972 | 0.941 | 1.119 |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 7.848 | 6.948 | 8.574 |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 31.455 | 27.198 | 34.296 |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.962 | 1.737 | 2.143 |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 7.836 | 6.930 | 8.522 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.918 | 0.973 | 1.136 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 9.614 | 10.221 | 11.752 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.595 | 0.616 | 0.748 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.596 | 0.616 | 0.725 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 4.469 | 4.740 | 5.587 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 17.640 | 18.831 | 22.327 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.117 | 1.185 | 1.397 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 4.462 | 4.721 | 5.361 |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.971 | 0.971 | 1.166 |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 10.261 | 10.106 | 12.059 |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.621 | 0.631 | 0.773 |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.623 | 0.630 | 0.757 |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 4.686 | 4.785 | 5.736 |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 18.464 | 18.992 | 22.942 |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.171 | 1.196 | 1.434 |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 4.678 | 4.756 | 5.589 |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.175 | 1.033 | 1.309 |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 12.668 | 10.692 | 13.682 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.679 | 1.295 | 1.709 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 18.497 | 13.051 | 17.981 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.929 | 0.902 | 1.090 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.943 | 0.902 | 1.082 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 7.651 | 6.543 | 8.226 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 30.396 | 25.880 | 32.903 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.912 | 1.636 | 2.056 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 7.620 | 6.467 | 8.147 |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.635 | 1.240 | 1.656 |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 18.014 | 12.385 | 17.361 |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.911 | 0.885 | 1.068 |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.925 | 0.882 | 1.057 |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 7.486 | 6.337 | 8.004 |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 29.406 | 25.165 | 32.017 |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.872 | 1.584 | 2.002 |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 7.442 | 6.270 | 7.901 |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.718 | 1.403 | 1.792 |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 18.867 | 14.380 | 18.958 |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.952 | 0.929 | 1.124 |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.964 | 0.941 | 1.119 |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 7.807 | 6.950 | 8.574 |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 31.241 | 27.197 | 34.296 |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.951 | 1.738 | 2.143 |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 7.783 | 6.931 | 8.522 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.917 | 0.972 | 1.135 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 9.610 | 10.214 | 11.746 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.595 | 0.616 | 0.747 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.596 | 0.616 | 0.724 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 4.466 | 4.736 | 5.584 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 17.592 | 18.851 | 22.334 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.117 | 1.184 | 1.396 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 4.460 | 4.723 | 5.360 |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.971 | 0.972 | 1.166 |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 10.261 | 10.111 | 12.059 |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.621 | 0.632 | 0.773 |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.623 | 0.631 | 0.757 |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 4.687 | 4.787 | 5.736 |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 18.429 | 19.000 | 22.942 |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.171 | 1.197 | 1.434 |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 4.678 | 4.757 | 5.589 |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.175 | 1.033 | 1.308 |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 12.670 | 10.691 | 13.682 |
 | tt_125C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.704 | 0.680 | 0.845 |
 | tt_125C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.707 | 0.678 | 0.838 |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 5.516 | 5.103 | 6.361 |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 21.873 | 20.242 | 25.441 |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 5.517 | 5.104 | 6.360 |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 21.855 | 20.225 | 25.441 |
 | tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.379 | 1.276 | 1.590 |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 5.512 | 5.068 | 6.295 |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.937 | 1.006 | 1.164 |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 9.858 | 10.443 | 12.003 |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 5.513 | 5.069 | 6.295 |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.937 | 1.007 | 1.164 |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 9.856 | 10.446 | 12.003 |
 | tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.610 | 0.655 | 0.777 |
 | tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.611 | 0.654 | 0.757 |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 4.548 | 4.977 | 5.751 |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 17.864 | 19.777 | 23.005 |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.137 | 1.244 | 1.438 |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 4.535 | 4.949 | 5.556 |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.052 | 1.016 | 1.230 |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 11.230 | 10.445 | 12.740 |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.661 | 0.678 | 0.817 |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 4.550 | 4.978 | 5.752 |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 17.831 | 19.782 | 23.004 |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.137 | 1.245 | 1.438 |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 4.535 | 4.950 | 5.556 |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.051 | 1.016 | 1.230 |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 11.231 | 10.449 | 12.740 |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.660 | 0.678 | 0.817 |
 | tt_025C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.664 | 0.676 | 0.803 |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 5.017 | 5.067 | 6.049 |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 19.679 | 20.081 | 24.195 |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 5.017 | 5.068 | 6.048 |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 19.623 | 20.088 | 24.198 |
 | tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.254 | 1.267 | 1.512 |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 5.007 | 5.030 | 5.920 |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 5.007 | 5.032 | 5.920 |
 | tt_125C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.280 | 1.087 | 1.395 |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 13.937 | 11.167 | 14.629 |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.748 | 0.727 | 0.895 |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 13.938 | 11.169 | 14.628 |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.747 | 0.727 | 0.895 |
 | tt_125C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.753 | 0.725 | 0.888 |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 5.958 | 5.408 | 6.757 |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 23.421 | 21.375 | 27.028 |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.489 | 1.353 | 1.690 |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 5.951 | 5.359 | 6.692 |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.014 | 1.059 | 1.231 |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 10.783 | 10.834 | 12.685 |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.653 | 0.712 | 0.829 |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 5.959 | 5.410 | 6.757 |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 23.376 | 21.368 | 27.028 |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.490 | 1.352 | 1.689 |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 5.951 | 5.359 | 6.694 |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.014 | 1.060 | 1.231 |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 10.780 | 10.837 | 12.684 |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.653 | 0.713 | 0.829 |
 | tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.656 | 0.711 | 0.811 |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 4.861 | 5.316 | 6.082 |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 19.019 | 21.103 | 24.331 |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.215 | 1.329 | 1.521 |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 4.850 | 5.281 | 5.911 |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.169 | 1.068 | 1.320 |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 12.634 | 10.858 | 13.704 |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 4.859 | 5.317 | 6.082 |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 18.976 | 21.106 | 24.330 |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.215 | 1.330 | 1.521 |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 4.849 | 5.282 | 5.911 |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.168 | 1.068 | 1.320 |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 12.641 | 10.862 | 13.705 |
 | tt_025C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.712 | 0.731 | 0.873 |
 | tt_025C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.718 | 0.729 | 0.861 |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 5.505 | 5.383 | 6.465 |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 21.420 | 21.304 | 25.860 |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 5.505 | 5.385 | 6.465 |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 21.326 | 21.312 | 25.859 |
 | tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.376 | 1.346 | 1.616 |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 5.493 | 5.339 | 6.349 |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.382 | 1.145 | 1.481 |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 15.135 | 11.695 | 15.567 |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 5.493 | 5.341 | 6.349 |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.381 | 1.145 | 1.481 |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 15.134 | 11.697 | 15.567 |
 | tt_125C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.789 | 0.775 | 0.945 |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.798 | 0.772 | 0.939 |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 6.384 | 5.722 | 7.151 |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 24.933 | 22.597 | 28.602 |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.596 | 1.430 | 1.788 |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 6.373 | 5.663 | 7.090 |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.798 | 0.773 | 0.939 |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 6.384 | 5.724 | 7.151 |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 24.805 | 22.592 | 28.603 |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.596 | 1.431 | 1.788 |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 6.372 | 5.663 | 7.089 |
 
 ## 2 Stage check
 
@@ -111,99 +111,147 @@ Each pin is driven by 2 driver arcs at 2 input slews each, once into the real pi
 
 | corner | cell | pin | driver | driver slew (ns) | pin edge | real pin (ps) | capacitor (ps) | error (ps) | share of bound | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 66.64 | 67.19 | +0.56 | 17 % | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 95.94 | 95.19 | -0.75 | 16 % | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 62.95 | 63.40 | +0.45 | 14 % | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 63.18 | 63.45 | +0.27 | 8 % | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 91.24 | 91.81 | +0.57 | 12 % | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.05313 | rise | 182.86 | 177.14 | -5.72 | 63 % | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 68.00 | 68.28 | +0.28 | 8 % | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 90.95 | 91.73 | +0.78 | 17 % | pass |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 66.06 | 66.56 | +0.49 | 15 % | pass |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 135.39 | 136.00 | +0.61 | 9 % | pass |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 62.40 | 62.79 | +0.38 | 12 % | pass |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 62.61 | 62.85 | +0.24 | 8 % | pass |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 91.86 | 92.35 | +0.49 | 11 % | pass |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.05313 | rise | 196.21 | 190.77 | -5.43 | 55 % | pass |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 67.47 | 67.71 | +0.24 | 7 % | pass |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 91.48 | 92.21 | +0.73 | 16 % | pass |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 67.58 | 68.16 | +0.58 | 17 % | pass |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 102.61 | 101.01 | -1.60 | 31 % | pass |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 63.80 | 64.33 | +0.53 | 17 % | pass |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 64.07 | 64.36 | +0.29 | 9 % | pass |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 73.24 | 72.55 | -0.70 | 19 % | pass |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | rise | 316.80 | 304.50 | -12.30 | 78 % | pass |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 48.38 | 48.12 | -0.26 | 11 % | pass |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 73.24 | 72.46 | -0.78 | 21 % | pass |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13536773.87 | 13549010.51 | +12236.64 | 2 % | pass |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 14850652.41 | 14868757.44 | +18105.03 | 2 % | pass |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13405155.80 | 13416109.75 | +10953.95 | 2 % | pass |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13405049.93 | 13415561.30 | +10511.37 | 2 % | pass |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 14297306.27 | 14315792.98 | +18486.70 | 3 % | pass |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 5845 | rise | 33717406.61 | 33491453.84 | -225952.76 | 13 % | pass |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13599036.81 | 13612721.46 | +13684.65 | 2 % | pass |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 14290687.29 | 14308769.97 | +18082.68 | 3 % | pass |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 212734.30 | 212888.61 | +154.32 | 1 % | pass |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | rise | 231945.78 | 232630.90 | +685.12 | 6 % | pass |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 210436.31 | 210593.23 | +156.91 | 1 % | pass |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 210443.78 | 210585.40 | +141.62 | 1 % | pass |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | rise | 169421.48 | 169653.20 | +231.72 | 3 % | pass |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 260094.27 | 260686.80 | +592.53 | 5 % | pass |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 214031.04 | 214209.79 | +178.75 | 2 % | pass |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | rise | 169265.91 | 169538.43 | +272.52 | 3 % | pass |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 9416.29 | 9428.29 | +12.00 | 3 % | pass |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 13040.69 | 13083.67 | +42.98 | 7 % | pass |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 5.845 | rise | 6707.11 | 6712.63 | +5.52 | 2 % | pass |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 9209.68 | 9214.71 | +5.02 | 1 % | pass |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 10901.19 | 10918.58 | +17.40 | 3 % | pass |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 5.845 | fall | 7234.00 | 7268.68 | +34.67 | 10 % | pass |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 9505.83 | 9513.44 | +7.61 | 2 % | pass |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 10897.03 | 10917.38 | +20.34 | 4 % | pass |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 386413.38 | 387032.04 | +618.66 | 3 % | pass |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | rise | 388207.27 | 389567.50 | +1360.24 | 7 % | pass |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 383144.19 | 383780.85 | +636.67 | 3 % | pass |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 383154.52 | 383769.98 | +615.47 | 3 % | pass |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 406615.56 | 407554.62 | +939.06 | 5 % | pass |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 435780.25 | 437023.54 | +1243.29 | 6 % | pass |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 388118.26 | 388831.11 | +712.85 | 4 % | pass |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 406399.11 | 407307.09 | +907.98 | 4 % | pass |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | fall | 18618.94 | 18639.83 | +20.90 | 2 % | pass |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | rise | 20569.25 | 20703.85 | +134.60 | 13 % | pass |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | fall | 18433.00 | 18455.52 | +22.52 | 2 % | pass |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | fall | 18433.69 | 18454.59 | +20.90 | 2 % | pass |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | rise | 14321.82 | 14363.18 | +41.36 | 6 % | pass |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | rise | 29175.23 | 29289.63 | +114.40 | 8 % | pass |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | fall | 18733.23 | 18758.28 | +25.05 | 3 % | pass |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | rise | 14309.79 | 14354.35 | +44.56 | 6 % | pass |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.01 | rise | 1536.43 | 1539.09 | +2.66 | 3 % | pass |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.01 | rise | 2378.16 | 2388.60 | +10.44 | 9 % | pass |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 1.01 | rise | 1351.07 | 1352.50 | +1.43 | 2 % | pass |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 1.01 | rise | 1352.54 | 1353.25 | +0.71 | 1 % | pass |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.01 | rise | 1862.51 | 1866.14 | +3.62 | 4 % | pass |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 1.01 | fall | 1170.36 | 1176.80 | +6.45 | 11 % | pass |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.01 | rise | 1554.16 | 1555.42 | +1.26 | 2 % | pass |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.01 | rise | 1861.21 | 1865.61 | +4.40 | 5 % | pass |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | fall | 21882.30 | 21929.07 | +46.77 | 4 % | pass |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | rise | 22930.08 | 23163.60 | +233.52 | 20 % | pass |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | fall | 21696.17 | 21743.96 | +47.79 | 4 % | pass |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | fall | 21696.60 | 21743.05 | +46.45 | 4 % | pass |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | rise | 15206.97 | 15276.95 | +69.99 | 9 % | pass |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | rise | 33892.09 | 34140.60 | +248.50 | 15 % | pass |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | fall | 21994.49 | 22047.62 | +53.14 | 5 % | pass |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | rise | 15191.62 | 15265.05 | +73.43 | 10 % | pass |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | rise | 1388.19 | 1390.35 | +2.16 | 3 % | pass |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | rise | 2780.56 | 2801.19 | +20.63 | 15 % | pass |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | fall | 2308.18 | 2311.04 | +2.86 | 2 % | pass |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | fall | 2308.34 | 2310.88 | +2.55 | 2 % | pass |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | rise | 1924.15 | 1930.39 | +6.23 | 6 % | pass |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | rise | 3854.63 | 3868.81 | +14.19 | 7 % | pass |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | fall | 2347.16 | 2350.15 | +2.98 | 3 % | pass |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | rise | 1922.15 | 1928.78 | +6.62 | 7 % | pass |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 495.14 | 496.38 | +1.24 | 5 % | pass |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 821.49 | 825.54 | +4.06 | 10 % | pass |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 478.01 | 478.82 | +0.81 | 3 % | pass |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 478.74 | 479.08 | +0.34 | 1 % | pass |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 619.81 | 621.19 | +1.38 | 4 % | pass |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.3454 | fall | 376.09 | 378.57 | +2.48 | 13 % | pass |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 501.89 | 502.38 | +0.49 | 2 % | pass |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 619.12 | 620.91 | +1.79 | 6 % | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 71.74 | 72.24 | +0.50 | 14 % | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 97.28 | 96.60 | -0.68 | 14 % | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 67.89 | 68.29 | +0.40 | 12 % | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 68.13 | 68.36 | +0.23 | 7 % | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 96.72 | 97.19 | +0.47 | 10 % | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.05313 | rise | 183.65 | 177.44 | -6.21 | 68 % | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 73.13 | 73.38 | +0.25 | 7 % | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 96.43 | 97.07 | +0.64 | 13 % | pass |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 70.76 | 71.22 | +0.46 | 13 % | pass |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | rise | 379.49 | 378.20 | -1.29 | 7 % | pass |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 66.98 | 67.32 | +0.35 | 10 % | pass |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 67.19 | 67.40 | +0.21 | 6 % | pass |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 96.85 | 97.27 | +0.42 | 9 % | pass |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.05313 | rise | 197.20 | 190.91 | -6.29 | 64 % | pass |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 72.20 | 72.42 | +0.22 | 6 % | pass |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 96.46 | 97.08 | +0.62 | 13 % | pass |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 72.87 | 73.38 | +0.50 | 14 % | pass |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 103.86 | 102.49 | -1.37 | 26 % | pass |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 68.90 | 69.34 | +0.44 | 13 % | pass |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 69.17 | 69.41 | +0.24 | 7 % | pass |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 75.53 | 74.94 | -0.59 | 16 % | pass |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | rise | 310.26 | 297.34 | -12.92 | 83 % | pass |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 51.53 | 51.29 | -0.24 | 9 % | pass |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 75.50 | 74.86 | -0.64 | 17 % | pass |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13922529.69 | 13934552.37 | +12022.68 | 2 % | pass |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 5845 | fall | 4193469.47 | 4198873.33 | +5403.86 | 3 % | pass |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13795431.77 | 13806221.67 | +10789.90 | 2 % | pass |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13795887.29 | 13806249.80 | +10362.51 | 2 % | pass |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 14684021.88 | 14702015.20 | +17993.32 | 2 % | pass |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 5845 | rise | 34076125.24 | 33789551.00 | -286574.23 | 17 % | pass |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13988956.97 | 14002338.02 | +13381.05 | 2 % | pass |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 14682949.11 | 14701203.18 | +18254.08 | 2 % | pass |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 218429.84 | 218590.45 | +160.61 | 1 % | pass |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | rise | 258261.72 | 258944.62 | +682.91 | 5 % | pass |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 216146.58 | 216307.60 | +161.02 | 1 % | pass |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 216154.27 | 216299.18 | +144.91 | 1 % | pass |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | rise | 195778.65 | 196014.74 | +236.10 | 2 % | pass |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 101 | fall | 108033.67 | 108338.34 | +304.67 | 6 % | pass |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 219742.09 | 219923.94 | +181.85 | 2 % | pass |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | rise | 195628.04 | 195902.18 | +274.15 | 3 % | pass |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 11027.26 | 11039.97 | +12.71 | 2 % | pass |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 14698.99 | 14742.64 | +43.65 | 6 % | pass |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 5.845 | rise | 7266.96 | 7272.34 | +5.38 | 1 % | pass |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 10805.97 | 10811.56 | +5.60 | 1 % | pass |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 12554.88 | 12572.94 | +18.07 | 3 % | pass |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 5.845 | fall | 8897.53 | 8928.80 | +31.26 | 7 % | pass |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 11122.06 | 11130.42 | +8.37 | 2 % | pass |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 12550.76 | 12571.62 | +20.86 | 3 % | pass |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 400403.51 | 401022.21 | +618.70 | 3 % | pass |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | rise | 415606.41 | 416917.04 | +1310.63 | 6 % | pass |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 397225.84 | 397855.64 | +629.80 | 3 % | pass |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 397236.18 | 397843.99 | +607.80 | 3 % | pass |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 420627.77 | 421571.28 | +943.51 | 4 % | pass |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 170 | rise | 969300.00 | 966005.25 | -3294.75 | 7 % | pass |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 402181.20 | 402894.20 | +713.00 | 4 % | pass |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 420534.15 | 421443.55 | +909.40 | 4 % | pass |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | fall | 19279.43 | 19300.47 | +21.05 | 2 % | pass |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | rise | 22542.91 | 22677.94 | +135.03 | 12 % | pass |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | fall | 19095.33 | 19118.52 | +23.19 | 2 % | pass |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | fall | 19096.02 | 19117.30 | +21.28 | 2 % | pass |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | rise | 16299.59 | 16342.15 | +42.56 | 5 % | pass |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 8.501 | rise | 40141.47 | 39989.04 | -152.43 | 8 % | pass |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | fall | 19395.09 | 19420.29 | +25.20 | 3 % | pass |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | rise | 16285.81 | 16331.54 | +45.74 | 6 % | pass |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.01 | rise | 1892.17 | 1894.92 | +2.75 | 3 % | pass |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.01 | rise | 2740.70 | 2751.20 | +10.50 | 8 % | pass |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 1.01 | rise | 1441.63 | 1443.05 | +1.41 | 2 % | pass |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.01 | rise | 1847.91 | 1848.79 | +0.88 | 1 % | pass |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.01 | rise | 2224.14 | 2227.81 | +3.67 | 3 % | pass |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 1.01 | fall | 1512.24 | 1518.55 | +6.30 | 8 % | pass |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.01 | rise | 1910.65 | 1912.07 | +1.42 | 1 % | pass |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.01 | rise | 2222.86 | 2227.25 | +4.39 | 4 % | pass |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | fall | 22967.67 | 23014.66 | +47.00 | 4 % | pass |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | rise | 24416.23 | 24646.56 | +230.33 | 19 % | pass |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | fall | 22786.53 | 22834.75 | +48.22 | 4 % | pass |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | fall | 22788.00 | 22834.43 | +46.43 | 4 % | pass |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | rise | 16691.06 | 16760.92 | +69.86 | 8 % | pass |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | rise | 35345.59 | 35537.58 | +191.99 | 11 % | pass |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | fall | 23083.85 | 23138.38 | +54.54 | 5 % | pass |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | rise | 16670.89 | 16746.73 | +75.84 | 9 % | pass |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | rise | 1634.86 | 1636.91 | +2.05 | 3 % | pass |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | rise | 3026.43 | 3047.88 | +21.45 | 14 % | pass |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | fall | 2413.52 | 2416.38 | +2.85 | 2 % | pass |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | fall | 2413.68 | 2416.25 | +2.58 | 2 % | pass |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | rise | 2170.51 | 2176.95 | +6.44 | 6 % | pass |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 1.116 | rise | 5376.24 | 5345.86 | -30.39 | 11 % | pass |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | fall | 2452.46 | 2455.46 | +3.01 | 2 % | pass |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | rise | 2168.73 | 2175.49 | +6.76 | 6 % | pass |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 604.67 | 605.88 | +1.21 | 4 % | pass |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 934.00 | 937.98 | +3.97 | 9 % | pass |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 586.56 | 587.33 | +0.77 | 3 % | pass |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 587.30 | 587.65 | +0.35 | 1 % | pass |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 731.75 | 733.10 | +1.35 | 4 % | pass |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.3454 | rise | 1178.20 | 1172.04 | -6.16 | 10 % | pass |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.3454 | rise | 519.33 | 519.78 | +0.45 | 2 % | pass |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 731.06 | 732.82 | +1.75 | 5 % | pass |
+
+## 3 Two-stage paths
+
+The same decks are two-stage paths. The whole delay from the driver's input to the receiver's output is compared with the sum that OpenSTA forms from the tables, the driver's delay into the pin's written capacitance and the receiver's delay at the slew that the driver's table gives there. Every path must agree within 10 %. The receiver's own error, its table delay at that slew against its delay from the real pin in the same deck, is a reported figure. The table gives each corner's input edge, its worst path and its worst receiver.
+
+| corner | input edge | paths | within bound | worst path | whole (ps) | sum (ps) | error | worst receiver | receiver error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | isolation_chain | 64 | 64 | lpflow_isobufsrc_4 SLEEP into lpflow_clkbufkapwr_2 A, 0.6507 ns, pin fall | 157.19 | 166.07 | +5.7 % | lpflow_clkbufkapwr_2 A into lpflow_clkinvkapwr_8 A, 0.05313 ns, pin fall | -13.8 % |
+| tt_n40C_1v80 | isolation_chain | 64 | 64 | lpflow_isobufsrc_4 SLEEP into lpflow_clkbufkapwr_2 A, 0.6507 ns, pin fall | 161.81 | 170.67 | +5.5 % | lpflow_clkbufkapwr_2 A into lpflow_clkinvkapwr_8 A, 0.05313 ns, pin fall | -13.9 % |
+| tt_125C_1v80 | isolation_chain | 64 | 64 | lpflow_isobufsrc_4 SLEEP into lpflow_isobufsrc_4 A, 0.6507 ns, pin fall | 181.10 | 190.18 | +5.0 % | lpflow_clkbufkapwr_2 A into lpflow_clkinvkapwr_8 A, 0.05313 ns, pin fall | -11.5 % |
+| tt_n40C_0v60 | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 5845 ns, pin rise | 36798192.82 | 33766591.84 | -8.2 % | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 5845 ns, pin rise | -18.9 % |
+| tt_025C_0v60 | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 101 ns, pin rise | 610883.19 | 570538.27 | -6.6 % | lpflow_isobufsrc_4 SLEEP into lpflow_isobufsrc_4 SLEEP, 1236 ns, pin rise | +15.7 % |
+| tt_125C_0v60 | isolation_chain | 64 | 64 | lpflow_isobufsrc_4 SLEEP into lpflow_clkinvkapwr_8 A, 71.58 ns, pin rise | 58787.32 | 62462.09 | +6.3 % | lpflow_isobufsrc_4 SLEEP into lpflow_clkinvkapwr_8 A, 71.58 ns, pin rise | +24.8 % |
+| tt_n40C_0v75 | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 170 ns, pin rise | 1073793.37 | 972467.40 | -9.4 % | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 170 ns, pin rise | -21.8 % |
+| tt_025C_0v75 | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 8.501 ns, pin rise | 53828.23 | 49868.60 | -7.4 % | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 8.501 ns, pin rise | -17.7 % |
+| tt_125C_0v75 | isolation_chain | 64 | 64 | lpflow_isobufsrc_4 SLEEP into lpflow_isobufsrc_16 A, 12.36 ns, pin rise | 11124.44 | 11669.16 | +4.9 % | lpflow_isobufsrc_4 SLEEP into lpflow_clkinvkapwr_8 A, 12.36 ns, pin rise | +21.3 % |
+| tt_n40C_0v90 | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 9.564 ns, pin rise | 61091.84 | 56706.18 | -7.2 % | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 9.564 ns, pin rise | -17.7 % |
+| tt_025C_0v90 | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 1.116 ns, pin rise | 6691.67 | 6304.04 | -5.8 % | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 1.116 ns, pin rise | -15.0 % |
+| tt_125C_0v90 | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_clkinvkapwr_8 A, 0.3454 ns, pin fall | 1214.93 | 1167.44 | -3.9 % | lpflow_isobufsrc_4 SLEEP into lpflow_clkinvkapwr_8 A, 4.23 ns, pin rise | +16.0 % |
+
+The pairs of the hidden path set that first showed the ramp's error (design review DR-21) are among the paths. The table gives the worst path of each pair at each corner.
+
+| corner | driver | receiver | paths | worst error | receiver error there |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -4.5 % | -13.8 % |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | +3.9 % | +6.3 % |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -4.7 % | -13.9 % |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | +3.7 % | +5.9 % |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -3.4 % | -11.5 % |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | +3.2 % | +6.0 % |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -5.7 % | -12.5 % |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | -6.2 % | -15.5 % |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -2.5 % | -7.6 % |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | -4.0 % | -10.4 % |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -4.2 % | -11.3 % |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | +5.3 % | +14.0 % |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -6.7 % | -15.2 % |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | -6.1 % | -16.8 % |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -1.2 % | -3.7 % |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | -4.8 % | -13.4 % |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -4.0 % | -11.5 % |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | +4.9 % | +13.5 % |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -5.2 % | -13.2 % |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | -4.2 % | -12.5 % |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | +2.4 % | +5.1 % |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | -4.4 % | -13.1 % |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -3.9 % | -11.8 % |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | +3.9 % | +10.2 % |

@@ -1,6 +1,6 @@
 # Corners below 1.80 V
 
-This report was written by `ucpathage low-supplies signoff/lpflow.toml` at commit 0ab4e33fcece. The corners were built by `ucpathage characterise --set main` at commit 0ab4e33fcece, and judged by `signoff run signoff/lpflow.toml`, whose verdict line was `SIGNOFF OPEN`.
+This report was written by `ucpathage low-supplies signoff/lpflow.toml` at commit e55b1b882e97. The corners were built by `ucpathage characterise --set main` at commit e55b1b882e97, and judged by `signoff run signoff/lpflow.toml`, whose verdict line was `SIGNOFF OPEN`.
 
 ## 1 Slew scale
 
@@ -26,78 +26,78 @@ Each arc starts from the scaled slew index and the kit's load index and gains po
 
 | corner | arc | slews by loads | passes | worst midpoint miss | centres | worst centre miss |
 |---|---|---|---|---|---|---|
-| tt_n40C_0v60 | lpflow_clkbufkapwr_2/A/X | 10 by 8 | 3 | 0.97 | 16 | 0.78 |
-| tt_n40C_0v60 | lpflow_clkinvkapwr_8/A/Y | 18 by 15 | 4 | 0.75 | 38 | 0.99 |
-| tt_n40C_0v60 | lpflow_inputiso1p_1/A/X | 12 by 7 | 4 | 0.72 | 11 | 0.65 |
-| tt_n40C_0v60 | lpflow_inputiso1p_1/SLEEP/X | 11 by 7 | 4 | 0.89 | 22 | 0.70 |
-| tt_n40C_0v60 | lpflow_isobufsrc_16/A/X | 8 by 7 | 2 | 0.66 | 10 | 0.51 |
-| tt_n40C_0v60 | lpflow_isobufsrc_16/SLEEP/X | 13 by 11 | 3 | 0.83 | 30 | 0.98 |
-| tt_n40C_0v60 | lpflow_isobufsrc_4/A/X | 7 by 7 | 1 | 0.68 | 2 | 0.69 |
-| tt_n40C_0v60 | lpflow_isobufsrc_4/SLEEP/X | 13 by 13 | 3 | 0.68 | 30 | 0.99 |
-| tt_025C_0v60 | lpflow_clkbufkapwr_2/A/X | 10 by 8 | 3 | 0.99 | 10 | 0.75 |
-| tt_025C_0v60 | lpflow_clkinvkapwr_8/A/Y | 18 by 14 | 4 | 0.92 | 42 | 0.97 |
-| tt_025C_0v60 | lpflow_inputiso1p_1/A/X | 10 by 7 | 4 | 0.71 | 5 | 0.65 |
-| tt_025C_0v60 | lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 3 | 0.66 | 5 | 0.61 |
-| tt_025C_0v60 | lpflow_isobufsrc_16/A/X | 10 by 8 | 3 | 0.94 | 10 | 0.75 |
-| tt_025C_0v60 | lpflow_isobufsrc_16/SLEEP/X | 17 by 12 | 4 | 0.72 | 27 | 0.99 |
-| tt_025C_0v60 | lpflow_isobufsrc_4/A/X | 10 by 8 | 3 | 0.78 | 9 | 0.97 |
-| tt_025C_0v60 | lpflow_isobufsrc_4/SLEEP/X | 16 by 12 | 3 | 0.91 | 26 | 0.94 |
-| tt_125C_0v60 | lpflow_clkbufkapwr_2/A/X | 13 by 9 | 3 | 0.49 | 7 | 0.90 |
-| tt_125C_0v60 | lpflow_clkinvkapwr_8/A/Y | 19 by 16 | 4 | 0.70 | 47 | 0.96 |
-| tt_125C_0v60 | lpflow_inputiso1p_1/A/X | 11 by 9 | 3 | 0.67 | 8 | 0.69 |
-| tt_125C_0v60 | lpflow_inputiso1p_1/SLEEP/X | 10 by 8 | 3 | 0.84 | 8 | 0.86 |
-| tt_125C_0v60 | lpflow_isobufsrc_16/A/X | 10 by 7 | 3 | 0.76 | 8 | 0.73 |
-| tt_125C_0v60 | lpflow_isobufsrc_16/SLEEP/X | 17 by 12 | 4 | 0.56 | 32 | 0.88 |
-| tt_125C_0v60 | lpflow_isobufsrc_4/A/X | 10 by 9 | 3 | 0.99 | 7 | 0.96 |
-| tt_125C_0v60 | lpflow_isobufsrc_4/SLEEP/X | 14 by 12 | 4 | 0.78 | 31 | 0.99 |
-| tt_n40C_0v75 | lpflow_clkbufkapwr_2/A/X | 10 by 8 | 4 | 0.74 | 13 | 0.63 |
-| tt_n40C_0v75 | lpflow_clkinvkapwr_8/A/Y | 14 by 14 | 3 | 0.73 | 41 | 0.98 |
-| tt_n40C_0v75 | lpflow_inputiso1p_1/A/X | 9 by 7 | 3 | 0.92 | 8 | 0.70 |
-| tt_n40C_0v75 | lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 3 | 0.90 | 12 | 0.80 |
-| tt_n40C_0v75 | lpflow_isobufsrc_16/A/X | 9 by 7 | 3 | 0.72 | 20 | 0.63 |
-| tt_n40C_0v75 | lpflow_isobufsrc_16/SLEEP/X | 12 by 11 | 3 | 0.82 | 18 | 0.98 |
-| tt_n40C_0v75 | lpflow_isobufsrc_4/A/X | 9 by 7 | 3 | 0.51 | 3 | 0.38 |
-| tt_n40C_0v75 | lpflow_isobufsrc_4/SLEEP/X | 13 by 11 | 3 | 0.90 | 32 | 0.94 |
-| tt_025C_0v75 | lpflow_clkbufkapwr_2/A/X | 10 by 9 | 3 | 0.64 | 9 | 0.88 |
-| tt_025C_0v75 | lpflow_clkinvkapwr_8/A/Y | 19 by 15 | 4 | 0.73 | 40 | 0.87 |
-| tt_025C_0v75 | lpflow_inputiso1p_1/A/X | 9 by 7 | 3 | 0.65 | 9 | 0.81 |
-| tt_025C_0v75 | lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 3 | 0.66 | 6 | 0.63 |
-| tt_025C_0v75 | lpflow_isobufsrc_16/A/X | 10 by 7 | 3 | 0.97 | 22 | 0.93 |
-| tt_025C_0v75 | lpflow_isobufsrc_16/SLEEP/X | 14 by 12 | 3 | 0.79 | 30 | 0.95 |
-| tt_025C_0v75 | lpflow_isobufsrc_4/A/X | 10 by 8 | 3 | 0.80 | 6 | 0.77 |
-| tt_025C_0v75 | lpflow_isobufsrc_4/SLEEP/X | 17 by 12 | 3 | 0.66 | 29 | 0.92 |
-| tt_125C_0v75 | lpflow_clkbufkapwr_2/A/X | 10 by 9 | 3 | 0.72 | 6 | 0.72 |
-| tt_125C_0v75 | lpflow_clkinvkapwr_8/A/Y | 18 by 16 | 4 | 0.75 | 33 | 0.85 |
-| tt_125C_0v75 | lpflow_inputiso1p_1/A/X | 10 by 7 | 2 | 0.97 | 9 | 0.98 |
-| tt_125C_0v75 | lpflow_inputiso1p_1/SLEEP/X | 10 by 7 | 2 | 0.84 | 7 | 0.91 |
-| tt_125C_0v75 | lpflow_isobufsrc_16/A/X | 9 by 7 | 2 | 0.91 | 10 | 0.88 |
-| tt_125C_0v75 | lpflow_isobufsrc_16/SLEEP/X | 17 by 12 | 4 | 0.82 | 23 | 0.99 |
-| tt_125C_0v75 | lpflow_isobufsrc_4/A/X | 10 by 7 | 3 | 0.84 | 9 | 0.92 |
-| tt_125C_0v75 | lpflow_isobufsrc_4/SLEEP/X | 14 by 12 | 4 | 0.89 | 33 | 0.89 |
-| tt_n40C_0v90 | lpflow_clkbufkapwr_2/A/X | 11 by 8 | 4 | 0.75 | 26 | 0.77 |
-| tt_n40C_0v90 | lpflow_clkinvkapwr_8/A/Y | 15 by 14 | 3 | 0.82 | 37 | 0.96 |
-| tt_n40C_0v90 | lpflow_inputiso1p_1/A/X | 10 by 7 | 3 | 0.90 | 16 | 0.83 |
-| tt_n40C_0v90 | lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 3 | 0.78 | 14 | 0.63 |
-| tt_n40C_0v90 | lpflow_isobufsrc_16/A/X | 7 by 7 | 1 | 0.84 | 16 | 0.80 |
-| tt_n40C_0v90 | lpflow_isobufsrc_16/SLEEP/X | 13 by 11 | 4 | 0.92 | 23 | 0.89 |
-| tt_n40C_0v90 | lpflow_isobufsrc_4/A/X | 7 by 7 | 1 | 0.73 | 10 | 0.63 |
-| tt_n40C_0v90 | lpflow_isobufsrc_4/SLEEP/X | 13 by 12 | 3 | 0.82 | 20 | 1.00 |
-| tt_025C_0v90 | lpflow_clkbufkapwr_2/A/X | 10 by 8 | 3 | 0.79 | 12 | 0.78 |
-| tt_025C_0v90 | lpflow_clkinvkapwr_8/A/Y | 19 by 15 | 4 | 0.72 | 35 | 0.96 |
-| tt_025C_0v90 | lpflow_inputiso1p_1/A/X | 9 by 7 | 3 | 0.98 | 5 | 0.70 |
-| tt_025C_0v90 | lpflow_inputiso1p_1/SLEEP/X | 8 by 7 | 2 | 0.86 | 6 | 0.79 |
-| tt_025C_0v90 | lpflow_isobufsrc_16/A/X | 11 by 7 | 4 | 0.83 | 22 | 0.79 |
-| tt_025C_0v90 | lpflow_isobufsrc_16/SLEEP/X | 15 by 12 | 3 | 0.80 | 25 | 0.84 |
-| tt_025C_0v90 | lpflow_isobufsrc_4/A/X | 10 by 8 | 3 | 0.95 | 3 | 0.80 |
-| tt_025C_0v90 | lpflow_isobufsrc_4/SLEEP/X | 16 by 10 | 3 | 0.99 | 29 | 0.95 |
-| tt_125C_0v90 | lpflow_clkbufkapwr_2/A/X | 8 by 8 | 2 | 0.94 | 15 | 0.97 |
-| tt_125C_0v90 | lpflow_clkinvkapwr_8/A/Y | 16 by 16 | 4 | 0.66 | 29 | 0.93 |
-| tt_125C_0v90 | lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.78 | 8 | 0.93 |
-| tt_125C_0v90 | lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.79 | 6 | 0.80 |
-| tt_125C_0v90 | lpflow_isobufsrc_16/A/X | 10 by 7 | 3 | 0.86 | 5 | 0.70 |
-| tt_125C_0v90 | lpflow_isobufsrc_16/SLEEP/X | 15 by 12 | 3 | 0.70 | 29 | 0.91 |
-| tt_125C_0v90 | lpflow_isobufsrc_4/A/X | 10 by 7 | 3 | 0.65 | 4 | 0.61 |
-| tt_125C_0v90 | lpflow_isobufsrc_4/SLEEP/X | 13 by 10 | 3 | 0.97 | 27 | 0.99 |
+| tt_n40C_0v60 | lpflow_clkbufkapwr_2/A/X | 10 by 7 | 3 | 0.73 | 10 | 0.87 |
+| tt_n40C_0v60 | lpflow_clkinvkapwr_8/A/Y | 16 by 17 | 4 | 0.87 | 40 | 0.98 |
+| tt_n40C_0v60 | lpflow_inputiso1p_1/A/X | 10 by 7 | 3 | 0.51 | 6 | 0.86 |
+| tt_n40C_0v60 | lpflow_inputiso1p_1/SLEEP/X | 10 by 7 | 3 | 0.50 | 7 | 0.77 |
+| tt_n40C_0v60 | lpflow_isobufsrc_16/A/X | 9 by 7 | 3 | 0.60 | 10 | 0.51 |
+| tt_n40C_0v60 | lpflow_isobufsrc_16/SLEEP/X | 18 by 13 | 4 | 0.92 | 22 | 0.96 |
+| tt_n40C_0v60 | lpflow_isobufsrc_4/A/X | 9 by 7 | 3 | 0.60 | 4 | 0.55 |
+| tt_n40C_0v60 | lpflow_isobufsrc_4/SLEEP/X | 13 by 11 | 2 | 0.73 | 38 | 0.95 |
+| tt_025C_0v60 | lpflow_clkbufkapwr_2/A/X | 9 by 8 | 2 | 0.90 | 9 | 0.90 |
+| tt_025C_0v60 | lpflow_clkinvkapwr_8/A/Y | 14 by 15 | 3 | 0.72 | 32 | 0.99 |
+| tt_025C_0v60 | lpflow_inputiso1p_1/A/X | 8 by 7 | 2 | 0.77 | 10 | 0.84 |
+| tt_025C_0v60 | lpflow_inputiso1p_1/SLEEP/X | 7 by 7 | 1 | 0.93 | 10 | 0.88 |
+| tt_025C_0v60 | lpflow_isobufsrc_16/A/X | 8 by 8 | 2 | 0.90 | 13 | 0.92 |
+| tt_025C_0v60 | lpflow_isobufsrc_16/SLEEP/X | 17 by 12 | 4 | 0.74 | 31 | 0.99 |
+| tt_025C_0v60 | lpflow_isobufsrc_4/A/X | 9 by 8 | 2 | 0.88 | 6 | 0.82 |
+| tt_025C_0v60 | lpflow_isobufsrc_4/SLEEP/X | 13 by 10 | 2 | 0.75 | 22 | 1.00 |
+| tt_125C_0v60 | lpflow_clkbufkapwr_2/A/X | 8 by 9 | 2 | 0.88 | 11 | 0.90 |
+| tt_125C_0v60 | lpflow_clkinvkapwr_8/A/Y | 11 by 15 | 3 | 0.83 | 41 | 0.89 |
+| tt_125C_0v60 | lpflow_inputiso1p_1/A/X | 7 by 9 | 2 | 0.94 | 13 | 0.95 |
+| tt_125C_0v60 | lpflow_inputiso1p_1/SLEEP/X | 7 by 8 | 2 | 0.86 | 12 | 0.91 |
+| tt_125C_0v60 | lpflow_isobufsrc_16/A/X | 7 by 7 | 1 | 0.93 | 15 | 0.96 |
+| tt_125C_0v60 | lpflow_isobufsrc_16/SLEEP/X | 13 by 12 | 3 | 0.86 | 31 | 0.93 |
+| tt_125C_0v60 | lpflow_isobufsrc_4/A/X | 7 by 8 | 2 | 0.94 | 16 | 0.98 |
+| tt_125C_0v60 | lpflow_isobufsrc_4/SLEEP/X | 9 by 10 | 3 | 0.83 | 22 | 0.84 |
+| tt_n40C_0v75 | lpflow_clkbufkapwr_2/A/X | 10 by 8 | 3 | 0.60 | 11 | 0.64 |
+| tt_n40C_0v75 | lpflow_clkinvkapwr_8/A/Y | 15 by 16 | 4 | 0.84 | 45 | 0.94 |
+| tt_n40C_0v75 | lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.59 | 9 | 0.84 |
+| tt_n40C_0v75 | lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.61 | 5 | 0.49 |
+| tt_n40C_0v75 | lpflow_isobufsrc_16/A/X | 9 by 7 | 3 | 0.58 | 15 | 0.58 |
+| tt_n40C_0v75 | lpflow_isobufsrc_16/SLEEP/X | 19 by 15 | 4 | 0.66 | 25 | 0.99 |
+| tt_n40C_0v75 | lpflow_isobufsrc_4/A/X | 9 by 7 | 3 | 0.58 | 6 | 0.44 |
+| tt_n40C_0v75 | lpflow_isobufsrc_4/SLEEP/X | 13 by 11 | 3 | 0.70 | 30 | 0.93 |
+| tt_025C_0v75 | lpflow_clkbufkapwr_2/A/X | 8 by 8 | 2 | 0.93 | 16 | 0.97 |
+| tt_025C_0v75 | lpflow_clkinvkapwr_8/A/Y | 14 by 17 | 4 | 0.70 | 32 | 0.93 |
+| tt_025C_0v75 | lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.64 | 10 | 0.66 |
+| tt_025C_0v75 | lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.50 | 5 | 0.53 |
+| tt_025C_0v75 | lpflow_isobufsrc_16/A/X | 8 by 7 | 2 | 0.87 | 22 | 0.89 |
+| tt_025C_0v75 | lpflow_isobufsrc_16/SLEEP/X | 16 by 13 | 3 | 0.75 | 25 | 0.94 |
+| tt_025C_0v75 | lpflow_isobufsrc_4/A/X | 9 by 8 | 2 | 0.63 | 7 | 0.58 |
+| tt_025C_0v75 | lpflow_isobufsrc_4/SLEEP/X | 13 by 12 | 3 | 0.56 | 14 | 1.00 |
+| tt_125C_0v75 | lpflow_clkbufkapwr_2/A/X | 8 by 9 | 2 | 0.74 | 9 | 0.75 |
+| tt_125C_0v75 | lpflow_clkinvkapwr_8/A/Y | 13 by 14 | 3 | 0.95 | 29 | 0.98 |
+| tt_125C_0v75 | lpflow_inputiso1p_1/A/X | 7 by 8 | 2 | 0.75 | 11 | 0.82 |
+| tt_125C_0v75 | lpflow_inputiso1p_1/SLEEP/X | 7 by 8 | 2 | 0.71 | 10 | 0.77 |
+| tt_125C_0v75 | lpflow_isobufsrc_16/A/X | 7 by 7 | 1 | 0.97 | 11 | 0.86 |
+| tt_125C_0v75 | lpflow_isobufsrc_16/SLEEP/X | 14 by 12 | 3 | 0.61 | 25 | 0.86 |
+| tt_125C_0v75 | lpflow_isobufsrc_4/A/X | 8 by 8 | 2 | 0.78 | 7 | 0.77 |
+| tt_125C_0v75 | lpflow_isobufsrc_4/SLEEP/X | 10 by 9 | 2 | 0.77 | 25 | 0.93 |
+| tt_n40C_0v90 | lpflow_clkbufkapwr_2/A/X | 10 by 8 | 3 | 0.70 | 23 | 0.70 |
+| tt_n40C_0v90 | lpflow_clkinvkapwr_8/A/Y | 14 by 17 | 4 | 0.68 | 40 | 0.91 |
+| tt_n40C_0v90 | lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.71 | 14 | 0.83 |
+| tt_n40C_0v90 | lpflow_inputiso1p_1/SLEEP/X | 7 by 7 | 1 | 0.79 | 13 | 0.91 |
+| tt_n40C_0v90 | lpflow_isobufsrc_16/A/X | 7 by 7 | 1 | 1.00 | 14 | 0.76 |
+| tt_n40C_0v90 | lpflow_isobufsrc_16/SLEEP/X | 15 by 12 | 3 | 0.85 | 24 | 1.00 |
+| tt_n40C_0v90 | lpflow_isobufsrc_4/A/X | 9 by 7 | 3 | 0.59 | 13 | 0.57 |
+| tt_n40C_0v90 | lpflow_isobufsrc_4/SLEEP/X | 13 by 14 | 3 | 0.55 | 24 | 0.92 |
+| tt_025C_0v90 | lpflow_clkbufkapwr_2/A/X | 9 by 8 | 2 | 0.89 | 12 | 0.90 |
+| tt_025C_0v90 | lpflow_clkinvkapwr_8/A/Y | 14 by 16 | 4 | 0.61 | 28 | 0.94 |
+| tt_025C_0v90 | lpflow_inputiso1p_1/A/X | 8 by 7 | 2 | 0.79 | 7 | 0.93 |
+| tt_025C_0v90 | lpflow_inputiso1p_1/SLEEP/X | 7 by 7 | 1 | 0.78 | 8 | 0.96 |
+| tt_025C_0v90 | lpflow_isobufsrc_16/A/X | 9 by 7 | 2 | 0.88 | 18 | 0.78 |
+| tt_025C_0v90 | lpflow_isobufsrc_16/SLEEP/X | 17 by 14 | 4 | 0.86 | 17 | 0.87 |
+| tt_025C_0v90 | lpflow_isobufsrc_4/A/X | 8 by 8 | 2 | 0.96 | 11 | 0.92 |
+| tt_025C_0v90 | lpflow_isobufsrc_4/SLEEP/X | 13 by 11 | 3 | 0.57 | 16 | 0.89 |
+| tt_125C_0v90 | lpflow_clkbufkapwr_2/A/X | 7 by 8 | 2 | 0.98 | 13 | 0.98 |
+| tt_125C_0v90 | lpflow_clkinvkapwr_8/A/Y | 13 by 14 | 3 | 0.82 | 22 | 0.91 |
+| tt_125C_0v90 | lpflow_inputiso1p_1/A/X | 7 by 8 | 2 | 0.76 | 11 | 0.82 |
+| tt_125C_0v90 | lpflow_inputiso1p_1/SLEEP/X | 7 by 8 | 2 | 0.74 | 10 | 0.78 |
+| tt_125C_0v90 | lpflow_isobufsrc_16/A/X | 7 by 7 | 1 | 0.71 | 13 | 0.76 |
+| tt_125C_0v90 | lpflow_isobufsrc_16/SLEEP/X | 14 by 12 | 3 | 0.66 | 23 | 0.90 |
+| tt_125C_0v90 | lpflow_isobufsrc_4/A/X | 7 by 7 | 1 | 0.76 | 11 | 0.87 |
+| tt_125C_0v90 | lpflow_isobufsrc_4/SLEEP/X | 9 by 9 | 2 | 0.91 | 26 | 0.98 |
 
 ## 3 Arcs against signoff
 
@@ -105,12 +105,12 @@ signoff simulates every delay and slew table again at one grid point and one poi
 
 | corner | items | worst item | table (ns) | ngspice (ns) | error | share of the bound |
 |---|---|---|---|---|---|---|
-| tt_n40C_0v60 | 64 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_n40C_0v60/slew/SLEEP-X/fall/between | 1843.6 | 1883.8 | 2.13 % | 43 % |
-| tt_025C_0v60 | 64 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_025C_0v60/slew/A-Y/rise/between | 366.74 | 375.68 | 2.38 % | 48 % |
-| tt_125C_0v60 | 64 | sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_125C_0v60/slew/SLEEP-X/fall/between | 3.5274 | 3.5864 | 1.65 % | 33 % |
-| tt_n40C_0v75 | 64 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_n40C_0v75/slew/A-Y/fall | 422.28 | 431.72 | 2.19 % | 44 % |
-| tt_025C_0v75 | 64 | sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_025C_0v75/slew/SLEEP-X/fall/between | 3.5181 | 3.6057 | 2.43 % | 49 % |
-| tt_125C_0v75 | 64 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_125C_0v75/slew/A-Y/fall/between | 2.2808 | 2.3312 | 2.16 % | 43 % |
-| tt_n40C_0v90 | 64 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_n40C_0v90/slew/A-Y/fall/between | 1.0043 | 1.0277 | 2.28 % | 46 % |
-| tt_025C_0v90 | 64 | sky130_fd_sc_hd__lpflow_isobufsrc_16/tt_025C_0v90/slew/SLEEP-X/fall/between | 2.6609 | 2.7127 | 1.91 % | 38 % |
-| tt_125C_0v90 | 64 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/tt_125C_0v90/delay/A-X/fall/between | 3.9811 | 4.0584 | 1.91 % | 38 % |
+| tt_n40C_0v60 | 64 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_n40C_0v60/slew/SLEEP-X/fall/between | 1843.8 | 1882.6 | 2.06 % | 41 % |
+| tt_025C_0v60 | 64 | sky130_fd_sc_hd__lpflow_isobufsrc_16/tt_025C_0v60/slew/SLEEP-X/fall/between | 112.13 | 114.47 | 2.04 % | 41 % |
+| tt_125C_0v60 | 64 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_125C_0v60/delay/SLEEP-X/fall/between | 84.339 | 85.945 | 1.87 % | 37 % |
+| tt_n40C_0v75 | 64 | sky130_fd_sc_hd__lpflow_isobufsrc_16/tt_n40C_0v75/slew/A-X/fall/between | 126.13 | 128.66 | 1.97 % | 39 % |
+| tt_025C_0v75 | 64 | sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_025C_0v75/slew/SLEEP-X/fall/between | 2.6757 | 2.7237 | 1.76 % | 35 % |
+| tt_125C_0v75 | 64 | sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_125C_0v75/slew/SLEEP-X/fall/between | 2.0922 | 2.1277 | 1.67 % | 33 % |
+| tt_n40C_0v90 | 64 | sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_n40C_0v90/slew/SLEEP-X/fall/between | 6.2719 | 6.3815 | 1.72 % | 34 % |
+| tt_025C_0v90 | 64 | sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_025C_0v90/slew/SLEEP-X/fall/between | 1.3018 | 1.2817 | 1.57 % | 31 % |
+| tt_125C_0v90 | 64 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/tt_125C_0v90/delay/A-X/fall/between | 2.0702 | 2.1063 | 1.71 % | 34 % |

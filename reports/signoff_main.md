@@ -1,6 +1,6 @@
 # Sign-off of lpflow
 
-This report was written by `ucpathage report signoff/lpflow.toml` from `signoff run signoff/lpflow.toml` at commit 0ab4e33fcece. Its verdict line was `SIGNOFF OPEN`.
+This report was written by `ucpathage report signoff/lpflow.toml` from `signoff run signoff/lpflow.toml` at commit e55b1b882e97. Its verdict line was `SIGNOFF OPEN`.
 
 ## 1 Checks
 
@@ -24,9 +24,9 @@ The kit median compares every delay and slew of the fresh tables with the kit's 
 
 | figure | value | bound |
 |---|---|---|
-| kit_median_error_tt_025C_1v80_plain_pct | 17.4 % | 25 % |
-| largest relative arc error | 2.43 % (87.68 ps, 49 % of the bound), sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_025C_0v75/slew/SLEEP-X/fall/between, table 3518.07 ps against ngspice 3605.74 ps | 5 % or 2 ps |
-| largest arc error against its bound | 2.43 % (87.68 ps, 49 % of the bound), sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_025C_0v75/slew/SLEEP-X/fall/between, table 3518.07 ps against ngspice 3605.74 ps | 5 % or 2 ps |
+| kit_median_error_tt_025C_1v80_plain_pct | 15.8 % | 25 % |
+| largest relative arc error | 2.06 % (38789.49 ps, 41 % of the bound), sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_n40C_0v60/slew/SLEEP-X/fall/between, table 1843833.26 ps against ngspice 1882622.75 ps | 5 % or 2 ps |
+| largest arc error against its bound | 2.06 % (38789.49 ps, 41 % of the bound), sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_n40C_0v60/slew/SLEEP-X/fall/between, table 1843833.26 ps against ngspice 1882622.75 ps | 5 % or 2 ps |
 
 ## 3 Items not passed
 
@@ -67,99 +67,99 @@ Each arc starts from its starting grid and gains points where a simulated edge m
 
 | corner | arc | slews by loads | passes | worst midpoint miss | centres | worst centre miss |
 |---|---|---|---|---|---|---|
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 10 by 8 | 3 | 0.99 | 10 | 0.75 |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 18 by 14 | 4 | 0.92 | 42 | 0.97 |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 10 by 7 | 4 | 0.71 | 5 | 0.65 |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 3 | 0.66 | 5 | 0.61 |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 10 by 8 | 3 | 0.94 | 10 | 0.75 |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 17 by 12 | 4 | 0.72 | 27 | 0.99 |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 10 by 8 | 3 | 0.78 | 9 | 0.97 |
-| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 16 by 12 | 3 | 0.91 | 26 | 0.94 |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 10 by 9 | 3 | 0.64 | 9 | 0.88 |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 19 by 15 | 4 | 0.73 | 40 | 0.87 |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 3 | 0.65 | 9 | 0.81 |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 3 | 0.66 | 6 | 0.63 |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 10 by 7 | 3 | 0.97 | 22 | 0.93 |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 14 by 12 | 3 | 0.79 | 30 | 0.95 |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 10 by 8 | 3 | 0.80 | 6 | 0.77 |
-| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 17 by 12 | 3 | 0.66 | 29 | 0.92 |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 10 by 8 | 3 | 0.79 | 12 | 0.78 |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 19 by 15 | 4 | 0.72 | 35 | 0.96 |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 3 | 0.98 | 5 | 0.70 |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 8 by 7 | 2 | 0.86 | 6 | 0.79 |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 11 by 7 | 4 | 0.83 | 22 | 0.79 |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 15 by 12 | 3 | 0.80 | 25 | 0.84 |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 10 by 8 | 3 | 0.95 | 3 | 0.80 |
-| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 16 by 10 | 3 | 0.99 | 29 | 0.95 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 9 by 7 | 2 | 0.91 | 18 | 0.96 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 12 by 16 | 3 | 0.74 | 45 | 0.99 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.92 | 12 | 0.96 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.91 | 12 | 0.94 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 7 | 2 | 0.93 | 14 | 0.93 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 16 by 15 | 4 | 0.83 | 21 | 0.70 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 10 by 7 | 2 | 0.72 | 5 | 0.65 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 13 by 12 | 3 | 0.70 | 40 | 0.81 |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 13 by 9 | 3 | 0.49 | 7 | 0.90 |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 19 by 16 | 4 | 0.70 | 47 | 0.96 |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 11 by 9 | 3 | 0.67 | 8 | 0.69 |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 10 by 8 | 3 | 0.84 | 8 | 0.86 |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 10 by 7 | 3 | 0.76 | 8 | 0.73 |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 17 by 12 | 4 | 0.56 | 32 | 0.88 |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 10 by 9 | 3 | 0.99 | 7 | 0.96 |
-| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 14 by 12 | 4 | 0.78 | 31 | 0.99 |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 10 by 9 | 3 | 0.72 | 6 | 0.72 |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 18 by 16 | 4 | 0.75 | 33 | 0.85 |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 10 by 7 | 2 | 0.97 | 9 | 0.98 |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 10 by 7 | 2 | 0.84 | 7 | 0.91 |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 9 by 7 | 2 | 0.91 | 10 | 0.88 |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 17 by 12 | 4 | 0.82 | 23 | 0.99 |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 10 by 7 | 3 | 0.84 | 9 | 0.92 |
-| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 14 by 12 | 4 | 0.89 | 33 | 0.89 |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 8 by 8 | 2 | 0.94 | 15 | 0.97 |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 16 by 16 | 4 | 0.66 | 29 | 0.93 |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.78 | 8 | 0.93 |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.79 | 6 | 0.80 |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 10 by 7 | 3 | 0.86 | 5 | 0.70 |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 15 by 12 | 3 | 0.70 | 29 | 0.91 |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 10 by 7 | 3 | 0.65 | 4 | 0.61 |
-| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 13 by 10 | 3 | 0.97 | 27 | 0.99 |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 9 by 8 | 2 | 0.83 | 15 | 0.91 |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 12 by 14 | 3 | 0.53 | 34 | 0.83 |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 10 by 7 | 2 | 0.77 | 16 | 1.00 |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 10 by 7 | 2 | 0.76 | 16 | 0.83 |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 7 | 2 | 0.95 | 17 | 0.91 |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 14 by 15 | 3 | 0.96 | 34 | 0.82 |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 9 by 7 | 2 | 0.91 | 15 | 0.94 |
-| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 12 by 11 | 3 | 0.67 | 38 | 0.83 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 10 by 8 | 3 | 0.97 | 16 | 0.78 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 18 by 15 | 4 | 0.75 | 38 | 0.99 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 12 by 7 | 4 | 0.72 | 11 | 0.65 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 11 by 7 | 4 | 0.89 | 22 | 0.70 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 7 | 2 | 0.66 | 10 | 0.51 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 13 by 11 | 3 | 0.83 | 30 | 0.98 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 7 by 7 | 1 | 0.68 | 2 | 0.69 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 13 by 13 | 3 | 0.68 | 30 | 0.99 |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 10 by 8 | 4 | 0.74 | 13 | 0.63 |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 14 by 14 | 3 | 0.73 | 41 | 0.98 |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 3 | 0.92 | 8 | 0.70 |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 3 | 0.90 | 12 | 0.80 |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 9 by 7 | 3 | 0.72 | 20 | 0.63 |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 12 by 11 | 3 | 0.82 | 18 | 0.98 |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 9 by 7 | 3 | 0.51 | 3 | 0.38 |
-| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 13 by 11 | 3 | 0.90 | 32 | 0.94 |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 11 by 8 | 4 | 0.75 | 26 | 0.77 |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 15 by 14 | 3 | 0.82 | 37 | 0.96 |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 10 by 7 | 3 | 0.90 | 16 | 0.83 |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 3 | 0.78 | 14 | 0.63 |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 7 by 7 | 1 | 0.84 | 16 | 0.80 |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 13 by 11 | 4 | 0.92 | 23 | 0.89 |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 7 by 7 | 1 | 0.73 | 10 | 0.63 |
-| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 13 by 12 | 3 | 0.82 | 20 | 1.00 |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 9 by 7 | 2 | 0.84 | 12 | 0.88 |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 13 by 16 | 3 | 0.71 | 45 | 0.91 |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.85 | 13 | 0.85 |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.82 | 10 | 0.84 |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 7 | 2 | 0.86 | 14 | 0.86 |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 15 by 14 | 3 | 0.98 | 35 | 0.92 |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 8 by 7 | 2 | 0.93 | 11 | 0.92 |
-| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 13 by 11 | 3 | 0.68 | 46 | 0.82 |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 9 by 8 | 2 | 0.90 | 9 | 0.90 |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 14 by 15 | 3 | 0.72 | 32 | 0.99 |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 8 by 7 | 2 | 0.77 | 10 | 0.84 |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 7 by 7 | 1 | 0.93 | 10 | 0.88 |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 8 | 2 | 0.90 | 13 | 0.92 |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 17 by 12 | 4 | 0.74 | 31 | 0.99 |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 9 by 8 | 2 | 0.88 | 6 | 0.82 |
+| tt_025C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 13 by 10 | 2 | 0.75 | 22 | 1.00 |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 8 by 8 | 2 | 0.93 | 16 | 0.97 |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 14 by 17 | 4 | 0.70 | 32 | 0.93 |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.64 | 10 | 0.66 |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.50 | 5 | 0.53 |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 7 | 2 | 0.87 | 22 | 0.89 |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 16 by 13 | 3 | 0.75 | 25 | 0.94 |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 9 by 8 | 2 | 0.63 | 7 | 0.58 |
+| tt_025C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 13 by 12 | 3 | 0.56 | 14 | 1.00 |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 9 by 8 | 2 | 0.89 | 12 | 0.90 |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 14 by 16 | 4 | 0.61 | 28 | 0.94 |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 8 by 7 | 2 | 0.79 | 7 | 0.93 |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 7 by 7 | 1 | 0.78 | 8 | 0.96 |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 9 by 7 | 2 | 0.88 | 18 | 0.78 |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 17 by 14 | 4 | 0.86 | 17 | 0.87 |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 8 by 8 | 2 | 0.96 | 11 | 0.92 |
+| tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 13 by 11 | 3 | 0.57 | 16 | 0.89 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 9 by 7 | 2 | 0.85 | 15 | 0.78 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 11 by 15 | 3 | 0.71 | 33 | 0.94 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.76 | 10 | 0.80 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.72 | 9 | 0.76 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 8 | 2 | 0.83 | 11 | 0.83 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 13 by 15 | 3 | 0.64 | 33 | 0.96 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 8 by 7 | 2 | 0.90 | 11 | 0.89 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 12 by 11 | 3 | 0.65 | 30 | 0.92 |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 8 by 9 | 2 | 0.88 | 11 | 0.90 |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 11 by 15 | 3 | 0.83 | 41 | 0.89 |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 7 by 9 | 2 | 0.94 | 13 | 0.95 |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 7 by 8 | 2 | 0.86 | 12 | 0.91 |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 7 by 7 | 1 | 0.93 | 15 | 0.96 |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 13 by 12 | 3 | 0.86 | 31 | 0.93 |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 7 by 8 | 2 | 0.94 | 16 | 0.98 |
+| tt_125C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 9 by 10 | 3 | 0.83 | 22 | 0.84 |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 8 by 9 | 2 | 0.74 | 9 | 0.75 |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 13 by 14 | 3 | 0.95 | 29 | 0.98 |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 7 by 8 | 2 | 0.75 | 11 | 0.82 |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 7 by 8 | 2 | 0.71 | 10 | 0.77 |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 7 by 7 | 1 | 0.97 | 11 | 0.86 |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 14 by 12 | 3 | 0.61 | 25 | 0.86 |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 8 by 8 | 2 | 0.78 | 7 | 0.77 |
+| tt_125C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 10 by 9 | 2 | 0.77 | 25 | 0.93 |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 7 by 8 | 2 | 0.98 | 13 | 0.98 |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 13 by 14 | 3 | 0.82 | 22 | 0.91 |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 7 by 8 | 2 | 0.76 | 11 | 0.82 |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 7 by 8 | 2 | 0.74 | 10 | 0.78 |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 7 by 7 | 1 | 0.71 | 13 | 0.76 |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 14 by 12 | 3 | 0.66 | 23 | 0.90 |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 7 by 7 | 1 | 0.76 | 11 | 0.87 |
+| tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 9 by 9 | 2 | 0.91 | 26 | 0.98 |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 8 by 7 | 2 | 0.77 | 17 | 0.96 |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 11 by 13 | 3 | 0.74 | 30 | 0.87 |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.80 | 13 | 0.86 |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.74 | 11 | 0.81 |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 7 | 2 | 0.77 | 15 | 0.79 |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 13 by 14 | 3 | 0.59 | 27 | 0.96 |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 7 by 7 | 1 | 0.89 | 15 | 1.00 |
+| tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 12 by 10 | 3 | 0.66 | 27 | 0.90 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 10 by 7 | 3 | 0.73 | 10 | 0.87 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 16 by 17 | 4 | 0.87 | 40 | 0.98 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 10 by 7 | 3 | 0.51 | 6 | 0.86 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 10 by 7 | 3 | 0.50 | 7 | 0.77 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 9 by 7 | 3 | 0.60 | 10 | 0.51 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 18 by 13 | 4 | 0.92 | 22 | 0.96 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 9 by 7 | 3 | 0.60 | 4 | 0.55 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 13 by 11 | 2 | 0.73 | 38 | 0.95 |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 10 by 8 | 3 | 0.60 | 11 | 0.64 |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 15 by 16 | 4 | 0.84 | 45 | 0.94 |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.59 | 9 | 0.84 |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.61 | 5 | 0.49 |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 9 by 7 | 3 | 0.58 | 15 | 0.58 |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 19 by 15 | 4 | 0.66 | 25 | 0.99 |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 9 by 7 | 3 | 0.58 | 6 | 0.44 |
+| tt_n40C_0v75 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 13 by 11 | 3 | 0.70 | 30 | 0.93 |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 10 by 8 | 3 | 0.70 | 23 | 0.70 |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 14 by 17 | 4 | 0.68 | 40 | 0.91 |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.71 | 14 | 0.83 |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 7 by 7 | 1 | 0.79 | 13 | 0.91 |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 7 by 7 | 1 | 1.00 | 14 | 0.76 |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 15 by 12 | 3 | 0.85 | 24 | 1.00 |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 9 by 7 | 3 | 0.59 | 13 | 0.57 |
+| tt_n40C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 13 by 14 | 3 | 0.55 | 24 | 0.92 |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 9 by 7 | 2 | 0.70 | 12 | 0.70 |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 13 by 15 | 3 | 0.77 | 34 | 0.87 |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.70 | 8 | 0.72 |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.68 | 6 | 0.69 |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 7 | 2 | 0.75 | 11 | 0.74 |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 14 by 14 | 3 | 0.62 | 35 | 0.69 |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 8 by 7 | 2 | 0.81 | 8 | 0.80 |
+| tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 14 by 11 | 3 | 0.63 | 30 | 0.74 |
