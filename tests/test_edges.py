@@ -301,6 +301,21 @@ def test_written_library_with_the_ramp_names_the_header_ramp(kit, specs, thresho
     assert str(pin.get("driver_waveform_fall")).strip('"') == "ramp"
 
 
+def test_written_library_refuses_a_pin_without_its_edge(kit, specs, thresholds, tmp_path):
+    from ucpathage import liberty
+    from ucpathage.characterise import ArcTables
+    from ucpathage.liberty import LibertyError
+
+    arc = next(a for a in combinational_arcs(specs[INVERTER]) if a.related == "A")
+    entry = ArcTables(arc, [0.5, 2.0], [0.001, 0.01])
+    entry.values = {(s, l): {"delay_rise": 1e-9, "delay_fall": 1e-9, "slew_rise": 1e-9, "slew_fall": 1e-9,
+                             "cap_rise": 1e-14, "cap_fall": 1e-14} for s in entry.slews for l in entry.loads}
+    others = {("sky130_fd_sc_hd__lpflow_isobufsrc_4", "A"): recorded_edge(thresholds)}
+    with pytest.raises(LibertyError, match=f"{CORNER}: no driver edge of .*clkinvkapwr_8/A"):
+        liberty.write(tmp_path / "trial.lib", CORNER, [INVERTER], specs, {arc.key: entry}, kit.header(), kit, "pytest",
+                      others)
+
+
 def test_written_library_refuses_the_edge_of_another_corner(kit, specs, thresholds, tmp_path):
     from ucpathage.liberty import LibertyError
 

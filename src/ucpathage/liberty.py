@@ -111,9 +111,17 @@ class Writer:
         return "\n".join(self.lines) + "\n"
 
     def edge_of(self, corner, cell, pin):
-        """A pin's recorded edge, or None where the pin takes the header's ramp."""
-        edge = self.pin_edges.get((cell, pin))
-        if edge is None or edge.name == edges.RAMP:
+        """A pin's recorded edge, or None where the pin takes the header's ramp.
+
+        A writer given no edges writes the header's ramp at every pin, and one given edges refuses a
+        pin without its own.
+        """
+        if not self.pin_edges:
+            return None
+        if (cell, pin) not in self.pin_edges:
+            raise LibertyError(f"{corner.name}: no driver edge of {cell}/{pin}")
+        edge = self.pin_edges[(cell, pin)]
+        if edge.name == edges.RAMP:
             return None
         if edge.corner != corner.name:
             raise LibertyError(f"{corner.name}: the driver edge of {cell}/{pin} is of {edge.corner}")

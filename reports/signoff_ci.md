@@ -1,6 +1,6 @@
 # Sign-off of lpflow_ci
 
-This report was written by `ucpathage report signoff/lpflow_ci.toml` from `signoff run signoff/lpflow_ci.toml` at commit 0ab4e33fcece. Its verdict line was `SIGNOFF OPEN`.
+This report was written by `ucpathage report signoff/lpflow_ci.toml` from `signoff run signoff/lpflow_ci.toml` at commit 9d626ba070bd. Its verdict line was `SIGNOFF OPEN`.
 
 ## 1 Checks
 
@@ -24,9 +24,9 @@ The kit median compares every delay and slew of the fresh tables with the kit's 
 
 | figure | value | bound |
 |---|---|---|
-| kit_median_error_tt_025C_1v80_plain_pct | 17.4 % | 25 % |
-| largest relative arc error | 2.13 % (40184.25 ps, 43 % of the bound), sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_n40C_0v60/slew/SLEEP-X/fall/between, table 1843605.12 ps against ngspice 1883789.37 ps | 5 % or 2 ps |
-| largest arc error against its bound | 2.13 % (40184.25 ps, 43 % of the bound), sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_n40C_0v60/slew/SLEEP-X/fall/between, table 1843605.12 ps against ngspice 1883789.37 ps | 5 % or 2 ps |
+| kit_median_error_tt_025C_1v80_plain_pct | 15.8 % | 25 % |
+| largest relative arc error | 2.06 % (38789.49 ps, 41 % of the bound), sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_n40C_0v60/slew/SLEEP-X/fall/between, table 1843833.26 ps against ngspice 1882622.75 ps | 5 % or 2 ps |
+| largest arc error against its bound | 2.06 % (38789.49 ps, 41 % of the bound), sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_n40C_0v60/slew/SLEEP-X/fall/between, table 1843833.26 ps against ngspice 1882622.75 ps | 5 % or 2 ps |
 
 ## 3 Items not passed
 
@@ -45,19 +45,19 @@ Each arc starts from its starting grid and gains points where a simulated edge m
 
 | corner | arc | slews by loads | passes | worst midpoint miss | centres | worst centre miss |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 9 by 7 | 2 | 0.91 | 18 | 0.96 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 12 by 16 | 3 | 0.74 | 45 | 0.99 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.92 | 12 | 0.96 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.91 | 12 | 0.94 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 7 | 2 | 0.93 | 14 | 0.93 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 16 by 15 | 4 | 0.83 | 21 | 0.70 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 10 by 7 | 2 | 0.72 | 5 | 0.65 |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 13 by 12 | 3 | 0.70 | 40 | 0.81 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 10 by 8 | 3 | 0.97 | 16 | 0.78 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 18 by 15 | 4 | 0.75 | 38 | 0.99 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 12 by 7 | 4 | 0.72 | 11 | 0.65 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 11 by 7 | 4 | 0.89 | 22 | 0.70 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 7 | 2 | 0.66 | 10 | 0.51 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 13 by 11 | 3 | 0.83 | 30 | 0.98 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 7 by 7 | 1 | 0.68 | 2 | 0.69 |
-| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 13 by 13 | 3 | 0.68 | 30 | 0.99 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 9 by 7 | 2 | 0.85 | 15 | 0.78 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 11 by 15 | 3 | 0.71 | 33 | 0.94 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.76 | 10 | 0.80 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.72 | 9 | 0.76 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 8 | 2 | 0.83 | 11 | 0.83 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 13 by 15 | 3 | 0.64 | 33 | 0.96 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 8 by 7 | 2 | 0.90 | 11 | 0.89 |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 12 by 11 | 3 | 0.65 | 30 | 0.92 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 10 by 7 | 3 | 0.73 | 10 | 0.87 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 16 by 17 | 4 | 0.87 | 40 | 0.98 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 10 by 7 | 3 | 0.51 | 6 | 0.86 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 10 by 7 | 3 | 0.50 | 7 | 0.77 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 9 by 7 | 3 | 0.60 | 10 | 0.51 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 18 by 13 | 4 | 0.92 | 22 | 0.96 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 9 by 7 | 3 | 0.60 | 4 | 0.55 |
+| tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 13 by 11 | 2 | 0.73 | 38 | 0.95 |
