@@ -120,6 +120,17 @@ def test_chain_not_settled(thresholds, residual, settled):
     assert (fanout.measure_edge(data, 0.6, True, HOLD, thresholds) is not None) == settled
 
 
+@pytest.mark.parametrize("rising", [True, False])
+def test_buffer_chain_settles_with_every_node_at_one_rail(rising):
+    # every node of a buffer chain follows its input, so an inverting reading of it has not settled
+    data = chain(rising, 7 * NS)
+    for node in range(1, fanout.STAGES + 1, 2):
+        data[f"v(n{node})"] = 0.6 - data[f"v(n{node})"]
+    assert fanout.chain_settled(data, 0.6, rising, HOLD, inverting=False)
+    assert not fanout.chain_settled(data, 0.6, rising, HOLD, inverting=True)
+    assert fanout.chain_settled(chain(rising, 7 * NS), 0.6, rising, HOLD, inverting=True)
+
+
 def test_chain_without_node_fails(thresholds):
     data = chain(True, 7 * NS)
     del data["v(n3)"]

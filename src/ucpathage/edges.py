@@ -192,17 +192,7 @@ def normalised_times(time, value, vdd, rising, levels, thresholds, label):
 def chain_judge(vdd, inverting):
     """A chain judge that keeps a run's waveforms once every node has settled."""
     def judge(data, rising, hold):
-        names = [f"v(n{n})" for n in range(fanout.STAGES + 1)]
-        missing = [name for name in ["time"] + names if name not in data]
-        if missing:
-            raise EdgeError(f"no column {', '.join(missing)} in the chain's waveforms")
-        _, _, stop = fanout.edge_times(hold)
-        for n in range(1, fanout.STAGES + 1):
-            high = rising if not inverting or n % 2 == 0 else not rising
-            if not measure.settled(data["time"], data[names[n]], vdd if high else 0.0,
-                                   measure.SETTLED_FRACTION * vdd, stop):
-                return None
-        return data
+        return data if fanout.chain_settled(data, vdd, rising, hold, inverting) else None
     return judge
 
 

@@ -134,23 +134,32 @@ def deck_text(corner, subcircuit, models, runs, name, steps=STEPS, input=INPUT, 
 # Measurement
 # ---------------------------------------------------------------------------
 
+def chain_settled(data, vdd, rising, hold, inverting=True):
+    """Whether every node of a chain run lies at its rail at the end of the hold."""
+    names = [f"v(n{n})" for n in range(STAGES + 1)]
+    missing = [name for name in ["time"] + names if name not in data]
+    if missing:
+        raise FanoutError(f"no column {', '.join(missing)} in the chain's waveforms")
+    _, _, stop = edge_times(hold)
+    for n in range(1, STAGES + 1):
+        # a rising input leaves the odd nodes of an inverting chain low
+        high = rising if not inverting or n % 2 == 0 else not rising
+        if not measure.settled(data["time"], data[names[n]], vdd if high else 0.0, measure.SETTLED_FRACTION * vdd,
+                               stop):
+            return False
+    return True
+
+
 def measure_edge(data, vdd, rising, hold, thresholds):
     """Delay of the measured stage after one chain input edge, or None while a node has not settled.
 
     The stage's output falls after a rising chain input, since the measured stage is odd.
     """
+    if not chain_settled(data, vdd, rising, hold):
+        return None
     names = [f"v(n{n})" for n in range(STAGES + 1)]
-    missing = [name for name in ["time"] + names if name not in data]
-    if missing:
-        raise FanoutError(f"no column {', '.join(missing)} in the chain's waveforms")
     _, lead, stop = edge_times(hold)
     time_points = data["time"]
-
-    for n in range(1, STAGES + 1):
-        # a rising chain input leaves odd nodes low
-        high = (n % 2 == 0) == rising
-        if not measure.settled(time_points, data[names[n]], vdd if high else 0.0, measure.SETTLED_FRACTION * vdd, stop):
-            return None
 
     stage_in = data[names[MEASURED_STAGE - 1]]
     stage_out = data[names[MEASURED_STAGE]]
