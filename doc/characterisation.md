@@ -114,7 +114,7 @@ Each corner writes its thread-seconds by kind of deck and cell to `build/cost/{c
 
 ### 10.1 Why not a ramp
 
-Below 1 V a real edge is far from a straight ramp. It is fast below its middle and has a long tail above it, and a receiver that switches high on that tail is timed fast from tables made with a ramp (design review DR-21). In a development run of `ucpathage characterise --set ci --driver-edge ramp` on the working tree of commit 29a46be, whose files were not kept, lpflow_clkinvkapwr_8 after lpflow_clkbufkapwr_2 at tt_n40C_0v60 was a two-stage path 13.9 % fast, with the receiver alone 28.9 % fast.
+Below 1 V a real edge is far from a straight ramp. It is fast below its middle and has a long tail above it, and a receiver that switches high on that tail is timed fast from tables made with a ramp (design review DR-21). In a development run of `ucpathage characterise --set ci --driver-edge ramp` on a working tree before commit 29a46be, with that commit's windows, whose files were not kept, lpflow_clkinvkapwr_8 after lpflow_clkbufkapwr_2 at tt_n40C_0v60 was a two-stage path 13.9 % fast, with the receiver alone 28.9 % fast.
 
 ### 10.2 The edges that signoff applies
 
@@ -130,7 +130,7 @@ A row, probe or stage deck stretches the edge of its input pin so that its 20 to
 
 ### 10.4 Choice of the source
 
-The source was chosen against the two-stage paths of section 6 at the two CI corners. Development runs of `ucpathage characterise --set ci` on the working tree of commit 29a46be tried one edge for every pin of a corner, and then one edge for each pin. Their files were not kept. The table below gives the worst two-stage path of each, where 10 % is the bound.
+The source was chosen against the two-stage paths of section 6 at the two CI corners. Development runs of `ucpathage characterise --set ci` on working trees before commit 29a46be, with that commit's windows, tried one edge for every pin of a corner, and then one edge for each pin. The single edges other than the three chains of the table's last rows came from sources that were tried and then removed from the code. Their files were not kept. The table below gives the worst two-stage path of each, where 10 % is the bound.
 
 | input edge | tt_025C_1v80 | tt_n40C_0v60 |
 |---|---|---|
