@@ -2,6 +2,8 @@
 # test_ageing.py    stress decks, second simulation and aged netlists
 # ---------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -9,6 +11,7 @@ from conftest import PREFIX, THRESHOLDS
 from ucpathage import ageing, stress
 from ucpathage.ageing import AgeingError
 from ucpathage.characterise import Corner
+from ucpathage.kit import netlist_text as kit_netlist_text
 
 CLKINV_8 = PREFIX + "lpflow_clkinvkapwr_8"
 LATCH = PREFIX + "lpflow_inputisolatch_1"
@@ -175,26 +178,183 @@ def test_cell_shift_is_the_larger_over_vectors_in_both_orders():
                                                      rel=1e-12, abs=0)
 
 
-def test_aged_netlist_shifts_every_nmos_and_no_pmos(kit, tmp_path):
+def nmos_and_pmos(subcircuit):
+    return ([d.name for d in subcircuit.transistors if d.is_nmos],
+            [d.name for d in subcircuit.transistors if not d.is_nmos])
+
+
+def stand_in_integrals(case, log, folder):
+    """Both integrals of every device that the stress case chose, with no deck run."""
+    return {device.name: {"rise": {"stress": 9e-12, "ngspice": 9e-12, "window": 5e-9},
+                          "fall": {"stress": 1e-14, "ngspice": 1e-14, "window": 6e-9},
+                          "static_low": {"stress": 1e-10, "ngspice": 1e-10},
+                          "static_high": {"stress": 0.0, "ngspice": 0.0}} for device in case.devices}
+
+
+def inline_pool(function, items, jobs, folder):
+    for position, item in enumerate(items):
+        yield position, function(item)
+
+
+@pytest.fixture
+def stress_run_without_ngspice(monkeypatch, tmp_path):
+    """ageing.run with every ngspice deck replaced, its device choice and shifts its own."""
+    monkeypatch.setattr(ageing.ngspice, "_worker_folder", tmp_path / "worker")
+    monkeypatch.setattr(ageing.ngspice, "in_pool", inline_pool)
+    monkeypatch.setattr(ageing.ngspice, "run", lambda *arguments, **keywords: "")
+    monkeypatch.setattr(ageing.characterise, "simulate_row",
+                        lambda row, retries=None: [{"swing_cap_rise": 2e-14, "swing_cap_fall": 1.8e-14}])
+    monkeypatch.setattr(ageing.characterise, "settle_row", lambda row, retries=None: (None, [(3e-9, 4e-9)]))
+    monkeypatch.setattr(ageing.stress, "model_parameters", lambda *arguments: {"toxe": 4.148e-9, "xj": 1.5e-7})
+    monkeypatch.setattr(ageing, "settled_output", lambda case, folder: True)
+    monkeypatch.setattr(ageing, "integrals", stand_in_integrals)
+    monkeypatch.setattr(ageing, "reference_case", lambda folder: {"stress": 0.0594, "ngspice": 0.0594})
+
+
+HARSH = stress.Mission(years=10, toggle_rate=1e8, input_slew=1.5e-9, stress_load="fo4", samples=100,
+                       seed=20261219)
+
+
+def test_aged_netlist_shifts_every_nmos_and_no_pmos(kit, specs, tmp_path, stress_run_without_ngspice):
+    chosen = {cell: specs[cell] for cell in (CLKINV_8, ISOBUFSRC_4)}
+    result = ageing.run(["tt_n40C_1v80"], chosen, MISSION, HARSH, {("tt_n40C_1v80", CLKINV_8)}, tmp_path / "build",
+                        1, log=lambda text: None)
+
+    assert result["netlists"] == {"default": str(tmp_path / "build" / "netlists"),
+                                  "harsh": str(tmp_path / "build" / "harsh" / "netlists")}
+    for mission, cells in (("default", (CLKINV_8, ISOBUFSRC_4)), ("harsh", (CLKINV_8,))):
+        folder = Path(result["netlists"][mission]) / "tt_n40C_1v80_aged"
+        assert sorted(path.name for path in folder.iterdir()) == sorted(f"{cell}.spice" for cell in cells)
+        for cell in cells:
+            subcircuit = kit.subcircuit(cell)
+            nmos, pmos = nmos_and_pmos(subcircuit)
+            text = (folder / f"{cell}.spice").read_text()
+            assert text.startswith(f".subckt {cell} {' '.join(subcircuit.ports)}\n")
+            shifts = ageing.read_aged_netlist(folder / f"{cell}.spice", subcircuit)
+            assert sorted(shifts) == sorted(nmos) and pmos
+            assert shifts == pytest.approx(result["shifts"][mission]["tt_n40C_1v80"][cell], rel=1e-8, abs=0)
+            assert all(value > 0 for value in shifts.values())
+            assert not any(line.startswith(f"Vshift_{name} ") for name in pmos for line in text.splitlines())
+
+    # the harsh mission toggles about 3,000 times as often
+    default = ageing.read_aged_netlist(tmp_path / "build" / "netlists" / "tt_n40C_1v80_aged" / f"{CLKINV_8}.spice",
+                                       kit.subcircuit(CLKINV_8))
+    harsh = ageing.read_aged_netlist(tmp_path / "build" / "harsh" / "netlists" / "tt_n40C_1v80_aged" /
+                                     f"{CLKINV_8}.spice", kit.subcircuit(CLKINV_8))
+    assert all(harsh[name] > 5 * default[name] for name in default)
+
+
+def test_aged_netlists_without_harsh_mission_record_no_harsh_folder(specs, tmp_path, stress_run_without_ngspice):
+    result = ageing.run(["tt_025C_1v80"], {CLKINV_8: specs[CLKINV_8]}, MISSION, None, set(), tmp_path, 1,
+                        log=lambda text: None)
+    assert result["netlists"] == {"default": str(tmp_path / "netlists"), "harsh": None}
+    assert not (tmp_path / "harsh").exists()
+
+
+def test_aged_netlist_of_some_nmos_shifts_only_those(kit, tmp_path):
     subcircuit = kit.subcircuit(CLKINV_8)
-    nmos = [d.name for d in subcircuit.transistors if d.is_nmos]
-    shifts = {name: 0.0264 for name in nmos}
-    shifts["X1"] = 0.0
+    nmos, _ = nmos_and_pmos(subcircuit)
+    shifts = {name: 0.0264 for name in nmos[1:]}
+    shifts["X2"] = 0.0
     folder = ageing.write_aged_netlists(tmp_path, "tt_n40C_1v80", {CLKINV_8: shifts}, kit)
 
     text = (folder / f"{CLKINV_8}.spice").read_text()
     assert folder.name == "tt_n40C_1v80_aged"
-    assert text.startswith(f".subckt {CLKINV_8} A KAPWR VGND VNB VPB VPWR Y")
-    assert "Vshift_X2 A X2_gate dc 0.0264" in text
-    assert "Vshift_X1 A X1_gate dc 0" in text
-    assert not any(line.startswith(f"Vshift_{d.name} ") for d in subcircuit.transistors if not d.is_nmos
-                   for line in text.splitlines())
+    assert text == kit_netlist_text(subcircuit, shifts)
+    assert "Vshift_X4 A X4_gate dc 0.0264" in text
+    assert "Vshift_X2 A X2_gate dc 0" in text
+    assert nmos[0] == "X1" and "Vshift_X1 " not in text
+    assert "\nX1 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n" in text
 
 
-def test_aged_netlist_with_a_missing_nmos_fails(kit, tmp_path):
-    nmos = [d.name for d in kit.subcircuit(CLKINV_8).transistors if d.is_nmos]
-    with pytest.raises(AgeingError, match="shifts for"):
-        ageing.write_aged_netlists(tmp_path, "tt_n40C_1v80", {CLKINV_8: {name: 0.001 for name in nmos[1:]}}, kit)
+def test_aged_netlist_writes_the_shift_of_a_pmos(kit, tmp_path):
+    subcircuit = kit.subcircuit(CLKINV_8)
+    folder = ageing.write_aged_netlists(tmp_path, "tt_n40C_1v80", {CLKINV_8: {"X0": 0.005, "X1": 0.0024}}, kit)
+
+    # a PMOS gate sits above its net, an NMOS gate below
+    lines = (folder / f"{CLKINV_8}.spice").read_text().splitlines()
+    assert "Vshift_X0 X0_gate A dc 0.005" in lines
+    assert "X0 Y X0_gate KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15" in lines
+    assert "Vshift_X1 A X1_gate dc 0.0024" in lines
+    assert not subcircuit.transistors[0].is_nmos
+
+
+def test_aged_netlist_with_an_unknown_device_fails(kit, tmp_path):
+    shifts = {CLKINV_8: {"X1": 0.001}, ISOBUFSRC_4: {"X1": 0.001, "X99": 0.001}}
+    with pytest.raises(AgeingError, match=f"^{ISOBUFSRC_4}: shift on X99, which the netlist does not hold"):
+        ageing.write_aged_netlists(tmp_path, "tt_n40C_1v80", shifts, kit)
+    assert list(tmp_path.iterdir()) == []
+
+
+# ---------------------------------------------------------------------------
+# Reading an aged netlist
+# ---------------------------------------------------------------------------
+
+# X1 names the grounded terminal first, X0 is a PMOS and X2 carries a shift of zero
+HAND_SHIFTS = {"X0": 0.0051, "X1": 0.0024, "X2": 0.0, "X18": 0.0263917}
+
+
+def aged_file(kit, tmp_path, shifts=HAND_SHIFTS):
+    folder = ageing.write_aged_netlists(tmp_path, "tt_n40C_1v80", {CLKINV_8: shifts}, kit)
+    return folder / f"{CLKINV_8}.spice"
+
+
+def test_aged_netlist_reads_back_its_shifts(kit, tmp_path):
+    path = aged_file(kit, tmp_path)
+    text = path.read_text()
+    assert "Vshift_X1 A X1_gate dc 0.0024\nX1 VGND X1_gate Y VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n" in text
+
+    shifts = ageing.read_aged_netlist(path, kit.subcircuit(CLKINV_8))
+
+    assert shifts == HAND_SHIFTS
+    assert path.read_text() == text
+
+
+def test_missing_aged_netlist_names_the_cell_and_the_stress_run(kit, tmp_path):
+    path = tmp_path / "netlists" / "tt_n40C_1v80_aged" / f"{CLKINV_8}.spice"
+    with pytest.raises(AgeingError, match=f"^{CLKINV_8}: no aged netlist {path}; `ucpathage stress` writes it$"):
+        ageing.read_aged_netlist(path, kit.subcircuit(CLKINV_8))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Vshift_X1 A X1_gate dc 0.0024", "Vshift_X1 A X1_gate dc 0.00x24"),
+    ("Vshift_X1 A X1_gate dc 0.0024", "Vshift_X1 A X1_gate 0.0024"),
+    ("Vshift_X1 A X1_gate dc 0.0024", "Vshift_X1 A X1_gate dc nan"),
+    ("Vshift_X18 A X18_gate dc 0.0263917", "Vshift_X1 A X18_gate dc 0.0263917"),
+    ("Vshift_X1 A X1_gate dc 0.0024", "Vshift_ A X1_gate dc 0.0024"),
+], ids=["value", "no_dc", "nan", "repeated", "no_device"])
+def test_garbled_gate_source_names_the_cell_and_the_path(kit, tmp_path, old, new):
+    path = aged_file(kit, tmp_path)
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(AgeingError, match=f"^{CLKINV_8}: {path}:\\d+: garbled gate source: "):
+        ageing.read_aged_netlist(path, kit.subcircuit(CLKINV_8))
+
+
+@pytest.mark.parametrize("old, new, line", [
+    ("X2 Y X2_gate VGND VNB sky130_fd_pr__nfet_01v8 w=0.42", "X2 Y X2_gate VGND VNB sky130_fd_pr__nfet_01v8 w=0.84", 7),
+    ("X4 VGND A Y VNB", "X4 VGND A VGND VNB", 9),
+    ("Vshift_X1 A X1_gate dc 0.0024", "Vshift_X1 A X1_gate dc 2.4e-3", 4),
+    ("Vshift_X1 A X1_gate dc 0.0024", "Vshift_X1 X1_gate A dc 0.0024", 4),
+    ("X5 Y A VGND", "X5 Y X5_gate VGND", 10),
+    (".ends sky130_fd_sc_hd__lpflow_clkinvkapwr_8\n", ".ends sky130_fd_sc_hd__lpflow_clkinvkapwr_8\n.end\n", 27),
+], ids=["width", "net", "value_written_otherwise", "nmos_sense", "gate_without_source", "line_added"])
+def test_edited_aged_netlist_names_the_cell_and_the_path(kit, tmp_path, old, new, line):
+    path = aged_file(kit, tmp_path)
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(AgeingError, match=f"^{CLKINV_8}: {path}:{line} differs from the kit subcircuit"):
+        ageing.read_aged_netlist(path, kit.subcircuit(CLKINV_8))
+
+
+def test_aged_netlist_naming_a_device_the_cell_does_not_hold_fails(kit, tmp_path):
+    path = aged_file(kit, tmp_path)
+    path.write_text(path.read_text().replace("Vshift_X1 A X1_gate dc 0.0024\n",
+                                             "Vshift_X1 A X1_gate dc 0.0024\nVshift_X99 A X99_gate dc 0.001\n"))
+    with pytest.raises(AgeingError, match=f"^{CLKINV_8}: {path}: .* has no transistor X99"):
+        ageing.read_aged_netlist(path, kit.subcircuit(CLKINV_8))
 
 
 def test_stress_case_without_worker_folder_fails(specs, monkeypatch):

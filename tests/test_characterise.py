@@ -11,9 +11,10 @@ import numpy as np
 import pytest
 
 from conftest import THRESHOLDS, InlinePool, PREFIX, SUPPLIES
-from ucpathage import characterise, edges, fanout
+from ucpathage import ageing, characterise, edges, fanout, stage
 from ucpathage.characterise import EDGES, Characteriser, CharacteriseError, Corner, Row, combinational_arcs
 from ucpathage.fanout import Fo4
+from ucpathage.kit import netlist_text
 
 NS = 1e-9
 PS = 1e-12
@@ -923,6 +924,111 @@ def test_signoff_netlist_as_the_kit_has_it_and_the_deck_netlist_merged(kit, tmp_
         assert " m=" in deck_netlist.read_text()
     row = characteriser._row(arc_of(characteriser.specs, CLKINV_8, "A"), 0, 0.01, [0.0005], [(NS, NS)], 1)
     assert row.netlist == characteriser.netlist(CLKINV_8)
+
+
+AGED = "tt_n40C_1v80_aged"
+CLKBUF_2 = PREFIX + "lpflow_clkbufkapwr_2"
+
+
+def aged_netlists(kit, build, cells):
+    """Aged netlists as the stress run writes them, X1 of each cell apart from its other NMOS."""
+    shifts = {}
+    for cell in cells:
+        nmos = [d.name for d in kit.subcircuit(cell).transistors if d.is_nmos]
+        shifts[cell] = {name: 0.0024 for name in nmos} | {"X1": 0.0031}
+    folder = ageing.write_aged_netlists(build, "tt_n40C_1v80", shifts, kit)
+    return shifts, {cell: (folder / f"{cell}.spice").read_bytes() for cell in cells}
+
+
+def test_aged_corner_merges_the_aged_netlists_and_leaves_them_as_they_are(kit, tmp_path):
+    cells = [CLKINV_8, ISOBUFSRC_4]
+    shifts, written = aged_netlists(kit, tmp_path, cells)
+    characteriser = make_characteriser(kit, tmp_path, cells, AGED)
+    assert characteriser.corner.aged
+
+    characteriser.write_netlists()
+
+    assert {cell: (tmp_path / "netlists" / AGED / f"{cell}.spice").read_bytes() for cell in cells} == written
+    assert sorted(path.name for path in (tmp_path / "netlists").iterdir()) == [AGED]
+    for cell in cells:
+        subcircuit = kit.subcircuit(cell)
+        deck_netlist = Path(characteriser.netlist(cell))
+        assert deck_netlist.parent == (tmp_path / "run" / AGED / "cells").resolve()
+        assert deck_netlist.read_text() == netlist_text(subcircuit, shifts[cell], merge=True)
+
+    # X1 keeps its own instance, since parallel devices merge only with equal shifts
+    lines = Path(characteriser.netlist(CLKINV_8)).read_text().splitlines()
+    assert "Vshift_X1 A X1_gate dc 0.0031" in lines
+    assert "X1 VGND X1_gate Y VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in lines
+    assert "Vshift_X2 A X2_gate dc 0.0024" in lines
+    assert "X2 Y X2_gate VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=7" in lines
+    row = characteriser._row(arc_of(characteriser.specs, CLKINV_8, "A"), 0, 0.01, [0.0005], [(NS, NS)], 1)
+    assert row.netlist == characteriser.netlist(CLKINV_8) and row.corner.name == AGED
+
+
+def test_aged_corner_without_its_aged_netlist_fails_before_any_deck(kit, tmp_path):
+    aged_netlists(kit, tmp_path, [CLKINV_8])
+    characteriser = make_characteriser(kit, tmp_path, [CLKINV_8, ISOBUFSRC_4], AGED)
+    with pytest.raises(ageing.AgeingError, match=f"^{ISOBUFSRC_4}: no aged netlist .*`ucpathage stress` writes it"):
+        characteriser.write_netlists()
+    assert not (tmp_path / "run").exists()
+
+
+def test_aged_corner_with_an_edited_aged_netlist_fails(kit, tmp_path):
+    aged_netlists(kit, tmp_path, [CLKINV_8])
+    path = tmp_path / "netlists" / AGED / f"{CLKINV_8}.spice"
+    path.write_text(path.read_text().replace("w=0.42 l=0.15\nX3", "w=0.84 l=0.15\nX3"))
+    characteriser = make_characteriser(kit, tmp_path, [CLKINV_8], AGED)
+    with pytest.raises(ageing.AgeingError, match=f"^{CLKINV_8}: {path}:\\d+ differs"):
+        characteriser.write_netlists()
+
+
+def test_aged_corner_runs_on_its_own_grid_and_the_fresh_chains(kit, tmp_path, monkeypatch):
+    rows = []
+
+    def timed(deck, retries=None):
+        rows.extend(deck)
+        return [synthetic_row(0.0)(row) for row in deck], 0.0
+
+    monkeypatch.setattr(characterise.ngspice, "pool_of", InlinePool)
+    monkeypatch.setattr(characterise, "timed_rows", timed)
+    monkeypatch.setattr(characterise, "fanout_in_worker", synthetic_fanout)
+    monkeypatch.setattr(characterise, "edge_in_worker", synthetic_edge)
+    aged_netlists(kit, tmp_path, [CLKINV_8])
+    characteriser = make_characteriser(kit, tmp_path, [CLKINV_8], AGED)
+
+    entry = next(iter(characteriser.run().values()))
+
+    # the kit's index at 1.80 V, and the chains of the corner's supply and temperature
+    assert characteriser.starting_grids[entry.arc.key] == tuple(list(i) for i in kit.index_grids(CLKINV_8)[("A", "Y")])
+    assert characteriser.slew_scale is None
+    assert characteriser.fanouts == {AGED: synthetic_fanout(AGED)}
+    assert set(characteriser.input_edges) == {(CLKINV_8, "A")}
+    assert {row.netlist for row in rows} == {characteriser.netlist(CLKINV_8)}
+    assert "Vshift_X1 " in Path(characteriser.netlist(CLKINV_8)).read_text()
+
+
+def test_stage_check_of_an_aged_corner_takes_the_aged_netlists(kit, tmp_path):
+    cells = [CLKBUF_2, ISOBUFSRC_4, CLKINV_8]
+    aged_netlists(kit, tmp_path, cells)
+    characteriser = make_characteriser(kit, tmp_path, cells, AGED)
+    characteriser.write_netlists()
+    tables = {}
+    for arc in (arc for cell in cells for arc in combinational_arcs(characteriser.specs[cell])):
+        slews, loads = kit.index_grids(arc.cell)[(arc.related, arc.pin)]
+        characteriser.starting_grids[arc.key] = (slews, loads)
+        characteriser.estimates[arc.key] = {(s, l): (50 * PS, 50 * PS) for s in (slews[0], slews[-1])
+                                            for l in (loads[0], loads[-1])}
+        entry = characterise.ArcTables(arc, list(slews), list(loads))
+        entry.values[entry.capacitance_point] = {"cap_rise": 2e-15, "cap_fall": 2e-15}
+        tables[arc.key] = entry
+
+    cases = stage.stages(characteriser, tables)
+
+    assert cases and all(case.corner.name == AGED for case in cases)
+    included = {path for case in cases for path in case.netlists}
+    assert included == {characteriser.netlist(cell) for cell in cells}
+    assert all("Vshift_X1 " in Path(path).read_text() for path in included)
 
 
 # ---------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 
 import json
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -18,7 +19,8 @@ CI_CELLS = ["sky130_fd_sc_hd__lpflow_inputiso1p_1", "sky130_fd_sc_hd__lpflow_iso
             "sky130_fd_sc_hd__lpflow_isobufsrc_16", "sky130_fd_sc_hd__lpflow_clkbufkapwr_2",
             "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"]
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
-CI_CORNERS = '"tt_025C_1v80", "tt_n40C_0v60"'
+CI_CORNERS = '"tt_025C_1v80", "tt_n40C_1v80_aged", "tt_n40C_0v60"'
+CI_STRESS = 'stress_corners     = ["tt_025C_1v80", "tt_n40C_1v80"]'
 MADE_UP_CELL = "sky130_fd_sc_hd__nokit_1"
 
 # one earlier output of each kind that a command writes
@@ -370,10 +372,18 @@ def test_characterise_from_another_folder_reads_the_project_corner_file(tmp_path
     monkeypatch.chdir(tmp_path)
     calls = stop_at(monkeypatch, cli, "Characteriser")
     with pytest.raises(Stop):
-        cli.main(["characterise", "--set", "ci", "--build", str(tmp_path / "build")])
+        cli.main(["characterise", "--set", "ci", "--corner", "tt_025C_1v80", "--build", str(tmp_path / "build")])
     (corner, cells, supplies), _ = calls[0]
     assert (corner, cells, supplies) == ("tt_025C_1v80", CI_CELLS, [0.60, 0.75, 0.90, 1.80])
     assert list(tmp_path.iterdir()) == []
+
+
+def test_characterise_without_aged_netlists_stops_before_any_corner(tmp_path, monkeypatch, capsys):
+    calls = stop_at(monkeypatch, cli, "Characteriser")
+    line = refused(capsys, ["characterise", "--set", "ci", "--build", str(tmp_path / "build")])
+    assert line.startswith(f"ucpathage characterise: error: tt_n40C_1v80_aged: no aged netlist of {CI_CELLS[0]}, ")
+    assert line.endswith("; run ucpathage stress --set ci first")
+    assert calls == []
 
 
 def test_project_root_holds_the_corner_file():
@@ -404,7 +414,7 @@ POINTS = str(ROOT / "tests" / "cases" / "unseen_points.toml")
 # the command, the run it reaches and the place of the jobs among the run's arguments
 RUNS = {
     "tables":       (["tables", "--set", "ci"],                        devices, "run_sessions",  3),
-    "characterise": (["characterise", "--set", "ci"],                  cli,     "Characteriser", "jobs"),
+    "characterise": (["characterise", "--set", "ci", "--corner", "tt_025C_1v80"], cli, "Characteriser", "jobs"),
     "unseen":       (["unseen", "--set", "ci", "--points", POINTS],    unseen,  "run_points",    3),
     "stress":       (["stress", "--set", "ci"],                        ageing,  "run",           6),
 }
@@ -464,8 +474,16 @@ def test_small_coarse_step_is_accepted(folder, monkeypatch, step):
     ("supplies     = [0.60", "supplies     = [-0.60", "supplies: -0.6 is not positive"),
     ("supplies     = [0.60, 0.75, 0.90, 1.80]", "supplies     = []", "supplies is [], not a list of numbers"),
     ("temperatures = [-40", 'temperatures = ["-40"', "temperatures: '-40' is not a number"),
-    (CI_CORNERS, '"tt_025C_1v80_aged", "tt_n40C_0v60"',
-     "set.ci.corners: tt_025C_1v80_aged is an aged corner, and aged corners are not built yet"),
+    (CI_CORNERS, '"tt_025C_1v80", "tt_125C_1v80_aged", "tt_n40C_0v60"',
+     "set.ci.corners: tt_125C_1v80_aged is an aged corner, and its fresh twin tt_125C_1v80 is not among the set's "
+     "stress_corners"),
+    (CI_STRESS, 'stress_corners     = ["tt_025C_1v80"]',
+     "set.ci.corners: tt_n40C_1v80_aged is an aged corner, and its fresh twin tt_n40C_1v80 is not among the set's "
+     "stress_corners"),
+    (CI_STRESS, 'stress_corners     = ["tt_025C_1v80", "tt_n40C_1v80", "tt_025C_1v80_aged"]',
+     "set.ci.stress_corners: tt_025C_1v80_aged is an aged corner, and a stress corner is fresh"),
+    (CI_CORNERS, '"tt_025C_1v80", "tt_n40C_1v81_aged", "tt_n40C_0v60"',
+     "set.ci.corners: tt_n40C_1v81_aged: supply 1.81 V is not in the corner list (0.60, 0.75, 0.90, 1.80 V)"),
     (CI_CORNERS, '"tt_025C_1v81", "tt_n40C_0v60"',
      "set.ci.corners: tt_025C_1v81: supply 1.81 V is not in the corner list (0.60, 0.75, 0.90, 1.80 V)"),
     (CI_CORNERS, '"tt_026C_1v80", "tt_n40C_0v60"',
@@ -473,7 +491,7 @@ def test_small_coarse_step_is_accepted(folder, monkeypatch, step):
     (CI_CORNERS, '"tt_025C_1v80", "tt_025C_1v80"', "set.ci.corners lists tt_025C_1v80 more than once"),
     (CI_CORNERS, '"tt_25C_1v80", "tt_n40C_0v60"',
      "set.ci.corners: corner name 'tt_25C_1v80' is not like tt_025C_1v80 or tt_n40C_0v60_aged"),
-    ('stress_corners     = ["tt_025C_1v80", "tt_n40C_1v80"]', 'stress_corners     = ["tt_025C_1v80", "tt_n41C_1v80"]',
+    (CI_STRESS, 'stress_corners     = ["tt_025C_1v80", "tt_n40C_1v80", "tt_n41C_1v80"]',
      "set.ci.stress_corners: tt_n41C_1v80: -41 C is not in temperatures (-40, 25, 125 C)"),
     ("table_temperatures = [-40, 25]", "table_temperatures = [-40, 26]",
      "set.ci.table_temperatures: 26 C is not in temperatures (-40, 25, 125 C)"),
@@ -484,7 +502,8 @@ def test_small_coarse_step_is_accepted(folder, monkeypatch, step):
     (f'"{INVERTER}",\n]', f'"{INVERTER}",\n    "{INVERTER}",\n]',
      f"set.ci.cells lists {INVERTER} more than once"),
     ("[set.ci]\n", "[set.ci.extra]\n", "set.ci: unknown key extra"),
-], ids=["missing_key", "set_key", "negative_supply", "no_supplies", "text_temperature", "aged", "supply_1v81",
+], ids=["missing_key", "set_key", "negative_supply", "no_supplies", "text_temperature", "aged_without_twin",
+        "twin_not_stressed", "aged_stress_corner", "aged_supply_1v81", "supply_1v81",
         "temperature_26", "repeated_corner", "short_name", "stress_corner_n41", "table_temperature_26",
         "harsh_corner", "harsh_single", "repeated_cell", "nested_set"])
 def test_corner_file_past_its_limits_is_refused(folder, capsys, old, new, told):
@@ -499,7 +518,7 @@ def test_corner_file_of_the_project_lists_its_sets(folder, capsys):
     cli.main(["corners"])
     text = capsys.readouterr().out
     assert "process tt, supplies 0.60, 0.75, 0.90, 1.80 V, temperatures -40, 25, 125 C" in text
-    assert "set ci\n  corners             tt_025C_1v80 tt_n40C_0v60\n" in text
+    assert "set ci\n  corners             tt_025C_1v80 tt_n40C_1v80_aged tt_n40C_0v60\n" in text
     assert "set main\n" in text
     for cell in CI_CELLS:
         assert f"    {cell}\n" in text
@@ -541,6 +560,77 @@ def test_corner_or_cell_outside_the_set_is_refused(folder, capsys, option, value
     assert line == (f"ucpathage characterise: error: argument {option}: {value} not in set ci of "
                     f"{folder}/configs/corners.toml")
     assert snapshot(folder) == before
+
+
+@pytest.mark.parametrize("value", ["tt_n40C_0v60", "tt_n40C_1v80_aged", "tt_125C_1v80"])
+def test_stress_corner_outside_the_stress_corners_is_refused(folder, capsys, value):
+    before = snapshot(folder)
+    line = refused(capsys, ["stress", "--set", "ci", "--corner", "tt_025C_1v80", value])
+    assert line == (f"ucpathage stress: error: argument --corner: {value} not in set ci.stress_corners of "
+                    f"{folder}/configs/corners.toml")
+    assert snapshot(folder) == before
+
+
+@pytest.mark.parametrize("given, corners, told", [
+    ([], ["tt_025C_1v80", "tt_n40C_1v80"], ""),
+    (["--corner", "tt_n40C_1v80"], ["tt_n40C_1v80"], " --corner tt_n40C_1v80"),
+    (["--corner", "tt_n40C_1v80", "tt_025C_1v80"], ["tt_025C_1v80", "tt_n40C_1v80"],
+     " --corner tt_025C_1v80 tt_n40C_1v80"),
+])
+def test_stress_runs_the_corners_given_and_names_them(folder, monkeypatch, given, corners, told):
+    runs = []
+    monkeypatch.setattr(ageing, "run", lambda *arguments, **keywords: runs.append(arguments) or {"misses": []})
+    calls = stop_at(monkeypatch, ageing, "write")
+    with pytest.raises(Stop):
+        cli.main(["stress", "--set", "ci", *given, "--harsh", "configs/mission.toml"])
+    assert runs[0][0] == corners
+    assert runs[0][4] == {("tt_n40C_1v80", INVERTER)}
+    assert calls[0][0][1]["command"] == f"ucpathage stress --set ci{told} --harsh configs/mission.toml"
+
+
+SETTINGS = {"process": "tt", "supplies": [0.60, 0.75, 0.90, 1.80], "temperatures": [-40, 25, 125]}
+
+
+@pytest.mark.parametrize("stress_corners, accepted", [
+    (["tt_025C_1v80", "tt_n40C_1v80"], True),
+    (["tt_n40C_1v80"],                 True),
+    (["tt_025C_1v80", "tt_125C_1v80"], False),
+    ([],                               False),
+])
+def test_aged_corner_needs_its_fresh_twin_among_the_stress_corners(stress_corners, accepted):
+    def check():
+        cli.check_corner("tt_n40C_1v80_aged", SETTINGS, "corners.toml", "set.x.corners", stress_corners)
+
+    if accepted:
+        check()
+    else:
+        with pytest.raises(cli.UserError, match="^corners.toml: set.x.corners: tt_n40C_1v80_aged is an aged corner, "
+                                                "and its fresh twin tt_n40C_1v80 is not among the set's "
+                                                "stress_corners$"):
+            check()
+
+
+def test_fresh_corner_needs_no_stress_corner():
+    cli.check_corner("tt_n40C_0v60", SETTINGS, "corners.toml", "set.x.corners", [])
+
+
+@pytest.mark.parametrize("name, told", [
+    ("tt_n40C_1v80_aged", "tt_n40C_1v80_aged is an aged corner, and a stress corner is fresh"),
+    ("ff_n40C_1v80_aged", "ff_n40C_1v80_aged is an aged corner, and a stress corner is fresh"),
+])
+def test_aged_stress_corner_is_refused(name, told):
+    with pytest.raises(cli.UserError, match=f"^corners.toml: set.x.stress_corners: {told}$"):
+        cli.check_corner(name, SETTINGS, "corners.toml", "set.x.stress_corners")
+
+
+@pytest.mark.parametrize("name, told", [
+    ("ff_n40C_1v80_aged", "ff_n40C_1v80_aged is of process ff, the file's process is 'tt'"),
+    ("tt_n41C_1v80_aged", "tt_n41C_1v80_aged: -41 C is not in temperatures (-40, 25, 125 C)"),
+])
+def test_aged_corner_keeps_the_checks_of_a_fresh_one(name, told):
+    twin = name.removesuffix("_aged")
+    with pytest.raises(cli.UserError, match=f"^corners.toml: set.x.corners: {re.escape(told)}$"):
+        cli.check_corner(name, SETTINGS, "corners.toml", "set.x.corners", [twin])
 
 
 # ---------------------------------------------------------------------------

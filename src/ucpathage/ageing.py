@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import json
+import math
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,7 +12,7 @@ import numpy as np
 
 from . import characterise, ngspice, stress
 from .characterise import EDGES, Arc, Corner, Row
-from .kit import Kit, netlist_text
+from .kit import Kit, KitError, netlist_text
 from .project import write_text
 
 FANOUT         = 4          # stress load, in the toggled pin's own capacitances
@@ -360,16 +361,69 @@ def cell_shifts(records, constant, mission):
 
 
 def write_aged_netlists(build, corner, shifts, kit):
-    """build/netlists/{corner}_aged/{cell}.spice, the kit subcircuit with a gate source on each NMOS."""
-    folder = Path(build) / "netlists" / f"{corner}_aged"
-    folder.mkdir(parents=True, exist_ok=True)
+    """build/netlists/{corner}_aged/{cell}.spice, the kit subcircuit with a gate source on each shifted transistor.
+
+    A shift may fall on any transistor that the netlist holds, NMOS or PMOS, since the delay-shift
+    check judges which devices carry the hot-carrier shift (design review DR-18). Every cell is
+    checked before any file is written.
+    """
+    texts = {}
     for cell, by_device in shifts.items():
         subcircuit = kit.subcircuit(cell)
-        nmos = {d.name for d in subcircuit.transistors if d.is_nmos}
-        if set(by_device) != nmos:
-            raise AgeingError(f"{cell}: shifts for {sorted(by_device)} where the NMOS are {sorted(nmos)}")
-        (folder / f"{cell}.spice").write_text(netlist_text(subcircuit, by_device))
+        unknown = sorted(set(by_device) - {d.name for d in subcircuit.transistors})
+        if unknown:
+            raise AgeingError(f"{cell}: shift on {', '.join(unknown)}, which the netlist does not hold")
+        texts[cell] = netlist_text(subcircuit, by_device)
+
+    folder = Path(build) / "netlists" / f"{corner}_aged"
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell, text in texts.items():
+        (folder / f"{cell}.spice").write_text(text)
     return folder
+
+
+def read_aged_netlist(path, subcircuit):
+    """The shifts of an aged netlist by device name, in volts.
+
+    The file must be the text that the writer makes of those shifts, so that no deck characterises
+    a netlist other than the one signoff simulates.
+    """
+    path = Path(path)
+    cell = subcircuit.name
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise AgeingError(f"{cell}: no aged netlist {path}; `ucpathage stress` writes it") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise AgeingError(f"{cell}: cannot read the aged netlist {path}: {error}") from error
+
+    shifts = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or not words[0].lower().startswith("vshift_"):
+            continue
+        value = None
+        if len(words) == 5 and words[3].lower() == "dc":
+            try:
+                value = float(words[4])
+            except ValueError:
+                pass
+        device = words[0][len("vshift_"):]
+        if value is None or not math.isfinite(value) or not device or device in shifts:
+            raise AgeingError(f"{cell}: {path}:{number}: garbled gate source: {line.strip()}")
+        shifts[device] = value
+
+    try:
+        expected = netlist_text(subcircuit, shifts)
+    except KitError as error:
+        raise AgeingError(f"{cell}: {path}: {error}") from error
+    if text != expected:
+        lines, wanted = text.splitlines(), expected.splitlines()
+        number = next((n for n, (a, b) in enumerate(zip(lines, wanted), 1) if a != b),
+                      min(len(lines), len(wanted)) + 1)
+        raise AgeingError(f"{cell}: {path}:{number} differs from the kit subcircuit with the gate sources of "
+                          "its shifts")
+    return shifts
 
 
 def judged(records):
@@ -415,7 +469,7 @@ def run(corners, specs, mission, harsh, harsh_cases, build, jobs, log=print):
     """Stress cases of every built vector, the calibration, the shifts and the aged netlists.
 
     harsh_cases lists the (corner, cell) pairs that also run at the harsh mission's input slew, where a
-    cell of "*" stands for every cell.
+    cell of "*" stands for every cell. Their aged netlists go to build/harsh/netlists.
     """
     kit = Kit()
     header = kit.header()
@@ -460,7 +514,11 @@ def run(corners, specs, mission, harsh, harsh_cases, build, jobs, log=print):
 
     # a cell with a vector not built yet gets no aged netlist
     missing = {cell for _, cell, _ in unbuilt}
-    for corner, shifts in result["shifts"]["default"].items():
-        write_aged_netlists(build, corner, {c: v for c, v in shifts.items() if c not in missing}, kit)
+    roots = {"default": build, "harsh": build / "harsh"}
+    result["netlists"] = {"default": None, "harsh": None}
+    for label, by_corner in result["shifts"].items():
+        for corner, shifts in by_corner.items():
+            write_aged_netlists(roots[label], corner, {c: v for c, v in shifts.items() if c not in missing}, kit)
+        result["netlists"][label] = str(roots[label] / "netlists")
     result["misses"] = misses(records, reference)
     return result

@@ -590,8 +590,6 @@ class Characteriser:
     def __init__(self, corner, cells, supplies, kit=None, build="build", jobs=None, log=print, fanouts=None,
                  edge_source=edges.SOURCE):
         self.corner = Corner.parse(corner) if isinstance(corner, str) else corner
-        if self.corner.aged:
-            raise CharacteriseError(f"{self.corner.name}: aged corners are not built yet")
         check_supply(self.corner, supplies)
         self.kit = kit or Kit()
         self.specs = load_cells()
@@ -625,7 +623,23 @@ class Characteriser:
         self.input_edges = {}
 
     def write_netlists(self):
-        """signoff's netlists as the kit has them, and the merged netlists of the project's decks."""
+        """signoff's netlists, and the merged netlists of the project's decks.
+
+        At a fresh corner signoff's netlist is the kit's subcircuit as it is. At an aged corner it is
+        the aged netlist that `ucpathage stress` wrote, which is only read, and the decks take its
+        shifts.
+        """
+        if self.corner.aged:
+            # ageing imports this module
+            from .ageing import read_aged_netlist
+
+            subcircuits = {cell: self.kit.subcircuit(cell) for cell in self.cells}
+            shifts = {cell: read_aged_netlist(self.netlist_folder / f"{cell}.spice", subcircuit)
+                      for cell, subcircuit in subcircuits.items()}
+            for cell, subcircuit in subcircuits.items():
+                ngspice.cell_netlist(self.deck_folder / f"{cell}.spice", subcircuit, shifts[cell])
+            return
+
         self.netlist_folder.mkdir(parents=True, exist_ok=True)
         for cell in self.cells:
             subcircuit = self.kit.subcircuit(cell)
@@ -646,6 +660,9 @@ class Characteriser:
         self.write_netlists()
         arcs = [arc for cell in self.cells for arc in combinational_arcs(self.specs[cell])]
         with ngspice.pool_of(self.jobs, self.run_folder) as pool:
+            # An aged corner runs both chains on the kit's fresh cells at its supply and temperature. The
+            # default mission moves a 1.80 V edge by well under the table accuracy, and signoff applies
+            # whatever edge the Liberty names.
             self.measure_fanouts(pool)
             self.record_edges(pool)
 

@@ -11,7 +11,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import ageing, devices, edges, liberty, project, report, stage, stress, unseen
+from . import ageing, devices, edges, liberty, project, report, stage, stress, twins, unseen
 from .characterise import Characteriser, CharacteriseError, Corner, check_supply, load_cells, write_tables
 from .kit import REFERENCE_CORNER, Kit, KitError
 from .project import UserError, write_text
@@ -59,10 +59,12 @@ def load_corner_file(path):
         if not isinstance(chosen, dict):
             raise UserError(f"{path}: {where} is not a table")
         project.check_keys(chosen, SET_KEYS, SET_NEEDS, f"{path}: {where}")
+        stress_corners = names(chosen, "stress_corners", path, where) if "stress_corners" in chosen else []
         for key in ("corners", "stress_corners"):
             if key in chosen:
                 for corner in names(chosen, key, path, where):
-                    check_corner(corner, settings, path, f"{where}.{key}")
+                    check_corner(corner, settings, path, f"{where}.{key}",
+                                 stress_corners if key == "corners" else None)
 
         unknown = [cell for cell in names(chosen, "cells", path, where) if cell not in specs]
         if unknown:
@@ -114,15 +116,24 @@ def check_temperature(temperature, temperatures, path, where):
                         f"({', '.join(f'{other:g}' for other in temperatures)} C)")
 
 
-def check_corner(name, settings, path, where):
-    """A fresh corner of the file's process, at one of its supplies and temperatures."""
+def check_corner(name, settings, path, where, stress_corners=None):
+    """A corner of the file's process, at one of its supplies and temperatures.
+
+    stress_corners holds the set's stress corners where name is one of its corners, and is None
+    where name is itself a stress corner. An aged corner stands only among the corners, beside its
+    fresh twin among the stress corners, whose stress run writes its aged netlists.
+    """
     try:
         corner = Corner.parse(name)
         check_supply(corner, settings["supplies"])
     except CharacteriseError as error:
         raise UserError(f"{path}: {where}: {error}") from error
-    if corner.aged:
-        raise UserError(f"{path}: {where}: {name} is an aged corner, and aged corners are not built yet")
+    if corner.aged and stress_corners is None:
+        raise UserError(f"{path}: {where}: {name} is an aged corner, and a stress corner is fresh")
+    twin = name.removesuffix("_aged")
+    if corner.aged and twin not in stress_corners:
+        raise UserError(f"{path}: {where}: {name} is an aged corner, and its fresh twin {twin} is not among "
+                        "the set's stress_corners")
     if corner.process != settings["process"]:
         raise UserError(f"{path}: {where}: {name} is of process {corner.process}, "
                         f"the file's process is {settings['process']!r}")
@@ -239,6 +250,14 @@ def characterise(arguments):
     if added:
         print(f"characterise: the stage check's drivers {', '.join(added)} join the run", flush=True)
 
+    # aged netlists first, so that no fresh corner runs before a missing one stops the set
+    for corner in corners:
+        absent = [cell for cell in cells if Corner.parse(corner).aged
+                  and not (build / "netlists" / corner / f"{cell}.spice").is_file()]
+        if absent:
+            raise UserError(f"{corner}: no aged netlist of {', '.join(absent)} under {build / 'netlists' / corner}; "
+                            f"run ucpathage stress --set {arguments.set} first")
+
     checked = {}
     fanouts = {}
     for corner in corners:
@@ -353,13 +372,18 @@ def tables(arguments):
 def stress_run(arguments):
     settings, path = corner_file(arguments)
     chosen = corner_set(settings, arguments.set, path)
-    corners = chosen.get("stress_corners")
-    if not corners:
+    if not chosen.get("stress_corners"):
         raise UserError(f"{path}: set.{arguments.set} names no stress_corners")
+    corners = chosen_part(arguments.corner, chosen["stress_corners"], "--corner", f"{arguments.set}.stress_corners",
+                          path)
     mission = stress.load_mission(arguments.mission)
     harsh = stress.load_mission(arguments.harsh) if arguments.harsh else None
     harsh_cases = {tuple(pair) for pair in chosen.get("harsh_cases", [])}
-    command = f"ucpathage stress --set {arguments.set}" + (f" --harsh {arguments.harsh}" if arguments.harsh else "")
+    command = f"ucpathage stress --set {arguments.set}"
+    if arguments.corner:
+        command += " --corner " + " ".join(corners)
+    if arguments.harsh:
+        command += f" --harsh {arguments.harsh}"
     build = Path(arguments.build)
     specs = load_cells()
     if arguments.cells:
@@ -386,6 +410,72 @@ def stress_run(arguments):
     out = build / "reports" / f"stress_{arguments.set}.md"
     report.stress_report(result, out)
     print(f"stress: calibration constant {result['constant']:.4e}, wrote {out}", flush=True)
+
+
+def ageing_checks(arguments):
+    settings, path = corner_file(arguments)
+    chosen = corner_set(settings, arguments.set, path)
+    corners = chosen_part(arguments.corner, chosen["corners"], "--corner", arguments.set, path)
+    cells = chosen_part(arguments.cells, chosen["cells"], "--cells", arguments.set, path)
+    missions = [m for m in twins.MISSIONS if m in (arguments.mission or twins.MISSIONS)]
+    outputs = [o for o in twins.OUTPUTS if o in (arguments.output or twins.OUTPUTS)]
+    command = f"ucpathage ageing --set {arguments.set}"
+    for option, given in (("--corner", arguments.corner), ("--cells", arguments.cells),
+                          ("--mission", arguments.mission), ("--output", arguments.output)):
+        if given:
+            command += f" {option} " + " ".join(given)
+    whole = command == f"ucpathage ageing --set {arguments.set}"
+    build = Path(arguments.build)
+
+    kit = open_kit()
+    model_lines(kit, settings, path)
+    check_cells(kit, cells, f"{path}: set.{arguments.set}.cells")
+    stress_path = build / "stress" / f"{arguments.set}.json"
+    try:
+        stress_result = json.loads(stress_path.read_text())
+    except FileNotFoundError:
+        raise UserError(f"no stress result {stress_path}; run ucpathage stress --set {arguments.set} first") from None
+    except (OSError, json.JSONDecodeError) as error:
+        raise UserError(f"stress result {stress_path} cannot be read: {error}") from None
+    if "harsh" in missions and not stress_result.get("missions", {}).get("harsh"):
+        missions.remove("harsh")
+        if arguments.mission and "harsh" in arguments.mission:
+            raise UserError(f"argument --mission: {stress_path} holds no harsh mission; run ucpathage stress "
+                            "with --harsh")
+
+    plan = twins.Plan(build, stress_result, kit, kit.header(), load_cells())
+    started = time.time()
+    result = twins.run(plan, corners, cells, missions, outputs, arguments.jobs,
+                       log=lambda text: print(text, flush=True))
+    result |= {"command": command, "commit": report.commit(), "missions": stress_result["missions"],
+               "stress_command": stress_result.get("command"), "wall_seconds": time.time() - started}
+    twins.write(build / "ageing" / f"{arguments.set}.json", result)
+    for corner, floor in sorted(result["floors"].items()):
+        print(f"{corner}: zero-shift floor {floor['floor'] * 1e12:.6f} ps over {floor['points']} edges", flush=True)
+    worst = max(result["records"], key=lambda r: abs(r["shift"]["difference"]) / r["shift"]["bound"]
+                if r["shift"]["bound"] > 0 else math.inf, default=None)
+    if worst is not None:
+        print(f"ageing checks: {len(result['records'])} aged edges, worst delay shift at {worst['item']}: aged "
+              f"{worst['shift']['aged'] * 1e12:+.4f} ps against reference {worst['shift']['reference'] * 1e12:+.4f} ps",
+              flush=True)
+
+    if whole:
+        tables = {}
+        for corner in chosen["corners"]:
+            if Corner.parse(corner).aged:
+                for name in (corner, corner.removesuffix("_aged")):
+                    table_path = build / "tables" / f"{name}.json"
+                    if table_path.is_file():
+                        tables[name] = json.loads(table_path.read_text())
+        out = build / "reports" / f"ageing_{arguments.set}.md"
+        report.ageing_report(stress_result, result, tables, command, out, build / "reports")
+        print(f"ageing: wrote {out}", flush=True)
+
+    if result["misses"]:
+        for _, text in result["misses"]:
+            print(text, flush=True)
+        raise SystemExit(f"ageing checks missed at {len(result['misses'])} edges; "
+                         f"see {build / 'ageing' / arguments.set}.json")
 
 
 def unseen_points(arguments):
@@ -524,12 +614,27 @@ def command_line():
 
     ageing_run = command("stress", stress_run, "stress of every NMOS, its second simulation and aged netlists")
     corner_options(ageing_run)
+    ageing_run.add_argument("--corner", nargs="+", metavar="CORNER",
+                            help="only these of the set's stress_corners (default: every stress corner of the set)")
     ageing_run.add_argument("--mission", default=under_root("configs", "mission.toml"), help="mission file")
     ageing_run.add_argument("--harsh", help="a second mission, run at the set's harsh_cases (default: none)")
     ageing_run.add_argument("--cells", nargs="+", metavar="CELL",
                             help="only these cells, as the planted fault's check runs (default: every cell of "
                                  "cells.toml)")
     run_options(ageing_run)
+
+    checks = command("ageing", ageing_checks, "never-faster and delay-shift checks of aged arcs, with their "
+                     "zero-shift floors")
+    corner_options(checks)
+    run_options(checks)
+    checks.add_argument("--corner", nargs="+", metavar="CORNER",
+                        help="only these corners of the set; a fresh corner measures its floor (default: every "
+                             "corner of the set)")
+    checks.add_argument("--cells", nargs="+", metavar="CELL", help="only these cells (default: every cell of the set)")
+    checks.add_argument("--mission", nargs="+", choices=twins.MISSIONS,
+                        help="only these missions of the stress run (default: each that it holds)")
+    checks.add_argument("--output", nargs="+", choices=twins.OUTPUTS,
+                        help="only the input edges that drive these output edges (default: both)")
 
     summary = command("report", report.signoff_report, "short Markdown report of a signoff run")
     summary.add_argument("config", help="signoff configuration, such as signoff/lpflow_ci.toml")

@@ -3,12 +3,14 @@
 # ---------------------------------------------------------------------------
 
 import json
+import math
 import subprocess
 from pathlib import Path
 
 from . import project, stage
 from .characterise import ARCS_BOUND_FLOOR, ARCS_BOUND_SHARE, REFINE_FLOOR, REFINE_LIMIT, share_of_bound
 from .project import UserError, write_text
+from .twins import SHIFT_SHARE
 
 PS = 1e-12
 ARCS_BOUND = f"{100 * ARCS_BOUND_SHARE:g} % or {ARCS_BOUND_FLOOR / PS:g} ps"
@@ -698,7 +700,8 @@ def stress_report(result, out):
     write_text(out, text)
 
 
-def render_stress(result):
+def model_lines(result):
+    """Sections 1 and 2 of the stress and ageing reports, the model's assumptions and its kit data."""
     from . import ageing, stress
     from .kit import Kit
 
@@ -707,10 +710,6 @@ def render_stress(result):
         raise ReportError("the stress run holds no case")
     reference = result["reference"]
     lines = [
-        "# Hot-carrier stress of the NMOS",
-        "",
-        f"This report was written by `{result['command']}` at commit {result['commit']}.",
-        "",
         "## 1 Assumptions",
         "",
         "The model rests on the assumptions below. They are this project's choices, not the kit's.",
@@ -752,8 +751,20 @@ def render_stress(result):
         reference["toxe"], reference["xj"])
     for (model, width, length), (toxe, xj) in sorted(seen.items()):
         lines.append(f"| {model} | {width:g} | {length:g} | {toxe * 1e9:.4g} | {xj * 1e9:.4g} |")
+    return lines
 
-    lines += [
+
+def render_stress(result):
+    from . import ageing
+
+    records = result["records"]
+    reference = result["reference"]
+    lines = [
+        "# Hot-carrier stress of the NMOS",
+        "",
+        f"This report was written by `{result['command']}` at commit {result['commit']}.",
+        "",
+        *model_lines(result),
         "",
         "## 3 Calibration",
         "",
@@ -803,3 +814,488 @@ def render_stress(result):
         lines += [f"| {corner} | {cell.removeprefix('sky130_fd_sc_hd__')} | {number} |"
                   for corner, cell, number in result["unbuilt"]]
     return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Ageing
+# ---------------------------------------------------------------------------
+
+AGED              = "_aged"
+EDGES             = ("rise", "fall")
+FIGURES           = ("delay", "slew")
+BELOW_ACCURACY    = "below the table accuracy"
+ACCURACY          = f"{100 * ARCS_BOUND_SHARE:g} % of the fresh value or {ARCS_BOUND_FLOOR / PS:g} ps"
+STRESS_KEYS       = ("command", "records", "reference", "constant", "missions", "shifts")
+MISSION_KEYS      = ("years", "toggle_rate", "input_slew")
+ENTRY_KEYS        = ("arc", "slews", "loads", "tables_s")
+ARC_KEYS          = ("cell", "related", "pin")
+TWINS_KEYS        = ("command", "commit", "missions", "floors", "records", "misses")
+TWIN_RECORD_KEYS  = ("mission", "corner", "cell", "arc", "output", "slew", "load", "fresh", "aged", "reference",
+                     "zero", "never_faster", "shift")
+NEVER_FASTER_KEYS = ("margin", "bound", "passed")
+SHIFT_KEYS        = ("aged", "reference", "difference", "bound", "floor", "passed")
+FLOOR_KEYS        = ("floor", "points", "worst")
+FLOOR_WORST_KEYS  = ("cell", "arc", "output", "slew", "load")
+LEGEND_LOADS      = 4        # more loads in a panel get a colour bar
+
+
+def fields(content, keys, place):
+    """content itself, once it is a table that holds every key."""
+    if not isinstance(content, dict):
+        raise ReportError(f"{place} is not a table")
+    missing = [key for key in keys if key not in content]
+    if missing:
+        raise ReportError(f"{place} has no {', '.join(repr(key) for key in missing)}")
+    return content
+
+
+def number(value, place):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ReportError(f"{place} is {value!r}, not a finite number")
+    return float(value)
+
+
+def same(first, second):
+    return math.isclose(first, second, rel_tol=1e-9, abs_tol=1e-21)
+
+
+def short(cell):
+    return cell.removeprefix("sky130_fd_sc_hd__")
+
+
+def fresh_name(corner):
+    return corner.removesuffix(AGED)
+
+
+# ---------------------------------------------------------------------------
+# Twins result
+# ---------------------------------------------------------------------------
+
+def twins_content(twins):
+    """The twins result, once its schema holds and each verdict follows from its own figures."""
+    fields(twins, TWINS_KEYS, "the twins result")
+    listed = fields(twins["missions"], ("default",), "'missions' of the twins result")
+    missions = {label: mission for label, mission in listed.items() if mission is not None}
+    if "default" not in missions:
+        raise ReportError("the twins result holds no default mission")
+    for label, mission in missions.items():
+        fields(mission, MISSION_KEYS, f"the {label} mission of the twins result")
+
+    floors = twins["floors"]
+    if not isinstance(floors, dict) or not floors:
+        raise ReportError("the twins result holds no floor")
+    for corner, floor in floors.items():
+        place = f"the floor of {corner} in the twins result"
+        fields(floor, FLOOR_KEYS, place)
+        number(floor["floor"], place)
+        if isinstance(floor["points"], bool) or not isinstance(floor["points"], int) or floor["points"] < 1:
+            raise ReportError(f"{place} counts {floor['points']!r} points")
+        worst = fields(floor["worst"], FLOOR_WORST_KEYS, f"the worst point of {place}")
+        for key in ("slew", "load"):
+            number(worst[key], f"'{key}' of the worst point of {place}")
+
+    records = twins["records"]
+    if not isinstance(records, list) or not records:
+        raise ReportError("the twins result holds no record")
+    for index, record in enumerate(records):
+        twin_record(record, f"record {index} of the twins result", missions, floors)
+    if not any(record["mission"] == "default" for record in records):
+        raise ReportError("the twins result holds no record at the default mission")
+
+    misses = twins["misses"]
+    if not isinstance(misses, list) or any(not isinstance(miss, list) or len(miss) != 2 for miss in misses):
+        raise ReportError("'misses' of the twins result is not a list of item and reason pairs")
+    return twins
+
+
+def twin_record(record, place, missions, floors):
+    fields(record, TWIN_RECORD_KEYS, place)
+    if record["mission"] not in missions:
+        raise ReportError(f"{place} is at the mission {record['mission']!r}, which the twins result does not hold")
+    if not isinstance(record["corner"], str) or not record["corner"].endswith(AGED):
+        raise ReportError(f"{place} is at {record['corner']!r}, not an aged corner")
+    if record["corner"] not in floors:
+        raise ReportError(f"{place} is at {record['corner']}, which has no floor")
+    if record["output"] not in EDGES:
+        raise ReportError(f"{place} has the output edge {record['output']!r}")
+    for key in ("slew", "load"):
+        number(record[key], f"'{key}' of {place}")
+    for name in ("fresh", "aged", "reference", "zero"):
+        values = fields(record[name], FIGURES, f"'{name}' of {place}")
+        for figure in FIGURES:
+            number(values[figure], f"'{name}.{figure}' of {place}")
+
+    # the verdicts are judged again, so that the bounds this report states are those of the run
+    fields(record["never_faster"], FIGURES, f"'never_faster' of {place}")
+    for figure in FIGURES:
+        check = fields(record["never_faster"][figure], NEVER_FASTER_KEYS, f"'never_faster.{figure}' of {place}")
+        margin, bound = (number(check[key], f"'never_faster.{figure}.{key}' of {place}") for key in ("margin", "bound"))
+        fresh, aged = record["fresh"][figure], record["aged"][figure]
+        if (not same(margin, aged - fresh) or not same(bound, max(ARCS_BOUND_SHARE * abs(fresh), ARCS_BOUND_FLOOR))
+                or check["passed"] is not (margin >= -bound)):
+            raise ReportError(f"the never-faster {figure} check of {place} does not follow from its figures and "
+                              f"the bound of {ARCS_BOUND}")
+    shift = fields(record["shift"], SHIFT_KEYS, f"'shift' of {place}")
+    for key in SHIFT_KEYS[:-1]:
+        number(shift[key], f"'shift.{key}' of {place}")
+    if (not same(shift["difference"], shift["aged"] - shift["reference"])
+            or not same(shift["bound"], max(SHIFT_SHARE * abs(shift["reference"]), shift["floor"]))
+            or shift["passed"] is not (abs(shift["difference"]) <= shift["bound"])):
+        raise ReportError(f"the delay-shift check of {place} does not follow from its figures and the bound of "
+                          f"{100 * SHIFT_SHARE:g} % or the floor")
+
+
+def twin_groups(records, mission):
+    """Twin records of one mission by corner, cell, arc and output edge."""
+    groups = {}
+    for record in records:
+        if record["mission"] == mission:
+            groups.setdefault((record["corner"], record["cell"], record["arc"], record["output"]), []).append(record)
+    return dict(sorted(groups.items(), key=lambda pair: (corner_order(pair[0][0]), *pair[0][1:3],
+                                                         EDGES.index(pair[0][3]))))
+
+
+# ---------------------------------------------------------------------------
+# Aged against fresh tables
+# ---------------------------------------------------------------------------
+
+def aged_corners(tables, twins):
+    """The aged corners of the tables, by supply and temperature, once each holds tables."""
+    if not isinstance(tables, dict):
+        raise ReportError("the tables are not a table of corners")
+    for record in twins["records"]:
+        if record["corner"] not in tables:
+            raise ReportError(f"{record['corner']} of the twins result has no tables")
+    corners = [corner for corner in tables if corner.endswith(AGED)]
+    if not corners:
+        raise ReportError("the tables hold no aged corner")
+    for corner in corners:
+        if not isinstance(tables[corner], dict) or not tables[corner]:
+            raise ReportError(f"{corner} has no tables")
+    return sorted(corners, key=corner_order)
+
+
+def table_grid(entry, quantity, place):
+    """Slews, loads and one quantity's values of a tables entry, once the table has the grid's shape."""
+    fields(entry, ENTRY_KEYS, place)
+    slews, loads = entry["slews"], entry["loads"]
+    for name, index in (("slews", slews), ("loads", loads)):
+        if not isinstance(index, list) or not index:
+            raise ReportError(f"'{name}' of {place} is not a list of points")
+        for value in index:
+            number(value, f"a point of '{name}' of {place}")
+    values = fields(entry["tables_s"], (quantity,), f"'tables_s' of {place}")[quantity]
+    if (not isinstance(values, list) or len(values) != len(slews)
+            or any(not isinstance(row, list) or len(row) != len(loads) for row in values)):
+        raise ReportError(f"{quantity} of {place} is not {len(slews)} rows of {len(loads)} values")
+    for row in values:
+        for value in row:
+            number(value, f"a value of {quantity} of {place}")
+    return slews, loads, values
+
+
+def shared_points(aged, fresh, quantity, place):
+    """(slew, load, fresh, aged) of one quantity at every point that the aged and fresh grids both hold."""
+    aged_slews, aged_loads, aged_values = table_grid(aged, quantity, f"{place}, aged")
+    fresh_slews, fresh_loads, fresh_values = table_grid(fresh, quantity, f"{place}, fresh")
+    slews = [(i, j) for i, slew in enumerate(aged_slews) for j, other in enumerate(fresh_slews) if same(slew, other)]
+    loads = [(k, m) for k, load in enumerate(aged_loads) for m, other in enumerate(fresh_loads) if same(load, other)]
+    points = [(aged_slews[i], aged_loads[k], fresh_values[j][m], aged_values[i][k]) for i, j in slews for k, m in loads]
+    if not points:
+        raise ReportError(f"the aged and fresh grids of {place} share no point")
+    return points
+
+
+def largest_change(points):
+    """The point of largest change, aged minus fresh, and whether every point changes by less than the accuracy."""
+    if not points:
+        raise ReportError("no point to compare")
+    slew, load, fresh, aged = max(points, key=lambda point: abs(point[3] - point[2]))
+    below = all(share_of_bound(after - before, before) < 1 for _, _, before, after in points)
+    return {"slew": slew, "load": load, "fresh": fresh, "change": aged - fresh, "below": below}
+
+
+def compared_arcs(tables, twins, corner):
+    """Each arc and output edge of an aged corner with its (slew, load, fresh, aged) points by figure.
+
+    The points are those that the aged and fresh grids share, or the twin decks' at the default
+    mission where the fresh twin has no tables.
+    """
+    fresh = fresh_name(corner)
+    if fresh in tables:
+        if not isinstance(tables[fresh], dict):
+            raise ReportError(f"the tables of {fresh} are not a table of arcs")
+        for key, entry in sorted(tables[corner].items()):
+            place = f"{key} at {corner}"
+            if key not in tables[fresh]:
+                raise ReportError(f"{place} has no fresh tables at {fresh}")
+            arc = fields(fields(entry, ENTRY_KEYS, place)["arc"], ARC_KEYS, f"'arc' of {place}")
+            for edge in EDGES:
+                points = {figure: shared_points(entry, tables[fresh][key], f"{figure}_{edge}", place)
+                          for figure in FIGURES}
+                yield arc["cell"], f"{arc['related']}-{arc['pin']}", edge, "tables", points
+        return
+
+    groups = {key[1:]: records for key, records in twin_groups(twins["records"], "default").items()
+              if key[0] == corner}
+    if not groups:
+        raise ReportError(f"{corner} has neither fresh tables at {fresh} nor twin decks at the default mission")
+    for (cell, arc, edge), records in groups.items():
+        points = {figure: [(r["slew"], r["load"], r["fresh"][figure], r["aged"][figure]) for r in records]
+                  for figure in FIGURES}
+        yield cell, arc, edge, "twin decks", points
+
+
+def aged_changes(tables, twins, corner):
+    """Rows of the largest delay and slew change of every arc and output edge of an aged corner."""
+    rows = []
+    for cell, arc, edge, source, points in compared_arcs(tables, twins, corner):
+        for figure in FIGURES:
+            rows.append({"corner": corner, "cell": cell, "arc": arc, "output": edge, "figure": figure,
+                         "source": source} | largest_change(points[figure]))
+    return rows
+
+
+# ---------------------------------------------------------------------------
+# Ageing report
+# ---------------------------------------------------------------------------
+
+def largest_shift(stress_result, corner):
+    """(shift, cell, NMOS) of the largest default-mission shift at an aged corner's fresh twin."""
+    fresh = fresh_name(corner)
+    shifts = fields(stress_result["shifts"], (), "'shifts' of the stress result").get("default") or {}
+    cells = shifts.get(fresh)
+    if not cells:
+        raise ReportError(f"the stress result holds no default-mission shift at {fresh}, which {corner} takes")
+    found = [(number(value, f"the shift of {cell} {device} at {fresh}"), cell, device)
+             for cell, devices in sorted(cells.items()) for device, value in devices.items()]
+    if not found:
+        raise ReportError(f"the stress result holds no NMOS shift at {fresh}")
+    return max(found, key=lambda entry: entry[0])
+
+
+def shift_share(shift):
+    """A delay-shift difference as a share of its bound, which is zero where reference and floor both are."""
+    if shift["bound"]:
+        return abs(shift["difference"]) / shift["bound"]
+    return 0.0 if shift["difference"] == 0 else math.inf
+
+
+def twin_checks(records):
+    """The worst never-faster margin and delay-shift difference of one arc's twin records, by share of bound."""
+    margins = [(record["never_faster"][figure]["margin"] / record["never_faster"][figure]["bound"], figure)
+               for record in records for figure in FIGURES]
+    shifts = [(shift_share(record["shift"]), record) for record in records]
+    margin, figure = min(margins, key=lambda entry: entry[0])
+    share, worst = max(shifts, key=lambda entry: entry[0])
+    passed = all(record["shift"]["passed"] and all(record["never_faster"][f]["passed"] for f in FIGURES)
+                 for record in records)
+    return {"margin": margin, "figure": figure, "share": share, "shift": worst["shift"], "passed": passed}
+
+
+def mission_text(mission):
+    return (f"{mission['years']:g} years at {mission['toggle_rate']:g} Hz with an input slew of "
+            f"{mission['input_slew'] * 1e9:g} ns")
+
+
+def ageing_report(stress_result, twins_result, tables, command, out, plots, revision=None):
+    """The ageing report at out and its plots in the folder plots, the paths written."""
+    text = render_ageing(stress_result, twins_result, tables, command, revision or commit())
+    pictures = ageing_plots(tables, twins_result, plots)
+    out = write_text(out, text)
+    for path in (out, *pictures):
+        print(f"wrote {path}")
+    return [out, *pictures]
+
+
+def render_ageing(stress_result, twins_result, tables, command, revision):
+    fields(stress_result, STRESS_KEYS, "the stress result")
+    if not stress_result["records"]:
+        raise ReportError("the stress result holds no record")
+    number(stress_result["constant"], "the calibration constant of the stress result")
+    twins = twins_content(twins_result)
+    corners = aged_corners(tables, twins)
+    missions = fields(stress_result["missions"], ("default",), "'missions' of the stress result")
+    mission = fields(missions["default"], MISSION_KEYS, "the default mission of the stress result")
+    if not all(same(mission[key], twins["missions"]["default"][key]) for key in MISSION_KEYS):
+        raise ReportError("the stress and twins results were run at different default missions")
+
+    lines = [
+        "# Ageing of the lpflow cells",
+        "",
+        f"This report was written by `{command}` at commit {revision}. It reads the shifts of "
+        f"`{stress_result['command']}` and the twin decks of `{twins['command']}` at commit {twins['commit']}.",
+        "",
+        *model_lines(stress_result),
+    ]
+
+    # shifts
+    lines += [
+        "",
+        "## 3 Shifts",
+        "",
+        f"The default mission runs {mission_text(mission)}, and the calibration constant A is "
+        f"{stress_result['constant']:.6g} m/(A s). The table gives the largest NMOS shift of each aged corner at "
+        "that mission, from the stress run at its fresh twin's corner.",
+        "",
+        "| aged corner | largest shift (mV) | cell | NMOS |",
+        "|---|---|---|---|",
+    ]
+    for corner in corners:
+        value, cell, device = largest_shift(stress_result, corner)
+        lines.append(f"| {corner} | {value * 1e3:.3g} | {short(cell)} | {device} |")
+
+    # aged against fresh tables
+    changes = [row for corner in corners for row in aged_changes(tables, twins, corner)]
+    below = sum(1 for row in changes if row["below"])
+    lines += [
+        "",
+        "## 4 Aged against fresh tables",
+        "",
+        "An aged corner's grid refines on its own, so its tables are compared with its fresh twin's at the points "
+        f"(slew, load) that both grids hold. The table accuracy is the arcs bound of {ACCURACY}, whichever is "
+        "larger. The delay change at every such point is plotted for each aged corner in `ageing_{corner}.png` "
+        "beside the build.",
+    ]
+    absent = [corner for corner in corners if fresh_name(corner) not in tables]
+    if absent:
+        lines += ["", " ".join(f"No fresh tables of {fresh_name(corner)} were built, so the rows of {corner} give "
+                               "the largest change between the fresh and aged instances of the twin decks of "
+                               "section 5 at the default mission, marked as twin decks." for corner in absent)]
+    lead = ("The table gives the largest change, aged minus fresh, of each arc's delay and slew with the point "
+            "where it occurs, and ")
+    if below == len(changes):
+        lead += (f"all {len(changes)} rows are marked {BELOW_ACCURACY}, since the default mission's shifts of "
+                 "section 3 change no point by as much as that accuracy.")
+    else:
+        lead += (f"{below} of its {len(changes)} rows are marked {BELOW_ACCURACY}, where the change at every "
+                 "point is smaller than that accuracy.")
+    lines += [
+        "",
+        lead,
+        "",
+        "| corner | cell | arc | output edge | figure | change (ps) | change (%) | at slew (ns) | at load (pF) | "
+        "source | note |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in changes:
+        percent = 100 * row["change"] / row["fresh"] if row["fresh"] else float("inf")
+        lines.append(f"| {row['corner']} | {short(row['cell'])} | {row['arc']} | {row['output']} | {row['figure']} | "
+                     f"{row['change'] / PS:+.3f} | {percent:+.2f} % | {row['slew']:.4g} | {row['load']:.4g} | "
+                     f"{row['source']} | {BELOW_ACCURACY if row['below'] else ''} |")
+
+    # checks of aged arcs
+    lines += [
+        "",
+        "## 5 Checks of aged arcs",
+        "",
+        "Each aged arc runs in one deck with its fresh twin, a reference instance whose gate sources take the "
+        "second simulation's shifts and a zero-shift instance, and it passes where it is never faster than its "
+        f"fresh twin by more than {ARCS_BOUND}, whichever is larger, and where its delay shift lies within "
+        f"{100 * SHIFT_SHARE:g} % of the reference shift or the corner's floor, whichever is larger.",
+    ]
+    for label, own in twins["missions"].items():
+        if own is None:
+            continue
+        groups = twin_groups(twins["records"], label)
+        checks = {key: twin_checks(records) for key, records in groups.items()}
+        passed = sum(1 for check in checks.values() if check["passed"])
+        where = "the default mission of section 3" if label == "default" else f"the {label} mission of {mission_text(own)}"
+        if not checks:
+            lines += ["", f"The twin decks ran no arc at {where}."]
+            continue
+        lines += [
+            "",
+            f"At {where}, {passed} of the {len(checks)} arcs and output edges below pass, each given by its worst "
+            "point as a share of the bound, where a negative margin is an aged arc faster than its fresh twin.",
+            "",
+            "| corner | cell | arc | output edge | points | never-faster margin | shift difference | aged shift (ps) | "
+            "reference shift (ps) | result |",
+            "|---|---|---|---|---|---|---|---|---|---|",
+        ]
+        for (corner, cell, arc, edge), check in checks.items():
+            lines.append(f"| {corner} | {short(cell)} | {arc} | {edge} | {len(groups[corner, cell, arc, edge])} | "
+                         f"{100 * check['margin']:+.0f} % ({check['figure']}) | {100 * check['share']:.0f} % | "
+                         f"{check['shift']['aged'] / PS:.3f} | {check['shift']['reference'] / PS:.3f} | "
+                         f"{'pass' if check['passed'] else 'miss'} |")
+
+    if twins["misses"]:
+        lines += ["", "The twin run listed the items below as misses.", "", "| item | reason |", "|---|---|"]
+        lines += [f"| {item} | {reason} |" for item, reason in twins["misses"]]
+    else:
+        lines += ["", "The twin run listed no miss."]
+
+    lines += [
+        "",
+        "The floor of each corner is the largest difference between the fresh instance and a zero-shift twin in "
+        "the same deck, over the points measured.",
+        "",
+        "| corner | floor (ps) | points measured | largest at |",
+        "|---|---|---|---|",
+    ]
+    for corner, floor in sorted(twins["floors"].items(), key=lambda pair: corner_order(pair[0])):
+        worst = floor["worst"]
+        lines.append(f"| {corner} | {floor['floor'] / PS:.3g} | {floor['points']} | {short(worst['cell'])} "
+                     f"{worst['arc']} {worst['output']}, {worst['slew']:g} ns, {worst['load']:g} pF |")
+    return "\n".join(lines) + "\n"
+
+
+def ageing_plots(tables, twins_result, folder):
+    """folder/ageing_{corner}.png of every aged corner, the delay change over each arc's points."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import cm, colors, pyplot, ticker
+
+    twins = twins_content(twins_result)
+    corners = aged_corners(tables, twins)
+    palette = matplotlib.colormaps["viridis"]
+    plain = ticker.FuncFormatter(lambda value, _: f"{value:g}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for corner in corners:
+        panels = []
+        for cell, arc, edge, source, points in compared_arcs(tables, twins, corner):
+            series = {}
+            for slew, load, fresh, aged in points["delay"]:
+                series.setdefault(load, []).append((slew, (aged - fresh) / PS))
+            title = f"{short(cell)} {arc} {edge}" + (", twin decks" if source == "twin decks" else "")
+            panels.append((title, series))
+
+        columns = min(4, len(panels))
+        rows = -(-len(panels) // columns)
+        figure, axes = pyplot.subplots(rows, columns, figsize=(3.4 * columns, 2.8 * rows), squeeze=False)
+        for axis, (title, series) in zip(axes.flat, panels):
+            loads = sorted(series)
+            norm = colors.LogNorm(loads[0], loads[-1]) if len(loads) > LEGEND_LOADS else None
+            for place, load in enumerate(loads):
+                slews, changes = zip(*sorted(series[load]))
+                shade = palette(norm(load) if norm else place / max(len(loads) - 1, 1))
+                axis.plot(slews, changes, color=shade, marker="o", markersize=3, linewidth=1, label=f"{load:.4g} pF")
+            axis.axhline(0.0, color="0.6", linewidth=0.6)
+            axis.set_xscale("log")
+            # minor ticks are labelled only where the slews span less than a decade
+            seen = [slew for curve in series.values() for slew, _ in curve]
+            axis.xaxis.set_major_formatter(plain)
+            axis.xaxis.set_minor_formatter(plain if max(seen) < 10 * min(seen) else ticker.NullFormatter())
+            axis.set_title(title, fontsize=8)
+            axis.set_xlabel("input slew (ns)", fontsize=7)
+            axis.set_ylabel("delay change (ps)", fontsize=7)
+            axis.tick_params(which="both", labelsize=6)
+            if norm:
+                bar = figure.colorbar(cm.ScalarMappable(norm=norm, cmap=palette), ax=axis)
+                bar.set_label("load (pF)", fontsize=7)
+                bar.ax.tick_params(which="both", labelsize=6)
+                bar.ax.yaxis.set_major_formatter(plain)
+            else:
+                axis.legend(fontsize=6, title="load", title_fontsize=6)
+        for axis in axes.flat[len(panels):]:
+            axis.set_visible(False)
+        figure.suptitle(f"{corner}, delay aged minus fresh", fontsize=10)
+        figure.tight_layout()
+
+        path = folder / f"ageing_{corner}.png"
+        figure.savefig(path, dpi=120)
+        pyplot.close(figure)
+        written.append(path)
+    return written

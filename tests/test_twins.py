@@ -1,0 +1,271 @@
+# ---------------------------------------------------------------------------
+# test_twins.py    fresh, aged and reference twins of aged arcs
+# ---------------------------------------------------------------------------
+
+import json
+
+import numpy as np
+import pytest
+
+from conftest import PREFIX, THRESHOLDS
+from ucpathage import cli, edges, ngspice, twins
+from ucpathage.characterise import Corner, combinational_arcs
+from ucpathage.kit import netlist_text
+from ucpathage.twins import TwinError
+
+CLKINV_8 = PREFIX + "lpflow_clkinvkapwr_8"
+ISOBUFSRC_4 = PREFIX + "lpflow_isobufsrc_4"
+PS = 1e-12
+
+
+# ---------------------------------------------------------------------------
+# Never faster
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("aged, passed", [(95.01 * PS, True), (94.99 * PS, False)])
+def test_never_faster_just_either_side_of_five_percent(aged, passed):
+    assert twins.never_faster(100 * PS, aged)["passed"] is passed
+
+
+@pytest.mark.parametrize("aged, passed", [(8.01 * PS, True), (7.99 * PS, False)])
+def test_never_faster_just_either_side_of_the_two_picosecond_floor(aged, passed):
+    check = twins.never_faster(10 * PS, aged)
+    assert check["bound"] == pytest.approx(2 * PS)
+    assert check["passed"] is passed
+
+
+def test_never_faster_in_both_orders_of_fresh_and_aged():
+    assert twins.never_faster(100 * PS, 110 * PS)["passed"]
+    assert not twins.never_faster(110 * PS, 100 * PS)["passed"]
+
+
+@pytest.mark.parametrize("aged, passed", [(-33.2 * PS, True), (-33.4 * PS, False)])
+def test_never_faster_judges_a_negative_fresh_delay_by_the_floor(aged, passed):
+    # -31.3 ps is the fresh falling delay of the second review, case 3; 5 % of it is under 2 ps
+    check = twins.never_faster(-31.3 * PS, aged)
+    assert check["bound"] == pytest.approx(2 * PS)
+    assert check["passed"] is passed
+
+
+# ---------------------------------------------------------------------------
+# Delay shift
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("aged_shift, passed", [(54.99, True), (55.01, False), (45.01, True), (44.99, False)])
+def test_delay_shift_just_inside_and_outside_ten_percent(aged_shift, passed):
+    # fresh 100 ps and reference 150 ps give a reference shift of 50 ps and a bound of 5 ps
+    check = twins.delay_shift(100 * PS, (100 + aged_shift) * PS, 150 * PS, 0.0)
+    assert check["bound"] == pytest.approx(5 * PS)
+    assert check["passed"] is passed
+
+
+def test_delay_shift_below_the_floor_passes_only_by_the_floor():
+    # a reference shift of 0.01 ps against an aged one of 0.03 ps is 200 % apart
+    assert not twins.delay_shift(100 * PS, 100.03 * PS, 100.01 * PS, 0.0)["passed"]
+    check = twins.delay_shift(100 * PS, 100.03 * PS, 100.01 * PS, 0.05 * PS)
+    assert check["bound"] == pytest.approx(0.05 * PS)
+    assert check["passed"]
+
+
+def test_delay_shift_of_the_wrong_sign_misses():
+    assert not twins.delay_shift(100 * PS, 95 * PS, 105 * PS, 0.0)["passed"]
+
+
+@pytest.mark.parametrize("floor", [-1e-15, float("nan")])
+def test_delay_shift_with_a_garbled_floor_fails(floor):
+    with pytest.raises(TwinError, match="floor"):
+        twins.delay_shift(100 * PS, 101 * PS, 101 * PS, floor)
+
+
+# ---------------------------------------------------------------------------
+# Floor
+# ---------------------------------------------------------------------------
+
+def measured(fresh, zero):
+    return {"fresh": {"delay": fresh}, "zero": {"delay": zero}}
+
+
+def test_floor_is_the_larger_difference_in_both_orders():
+    small, large = ("a", measured(100 * PS, 100.001 * PS)), ("b", measured(100 * PS, 99.99 * PS))
+    for order in ([small, large], [large, small]):
+        value, place = twins.floor_of(order)
+        assert value == pytest.approx(0.01 * PS)
+        assert place == "b"
+
+
+def test_floor_without_a_zero_twin_fails():
+    with pytest.raises(TwinError, match="no zero-shift twin"):
+        twins.floor_of([("a", {"fresh": {"delay": 1e-10}})])
+    with pytest.raises(TwinError, match="no zero-shift twin"):
+        twins.floor_of([])
+
+
+# ---------------------------------------------------------------------------
+# Reference shifts
+# ---------------------------------------------------------------------------
+
+def stress_result(rise=2e-12, fall=1e-13, low=1e-10, high=0.0, window=4e-9, mission="default"):
+    entry = {"rise": {"ngspice": rise, "window": window}, "fall": {"ngspice": fall, "window": window},
+             "static_low": {"ngspice": low}, "static_high": {"ngspice": high}}
+    return {"missions": {mission: {"years": 10.0, "toggle_rate": 1e8, "input_slew": 1.5e-9}},
+            "reference": {"ngspice": 0.059367},
+            "records": [{"corner": "tt_n40C_1v80", "cell": CLKINV_8, "mission": mission, "devices": {"X1": entry}}]}
+
+
+def test_reference_shift_against_hand_calculation():
+    # A = 0.1^(1/0.3) / (0.059367 * 10 * 3.156e7) = 2.4773e-11. At 1e8 transitions a second each
+    # half period is 10 ns, of which 6 ns are static, so S = 10 * 3.156e7 * 5e7 * (2.1e-12 + 6e-19)
+    # = 33138 A s/m and (A S)^0.3 = 14.94 mV
+    constant = 0.1 ** (1 / 0.3) / (0.059367 * 10 * 3.156e7)
+    total = 10 * 3.156e7 * 5e7 * (2e-12 + 1e-13 + 1e-10 * 6e-9)
+    expected = (constant * total) ** 0.3
+    shifts = twins.reference_shifts(stress_result(), "tt_n40C_1v80", CLKINV_8, "default")
+    assert shifts["X1"] == pytest.approx(expected, rel=1e-12)
+    assert shifts["X1"] == pytest.approx(0.01494, rel=1e-3)
+
+
+def test_reference_shift_is_the_larger_over_vectors_in_both_orders():
+    small = stress_result(rise=1e-12)["records"][0]
+    large = stress_result(rise=3e-12)["records"][0]
+    expected = twins.reference_shifts(stress_result(rise=3e-12), "tt_n40C_1v80", CLKINV_8, "default")["X1"]
+    for records in ([small, large], [large, small]):
+        result = dict(stress_result(), records=records)
+        assert twins.reference_shifts(result, "tt_n40C_1v80", CLKINV_8, "default")["X1"] == expected
+
+
+def test_reference_shift_without_its_mission_fails():
+    with pytest.raises(TwinError, match="harsh"):
+        twins.reference_shifts(stress_result(), "tt_n40C_1v80", CLKINV_8, "harsh")
+
+
+def test_reference_shift_of_a_garbled_record_fails():
+    result = stress_result()
+    del result["records"][0]["devices"]["X1"]["static_low"]
+    with pytest.raises(KeyError):
+        twins.reference_shifts(result, "tt_n40C_1v80", CLKINV_8, "default")
+
+
+def test_reference_shift_with_a_transient_past_half_a_period_fails():
+    with pytest.raises(TwinError, match="half a period"):
+        twins.reference_shifts(stress_result(window=11e-9), "tt_n40C_1v80", CLKINV_8, "default")
+
+
+# ---------------------------------------------------------------------------
+# Reference subcircuit
+# ---------------------------------------------------------------------------
+
+def test_reference_text_puts_each_shift_at_its_gate_in_its_polarity(kit):
+    text = twins.reference_text(kit.subcircuit(CLKINV_8).text, CLKINV_8, "ref", {"X1": 0.01, "X0": 0.02})
+    lines = text.splitlines()
+    assert lines[0].split()[:2] == [".subckt", "ref"]
+    assert lines[-1] == ".ends ref"
+    assert "Vreference_X1 A X1_reference dc 0.01" in lines
+    assert "Vreference_X0 X0_reference A dc 0.02" in lines
+    assert any(line.startswith("X1 VGND X1_reference Y VNB") for line in lines)
+
+
+def test_reference_text_with_a_device_the_netlist_lacks_fails_with_the_cell(kit):
+    with pytest.raises(TwinError, match=f"{CLKINV_8}: .*X99"):
+        twins.reference_text(kit.subcircuit(CLKINV_8).text, CLKINV_8, "ref", {"X99": 0.01})
+
+
+def test_renamed_refuses_another_subcircuit(kit):
+    with pytest.raises(TwinError, match="defines"):
+        twins.renamed(kit.subcircuit(CLKINV_8).text, ISOBUFSRC_4, "aged")
+
+
+# ---------------------------------------------------------------------------
+# Points
+# ---------------------------------------------------------------------------
+
+def test_check_points_are_the_grid_corners_and_the_capacitance_point():
+    entry = {"slews": [0.01, 0.1, 1.5], "loads": [0.0005, 0.01, 0.2], "capacitance_point": [0.1, 0.01]}
+    assert twins.check_points(entry) == [(0.01, 0.0005), (0.01, 0.2), (1.5, 0.0005), (1.5, 0.2), (0.1, 0.01)]
+
+
+def test_aged_corner_without_its_aged_netlist_fails_with_the_cell(kit, specs, tmp_path):
+    build = tmp_path / "build"
+    (build / "tables").mkdir(parents=True)
+    (build / "tables" / "tt_n40C_1v80_aged.json").write_text("{}")
+    edge = edges.ramp("tt_n40C_1v80_aged", THRESHOLDS)
+    edges.save(build / "edges" / "tt_n40C_1v80_aged.json", "tt_n40C_1v80_aged", "ramp", {f"{CLKINV_8}/A": edge})
+    plan = twins.Plan(build, stress_result(), kit, kit.header(), specs)
+    with pytest.raises(TwinError, match=f"{CLKINV_8}: no aged netlist"):
+        twins.aged_points(plan, "tt_n40C_1v80_aged", [CLKINV_8], "default", twins.OUTPUTS)
+
+
+def test_measure_run_without_an_instance_column_fails(kit, specs):
+    point = make_point(kit, specs, {"fresh": CLKINV_8, "aged": "aged"}, "")
+    data = {"time": np.array([0.0, 1e-9]), "v(in)": np.array([0.0, 1.8]), "v(out_fresh)": np.array([1.8, 0.0])}
+    with pytest.raises(TwinError, match="out_aged"):
+        twins.measure_run(data, point, True, 1e-9)
+
+
+# ---------------------------------------------------------------------------
+# One deck in ngspice
+# ---------------------------------------------------------------------------
+
+def make_point(kit, specs, instances, text, slew=0.2, load=0.072, corner="tt_n40C_1v80_aged", inputs=(True, False)):
+    arc = combinational_arcs(specs[CLKINV_8])[0]
+    parsed = Corner.parse(corner)
+    header = kit.header()
+    return twins.Point(arc, 0, slew, load, (1e-9, 1e-9), parsed, instances, text, kit.subcircuit(CLKINV_8).ports,
+                       kit.model_lines("tt"), header.thresholds(), edges.ramp(corner, header.thresholds()), "twins",
+                       inputs=inputs, time_scale=header.time_scale, cap_scale=header.capacitance_scale)
+
+
+def test_aged_and_reference_instances_agree_on_a_cell_that_names_ground_first(kit, specs, tmp_path):
+    # lpflow_clkinvkapwr_8 names VGND first on half its NMOS (X1 VGND A Y); 26.4 mV on every NMOS
+    # gave 123.25 ps fresh and 128.16 ps aged for the falling output in a deck written by hand
+    subcircuit = kit.subcircuit(CLKINV_8)
+    shifts = {d.name: 0.0264 for d in subcircuit.transistors if d.is_nmos}
+    assert subcircuit.transistors[1].drain == "VGND"
+    text = "\n".join([subcircuit.text,
+                      twins.renamed(netlist_text(subcircuit, shifts), CLKINV_8, "aged"),
+                      twins.reference_text(subcircuit.text, CLKINV_8, "reference", shifts),
+                      twins.reference_text(subcircuit.text, CLKINV_8, "zero", dict.fromkeys(shifts, 0.0))])
+    point = make_point(kit, specs, {"fresh": CLKINV_8, "aged": "aged", "reference": "reference", "zero": "zero"},
+                       text)
+    ngspice.start_worker(tmp_path)
+    results, _ = twins.simulate(point)
+
+    fall = results["fall"]
+    assert fall["aged"]["delay"] == pytest.approx(fall["reference"]["delay"], rel=1e-5)
+    assert fall["zero"]["delay"] == fall["fresh"]["delay"]
+    assert fall["fresh"]["delay"] == pytest.approx(123.25 * PS, rel=0.02)
+    assert fall["aged"]["delay"] - fall["fresh"]["delay"] == pytest.approx((128.16 - 123.25) * PS, rel=0.05)
+
+    # the pull-up carries no shift, so the rising output barely moves
+    rise = results["rise"]
+    assert abs(rise["aged"]["delay"] - rise["fresh"]["delay"]) < 0.1 * (fall["aged"]["delay"] - fall["fresh"]["delay"])
+
+
+def test_judge_names_a_delay_shift_miss_at_the_harsh_mission():
+    record = {"corner": "tt_n40C_1v80_aged", "slew": 0.2, "load": 0.072,
+              "item": "cell/tt_n40C_1v80_aged/A-Y/fall at the harsh mission",
+              "fresh": {"delay": 100 * PS, "slew": 50 * PS}, "aged": {"delay": 100.1 * PS, "slew": 50 * PS},
+              "reference": {"delay": 105 * PS, "slew": 50 * PS}}
+    misses = twins.judge([record], {"tt_n40C_1v80_aged": {"floor": 0.0}})
+    assert [text.split(":")[0] for _, text in misses] == [
+        "delay shift missed at cell/tt_n40C_1v80_aged/A-Y/fall at the harsh mission"]
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+def test_command_without_a_stress_result_fails(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(["ageing", "--set", "ci", "--build", str(tmp_path)])
+    assert stopped.value.code == 2
+    assert "run ucpathage stress --set ci first" in capsys.readouterr().err
+
+
+def test_command_refuses_the_harsh_mission_that_the_stress_run_lacks(tmp_path, capsys):
+    (tmp_path / "stress").mkdir()
+    (tmp_path / "stress" / "ci.json").write_text(json.dumps(stress_result() | {"missions": {"default": {},
+                                                                                          "harsh": None}}))
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(["ageing", "--set", "ci", "--build", str(tmp_path), "--mission", "harsh"])
+    assert stopped.value.code == 2
+    assert "holds no harsh mission" in capsys.readouterr().err
