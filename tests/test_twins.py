@@ -240,14 +240,37 @@ def test_aged_and_reference_instances_agree_on_a_cell_that_names_ground_first(ki
     assert abs(rise["aged"]["delay"] - rise["fresh"]["delay"]) < 0.1 * (fall["aged"]["delay"] - fall["fresh"]["delay"])
 
 
+def twin_record(aged_delay, reference_delay, output="fall", mission="harsh"):
+    return {"mission": mission, "corner": "tt_n40C_1v80_aged", "cell": CLKINV_8, "arc": "A-Y", "output": output,
+            "slew": 0.2, "load": 0.072, "item": f"{CLKINV_8}/tt_n40C_1v80_aged/A-Y/{output} at the harsh mission",
+            "fresh": {"delay": 100 * PS, "slew": 50 * PS}, "aged": {"delay": aged_delay, "slew": 50 * PS},
+            "reference": {"delay": reference_delay, "slew": 50 * PS}}
+
+
 def test_judge_names_a_delay_shift_miss_at_the_harsh_mission():
-    record = {"corner": "tt_n40C_1v80_aged", "slew": 0.2, "load": 0.072,
-              "item": "cell/tt_n40C_1v80_aged/A-Y/fall at the harsh mission",
-              "fresh": {"delay": 100 * PS, "slew": 50 * PS}, "aged": {"delay": 100.1 * PS, "slew": 50 * PS},
-              "reference": {"delay": 105 * PS, "slew": 50 * PS}}
-    misses = twins.judge([record], {"tt_n40C_1v80_aged": {"floor": 0.0}})
-    assert [text.split(":")[0] for _, text in misses] == [
-        "delay shift missed at cell/tt_n40C_1v80_aged/A-Y/fall at the harsh mission"]
+    misses = twins.judge([twin_record(100.1 * PS, 105 * PS)], {"tt_n40C_1v80_aged": {"floor": 0.0}})
+    assert [(key, text.split(":")[0]) for key, text in misses] == [
+        (f"ucpathage:ageing:{CLKINV_8}/tt_n40C_1v80_aged/A-Y/fall/harsh",
+         f"delay shift missed at {CLKINV_8}/tt_n40C_1v80_aged/A-Y/fall at the harsh mission")]
+
+
+def test_a_listed_miss_is_open_and_an_unlisted_one_fails():
+    records = [twin_record(90 * PS, 90 * PS, "rise"), twin_record(100.1 * PS, 105 * PS, "fall")]
+    misses = twins.judge(records, {"tt_n40C_1v80_aged": {"floor": 0.0}})
+    rise, fall = (twins.pending_key(record) for record in records)
+    open_misses, failed, stale = twins.sorted_misses(misses, {rise}, records)
+    assert [key for key, _ in open_misses] == [rise]
+    assert [key for key, _ in failed] == [fall]
+    assert stale == []
+
+
+def test_a_listed_row_of_a_judged_record_that_passed_is_stale():
+    records = [twin_record(100.2 * PS, 100.2 * PS)]
+    misses = twins.judge(records, {"tt_n40C_1v80_aged": {"floor": 0.0}})
+    key = twins.pending_key(records[0])
+    other = f"ucpathage:ageing:{CLKINV_8}/tt_125C_1v80_aged/A-Y/rise/harsh"
+    assert misses == []
+    assert twins.sorted_misses(misses, {key, other, "ucpathage:paths"}, records) == ([], [], [key])
 
 
 # ---------------------------------------------------------------------------
@@ -269,3 +292,13 @@ def test_command_refuses_the_harsh_mission_that_the_stress_run_lacks(tmp_path, c
         cli.main(["ageing", "--set", "ci", "--build", str(tmp_path), "--mission", "harsh"])
     assert stopped.value.code == 2
     assert "holds no harsh mission" in capsys.readouterr().err
+
+
+def test_command_with_a_missing_pending_list_fails(tmp_path, capsys):
+    (tmp_path / "stress").mkdir()
+    (tmp_path / "stress" / "ci.json").write_text(json.dumps(stress_result()))
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(["ageing", "--set", "ci", "--build", str(tmp_path), "--mission", "default",
+                  "--pending", str(tmp_path / "pending")])
+    assert stopped.value.code == 2
+    assert "cannot read the pending list" in capsys.readouterr().err

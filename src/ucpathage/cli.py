@@ -443,6 +443,12 @@ def ageing_checks(arguments):
             raise UserError(f"argument --mission: {stress_path} holds no harsh mission; run ucpathage stress "
                             "with --harsh")
 
+    if arguments.pending is None:
+        raise UserError(f"argument --pending: the package lies in no checkout with {project.PENDING_FILE}, so name "
+                        "the pending list")
+    pending = Path(arguments.pending)
+    listed = project.pending_keys(pending)
+
     plan = twins.Plan(build, stress_result, kit, kit.header(), load_cells())
     started = time.time()
     result = twins.run(plan, corners, cells, missions, outputs, arguments.jobs,
@@ -471,11 +477,17 @@ def ageing_checks(arguments):
         report.ageing_report(stress_result, result, tables, command, out, build / "reports")
         print(f"ageing: wrote {out}", flush=True)
 
-    if result["misses"]:
-        for _, text in result["misses"]:
-            print(text, flush=True)
-        raise SystemExit(f"ageing checks missed at {len(result['misses'])} edges; "
-                         f"see {build / 'ageing' / arguments.set}.json")
+    # a miss that stands in the pending list is open, as signoff takes it
+    open_misses, failed, stale = twins.sorted_misses(result["misses"], listed, result["records"])
+    for _, text in open_misses:
+        print(f"open: {text}", flush=True)
+    for _, text in failed:
+        print(text, flush=True)
+    for key in stale:
+        print(f"{pending}: nothing missed under the row {key}, which must go", flush=True)
+    if failed or stale:
+        raise SystemExit(f"ageing checks missed at {len(failed)} edges outside {pending}, and {len(stale)} of its "
+                         f"rows are stale; see {build / 'ageing' / arguments.set}.json")
 
 
 def unseen_points(arguments):
@@ -635,6 +647,8 @@ def command_line():
                         help="only these missions of the stress run (default: each that it holds)")
     checks.add_argument("--output", nargs="+", choices=twins.OUTPUTS,
                         help="only the input edges that drive these output edges (default: both)")
+    checks.add_argument("--pending", default=under_root(*project.PENDING_FILE.parts),
+                        help="pending list, whose rows keep a miss open")
 
     summary = command("report", report.signoff_report, "short Markdown report of a signoff run")
     summary.add_argument("config", help="signoff configuration, such as signoff/lpflow_ci.toml")

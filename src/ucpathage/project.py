@@ -5,7 +5,8 @@
 import os
 from pathlib import Path
 
-CORNER_FILE = Path("configs") / "corners.toml"
+CORNER_FILE  = Path("configs") / "corners.toml"
+PENDING_FILE = Path("signoff") / "pending"
 
 
 class UserError(Exception):
@@ -39,3 +40,12 @@ def write_text(path, text):
     finally:
         temporary.unlink(missing_ok=True)
     return path
+
+
+def pending_keys(path):
+    """The keys of the rows of a pending list, each the first word of its row."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise UserError(f"cannot read the pending list {path}: {error}") from error
+    return {line.split()[0] for line in text.splitlines() if line.strip()}

@@ -10,7 +10,7 @@ from pathlib import Path
 from . import project, stage
 from .characterise import ARCS_BOUND_FLOOR, ARCS_BOUND_SHARE, REFINE_FLOOR, REFINE_LIMIT, share_of_bound
 from .project import UserError, write_text
-from .twins import SHIFT_SHARE
+from .twins import NEVER_FASTER_FLOOR, NEVER_FASTER_SHARE, SHIFT_SHARE
 
 PS = 1e-12
 ARCS_BOUND = f"{100 * ARCS_BOUND_SHARE:g} % or {ARCS_BOUND_FLOOR / PS:g} ps"
@@ -931,7 +931,7 @@ def twin_record(record, place, missions, floors):
         check = fields(record["never_faster"][figure], NEVER_FASTER_KEYS, f"'never_faster.{figure}' of {place}")
         margin, bound = (number(check[key], f"'never_faster.{figure}.{key}' of {place}") for key in ("margin", "bound"))
         fresh, aged = record["fresh"][figure], record["aged"][figure]
-        if (not same(margin, aged - fresh) or not same(bound, max(ARCS_BOUND_SHARE * abs(fresh), ARCS_BOUND_FLOOR))
+        if (not same(margin, aged - fresh) or not same(bound, max(NEVER_FASTER_SHARE * abs(fresh), NEVER_FASTER_FLOOR))
                 or check["passed"] is not (margin >= -bound)):
             raise ReportError(f"the never-faster {figure} check of {place} does not follow from its figures and "
                               f"the bound of {ARCS_BOUND}")

@@ -18,6 +18,7 @@ SHIFT_SHARE        = 0.10    # of the reference delay shift
 HOLD_DOUBLINGS     = 4
 FLOOR_CELL         = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
 MISSIONS           = ("default", "harsh")
+PENDING_PREFIX     = "ucpathage:ageing:"
 OUTPUTS            = ("rise", "fall")
 
 # Restated from architecture 5.1 and 5.2 rather than imported, so that the reference shares no
@@ -308,8 +309,23 @@ def item_name(corner, arc, output, mission):
     return name if mission == "default" else f"{name} at the {mission} mission"
 
 
+def pending_key(record):
+    """The key under which a miss of one record stands in signoff/pending."""
+    return f"{PENDING_PREFIX}{record['cell']}/{record['corner']}/{record['arc']}/{record['output']}/{record['mission']}"
+
+
+def sorted_misses(misses, listed, records):
+    """Misses that stand in the pending list, those that do not, and listed rows of judged records that passed."""
+    open_misses = [miss for miss in misses if miss[0] in listed]
+    failed = [miss for miss in misses if miss[0] not in listed]
+    missed = {key for key, _ in misses}
+    judged = {pending_key(record) for record in records}
+    stale = sorted(key for key in listed & judged if key not in missed)
+    return open_misses, failed, stale
+
+
 def judge(records, floors):
-    """Both checks on every record, and the misses as (item, text)."""
+    """Both checks on every record, and the misses as [pending key, text]."""
     misses = []
     for record in records:
         fresh, aged = record["fresh"], record["aged"]
@@ -321,13 +337,14 @@ def judge(records, floors):
         where = f"slew {record['slew']:g} load {record['load']:g}"
         for quantity, check in record["never_faster"].items():
             if not check["passed"]:
-                misses.append((item, f"never faster missed at {item}: aged {quantity} {check['margin'] * 1e12:+.3f} ps "
-                                     f"from fresh, past {check['bound'] * 1e12:.3f} ps at {where}"))
+                misses.append([pending_key(record),
+                               f"never faster missed at {item}: aged {quantity} {check['margin'] * 1e12:+.3f} ps "
+                               f"from fresh, past {check['bound'] * 1e12:.3f} ps at {where}"])
         check = record["shift"]
         if not check["passed"]:
-            misses.append((item, f"delay shift missed at {item}: aged {check['aged'] * 1e12:+.4f} ps against "
-                                 f"reference {check['reference'] * 1e12:+.4f} ps, bound {check['bound'] * 1e12:.4f} ps "
-                                 f"at {where}"))
+            misses.append([pending_key(record),
+                           f"delay shift missed at {item}: aged {check['aged'] * 1e12:+.4f} ps against reference "
+                           f"{check['reference'] * 1e12:+.4f} ps, bound {check['bound'] * 1e12:.4f} ps at {where}"])
     return misses
 
 

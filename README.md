@@ -21,10 +21,10 @@ The two commands below are all a new machine needs. Each makes the virtual envir
 
 | command | what it does |
 |---|---|
-| `make main` | the main job on the default mission (`configs/mission.toml`): the device tables, the solver's whole list of unseen points and its benchmark, every built corner of `configs/corners.toml` set `main` with the cost of each, the stress of every NMOS at the 1.80 V corners with its aged netlists, then `signoff run signoff/lpflow.toml` and its two reports |
-| `make test` | the test command: the device tables, pytest, the solver's 30 CI points, the CI sample afresh (set `ci`) with its cost, the stress and its second simulation at the CI set's two 1.80 V corners, `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
+| `make main` | the main job on the default mission (`configs/mission.toml`): the device tables, the solver's whole list of unseen points and its benchmark, the stress of every NMOS at the 1.80 V corners with its aged netlists, every built corner of `configs/corners.toml` set `main` with the cost of each, the checks of aged arcs with the ageing report, then `signoff run signoff/lpflow.toml` and its two reports |
+| `make test` | the test command: the device tables, pytest, the solver's 30 CI points, the stress and its second simulation at the CI set's two 1.80 V corners, the CI sample afresh (set `ci`) with its cost, the checks of its aged arcs, `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
 
-The device tables end with their playback in ngspice, and a point that misses fails both commands, as does an unseen point where the solver misses ngspice. Characterisation ends with the stage check of every input capacitance and of every two-stage path, and a pin or a path that misses fails both commands after the rest of the corner is written. CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
+The device tables end with their playback in ngspice, and a point that misses fails both commands, as does an unseen point where the solver misses ngspice. Characterisation ends with the stage check of every input capacitance and of every two-stage path, and a pin or a path that misses fails both commands after the rest of the corner is written. The stress run precedes the characterisation, because an aged corner is characterised on the aged netlists that it writes. The checks of aged arcs fail both commands on a miss, after their result and report are written. CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
 
 ## 3 Command line
 
@@ -38,10 +38,11 @@ The `ucpathage` command has the subcommands below. Each lists its options with t
 | `characterise --set SET` | the driver edge, tables, stage check, Liberty and cost of every corner of the set |
 | `cost --set SET --out FILE` | the cost report of the set's corners |
 | `stress --set SET` | the stress of every NMOS at the set's stress corners, its second simulation and the aged netlists |
+| `ageing --set SET` | the never-faster and delay-shift checks of every aged arc, the zero-shift floor of each corner of the set and the ageing report |
 | `report CONFIG --out FILE` | the sign-off report of `signoff run CONFIG` |
 | `low-supplies CONFIG --out FILE` | the low-supply report of the corners below 1.80 V that `signoff run CONFIG` judged |
 
-`characterise` runs part of a set with `--corner` and `--cells`, each followed by one or more names of the set. A run of part of a set writes the same files as a run of the whole, holding only that part, so `--build` keeps it apart. `--driver-edge` takes the input edge from another source stage, or the kit header's straight ramp (`ramp`), for trying one against the two-stage paths. Its Liberty then carries that edge.
+`characterise` runs part of a set with `--corner` and `--cells`, each followed by one or more names of the set, and so do `stress` (`--corner` among the set's stress corners) and `ageing`. `ageing` also takes `--mission` and `--output`, and writes its report only when it runs the whole set. A run of part of a set writes the same files as a run of the whole, holding only that part, so `--build` keeps it apart. `--driver-edge` takes the input edge from another source stage, or the kit header's straight ramp (`ramp`), for trying one against the two-stage paths. Its Liberty then carries that edge.
 
 The project root is the folder two levels above the package, `src/ucpathage`, when it holds `configs/corners.toml`. The defaults of the corner file (`--config`), the mission, the unseen points and the build folder lie under that root, so a command reads and writes the same files from any working folder. A path given on the command line is read from the working folder. An installed package lies in no such root and needs `--config`.
 
@@ -61,7 +62,7 @@ The tools below must be on the machine. ngspice, OpenSTA, Yosys and `signoff` ar
 | sky130A under `$PDK_ROOT` | cell netlists, device models, Liberty header conventions and index grids |
 | `signoff` | the project's sign-off of the written Liberty |
 | OpenSTA (`sta`) and Yosys | read by `signoff`, and later by the path stage |
-| Python 3.11 with numpy, liberty-parser, numba, pytest | the package and its tests |
+| Python 3.11 with numpy, liberty-parser, numba, matplotlib, pytest | the package, its plots and its tests |
 
 The solver's table lookups are compiled with numba. In plain numpy the solver missed the aim of ten times the speed of ngspice per sample (solver document, section 7).
 
@@ -78,7 +79,7 @@ The commands write the files below, with `build/` under the project root unless 
 | `build/reports/device_tables_{set}.md` | the grid, the time of each session and the worst playback point of each table |
 | `build/unseen/{set}.json` | every unseen point with ngspice's and the solver's delays and slews |
 | `build/reports/solver_accuracy_{set}.md` | the worst figure of each unseen point, and the benchmark in the main job |
-| `build/netlists/{corner}/{cell}.spice` | the netlist that signoff simulates, the kit's subcircuit as it is at fresh corners |
+| `build/netlists/{corner}/{cell}.spice` | the netlist that signoff simulates, the kit's subcircuit as it is at fresh corners and the aged netlist at aged ones |
 | `build/run/{corner}/cells/{cell}.spice` | the netlist of the characteriser's decks, with parallel transistors merged |
 | `build/tables/{corner}.json` | every simulated point with its index grids |
 | `build/edges/{corner}.json` | the corner's driver edge, normalised, with which every row and stage deck drives its input |
@@ -91,9 +92,13 @@ The commands write the files below, with `build/` under the project root unless 
 | `build/reports/signoff_main.md`, `build/reports/signoff_ci.md` | the sign-off report of the main job and of the CI sample |
 | `build/reports/low_supplies_{set}.md` | slew scale, grids and worst arc against signoff of each corner below 1.80 V, in the main job and in the CI sample |
 | `build/stress/{set}.json` | both integrals of every NMOS, transition and static state, the calibration and the shifts |
-| `build/netlists/{corner}_aged/{cell}.spice` | the aged netlist, the kit subcircuit with a series gate source on each NMOS |
+| `build/netlists/{corner}_aged/{cell}.spice` | the aged netlist of the default mission, the kit subcircuit with a series gate source on each NMOS |
+| `build/harsh/netlists/{corner}_aged/{cell}.spice` | the aged netlist of the harsh mission, for the checks of aged arcs |
+| `build/ageing/{set}.json` | every point of the checks of aged arcs with the delays and slews of its instances, and the floors |
+| `build/reports/ageing_{set}.md` | assumptions, kit data, shifts, aged against fresh tables and the checks of aged arcs |
+| `build/reports/ageing_{corner}.png` | the delay change of every arc of an aged corner over its table |
 | `build/reports/stress_{set}.md` | assumptions, kit data, calibration, second simulation and shifts |
-| `lib/tt_025C_1v80.lib`, `lib/tt_n40C_0v60.lib` | committed samples, copies of the files that `make test` writes |
+| `lib/tt_025C_1v80.lib`, `lib/tt_n40C_1v80_aged.lib`, `lib/tt_n40C_0v60.lib` | committed samples, copies of the files that `make test` writes |
 | `reports/signoff_ci.md` | the verdict of the CI sample with the run that made it |
 | `reports/signoff_main.md` | the verdict of the main job with the run that made it |
 | `reports/capacitance.md` | the capacitance report of the main job with the run that made it |
@@ -102,6 +107,7 @@ The commands write the files below, with `build/` under the project root unless 
 | `reports/low_supplies.md` | the low-supply report of the main job with the run that made it |
 | `reports/cost.md` | the cost report of the main job with the run that made it |
 | `reports/stress.md` | the stress report of the main job with the run that made it |
+| `reports/ageing.md` | the ageing report of the main job with the run that made it |
 
 ## 6 Layout
 
@@ -121,6 +127,7 @@ The source follows the stages of the design.
 | `src/ucpathage/fanout.py` | fanout-of-four chains, their delay and the slew scale of a supply below 1.80 V |
 | `src/ucpathage/stress.py` | the lucky-electron integral, the mission file, the calibration and the shift |
 | `src/ucpathage/ageing.py` | stress decks, the second simulation and aged netlists |
+| `src/ucpathage/twins.py` | fresh, aged, reference and zero-shift instances of aged arcs in one deck, and their checks |
 | `src/ucpathage/stage.py` | stage check of the written input capacitance and of two-stage paths |
 | `src/ucpathage/liberty.py` | the Liberty writer |
 | `src/ucpathage/report.py` | the short Markdown reports, and the checks of the result files they read |
@@ -133,6 +140,7 @@ The source follows the stages of the design.
 | `src/ucpathage/decks/fo4.sp` | deck template of a fanout-of-four chain, which also records the driver edge |
 | `src/ucpathage/decks/stress.sp`, `reference_stress.sp` | deck templates of a cell's stress and of the reference stress |
 | `src/ucpathage/decks/stage.sp` | deck template of one stage of the stage check |
+| `src/ucpathage/decks/twins.sp` | deck template of the instances of one aged arc at one point |
 | `configs/` | the mission and the corner sets |
 | `tests/cases/unseen_points.toml` | the solver's unseen points, written by `tests/cases/make_unseen_points.py` |
 | `tests/cases/harsh_mission.toml` | the harsh mission of the planted faults |
@@ -142,4 +150,5 @@ The source follows the stages of the design.
 | `doc/device_tables.md` | the device tables, their grid, interpolation and playback |
 | `doc/solver.md` | the solver, its unseen points and its benchmark |
 | `doc/stress.md` | the stress integral, its second simulation and the aged netlists |
+| `doc/ageing.md` | the aged corners, the checks of aged arcs, their floor and faults, and the ageing report |
 | `doc/design_review.rst` | the findings of the design review and where each is covered |

@@ -42,10 +42,16 @@ The two integrals must agree within 2 % of the larger for every NMOS, transition
 
 The fault `field_without_vdsat` drops Vdsat from `stress.py`'s field. It must fail this check on the pull-down NMOS of lpflow_clkinvkapwr_8 (design review DR-7). signoff's faults check applies it to a copy of the project and runs `make stress-fault` there, the second simulation of lpflow_clkinvkapwr_8 alone at the CI set's two corners.
 
+The fault `lambda_shrinks_cold` makes `stress.py`'s mean free path shrink at cold. It must fail this check too, on the same arc at -40 C at the harsh mission (ageing document, section 6).
+
 ## 5 Aged netlists
 
-Each corner's shifts, at the default mission, give `build/netlists/{corner}_aged/{cell}.spice`. It is the kit subcircuit with a series gate source on every NMOS, `Vshift_X1 A X1_gate dc {dVt}`, and the PMOS untouched. A cell with several vectors takes the larger shift of each NMOS. The latch's second vector, which clocks SLEEP_B with D set opposite to Q before each opening (design review, section 3.2), is not built yet. The latch therefore gets no aged netlist, and the vector stands in `signoff/pending`.
+Each corner's shifts at the default mission give `build/netlists/{corner}_aged/{cell}.spice`. It is the kit subcircuit with a series gate source on every shifted transistor, `Vshift_X1 A X1_gate dc {dVt}`, and the PMOS untouched, since the hot-carrier shift falls on the NMOS. A cell with several vectors takes the larger shift of each NMOS. The harsh mission's shifts give `build/harsh/netlists/{corner}_aged/{cell}.spice` in the same way, for the checks of aged arcs at that mission.
+
+The writer takes a shift on any transistor that the netlist holds and refuses one on a device that it does not hold, naming the cell. It does not judge which devices carry the shift. The PMOS bias-temperature term of the next release shifts PMOS, and the delay-shift check of the ageing document catches a hot-carrier shift on the wrong devices (design review DR-18).
+
+The latch's second vector, which clocks SLEEP_B with D set opposite to Q before each opening (design review, section 3.2), is not built yet. The latch therefore gets no aged netlist, and the vector stands in `signoff/pending`.
 
 ## 6 Runs
 
-`ucpathage stress --set ci --harsh tests/cases/harsh_mission.toml` runs the six cells at tt_025C_1v80 and tt_n40C_1v80 and lpflow_clkinvkapwr_8 at the harsh mission, in the test command. `make main` runs every cell at the three 1.80 V corners at both missions. `reports/stress.md` gives the calibration and every shift of the main job with the run that made it.
+`ucpathage stress --set ci --harsh tests/cases/harsh_mission.toml` runs the six cells at tt_025C_1v80 and tt_n40C_1v80 and lpflow_clkinvkapwr_8 at the harsh mission, in the test command. `make main` runs every cell at the three 1.80 V corners at both missions. In both, the stress run comes before the characterisation, which reads the aged netlists. `reports/stress.md` gives the calibration and every shift of the main job with the run that made it.
