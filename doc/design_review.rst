@@ -8,13 +8,13 @@ ucpathage design review, findings status
 The design review of the architecture raised nine findings, DR-1 to DR-9. A
 second review of the plan raised three more cases, which were each run in
 ngspice before they were entered here. Later findings, DR-10 to DR-15, came
-from measuring what had been built, and so did DR-21. A review of the plan's
-third turn raised DR-16 to DR-20 and a review of the change of input edge
-raised DR-22 to DR-26. Those that the work so far covers, DR-17, DR-20 and
-DR-22 to DR-26, are entered in section 5. The tables name, for each finding,
-what fails, how severe it is, the fix in the design, and the test or run that
-covers it. A finding whose part is not built yet says so, and the part stands
-in ``signoff/pending``.
+from measuring what had been built, and so did DR-21 and DR-27. A review of the
+plan's third turn raised DR-16 to DR-20 and a review of the change of input
+edge raised DR-22 to DR-26. Those that the work so far covers, DR-16 to DR-18,
+DR-20 and DR-22 to DR-26, are entered in section 5. The tables name, for each
+finding, what fails, how severe it is, the fix in the design, and the test or
+run that covers it. A finding whose part is not built yet says so, and the part
+stands in ``signoff/pending``.
 
 2 Findings of the design review
 ===============================
@@ -109,7 +109,15 @@ The nine findings and their cover are as follows.
      - At the default mission the shift lies below the table resolution.
      - high
      - Fresh and aged twins in one deck, and a measured zero-shift floor.
-     - Not built yet. The ageing checks stand in ``signoff/pending``.
+     - The never-faster and delay-shift checks run each aged arc with its
+       fresh twin, a reference instance and a zero-shift twin in one deck
+       (ageing document, sections 2 to 5). The floor at each CI corner is
+       the largest difference of the zero-shift twin from the fresh
+       instance, 0 ps at tt_025C_1v80, under 1e-6 ps at tt_n40C_1v80_aged
+       and 0.135 ps at tt_n40C_0v60 in the CI run of commit f1f7675.
+       ``ucpathage ageing`` runs both checks at the default and the harsh
+       mission in CI and in the main job, and the ageing report marks each
+       change below the table accuracy.
 
 3 Cases of the second review
 ============================
@@ -165,8 +173,9 @@ by 6.3, 4.0, 1.7 and 0.3 ps at 0.5, 5, 20 and 100 fF. The fresh rising delays
 there are 254 to 640 ps, so no arc breaks the bound of 5 % or 2 ps, whichever
 is larger. The case does not hold as stated. The same run shows a fresh falling
 delay of -31.3 ps at 0.5 fF, so the check must judge a negative delay by its
-2 ps floor and not by a percentage. The ageing-checks row of
-``signoff/pending`` stands until that check is built.
+2 ps floor and not by a percentage, which ``tests/test_twins.py`` holds.
+At 25 C and 125 C the case does hold at the harsh mission, which DR-27
+enters.
 
 4 Later findings
 ================
@@ -302,12 +311,31 @@ as follows.
        fourth stage within 0.5 % of the chain's own delay. The two-stage
        paths of the stage check at every built corner, with the receiver's
        own error reported (``reports/capacitance.md``, section 3).
+   * - DR-27
+     - The never-faster bound does not hold at the harsh mission at 25 C and
+       125 C. At 1.5 ns and 0.5 fF the aged rising output of
+       lpflow_clkinvkapwr_8 comes 12.07 ps before the fresh one at
+       tt_025C_1v80_aged, where 5 % of 154.54 ps allows 7.73 ps, and 10.73 ps
+       before it at tt_125C_1v80_aged, where the 2 ps floor allows 2.30 ps
+       (``make main`` at commit f1f7675). The reference instance agrees with
+       the aged one within 0.01 ps, so the speed-up is the model's own. The
+       shifted NMOS turn off earlier on a slow falling input, by about the
+       shift over the input's rate of fall. At -40 C the fresh delay is
+       258.89 ps and the speed-up of 6.51 ps stays inside the bound, which
+       is the case of section 3.3.
+     - medium: a check of the plan misses on the model's own physics, not
+       on a wrong table
+     - Open. The bound is not eased, and the two arcs stand in
+       ``signoff/pending`` by name with their figures, where
+       ``ucpathage ageing`` keeps them open.
+     - The never-faster check at the harsh mission at the three 1.80 V
+       corners of the main job (ageing document, section 7).
 
 5 Findings of the reviews of the third turn
 ===========================================
 
-The findings below concern the cost of a corner, the refinement and the
-change of input edge, and are covered as follows.
+The findings below concern the aged corners, the cost of a corner, the
+refinement and the change of input edge, and are covered as follows.
 
 .. list-table::
    :header-rows: 1
@@ -318,6 +346,20 @@ change of input edge, and are covered as follows.
      - severity
      - fix
      - covering test or run
+   * - DR-16
+     - The aged CI corner was to start from its fresh twin's final grid.
+       CI builds tt_025C_1v80 and tt_n40C_0v60 fresh, not tt_n40C_1v80, so
+       tt_n40C_1v80_aged had no grid to start from.
+     - high
+     - An aged corner starts from the starting grid of its fresh twin, the
+       kit's index at 1.80 V, and refines on its own. Fresh and aged tables
+       are compared at the points that both grids hold (ageing document,
+       sections 1 and 8).
+     - tt_n40C_1v80_aged is characterised and signed off in CI. The ageing
+       report of the main job compares the three aged 1.80 V corners with
+       their fresh twins at the shared points (``reports/ageing.md``,
+       section 4). In CI, which has no fresh twin's tables, the twin decks
+       stand in and the report says so.
    * - DR-17
      - The corner budget of 830 s left out the latch and the cell centres.
        Fitted to the costs at tt_n40C_0v60, merged rows, centres and the latch
@@ -334,6 +376,20 @@ change of input edge, and are covered as follows.
        parallel NMOS with one shift become one instance behind one gate
        source, and that unequal shifts stay apart. The latch is not built
        yet and stands in ``signoff/pending``.
+   * - DR-18
+     - The aged-netlist writer refused any set of shifts other than exactly
+       the NMOS, so with the ageing_on_pmos patch the writer stopped with its
+       own error before the delay-shift check could catch the fault.
+     - medium
+     - The writer takes a shift on any transistor that the netlist holds and
+       refuses one on a device that it does not hold, naming the cell. The
+       delay-shift check judges which devices carry the shift (stress
+       document, section 5).
+     - ``tests/test_ageing.py`` writes a PMOS shift in its own sense and
+       refuses an unknown device. The ``[[fault]]`` entry ageing_on_pmos is
+       caught by the delay-shift check of lpflow_clkinvkapwr_8 A to Y falling
+       at tt_n40C_1v80_aged at the harsh mission, in signoff's faults check
+       of the CI run of commit f1f7675.
    * - DR-20
      - A rule on a cell's twist was offered to choose which centres to
        simulate. Bilinear interpolation reproduces a twist exactly, and for

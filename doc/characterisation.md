@@ -16,7 +16,7 @@ The cell in the deck is the kit's subcircuit with its parallel transistors merge
 | lpflow_clkbufkapwr_2 | 6 | 4 |
 | lpflow_clkinvkapwr_8 | 20 | 2 |
 
-The netlist that `signoff` simulates stays the kit's subcircuit as it is, in `build/netlists/{corner}/{cell}.spice`, so signoff's arcs check judges the merged tables against the unmerged cell. The probes, the stage check, the fanout-of-four chain and the ngspice side of the solver's unseen points use the merged netlist too. The stress decks and the Monte Carlo samples keep every transistor, because each device has an integral or a draw of its own. A test runs one row point of each cell at tt_025C_1v80 and at tt_n40C_0v60 both ways, and in `pytest -s tests/test_merge.py` at commit 0ab4e33 no delay or slew moved by more than 0.00001 %.
+The netlist that `signoff` simulates stays the kit's subcircuit as it is, in `build/netlists/{corner}/{cell}.spice`, so signoff's arcs check judges the merged tables against the unmerged cell. At an aged corner that file is the aged netlist, and the merge keeps transistors of unequal shift apart (ageing document, section 1). The probes, the stage check, the fanout-of-four chain and the ngspice side of the solver's unseen points use the merged netlist too. The stress decks and the Monte Carlo samples keep every transistor, because each device has an integral or a draw of its own. A test runs one row point of each cell at tt_025C_1v80 and at tt_n40C_0v60 both ways, and in `pytest -s tests/test_merge.py` at commit 0ab4e33 no delay or slew moved by more than 0.00001 %.
 
 The two edges run apart because below 1.80 V one output edge can take a hundred times longer than the other. In one shared window the fast edge then gets only a few steps of the largest size. An edge's window over 1,000 is about the step of the earlier shared window over 2,000, at which delays had stopped moving within 0.3 %, and it is finer wherever the edges differ. At lpflow_isobufsrc_4 SLEEP, at tt_025C_1v80 with a slew of 0.1 ns and at tt_n40C_0v60 with a slew of 11,000 ns, each at loads of 0.001 and 0.1 pF, the window over 1,000 agreed with the window over 20,000 within 0.2 % on every delay and slew. Those comparisons were development runs on a scratch build before this change was committed, and their files were not kept.
 

@@ -1,0 +1,87 @@
+# Aged corners and the checks of aged arcs
+
+## 1 Aged corners
+
+An aged corner is a fresh corner's supply and temperature at the end of the mission, named with `_aged` appended. The CI set builds tt_n40C_1v80_aged, where the ageing is strongest, and the main set builds the three aged 1.80 V corners. The aged corners below 1.80 V wait for the stress runs there and stand in `signoff/pending`.
+
+The netlist of an aged corner is the aged netlist that `ucpathage stress` writes, `build/netlists/{corner}/{cell}.spice`, and signoff simulates that file. The characteriser reads it back and requires it to be exactly the text that the writer makes of its shifts (`ageing.read_aged_netlist`), so that no deck characterises another netlist. Its own decks then merge parallel transistors whose shifts are equal. A missing aged netlist stops `ucpathage characterise` before any corner runs, naming the cells.
+
+Everything else follows the fresh corner of the same supply and temperature. The starting grid is the kit's index at 1.80 V, as for the fresh twin, and the tables refine on their own, because the CI set has no fresh tt_n40C_1v80 whose final grid could serve (design review DR-16). The stage check and its two-stage paths drive and load aged cells. The fanout-of-four chain and the chains that record each pin's driver edge use the kit's fresh cells. They set hold estimates and the shape of the input edge, which the default mission moves by far less than the table accuracy, and signoff applies whatever edge the Liberty names.
+
+signoff judges an aged corner like a fresh one, except that the locked limits set `unlike_kit` and so no median against the kit's tables is taken.
+
+## 2 Twin decks
+
+Each aged arc is checked at five points of its aged table, the four corners of its grid and its capacitance point, the middle of the starting index. One deck at each point holds four instances of the cell, listed below. One source drives the input pin of every instance with the pin's driver edge stretched to the slew, and each output drives its own capacitor of the index load. Supplies and side inputs are shared ideal sources.
+
+| instance | netlist |
+|---|---|
+| fresh | the kit's subcircuit as it is |
+| aged | the aged netlist of the mission, as `ucpathage stress` wrote it, renamed |
+| reference | the kit's subcircuit with a gate source on each NMOS whose value comes from the second simulation (section 3) |
+| zero | the kit's subcircuit with a gate source of 0 V on the same NMOS |
+
+The four instances share every time point, so a difference between them is a difference of the circuits and not of the time steps. Each input edge is a transient of its own with a largest step of its window over 1,000, as in the row decks. The hold after each input edge starts at three output edge times of the aged table at that point and doubles until every output settles within 1 % of its rail.
+
+A fresh corner of the set runs lpflow_clkinvkapwr_8 at its five points with the fresh and zero instances alone, which gives that corner's floor (section 5).
+
+## 3 Reference shift
+
+The reference instance takes each NMOS's shift from ngspice's own integrals of the stress run, which are the second simulation of the stress document, section 4. The calibration against the reference stress, the mission sum with its dwell times and the power law are written a second time in `src/ucpathage/twins.py`, and the reference subcircuit by its own writer there. They share no code with `stress.py` or with the aged-netlist writer, so a fault in either shows as a difference between the aged and reference instances. Where a cell has several stress vectors, each NMOS takes the larger shift.
+
+## 4 Checks
+
+The two checks below judge every aged arc and output edge at each of its points. Delays and slews are measured with the thresholds of the Liberty header.
+
+| check | passes where |
+|---|---|
+| never faster | the aged delay and the aged slew each lie no more than 5 % of the fresh value or 2 ps, whichever is larger, below the fresh one |
+| delay shift | the aged shift (aged less fresh delay) lies within 10 % of the reference shift (reference less fresh delay) or within the corner's floor, whichever is larger |
+
+A negative fresh delay, such as the -31.3 ps of lpflow_clkinvkapwr_8 at 1.5 ns and 0.5 fF in the second review's case 3, is judged by the 2 ps floor. Each arc is checked at the default mission and, where the stress run holds it, at the harsh mission on the aged netlists of `build/harsh/netlists/`. The harsh mission runs lpflow_clkinvkapwr_8 at tt_n40C_1v80 in CI and every cell at the three 1.80 V corners in the main job.
+
+A miss names its item as the cell, the aged corner, the arc and the output edge, such as `sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_n40C_1v80_aged/A-Y/fall at the harsh mission`. It fails `ucpathage ageing`, and so both `make` commands, after the result and the report are written. A miss whose row stands in `signoff/pending`, under a key such as `ucpathage:ageing:{cell}/{corner}/{arc}/{output}/{mission}`, is printed as open and does not fail. A row whose item was judged and passed fails the run, since it must go.
+
+## 5 Floor
+
+The floor of a corner is the largest difference between the delay of the zero-shift instance and that of the fresh instance over every point that the run measured there. The table below gives the floors of the CI run of commit f1f7675.
+
+| corner | floor | input edges measured |
+|---|---|---|
+| tt_025C_1v80 | 0 ps | 10 |
+| tt_n40C_1v80_aged | 3.9e-7 ps | 90 |
+| tt_n40C_0v60 | 0.135 ps | 10 |
+
+At 1.80 V the zero-shift instance repeats the fresh delay exactly or within rounding. At tt_n40C_0v60 it differs by 0.135 ps on a rising delay of 94.9 us. At tt_n40C_1v80_aged the smallest reference shift of the default mission, 1.2e-5 ps on lpflow_isobufsrc_4 SLEEP to X rising, is still 30 times the floor, so every delay shift there is judged by its 10 %.
+
+`tests/test_twins.py` runs the four instances of lpflow_clkinvkapwr_8 at tt_n40C_1v80, 0.2 ns and 72 fF, with 26.4 mV on every NMOS. Its fresh falling delay is held within 2 % of 123.25 ps and its shift within 5 % of 4.91 ps, the figures of a deck that was written by hand, and the zero-shift instance gives exactly the fresh delay.
+
+## 6 Planted faults
+
+Each fault below is a patch under `tests/faults/` that a `[[fault]]` entry of `signoff/lpflow_ci.toml` applies to a copy of the project. Both new faults run `make ageing-fault`, which stresses lpflow_clkinvkapwr_8 at tt_n40C_1v80 at both missions and then checks its aged falling arc at the harsh mission alone.
+
+| fault | what it plants | the item that fails |
+|---|---|---|
+| `field_without_vdsat` | Vdsat dropped from `stress.py`'s field | the second simulation of X1's rising input at tt_n40C_1v80_aged (stress document, section 4) |
+| `ageing_on_pmos` | each NMOS's shift written on a PMOS | the delay shift of `sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_n40C_1v80_aged/A-Y/fall at the harsh mission` |
+| `lambda_shrinks_cold` | the ratio of the tanh law inverted, so that lambda shrinks at cold | the second simulation of X1's rising input at the harsh mission, which runs before the delay-shift check |
+
+signoff's faults check caught all three in the CI run of commit f1f7675, in 143 s.
+
+## 7 Ageing report
+
+`ucpathage ageing` writes `build/reports/ageing_{set}.md` when it runs a whole set. It gives the assumptions and kit data as the stress report does, the largest shift of each aged corner, and for each arc the largest delay and slew change between the aged and fresh tables at the points that both grids hold. A change below the table accuracy, the arcs bound of 5 % or 2 ps, is marked so. Where the set has no fresh twin's tables, as in CI, the twin decks' fresh and aged instances stand in and the report says so. It then lists both checks by arc and the floors. `build/reports/ageing_{corner}.png` plots the delay change of every arc over its table.
+
+## 8 Results
+
+The table below gives the runs behind `reports/ageing.md`. The main job's tables came from `make main` at commit f1f7675, and its checks were run again at commit 272b03f, after the pending list gained the rows of DR-27.
+
+| run | decks | thread-seconds | wall |
+|---|---|---|---|
+| aged corner tt_n40C_1v80_aged, CI run of f1f7675, 2 workers | rows, probes, chains and stage check | 699 s | 357 s |
+| checks of the CI set, same run | 55 | 189 s | 95 s |
+| checks of the main set, `ucpathage ageing --set main` at 272b03f, 6 workers | 300 | 1,100 s | 185 s |
+
+At the default mission the largest NMOS shift is 2.41 mV at tt_n40C_1v80, 2.11 mV at tt_025C_1v80 and 1.70 mV at tt_125C_1v80. Of the 96 largest changes between aged and fresh tables in the main job, 94 lie below the table accuracy. The other two are the falling delay of lpflow_clkinvkapwr_8, at most 4.96 ps or 0.32 % at 1.5 ns and 1.425 pF, which passes 2 ps at one point where the fresh delay is small. The default mission thus leaves the tables all but unchanged.
+
+Every arc passes both checks at the default mission. At the harsh mission the aged falling delay of lpflow_clkinvkapwr_8 grows by up to 55.2 ps at tt_n40C_1v80_aged, and the aged and reference instances agree within 0.01 ps. The rising delay of that cell at 1.5 ns and 0.5 fF misses the never-faster bound at tt_025C_1v80_aged and tt_125C_1v80_aged (design review DR-27). Both stand in `signoff/pending` by name with their figures.
