@@ -1,6 +1,6 @@
 # Input capacitance and the stage check
 
-This report was written by `ucpathage characterise --set main` at commit e55b1b882e97.
+This report was written by `ucpathage characterise --set main` at commit f1f767502be0.
 
 ## 1 Capacitance
 
@@ -32,6 +32,30 @@ Each edge's capacitance is the charge that the input draws from the start of its
 | tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 31.241 | 27.197 | 34.296 |
 | tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.951 | 1.738 | 2.143 |
 | tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 7.783 | 6.931 | 8.522 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.634 | 1.240 | 1.655 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 18.004 | 12.383 | 17.358 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.911 | 0.885 | 1.068 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.925 | 0.882 | 1.057 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 7.482 | 6.336 | 8.003 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 29.405 | 25.165 | 32.017 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.870 | 1.584 | 2.001 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 7.441 | 6.270 | 7.901 |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.679 | 1.295 | 1.708 |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 18.488 | 13.050 | 17.978 |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.928 | 0.902 | 1.090 |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.943 | 0.902 | 1.082 |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 7.647 | 6.543 | 8.224 |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 30.392 | 25.880 | 32.902 |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.911 | 1.636 | 2.056 |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 7.619 | 6.467 | 8.147 |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.717 | 1.403 | 1.792 |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 18.860 | 14.379 | 18.956 |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.951 | 0.929 | 1.124 |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.964 | 0.941 | 1.119 |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 7.804 | 6.950 | 8.573 |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 31.224 | 27.196 | 34.293 |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.950 | 1.738 | 2.143 |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 7.781 | 6.930 | 8.521 |
 | tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.917 | 0.972 | 1.135 |
 | tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 9.610 | 10.214 | 11.746 |
 | tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.595 | 0.616 | 0.747 |
@@ -135,6 +159,30 @@ Each pin is driven by 2 driver arcs at 2 input slews each, once into the real pi
 | tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | rise | 310.26 | 297.34 | -12.92 | 83 % | pass |
 | tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 51.53 | 51.29 | -0.24 | 9 % | pass |
 | tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 75.50 | 74.86 | -0.64 | 17 % | pass |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 70.90 | 71.35 | +0.45 | 13 % | pass |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | rise | 379.42 | 378.15 | -1.28 | 7 % | pass |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 67.11 | 67.46 | +0.35 | 10 % | pass |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 67.32 | 67.54 | +0.22 | 6 % | pass |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 96.97 | 97.39 | +0.42 | 9 % | pass |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.05313 | rise | 197.20 | 190.91 | -6.29 | 64 % | pass |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 72.33 | 72.54 | +0.21 | 6 % | pass |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 96.60 | 97.22 | +0.62 | 13 % | pass |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 71.86 | 72.36 | +0.50 | 14 % | pass |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 97.41 | 96.74 | -0.67 | 14 % | pass |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 68.01 | 68.40 | +0.39 | 12 % | pass |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 68.25 | 68.48 | +0.23 | 7 % | pass |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 96.84 | 97.30 | +0.47 | 10 % | pass |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.05313 | rise | 183.63 | 177.43 | -6.20 | 68 % | pass |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 73.25 | 73.50 | +0.25 | 7 % | pass |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 96.55 | 97.20 | +0.64 | 13 % | pass |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 72.98 | 73.48 | +0.50 | 14 % | pass |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 104.32 | 102.95 | -1.37 | 26 % | pass |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 69.01 | 69.44 | +0.44 | 13 % | pass |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.05313 | rise | 69.28 | 69.52 | +0.24 | 7 % | pass |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 75.98 | 75.39 | -0.59 | 16 % | pass |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | rise | 310.07 | 297.17 | -12.90 | 83 % | pass |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 51.96 | 51.72 | -0.24 | 9 % | pass |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.6507 | fall | 75.95 | 75.31 | -0.64 | 17 % | pass |
 | tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13922529.69 | 13934552.37 | +12022.68 | 2 % | pass |
 | tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 5845 | fall | 4193469.47 | 4198873.33 | +5403.86 | 3 % | pass |
 | tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13795431.77 | 13806221.67 | +10789.90 | 2 % | pass |
@@ -217,6 +265,9 @@ The same decks are two-stage paths. The whole delay from the driver's input to t
 | tt_025C_1v80 | isolation_chain | 64 | 64 | lpflow_isobufsrc_4 SLEEP into lpflow_clkbufkapwr_2 A, 0.6507 ns, pin fall | 157.19 | 166.07 | +5.7 % | lpflow_clkbufkapwr_2 A into lpflow_clkinvkapwr_8 A, 0.05313 ns, pin fall | -13.8 % |
 | tt_n40C_1v80 | isolation_chain | 64 | 64 | lpflow_isobufsrc_4 SLEEP into lpflow_clkbufkapwr_2 A, 0.6507 ns, pin fall | 161.81 | 170.67 | +5.5 % | lpflow_clkbufkapwr_2 A into lpflow_clkinvkapwr_8 A, 0.05313 ns, pin fall | -13.9 % |
 | tt_125C_1v80 | isolation_chain | 64 | 64 | lpflow_isobufsrc_4 SLEEP into lpflow_isobufsrc_4 A, 0.6507 ns, pin fall | 181.10 | 190.18 | +5.0 % | lpflow_clkbufkapwr_2 A into lpflow_clkinvkapwr_8 A, 0.05313 ns, pin fall | -11.5 % |
+| tt_n40C_1v80_aged | isolation_chain | 64 | 64 | lpflow_isobufsrc_4 SLEEP into lpflow_clkbufkapwr_2 A, 0.6507 ns, pin fall | 161.95 | 170.81 | +5.5 % | lpflow_clkbufkapwr_2 A into lpflow_clkinvkapwr_8 A, 0.05313 ns, pin fall | -13.9 % |
+| tt_025C_1v80_aged | isolation_chain | 64 | 64 | lpflow_isobufsrc_4 SLEEP into lpflow_clkbufkapwr_2 A, 0.6507 ns, pin fall | 157.41 | 166.31 | +5.7 % | lpflow_clkbufkapwr_2 A into lpflow_clkinvkapwr_8 A, 0.05313 ns, pin fall | -13.8 % |
+| tt_125C_1v80_aged | isolation_chain | 64 | 64 | lpflow_isobufsrc_4 SLEEP into lpflow_isobufsrc_4 A, 0.6507 ns, pin fall | 181.61 | 190.71 | +5.0 % | lpflow_clkbufkapwr_2 A into lpflow_clkinvkapwr_8 A, 0.05313 ns, pin fall | -11.5 % |
 | tt_n40C_0v60 | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 5845 ns, pin rise | 36798192.82 | 33766591.84 | -8.2 % | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 5845 ns, pin rise | -18.9 % |
 | tt_025C_0v60 | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 101 ns, pin rise | 610883.19 | 570538.27 | -6.6 % | lpflow_isobufsrc_4 SLEEP into lpflow_isobufsrc_4 SLEEP, 1236 ns, pin rise | +15.7 % |
 | tt_125C_0v60 | isolation_chain | 64 | 64 | lpflow_isobufsrc_4 SLEEP into lpflow_clkinvkapwr_8 A, 71.58 ns, pin rise | 58787.32 | 62462.09 | +6.3 % | lpflow_isobufsrc_4 SLEEP into lpflow_clkinvkapwr_8 A, 71.58 ns, pin rise | +24.8 % |
@@ -237,6 +288,12 @@ The pairs of the hidden path set that first showed the ramp's error (design revi
 | tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | +3.7 % | +5.9 % |
 | tt_125C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -3.4 % | -11.5 % |
 | tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | +3.2 % | +6.0 % |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -4.7 % | -13.9 % |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | +3.7 % | +5.9 % |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -4.5 % | -13.8 % |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | +3.9 % | +6.3 % |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -3.4 % | -11.5 % |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | +3.2 % | +6.0 % |
 | tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -5.7 % | -12.5 % |
 | tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | -6.2 % | -15.5 % |
 | tt_025C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -2.5 % | -7.6 % |

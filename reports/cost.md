@@ -1,6 +1,6 @@
 # Cost of the corners
 
-This report was written by `ucpathage cost --set main` at commit e55b1b882e97 from the cost files of `ucpathage characterise --set main` at commit e55b1b882e97.
+This report was written by `ucpathage cost --set main` at commit f1f767502be0 from the cost files of `ucpathage characterise --set main` at commit f1f767502be0.
 
 ## 1 Budget
 
@@ -12,17 +12,20 @@ The table below gives each corner's thread-seconds by kind of deck. Where a corn
 
 | corner | chain (s) | driver edges (s) | probes (s) | rows (s) | stage check (s) | thread-seconds | share of 700 s | workers | wall (s) | largest decks |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_n40C_0v60 | 8 | 56 | 28 | 611 | 29 | 731 | 104 % | 6 | 146 | row lpflow_isobufsrc_16 204 s, row lpflow_isobufsrc_4 146 s, row lpflow_clkinvkapwr_8 129 s |
-| tt_025C_0v60 | 7 | 68 | 28 | 538 | 30 | 672 | 96 % | 6 | 142 |  |
-| tt_125C_0v60 | 5 | 57 | 20 | 460 | 31 | 574 | 82 % | 6 | 120 |  |
-| tt_n40C_0v75 | 8 | 52 | 29 | 631 | 28 | 747 | 107 % | 6 | 151 | row lpflow_isobufsrc_16 243 s, row lpflow_isobufsrc_4 146 s, row lpflow_clkinvkapwr_8 110 s |
-| tt_025C_0v75 | 5 | 65 | 24 | 540 | 29 | 663 | 95 % | 6 | 133 |  |
-| tt_125C_0v75 | 5 | 51 | 19 | 422 | 30 | 526 | 75 % | 6 | 105 |  |
-| tt_n40C_0v90 | 6 | 50 | 31 | 529 | 30 | 647 | 92 % | 6 | 129 |  |
-| tt_025C_0v90 | 5 | 57 | 27 | 636 | 34 | 759 | 108 % | 6 | 153 | row lpflow_isobufsrc_16 236 s, row lpflow_isobufsrc_4 157 s, row lpflow_clkinvkapwr_8 117 s |
-| tt_125C_0v90 | 4 | 70 | 26 | 458 | 30 | 589 | 84 % | 6 | 120 |  |
-| tt_n40C_1v80 | 3 | 57 | 24 | 589 | 32 | 706 | 101 % | 6 | 139 | row lpflow_isobufsrc_16 194 s, row lpflow_isobufsrc_4 168 s, row lpflow_inputiso1p_1 95 s |
-| tt_025C_1v80 | 4 | 55 | 23 | 631 | 37 | 750 | 107 % | 6 | 149 | row lpflow_isobufsrc_16 223 s, row lpflow_isobufsrc_4 168 s, row lpflow_inputiso1p_1 103 s |
-| tt_125C_1v80 | 3 | 50 | 21 | 477 | 31 | 582 | 83 % | 6 | 116 |  |
+| tt_n40C_0v60 | 10 | 71 | 34 | 619 | 31 | 765 | 109 % | 6 | 156 | row lpflow_isobufsrc_16 207 s, row lpflow_isobufsrc_4 147 s, row lpflow_clkinvkapwr_8 122 s |
+| tt_025C_0v60 | 7 | 71 | 26 | 516 | 29 | 648 | 93 % | 6 | 137 |  |
+| tt_125C_0v60 | 6 | 59 | 20 | 469 | 32 | 587 | 84 % | 6 | 122 |  |
+| tt_n40C_0v75 | 7 | 53 | 31 | 696 | 33 | 819 | 117 % | 6 | 163 | row lpflow_isobufsrc_16 273 s, row lpflow_isobufsrc_4 158 s, row lpflow_clkinvkapwr_8 121 s |
+| tt_025C_0v75 | 5 | 70 | 27 | 610 | 31 | 741 | 106 % | 6 | 148 | row lpflow_isobufsrc_16 198 s, row lpflow_isobufsrc_4 169 s, row lpflow_clkinvkapwr_8 109 s |
+| tt_125C_0v75 | 5 | 58 | 21 | 470 | 29 | 582 | 83 % | 6 | 116 |  |
+| tt_n40C_0v90 | 6 | 50 | 30 | 577 | 29 | 691 | 99 % | 6 | 140 |  |
+| tt_025C_0v90 | 5 | 59 | 27 | 650 | 31 | 772 | 110 % | 6 | 156 | row lpflow_isobufsrc_16 235 s, row lpflow_isobufsrc_4 171 s, row lpflow_clkinvkapwr_8 112 s |
+| tt_125C_0v90 | 4 | 65 | 22 | 447 | 33 | 570 | 81 % | 6 | 115 |  |
+| tt_n40C_1v80 | 3 | 54 | 21 | 536 | 30 | 644 | 92 % | 6 | 127 |  |
+| tt_n40C_1v80_aged | 2 | 48 | 21 | 588 | 45 | 703 | 100 % | 6 | 137 | row lpflow_isobufsrc_16 198 s, row lpflow_isobufsrc_4 163 s, row lpflow_clkinvkapwr_8 101 s |
+| tt_025C_1v80 | 3 | 56 | 21 | 535 | 31 | 646 | 92 % | 6 | 129 |  |
+| tt_025C_1v80_aged | 3 | 70 | 33 | 601 | 37 | 744 | 106 % | 6 | 146 | row lpflow_isobufsrc_16 209 s, row lpflow_isobufsrc_4 161 s, row lpflow_inputiso1p_1 107 s |
+| tt_125C_1v80 | 3 | 51 | 23 | 490 | 28 | 595 | 85 % | 6 | 119 |  |
+| tt_125C_1v80_aged | 3 | 58 | 25 | 541 | 39 | 666 | 95 % | 6 | 133 |  |
 
-5 of 12 corners cost more than the budget.
+6 of 15 corners cost more than the budget.

@@ -1,6 +1,6 @@
 # Corners below 1.80 V
 
-This report was written by `ucpathage low-supplies signoff/lpflow.toml` at commit e55b1b882e97. The corners were built by `ucpathage characterise --set main` at commit e55b1b882e97, and judged by `signoff run signoff/lpflow.toml`, whose verdict line was `SIGNOFF OPEN`.
+This report was written by `ucpathage low-supplies signoff/lpflow.toml` at commit bacc9a6464a5. The corners were built by `ucpathage characterise --set main` at commit f1f767502be0, and judged by `signoff run signoff/lpflow.toml`, whose verdict line was `SIGNOFF OPEN`.
 
 ## 1 Slew scale
 

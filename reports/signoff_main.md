@@ -1,6 +1,6 @@
 # Sign-off of lpflow
 
-This report was written by `ucpathage report signoff/lpflow.toml` from `signoff run signoff/lpflow.toml` at commit e55b1b882e97. Its verdict line was `SIGNOFF OPEN`.
+This report was written by `ucpathage report signoff/lpflow.toml` from `signoff run signoff/lpflow.toml` at commit bacc9a6464a5. Its verdict line was `SIGNOFF OPEN`.
 
 ## 1 Checks
 
@@ -9,9 +9,9 @@ Each check of the run ended as follows.
 | check | status | items passed |
 |---|---|---|
 | lock | pass | 2 of 2 |
-| logic | pass | 60 of 60 |
-| liberty | open | 228 of 252 |
-| arcs | open | 862 of 864 |
+| logic | pass | 75 of 75 |
+| liberty | open | 285 of 309 |
+| arcs | open | 1076 of 1080 |
 | reference | pass | 1 of 1 |
 | spec | n/a | 0 of 0 |
 | rebuilt | n/a | 0 of 0 |
@@ -20,7 +20,7 @@ Each check of the run ended as follows.
 
 ## 2 Figures
 
-The kit median compares every delay and slew of the fresh tables with the kit's own at that corner. The two worst arcs are taken over the 768 delay and slew items that signoff simulated again, one by relative error and one by its share of the bound of 5 % or 2 ps, whichever is larger.
+The kit median compares every delay and slew of the fresh tables with the kit's own at that corner. The two worst arcs are taken over the 960 delay and slew items that signoff simulated again, one by relative error and one by its share of the bound of 5 % or 2 ps, whichever is larger.
 
 | figure | value | bound |
 |---|---|---|
@@ -44,8 +44,11 @@ The items below did not pass. signoff found each of them in `signoff/pending`.
 | liberty | sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_0v90/present | fail |
 | liberty | sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_125C_0v90/present | fail |
 | liberty | sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_n40C_1v80/present | fail |
+| liberty | sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_n40C_1v80_aged/present | fail |
 | liberty | sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80/present | fail |
+| liberty | sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80_aged/present | fail |
 | liberty | sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_125C_1v80/present | fail |
+| liberty | sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_125C_1v80_aged/present | fail |
 | liberty | tt_n40C_0v60_aged/present | fail |
 | liberty | tt_025C_0v60_aged/present | fail |
 | liberty | tt_125C_0v60_aged/present | fail |
@@ -55,11 +58,10 @@ The items below did not pass. signoff found each of them in `signoff/pending`.
 | liberty | tt_n40C_0v90_aged/present | fail |
 | liberty | tt_025C_0v90_aged/present | fail |
 | liberty | tt_125C_0v90_aged/present | fail |
-| liberty | tt_n40C_1v80_aged/present | fail |
-| liberty | tt_025C_1v80_aged/present | fail |
-| liberty | tt_125C_1v80_aged/present | fail |
 | arcs | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_n40C_1v80/capacitance/A | fail |
+| arcs | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_n40C_1v80_aged/capacitance/A | fail |
 | arcs | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_025C_1v80/capacitance/A | fail |
+| arcs | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_025C_1v80_aged/capacitance/A | fail |
 
 ## 4 Index grids
 
@@ -99,6 +101,14 @@ Each arc starts from its starting grid and gains points where a simulated edge m
 | tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 13 by 15 | 3 | 0.64 | 33 | 0.96 |
 | tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 8 by 7 | 2 | 0.90 | 11 | 0.89 |
 | tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 12 by 11 | 3 | 0.65 | 30 | 0.92 |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 9 by 7 | 2 | 0.83 | 16 | 0.77 |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 11 by 15 | 3 | 0.71 | 33 | 0.94 |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.75 | 10 | 0.80 |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.72 | 9 | 0.76 |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 8 | 2 | 0.83 | 11 | 0.82 |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 13 by 15 | 3 | 0.63 | 33 | 0.96 |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 8 by 7 | 2 | 0.89 | 11 | 0.89 |
+| tt_025C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 12 by 11 | 3 | 0.65 | 30 | 0.93 |
 | tt_125C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 8 by 9 | 2 | 0.88 | 11 | 0.90 |
 | tt_125C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 11 by 15 | 3 | 0.83 | 41 | 0.89 |
 | tt_125C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 7 by 9 | 2 | 0.94 | 13 | 0.95 |
@@ -131,6 +141,14 @@ Each arc starts from its starting grid and gains points where a simulated edge m
 | tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 13 by 14 | 3 | 0.59 | 27 | 0.96 |
 | tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 7 by 7 | 1 | 0.89 | 15 | 1.00 |
 | tt_125C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 12 by 10 | 3 | 0.66 | 27 | 0.90 |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 8 by 7 | 2 | 0.79 | 17 | 0.96 |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 11 by 13 | 3 | 0.74 | 30 | 0.87 |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.80 | 12 | 0.86 |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.74 | 10 | 0.81 |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 7 | 2 | 0.77 | 15 | 0.79 |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 13 by 14 | 3 | 0.60 | 27 | 0.95 |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 8 by 7 | 2 | 0.80 | 13 | 0.83 |
+| tt_125C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 12 by 10 | 3 | 0.64 | 28 | 0.88 |
 | tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 10 by 7 | 3 | 0.73 | 10 | 0.87 |
 | tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 16 by 17 | 4 | 0.87 | 40 | 0.98 |
 | tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 10 by 7 | 3 | 0.51 | 6 | 0.86 |
@@ -163,3 +181,11 @@ Each arc starts from its starting grid and gains points where a simulated edge m
 | tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 14 by 14 | 3 | 0.62 | 35 | 0.69 |
 | tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 8 by 7 | 2 | 0.81 | 8 | 0.80 |
 | tt_n40C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 14 by 11 | 3 | 0.63 | 30 | 0.74 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 9 by 7 | 2 | 0.72 | 12 | 0.69 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 13 by 15 | 3 | 0.77 | 32 | 0.86 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.73 | 8 | 0.72 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.68 | 6 | 0.69 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 7 | 2 | 0.74 | 11 | 0.74 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 14 by 14 | 3 | 0.62 | 35 | 0.69 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 8 by 7 | 2 | 0.81 | 8 | 0.80 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 14 by 11 | 3 | 0.63 | 30 | 0.74 |

@@ -1,6 +1,6 @@
 # Hot-carrier stress of the NMOS
 
-This report was written by `ucpathage stress --set main --harsh tests/cases/harsh_mission.toml` at commit e55b1b882e97.
+This report was written by `ucpathage stress --set main --harsh tests/cases/harsh_mission.toml` at commit f1f767502be0.
 
 ## 1 Assumptions
 
