@@ -24,7 +24,7 @@ The two commands below are all a new machine needs. Each makes the virtual envir
 | `make main` | the main job on the default mission (`configs/mission.toml`): the device tables, the solver's whole list of unseen points and its benchmark, the stress of every NMOS at the 1.80 V corners with its aged netlists, every built corner of `configs/corners.toml` set `main` with the cost of each, the checks of aged arcs with the ageing report, then `signoff run signoff/lpflow.toml` and its two reports |
 | `make test` | the test command: the device tables, pytest, the solver's 30 CI points, the stress and its second simulation at the CI set's two 1.80 V corners, the CI sample afresh (set `ci`) with its cost, the checks of its aged arcs, `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
 
-The device tables end with their playback in ngspice, and a point that misses fails both commands, as does an unseen point where the solver misses ngspice. Characterisation ends with the stage check of every input capacitance and of every two-stage path, and a pin or a path that misses fails both commands after the rest of the corner is written. The stress run precedes the characterisation, because an aged corner is characterised on the aged netlists that it writes. The checks of aged arcs fail both commands on a miss, after their result and report are written. CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
+The device tables end with their playback in ngspice, and a point that misses fails both commands, as does an unseen point where the solver misses ngspice. Characterisation ends with the stage check of every input capacitance and of every two-stage path, and a pin or a path that misses fails both commands after the rest of the corner is written. The stress run precedes the characterisation, because an aged corner is characterised on the aged netlists that it writes. A miss of the checks of aged arcs fails both commands after their result and report are written, unless its row stands in `signoff/pending` (ageing document, section 4). CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
 
 ## 3 Command line
 

@@ -1,6 +1,6 @@
 # Sign-off of lpflow_ci
 
-This report was written by `ucpathage report signoff/lpflow_ci.toml` from `signoff run signoff/lpflow_ci.toml` at commit 9d626ba070bd. Its verdict line was `SIGNOFF OPEN`.
+This report was written by `ucpathage report signoff/lpflow_ci.toml` from `signoff run signoff/lpflow_ci.toml` at commit 272b03f15c8b. Its verdict line was `SIGNOFF OPEN`.
 
 ## 1 Checks
 
@@ -9,18 +9,18 @@ Each check of the run ended as follows.
 | check | status | items passed |
 |---|---|---|
 | lock | pass | 2 of 2 |
-| logic | pass | 10 of 10 |
-| liberty | open | 38 of 41 |
-| arcs | open | 143 of 144 |
+| logic | pass | 15 of 15 |
+| liberty | open | 57 of 60 |
+| arcs | open | 214 of 216 |
 | reference | pass | 1 of 1 |
 | spec | n/a | 0 of 0 |
-| rebuilt | pass | 2 of 2 |
+| rebuilt | pass | 3 of 3 |
 | goals | n/a | 0 of 0 |
-| faults | pass | 1 of 1 |
+| faults | pass | 3 of 3 |
 
 ## 2 Figures
 
-The kit median compares every delay and slew of the fresh tables with the kit's own at that corner. The two worst arcs are taken over the 128 delay and slew items that signoff simulated again, one by relative error and one by its share of the bound of 5 % or 2 ps, whichever is larger.
+The kit median compares every delay and slew of the fresh tables with the kit's own at that corner. The two worst arcs are taken over the 192 delay and slew items that signoff simulated again, one by relative error and one by its share of the bound of 5 % or 2 ps, whichever is larger.
 
 | figure | value | bound |
 |---|---|---|
@@ -35,9 +35,10 @@ The items below did not pass. signoff found each of them in `signoff/pending`.
 | check | item | status |
 |---|---|---|
 | liberty | sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80/present | fail |
+| liberty | sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_n40C_1v80_aged/present | fail |
 | liberty | sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_n40C_0v60/present | fail |
-| liberty | tt_n40C_1v80_aged/present | fail |
 | arcs | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_025C_1v80/capacitance/A | fail |
+| arcs | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_n40C_1v80_aged/capacitance/A | fail |
 
 ## 4 Index grids
 
@@ -61,3 +62,11 @@ Each arc starts from its starting grid and gains points where a simulated edge m
 | tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 18 by 13 | 4 | 0.92 | 22 | 0.96 |
 | tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 9 by 7 | 3 | 0.60 | 4 | 0.55 |
 | tt_n40C_0v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 13 by 11 | 2 | 0.73 | 38 | 0.95 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2/A/X | 9 by 7 | 2 | 0.72 | 12 | 0.69 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8/A/Y | 13 by 15 | 3 | 0.77 | 32 | 0.86 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1/A/X | 9 by 7 | 2 | 0.73 | 8 | 0.72 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP/X | 9 by 7 | 2 | 0.68 | 6 | 0.69 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16/A/X | 8 by 7 | 2 | 0.74 | 11 | 0.74 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16/SLEEP/X | 14 by 14 | 3 | 0.62 | 35 | 0.69 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4/A/X | 8 by 7 | 2 | 0.81 | 8 | 0.80 |
+| tt_n40C_1v80_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4/SLEEP/X | 14 by 11 | 3 | 0.63 | 30 | 0.74 |
