@@ -61,14 +61,9 @@ def read_result(path, source):
 
 
 def require(content, keys, path, within=None):
-    """content itself, once it is a table that holds every key."""
+    """content itself, once it is a table that holds every key, refused as an input."""
     place = f"{within} of {path}" if within else str(path)
-    if not isinstance(content, dict):
-        raise ResultError(f"{place} is not a table")
-    missing = [key for key in keys if key not in content]
-    if missing:
-        raise ResultError(f"{place} has no {', '.join(repr(key) for key in missing)}")
-    return content
+    return fields(content, keys, place, ResultError)
 
 
 def signoff_result(config, build):
@@ -839,13 +834,13 @@ FLOOR_WORST_KEYS  = ("cell", "arc", "output", "slew", "load")
 LEGEND_LOADS      = 4        # more loads in a panel get a colour bar
 
 
-def fields(content, keys, place):
+def fields(content, keys, place, error=ReportError):
     """content itself, once it is a table that holds every key."""
     if not isinstance(content, dict):
-        raise ReportError(f"{place} is not a table")
+        raise error(f"{place} is not a table")
     missing = [key for key in keys if key not in content]
     if missing:
-        raise ReportError(f"{place} has no {', '.join(repr(key) for key in missing)}")
+        raise error(f"{place} has no {', '.join(repr(key) for key in missing)}")
     return content
 
 
