@@ -661,8 +661,8 @@ class Characteriser:
         arcs = [arc for cell in self.cells for arc in combinational_arcs(self.specs[cell])]
         with ngspice.pool_of(self.jobs, self.run_folder) as pool:
             # An aged corner runs both chains on the kit's fresh cells at its supply and temperature. The
-            # default mission moves a 1.80 V edge by well under the table accuracy, and signoff applies
-            # whatever edge the Liberty names.
+            # default mission barely moves the source stage (ageing document, section 1), and signoff
+            # applies whatever edge the Liberty names.
             self.measure_fanouts(pool)
             self.record_edges(pool)
 

@@ -6,7 +6,7 @@ An aged corner is a fresh corner's supply and temperature at the end of the miss
 
 The netlist of an aged corner is the aged netlist that `ucpathage stress` writes, `build/netlists/{corner}/{cell}.spice`, and signoff simulates that file. The characteriser reads it back and requires it to be exactly the text that the writer makes of its shifts (`ageing.read_aged_netlist`), so that no deck characterises another netlist. Its own decks then merge parallel transistors whose shifts are equal. A missing aged netlist stops `ucpathage characterise` before any corner runs, naming the cells.
 
-Everything else follows the fresh corner of the same supply and temperature. The starting grid is the kit's index at 1.80 V, as for the fresh twin, and the tables refine on their own, because the CI set has no fresh tt_n40C_1v80 whose final grid could serve (design review DR-16). The stage check and its two-stage paths drive and load aged cells. The fanout-of-four chain and the chains that record each pin's driver edge use the kit's fresh cells. They set hold estimates and the shape of the input edge, which the default mission moves by far less than the table accuracy, and signoff applies whatever edge the Liberty names.
+Everything else follows the fresh corner of the same supply and temperature. The starting grid is the kit's index at 1.80 V, as for the fresh twin, and the tables refine on their own, because the CI set has no fresh tt_n40C_1v80 whose final grid could serve (design review DR-16). The stage check and its two-stage paths drive and load aged cells. The fanout-of-four chain and the chains that record each pin's driver edge use the kit's fresh cells. They set hold estimates and the shape of the input edge. The default mission moves the delays and slews of lpflow_isobufsrc_4, the source stage, by 2.47 ps at most (`reports/ageing.md`, section 4), and signoff applies whatever edge the Liberty names.
 
 signoff judges an aged corner like a fresh one, except that the locked limits set `unlike_kit` and so no median against the kit's tables is taken.
 
@@ -82,6 +82,6 @@ The table below gives the runs behind `reports/ageing.md`. The main job's tables
 | checks of the CI set, same run | 55 | 189 s | 95 s |
 | checks of the main set, `ucpathage ageing --set main` at 272b03f, 6 workers | 300 | 1,100 s | 185 s |
 
-At the default mission the largest NMOS shift is 2.41 mV at tt_n40C_1v80, 2.11 mV at tt_025C_1v80 and 1.70 mV at tt_125C_1v80. Of the 96 largest changes between aged and fresh tables in the main job, 94 lie below the table accuracy. The other two are the falling delay of lpflow_clkinvkapwr_8, at most 4.96 ps or 0.32 % at 1.5 ns and 1.425 pF, which passes 2 ps at one point where the fresh delay is small. The default mission thus leaves the tables all but unchanged.
+At the default mission the largest NMOS shift is 2.41 mV at tt_n40C_1v80, 2.11 mV at tt_025C_1v80 and 1.70 mV at tt_125C_1v80. Of the 96 largest changes between aged and fresh tables in the main job, 94 lie below the table accuracy at every shared point. The other two are the falling delay of lpflow_clkinvkapwr_8 at tt_n40C_1v80_aged and tt_025C_1v80_aged. Each changes by more than 2 ps at a point of small fresh delay, and by 4.96 ps or 0.32 % at most, at 1.5 ns and 1.425 pF. The default mission thus leaves the tables all but unchanged.
 
 Every arc passes both checks at the default mission. At the harsh mission the aged falling delay of lpflow_clkinvkapwr_8 grows by up to 55.2 ps at tt_n40C_1v80_aged, and the aged and reference instances agree within 0.01 ps. The rising delay of that cell at 1.5 ns and 0.5 fF misses the never-faster bound at tt_025C_1v80_aged and tt_125C_1v80_aged (design review DR-27). Both stand in `signoff/pending` by name with their figures.
