@@ -458,8 +458,7 @@ def ageing_checks(arguments):
     twins.write(build / "ageing" / f"{arguments.set}.json", result)
     for corner, floor in sorted(result["floors"].items()):
         print(f"{corner}: zero-shift floor {floor['floor'] * 1e12:.6f} ps over {floor['points']} edges", flush=True)
-    worst = max(result["records"], key=lambda r: abs(r["shift"]["difference"]) / r["shift"]["bound"]
-                if r["shift"]["bound"] > 0 else math.inf, default=None)
+    worst = max(result["records"], key=lambda record: report.shift_share(record["shift"]), default=None)
     if worst is not None:
         print(f"ageing checks: {len(result['records'])} aged edges, worst delay shift at {worst['item']}: aged "
               f"{worst['shift']['aged'] * 1e12:+.4f} ps against reference {worst['shift']['reference'] * 1e12:+.4f} ps",
@@ -472,7 +471,7 @@ def ageing_checks(arguments):
                 for name in (corner, corner.removesuffix("_aged")):
                     table_path = build / "tables" / f"{name}.json"
                     if table_path.is_file():
-                        tables[name] = json.loads(table_path.read_text())
+                        tables[name] = report.table_result(table_path)
         out = build / "reports" / f"ageing_{arguments.set}.md"
         report.ageing_report(stress_result, result, tables, command, out, build / "reports")
         print(f"ageing: wrote {out}", flush=True)

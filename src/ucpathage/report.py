@@ -10,7 +10,7 @@ from pathlib import Path
 from . import project, stage
 from .characterise import ARCS_BOUND_FLOOR, ARCS_BOUND_SHARE, REFINE_FLOOR, REFINE_LIMIT, share_of_bound
 from .project import UserError, write_text
-from .twins import NEVER_FASTER_FLOOR, NEVER_FASTER_SHARE, SHIFT_SHARE
+from .twins import NEVER_FASTER_FLOOR, NEVER_FASTER_SHARE, SHIFT_SHARE, delay_shift, never_faster
 
 PS = 1e-12
 ARCS_BOUND = f"{100 * ARCS_BOUND_SHARE:g} % or {ARCS_BOUND_FLOOR / PS:g} ps"
@@ -820,6 +820,7 @@ EDGES             = ("rise", "fall")
 FIGURES           = ("delay", "slew")
 BELOW_ACCURACY    = "below the table accuracy"
 ACCURACY          = f"{100 * ARCS_BOUND_SHARE:g} % of the fresh value or {ARCS_BOUND_FLOOR / PS:g} ps"
+NEVER_FASTER      = f"{100 * NEVER_FASTER_SHARE:g} % or {NEVER_FASTER_FLOOR / PS:g} ps"
 STRESS_KEYS       = ("command", "records", "reference", "constant", "missions", "shifts")
 MISSION_KEYS      = ("years", "toggle_rate", "input_slew")
 ENTRY_KEYS        = ("arc", "slews", "loads", "tables_s")
@@ -924,20 +925,24 @@ def twin_record(record, place, missions, floors):
     fields(record["never_faster"], FIGURES, f"'never_faster' of {place}")
     for figure in FIGURES:
         check = fields(record["never_faster"][figure], NEVER_FASTER_KEYS, f"'never_faster.{figure}' of {place}")
-        margin, bound = (number(check[key], f"'never_faster.{figure}.{key}' of {place}") for key in ("margin", "bound"))
-        fresh, aged = record["fresh"][figure], record["aged"][figure]
-        if (not same(margin, aged - fresh) or not same(bound, max(NEVER_FASTER_SHARE * abs(fresh), NEVER_FASTER_FLOOR))
-                or check["passed"] is not (margin >= -bound)):
+        for key in ("margin", "bound"):
+            number(check[key], f"'never_faster.{figure}.{key}' of {place}")
+        if not agrees(check, never_faster(record["fresh"][figure], record["aged"][figure])):
             raise ReportError(f"the never-faster {figure} check of {place} does not follow from its figures and "
-                              f"the bound of {ARCS_BOUND}")
+                              f"the bound of {NEVER_FASTER}")
     shift = fields(record["shift"], SHIFT_KEYS, f"'shift' of {place}")
     for key in SHIFT_KEYS[:-1]:
         number(shift[key], f"'shift.{key}' of {place}")
-    if (not same(shift["difference"], shift["aged"] - shift["reference"])
-            or not same(shift["bound"], max(SHIFT_SHARE * abs(shift["reference"]), shift["floor"]))
-            or shift["passed"] is not (abs(shift["difference"]) <= shift["bound"])):
+    if not agrees(shift, delay_shift(record["fresh"]["delay"], record["aged"]["delay"],
+                                           record["reference"]["delay"], shift["floor"])):
         raise ReportError(f"the delay-shift check of {place} does not follow from its figures and the bound of "
                           f"{100 * SHIFT_SHARE:g} % or the floor")
+
+
+def agrees(written, judged):
+    """Whether a written check holds the figures and verdict of the same check judged again."""
+    return all(written[key] is value if isinstance(value, bool) else same(written[key], value)
+               for key, value in judged.items())
 
 
 def twin_groups(records, mission):
@@ -1186,7 +1191,7 @@ def render_ageing(stress_result, twins_result, tables, command, revision):
         "",
         "Each aged arc runs in one deck with its fresh twin, a reference instance whose gate sources take the "
         "second simulation's shifts and a zero-shift instance, and it passes where it is never faster than its "
-        f"fresh twin by more than {ARCS_BOUND}, whichever is larger, and where its delay shift lies within "
+        f"fresh twin by more than {NEVER_FASTER}, whichever is larger, and where its delay shift lies within "
         f"{100 * SHIFT_SHARE:g} % of the reference shift or the corner's floor, whichever is larger.",
     ]
     for label, own in twins["missions"].items():
