@@ -21,8 +21,8 @@ $(VENV)/installed: pyproject.toml
 # main job on the default mission
 main: venv
 	$(BIN)/ucpathage tables --set main --jobs $(JOBS)
-	$(BIN)/ucpathage unseen --set main --benchmark --jobs $(JOBS)
 	$(BIN)/ucpathage stress --set main --harsh tests/cases/harsh_mission.toml --jobs $(JOBS)
+	$(BIN)/ucpathage unseen --set main --benchmark --jobs $(JOBS)
 	$(BIN)/ucpathage characterise --set main --jobs $(JOBS)
 	$(BIN)/ucpathage cost --set main --out build/reports/cost_main.md
 	$(BIN)/ucpathage ageing --set main --jobs $(JOBS)
@@ -32,8 +32,8 @@ main: venv
 	$(MAKE) --no-print-directory pending
 
 # The device tables go first, since the solver tests read their cache, and the stress run before
-# the characterisation, which reads its aged netlists.
-test: tables-ci unit unseen-ci stress-ci ci-sample ageing-ci signoff-ci pending
+# the unseen points and the characterisation, which read its aged netlists.
+test: tables-ci unit stress-ci unseen-ci ci-sample ageing-ci signoff-ci pending
 
 unit: venv
 	$(BIN)/pytest -q

@@ -2,6 +2,7 @@
 # test_ageing.py    stress decks, second simulation and aged netlists
 # ---------------------------------------------------------------------------
 
+import dataclasses
 from pathlib import Path
 
 import numpy as np
@@ -80,6 +81,22 @@ def test_deck_takes_the_drain_as_the_higher_terminal(kit, specs):
     assert "print rate_low_x1" in lines and "print rate_high_x18" in lines
 
 
+def test_integral_stops_at_the_next_edge(kit, specs):
+    long = make_case(kit, specs)
+    short = dataclasses.replace(long, half_period=2e-9)
+
+    # the runs end at 5 and 6 ns and start their edges at 0.333 ns, as the test below works out
+    for hold in long.holds:
+        lead, until = long.until(hold)
+        assert lead == pytest.approx(1 / 3 * 1e-9, rel=1e-9)
+        assert short.until(hold) == (lead, lead + 2e-9)
+        assert until > lead + 4e-9
+
+    lines = [line for line in ageing.deck_text(short).splitlines() if line.startswith("meas tran integral_rise_x1 ")]
+    assert lines == [f"meas tran integral_rise_x1 integ rate_rise_x1 from={1 / 3 * 1e-9:.9e} to={(1 / 3 + 2) * 1e-9:.9e}"]
+    assert "tran 2.500000000e-12 5.000000000e-09 0 2.500000000e-12" in ageing.deck_text(short).splitlines()
+
+
 def test_deck_transients_end_at_their_own_holds(kit, specs):
     lines = ageing.deck_text(make_case(kit, specs)).splitlines()
 
@@ -99,7 +116,8 @@ def test_deck_transients_end_at_their_own_holds(kit, specs):
 def record(values, cell=CLKINV_8, corner="tt_n40C_1v80"):
     devices = {}
     for name, (ours, theirs) in values.items():
-        devices[name] = {label: {"stress": ours, "ngspice": theirs, "window": 5e-9} for label in ageing.LABELS}
+        devices[name] = {label: {"stress": ours, "ngspice": theirs, "window": 5e-9, "span": 5e-9}
+                         for label in ageing.LABELS}
     return {"cell": cell, "corner": corner, "toggle": "A", "output": "Y", "devices": devices}
 
 
@@ -155,7 +173,8 @@ MISSION = stress.Mission(years=10, toggle_rate=32768, input_slew=2e-9, stress_lo
 
 
 def test_device_shift_against_hand_calculation():
-    entry = {"rise": {"stress": 9.0e-12, "window": 5e-9}, "fall": {"stress": 1.0e-14, "window": 6e-9},
+    entry = {"rise": {"stress": 9.0e-12, "window": 5e-9, "span": 5e-9},
+             "fall": {"stress": 1.0e-14, "window": 6e-9, "span": 6e-9},
              "static_low": {"stress": 1.0e-10}, "static_high": {"stress": 0.0}}
     shifts = ageing.device_shifts({"devices": {"X1": entry}}, 2.5e-11, MISSION)
 
@@ -167,10 +186,42 @@ def test_device_shift_against_hand_calculation():
     assert 1e-3 < shifts["X1"] < 3e-3
 
 
+def test_device_shift_of_transitions_longer_than_half_a_period():
+    # each integral stops at the next edge 30.5176 us on, so the static states dwell for no time
+    half = 1 / 32768
+    entry = {"rise": {"stress": 9.0e-12, "window": 45e-6, "span": half},
+             "fall": {"stress": 1.0e-14, "window": 6e-9, "span": 6e-9},
+             "static_low": {"stress": 1.0e-10}, "static_high": {"stress": 5.0e-10}}
+    shifts = ageing.device_shifts({"devices": {"X1": entry}}, 2.5e-11, MISSION)
+
+    total = 10 * 3.156e7 * 32768 / 2 * (9.0e-12 + 1.0e-14 + 1.0e-10 * (half - 6e-9) + 5.0e-10 * 0.0)
+    assert shifts["X1"] == pytest.approx((2.5e-11 * total) ** 0.3, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("span", [5e-9 * (1 + 1e-6), 45e-6], ids=["off_its_window", "past_the_next_edge"])
+def test_device_shift_of_an_integral_over_another_span_fails(span):
+    entry = {"rise": {"stress": 9.0e-12, "window": 5e-9, "span": 5e-9},
+             "fall": {"stress": 1.0e-14, "window": 45e-6, "span": span},
+             "static_low": {"stress": 1.0e-10}, "static_high": {"stress": 0.0}}
+    with pytest.raises(AgeingError, match="X1: the fall integral spans"):
+        ageing.device_shifts({"cell": CLKINV_8, "devices": {"X1": entry}}, 2.5e-11, MISSION)
+
+
+def test_window_cuts_both_ends_between_time_points():
+    data = {"time": np.arange(11.0), "v": 2 * np.arange(11.0)}
+    part = ageing.window(data, 2.5, 7.25)
+    assert part["time"].tolist() == [2.5, 3, 4, 5, 6, 7, 7.25]
+    assert part["v"].tolist() == [5.0, 6, 8, 10, 12, 14, 14.5]
+
+    whole = ageing.window(data, 2.5)
+    assert whole["time"].tolist() == [2.5, *range(3, 11)]
+    assert ageing.window(data, 2.5, 10.0)["time"].tolist() == whole["time"].tolist()
+
+
 def test_cell_shift_is_the_larger_over_vectors_in_both_orders():
-    low = {"rise": {"stress": 1e-12, "window": 5e-9}, "fall": {"stress": 0.0, "window": 5e-9},
+    low = {"rise": {"stress": 1e-12, "window": 5e-9, "span": 5e-9}, "fall": {"stress": 0.0, "window": 5e-9, "span": 5e-9},
            "static_low": {"stress": 0.0}, "static_high": {"stress": 0.0}}
-    high = dict(low, rise={"stress": 8e-12, "window": 5e-9})
+    high = dict(low, rise={"stress": 8e-12, "window": 5e-9, "span": 5e-9})
     records = [{"cell": LATCH, "devices": {"X12": low}}, {"cell": LATCH, "devices": {"X12": high}}]
     for ordered in (records, records[::-1]):
         shifts = ageing.cell_shifts(ordered, 2.5e-11, MISSION)
@@ -185,8 +236,8 @@ def nmos_and_pmos(subcircuit):
 
 def stand_in_integrals(case, log, folder):
     """Both integrals of every device that the stress case chose, with no deck run."""
-    return {device.name: {"rise": {"stress": 9e-12, "ngspice": 9e-12, "window": 5e-9},
-                          "fall": {"stress": 1e-14, "ngspice": 1e-14, "window": 6e-9},
+    return {device.name: {"rise": {"stress": 9e-12, "ngspice": 9e-12, "window": 5e-9, "span": 5e-9},
+                          "fall": {"stress": 1e-14, "ngspice": 1e-14, "window": 6e-9, "span": 6e-9},
                           "static_low": {"stress": 1e-10, "ngspice": 1e-10},
                           "static_high": {"stress": 0.0, "ngspice": 0.0}} for device in case.devices}
 
@@ -361,7 +412,7 @@ def test_stress_case_without_worker_folder_fails(specs, monkeypatch):
     monkeypatch.setattr(ageing.ngspice, "_worker_folder", None)
     vector = ageing.stress_vectors(specs[CLKINV_8])[0][0]
     with pytest.raises(ageing.ngspice.NgspiceError, match="no run folder"):
-        ageing.stress_case((vector, "tt_025C_1v80", 2.0, "/kit/cell.spice"))
+        ageing.stress_case((vector, "tt_025C_1v80", 2.0, "/kit/cell.spice", 1 / 32768))
 
 
 @pytest.mark.ngspice
@@ -372,9 +423,27 @@ def test_both_integrals_of_one_cell(kit, specs, tmp_path):
     ageing.ngspice.start_worker(tmp_path / "run")
     vector = ageing.stress_vectors(specs[cell])[0][0]
 
-    result = ageing.stress_case((vector, "tt_025C_1v80", 2.0, str(netlist)))
+    result = ageing.stress_case((vector, "tt_025C_1v80", 2.0, str(netlist), 1 / 32768))
 
     assert ageing.misses([result], REFERENCE) == []
     rises = {name: entry["rise"]["stress"] for name, entry in result["devices"].items()}
     assert max(rises.values()) > 1e-13
     assert result["load"] == pytest.approx(4 * result["pin_capacitance"], rel=1e-12, abs=0)
+
+
+@pytest.mark.ngspice
+def test_both_integrals_stop_at_the_next_edge(kit, specs, tmp_path):
+    cell = PREFIX + "lpflow_inputiso1p_1"
+    netlist = tmp_path / f"{cell}.spice"
+    netlist.write_text(kit.subcircuit(cell).text)
+    ageing.ngspice.start_worker(tmp_path / "run")
+    vector = ageing.stress_vectors(specs[cell])[0][0]
+
+    # 0.5 ns from one edge to the next, well inside the 1.8 V transition of a 2 ns input slew
+    result = ageing.stress_case((vector, "tt_025C_1v80", 2.0, str(netlist), 0.5e-9))
+
+    assert ageing.misses([result], REFERENCE) == []
+    for entry in result["devices"].values():
+        for label in ageing.EDGE_LABELS:
+            assert entry[label]["span"] == pytest.approx(0.5e-9, rel=1e-9, abs=0)
+            assert entry[label]["window"] > 2e-9

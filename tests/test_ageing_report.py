@@ -69,12 +69,12 @@ def twins(records=None):
             "records": records, "misses": []}
 
 
-def stress_result(shifts=None):
+def stress_result(shifts=None, window=5e-9, span=5e-9):
     """A stress result of one record, with what render_stress reads too."""
-    transition = {"stress": 1e-12, "ngspice": 1e-12}
+    transition = {"stress": 1e-12, "ngspice": 1e-12, "window": window, "span": span}
     return {"command": "ucpathage stress --set ci", "commit": "0123abcd",
             "records": [{"cell": CELL, "corner": FRESH, "toggle": "A", "output": "X", "mission": "default",
-                         "cards": {"X1": [4.148e-9, 1.5e-7]},
+                         "vector": 0, "cards": {"X1": [4.148e-9, 1.5e-7]},
                          "devices": {"X1": {label: transition for label in ageing.LABELS}}}],
             "reference": {"stress": 0.0594, "ngspice": 0.0594, "current": 4.665e-5, "vdsat": 0.1258,
                           "toxe": 4.148e-9, "xj": 1.5e-7},
@@ -128,6 +128,24 @@ def test_shared_points_are_those_both_grids_hold():
     text = render({FRESH: {f"{CELL}/A/X": fresh}, AGED: {f"{CELL}/A/X": aged}})
     row = next(line for line in rows(text, 4) if "| A-X | rise | delay |" in line)
     assert "| +3.200 | +4.00 % | 0.2 | 0.02 | tables | below the table accuracy |" in row
+
+
+def change_row(corner, change, below=True, fresh=100 * PS, cell=CELL, figure="delay"):
+    return {"corner": corner, "cell": cell, "arc": "A-X", "output": "fall", "figure": figure, "source": "tables",
+            "slew": 0.1, "load": 0.01, "fresh": fresh, "change": change, "below": below}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_delay_change_grid_takes_the_largest_change_of_a_corner_in_both_orders(order):
+    rows = [change_row("tt_n40C_0v60_aged", -3 * PS), change_row("tt_n40C_0v60_aged", 2 * PS, below=False),
+            change_row("tt_n40C_0v60_aged", 9 * PS, figure="slew"), change_row("tt_025C_1v80_aged", 0.5 * PS)][::order]
+    lines = report.delay_change_grid(rows)
+    assert lines[2:] == [
+        "| supply (V) | -40 C | 25 C |",
+        "|---|---|---|",
+        "| 0.60 | -3 ps (-3 %), lpflow_inputiso1p_1 A-X, not below | not built |",
+        "| 1.80 | not built | +0.5 ps (+0.5 %), lpflow_inputiso1p_1 A-X, below |",
+    ]
 
 
 def test_aged_grid_sharing_no_point_fails():
@@ -251,6 +269,17 @@ def test_sections_name_the_run_and_share_the_stress_tables():
         "## 1 Assumptions", "## 2 Kit data", "## 3 Shifts", "## 4 Aged against fresh tables",
         "## 5 Checks of aged arcs"]
     assert f"| {AGED} | 0.01 | 2 | lpflow_inputiso1p_1 A-X fall, 0.1 ns, 0.01 pF |" in text
+
+
+def test_stress_report_lists_each_transition_past_the_next_edge():
+    text = report.render_stress(stress_result(window=45e-6, span=1 / 32768))
+    section = text.split("## 7 Transitions past the next edge", 1)[1]
+    assert f"| {FRESH} | lpflow_inputiso1p_1 | 0 | default | rise | 45 | 30.52 |" in section
+    assert f"| {FRESH} | lpflow_inputiso1p_1 | 0 | default | fall | 45 | 30.52 |" in section
+
+
+def test_stress_report_of_no_transition_past_the_next_edge_has_no_such_section():
+    assert "past the next edge" not in report.render_stress(stress_result()).split("## 2 Kit data")[1]
 
 
 # ---------------------------------------------------------------------------

@@ -30,6 +30,7 @@ EARLIER = (
     "lib/tt_025C_1v80.lib", "cost/tt_025C_1v80.json", "reports/capacitance_ci.md", "reports/cost_ci.md",
     "unseen/ci.json", "reports/solver_accuracy_ci.md", "stress/ci.json", "reports/stress_ci.md",
     "reports/signoff_ci.md", "reports/low_supplies_ci.md",
+    *(f"{root}netlists/tt_n40C_1v80_aged/{cell}.spice" for root in ("", "harsh/") for cell in CI_CELLS),
 )
 
 
@@ -497,7 +498,7 @@ def test_small_coarse_step_is_accepted(folder, monkeypatch, step):
      "set.ci.table_temperatures: 26 C is not in temperatures (-40, 25, 125 C)"),
     ('harsh_cases        = [["tt_n40C_1v80"', 'harsh_cases        = [["tt_125C_1v80"',
      "set.ci.harsh_cases: tt_125C_1v80 is not among the set's stress_corners"),
-    (f'harsh_cases        = [["tt_n40C_1v80", "{INVERTER}"]]', 'harsh_cases        = [["tt_n40C_1v80"]]',
+    ('harsh_cases        = [["tt_n40C_1v80", "*"]]', 'harsh_cases        = [["tt_n40C_1v80"]]',
      "set.ci.harsh_cases: ['tt_n40C_1v80'] is not a pair of a corner and a cell"),
     (f'"{INVERTER}",\n]', f'"{INVERTER}",\n    "{INVERTER}",\n]',
      f"set.ci.cells lists {INVERTER} more than once"),
@@ -584,7 +585,7 @@ def test_stress_runs_the_corners_given_and_names_them(folder, monkeypatch, given
     with pytest.raises(Stop):
         cli.main(["stress", "--set", "ci", *given, "--harsh", "configs/mission.toml"])
     assert runs[0][0] == corners
-    assert runs[0][4] == {("tt_n40C_1v80", INVERTER)}
+    assert runs[0][4] == {("tt_n40C_1v80", "*")}
     assert calls[0][0][1]["command"] == f"ucpathage stress --set ci{told} --harsh configs/mission.toml"
 
 
@@ -653,6 +654,17 @@ def test_kit_folder_that_does_not_exist_is_refused(folder, capsys, monkeypatch):
     assert line == (f"ucpathage characterise: error: kit folder {folder}/nokit/sky130A does not exist; "
                     "PDK_ROOT names the folder that holds sky130A")
     assert snapshot(folder) == before
+
+
+@pytest.mark.parametrize("root", ["", "harsh/"], ids=["default", "harsh"])
+def test_unseen_points_without_an_aged_netlist_are_refused(folder, capsys, monkeypatch, root):
+    calls = stop_at(monkeypatch, unseen, "run_points")
+    path = folder / "build" / f"{root}netlists" / "tt_n40C_1v80_aged" / "sky130_fd_sc_hd__lpflow_isobufsrc_16.spice"
+    path.unlink()
+    line = refused(capsys, ["unseen", "--set", "ci", "--points", POINTS])
+    assert line == (f"ucpathage unseen: error: no aged netlist {folder}/build/{root}netlists/tt_n40C_1v80_aged/"
+                    "sky130_fd_sc_hd__lpflow_isobufsrc_16.spice; run ucpathage stress --set ci with --harsh first")
+    assert calls == []
 
 
 def test_unseen_points_that_do_not_read_are_refused(folder, capsys):

@@ -266,6 +266,43 @@ def test_solver_accuracy_report_lists_points_not_judged():
     assert "| lpflow_isobufsrc_16 A | solver: a device left its table |" in text
 
 
+def aged_record(cell, shares, mission, factor):
+    """An unseen record with aged shifts, its ngspice delays factor times those of unseen_record."""
+    record = unseen_record(cell, shares)
+    for name, entry in record["errors"].items():
+        entry["ngspice"] *= factor if name.startswith("delay") else 1.0
+    return record | {"label": f"{cell} A, {mission} shifts of tt_n40C_1v80_aged", "mission": mission,
+                     "aged_corner": "tt_n40C_1v80_aged", "largest_shift": 0.0231}
+
+
+def test_aged_section_gives_shift_change_and_worst_figure():
+    fresh = [unseen_record("lpflow_clkinvkapwr_8", [0.1, 0.2, 0.4, 0.3])]
+    aged = [aged_record("lpflow_clkinvkapwr_8", [0.1, 0.2, 0.3, 0.7], "harsh", 1.25),
+            aged_record("lpflow_clkinvkapwr_8", [0.1, 0.2, 0.3, 0.2], "default", 1.0)]
+    text = report.render_solver_accuracy(fresh, "ucpathage unseen --set ci", "abc123", aged=aged)
+    section = text.split("## 3 Aged points", 1)[1]
+
+    # 2.5 ns against the fresh 2 ns is 25 % slower
+    assert ("| lpflow_clkinvkapwr_8 | A | 0.66 | -40 | 0.015 | 0.0147 | harsh, tt_n40C_1v80_aged | 23.1 | +25.00 % "
+            "| fall slew | 2 ns |") in section
+    assert "| default, tt_n40C_1v80_aged | 23.1 | +0.00 % | rise slew |" in section
+    assert ("The worst of the 8 judged figures is the fall slew of lpflow_clkinvkapwr_8 A, harsh shifts of "
+            "tt_n40C_1v80_aged, at 70.0 % of its bound. No judged figure misses the bound.") in section
+    assert "## 3 Benchmark" not in text
+
+
+def test_aged_point_not_judged_is_listed_as_a_miss():
+    fresh = [unseen_record("lpflow_clkinvkapwr_8", [0.1] * 4)]
+    failure = {"point": fresh[0]["point"], "label": "lpflow_clkinvkapwr_8 A, harsh shifts of tt_n40C_1v80_aged",
+               "errors": {}, "failure": "aged netlist: garbled", "mission": "harsh", "aged_corner": "tt_n40C_1v80_aged"}
+    aged = [failure, aged_record("lpflow_clkinvkapwr_8", [1.2, 0.1, 0.1, 0.1], "default", 1.0)]
+    text = report.render_solver_accuracy(fresh, "ucpathage unseen --set ci", "abc123", aged=aged)
+    section = text.split("## 3 Aged points", 1)[1]
+    assert "| harsh, tt_n40C_1v80_aged | | | not judged | | | | miss |" in section
+    assert "1 aged points could not be judged, and each counts as a miss." in section
+    assert "1 figures miss the bound." in section
+
+
 def test_benchmark_ratio_against_hand_value():
     benchmark = {"cell": "lpflow_clkinvkapwr_8", "related": "A", "corner": "tt_025C_1v80", "samples": 100,
                  "sigma": 0.02, "seed": 20261219, "ngspice_seconds": 90.0, "solver_seconds": 8.0,

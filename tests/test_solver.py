@@ -232,6 +232,43 @@ def test_parallel_devices_merge_only_with_equal_shifts():
     assert len(batch) == 2
 
 
+@pytest.mark.parametrize("geometry, polarity", [(NFET, 1), (PFET, -1)], ids=["nmos", "pmos"])
+def test_shifted_device_reads_its_table_at_the_lowered_gate_voltage(tables, geometry, polarity):
+    device_set, index = tables
+    table = index[(geometry.model, geometry.width_um, geometry.length_um)]
+
+    # 0.6 V of gate drive and 0.9 V across the channel in the device's own polarity, the drain free
+    source = 0.0 if polarity > 0 else 1.8
+    circuit = Circuit()
+    circuit.source("g", Pwl.constant(source + polarity * 0.6))
+    circuit.source("s", Pwl.constant(source))
+    circuit.transistor("X1", "d", "g", "s", "s", table, polarity, shift=np.array([0.0, 0.03]))
+    voltages = np.zeros((2, len(circuit.names)))
+    voltages[:, circuit.names.index("g")] = source + polarity * 0.6
+    voltages[:, circuit.names.index("s")] = source
+    voltages[:, circuit.names.index("d")] = source + polarity * 0.9
+    current, _, _, _ = Solver(circuit, device_set, batch=2).stamps(voltages)
+    drain = current[:, circuit.names.index("d")]
+
+    # the drain current in the device's own polarity, read from the table by hand at Vgs less the shift
+    for member, gate_drive in enumerate((0.6, 0.57)):
+        expected = device_set.evaluate(np.array([table]), gate_drive, 0.9, 0.0)["id"][0][0]
+        assert polarity * drain[member] == pytest.approx(expected, rel=1e-12, abs=0)
+
+    # a positive shift takes current away, from an NMOS and a PMOS alike
+    assert polarity * drain[1] < 0.9 * polarity * drain[0]
+    if polarity > 0:
+        assert drain[1] < drain[0]
+
+
+def test_shift_on_a_device_that_the_netlist_does_not_hold_fails(kit):
+    circuit = Circuit()
+    nets = kit.subcircuit(INVERTER).ports
+    geometries = {(d.model, d.width_um, d.length_um): 0 for d in kit.subcircuit(INVERTER).transistors}
+    with pytest.raises(SolverError, match="shift on X99, which the netlist does not hold"):
+        solver.add_subcircuit(circuit, kit.subcircuit(INVERTER), nets, geometries, shifts={"X1": 0.01, "X99": 0.02})
+
+
 def test_device_without_table_fails(kit):
     circuit = Circuit()
     nets = kit.subcircuit(INVERTER).ports

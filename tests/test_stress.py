@@ -11,10 +11,10 @@ import pytest
 
 from conftest import CASES
 from ucpathage import stress
-from ucpathage.stress import (Mission, StressError, calibrate, channel_voltage, drain_source, dwell_times,
+from ucpathage.stress import (Mission, StressError, calibrate, channel_voltage, drain_source, cut_short,
                               integrand, load_mission, mean_free_path, mission_stress, model_parameters,
                               parse_model_parameters, pinch_off_length, shift, static_stress,
-                              waveform_stress)
+                              transition_span, waveform_stress)
 
 DEFAULT_MISSION = Path(__file__).parents[1] / "configs" / "mission.toml"
 HARSH_MISSION = CASES / "harsh_mission.toml"
@@ -299,23 +299,44 @@ def test_mission_stress_of_nothing_is_zero():
     assert mission_stress(0.0, 0.0, 0.0, 0.0, 1e-5, 1e-5, DEFAULT) == 0.0
 
 
-def test_dwell_times_by_hand():
-    t_low, t_high = dwell_times(HARSH, 4e-9)
-    assert t_low == pytest.approx(6e-9, rel=1e-9, abs=0)
-    assert t_high == pytest.approx(6e-9, rel=1e-9, abs=0)
-    assert 2 * 4e-9 + t_low + t_high == pytest.approx(2 / HARSH.toggle_rate, rel=1e-12, abs=0)
+def test_dwell_time_by_hand():
+    span, dwell = transition_span(HARSH, 4e-9)
+    assert span == 4e-9
+    assert dwell == pytest.approx(6e-9, rel=1e-9, abs=0)
+    assert 2 * (span + dwell) == pytest.approx(2 / HARSH.toggle_rate, rel=1e-12, abs=0)
+    assert not cut_short(HARSH, 4e-9)
 
 
-def test_dwell_times_at_half_a_period():
-    t_low, t_high = dwell_times(DEFAULT, 1 / 32768)
-    assert (t_low, t_high) == (0.0, 0.0)
+def test_window_of_half_a_period_leaves_no_dwell():
+    assert transition_span(DEFAULT, 1 / 32768) == (1 / 32768, 0.0)
+    assert not cut_short(DEFAULT, 1 / 32768)
 
 
-@pytest.mark.parametrize("window", [1 / 32768 * (1 + 1e-9), 0.0, -1e-9, float("nan")],
-                         ids=["just_past_half_period", "zero", "negative", "nan"])
+def test_window_longer_than_half_a_period_stops_at_the_next_edge():
+    # 30.5176 us from one edge to the next at 32768 Hz
+    span, dwell = transition_span(DEFAULT, 45e-6)
+    assert span == 1 / 32768
+    assert dwell == 0.0
+    assert cut_short(DEFAULT, 45e-6)
+
+
+@pytest.mark.parametrize("share", [1 + 1e-9, 1 - 1e-9], ids=["just_longer", "just_shorter"])
+def test_window_either_side_of_half_a_period(share):
+    window = share / 32768
+    span, dwell = transition_span(DEFAULT, window)
+    if share > 1:
+        assert (span, dwell) == (1 / 32768, 0.0)
+        assert cut_short(DEFAULT, window)
+    else:
+        assert span == window
+        assert dwell == pytest.approx(1e-9 / 32768, rel=1e-6, abs=0)
+        assert not cut_short(DEFAULT, window)
+
+
+@pytest.mark.parametrize("window", [0.0, -1e-9, float("nan"), float("inf")], ids=["zero", "negative", "nan", "infinite"])
 def test_garbled_window_fails(window):
     with pytest.raises(StressError):
-        dwell_times(DEFAULT, window)
+        transition_span(DEFAULT, window)
 
 
 # ---------------------------------------------------------------------------

@@ -104,8 +104,10 @@ def test_floor_without_a_zero_twin_fails():
 # Reference shifts
 # ---------------------------------------------------------------------------
 
-def stress_result(rise=2e-12, fall=1e-13, low=1e-10, high=0.0, window=4e-9, mission="default"):
-    entry = {"rise": {"ngspice": rise, "window": window}, "fall": {"ngspice": fall, "window": window},
+def stress_result(rise=2e-12, fall=1e-13, low=1e-10, high=0.0, window=4e-9, mission="default", span=None):
+    span = min(window, 1e-8) if span is None else span
+    entry = {"rise": {"ngspice": rise, "window": window, "span": span},
+             "fall": {"ngspice": fall, "window": window, "span": span},
              "static_low": {"ngspice": low}, "static_high": {"ngspice": high}}
     return {"missions": {mission: {"years": 10.0, "toggle_rate": 1e8, "input_slew": 1.5e-9}},
             "reference": {"ngspice": 0.059367},
@@ -145,9 +147,19 @@ def test_reference_shift_of_a_garbled_record_fails():
         twins.reference_shifts(result, "tt_n40C_1v80", CLKINV_8, "default")
 
 
-def test_reference_shift_with_a_transient_past_half_a_period_fails():
-    with pytest.raises(TwinError, match="half a period"):
-        twins.reference_shifts(stress_result(window=11e-9), "tt_n40C_1v80", CLKINV_8, "default")
+def test_reference_shift_of_a_transient_past_half_a_period():
+    # both integrals end at the next edge 10 ns on, so neither static state dwells
+    constant = 0.1 ** (1 / 0.3) / (0.059367 * 10 * 3.156e7)
+    total = 10 * 3.156e7 * 5e7 * (2e-12 + 1e-13)
+    shifts = twins.reference_shifts(stress_result(window=11e-9, high=3e-10), "tt_n40C_1v80", CLKINV_8, "default")
+    assert shifts["X1"] == pytest.approx((constant * total) ** 0.3, rel=1e-12)
+
+
+@pytest.mark.parametrize("window, span", [(11e-9, 11e-9), (11e-9, 9e-9), (4e-9, 3e-9)],
+                         ids=["past_the_next_edge", "short_of_the_next_edge", "short_of_its_window"])
+def test_reference_shift_of_an_integral_over_another_span_fails(window, span):
+    with pytest.raises(TwinError, match="integral spans"):
+        twins.reference_shifts(stress_result(window=window, span=span), "tt_n40C_1v80", CLKINV_8, "default")
 
 
 # ---------------------------------------------------------------------------
@@ -181,6 +193,34 @@ def test_renamed_refuses_another_subcircuit(kit):
 def test_check_points_are_the_grid_corners_and_the_capacitance_point():
     entry = {"slews": [0.01, 0.1, 1.5], "loads": [0.0005, 0.01, 0.2], "capacitance_point": [0.1, 0.01]}
     assert twins.check_points(entry) == [(0.01, 0.0005), (0.01, 0.2), (1.5, 0.0005), (1.5, 0.2), (0.1, 0.01)]
+
+
+def test_check_points_below_the_whole_table_supply_are_the_capacitance_point_alone():
+    entry = {"slews": [0.01, 0.1, 1.5], "loads": [0.0005, 0.01, 0.2], "capacitance_point": [0.1, 0.01]}
+    assert twins.check_points(entry, whole=False) == [(0.1, 0.01)]
+
+
+@pytest.mark.parametrize("corner, expected", [
+    ("tt_n40C_0v90_aged", [(0.1, 0.01)]),
+    ("tt_n40C_1v80_aged", [(0.01, 0.0005), (0.01, 0.2), (1.5, 0.0005), (1.5, 0.2), (0.1, 0.01)])])
+def test_aged_points_below_1v80_take_one_point_of_each_arc(kit, specs, tmp_path, corner, expected):
+    build = tmp_path / "build"
+    arc = combinational_arcs(specs[CLKINV_8])[0]
+    delays = [[1e-10] * 3 for _ in range(3)]
+    entry = {"slews": [0.01, 0.1, 1.5], "loads": [0.0005, 0.01, 0.2], "capacitance_point": [0.1, 0.01],
+             "tables_s": {f"{kind}_{edge}": delays for kind in ("delay", "slew") for edge in ("rise", "fall")}}
+    (build / "tables").mkdir(parents=True)
+    (build / "tables" / f"{corner}.json").write_text(json.dumps({arc.key: entry}))
+    edges.save(build / "edges" / f"{corner}.json", corner, "ramp", {f"{CLKINV_8}/A": edges.ramp(corner, THRESHOLDS)})
+    netlists = build / "netlists" / corner
+    netlists.mkdir(parents=True)
+    (netlists / f"{CLKINV_8}.spice").write_text(netlist_text(kit.subcircuit(CLKINV_8), {"X1": 1e-5}))
+    result = stress_result()
+    result["records"][0]["corner"] = corner.removesuffix("_aged")
+    plan = twins.Plan(build, result, kit, kit.header(), specs)
+
+    points = twins.aged_points(plan, corner, [CLKINV_8], "default", twins.OUTPUTS)
+    assert [(point.slew, point.load) for point in points] == expected
 
 
 def test_aged_corner_without_its_aged_netlist_fails_with_the_cell(kit, specs, tmp_path):

@@ -11,6 +11,7 @@ import pytest
 from conftest import CASES, PREFIX
 from ucpathage import characterise, unseen
 from ucpathage.characterise import EDGES, CharacteriseError, combinational_arcs
+from ucpathage.kit import netlist_text as kit_netlist_text
 from ucpathage.unseen import Point, UnseenError
 
 POINTS = CASES / "unseen_points.toml"
@@ -173,3 +174,85 @@ def test_solver_point_without_a_hold_for_each_edge_fails(monkeypatch, pair):
     solver_stand_ins(monkeypatch)
     with pytest.raises((UnseenError, CharacteriseError)):
         unseen.solver_point("row", pair, None, None, None)
+
+
+# ---------------------------------------------------------------------------
+# Aged points
+# ---------------------------------------------------------------------------
+
+MAIN_AGED = ["tt_n40C_1v80_aged", "tt_n40C_0v60_aged", "tt_n40C_0v75_aged", "tt_n40C_0v90_aged",
+             "tt_025C_0v60_aged", "tt_025C_1v80"]
+
+
+def point_at(supply, temperature=-40.0, cell=PREFIX + "lpflow_clkinvkapwr_8"):
+    return Point(cell, "A", supply, temperature, 0.05, 0.01, True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("supply, expected", [
+    (0.66, "tt_n40C_0v60_aged"), (0.83, "tt_n40C_0v90_aged"), (0.80, "tt_n40C_0v75_aged"),
+    (1.80, "tt_n40C_1v80_aged"), (0.675, "tt_n40C_0v60_aged"), (1.40, "tt_n40C_1v80_aged")])
+def test_nearest_aged_corner_in_both_orders(order, supply, expected):
+    assert unseen.nearest_aged_corner(point_at(supply), MAIN_AGED[::order]) == expected
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_aged_corner_keeps_to_the_temperature_first(order):
+    assert unseen.nearest_aged_corner(point_at(1.80, 25.0), MAIN_AGED[::order]) == "tt_025C_0v60_aged"
+    assert unseen.nearest_aged_corner(point_at(0.66, 125.0), MAIN_AGED[::order]) == "tt_025C_0v60_aged"
+
+    # 82.5 C lies as far from 25 C as from 140 C, and the colder corner is taken
+    tie = ["tt_140C_0v60_aged", "tt_025C_0v90_aged"][::order]
+    assert unseen.nearest_aged_corner(point_at(0.60, 82.5), tie) == "tt_025C_0v90_aged"
+
+
+def test_ci_points_take_the_one_aged_corner_of_the_set(points):
+    corners = ["tt_025C_1v80", "tt_n40C_1v80_aged", "tt_n40C_0v60"]
+    assert {unseen.nearest_aged_corner(point, corners) for point in points if point.ci} == {"tt_n40C_1v80_aged"}
+
+
+def test_a_set_without_an_aged_corner_fails():
+    with pytest.raises(UnseenError, match="no aged corner among tt_025C_1v80, tt_n40C_0v60"):
+        unseen.nearest_aged_corner(point_at(1.80, 25.0), ["tt_025C_1v80", "tt_n40C_0v60"])
+
+
+def test_aged_points_take_the_default_and_the_harsh_netlists(tmp_path):
+    point = point_at(0.66)
+    default, harsh = unseen.aged_points([point], ["tt_n40C_1v80_aged"], tmp_path)
+    assert (default.mission, default.corner) == ("default", "tt_n40C_1v80_aged")
+    assert default.netlist == str(tmp_path / "netlists" / "tt_n40C_1v80_aged" / f"{point.cell}.spice")
+    assert (harsh.mission, harsh.corner) == ("harsh", "tt_n40C_1v80_aged")
+    assert harsh.netlist == str(tmp_path / "harsh" / "netlists" / "tt_n40C_1v80_aged" / f"{point.cell}.spice")
+    assert harsh.label == f"{point.label}, harsh shifts of tt_n40C_1v80_aged"
+
+    main = ["tt_125C_0v90_aged", "tt_125C_1v80_aged", "tt_n40C_1v80_aged"]
+    warm = unseen.aged_points([point_at(0.83, 125.0)], main, tmp_path, {point_at(0.83, 125.0): (2e-9, 3e-9)})
+    assert [(entry.corner, entry.first) for entry in warm] == [("tt_125C_0v90_aged", (2e-9, 3e-9)),
+                                                                ("tt_125C_1v80_aged", (2e-9, 3e-9))]
+    assert default.first == (unseen.FIRST_HOLD, unseen.FIRST_HOLD)
+
+
+@pytest.mark.parametrize("text", [None, "* not the writer's text\n"], ids=["missing", "garbled"])
+def test_aged_point_whose_netlist_does_not_read_is_a_miss(tmp_path, text):
+    path = tmp_path / "aged.spice"
+    if text is not None:
+        path.write_text(text)
+    aged = unseen.AgedPoint(point_at(0.66), "harsh", "tt_n40C_1v80_aged", str(path))
+    record = unseen.run_aged_point(aged, tmp_path, [1.8])
+    assert record["failure"].startswith("aged netlist: sky130_fd_sc_hd__lpflow_clkinvkapwr_8: ")
+    assert (record["mission"], record["aged_corner"], record["errors"]) == ("harsh", "tt_n40C_1v80_aged", {})
+    assert record["label"] == aged.label
+
+
+def test_aged_point_passes_its_shifts_to_both_engines(kit, tmp_path, monkeypatch):
+    cell = PREFIX + "lpflow_clkinvkapwr_8"
+    path = tmp_path / "aged.spice"
+    shifts = {"X1": 0.0231, "X2": 0.0004}
+    path.write_text(kit_netlist_text(kit.subcircuit(cell), shifts))
+    calls = []
+    monkeypatch.setattr(unseen, "run_point", lambda point, cache, supplies, given, label, first:
+                        calls.append(given) or {"label": label, "errors": {}})
+    record = unseen.run_aged_point(unseen.AgedPoint(point_at(0.66), "harsh", "tt_n40C_1v80_aged", str(path)),
+                                   tmp_path, [1.8])
+    assert calls == [shifts]
+    assert record["largest_shift"] == 0.0231

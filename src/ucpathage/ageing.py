@@ -23,6 +23,7 @@ STRESS_STEPS   = 2000       # largest step is each edge's window over this
 AGREEMENT      = 0.02       # of the larger integral, between stress.py and ngspice
 STATES         = (("low", 0.0), ("high", 1.0))
 LABELS         = ("rise", "fall", "static_low", "static_high")
+EDGE_LABELS    = ("rise", "fall")
 
 # An integral below a millionth of its vector's largest gives a shift under 1.6 % of the largest
 # one, and ngspice's printed waveforms carry too few digits to judge it.
@@ -99,11 +100,17 @@ class Case:
     name: str
     time_scale: float = 1e-9
     cap_scale: float = 1e-12
+    half_period: float = math.inf    # s, from an edge to the next at the mission's toggle rate
 
     @property
     def row(self):
         return Row(self.vector.arc, 0, self.slew, [self.load], [self.holds], self.corner, self.netlist, self.ports,
                    self.models, self.thresholds, self.name, self.time_scale, self.cap_scale, STRESS_STEPS)
+
+    def until(self, hold):
+        """Start of the input edge and the end of its integral, the run's end or the next edge."""
+        _, lead, stop = characterise.edge_times(self.row, hold)
+        return lead, min(stop, lead + self.half_period)
 
 
 def constant_lines(temperature):
@@ -161,6 +168,7 @@ def deck_text(case):
     for rising, hold in zip(EDGES, case.holds):
         label = "rise" if rising else "fall"
         _, lead, stop = characterise.edge_times(row, hold)
+        _, until = case.until(hold)
         start, end = (0, corner.vdd) if rising else (corner.vdd, 0)
         lines += ngspice.transient_lines({"vstart": start, "vend": end}, stop, STRESS_STEPS,
                                          f"{case.name}.{label}.dat", vectors, saves)
@@ -170,7 +178,7 @@ def deck_text(case):
             first, second = terminals(device)
             lines += rate_lines(tag, device_path(device), first, second, device.width_um * 1e-6,
                                 *case.cards[device.name])
-            lines.append(f"meas tran integral_{tag} integ rate_{tag} from={lead:.9e} to={stop:.9e}")
+            lines.append(f"meas tran integral_{tag} integ rate_{tag} from={lead:.9e} to={until:.9e}")
 
     ramp, lead, _ = characterise.edge_times(row, case.holds[0])
     return ngspice.deck(
@@ -184,14 +192,16 @@ def deck_text(case):
 # Both integrals of one case
 # ---------------------------------------------------------------------------
 
-def window(data, start):
-    """The columns from time start on, the first point interpolated at start."""
+def window(data, start, stop=math.inf):
+    """The columns from time start to stop, the points at both ends interpolated."""
     times = data["time"]
-    keep = times > start
+    inside = stop < times[-1]
+    keep = (times > start) & (times < stop) if inside else times > start
+    ends = [start, stop] if inside else [start]
     result = {}
     for name, values in data.items():
-        first = float(np.interp(start, times, values)) if name != "time" else start
-        result[name] = np.concatenate(([first], values[keep]))
+        pieces = [float(np.interp(at, times, values)) if name != "time" else at for at in ends]
+        result[name] = np.concatenate((pieces[:1], values[keep], pieces[1:]))
     return result
 
 
@@ -226,15 +236,16 @@ def integrals(case, log, folder):
         for rising, hold in zip(EDGES, case.holds):
             label = "rise" if rising else "fall"
             _, lead, stop = characterise.edge_times(row, hold)
+            _, until = case.until(hold)
             data = ngspice.read_table(folder / f"{case.name}.{label}.dat")
             missing = [n for n in (first, second, f"{path}[id]", f"{path}[vdsat]") if n not in data]
             if missing:
                 raise AgeingError(f"{case.name}: no column {', '.join(missing)} in {label} waveforms")
-            part = window(data, lead)
+            part = window(data, lead, until)
             ours = stress.waveform_stress(part["time"], part[f"{path}[id]"], width, part[first], part[second],
                                           part[f"{path}[vdsat]"], case.corner.temp, length)
             entry[label] = {"stress": ours, "ngspice": printed[f"integral_{label}_{device.name.lower()}"],
-                            "window": stop - lead}
+                            "window": stop - lead, "span": until - lead}
     return result
 
 
@@ -260,8 +271,11 @@ def agreement(ours, theirs):
 # ---------------------------------------------------------------------------
 
 def stress_case(job):
-    """Pin capacitance, settled holds at the stress load, and both integrals of one vector."""
-    vector, corner_name, slew_ns, netlist = job
+    """Pin capacitance, settled holds at the stress load, and both integrals of one vector.
+
+    Each transition's integral stops at the mission's next edge where its window runs longer.
+    """
+    vector, corner_name, slew_ns, netlist, half_period = job
     folder = ngspice.worker_folder()
     started = time.perf_counter()
     kit = Kit()
@@ -289,7 +303,7 @@ def stress_case(job):
     cards = {d.name: bins[(d.model, d.width_um, d.length_um)] for d in nmos}
 
     case = Case(vector, corner, slew_ns, load, holds[0], netlist, subcircuit.ports, nmos, cards, models,
-                header.thresholds(), f"stress_{tag}", header.time_scale, header.capacitance_scale)
+                header.thresholds(), f"stress_{tag}", header.time_scale, header.capacitance_scale, half_period)
     log = ngspice.run(deck_text(case), folder, case.name,
                       [f"{case.name}.{'rise' if r else 'fall'}.dat" for r in EDGES])
     if not settled_output(case, folder):
@@ -337,11 +351,20 @@ def reference_case(folder):
 # ---------------------------------------------------------------------------
 
 def device_shifts(record, constant, mission):
-    """Threshold shift of every NMOS of one vector over the mission."""
+    """Threshold shift of every NMOS of one vector over the mission.
+
+    Each transition's integral must span the time that the mission gives it, up to the next edge
+    where its window runs longer.
+    """
     shifts = {}
     for name, entry in record["devices"].items():
-        t_high, _ = stress.dwell_times(mission, entry["rise"]["window"])
-        t_low, _ = stress.dwell_times(mission, entry["fall"]["window"])
+        dwell = {}
+        for label in EDGE_LABELS:
+            span, dwell[label] = stress.transition_span(mission, entry[label]["window"])
+            if not math.isclose(entry[label]["span"], span, rel_tol=1e-9, abs_tol=0.0):
+                raise AgeingError(f"{record.get('cell')} {name}: the {label} integral spans {entry[label]['span']:.6g} s "
+                                  f"where the mission gives it {span:.6g} s")
+        t_high, t_low = dwell["rise"], dwell["fall"]
         total = stress.mission_stress(entry["rise"]["stress"], entry["fall"]["stress"],
                                       entry["static_low"]["stress"], entry["static_high"]["stress"],
                                       t_low, t_high, mission)
@@ -485,10 +508,12 @@ def run(corners, specs, mission, harsh, harsh_cases, build, jobs, log=print):
             vectors, other = stress_vectors(spec)
             unbuilt += [(corner, cell, number) for number, _ in other]
             for vector in vectors:
-                jobs_list.append((vector, corner, mission.input_slew / header.time_scale, str(path.resolve())))
+                jobs_list.append((vector, corner, mission.input_slew / header.time_scale, str(path.resolve()),
+                                  1 / mission.toggle_rate))
                 labels.append("default")
                 if harsh is not None and ((corner, cell) in harsh_cases or (corner, "*") in harsh_cases):
-                    jobs_list.append((vector, corner, harsh.input_slew / header.time_scale, str(path.resolve())))
+                    jobs_list.append((vector, corner, harsh.input_slew / header.time_scale, str(path.resolve()),
+                                      1 / harsh.toggle_rate))
                     labels.append("harsh")
 
     log(f"stress: {len(jobs_list)} cases on {jobs} workers")

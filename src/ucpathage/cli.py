@@ -503,9 +503,31 @@ def unseen_points(arguments):
     open_kit()
     command = f"ucpathage unseen --set {arguments.set}"
     build = Path(arguments.build)
+
+    # the aged points read the aged netlists of ucpathage stress, which must all be there first
+    corners = corner_set(settings, arguments.set, path)["corners"]
+    try:
+        aged = unseen.aged_points(points, corners, build) if any(Corner.parse(c).aged for c in corners) else []
+    except unseen.UnseenError as error:
+        raise UserError(str(error)) from error
+    missing = sorted({entry.netlist for entry in aged if not Path(entry.netlist).is_file()})
+    if missing:
+        raise UserError(f"no aged netlist {', '.join(missing)}; run ucpathage stress --set {arguments.set} with "
+                        "--harsh first")
+
+    log = lambda text: print(text, flush=True)
     print(f"unseen: {len(points)} points", flush=True)
     records = unseen.run_points(points, build / "cache" / "devices", build / "run" / "unseen", arguments.jobs,
-                                settings["supplies"], log=lambda text: print(text, flush=True))
+                                settings["supplies"], log=log)
+
+    # each aged run starts from the holds at which its fresh point settled
+    settled = {point: tuple(hold / unseen.HOLD_MARGIN for hold in record["holds"])
+               for point, record in zip(points, records) if not record.get("failure")}
+    aged = unseen.aged_points(points, corners, build, settled) if aged else []
+    print(f"unseen: {len(aged)} points with the shifts of aged netlists", flush=True)
+    aged_records = unseen.run_points(aged, build / "cache" / "devices", build / "run" / "unseen_aged",
+                                     arguments.jobs, settings["supplies"], log=log,
+                                     runner=unseen.run_aged_point) if aged else []
 
     measured = None
     if arguments.benchmark:
@@ -516,13 +538,14 @@ def unseen_points(arguments):
               f"{measured['solver_seconds']:.1f} s of solver", flush=True)
 
     out = build / "reports" / f"solver_accuracy_{arguments.set}.md"
-    report.solver_accuracy_report(records, command, out, measured)
-    write_text(build / "unseen" / f"{arguments.set}.json", json.dumps(records, indent=1))
+    report.solver_accuracy_report(records, command, out, measured, aged=aged_records)
+    write_text(build / "unseen" / f"{arguments.set}.json", json.dumps(records + aged_records, indent=1))
     print(f"unseen: wrote {out}", flush=True)
 
+    judged = records + aged_records
     misses = [f"{record['label']} {name} ({100 * entry['share']:.0f} % of the bound)"
-              for record in records for name, entry in record["errors"].items() if entry["share"] > 1]
-    misses += [f"{record['label']} ({record['failure']})" for record in records if record.get("failure")]
+              for record in judged for name, entry in record["errors"].items() if entry["share"] > 1]
+    misses += [f"{record['label']} ({record['failure']})" for record in judged if record.get("failure")]
     if misses:
         raise SystemExit("solver missed at " + "; ".join(misses))
 

@@ -8,7 +8,7 @@ import subprocess
 from pathlib import Path
 
 from . import project, stage
-from .characterise import ARCS_BOUND_FLOOR, ARCS_BOUND_SHARE, REFINE_FLOOR, REFINE_LIMIT, share_of_bound
+from .characterise import ARCS_BOUND_FLOOR, ARCS_BOUND_SHARE, REFINE_FLOOR, REFINE_LIMIT, Corner, share_of_bound
 from .project import UserError, write_text
 from .twins import NEVER_FASTER_FLOOR, NEVER_FASTER_SHARE, SHIFT_SHARE, delay_shift, never_faster
 
@@ -420,12 +420,12 @@ QUANTITY_TITLES = {"delay_rise": "rise delay", "delay_fall": "fall delay", "slew
                    "slew_fall": "fall slew"}
 
 
-def solver_accuracy_report(records, command, out, benchmark=None, revision=None):
-    text = render_solver_accuracy(records, command, revision or commit(), benchmark)
+def solver_accuracy_report(records, command, out, benchmark=None, revision=None, aged=()):
+    text = render_solver_accuracy(records, command, revision or commit(), benchmark, aged)
     write_text(out, text)
 
 
-def render_solver_accuracy(records, command, revision, benchmark=None):
+def render_solver_accuracy(records, command, revision, benchmark=None, aged=()):
     from .characterise import STEPS_PER_EDGE
     from .unseen import QUANTITIES, REFERENCE_STEPS, worst
 
@@ -481,9 +481,63 @@ def render_solver_accuracy(records, command, revision, benchmark=None):
         lines += ["", f"{len(failures)} points could not be judged, and each counts as a miss.", "",
                   "| point | reason |", "|---|---|"]
         lines += [f"| {record['label']} | {record['failure']} |" for record in failures]
+    if aged:
+        lines += ["", *aged_accuracy_lines(aged, records)]
     if benchmark:
-        lines += ["", "## 3 Benchmark", "", render_benchmark(benchmark)]
+        lines += ["", f"## {4 if aged else 3} Benchmark", "", render_benchmark(benchmark)]
     return "\n".join(lines) + "\n"
+
+
+def aged_accuracy_lines(aged, fresh):
+    """Section 3 of the solver report, the points again with the shifts of aged netlists."""
+    from .unseen import QUANTITIES, worst
+
+    top, quantity = worst(aged)
+    own = {tuple(sorted(record["point"].items())): record for record in fresh if not record.get("failure")}
+    lines = [
+        "## 3 Aged points",
+        "",
+        "Each point runs again with the threshold shifts of an aged netlist, once with those of the default "
+        "mission at the set's aged corner of its temperature and nearest supply, and once with those of the harsh "
+        "mission at the 1.80 V corner of its temperature. ngspice simulates the aged netlist with its series gate "
+        "sources, and the solver reads its tables at each device's gate voltage lowered by its shift. The bound "
+        f"is that of section 1. The change is the ngspice delay's largest change from the same point in section 1, "
+        "over both edges.",
+        "",
+        "| cell | arc from | supply (V) | temperature (C) | slew (ns) | load (pF) | shifts | largest shift (mV) "
+        "| delay change | worst figure | ngspice | solver | share of bound | result |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for record in aged:
+        point = record["point"]
+        head = (f"| {point['cell'].removeprefix('sky130_fd_sc_hd__')} | {point['related']} | {point['supply']:.2f} | "
+                f"{point['temperature']:g} | {point['slew']:g} | {point['load']:g} | "
+                f"{record['mission']}, {record['aged_corner']} |")
+        if record.get("failure"):
+            lines.append(f"{head} | | not judged | | | | miss |")
+            continue
+        fresh_record = own.get(tuple(sorted(point.items())))
+        change = "" if fresh_record is None else "{:+.2f} %".format(100 * max(
+            (record["errors"][q]["ngspice"] / fresh_record["errors"][q]["ngspice"] - 1
+             for q in ("delay_rise", "delay_fall")), key=abs))
+        name = max(QUANTITIES, key=lambda q: record["errors"][q]["share"])
+        entry = record["errors"][name]
+        lines.append(
+            f"{head} {1e3 * record['largest_shift']:.4g} | {change} | {QUANTITY_TITLES[name]} | "
+            f"{engineering(entry['ngspice'], 's')} | {engineering(entry['solver'], 's', entry['ngspice'])} | "
+            f"{100 * entry['share']:.1f} % | {'pass' if entry['share'] <= 1 else 'miss'} |")
+
+    judged = [record for record in aged if not record.get("failure")]
+    failures = [record for record in aged if record.get("failure")]
+    misses = sum(1 for record in judged for q in QUANTITIES if record["errors"][q]["share"] > 1)
+    lines += ["", f"The worst of the {len(judged) * len(QUANTITIES)} judged figures is the "
+              f"{QUANTITY_TITLES[quantity]} of {top['label']}, at {100 * top['errors'][quantity]['share']:.1f} % of "
+              "its bound. " + (f"{misses} figures miss the bound." if misses else "No judged figure misses the bound.")]
+    if failures:
+        lines += ["", f"{len(failures)} aged points could not be judged, and each counts as a miss.", "",
+                  "| point | reason |", "|---|---|"]
+        lines += [f"| {record['label']} | {record['failure']} |" for record in failures]
+    return lines
 
 
 def render_benchmark(benchmark):
@@ -680,8 +734,6 @@ def render_cost(costs, command, revision):
 
 def corner_order(name):
     """Corners by supply, then temperature."""
-    from .characterise import Corner
-
     corner = Corner.parse(name)
     return corner.vdd, corner.temp
 
@@ -724,6 +776,8 @@ def model_lines(result):
         "`src/ucpathage/cells.toml` |",
         "| dwell at static bias | the integrand at each static state's operating point, times the half period less "
         "the edge's transient |",
+        "| transient past the next edge | integrated up to the next edge, with no dwell, and listed in the stress "
+        "report |",
         "| devices | NMOS only |",
         "| shift | a uniform gate offset, with no change of mobility and no drain-side asymmetry |",
         "",
@@ -802,13 +856,40 @@ def render_stress(result):
                                    sorted(devices.items(), key=lambda pair: int(pair[0][1:])))
                 lines.append(f"| {corner} | {cell.removeprefix('sky130_fd_sc_hd__')} | {listed} |")
 
+    shortened = cut_short_transitions(records)
+    if shortened:
+        lines += ["", "## 7 Transitions past the next edge", "",
+                  "The transient of each transition below runs longer than the time to the mission's next edge. Its "
+                  "integral stops at that edge, and its static states dwell for no time. The model assumes that the "
+                  "next edge finds the cell in the state that the transient had reached.", "",
+                  "| corner | cell | vector | mission | transition | window (us) | to the next edge (us) |",
+                  "|---|---|---|---|---|---|---|"]
+        lines += [f"| {corner} | {cell.removeprefix('sky130_fd_sc_hd__')} | {vector} | {mission} | {label} | "
+                  f"{window * 1e6:.4g} | {span * 1e6:.4g} |"
+                  for corner, cell, vector, mission, label, window, span in shortened]
+
     if result["unbuilt"]:
-        lines += ["", "## 7 Not built", "",
+        lines += ["", "## 8 Not built", "",
                   "The vectors below are not built yet, and their cells get no aged netlist.", "",
                   "| corner | cell | vector |", "|---|---|---|"]
         lines += [f"| {corner} | {cell.removeprefix('sky130_fd_sc_hd__')} | {number} |"
                   for corner, cell, number in result["unbuilt"]]
     return "\n".join(lines) + "\n"
+
+
+def cut_short_transitions(records):
+    """(corner, cell, vector, mission, transition, window, span) of each transition integrated up to the next edge."""
+    rows = []
+    for record in records:
+        for label in ("rise", "fall"):
+            entries = [entry[label] for entry in record["devices"].values()]
+            if not entries:
+                continue
+            window, span = entries[0]["window"], entries[0]["span"]
+            if span < window:
+                rows.append((record["corner"], record["cell"], record["vector"], record.get("mission", "default"),
+                             label, window, span))
+    return sorted(rows)
 
 
 # ---------------------------------------------------------------------------
@@ -1056,6 +1137,37 @@ def aged_changes(tables, twins, corner):
     return rows
 
 
+def delay_change_grid(changes):
+    """Lines of the largest delay change of any arc at each aged corner, supply against temperature."""
+    groups = {}
+    for row in changes:
+        if row["figure"] == "delay":
+            corner = Corner.parse(row["corner"])
+            groups.setdefault((corner.vdd, corner.temp), []).append(row)
+    largest = {key: max(rows, key=lambda row: abs(row["change"])) | {"below": all(row["below"] for row in rows)}
+               for key, rows in groups.items()}
+    supplies = sorted({key[0] for key in largest})
+    temperatures = sorted({key[1] for key in largest})
+    lines = ["The table below gives, for each aged corner by supply and temperature, the largest delay change of "
+             "any arc in the table above and whether every delay change of that corner lies "
+             f"{BELOW_ACCURACY}.", "",
+             "| supply (V) | " + " | ".join(f"{t:g} C" for t in temperatures) + " |",
+             "|---" * (len(temperatures) + 1) + "|"]
+    for supply in supplies:
+        cells = []
+        for temperature in temperatures:
+            row = largest.get((supply, temperature))
+            if row is None:
+                cells.append("not built")
+                continue
+            percent = 100 * row["change"] / row["fresh"] if row["fresh"] else float("inf")
+            verdict = "below" if row["below"] else "not below"
+            cells.append(f"{row['change'] / PS:+.3g} ps ({percent:+.2g} %), {short(row['cell'])} {row['arc']}, "
+                         f"{verdict}")
+        lines.append(f"| {supply:.2f} | " + " | ".join(cells) + " |")
+    return lines
+
+
 # ---------------------------------------------------------------------------
 # Ageing report
 # ---------------------------------------------------------------------------
@@ -1183,6 +1295,8 @@ def render_ageing(stress_result, twins_result, tables, command, revision):
         lines.append(f"| {row['corner']} | {short(row['cell'])} | {row['arc']} | {row['output']} | {row['figure']} | "
                      f"{row['change'] / PS:+.3f} | {percent:+.2f} % | {row['slew']:.4g} | {row['load']:.4g} | "
                      f"{row['source']} | {BELOW_ACCURACY if row['below'] else ''} |")
+
+    lines += ["", *delay_change_grid(changes)]
 
     # checks of aged arcs
     lines += [

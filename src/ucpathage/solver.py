@@ -420,6 +420,9 @@ def add_subcircuit(circuit, subcircuit, nets, geometries, prefix="", shifts=None
     """
     if len(nets) != len(subcircuit.ports):
         raise SolverError(f"{subcircuit.name} has {len(subcircuit.ports)} ports, not {len(nets)}")
+    unknown = sorted(set(shifts or {}) - {device.name for device in subcircuit.devices})
+    if unknown:
+        raise SolverError(f"{subcircuit.name}: shift on {', '.join(unknown)}, which the netlist does not hold")
     mapping = dict(zip(subcircuit.ports, nets))
     for device in subcircuit.devices:
         if not hasattr(device, "width_um"):

@@ -233,19 +233,23 @@ def mission_stress(rise, fall, static_low, static_high, t_low, t_high, mission):
     return mission.years * SECONDS_PER_YEAR * (mission.toggle_rate / 2) * period
 
 
-def dwell_times(mission, transition_window):
-    """t_low and t_high, each the time between edges less the window the edge's transient covers.
+def transition_span(mission, transition_window):
+    """Time over which one transition is integrated, and the static dwell that follows it, in s.
 
-    A period holds two edges, so a window longer than half a period leaves a negative dwell.
+    Where the window is longer than the time to the next edge, as at the slowest corners below
+    1.80 V, the integral stops at that edge and the dwell is zero (architecture 5.1).
     """
     half_period = 1 / mission.toggle_rate
     if not (math.isfinite(transition_window) and transition_window > 0):
         raise StressError(f"transition window {transition_window!r} s is not a positive time")
-    if transition_window > half_period:
-        raise StressError(f"transition window {transition_window:.6g} s is longer than half a period, "
-                          f"{half_period:.6g} s at {mission.toggle_rate:g} Hz")
-    dwell = half_period - transition_window
-    return dwell, dwell
+    span = min(transition_window, half_period)
+    return span, half_period - span
+
+
+def cut_short(mission, transition_window):
+    """Whether the next edge comes before the transition's window ends."""
+    span, _ = transition_span(mission, transition_window)
+    return span < transition_window
 
 
 # ---------------------------------------------------------------------------

@@ -21,6 +21,10 @@ MISSIONS           = ("default", "harsh")
 PENDING_PREFIX     = "ucpathage:ageing:"
 OUTPUTS            = ("rise", "fall")
 
+# Below 1.80 V an aged arc is checked at the middle of its table alone, where its pin capacitance
+# is read, since the default mission shifts the threshold there by well under a millivolt.
+WHOLE_TABLE_SUPPLY = 1.80    # V
+
 # Restated from architecture 5.1 and 5.2 rather than imported, so that the reference shares no
 # code with stress.py and the aged-netlist writer that it judges.
 YEAR_SECONDS       = 3.156e7
@@ -57,10 +61,15 @@ def reference_shifts(stress_result, corner, cell, mission):
     shifts = {}
     for record in records:
         for device, entry in record["devices"].items():
-            high = half_period - entry["rise"]["window"]
-            low = half_period - entry["fall"]["window"]
-            if high < 0 or low < 0:
-                raise TwinError(f"{cell} at {corner}: {device}'s transient is longer than half a period")
+            dwell = {}
+            for edge in OUTPUTS:
+                # ngspice integrated each transition up to the next edge where its window runs longer
+                expected = min(entry[edge]["window"], half_period)
+                if not math.isclose(entry[edge]["span"], expected, rel_tol=1e-9, abs_tol=0.0):
+                    raise TwinError(f"{cell} at {corner}: {device}'s {edge} integral spans {entry[edge]['span']!r} s, "
+                                    f"not the {expected!r} s up to the next edge or its window's end")
+                dwell[edge] = half_period - expected
+            high, low = dwell["rise"], dwell["fall"]
             per_period = (entry["rise"]["ngspice"] + entry["fall"]["ngspice"]
                           + entry["static_low"]["ngspice"] * low + entry["static_high"]["ngspice"] * high)
             if not (math.isfinite(per_period) and per_period >= 0):
@@ -352,8 +361,10 @@ def judge(records, floors):
 # Points of a run
 # ---------------------------------------------------------------------------
 
-def check_points(entry):
-    """The four corners of a table's grid and its capacitance point."""
+def check_points(entry, whole=True):
+    """The four corners of a table's grid and its capacitance point, or the capacitance point alone."""
+    if not whole:
+        return [tuple(entry["capacitance_point"])]
     slews, loads = entry["slews"], entry["loads"]
     chosen = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1]),
               tuple(entry["capacitance_point"])]
@@ -416,7 +427,8 @@ def aged_points(plan, corner, cells, mission, outputs):
                           reference_text(subcircuit.text, cell, f"{cell}_reference", shifts).strip(),
                           reference_text(subcircuit.text, cell, f"{cell}_zero", zero).strip()])
         instances = {"fresh": cell, "aged": f"{cell}_aged", "reference": f"{cell}_reference", "zero": f"{cell}_zero"}
-        points += arc_points(plan, parsed, cell, tables, pin_edges, instances, text, mission, outputs)
+        points += arc_points(plan, parsed, cell, tables, pin_edges, instances, text, mission, outputs,
+                             parsed.vdd >= WHOLE_TABLE_SUPPLY)
     return points
 
 
@@ -433,7 +445,7 @@ def floor_points(plan, corner):
     return arc_points(plan, parsed, FLOOR_CELL, tables, pin_edges, instances, text, "default", OUTPUTS)
 
 
-def arc_points(plan, corner, cell, tables, pin_edges, instances, text, mission, outputs):
+def arc_points(plan, corner, cell, tables, pin_edges, instances, text, mission, outputs, whole=True):
     points = []
     ports = plan.kit.subcircuit(cell).ports
     for arc in characterise.combinational_arcs(plan.specs[cell]):
@@ -443,7 +455,7 @@ def arc_points(plan, corner, cell, tables, pin_edges, instances, text, mission, 
             raise TwinError(f"{corner.name}: no driver edge of {key}")
         inputs = tuple(rising for rising in EDGES if output_edge(arc, rising) in outputs)
         for side in range(len(arc.sides)):
-            for number, (slew, load) in enumerate(check_points(entry)):
+            for number, (slew, load) in enumerate(check_points(entry, whole)):
                 name = f"twins_{cell.split('__')[-1]}_{arc.related}_s{side}_{mission}_{number}"
                 points.append(Point(arc, side, slew, load, first_holds(entry, arc, slew, load), corner, instances,
                                     text, ports, plan.kit.model_lines(corner.process), plan.header.thresholds(),

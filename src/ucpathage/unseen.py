@@ -90,20 +90,23 @@ def _device_set(kit, temperature, cache, supplies):
     return _device_sets[temperature]
 
 
-def run_point(point, cache, supplies):
+def run_point(point, cache, supplies, shifts=None, label=None, first=(FIRST_HOLD, FIRST_HOLD)):
     """ngspice and the solver at one point, both edges, with the solver's errors.
 
-    ngspice simulates the cell with its parallel transistors merged, as the row decks do.
+    ngspice simulates the cell with its parallel transistors merged, as the row decks do, and each
+    shifted transistor behind its gate source. The solver reads its tables at the gate voltage
+    lowered by the same shifts. The holds start at first and double until ngspice settles.
     """
     kit = Kit()
     header = kit.header()
     spec = load_cells()[point.cell]
+    label = label or point.label
     arcs = [arc for arc in combinational_arcs(spec) if arc.related == point.related]
     if not arcs:
         raise UnseenError(f"{point.cell} has no arc from {point.related}")
     folder = ngspice.worker_folder()
-    netlist = ngspice.cell_netlist(folder / f"{point.cell}.spice", kit.subcircuit(point.cell))
-    row = Row(arcs[0], 0, point.slew, [point.load], [(FIRST_HOLD, FIRST_HOLD)], point.corner, netlist,
+    netlist = ngspice.cell_netlist(folder / f"{point.cell}.spice", kit.subcircuit(point.cell), shifts)
+    row = Row(arcs[0], 0, point.slew, [point.load], [tuple(first)], point.corner, netlist,
               kit.subcircuit(point.cell).ports, kit.model_lines(PROCESS), header.thresholds(),
               f"unseen_{os.getpid()}", header.time_scale, header.capacitance_scale)
 
@@ -114,26 +117,26 @@ def run_point(point, cache, supplies):
         fine = Row(**{**row.__dict__, "holds": [pair], "steps": REFERENCE_STEPS})
         reference = characterise.simulate_row(fine, retries=0)[0]
     except (characterise.CharacteriseError, ngspice.NgspiceError) as error:
-        return failed(point, f"ngspice: {error}")
+        return failed(point, f"ngspice: {error}", label)
     ngspice_seconds = time.perf_counter() - started
 
     device_set, index = _device_set(kit, point.temperature, cache, supplies)
     started = time.perf_counter()
     try:
-        results, iterations = solver_point(row, pair, kit, device_set, index)
+        results, iterations = solver_point(row, pair, kit, device_set, index, shifts)
     except (solver.SolverError, characterise.CharacteriseError) as error:
-        return failed(point, f"solver: {error}")
+        return failed(point, f"solver: {error}", label)
     solver_seconds = time.perf_counter() - started
     result = results[0]
     if result is None:
-        return failed(point, "solver: the output has not settled in the hold at which ngspice's has")
+        return failed(point, "solver: the output has not settled in the hold at which ngspice's has", label)
 
     errors = {}
     for name in QUANTITIES:
         error = result[name] - reference[name]
         errors[name] = {"ngspice": reference[name], "solver": result[name], "error": error,
                         "share": share_of_bound(abs(error), reference[name])}
-    return {"point": point.__dict__, "label": point.label, "errors": errors, "holds": list(pair),
+    return {"point": point.__dict__, "label": label, "errors": errors, "holds": list(pair),
             "ngspice_seconds": ngspice_seconds, "solver_seconds": solver_seconds,
             "newton_iterations": iterations}
 
@@ -153,9 +156,76 @@ def solver_point(row, pair, kit, device_set, index, shifts=None, batch=1, steps=
     return results, iterations
 
 
-def failed(point, reason):
+def failed(point, reason, label=None):
     """A point that could not be judged, which counts as a miss."""
-    return {"point": point.__dict__, "label": point.label, "errors": {}, "failure": reason}
+    return {"point": point.__dict__, "label": label or point.label, "errors": {}, "failure": reason}
+
+
+# ---------------------------------------------------------------------------
+# Aged points
+# ---------------------------------------------------------------------------
+
+MISSIONS     = ("default", "harsh")
+HARSH_SUPPLY = 1.80        # V, of the stress corners that run the harsh mission
+
+
+@dataclass(frozen=True)
+class AgedPoint:
+    point: Point
+    mission: str           # whose shifts, the default or the harsh mission's
+    corner: str            # the aged corner whose netlist holds them
+    netlist: str
+    first: tuple = (FIRST_HOLD, FIRST_HOLD)    # s, holds at which the fresh point settled
+
+    @property
+    def label(self):
+        return f"{self.point.label}, {self.mission} shifts of {self.corner}"
+
+
+def nearest_aged_corner(point, corners):
+    """The aged corner of the list nearest in temperature and then in supply, the colder and lower on a tie.
+
+    The CI set has one aged corner, whose shifts every CI point takes.
+    """
+    aged = [corner for corner in map(Corner.parse, corners) if corner.aged]
+    if not aged:
+        raise UnseenError(f"{point.label}: no aged corner among {', '.join(corners)}")
+    return min(aged, key=lambda corner: (abs(corner.temp - point.temperature), corner.temp,
+                                         round(abs(corner.vdd - point.supply), 6), corner.vdd)).name
+
+
+def aged_points(points, corners, build, settled=None):
+    """Each point at its nearest aged corner's shifts, and at the harsh mission's of the nearest 1.80 V one.
+
+    The harsh mission's shifts of tens of millivolts move a delay well past the bound, where the
+    default mission's move it by less than the bound below 1.80 V. settled maps a point to the holds
+    at which its fresh run settled, where the aged runs start.
+    """
+    build = Path(build)
+    settled = settled or {}
+    chosen = []
+    for point in points:
+        default = nearest_aged_corner(point, corners)
+        harsh = nearest_aged_corner(Point(**{**point.__dict__, "supply": HARSH_SUPPLY}), corners)
+        first = settled.get(point, (FIRST_HOLD, FIRST_HOLD))
+        for mission, corner, root in (("default", default, build), ("harsh", harsh, build / "harsh")):
+            chosen.append(AgedPoint(point, mission, corner, str(root / "netlists" / corner / f"{point.cell}.spice"),
+                                    tuple(first)))
+    return chosen
+
+
+def run_aged_point(aged, cache, supplies):
+    """One point with the shifts of an aged netlist in both engines, and the largest shift."""
+    from .ageing import AgeingError, read_aged_netlist
+
+    try:
+        shifts = read_aged_netlist(aged.netlist, Kit().subcircuit(aged.point.cell))
+    except AgeingError as error:
+        record = failed(aged.point, f"aged netlist: {error}", aged.label)
+    else:
+        record = run_point(aged.point, cache, supplies, shifts, aged.label, aged.first)
+        record["largest_shift"] = max(shifts.values(), default=0.0)
+    return record | {"mission": aged.mission, "aged_corner": aged.corner}
 
 
 # ---------------------------------------------------------------------------
@@ -171,10 +241,10 @@ def worst(records):
                key=lambda pair: pair[0]["errors"][pair[1]]["share"])
 
 
-def run_points(points, cache, folder, jobs, supplies, log=print):
+def run_points(points, cache, folder, jobs, supplies, log=print, runner=run_point):
     records = {}
     try:
-        task = functools.partial(run_point, cache=cache, supplies=supplies)
+        task = functools.partial(runner, cache=cache, supplies=supplies)
         pool = ngspice.in_pool(task, points, jobs, folder)
         for done, (number, record) in enumerate(pool, 1):
             records[number] = record
