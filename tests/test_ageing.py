@@ -57,7 +57,7 @@ def make_case(kit, specs, cell=CLKINV_8):
     nmos = [d for d in subcircuit.transistors if d.is_nmos]
     return ageing.Case(vector, Corner.parse("tt_n40C_1v80"), 2.0, 0.072, (3e-9, 4e-9), "/kit/cell.spice",
                        subcircuit.ports, nmos, {d.name: (4.148e-9, 1.5e-7) for d in nmos}, ("* models",),
-                       dict(THRESHOLDS), "stress")
+                       dict(THRESHOLDS), "stress", active=4e-9)
 
 
 def test_deck_saves_device_vectors_after_every_reset(kit, specs):
@@ -95,6 +95,32 @@ def test_integral_stops_at_the_next_edge(kit, specs):
     lines = [line for line in ageing.deck_text(short).splitlines() if line.startswith("meas tran integral_rise_x1 ")]
     assert lines == [f"meas tran integral_rise_x1 integ rate_rise_x1 from={1 / 3 * 1e-9:.9e} to={(1 / 3 + 2) * 1e-9:.9e}"]
     assert "tran 2.500000000e-12 5.000000000e-09 0 2.500000000e-12" in ageing.deck_text(short).splitlines()
+
+
+def test_grid_sets_a_breakpoint_every_step_of_the_active_span():
+    lines = ageing.grid_source(1e-9, 4e-9, points=10).splitlines()
+    assert lines[0] == "Vgrid GRID 0 pwl(" and lines[-1] == "+ )"
+    words = " ".join(line.removeprefix("+ ") for line in lines[1:-1]).split()
+    times = [float(word) for word in words[0::2]]
+    assert words[1::2] == ["0"] * 12
+    assert times == pytest.approx([0.0] + [1e-9 + 0.4e-9 * number for number in range(11)], rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("active", [0.0, -1e-9, float("nan")], ids=["zero", "negative", "nan"])
+def test_grid_of_no_active_span_fails(active):
+    with pytest.raises(AgeingError, match="active span"):
+        ageing.grid_source(1e-9, active)
+
+
+def test_active_span_covers_the_later_output_edge(kit, specs):
+    row = make_case(kit, specs).row
+    ramp, _, _ = ageing.characterise.edge_times(row, 3e-9)
+
+    # the inverter's falling output follows the rising input, and its 0.9 ns delay and 0.3 ns slew end later
+    results = {"delay_rise": 0.2e-9, "slew_rise": 0.4e-9, "delay_fall": 0.9e-9, "slew_fall": 0.3e-9}
+    assert ageing.active_span(row, (3e-9, 4e-9), results) == pytest.approx(ramp + 0.9e-9 + 4 * 0.3e-9, rel=1e-12)
+    swapped = {"delay_rise": 0.9e-9, "slew_rise": 0.3e-9, "delay_fall": 0.2e-9, "slew_fall": 0.4e-9}
+    assert ageing.active_span(row, (3e-9, 4e-9), swapped) == pytest.approx(ramp + 0.9e-9 + 4 * 0.3e-9, rel=1e-12)
 
 
 def test_deck_transients_end_at_their_own_holds(kit, specs):
@@ -255,7 +281,8 @@ def stress_run_without_ngspice(monkeypatch, tmp_path):
     monkeypatch.setattr(ageing.ngspice, "run", lambda *arguments, **keywords: "")
     monkeypatch.setattr(ageing.characterise, "simulate_row",
                         lambda row, retries=None: [{"swing_cap_rise": 2e-14, "swing_cap_fall": 1.8e-14}])
-    monkeypatch.setattr(ageing.characterise, "settle_row", lambda row, retries=None: (None, [(3e-9, 4e-9)]))
+    settled = {"delay_rise": 1e-10, "delay_fall": 1e-10, "slew_rise": 2e-10, "slew_fall": 2e-10}
+    monkeypatch.setattr(ageing.characterise, "settle_row", lambda row, retries=None: ([settled], [(3e-9, 4e-9)]))
     monkeypatch.setattr(ageing.stress, "model_parameters", lambda *arguments: {"toxe": 4.148e-9, "xj": 1.5e-7})
     monkeypatch.setattr(ageing, "settled_output", lambda case, folder: True)
     monkeypatch.setattr(ageing, "integrals", stand_in_integrals)

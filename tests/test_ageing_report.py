@@ -273,7 +273,9 @@ def test_sections_name_the_run_and_share_the_stress_tables():
 
 def test_stress_report_lists_each_transition_past_the_next_edge():
     text = report.render_stress(stress_result(window=45e-6, span=1 / 32768))
-    section = text.split("## 7 Transitions past the next edge", 1)[1]
+    assert [line for line in text.splitlines() if line.startswith("## ")][-2:] == [
+        "## 5 Shifts at the default mission", "## 6 Transitions past the next edge"]
+    section = text.split("## 6 Transitions past the next edge", 1)[1]
     assert f"| {FRESH} | lpflow_inputiso1p_1 | 0 | default | rise | 45 | 30.52 |" in section
     assert f"| {FRESH} | lpflow_inputiso1p_1 | 0 | default | fall | 45 | 30.52 |" in section
 

@@ -20,6 +20,8 @@ PROBE_LOAD     = 0.0005     # pF, the kit's smallest index load, for the pin's o
 FIRST_HOLD     = 1e-9       # s, doubled until the output settles
 HOLD_DOUBLINGS = 20
 STRESS_STEPS   = 2000       # largest step is each edge's window over this
+GRID_POINTS    = 2000       # breakpoints over the active span after the input edge
+ACTIVE_SLEWS   = 4          # output slews past the output delay that the active span covers
 AGREEMENT      = 0.02       # of the larger integral, between stress.py and ngspice
 STATES         = (("low", 0.0), ("high", 1.0))
 LABELS         = ("rise", "fall", "static_low", "static_high")
@@ -101,6 +103,7 @@ class Case:
     time_scale: float = 1e-9
     cap_scale: float = 1e-12
     half_period: float = math.inf    # s, from an edge to the next at the mission's toggle rate
+    active: float = 0.0              # s after the input edge's start that the breakpoints cover
 
     @property
     def row(self):
@@ -185,7 +188,35 @@ def deck_text(case):
         "stress.sp", cell=row.arc.cell, toggle=row.arc.related, corner=corner.name, process=corner.process,
         models="\n".join(case.models), netlist=case.netlist, temp=corner.temp, lead=f"{lead:.9e}",
         ramp=f"{ramp:.9e}", cload=f"{case.load * case.cap_scale:.9e}", vdd=corner.vdd,
-        supplies="\n".join(supplies), ports=" ".join(nets), runs="\n".join(lines))
+        supplies="\n".join(supplies), grid=grid_source(lead, case.active), ports=" ".join(nets),
+        runs="\n".join(lines))
+
+
+def grid_source(lead, active, points=GRID_POINTS):
+    """A zero-volt source whose pwl corners set a breakpoint every active/points after lead.
+
+    ngspice's own step control left the stress pulse of a pull-down NMOS at 0.75 V and -40 C
+    three steps wide, where the integrand grows sevenfold from one point to the next. Both
+    integrals then came out 20 to 28 % below the resolved one and 10 % apart, so the steps are
+    held fine while the cell switches.
+    """
+    if not (math.isfinite(active) and active > 0):
+        raise AgeingError(f"active span {active!r} s is not a positive time")
+    corners = ["0 0"] + [f"{lead + active * number / points:.9e} 0" for number in range(points + 1)]
+    lines = ["Vgrid GRID 0 pwl("]
+    for start in range(0, len(corners), 8):
+        lines.append("+ " + " ".join(corners[start:start + 8]))
+    return "\n".join(lines + ["+ )"])
+
+
+def active_span(row, holds, results):
+    """Time from the input edge's start to ACTIVE_SLEWS output slews past the later output delay."""
+    spans = []
+    for rising, hold in zip(EDGES, holds):
+        ramp, _, _ = characterise.edge_times(row, hold)
+        edge = characterise.output_edge(row.arc, rising)
+        spans.append(ramp + max(results[f"delay_{edge}"], 0.0) + ACTIVE_SLEWS * results[f"slew_{edge}"])
+    return max(spans)
 
 
 # ---------------------------------------------------------------------------
@@ -293,7 +324,8 @@ def stress_case(job):
     load = FANOUT * capacitance / header.capacitance_scale
 
     loaded = Row(**{**probe.__dict__, "loads": [load], "name": f"load_{tag}"})
-    _, holds = characterise.settle_row(loaded, HOLD_DOUBLINGS)
+    settled, holds = characterise.settle_row(loaded, HOLD_DOUBLINGS)
+    active = active_span(loaded, holds[0], settled[0])
 
     nmos = [d for d in subcircuit.transistors if d.is_nmos]
     bins = {}
@@ -303,7 +335,8 @@ def stress_case(job):
     cards = {d.name: bins[(d.model, d.width_um, d.length_um)] for d in nmos}
 
     case = Case(vector, corner, slew_ns, load, holds[0], netlist, subcircuit.ports, nmos, cards, models,
-                header.thresholds(), f"stress_{tag}", header.time_scale, header.capacitance_scale, half_period)
+                header.thresholds(), f"stress_{tag}", header.time_scale, header.capacitance_scale, half_period,
+                active)
     log = ngspice.run(deck_text(case), folder, case.name,
                       [f"{case.name}.{'rise' if r else 'fall'}.dat" for r in EDGES])
     if not settled_output(case, folder):

@@ -840,12 +840,13 @@ def render_stress(result):
     lines.append(f"{len(judged)} integrals were judged. The largest difference is {100 * share:.2g} % at {item}, "
                  f"and {len(result['misses'])} miss the bound.")
 
+    number = 5
     for label in ("default", "harsh"):
         shifts = result["shifts"].get(label)
         mission = result["missions"][label]
         if not shifts:
             continue
-        lines += ["", f"## {5 if label == 'default' else 6} Shifts at the {label} mission", "",
+        lines += ["", f"## {number} Shifts at the {label} mission", "",
                   f"The mission runs {mission['years']:g} years at {mission['toggle_rate']:g} Hz with an input slew "
                   f"of {mission['input_slew'] * 1e9:g} ns. The table gives every NMOS's shift, the larger over a "
                   "cell's vectors.", "",
@@ -855,10 +856,11 @@ def render_stress(result):
                 listed = ", ".join(f"{name} {value * 1e3:.3g}" for name, value in
                                    sorted(devices.items(), key=lambda pair: int(pair[0][1:])))
                 lines.append(f"| {corner} | {cell.removeprefix('sky130_fd_sc_hd__')} | {listed} |")
+        number += 1
 
     shortened = cut_short_transitions(records)
     if shortened:
-        lines += ["", "## 7 Transitions past the next edge", "",
+        lines += ["", f"## {number} Transitions past the next edge", "",
                   "The transient of each transition below runs longer than the time to the mission's next edge. Its "
                   "integral stops at that edge, and its static states dwell for no time. The model assumes that the "
                   "next edge finds the cell in the state that the transient had reached.", "",
@@ -867,9 +869,10 @@ def render_stress(result):
         lines += [f"| {corner} | {cell.removeprefix('sky130_fd_sc_hd__')} | {vector} | {mission} | {label} | "
                   f"{window * 1e6:.4g} | {span * 1e6:.4g} |"
                   for corner, cell, vector, mission, label, window, span in shortened]
+        number += 1
 
     if result["unbuilt"]:
-        lines += ["", "## 8 Not built", "",
+        lines += ["", f"## {number} Not built", "",
                   "The vectors below are not built yet, and their cells get no aged netlist.", "",
                   "| corner | cell | vector |", "|---|---|---|"]
         lines += [f"| {corner} | {cell.removeprefix('sky130_fd_sc_hd__')} | {number} |"

@@ -16,6 +16,9 @@ ${models}
 ${supplies}
 
 Vin IN 0 pwl(0 {vstart} {lead} {vstart} {lead+ramp} {vend})
+
+* zero-volt breakpoints that keep the steps fine while the stress is high
+${grid}
 Xcell ${ports} ${cell}
 Cload OUT 0 {cload}
 

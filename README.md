@@ -21,10 +21,10 @@ The two commands below are all a new machine needs. Each makes the virtual envir
 
 | command | what it does |
 |---|---|
-| `make main` | the main job on the default mission (`configs/mission.toml`): the device tables, the solver's whole list of unseen points and its benchmark, the stress of every NMOS at the 1.80 V corners with its aged netlists, every built corner of `configs/corners.toml` set `main` with the cost of each, the checks of aged arcs with the ageing report, then `signoff run signoff/lpflow.toml` and its two reports |
-| `make test` | the test command: the device tables, pytest, the solver's 30 CI points, the stress and its second simulation at the CI set's two 1.80 V corners, the CI sample afresh (set `ci`) with its cost, the checks of its aged arcs, `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
+| `make main` | the main job on the default mission (`configs/mission.toml`): the device tables, the stress of every NMOS at the twelve fresh corners with its aged netlists, the solver's whole list of unseen points fresh and aged with its benchmark, every built corner of `configs/corners.toml` set `main` with the cost of each, the checks of aged arcs with the ageing report, then `signoff run signoff/lpflow.toml` and its two reports |
+| `make test` | the test command: the device tables, pytest, the stress and its second simulation at the CI set's two 1.80 V corners, the solver's 30 CI points fresh and aged, the CI sample afresh (set `ci`) with its cost, the checks of its aged arcs, `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
 
-The device tables end with their playback in ngspice, and a point that misses fails both commands, as does an unseen point where the solver misses ngspice. Characterisation ends with the stage check of every input capacitance and of every two-stage path, and a pin or a path that misses fails both commands after the rest of the corner is written. The stress run precedes the characterisation, because an aged corner is characterised on the aged netlists that it writes. A miss of the checks of aged arcs fails both commands after their result and report are written, unless its row stands in `signoff/pending` (ageing document, section 4). CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
+The device tables end with their playback in ngspice, and a point that misses fails both commands, as does an unseen point where the solver misses ngspice. Characterisation ends with the stage check of every input capacitance and of every two-stage path, and a pin or a path that misses fails both commands after the rest of the corner is written. The stress run precedes the unseen points and the characterisation, because the aged unseen points and the aged corners read the aged netlists that it writes. A miss of the checks of aged arcs fails both commands after their result and report are written, unless its row stands in `signoff/pending` (ageing document, section 4). CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
 
 ## 3 Command line
 
@@ -34,7 +34,7 @@ The `ucpathage` command has the subcommands below. Each lists its options with t
 |---|---|
 | `corners` | lists the corner sets with their corners and cells |
 | `tables --set SET` | the device tables of every geometry at the set's table temperatures, played back in ngspice |
-| `unseen --set ci` or `--set main` | the solver against ngspice at the unseen points, with `--benchmark` the benchmark too |
+| `unseen --set ci` or `--set main` | the solver against ngspice at the unseen points, fresh and with the shifts of aged netlists, with `--benchmark` the benchmark too |
 | `characterise --set SET` | the driver edge, tables, stage check, Liberty and cost of every corner of the set |
 | `cost --set SET --out FILE` | the cost report of the set's corners |
 | `stress --set SET` | the stress of every NMOS at the set's stress corners, its second simulation and the aged netlists |
@@ -77,8 +77,8 @@ The commands write the files below, with `build/` under the project root unless 
 | `build/cache/devices/{key}.npz` | one device table, keyed by the SHA-256 of its deck and of every file the deck includes |
 | `build/devices/{set}.json` | every playback point of a set with its errors |
 | `build/reports/device_tables_{set}.md` | the grid, the time of each session and the worst playback point of each table |
-| `build/unseen/{set}.json` | every unseen point with ngspice's and the solver's delays and slews |
-| `build/reports/solver_accuracy_{set}.md` | the worst figure of each unseen point, and the benchmark in the main job |
+| `build/unseen/{set}.json` | every unseen point, fresh and aged, with ngspice's and the solver's delays and slews |
+| `build/reports/solver_accuracy_{set}.md` | the worst figure of each unseen point, fresh and aged, and the benchmark in the main job |
 | `build/netlists/{corner}/{cell}.spice` | the netlist that signoff simulates, the kit's subcircuit as it is at fresh corners and the aged netlist at aged ones |
 | `build/run/{corner}/cells/{cell}.spice` | the netlist of the characteriser's decks, with parallel transistors merged |
 | `build/tables/{corner}.json` | every simulated point with its index grids |
@@ -97,7 +97,7 @@ The commands write the files below, with `build/` under the project root unless 
 | `build/ageing/{set}.json` | every point of the checks of aged arcs with the delays and slews of its instances, and the floors |
 | `build/reports/ageing_{set}.md` | assumptions, kit data, shifts, aged against fresh tables and the checks of aged arcs |
 | `build/reports/ageing_{corner}.png` | the delay change of every arc of an aged corner over its table |
-| `build/reports/stress_{set}.md` | assumptions, kit data, calibration, second simulation and shifts |
+| `build/reports/stress_{set}.md` | assumptions, kit data, calibration, second simulation, shifts and the transitions past the next edge |
 | `lib/tt_025C_1v80.lib`, `lib/tt_n40C_1v80_aged.lib`, `lib/tt_n40C_0v60.lib` | committed samples, copies of the files that `make test` writes |
 | `reports/signoff_ci.md` | the verdict of the CI sample with the run that made it |
 | `reports/signoff_main.md` | the verdict of the main job with the run that made it |

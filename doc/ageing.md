@@ -2,17 +2,17 @@
 
 ## 1 Aged corners
 
-An aged corner is a fresh corner's supply and temperature at the end of the mission, named with `_aged` appended. The CI set builds tt_n40C_1v80_aged, where the ageing is strongest, and the main set builds the three aged 1.80 V corners. The aged corners below 1.80 V wait for the stress runs there and stand in `signoff/pending`.
+An aged corner is a fresh corner's supply and temperature at the end of the mission, named with `_aged` appended. The CI set builds tt_n40C_1v80_aged, where the ageing is strongest, and the main set builds all twelve aged corners. Each aged corner takes the shifts of a stress run at its fresh twin's own supply and temperature.
 
 The netlist of an aged corner is the aged netlist that `ucpathage stress` writes, `build/netlists/{corner}/{cell}.spice`, and signoff simulates that file. The characteriser reads it back and requires it to be exactly the text that the writer makes of its shifts (`ageing.read_aged_netlist`), so that no deck characterises another netlist. Its own decks then merge parallel transistors whose shifts are equal. A missing aged netlist stops `ucpathage characterise` before any corner runs, naming the cells.
 
-Everything else follows the fresh corner of the same supply and temperature. The starting grid is the kit's index at 1.80 V, as for the fresh twin, and the tables refine on their own, because the CI set has no fresh tt_n40C_1v80 whose final grid could serve (design review DR-16). The stage check and its two-stage paths drive and load aged cells. The fanout-of-four chain and the chains that record each pin's driver edge use the kit's fresh cells. They set hold estimates and the shape of the input edge. The default mission moves the delays and slews of lpflow_isobufsrc_4, the source stage, by 2.47 ps at most (`reports/ageing.md`, section 4), and signoff applies whatever edge the Liberty names.
+Everything else follows the fresh corner of the same supply and temperature. The starting grid is the kit's index, scaled below 1.80 V by the corner's fanout-of-four delay as for the fresh twin, and the tables refine on their own, because the CI set has no fresh tt_n40C_1v80 whose final grid could serve (design review DR-16). The stage check and its two-stage paths drive and load aged cells. The fanout-of-four chain and the chains that record each pin's driver edge use the kit's fresh cells. They set hold estimates and the shape of the input edge. The default mission moves the delays and slews of lpflow_isobufsrc_4, the source stage, by 2.47 ps at most (`reports/ageing.md`, section 4), and signoff applies whatever edge the Liberty names.
 
 signoff judges an aged corner like a fresh one, except that the locked limits set `unlike_kit` and so no median against the kit's tables is taken.
 
 ## 2 Twin decks
 
-Each aged arc is checked at five points of its aged table, the four corners of its grid and its capacitance point, the middle of the starting index. One deck at each point holds four instances of the cell, listed below. One source drives the input pin of every instance with the pin's driver edge stretched to the slew, and each output drives its own capacitor of the index load. Supplies and side inputs are shared ideal sources.
+At 1.80 V each aged arc is checked at five points of its aged table, the four corners of its grid and its capacitance point, the middle of the starting index. Below 1.80 V it is checked at the capacitance point alone, since the default mission's shifts there move a delay by a small fraction of the floor. One deck at each point holds four instances of the cell, listed below. One source drives the input pin of every instance with the pin's driver edge stretched to the slew, and each output drives its own capacitor of the index load. Supplies and side inputs are shared ideal sources.
 
 | instance | netlist |
 |---|---|
@@ -38,7 +38,7 @@ The two checks below judge every aged arc and output edge at each of its points.
 | never faster | the aged delay and the aged slew each lie no more than 5 % of the fresh value or 2 ps, whichever is larger, below the fresh one |
 | delay shift | the aged shift (aged less fresh delay) lies within 10 % of the reference shift (reference less fresh delay) or within the corner's floor, whichever is larger |
 
-A negative fresh delay, such as the -31.3 ps of lpflow_clkinvkapwr_8 at 1.5 ns and 0.5 fF in the second review's case 3, is judged by the 2 ps floor. Each arc is checked at the default mission and, where the stress run holds it, at the harsh mission on the aged netlists of `build/harsh/netlists/`. The harsh mission runs lpflow_clkinvkapwr_8 at tt_n40C_1v80 in CI and every cell at the three 1.80 V corners in the main job.
+A negative fresh delay, such as the -31.3 ps of lpflow_clkinvkapwr_8 at 1.5 ns and 0.5 fF in the second review's case 3, is judged by the 2 ps floor. Each arc is checked at the default mission and, where the stress run holds it, at the harsh mission on the aged netlists of `build/harsh/netlists/`. The harsh mission runs every cell at tt_n40C_1v80 in CI and at the three 1.80 V corners in the main job. No harsh mission runs below 1.80 V.
 
 A miss names its item as the cell, the aged corner, the arc and the output edge, such as `sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_n40C_1v80_aged/A-Y/fall at the harsh mission`. It fails `ucpathage ageing`, and so both `make` commands, after the result and the report are written. A miss whose row stands in `signoff/pending`, under a key such as `ucpathage:ageing:{cell}/{corner}/{arc}/{output}/{mission}`, is printed as open and does not fail. A row whose item was judged and passed fails the run, since it must go.
 
@@ -70,7 +70,7 @@ signoff's faults check caught all three in the CI run of commit f1f7675, in 143 
 
 ## 7 Ageing report
 
-`ucpathage ageing` writes `build/reports/ageing_{set}.md` when it runs a whole set. It gives the assumptions and kit data as the stress report does, the largest shift of each aged corner, and for each arc the largest delay and slew change between the aged and fresh tables at the points that both grids hold. A change below the table accuracy, the arcs bound of 5 % or 2 ps, is marked so. Where the set has no fresh twin's tables, as in CI, the twin decks' fresh and aged instances stand in and the report says so. It then lists both checks by arc and the floors. `build/reports/ageing_{corner}.png` plots the delay change of every arc over its table.
+`ucpathage ageing` writes `build/reports/ageing_{set}.md` when it runs a whole set. It gives the assumptions and kit data as the stress report does, the largest shift of each aged corner, and for each arc the largest delay and slew change between the aged and fresh tables at the points that both grids hold. A change below the table accuracy, the arcs bound of 5 % or 2 ps, is marked so. A table of supply against temperature then gives the largest delay change of any arc at each aged corner, and whether every delay change of that corner lies below the table accuracy. Where the set has no fresh twin's tables, as in CI, the twin decks' fresh and aged instances stand in and the report says so. It then lists both checks by arc and the floors. `build/reports/ageing_{corner}.png` plots the delay change of every arc over its table.
 
 ## 8 Results
 

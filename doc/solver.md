@@ -34,6 +34,8 @@ For each point ngspice first finds the hold after each input edge at which its o
 
 Each point's delays and slews of both edges must agree within 5 % or 2 ps, whichever is larger. A point that either engine cannot run or measure is not judged and counts as a miss, and the report names its reason. A miss fails `ucpathage unseen` and so CI. `reports/solver_accuracy.md` gives every point of the main job's list with its worst figure, and the benchmark of section 7.
 
+Each point then runs twice more with the threshold shifts of aged netlists (architecture 5.4, second check). The first takes the default mission's shifts of the set's aged corner nearest in temperature and then in supply, so a main-job point at 0.66 V and -40 C takes those of tt_n40C_0v60_aged and every CI point those of tt_n40C_1v80_aged, the CI set's one aged corner. The second takes the harsh mission's shifts of the aged 1.80 V corner chosen the same way. The default mission shifts a threshold by a few millivolts at 1.80 V and far less below it, which moves no delay by as much as the bound, while the harsh mission's tens of millivolts do. ngspice simulates the aged netlist that `ucpathage stress` wrote, read back through `ageing.read_aged_netlist` and merged where parallel transistors carry equal shifts, with a series gate source on each shifted transistor. The solver reads each device's tables at its gate voltage lowered by its shift, in the device's own polarity (section 2). Each aged run starts its holds from those at which the fresh point settled. The bound, the holds and the steps are those of the fresh points, and an aged point that misses fails the command as a fresh one does. The unseen points therefore run after `ucpathage stress`, whose aged netlists they read, and the command refuses to start while one is missing. Section 3 of `reports/solver_accuracy.md` gives each aged point's worst figure with its largest shift and the change of its ngspice delay from the fresh point.
+
 ## 7 Benchmark
 
 The benchmark runs 100 samples of lpflow_clkinvkapwr_8 A at tt_025C_1v80, at the middle slew and load of its index, with a threshold shift on every transistor drawn from a normal distribution of 20 mV from a fixed seed. The same samples run as one solver batch and as 100 ngspice decks with series gate sources from `kit.netlist_text`, every transistor kept, one after another on one thread in one run. Each input edge runs as its own transient in both engines. The solver steps by its truncation error with a largest step of the window over 200, as a Monte Carlo batch would, while each deck keeps the row deck's window over 1,000. The report gives both times, their ratio and the worst error of a sample against its deck. In plain numpy, `ucpathage unseen --set main --benchmark` at commit 35a1a26 measured 92.2 s of ngspice against 10.4 s of solver, 8.9 times, short of the aim of ten. The table lookups (`interpolate.Axis.weights` and the reads of `interpolate.Stack`) are therefore compiled with numba, each as one loop over the points that gathers and weights a point's window in one pass.
@@ -52,3 +54,5 @@ Two tests compare the solver with ngspice on lpflow_clkinvkapwr_8 at 25 C, with 
 | 1.80 V, no shift | fall delay | 40.31 ps | 40.23 ps | 4.1 % |
 | 0.60 V, eight shifts | rise delay | 34.2792 ns | 34.2750 ns | 0.2 % |
 | 0.60 V, eight shifts | fall delay | 7.8193 ns | 7.8087 ns | 2.7 % |
+
+A further test reads one NMOS and one PMOS of the solver at 0.6 V of gate drive and 0.9 V across the channel, with no shift and with 30 mV, against the same device table read at the gate voltage lowered by hand. The two agree to 1e-12, and the shift takes current away from both devices. A shift on a device that the cell's netlist does not hold fails with its name. `tests/test_unseen.py` holds the choice of the aged corner in both orders of the corner list, the netlists that each point reads, and an aged netlist that is missing or garbled, which counts as a miss.

@@ -20,7 +20,7 @@ with the optical phonon energy E_p = 63 meV as the stated parameter (Hot-carrier
 
 `src/ucpathage/ageing.py` writes one deck from `src/ucpathage/decks/stress.sp` for each cell, stress vector and corner. The toggled input has the mission's slew, and the output drives four times the toggled pin's own capacitance. That capacitance is the pin's charge over its swing, from a row deck at the mission's slew and the kit's smallest load. A second row deck at the stress load finds the hold after each input edge at which the output settles within 1 % of its rail.
 
-The deck runs an operating point of each static state and then one transient for the rising and one for the falling input, each from its own operating point, with a largest step of its window over 2,000. It writes the terminal voltages and `@m[id]` and `@m[vdsat]` of every NMOS with `wrdata`. Each transition's integral starts at the input's edge and ends at its settled hold.
+The deck runs an operating point of each static state and then one transient for the rising and one for the falling input, each from its own operating point, with a largest step of its window over 2,000. It writes the terminal voltages and `@m[id]` and `@m[vdsat]` of every NMOS with `wrdata`. Each transition's integral starts at the input's edge and ends at its settled hold, or at the mission's next edge where that comes first (section 3). The transient itself always runs to the settled hold, whose output the deck checks.
 
 A `save` line stands after every `reset`, because a reset drops the list of saved device vectors. In a development run without it, every device vector of a transient held one constant value, and its integral came out a millionth of the right one.
 
@@ -30,13 +30,13 @@ The mission stress adds the two transitions and each static state's rate times i
 
     S_mission = years 3.156e7 s (toggle_rate / 2) (S_rise + S_fall + S_low t_low + S_high t_high)
 
-The dwell after each edge is the time between edges less the window of that edge's transient. A window longer than the time between edges fails the run, since the mission then toggles faster than the cell settles.
+The dwell after each edge is the time between edges less the window of that edge's transient. At the slowest corners below 1.80 V a transient settles more slowly than the default mission's 30.5 us between edges. Such a transition is integrated up to the next edge and dwells for no time, and the model assumes that the next edge finds the cell in the state that the transient had reached. `reports/stress.md` lists each corner, cell and transition where this applies (design review DR-28).
 
 The shift is dVt = (A S_mission)^n with n = 0.3 (Hot-Carrier-Induced Current Degradation, section 2). A is fixed once by the reference stress of nfet_01v8 at W = 1 um and L = 0.15 um, VGS = 0.9 V and VDS = 1.8 V at 25 C (Lecture 13, section 13.2), so that it reaches 100 mV in ten years. The default mission is `configs/mission.toml`. `tests/cases/harsh_mission.toml` runs 10 years at 100 MHz with a 1.5 ns slew, for the planted faults of the ageing checks.
 
 ## 4 Second simulation
 
-The deck computes each integral a second time in ngspice, with its own constants, mean free path, pinch-off length and choice of drain written in its control block. `let` forms the rate from the saved vectors, and `meas tran ... integ` integrates it over the same window. The static states are formed the same way at each operating point. The deck shares no code with `stress.py`, only the toxe and xj that ngspice itself printed.
+The deck computes each integral a second time in ngspice, with its own constants, mean free path, pinch-off length and choice of drain written in its control block. `let` forms the rate from the saved vectors, and `meas tran ... integ` integrates it over the same span, up to the settled hold or the next edge. The static states are formed the same way at each operating point. The deck shares no code with `stress.py`, only the toxe and xj that ngspice itself printed.
 
 The two integrals must agree within 2 % of the larger for every NMOS, transition and static state, and for the reference stress. An integral below a millionth of the largest of its vector and transition is not judged. It gives a shift under 1.6 % of the largest, and the nine digits of a `wrdata` column cannot resolve its field. A miss fails `ucpathage stress` and so CI. Each item is named after the aged falling arc whose pull-down NMOS it covers, with the device and the transition, such as `sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_n40C_1v80_aged/A-Y/fall/X1/rise`.
 
@@ -54,4 +54,4 @@ The latch's second vector, which clocks SLEEP_B with D set opposite to Q before 
 
 ## 6 Runs
 
-`ucpathage stress --set ci --harsh tests/cases/harsh_mission.toml` runs the six cells at tt_025C_1v80 and tt_n40C_1v80 and lpflow_clkinvkapwr_8 at the harsh mission, in the test command. `make main` runs every cell at the three 1.80 V corners at both missions. In both, the stress run comes before the characterisation, which reads the aged netlists. `reports/stress.md` gives the calibration and every shift of the main job with the run that made it.
+`ucpathage stress --set ci --harsh tests/cases/harsh_mission.toml` runs the six cells at tt_025C_1v80 and tt_n40C_1v80, and at the harsh mission at tt_n40C_1v80, in the test command. `make main` runs every cell at the twelve fresh corners of its set, each at its own supply and temperature, and at the harsh mission at the three 1.80 V corners. In both, the stress run comes before the unseen points and the characterisation, which read the aged netlists. `reports/stress.md` gives the calibration and every shift of the main job with the run that made it.
