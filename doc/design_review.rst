@@ -8,13 +8,13 @@ ucpathage design review, findings status
 The design review of the architecture raised nine findings, DR-1 to DR-9. A
 second review of the plan raised three more cases, which were each run in
 ngspice before they were entered here. Later findings, DR-10 to DR-15, came
-from measuring what had been built, and so did DR-21 and DR-27. A review of the
-plan's third turn raised DR-16 to DR-20 and a review of the change of input
-edge raised DR-22 to DR-26. Those that the work so far covers, DR-16 to DR-18,
-DR-20 and DR-22 to DR-26, are entered in section 5. The tables name, for each
-finding, what fails, how severe it is, the fix in the design, and the test or
-run that covers it. A finding whose part is not built yet says so, and the part
-stands in ``signoff/pending``.
+from measuring what had been built, and so did DR-21 and DR-27 to DR-29. A
+review of the plan's third turn raised DR-16 to DR-20 and a review of the
+change of input edge raised DR-22 to DR-26. Those that the work so far covers,
+DR-16 to DR-18, DR-20 and DR-22 to DR-26, are entered in section 5. The tables
+name, for each finding, what fails, how severe it is, the fix in the design,
+and the test or run that covers it. A finding whose part is not built yet says
+so, and the part stands in ``signoff/pending``.
 
 2 Findings of the design review
 ===============================
@@ -330,6 +330,50 @@ as follows.
        ``ucpathage ageing`` keeps them open.
      - The never-faster check at the harsh mission at the three 1.80 V
        corners of the main job (ageing document, section 7).
+   * - DR-28
+     - At the slowest corner the settled transient of a transition runs
+       longer than the time to the next edge. At tt_n40C_0v60 eight
+       transitions of five cells settle in 32.77 us, where the default
+       mission's edges come 30.52 us apart (``ucpathage stress --set main``
+       at commit e9f4255). ``stress.dwell_times`` of commit d6ae897 raised
+       ``StressError`` for any window past the half period, so the stress
+       run of the main set stopped there and no corner below 1.80 V could
+       age.
+     - high: the corners where the user's blocks run had no aged netlist
+     - A transition is integrated up to the next edge where that comes
+       first, in ``stress.py`` and in the deck's ``meas``, and its static
+       states then dwell for no time. The model assumes that the next edge
+       finds the cell in the state that the transient had reached, and the
+       stress report lists each corner, cell and transition where this
+       applies (stress document, section 3).
+     - ``tests/test_stress.py`` holds a window just shorter than the half
+       period, which keeps its dwell, and one just longer, which stops at
+       the next edge with no dwell. ``tests/test_ageing.py`` runs both
+       integrals of lpflow_inputiso1p_1 with edges 0.5 ns apart, which
+       agree within 2 % and span 0.5 ns, and holds the shift by hand.
+       ``tests/test_twins.py`` holds the reference shift of such a
+       transition by hand. The second simulation of the main job at
+       tt_n40C_0v60.
+   * - DR-29
+     - At the supplies below 1.80 V ngspice's own step control leaves the
+       stress pulse a few steps wide. The first stress run of the main set
+       at the nine corners below 1.80 V, at commit d2e2b00, missed the
+       second simulation at 12 items of tt_n40C_0v60, tt_025C_0v60 and
+       tt_n40C_0v75, all on rising inputs, by up to 24.8 %. On X15 of
+       lpflow_isobufsrc_4 at tt_n40C_0v75 the integrand grows sevenfold
+       between two points 0.51 ns apart, and the rising integral came out
+       3.68e-16 A s/m in ``stress.py`` and 3.29e-16 A s/m in ngspice. A
+       copy of that deck with 2,000 breakpoints over its first 14 ns gave
+       4.548e-16 A s/m in both.
+     - high: the shifts below 1.80 V came out up to a quarter low, and the
+       check that should hold them failed
+     - The stress deck holds a zero-volt source whose pwl corners set a
+       breakpoint every 2,000th of the active span, from the input edge to
+       four output slews past the later output delay of the settled stress
+       load (stress document, section 2).
+     - ``tests/test_ageing.py`` holds the breakpoints and the active span
+       in both orders of the output edges. The second simulation of the
+       main job at all twelve stress corners.
 
 5 Findings of the reviews of the third turn
 ===========================================

@@ -20,7 +20,7 @@ with the optical phonon energy E_p = 63 meV as the stated parameter (Hot-carrier
 
 `src/ucpathage/ageing.py` writes one deck from `src/ucpathage/decks/stress.sp` for each cell, stress vector and corner. The toggled input has the mission's slew, and the output drives four times the toggled pin's own capacitance. That capacitance is the pin's charge over its swing, from a row deck at the mission's slew and the kit's smallest load. A second row deck at the stress load finds the hold after each input edge at which the output settles within 1 % of its rail.
 
-The deck runs an operating point of each static state and then one transient for the rising and one for the falling input, each from its own operating point, with a largest step of its window over 2,000. It writes the terminal voltages and `@m[id]` and `@m[vdsat]` of every NMOS with `wrdata`. Each transition's integral starts at the input's edge and ends at its settled hold, or at the mission's next edge where that comes first (section 3). The transient itself always runs to the settled hold, whose output the deck checks.
+The deck runs an operating point of each static state and then one transient for the rising and one for the falling input, each from its own operating point, with a largest step of its window over 2,000. It writes the terminal voltages and `@m[id]` and `@m[vdsat]` of every NMOS with `wrdata`. Each transition's integral starts at the input's edge and ends at its settled hold, or at the mission's next edge where that comes first (section 3). The transient itself always runs to the settled hold, whose output the deck checks. ngspice's own step control leaves the stress pulse a few steps wide below 1.80 V, where the integrand, exponential in the field, can grow sevenfold from one time point to the next. The deck therefore holds a zero-volt source whose pwl corners set a breakpoint every 2,000th of the active span, from the input edge to four output slews past the later output delay at the stress load (design review DR-29).
 
 A `save` line stands after every `reset`, because a reset drops the list of saved device vectors. In a development run without it, every device vector of a transient held one constant value, and its integral came out a millionth of the right one.
 
