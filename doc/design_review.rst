@@ -331,11 +331,11 @@ as follows.
      - The never-faster check at the harsh mission at the three 1.80 V
        corners of the main job (ageing document, section 7).
    * - DR-28
-     - At the slowest corner the settled transient of a transition runs
+     - At the slowest corner the settled window of a transition runs
        longer than the time to the next edge. At tt_n40C_0v60 eight
-       transitions of five cells settle in 32.77 us, where the default
-       mission's edges come 30.52 us apart (``ucpathage stress --set main``
-       at commit e9f4255). ``stress.dwell_times`` of commit d6ae897 raised
+       transitions of five cells first lie within 1 % of their rail at the
+       doubled hold of 32.77 us, where the default mission's edges come
+       30.52 us apart (``ucpathage stress --set main`` at commit e9f4255). ``stress.dwell_times`` of commit d6ae897 raised
        ``StressError`` for any window past the half period, so the stress
        run of the main set stopped there and no corner below 1.80 V could
        age.

@@ -224,12 +224,24 @@ def test_device_shift_of_transitions_longer_than_half_a_period():
     assert shifts["X1"] == pytest.approx((2.5e-11 * total) ** 0.3, rel=1e-12, abs=0)
 
 
-@pytest.mark.parametrize("span", [5e-9 * (1 + 1e-6), 45e-6], ids=["off_its_window", "past_the_next_edge"])
-def test_device_shift_of_an_integral_over_another_span_fails(span):
+@pytest.mark.parametrize("window, span", [(5e-9, 5e-9 * (1 + 2e-9)), (5e-9, 5e-9 * (1 - 2e-9)), (45e-6, 45e-6)],
+                         ids=["just_past_its_window", "just_short_of_its_window", "past_the_next_edge"])
+def test_device_shift_of_an_integral_over_another_span_fails(window, span):
     entry = {"rise": {"stress": 9.0e-12, "window": 5e-9, "span": 5e-9},
-             "fall": {"stress": 1.0e-14, "window": 45e-6, "span": span},
+             "fall": {"stress": 1.0e-14, "window": window, "span": span},
              "static_low": {"stress": 1.0e-10}, "static_high": {"stress": 0.0}}
     with pytest.raises(AgeingError, match="X1: the fall integral spans"):
+        ageing.device_shifts({"cell": CLKINV_8, "devices": {"X1": entry}}, 2.5e-11, MISSION)
+
+
+def test_device_shift_within_the_span_tolerance_and_without_a_span():
+    entry = {"rise": {"stress": 9.0e-12, "window": 5e-9, "span": 5e-9 * (1 + 5e-10)},
+             "fall": {"stress": 1.0e-14, "window": 6e-9, "span": 6e-9},
+             "static_low": {"stress": 1.0e-10}, "static_high": {"stress": 0.0}}
+    assert ageing.device_shifts({"devices": {"X1": entry}}, 2.5e-11, MISSION)["X1"] > 0
+
+    del entry["fall"]["span"]
+    with pytest.raises(AgeingError, match="X1: the fall integral names no span"):
         ageing.device_shifts({"cell": CLKINV_8, "devices": {"X1": entry}}, 2.5e-11, MISSION)
 
 

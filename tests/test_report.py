@@ -266,11 +266,12 @@ def test_solver_accuracy_report_lists_points_not_judged():
     assert "| lpflow_isobufsrc_16 A | solver: a device left its table |" in text
 
 
-def aged_record(cell, shares, mission, factor):
+def aged_record(cell, shares, mission, factor, fall_factor=None):
     """An unseen record with aged shifts, its ngspice delays factor times those of unseen_record."""
     record = unseen_record(cell, shares)
+    factors = {"delay_rise": factor, "delay_fall": factor if fall_factor is None else fall_factor}
     for name, entry in record["errors"].items():
-        entry["ngspice"] *= factor if name.startswith("delay") else 1.0
+        entry["ngspice"] *= factors.get(name, 1.0)
     return record | {"label": f"{cell} A, {mission} shifts of tt_n40C_1v80_aged", "mission": mission,
                      "aged_corner": "tt_n40C_1v80_aged", "largest_shift": 0.0231}
 
@@ -282,13 +283,33 @@ def test_aged_section_gives_shift_change_and_worst_figure():
     text = report.render_solver_accuracy(fresh, "ucpathage unseen --set ci", "abc123", aged=aged)
     section = text.split("## 3 Aged points", 1)[1]
 
-    # 2.5 ns against the fresh 2 ns is 25 % slower
-    assert ("| lpflow_clkinvkapwr_8 | A | 0.66 | -40 | 0.015 | 0.0147 | harsh, tt_n40C_1v80_aged | 23.1 | +25.00 % "
+    # 2.5 ns against the fresh 2 ns is 0.5 ns slower
+    assert ("| lpflow_clkinvkapwr_8 | A | 0.66 | -40 | 0.015 | 0.0147 | harsh, tt_n40C_1v80_aged | 23.1 | +500 ps "
             "| fall slew | 2 ns |") in section
-    assert "| default, tt_n40C_1v80_aged | 23.1 | +0.00 % | rise slew |" in section
+    assert "| default, tt_n40C_1v80_aged | 23.1 | 0 s | rise slew |" in section
     assert ("The worst of the 8 judged figures is the fall slew of lpflow_clkinvkapwr_8 A, harsh shifts of "
             "tt_n40C_1v80_aged, at 70.0 % of its bound. No judged figure misses the bound.") in section
     assert "## 3 Benchmark" not in text
+
+
+@pytest.mark.parametrize("factors", [(1.1, 0.8), (0.8, 1.1)], ids=["rise_first", "fall_first"])
+def test_delay_change_is_the_larger_of_both_edges_in_both_orders(factors):
+    fresh = unseen_record("lpflow_clkinvkapwr_8", [0.1] * 4)
+    aged = aged_record("lpflow_clkinvkapwr_8", [0.1] * 4, "harsh", *factors)
+
+    # 0.8 times 2 ns is 400 ps faster, past the 200 ps of 1.1 times
+    assert report.delay_change(aged, fresh) == pytest.approx(-0.4e-9, rel=1e-12)
+    text = report.render_solver_accuracy([fresh], "ucpathage unseen --set ci", "abc123", aged=[aged])
+    assert "| 23.1 | -400 ps |" in text
+
+
+def test_aged_section_with_no_point_judged_still_lists_them():
+    fresh = [unseen_record("lpflow_clkinvkapwr_8", [0.1] * 4)]
+    failure = {"point": fresh[0]["point"], "label": "lpflow_clkinvkapwr_8 A, harsh shifts of tt_n40C_1v80_aged",
+               "errors": {}, "failure": "aged netlist: missing", "mission": "harsh", "aged_corner": "tt_n40C_1v80_aged"}
+    text = report.render_solver_accuracy(fresh, "ucpathage unseen --set ci", "abc123", aged=[failure])
+    assert "No aged point was judged." in text
+    assert "| lpflow_clkinvkapwr_8 A, harsh shifts of tt_n40C_1v80_aged | aged netlist: missing |" in text
 
 
 def test_aged_point_not_judged_is_listed_as_a_miss():

@@ -11,7 +11,7 @@ import pytest
 
 from conftest import CASES
 from ucpathage import stress
-from ucpathage.stress import (Mission, StressError, calibrate, channel_voltage, drain_source, cut_short,
+from ucpathage.stress import (Mission, StressError, calibrate, channel_voltage, drain_source,
                               integrand, load_mission, mean_free_path, mission_stress, model_parameters,
                               parse_model_parameters, pinch_off_length, shift, static_stress,
                               transition_span, waveform_stress)
@@ -304,12 +304,10 @@ def test_dwell_time_by_hand():
     assert span == 4e-9
     assert dwell == pytest.approx(6e-9, rel=1e-9, abs=0)
     assert 2 * (span + dwell) == pytest.approx(2 / HARSH.toggle_rate, rel=1e-12, abs=0)
-    assert not cut_short(HARSH, 4e-9)
 
 
 def test_window_of_half_a_period_leaves_no_dwell():
     assert transition_span(DEFAULT, 1 / 32768) == (1 / 32768, 0.0)
-    assert not cut_short(DEFAULT, 1 / 32768)
 
 
 def test_window_longer_than_half_a_period_stops_at_the_next_edge():
@@ -317,7 +315,6 @@ def test_window_longer_than_half_a_period_stops_at_the_next_edge():
     span, dwell = transition_span(DEFAULT, 45e-6)
     assert span == 1 / 32768
     assert dwell == 0.0
-    assert cut_short(DEFAULT, 45e-6)
 
 
 @pytest.mark.parametrize("share", [1 + 1e-9, 1 - 1e-9], ids=["just_longer", "just_shorter"])
@@ -326,11 +323,9 @@ def test_window_either_side_of_half_a_period(share):
     span, dwell = transition_span(DEFAULT, window)
     if share > 1:
         assert (span, dwell) == (1 / 32768, 0.0)
-        assert cut_short(DEFAULT, window)
     else:
         assert span == window
         assert dwell == pytest.approx(1e-9 / 32768, rel=1e-6, abs=0)
-        assert not cut_short(DEFAULT, window)
 
 
 @pytest.mark.parametrize("window", [0.0, -1e-9, float("nan"), float("inf")], ids=["zero", "negative", "nan", "infinite"])

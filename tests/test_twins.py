@@ -155,11 +155,28 @@ def test_reference_shift_of_a_transient_past_half_a_period():
     assert shifts["X1"] == pytest.approx((constant * total) ** 0.3, rel=1e-12)
 
 
-@pytest.mark.parametrize("window, span", [(11e-9, 11e-9), (11e-9, 9e-9), (4e-9, 3e-9)],
-                         ids=["past_the_next_edge", "short_of_the_next_edge", "short_of_its_window"])
+@pytest.mark.parametrize("window, span", [(11e-9, 11e-9), (11e-9, 1e-8 * (1 - 2e-9)), (4e-9, 4e-9 * (1 + 2e-9)),
+                                           (4e-9, 4e-9 * (1 - 2e-9))],
+                         ids=["past_the_next_edge", "just_short_of_the_next_edge", "just_past_its_window",
+                              "just_short_of_its_window"])
 def test_reference_shift_of_an_integral_over_another_span_fails(window, span):
     with pytest.raises(TwinError, match="integral spans"):
         twins.reference_shifts(stress_result(window=window, span=span), "tt_n40C_1v80", CLKINV_8, "default")
+
+
+def test_reference_shift_within_the_span_tolerance():
+    shifts = twins.reference_shifts(stress_result(span=4e-9 * (1 + 5e-10)), "tt_n40C_1v80", CLKINV_8, "default")
+    assert shifts["X1"] == pytest.approx(0.01494, rel=1e-3)
+
+
+@pytest.mark.parametrize("window, span", [(0.0, 0.0), (-4e-9, -4e-9), (4e-9, None), (float("nan"), 4e-9)],
+                         ids=["zero", "negative", "no_span", "nan"])
+def test_reference_shift_of_a_garbled_window_or_span_fails(window, span):
+    result = stress_result(window=window, span=span if span is not None else 4e-9)
+    if span is None:
+        del result["records"][0]["devices"]["X1"]["rise"]["span"]
+    with pytest.raises(TwinError, match="X1's rise transition has the window"):
+        twins.reference_shifts(result, "tt_n40C_1v80", CLKINV_8, "default")
 
 
 # ---------------------------------------------------------------------------

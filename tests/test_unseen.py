@@ -244,10 +244,11 @@ def test_aged_point_whose_netlist_does_not_read_is_a_miss(tmp_path, text):
     assert record["label"] == aged.label
 
 
-def test_aged_point_passes_its_shifts_to_both_engines(kit, tmp_path, monkeypatch):
+@pytest.mark.parametrize("shifts", [{"X1": 0.0231, "X2": 0.0004}, {"X1": 0.0004, "X2": 0.0231}],
+                         ids=["larger_first", "larger_last"])
+def test_aged_point_passes_its_shifts_to_both_engines(kit, tmp_path, monkeypatch, shifts):
     cell = PREFIX + "lpflow_clkinvkapwr_8"
     path = tmp_path / "aged.spice"
-    shifts = {"X1": 0.0231, "X2": 0.0004}
     path.write_text(kit_netlist_text(kit.subcircuit(cell), shifts))
     calls = []
     monkeypatch.setattr(unseen, "run_point", lambda point, cache, supplies, given, label, first:

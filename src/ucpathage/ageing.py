@@ -195,10 +195,8 @@ def deck_text(case):
 def grid_source(lead, active, points=GRID_POINTS):
     """A zero-volt source whose pwl corners set a breakpoint every active/points after lead.
 
-    ngspice's own step control left the stress pulse of a pull-down NMOS at 0.75 V and -40 C
-    three steps wide, where the integrand grows sevenfold from one point to the next. Both
-    integrals then came out 20 to 28 % below the resolved one and 10 % apart, so the steps are
-    held fine while the cell switches.
+    Below 1.80 V ngspice's own steps leave the stress pulse a few points wide, and both integrals
+    miss it (design review DR-29), so the steps are held fine while the cell switches.
     """
     if not (math.isfinite(active) and active > 0):
         raise AgeingError(f"active span {active!r} s is not a positive time")
@@ -393,6 +391,8 @@ def device_shifts(record, constant, mission):
     for name, entry in record["devices"].items():
         dwell = {}
         for label in EDGE_LABELS:
+            if "span" not in entry[label]:
+                raise AgeingError(f"{record.get('cell')} {name}: the {label} integral names no span")
             span, dwell[label] = stress.transition_span(mission, entry[label]["window"])
             if not math.isclose(entry[label]["span"], span, rel_tol=1e-9, abs_tol=0.0):
                 raise AgeingError(f"{record.get('cell')} {name}: the {label} integral spans {entry[label]['span']:.6g} s "

@@ -507,7 +507,7 @@ def unseen_points(arguments):
     # the aged points read the aged netlists of ucpathage stress, which must all be there first
     corners = corner_set(settings, arguments.set, path)["corners"]
     try:
-        aged = unseen.aged_points(points, corners, build) if any(Corner.parse(c).aged for c in corners) else []
+        aged = unseen.aged_points(points, corners, build)
     except unseen.UnseenError as error:
         raise UserError(str(error)) from error
     missing = sorted({entry.netlist for entry in aged if not Path(entry.netlist).is_file()})
@@ -515,7 +515,9 @@ def unseen_points(arguments):
         raise UserError(f"no aged netlist {', '.join(missing)}; run ucpathage stress --set {arguments.set} with "
                         "--harsh first")
 
-    log = lambda text: print(text, flush=True)
+    def log(text):
+        print(text, flush=True)
+
     print(f"unseen: {len(points)} points", flush=True)
     records = unseen.run_points(points, build / "cache" / "devices", build / "run" / "unseen", arguments.jobs,
                                 settings["supplies"], log=log)
@@ -523,11 +525,10 @@ def unseen_points(arguments):
     # each aged run starts from the holds at which its fresh point settled
     settled = {point: tuple(hold / unseen.HOLD_MARGIN for hold in record["holds"])
                for point, record in zip(points, records) if not record.get("failure")}
-    aged = unseen.aged_points(points, corners, build, settled) if aged else []
+    aged = unseen.aged_points(points, corners, build, settled)
     print(f"unseen: {len(aged)} points with the shifts of aged netlists", flush=True)
     aged_records = unseen.run_points(aged, build / "cache" / "devices", build / "run" / "unseen_aged",
-                                     arguments.jobs, settings["supplies"], log=log,
-                                     runner=unseen.run_aged_point) if aged else []
+                                     arguments.jobs, settings["supplies"], log=log, runner=unseen.run_aged_point)
 
     measured = None
     if arguments.benchmark:

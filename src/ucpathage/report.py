@@ -492,17 +492,16 @@ def aged_accuracy_lines(aged, fresh):
     """Section 3 of the solver report, the points again with the shifts of aged netlists."""
     from .unseen import QUANTITIES, worst
 
-    top, quantity = worst(aged)
     own = {tuple(sorted(record["point"].items())): record for record in fresh if not record.get("failure")}
     lines = [
         "## 3 Aged points",
         "",
         "Each point runs again with the threshold shifts of an aged netlist, once with those of the default "
-        "mission at the set's aged corner of its temperature and nearest supply, and once with those of the harsh "
-        "mission at the 1.80 V corner of its temperature. ngspice simulates the aged netlist with its series gate "
-        "sources, and the solver reads its tables at each device's gate voltage lowered by its shift. The bound "
-        f"is that of section 1. The change is the ngspice delay's largest change from the same point in section 1, "
-        "over both edges.",
+        "mission at the set's aged corner nearest in temperature and then in supply, and once with those of the "
+        "harsh mission at the aged 1.80 V corner chosen the same way. ngspice simulates the aged netlist with its "
+        "series gate sources, and the solver reads its tables at each device's gate voltage lowered by its shift. "
+        "The bound is that of section 1. The delay change is the larger change of ngspice's two delays, aged less "
+        "fresh, from the same point in section 1.",
         "",
         "| cell | arc from | supply (V) | temperature (C) | slew (ns) | load (pF) | shifts | largest shift (mV) "
         "| delay change | worst figure | ngspice | solver | share of bound | result |",
@@ -517,9 +516,7 @@ def aged_accuracy_lines(aged, fresh):
             lines.append(f"{head} | | not judged | | | | miss |")
             continue
         fresh_record = own.get(tuple(sorted(point.items())))
-        change = "" if fresh_record is None else "{:+.2f} %".format(100 * max(
-            (record["errors"][q]["ngspice"] / fresh_record["errors"][q]["ngspice"] - 1
-             for q in ("delay_rise", "delay_fall")), key=abs))
+        change = "" if fresh_record is None else signed(delay_change(record, fresh_record), "s")
         name = max(QUANTITIES, key=lambda q: record["errors"][q]["share"])
         entry = record["errors"][name]
         lines.append(
@@ -530,14 +527,32 @@ def aged_accuracy_lines(aged, fresh):
     judged = [record for record in aged if not record.get("failure")]
     failures = [record for record in aged if record.get("failure")]
     misses = sum(1 for record in judged for q in QUANTITIES if record["errors"][q]["share"] > 1)
-    lines += ["", f"The worst of the {len(judged) * len(QUANTITIES)} judged figures is the "
-              f"{QUANTITY_TITLES[quantity]} of {top['label']}, at {100 * top['errors'][quantity]['share']:.1f} % of "
-              "its bound. " + (f"{misses} figures miss the bound." if misses else "No judged figure misses the bound.")]
+    if judged:
+        top, quantity = worst(aged)
+        lines += ["", f"The worst of the {len(judged) * len(QUANTITIES)} judged figures is the "
+                  f"{QUANTITY_TITLES[quantity]} of {top['label']}, at {100 * top['errors'][quantity]['share']:.1f} % "
+                  "of its bound. " + (f"{misses} figures miss the bound." if misses
+                                      else "No judged figure misses the bound.")]
+    else:
+        lines += ["", "No aged point was judged."]
     if failures:
         lines += ["", f"{len(failures)} aged points could not be judged, and each counts as a miss.", "",
                   "| point | reason |", "|---|---|"]
         lines += [f"| {record['label']} | {record['failure']} |" for record in failures]
     return lines
+
+
+def delay_change(record, fresh):
+    """The larger change, aged less fresh, of ngspice's rising and falling delay."""
+    changes = [record["errors"][name]["ngspice"] - fresh["errors"][name]["ngspice"]
+               for name in ("delay_rise", "delay_fall")]
+    return max(changes, key=abs)
+
+
+def signed(value, unit):
+    if value == 0:
+        return f"0 {unit}"
+    return ("+" if value > 0 else "-") + engineering(abs(value), unit)
 
 
 def render_benchmark(benchmark):
@@ -861,9 +876,10 @@ def render_stress(result):
     shortened = cut_short_transitions(records)
     if shortened:
         lines += ["", f"## {number} Transitions past the next edge", "",
-                  "The transient of each transition below runs longer than the time to the mission's next edge. Its "
-                  "integral stops at that edge, and its static states dwell for no time. The model assumes that the "
-                  "next edge finds the cell in the state that the transient had reached.", "",
+                  "The window of each transition below, up to the first doubled hold at which its output lay within "
+                  "1 % of its rail, runs longer than the time to the mission's next edge. Its integral stops at that "
+                  "edge, and its static states dwell for no time. The model assumes that the next edge finds the cell "
+                  "in the state that the transient had reached.", "",
                   "| corner | cell | vector | mission | transition | window (us) | to the next edge (us) |",
                   "|---|---|---|---|---|---|---|"]
         lines += [f"| {corner} | {cell.removeprefix('sky130_fd_sc_hd__')} | {vector} | {mission} | {label} | "
@@ -1152,7 +1168,7 @@ def delay_change_grid(changes):
     supplies = sorted({key[0] for key in largest})
     temperatures = sorted({key[1] for key in largest})
     lines = ["The table below gives, for each aged corner by supply and temperature, the largest delay change of "
-             "any arc in the table above and whether every delay change of that corner lies "
+             "any arc in the table above, and whether all delay changes of that corner lie "
              f"{BELOW_ACCURACY}.", "",
              "| supply (V) | " + " | ".join(f"{t:g} C" for t in temperatures) + " |",
              "|---" * (len(temperatures) + 1) + "|"]
@@ -1164,7 +1180,7 @@ def delay_change_grid(changes):
                 cells.append("not built")
                 continue
             percent = 100 * row["change"] / row["fresh"] if row["fresh"] else float("inf")
-            verdict = "below" if row["below"] else "not below"
+            verdict = "all below" if row["below"] else "not all below"
             cells.append(f"{row['change'] / PS:+.3g} ps ({percent:+.2g} %), {short(row['cell'])} {row['arc']}, "
                          f"{verdict}")
         lines.append(f"| {supply:.2f} | " + " | ".join(cells) + " |")

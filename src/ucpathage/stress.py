@@ -246,12 +246,6 @@ def transition_span(mission, transition_window):
     return span, half_period - span
 
 
-def cut_short(mission, transition_window):
-    """Whether the next edge comes before the transition's window ends."""
-    span, _ = transition_span(mission, transition_window)
-    return span < transition_window
-
-
 # ---------------------------------------------------------------------------
 # Calibration and shift
 # ---------------------------------------------------------------------------

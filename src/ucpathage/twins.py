@@ -63,9 +63,15 @@ def reference_shifts(stress_result, corner, cell, mission):
         for device, entry in record["devices"].items():
             dwell = {}
             for edge in OUTPUTS:
+                window, span = entry[edge].get("window"), entry[edge].get("span")
+                if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+                           for value in (window, span)):
+                    raise TwinError(f"{cell} at {corner}: {device}'s {edge} transition has the window {window!r} s "
+                                    f"and the span {span!r} s")
+
                 # ngspice integrated each transition up to the next edge where its window runs longer
-                expected = min(entry[edge]["window"], half_period)
-                if not math.isclose(entry[edge]["span"], expected, rel_tol=1e-9, abs_tol=0.0):
+                expected = min(window, half_period)
+                if not math.isclose(span, expected, rel_tol=1e-9, abs_tol=0.0):
                     raise TwinError(f"{cell} at {corner}: {device}'s {edge} integral spans {entry[edge]['span']!r} s, "
                                     f"not the {expected!r} s up to the next edge or its window's end")
                 dwell[edge] = half_period - expected

@@ -208,7 +208,8 @@ def aged_points(points, corners, build, settled=None):
         default = nearest_aged_corner(point, corners)
         harsh = nearest_aged_corner(Point(**{**point.__dict__, "supply": HARSH_SUPPLY}), corners)
         first = settled.get(point, (FIRST_HOLD, FIRST_HOLD))
-        for mission, corner, root in (("default", default, build), ("harsh", harsh, build / "harsh")):
+        for mission, corner in zip(MISSIONS, (default, harsh)):
+            root = build if mission == "default" else build / mission
             chosen.append(AgedPoint(point, mission, corner, str(root / "netlists" / corner / f"{point.cell}.spice"),
                                     tuple(first)))
     return chosen

@@ -30,7 +30,7 @@ The mission stress adds the two transitions and each static state's rate times i
 
     S_mission = years 3.156e7 s (toggle_rate / 2) (S_rise + S_fall + S_low t_low + S_high t_high)
 
-The dwell after each edge is the time between edges less the window of that edge's transient. At the slowest corners below 1.80 V a transient settles more slowly than the default mission's 30.5 us between edges. Such a transition is integrated up to the next edge and dwells for no time, and the model assumes that the next edge finds the cell in the state that the transient had reached. `reports/stress.md` lists each corner, cell and transition where this applies (design review DR-28).
+The dwell after each edge is the time between edges less the window of that edge's transient. At the slowest corner below 1.80 V the settled window of a transient, up to the first doubled hold at which its output lies within 1 % of its rail, is longer than the default mission's 30.5 us between edges. Such a transition is integrated up to the next edge and dwells for no time, and the model assumes that the next edge finds the cell in the state that the transient had reached. `reports/stress.md` lists each corner, cell and transition where this applies (design review DR-28).
 
 The shift is dVt = (A S_mission)^n with n = 0.3 (Hot-Carrier-Induced Current Degradation, section 2). A is fixed once by the reference stress of nfet_01v8 at W = 1 um and L = 0.15 um, VGS = 0.9 V and VDS = 1.8 V at 25 C (Lecture 13, section 13.2), so that it reaches 100 mV in ten years. The default mission is `configs/mission.toml`. `tests/cases/harsh_mission.toml` runs 10 years at 100 MHz with a 1.5 ns slew, for the planted faults of the ageing checks.
 
