@@ -8,13 +8,15 @@ ucpathage design review, findings status
 The design review of the architecture raised nine findings, DR-1 to DR-9. A
 second review of the plan raised three more cases, which were each run in
 ngspice before they were entered here. Later findings, DR-10 to DR-15, came
-from measuring what had been built, and so did DR-21 and DR-27 to DR-29. A
+from measuring what had been built, and so did DR-21, DR-27, DR-33 and DR-34. A
 review of the plan's third turn raised DR-16 to DR-20 and a review of the
 change of input edge raised DR-22 to DR-26. Those that the work so far covers,
-DR-16 to DR-18, DR-20 and DR-22 to DR-26, are entered in section 5. The tables
-name, for each finding, what fails, how severe it is, the fix in the design,
-and the test or run that covers it. A finding whose part is not built yet says
-so, and the part stands in ``signoff/pending``.
+DR-16 to DR-18, DR-20 and DR-22 to DR-26, are entered in section 5. A review of
+the paths and the Monte Carlo run raised DR-28 to DR-32, whose parts are not
+built yet and which are not entered here. The tables name, for each finding,
+what fails, how severe it is, the fix in the design, and the test or run that
+covers it. A finding whose part is not built yet says so, and the part stands
+in ``signoff/pending``.
 
 2 Findings of the design review
 ===============================
@@ -330,7 +332,7 @@ as follows.
        ``ucpathage ageing`` keeps them open.
      - The never-faster check at the harsh mission at the three 1.80 V
        corners of the main job (ageing document, section 7).
-   * - DR-28
+   * - DR-33
      - At the slowest corner the settled window of a transition runs
        longer than the time to the next edge. At tt_n40C_0v60 eight
        transitions of five cells first lie within 1 % of their rail at the
@@ -354,7 +356,7 @@ as follows.
        ``tests/test_twins.py`` holds the reference shift of such a
        transition by hand. The second simulation of the main job at
        tt_n40C_0v60.
-   * - DR-29
+   * - DR-34
      - At the supplies below 1.80 V ngspice's own step control leaves the
        stress pulse a few steps wide. The first stress run of the main set
        at the nine corners below 1.80 V, at commit d2e2b00, missed the

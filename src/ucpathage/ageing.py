@@ -196,7 +196,7 @@ def grid_source(lead, active, points=GRID_POINTS):
     """A zero-volt source whose pwl corners set a breakpoint every active/points after lead.
 
     Below 1.80 V ngspice's own steps leave the stress pulse a few points wide, and both integrals
-    miss it (design review DR-29), so the steps are held fine while the cell switches.
+    miss it (design review DR-34), so the steps are held fine while the cell switches.
     """
     if not (math.isfinite(active) and active > 0):
         raise AgeingError(f"active span {active!r} s is not a positive time")

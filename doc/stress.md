@@ -20,7 +20,7 @@ with the optical phonon energy E_p = 63 meV as the stated parameter (Hot-carrier
 
 `src/ucpathage/ageing.py` writes one deck from `src/ucpathage/decks/stress.sp` for each cell, stress vector and corner. The toggled input has the mission's slew, and the output drives four times the toggled pin's own capacitance. That capacitance is the pin's charge over its swing, from a row deck at the mission's slew and the kit's smallest load. A second row deck at the stress load finds the hold after each input edge at which the output settles within 1 % of its rail.
 
-The deck runs an operating point of each static state and then one transient for the rising and one for the falling input, each from its own operating point, with a largest step of its window over 2,000. It writes the terminal voltages and `@m[id]` and `@m[vdsat]` of every NMOS with `wrdata`. Each transition's integral starts at the input's edge and ends at its settled hold, or at the mission's next edge where that comes first (section 3). The transient itself always runs to the settled hold, whose output the deck checks. ngspice's own step control leaves the stress pulse a few steps wide below 1.80 V, where the integrand, exponential in the field, can grow sevenfold from one time point to the next. The deck therefore holds a zero-volt source whose pwl corners set a breakpoint every 2,000th of the active span, from the input edge to four output slews past the later output delay at the stress load (design review DR-29).
+The deck runs an operating point of each static state and then one transient for the rising and one for the falling input, each from its own operating point, with a largest step of its window over 2,000. It writes the terminal voltages and `@m[id]` and `@m[vdsat]` of every NMOS with `wrdata`. Each transition's integral starts at the input's edge and ends at its settled hold, or at the mission's next edge where that comes first (section 3). The transient itself always runs to the settled hold, whose output the deck checks. ngspice's own step control leaves the stress pulse a few steps wide below 1.80 V, where the integrand, exponential in the field, can grow sevenfold from one time point to the next. The deck therefore holds a zero-volt source whose pwl corners set a breakpoint every 2,000th of the active span, from the input edge to four output slews past the later output delay at the stress load (design review DR-34).
 
 A `save` line stands after every `reset`, because a reset drops the list of saved device vectors. In a development run without it, every device vector of a transient held one constant value, and its integral came out a millionth of the right one.
 
@@ -30,7 +30,7 @@ The mission stress adds the two transitions and each static state's rate times i
 
     S_mission = years 3.156e7 s (toggle_rate / 2) (S_rise + S_fall + S_low t_low + S_high t_high)
 
-The dwell after each edge is the time between edges less the window of that edge's transient. At the slowest corner below 1.80 V the settled window of a transient, up to the first doubled hold at which its output lies within 1 % of its rail, is longer than the default mission's 30.5 us between edges. Such a transition is integrated up to the next edge and dwells for no time, and the model assumes that the next edge finds the cell in the state that the transient had reached. `reports/stress.md` lists each corner, cell and transition where this applies (design review DR-28).
+The dwell after each edge is the time between edges less the window of that edge's transient. At the slowest corner below 1.80 V the settled window of a transient, up to the first doubled hold at which its output lies within 1 % of its rail, is longer than the default mission's 30.5 us between edges. Such a transition is integrated up to the next edge and dwells for no time, and the model assumes that the next edge finds the cell in the state that the transient had reached. `reports/stress.md` lists each corner, cell and transition where this applies (design review DR-33).
 
 The shift is dVt = (A S_mission)^n with n = 0.3 (Hot-Carrier-Induced Current Degradation, section 2). A is fixed once by the reference stress of nfet_01v8 at W = 1 um and L = 0.15 um, VGS = 0.9 V and VDS = 1.8 V at 25 C (Lecture 13, section 13.2), so that it reaches 100 mV in ten years. The default mission is `configs/mission.toml`. `tests/cases/harsh_mission.toml` runs 10 years at 100 MHz with a 1.5 ns slew, for the planted faults of the ageing checks.
 
