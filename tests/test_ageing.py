@@ -454,15 +454,19 @@ def test_stress_case_without_worker_folder_fails(specs, monkeypatch):
         ageing.stress_case((vector, "tt_025C_1v80", 2.0, "/kit/cell.spice", 1 / 32768))
 
 
+def inputiso1p_case(kit, specs, folder, half_period):
+    """The stress case of lpflow_inputiso1p_1 at tt_025C_1v80 with edges half_period apart, run in ngspice."""
+    cell = PREFIX + "lpflow_inputiso1p_1"
+    netlist = folder / f"{cell}.spice"
+    netlist.write_text(kit.subcircuit(cell).text)
+    ageing.ngspice.start_worker(folder / "run")
+    vector = ageing.stress_vectors(specs[cell])[0][0]
+    return ageing.stress_case((vector, "tt_025C_1v80", 2.0, str(netlist), half_period))
+
+
 @pytest.mark.ngspice
 def test_both_integrals_of_one_cell(kit, specs, tmp_path):
-    cell = PREFIX + "lpflow_inputiso1p_1"
-    netlist = tmp_path / f"{cell}.spice"
-    netlist.write_text(kit.subcircuit(cell).text)
-    ageing.ngspice.start_worker(tmp_path / "run")
-    vector = ageing.stress_vectors(specs[cell])[0][0]
-
-    result = ageing.stress_case((vector, "tt_025C_1v80", 2.0, str(netlist), 1 / 32768))
+    result = inputiso1p_case(kit, specs, tmp_path, 1 / 32768)
 
     assert ageing.misses([result], REFERENCE) == []
     rises = {name: entry["rise"]["stress"] for name, entry in result["devices"].items()}
@@ -472,14 +476,8 @@ def test_both_integrals_of_one_cell(kit, specs, tmp_path):
 
 @pytest.mark.ngspice
 def test_both_integrals_stop_at_the_next_edge(kit, specs, tmp_path):
-    cell = PREFIX + "lpflow_inputiso1p_1"
-    netlist = tmp_path / f"{cell}.spice"
-    netlist.write_text(kit.subcircuit(cell).text)
-    ageing.ngspice.start_worker(tmp_path / "run")
-    vector = ageing.stress_vectors(specs[cell])[0][0]
-
     # 0.5 ns from one edge to the next, well inside the 1.8 V transition of a 2 ns input slew
-    result = ageing.stress_case((vector, "tt_025C_1v80", 2.0, str(netlist), 0.5e-9))
+    result = inputiso1p_case(kit, specs, tmp_path, 0.5e-9)
 
     assert ageing.misses([result], REFERENCE) == []
     for entry in result["devices"].values():

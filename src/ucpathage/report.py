@@ -458,17 +458,10 @@ def render_solver_accuracy(records, command, revision, benchmark=None, aged=()):
         if record.get("failure"):
             lines.append(f"{head} not judged | | | | miss | | |")
             continue
-        name = max(QUANTITIES, key=lambda q: record["errors"][q]["share"])
-        entry = record["errors"][name]
-        lines.append(
-            f"{head} {QUANTITY_TITLES[name]} | "
-            f"{engineering(entry['ngspice'], 's')} | {engineering(entry['solver'], 's', entry['ngspice'])} | "
-            f"{100 * entry['share']:.1f} % | {'pass' if entry['share'] <= 1 else 'miss'} | "
-            f"{record['solver_seconds']:.1f} | {record['ngspice_seconds']:.1f} |")
+        lines.append(f"{head} {worst_figure_cells(record)} | {record['solver_seconds']:.1f} | "
+                     f"{record['ngspice_seconds']:.1f} |")
 
-    judged = [record for record in records if not record.get("failure")]
-    failures = [record for record in records if record.get("failure")]
-    misses = sum(1 for record in judged for q in QUANTITIES if record["errors"][q]["share"] > 1)
+    judged, failures, misses = tally(records)
     lines += [
         "",
         "## 2 Result",
@@ -517,16 +510,9 @@ def aged_accuracy_lines(aged, fresh):
             continue
         fresh_record = own.get(tuple(sorted(point.items())))
         change = "" if fresh_record is None else signed(delay_change(record, fresh_record), "s")
-        name = max(QUANTITIES, key=lambda q: record["errors"][q]["share"])
-        entry = record["errors"][name]
-        lines.append(
-            f"{head} {1e3 * record['largest_shift']:.4g} | {change} | {QUANTITY_TITLES[name]} | "
-            f"{engineering(entry['ngspice'], 's')} | {engineering(entry['solver'], 's', entry['ngspice'])} | "
-            f"{100 * entry['share']:.1f} % | {'pass' if entry['share'] <= 1 else 'miss'} |")
+        lines.append(f"{head} {1e3 * record['largest_shift']:.4g} | {change} | {worst_figure_cells(record)} |")
 
-    judged = [record for record in aged if not record.get("failure")]
-    failures = [record for record in aged if record.get("failure")]
-    misses = sum(1 for record in judged for q in QUANTITIES if record["errors"][q]["share"] > 1)
+    judged, failures, misses = tally(aged)
     if judged:
         top, quantity = worst(aged)
         lines += ["", f"The worst of the {len(judged) * len(QUANTITIES)} judged figures is the "
@@ -540,6 +526,27 @@ def aged_accuracy_lines(aged, fresh):
                   "| point | reason |", "|---|---|"]
         lines += [f"| {record['label']} | {record['failure']} |" for record in failures]
     return lines
+
+
+def worst_figure_cells(record):
+    """The worst figure of a judged unseen record, both engines' values, its share and its verdict."""
+    from .unseen import QUANTITIES
+
+    name = max(QUANTITIES, key=lambda quantity: record["errors"][quantity]["share"])
+    entry = record["errors"][name]
+    return (f"{QUANTITY_TITLES[name]} | {engineering(entry['ngspice'], 's')} | "
+            f"{engineering(entry['solver'], 's', entry['ngspice'])} | {100 * entry['share']:.1f} % | "
+            f"{'pass' if entry['share'] <= 1 else 'miss'}")
+
+
+def tally(records):
+    """The judged records, those not judged, and the number of judged figures past the bound."""
+    from .unseen import QUANTITIES
+
+    judged = [record for record in records if not record.get("failure")]
+    failures = [record for record in records if record.get("failure")]
+    misses = sum(1 for record in judged for quantity in QUANTITIES if record["errors"][quantity]["share"] > 1)
+    return judged, failures, misses
 
 
 def delay_change(record, fresh):
