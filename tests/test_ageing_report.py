@@ -144,7 +144,7 @@ def test_delay_change_grid_takes_the_largest_change_of_a_corner_in_both_orders(o
         "| supply (V) | -40 C | 25 C |",
         "|---|---|---|",
         "| 0.60 | -3 ps (-3 %), lpflow_inputiso1p_1 A-X, not all below | not built |",
-        "| 1.80 | not built | +0.5 ps (+0.5 %), lpflow_inputiso1p_1 A-X, all below |",
+        "| 1.80 | not built | +500 fs (+0.5 %), lpflow_inputiso1p_1 A-X, all below |",
     ]
 
 

@@ -1188,7 +1188,7 @@ def delay_change_grid(changes):
                 continue
             percent = 100 * row["change"] / row["fresh"] if row["fresh"] else float("inf")
             verdict = "all below" if row["below"] else "not all below"
-            cells.append(f"{row['change'] / PS:+.3g} ps ({percent:+.2g} %), {short(row['cell'])} {row['arc']}, "
+            cells.append(f"{signed(row['change'], 's')} ({percent:+.2g} %), {short(row['cell'])} {row['arc']}, "
                          f"{verdict}")
         lines.append(f"| {supply:.2f} | " + " | ".join(cells) + " |")
     return lines
