@@ -44,15 +44,15 @@ A miss names its item as the cell, the aged corner, the arc and the output edge,
 
 ## 5 Floor
 
-The floor of a corner is the largest difference between the delay of the zero-shift instance and that of the fresh instance over every point that the run measured there. The table below gives the floors of the CI run of commit f1f7675.
+The floor of a corner is the largest difference between the delay of the zero-shift instance and that of the fresh instance over every point that the run measured there. The table below gives the floors of the CI run of commit af461dd.
 
 | corner | floor | input edges measured |
 |---|---|---|
 | tt_025C_1v80 | 0 ps | 10 |
-| tt_n40C_1v80_aged | 3.9e-7 ps | 90 |
+| tt_n40C_1v80_aged | 7.4e-7 ps | 160 |
 | tt_n40C_0v60 | 0.135 ps | 10 |
 
-At 1.80 V the zero-shift instance repeats the fresh delay exactly or within rounding. At tt_n40C_0v60 it differs by 0.135 ps on a rising delay of 94.9 us. At tt_n40C_1v80_aged the smallest reference shift of the default mission, 1.2e-5 ps on lpflow_isobufsrc_4 SLEEP to X rising, is still 30 times the floor, so every delay shift there is judged by its 10 %.
+At 1.80 V the zero-shift instance repeats the fresh delay exactly or within rounding. At tt_n40C_0v60 it differs by 0.135 ps on a rising delay of 94.9 us. At tt_n40C_1v80_aged the smallest reference shift of the default mission, 1.16e-5 ps on lpflow_isobufsrc_4 SLEEP to X rising, is still 16 times the floor, so every delay shift there is judged by its 10 %.
 
 `tests/test_twins.py` runs the four instances of lpflow_clkinvkapwr_8 at tt_n40C_1v80, 0.2 ns and 72 fF, with 26.4 mV on every NMOS. Its fresh falling delay is held within 2 % of 123.25 ps and its shift within 5 % of 4.91 ps, the figures of a deck that was written by hand, and the zero-shift instance gives exactly the fresh delay.
 
@@ -66,7 +66,7 @@ Each fault below is a patch under `tests/faults/` that a `[[fault]]` entry of `s
 | `ageing_on_pmos` | each NMOS's shift written on a PMOS | the delay shift of `sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_n40C_1v80_aged/A-Y/fall at the harsh mission` |
 | `lambda_shrinks_cold` | the ratio of the tanh law inverted, so that lambda shrinks at cold | the second simulation of X1's rising input at the harsh mission, which runs before the delay-shift check |
 
-signoff's faults check caught all three in the CI run of commit f1f7675, in 143 s.
+signoff's faults check caught all three in the CI run of commit af461dd, in 267 s beside the main job on the other six cores.
 
 ## 7 Ageing report
 
@@ -74,14 +74,14 @@ signoff's faults check caught all three in the CI run of commit f1f7675, in 143 
 
 ## 8 Results
 
-The table below gives the runs behind `reports/ageing.md`. The main job's tables came from `make main` at commit f1f7675, and its checks were run again at commit 272b03f, after the pending list gained the rows of DR-27.
+The table below gives the runs behind `reports/ageing.md`. The main job's stress run and tables came from its commands at commit e9f4255, and its checks from `ucpathage ageing --set main` at commit 48d17de.
 
 | run | decks | thread-seconds | wall |
 |---|---|---|---|
-| aged corner tt_n40C_1v80_aged, CI run of f1f7675, 2 workers | rows, probes, chains and stage check | 699 s | 357 s |
-| checks of the CI set, same run | 55 | 189 s | 95 s |
-| checks of the main set, `ucpathage ageing --set main` at 272b03f, 6 workers | 300 | 1,100 s | 185 s |
+| aged corner tt_n40C_1v80_aged, CI run of af461dd, 2 workers | rows, probes, chains and stage check | 678 s | 347 s |
+| checks of the CI set, same run | 90 | 320 s | 160 s |
+| checks of the main set at 48d17de, 6 workers | 372 | 1,390 s | 235 s |
 
-At the default mission the largest NMOS shift is 2.41 mV at tt_n40C_1v80, 2.11 mV at tt_025C_1v80 and 1.70 mV at tt_125C_1v80. Of the 96 largest changes between aged and fresh tables in the main job, 94 lie below the table accuracy at every shared point. The other two are the falling delay of lpflow_clkinvkapwr_8 at tt_n40C_1v80_aged and tt_025C_1v80_aged. Each changes by more than 2 ps at a point of small fresh delay, and by 4.96 ps or 0.32 % at most, at 1.5 ns and 1.425 pF. The default mission thus leaves the tables all but unchanged.
+At the default mission the largest NMOS shift is 2.41 mV at tt_n40C_1v80, 2.11 mV at tt_025C_1v80 and 1.70 mV at tt_125C_1v80. Below 1.80 V it falls with the supply and with the temperature, from 0.28 mV at tt_n40C_0v90 to 7.8 uV at tt_125C_0v60. At every aged corner below 1.80 V each delay change between aged and fresh tables lies below the table accuracy. Of the largest changes of its arcs in section 4 of the report, the largest share of the fresh delay is 0.16 %, 289 ps on the falling delay of lpflow_clkinvkapwr_8 at tt_n40C_0v90_aged. At 1.80 V, 94 of the 96 largest changes lie below the table accuracy at every shared point. The other two are the falling delay of lpflow_clkinvkapwr_8 at tt_n40C_1v80_aged and tt_025C_1v80_aged. Each changes by more than 2 ps at a point of small fresh delay, and by 4.96 ps or 0.32 % at most, at 1.5 ns and 1.425 pF. The default mission thus leaves the tables all but unchanged.
 
-Every arc passes both checks at the default mission. At the harsh mission the aged falling delay of lpflow_clkinvkapwr_8 grows by up to 55.2 ps at tt_n40C_1v80_aged, and the aged and reference instances agree within 0.01 ps. The rising delay of that cell at 1.5 ns and 0.5 fF misses the never-faster bound at tt_025C_1v80_aged and tt_125C_1v80_aged (design review DR-27). Both stand in `signoff/pending` by name with their figures.
+Every arc passes both checks at the default mission, at all twelve aged corners. Below 1.80 V the zero-shift floor reaches 0.86 ps at tt_n40C_0v60_aged, on delays of microseconds, and the largest delay-shift difference there is 16 % of its bound, on lpflow_isobufsrc_4 SLEEP to X rising. At the harsh mission the aged falling delay of lpflow_clkinvkapwr_8 grows by up to 55.2 ps at tt_n40C_1v80_aged, and the aged and reference instances agree within 0.01 ps. The rising delay of that cell at 1.5 ns and 0.5 fF misses the never-faster bound at tt_025C_1v80_aged and tt_125C_1v80_aged (design review DR-27). Both stand in `signoff/pending` by name with their figures.

@@ -1,6 +1,6 @@
 # Input capacitance and the stage check
 
-This report was written by `ucpathage characterise --set main` at commit f1f767502be0.
+This report was written by `ucpathage characterise --set main` at commit e9f42558e49f.
 
 ## 1 Capacitance
 
@@ -128,6 +128,78 @@ Each edge's capacitance is the charge that the input draws from the start of its
 | tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 24.805 | 22.592 | 28.603 |
 | tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.596 | 1.431 | 1.788 |
 | tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 6.372 | 5.663 | 7.089 |
+| tt_n40C_0v60_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.917 | 0.972 | 1.135 |
+| tt_n40C_0v60_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 9.610 | 10.214 | 11.746 |
+| tt_n40C_0v60_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.595 | 0.616 | 0.747 |
+| tt_n40C_0v60_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.596 | 0.616 | 0.724 |
+| tt_n40C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 4.466 | 4.736 | 5.584 |
+| tt_n40C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 17.592 | 18.851 | 22.334 |
+| tt_n40C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.117 | 1.184 | 1.396 |
+| tt_n40C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 4.460 | 4.723 | 5.360 |
+| tt_025C_0v60_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.971 | 0.972 | 1.166 |
+| tt_025C_0v60_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 10.261 | 10.111 | 12.059 |
+| tt_025C_0v60_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.621 | 0.632 | 0.773 |
+| tt_025C_0v60_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.623 | 0.631 | 0.757 |
+| tt_025C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 4.687 | 4.787 | 5.735 |
+| tt_025C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 18.429 | 19.000 | 22.942 |
+| tt_025C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.171 | 1.197 | 1.434 |
+| tt_025C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 4.678 | 4.757 | 5.589 |
+| tt_125C_0v60_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.175 | 1.033 | 1.308 |
+| tt_125C_0v60_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 12.670 | 10.691 | 13.682 |
+| tt_125C_0v60_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.704 | 0.680 | 0.845 |
+| tt_125C_0v60_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.707 | 0.678 | 0.838 |
+| tt_125C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 5.517 | 5.104 | 6.360 |
+| tt_125C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 21.855 | 20.225 | 25.441 |
+| tt_125C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.379 | 1.276 | 1.590 |
+| tt_125C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 5.513 | 5.069 | 6.295 |
+| tt_n40C_0v75_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.937 | 1.007 | 1.164 |
+| tt_n40C_0v75_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 9.856 | 10.446 | 12.002 |
+| tt_n40C_0v75_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.610 | 0.655 | 0.777 |
+| tt_n40C_0v75_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.611 | 0.654 | 0.757 |
+| tt_n40C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 4.550 | 4.978 | 5.752 |
+| tt_n40C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 17.831 | 19.782 | 23.004 |
+| tt_n40C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.137 | 1.245 | 1.438 |
+| tt_n40C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 4.535 | 4.950 | 5.556 |
+| tt_025C_0v75_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.051 | 1.016 | 1.230 |
+| tt_025C_0v75_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 11.231 | 10.449 | 12.740 |
+| tt_025C_0v75_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.660 | 0.678 | 0.817 |
+| tt_025C_0v75_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.664 | 0.676 | 0.803 |
+| tt_025C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 5.017 | 5.068 | 6.048 |
+| tt_025C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 19.624 | 20.088 | 24.198 |
+| tt_025C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.254 | 1.267 | 1.512 |
+| tt_025C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 5.007 | 5.032 | 5.920 |
+| tt_125C_0v75_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.280 | 1.087 | 1.395 |
+| tt_125C_0v75_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 13.938 | 11.169 | 14.628 |
+| tt_125C_0v75_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.747 | 0.727 | 0.895 |
+| tt_125C_0v75_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.753 | 0.725 | 0.888 |
+| tt_125C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 5.959 | 5.410 | 6.757 |
+| tt_125C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 23.376 | 21.367 | 27.027 |
+| tt_125C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.490 | 1.352 | 1.689 |
+| tt_125C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 5.951 | 5.359 | 6.694 |
+| tt_n40C_0v90_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.014 | 1.060 | 1.230 |
+| tt_n40C_0v90_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 10.781 | 10.836 | 12.684 |
+| tt_n40C_0v90_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.653 | 0.712 | 0.829 |
+| tt_n40C_0v90_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.656 | 0.711 | 0.811 |
+| tt_n40C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 4.859 | 5.316 | 6.082 |
+| tt_n40C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 18.976 | 21.106 | 24.330 |
+| tt_n40C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.215 | 1.330 | 1.521 |
+| tt_n40C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 4.849 | 5.282 | 5.911 |
+| tt_025C_0v90_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.168 | 1.068 | 1.320 |
+| tt_025C_0v90_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 12.636 | 10.861 | 13.703 |
+| tt_025C_0v90_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.712 | 0.731 | 0.873 |
+| tt_025C_0v90_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.718 | 0.729 | 0.860 |
+| tt_025C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 5.505 | 5.385 | 6.464 |
+| tt_025C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 21.326 | 21.312 | 25.859 |
+| tt_025C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.376 | 1.346 | 1.616 |
+| tt_025C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 5.493 | 5.341 | 6.349 |
+| tt_125C_0v90_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 1.381 | 1.145 | 1.481 |
+| tt_125C_0v90_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | 15.134 | 11.697 | 15.567 |
+| tt_125C_0v90_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | 0.789 | 0.775 | 0.945 |
+| tt_125C_0v90_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | 0.798 | 0.773 | 0.939 |
+| tt_125C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | 6.384 | 5.724 | 7.150 |
+| tt_125C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | 24.804 | 22.592 | 28.602 |
+| tt_125C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | 1.596 | 1.431 | 1.788 |
+| tt_125C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | 6.372 | 5.663 | 7.089 |
 
 ## 2 Stage check
 
@@ -255,6 +327,78 @@ Each pin is driven by 2 driver arcs at 2 input slews each, once into the real pi
 | tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.3454 | rise | 1178.20 | 1172.04 | -6.16 | 10 % | pass |
 | tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.3454 | rise | 519.33 | 519.78 | +0.45 | 2 % | pass |
 | tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 731.06 | 732.82 | +1.75 | 5 % | pass |
+| tt_n40C_0v60_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13923398.31 | 13935420.22 | +12021.90 | 2 % | pass |
+| tt_n40C_0v60_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 5845 | fall | 4193489.07 | 4198892.44 | +5403.38 | 3 % | pass |
+| tt_n40C_0v60_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13796291.95 | 13807082.13 | +10790.18 | 2 % | pass |
+| tt_n40C_0v60_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13796748.80 | 13807108.95 | +10360.15 | 2 % | pass |
+| tt_n40C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 14684949.78 | 14702943.51 | +17993.73 | 2 % | pass |
+| tt_n40C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 5845 | rise | 34076134.81 | 33789627.16 | -286507.65 | 17 % | pass |
+| tt_n40C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 13989830.26 | 14003209.81 | +13379.54 | 2 % | pass |
+| tt_n40C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5845 | fall | 14683879.59 | 14702137.62 | +18258.02 | 2 % | pass |
+| tt_025C_0v60_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 218437.07 | 218597.67 | +160.60 | 1 % | pass |
+| tt_025C_0v60_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | rise | 258282.04 | 258964.86 | +682.82 | 5 % | pass |
+| tt_025C_0v60_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 216153.66 | 216314.68 | +161.02 | 1 % | pass |
+| tt_025C_0v60_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 216161.38 | 216306.30 | +144.93 | 1 % | pass |
+| tt_025C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | rise | 195798.61 | 196034.68 | +236.07 | 2 % | pass |
+| tt_025C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 101 | fall | 108035.68 | 108340.36 | +304.68 | 6 % | pass |
+| tt_025C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | fall | 219749.41 | 219931.20 | +181.79 | 2 % | pass |
+| tt_025C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 101 | rise | 195647.99 | 195922.11 | +274.12 | 3 % | pass |
+| tt_125C_0v60_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 11027.91 | 11040.61 | +12.70 | 2 % | pass |
+| tt_125C_0v60_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 14699.69 | 14743.34 | +43.65 | 6 % | pass |
+| tt_125C_0v60_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 5.845 | rise | 7267.02 | 7272.40 | +5.38 | 1 % | pass |
+| tt_125C_0v60_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 10806.59 | 10812.19 | +5.60 | 1 % | pass |
+| tt_125C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 12555.57 | 12573.63 | +18.06 | 3 % | pass |
+| tt_125C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 5.845 | fall | 8897.86 | 8929.13 | +31.26 | 7 % | pass |
+| tt_125C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 11122.70 | 11131.07 | +8.36 | 2 % | pass |
+| tt_125C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 5.845 | rise | 12551.45 | 12572.30 | +20.85 | 3 % | pass |
+| tt_n40C_0v75_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 400474.17 | 401092.72 | +618.56 | 3 % | pass |
+| tt_n40C_0v75_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | rise | 415683.26 | 416993.84 | +1310.58 | 6 % | pass |
+| tt_n40C_0v75_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 397295.37 | 397925.45 | +630.08 | 3 % | pass |
+| tt_n40C_0v75_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 397306.00 | 397913.95 | +607.95 | 3 % | pass |
+| tt_n40C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 420702.10 | 421645.36 | +943.27 | 4 % | pass |
+| tt_n40C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 170 | rise | 969300.50 | 966005.71 | -3294.79 | 7 % | pass |
+| tt_n40C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 402251.58 | 402964.81 | +713.24 | 4 % | pass |
+| tt_n40C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 170 | fall | 420608.96 | 421518.72 | +909.76 | 4 % | pass |
+| tt_025C_0v75_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | fall | 19281.39 | 19302.44 | +21.05 | 2 % | pass |
+| tt_025C_0v75_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | rise | 22546.81 | 22681.82 | +135.02 | 12 % | pass |
+| tt_025C_0v75_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | fall | 19097.27 | 19120.17 | +22.90 | 2 % | pass |
+| tt_025C_0v75_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | fall | 19097.98 | 19119.26 | +21.28 | 2 % | pass |
+| tt_025C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | rise | 16303.49 | 16346.04 | +42.55 | 5 % | pass |
+| tt_025C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 8.501 | rise | 40141.55 | 39989.66 | -151.89 | 8 % | pass |
+| tt_025C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | fall | 19397.06 | 19422.27 | +25.21 | 3 % | pass |
+| tt_025C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 8.501 | rise | 16289.68 | 16335.38 | +45.70 | 6 % | pass |
+| tt_125C_0v75_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.01 | rise | 1892.49 | 1895.24 | +2.75 | 3 % | pass |
+| tt_125C_0v75_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.01 | rise | 2741.03 | 2751.53 | +10.50 | 8 % | pass |
+| tt_125C_0v75_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 1.01 | rise | 1441.66 | 1443.07 | +1.41 | 2 % | pass |
+| tt_125C_0v75_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.01 | rise | 1848.23 | 1849.11 | +0.88 | 1 % | pass |
+| tt_125C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.01 | rise | 2224.47 | 2228.14 | +3.67 | 3 % | pass |
+| tt_125C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 1.01 | fall | 1512.46 | 1518.77 | +6.30 | 8 % | pass |
+| tt_125C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.01 | rise | 1910.97 | 1912.39 | +1.42 | 1 % | pass |
+| tt_125C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.01 | rise | 2223.19 | 2227.60 | +4.41 | 4 % | pass |
+| tt_n40C_0v90_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | fall | 22975.24 | 23022.23 | +46.99 | 4 % | pass |
+| tt_n40C_0v90_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | rise | 24424.20 | 24654.61 | +230.41 | 19 % | pass |
+| tt_n40C_0v90_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | fall | 22794.60 | 22842.50 | +47.90 | 4 % | pass |
+| tt_n40C_0v90_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | fall | 22795.55 | 22842.01 | +46.46 | 4 % | pass |
+| tt_n40C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | rise | 16698.95 | 16768.79 | +69.84 | 8 % | pass |
+| tt_n40C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | rise | 35353.39 | 35545.44 | +192.06 | 11 % | pass |
+| tt_n40C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | fall | 23091.28 | 23145.86 | +54.58 | 5 % | pass |
+| tt_n40C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 9.564 | rise | 16678.07 | 16753.87 | +75.80 | 9 % | pass |
+| tt_025C_0v90_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | rise | 1635.78 | 1637.82 | +2.04 | 2 % | pass |
+| tt_025C_0v90_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | rise | 3027.36 | 3048.29 | +20.93 | 14 % | pass |
+| tt_025C_0v90_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | fall | 2413.94 | 2416.80 | +2.85 | 2 % | pass |
+| tt_025C_0v90_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | fall | 2414.11 | 2416.68 | +2.57 | 2 % | pass |
+| tt_025C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | rise | 2171.44 | 2177.89 | +6.44 | 6 % | pass |
+| tt_025C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 1.116 | rise | 5376.27 | 5345.89 | -30.38 | 11 % | pass |
+| tt_025C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | fall | 2452.89 | 2455.90 | +3.01 | 2 % | pass |
+| tt_025C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 1.116 | rise | 2169.66 | 2176.42 | +6.76 | 6 % | pass |
+| tt_125C_0v90_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 604.85 | 606.06 | +1.21 | 4 % | pass |
+| tt_125C_0v90_aged | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 934.19 | 938.16 | +3.97 | 9 % | pass |
+| tt_125C_0v90_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 586.74 | 587.51 | +0.77 | 3 % | pass |
+| tt_125C_0v90_aged | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 587.49 | 587.84 | +0.35 | 1 % | pass |
+| tt_125C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 731.94 | 733.29 | +1.35 | 4 % | pass |
+| tt_125C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.3454 | rise | 1178.21 | 1172.04 | -6.16 | 10 % | pass |
+| tt_125C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP | 0.3454 | rise | 519.34 | 519.79 | +0.45 | 2 % | pass |
+| tt_125C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A | 0.3454 | rise | 731.25 | 733.00 | +1.75 | 5 % | pass |
 
 ## 3 Two-stage paths
 
@@ -277,6 +421,15 @@ The same decks are two-stage paths. The whole delay from the driver's input to t
 | tt_n40C_0v90 | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 9.564 ns, pin rise | 61091.84 | 56706.18 | -7.2 % | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 9.564 ns, pin rise | -17.7 % |
 | tt_025C_0v90 | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 1.116 ns, pin rise | 6691.67 | 6304.04 | -5.8 % | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 1.116 ns, pin rise | -15.0 % |
 | tt_125C_0v90 | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_clkinvkapwr_8 A, 0.3454 ns, pin fall | 1214.93 | 1167.44 | -3.9 % | lpflow_isobufsrc_4 SLEEP into lpflow_clkinvkapwr_8 A, 4.23 ns, pin rise | +16.0 % |
+| tt_n40C_0v60_aged | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 5845 ns, pin rise | 36799326.65 | 33767809.66 | -8.2 % | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 5845 ns, pin rise | -18.9 % |
+| tt_025C_0v60_aged | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 101 ns, pin rise | 610907.65 | 570564.02 | -6.6 % | lpflow_isobufsrc_4 SLEEP into lpflow_isobufsrc_4 SLEEP, 1236 ns, pin rise | +15.7 % |
+| tt_125C_0v60_aged | isolation_chain | 64 | 64 | lpflow_isobufsrc_4 SLEEP into lpflow_clkinvkapwr_8 A, 71.58 ns, pin rise | 58787.86 | 62462.85 | +6.3 % | lpflow_isobufsrc_4 SLEEP into lpflow_clkinvkapwr_8 A, 71.58 ns, pin rise | +24.8 % |
+| tt_n40C_0v75_aged | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 170 ns, pin rise | 1073863.82 | 972551.30 | -9.4 % | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 170 ns, pin rise | -21.8 % |
+| tt_025C_0v75_aged | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 8.501 ns, pin rise | 53833.24 | 49874.80 | -7.4 % | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 8.501 ns, pin rise | -17.7 % |
+| tt_125C_0v75_aged | isolation_chain | 64 | 64 | lpflow_isobufsrc_4 SLEEP into lpflow_isobufsrc_16 A, 12.36 ns, pin rise | 11124.89 | 11669.73 | +4.9 % | lpflow_isobufsrc_4 SLEEP into lpflow_clkinvkapwr_8 A, 12.36 ns, pin rise | +21.3 % |
+| tt_n40C_0v90_aged | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 9.564 ns, pin rise | 61100.37 | 56715.25 | -7.2 % | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 9.564 ns, pin rise | -17.7 % |
+| tt_025C_0v90_aged | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 1.116 ns, pin rise | 6692.84 | 6305.34 | -5.8 % | lpflow_clkbufkapwr_2 A into lpflow_isobufsrc_16 SLEEP, 1.116 ns, pin rise | -15.0 % |
+| tt_125C_0v90_aged | isolation_chain | 64 | 64 | lpflow_clkbufkapwr_2 A into lpflow_clkinvkapwr_8 A, 0.3454 ns, pin fall | 1215.19 | 1167.68 | -3.9 % | lpflow_isobufsrc_4 SLEEP into lpflow_clkinvkapwr_8 A, 4.23 ns, pin rise | +16.0 % |
 
 The pairs of the hidden path set that first showed the ramp's error (design review DR-21) are among the paths. The table gives the worst path of each pair at each corner.
 
@@ -312,3 +465,21 @@ The pairs of the hidden path set that first showed the ramp's error (design revi
 | tt_025C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | -4.4 % | -13.1 % |
 | tt_125C_0v90 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -3.9 % | -11.8 % |
 | tt_125C_0v90 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | +3.9 % | +10.2 % |
+| tt_n40C_0v60_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -5.7 % | -12.4 % |
+| tt_n40C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | -6.2 % | -15.5 % |
+| tt_025C_0v60_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -2.5 % | -7.6 % |
+| tt_025C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | -4.0 % | -10.4 % |
+| tt_125C_0v60_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -4.2 % | -11.3 % |
+| tt_125C_0v60_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | +5.3 % | +14.0 % |
+| tt_n40C_0v75_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -6.7 % | -15.2 % |
+| tt_n40C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | -6.1 % | -16.8 % |
+| tt_025C_0v75_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -1.2 % | -3.7 % |
+| tt_025C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | -4.8 % | -13.4 % |
+| tt_125C_0v75_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -4.0 % | -11.5 % |
+| tt_125C_0v75_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | +4.9 % | +13.5 % |
+| tt_n40C_0v90_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -5.2 % | -13.2 % |
+| tt_n40C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | -4.2 % | -12.5 % |
+| tt_025C_0v90_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | +2.4 % | +5.1 % |
+| tt_025C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | -4.4 % | -13.1 % |
+| tt_125C_0v90_aged | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | -3.9 % | -11.8 % |
+| tt_125C_0v90_aged | sky130_fd_sc_hd__lpflow_isobufsrc_4 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | 8 | +3.9 % | +10.2 % |

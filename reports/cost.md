@@ -1,6 +1,6 @@
 # Cost of the corners
 
-This report was written by `ucpathage cost --set main` at commit f1f767502be0 from the cost files of `ucpathage characterise --set main` at commit f1f767502be0.
+This report was written by `ucpathage cost --set main` at commit e9f42558e49f from the cost files of `ucpathage characterise --set main` at commit e9f42558e49f.
 
 ## 1 Budget
 
@@ -12,20 +12,29 @@ The table below gives each corner's thread-seconds by kind of deck. Where a corn
 
 | corner | chain (s) | driver edges (s) | probes (s) | rows (s) | stage check (s) | thread-seconds | share of 700 s | workers | wall (s) | largest decks |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_n40C_0v60 | 10 | 71 | 34 | 619 | 31 | 765 | 109 % | 6 | 156 | row lpflow_isobufsrc_16 207 s, row lpflow_isobufsrc_4 147 s, row lpflow_clkinvkapwr_8 122 s |
-| tt_025C_0v60 | 7 | 71 | 26 | 516 | 29 | 648 | 93 % | 6 | 137 |  |
-| tt_125C_0v60 | 6 | 59 | 20 | 469 | 32 | 587 | 84 % | 6 | 122 |  |
-| tt_n40C_0v75 | 7 | 53 | 31 | 696 | 33 | 819 | 117 % | 6 | 163 | row lpflow_isobufsrc_16 273 s, row lpflow_isobufsrc_4 158 s, row lpflow_clkinvkapwr_8 121 s |
-| tt_025C_0v75 | 5 | 70 | 27 | 610 | 31 | 741 | 106 % | 6 | 148 | row lpflow_isobufsrc_16 198 s, row lpflow_isobufsrc_4 169 s, row lpflow_clkinvkapwr_8 109 s |
-| tt_125C_0v75 | 5 | 58 | 21 | 470 | 29 | 582 | 83 % | 6 | 116 |  |
-| tt_n40C_0v90 | 6 | 50 | 30 | 577 | 29 | 691 | 99 % | 6 | 140 |  |
-| tt_025C_0v90 | 5 | 59 | 27 | 650 | 31 | 772 | 110 % | 6 | 156 | row lpflow_isobufsrc_16 235 s, row lpflow_isobufsrc_4 171 s, row lpflow_clkinvkapwr_8 112 s |
-| tt_125C_0v90 | 4 | 65 | 22 | 447 | 33 | 570 | 81 % | 6 | 115 |  |
-| tt_n40C_1v80 | 3 | 54 | 21 | 536 | 30 | 644 | 92 % | 6 | 127 |  |
-| tt_n40C_1v80_aged | 2 | 48 | 21 | 588 | 45 | 703 | 100 % | 6 | 137 | row lpflow_isobufsrc_16 198 s, row lpflow_isobufsrc_4 163 s, row lpflow_clkinvkapwr_8 101 s |
-| tt_025C_1v80 | 3 | 56 | 21 | 535 | 31 | 646 | 92 % | 6 | 129 |  |
-| tt_025C_1v80_aged | 3 | 70 | 33 | 601 | 37 | 744 | 106 % | 6 | 146 | row lpflow_isobufsrc_16 209 s, row lpflow_isobufsrc_4 161 s, row lpflow_inputiso1p_1 107 s |
-| tt_125C_1v80 | 3 | 51 | 23 | 490 | 28 | 595 | 85 % | 6 | 119 |  |
-| tt_125C_1v80_aged | 3 | 58 | 25 | 541 | 39 | 666 | 95 % | 6 | 133 |  |
+| tt_n40C_0v60 | 9 | 54 | 27 | 565 | 26 | 681 | 97 % | 6 | 138 |  |
+| tt_n40C_0v60_aged | 8 | 61 | 30 | 613 | 30 | 743 | 106 % | 6 | 150 | row lpflow_isobufsrc_16 202 s, row lpflow_isobufsrc_4 147 s, row lpflow_clkinvkapwr_8 125 s |
+| tt_025C_0v60 | 6 | 66 | 26 | 472 | 28 | 598 | 85 % | 6 | 125 |  |
+| tt_025C_0v60_aged | 7 | 71 | 24 | 520 | 29 | 651 | 93 % | 6 | 133 |  |
+| tt_125C_0v60 | 5 | 50 | 17 | 440 | 29 | 541 | 77 % | 6 | 115 |  |
+| tt_125C_0v60_aged | 5 | 57 | 19 | 516 | 36 | 632 | 90 % | 6 | 129 |  |
+| tt_n40C_0v75 | 8 | 54 | 30 | 656 | 28 | 775 | 111 % | 6 | 157 | row lpflow_isobufsrc_16 260 s, row lpflow_isobufsrc_4 150 s, row lpflow_clkinvkapwr_8 112 s |
+| tt_n40C_0v75_aged | 10 | 69 | 34 | 760 | 31 | 905 | 129 % | 6 | 187 | row lpflow_isobufsrc_16 301 s, row lpflow_isobufsrc_4 174 s, row lpflow_clkinvkapwr_8 133 s |
+| tt_025C_0v75 | 5 | 65 | 24 | 599 | 31 | 723 | 103 % | 6 | 145 | row lpflow_isobufsrc_16 201 s, row lpflow_isobufsrc_4 162 s, row lpflow_clkinvkapwr_8 108 s |
+| tt_025C_0v75_aged | 6 | 76 | 31 | 677 | 34 | 824 | 118 % | 6 | 167 | row lpflow_isobufsrc_16 223 s, row lpflow_isobufsrc_4 185 s, row lpflow_clkinvkapwr_8 122 s |
+| tt_125C_0v75 | 5 | 59 | 19 | 471 | 33 | 586 | 84 % | 6 | 121 |  |
+| tt_125C_0v75_aged | 5 | 64 | 21 | 550 | 35 | 676 | 97 % | 6 | 136 |  |
+| tt_n40C_0v90 | 5 | 46 | 27 | 626 | 32 | 735 | 105 % | 6 | 146 | row lpflow_isobufsrc_4 193 s, row lpflow_isobufsrc_16 180 s, row lpflow_clkinvkapwr_8 121 s |
+| tt_n40C_0v90_aged | 7 | 59 | 33 | 683 | 34 | 816 | 117 % | 6 | 162 | row lpflow_isobufsrc_4 206 s, row lpflow_isobufsrc_16 204 s, row lpflow_clkinvkapwr_8 122 s |
+| tt_025C_0v90 | 5 | 63 | 27 | 523 | 32 | 650 | 93 % | 6 | 134 |  |
+| tt_025C_0v90_aged | 5 | 70 | 27 | 635 | 36 | 774 | 111 % | 6 | 159 | row lpflow_isobufsrc_16 236 s, row lpflow_isobufsrc_4 166 s, row lpflow_clkinvkapwr_8 108 s |
+| tt_125C_0v90 | 4 | 59 | 21 | 424 | 32 | 541 | 77 % | 6 | 110 |  |
+| tt_125C_0v90_aged | 5 | 77 | 24 | 481 | 29 | 616 | 88 % | 6 | 124 |  |
+| tt_n40C_1v80 | 3 | 54 | 21 | 524 | 30 | 631 | 90 % | 6 | 123 |  |
+| tt_n40C_1v80_aged | 3 | 51 | 21 | 452 | 32 | 560 | 80 % | 6 | 112 |  |
+| tt_025C_1v80 | 3 | 62 | 25 | 575 | 33 | 700 | 100 % | 6 | 141 |  |
+| tt_025C_1v80_aged | 2 | 40 | 19 | 414 | 27 | 502 | 72 % | 6 | 99 |  |
+| tt_125C_1v80 | 3 | 57 | 22 | 527 | 29 | 639 | 91 % | 6 | 128 |  |
+| tt_125C_1v80_aged | 2 | 41 | 19 | 408 | 29 | 498 | 71 % | 6 | 98 |  |
 
-6 of 15 corners cost more than the budget.
+8 of 24 corners cost more than the budget.
