@@ -6,9 +6,10 @@ PYTHON  ?= python3
 VENV    := .venv
 JOBS    ?= $(shell nproc)
 BIN     := $(VENV)/bin
+STEP    := $(BIN)/ucpathage step
 
 .PHONY: venv main test unit tables-ci unseen-ci stress-ci ci-sample ageing-ci stress-fault ageing-fault \
-        signoff-ci pending
+        signoff-ci cost-ci pending
 
 venv: $(VENV)/installed
 
@@ -20,39 +21,43 @@ $(VENV)/installed: pyproject.toml
 
 # main job on the default mission
 main: venv
-	$(BIN)/ucpathage tables --set main --jobs $(JOBS)
-	$(BIN)/ucpathage stress --set main --harsh tests/cases/harsh_mission.toml --jobs $(JOBS)
-	$(BIN)/ucpathage unseen --set main --benchmark --jobs $(JOBS)
-	$(BIN)/ucpathage characterise --set main --jobs $(JOBS)
-	$(BIN)/ucpathage cost --set main --out build/reports/cost_main.md
-	$(BIN)/ucpathage ageing --set main --jobs $(JOBS)
+	$(STEP) tables-main -- $(BIN)/ucpathage tables --set main --jobs $(JOBS)
+	$(STEP) stress-main -- $(BIN)/ucpathage stress --set main --harsh tests/cases/harsh_mission.toml --jobs $(JOBS)
+	$(STEP) unseen-main -- $(BIN)/ucpathage unseen --set main --benchmark --jobs $(JOBS)
+	$(STEP) characterise-main -- $(BIN)/ucpathage characterise --set main --jobs $(JOBS)
+	$(STEP) ageing-main -- $(BIN)/ucpathage ageing --set main --jobs $(JOBS)
+	$(STEP) signoff-main --mark start
 	signoff run signoff/lpflow.toml
+	$(STEP) signoff-main --mark stop
 	$(BIN)/ucpathage report signoff/lpflow.toml --out build/reports/signoff_main.md
 	$(BIN)/ucpathage low-supplies signoff/lpflow.toml --out build/reports/low_supplies_main.md
+	$(BIN)/ucpathage cost --set main --steps --out build/reports/cost_main.md
 	$(MAKE) --no-print-directory pending
 
 # The device tables go first, since the solver tests read their cache, and the stress run before
-# the unseen points and the characterisation, which read its aged netlists.
-test: tables-ci unit stress-ci unseen-ci ci-sample ageing-ci signoff-ci pending
+# the unseen points and the characterisation, which read its aged netlists. pytest runs on one
+# thread, so it shares the cores with the stress run and the unseen points rather than leave one idle.
+test: tables-ci
+	$(MAKE) --no-print-directory --output-sync=target -j2 unit unseen-ci
+	$(MAKE) --no-print-directory ci-sample ageing-ci signoff-ci cost-ci pending
 
 unit: venv
-	$(BIN)/pytest -q
+	$(STEP) unit -- $(BIN)/pytest -q
 
 tables-ci: venv
-	$(BIN)/ucpathage tables --set ci --jobs $(JOBS)
+	$(STEP) tables-ci -- $(BIN)/ucpathage tables --set ci --jobs $(JOBS)
 
-unseen-ci: venv
-	$(BIN)/ucpathage unseen --set ci --jobs $(JOBS)
+unseen-ci: venv stress-ci
+	$(STEP) unseen-ci -- $(BIN)/ucpathage unseen --set ci --jobs $(JOBS)
 
 stress-ci: venv
-	$(BIN)/ucpathage stress --set ci --harsh tests/cases/harsh_mission.toml --jobs $(JOBS)
+	$(STEP) stress-ci -- $(BIN)/ucpathage stress --set ci --harsh tests/cases/harsh_mission.toml --jobs $(JOBS)
 
 ci-sample: venv
-	$(BIN)/ucpathage characterise --set ci --jobs $(JOBS)
-	$(BIN)/ucpathage cost --set ci --out build/reports/cost_ci.md
+	$(STEP) ci-sample -- $(BIN)/ucpathage characterise --set ci --jobs $(JOBS)
 
 ageing-ci: venv
-	$(BIN)/ucpathage ageing --set ci --jobs $(JOBS)
+	$(STEP) ageing-ci -- $(BIN)/ucpathage ageing --set ci --jobs $(JOBS)
 
 # the second simulation of one cell, which the planted fault field_without_vdsat must fail
 stress-fault: venv
@@ -67,9 +72,16 @@ ageing-fault: venv
 		--mission harsh --output fall --jobs $(JOBS)
 
 signoff-ci: venv
+	$(STEP) signoff-ci --mark start
 	signoff run signoff/lpflow_ci.toml
-	$(BIN)/ucpathage report signoff/lpflow_ci.toml --out build/reports/signoff_ci.md
-	$(BIN)/ucpathage low-supplies signoff/lpflow_ci.toml --out build/reports/low_supplies_ci.md
+	$(STEP) signoff-ci --mark stop
+	$(STEP) reports-ci -- $(BIN)/ucpathage report signoff/lpflow_ci.toml --out build/reports/signoff_ci.md
+	$(STEP) low-supplies-ci -- $(BIN)/ucpathage low-supplies signoff/lpflow_ci.toml \
+		--out build/reports/low_supplies_ci.md
+
+# the steps above as the test command ran them, with the corners' thread-seconds
+cost-ci: venv
+	$(BIN)/ucpathage cost --set ci --steps --out build/reports/cost_ci.md
 
 pending:
 	@echo "signoff/pending:"

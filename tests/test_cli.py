@@ -416,7 +416,7 @@ POINTS = str(ROOT / "tests" / "cases" / "unseen_points.toml")
 RUNS = {
     "tables":       (["tables", "--set", "ci"],                        devices, "run_sessions",  3),
     "characterise": (["characterise", "--set", "ci", "--corner", "tt_025C_1v80"], cli, "Characteriser", "jobs"),
-    "unseen":       (["unseen", "--set", "ci", "--points", POINTS],    unseen,  "run_points",    3),
+    "unseen":       (["unseen", "--set", "ci", "--points", POINTS],    unseen,  "run_groups",    3),
     "stress":       (["stress", "--set", "ci"],                        ageing,  "run",           6),
 }
 
@@ -658,7 +658,7 @@ def test_kit_folder_that_does_not_exist_is_refused(folder, capsys, monkeypatch):
 
 @pytest.mark.parametrize("root", ["", "harsh/"], ids=["default", "harsh"])
 def test_unseen_points_without_an_aged_netlist_are_refused(folder, capsys, monkeypatch, root):
-    calls = stop_at(monkeypatch, unseen, "run_points")
+    calls = stop_at(monkeypatch, unseen, "run_groups")
     path = folder / "build" / f"{root}netlists" / "tt_n40C_1v80_aged" / "sky130_fd_sc_hd__lpflow_isobufsrc_16.spice"
     path.unlink()
     line = refused(capsys, ["unseen", "--set", "ci", "--points", POINTS])

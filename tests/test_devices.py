@@ -67,6 +67,32 @@ def smooth_table():
     return DeviceTable(NFET, TEMPERATURE, axes, smooth_arrays(SMALL), smooth_curves())
 
 
+def exact_diode(vbd):
+    return devices.CURRENT_SCALE * np.sinh(1 + 6 * vbd + 4 * vbd**2)
+
+
+def exact_device(vgs, vds, vbs):
+    """A device whose tabulated forms are quadratic in each bias, which the tables reproduce exactly."""
+    vt = devices.thermal_voltage(TEMPERATURE)
+    junction = 1e-12 * (2 + vgs - vbs + vgs * vbs) - exact_diode(vbs) + exact_diode(vbs - vds)
+    reduced = devices.CURRENT_SCALE * np.sinh(3 + 8 * vgs + 2 * vbs - 5 * vgs**2 + 4 * vds - 6 * vds**2 + vgs * vds)
+    qg = 1e-15 * (1.5 * vgs - 0.4 * vds - 0.2 * vbs + 0.3 * vgs * vds)
+    qd = 1e-15 * (-0.5 * vgs + 0.8 * vds + 0.1 * vbs - 0.2 * vds**2)
+    qs = 1e-15 * (-0.7 * vgs - 0.3 * vds + 0.45 * vbs + 0.1 * vgs * vbs)
+    return {"id": junction + reduced * -np.expm1(-vds / vt),
+            "ib": devices.BULK_SCALE * np.sinh(1e-6 * (1 + 2 * vds - vbs + vgs * vds)),
+            "qg": qg, "qd": qd, "qs": qs, "qb": -(qg + qd + qs),
+            "vdsat": 0.1 + 0.5 * vgs + 0.05 * vds - 0.1 * vbs + 0.2 * vgs**2}
+
+
+def exact_table():
+    vbs, vgs, vds = np.meshgrid(SMALL.nodes("vbs"), SMALL.nodes("vgs"), SMALL.nodes("vds"), indexing="ij")
+    diode = np.linspace(-0.7, 0.1, 33)
+    curves = dict(smooth_curves(), diode=(diode, exact_diode(diode)))
+    axes = (SMALL.nodes("vbs"), SMALL.nodes("vgs"), SMALL.nodes("vds"))
+    return DeviceTable(NFET, TEMPERATURE, axes, exact_device(vgs, vds, vbs), curves)
+
+
 def central_difference(function, point, axis):
     """Derivative of function(vgs, vds, vbs) along one argument."""
     above, below = list(point), list(point)
@@ -446,6 +472,28 @@ def test_exchange_values(vgs, vds, vbs):
 @pytest.mark.parametrize("point", EXCHANGED)
 def test_exchange_gradient(point):
     assert_gradient_of_current(smooth_table().evaluate, point)
+
+
+def test_exchange_against_exact_device():
+    """A point with its drain below its source, off every node, on tables that hold the device exactly."""
+    table = exact_table()
+    corners = table.arrays["id"][np.ix_([0, -1], [0, -1], [0, -1])]
+    assert len(set(corners.ravel())) == 8
+
+    def exchanged(vgs, vds, vbs):
+        forward = exact_device(vgs - vds, -vds, vbs - vds)
+        return dict(forward, id=-(forward["id"] + forward["ib"]), qd=forward["qs"], qs=forward["qd"])
+
+    # read at Vgs = 0.198 V, Vds = 0.137 V and Vbs = -0.076 V, clear of the extrapolated node at Vds = 0
+    point = (0.061, -0.137, -0.213)
+    found = table.evaluate(*point)
+
+    expected = exchanged(*point)
+    for name in devices.SWEPT:
+        assert float(found[name][0][0]) == pytest.approx(expected[name], rel=1e-9, abs=0), name
+        for axis in range(3):
+            slope = central_difference(lambda *bias: exchanged(*bias)[name], point, axis)
+            assert float(found[name][1][axis][0]) == pytest.approx(slope, rel=1e-6, abs=0), (name, axis)
 
 
 # ---------------------------------------------------------------------------

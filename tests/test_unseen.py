@@ -4,6 +4,7 @@
 
 import itertools
 import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -11,7 +12,6 @@ import pytest
 from conftest import CASES, PREFIX
 from ucpathage import characterise, unseen
 from ucpathage.characterise import EDGES, CharacteriseError, combinational_arcs
-from ucpathage.kit import netlist_text as kit_netlist_text
 from ucpathage.unseen import Point, UnseenError
 
 POINTS = CASES / "unseen_points.toml"
@@ -218,7 +218,7 @@ def test_a_set_without_an_aged_corner_fails():
 
 def test_aged_points_take_the_default_and_the_harsh_netlists(tmp_path):
     point = point_at(0.66)
-    default, harsh = unseen.aged_points([point], ["tt_n40C_1v80_aged"], tmp_path)
+    default, harsh = unseen.aged_points(point, ["tt_n40C_1v80_aged"], tmp_path)
     assert (default.mission, default.corner) == ("default", "tt_n40C_1v80_aged")
     assert default.netlist == str(tmp_path / "netlists" / "tt_n40C_1v80_aged" / f"{point.cell}.spice")
     assert (harsh.mission, harsh.corner) == ("harsh", "tt_n40C_1v80_aged")
@@ -226,34 +226,162 @@ def test_aged_points_take_the_default_and_the_harsh_netlists(tmp_path):
     assert harsh.label == f"{point.label}, harsh shifts of tt_n40C_1v80_aged"
 
     main = ["tt_125C_0v90_aged", "tt_125C_1v80_aged", "tt_n40C_1v80_aged"]
-    warm = unseen.aged_points([point_at(0.83, 125.0)], main, tmp_path, {point_at(0.83, 125.0): (2e-9, 3e-9)})
-    assert [(entry.corner, entry.first) for entry in warm] == [("tt_125C_0v90_aged", (2e-9, 3e-9)),
-                                                                ("tt_125C_1v80_aged", (2e-9, 3e-9))]
-    assert default.first == (unseen.FIRST_HOLD, unseen.FIRST_HOLD)
+    warm = unseen.aged_points(point_at(0.83, 125.0), main, tmp_path)
+    assert [entry.corner for entry in warm] == ["tt_125C_0v90_aged", "tt_125C_1v80_aged"]
+
+
+# ---------------------------------------------------------------------------
+# A point with its aged runs
+# ---------------------------------------------------------------------------
+
+def group_stand_ins(monkeypatch, holds=None, solver_error=None):
+    """ngspice and the solver in place of their runs; holds maps a run's name to the pair it settles at."""
+    holds = holds or {}
+    runs, batches = [], []
+
+    def reference_run(kit, point, run, first, name):
+        runs.append((name, dict(run.shifts), first))
+        run.pair = holds.get(name, (2 * NS, 4 * NS))
+        run.reference = {quantity: 1e-10 for quantity in unseen.QUANTITIES}
+        run.ngspice_seconds = 1.0
+        run.row = "row"
+
+    def solver_point(row, pair, kit, device_set, index, shifts, batch):
+        if solver_error:
+            raise unseen.solver.SolverError(solver_error)
+        batches.append((pair, {name: list(values) for name, values in (shifts or {}).items()}, batch))
+        return [{quantity: 1.01e-10 for quantity in unseen.QUANTITIES} for _ in range(batch)], 7
+
+    monkeypatch.setattr(unseen, "reference_run", reference_run)
+    monkeypatch.setattr(unseen, "solver_point", solver_point)
+    monkeypatch.setattr(unseen, "_device_set", lambda kit, temperature, cache, supplies: (None, None))
+    monkeypatch.setattr(unseen, "Kit", lambda: SimpleNamespace(subcircuit=lambda cell: None))
+    return runs, batches
+
+
+def aged_group(tmp_path, monkeypatch, shifts):
+    netlists = {}
+    for mission, values in zip(unseen.MISSIONS, shifts):
+        netlists[mission] = tmp_path / f"{mission}.spice"
+        netlists[mission].write_text(mission)
+    monkeypatch.setattr("ucpathage.ageing.read_aged_netlist",
+                        lambda path, subcircuit: dict(shifts[unseen.MISSIONS.index(Path(path).stem)]))
+    point = point_at(0.66)
+    return unseen.Group(point, tuple(unseen.AgedPoint(point, mission, "tt_n40C_1v80_aged", str(netlists[mission]))
+                                     for mission in unseen.MISSIONS))
+
+
+@pytest.mark.parametrize("shifts", [({"X1": 0.0231, "X2": 0.0004}, {"X1": 0.0004}),
+                                    ({"X1": 0.0004}, {"X1": 0.0004, "X2": 0.0231})],
+                         ids=["larger_first", "larger_last"])
+def test_a_point_and_its_aged_runs_share_one_batch(tmp_path, monkeypatch, shifts):
+    runs, batches = group_stand_ins(monkeypatch)
+    fresh, default, harsh = unseen.run_group(aged_group(tmp_path, monkeypatch, shifts), tmp_path, [1.8])
+
+    # each aged run starts from the holds at which the fresh run settled
+    settled = (2 * NS / unseen.HOLD_MARGIN, 4 * NS / unseen.HOLD_MARGIN)
+    assert runs == [("fresh", {}, (unseen.FIRST_HOLD, unseen.FIRST_HOLD)), ("default", shifts[0], settled),
+                    ("harsh", shifts[1], settled)]
+    assert batches == [((2 * NS, 4 * NS), {name: [0.0, shifts[0].get(name, 0.0), shifts[1].get(name, 0.0)]
+                                           for name in ("X1", "X2")}, 3)]
+    assert [record.get("mission") for record in (fresh, default, harsh)] == [None, "default", "harsh"]
+    assert [record["batch"] for record in (fresh, default, harsh)] == [3, 3, 3]
+    assert default["largest_shift"] == max(shifts[0].values())
+    assert harsh["largest_shift"] == max(shifts[1].values())
+    assert fresh["errors"]["delay_rise"]["error"] == pytest.approx(1e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("odd", ["default", "harsh"])
+def test_runs_that_settle_at_other_holds_run_apart(tmp_path, monkeypatch, odd):
+    runs, batches = group_stand_ins(monkeypatch, holds={odd: (2 * NS, 8 * NS)})
+    records = unseen.run_group(aged_group(tmp_path, monkeypatch, ({"X1": 0.01}, {"X1": 0.02})), tmp_path, [1.8])
+    assert sorted((pair, batch) for pair, _, batch in batches) == [((2 * NS, 4 * NS), 2), ((2 * NS, 8 * NS), 1)]
+    assert [record["holds"] for record in records] == [[2 * NS, 8 * NS] if name == odd else [2 * NS, 4 * NS]
+                                                         for name in ("fresh", *unseen.MISSIONS)]
 
 
 @pytest.mark.parametrize("text", [None, "* not the writer's text\n"], ids=["missing", "garbled"])
-def test_aged_point_whose_netlist_does_not_read_is_a_miss(tmp_path, text):
+def test_aged_point_whose_netlist_does_not_read_is_a_miss(kit, tmp_path, monkeypatch, text):
     path = tmp_path / "aged.spice"
     if text is not None:
         path.write_text(text)
-    aged = unseen.AgedPoint(point_at(0.66), "harsh", "tt_n40C_1v80_aged", str(path))
-    record = unseen.run_aged_point(aged, tmp_path, [1.8])
+    runs, batches = group_stand_ins(monkeypatch)
+    monkeypatch.setattr(unseen, "Kit", lambda: kit)
+    point = point_at(0.66)
+    aged = unseen.AgedPoint(point, "harsh", "tt_n40C_1v80_aged", str(path))
+    fresh, record = unseen.run_group(unseen.Group(point, (aged,)), tmp_path, [1.8])
     assert record["failure"].startswith("aged netlist: sky130_fd_sc_hd__lpflow_clkinvkapwr_8: ")
     assert (record["mission"], record["aged_corner"], record["errors"]) == ("harsh", "tt_n40C_1v80_aged", {})
     assert record["label"] == aged.label
+    assert [batch for _, _, batch in batches] == [1]
+    assert not fresh.get("failure")
 
 
-@pytest.mark.parametrize("shifts", [{"X1": 0.0231, "X2": 0.0004}, {"X1": 0.0004, "X2": 0.0231}],
-                         ids=["larger_first", "larger_last"])
-def test_aged_point_passes_its_shifts_to_both_engines(kit, tmp_path, monkeypatch, shifts):
-    cell = PREFIX + "lpflow_clkinvkapwr_8"
-    path = tmp_path / "aged.spice"
-    path.write_text(kit_netlist_text(kit.subcircuit(cell), shifts))
-    calls = []
-    monkeypatch.setattr(unseen, "run_point", lambda point, cache, supplies, given, label, first:
-                        calls.append(given) or {"label": label, "errors": {}})
-    record = unseen.run_aged_point(unseen.AgedPoint(point_at(0.66), "harsh", "tt_n40C_1v80_aged", str(path)),
-                                   tmp_path, [1.8])
-    assert calls == [shifts]
-    assert record["largest_shift"] == 0.0231
+def test_solver_failure_fails_every_run_of_its_batch(tmp_path, monkeypatch):
+    group_stand_ins(monkeypatch, solver_error="a device left its table")
+    records = unseen.run_group(aged_group(tmp_path, monkeypatch, ({"X1": 0.01}, {"X1": 0.02})), tmp_path, [1.8])
+    assert [record["failure"] for record in records] == ["solver: a device left its table"] * 3
+
+
+def test_groups_run_by_temperature_and_come_back_in_order(tmp_path, monkeypatch):
+    temperatures = [25.0, -40.0, 25.0, -40.0]
+    groups = [unseen.Group(point_at(0.66, temperature, PREFIX + f"cell{number}"))
+              for number, temperature in enumerate(temperatures)]
+    started = []
+
+    def in_pool(function, items, jobs, folder):
+        for position, item in enumerate(items):
+            started.append(item.point.temperature)
+            yield position, [{"label": item.point.cell, "errors": {}, "failure": "stand-in"}]
+
+    monkeypatch.setattr(unseen.ngspice, "in_pool", in_pool)
+    fresh, aged = unseen.run_groups(groups, tmp_path, tmp_path, 2, [1.8], log=lambda text: None)
+    assert started == [-40.0, -40.0, 25.0, 25.0]
+    assert [record["label"] for record in fresh] == [PREFIX + f"cell{number}" for number in range(4)]
+    assert aged == []
+
+
+# ---------------------------------------------------------------------------
+# Hold search
+# ---------------------------------------------------------------------------
+
+def search_stand_ins(monkeypatch, tmp_path, settles_at):
+    """Decks whose output settles from the given doubling of each edge on; their runs are kept."""
+    decks = []
+    monkeypatch.setattr(unseen.ngspice, "worker_folder", lambda: tmp_path)
+    monkeypatch.setattr(unseen.characterise, "deck_text", lambda runs: runs)
+    monkeypatch.setattr(unseen.characterise, "run_output", lambda row, position: f"run{position}")
+
+    def run(runs, folder, name, outputs):
+        decks.append([(rising, round(math.log2(hold / NS))) for _, _, rising, hold in runs])
+        for output, (_, _, rising, hold) in zip(outputs, runs):
+            (tmp_path / output).write_text(f"{rising} {hold}")
+
+    monkeypatch.setattr(unseen.ngspice, "run", run)
+    monkeypatch.setattr(unseen.ngspice, "read_table", lambda path: Path(path).read_text().split())
+    monkeypatch.setattr(unseen.characterise, "measure_edge", lambda data, row, rising, hold:
+                        {} if math.log2(float(data[1]) / NS) >= settles_at[rising] - 1e-9 else None)
+    return decks
+
+
+ROW = SimpleNamespace(holds=[(NS, NS)], loads=[0.01], name="row", arc=SimpleNamespace(key="cell/A-Y"))
+
+
+@pytest.mark.parametrize("settles_at", [{True: 17, False: 0}, {True: 0, False: 17}, {True: 12, False: 13},
+                                        {True: 20, False: 5}, {True: 1, False: 3}])
+def test_search_finds_the_first_doubling_that_settles(monkeypatch, tmp_path, settles_at):
+    decks = search_stand_ins(monkeypatch, tmp_path, settles_at)
+    holds = unseen.settled_holds(ROW)
+    assert holds == (NS * 2 ** settles_at[True], NS * 2 ** settles_at[False])
+
+    # never more decks than doubling one at a time, and for 17 doublings eight against eighteen
+    assert len(decks) <= 1 + max(settles_at.values())
+    if max(settles_at.values()) == 17:
+        assert len(decks) == 8
+
+
+@pytest.mark.parametrize("rising", EDGES)
+def test_search_past_the_last_doubling_fails(monkeypatch, tmp_path, rising):
+    search_stand_ins(monkeypatch, tmp_path, {rising: 21, not rising: 0})
+    with pytest.raises(CharacteriseError, match="output not settled after 20 doublings of the hold"):
+        unseen.settled_holds(ROW)

@@ -6,6 +6,9 @@ import argparse
 import json
 import math
 import os
+import re
+import resource
+import subprocess
 import sys
 import time
 import tomllib
@@ -321,8 +324,9 @@ def write_cost(path, characteriser, command, wall, jobs):
 def cost_run(arguments):
     settings, path = corner_file(arguments)
     corners = corner_set(settings, arguments.set, path)["corners"]
-    out = report.cost_report(corners, arguments.build, f"ucpathage cost --set {arguments.set}", arguments.out,
-                             source=f"ucpathage characterise --set {arguments.set}")
+    command = f"ucpathage cost --set {arguments.set}" + (" --steps" if arguments.steps else "")
+    out = report.cost_report(corners, arguments.build, command, arguments.out,
+                             source=f"ucpathage characterise --set {arguments.set}", steps=arguments.steps)
     print(f"cost: wrote {out}", flush=True)
 
 
@@ -507,28 +511,19 @@ def unseen_points(arguments):
     # the aged points read the aged netlists of ucpathage stress, which must all be there first
     corners = corner_set(settings, arguments.set, path)["corners"]
     try:
-        aged = unseen.aged_points(points, corners, build)
+        groups = [unseen.Group(point, unseen.aged_points(point, corners, build)) for point in points]
     except unseen.UnseenError as error:
         raise UserError(str(error)) from error
-    missing = sorted({entry.netlist for entry in aged if not Path(entry.netlist).is_file()})
+    missing = sorted({entry.netlist for group in groups for entry in group.aged if not Path(entry.netlist).is_file()})
     if missing:
         raise UserError(f"no aged netlist {', '.join(missing)}; run ucpathage stress --set {arguments.set} with "
                         "--harsh first")
 
-    def log(text):
-        print(text, flush=True)
-
-    print(f"unseen: {len(points)} points", flush=True)
-    records = unseen.run_points(points, build / "cache" / "devices", build / "run" / "unseen", arguments.jobs,
-                                settings["supplies"], log=log)
-
-    # each aged run starts from the holds at which its fresh point settled
-    settled = {point: tuple(hold / unseen.HOLD_MARGIN for hold in record["holds"])
-               for point, record in zip(points, records) if not record.get("failure")}
-    aged = unseen.aged_points(points, corners, build, settled)
-    print(f"unseen: {len(aged)} points with the shifts of aged netlists", flush=True)
-    aged_records = unseen.run_points(aged, build / "cache" / "devices", build / "run" / "unseen_aged",
-                                     arguments.jobs, settings["supplies"], log=log, runner=unseen.run_aged_point)
+    print(f"unseen: {len(points)} points, each fresh and with the shifts of "
+          f"{len(groups[0].aged) if groups else 0} aged netlists", flush=True)
+    records, aged_records = unseen.run_groups(groups, build / "cache" / "devices", build / "run" / "unseen",
+                                              arguments.jobs, settings["supplies"],
+                                              log=lambda text: print(text, flush=True))
 
     measured = None
     if arguments.benchmark:
@@ -549,6 +544,64 @@ def unseen_points(arguments):
     misses += [f"{record['label']} ({record['failure']})" for record in judged if record.get("failure")]
     if misses:
         raise SystemExit("solver missed at " + "; ".join(misses))
+
+
+# ---------------------------------------------------------------------------
+# Steps of the test command
+# ---------------------------------------------------------------------------
+
+STEP_NAME = re.compile(r"[a-z][a-z0-9-]*")
+
+
+def step_path(build, name):
+    if not STEP_NAME.fullmatch(name):
+        raise UserError(f"argument name: {name!r} is not a step name of lower-case letters, digits and hyphens")
+    return Path(build) / "steps" / f"{name}.json"
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def step_run(arguments):
+    path = step_path(arguments.build, arguments.name)
+    command = arguments.timed
+    if arguments.mark:
+        if command:
+            raise UserError("argument --mark: a mark times no command of its own")
+        return step_mark(path, arguments.name, arguments.mark)
+    if not command:
+        raise UserError("argument command: name the command that the step runs")
+
+    started, before = time.time(), child_seconds()
+    try:
+        process = subprocess.run(command)
+    except OSError as error:
+        raise UserError(f"argument command: {command[0]}: {error.strerror}") from error
+    record = {"step": arguments.name, "command": " ".join(command), "started": started,
+              "wall_seconds": round(time.time() - started, 3),
+              "thread_seconds": round(child_seconds() - before, 3), "status": process.returncode,
+              "commit": report.commit()}
+    write_text(path, json.dumps(record, indent=1))
+    if process.returncode:
+        raise SystemExit(process.returncode if process.returncode > 0 else 128 - process.returncode)
+
+
+def step_mark(path, name, mark):
+    """Start and stop of a step whose command runs outside the project's timer, as signoff does."""
+    if mark == "start":
+        record = {"step": name, "command": None, "started": time.time(), "wall_seconds": None,
+                  "thread_seconds": None, "status": None, "commit": report.commit()}
+        write_text(path, json.dumps(record, indent=1))
+        return
+    try:
+        record = json.loads(path.read_text())
+        started = float(record["started"])
+    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
+        raise UserError(f"{path}: no start of step {name} ({error})") from error
+    record.update({"wall_seconds": round(time.time() - started, 3), "status": 0})
+    write_text(path, json.dumps(record, indent=1))
 
 
 def list_corners(arguments):
@@ -646,6 +699,15 @@ def command_line():
     corner_options(cost)
     cost.add_argument("--out", required=True, help="report file")
     cost.add_argument("--build", default=under_root("build") or Path("build"), help="folder of the outputs")
+    cost.add_argument("--steps", action="store_true",
+                      help="also the timed steps of the test command, which the build must hold")
+
+    step = command("step", step_run, "run one step of the test command and keep its wall time and thread-seconds; "
+                   "the step's command follows --")
+    step.add_argument("name", help="step name, such as tables-ci")
+    step.add_argument("--mark", choices=("start", "stop"),
+                      help="only the start or the stop of a step whose command runs apart (default: none)")
+    step.add_argument("--build", default=under_root("build") or Path("build"), help="folder of the outputs")
 
     ageing_run = command("stress", stress_run, "stress of every NMOS, its second simulation and aged netlists")
     corner_options(ageing_run)
@@ -698,7 +760,15 @@ def from_user(error):
 
 
 def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+
+    # a step's own command follows --, and none of its options are ucpathage's
+    timed = []
+    if argv[:1] == ["step"] and "--" in argv:
+        timed = argv[argv.index("--") + 1:]
+        argv = argv[:argv.index("--")]
     arguments = command_line().parse_args(argv)
+    arguments.timed = timed
     try:
         arguments.handler(arguments)
     except Exception as error:

@@ -13,10 +13,12 @@ from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
+import numba
 import numpy as np
 
 from . import ngspice
-from .interpolate import Axis, GridError, Stack, Table, from_asinh, to_asinh
+from .interpolate import (Axes, Axis, GridError, Stack, Table, from_asinh, gather_line, gather_plane, gather_volume,
+                          to_asinh, window)
 from .project import UserError
 
 
@@ -257,7 +259,7 @@ def sweep_runs(geometry, grid):
             for drain in grid.vds:
                 runs.append(f"dc vd {drain.start:.6f} {drain.stop:.6f} {max(drain.step, 1e-3):.6f} "
                             f"vg {gate.start:.6f} {gate.stop:.6f} {max(gate.step, 1e-3):.6f}")
-                runs.append(f"wrdata sweep.txt {wanted}")
+                runs.append(f"write sweep.raw {wanted}")
                 runs.append("destroy all")
     return runs
 
@@ -361,6 +363,58 @@ def read_blocks(path, wanted):
     if not np.all(np.isfinite(values)):
         raise DeviceError(f"{path}: a value is not finite")
     return {name: values[:, names.index(name)] for name in wanted}
+
+
+RAW_END = b"Binary:\n"
+
+
+def read_raw(path, wanted):
+    """Named columns of a binary rawfile written in appended real plots, each with its own header.
+
+    ngspice names the sweep v(v-sweep) and a device's voltage parameter v(@m...[vdsat]) there, so a
+    wanted name is also found inside v( ).
+    """
+    path = Path(path)
+    try:
+        raw = path.read_bytes()
+    except OSError as error:
+        raise DeviceError(f"cannot read {path}: {error}") from error
+    names, blocks, position, plot = None, [], 0, 0
+    while position < len(raw):
+        plot += 1
+        end = raw.find(RAW_END, position)
+        if end < 0:
+            raise DeviceError(f"{path}: plot {plot} has no binary data")
+        header = raw[position:end].decode(errors="replace").splitlines()
+        fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+        variables = [line.split("\t")[2] for line in header if line.startswith("\t")]
+        try:
+            count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        except (KeyError, ValueError) as error:
+            raise DeviceError(f"{path}: plot {plot} has a garbled header ({error})") from error
+        if fields.get("Flags", "").strip() != "real" or len(variables) != count:
+            raise DeviceError(f"{path}: plot {plot} is not {count} real variables")
+        if names is None:
+            names = variables
+        elif variables != names:
+            raise DeviceError(f"{path}: plot {plot} names other variables than the first")
+        start = end + len(RAW_END)
+        position = start + 8 * count * points
+        if position > len(raw):
+            raise DeviceError(f"{path}: plot {plot} is cut short")
+        blocks.append(np.frombuffer(raw, dtype="<f8", count=count * points, offset=start).reshape(points, count))
+    if not blocks:
+        raise DeviceError(f"{path}: no data")
+    values = np.concatenate(blocks)
+    if not np.all(np.isfinite(values)):
+        raise DeviceError(f"{path}: a value is not finite")
+    columns = {}
+    for name in wanted:
+        found = [n for n, variable in enumerate(names) if variable in (name, f"v({name})")]
+        if not found:
+            raise DeviceError(f"{path}: no column {name}")
+        columns[name] = values[:, found[0]]
+    return columns
 
 
 def node_index(nodes, values, name, source):
@@ -487,7 +541,7 @@ def build(session, cache, folder):
 
     started = time.perf_counter()
     folder = Path(folder)
-    outputs = ("ramps.txt", "diode.txt", "sweep.txt")
+    outputs = ("ramps.txt", "diode.txt", "sweep.raw")
     ngspice.run(deck, folder, session.name, outputs)
     seconds = time.perf_counter() - started
     source = folder / f"{session.name}.log"
@@ -498,7 +552,7 @@ def build(session, cache, folder):
     curves = ramp_charges(ramps, session.geometry, session.grid)
     diode = read_blocks(folder / "diode.txt", ["v-sweep", "i(vd)"])
     curves["diode"] = (diode["v-sweep"], -diode["i(vd)"])
-    data = read_blocks(folder / "sweep.txt", ["v-sweep"] + columns(session.geometry))
+    data = read_raw(folder / "sweep.raw", ["v-sweep"] + columns(session.geometry))
     arrays = terminal_charges(assemble(data, session.geometry, session.grid, source), curves, session.grid)
     for output in outputs:
         (folder / output).unlink()
@@ -665,80 +719,161 @@ class DeviceSet:
         self.plane = Stack(first[:2], np.stack([table.zero_bias[..., None] for table in tables]))
         self.diode = Stack([diode], np.stack([table.diode[:, None] for table in tables]))
         self.vt = np.array([table.vt for table in tables])
+        self.axes = Axes([*first, diode])
+        sizes = np.array([stack.table_size for stack in (self.volume, self.plane, self.diode)], dtype=np.int64)
+        self._kernel_arrays = (self.volume.flat, self.plane.flat, self.diode.flat, self.volume.strides,
+                               self.plane.strides, sizes, self.vt, self.axes.nodes, self.axes.sizes,
+                               self.axes.starts, self.axes.widths, self.axes.matrices, self.axes.bounds)
         if release:
             for table in tables:
                 table.volume = None
                 table.zero_bias = None
 
+    def read(self, index, vgs, vds, vbs, exchange=True):
+        """Each quantity of SWEPT with its gradient, as an array (quantity, 4, *shape) of the points.
+
+        The second axis holds the value, d/dVgs, d/dVds and d/dVbs. With exchange, a point below
+        Vds = 0 is read with its drain and source exchanged, and without, it lies off the grid.
+        """
+        points = np.broadcast_arrays(np.asarray(index, dtype=np.int64),
+                                     *(np.atleast_1d(np.asarray(v, dtype=float)) for v in (vgs, vds, vbs)))
+        shape = points[0].shape
+        points = [array.flatten() for array in points]
+        values = np.empty((len(SWEPT), 4, points[0].size))
+        axis, coordinate = _read_points(*self._kernel_arrays, *points, exchange, values)
+        if axis >= 0:
+            raise self.axes.axes[axis].outside(coordinate)
+        return values.reshape(len(SWEPT), 4, *shape)
+
     def lookup(self, index, vgs, vds, vbs):
-        vgs, vds, vbs = np.broadcast_arrays(*(np.atleast_1d(np.asarray(v, dtype=float)) for v in (vgs, vds, vbs)))
-        shape = vgs.shape
-        index = np.broadcast_to(np.asarray(index, dtype=int), shape).ravel()
-        vgs, vds, vbs = vgs.ravel(), vds.ravel(), vbs.ravel()
-
-        along = [axis.weights(v) for axis, v in zip(self.volume.axes, (vbs, vgs, vds))]
-        value, (d_bs, d_gs, d_ds) = self.volume.read(index, along)
-        zero, (z_bs, z_gs) = self.plane.read(index, along[:2])
-        columns = {name: number for number, name in enumerate(VOLUME)}
-        result = {}
-
-        # junction term J = Id(Vds = 0) - D(Vbs) + D(Vbs - Vds)
-        axis = self.diode.axes[0]
-        source_side, (source_slope,) = self.diode.read(index, [axis.weights(vbs)])
-        drain_side, (drain_slope,) = self.diode.read(index, [axis.weights(vbs - vds)])
-        source_current, source_scale = from_asinh(source_side[:, 0], CURRENT_SCALE)
-        drain_current, drain_scale = from_asinh(drain_side[:, 0], CURRENT_SCALE)
-        source_slope = source_scale * source_slope[:, 0]
-        drain_slope = drain_scale * drain_slope[:, 0]
-        junction = zero[:, 0] - source_current + drain_current
-
-        vt = self.vt[index]
-        reduced = columns["id_reduced"]
-        current, slope = from_asinh(value[:, reduced], CURRENT_SCALE)
-        factor = -np.expm1(-vds / vt)
-        factor_ds = np.exp(-vds / vt) / vt
-        result["id"] = (junction + current * factor,
-                        [z_gs[:, 0] + slope * d_gs[:, reduced] * factor,
-                         -drain_slope + slope * d_ds[:, reduced] * factor + current * factor_ds,
-                         z_bs[:, 0] - source_slope + drain_slope + slope * d_bs[:, reduced] * factor])
-
-        body = columns["ib"]
-        current, slope = from_asinh(value[:, body], BULK_SCALE)
-        result["ib"] = (current, [slope * d_gs[:, body], slope * d_ds[:, body], slope * d_bs[:, body]])
-
-        for name in (*CHARGES, "vdsat"):
-            column = columns[name]
-            result[name] = (value[:, column], [d_gs[:, column], d_ds[:, column], d_bs[:, column]])
-        return {name: (v.reshape(shape), [g.reshape(shape) for g in grads]) for name, (v, grads) in result.items()}
+        """Values and gradients (d/dVgs, d/dVds, d/dVbs) at Vds >= 0; a point off the grid raises."""
+        return _named(self.read(index, vgs, vds, vbs, exchange=False))
 
     def evaluate(self, index, vgs, vds, vbs):
         """As lookup, for any sign of Vds: below zero the drain and source exchange roles."""
-        vgs, vds, vbs = np.broadcast_arrays(*(np.atleast_1d(np.asarray(v, dtype=float)) for v in (vgs, vds, vbs)))
-        forward = self.lookup(index, np.where(vds >= 0, vgs, vgs - vds), np.abs(vds),
-                              np.where(vds >= 0, vbs, vbs - vds))
-        exchanged = vds < 0
-        if not np.any(exchanged):
-            return forward
+        return _named(self.read(index, vgs, vds, vbs))
 
-        def chain(gradient):
-            # Vgs' = Vgs - Vds, Vds' = -Vds, Vbs' = Vbs - Vds
-            d_gs, d_ds, d_bs = gradient
-            return [d_gs, -(d_gs + d_ds + d_bs), d_bs]
 
-        result = {}
-        mirrored = {name: (value, chain(gradient)) for name, (value, gradient) in forward.items()}
-        swaps = {"id": None, "ib": "ib", "qg": "qg", "qd": "qs", "qs": "qd", "qb": "qb", "vdsat": "vdsat"}
-        for name, partner in swaps.items():
-            if partner is None:
-                # the source current of the exchanged device is what flows into its drain
-                value = -(mirrored["id"][0] + mirrored["ib"][0])
-                gradient = [-(a + b) for a, b in zip(mirrored["id"][1], mirrored["ib"][1])]
-            else:
-                value, gradient = mirrored[partner]
-            plain_value, plain_gradient = forward[name]
-            result[name] = (np.where(exchanged, value, plain_value),
-                            [np.where(exchanged, g, p) for g, p in zip(gradient, plain_gradient)])
-        return result
+def _named(values):
+    return {name: (values[row, 0], [values[row, 1], values[row, 2], values[row, 3]])
+            for row, name in enumerate(SWEPT)}
+
+
+# ---------------------------------------------------------------------------
+# Device kernel
+# ---------------------------------------------------------------------------
+
+# Rows of the kernel's output follow SWEPT and columns of the volume follow VOLUME, the drain
+# current first in both. An exchanged device takes each row from its partner row.
+PARTNERS = np.array([0, 1, 2, 4, 3, 5, 6])
+
+
+@numba.njit(cache=True)
+def _read_bias(vgs, vds, vbs, exchange):
+    if not exchange:
+        return vgs, vds, vbs
+    if vds >= 0:
+        return vgs, abs(vds), vbs
+    return vgs - vds, abs(vds), vbs - vds
+
+
+@numba.njit(cache=True)
+def _read_points(volume, plane, diode, volume_strides, plane_strides, table_sizes, vt,
+                 nodes, sizes, starts, widths, matrices, bounds, index, vgs, vds, vbs, exchange, out):
+    """DeviceSet.read of every point into out (quantity, 4, points).
+
+    Returns -1, or the first axis that a point leaves and its coordinate there. The axes are
+    vbs, vgs, vds and the diode's vbd, which is read at Vbs and at Vbs - Vds.
+    """
+    count = index.shape[0]
+
+    # the first point off an axis, in the order of the reads
+    for read in range(5):
+        axis = min(read, 3)
+        for point in range(count):
+            gs, ds, bs = _read_bias(vgs[point], vds[point], vbs[point], exchange)
+            coordinate = (bs, gs, ds, bs, bs - ds)[read]
+            if not (coordinate >= bounds[axis, 0] and coordinate <= bounds[axis, 1]):
+                return axis, coordinate
+
+    start = np.empty(5, dtype=np.int64)
+    weight = np.empty((5, 4))
+    slope = np.empty((5, 4))
+    sums = np.empty((4, volume.shape[1]))
+    zero_bias = np.empty((3, 1))
+    source = np.empty((2, 1))
+    drain = np.empty((2, 1))
+    forward = np.empty((len(PARTNERS), 4))
+    for point in range(count):
+        table = index[point]
+        gs, ds, bs = _read_bias(vgs[point], vds[point], vbs[point], exchange)
+        for read in range(5):
+            axis = min(read, 3)
+            coordinate = (bs, gs, ds, bs, bs - ds)[read]
+            start[read] = window(nodes[axis, :sizes[axis]], starts[axis], widths[axis], matrices[axis],
+                                 coordinate, weight[read], slope[read])
+
+        # sums and zero_bias hold the value and then the gradient along vbs, vgs and vds in turn
+        sums[:] = 0.0
+        base = (table * table_sizes[0] + start[0] * volume_strides[0] + start[1] * volume_strides[1]
+                + start[2] * volume_strides[2])
+        gather_volume(volume, base, volume_strides, weight[0], weight[1], weight[2], slope[0], slope[1], slope[2],
+                      sums)
+        zero_bias[:] = 0.0
+        base = table * table_sizes[1] + start[0] * plane_strides[0] + start[1] * plane_strides[1]
+        gather_plane(plane, base, plane_strides, weight[0], weight[1], slope[0], slope[1], zero_bias)
+        source[:] = 0.0
+        gather_line(diode, table * table_sizes[2] + start[3], weight[3], slope[3], source)
+        drain[:] = 0.0
+        gather_line(diode, table * table_sizes[2] + start[4], weight[4], slope[4], drain)
+
+        # junction term J = Id(Vds = 0) - D(Vbs) + D(Vbs - Vds)
+        source_current = CURRENT_SCALE * np.sinh(source[0, 0])
+        source_slope = CURRENT_SCALE * np.cosh(source[0, 0]) * source[1, 0]
+        drain_current = CURRENT_SCALE * np.sinh(drain[0, 0])
+        drain_slope = CURRENT_SCALE * np.cosh(drain[0, 0]) * drain[1, 0]
+        junction = zero_bias[0, 0] - source_current + drain_current
+
+        thermal = vt[table]
+        current = CURRENT_SCALE * np.sinh(sums[0, 0])
+        growth = CURRENT_SCALE * np.cosh(sums[0, 0])
+        factor = -np.expm1(-ds / thermal)
+        factor_ds = np.exp(-ds / thermal) / thermal
+        forward[0, 0] = junction + current * factor
+        forward[0, 1] = zero_bias[2, 0] + growth * sums[2, 0] * factor
+        forward[0, 2] = -drain_slope + growth * sums[3, 0] * factor + current * factor_ds
+        forward[0, 3] = zero_bias[1, 0] - source_slope + drain_slope + growth * sums[1, 0] * factor
+
+        current = BULK_SCALE * np.sinh(sums[0, 1])
+        growth = BULK_SCALE * np.cosh(sums[0, 1])
+        forward[1, 0] = current
+        forward[1, 1] = growth * sums[2, 1]
+        forward[1, 2] = growth * sums[3, 1]
+        forward[1, 3] = growth * sums[1, 1]
+
+        for row in range(2, len(PARTNERS)):
+            forward[row, 0] = sums[0, row]
+            forward[row, 1] = sums[2, row]
+            forward[row, 2] = sums[3, row]
+            forward[row, 3] = sums[1, row]
+
+        if not (exchange and vds[point] < 0):
+            out[:, :, point] = forward
+            continue
+
+        # Vgs' = Vgs - Vds, Vds' = -Vds and Vbs' = Vbs - Vds, and the source current of the
+        # exchanged device is what flows into its drain
+        for row in range(len(PARTNERS)):
+            partner = PARTNERS[row]
+            out[row, 0, point] = forward[partner, 0]
+            out[row, 1, point] = forward[partner, 1]
+            out[row, 2, point] = -(forward[partner, 1] + forward[partner, 2] + forward[partner, 3])
+            out[row, 3, point] = forward[partner, 3]
+        out[0, 0, point] = -(forward[0, 0] + forward[1, 0])
+        out[0, 1, point] = -(forward[0, 1] + forward[1, 1])
+        out[0, 2, point] = -(out[0, 2, point] + out[1, 2, point])
+        out[0, 3, point] = -(forward[0, 3] + forward[1, 3])
+    return -1, 0.0
 
 
 # ---------------------------------------------------------------------------

@@ -40,7 +40,7 @@ class Axis:
         span = nodes[-1] - nodes[0]
         self.low = nodes[0] - EDGE_TOLERANCE * span
         self.high = nodes[-1] + EDGE_TOLERANCE * span
-        self._intervals = self._interval_matrices()
+        self.starts, self.widths, self.matrices = self._interval_matrices()
 
     @staticmethod
     def _slope_matrix(x):
@@ -85,15 +85,62 @@ class Axis:
         values = np.ascontiguousarray(np.ravel(values), dtype=float)
         if not (np.all(values >= self.low) and np.all(values <= self.high)):
             outside = ~((values >= self.low) & (values <= self.high))
-            worst = values[outside].flat[0]
-            raise OutsideGrid(f"{self.name} = {worst:.6g} lies outside the grid "
-                              f"[{self.nodes[0]:.6g}, {self.nodes[-1]:.6g}]")
-        starts, widths, matrices = self._intervals
+            raise self.outside(values[outside].flat[0])
         start = np.empty(values.shape[0], dtype=np.int64)
         weight = np.empty((values.shape[0], STENCIL))
         slope = np.empty((values.shape[0], STENCIL))
-        _weights(self.nodes, starts, widths, matrices, values, start, weight, slope)
+        _weights(self.nodes, self.starts, self.widths, self.matrices, values, start, weight, slope)
         return start, weight, slope
+
+    def outside(self, value):
+        """The error for a point at value, which lies off this axis."""
+        return OutsideGrid(f"{self.name} = {value:.6g} lies outside the grid "
+                           f"[{self.nodes[0]:.6g}, {self.nodes[-1]:.6g}]")
+
+
+class Axes:
+    """Several axes padded to the longest, so that one kernel reads any of them by number."""
+
+    def __init__(self, axes):
+        self.axes = list(axes)
+        count = len(self.axes)
+        longest = max(len(axis.nodes) for axis in self.axes)
+        self.sizes = np.array([len(axis.nodes) for axis in self.axes], dtype=np.int64)
+        self.bounds = np.array([(axis.low, axis.high) for axis in self.axes])
+        self.nodes = np.zeros((count, longest))
+        self.starts = np.zeros((count, longest - 1), dtype=np.int64)
+        self.widths = np.ones((count, longest - 1))
+        self.matrices = np.zeros((count, longest - 1, 4, STENCIL))
+        for number, axis in enumerate(self.axes):
+            size = len(axis.nodes)
+            self.nodes[number, :size] = axis.nodes
+            self.starts[number, :size - 1] = axis.starts
+            self.widths[number, :size - 1] = axis.widths
+            self.matrices[number, :size - 1] = axis.matrices
+
+
+@numba.njit(cache=True)
+def window(nodes, starts, widths, matrices, value, weight, slope):
+    """First node of the window at value, its weights and their derivatives written into weight and slope."""
+    last = nodes.shape[0] - 2
+    interval = np.searchsorted(nodes, value, side="right") - 1
+    interval = min(max(interval, 0), last)
+    width = widths[interval]
+    t = (value - nodes[interval]) / width
+    square = t * t
+    for node in range(4):
+        weight[node] = (matrices[interval, 0, node] * square * t + matrices[interval, 1, node] * square
+                        + matrices[interval, 2, node] * t + matrices[interval, 3, node])
+        slope[node] = (matrices[interval, 0, node] * 3 * square + matrices[interval, 1, node] * 2 * t
+                       + matrices[interval, 2, node]) / width
+    return starts[interval]
+
+
+@numba.njit(cache=True)
+def _weights(nodes, starts, widths, matrices, values, start, weight, slope):
+    """Axis.weights for a line of points."""
+    for point in range(values.shape[0]):
+        start[point] = window(nodes, starts, widths, matrices, values[point], weight[point], slope[point])
 
 
 # ---------------------------------------------------------------------------
@@ -117,9 +164,9 @@ class Stack:
         if not np.all(np.isfinite(values)):
             raise GridError("table holds a value that is not finite")
         self.values = values
-        self._flat = values.reshape(-1, values.shape[-1])
-        self._table_size = int(np.prod(shape))
-        self._strides = [int(np.prod(shape[axis + 1:])) for axis in range(len(shape))]
+        self.flat = values.reshape(-1, values.shape[-1])
+        self.table_size = int(np.prod(shape))
+        self.strides = np.array([int(np.prod(shape[axis + 1:])) for axis in range(len(shape))], dtype=np.int64)
 
     def __call__(self, index, *coordinates):
         """Values (points, quantities) of table index[i] at each point, and the gradient along each axis."""
@@ -134,98 +181,102 @@ class Stack:
         count = starts[0].shape[0]
         index = np.broadcast_to(np.ravel(np.asarray(index, dtype=int)), (count,))
         dimensions = len(self.axes)
-        combined = np.zeros((count, dimensions + 1, self._flat.shape[1]))
+        combined = np.zeros((count, dimensions + 1, self.flat.shape[1]))
         arrays = [np.ascontiguousarray(a) for a in (*starts, *weights, *slopes)]
         index = np.ascontiguousarray(index, dtype=np.int64)
         if dimensions == 3:
-            _read_volume(self._flat, self._table_size, np.array(self._strides), index, *arrays, combined)
+            _read_volume(self.flat, self.table_size, self.strides, index, *arrays, combined)
         elif dimensions == 2:
-            _read_plane(self._flat, self._table_size, np.array(self._strides), index, *arrays, combined)
+            _read_plane(self.flat, self.table_size, self.strides, index, *arrays, combined)
         else:
-            _read_line(self._flat, self._table_size, index, *arrays, combined)
+            _read_line(self.flat, self.table_size, index, *arrays, combined)
         return combined[:, 0], [combined[:, 1 + axis] for axis in range(dimensions)]
 
 
+# Each gather adds one point's window into sums, which start at zero. The Stack reads and
+# the device kernel share them, so that both give the same numbers.
+
 @numba.njit(cache=True)
-def _weights(nodes, starts, widths, matrices, values, start, weight, slope):
-    """Axis.weights for a line of points."""
-    last = nodes.shape[0] - 2
-    for point in range(values.shape[0]):
-        interval = np.searchsorted(nodes, values[point], side="right") - 1
-        interval = min(max(interval, 0), last)
-        width = widths[interval]
-        t = (values[point] - nodes[interval]) / width
-        square = t * t
-        start[point] = starts[interval]
-        for node in range(4):
-            weight[point, node] = (matrices[interval, 0, node] * square * t + matrices[interval, 1, node] * square
-                                   + matrices[interval, 2, node] * t + matrices[interval, 3, node])
-            slope[point, node] = (matrices[interval, 0, node] * 3 * square + matrices[interval, 1, node] * 2 * t
-                                  + matrices[interval, 2, node]) / width
+def gather_line(flat, base, weight, slope, sums):
+    """Value and gradient of a one-axis window into sums (2, quantities)."""
+    quantities = flat.shape[1]
+    for a in range(4):
+        for quantity in range(quantities):
+            node = flat[base + a, quantity]
+            sums[0, quantity] += weight[a] * node
+            sums[1, quantity] += slope[a] * node
+
+
+@numba.njit(cache=True)
+def gather_plane(flat, base, strides, weight_a, weight_b, slope_a, slope_b, sums):
+    """Value and two gradients of a two-axis window into sums (3, quantities)."""
+    quantities = flat.shape[1]
+    for a in range(4):
+        for b in range(4):
+            position = base + a * strides[0] + b * strides[1]
+            value = weight_a[a] * weight_b[b]
+            first = slope_a[a] * weight_b[b]
+            second = weight_a[a] * slope_b[b]
+            for quantity in range(quantities):
+                node = flat[position, quantity]
+                sums[0, quantity] += value * node
+                sums[1, quantity] += first * node
+                sums[2, quantity] += second * node
+
+
+@numba.njit(cache=True, fastmath=True)
+def gather_volume(flat, base, strides, weight_a, weight_b, weight_c, slope_a, slope_b, slope_c, sums):
+    """Value and three gradients of a three-axis window into sums (4, quantities).
+
+    The window is gathered and weighted in one pass, which numpy cannot fuse.
+    """
+    quantities = flat.shape[1]
+    for a in range(4):
+        for b in range(4):
+            both = weight_a[a] * weight_b[b]
+            along_a = slope_a[a] * weight_b[b]
+            along_b = weight_a[a] * slope_b[b]
+            row = base + a * strides[0] + b * strides[1]
+            for c in range(4):
+                value = both * weight_c[c]
+                first = along_a * weight_c[c]
+                second = along_b * weight_c[c]
+                third = both * slope_c[c]
+                for quantity in range(quantities):
+                    node = flat[row + c, quantity]
+                    sums[0, quantity] += value * node
+                    sums[1, quantity] += first * node
+                    sums[2, quantity] += second * node
+                    sums[3, quantity] += third * node
 
 
 @numba.njit(cache=True)
 def _read_line(flat, table_size, index, start, weight, slope, out):
     """Value and gradient of every point of a one-axis stack, into out (points, 2, quantities)."""
-    quantities = flat.shape[1]
     for point in range(index.shape[0]):
-        base = index[point] * table_size + start[point]
-        for a in range(4):
-            for quantity in range(quantities):
-                node = flat[base + a, quantity]
-                out[point, 0, quantity] += weight[point, a] * node
-                out[point, 1, quantity] += slope[point, a] * node
+        gather_line(flat, index[point] * table_size + start[point], weight[point], slope[point], out[point])
 
 
 @numba.njit(cache=True)
 def _read_plane(flat, table_size, strides, index, start_a, start_b, weight_a, weight_b, slope_a, slope_b, out):
     """Value and two gradients of every point of a two-axis stack, into out (points, 3, quantities)."""
-    quantities = flat.shape[1]
     for point in range(index.shape[0]):
         base = index[point] * table_size + start_a[point] * strides[0] + start_b[point] * strides[1]
-        for a in range(4):
-            for b in range(4):
-                position = base + a * strides[0] + b * strides[1]
-                value = weight_a[point, a] * weight_b[point, b]
-                first = slope_a[point, a] * weight_b[point, b]
-                second = weight_a[point, a] * slope_b[point, b]
-                for quantity in range(quantities):
-                    node = flat[position, quantity]
-                    out[point, 0, quantity] += value * node
-                    out[point, 1, quantity] += first * node
-                    out[point, 2, quantity] += second * node
+        gather_plane(flat, base, strides, weight_a[point], weight_b[point], slope_a[point], slope_b[point],
+                     out[point])
 
 
 @numba.njit(cache=True, fastmath=True)
 def _read_volume(flat, table_size, strides, index, start_a, start_b, start_c, weight_a, weight_b, weight_c,
                  slope_a, slope_b, slope_c, out):
-    """Value and three gradients of every point of a three-axis stack, into out (points, 4, quantities).
-
-    The window of each point is gathered and weighted in one pass, which numpy cannot fuse.
-    """
-    quantities = flat.shape[1]
-    sums = np.zeros((4, quantities))
+    """Value and three gradients of every point of a three-axis stack, into out (points, 4, quantities)."""
+    sums = np.zeros((4, flat.shape[1]))
     for point in range(index.shape[0]):
         sums[:] = 0.0
         base = (index[point] * table_size + start_a[point] * strides[0] + start_b[point] * strides[1]
                 + start_c[point] * strides[2])
-        for a in range(4):
-            for b in range(4):
-                both = weight_a[point, a] * weight_b[point, b]
-                along_a = slope_a[point, a] * weight_b[point, b]
-                along_b = weight_a[point, a] * slope_b[point, b]
-                row = base + a * strides[0] + b * strides[1]
-                for c in range(4):
-                    value = both * weight_c[point, c]
-                    first = along_a * weight_c[point, c]
-                    second = along_b * weight_c[point, c]
-                    third = both * slope_c[point, c]
-                    for quantity in range(quantities):
-                        node = flat[row + c, quantity]
-                        sums[0, quantity] += value * node
-                        sums[1, quantity] += first * node
-                        sums[2, quantity] += second * node
-                        sums[3, quantity] += third * node
+        gather_volume(flat, base, strides, weight_a[point], weight_b[point], weight_c[point],
+                      slope_a[point], slope_b[point], slope_c[point], sums)
         out[point] = sums
 
 

@@ -445,7 +445,9 @@ def render_solver_accuracy(records, command, revision, benchmark=None, aged=()):
         f"{REFERENCE_STEPS:,}th of the window and the solver at most a {STEPS_PER_EDGE:,}th, with its own step "
         f"control. The {len(QUANTITIES)} figures of each point are both edges' delay and slew. Each must agree "
         f"within {ARCS_BOUND}, whichever is larger. The table gives each point's worst figure by its share of "
-        f"that bound.",
+        f"that bound."
+        + (" The solver runs each point with its aged runs of section 3 as one batch where their holds agree, "
+           "and a point's solver time is that of its batch." if aged else ""),
         "",
         "| cell | arc from | supply (V) | temperature (C) | slew (ns) | load (pF) | worst figure | ngspice | solver "
         "| share of bound | result | solver (s) | ngspice (s) |",
@@ -687,11 +689,58 @@ LARGEST_DECKS = 3
 DECK_KINDS = ("fanout-of-four", "driver edge", "probe", "row", "stage")
 
 
-def cost_report(corners, build, command, out, source="ucpathage characterise"):
+def cost_report(corners, build, command, out, source="ucpathage characterise", steps=False):
     """The cost report of the given corners from their build/cost files, which source writes."""
     costs = {corner: cost_result(Path(build) / "cost" / f"{corner}.json", source) for corner in corners}
     text = render_cost(costs, command, commit())
+    if steps:
+        text += "\n" + render_steps(read_steps(build))
     return write_text(out, text)
+
+
+STEP_KEYS = ("step", "command", "started", "wall_seconds", "thread_seconds", "status", "commit")
+
+
+def read_steps(build):
+    """The step records of build/steps, in the order the steps started; none at all is an error."""
+    folder = Path(build) / "steps"
+    paths = sorted(folder.glob("*.json"))
+    if not paths:
+        raise ResultError(f"no step was timed in {folder}; run each step through `ucpathage step` first")
+    records = []
+    for path in paths:
+        record = require(read_result(path, "ucpathage step"), STEP_KEYS, path)
+        if record["wall_seconds"] is None:
+            raise ResultError(f"{path}: step {record['step']} has a start and no stop")
+        records.append(record)
+    return sorted(records, key=lambda record: record["started"])
+
+
+def render_steps(records):
+    timed = [record for record in records if record["thread_seconds"] is not None]
+    wall = sum(record["wall_seconds"] for record in records)
+    lines = [
+        "## 3 Steps",
+        "",
+        "Each step of the command ran under `ucpathage step`, which keeps its wall time and the processor "
+        "seconds of all its processes, one ngspice thread each, as its thread-seconds. A step whose command "
+        "is not the project's, such as `signoff run`, has its start and stop marked and its wall time alone. "
+        "The table gives the steps in the order they ran.",
+        "",
+        "| step | command | commit | wall (s) | thread-seconds | share of the wall time |",
+        "|---|---|---|---|---|---|",
+    ]
+    for record in records:
+        threads = "not timed" if record["thread_seconds"] is None else f"{record['thread_seconds']:.0f}"
+        command = f"`{record['command']}`" if record["command"] else "marked"
+        lines.append(f"| {record['step']} | {command} | {record['commit']} | {record['wall_seconds']:.0f} | "
+                     f"{threads} | {100 * record['wall_seconds'] / wall:.0f} % |")
+    lines += ["", f"The {len(records)} steps took {wall:.0f} s of wall time together, and the {len(timed)} timed "
+              f"steps {sum(record['thread_seconds'] for record in timed):.0f} thread-seconds."]
+    failed = [record["step"] for record in records if record["status"]]
+    if failed:
+        lines += ["", f"Steps {', '.join(failed)} ended with an error."]
+    return "\n".join(lines) + "\n"
 
 
 def deck_seconds(cost, kind):

@@ -4,9 +4,10 @@
 
 from dataclasses import dataclass, field
 
+import numba
 import numpy as np
 
-from .devices import KICK
+from .devices import KICK, SWEPT
 from .interpolate import OutsideGrid
 from .ngspice import STEPS_PER_WINDOW
 
@@ -164,15 +165,6 @@ class Solver:
             if devices is None or not 0 <= table < len(devices.tables):
                 raise SolverError(f"a transistor names table {table}, which the device set does not hold")
 
-        # terminal-to-node scatter of currents and charges, and of their derivatives
-        self.scatter = np.zeros((count * 4, self.size))
-        self.scatter[np.arange(count * 4), self.terminals.ravel()] = 1.0
-        pairs = np.zeros((count * 16, self.size * self.size))
-        rows = np.repeat(self.terminals, 4, axis=1).ravel()
-        columns = np.tile(self.terminals, (1, 4)).ravel()
-        pairs[np.arange(count * 16), rows * self.size + columns] = 1.0
-        self.pair_scatter = pairs
-
         self.conductance = np.zeros((self.size, self.size))
         for a, b, value in circuit.resistors:
             for i, j, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
@@ -195,6 +187,10 @@ class Solver:
     def stamps(self, voltages):
         """Currents and charges leaving each node, and their derivatives, for every circuit of the batch."""
         batch, size = voltages.shape
+        current = np.zeros((batch, size))
+        charge = np.zeros((batch, size))
+        conductance = np.zeros((batch, size, size))
+        capacitance = np.zeros((batch, size, size))
         if self.count:
             terminal = voltages[:, self.terminals]
             vd, vg, vs, vb = (terminal[..., k] for k in range(4))
@@ -203,39 +199,10 @@ class Solver:
             vds = polarity * (vd - vs)
             vbs = polarity * (vb - vs)
             try:
-                values = self.devices.evaluate(np.broadcast_to(self.tables, vgs.shape), vgs, vds, vbs)
+                values = self.devices.read(self.tables, vgs, vds, vbs)
             except OutsideGrid as error:
                 raise SolverError(f"a device left its table: {error}") from error
-
-            scale = polarity * self.multiplier
-            count = self.count
-            quantities = np.empty((2, batch, count, 4))
-            derivatives = np.empty((2, batch, count, 4, 4))
-            zero = np.zeros((batch, count))
-            drain_and_bulk = (values["id"][0] + values["ib"][0],
-                              [a + b for a, b in zip(values["id"][1], values["ib"][1])])
-            current_terms = [values["id"], (zero, [zero, zero, zero]),
-                             (-drain_and_bulk[0], [-g for g in drain_and_bulk[1]]), values["ib"]]
-            charge_terms = [values["qd"], values["qg"], values["qs"], values["qb"]]
-            for kind, terms in enumerate((current_terms, charge_terms)):
-                for terminal, (value, (d_gs, d_ds, d_bs)) in enumerate(terms):
-                    quantities[kind, :, :, terminal] = scale * value
-
-                    # d/dVd, d/dVg, d/dVs, d/dVb, with the polarity squared away
-                    derivatives[kind, :, :, terminal, 0] = self.multiplier * d_ds
-                    derivatives[kind, :, :, terminal, 1] = self.multiplier * d_gs
-                    derivatives[kind, :, :, terminal, 2] = -self.multiplier * (d_gs + d_ds + d_bs)
-                    derivatives[kind, :, :, terminal, 3] = self.multiplier * d_bs
-
-            current = quantities[0].reshape(batch, -1) @ self.scatter
-            charge = quantities[1].reshape(batch, -1) @ self.scatter
-            conductance = (derivatives[0].reshape(batch, -1) @ self.pair_scatter).reshape(batch, size, size)
-            capacitance = (derivatives[1].reshape(batch, -1) @ self.pair_scatter).reshape(batch, size, size)
-        else:
-            current = np.zeros((batch, size))
-            charge = np.zeros((batch, size))
-            conductance = np.zeros((batch, size, size))
-            capacitance = np.zeros((batch, size, size))
+            _scatter(values, self.terminals, polarity, self.multiplier, current, charge, conductance, capacitance)
 
         current = current + voltages @ self.conductance.T
         charge = charge + voltages @ self.capacitance.T
@@ -396,6 +363,58 @@ class Solver:
         error = width ** 3 / 12 * np.abs(6 * third)
         scale = np.maximum(np.abs(q[3]), np.abs(q[2]))
         return float(np.max(error / (RELATIVE_TOLERANCE * scale + CHARGE_TOLERANCE)))
+
+
+# ---------------------------------------------------------------------------
+# Stamp kernels
+# ---------------------------------------------------------------------------
+
+DRAIN_CURRENT    = SWEPT.index("id")
+BULK_CURRENT     = SWEPT.index("ib")
+TERMINAL_CHARGES = np.array([SWEPT.index(name) for name in ("qd", "qg", "qs", "qb")])
+
+
+@numba.njit(cache=True)
+def _scatter(values, terminals, polarity, multiplier, current, charge, conductance, capacitance):
+    """Every device's terminal currents and charges, with their derivatives, added into its nodes.
+
+    values is the device set's read, (quantity, 4, batch, device). Each terminal's row in terms
+    holds its value, d/dVgs, d/dVds and d/dVbs, the terminals in the order drain, gate, source, bulk.
+    """
+    terms = np.empty((4, 4))
+    for member in range(values.shape[2]):
+        for device in range(values.shape[3]):
+            nodes = terminals[device]
+            scale = polarity[device] * multiplier[device]
+
+            # the drain current and the bulk current leave through the source, none through the gate
+            for column in range(4):
+                drain = values[DRAIN_CURRENT, column, member, device]
+                bulk = values[BULK_CURRENT, column, member, device]
+                terms[0, column] = drain
+                terms[1, column] = 0.0
+                terms[2, column] = -(drain + bulk)
+                terms[3, column] = bulk
+            _add(terms, nodes, scale, multiplier[device], member, current, conductance)
+
+            for terminal in range(4):
+                for column in range(4):
+                    terms[terminal, column] = values[TERMINAL_CHARGES[terminal], column, member, device]
+            _add(terms, nodes, scale, multiplier[device], member, charge, capacitance)
+
+
+@numba.njit(cache=True)
+def _add(terms, nodes, scale, multiplier, member, quantities, derivatives):
+    for terminal in range(4):
+        node = nodes[terminal]
+        d_gs, d_ds, d_bs = terms[terminal, 1], terms[terminal, 2], terms[terminal, 3]
+        quantities[member, node] += scale * terms[terminal, 0]
+
+        # d/dVd, d/dVg, d/dVs, d/dVb, with the polarity squared away
+        derivatives[member, node, nodes[0]] += multiplier * d_ds
+        derivatives[member, node, nodes[1]] += multiplier * d_gs
+        derivatives[member, node, nodes[2]] += -multiplier * (d_gs + d_ds + d_bs)
+        derivatives[member, node, nodes[3]] += multiplier * d_bs
 
 
 # ---------------------------------------------------------------------------

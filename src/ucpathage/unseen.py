@@ -19,6 +19,11 @@ QUANTITIES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
 FIRST_HOLD = 1e-9          # s, doubled until every output settles
 HOLD_DOUBLINGS = 20
 
+# A hold goes up SEARCH_STRIDE doublings at a time until the output settles, and then back by
+# bisection to the first doubling at which it does. That is the hold that doubling once a run
+# finds, in about half the runs at 0.66 V, where a point settles after up to 17 doublings.
+SEARCH_STRIDE = 4
+
 # Both engines run at twice the hold at which ngspice settled. At that hold itself a slow tail
 # at 0.66 V and -40 C sat 0.1 mV inside the 1 % band in ngspice and 0.1 mV outside in the solver.
 HOLD_MARGIN = 2.0
@@ -90,55 +95,112 @@ def _device_set(kit, temperature, cache, supplies):
     return _device_sets[temperature]
 
 
-def run_point(point, cache, supplies, shifts=None, label=None, first=(FIRST_HOLD, FIRST_HOLD)):
-    """ngspice and the solver at one point, both edges, with the solver's errors.
+@dataclass
+class Run:
+    """One point in ngspice with one set of shifts, waiting for its solver batch."""
+    label: str
+    shifts: dict
+    row: Row = None
+    pair: tuple = None
+    reference: dict = None
+    ngspice_seconds: float = 0.0
+    extra: dict = None
+
+
+def reference_run(kit, point, run, first, name):
+    """ngspice at the point with the run's shifts, both edges, the holds doubled from first until it settles.
 
     ngspice simulates the cell with its parallel transistors merged, as the row decks do, and each
-    shifted transistor behind its gate source. The solver reads its tables at the gate voltage
-    lowered by the same shifts. The holds start at first and double until ngspice settles.
+    shifted transistor behind its gate source.
     """
-    kit = Kit()
     header = kit.header()
     spec = load_cells()[point.cell]
-    label = label or point.label
     arcs = [arc for arc in combinational_arcs(spec) if arc.related == point.related]
     if not arcs:
         raise UnseenError(f"{point.cell} has no arc from {point.related}")
     folder = ngspice.worker_folder()
-    netlist = ngspice.cell_netlist(folder / f"{point.cell}.spice", kit.subcircuit(point.cell), shifts)
+    netlist = ngspice.cell_netlist(folder / f"{point.cell}_{name}.spice", kit.subcircuit(point.cell), run.shifts)
     row = Row(arcs[0], 0, point.slew, [point.load], [tuple(first)], point.corner, netlist,
               kit.subcircuit(point.cell).ports, kit.model_lines(PROCESS), header.thresholds(),
-              f"unseen_{os.getpid()}", header.time_scale, header.capacitance_scale)
+              f"unseen_{os.getpid()}_{name}", header.time_scale, header.capacitance_scale)
 
     started = time.perf_counter()
-    try:
-        _, holds = characterise.settle_row(row, retries=HOLD_DOUBLINGS)
-        pair = tuple(HOLD_MARGIN * hold for hold in holds[0])
-        fine = Row(**{**row.__dict__, "holds": [pair], "steps": REFERENCE_STEPS})
-        reference = characterise.simulate_row(fine, retries=0)[0]
-    except (characterise.CharacteriseError, ngspice.NgspiceError) as error:
-        return failed(point, f"ngspice: {error}", label)
-    ngspice_seconds = time.perf_counter() - started
+    run.pair = tuple(HOLD_MARGIN * hold for hold in settled_holds(row))
+    fine = Row(**{**row.__dict__, "holds": [run.pair], "steps": REFERENCE_STEPS})
+    run.reference = characterise.simulate_row(fine, retries=0)[0]
+    run.ngspice_seconds = time.perf_counter() - started
+    run.row = row
 
-    device_set, index = _device_set(kit, point.temperature, cache, supplies)
-    started = time.perf_counter()
-    try:
-        results, iterations = solver_point(row, pair, kit, device_set, index, shifts)
-    except (solver.SolverError, characterise.CharacteriseError) as error:
-        return failed(point, f"solver: {error}", label)
-    solver_seconds = time.perf_counter() - started
-    result = results[0]
-    if result is None:
-        return failed(point, "solver: the output has not settled in the hold at which ngspice's has", label)
 
-    errors = {}
-    for name in QUANTITIES:
-        error = result[name] - reference[name]
-        errors[name] = {"ngspice": reference[name], "solver": result[name], "error": error,
-                        "share": share_of_bound(abs(error), reference[name])}
-    return {"point": point.__dict__, "label": label, "errors": errors, "holds": list(pair),
-            "ngspice_seconds": ngspice_seconds, "solver_seconds": solver_seconds,
-            "newton_iterations": iterations}
+def settled_holds(row, stride=SEARCH_STRIDE, doublings=HOLD_DOUBLINGS):
+    """The first doubling of each edge's hold in row.holds[0] at which the output settles, as a pair.
+
+    An output that settles at a hold settles at every longer one, so a search finds the same
+    doubling as trying one after another.
+    """
+    folder = ngspice.worker_folder()
+    first = row.holds[0]
+    below = {rising: -1 for rising in characterise.EDGES}     # doublings known not to settle
+    above = {rising: None for rising in characterise.EDGES}   # doublings known to settle
+    while True:
+        trials = {}
+        for rising in characterise.EDGES:
+            if above[rising] is None:
+                if below[rising] >= doublings:
+                    raise characterise.CharacteriseError(
+                        f"{row.arc.key}: output not settled after {doublings} doublings of the hold "
+                        f"({'rising' if rising else 'falling'} input); see {folder}/{row.name}.log")
+                trials[rising] = min(below[rising] + stride, doublings) if below[rising] >= 0 else 0
+            elif above[rising] - below[rising] > 1:
+                trials[rising] = (below[rising] + above[rising]) // 2
+        if not trials:
+            return tuple(first[number] * 2 ** above[rising] for number, rising in enumerate(characterise.EDGES))
+
+        runs = [(row, row.loads[0], rising, first[characterise.EDGES.index(rising)] * 2 ** doubling)
+                for rising, doubling in trials.items()]
+        outputs = [characterise.run_output(row, position) for position in range(len(runs))]
+        ngspice.run(characterise.deck_text(runs), folder, row.name, outputs)
+        for output, (_, _, rising, hold) in zip(outputs, runs):
+            settled = characterise.measure_edge(ngspice.read_table(folder / output), row, rising, hold)
+            if settled is None:
+                below[rising] = trials[rising]
+            else:
+                above[rising] = trials[rising]
+
+
+def solver_batches(runs, kit, device_set, index):
+    """A record for each run, the solver running every group of runs with equal holds as one batch."""
+    records = {}
+    groups = {}
+    for number, run in enumerate(runs):
+        groups.setdefault(run.pair, []).append(number)
+    for pair, members in groups.items():
+        names = sorted({name for number in members for name in runs[number].shifts})
+        shifts = {name: np.array([runs[number].shifts.get(name, 0.0) for number in members]) for name in names}
+        started = time.perf_counter()
+        try:
+            results, iterations = solver_point(runs[members[0]].row, pair, kit, device_set, index, shifts or None,
+                                               len(members))
+        except (solver.SolverError, characterise.CharacteriseError) as error:
+            for number in members:
+                records[number] = failed_run(runs[number], f"solver: {error}")
+            continue
+        seconds = time.perf_counter() - started
+        for number, result in zip(members, results):
+            run = runs[number]
+            if result is None:
+                records[number] = failed_run(run, "solver: the output has not settled in the hold at which "
+                                                  "ngspice's has")
+                continue
+            errors = {}
+            for name in QUANTITIES:
+                error = result[name] - run.reference[name]
+                errors[name] = {"ngspice": run.reference[name], "solver": result[name], "error": error,
+                                "share": share_of_bound(abs(error), run.reference[name])}
+            records[number] = {"label": run.label, "errors": errors, "holds": list(pair),
+                               "ngspice_seconds": run.ngspice_seconds, "solver_seconds": seconds,
+                               "batch": len(members), "newton_iterations": iterations, **run.extra}
+    return [records[number] for number in range(len(runs))]
 
 
 def solver_point(row, pair, kit, device_set, index, shifts=None, batch=1, steps=characterise.STEPS_PER_EDGE):
@@ -161,6 +223,10 @@ def failed(point, reason, label=None):
     return {"point": point.__dict__, "label": label or point.label, "errors": {}, "failure": reason}
 
 
+def failed_run(run, reason):
+    return {"label": run.label, "errors": {}, "failure": reason, **run.extra}
+
+
 # ---------------------------------------------------------------------------
 # Aged points
 # ---------------------------------------------------------------------------
@@ -175,7 +241,6 @@ class AgedPoint:
     mission: str           # whose shifts, the default or the harsh mission's
     corner: str            # the aged corner whose netlist holds them
     netlist: str
-    first: tuple = (FIRST_HOLD, FIRST_HOLD)    # s, holds at which the fresh point settled
 
     @property
     def label(self):
@@ -194,39 +259,72 @@ def nearest_aged_corner(point, corners):
                                          round(abs(corner.vdd - point.supply), 6), corner.vdd)).name
 
 
-def aged_points(points, corners, build, settled=None):
-    """Each point at its nearest aged corner's shifts, and at the harsh mission's of the nearest 1.80 V one.
+def aged_points(point, corners, build):
+    """The point at its nearest aged corner's shifts, and at the harsh mission's of the nearest 1.80 V one.
 
     The harsh mission's shifts of tens of millivolts move a delay well past the bound, where the
-    default mission's move it by less than the bound below 1.80 V. settled maps a point to the holds
-    at which its fresh run settled, where the aged runs start.
+    default mission's move it by less than the bound below 1.80 V.
     """
     build = Path(build)
-    settled = settled or {}
+    default = nearest_aged_corner(point, corners)
+    harsh = nearest_aged_corner(Point(**{**point.__dict__, "supply": HARSH_SUPPLY}), corners)
     chosen = []
-    for point in points:
-        default = nearest_aged_corner(point, corners)
-        harsh = nearest_aged_corner(Point(**{**point.__dict__, "supply": HARSH_SUPPLY}), corners)
-        first = settled.get(point, (FIRST_HOLD, FIRST_HOLD))
-        for mission, corner in zip(MISSIONS, (default, harsh)):
-            root = build if mission == "default" else build / mission
-            chosen.append(AgedPoint(point, mission, corner, str(root / "netlists" / corner / f"{point.cell}.spice"),
-                                    tuple(first)))
-    return chosen
+    for mission, corner in zip(MISSIONS, (default, harsh)):
+        root = build if mission == "default" else build / mission
+        chosen.append(AgedPoint(point, mission, corner, str(root / "netlists" / corner / f"{point.cell}.spice")))
+    return tuple(chosen)
 
 
-def run_aged_point(aged, cache, supplies):
-    """One point with the shifts of an aged netlist in both engines, and the largest shift."""
+# ---------------------------------------------------------------------------
+# A point with its aged runs
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Group:
+    point: Point
+    aged: tuple = ()       # AgedPoint entries of the point
+
+
+def run_group(group, cache, supplies):
+    """The point fresh and with each aged netlist's shifts, in ngspice one by one and in the solver together.
+
+    Each aged run starts from the holds at which the fresh run settled, so that the runs whose holds
+    agree share one solver batch, whose time each of their records gives.
+    """
     from .ageing import AgeingError, read_aged_netlist
 
+    kit = Kit()
+    point = group.point
+    fresh = Run(point.label, {}, extra={"point": point.__dict__})
+    runs, records = [], {}
+    first = (FIRST_HOLD, FIRST_HOLD)
     try:
-        shifts = read_aged_netlist(aged.netlist, Kit().subcircuit(aged.point.cell))
-    except AgeingError as error:
-        record = failed(aged.point, f"aged netlist: {error}", aged.label)
-    else:
-        record = run_point(aged.point, cache, supplies, shifts, aged.label, aged.first)
-        record["largest_shift"] = max(shifts.values(), default=0.0)
-    return record | {"mission": aged.mission, "aged_corner": aged.corner}
+        reference_run(kit, point, fresh, first, "fresh")
+        runs.append((0, fresh))
+        first = tuple(hold / HOLD_MARGIN for hold in fresh.pair)
+    except (characterise.CharacteriseError, ngspice.NgspiceError) as error:
+        records[0] = failed(point, f"ngspice: {error}")
+
+    for number, aged in enumerate(group.aged, 1):
+        extra = {"point": point.__dict__, "mission": aged.mission, "aged_corner": aged.corner}
+        try:
+            shifts = read_aged_netlist(aged.netlist, kit.subcircuit(point.cell))
+        except AgeingError as error:
+            records[number] = failed(point, f"aged netlist: {error}", aged.label) | extra
+            continue
+        run = Run(aged.label, shifts, extra=extra | {"largest_shift": max(shifts.values(), default=0.0)})
+        try:
+            reference_run(kit, point, run, first, f"{aged.mission}")
+        except (characterise.CharacteriseError, ngspice.NgspiceError) as error:
+            records[number] = failed_run(run, f"ngspice: {error}")
+            continue
+        runs.append((number, run))
+
+    if runs:
+        device_set, index = _device_set(kit, point.temperature, cache, supplies)
+        for (number, _), record in zip(runs, solver_batches([run for _, run in runs], kit, device_set, index)):
+            records[number] = record
+    return [records[number] for number in range(1 + len(group.aged))]
 
 
 # ---------------------------------------------------------------------------
@@ -242,22 +340,33 @@ def worst(records):
                key=lambda pair: pair[0]["errors"][pair[1]]["share"])
 
 
-def run_points(points, cache, folder, jobs, supplies, log=print, runner=run_point):
-    records = {}
+def run_groups(groups, cache, folder, jobs, supplies, log=print):
+    """The fresh records in the order of the groups, and then their aged records.
+
+    The groups go to the workers by temperature, so that each worker loads a temperature's tables once.
+    """
+    order = sorted(range(len(groups)), key=lambda number: groups[number].point.temperature)
+    count = sum(1 + len(group.aged) for group in groups)
+    found = {}
+    done = 0
     try:
-        task = functools.partial(runner, cache=cache, supplies=supplies)
-        pool = ngspice.in_pool(task, points, jobs, folder)
-        for done, (number, record) in enumerate(pool, 1):
-            records[number] = record
-            if record.get("failure"):
-                log(f"unseen {done}/{len(points)}: {record['label']} failed, {record['failure']}")
-                continue
-            top = max(record["errors"].values(), key=lambda entry: entry["share"])
-            log(f"unseen {done}/{len(points)}: {record['label']}, worst {100 * top['share']:.0f} % of the bound, "
-                f"solver {record['solver_seconds']:.1f} s, ngspice {record['ngspice_seconds']:.1f} s")
+        task = functools.partial(run_group, cache=cache, supplies=supplies)
+        for position, records in ngspice.in_pool(task, [groups[number] for number in order], jobs, folder):
+            found[order[position]] = records
+            for record in records:
+                done += 1
+                if record.get("failure"):
+                    log(f"unseen {done}/{count}: {record['label']} failed, {record['failure']}")
+                    continue
+                top = max(record["errors"].values(), key=lambda entry: entry["share"])
+                log(f"unseen {done}/{count}: {record['label']}, worst {100 * top['share']:.0f} % of the bound, "
+                    f"solver {record['solver_seconds']:.1f} s for {record['batch']}, "
+                    f"ngspice {record['ngspice_seconds']:.1f} s")
     except ngspice.PoolError as error:
-        raise UnseenError(f"{points[error.position].label}: {error}") from error
-    return [records[number] for number in range(len(points))]
+        raise UnseenError(f"{groups[order[error.position]].point.label}: {error}") from error
+    fresh = [found[number][0] for number in range(len(groups))]
+    aged = [record for number in range(len(groups)) for record in found[number][1:]]
+    return fresh, aged
 
 
 # ---------------------------------------------------------------------------

@@ -20,6 +20,10 @@ Xdevice d g s b ${model} w=${width} l=${length}
 set wr_singlescale
 set wr_vecnames
 set appendwrite
+
+* The sweep goes to a binary rawfile, because writing and reading it as text
+* took about a quarter of a session.
+set filetype=binary
 save v(d) v(g) v(b) i(vd) i(vg) i(vb) ${asked}
 ${runs}
 .endc

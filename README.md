@@ -21,10 +21,10 @@ The two commands below are all a new machine needs. Each makes the virtual envir
 
 | command | what it does |
 |---|---|
-| `make main` | the main job on the default mission (`configs/mission.toml`): the device tables, the stress of every NMOS at the twelve fresh corners with its aged netlists, the solver's whole list of unseen points fresh and aged with its benchmark, every built corner of `configs/corners.toml` set `main` with the cost of each, the checks of aged arcs with the ageing report, then `signoff run signoff/lpflow.toml` and its two reports |
-| `make test` | the test command: the device tables, pytest, the stress and its second simulation at the CI set's two 1.80 V corners, the solver's 30 CI points fresh and aged, the CI sample afresh (set `ci`) with its cost, the checks of its aged arcs, `signoff run signoff/lpflow_ci.toml` whole, and the list of open items |
+| `make main` | the main job on the default mission (`configs/mission.toml`): the device tables, the stress of every NMOS at the twelve fresh corners with its aged netlists, the solver's whole list of unseen points fresh and aged with its benchmark, every built corner of `configs/corners.toml` set `main`, the checks of aged arcs with the ageing report, `signoff run signoff/lpflow.toml` and its two reports, and the cost of each corner and step |
+| `make test` | the test command: the device tables, then pytest beside the stress and its second simulation at the CI set's two 1.80 V corners and the solver's 30 CI points fresh and aged, the CI sample afresh (set `ci`), the checks of its aged arcs, `signoff run signoff/lpflow_ci.toml` whole, the cost of each corner and step, and the list of open items |
 
-The device tables end with their playback in ngspice, and a point that misses fails both commands, as does an unseen point where the solver misses ngspice. Characterisation ends with the stage check of every input capacitance and of every two-stage path, and a pin or a path that misses fails both commands after the rest of the corner is written. The stress run precedes the unseen points and the characterisation, because the aged unseen points and the aged corners read the aged netlists that it writes. A miss of the checks of aged arcs fails both commands after their result and report are written, unless its row stands in `signoff/pending` (ageing document, section 4). CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
+The device tables end with their playback in ngspice, and a point that misses fails both commands, as does an unseen point where the solver misses ngspice. Characterisation ends with the stage check of every input capacitance and of every two-stage path, and a pin or a path that misses fails both commands after the rest of the corner is written. The stress run precedes the unseen points and the characterisation, because the aged unseen points and the aged corners read the aged netlists that it writes. A miss of the checks of aged arcs fails both commands after their result and report are written, unless its row stands in `signoff/pending` (ageing document, section 4). CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. pytest runs on one thread, so `make test` runs it beside the stress run and the unseen points rather than leave a core idle, and each target's output appears when the target ends. Every step runs under `ucpathage step`, which keeps its wall time and thread-seconds for the cost report. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
 
 ## 3 Command line
 
@@ -36,7 +36,8 @@ The `ucpathage` command has the subcommands below. Each lists its options with t
 | `tables --set SET` | the device tables of every geometry at the set's table temperatures, played back in ngspice |
 | `unseen --set ci` or `--set main` | the solver against ngspice at the unseen points, fresh and with the shifts of aged netlists, with `--benchmark` the benchmark too |
 | `characterise --set SET` | the driver edge, tables, stage check, Liberty and cost of every corner of the set |
-| `cost --set SET --out FILE` | the cost report of the set's corners |
+| `cost --set SET --out FILE` | the cost report of the set's corners, with `--steps` also of the timed steps of the build |
+| `step NAME -- COMMAND` | runs one step of `make` and keeps its wall time and the processor seconds of all its processes, or with `--mark start` and `--mark stop` the wall time alone of a command that is not the project's |
 | `stress --set SET` | the stress of every NMOS at the set's stress corners, its second simulation and the aged netlists |
 | `ageing --set SET` | the never-faster and delay-shift checks of every aged arc, the zero-shift floor of each corner of the set and the ageing report |
 | `report CONFIG --out FILE` | the sign-off report of `signoff run CONFIG` |
@@ -87,7 +88,8 @@ The commands write the files below, with `build/` under the project root unless 
 | `build/lib/{corner}.lib` | the Liberty of the corner with its driver edge, without a cell whose pin or path missed the stage check |
 | `build/reports/capacitance_{set}.md` | written capacitances, the worst stage of each pin and the worst two-stage path of each corner |
 | `build/cost/{corner}.json` | the fanout-of-four delays, the slew scale and the thread-seconds of a corner by kind of deck |
-| `build/reports/cost_{set}.md` | the thread-seconds of every corner of a set against the corner budget |
+| `build/steps/{step}.json` | the command, start, wall time, thread-seconds and exit status of one step |
+| `build/reports/cost_{set}.md` | the thread-seconds of every corner of a set against the corner budget, and of every timed step |
 | `build/signoff/{name}/report.json` | verdict, figures and checks of `signoff run signoff/{name}.toml`, which `report` and `low-supplies` read |
 | `build/reports/signoff_main.md`, `build/reports/signoff_ci.md` | the sign-off report of the main job and of the CI sample |
 | `build/reports/low_supplies_{set}.md` | slew scale, grids and worst arc against signoff of each corner below 1.80 V, in the main job and in the CI sample |

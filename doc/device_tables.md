@@ -30,7 +30,7 @@ This gives 85 Vds, 161 Vgs and 121 Vbs nodes, 1,655,885 points a table. The desi
 
 ## 3 Sessions
 
-One ngspice session sweeps one geometry at one temperature, written from `src/ucpathage/decks/device_sweep.sp`. It loads the tt section's model files one `.include` each and places one transistor with a voltage source on every terminal and the source at 0 V. A PMOS has its sources reversed, so that each swept value is in device polarity and the negated source current is the device's current in both polarities. For each Vbs node the control block runs nested `dc` sweeps of Vds inside Vgs, one for each pair of uniform segments, and appends them to one file with `wrdata`. Each row carries its own node voltages, and the reader places it by them. A node that is missing or repeated fails the session as partial.
+One ngspice session sweeps one geometry at one temperature, written from `src/ucpathage/decks/device_sweep.sp`. It loads the tt section's model files one `.include` each and places one transistor with a voltage source on every terminal and the source at 0 V. A PMOS has its sources reversed, so that each swept value is in device polarity and the negated source current is the device's current in both polarities. For each Vbs node the control block runs nested `dc` sweeps of Vds inside Vgs, one for each pair of uniform segments, and appends each to one binary rawfile with `write`. Each row carries its own node voltages, and the reader places it by them. The rawfile is binary because writing the 1.66 million rows as text with `wrdata` and reading them back took about a quarter of a session. The deck of nfet_01v8 at W = 0.42 um and 25 C took 70.3 s in ngspice with `wrdata` and 63.2 s with the binary file, the two run at the same time on two cores of the project's machine while other runs shared it, and reading its text back took 15.1 s more in a run of its own. Those were development runs of the deck outside the flow, whose files were not kept. The tables from both outputs agree to the text's nine digits. A node that is missing or repeated fails the session as partial.
 
 The session keeps the drain and bulk terminal currents and the device's Vdsat. ngspice's `@m[qg]`, `[qd]`, `[qs]` and `[qb]` of a BSIM4 device leave out the gate overlap charges and the junction charges, which the transient solver needs (design review DR-11). The session therefore also runs one transient before the sweeps. The gate ramps at 1 V/ns from 0 to -6.0 V and up to +3.0 V with the other terminals at 0, and then the bulk ramps from 0 to -5.4 V and up to +0.6 V with the gate at 0, which covers every gate-drain and bulk-drain voltage of the grid. Half of the integrated gate current, less the change of the reported gate charge, is the overlap charge of one side as a function of its gate voltage. The bulk ramp gives the junction charge of one diffusion in the same way. The stored terminal charges are then as follows, where f is the overlap charge and j the junction charge.
 

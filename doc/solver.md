@@ -30,15 +30,15 @@ The transient starts from the DC operating point at time 0, found by Newton iter
 
 `tests/cases/unseen_points.toml` lists 72 points, written by `tests/cases/make_unseen_points.py`. They cover the eight arcs of the five combinational cells at 0.66, 0.83 and 1.80 V and at -40, 25 and 125 C. Each slew and load is the geometric mean of two neighbouring index points of its arc, so it lies off the kit's index and off the midpoints that refinement adds. CI runs the fixed subset of 30 points that the list marks, all at -40 and 25 C, where CI builds tables. The main job runs the whole list with `ucpathage unseen --set main --benchmark`. ngspice simulates each point on the cell's netlist with its parallel transistors merged, as the row decks do (characterisation document, section 1).
 
-For each point ngspice first finds the hold after each input edge at which its output settles, doubling it from 1 ns. Each input edge runs as a transient of its own from its operating point, as in the row decks (characterisation document, section 1). Both engines then run at twice those holds, because at the hold itself a slow tail can sit just inside the 1 % band in one engine and just outside in the other. ngspice runs the row deck with a largest step of the window over 10,000, and the solver runs the same two transients with a largest step of the window over 1,000, as a row deck does, and its own step control. The reference steps ten times finer than a row deck so that its own step error stays far inside the bound it judges. Before each edge had its own window, one shared window over 2,000 was too coarse at 0.66 V, where one edge can take hundreds of times longer than the other. At lpflow_isobufsrc_4 SLEEP, 0.66 V and -40 C the falling slew came out 3.98 ns at window/2000 and 3.78 ns at window/20000, and the solver gave 3.77 ns. Both figures are from development runs of that point on a scratch build, which were not kept.
+For each point ngspice first finds the hold after each input edge at which its output settles, as the first doubling of 1 ns that settles. It tries every fourth doubling until the output settles and then bisects back, which gives the hold that trying one doubling after another gives, in eight runs instead of eighteen where a point at 0.66 V settles after 17 doublings. Each input edge runs as a transient of its own from its operating point, as in the row decks (characterisation document, section 1). Both engines then run at twice those holds, because at the hold itself a slow tail can sit just inside the 1 % band in one engine and just outside in the other. ngspice runs the row deck with a largest step of the window over 10,000, and the solver runs the same two transients with a largest step of the window over 1,000, as a row deck does, and its own step control. The reference steps ten times finer than a row deck so that its own step error stays far inside the bound it judges. Before each edge had its own window, one shared window over 2,000 was too coarse at 0.66 V, where one edge can take hundreds of times longer than the other. At lpflow_isobufsrc_4 SLEEP, 0.66 V and -40 C the falling slew came out 3.98 ns at window/2000 and 3.78 ns at window/20000, and the solver gave 3.77 ns. Both figures are from development runs of that point on a scratch build, which were not kept.
 
 Each point's delays and slews of both edges must agree within 5 % or 2 ps, whichever is larger. A point that either engine cannot run or measure is not judged and counts as a miss, and the report names its reason. A miss fails `ucpathage unseen` and so CI. `reports/solver_accuracy.md` gives every point of the main job's list with its worst figure, and the benchmark of section 7.
 
-Each point then runs twice more with the threshold shifts of aged netlists (architecture 5.4, second check). The first takes the default mission's shifts of the set's aged corner nearest in temperature and then in supply, so a main-job point at 0.66 V and -40 C takes those of tt_n40C_0v60_aged and every CI point those of tt_n40C_1v80_aged, the CI set's one aged corner. The second takes the harsh mission's shifts of the aged 1.80 V corner chosen the same way. The default mission shifts a threshold by a few millivolts at 1.80 V and far less below it, which moves no delay by as much as the bound, while the harsh mission's tens of millivolts do. ngspice simulates the aged netlist that `ucpathage stress` wrote, read back through `ageing.read_aged_netlist` and merged where parallel transistors carry equal shifts, with a series gate source on each shifted transistor. The solver reads each device's tables at its gate voltage lowered by its shift, in the device's own polarity (section 2). Each aged run starts its holds from those at which the fresh point settled. The bound, the holds and the steps are those of the fresh points, and an aged point that misses fails the command as a fresh one does. The unseen points therefore run after `ucpathage stress`, whose aged netlists they read, and the command refuses to start while one is missing. Section 3 of `reports/solver_accuracy.md` gives each aged point's worst figure with its largest shift and the change of its ngspice delay from the fresh point. In the run that it names, the harsh mission's shifts of 12.0 to 26.4 mV moved an ngspice delay by up to 110 %, on lpflow_clkinvkapwr_8 A at 0.66 V and -40 C, and the worst of the 576 aged figures is 10.7 % of its bound.
+Each point then runs twice more with the threshold shifts of aged netlists (architecture 5.4, second check). The first takes the default mission's shifts of the set's aged corner nearest in temperature and then in supply, so a main-job point at 0.66 V and -40 C takes those of tt_n40C_0v60_aged and every CI point those of tt_n40C_1v80_aged, the CI set's one aged corner. The second takes the harsh mission's shifts of the aged 1.80 V corner chosen the same way. The default mission shifts a threshold by a few millivolts at 1.80 V and far less below it, which moves no delay by as much as the bound, while the harsh mission's tens of millivolts do. ngspice simulates the aged netlist that `ucpathage stress` wrote, read back through `ageing.read_aged_netlist` and merged where parallel transistors carry equal shifts, with a series gate source on each shifted transistor. The solver reads each device's tables at its gate voltage lowered by its shift, in the device's own polarity (section 2). Each aged run starts its holds from those at which the fresh point settled. One worker runs a point and its two aged runs in ngspice one after another, and then those of the three whose holds agree as one solver batch with a shift on each member, as a Monte Carlo batch runs. The members of a batch share its time steps, which the member with the largest truncation error sets. The workers take the points in order of temperature, so that each loads a temperature's tables once. The bound, the holds and the steps are those of the fresh points, and an aged point that misses fails the command as a fresh one does. The unseen points therefore run after `ucpathage stress`, whose aged netlists they read, and the command refuses to start while one is missing. Section 3 of `reports/solver_accuracy.md` gives each aged point's worst figure with its largest shift and the change of its ngspice delay from the fresh point. In the run that it names, the harsh mission's shifts of 12.0 to 26.4 mV moved an ngspice delay by up to 110 %, on lpflow_clkinvkapwr_8 A at 0.66 V and -40 C, and the worst of the 576 aged figures is 10.7 % of its bound.
 
 ## 7 Benchmark
 
-The benchmark runs 100 samples of lpflow_clkinvkapwr_8 A at tt_025C_1v80, at the middle slew and load of its index, with a threshold shift on every transistor drawn from a normal distribution of 20 mV from a fixed seed. The same samples run as one solver batch and as 100 ngspice decks with series gate sources from `kit.netlist_text`, every transistor kept, one after another on one thread in one run. Each input edge runs as its own transient in both engines. The solver steps by its truncation error with a largest step of the window over 200, as a Monte Carlo batch would, while each deck keeps the row deck's window over 1,000. The report gives both times, their ratio and the worst error of a sample against its deck. In plain numpy, `ucpathage unseen --set main --benchmark` at commit 35a1a26 measured 92.2 s of ngspice against 10.4 s of solver, 8.9 times, short of the aim of ten. The table lookups (`interpolate.Axis.weights` and the reads of `interpolate.Stack`) are therefore compiled with numba, each as one loop over the points that gathers and weights a point's window in one pass.
+The benchmark runs 100 samples of lpflow_clkinvkapwr_8 A at tt_025C_1v80, at the middle slew and load of its index, with a threshold shift on every transistor drawn from a normal distribution of 20 mV from a fixed seed. The same samples run as one solver batch and as 100 ngspice decks with series gate sources from `kit.netlist_text`, every transistor kept, one after another on one thread in one run. Each input edge runs as its own transient in both engines. The solver steps by its truncation error with a largest step of the window over 200, as a Monte Carlo batch would, while each deck keeps the row deck's window over 1,000. The report gives both times, their ratio and the worst error of a sample against its deck. In plain numpy, `ucpathage unseen --set main --benchmark` at commit 35a1a26 measured 92.2 s of ngspice against 10.4 s of solver, 8.9 times, short of the aim of ten. The table lookups are therefore compiled with numba. One compiled loop over the devices (`devices._read_points`) evaluates each Newton iteration's devices whole, with the window on every axis, the gather and weighting of each window in one pass, the junction term and the exchange of drain and source, and a second (`solver._scatter`) adds the stamps into the node arrays. On one CI point, lpflow_inputiso1p_1 A at 0.66 V and -40 C, this took a solver run of one circuit from 3.9 to 6.9 s down to 1.6 to 2.2 s with the same 3,367 Newton iterations, in development runs beside other work whose files were not kept. A batch of 100 samples is limited by the table reads themselves and did not change.
 
 With numba the ratio spreads by about a fifth from run to run on the project's machine. The main job's run at commit 126ad94, on an otherwise idle machine, gave 8.44 times. Two development runs of the benchmark alone right after it, whose outputs were not kept, gave 12.0 times at the same commit and 8.4 times at commit a975a7a, which differs from it only outside the benchmark's hot loop. The main job's step `ucpathage unseen --set main --benchmark` at commit e55b1b8, on six cores beside a CI run on the other two, gave 8.22 times. The same step gave 7.65 times at commit e9f4255 and 9.00 times at commit 48d17de, the run that `reports/solver_accuracy.md` names, each beside a CI run. Each missed the aim of ten. The aim stands in `signoff/pending` until a run that the report names meets it.
 
