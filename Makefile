@@ -4,6 +4,8 @@
 
 PYTHON  ?= python3
 VENV    := .venv
+
+# nproc counts the cores that this process may run on, as --jobs does
 JOBS    ?= $(shell nproc)
 BIN     := $(VENV)/bin
 STEP    := $(BIN)/ucpathage step

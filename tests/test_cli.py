@@ -6,6 +6,8 @@ import json
 import os
 import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -395,7 +397,7 @@ def test_project_root_holds_the_corner_file():
 def test_corner_file_that_does_not_exist_is_refused(folder, capsys):
     before = snapshot(folder)
     line = refused(capsys, ["corners", "--config", "configs/nokit.toml"])
-    assert line.startswith("ucpathage corners: error: configs/nokit.toml: cannot read the corner file ([Errno 2] ")
+    assert line == "ucpathage corners: error: cannot read the corner file configs/nokit.toml: No such file or directory"
     assert snapshot(folder) == before
 
 
@@ -440,11 +442,20 @@ def test_jobs_other_than_a_positive_integer_are_refused(folder, capsys, command,
     assert line == f"ucpathage {command}: error: argument --jobs: '{jobs}' is not a positive integer"
 
 
-def test_jobs_default_to_the_machine_cores(folder, monkeypatch):
+def test_jobs_default_to_the_cores_this_process_may_run_on(folder, monkeypatch):
     calls = stop_at(monkeypatch, devices, "run_sessions")
     with pytest.raises(Stop):
         cli.main(["tables", "--set", "ci"])
-    assert calls[0][0][3] == os.cpu_count()
+    assert calls[0][0][3] == len(os.sched_getaffinity(0))
+
+
+def test_jobs_default_to_two_under_an_affinity_of_two_cores():
+    if (os.cpu_count() or 1) < 2:
+        pytest.fail("the test needs a machine of two cores to pin to")
+    script = ("import os; os.sched_setaffinity(0, {0, 1}); from ucpathage import cli; "
+              "print(cli.command_line().parse_args(['tables', '--set', 'ci']).jobs)")
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True)
+    assert done.stdout.strip() == "2"
 
 
 @pytest.mark.parametrize("step", ["0.024", "1e-4"])
@@ -743,3 +754,112 @@ def test_outputs_go_through_a_temporary_name(tmp_path, monkeypatch, write):
     write(path)
     assert moved == [(f".out.json.{os.getpid()}.part", path)]
     assert list(tmp_path.iterdir()) == [path]
+
+
+# ---------------------------------------------------------------------------
+# Inputs refused before any run
+# ---------------------------------------------------------------------------
+
+TEMPERATURES = "temperatures = [-40, 25, 125]"
+SUPPLIES = "supplies     = [0.60, 0.75, 0.90, 1.80]"
+
+
+@pytest.mark.parametrize("new, told", [
+    ("temperatures = [-40, 25, 400]", "temperatures: 400 C lies outside -40 to 125 C, the range of the design's corners"),
+    ("temperatures = [-40, 25, 125.5]", "temperatures: 125.5 C lies outside -40 to 125 C"),
+    ("temperatures = [-40.5, 25, 125]", "temperatures: -40.5 C lies outside -40 to 125 C"),
+], ids=["400", "125.5", "n40.5"])
+def test_temperature_past_the_design_range_is_refused(folder, capsys, new, told):
+    path = edit_corner_file(folder, TEMPERATURES, new)
+    before = snapshot(folder)
+    line = refused(capsys, ["characterise", "--set", "ci"])
+    assert line.startswith(f"ucpathage characterise: error: {path}: {told}")
+    assert snapshot(folder) == before
+
+
+def test_a_corner_at_400_c_is_refused_by_its_temperature(folder, capsys):
+    path = edit_corner_file(folder, TEMPERATURES, "temperatures = [-40, 25, 125, 400]")
+    edit_corner_file(folder, CI_CORNERS, CI_CORNERS + ', "tt_400C_1v80"')
+    line = refused(capsys, ["characterise", "--set", "ci"])
+    assert line.startswith(f"ucpathage characterise: error: {path}: temperatures: 400 C lies outside")
+
+
+def test_the_ends_of_both_ranges_are_accepted(folder, capsys):
+    edit_corner_file(folder, SUPPLIES, "supplies     = [0.60, 0.75, 0.90, 1.80, 1.95]")
+    cli.main(["corners"])
+    assert "supplies 0.60, 0.75, 0.90, 1.80, 1.95 V, temperatures -40, 25, 125 C" in capsys.readouterr().out
+
+
+def test_supply_past_the_kit_corners_is_refused(folder, capsys):
+    path = edit_corner_file(folder, SUPPLIES, "supplies     = [0.60, 0.75, 0.90, 1.80, 1.96]")
+    line = refused(capsys, ["corners"])
+    assert line == (f"ucpathage corners: error: {path}: supplies: 1.96 V lies above 1.95 V, the highest supply of "
+                    "the kit's Liberty corners in /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib")
+
+
+NOT_UTF8 = b"ucpathage:paths  not built yet \xff\n"
+
+
+@pytest.mark.parametrize("name", ["configs/corners.toml", "configs/mission.toml", "points.toml", "pending"])
+def test_a_file_that_is_not_utf8_is_refused_naming_it(folder, capsys, name):
+    path = folder / name
+    path.write_bytes(NOT_UTF8)
+    (folder / "build" / "stress" / "ci.json").write_text('{"missions": {"default": {}}}')
+    argv = {"configs/corners.toml": ["corners"],
+            "configs/mission.toml": ["stress", "--set", "ci"],
+            "points.toml": ["unseen", "--set", "ci", "--points", str(path)],
+            "pending": ["ageing", "--set", "ci", "--pending", str(path)]}[name]
+    before = snapshot(folder)
+    line = refused(capsys, argv)
+    assert f"{path} is not UTF-8 text: byte 31 is 0xff" in line
+    assert snapshot(folder) == before
+
+
+def scratch_kit(folder, liberty):
+    """A kit folder whose reference Liberty is the given text and every other file the kit's own."""
+    real = Path(os.environ["PDK_ROOT"]) / "sky130A"
+    kit = folder / "pdk" / "sky130A"
+    (kit / "libs.ref" / "sky130_fd_sc_hd" / "lib").mkdir(parents=True)
+    (kit / "libs.tech").symlink_to(real / "libs.tech")
+    for name in ("spice", "lef"):
+        (kit / "libs.ref" / "sky130_fd_sc_hd" / name).symlink_to(real / "libs.ref" / "sky130_fd_sc_hd" / name)
+    for path in (real / "libs.ref" / "sky130_fd_sc_hd" / "lib").glob("*.lib"):
+        (kit / "libs.ref" / "sky130_fd_sc_hd" / "lib" / path.name).symlink_to(path)
+    reference = kit / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    original = reference.read_text()
+    reference.unlink()
+    reference.write_text(liberty(original))
+    return reference
+
+
+@pytest.mark.parametrize("cut, told", [
+    (lambda text: "", "has no cell group"),
+    (lambda text: text[:text.index('cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1")')],
+     "sky130_fd_sc_hd__lpflow_inputiso1p_1 is not in"),
+    (lambda text: text[:text.index('cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1")') + 200],
+     "sky130_fd_sc_hd__lpflow_inputiso1p_1: a group is cut short before its closing brace"),
+], ids=["empty", "before_a_cell", "inside_a_cell"])
+def test_kit_liberty_empty_or_cut_short_is_refused_before_any_run(folder, capsys, monkeypatch, cut, told):
+    reference = scratch_kit(folder, cut)
+    monkeypatch.setenv("PDK_ROOT", str(folder / "pdk"))
+    before = snapshot(folder / "build")
+    line = refused(capsys, ["characterise", "--set", "ci"])
+    assert line.startswith("ucpathage characterise: error: ")
+    assert str(reference) in line and told in line
+    assert snapshot(folder / "build") == before
+
+
+def test_build_folder_that_cannot_be_written_is_refused(folder, capsys, monkeypatch):
+    # No test can mount a read-only file system, so the probe of the folder reports one.
+    monkeypatch.setattr(cli.os, "access", lambda path, mode: False)
+    monkeypatch.setattr(cli.os, "statvfs", lambda path: type("Status", (), {"f_flag": os.ST_RDONLY})())
+    before = snapshot(folder)
+    line = refused(capsys, ["tables", "--set", "ci", "--build", str(folder / "build")])
+    assert line == f"ucpathage tables: error: argument --build: cannot write in {folder}/build: read-only file system"
+    assert snapshot(folder) == before
+
+
+def test_build_folder_under_a_file_is_refused(folder, capsys):
+    line = refused(capsys, ["tables", "--set", "ci", "--build", str(folder / "configs" / "corners.toml" / "build")])
+    assert line == (f"ucpathage tables: error: argument --build: cannot write in {folder}/configs/corners.toml/build: "
+                    f"{folder}/configs/corners.toml is not a folder")

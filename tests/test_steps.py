@@ -89,18 +89,20 @@ def write_steps(build, records):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_steps_in_the_order_they_ran_with_their_shares(tmp_path, order):
+def test_steps_in_the_order_they_ran_with_the_steps_beside_them(tmp_path, order):
     steps = [record("unit", 200.0, 150.0, 149.0), record("tables-ci", 100.0, 450.0, 880.0),
-             record("signoff-ci", 900.0, 100.0, None, command=None)]
+             record("signoff-ci", 900.0, 100.0, None, command=None), record("stress-ci", 560.0, 30.0, 55.0)]
     write_steps(tmp_path, steps[::order])
     text = report.render_steps(report.read_steps(tmp_path))
     rows = [line for line in text.splitlines() if line.startswith("| ") and "---" not in line][1:]
 
-    # 450 of 700 s is 64 %, 150 of 700 s 21 %
-    assert rows == ["| tables-ci | `ucpathage tables --set ci --jobs 2` | abc123 | 450 | 880 | 64 % |",
-                    "| unit | `ucpathage tables --set ci --jobs 2` | abc123 | 150 | 149 | 21 % |",
-                    "| signoff-ci | marked | abc123 | 100 | not timed | 14 % |"]
-    assert "The 3 steps took 700 s of wall time together, and the 2 timed steps 1029 thread-seconds." in text
+    # unit from 200 to 350 s lies inside tables-ci from 100 to 550 s, and stress-ci starts after both
+    assert rows == ["| tables-ci | `ucpathage tables --set ci --jobs 2` | abc123 | 0 | 450 | 880 | unit |",
+                    "| unit | `ucpathage tables --set ci --jobs 2` | abc123 | 100 | 150 | 149 | tables-ci |",
+                    "| stress-ci | `ucpathage tables --set ci --jobs 2` | abc123 | 460 | 30 | 55 |  |",
+                    "| signoff-ci | marked | abc123 | 800 | 100 | not timed |  |"]
+    assert "The 4 steps ran over 900 s from the first start to the last end, and the 3 timed steps took 1084 " \
+           "thread-seconds." in text
     assert "ended with an error" not in text
 
 
@@ -129,3 +131,10 @@ def test_a_garbled_step_record_fails(tmp_path):
     (tmp_path / "steps" / "unit.json").write_text("{\"step\": ")
     with pytest.raises(ResultError, match="is not readable JSON"):
         report.read_steps(tmp_path)
+
+
+@pytest.mark.parametrize("start, beside", [(550.0, False), (549.0, True)])
+def test_a_step_is_beside_another_only_while_both_run(start, beside):
+    tables, after = record("tables-ci", 100.0, 450.0, 880.0), record("unit", start, 10.0, 9.0)
+    assert (report.overlap(tables, after) > 0) is beside
+    assert (report.overlap(after, tables) > 0) is beside

@@ -13,7 +13,7 @@ import numpy as np
 from . import characterise, ngspice, stress
 from .characterise import EDGES, Arc, Corner, Row
 from .kit import Kit, KitError, netlist_text
-from .project import write_text
+from .project import read_text, write_text
 
 FANOUT         = 4          # stress load, in the toggled pin's own capacitances
 PROBE_LOAD     = 0.0005     # pF, the kit's smallest index load, for the pin's own capacitance
@@ -446,12 +446,9 @@ def read_aged_netlist(path, subcircuit):
     """
     path = Path(path)
     cell = subcircuit.name
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise AgeingError(f"{cell}: no aged netlist {path}; `ucpathage stress` writes it") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise AgeingError(f"{cell}: cannot read the aged netlist {path}: {error}") from error
+    if not path.is_file():
+        raise AgeingError(f"{cell}: no aged netlist {path}; `ucpathage stress` writes it")
+    text = read_text(path, AgeingError, f"{cell}: aged netlist")
 
     shifts = {}
     for number, line in enumerate(text.splitlines(), 1):

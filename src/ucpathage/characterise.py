@@ -17,7 +17,7 @@ import numpy as np
 
 from . import edges, fanout, measure, ngspice
 from .kit import GROUND_PINS, REFERENCE_CORNER, SUPPLY_PINS, Kit, KitError, parallel_groups
-from .project import write_text
+from .project import read_text, write_text
 
 ARCS_BOUND_SHARE = 0.05   # 5 % or 2 ps, whichever is larger
 ARCS_BOUND_FLOOR = 2e-12
@@ -87,7 +87,7 @@ def load_cells(path=None):
     if path is None:
         text = resources.files("ucpathage").joinpath("cells.toml").read_text()
     else:
-        text = Path(path).read_text()
+        text = read_text(path, CharacteriseError, "cells description")
     try:
         cells = tomllib.loads(text)["cell"]
     except (tomllib.TOMLDecodeError, KeyError) as error:

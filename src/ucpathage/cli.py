@@ -36,14 +36,16 @@ SET_KEYS  = ("corners", "cells", "table_temperatures", "stress_corners", "harsh_
 SET_NEEDS = ("corners", "cells")
 ANY_CELL  = "*"
 
+# The design's corners span -40 to 125 C (architecture, section 2.3). The kit states no range for
+# its device models, so the supplies are bounded by the highest of its own Liberty corners.
+TEMPERATURE_RANGE = (-40.0, 125.0)   # C
+
 
 def load_corner_file(path):
     """The corner file, every key known and every corner within its process, supplies and temperatures."""
     path = Path(path)
     try:
-        settings = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError) as error:
-        raise UserError(f"{path}: cannot read the corner file ({error})") from error
+        settings = tomllib.loads(project.read_text(path, what="corner file"))
     except tomllib.TOMLDecodeError as error:
         raise UserError(f"{path}: not TOML ({error})") from error
 
@@ -52,6 +54,7 @@ def load_corner_file(path):
         raise UserError(f"{path}: process is {settings['process']!r}, not a name")
     numbers(settings, "supplies", path, positive=True)
     numbers(settings, "temperatures", path)
+    check_ranges(settings, path)
     sets = settings["set"]
     if not isinstance(sets, dict) or not sets:
         raise UserError(f"{path}: set holds no corner set")
@@ -111,6 +114,23 @@ def names(table, key, path, where):
     if repeated:
         raise UserError(f"{path}: {where}.{key} lists {', '.join(repeated)} more than once")
     return values
+
+
+def check_ranges(settings, path):
+    low, high = TEMPERATURE_RANGE
+    for temperature in settings["temperatures"]:
+        if not low <= temperature <= high:
+            raise UserError(f"{path}: temperatures: {temperature:g} C lies outside {low:g} to {high:g} C, the "
+                            "range of the design's corners")
+    kit = open_kit()
+    try:
+        highest = kit.highest_supply()
+    except KitError as error:
+        raise UserError(str(error)) from error
+    for supply in settings["supplies"]:
+        if supply > highest:
+            raise UserError(f"{path}: supplies: {supply:g} V lies above {highest:g} V, the highest supply of the "
+                            f"kit's Liberty corners in {kit.liberty_path.parent}")
 
 
 def check_temperature(temperature, temperatures, path, where):
@@ -194,6 +214,16 @@ def check_cells(kit, cells, place):
             raise UserError(f"{place}: {error}") from error
 
 
+def check_liberty(kit, cells):
+    """The kit Liberty's header and the index grids of each cell, read before any ngspice run."""
+    try:
+        kit.header()
+        for cell in cells:
+            kit.index_grids(cell)
+    except KitError as error:
+        raise UserError(str(error)) from error
+
+
 # ---------------------------------------------------------------------------
 # Options
 # ---------------------------------------------------------------------------
@@ -240,6 +270,7 @@ def characterise(arguments):
     kit = open_kit()
     model_lines(kit, settings, path)
     check_cells(kit, cells, f"{path}: set.{arguments.set}.cells")
+    check_liberty(kit, cells)
     supplies = settings["supplies"]
     specs = load_cells()
     command = f"ucpathage characterise --set {arguments.set}"
@@ -399,6 +430,7 @@ def stress_run(arguments):
     kit = open_kit()
     model_lines(kit, settings, path)
     check_cells(kit, specs, "the package's cells.toml")
+    check_liberty(kit, specs)
 
     result = ageing.run(corners, specs, mission, harsh, harsh_cases, build, arguments.jobs,
                         log=lambda text: print(text, flush=True))
@@ -434,12 +466,13 @@ def ageing_checks(arguments):
     kit = open_kit()
     model_lines(kit, settings, path)
     check_cells(kit, cells, f"{path}: set.{arguments.set}.cells")
+    check_liberty(kit, cells)
     stress_path = build / "stress" / f"{arguments.set}.json"
+    if not stress_path.is_file():
+        raise UserError(f"no stress result {stress_path}; run ucpathage stress --set {arguments.set} first")
     try:
-        stress_result = json.loads(stress_path.read_text())
-    except FileNotFoundError:
-        raise UserError(f"no stress result {stress_path}; run ucpathage stress --set {arguments.set} first") from None
-    except (OSError, json.JSONDecodeError) as error:
+        stress_result = json.loads(project.read_text(stress_path, what="stress result"))
+    except json.JSONDecodeError as error:
         raise UserError(f"stress result {stress_path} cannot be read: {error}") from None
     if "harsh" in missions and not stress_result.get("missions", {}).get("harsh"):
         missions.remove("harsh")
@@ -504,7 +537,8 @@ def unseen_points(arguments):
         raise UserError(str(error)) from error
     if arguments.set == "ci":
         points = [point for point in points if point.ci]
-    open_kit()
+    kit = open_kit()
+    check_liberty(kit, sorted({point.cell for point in points}))
     command = f"ucpathage unseen --set {arguments.set}"
     build = Path(arguments.build)
 
@@ -596,9 +630,9 @@ def step_mark(path, name, mark):
         write_text(path, json.dumps(record, indent=1))
         return
     try:
-        record = json.loads(path.read_text())
+        record = json.loads(project.read_text(path, what="step record"))
         started = float(record["started"])
-    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
+    except (UserError, ValueError, KeyError, TypeError) as error:
         raise UserError(f"{path}: no start of step {name} ({error})") from error
     record.update({"wall_seconds": round(time.time() - started, 3), "status": 0})
     write_text(path, json.dumps(record, indent=1))
@@ -648,7 +682,7 @@ def command_line():
     parser = Parser(prog="ucpathage", formatter_class=Formatter,
                     description="Characterisation of the sky130 lpflow cells with ngspice.")
     commands = parser.add_subparsers(dest="command", required=True, metavar="command")
-    jobs = os.cpu_count() or 1
+    jobs = len(os.sched_getaffinity(0))
 
     def command(name, handler, text):
         sub = commands.add_parser(name, help=text, description=text, formatter_class=Formatter)
@@ -662,8 +696,9 @@ def command_line():
 
     def run_options(sub):
         sub.add_argument("--jobs", type=positive_integer, default=jobs,
-                         help="ngspice runs at once (default: %(default)s, the machine's cores)")
+                         help="ngspice runs at once (default: %(default)s, the cores this process may run on)")
         sub.add_argument("--build", default=under_root("build") or Path("build"), help="folder of the outputs")
+        sub.set_defaults(written="build")
 
     sets = command("corners", list_corners, "list the corner sets with their corners and cells")
     corner_options(sets, pick=False)
@@ -708,6 +743,7 @@ def command_line():
     step.add_argument("--mark", choices=("start", "stop"),
                       help="only the start or the stop of a step whose command runs apart (default: none)")
     step.add_argument("--build", default=under_root("build") or Path("build"), help="folder of the outputs")
+    step.set_defaults(written="build")
 
     ageing_run = command("stress", stress_run, "stress of every NMOS, its second simulation and aged netlists")
     corner_options(ageing_run)
@@ -750,6 +786,19 @@ def command_line():
     return parser
 
 
+def check_writable(folder, option):
+    """Refused in one line unless the folder, or the nearest folder above it that exists, takes files."""
+    folder = Path(folder).absolute()
+    existing = folder
+    while not existing.exists():
+        existing = existing.parent
+    if not existing.is_dir():
+        raise UserError(f"argument {option}: cannot write in {folder}: {existing} is not a folder")
+    if not os.access(existing, os.W_OK | os.X_OK):
+        reason = "read-only file system" if os.statvfs(existing).f_flag & os.ST_RDONLY else "permission denied"
+        raise UserError(f"argument {option}: cannot write in {folder}: {reason}")
+
+
 def from_user(error):
     """Whether error, or one it was raised from, is an input that the run refuses."""
     while error is not None:
@@ -770,7 +819,14 @@ def main(argv=None):
     arguments = command_line().parse_args(argv)
     arguments.timed = timed
     try:
+        if getattr(arguments, "written", None) == "build":
+            check_writable(arguments.build, "--build")
+        elif getattr(arguments, "out", None):
+            check_writable(Path(arguments.out).parent, "--out")
         arguments.handler(arguments)
+    except KeyboardInterrupt:
+        print(f"ucpathage {arguments.command}: interrupted", file=sys.stderr)
+        raise SystemExit(130) from None
     except Exception as error:
         if not from_user(error):
             raise

@@ -19,7 +19,7 @@ import numpy as np
 from . import ngspice
 from .interpolate import (Axes, Axis, GridError, Stack, Table, from_asinh, gather_line, gather_plane, gather_volume,
                           to_asinh, window)
-from .project import UserError
+from .project import UserError, read_text
 
 
 # A cell's output kicks past its rails through its gate-drain charge when its load is small,
@@ -891,7 +891,7 @@ def load_points(path=None):
     if path is None:
         text = resources.files("ucpathage").joinpath("playback.toml").read_text()
     else:
-        text = Path(path).read_text()
+        text = read_text(path, DeviceError, "playback points")
     try:
         points = tomllib.loads(text)["point"]
         return [(float(p["vgs"]), float(p["vds"]), float(p["vbs"]), str(p["why"])) for p in points]

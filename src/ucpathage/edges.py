@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import fanout, measure
-from .project import write_text
+from .project import read_text, write_text
 
 # Source stages of the driver edge, each a fanout-of-four chain of one library cell. A pin's edge is
 # the output of the third stage, which two stages of the same cell have shaped, while it drives the
@@ -251,10 +251,10 @@ def save(path, corner, source, pin_edges):
 def load(path, corner):
     path = Path(path)
     try:
-        content = json.loads(path.read_text())
+        content = json.loads(read_text(path, EdgeError, "driver edges"))
         pins = content["pins"]
         owner = content["corner"]
-    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise EdgeError(f"{corner}: cannot read the driver edges {path}: {error!r}") from error
     if owner != corner:
         raise EdgeError(f"{corner}: {path} holds the driver edges of {owner}")

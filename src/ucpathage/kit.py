@@ -10,6 +10,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from .project import read_text
+
 KITS = {"sky130": "sky130A"}
 LIBRARY = "sky130_fd_sc_hd"
 REFERENCE_CORNER = "tt_025C_1v80"
@@ -262,6 +264,15 @@ class Kit:
     def header(self):
         return _header(str(self.liberty_path))
 
+    def highest_supply(self):
+        """The highest supply among the kit's Liberty corners, such as 1.95 V of ff_n40C_1v95."""
+        supplies = [int(match.group(1)) + int(match.group(2)) / 100
+                    for match in (re.fullmatch(rf"{LIBRARY}__[a-z]+_n?\d+C_(\d)v(\d\d)\.lib", path.name)
+                                  for path in self.liberty_path.parent.glob("*.lib")) if match]
+        if not supplies:
+            raise KitError(f"{self.liberty_path.parent} holds no Liberty corner named like {LIBRARY}__tt_025C_1v80.lib")
+        return max(supplies)
+
     def index_grids(self, cell):
         return _index_grids(str(self.liberty_path), cell)
 
@@ -274,10 +285,7 @@ def _missing(message):
 
 
 def _read(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise KitError(f"cannot read {path}: {error}") from error
+    return read_text(path, KitError, "kit file")
 
 
 @functools.lru_cache(maxsize=None)
@@ -397,7 +405,9 @@ def _strip(value):
 
 def _group_text(text, start):
     """The text of the group whose header begins at start, up to its closing brace."""
-    opening = text.index("{", start)
+    opening = text.find("{", start)
+    if opening < 0:
+        raise KitError("a group header has no opening brace")
     depth = 0
     for position in range(opening, len(text)):
         if text[position] == "{":
@@ -406,7 +416,7 @@ def _group_text(text, start):
             depth -= 1
             if depth == 0:
                 return text[start:position + 1]
-    raise KitError("unbalanced braces in the kit Liberty")
+    raise KitError("a group is cut short before its closing brace")
 
 
 @functools.lru_cache(maxsize=None)
@@ -477,8 +487,8 @@ def _index_grids(path, cell):
         raise KitError(f"{cell} is not in {path}")
     try:
         group = parse_liberty("library (x) {\n" + _group_text(text, cells[cell]) + "\n}\n").get_groups("cell")[0]
-    except KitError:
-        raise
+    except KitError as error:
+        raise KitError(f"{path}: {cell}: {error}") from error
     except Exception as error:
         raise KitError(f"{path}: liberty-parser cannot read {cell}: {error}") from error
     grids = {}

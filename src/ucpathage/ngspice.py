@@ -5,17 +5,20 @@
 import os
 import re
 import shutil
+import signal
 import string
 import subprocess
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, TimeoutError, wait
 from importlib import resources
 from pathlib import Path
 
 import numpy as np
 
 from .kit import netlist_text
+from .project import read_text
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+WAIT_POLL = 1.0           # s between checks for an interrupt while ngspice runs
 STEPS_PER_WINDOW = 2000
 
 # Lines of an ngspice log that void a run. ngspice exits 0 after most of them.
@@ -92,6 +95,10 @@ def start_worker(folder):
     """Pool initializer that gives this worker a run folder of its own under folder."""
     global _worker_folder
 
+    # A worker and its ngspice leave an interrupt to the main process, which stops them all
+    # (Pool.__exit__). A worker that took it itself would print a traceback of the pool's loop.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+
     # ngspice runs inside the folder, so every path it reads is absolute
     _worker_folder = (Path(folder) / f"worker-{os.getpid()}").resolve()
     _worker_folder.mkdir(parents=True, exist_ok=True)
@@ -130,8 +137,20 @@ def run(deck, folder, name, outputs=()):
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log_path, "w") as log:
-        process = subprocess.run([executable(), "-b", deck_path.name], cwd=folder, stdout=log,
-                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+        process = subprocess.Popen([executable(), "-b", deck_path.name], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+
+        # The wait polls, as polled does, and whatever stops it stops ngspice.
+        try:
+            while process.poll() is None:
+                try:
+                    process.wait(timeout=WAIT_POLL)
+                except subprocess.TimeoutExpired:
+                    pass
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
     text = log_path.read_text(errors="replace")
     check_log(text, log_path)
     if process.returncode != 0:
@@ -147,10 +166,7 @@ def run(deck, folder, name, outputs=()):
 def read_table(path):
     """A wrdata file written with wr_singlescale and wr_vecnames, as named columns."""
     path = Path(path)
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise NgspiceError(f"cannot read {path}: {error}") from error
+    lines = [line for line in read_text(path, NgspiceError, "ngspice output").splitlines() if line.strip()]
     if len(lines) < 3:
         raise NgspiceError(f"{path}: fewer than two data rows")
     names = lines[0].split()
@@ -183,11 +199,58 @@ def measured_values(text, names, log_path="log"):
     return values
 
 
+class Pool(ProcessPoolExecutor):
+    """Workers in their own run folders, which any stop ends without running what is queued."""
+
+    def map(self, function, *iterables, timeout=None, chunksize=1):
+        """Results in the order of the items, each waited for in turns of WAIT_POLL."""
+        futures = [self.submit(function, *arguments) for arguments in zip(*iterables)]
+        return (polled(future) for future in futures)
+
+    def __exit__(self, kind, value, traceback):
+        if kind is None:
+            return super().__exit__(kind, value, traceback)
+
+        # Any stop, an interrupt or a generator left early, ends the workers and their ngspice runs.
+        # Each worker is held first, so that it starts no run while its own are stopped.
+        workers = [process.pid for process in (self._processes or {}).values() if process.is_alive()]
+        for pid in workers:
+            os.kill(pid, signal.SIGSTOP)
+        for pid in children(workers) + workers:
+            os.kill(pid, signal.SIGKILL)
+        self.shutdown(wait=True, cancel_futures=True)
+        return False
+
+
+def children(parents):
+    """Process ids whose parent is among parents, from /proc."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if entry.name.isdigit():
+            try:
+                fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
+            except (OSError, IndexError):
+                continue
+            if int(fields[1]) in parents:
+                found.append(int(entry.name))
+    return found
+
+
+def polled(future):
+    # An interrupt that lands on another thread ends no blocking wait of this one, so the wait
+    # returns every WAIT_POLL to let the interrupt through.
+    while True:
+        try:
+            return future.result(timeout=WAIT_POLL)
+        except TimeoutError:
+            continue
+
+
 def pool_of(jobs, folder):
     """A process pool whose workers each run in their own folder under folder."""
     if not (isinstance(jobs, int) and jobs >= 1):
         raise NgspiceError(f"a pool needs one worker or more, not {jobs!r}")
-    return ProcessPoolExecutor(max_workers=jobs, initializer=start_worker, initargs=(str(folder),))
+    return Pool(max_workers=jobs, initializer=start_worker, initargs=(str(folder),))
 
 
 class PoolError(RuntimeError):
@@ -203,11 +266,14 @@ def in_pool(function, items, jobs, folder):
     """
     with pool_of(jobs, folder) as pool:
         futures = {pool.submit(function, item): position for position, item in enumerate(items)}
-        for future in as_completed(futures):
-            try:
-                result = future.result()
-            except Exception as error:
-                for other in futures:
-                    other.cancel()
-                raise PoolError(futures[future], error) from error
-            yield futures[future], result
+        waiting = set(futures)
+        while waiting:
+            done, waiting = wait(waiting, timeout=WAIT_POLL, return_when=FIRST_COMPLETED)
+            for future in sorted(done, key=futures.get):
+                try:
+                    result = future.result()
+                except Exception as error:
+                    for other in futures:
+                        other.cancel()
+                    raise PoolError(futures[future], error) from error
+                yield futures[future], result

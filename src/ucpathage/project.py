@@ -42,10 +42,20 @@ def write_text(path, text):
     return path
 
 
+def read_text(path, error=None, what="file"):
+    """The UTF-8 text of a file, or one error of the given class that names the file."""
+    error = error or UserError
+    path = Path(path)
+    try:
+        return path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as problem:
+        raise error(f"{what} {path} is not UTF-8 text: byte {problem.start} is {problem.object[problem.start]:#04x}") \
+            from problem
+    except OSError as problem:
+        raise error(f"cannot read the {what} {path}: {problem.strerror or problem}") from problem
+
+
 def pending_keys(path):
     """The keys of the rows of a pending list, each the first word of its row."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise UserError(f"cannot read the pending list {path}: {error}") from error
+    text = read_text(path, what="pending list")
     return {line.split()[0] for line in text.splitlines() if line.strip()}

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import project, stage
 from .characterise import ARCS_BOUND_FLOOR, ARCS_BOUND_SHARE, REFINE_FLOOR, REFINE_LIMIT, Corner, share_of_bound
-from .project import UserError, write_text
+from .project import UserError, read_text, write_text
 from .twins import NEVER_FASTER_FLOOR, NEVER_FASTER_SHARE, SHIFT_SHARE, delay_shift, never_faster
 
 PS = 1e-12
@@ -55,8 +55,8 @@ def read_result(path, source):
     if not path.is_file():
         raise ResultError(f"{path} does not exist; run `{source}` first, which writes it")
     try:
-        return json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        return json.loads(read_text(path, ResultError, "result"))
+    except json.JSONDecodeError as error:
         raise ResultError(f"{path} is not readable JSON ({error}); run `{source}` again") from error
 
 
@@ -718,29 +718,39 @@ def read_steps(build):
 
 def render_steps(records):
     timed = [record for record in records if record["thread_seconds"] is not None]
-    wall = sum(record["wall_seconds"] for record in records)
+    first = min(record["started"] for record in records)
+    span = max(record["started"] + record["wall_seconds"] for record in records) - first
     lines = [
         "## 3 Steps",
         "",
         "Each step of the command ran under `ucpathage step`, which keeps its wall time and the processor "
         "seconds of all its processes, one ngspice thread each, as its thread-seconds. A step whose command "
         "is not the project's, such as `signoff run`, has its start and stop marked and its wall time alone. "
-        "The table gives the steps in the order they ran.",
+        "The table gives the steps in the order they started, each with its start from the first step's and "
+        "the steps that ran beside it.",
         "",
-        "| step | command | commit | wall (s) | thread-seconds | share of the wall time |",
-        "|---|---|---|---|---|---|",
+        "| step | command | commit | start (s) | wall (s) | thread-seconds | beside |",
+        "|---|---|---|---|---|---|---|",
     ]
     for record in records:
         threads = "not timed" if record["thread_seconds"] is None else f"{record['thread_seconds']:.0f}"
         command = f"`{record['command']}`" if record["command"] else "marked"
-        lines.append(f"| {record['step']} | {command} | {record['commit']} | {record['wall_seconds']:.0f} | "
-                     f"{threads} | {100 * record['wall_seconds'] / wall:.0f} % |")
-    lines += ["", f"The {len(records)} steps took {wall:.0f} s of wall time together, and the {len(timed)} timed "
-              f"steps {sum(record['thread_seconds'] for record in timed):.0f} thread-seconds."]
+        beside = [other["step"] for other in records if other is not record and overlap(record, other) > 0]
+        lines.append(f"| {record['step']} | {command} | {record['commit']} | {record['started'] - first:.0f} | "
+                     f"{record['wall_seconds']:.0f} | {threads} | {', '.join(beside)} |")
+    lines += ["", f"The {len(records)} steps ran over {span:.0f} s from the first start to the last end, and the "
+              f"{len(timed)} timed steps took {sum(record['thread_seconds'] for record in timed):.0f} "
+              "thread-seconds."]
     failed = [record["step"] for record in records if record["status"]]
     if failed:
         lines += ["", f"Steps {', '.join(failed)} ended with an error."]
     return "\n".join(lines) + "\n"
+
+
+def overlap(one, other):
+    """Seconds that two steps ran at the same time."""
+    return (min(one["started"] + one["wall_seconds"], other["started"] + other["wall_seconds"])
+            - max(one["started"], other["started"]))
 
 
 def deck_seconds(cost, kind):

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
-from .project import UserError, check_keys
+from .project import UserError, check_keys, read_text
 
 
 class StressError(RuntimeError):
@@ -75,11 +75,9 @@ class Mission:
 def load_mission(path):
     path = Path(path)
     try:
-        entries = tomllib.loads(path.read_text())
+        entries = tomllib.loads(read_text(path, MissionError, "mission"))
     except tomllib.TOMLDecodeError as error:
         raise MissionError(f"mission {path}: not TOML: {error}") from error
-    except (OSError, UnicodeDecodeError) as error:
-        raise MissionError(f"mission {path}: cannot read: {error}") from error
 
     check_keys(entries, MISSION_KEYS, MISSION_KEYS, f"mission {path}", MissionError)
 

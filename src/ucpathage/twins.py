@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import characterise, edges, measure, ngspice
 from .characterise import EDGES, EDGES_TO_HOLD, Arc, Corner, Row, output_edge
-from .project import write_text
+from .project import read_text, write_text
 
 NEVER_FASTER_SHARE = 0.05    # of the fresh delay or slew
 NEVER_FASTER_FLOOR = 2e-12   # s
@@ -391,10 +391,10 @@ def first_holds(entry, arc, slew, load):
 def read_json(path, what, command):
     path = Path(path)
     try:
-        return json.loads(path.read_text())
-    except FileNotFoundError as error:
-        raise TwinError(f"no {what} {path}; run {command} first") from error
-    except (OSError, json.JSONDecodeError) as error:
+        if not path.is_file():
+            raise TwinError(f"no {what} {path}; run {command} first")
+        return json.loads(read_text(path, TwinError, what))
+    except json.JSONDecodeError as error:
         raise TwinError(f"{what} {path} cannot be read: {error}") from error
 
 
@@ -429,7 +429,7 @@ def aged_points(plan, corner, cells, mission, outputs):
         subcircuit = plan.kit.subcircuit(cell)
         shifts = reference_shifts(plan.stress, fresh_corner, cell, mission)
         zero = {device: 0.0 for device in shifts}
-        text = "\n".join([subcircuit.text.strip(), renamed(path.read_text(), cell, f"{cell}_aged").strip(),
+        text = "\n".join([subcircuit.text.strip(), renamed(read_text(path, TwinError, f"{cell}: aged netlist"), cell, f"{cell}_aged").strip(),
                           reference_text(subcircuit.text, cell, f"{cell}_reference", shifts).strip(),
                           reference_text(subcircuit.text, cell, f"{cell}_zero", zero).strip()])
         instances = {"fresh": cell, "aged": f"{cell}_aged", "reference": f"{cell}_reference", "zero": f"{cell}_zero"}

@@ -14,6 +14,7 @@ import numpy as np
 from . import characterise, devices, ngspice, solver
 from .characterise import Corner, Row, combinational_arcs, load_cells, share_of_bound
 from .kit import Kit
+from .project import read_text
 
 QUANTITIES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
 FIRST_HOLD = 1e-9          # s, doubled until every output settles
@@ -65,7 +66,7 @@ class Point:
 
 def load_points(path):
     try:
-        entries = tomllib.loads(Path(path).read_text())["point"]
+        entries = tomllib.loads(read_text(path, UnseenError, "unseen points"))["point"]
         points = [Point(str(e["cell"]), str(e["related"]), float(e["supply"]), float(e["temperature"]),
                         float(e["slew"]), float(e["load"]), bool(e["ci"])) for e in entries]
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:

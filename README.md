@@ -24,11 +24,11 @@ The two commands below are all a new machine needs. Each makes the virtual envir
 | `make main` | the main job on the default mission (`configs/mission.toml`): the device tables, the stress of every NMOS at the twelve fresh corners with its aged netlists, the solver's whole list of unseen points fresh and aged with its benchmark, every built corner of `configs/corners.toml` set `main`, the checks of aged arcs with the ageing report, `signoff run signoff/lpflow.toml` and its two reports, and the cost of each corner and step |
 | `make test` | the test command: the device tables, then pytest beside the stress and its second simulation at the CI set's two 1.80 V corners and the solver's 30 CI points fresh and aged, the CI sample afresh (set `ci`), the checks of its aged arcs, `signoff run signoff/lpflow_ci.toml` whole, the cost of each corner and step, and the list of open items |
 
-The device tables end with their playback in ngspice, and a point that misses fails both commands, as does an unseen point where the solver misses ngspice. Characterisation ends with the stage check of every input capacitance and of every two-stage path, and a pin or a path that misses fails both commands after the rest of the corner is written. The stress run precedes the unseen points and the characterisation, because the aged unseen points and the aged corners read the aged netlists that it writes. A miss of the checks of aged arcs fails both commands after their result and report are written, unless its row stands in `signoff/pending` (ageing document, section 4). CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. pytest runs on one thread, so `make test` runs it beside the stress run and the unseen points rather than leave a core idle, and each target's output appears when the target ends. Every step runs under `ucpathage step`, which keeps its wall time and thread-seconds for the cost report. `JOBS=N` sets the number of ngspice runs at once (default: every core). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
+The device tables end with their playback in ngspice, and a point that misses fails both commands, as does an unseen point where the solver misses ngspice. Characterisation ends with the stage check of every input capacitance and of every two-stage path, and a pin or a path that misses fails both commands after the rest of the corner is written. The stress run precedes the unseen points and the characterisation, because the aged unseen points and the aged corners read the aged netlists that it writes. A miss of the checks of aged arcs fails both commands after their result and report are written, unless its row stands in `signoff/pending` (ageing document, section 4). CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. pytest runs on one thread, so `make test` runs it beside the stress run and the unseen points rather than leave a core idle, and each target's output appears when the target ends. Every step runs under `ucpathage step`, which keeps its wall time and thread-seconds for the cost report. `JOBS=N` sets the number of ngspice runs at once (default: `nproc`, the cores that the process may run on). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
 
 ## 3 Command line
 
-The `ucpathage` command has the subcommands below. Each lists its options with their defaults under `--help`, and each that runs ngspice takes `--jobs`, which defaults to the machine's cores.
+The `ucpathage` command has the subcommands below. Each lists its options with their defaults under `--help`, and each that runs ngspice takes `--jobs`, which defaults to the cores that the process may run on.
 
 | subcommand | what it does |
 |---|---|
@@ -50,6 +50,18 @@ The project root is the folder two levels above the package, `src/ucpathage`, wh
 Every key of the corner file and of a mission file must be one that ucpathage reads. Each corner of a set must be of the file's `process`, at one of its `supplies` and `temperatures`, and the device tables use that process's model section.
 
 An input that a command refuses ends it with one line on standard error and exit status 2. The line names the option or the file and what is wrong with it. Such inputs are an option out of range, the corner file, a mission, a cell, the kit folder, a missing or garbled device-table cache entry and a result that a report reads but an earlier command has not written. A check that misses, such as the playback or the stage check, ends a command with exit status 1, and a traceback means a fault in the program.
+
+The inputs below are refused before any ngspice run starts. The table gives the line that each prints, with paths shortened.
+
+| input | line on standard error |
+|---|---|
+| a corner file with a temperature outside -40 to 125 C, the span of the design's corners | `ucpathage characterise: error: configs/corners.toml: temperatures: 400 C lies outside -40 to 125 C, the range of the design's corners` |
+| a corner file with a supply above the highest of the kit's Liberty corners, 1.95 V | `ucpathage corners: error: configs/corners.toml: supplies: 1.96 V lies above 1.95 V, the highest supply of the kit's Liberty corners in .../sky130_fd_sc_hd/lib` |
+| a pending list, corner file, mission, point list, netlist or Liberty that is not UTF-8 text | `ucpathage ageing: error: pending list signoff/pending is not UTF-8 text: byte 31 is 0xff` |
+| the kit's Liberty empty, or cut short before or inside a cell's group | `ucpathage characterise: error: .../sky130_fd_sc_hd__tt_025C_1v80.lib has no cell group`, or the cell that is missing or cut short |
+| a build folder that cannot be written | `ucpathage tables: error: argument --build: cannot write in /mnt/ro/build: read-only file system` |
+
+An interrupt (SIGINT) during a run ends the workers and their ngspice runs, prints `ucpathage tables: interrupted`, naming the command, and exits with status 130. Every result, report and Liberty file written before stays as it was, since each is written whole. `--jobs` defaults to the cores that the process may run on, so a run under `taskset -c 2-7` takes six, as `nproc` and so `make` count them.
 
 A command writes its Liberty files, reports and JSON results under a temporary name and moves each into place once it is whole, so a command that stops leaves the earlier file as it was. The netlists under `build/netlists/` and `build/run/` are written in place.
 
