@@ -120,6 +120,7 @@ The commands write the files below, with `build/` under the project root unless 
 | `reports/solver_accuracy.md` | the solver-accuracy report of the main job with the run that made it |
 | `reports/low_supplies.md` | the low-supply report of the main job with the run that made it |
 | `reports/cost.md` | the cost report of the main job with the run that made it |
+| `reports/cost_ci.md` | the cost report of the CI sample with the timed steps of the CI run that made it |
 | `reports/stress.md` | the stress report of the main job with the run that made it |
 | `reports/ageing.md` | the ageing report of the main job with the run that made it |
 

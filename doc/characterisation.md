@@ -108,7 +108,7 @@ The table below gives the fanout-of-four delay, its ratio to the 87.61 ps of tt_
 
 ## 9 Cost
 
-Each corner writes its thread-seconds by kind of deck and cell to `build/cost/{corner}.json`, and `ucpathage cost --set SET` gathers a set's corners into one report. The budget of architecture section 8.4 is 700 s of one ngspice thread for the five combinational cells of a corner. `reports/cost.md` gives every corner of the main job from the run that it names, and a corner over the budget stands in `signoff/pending` with its figure. Thread-seconds grow when other work shares the machine, so the report gives the workers and the wall time of the run beside them.
+Each corner writes its thread-seconds by kind of deck and cell to `build/cost/{corner}.json`, and `ucpathage cost --set SET` gathers a set's corners into one report. The budget of architecture section 8.4 is 700 s of one ngspice thread for the five combinational cells of a corner. `reports/cost.md` gives every corner of the main job from the run that it names, and a corner over the budget stands in `signoff/pending` with its figure. Thread-seconds grow when other work shares the machine, so the report gives the workers and the wall time of the run beside them. With `--steps` the report also gives every step of `make test` or `make main`, which each run under `ucpathage step`, with its wall time, its thread-seconds and the steps that ran beside it. `reports/cost_ci.md` is that report of the CI run that it names.
 
 ## 10 Input edge
 

@@ -92,4 +92,4 @@ The second drives the gate, drain and bulk of the same two devices along a path 
 
 ## 9 Time
 
-The design budgets 25 s of one thread for a session and 10 min on two cores for the 21 sessions of the main set (architecture, section 8.4). The wider grid of section 2 has three times the points of the span that budget assumed, and `reports/device_tables.md` gives the time of each session of the main set. On two cores the main set's sessions take longer than the 10 min, and the CI sample's 14 sessions about two thirds of that.
+The design budgets 10 min on two cores for the 14 sessions of the CI set (architecture, section 8.4). With the binary rawfile of section 3 they took 529 s of wall time and 1036 thread-seconds in the CI run of commit b603520, which `reports/cost_ci.md` gives in its section 3. `reports/device_tables.md` gives the time of each session of the main set from the run that it names, which wrote its sweeps as text.
