@@ -215,11 +215,19 @@ class Pool(ProcessPoolExecutor):
         # Each worker is held first, so that it starts no run while its own are stopped.
         workers = [process.pid for process in (self._processes or {}).values() if process.is_alive()]
         for pid in workers:
-            os.kill(pid, signal.SIGSTOP)
+            signal_if_alive(pid, signal.SIGSTOP)
         for pid in children(workers) + workers:
-            os.kill(pid, signal.SIGKILL)
+            signal_if_alive(pid, signal.SIGKILL)
         self.shutdown(wait=True, cancel_futures=True)
         return False
+
+
+def signal_if_alive(pid, number):
+    # a process may end between the listing and the signal
+    try:
+        os.kill(pid, number)
+    except ProcessLookupError:
+        pass
 
 
 def children(parents):
