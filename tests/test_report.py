@@ -218,9 +218,10 @@ def test_device_tables_report_lists_grid_steps():
     text = report.render_device_tables([device_result(25, [device_record("id", 0.1)])],
                                        devices.Grid.standard(3.0), "ucpathage tables", 1.0, 1, "abc123")
 
-    assert "| Vds | 0.000 | 3.000 | 5, 25, 50 | 85 |" in text
-    assert "| Vgs | -3.000 | 3.000 | 25, 50 | 161 |" in text
-    assert "| Vbs | -2.400 | 0.700 | 6.25, 12.5, 25, 50 | 121 |" in text
+    # 5 + 40 + 20 Vds nodes, 20 + 81 + 20 Vgs nodes and 14 + 49 + 36 + 8 Vbs nodes
+    assert "| Vds | 0.000 | 3.000 | 5, 25, 100 | 65 |" in text
+    assert "| Vgs | -3.000 | 3.000 | 25, 100 | 121 |" in text
+    assert "| Vbs | -2.400 | 0.700 | 6.25, 12.5, 25, 100 | 107 |" in text
 
 
 # ---------------------------------------------------------------------------

@@ -37,7 +37,7 @@ FINE_STEP = 0.025         # V, at or below FINE_LIMIT in magnitude
 FINE_LIMIT = 1.0
 ORIGIN_STEP = 0.005       # V of the Vds steps up to ORIGIN_SPAN, where the current bends on the Vt scale
 ORIGIN_SPAN = 0.025
-COARSE_STEP = 0.05        # V above FINE_LIMIT, set by the playback
+COARSE_STEP = 0.1         # V above FINE_LIMIT, set by the playback
 CURRENT_SCALE = 1e-12     # A, the I0 of asinh(I / I0)
 
 # The bulk current changes sign where a forward-biased junction overtakes impact ionisation,

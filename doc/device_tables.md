@@ -22,15 +22,15 @@ All voltages are in the device's own polarity, negated for a PMOS. Only Vds of z
 
 | axis | range (V) | steps |
 |---|---|---|
-| Vds | 0 to 3.0 | 5 mV to 25 mV, 25 mV to 1 V, 50 mV above |
-| Vgs | -3.0 to 3.0 | 50 mV beyond 1 V in magnitude, 25 mV within |
-| Vbs | -2.4 to 0.7 | 50 mV below -1 V, 25 mV to 0.2 V, 12.5 mV to 0.65 V, 6.25 mV above |
+| Vds | 0 to 3.0 | 5 mV to 25 mV, 25 mV to 1 V, 100 mV above |
+| Vgs | -3.0 to 3.0 | 100 mV beyond 1 V in magnitude, 25 mV within |
+| Vbs | -2.4 to 0.7 | 100 mV below -1 V, 25 mV to 0.2 V, 12.5 mV to 0.65 V, 6.25 mV above |
 
-This gives 85 Vds, 161 Vgs and 121 Vbs nodes, 1,655,885 points a table. The design asked for at least 1.1 times the highest supply in Vds and Vgs and for Vbs from that in reverse to 0.2 V forward, which this span holds. The negative Vgs and strong reverse body bias are needed because the latch's X5 sits at Vbs = -1.37 V and closed pass devices at negative Vgs (design review DR-2). The 5 mV steps near Vds = 0 are explained in section 5. The step above 1 V is the one that section 7 chose.
+This gives 65 Vds, 121 Vgs and 107 Vbs nodes, 841,555 points a table. The design asked for at least 1.1 times the highest supply in Vds and Vgs and for Vbs from that in reverse to 0.2 V forward, which this span holds. The negative Vgs and strong reverse body bias are needed because the latch's X5 sits at Vbs = -1.37 V and closed pass devices at negative Vgs (design review DR-2). The 5 mV steps near Vds = 0 are explained in section 5. The step above 1 V is the one that section 7 chose.
 
 ## 3 Sessions
 
-One ngspice session sweeps one geometry at one temperature, written from `src/ucpathage/decks/device_sweep.sp`. It loads the tt section's model files one `.include` each and places one transistor with a voltage source on every terminal and the source at 0 V. A PMOS has its sources reversed, so that each swept value is in device polarity and the negated source current is the device's current in both polarities. For each Vbs node the control block runs nested `dc` sweeps of Vds inside Vgs, one for each pair of uniform segments, and appends each to one binary rawfile with `write`. Each row carries its own node voltages, and the reader places it by them. The rawfile is binary because writing the 1.66 million rows as text with `wrdata` and reading them back took about a quarter of a session. The deck of nfet_01v8 at W = 0.42 um and 25 C took 70.3 s in ngspice with `wrdata` and 63.2 s with the binary file, the two run at the same time on two cores of the project's machine while other runs shared it, and reading its text back took 15.1 s more in a run of its own. Those were development runs of the deck outside the flow, whose files were not kept. The tables from both outputs agree to the text's nine digits. A node that is missing or repeated fails the session as partial.
+One ngspice session sweeps one geometry at one temperature, written from `src/ucpathage/decks/device_sweep.sp`. It loads the tt section's model files one `.include` each and places one transistor with a voltage source on every terminal and the source at 0 V. A PMOS has its sources reversed, so that each swept value is in device polarity and the negated source current is the device's current in both polarities. For each Vbs node the control block runs nested `dc` sweeps of Vds inside Vgs, one for each pair of uniform segments, and appends each to one binary rawfile with `write`. Each row carries its own node voltages, and the reader places it by them. The rawfile is binary because writing the 1.66 million rows of the 50 mV grid of section 7 as text with `wrdata` and reading them back took about a quarter of a session. The deck of nfet_01v8 at W = 0.42 um and 25 C took 70.3 s in ngspice with `wrdata` and 63.2 s with the binary file, the two run at the same time on two cores of the project's machine while other runs shared it, and reading its text back took 15.1 s more in a run of its own. Those were development runs of the deck outside the flow, whose files were not kept. The tables from both outputs agree to the text's nine digits. A node that is missing or repeated fails the session as partial.
 
 The session keeps the drain and bulk terminal currents and the device's Vdsat. ngspice's `@m[qg]`, `[qd]`, `[qs]` and `[qb]` of a BSIM4 device leave out the gate overlap charges and the junction charges, which the transient solver needs (design review DR-11). The session therefore also runs one transient before the sweeps. The gate ramps at 1 V/ns from 0 to -6.0 V and up to +3.0 V with the other terminals at 0, and then the bulk ramps from 0 to -5.4 V and up to +0.6 V with the gate at 0, which covers every gate-drain and bulk-drain voltage of the grid. Half of the integrated gate current, less the change of the reported gate charge, is the overlap charge of one side as a function of its gate voltage. The bulk ramp gives the junction charge of one diffusion in the same way. The stored terminal charges are then as follows, where f is the overlap charge and j the junction charge.
 
@@ -73,7 +73,16 @@ The design left the step above 1 V to the playback. The main set's tables were b
 
 The steps in brackets are what `axis_segments` made of each step on the 0.98 V spans of that grid.
 
-At 25 and 50 mV the worst point is the same, the linear-region point of special_nfet_01v8 at -40 C, which lies below 1 V on every axis. At 100 mV the worst is the drain current of pfet_01v8_hvt at W = 1.0 um and -40 C, at Vgs = 1.213 V, Vds = 21 mV and Vbs = -0.587 V. The 50 mV step keeps the worst point where the finer step has it and halves the session, so the grid uses it, and the wider span of section 2 keeps it. `reports/device_tables.md` gives the playback of the wider span.
+At 25 and 50 mV the worst point is the same, the linear-region point of special_nfet_01v8 at -40 C, which lies below 1 V on every axis. At 100 mV the worst is the drain current of pfet_01v8_hvt at W = 1.0 um and -40 C, at Vgs = 1.213 V, Vds = 21 mV and Vbs = -0.587 V. The 50 mV step kept the worst point where the finer step has it and halved the session, so the grid used it on the wider span of section 2 as well.
+
+The CI sample's time then came to the step again (architecture, section 8.4). On the wider span, `ucpathage tables --set main --coarse-step 0.1` at commit 73b58d4, on six cores beside a CI run on the other two, played back every one of the 21 tables within 79 % of its bound. Its worst point is the bulk current of nfet_01v8 at W = 0.65 um and -40 C in the last Vds interval at Vbs = -1.37 V, the same point as on the 50 mV grid, where it stood at 83 %. The table below compares the two steps on the wider span.
+
+| step above 1 V | nodes (Vbs x Vgs x Vds) | points a table | worst share of the bound |
+|---|---|---|---|
+| 50 mV | 121 x 161 x 85 | 1,655,885 | 83 %, `reports/device_tables.md` at commit d6ae897 |
+| 100 mV | 107 x 121 x 65 | 841,555 | 79 %, `reports/device_tables.md` at commit 73b58d4 |
+
+The solver's 72 unseen points of the main set, fresh and with both missions' aged shifts, ran on the 100 mV tables as well (solver document, section 6), and the worst of their 864 figures stayed at 10.7 % of its bound, as on the 50 mV tables. The grid therefore takes the 100 mV step, which halves the points of a table and the time of a session.
 
 ## 8 Second simulations
 

@@ -40,7 +40,7 @@ Each point then runs twice more with the threshold shifts of aged netlists (arch
 
 The benchmark runs 100 samples of lpflow_clkinvkapwr_8 A at tt_025C_1v80, at the middle slew and load of its index, with a threshold shift on every transistor drawn from a normal distribution of 20 mV from a fixed seed. The same samples run as one solver batch and as 100 ngspice decks with series gate sources from `kit.netlist_text`, every transistor kept, one after another on one thread in one run. Each input edge runs as its own transient in both engines. The solver steps by its truncation error with a largest step of the window over 200, as a Monte Carlo batch would, while each deck keeps the row deck's window over 1,000. The report gives both times, their ratio and the worst error of a sample against its deck. In plain numpy, `ucpathage unseen --set main --benchmark` at commit 35a1a26 measured 92.2 s of ngspice against 10.4 s of solver, 8.9 times, short of the aim of ten. The table lookups are therefore compiled with numba. One compiled loop over the devices (`devices._read_points`) evaluates each Newton iteration's devices whole, with the window on every axis, the gather and weighting of each window in one pass, the junction term and the exchange of drain and source, and a second (`solver._scatter`) adds the stamps into the node arrays. On one CI point, lpflow_inputiso1p_1 A at 0.66 V and -40 C, this took a solver run of one circuit from 3.9 to 6.9 s down to 1.6 to 2.2 s with the same 3,367 Newton iterations, in development runs beside other work whose files were not kept. A batch of 100 samples is limited by the table reads themselves and did not change.
 
-With numba the ratio spreads by about a fifth from run to run on the project's machine. The main job's run at commit 126ad94, on an otherwise idle machine, gave 8.44 times. Two development runs of the benchmark alone right after it, whose outputs were not kept, gave 12.0 times at the same commit and 8.4 times at commit a975a7a, which differs from it only outside the benchmark's hot loop. The main job's step `ucpathage unseen --set main --benchmark` at commit e55b1b8, on six cores beside a CI run on the other two, gave 8.22 times. The same step gave 7.65 times at commit e9f4255 and 9.00 times at commit 48d17de, the run that `reports/solver_accuracy.md` names, each beside a CI run. Each missed the aim of ten. The aim stands in `signoff/pending` until a run that the report names meets it.
+With numba the ratio spreads by about a fifth from run to run on the project's machine. The main job's run at commit 126ad94, on an otherwise idle machine, gave 8.44 times. Two development runs of the benchmark alone right after it, whose outputs were not kept, gave 12.0 times at the same commit and 8.4 times at commit a975a7a, which differs from it only outside the benchmark's hot loop. The main job's step `ucpathage unseen --set main --benchmark` at commit e55b1b8, on six cores beside a CI run on the other two, gave 8.22 times. The same step gave 7.65 times at commit e9f4255 and 9.00 times at commit 48d17de, each beside a CI run. On the tables of the 100 mV step (device tables document, section 7) and with the device kernel above, the step at commit 73b58d4 gave 9.79 times on six cores beside a CI run on the other two. That is the run that `reports/solver_accuracy.md` names, and its commit carried one uncommitted change to the code, the step of 100 mV above 1 V, which the next commit made the default. Each run missed the aim of ten. The aim stands in `signoff/pending` until a run that the report names meets it.
 
 ## 8 Tests
 
