@@ -1,6 +1,6 @@
 # Cost of the corners
 
-This report was written by `ucpathage cost --set ci --steps` at commit 99888aa8b0dc from the cost files of `ucpathage characterise --set ci` at commit b6035208372c.
+This report was written by `ucpathage cost --set ci --steps` at commit 28530f707a0a from the cost files of `ucpathage characterise --set ci` at commit 28530f707a0a.
 
 ## 1 Budget
 
@@ -12,9 +12,9 @@ The table below gives each corner's thread-seconds by kind of deck. Where a corn
 
 | corner | chain (s) | driver edges (s) | probes (s) | rows (s) | stage check (s) | thread-seconds | share of 700 s | workers | wall (s) | largest decks |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_n40C_0v60 | 6 | 40 | 24 | 429 | 19 | 519 | 74 % | 2 | 266 |  |
-| tt_n40C_1v80_aged | 2 | 35 | 16 | 464 | 24 | 541 | 77 % | 2 | 276 |  |
-| tt_025C_1v80 | 3 | 50 | 18 | 411 | 25 | 506 | 72 % | 2 | 259 |  |
+| tt_n40C_0v60 | 7 | 50 | 28 | 592 | 23 | 700 | 100 % | 2 | 362 |  |
+| tt_n40C_1v80_aged | 3 | 62 | 26 | 547 | 29 | 667 | 95 % | 2 | 340 |  |
+| tt_025C_1v80 | 3 | 49 | 21 | 566 | 35 | 674 | 96 % | 2 | 342 |  |
 
 0 of 3 corners cost more than the budget.
 
@@ -24,14 +24,14 @@ Each step of the command ran under `ucpathage step`, which keeps its wall time a
 
 | step | command | commit | start (s) | wall (s) | thread-seconds | beside |
 |---|---|---|---|---|---|---|
-| tables-ci | `.venv/bin/ucpathage tables --set ci --jobs 2` | b6035208372c | 0 | 529 | 1036 |  |
-| stress-ci | `.venv/bin/ucpathage stress --set ci --harsh tests/cases/harsh_mission.toml --jobs 2` | b6035208372c | 531 | 136 | 178 | unit |
-| unit | `.venv/bin/pytest -q` | b6035208372c | 531 | 196 | 137 | stress-ci, unseen-ci |
-| unseen-ci | `.venv/bin/ucpathage unseen --set ci --jobs 2` | b6035208372c | 668 | 212 | 378 | unit |
-| ci-sample | `.venv/bin/ucpathage characterise --set ci --jobs 2` | b6035208372c | 882 | 803 | 1567 |  |
-| ageing-ci | `.venv/bin/ucpathage ageing --set ci --jobs 2` | b6035208372c | 1686 | 144 | 276 |  |
-| signoff-ci | marked | b6035208372c | 1832 | 145 | not timed |  |
-| reports-ci | `.venv/bin/ucpathage report signoff/lpflow_ci.toml --out build/reports/signoff_ci.md` | b6035208372c | 1978 | 2 | 2 |  |
-| low-supplies-ci | `.venv/bin/ucpathage low-supplies signoff/lpflow_ci.toml --out build/reports/low_supplies_ci.md` | b6035208372c | 1982 | 1 | 2 |  |
+| tables-ci | `.venv/bin/ucpathage tables --set ci --jobs 2` | 28530f707a0a | 0 | 271 | 536 |  |
+| unit | `.venv/bin/pytest -q` | 28530f707a0a | 273 | 283 | 185 | stress-ci, unseen-ci |
+| stress-ci | `.venv/bin/ucpathage stress --set ci --harsh tests/cases/harsh_mission.toml --jobs 2` | 28530f707a0a | 273 | 187 | 249 | unit |
+| unseen-ci | `.venv/bin/ucpathage unseen --set ci --jobs 2` | 28530f707a0a | 462 | 215 | 362 | unit |
+| ci-sample | `.venv/bin/ucpathage characterise --set ci --jobs 2` | 28530f707a0a | 679 | 1047 | 2018 |  |
+| ageing-ci | `.venv/bin/ucpathage ageing --set ci --jobs 2` | 28530f707a0a | 1728 | 154 | 298 |  |
+| signoff-ci | marked | 28530f707a0a | 1884 | 136 | not timed |  |
+| reports-ci | `.venv/bin/ucpathage report signoff/lpflow_ci.toml --out build/reports/signoff_ci.md` | 28530f707a0a | 2021 | 2 | 2 |  |
+| low-supplies-ci | `.venv/bin/ucpathage low-supplies signoff/lpflow_ci.toml --out build/reports/low_supplies_ci.md` | 28530f707a0a | 2025 | 2 | 2 |  |
 
-The 9 steps ran over 1983 s from the first start to the last end, and the 8 timed steps took 3575 thread-seconds.
+The 9 steps ran over 2026 s from the first start to the last end, and the 8 timed steps took 3650 thread-seconds.
