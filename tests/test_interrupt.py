@@ -40,7 +40,7 @@ def test_interrupt_ends_the_pool_in_one_line_and_keeps_earlier_outputs(tmp_path,
     digest = hashlib.sha256(earlier.read_bytes()).hexdigest()
 
     command = [sys.executable, "-m", "ucpathage.cli", "tables", "--set", "ci", "--jobs", "2", "--build", str(build)]
-    # a shell's background job, as CI runs pytest, starts with interrupts ignored
+    # the command takes SIGINT's default action, whatever this process ignores
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                                stdin=subprocess.DEVNULL, start_new_session=whole_group,
                                preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
