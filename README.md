@@ -60,8 +60,10 @@ The inputs below are refused before any ngspice run starts. The table gives the 
 | a pending list, corner file, mission, point list, netlist or Liberty that is not UTF-8 text | `ucpathage ageing: error: pending list signoff/pending is not UTF-8 text: byte 31 is 0xff` |
 | the kit's Liberty empty, or cut short before or inside a cell's group | `ucpathage characterise: error: .../sky130_fd_sc_hd__tt_025C_1v80.lib has no cell group`, or the cell that is missing or cut short |
 | a build folder that cannot be written | `ucpathage tables: error: argument --build: cannot write in /mnt/ro/build: read-only file system` |
+| an interrupt (SIGINT) during a run, which exits with status 130 | `ucpathage characterise: interrupted` |
+| `--jobs` left at its default under `taskset -c 2-7`, which is not refused and takes six | `--help` gives `(default: 6, the cores this process may run on)` |
 
-An interrupt (SIGINT) during a run ends the workers and their ngspice runs, prints `ucpathage tables: interrupted`, naming the command, and exits with status 130. Every result, report and Liberty file written before stays as it was, since each is written whole. `--jobs` defaults to the cores that the process may run on, so a run under `taskset -c 2-7` takes six, as `nproc` and so `make` count them.
+An interrupt ends the workers and their ngspice runs. Every result, report and Liberty file written before stays as it was, since each is written whole. `nproc`, and so `make`, counts the same cores as `--jobs`.
 
 A command writes its Liberty files, reports and JSON results under a temporary name and moves each into place once it is whole, so a command that stops leaves the earlier file as it was. The netlists under `build/netlists/` and `build/run/` are written in place.
 
