@@ -19,8 +19,9 @@ from ucpathage.characterise import load_cells, write_tables
 
 CI_CELLS = ["sky130_fd_sc_hd__lpflow_inputiso1p_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4",
             "sky130_fd_sc_hd__lpflow_isobufsrc_16", "sky130_fd_sc_hd__lpflow_clkbufkapwr_2",
-            "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"]
+            "sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "sky130_fd_sc_hd__lpflow_inputisolatch_1"]
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 CI_CORNERS = '"tt_025C_1v80", "tt_n40C_1v80_aged", "tt_n40C_0v60"'
 CI_STRESS = 'stress_corners     = ["tt_025C_1v80", "tt_n40C_1v80"]'
 MADE_UP_CELL = "sky130_fd_sc_hd__nokit_1"
@@ -355,7 +356,7 @@ def test_unseen_points_of_another_process_are_refused(folder, capsys):
 
 
 def test_made_up_cell_in_a_set_writes_no_netlist(folder, capsys):
-    path = edit_corner_file(folder, f'"{INVERTER}",\n]', f'"{INVERTER}",\n    "{MADE_UP_CELL}",\n]')
+    path = edit_corner_file(folder, f'"{LATCH}",\n]', f'"{LATCH}",\n    "{MADE_UP_CELL}",\n]')
     before = snapshot(folder)
     line = refused(capsys, ["characterise", "--set", "ci"])
     assert line == (f"ucpathage characterise: error: {path}: set.ci.cells: {MADE_UP_CELL} not in the package's "
@@ -511,8 +512,8 @@ def test_small_coarse_step_is_accepted(folder, monkeypatch, step):
      "set.ci.harsh_cases: tt_125C_1v80 is not among the set's stress_corners"),
     ('harsh_cases        = [["tt_n40C_1v80", "*"]]', 'harsh_cases        = [["tt_n40C_1v80"]]',
      "set.ci.harsh_cases: ['tt_n40C_1v80'] is not a pair of a corner and a cell"),
-    (f'"{INVERTER}",\n]', f'"{INVERTER}",\n    "{INVERTER}",\n]',
-     f"set.ci.cells lists {INVERTER} more than once"),
+    (f'"{LATCH}",\n]', f'"{LATCH}",\n    "{LATCH}",\n]',
+     f"set.ci.cells lists {LATCH} more than once"),
     ("[set.ci]\n", "[set.ci.extra]\n", "set.ci: unknown key extra"),
 ], ids=["missing_key", "set_key", "negative_supply", "no_supplies", "text_temperature", "aged_without_twin",
         "twin_not_stressed", "aged_stress_corner", "aged_supply_1v81", "supply_1v81",

@@ -158,6 +158,21 @@ def test_isobufsrc_4_index_grids(kit):
         assert slews == sorted(slews) and loads == sorted(loads)
 
 
+def test_latch_constraint_grids(kit):
+    grids = kit.constraint_grids(PREFIX + "lpflow_inputisolatch_1")
+
+    assert set(grids) == {("setup_falling", "D", "SLEEP_B"), ("hold_falling", "D", "SLEEP_B"),
+                          ("min_pulse_width", "SLEEP_B", "SLEEP_B")}
+    (enable_slews, data_slews), degrade = grids[("setup_falling", "D", "SLEEP_B")]
+    assert len(enable_slews) == len(data_slews) == 3 and degrade == 10.0
+    assert len(grids[("min_pulse_width", "SLEEP_B", "SLEEP_B")][0]) == 1
+
+
+def test_constraint_grids_of_a_cell_without_constraints_fail(kit):
+    with pytest.raises(kitmodule.KitError, match="has no constraint table"):
+        kit.constraint_grids(PREFIX + "lpflow_isobufsrc_4")
+
+
 def test_kit_header_thresholds(kit, thresholds):
     assert kit.header().thresholds() == thresholds
 

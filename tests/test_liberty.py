@@ -9,8 +9,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import PREFIX
-from ucpathage import liberty
-from ucpathage.characterise import ArcTables, combinational_arcs
+from ucpathage import latch, liberty
+from ucpathage.characterise import ArcTables, combinational_arcs, delay_arcs
 
 NS = 1e-9
 PS = 1e-12
@@ -166,3 +166,85 @@ def test_tables_follow_header_time_unit(kit, specs, tmp_path):
     expected = point_values("A", SLEWS_NS[1], LOADS_PF[2], 50)["delay_rise"] / PS
     assert text(library["time_unit"]) == "1ps"
     assert values[1][2] == pytest.approx(expected, rel=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Latch
+# ---------------------------------------------------------------------------
+
+LATCH = PREFIX + "lpflow_inputisolatch_1"
+CONSTRAINT_SLEWS = [0.01, 0.5, 1.5]
+
+
+def latch_constraints():
+    """Setup, hold and pulse width whose every entry differs, by kind, edge and both slews."""
+    tables = {}
+    for number, kind in enumerate(latch.KINDS):
+        pin, data_slews = ("SLEEP_B", []) if kind == "pulse" else ("D", list(CONSTRAINT_SLEWS))
+        entry = latch.ConstraintTables(LATCH, kind, pin, "SLEEP_B", list(CONSTRAINT_SLEWS), data_slews)
+        for i, enable_slew in enumerate(CONSTRAINT_SLEWS):
+            for j, data_slew in enumerate(data_slews or [None]):
+                for rising in (True, False):
+                    entry.values[(enable_slew, data_slew, rising)] = (
+                        (100 * number + 10 * i + j + (0 if rising or kind == "pulse" else 0.5)) * PS)
+        tables[f"{LATCH}/{kind}"] = entry
+    return tables
+
+
+@pytest.fixture(scope="module")
+def written_latch(kit, specs, tmp_path_factory):
+    tables = {}
+    for arc in delay_arcs(specs[LATCH]):
+        entry = ArcTables(arc, list(SLEWS_NS), list(LOADS_PF))
+        entry.values = {(s, l): point_values("A", s, l, 0) for s in SLEWS_NS for l in LOADS_PF}
+        tables[arc.key] = entry
+    path = tmp_path_factory.mktemp("latch") / "tt_025C_1v80.lib"
+    liberty.write(path, "tt_025C_1v80", [LATCH], specs, tables, kit.header(), kit, "pytest",
+                  constraints=latch_constraints())
+    return parse_liberty(path.read_text())
+
+
+def test_latch_group_and_clock_pin(written_latch):
+    cell = next(g for g in written_latch.get_groups("cell") if text(g.args[0]) == LATCH)
+    group = cell.get_groups("latch")[0]
+    assert [text(name) for name in group.args] == ["IQ", "IQ_N"]
+    assert (text(group["data_in"]), text(group["enable"])) == ("D", "SLEEP_B")
+
+    pins = pins_of(written_latch, LATCH)
+    assert text(pins["SLEEP_B"]["clock"]) == "true" and text(pins["D"]["clock"]) == "false"
+    assert text(pins["Q"]["function"]) == "IQ"
+    types = {text(t["related_pin"]): (text(t["timing_type"]), text(t["timing_sense"]))
+             for t in pins["Q"].get_groups("timing")}
+    assert types == {"D": ("combinational", "positive_unate"), "SLEEP_B": ("rising_edge", "non_unate")}
+
+
+@pytest.mark.parametrize("kind, number", [("hold", 1), ("setup", 0)])
+@pytest.mark.parametrize("group, half", [("rise_constraint", 0.0), ("fall_constraint", 0.5)])
+def test_setup_and_hold_tables_by_edge_and_both_slews(written_latch, kind, number, group, half):
+    pin = pins_of(written_latch, LATCH)["D"]
+    timing = next(t for t in pin.get_groups("timing") if text(t["timing_type"]) == f"{kind}_falling")
+    assert text(timing["related_pin"]) == "SLEEP_B"
+    table = timing.get_groups(group)[0]
+    assert text(table.args[0]) == "vio_3_3_1"
+    values = table.get_array("values").reshape(3, 3).astype(float)
+
+    # rows by the enable's slew, columns by the data's, in ns
+    expected = [(100 * number + 10 * i + j + half) * 1e-3 for i in range(3) for j in range(3)]
+    assert values.flatten().tolist() == pytest.approx(expected, abs=1e-9)
+
+
+def test_pulse_width_is_one_row_by_enable_slew(written_latch):
+    pin = pins_of(written_latch, LATCH)["SLEEP_B"]
+    timing = next(t for t in pin.get_groups("timing") if text(t["timing_type"]) == "min_pulse_width")
+    assert not timing.get_groups("fall_constraint")
+    table = timing.get_groups("rise_constraint")[0]
+    assert text(table.args[0]) == "constraint_3_0_1"
+    assert table.get_array("values").flatten().astype(float).tolist() == pytest.approx([0.2, 0.21, 0.22], abs=1e-9)
+
+
+def test_constraint_templates_name_their_variables(written_latch):
+    templates = {text(g.args[0]): g for g in written_latch.get_groups("lu_table_template")}
+    assert text(templates["vio_3_3_1"]["variable_1"]) == "related_pin_transition"
+    assert text(templates["vio_3_3_1"]["variable_2"]) == "constrained_pin_transition"
+    assert text(templates["constraint_3_0_1"]["variable_1"]) == "related_pin_transition"
+    assert templates["constraint_3_0_1"]["variable_2"] is None

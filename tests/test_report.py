@@ -436,11 +436,26 @@ def test_cost_by_kind_share_and_largest_decks_against_hand_values():
 
     # rows 300 + 870, and 1300 s over 700 s
     assert cost_line(text, "tt_n40C_0v60") == (
-        "| tt_n40C_0v60 | 0 | 30 | 40 | 1170 | 60 | 1300 | 186 % | 8 | 400 | row lpflow_isobufsrc_16 870 s, "
-        "row lpflow_isobufsrc_4 300 s, stage lpflow_clkinvkapwr_8 60 s |")
-    assert "1 of 1 corners cost more than the budget." in text
+        "| tt_n40C_0v60 | 0 | 30 | 40 | 1170 | 60 | 0 | 0 | 0 | 1300 | 186 % | 0 | 0 % | 8 | 400 | "
+        "row lpflow_isobufsrc_16 870 s, row lpflow_isobufsrc_4 300 s, stage lpflow_clkinvkapwr_8 60 s |")
+    assert "1 of 1 corners cost more than the budget of the five cells, and 0 more than the latch's." in text
     assert "`ucpathage characterise --set ci` at commit abc123" in text
     assert "`ucpathage cost --set ci` at commit def456" in text
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_cost_of_the_latch_apart_from_the_five_cells(order):
+    decks = [{"kind": "row", "cell": "sky130_fd_sc_hd__lpflow_inputisolatch_1", "seconds": 120.0},
+             {"kind": "setup search", "cell": "sky130_fd_sc_hd__lpflow_inputisolatch_1", "seconds": 181.0},
+             {"kind": "row", "cell": "sky130_fd_sc_hd__lpflow_isobufsrc_4", "seconds": 500.0}]
+    decks = decks if order == 0 else decks[::-1]
+    text = report.render_cost({"tt_025C_1v80": cost("tt_025C_1v80", 8.76e-11, 801.0, decks)}, "c", "d")
+
+    # 301 s of the latch over its 300 s, 500 s of the five cells within 700 s
+    assert cost_line(text, "tt_025C_1v80") == (
+        "| tt_025C_1v80 | 0 | 0 | 0 | 620 | 0 | 181 | 0 | 0 | 500 | 71 % | 301 | 100 % | 8 | 400 | "
+        "setup search lpflow_inputisolatch_1 181 s, row lpflow_inputisolatch_1 120 s |")
+    assert "0 of 1 corners cost more than the budget of the five cells, and 1 more than the latch's." in text
 
 
 @pytest.mark.parametrize("seconds, over", [(700.0, False), (701.0, True)])
@@ -464,7 +479,7 @@ def test_garbled_cost_file_fails(garble):
     if garble == "lacks":
         del entry["wall_seconds"]
     elif garble == "kind":
-        entry["by_deck"] = entry["by_deck"] + [{"kind": "latch", "cell": "c", "seconds": 0.0}]
+        entry["by_deck"] = entry["by_deck"] + [{"kind": "nokind", "cell": "c", "seconds": 0.0}]
     else:
         entry["thread_seconds"] = 1299.0
     with pytest.raises(report.ReportError, match="tt_n40C_0v60"):

@@ -71,6 +71,11 @@ def stress_vectors(spec):
     return built, other
 
 
+def unaged_cells(specs, cells):
+    """The cells among cells with a stress vector not built yet, which get no aged netlist."""
+    return [cell for cell in cells if stress_vectors(specs[cell])[1]]
+
+
 def device_path(device):
     """ngspice's name of the BSIM4 instance inside the kit's device subcircuit."""
     return f"@m.xcell.{device.name.lower()}.m{device.model}"

@@ -74,8 +74,16 @@ class Arc:
         return f"{self.cell}/{self.related}/{self.pin}"
 
     @property
+    def sequenced(self):
+        """Whether the arc's runs set a latch's state before the measured edge."""
+        return self.type == "rising_edge"
+
+    @property
     def output_rises_first(self):
         """The output edge that follows the input's rising edge."""
+        if self.sequenced:
+            # both runs open the latch, and the first is the one in which Q rises
+            return True
         if self.sense == "positive_unate":
             return True
         if self.sense == "negative_unate":
@@ -95,14 +103,27 @@ def load_cells(path=None):
     return {cell["name"]: cell for cell in cells}
 
 
-def combinational_arcs(cell):
+DELAY_TYPES = ("combinational", "rising_edge")
+CONSTRAINT_TYPES = ("setup_falling", "hold_falling")
+
+
+def delay_arcs(cell, types=DELAY_TYPES):
+    """A cell's delay arcs of the given timing types, with their side states."""
     arcs = []
     for entry in cell["arc"]:
-        if entry["type"] != "combinational" or "latch" in cell:
-            raise CharacteriseError(f"{cell['name']}: arc type {entry['type']} of a sequential cell is not built")
+        if entry["type"] not in DELAY_TYPES + CONSTRAINT_TYPES:
+            raise CharacteriseError(f"{cell['name']}: arc type {entry['type']} is not built")
+        if entry["type"] not in types:
+            continue
+        if entry["type"] == "rising_edge" and "latch" not in cell:
+            raise CharacteriseError(f"{cell['name']}: a rising_edge arc needs the cell's latch group")
         sides = tuple(tuple(sorted(side.items())) for side in entry["sides"])
         arcs.append(Arc(cell["name"], entry["related"], entry["pin"], entry["sense"], entry["type"], sides))
     return arcs
+
+
+def combinational_arcs(cell):
+    return delay_arcs(cell, ("combinational",))
 
 
 # ---------------------------------------------------------------------------
@@ -123,7 +144,8 @@ class Row:
     Each load has a pair of holds, after the rising and after the falling input edge. Slew and
     loads are in the library's units, which time_scale and cap_scale give in s and F. The input
     is the driver edge of the arc's input pin stretched to the slew, or the header's ramp where
-    edge is None.
+    edge is None. A latch row also names its data pin, that pin's edge, and the time in s for
+    which each step of its sequence settles.
     """
     arc: Arc
     side: int
@@ -140,6 +162,9 @@ class Row:
     cap_scale: float = 1e-12
     steps: int = STEPS_PER_EDGE
     edge: edges.Edge = None
+    data_pin: str = ""
+    data_edge: edges.Edge = None
+    settle: float = 0.0
 
 
 def ramp_seconds(slew, thresholds, time_scale=1e-9):
@@ -180,12 +205,12 @@ def input_points(row, rising, hold):
     return [(0.0, points[0][1]), *points, (stop, points[-1][1])]
 
 
-def pwl_text(edge):
+def pwl_text(edge, lead="lead", span="span", rise="rise", start="vstart", end="vend"):
     """The input source's pwl, whose times follow lead, span and rise, and voltages vstart and vend."""
-    words = ["0 {vstart}"]
-    for level, rise, fall in zip(edge.levels, edge.rise, edge.fall):
-        at = f"{rise:.9g}" if rise == fall else f"(rise*{rise:.9g}+(1-rise)*{fall:.9g})"
-        words.append(f"{{lead+span*{at}}} {{vstart+(vend-vstart)*{level:.9g}}}")
+    words = [f"0 {{{start}}}"]
+    for level, up, down in zip(edge.levels, edge.rise, edge.fall):
+        at = f"{up:.9g}" if up == down else f"({rise}*{up:.9g}+(1-{rise})*{down:.9g})"
+        words.append(f"{{{lead}+{span}*{at}}} {{{start}+({end}-{start})*{level:.9g}}}")
     return "pwl(" + " ".join(words) + ")"
 
 
@@ -313,6 +338,175 @@ def threshold_swing(thresholds, rising, vdd):
     return (1.0 - thresholds["input_fall"]) * vdd
 
 
+# ---------------------------------------------------------------------------
+# Latch decks
+# ---------------------------------------------------------------------------
+
+SETTLE_FANOUTS = 4.0      # fanout-of-four delays after each step of a latch sequence
+START_SHARE = 0.1         # of the swing, the most that Q may sit from the rail it must start at
+LATCH_VECTORS = ("v(enable)", "v(data)", "v(out)", "i(vclose)")
+
+
+@dataclass(frozen=True)
+class Sequence:
+    """One latch run, the starts of its edges and its end in s.
+
+    The enable closes, opens and closes again, each edge enable_span between its slew thresholds,
+    and the data moves once. An edge that starts after stop takes no part in the run.
+    """
+    close: float
+    open: float
+    reclose: float
+    data: float
+    data_rises: bool
+    enable_span: float
+    data_span: float
+    stop: float
+    step: float
+
+
+def opening_sequence(row, rising, hold):
+    """The sequence of a latch row's run in which the opening enable moves Q up or down (DR-4).
+
+    The latch starts transparent with D opposite to its final value, closes, takes its final D
+    and only then opens. The measured part from the opening on is timed as a row run is.
+    """
+    enable, data = input_edge(row), row.data_edge or edges.ramp(row.corner.name, row.thresholds)
+    span = edges.span_seconds(row.slew, row.thresholds, row.time_scale)
+    _, lead, window_stop = window(enable, row.slew, row.thresholds, row.time_scale, hold)
+
+    close = lead
+    moved = close + span * enable.duration(False) + row.settle
+    opening = moved + span * data.duration(rising) + row.settle
+    stop = opening - lead + window_stop
+    return Sequence(close, opening, 2 * stop, moved, rising, span, span, stop, window_stop / row.steps)
+
+
+def latch_nets(ports, enable, data, output, vdd):
+    """Nets of the latch instance's ports, and the sources of its supplies."""
+    nets, sources = [], []
+    roles = {enable: "ENABLE", data: "DATA", output: "OUT"}
+    for port in ports:
+        if port in roles:
+            nets.append(roles[port])
+        elif port in SUPPLY_PINS:
+            nets.append(port)
+            sources.append(f"V{port} {port} 0 {vdd}")
+        elif port in GROUND_PINS:
+            nets.append(port)
+            sources.append(f"V{port} {port} 0 0")
+        else:
+            raise CharacteriseError(f"latch port {port} is neither enable, data, output nor supply")
+    return nets, sources
+
+
+def edge_pwl(edge, rising, lead, vdd):
+    """pwl of one fixed edge of the enable, its times following lead and espan."""
+    begin, end = (0.0, vdd) if rising else (vdd, 0.0)
+    words = [f"0 {begin:.9g}"]
+    for level, at in zip(edge.levels, edge.times(rising)):
+        words.append(f"{{{lead}+espan*{at:.9g}}} {begin + (end - begin) * level:.9g}")
+    return "pwl(" + " ".join(words) + ")"
+
+
+def sequence_parameters(sequence, load, vdd):
+    start, end = (0, vdd) if sequence.data_rises else (vdd, 0)
+    return {"close": f"{sequence.close:.9e}", "open": f"{sequence.open:.9e}",
+            "reclose": f"{sequence.reclose:.9e}", "espan": f"{sequence.enable_span:.9e}",
+            "data": f"{sequence.data:.9e}", "dspan": f"{sequence.data_span:.9e}",
+            "drise": int(sequence.data_rises), "dstart": start, "dend": end, "cload": f"{load:.9e}"}
+
+
+def latch_deck(row, runs, kind):
+    """A latch deck of one (sequence, load in F, output file) a run, each from its own operating point.
+
+    Every run starts from the transparent latch, so the operating point sets its state.
+    """
+    if not runs:
+        raise CharacteriseError("a latch deck needs at least one run")
+    if row.settle <= 0 or not row.data_pin:
+        raise CharacteriseError(f"{row.name}: a latch row needs its data pin and a settling time")
+    corner = row.corner
+    nets, supplies = latch_nets(row.ports, row.arc.related, row.data_pin, row.arc.pin, corner.vdd)
+    enable = input_edge(row)
+    data = row.data_edge or edges.ramp(corner.name, row.thresholds)
+
+    lines = []
+    for sequence, load, output in runs:
+        step = sequence.step
+        lines += [*ngspice.restart_lines(sequence_parameters(sequence, load, corner.vdd)),
+                  f"tran {step:.9e} {sequence.stop:.9e} 0 {step:.9e}",
+                  f"wrdata {output} {' '.join(LATCH_VECTORS)}"]
+
+    first, load, _ = runs[0]
+    fields = sequence_parameters(first, load, corner.vdd)
+    return ngspice.deck(
+        "latch.sp", kind=kind, cell=row.arc.cell, corner=corner.name, process=corner.process,
+        models="\n".join(row.models), netlist=row.netlist, temp=corner.temp, vdd=corner.vdd,
+        close=fields["close"], open=fields["open"], reclose=fields["reclose"], espan=fields["espan"],
+        data=fields["data"], dspan=fields["dspan"], cload=fields["cload"], supplies="\n".join(supplies),
+        close_pwl=edge_pwl(enable, False, "close", corner.vdd), open_pwl=edge_pwl(enable, True, "open", corner.vdd),
+        reclose_pwl=edge_pwl(enable, False, "reclose", corner.vdd), offset=f"{-corner.vdd:g}",
+        data_pwl=pwl_text(data, "data", "dspan", "drise", "dstart", "dend"), ports=" ".join(nets), runs="\n".join(lines))
+
+
+def opening_deck(runs):
+    """Row deck of a latch's rising_edge arc, one run a (row, load, Q rising, hold)."""
+    row = runs[0][0]
+    for other, _, _, _ in runs:
+        if (other.arc, other.corner, other.netlist) != (row.arc, row.corner, row.netlist):
+            raise CharacteriseError(f"{row.name}: {other.name} is not of the same arc, corner and netlist")
+    sequences = [(opening_sequence(own, rising, hold), load * own.cap_scale, run_output(row, number))
+                 for number, (own, load, rising, hold) in enumerate(runs)]
+    return latch_deck(row, sequences, f"row {row.arc.related} to {row.arc.pin}, slew {row.slew:g}")
+
+
+def check_start(data, row, level, at, what):
+    """Refuse a latch run whose Q is not within START_SHARE of level at time at (DR-4)."""
+    vdd = row.corner.vdd
+    found = float(np.interp(at, data["time"], data["v(out)"]))
+    if abs(found - level) > START_SHARE * vdd:
+        raise CharacteriseError(f"{row.arc.cell} at {row.corner.name}, slew {row.slew:g}: Q is at {found:.3f} V "
+                                f"{what}, not at {level:g} V; the deck did not set the latch's state")
+
+
+def measure_opening(data, row, rising, hold):
+    """Delay and slew of Q after the opening enable, and the enable's charges; None if Q has not settled.
+
+    The run in which Q rises gives the enable's rising charges from the opening, and the one in
+    which Q falls gives its falling charges from the closing.
+    """
+    missing = [name for name in ("time", *LATCH_VECTORS) if name not in data]
+    if missing:
+        raise CharacteriseError(f"{row.name}: no column {', '.join(missing)} in the latch run's waveforms")
+    vdd, thresholds = row.corner.vdd, row.thresholds
+    sequence = opening_sequence(row, rising, hold)
+    times, enable, out, current = data["time"], data["v(enable)"], data["v(out)"], data["i(vclose)"]
+    start = 0.0 if rising else vdd
+    check_start(data, row, start, 0.0, "at the start")
+    check_start(data, row, start, sequence.open, "as the enable opens")
+    if not measure.settled(times, out, vdd - start, measure.SETTLED_FRACTION * vdd, sequence.stop):
+        return None
+
+    t_in, _ = measure.edge(times, enable, vdd, True, thresholds, start=sequence.open, stop=sequence.stop, output=False)
+    t_out, slew = measure.edge(times, out, vdd, rising, thresholds, start=sequence.open, stop=sequence.stop)
+    edge = "rise" if rising else "fall"
+    result = {f"delay_{edge}": t_out - t_in, f"slew_{edge}": slew}
+
+    # the enable's source current is negative while it charges the pin
+    if rising:
+        result["cap_rise"] = -measure.charge(times, current, sequence.open, t_in) / threshold_swing(
+            thresholds, True, vdd)
+        result["swing_cap_rise"] = -measure.charge(times, current, sequence.open, sequence.stop) / vdd
+    else:
+        t_close, _ = measure.edge(times, enable, vdd, False, thresholds, start=sequence.close, stop=sequence.data,
+                                  output=False)
+        result["cap_fall"] = measure.charge(times, current, sequence.close, t_close) / threshold_swing(
+            thresholds, False, vdd)
+        result["swing_cap_fall"] = measure.charge(times, current, sequence.close, sequence.data) / vdd
+    return result
+
+
 def simulate_row(row, retries=SETTLE_RETRIES):
     """Run one row deck, and again with a doubled hold for each load and edge that has not settled."""
     return settle_row(row, retries)[0]
@@ -351,10 +545,12 @@ def settle_rows(rows, retries=SETTLE_RETRIES):
                 for number, index, edge in pending]
         # the deck names its outputs after its first run's row, which a retry may have left out
         outputs = [run_output(runs[0][0], position) for position in range(len(runs))]
-        ngspice.run(deck_text(runs), folder, name, outputs)
+        sequenced = runs[0][0].arc.sequenced
+        ngspice.run((opening_deck if sequenced else deck_text)(runs), folder, name, outputs)
         still = []
         for output, (number, index, edge), (row, _, rising, hold) in zip(outputs, pending, runs):
-            part = measure_edge(ngspice.read_table(folder / output), row, rising, hold)
+            part = (measure_opening if sequenced else measure_edge)(ngspice.read_table(folder / output), row,
+                                                                   rising, hold)
             if part is None:
                 holds[number][index][edge] *= 2
                 still.append((number, index, edge))
@@ -653,12 +849,25 @@ class Characteriser:
     def _row(self, arc, side, slew, loads, holds, counter):
         cell = self.kit.subcircuit(arc.cell)
         name = f"{arc.cell.split('__')[-1]}_{arc.related}_s{side}_{counter:04d}"
-        return Row(arc, side, slew, loads, holds, self.corner, self.netlist(arc.cell), cell.ports, self.models,
-                   self.thresholds, name, self.time_scale, self.cap_scale, edge=self.input_edge(arc))
+        row = Row(arc, side, slew, loads, holds, self.corner, self.netlist(arc.cell), cell.ports, self.models,
+                  self.thresholds, name, self.time_scale, self.cap_scale, edge=self.input_edge(arc))
+        if arc.sequenced:
+            data = self.specs[arc.cell]["latch"]["data_in"]
+            row.data_pin = data
+            row.data_edge = self.pin_edge(arc.cell, data)
+            row.settle = self.settle_time()
+        return row
+
+    def settle_time(self):
+        """Time for which each step of a latch sequence settles, from the corner's fanout-of-four delay."""
+        measured = self.fanouts.get(self.corner.name)
+        if measured is None:
+            raise CharacteriseError(f"{self.corner.name}: the fanout-of-four delays are not measured yet")
+        return SETTLE_FANOUTS * measured.delay
 
     def run(self):
         self.write_netlists()
-        arcs = [arc for cell in self.cells for arc in combinational_arcs(self.specs[cell])]
+        arcs = [arc for cell in self.cells for arc in delay_arcs(self.specs[cell])]
         with ngspice.pool_of(self.jobs, self.run_folder) as pool:
             # An aged corner runs both chains on the kit's fresh cells at its supply and temperature. The
             # default mission barely moves the source stage (ageing document, section 1), and signoff
@@ -757,17 +966,23 @@ class Characteriser:
             self.log(f"{self.corner.name}: slew index scaled by {self.slew_scale:g}")
 
     def edge_pins(self):
-        """Each input pin of the corner's cells, loaded as its first arc's middle index load."""
+        """Each input pin of the corner's cells, loaded as its first arc's middle index load.
+
+        A latch's enable is recorded with the data high, since its edge is not measured through Q.
+        """
         pins = []
         for cell in self.cells:
             grids = self.kit.index_grids(cell)
-            for arc in combinational_arcs(self.specs[cell]):
+            for arc in delay_arcs(self.specs[cell]):
                 if any(pin.cell == cell and pin.pin == arc.related for pin in pins):
                     continue
                 if (arc.related, arc.pin) not in grids:
                     raise KitError(f"{arc.key}: the kit has no index grid for this arc")
                 loads = grids[(arc.related, arc.pin)][1]
-                pins.append(edges.Pin(cell, arc.related, arc.pin, tuple(sorted(dict(arc.sides[0]).items())),
+                levels = dict(arc.sides[0])
+                if arc.sequenced:
+                    levels[self.specs[cell]["latch"]["data_in"]] = 1
+                pins.append(edges.Pin(cell, arc.related, arc.pin, tuple(sorted(levels.items())),
                                       loads[len(loads) // 2] * self.cap_scale))
         return pins
 
@@ -794,9 +1009,12 @@ class Characteriser:
 
     def input_edge(self, arc):
         """The driver edge of an arc's input pin."""
-        if (arc.cell, arc.related) not in self.input_edges:
-            raise CharacteriseError(f"{self.corner.name}: no driver edge of {arc.cell}/{arc.related} is recorded")
-        return self.input_edges[(arc.cell, arc.related)]
+        return self.pin_edge(arc.cell, arc.related)
+
+    def pin_edge(self, cell, pin):
+        if (cell, pin) not in self.input_edges:
+            raise CharacteriseError(f"{self.corner.name}: no driver edge of {cell}/{pin} is recorded")
+        return self.input_edges[(cell, pin)]
 
     @property
     def edge_path(self):

@@ -14,7 +14,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import ageing, devices, edges, liberty, project, report, stage, stress, twins, unseen
+from . import ageing, devices, edges, latch, liberty, project, report, stage, stress, twins, unseen
 from .characterise import Characteriser, CharacteriseError, Corner, check_supply, load_cells, write_tables
 from .kit import REFERENCE_CORNER, Kit, KitError
 from .project import UserError, write_text
@@ -284,9 +284,19 @@ def characterise(arguments):
     if added:
         print(f"characterise: the stage check's drivers {', '.join(added)} join the run", flush=True)
 
+    # A cell whose stress vectors are not all built has no aged netlist, and stays out of aged
+    # corners. signoff/pending lists it there.
+    unaged = ageing.unaged_cells(specs, cells)
+    corner_cells = {corner: [cell for cell in cells if not (Corner.parse(corner).aged and cell in unaged)]
+                    for corner in corners}
+    for corner in corners:
+        for cell in cells:
+            if cell not in corner_cells[corner]:
+                print(f"{corner}: {cell} left out, a stress vector of it is not built yet", flush=True)
+
     # aged netlists first, so that no fresh corner runs before a missing one stops the set
     for corner in corners:
-        absent = [cell for cell in cells if Corner.parse(corner).aged
+        absent = [cell for cell in corner_cells[corner] if Corner.parse(corner).aged
                   and not (build / "netlists" / corner / f"{cell}.spice").is_file()]
         if absent:
             raise UserError(f"{corner}: no aged netlist of {', '.join(absent)} under {build / 'netlists' / corner}; "
@@ -296,20 +306,24 @@ def characterise(arguments):
     fanouts = {}
     for corner in corners:
         started = time.time()
-        characteriser = Characteriser(corner, cells, supplies, kit=kit, build=build, jobs=arguments.jobs,
-                                      log=lambda text: print(text, flush=True), fanouts=fanouts,
-                                      edge_source=arguments.driver_edge)
+        characteriser = Characteriser(corner, corner_cells[corner], supplies, kit=kit, build=build,
+                                      jobs=arguments.jobs, log=lambda text: print(text, flush=True),
+                                      fanouts=fanouts, edge_source=arguments.driver_edge)
         tables = characteriser.run()
         write_tables(tables, build / "tables" / f"{corner}.json")
+        constraints = latch.characterise(characteriser, tables)
+        if constraints:
+            latch.write_constraints(constraints, build / "tables" / f"{corner}_constraints.json")
 
         checked[corner] = stage.check(characteriser, tables)
         stage.write(build / "stage" / f"{corner}.json", checked[corner])
         missed = stage.missed_cells(checked[corner]["stages"])
-        written = [cell for cell in cells if cell not in missed]
+        written = [cell for cell in corner_cells[corner] if cell not in missed]
         if written:
             library = liberty.write(build / "lib" / f"{corner}.lib", corner, written, specs,
                                     {key: entry for key, entry in tables.items() if entry.arc.cell in written},
-                                    kit.header(), kit, command, characteriser.input_edges)
+                                    kit.header(), kit, command, characteriser.input_edges,
+                                    {key: entry for key, entry in constraints.items() if entry.cell in written})
             print(f"{corner}: wrote {library} in {time.time() - started:.0f} s", flush=True)
         for cell in missed:
             print(f"{corner}: {cell} left out, a pin missed the stage check or a two-stage path its bound",
@@ -486,7 +500,12 @@ def ageing_checks(arguments):
     pending = Path(arguments.pending)
     listed = project.pending_keys(pending)
 
-    plan = twins.Plan(build, stress_result, kit, kit.header(), load_cells())
+    specs = load_cells()
+    unaged = ageing.unaged_cells(specs, cells)
+    for cell in unaged:
+        print(f"ageing: {cell} left out, a stress vector of it is not built yet", flush=True)
+    cells = [cell for cell in cells if cell not in unaged]
+    plan = twins.Plan(build, stress_result, kit, kit.header(), specs)
     started = time.time()
     result = twins.run(plan, corners, cells, missions, outputs, arguments.jobs,
                        log=lambda text: print(text, flush=True))

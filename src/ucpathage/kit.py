@@ -276,6 +276,9 @@ class Kit:
     def index_grids(self, cell):
         return _index_grids(str(self.liberty_path), cell)
 
+    def constraint_grids(self, cell):
+        return _constraint_grids(self.liberty_path, cell)
+
     def area(self, cell):
         return _areas(str(self.lef_path)).get(cell) or _missing(f"{cell} has no SIZE in {self.lef_path}")
 
@@ -502,4 +505,36 @@ def _index_grids(path, cell):
             grids[key] = (_numbers(table, "index_1"), _numbers(table, "index_2"))
     if not grids:
         raise KitError(f"{path}: {cell} has no delay table")
+    return grids
+
+
+@functools.lru_cache(maxsize=None)
+def _constraint_grids(path, cell):
+    """(timing_type, pin, related_pin) -> (indices, violation_delay_degrade_pct) of the kit's constraint tables.
+
+    A setup or hold table has two indices, the related and the constrained pin's slews, and a
+    pulse width one.
+    """
+    _, cells, text = _liberty_parts(path)
+    if cell not in cells:
+        raise KitError(f"{cell} is not in {path}")
+    try:
+        group = parse_liberty("library (x) {\n" + _group_text(text, cells[cell]) + "\n}\n").get_groups("cell")[0]
+    except KitError as error:
+        raise KitError(f"{path}: {cell}: {error}") from error
+    except Exception as error:
+        raise KitError(f"{path}: liberty-parser cannot read {cell}: {error}") from error
+    grids = {}
+    for pin in group.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            tables = timing.get_groups("rise_constraint") or timing.get_groups("fall_constraint")
+            if not tables or timing["timing_type"] is None:
+                continue
+            table = tables[0]
+            indices = tuple(_numbers(table, name) for name in ("index_1", "index_2") if table[name] is not None)
+            degrade = timing["violation_delay_degrade_pct"]
+            key = (_strip(timing["timing_type"]), _strip(pin.args[0]), _strip(timing["related_pin"]))
+            grids[key] = (indices, None if degrade is None else float(_strip(degrade)))
+    if not grids:
+        raise KitError(f"{path}: {cell} has no constraint table")
     return grids

@@ -28,11 +28,12 @@ def _list(values):
 
 
 class Writer:
-    def __init__(self, header, kit, command, pin_edges=None):
+    def __init__(self, header, kit, command, pin_edges=None, constraints=None):
         self.header = header
         self.kit = kit
         self.command = command
         self.pin_edges = pin_edges or {}
+        self.constraints = constraints or {}
         self.lines = []
 
     def line(self, depth, text):
@@ -105,6 +106,16 @@ class Writer:
             self.line(2, f'index_2 ("{", ".join(str(n + 1) for n in range(columns))}");')
             self.line(1, "}")
 
+        for rows, columns in sorted({(len(c.enable_slews), len(c.data_slews)) for c in self.constraints.values()}):
+            self.line(1, f'lu_table_template ("{self.constraint_template(rows, columns)}") {{')
+            self.attribute(2, "variable_1", "related_pin_transition")
+            if columns:
+                self.attribute(2, "variable_2", "constrained_pin_transition")
+            self.line(2, f'index_1 ("{", ".join(str(n + 1) for n in range(rows))}");')
+            if columns:
+                self.line(2, f'index_2 ("{", ".join(str(n + 1) for n in range(columns))}");')
+            self.line(1, "}")
+
         for cell in cells:
             self.cell(specs[cell], {k: t for k, t in tables.items() if t.arc.cell == cell})
         self.line(0, "}")
@@ -130,6 +141,11 @@ class Writer:
     def template(self, rows, columns):
         return f"{self.header.delay_template_prefix}_{rows}_{columns}"
 
+    @staticmethod
+    def constraint_template(rows, columns):
+        """The kit's names of constraint templates, vio_3_3_1 for setup and hold, constraint_3_0_1 for a pulse."""
+        return f"vio_{rows}_{columns}_1" if columns else f"constraint_{rows}_0_1"
+
     # ------------------------------------------------------------------
     # Cell
     # ------------------------------------------------------------------
@@ -142,6 +158,14 @@ class Writer:
         self.attribute(2, "area", f"{self.kit.area(name):.6f}", quoted=False)
         for key, value in spec.get("attributes", {}).items():
             self.attribute(2, key, value)
+
+        if "latch" in spec:
+            latch = spec["latch"]
+            names = ", ".join(f'"{name}"' for name in latch["names"])
+            self.line(2, f"latch ({names}) {{")
+            self.attribute(3, "data_in", latch["data_in"])
+            self.attribute(3, "enable", latch["enable"])
+            self.line(2, "}")
 
         for pg in spec["pg_pin"]:
             self.line(2, f'pg_pin ("{pg["name"]}") {{')
@@ -179,6 +203,9 @@ class Writer:
             self.attribute(3, "rise_capacitance", _number(rise), quoted=False)
             self.attribute(3, "fall_capacitance", _number(fall), quoted=False)
             self.attribute(3, "max_transition", _number(max(t.slews[-1] for t in own)), quoted=False)
+            for constraint in sorted((c for c in self.constraints.values()
+                                      if c.cell == spec["name"] and c.pin == pin["name"]), key=lambda c: c.kind):
+                self.constraint(constraint)
         else:
             own = [t for t in tables.values() if t.arc.pin == pin["name"]]
             self.attribute(3, "function", pin["function"])
@@ -209,6 +236,30 @@ class Writer:
         self.line(3, "}")
 
 
-def write(path, corner, cells, specs, tables, header, kit, command, pin_edges=None):
-    text = Writer(header, kit, command, pin_edges).library(corner, cells, specs, tables)
+    def constraint(self, table):
+        """A setup or hold group with both D edges, or the enable's high pulse width."""
+        template = self.constraint_template(len(table.enable_slews), len(table.data_slews))
+        self.line(3, "timing () {")
+        self.attribute(4, "related_pin", table.related)
+        self.attribute(4, "timing_type", table.timing_type)
+        edges_written = (True,) if table.kind == "pulse" else (True, False)
+        for rising in edges_written:
+            self.line(4, f'{"rise" if rising else "fall"}_constraint ("{template}") {{')
+            self.line(5, f"index_1 ({_list(table.enable_slews)});")
+            rows = table.table(rising, self.header.time_scale)
+            if table.data_slews:
+                self.line(5, f"index_2 ({_list(table.data_slews)});")
+                self.line(5, "values ( \\")
+                for number, row in enumerate(rows):
+                    end = ", \\" if number < len(rows) - 1 else " \\"
+                    self.line(6, _list(row) + end)
+                self.line(5, ");")
+            else:
+                self.line(5, f"values ({_list([row[0] for row in rows])});")
+            self.line(4, "}")
+        self.line(3, "}")
+
+
+def write(path, corner, cells, specs, tables, header, kit, command, pin_edges=None, constraints=None):
+    text = Writer(header, kit, command, pin_edges, constraints).library(corner, cells, specs, tables)
     return write_text(path, text)

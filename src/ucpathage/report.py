@@ -8,7 +8,8 @@ import subprocess
 from pathlib import Path
 
 from . import project, stage
-from .characterise import ARCS_BOUND_FLOOR, ARCS_BOUND_SHARE, REFINE_FLOOR, REFINE_LIMIT, Corner, share_of_bound
+from .characterise import (ARCS_BOUND_FLOOR, ARCS_BOUND_SHARE, REFINE_FLOOR, REFINE_LIMIT, Corner, load_cells,
+                           share_of_bound)
 from .project import UserError, read_text, write_text
 from .twins import NEVER_FASTER_FLOOR, NEVER_FASTER_SHARE, SHIFT_SHARE, delay_shift, never_faster
 
@@ -685,8 +686,10 @@ def render_low_supplies(costs, tables, report, config, revision):
 # ---------------------------------------------------------------------------
 
 CORNER_BUDGET = 700.0     # thread-seconds of the five combinational cells of a corner (architecture 8.4)
+LATCH_BUDGET = 300.0      # thread-seconds of the latch at one corner
 LARGEST_DECKS = 3
-DECK_KINDS = ("fanout-of-four", "driver edge", "probe", "row", "stage")
+DECK_KINDS = ("fanout-of-four", "driver edge", "probe", "row", "stage", "setup search", "hold search",
+              "pulse search")
 
 
 def cost_report(corners, build, command, out, source="ucpathage characterise", steps=False):
@@ -774,6 +777,7 @@ def render_cost(costs, command, revision):
             raise ReportError(f"the cost file of {corner} gives {cost['thread_seconds']} thread-seconds, "
                               f"its decks {total}")
     runs = sorted({f"`{cost['command']}` at commit {cost['commit']}" for cost in costs.values()})
+    latches = {name for name, spec in load_cells().items() if "latch" in spec}
     lines = [
         "# Cost of the corners",
         "",
@@ -784,32 +788,41 @@ def render_cost(costs, command, revision):
         "",
         "The thread-seconds of a corner are the seconds that its workers spent in ngspice decks, each worker "
         "running one ngspice thread. They cover the fanout-of-four chain, the chains that record each input "
-        "pin's driver edge, the probes, the row decks with their edge midpoints and cell centres, and the stage "
-        "check of the five combinational cells. Architecture "
-        f"section 8.4 budgets {CORNER_BUDGET:.0f} s of one thread for them. Seconds on a loaded machine run "
-        "longer, so the workers and the wall time of each run are given beside them.",
+        "pin's driver edge, the probes, the row decks with their edge midpoints and cell centres, the stage "
+        "check, and the latch's constraint searches. Architecture section 8.4 budgets "
+        f"{CORNER_BUDGET:.0f} s of one thread for the five combinational cells and {LATCH_BUDGET:.0f} s for the "
+        "latch. Seconds on a loaded machine run longer, so the workers and the wall time of each run are given "
+        "beside them.",
         "",
         "## 2 Corners",
         "",
-        "The table below gives each corner's thread-seconds by kind of deck. Where a corner costs more than "
-        f"its budget, the last column names its {LARGEST_DECKS} largest kinds of deck by cell.",
+        "The table below gives each corner's thread-seconds by kind of deck, then those of the five "
+        "combinational cells and of the latch. Where either costs more than its budget, the last column names "
+        f"its {LARGEST_DECKS} largest kinds of deck by cell.",
         "",
-        "| corner | chain (s) | driver edges (s) | probes (s) | rows (s) | stage check (s) | thread-seconds | "
-        f"share of {CORNER_BUDGET:.0f} s | workers | wall (s) | largest decks |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| corner | chain (s) | driver edges (s) | probes (s) | rows (s) | stage check (s) | setup (s) | hold (s) | "
+        f"pulse width (s) | five cells (s) | share of {CORNER_BUDGET:.0f} s | latch (s) | "
+        f"share of {LATCH_BUDGET:.0f} s | workers | wall (s) | largest decks |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
+    over = {"cells": [], "latch": []}
     for corner, cost in sorted(costs.items(), key=lambda pair: corner_order(pair[0])):
-        total = cost["thread_seconds"]
-        largest = ""
-        if total > CORNER_BUDGET:
-            decks = sorted(cost["by_deck"], key=lambda deck: -deck["seconds"])[:LARGEST_DECKS]
-            largest = ", ".join(f"{deck['kind']} {deck['cell'].removeprefix('sky130_fd_sc_hd__')} "
-                                f"{deck['seconds']:.0f} s" for deck in decks)
+        parts = {"cells": [deck for deck in cost["by_deck"] if deck["cell"] not in latches],
+                 "latch": [deck for deck in cost["by_deck"] if deck["cell"] in latches]}
+        totals = {part: sum(deck["seconds"] for deck in decks) for part, decks in parts.items()}
+        largest = []
+        for part, budget in (("cells", CORNER_BUDGET), ("latch", LATCH_BUDGET)):
+            if totals[part] > budget:
+                over[part].append(corner)
+                decks = sorted(parts[part], key=lambda deck: -deck["seconds"])[:LARGEST_DECKS]
+                largest += [f"{deck['kind']} {deck['cell'].removeprefix('sky130_fd_sc_hd__')} "
+                            f"{deck['seconds']:.0f} s" for deck in decks]
         kinds = " | ".join(f"{deck_seconds(cost, kind):.0f}" for kind in DECK_KINDS)
-        lines.append(f"| {corner} | {kinds} | {total:.0f} | {100 * total / CORNER_BUDGET:.0f} % | {cost['jobs']} | "
-                     f"{cost['wall_seconds']:.0f} | {largest} |")
-    over = [corner for corner, cost in costs.items() if cost["thread_seconds"] > CORNER_BUDGET]
-    lines += ["", f"{len(over)} of {len(costs)} corners cost more than the budget."]
+        lines.append(f"| {corner} | {kinds} | {totals['cells']:.0f} | {100 * totals['cells'] / CORNER_BUDGET:.0f} % | "
+                     f"{totals['latch']:.0f} | {100 * totals['latch'] / LATCH_BUDGET:.0f} % | {cost['jobs']} | "
+                     f"{cost['wall_seconds']:.0f} | {', '.join(largest)} |")
+    lines += ["", f"{len(over['cells'])} of {len(costs)} corners cost more than the budget of the five cells, and "
+              f"{len(over['latch'])} more than the latch's."]
     return "\n".join(lines) + "\n"
 
 

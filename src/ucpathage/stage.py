@@ -86,6 +86,8 @@ def stages(characteriser, tables):
             slew = grids[driver.key][0][position]
             for key, entry in sorted(tables.items()):
                 receiver = entry.arc
+                if receiver.sequenced:
+                    continue
                 rise, fall = pin_capacitance(tables, receiver.cell, receiver.related, scale)
                 receiver_slews, receiver_loads = grids[key]
                 load = middle(receiver_loads)

@@ -1,4 +1,4 @@
-# Characterisation of the combinational cells
+# Characterisation of the cells
 
 ## 1 Decks
 
@@ -108,7 +108,7 @@ The table below gives the fanout-of-four delay, its ratio to the 87.61 ps of tt_
 
 ## 9 Cost
 
-Each corner writes its thread-seconds by kind of deck and cell to `build/cost/{corner}.json`, and `ucpathage cost --set SET` gathers a set's corners into one report. The budget of architecture section 8.4 is 700 s of one ngspice thread for the five combinational cells of a corner. `reports/cost.md` gives every corner of the main job from the run that it names, and a corner over the budget stands in `signoff/pending` with its figure. Thread-seconds grow when other work shares the machine, so the report gives the workers and the wall time of the run beside them. With `--steps` the report also gives every step of `make test` or `make main`, which each run under `ucpathage step`, with its wall time, its thread-seconds and the steps that ran beside it. `reports/cost_ci.md` is that report of the CI run that it names.
+Each corner writes its thread-seconds by kind of deck and cell to `build/cost/{corner}.json`, and `ucpathage cost --set SET` gathers a set's corners into one report. The budget of architecture section 8.4 is 700 s of one ngspice thread for the five combinational cells of a corner and 300 s for the latch, and the report gives the two apart. `reports/cost.md` gives every corner of the main job from the run that it names, and a corner over the budget stands in `signoff/pending` with its figure. Thread-seconds grow when other work shares the machine, so the report gives the workers and the wall time of the run beside them. With `--steps` the report also gives every step of `make test` or `make main`, which each run under `ucpathage step`, with its wall time, its thread-seconds and the steps that ran beside it. `reports/cost_ci.md` is that report of the CI run that it names.
 
 ## 10 Input edge
 
@@ -157,3 +157,39 @@ The kit's tables were made with its header's ramp, so the comparison with them m
 |---|---|---|
 | the kit header's ramp | CI at commit 0ab4e33 | 17.1 % |
 | each pin's edge from the lpflow_isobufsrc_4 chain | CI at commit 9d626ba | 15.8 % |
+
+## 11 The latch
+
+### 11.1 Decks that set the state
+
+lpflow_inputisolatch_1 is transparent while SLEEP_B is high and holds its state while it is low. A closed latch has two operating points, so a deck that started with it closed could settle in either. Every latch run therefore starts from the open latch, with SLEEP_B high and D at the rail opposite to its final value, whose operating point is unique (design review DR-4). A run that measures an opening then closes the latch, sets D to its final value and only then opens it. Each of these steps settles for four fanout-of-four delays of the corner. Q must lie within 10 % of the supply of the opposite rail at the start of the run and again as the enable opens, and a run whose Q lies elsewhere fails the corner with the cell, the corner and the slew.
+
+The decks are written from `src/ucpathage/decks/latch.sp`. The enable is three single edges in series, closing, opening and closing again, over an offset of the negative supply. A pulse narrower than its edges is then a runt, as on a real net. An edge that starts after the end of a run takes no part in it. D is one edge whose sense `alterparam` sets, so one deck serves both Q edges. Every edge is the driver edge of its pin (section 10), stretched to its slew. The enable's edge is recorded with D high.
+
+### 11.2 Arcs
+
+D to Q is a combinational arc with SLEEP_B held high. Its operating point sets the state, so it runs in the row decks of section 1 and joins the stage check of section 6.
+
+SLEEP_B to Q is a rising_edge arc with the sense non_unate. Each load of a row takes two runs, one in which Q rises and one in which it falls, and both measure from the opening enable. The part of the run from the opening on is timed as a row run is, with the same lead, hold and largest step, and the closing and the setting of D come before it. The probes, the settling of each load and the refinement of section 4 are those of the other arcs. The enable's rising capacitance comes from the opening of the run in which Q rises, and its falling capacitance from the closing of the run in which Q falls. The stage check of the enable pin is not built yet, since its real-pin copy would need the state set before each edge, and it stands in `signoff/pending`.
+
+### 11.3 Setup, hold and pulse width
+
+The constraints follow the kit's templates. Setup and hold are referred to SLEEP_B falling, on a 3 by 3 grid of the enable's slew (related_pin_transition) and D's slew (constrained_pin_transition), for D rising (rise_constraint) and falling (fall_constraint). The minimum pulse width of SLEEP_B high has one index, the enable's slew. The kit's index points are scaled below 1.80 V as in section 8. Separations run between the 50 % crossings of the two edges, and Q drives the smallest load of the D to Q index.
+
+| constraint | definition |
+|---|---|
+| setup | the least separation of D before the closing at which Q takes D's new level, with a D to Q delay no more than violation_delay_degrade_pct over the delay through the open latch at the same D slew and load, and keeps it within 10 % of the swing |
+| hold | the least separation of D after the closing at which Q stays within 10 % of the swing of the rail it held, over the whole run |
+| pulse width | the least width, between the opening's and the closing's crossings, after which Q holds D's new level within 10 % of the swing, the wider of the two Q edges |
+
+The kit header defines violation_delay_degrade_pct without a value, and the kit's setup_falling group of the latch gives 10 %, which is read from there. At some points the latch stops taking D before its delay has grown by 10 %, and there the setup is the least separation at which it takes D at all.
+
+Each constraint is found by bisection in a worker, one run a deck. Both ends of the bracket are simulated first and must lie on opposite sides. The bracket then halves until it is no wider than 1/1024 of its starting width or 1 ps, at most 16 simulations in all, and the end that passes is written. A search that runs out of simulations, or whose ends lie on one side, fails the corner. The setup bracket runs from D moving one settling time after the enable has closed to D moving its whole edge and three edge times of Q before the closing, and the hold bracket mirrors it. The pulse bracket runs from a runt whose two crossings meet to a pulse that Q settles within.
+
+Unit tests hold the bisection to made-up responses and each judgement to made-up waveforms just inside and just past its limit. A second simulation holds the committed sample `lib/tt_025C_1v80.lib` to these definitions at the middle point, on both D edges. It is a deck of its own with `.meas`, the kit's subcircuit as it is and the sample's driver edges, and the setup and the hold must pass at the written value and fail 10 ps short of it.
+
+signoff simulates each constraint at one grid point, where the cell must work at the value and be disturbed 30 % short of it, and it compares them only roughly. The second simulation stands in for the setup and the hold, and the pulse width has no check of the project's own yet.
+
+### 11.4 What is not built
+
+The latch has no aged netlist until its second stress vector is built (stress document, section 5), so `ucpathage characterise` and `ucpathage ageing` leave it out of aged corners and print that they do. The solver's unseen points do not hold the latch yet. Each of these stands in `signoff/pending`.
