@@ -76,6 +76,20 @@ class InlinePool:
         return future
 
 
+def data_already_final(monkeypatch):
+    """Latch runs whose D starts at its final value, so that no deck sets the latch's state."""
+    from ucpathage import characterise
+
+    parameters = characterise.sequence_parameters
+
+    def final(sequence, load, vdd):
+        values = parameters(sequence, load, vdd)
+        values["dstart"] = values["dend"]
+        return values
+
+    monkeypatch.setattr(characterise, "sequence_parameters", final)
+
+
 def sample_table(path, cell, related, pin, group):
     """Index grids and values of one timing table of a written Liberty file."""
     library = parse_liberty(Path(path).read_text())

@@ -8,7 +8,7 @@ import subprocess
 
 import numpy as np
 import pytest
-from conftest import CASES, PREFIX, ROOT, SUPPLIES, sample_edge
+from conftest import CASES, PREFIX, ROOT, SUPPLIES, data_already_final, sample_edge
 from liberty.parser import parse_liberty
 
 from ucpathage import characterise, edges, latch, ngspice
@@ -216,14 +216,7 @@ def test_opening_row_of_the_kit_latch(kit_latch_row, tmp_path, monkeypatch):
 
 def test_deck_whose_data_is_not_set_opposite_fails(kit_latch_row, tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "_worker_folder", tmp_path / "run")
-    parameters = characterise.sequence_parameters
-
-    def data_already_final(sequence, load, vdd):
-        values = parameters(sequence, load, vdd)
-        values["dstart"] = values["dend"]
-        return values
-
-    monkeypatch.setattr(characterise, "sequence_parameters", data_already_final)
+    data_already_final(monkeypatch)
     with pytest.raises(CharacteriseError, match=f"{LATCH} at {NOMINAL}, slew 0.05: Q is at .* at the start"):
         characterise.settle_row(kit_latch_row)
 
@@ -264,17 +257,20 @@ def edge_points(edge, rising, slew, threshold_at):
     return [(0.0, points[0][1]), *points]
 
 
-def second_run(kit, folder, label, data, enable, rising):
-    """ngspice's .meas of one run, with None for a crossing that did not happen."""
+def second_run(kit, folder, label, data, enable, rising, opening=((0.0, 0.0),), reclosing=((0.0, VDD),)):
+    """ngspice's .meas of one run, with None for a crossing that did not happen.
+
+    Q drives 0.5 fF, the smallest load of the sample's D to Q index, which the searches use.
+    """
     netlist = folder / "latch.spice"
     netlist.write_text(kit.subcircuit(LATCH).text)
-    stop = max(data[-1][0], enable[-1][0]) + 3 * NS
+    sources = {"data": list(data), "enable": list(enable), "opening": list(opening), "reclosing": list(reclosing)}
+    stop = max(points[-1][0] for points in sources.values()) + 3 * NS
     text = (CASES / "latch_constraint.sp").read_text()
     deck = string.Template(text).substitute(
-        label=label, models="\n".join(kit.model_lines("tt")), netlist=netlist, data=pwl(data + [(stop, data[-1][1])]),
-        enable=pwl(enable + [(stop, enable[-1][1])]), load="0.5f", step="1p", stop=f"{stop:.6e}",
-        end=f"{stop - 10e-12:.6e}",
-        cross="rise" if rising else "fall")
+        label=label, models="\n".join(kit.model_lines("tt")), netlist=netlist, load="0.5f", step="1p",
+        stop=f"{stop:.6e}", end=f"{stop - 10e-12:.6e}", cross="rise" if rising else "fall",
+        **{name: pwl(points + [(stop, points[-1][1])]) for name, points in sources.items()})
     name = label.replace(" ", "_")
     (folder / f"{name}.sp").write_text(deck)
     (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
@@ -331,3 +327,37 @@ def test_sample_hold_holds_to_its_definition_in_a_second_simulation(kit, sample_
     # Q held its rail within 10 % of the swing at the written hold, and not 10 ps earlier
     assert strays["at"] <= 0.1 * VDD
     assert strays["short"] > 0.1 * VDD
+
+
+def sample_pulse_width():
+    """The sample's minimum pulse width of SLEEP_B high at the middle enable slew, in s."""
+    library = parse_liberty(SAMPLE.read_text())
+    unquoted = lambda value: str(value).strip('"')
+    cell = next(c for c in library.get_groups("cell") if unquoted(c.args[0]) == LATCH)
+    pin = next(p for p in cell.get_groups("pin") if unquoted(p.args[0]) == "SLEEP_B")
+    timing = next(t for t in pin.get_groups("timing") if unquoted(t["timing_type"]) == "min_pulse_width")
+    table = timing.get_groups("rise_constraint")[0]
+    slews = [float(x) for x in table.get_array("index_1").flatten()]
+    return float(table.get_array("values").flatten().astype(float)[slews.index(ENABLE_SLEW)]) * NS
+
+
+def test_sample_pulse_width_holds_to_its_definition_in_a_second_simulation(kit, sample_edges, tmp_path):
+    width = sample_pulse_width()
+    enable_edge = sample_edges["SLEEP_B"]
+
+    # closed at 2 ns on Q opposite to D, D set at 4 ns, then a pulse whose crossings open at 6 ns
+    closing = edge_points(enable_edge, False, ENABLE_SLEW, THRESHOLD_AT)
+    opening = edge_points(enable_edge, True, ENABLE_SLEW, 3 * THRESHOLD_AT)
+    taken = {}
+    for rising in (True, False):
+        data = edge_points(sample_edges["D"], rising, DATA_SLEW, 2 * THRESHOLD_AT)
+        edge = "rise" if rising else "fall"
+        for label, pulse in (("at", width), ("short", width - SHORT)):
+            reclosing = edge_points(enable_edge, False, ENABLE_SLEW, 3 * THRESHOLD_AT + pulse)
+            run = second_run(kit, tmp_path, f"pulse {edge} {label}", data, closing, rising, opening, reclosing)
+            final = VDD if rising else 0.0
+            taken[(edge, label)] = abs(run["q_end"] - final) <= 0.1 * VDD
+
+    # Q takes D on both edges after the written width, the wider of the two, and misses on one 10 ps short
+    assert taken[("rise", "at")] and taken[("fall", "at")]
+    assert not (taken[("rise", "short")] and taken[("fall", "short")])

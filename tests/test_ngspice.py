@@ -72,6 +72,44 @@ def test_run_of_failing_deck_raises(cases, tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# Sessions
+# ---------------------------------------------------------------------------
+
+@pytest.mark.ngspice
+def test_session_runs_one_after_another(cases, tmp_path):
+    with ngspice.Session((cases / "divider.sp").read_text(), tmp_path, "divider") as session:
+        for number, stop in enumerate((100e-12, 300e-12)):
+            session.send(["reset", f"tran 10p {stop:g}", f"wrdata divider_{number}.dat v(top) v(mid)"],
+                         [f"divider_{number}.dat"])
+            table = ngspice.read_table(tmp_path / f"divider_{number}.dat")
+            assert table["time"][-1] == pytest.approx(stop, rel=1e-6, abs=0)
+            assert np.allclose(table["v(mid)"], MIDDLE, rtol=1e-6)
+
+    # the control block of the deck does not run, and the session ends with its process
+    assert not (tmp_path / "divider.dat").exists()
+    assert session.process.poll() is not None
+    assert "ucpathage_done_3" in (tmp_path / "divider.log").read_text()
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("lines, match", [
+    (["tran 10p 100p", "wrdata divider.dat v(nowhere)"], "divider.log"),
+    (["tran 10p 100p"], "divider.dat was not written"),
+])
+def test_session_run_that_fails_raises(cases, tmp_path, lines, match):
+    with ngspice.Session((cases / "divider.sp").read_text(), tmp_path, "divider") as session:
+        with pytest.raises(NgspiceError, match=match):
+            session.send(lines, ["divider.dat"])
+
+
+@pytest.mark.ngspice
+def test_session_whose_ngspice_ended_raises(cases, tmp_path):
+    with ngspice.Session((cases / "divider.sp").read_text(), tmp_path, "divider") as session:
+        with pytest.raises(NgspiceError, match="ended before"):
+            session.send(["quit"])
+
+
+# ---------------------------------------------------------------------------
 # wrdata tables
 # ---------------------------------------------------------------------------
 

@@ -267,6 +267,17 @@ def test_solver_accuracy_report_lists_points_not_judged():
     assert "| lpflow_isobufsrc_16 A | solver: a device left its table |" in text
 
 
+def test_solver_accuracy_report_names_points_that_run_fresh_only():
+    latch = unseen_record("lpflow_inputisolatch_1", [0.1, 0.2, 0.3, 0.4]) | {
+        "fresh_only": "sky130_fd_sc_hd__lpflow_inputisolatch_1 has no aged netlist"}
+    records = [unseen_record("lpflow_clkinvkapwr_8", [0.1, 0.2, 0.4, 0.3]), latch]
+    text = report.render_solver_accuracy(records, "ucpathage unseen --set ci", "abc123")
+
+    assert "1 points run fresh only, with no aged runs, for the reason below." in text
+    assert "| lpflow_inputisolatch_1 A | sky130_fd_sc_hd__lpflow_inputisolatch_1 has no aged netlist |" in text
+    assert "fresh only" not in report.render_solver_accuracy(records[:1], "ucpathage unseen --set ci", "abc123")
+
+
 def aged_record(cell, shares, mission, factor, fall_factor=None):
     """An unseen record with aged shifts, its ngspice delays factor times those of unseen_record."""
     record = unseen_record(cell, shares)

@@ -9,9 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import PREFIX, SUPPLIES
-from ucpathage import characterise, devices, solver, unseen
-from ucpathage.characterise import EDGES, Corner, Row, combinational_arcs, share_of_bound
+from conftest import CASES, PREFIX, SUPPLIES, data_already_final
+from ucpathage import characterise, devices, edges, ngspice, solver, unseen
+from ucpathage.characterise import EDGES, CharacteriseError, Corner, Row, combinational_arcs, delay_arcs, share_of_bound
 from ucpathage.devices import Geometry
 from ucpathage.kit import KitError, netlist_text
 from ucpathage.solver import Circuit, Pwl, Solver, SolverError
@@ -19,6 +19,7 @@ from ucpathage.solver import Circuit, Pwl, Solver, SolverError
 # the shared cache, so that a table built here serves ucpathage tables too
 CACHE = Path(__file__).resolve().parents[1] / "build" / "cache" / "devices"
 INVERTER = PREFIX + "lpflow_clkinvkapwr_8"
+LATCH = PREFIX + "lpflow_inputisolatch_1"
 NFET = Geometry("sky130_fd_pr__nfet_01v8", 0.42, 0.15)
 PFET = Geometry("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)
 TEMPERATURE = 25.0
@@ -306,3 +307,92 @@ def test_batch_members_match_separate_runs(kit, specs, thresholds, tables, tmp_p
         # the NMOS pull the output down, so only the falling output slows with their shift
         if delay == "delay_fall":
             assert together[delay] > fresh[delay]
+
+
+# ---------------------------------------------------------------------------
+# Latch runs
+# ---------------------------------------------------------------------------
+
+def test_enable_edges_in_series_sum_inside_their_overlap(thresholds):
+    """An opening that starts before the closing has ended, a runt, summed as ngspice sums the series sources."""
+    vdd, span = 1.8, 100e-12
+    ramp = edges.ramp("tt_025C_1v80", thresholds)
+    full = span / (thresholds["slew_upper_rise"] - thresholds["slew_lower_rise"])
+    close, opening, reclose = 1e-9, 1.05e-9, 5e-9
+    enable = solver.in_series([solver.edge_source(ramp, False, close, span, vdd, 0.0),
+                               solver.edge_source(ramp, True, opening, span, 0.0, vdd),
+                               solver.edge_source(ramp, False, reclose, span, vdd, 0.0)], -vdd)
+
+    # both edges are straight, the closing 60 % and the opening 30 % of the way at 1.1 ns
+    at = 1.1e-9
+    closing_part = vdd * (1 - (at - close) / full)
+    opening_part = vdd * (at - opening) / full
+    assert closing_part == pytest.approx(0.72, rel=1e-9, abs=0)
+    assert opening_part == pytest.approx(0.54, rel=1e-9, abs=0)
+    reclose_part, offset = vdd, -vdd
+    assert enable.at(at) == pytest.approx(closing_part + opening_part + reclose_part + offset, rel=1e-12, abs=0)
+
+    for time, level in ((0.0, vdd), (0.9e-9, vdd), (2e-9, vdd), (6e-9, 0.0)):
+        assert enable.at(time) == pytest.approx(level, rel=0, abs=1e-15), time
+    corners = sorted({0.0} | {start + full * level for start in (close, opening, reclose) for level in ramp.levels})
+    assert enable.corners == pytest.approx(corners, rel=1e-12, abs=0)
+
+
+@pytest.fixture(scope="module")
+def latch_tables(kit, tmp_path_factory):
+    """The latch's seven geometries at 25 C, built into the shared cache where missing."""
+    grid = devices.Grid.standard(devices.vmax_of(SUPPLIES))
+    models = kit.model_lines("tt")
+    geometries = devices.geometries(kit, [LATCH])
+    run = tmp_path_factory.mktemp("latch_tables")
+    sessions = [devices.Session(geometry, TEMPERATURE, grid, models) for geometry in geometries]
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        list(pool.map(lambda pair: devices.build(pair[1], CACHE, run / str(pair[0])), enumerate(sessions)))
+    device_set = devices.load_set(geometries, TEMPERATURE, models, CACHE, grid)
+    return device_set, {(g.model, g.width_um, g.length_um): n for n, g in enumerate(geometries)}
+
+
+def opening_row(kit, specs, thresholds, folder, slew=0.05, load=0.002, settle=0.3e-9):
+    """The latch's SLEEP_B row at tt_025C_1v80 on its merged netlist, with the header's ramp on both pins."""
+    header = kit.header()
+    arc = next(arc for arc in delay_arcs(specs[LATCH]) if arc.sequenced)
+    subcircuit = kit.subcircuit(LATCH)
+    netlist = ngspice.cell_netlist(Path(folder) / "latch.spice", subcircuit)
+    return Row(arc, 0, slew, [load], [(1e-9, 1e-9)], Corner.parse("tt_025C_1v80"), netlist, subcircuit.ports,
+               kit.model_lines("tt"), thresholds, "latch", header.time_scale, header.capacitance_scale,
+               data_pin="D", settle=settle)
+
+
+@pytest.mark.ngspice
+def test_latch_point_against_ngspice(latch_tables, tmp_path):
+    """The list's SLEEP_B point at 1.80 V and 25 C, as ucpathage unseen runs it."""
+    [point] = [p for p in unseen.load_points(CASES / "unseen_points.toml")
+               if p.cell == LATCH and p.related == "SLEEP_B" and p.supply == 1.80 and p.temperature == TEMPERATURE]
+    ngspice.start_worker(tmp_path)
+    [record] = unseen.run_group(unseen.Group(point), CACHE, SUPPLIES)
+
+    assert not record.get("failure"), record.get("failure")
+    assert record["fresh_only"].startswith(f"{LATCH} has no aged netlist")
+    for name, entry in record["errors"].items():
+        print(f"{name}: ngspice {entry['ngspice'] * 1e12:.2f} ps, solver {entry['solver'] * 1e12:.2f} ps, "
+              f"{100 * entry['share']:.1f} %")
+        assert entry["share"] <= 1.0, name
+
+
+@pytest.mark.ngspice
+def test_latch_run_whose_state_is_not_set_fails_as_in_ngspice(kit, specs, thresholds, latch_tables, tmp_path,
+                                                              monkeypatch):
+    """D already at its final value, so Q starts where it should end, in both engines alike."""
+    row = opening_row(kit, specs, thresholds, tmp_path)
+    data_already_final(monkeypatch)
+    ngspice.start_worker(tmp_path)
+    with pytest.raises(CharacteriseError) as from_ngspice:
+        characterise.settle_row(row, retries=0)
+
+    device_set, index = latch_tables
+    waveforms, _ = solver.opening_waveforms(row, True, 1e-9, kit, device_set, index)
+    with pytest.raises(CharacteriseError) as from_solver:
+        characterise.measure_opening(waveforms[0], row, True, 1e-9)
+
+    assert "Q is at 1.800 V at the start, not at 0 V" in str(from_ngspice.value)
+    assert str(from_solver.value) == str(from_ngspice.value)

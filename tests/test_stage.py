@@ -497,3 +497,67 @@ def test_charge_over_swing_misses_where_the_edge_charge_passes(kit, specs, thres
               f"({100 * swing[name]['share']:.0f} % of the bound)")
         assert written[name]["passed"]
     assert not swing["fall"]["passed"]
+
+
+# ---------------------------------------------------------------------------
+# Into a latch's enable
+# ---------------------------------------------------------------------------
+
+LATCH = PREFIX + "lpflow_inputisolatch_1"
+
+
+def enable_stage(kit, specs, thresholds, driver=(CLKBUF_2, "A")):
+    arc = next(arc for arc in characterise.delay_arcs(specs[LATCH]) if arc.sequenced)
+    ramp = characterise.edges.ramp("tt_025C_1v80", thresholds)
+    case = make_stage(specs, thresholds, driver=driver, driver_ports=kit.subcircuit(driver[0]).ports,
+                      receiver_ports=kit.subcircuit(LATCH).ports, data_pin="D", data_edge=ramp, data_slew=0.01,
+                      settle=0.3 * NS)
+    return dataclasses.replace(case, receiver=arc)
+
+
+@pytest.mark.parametrize("driver, first", [((CLKBUF_2, "A"), False), ((ISOBUFSRC_4, "SLEEP"), True)])
+def test_enable_stage_starts_from_the_open_latch(kit, specs, thresholds, driver, first):
+    case = enable_stage(kit, specs, thresholds, driver)
+    assert case.first_rising is first
+
+    lines = stage.deck_text(case, STAGE_HOLD).splitlines()
+    start = float(next(line for line in lines if line.startswith("Vin IN 0")).split("pwl(")[1].split()[1])
+    assert start == (0.0 if first else VDD)
+
+    # D low at the start, and up a settling time before the second input edge starts at 4 ns
+    data = next(line for line in lines if line.startswith("Vdata R_D 0 pwl("))
+    points = [float(word) for word in data.split("pwl(")[1].rstrip(")").split()]
+    times, levels = points[0::2], points[1::2]
+    assert levels[0] == 0.0 and levels[-1] == pytest.approx(VDD)
+    assert times[-1] == pytest.approx(4 * NS - 0.3 * NS)
+    assert f"Xreceiver R_D PIN VGND VNB VPB VPWR LOAD {LATCH}" in lines
+
+
+def test_measure_stage_into_the_enable(kit, specs, thresholds):
+    case = enable_stage(kit, specs, thresholds)
+
+    # input high, then down at 1 to 2 ns and up at 4 to 5 ns; Q moves only at the opening
+    data = {"time": TIME, "v(in)": pwl([(0, VDD), (1, VDD), (2, 0), (4, 0), (5, VDD), (7.9, VDD)]),
+            "v(pin)": swing(VDD, *PIN), "v(crise)": swing(VDD, *PIN), "v(cfall)": swing(VDD, *PIN),
+            "v(load)": pwl([(0, 0), (4.8, 0), (5.3, VDD), (7.9, VDD)])}
+    edges = stage.measure_stage(data, case, STAGE_HOLD)
+
+    assert [edge["edge"] for edge in edges] == ["fall", "rise"]
+    assert edges[0]["path_delay"] is None and edges[0]["receiver_delay"] is None
+    assert edges[1]["path_delay"] / NS == pytest.approx(5.05 - 4.5)
+    assert edges[1]["receiver_delay"] / NS == pytest.approx(5.05 - 4.7)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_closing_edges_have_no_path_and_are_judged_by_capacitance(reverse):
+    closing = record(LATCH, "SLEEP_B", "fall", 0.5) | dict.fromkeys(stage.PATH_KEYS)
+    opening = record(LATCH, "SLEEP_B", "rise", 0.2) | {"path_error": 0.04, "receiver_error": 0.01}
+    other = record(CLKINV_8, "A", "rise", 0.3) | {"path_error": -0.06, "receiver_error": -0.02}
+    rows = [closing, opening, other][::-1 if reverse else 1]
+
+    assert stage.paths(rows) == [row for row in rows if row is not closing]
+    assert stage.worst_path(rows) is other
+    assert stage.worst_path(rows, "receiver_error") is other
+    assert stage.worst_by_pin(rows, "path_error")[(LATCH, "SLEEP_B")] is opening
+    assert stage.missed_cells(rows) == []
+    assert stage.missed_cells([{**closing, "share": 1.2, "passed": False}]) == [LATCH]

@@ -11,10 +11,11 @@ import pytest
 
 from conftest import CASES, PREFIX
 from ucpathage import characterise, unseen
-from ucpathage.characterise import EDGES, CharacteriseError, combinational_arcs
+from ucpathage.characterise import EDGES, CharacteriseError, delay_arcs
 from ucpathage.unseen import Point, UnseenError
 
 POINTS = CASES / "unseen_points.toml"
+LATCH = PREFIX + "lpflow_inputisolatch_1"
 
 
 @pytest.fixture(scope="module")
@@ -26,25 +27,35 @@ def points():
 # The list
 # ---------------------------------------------------------------------------
 
+def output_pins(specs):
+    return {(cell, arc.related): arc.pin for cell, spec in specs.items() for arc in delay_arcs(spec)}
+
+
 def test_list_covers_every_arc_supply_and_temperature(points, specs):
-    arcs = {(cell, arc.related) for cell, spec in specs.items() if "latch" not in spec
-            for arc in combinational_arcs(spec)}
-    assert len(arcs) == 8
-    found = {(p.cell, p.related, p.supply, p.temperature) for p in points}
-    assert found == {(cell, related, supply, temperature) for (cell, related), supply, temperature
-                     in itertools.product(arcs, [0.66, 0.83, 1.80], [-40.0, 25.0, 125.0])}
+    arcs = set(output_pins(specs))
+    assert len(arcs) == 10
+    assert {(LATCH, "D"), (LATCH, "SLEEP_B")} <= arcs
+    found = [(p.cell, p.related, p.supply, p.temperature) for p in points]
+    assert len(found) == len(set(found)) == 90
+    assert set(found) == {(cell, related, supply, temperature) for (cell, related), supply, temperature
+                          in itertools.product(arcs, [0.66, 0.83, 1.80], [-40.0, 25.0, 125.0])}
 
 
-def test_ci_subset_is_thirty_points_at_ci_temperatures(points):
+def test_ci_subset_is_thirty_four_points_at_ci_temperatures(points):
     chosen = [p for p in points if p.ci]
-    assert len(chosen) == 30
+    assert len(chosen) == 34
     assert {p.temperature for p in chosen} == {-40.0, 25.0}
     assert {p.supply for p in chosen} == {0.66, 0.83, 1.80}
 
+    # both latch arcs at 0.66 V and -40 C and at 1.80 V and 25 C
+    assert sorted((p.related, p.supply, p.temperature) for p in chosen if p.cell == LATCH) == [
+        ("D", 0.66, -40.0), ("D", 1.80, 25.0), ("SLEEP_B", 0.66, -40.0), ("SLEEP_B", 1.80, 25.0)]
 
-def test_points_lie_between_index_points(points, kit):
+
+def test_points_lie_between_index_points(points, kit, specs):
+    pins = output_pins(specs)
     for point in points:
-        slews, loads = kit.index_grids(point.cell)[(point.related, "Y" if "clkinv" in point.cell else "X")]
+        slews, loads = kit.index_grids(point.cell)[(point.related, pins[(point.cell, point.related)])]
         for value, index in ((point.slew, slews), (point.load, loads)):
             assert index[0] < value < index[-1], point.label
             assert min(abs(value - node) for node in index) > 1e-3 * value, point.label
@@ -126,44 +137,54 @@ def test_worst_passes_over_points_not_judged():
 NS = 1e-9
 EDGE_NAMES = {True: "rising", False: "falling"}
 NEWTON_ITERATIONS = {True: 40, False: 25}
+ROWS = {kind: SimpleNamespace(arc=SimpleNamespace(sequenced=kind == "latch")) for kind in ("row", "latch")}
+
+# the solver's run and the measurement of each kind of row
+ENGINES = {"row": ("arc_waveforms", "measure_edge"), "latch": ("opening_waveforms", "measure_opening")}
 
 
 def solver_stand_ins(monkeypatch, unsettled=()):
-    """Solver runs in place of the tables, and edges that settle except the (member, rising) pairs listed."""
+    """Solver runs in place of the tables, and edges that settle except the (member, rising) pairs listed.
+
+    Each call is kept with the kind of row that its run and its measurement were made for.
+    """
     calls = []
+    for kind, (waveforms_name, measure_name) in ENGINES.items():
+        def waveforms(row, rising, hold, kit, devices, geometries, shifts, batch, steps, kind=kind):
+            calls.append((kind, rising, hold, batch, steps))
+            run = SimpleNamespace(newton_iterations=NEWTON_ITERATIONS[rising])
+            return [(kind, member, rising) for member in range(batch)], run
 
-    def arc_waveforms(row, rising, hold, kit, devices, geometries, shifts, batch, steps):
-        calls.append((rising, hold, batch, steps))
-        run = SimpleNamespace(newton_iterations=NEWTON_ITERATIONS[rising])
-        return [(member, rising) for member in range(batch)], run
+        def measure(waveform, row, rising, hold, kind=kind):
+            made_for, member, _ = waveform
+            assert made_for == kind
+            if (member, rising) in unsettled:
+                return None
+            return {f"hold_{EDGE_NAMES[rising]}": hold, f"member_{EDGE_NAMES[rising]}": member}
 
-    def measure_edge(waveform, row, rising, hold):
-        member, _ = waveform
-        if (member, rising) in unsettled:
-            return None
-        return {f"hold_{EDGE_NAMES[rising]}": hold, f"member_{EDGE_NAMES[rising]}": member}
-
-    monkeypatch.setattr(unseen.solver, "arc_waveforms", arc_waveforms)
-    monkeypatch.setattr(characterise, "measure_edge", measure_edge)
+        monkeypatch.setattr(unseen.solver, waveforms_name, waveforms)
+        monkeypatch.setattr(characterise, measure_name, measure)
     return calls
 
 
-def test_solver_point_merges_both_edges_of_each_member(monkeypatch):
+@pytest.mark.parametrize("kind", ["row", "latch"])
+def test_solver_point_merges_both_edges_of_each_member(monkeypatch, kind):
     calls = solver_stand_ins(monkeypatch)
 
-    results, iterations = unseen.solver_point("row", (1 * NS, 3 * NS), None, None, None, batch=2, steps=500)
+    results, iterations = unseen.solver_point(ROWS[kind], (1 * NS, 3 * NS), None, None, None, batch=2, steps=500)
 
-    assert calls == [(True, 1 * NS, 2, 500), (False, 3 * NS, 2, 500)]
+    assert calls == [(kind, True, 1 * NS, 2, 500), (kind, False, 3 * NS, 2, 500)]
     assert results == [{"hold_rising": 1 * NS, "member_rising": member, "hold_falling": 3 * NS,
                         "member_falling": member} for member in range(2)]
     assert iterations == 65
 
 
+@pytest.mark.parametrize("kind", ["row", "latch"])
 @pytest.mark.parametrize("rising", EDGES)
-def test_solver_point_member_unsettled_on_one_edge(monkeypatch, rising):
+def test_solver_point_member_unsettled_on_one_edge(monkeypatch, kind, rising):
     solver_stand_ins(monkeypatch, unsettled={(1, rising)})
 
-    results, _ = unseen.solver_point("row", (1 * NS, 3 * NS), None, None, None, batch=2)
+    results, _ = unseen.solver_point(ROWS[kind], (1 * NS, 3 * NS), None, None, None, batch=2)
 
     assert results[0] == {"hold_rising": 1 * NS, "member_rising": 0, "hold_falling": 3 * NS, "member_falling": 0}
     assert results[1] is None
@@ -173,7 +194,7 @@ def test_solver_point_member_unsettled_on_one_edge(monkeypatch, rising):
 def test_solver_point_without_a_hold_for_each_edge_fails(monkeypatch, pair):
     solver_stand_ins(monkeypatch)
     with pytest.raises((UnseenError, CharacteriseError)):
-        unseen.solver_point("row", pair, None, None, None)
+        unseen.solver_point(ROWS["row"], pair, None, None, None)
 
 
 # ---------------------------------------------------------------------------
@@ -214,6 +235,14 @@ def test_ci_points_take_the_one_aged_corner_of_the_set(points):
 def test_a_set_without_an_aged_corner_fails():
     with pytest.raises(UnseenError, match="no aged corner among tt_025C_1v80, tt_n40C_0v60"):
         unseen.nearest_aged_corner(point_at(1.80, 25.0), ["tt_025C_1v80", "tt_n40C_0v60"])
+
+
+@pytest.mark.parametrize("supply, temperature", [(0.66, -40.0), (1.80, 25.0)])
+def test_latch_points_run_fresh_only(tmp_path, supply, temperature):
+    point = Point(LATCH, "SLEEP_B", supply, temperature, 0.05, 0.01, True)
+    assert unseen.aged_points(point, ["tt_n40C_1v80_aged"], tmp_path) == ()
+    assert unseen.fresh_only(point) == f"{LATCH} has no aged netlist, since a stress vector of it is not built yet"
+    assert unseen.fresh_only(point_at(supply, temperature)) == ""
 
 
 def test_aged_points_take_the_default_and_the_harsh_netlists(tmp_path):
@@ -317,6 +346,28 @@ def test_aged_point_whose_netlist_does_not_read_is_a_miss(kit, tmp_path, monkeyp
     assert not fresh.get("failure")
 
 
+def test_latch_point_says_it_runs_fresh_only(tmp_path, monkeypatch):
+    runs, batches = group_stand_ins(monkeypatch)
+    point = Point(LATCH, "D", 0.66, -40.0, 0.05, 0.01, True)
+    [record] = unseen.run_group(unseen.Group(point), tmp_path, [1.8])
+    assert [name for name, _, _ in runs] == ["fresh"]
+    assert [batch for _, _, batch in batches] == [1]
+    assert record["fresh_only"] == unseen.fresh_only(point)
+    assert not record.get("failure")
+
+    logged = []
+
+    def in_pool(function, items, jobs, folder):
+        for position, item in enumerate(items):
+            yield position, function(item)
+
+    monkeypatch.setattr(unseen.ngspice, "in_pool", in_pool)
+    unseen.run_groups([unseen.Group(point), unseen.Group(point_at(0.66))], tmp_path, tmp_path, 1, [1.8],
+                      log=logged.append)
+    assert f"unseen: {point.label} runs fresh only; {unseen.fresh_only(point)}" in logged
+    assert sum("fresh only" in line for line in logged) == 1
+
+
 def test_solver_failure_fails_every_run_of_its_batch(tmp_path, monkeypatch):
     group_stand_ins(monkeypatch, solver_error="a device left its table")
     records = unseen.run_group(aged_group(tmp_path, monkeypatch, ({"X1": 0.01}, {"X1": 0.02})), tmp_path, [1.8])
@@ -345,11 +396,15 @@ def test_groups_run_by_temperature_and_come_back_in_order(tmp_path, monkeypatch)
 # Hold search
 # ---------------------------------------------------------------------------
 
-def search_stand_ins(monkeypatch, tmp_path, settles_at):
-    """Decks whose output settles from the given doubling of each edge on; their runs are kept."""
+def search_stand_ins(monkeypatch, tmp_path, settles_at, kind="row"):
+    """Decks whose output settles from the given doubling of each edge on; their runs are kept.
+
+    Only the deck and the measurement of the row's kind stand in.
+    """
     decks = []
+    deck_name, measure_name = {"row": ("deck_text", "measure_edge"), "latch": ("opening_deck", "measure_opening")}[kind]
     monkeypatch.setattr(unseen.ngspice, "worker_folder", lambda: tmp_path)
-    monkeypatch.setattr(unseen.characterise, "deck_text", lambda runs: runs)
+    monkeypatch.setattr(unseen.characterise, deck_name, lambda runs: runs)
     monkeypatch.setattr(unseen.characterise, "run_output", lambda row, position: f"run{position}")
 
     def run(runs, folder, name, outputs):
@@ -359,12 +414,17 @@ def search_stand_ins(monkeypatch, tmp_path, settles_at):
 
     monkeypatch.setattr(unseen.ngspice, "run", run)
     monkeypatch.setattr(unseen.ngspice, "read_table", lambda path: Path(path).read_text().split())
-    monkeypatch.setattr(unseen.characterise, "measure_edge", lambda data, row, rising, hold:
+    monkeypatch.setattr(unseen.characterise, measure_name, lambda data, row, rising, hold:
                         {} if math.log2(float(data[1]) / NS) >= settles_at[rising] - 1e-9 else None)
     return decks
 
 
-ROW = SimpleNamespace(holds=[(NS, NS)], loads=[0.01], name="row", arc=SimpleNamespace(key="cell/A-Y"))
+def search_row(kind="row"):
+    return SimpleNamespace(holds=[(NS, NS)], loads=[0.01], name="row",
+                           arc=SimpleNamespace(key="cell/A-Y", sequenced=kind == "latch"))
+
+
+ROW = search_row()
 
 
 @pytest.mark.parametrize("settles_at", [{True: 17, False: 0}, {True: 0, False: 17}, {True: 12, False: 13},
@@ -385,3 +445,30 @@ def test_search_past_the_last_doubling_fails(monkeypatch, tmp_path, rising):
     search_stand_ins(monkeypatch, tmp_path, {rising: 21, not rising: 0})
     with pytest.raises(CharacteriseError, match="output not settled after 20 doublings of the hold"):
         unseen.settled_holds(ROW)
+
+
+def test_latch_search_runs_opening_decks(monkeypatch, tmp_path):
+    decks = search_stand_ins(monkeypatch, tmp_path, {True: 5, False: 2}, kind="latch")
+    monkeypatch.setattr(unseen.characterise, "deck_text", None)
+    monkeypatch.setattr(unseen.characterise, "measure_edge", None)
+    assert unseen.settled_holds(search_row("latch")) == (NS * 2 ** 5, NS * 2 ** 2)
+    assert decks
+
+
+@pytest.mark.parametrize("related, data_pin, settle, holds", [("SLEEP_B", "D", 5 * NS, (5 * NS, 8 * NS)),
+                                                           ("D", "", 0.0, (1 * NS, 8 * NS))])
+def test_latch_search_starts_at_its_settling_time(kit, monkeypatch, tmp_path, related, data_pin, settle, holds):
+    """A hold far below the settling time would step both settles of the sequence at its short window's step."""
+    searched = []
+    monkeypatch.setattr(unseen.ngspice, "worker_folder", lambda: tmp_path)
+    monkeypatch.setattr(unseen, "settle_time", lambda kit, corner, thresholds: 5 * NS)
+    monkeypatch.setattr(unseen, "settled_holds", lambda row: searched.append(row) or row.holds[0])
+    monkeypatch.setattr(unseen.characterise, "simulate_row", lambda row, retries: [{"row": row}])
+
+    run = unseen.Run("latch", {})
+    unseen.reference_run(kit, Point(LATCH, related, 0.66, -40.0, 0.05, 0.01, True), run, (1 * NS, 8 * NS), "fresh")
+    [row] = searched
+    assert row.holds == [holds]
+    assert (row.data_pin, row.settle) == (data_pin, settle)
+    assert run.pair == tuple(unseen.HOLD_MARGIN * hold for hold in holds)
+    assert run.reference["row"].steps == unseen.REFERENCE_STEPS

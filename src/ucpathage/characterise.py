@@ -233,12 +233,9 @@ def instance_nets(ports, arc, side, vdd, input_net, output_net, prefix=""):
             nets.append(input_net)
         elif port == arc.pin:
             nets.append(output_net)
-        elif port in SUPPLY_PINS:
+        elif supply_source(port, vdd):
             nets.append(port)
-            sources.append(f"V{port} {port} 0 {vdd}")
-        elif port in GROUND_PINS:
-            nets.append(port)
-            sources.append(f"V{port} {port} 0 0")
+            sources.append(supply_source(port, vdd))
         elif port in levels:
             net = prefix + port
             nets.append(net)
@@ -246,6 +243,15 @@ def instance_nets(ports, arc, side, vdd, input_net, output_net, prefix=""):
         else:
             raise CharacteriseError(f"{arc.key}: port {port} has no level")
     return nets, sources
+
+
+def supply_source(port, vdd):
+    """The source of a supply or ground port, which keeps its port's name, or None for a signal."""
+    if port in SUPPLY_PINS:
+        return f"V{port} {port} 0 {vdd}"
+    if port in GROUND_PINS:
+        return f"V{port} {port} 0 0"
+    return None
 
 
 def run_output(row, number):
@@ -389,12 +395,9 @@ def latch_nets(ports, enable, data, output, vdd):
     for port in ports:
         if port in roles:
             nets.append(roles[port])
-        elif port in SUPPLY_PINS:
+        elif supply_source(port, vdd):
             nets.append(port)
-            sources.append(f"V{port} {port} 0 {vdd}")
-        elif port in GROUND_PINS:
-            nets.append(port)
-            sources.append(f"V{port} {port} 0 0")
+            sources.append(supply_source(port, vdd))
         else:
             raise CharacteriseError(f"latch port {port} is neither enable, data, output nor supply")
     return nets, sources
@@ -417,6 +420,13 @@ def sequence_parameters(sequence, load, vdd):
             "drise": int(sequence.data_rises), "dstart": start, "dend": end, "cload": f"{load:.9e}"}
 
 
+def sequence_lines(sequence, load, vdd, output):
+    """Control lines of one latch run from its own operating point, its waveforms written to output."""
+    step = sequence.step
+    return [*ngspice.restart_lines(sequence_parameters(sequence, load, vdd)),
+            f"tran {step:.9e} {sequence.stop:.9e} 0 {step:.9e}", f"wrdata {output} {' '.join(LATCH_VECTORS)}"]
+
+
 def latch_deck(row, runs, kind):
     """A latch deck of one (sequence, load in F, output file) a run, each from its own operating point.
 
@@ -431,13 +441,7 @@ def latch_deck(row, runs, kind):
     enable = input_edge(row)
     data = row.data_edge or edges.ramp(corner.name, row.thresholds)
 
-    lines = []
-    for sequence, load, output in runs:
-        step = sequence.step
-        lines += [*ngspice.restart_lines(sequence_parameters(sequence, load, corner.vdd)),
-                  f"tran {step:.9e} {sequence.stop:.9e} 0 {step:.9e}",
-                  f"wrdata {output} {' '.join(LATCH_VECTORS)}"]
-
+    lines = [line for sequence, load, output in runs for line in sequence_lines(sequence, load, corner.vdd, output)]
     first, load, _ = runs[0]
     fields = sequence_parameters(first, load, corner.vdd)
     return ngspice.deck(

@@ -313,7 +313,7 @@ def characterise(arguments):
         write_tables(tables, build / "tables" / f"{corner}.json")
         constraints = latch.characterise(characteriser, tables)
         if constraints:
-            latch.write_constraints(constraints, build / "tables" / f"{corner}_constraints.json")
+            latch.write_constraints(constraints, build / "constraints" / f"{corner}.json")
 
         checked[corner] = stage.check(characteriser, tables)
         stage.write(build / "stage" / f"{corner}.json", checked[corner])
@@ -572,8 +572,10 @@ def unseen_points(arguments):
         raise UserError(f"no aged netlist {', '.join(missing)}; run ucpathage stress --set {arguments.set} with "
                         "--harsh first")
 
-    print(f"unseen: {len(points)} points, each fresh and with the shifts of "
-          f"{len(groups[0].aged) if groups else 0} aged netlists", flush=True)
+    aged_counts = sorted({len(group.aged) for group in groups})
+    fresh_only = sum(1 for group in groups if not group.aged)
+    print(f"unseen: {len(points)} points, each fresh and with the shifts of {aged_counts[-1] if groups else 0} "
+          f"aged netlists, {fresh_only} of them fresh only", flush=True)
     records, aged_records = unseen.run_groups(groups, build / "cache" / "devices", build / "run" / "unseen",
                                               arguments.jobs, settings["supplies"],
                                               log=lambda text: print(text, flush=True))
@@ -731,7 +733,7 @@ def command_line():
     accuracy = command("unseen", unseen_points, "solver against ngspice at the unseen points")
     corner_options(accuracy, pick=False)
     accuracy.add_argument("--set", required=True, choices=("ci", "main"),
-                          help="ci runs the fixed subset of 30 points, main the list")
+                          help="ci runs the fixed subset of 34 points, main the list")
     run_options(accuracy)
     accuracy.add_argument("--points", default=under_root("tests", "cases", "unseen_points.toml"),
                           help="list of unseen points")

@@ -483,17 +483,23 @@ def _numbers(group, name):
 
 
 @functools.lru_cache(maxsize=None)
-def _index_grids(path, cell):
-    """(related_pin, pin) -> (index_1, index_2) of the kit's cell_rise tables of one cell."""
+def _cell_group(path, cell):
+    """One cell's group of the kit's Liberty, parsed alone."""
     _, cells, text = _liberty_parts(path)
     if cell not in cells:
         raise KitError(f"{cell} is not in {path}")
     try:
-        group = parse_liberty("library (x) {\n" + _group_text(text, cells[cell]) + "\n}\n").get_groups("cell")[0]
+        return parse_liberty("library (x) {\n" + _group_text(text, cells[cell]) + "\n}\n").get_groups("cell")[0]
     except KitError as error:
         raise KitError(f"{path}: {cell}: {error}") from error
     except Exception as error:
         raise KitError(f"{path}: liberty-parser cannot read {cell}: {error}") from error
+
+
+@functools.lru_cache(maxsize=None)
+def _index_grids(path, cell):
+    """(related_pin, pin) -> (index_1, index_2) of the kit's cell_rise tables of one cell."""
+    group = _cell_group(path, cell)
     grids = {}
     for pin in group.get_groups("pin"):
         for timing in pin.get_groups("timing"):
@@ -515,15 +521,7 @@ def _constraint_grids(path, cell):
     A setup or hold table has two indices, the related and the constrained pin's slews, and a
     pulse width one.
     """
-    _, cells, text = _liberty_parts(path)
-    if cell not in cells:
-        raise KitError(f"{cell} is not in {path}")
-    try:
-        group = parse_liberty("library (x) {\n" + _group_text(text, cells[cell]) + "\n}\n").get_groups("cell")[0]
-    except KitError as error:
-        raise KitError(f"{path}: {cell}: {error}") from error
-    except Exception as error:
-        raise KitError(f"{path}: liberty-parser cannot read {cell}: {error}") from error
+    group = _cell_group(path, cell)
     grids = {}
     for pin in group.get_groups("pin"):
         for timing in pin.get_groups("timing"):

@@ -10,7 +10,7 @@ import numpy as np
 
 from . import edges, measure, ngspice
 from .characterise import (EDGES_TO_HOLD, CharacteriseError, Row, Sequence, bilinear, check_start, input_edge,
-                           latch_deck, window)
+                           latch_deck, sequence_lines, window)
 from .project import write_text
 
 DISTURB_SHARE    = 0.1        # of the swing, the most that a held Q may move
@@ -169,17 +169,24 @@ def transparent_sequence(search, hold):
     return Sequence(2 * stop, 3 * stop, 4 * stop, lead, search.rising, enable_span, data_span, stop, stop / row.steps)
 
 
-def simulate(search, sequence, tag):
-    """Run one sequence of a search in a deck of its own and return its waveforms."""
+def simulate(search, session, sequence, tag):
+    """Run one sequence of a search in its session and return its waveforms."""
     row = search.row
-    folder = ngspice.worker_folder()
-    name = f"{row.name}_{tag}"
-    output = f"{name}.dat"
+    output = f"{row.name}_{tag}.dat"
     started = time.perf_counter()
-    text = latch_deck(row, [(sequence, row.loads[0] * row.cap_scale, output)], f"{search.kind} {tag}")
-    ngspice.run(text, folder, name, [output])
+    session.send(sequence_lines(sequence, row.loads[0] * row.cap_scale, row.corner.vdd, output), [output])
     search.seconds += time.perf_counter() - started
-    return ngspice.read_table(folder / output)
+    return ngspice.read_table(session.folder / output)
+
+
+def open_session(search, sequence):
+    """The search's ngspice session, its circuit loaded once for every run."""
+    row = search.row
+    started = time.perf_counter()
+    deck = latch_deck(row, [(sequence, row.loads[0] * row.cap_scale, f"{row.name}.dat")], search.kind)
+    session = ngspice.Session(deck, ngspice.worker_folder(), row.name)
+    search.seconds += time.perf_counter() - started
+    return session
 
 
 # ---------------------------------------------------------------------------
@@ -195,14 +202,14 @@ def q_settles(search, data, sequence, level):
     return measure.settled(data["time"], data["v(out)"], level, DISTURB_SHARE * vdd, sequence.stop)
 
 
-def measure_transparent(search):
+def measure_transparent(search, session):
     """D to Q delay and Q slew of the open latch, its hold doubled until Q settles."""
     row = search.row
     vdd = row.corner.vdd
     hold = max(row.holds[0])
     for _ in range(HOLD_DOUBLINGS + 1):
         sequence = transparent_sequence(search, hold)
-        data = simulate(search, sequence, "open")
+        data = simulate(search, session, sequence, "open")
         check_start(data, row, vdd - final_level(search), 0.0, "at the start")
         if measure.settled(data["time"], data["v(out)"], final_level(search), measure.SETTLED_FRACTION * vdd,
                            sequence.stop):
@@ -251,9 +258,13 @@ def pulse_passes(search, width, data):
 
 
 def run_search(search):
-    """One constraint search in a pool worker: the bracket, then the bisection."""
+    """One constraint search in a pool worker: the bracket, then the bisection, in one session."""
+    with open_session(search, transparent_sequence(search, max(search.row.holds[0]))) as session:
+        return search_in(search, session)
+
+
+def search_in(search, session):
     row = search.row
-    vdd = row.corner.vdd
     enable, data = input_edge(row), data_edge(row)
     enable_span, data_span = spans(search)
     calls = []
@@ -266,9 +277,10 @@ def run_search(search):
 
         def passes(width):
             calls.append(width)
-            return pulse_passes(search, width, simulate(search, pulse_sequence(search, width), f"w{len(calls)}"))
+            run = simulate(search, session, pulse_sequence(search, width), f"w{len(calls)}")
+            return pulse_passes(search, width, run)
     else:
-        search.transparent = measure_transparent(search)
+        search.transparent = measure_transparent(search, session)
         after_close = enable_span * (enable.duration(False) - threshold_time(enable, False, row.thresholds))
         before_close = data_span * data.duration(search.rising) + output_time(search)
         if search.kind == "setup":
@@ -278,7 +290,7 @@ def run_search(search):
 
             def passes(separation):
                 calls.append(separation)
-                data_run = simulate(search, separation_sequence(search, -separation), f"s{len(calls)}")
+                data_run = simulate(search, session, separation_sequence(search, -separation), f"s{len(calls)}")
                 return setup_passes(search, separation, data_run)
         else:
             # separation is how long D's threshold comes after the closing's
@@ -287,14 +299,14 @@ def run_search(search):
 
             def passes(separation):
                 calls.append(separation)
-                data_run = simulate(search, separation_sequence(search, separation), f"h{len(calls)}")
+                data_run = simulate(search, session, separation_sequence(search, separation), f"h{len(calls)}")
                 return hold_passes(search, separation, data_run)
 
     resolution = max(RESOLUTION_FLOOR, RESOLUTION_SHARE * (high - low))
     try:
         search.value, search.count = bisect(passes, low, high, resolution)
     except LatchError as error:
-        raise LatchError(f"{search.label}: {error}; see {ngspice.worker_folder()}") from error
+        raise LatchError(f"{search.label}: {error}; see {session.log_path}") from error
     return search
 
 

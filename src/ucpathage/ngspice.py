@@ -4,6 +4,7 @@
 
 import os
 import re
+import select
 import shutil
 import signal
 import string
@@ -161,6 +162,91 @@ def run(deck, folder, name, outputs=()):
         if not path.is_file() or path.stat().st_size == 0:
             raise NgspiceError(f"{log_path}: {output} was not written")
     return text
+
+
+class Session:
+    """One ngspice in pipe mode whose circuit is loaded once, for runs that each wait on the last.
+
+    Loading the kit's models costs about as much as a short transient, so a search that runs one
+    transient after another keeps its circuit and sends each run's lines. The session's whole
+    transcript is its log, checked as a batch run's is.
+    """
+
+    def __init__(self, deck, folder, name):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        self.log_path = self.folder / f"{name}.log"
+        self.name = name
+        self.marks = 0
+        (self.folder / f"{name}.sp").write_text(re.sub(r"^\.control\b.*?^\.endc\b", "", deck, flags=re.M | re.S))
+        self.log = open(self.log_path, "w")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen([executable(), "-p"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, env=environment,
+                                        bufsize=0)
+        self.pending = b""
+        self.send([f"source {name}.sp", "set wr_singlescale", "set wr_vecnames"])
+
+    def send(self, lines, outputs=()):
+        """Send lines and wait until ngspice has done them, raising with the log's path on any error."""
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
+        self.marks += 1
+        mark = f"ucpathage_done_{self.marks}"
+        try:
+            self.process.stdin.write(("\n".join([*lines, f"echo {mark}"]) + "\n").encode())
+        except BrokenPipeError:
+            raise NgspiceError(f"{self.log_path}: ngspice ended before its run") from None
+
+        # The pipe is read unbuffered, since a buffered reader can hold the mark where select
+        # no longer sees it.
+        text = []
+        descriptor = self.process.stdout.fileno()
+        while True:
+            ready, _, _ = select.select([descriptor], [], [], WAIT_POLL)
+            if not ready:
+                continue
+            chunk = os.read(descriptor, 65536)
+            if not chunk:
+                self.log.write("".join(text) + self.pending.decode(errors="replace"))
+                self.log.flush()
+                raise NgspiceError(f"{self.log_path}: ngspice ended before {mark}")
+            *lines_read, self.pending = (self.pending + chunk).split(b"\n")
+            done = False
+            for line in lines_read:
+                line = line.decode(errors="replace")
+                if line.strip() == mark:
+                    done = True
+                    break
+                text.append(line + "\n")
+            if done:
+                break
+        self.log.write("".join(text))
+        self.log.flush()
+        check_log("".join(line for line in text if not line.lstrip().startswith("ngspice ")), self.log_path)
+        for output in outputs:
+            path = self.folder / output
+            if not path.is_file() or path.stat().st_size == 0:
+                raise NgspiceError(f"{self.log_path}: {output} was not written")
+        return "".join(text)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *arguments):
+        try:
+            if self.process.poll() is None:
+                self.process.stdin.write(b"quit\n")
+                self.process.wait(timeout=10)
+        except (BrokenPipeError, subprocess.TimeoutExpired):
+            pass
+        finally:
+            if self.process.poll() is None:
+                self.process.kill()
+                self.process.wait()
+            self.log.close()
+        return False
 
 
 def read_table(path):

@@ -278,15 +278,15 @@ def render_capacitance(checked, command, revision):
         "compared with the sum that OpenSTA forms from the tables, the driver's delay into the pin's written "
         "capacitance and the receiver's delay at the slew that the driver's table gives there. Every path must "
         f"agree within {PATH_BOUND}. The receiver's own error, its table delay at that slew against its delay from "
-        "the real pin in the same deck, is a reported figure. The table gives each corner's input edge, its worst "
-        "path and its worst receiver.",
+        "the real pin in the same deck, is a reported figure. A latch's closing enable moves no Q and has no path. "
+        "The table gives each corner's input edge, its worst path and its worst receiver.",
         "",
         "| corner | input edge | paths | within bound | worst path | whole (ps) | sum (ps) | error | "
         "worst receiver | receiver error |",
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, result in checked.items():
-        rows = result["stages"]
+        rows = stage.paths(result["stages"])
         path = stage.worst_path(rows)
         receiver = stage.worst_path(rows, "receiver_error")
         passed = sum(1 for row in rows if row["path_passed"])
@@ -304,7 +304,7 @@ def render_capacitance(checked, command, revision):
     ]
     for corner, result in checked.items():
         for driver, receiver in NAMED_PAIRS:
-            rows = [row for row in result["stages"] if row["driver"] == driver and row["cell"] == receiver]
+            rows = [row for row in stage.paths(result["stages"]) if row["driver"] == driver and row["cell"] == receiver]
             if not rows:
                 lines.append(f"| {corner} | {driver} | {receiver} | 0 | not checked | |")
                 continue
@@ -477,6 +477,11 @@ def render_solver_accuracy(records, command, revision, benchmark=None, aged=()):
         lines += ["", f"{len(failures)} points could not be judged, and each counts as a miss.", "",
                   "| point | reason |", "|---|---|"]
         lines += [f"| {record['label']} | {record['failure']} |" for record in failures]
+    fresh_only = [record for record in records if record.get("fresh_only")]
+    if fresh_only:
+        lines += ["", f"{len(fresh_only)} points run fresh only, with no aged runs, for the reason below.", "",
+                  "| point | reason |", "|---|---|"]
+        lines += [f"| {record['label']} | {record['fresh_only']} |" for record in fresh_only]
     if aged:
         lines += ["", *aged_accuracy_lines(aged, records)]
     if benchmark:

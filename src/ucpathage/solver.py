@@ -2,7 +2,7 @@
 # solver.py    nodal trapezoidal Newton solver on the device tables
 # ---------------------------------------------------------------------------
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numba
 import numpy as np
@@ -54,6 +54,22 @@ class Pwl:
     @property
     def corners(self):
         return [float(t) for t in self.times]
+
+
+def edge_source(edge, rising, start, span, begin, end):
+    """One driver edge from begin to end in V, leaving begin at start with span s between its slew thresholds."""
+    times = [start + span * t for t in edge.times(rising)]
+    return Pwl((0.0, *times), (float(begin), *(begin + (end - begin) * level for level in edge.levels)))
+
+
+def in_series(sources, offset=0.0):
+    """Sources in series over an offset, as one source on the union of their corners.
+
+    Each source is linear between its own corners and flat outside them, so the sum is exact there.
+    """
+    times = np.unique(np.concatenate([np.asarray(source.times, dtype=float) for source in sources]))
+    values = offset + sum(np.interp(times, source.times, source.values) for source in sources)
+    return Pwl(tuple(times.tolist()), tuple(values.tolist()))
 
 
 # ---------------------------------------------------------------------------
@@ -479,3 +495,61 @@ def arc_waveforms(row, rising_input, hold, kit, devices, geometries, shifts=None
     return [{"time": times, "v(in)": voltages[member, :, names.index("IN")],
              "v(out)": voltages[member, :, names.index("OUT")],
              "i(vin)": currents[member, :, fixed.index(names.index("IN"))]} for member in range(batch)], solver
+
+
+# ---------------------------------------------------------------------------
+# Latch runs
+# ---------------------------------------------------------------------------
+
+def latch_waveforms(row, sequence, load, kit, devices, geometries, shifts=None, batch=1):
+    """One latch run of the sequence into load in F, as the columns that the latch deck's wrdata gives.
+
+    The sources take the deck's own parameters, as ngspice reads them, so that both engines run the
+    same sequence. The enable is its three edges in series over the offset of the negative supply.
+    """
+    from .characterise import input_edge, latch_nets, sequence_parameters
+    from .edges import ramp
+
+    if row.settle <= 0 or not row.data_pin:
+        raise SolverError(f"{row.name}: a latch row needs its data pin and a settling time")
+    vdd = row.corner.vdd
+    parameters = {name: float(value) for name, value in sequence_parameters(sequence, load, vdd).items()}
+    enable = input_edge(row)
+    data = row.data_edge or ramp(row.corner.name, row.thresholds)
+    span = parameters["espan"]
+
+    circuit = Circuit()
+    nets, supplies = latch_nets(row.ports, row.arc.related, row.data_pin, row.arc.pin, vdd)
+    for line in supplies:
+        node, level = source_level(line)
+        circuit.source(node, Pwl.constant(level))
+    edges_in_series = [edge_source(enable, False, parameters["close"], span, vdd, 0.0),
+                       edge_source(enable, True, parameters["open"], span, 0.0, vdd),
+                       edge_source(enable, False, parameters["reclose"], span, vdd, 0.0)]
+    circuit.source("ENABLE", in_series(edges_in_series, -vdd))
+    circuit.source("DATA", edge_source(data, bool(parameters["drise"]), parameters["data"], parameters["dspan"],
+                                       parameters["dstart"], parameters["dend"]))
+    add_subcircuit(circuit, kit.subcircuit(row.arc.cell), nets, geometries, "xcell.", shifts)
+    circuit.capacitor("OUT", GROUND, parameters["cload"])
+
+    solver = Solver(circuit, devices, batch)
+    times, voltages, currents = solver.transient(sequence.stop, sequence.step, sequence.step / 100)
+    names = circuit.names
+    fixed = list(solver.fixed)
+    return [{"time": times, "v(enable)": voltages[member, :, names.index("ENABLE")],
+             "v(data)": voltages[member, :, names.index("DATA")],
+             "v(out)": voltages[member, :, names.index("OUT")],
+             "i(vclose)": currents[member, :, fixed.index(names.index("ENABLE"))]} for member in range(batch)], solver
+
+
+def opening_waveforms(row, rising, hold, kit, devices, geometries, shifts=None, batch=1, steps=None):
+    """The latch row's run in which the opening enable moves Q up or down, its first load, as in its deck.
+
+    steps, where given, takes the place of the row's own steps per window.
+    """
+    from .characterise import opening_sequence
+
+    if steps:
+        row = replace(row, steps=steps)
+    return latch_waveforms(row, opening_sequence(row, rising, hold), row.loads[0] * row.cap_scale, kit, devices,
+                           geometries, shifts, batch)

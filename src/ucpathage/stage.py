@@ -2,6 +2,7 @@
 # stage.py    stage check of input capacitance and two-stage paths
 # ---------------------------------------------------------------------------
 
+import dataclasses
 import json
 import time
 from dataclasses import dataclass
@@ -56,10 +57,20 @@ class Stage:
     time_scale: float = 1e-9
     cap_scale: float = 1e-12
     edge: edges.Edge = None
+    data_pin: str = ""
+    data_edge: edges.Edge = None
+    data_slew: float = 0.0
+    settle: float = 0.0
 
     @property
     def input_edge(self):
         return self.edge or edges.ramp(self.corner.name, self.thresholds)
+
+    @property
+    def first_rising(self):
+        """Whether the driver's input rises first. Into a latch's enable the pin must fall first, so
+        that the run starts from the open latch (design review DR-4)."""
+        return not (self.receiver.sequenced and follows(self.driver, True))
 
 
 def middle(values):
@@ -86,8 +97,6 @@ def stages(characteriser, tables):
             slew = grids[driver.key][0][position]
             for key, entry in sorted(tables.items()):
                 receiver = entry.arc
-                if receiver.sequenced:
-                    continue
                 rise, fall = pin_capacitance(tables, receiver.cell, receiver.related, scale)
                 receiver_slews, receiver_loads = grids[key]
                 load = middle(receiver_loads)
@@ -95,6 +104,15 @@ def stages(characteriser, tables):
                 # the pin's slower edge and then the receiver's; a short hold doubles until settled
                 hold = (max(characteriser.hold(estimates[driver.key], slew, max(rise, fall)))
                         + max(characteriser.hold(estimates[key], receiver_slews[0], load)))
+                latch = {}
+                if receiver.sequenced:
+                    # the closed latch takes its new D between the two pin edges, at D's first index slew
+                    data = characteriser.specs[receiver.cell]["latch"]["data_in"]
+                    latch = {"data_pin": data, "data_edge": characteriser.pin_edge(receiver.cell, data),
+                             "data_slew": grids[f"{receiver.cell}/{data}/{receiver.pin}"][0][0],
+                             "settle": characteriser.settle_time()}
+                    hold += 2 * latch["settle"] + data_span(latch["data_edge"], latch["data_slew"],
+                                                           characteriser.thresholds, characteriser.time_scale)
 
                 netlists = tuple(sorted({characteriser.netlist(receiver.cell), characteriser.netlist(driver.cell)}))
                 for side in range(len(receiver.sides)):
@@ -104,8 +122,13 @@ def stages(characteriser, tables):
                         receiver, side, characteriser.kit.subcircuit(receiver.cell).ports, load,
                         driver, characteriser.kit.subcircuit(driver.cell).ports, slew, rise * scale, fall * scale,
                         hold, characteriser.corner, characteriser.models, netlists, characteriser.thresholds, name,
-                        characteriser.time_scale, scale, characteriser.input_edge(driver)))
+                        characteriser.time_scale, scale, characteriser.input_edge(driver), **latch))
     return result
+
+
+def data_span(edge, slew, thresholds, time_scale):
+    """Whole length of a latch's data edge at slew, in s."""
+    return edges.span_seconds(slew, thresholds, time_scale) * edge.duration(True)
 
 
 def check(characteriser, tables):
@@ -144,12 +167,22 @@ def stimulus_times(stage, hold):
 
 
 def stimulus_pwl(stage, hold):
-    """The driver input's pwl: the rising edge at lead and the falling edge a hold after it."""
+    """The driver input's pwl: its first edge at lead and the other a hold after it."""
     _, lead, middle_time, _ = stimulus_times(stage, hold)
     span = edges.span_seconds(stage.slew, stage.thresholds, stage.time_scale)
-    points = [(0.0, 0.0)]
-    points += stage.input_edge.points(True, span, lead, stage.corner.vdd)
-    points += stage.input_edge.points(False, span, middle_time, stage.corner.vdd)
+    first = stage.first_rising
+    points = [(0.0, 0.0 if first else stage.corner.vdd)]
+    points += stage.input_edge.points(first, span, lead, stage.corner.vdd)
+    points += stage.input_edge.points(not first, span, middle_time, stage.corner.vdd)
+    return "pwl(" + " ".join(f"{t:.12e} {v:.9g}" for t, v in points) + ")"
+
+
+def data_pwl(stage, hold):
+    """A latch's D, low until it rises a settling time before the second pin edge starts."""
+    _, _, middle_time, _ = stimulus_times(stage, hold)
+    span = edges.span_seconds(stage.data_slew, stage.thresholds, stage.time_scale)
+    start = middle_time - stage.settle - span * stage.data_edge.duration(True)
+    points = [(0.0, 0.0), *stage.data_edge.points(True, span, start, stage.corner.vdd)]
     return "pwl(" + " ".join(f"{t:.12e} {v:.9g}" for t, v in points) + ")"
 
 
@@ -164,8 +197,15 @@ def deck_text(stage, hold):
         nets, lines = characterise.instance_nets(stage.driver_ports, stage.driver, 0, vdd, "IN", output, "D_")
         ports[copy] = nets
         sources += lines
-    nets, lines = characterise.instance_nets(stage.receiver_ports, stage.receiver, stage.side, vdd, "PIN", "LOAD",
-                                             "R_")
+    receiver = stage.receiver
+    if receiver.sequenced:
+        receiver = dataclasses.replace(receiver, sides=(((stage.data_pin, 0),),))
+    nets, lines = characterise.instance_nets(stage.receiver_ports, receiver, 0 if receiver.sequenced else stage.side,
+                                             vdd, "PIN", "LOAD", "R_")
+    if receiver.sequenced:
+        held = f"Vside_R_{stage.data_pin} "
+        lines = [f"Vdata R_{stage.data_pin} 0 {data_pwl(stage, hold)}" if line.startswith(held) else line
+                 for line in lines]
     sources += lines
 
     return ngspice.deck(
@@ -202,34 +242,48 @@ def measure_stage(data, stage, hold):
     time = data["time"]
     nets = {name: data[f"v({name})"] for name in NETS}
 
-    # pin and capacitor nets follow the driver, the load net follows the receiver
-    def level(net, input_high):
-        pin_high = follows(stage.driver, input_high)
-        high = follows(stage.receiver, pin_high) if net == "load" else pin_high
+    # Pin and capacitor nets follow the driver, the load net the receiver. A latch's Q holds its
+    # low D through the closing and rises at the opening, after D has risen.
+    first = stage.first_rising
+    inputs = {"start": not first, "middle": first, "end": not first}
+
+    def level(net, phase):
+        pin_high = follows(stage.driver, inputs[phase])
+        if net != "load":
+            high = pin_high
+        elif stage.receiver.sequenced:
+            high = phase == "end"
+        else:
+            high = follows(stage.receiver, pin_high)
         return vdd if high else 0.0
 
     for net in ("pin", "load", "crise", "cfall"):
-        if not measure.settled(time, nets[net], level(net, False), START_FRACTION * vdd, 0.0):
-            raise StageError(f"{stage.name}: v({net}) does not start at {level(net, False)} V")
+        if not measure.settled(time, nets[net], level(net, "start"), START_FRACTION * vdd, 0.0):
+            raise StageError(f"{stage.name}: v({net}) does not start at {level(net, 'start')} V")
     tolerance = measure.SETTLED_FRACTION * vdd
     for net in ("pin", "load", "crise", "cfall"):
-        if not (measure.settled(time, nets[net], level(net, True), tolerance, middle_time)
-                and measure.settled(time, nets[net], level(net, False), tolerance, stop)):
+        if not (measure.settled(time, nets[net], level(net, "middle"), tolerance, middle_time)
+                and measure.settled(time, nets[net], level(net, "end"), tolerance, stop)):
             return None
 
     results = []
-    for rising_input, start, end in ((True, lead, middle_time), (False, middle_time, stop)):
+    for rising_input, start, end in ((first, lead, middle_time), (not first, middle_time, stop)):
         pin_rises = follows(stage.driver, rising_input)
-        load_rises = follows(stage.receiver, pin_rises)
         t_in, _ = measure.edge(time, nets["in"], vdd, rising_input, thresholds, start=start, stop=end, output=False)
         t_pin, _ = measure.edge(time, nets["pin"], vdd, pin_rises, thresholds, start=start, stop=end)
         t_pin_input, _ = measure.edge(time, nets["pin"], vdd, pin_rises, thresholds, start=start, stop=end,
                                       output=False)
         t_cap, _ = measure.edge(time, nets["crise" if pin_rises else "cfall"], vdd, pin_rises, thresholds,
                                 start=start, stop=end)
-        t_load, _ = measure.edge(time, nets["load"], vdd, load_rises, thresholds, start=start, stop=end)
         result = judge("rise" if pin_rises else "fall", t_pin - t_in, t_cap - t_in)
-        result |= {"path_delay": t_load - t_in, "receiver_delay": t_load - t_pin_input}
+
+        # a latch's closing moves no Q, so that pin edge has no two-stage path
+        if stage.receiver.sequenced and not pin_rises:
+            result |= {"path_delay": None, "receiver_delay": None}
+        else:
+            load_rises = pin_rises if stage.receiver.sequenced else follows(stage.receiver, pin_rises)
+            t_load, _ = measure.edge(time, nets["load"], vdd, load_rises, thresholds, start=start, stop=end)
+            result |= {"path_delay": t_load - t_in, "receiver_delay": t_load - t_pin_input}
         results.append(result)
     return results
 
@@ -273,7 +327,7 @@ def records(stage_list, results, tables):
     rows = []
     for stage, edge_results in zip(stage_list, results):
         for edge in edge_results:
-            path = two_stage(stage, edge, tables)
+            path = dict.fromkeys(PATH_KEYS) if edge["path_delay"] is None else two_stage(stage, edge, tables)
             rows.append({
                 "cell": stage.receiver.cell, "pin": stage.receiver.related, "side": stage.side,
                 "driver": stage.driver.cell, "driver_pin": stage.driver.related,
@@ -313,6 +367,10 @@ def judge_path(whole, table_sum, bound=PATH_BOUND):
     return error, abs(error) <= bound
 
 
+PATH_KEYS = ("path_ps", "sum_ps", "table_driver_ps", "table_pin_slew", "table_receiver_ps", "receiver_ps",
+             "path_error", "path_passed", "receiver_error")
+
+
 def two_stage(stage, edge, tables):
     """The two-stage path of one stage and pin edge against its sum from the tables, in ps."""
     for arc in (stage.driver, stage.receiver):
@@ -334,17 +392,23 @@ def two_stage(stage, edge, tables):
     }
 
 
+def paths(rows):
+    """The records with a two-stage path, all but a latch's closing edges."""
+    return [row for row in rows if row["path_error"] is not None]
+
+
 def worst_path(rows, key="path_error"):
-    """The record with the largest error in size."""
-    if not rows:
+    """The record with the largest error in size, of those with a two-stage path."""
+    judged = paths(rows)
+    if not judged:
         raise StageError("no two-stage path to judge")
-    return max(rows, key=lambda row: abs(row[key]))
+    return max(judged, key=lambda row: abs(row[key]))
 
 
 def worst_by_pin(rows, by="share"):
     """The record of each pin with the largest share of the bound, or the largest error in size."""
     worst = {}
-    for row in rows:
+    for row in (rows if by == "share" else paths(rows)):
         key = (row["cell"], row["pin"])
         if key not in worst or abs(row[by]) > abs(worst[key][by]):
             worst[key] = row
@@ -353,7 +417,7 @@ def worst_by_pin(rows, by="share"):
 
 def missed_cells(rows):
     """Receivers with a pin that missed the capacitance check or a two-stage path that missed its bound."""
-    return sorted({row["cell"] for row in rows if not (row["passed"] and row["path_passed"])})
+    return sorted({row["cell"] for row in rows if not row["passed"] or row["path_passed"] is False})
 
 
 def write(path, result):

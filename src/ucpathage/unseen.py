@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, devices, ngspice, solver
-from .characterise import Corner, Row, combinational_arcs, load_cells, share_of_bound
+from . import characterise, devices, fanout, ngspice, solver
+from .characterise import Corner, Row, combinational_arcs, delay_arcs, load_cells, share_of_bound
 from .kit import Kit
 from .project import read_text
 
@@ -112,11 +112,12 @@ def reference_run(kit, point, run, first, name):
     """ngspice at the point with the run's shifts, both edges, the holds doubled from first until it settles.
 
     ngspice simulates the cell with its parallel transistors merged, as the row decks do, and each
-    shifted transistor behind its gate source.
+    shifted transistor behind its gate source. A latch's opening runs set its state first, as its
+    row decks do, and their settling time counts as ngspice's.
     """
     header = kit.header()
     spec = load_cells()[point.cell]
-    arcs = [arc for arc in combinational_arcs(spec) if arc.related == point.related]
+    arcs = [arc for arc in delay_arcs(spec) if arc.related == point.related]
     if not arcs:
         raise UnseenError(f"{point.cell} has no arc from {point.related}")
     folder = ngspice.worker_folder()
@@ -126,11 +127,32 @@ def reference_run(kit, point, run, first, name):
               f"unseen_{os.getpid()}_{name}", header.time_scale, header.capacitance_scale)
 
     started = time.perf_counter()
+    if row.arc.sequenced:
+        row.data_pin = spec["latch"]["data_in"]
+        row.settle = settle_time(kit, point.corner, header.thresholds())
+
+        # The search starts no lower than the settling time. A latch run steps its whole sequence,
+        # both settles too, at its window's step, and at 0.66 V and -40 C a first hold of 1 ns
+        # stepped settles of 7.8 us at 1 ps, some 15 million steps.
+        row.holds = [tuple(max(hold, row.settle) for hold in first)]
     run.pair = tuple(HOLD_MARGIN * hold for hold in settled_holds(row))
     fine = Row(**{**row.__dict__, "holds": [run.pair], "steps": REFERENCE_STEPS})
     run.reference = characterise.simulate_row(fine, retries=0)[0]
     run.ngspice_seconds = time.perf_counter() - started
     run.row = row
+
+
+def settle_time(kit, corner, thresholds):
+    """Time for which each step of a latch sequence settles, from the corner's fanout-of-four delay."""
+    measured = fanout.fo4_delay(corner, kit, ngspice.worker_folder(), thresholds)
+    return characterise.SETTLE_FANOUTS * measured.delay
+
+
+def row_engine(row):
+    """The deck and the measurement of a row's runs, a latch's opening runs or one input edge a run."""
+    if row.arc.sequenced:
+        return characterise.opening_deck, characterise.measure_opening
+    return characterise.deck_text, characterise.measure_edge
 
 
 def settled_holds(row, stride=SEARCH_STRIDE, doublings=HOLD_DOUBLINGS):
@@ -140,6 +162,7 @@ def settled_holds(row, stride=SEARCH_STRIDE, doublings=HOLD_DOUBLINGS):
     doubling as trying one after another.
     """
     folder = ngspice.worker_folder()
+    deck, judge = row_engine(row)
     first = row.holds[0]
     below = {rising: -1 for rising in characterise.EDGES}     # doublings known not to settle
     above = {rising: None for rising in characterise.EDGES}   # doublings known to settle
@@ -160,9 +183,9 @@ def settled_holds(row, stride=SEARCH_STRIDE, doublings=HOLD_DOUBLINGS):
         runs = [(row, row.loads[0], rising, first[characterise.EDGES.index(rising)] * 2 ** doubling)
                 for rising, doubling in trials.items()]
         outputs = [characterise.run_output(row, position) for position in range(len(runs))]
-        ngspice.run(characterise.deck_text(runs), folder, row.name, outputs)
+        ngspice.run(deck(runs), folder, row.name, outputs)
         for output, (_, _, rising, hold) in zip(outputs, runs):
-            settled = characterise.measure_edge(ngspice.read_table(folder / output), row, rising, hold)
+            settled = judge(ngspice.read_table(folder / output), row, rising, hold)
             if settled is None:
                 below[rising] = trials[rising]
             else:
@@ -205,16 +228,24 @@ def solver_batches(runs, kit, device_set, index):
 
 
 def solver_point(row, pair, kit, device_set, index, shifts=None, batch=1, steps=characterise.STEPS_PER_EDGE):
-    """Both edges of the row's first load in the solver, one result a batch member or None if unsettled."""
+    """Both edges of the row's first load in the solver, one result a batch member or None if unsettled.
+
+    A latch's opening runs follow the sequence of its deck, and measure_opening judges them as it
+    judges ngspice's, from the check that Q starts at the opposite rail on.
+    """
     if len(pair) != len(characterise.EDGES):
         raise UnseenError(f"the solver needs a hold for the rising and the falling input, not {pair}")
+    if row.arc.sequenced:
+        waveforms_of, judge = solver.opening_waveforms, characterise.measure_opening
+    else:
+        waveforms_of, judge = solver.arc_waveforms, characterise.measure_edge
     results = [{} for _ in range(batch)]
     iterations = 0
     for rising, hold in zip(characterise.EDGES, pair):
-        waveforms, run = solver.arc_waveforms(row, rising, hold, kit, device_set, index, shifts, batch, steps)
+        waveforms, run = waveforms_of(row, rising, hold, kit, device_set, index, shifts, batch, steps)
         iterations += run.newton_iterations
         for member, waveform in enumerate(waveforms):
-            part = characterise.measure_edge(waveform, row, rising, hold)
+            part = judge(waveform, row, rising, hold)
             results[member] = None if part is None or results[member] is None else results[member] | part
     return results, iterations
 
@@ -260,12 +291,24 @@ def nearest_aged_corner(point, corners):
                                          round(abs(corner.vdd - point.supply), 6), corner.vdd)).name
 
 
+def fresh_only(point):
+    """Why the point runs fresh only, or an empty text where its cell has aged netlists."""
+    from .ageing import unaged_cells
+
+    if unaged_cells(load_cells(), [point.cell]):
+        return f"{point.cell} has no aged netlist, since a stress vector of it is not built yet"
+    return ""
+
+
 def aged_points(point, corners, build):
     """The point at its nearest aged corner's shifts, and at the harsh mission's of the nearest 1.80 V one.
 
     The harsh mission's shifts of tens of millivolts move a delay well past the bound, where the
-    default mission's move it by less than the bound below 1.80 V.
+    default mission's move it by less than the bound below 1.80 V. A point of a cell without aged
+    netlists, the latch until its second stress vector is built, has none.
     """
+    if fresh_only(point):
+        return ()
     build = Path(build)
     default = nearest_aged_corner(point, corners)
     harsh = nearest_aged_corner(Point(**{**point.__dict__, "supply": HARSH_SUPPLY}), corners)
@@ -297,14 +340,17 @@ def run_group(group, cache, supplies):
     kit = Kit()
     point = group.point
     fresh = Run(point.label, {}, extra={"point": point.__dict__})
+    reason = fresh_only(point)
+    if reason:
+        fresh.extra["fresh_only"] = reason
     runs, records = [], {}
     first = (FIRST_HOLD, FIRST_HOLD)
     try:
         reference_run(kit, point, fresh, first, "fresh")
         runs.append((0, fresh))
         first = tuple(hold / HOLD_MARGIN for hold in fresh.pair)
-    except (characterise.CharacteriseError, ngspice.NgspiceError) as error:
-        records[0] = failed(point, f"ngspice: {error}")
+    except (characterise.CharacteriseError, ngspice.NgspiceError, fanout.FanoutError) as error:
+        records[0] = failed(point, f"ngspice: {error}") | ({"fresh_only": reason} if reason else {})
 
     for number, aged in enumerate(group.aged, 1):
         extra = {"point": point.__dict__, "mission": aged.mission, "aged_corner": aged.corner}
@@ -316,7 +362,7 @@ def run_group(group, cache, supplies):
         run = Run(aged.label, shifts, extra=extra | {"largest_shift": max(shifts.values(), default=0.0)})
         try:
             reference_run(kit, point, run, first, f"{aged.mission}")
-        except (characterise.CharacteriseError, ngspice.NgspiceError) as error:
+        except (characterise.CharacteriseError, ngspice.NgspiceError, fanout.FanoutError) as error:
             records[number] = failed_run(run, f"ngspice: {error}")
             continue
         runs.append((number, run))
@@ -356,6 +402,8 @@ def run_groups(groups, cache, folder, jobs, supplies, log=print):
             found[order[position]] = records
             for record in records:
                 done += 1
+                if record.get("fresh_only"):
+                    log(f"unseen: {record['label']} runs fresh only; {record['fresh_only']}")
                 if record.get("failure"):
                     log(f"unseen {done}/{count}: {record['label']} failed, {record['failure']}")
                     continue

@@ -15,9 +15,14 @@ VVPB  VPB  0 1.8
 VVGND VGND 0 0
 VVNB  VNB  0 0
 
-* data and enable, each the driver edge that the sample names for its pin
-Vd D       0 pwl(${data})
-Vs SLEEP_B 0 pwl(${enable})
+* data and enable, each the driver edge that the sample names for its pin; the
+* enable's closing, opening and closing edges lie in series over -1.8 V, so that
+* a pulse narrower than its edges is a runt
+Vd       D       0  pwl(${data})
+Vclose   SLEEP_B E1 pwl(${enable})
+Vopen    E1      E2 pwl(${opening})
+Vreclose E2      E3 pwl(${reclosing})
+Voffset  E3      0  -1.8
 Xlatch D SLEEP_B VGND VNB VPB VPWR Q sky130_fd_sc_hd__lpflow_inputisolatch_1
 Cq Q 0 ${load}
 

@@ -8,7 +8,7 @@
 import math
 from pathlib import Path
 
-from ucpathage.characterise import combinational_arcs, load_cells
+from ucpathage.characterise import combinational_arcs, delay_arcs, load_cells
 from ucpathage.kit import Kit
 
 SUPPLIES = [0.66, 0.83, 1.80]
@@ -21,9 +21,14 @@ CELLS = [
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_8",
 ]
 
+# The latch's points count apart, so that the combinational cells keep the slews and loads they had,
+# and each supply starts one interval on, so that no two supplies pair the same slews with a temperature.
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+LATCH_CI = [(0.66, -40), (1.80, 25)]
+
 
 def in_ci(supply, temperature, number):
-    """The fixed CI subset of 30 points, at the temperatures whose tables CI builds."""
+    """The combinational cells' 30 points of the fixed CI subset, at the temperatures whose tables CI builds."""
     if temperature == 125:
         return False
     if supply == 0.66:
@@ -31,6 +36,23 @@ def in_ci(supply, temperature, number):
     if supply == 1.80:
         return temperature == 25
     return temperature == -40 and number < 6
+
+
+def point_lines(cell, arc, slews, loads, interval, supply, temperature, ci):
+    other = (interval + 3) % (len(loads) - 1)
+    slew = math.sqrt(slews[interval] * slews[interval + 1])
+    load = math.sqrt(loads[other] * loads[other + 1])
+    return [
+        "[[point]]",
+        f'cell        = "{cell}"',
+        f'related     = "{arc.related}"',
+        f"supply      = {supply:.2f}",
+        f"temperature = {temperature}",
+        f"slew        = {slew:.5g}",
+        f"load        = {load:.5g}",
+        f"ci          = {'true' if ci else 'false'}",
+        "",
+    ]
 
 
 def main():
@@ -46,6 +68,7 @@ def main():
         "",
     ]
     count = 0
+    latch_count = 0
     for supply in SUPPLIES:
         for temperature in TEMPERATURES:
             number = 0
@@ -53,22 +76,18 @@ def main():
                 for arc in combinational_arcs(specs[cell]):
                     slews, loads = kit.index_grids(cell)[(arc.related, arc.pin)]
                     interval = (count + number) % (len(slews) - 1)
-                    other = (interval + 3) % (len(loads) - 1)
-                    slew = math.sqrt(slews[interval] * slews[interval + 1])
-                    load = math.sqrt(loads[other] * loads[other + 1])
-                    lines += [
-                        "[[point]]",
-                        f'cell        = "{cell}"',
-                        f'related     = "{arc.related}"',
-                        f"supply      = {supply:.2f}",
-                        f"temperature = {temperature}",
-                        f"slew        = {slew:.5g}",
-                        f"load        = {load:.5g}",
-                        f"ci          = {'true' if in_ci(supply, temperature, number) else 'false'}",
-                        "",
-                    ]
+                    lines += point_lines(cell, arc, slews, loads, interval, supply, temperature,
+                                         in_ci(supply, temperature, number))
                     number += 1
             count += number
+
+            # D to Q and SLEEP_B to Q
+            for arc in delay_arcs(specs[LATCH]):
+                slews, loads = kit.index_grids(LATCH)[(arc.related, arc.pin)]
+                interval = (latch_count + SUPPLIES.index(supply)) % (len(slews) - 1)
+                lines += point_lines(LATCH, arc, slews, loads, interval, supply, temperature,
+                                     (supply, temperature) in LATCH_CI)
+                latch_count += 1
     Path(__file__).with_name("unseen_points.toml").write_text("\n".join(lines))
 
 

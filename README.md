@@ -97,6 +97,7 @@ The commands write the files below, with `build/` under the project root unless 
 | `build/netlists/{corner}/{cell}.spice` | the netlist that signoff simulates, the kit's subcircuit as it is at fresh corners and the aged netlist at aged ones |
 | `build/run/{corner}/cells/{cell}.spice` | the netlist of the characteriser's decks, with parallel transistors merged |
 | `build/tables/{corner}.json` | every simulated point with its index grids |
+| `build/constraints/{corner}.json` | the latch's setup, hold and pulse width with the simulations each took |
 | `build/edges/{corner}.json` | the corner's driver edge, normalised, with which every row and stage deck drives its input |
 | `build/stage/{corner}.json` | every stage of the stage check, with its two-stage path |
 | `build/lib/{corner}.lib` | the Liberty of the corner with its driver edge, without a cell whose pin or path missed the stage check |
@@ -139,7 +140,8 @@ The source follows the stages of the design.
 | `src/ucpathage/solver.py` | the nodal trapezoidal Newton solver on the device tables |
 | `src/ucpathage/unseen.py` | the solver against ngspice at unseen points, and its benchmark |
 | `src/ucpathage/measure.py` | crossings, delays, slews and charges of waveforms |
-| `src/ucpathage/characterise.py` | row decks, their windows, index refinement and capacitance |
+| `src/ucpathage/characterise.py` | row decks, their windows, the latch's decks that set its state, index refinement and capacitance |
+| `src/ucpathage/latch.py` | the latch's setup, hold and pulse width by bisection |
 | `src/ucpathage/edges.py` | driver edges recorded in a chain, stretched to a slew and written to Liberty |
 | `src/ucpathage/fanout.py` | fanout-of-four chains, their delay and the slew scale of a supply below 1.80 V |
 | `src/ucpathage/stress.py` | the lucky-electron integral, the mission file, the calibration and the shift |
@@ -154,6 +156,7 @@ The source follows the stages of the design.
 | `src/ucpathage/playback.toml` | bias points of the device-table playback |
 | `src/ucpathage/decks/device_sweep.sp` | deck template of one device session and of its playback |
 | `src/ucpathage/decks/arc.sp` | deck template of one table row |
+| `src/ucpathage/decks/latch.sp` | deck template of the latch's runs, its enable three edges in series |
 | `src/ucpathage/decks/fo4.sp` | deck template of a fanout-of-four chain, which also records the driver edge |
 | `src/ucpathage/decks/stress.sp`, `reference_stress.sp` | deck templates of a cell's stress and of the reference stress |
 | `src/ucpathage/decks/stage.sp` | deck template of one stage of the stage check |
@@ -161,6 +164,7 @@ The source follows the stages of the design.
 | `configs/` | the mission and the corner sets |
 | `tests/cases/unseen_points.toml` | the solver's unseen points, written by `tests/cases/make_unseen_points.py` |
 | `tests/cases/harsh_mission.toml` | the harsh mission of the planted faults |
+| `tests/cases/latch_constraint.sp` | the `.meas` deck of the second simulation of the latch's constraints |
 | `tests/faults/` | planted faults, each a patch that a `[[fault]]` entry applies to a copy of the project |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `doc/characterisation.md` | row decks, holds, measurement, index refinement, capacitance, stage check, the supplies below 1.80 V and the input edge |

@@ -15,6 +15,7 @@ The cell in the deck is the kit's subcircuit with its parallel transistors merge
 | lpflow_isobufsrc_16 | 72 | 6 |
 | lpflow_clkbufkapwr_2 | 6 | 4 |
 | lpflow_clkinvkapwr_8 | 20 | 2 |
+| lpflow_inputisolatch_1 | 16 | 16 |
 
 The netlist that `signoff` simulates stays the kit's subcircuit as it is, in `build/netlists/{corner}/{cell}.spice`, so signoff's arcs check judges the merged tables against the unmerged cell. At an aged corner that file is the aged netlist, and the merge keeps transistors of unequal shift apart (ageing document, section 1). The probes, the stage check, the fanout-of-four chain and the ngspice side of the solver's unseen points use the merged netlist too. The stress decks and the Monte Carlo samples keep every transistor, because each device has an integral or a draw of its own. A test runs one row point of each cell at tt_025C_1v80 and at tt_n40C_0v60 both ways, and in `pytest -s tests/test_merge.py` at commit 0ab4e33 no delay or slew moved by more than 0.00001 %.
 
@@ -170,7 +171,9 @@ The decks are written from `src/ucpathage/decks/latch.sp`. The enable is three s
 
 D to Q is a combinational arc with SLEEP_B held high. Its operating point sets the state, so it runs in the row decks of section 1 and joins the stage check of section 6.
 
-SLEEP_B to Q is a rising_edge arc with the sense non_unate. Each load of a row takes two runs, one in which Q rises and one in which it falls, and both measure from the opening enable. The part of the run from the opening on is timed as a row run is, with the same lead, hold and largest step, and the closing and the setting of D come before it. The probes, the settling of each load and the refinement of section 4 are those of the other arcs. The enable's rising capacitance comes from the opening of the run in which Q rises, and its falling capacitance from the closing of the run in which Q falls. The stage check of the enable pin is not built yet, since its real-pin copy would need the state set before each edge, and it stands in `signoff/pending`.
+SLEEP_B to Q is a rising_edge arc with the sense non_unate. Each load of a row takes two runs, one in which Q rises and one in which it falls, and both measure from the opening enable. The part of the run from the opening on is timed as a row run is, with the same lead, hold and largest step, and the closing and the setting of D come before it. The probes, the settling of each load and the refinement of section 4 are those of the other arcs. The enable's rising capacitance comes from the opening of the run in which Q rises, and its falling capacitance from the closing of the run in which Q falls.
+
+The stage check of section 6 drives the enable as well. The driver's input starts at the level that holds the pin high, so the latch starts open with D low. The pin then falls, D rises at the first slew of its index a settling time before the driver's second input edge, and the pin rises. The closing moves no Q, so that pin edge is judged by its capacitance alone. The opening is a two-stage path through the SLEEP_B to Q table with Q rising.
 
 ### 11.3 Setup, hold and pulse width
 
@@ -184,12 +187,31 @@ The constraints follow the kit's templates. Setup and hold are referred to SLEEP
 
 The kit header defines violation_delay_degrade_pct without a value, and the kit's setup_falling group of the latch gives 10 %, which is read from there. At some points the latch stops taking D before its delay has grown by 10 %, and there the setup is the least separation at which it takes D at all.
 
-Each constraint is found by bisection in a worker, one run a deck. Both ends of the bracket are simulated first and must lie on opposite sides. The bracket then halves until it is no wider than 1/1024 of its starting width or 1 ps, at most 16 simulations in all, and the end that passes is written. A search that runs out of simulations, or whose ends lie on one side, fails the corner. The setup bracket runs from D moving one settling time after the enable has closed to D moving its whole edge and three edge times of Q before the closing, and the hold bracket mirrors it. The pulse bracket runs from a runt whose two crossings meet to a pulse that Q settles within.
+Each constraint is found by bisection in a worker. One ngspice session in pipe mode serves a search, so the kit's models load once and each run sends its own lines (`ngspice.Session`). Loading them cost about as much as one short run, and on the same searches at tt_025C_1v80 the sessions gave the same values to the bit as one deck a run, in development runs on the working tree after commit 9b19ed6 whose files were not kept. Both ends of the bracket are simulated first and must lie on opposite sides. The bracket then halves until it is no wider than 1/1024 of its starting width or 1 ps, at most 16 simulations in all, and the end that passes is written. A search that runs out of simulations, or whose ends lie on one side, fails the corner. The setup bracket runs from D moving one settling time after the enable has closed to D moving its whole edge and three edge times of Q before the closing, and the hold bracket mirrors it. The pulse bracket runs from a runt whose two crossings meet to a pulse that Q settles within.
 
-Unit tests hold the bisection to made-up responses and each judgement to made-up waveforms just inside and just past its limit. A second simulation holds the committed sample `lib/tt_025C_1v80.lib` to these definitions at the middle point, on both D edges. It is a deck of its own with `.meas`, the kit's subcircuit as it is and the sample's driver edges, and the setup and the hold must pass at the written value and fail 10 ps short of it.
+The table below gives the setup and the hold at tt_025C_1v80 in ps, from the step `ucpathage characterise --set ci` of the CI run of commit 9b19ed6. Each row is one enable slew, and the last three columns are D's slews of 0.01, 0.5 and 1.5 ns.
 
-signoff simulates each constraint at one grid point, where the cell must work at the value and be disturbed 30 % short of it, and it compares them only roughly. The second simulation stands in for the setup and the hold, and the pulse width has no check of the project's own yet.
+| constraint | D edge | enable slew (ns) | 0.01 | 0.5 | 1.5 |
+|---|---|---|---|---|---|
+| setup | rise | 0.01 | 6.4 | 108.5 | 171.6 |
+| setup | rise | 0.5 | -146.5 | -57.2 | 10.3 |
+| setup | rise | 1.5 | -316.7 | -245.5 | -185.2 |
+| setup | fall | 0.01 | 173.5 | 326.3 | 560.9 |
+| setup | fall | 0.5 | 82.2 | 229.5 | 456.5 |
+| setup | fall | 1.5 | 40.7 | 137.8 | 331.8 |
+| hold | rise | 0.01 | 3.8 | -87.9 | -136.7 |
+| hold | rise | 0.5 | 156.9 | 77.9 | 29.8 |
+| hold | rise | 1.5 | 330.7 | 266.5 | 219.1 |
+| hold | fall | 0.01 | -132.9 | -281.6 | -497.3 |
+| hold | fall | 0.5 | -44.1 | -186.9 | -396.0 |
+| hold | fall | 1.5 | 46.1 | -77.3 | -276.7 |
+
+The minimum pulse width in the same run was 169.1, 451.3 and 1215.4 ps at enable slews of 0.01, 0.5 and 1.5 ns. The 42 searches took 529 simulations, 12.6 a search.
+
+Unit tests hold the bisection to made-up responses and each judgement to made-up waveforms just inside and just past its limit. A second simulation holds the committed sample `lib/tt_025C_1v80.lib` to these definitions at the middle point, 0.5 ns on both slews. It is a deck of its own with `.meas`, the kit's subcircuit as it is and the sample's driver edges. On both D edges the setup and the hold must pass at the written value and fail 10 ps short of it, which lies past the bisection's resolution there. After a pulse of the written width Q must take D on both edges, and 10 ps short it must miss on at least one, since the written width is the wider of the two.
+
+signoff simulates each constraint at one grid point, where the cell must work at the value and be disturbed 30 % short of it, and it compares them only roughly. The second simulation is the project's own check of the three definitions.
 
 ### 11.4 What is not built
 
-The latch has no aged netlist until its second stress vector is built (stress document, section 5), so `ucpathage characterise` and `ucpathage ageing` leave it out of aged corners and print that they do. The solver's unseen points do not hold the latch yet. Each of these stands in `signoff/pending`.
+The latch has no aged netlist until its second stress vector is built (stress document, section 5), so `ucpathage characterise` and `ucpathage ageing` leave it out of aged corners and print that they do. The solver's unseen points hold the latch fresh only (solver document, section 6). The aged corners and the second stress vector stand in `signoff/pending`.

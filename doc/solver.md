@@ -26,15 +26,30 @@ The transient starts from the DC operating point at time 0, found by Newton iter
 
 `solver.arc_waveforms` builds the cell's circuit from the kit's subcircuit, with the supplies, side inputs, input ramp and load of a row deck (characterisation document, section 1). It returns the time, input, output and input-source current as the columns that `wrdata` writes, so that `characterise.measure_point` reads the solver's waveforms with the same thresholds and the same linear interpolation between time points as ngspice's. The input-source current is carried by the trapezoidal rule from the change of the input node's charge.
 
+`solver.latch_waveforms` runs one latch sequence as the latch deck runs it (characterisation document, section 11.1), and `solver.opening_waveforms` runs the sequence of a row's opening run. Both sources take the deck's own parameters from `characterise.sequence_parameters`, with the same stop and the same largest step. The deck's enable is three single edges in series, closing, opening and closing again, over an offset of the negative supply. The solver takes their sum as one grounded piecewise-linear source on the union of the three edges' corners. Each edge is linear between its own corners and flat outside them, so the sum is exact, also where a runt's two edges overlap, and the current of that source is the current of ngspice's `Vclose`. D is one edge. The run returns the time, the enable, D, Q and the enable's current as the columns of the deck's `wrdata`, so that `characterise.measure_opening` judges both engines alike. A run whose Q does not start at the rail opposite to its final level therefore fails in the solver with the message that ngspice's run gives.
+
 ## 6 Unseen points
 
-`tests/cases/unseen_points.toml` lists 72 points, written by `tests/cases/make_unseen_points.py`. They cover the eight arcs of the five combinational cells at 0.66, 0.83 and 1.80 V and at -40, 25 and 125 C. Each slew and load is the geometric mean of two neighbouring index points of its arc, so it lies off the kit's index and off the midpoints that refinement adds. CI runs the fixed subset of 30 points that the list marks, all at -40 and 25 C, where CI builds tables. The main job runs the whole list with `ucpathage unseen --set main --benchmark`. ngspice simulates each point on the cell's netlist with its parallel transistors merged, as the row decks do (characterisation document, section 1).
+`tests/cases/unseen_points.toml` lists 90 points, written by `tests/cases/make_unseen_points.py`. They cover the eight arcs of the five combinational cells and the latch's two, D to Q and SLEEP_B to Q, at 0.66, 0.83 and 1.80 V and at -40, 25 and 125 C. Each slew and load is the geometric mean of two neighbouring index points of its arc, so it lies off the kit's index and off the midpoints that refinement adds. CI runs the fixed subset of 34 points that the list marks, all at -40 and 25 C, where CI builds tables. Four of them are the latch's two arcs at 0.66 V and -40 C and at 1.80 V and 25 C. The main job runs the whole list with `ucpathage unseen --set main --benchmark`. ngspice simulates each point on the cell's netlist with its parallel transistors merged, as the row decks do (characterisation document, section 1).
 
 For each point ngspice first finds the hold after each input edge at which its output settles, as the first doubling of 1 ns that settles. It tries every fourth doubling until the output settles and then bisects back, which gives the hold that trying one doubling after another gives, in eight runs instead of eighteen where a point at 0.66 V settles after 17 doublings. Each input edge runs as a transient of its own from its operating point, as in the row decks (characterisation document, section 1). Both engines then run at twice those holds, because at the hold itself a slow tail can sit just inside the 1 % band in one engine and just outside in the other. ngspice runs the row deck with a largest step of the window over 10,000, and the solver runs the same two transients with a largest step of the window over 1,000, as a row deck does, and its own step control. The reference steps ten times finer than a row deck so that its own step error stays far inside the bound it judges. Before each edge had its own window, one shared window over 2,000 was too coarse at 0.66 V, where one edge can take hundreds of times longer than the other. At lpflow_isobufsrc_4 SLEEP, 0.66 V and -40 C the falling slew came out 3.98 ns at window/2000 and 3.78 ns at window/20000, and the solver gave 3.77 ns. Both figures are from development runs of that point on a scratch build, which were not kept.
 
 Each point's delays and slews of both edges must agree within 5 % or 2 ps, whichever is larger. A point that either engine cannot run or measure is not judged and counts as a miss, and the report names its reason. A miss fails `ucpathage unseen` and so CI. `reports/solver_accuracy.md` gives every point of the main job's list with its worst figure, and the benchmark of section 7.
 
+The latch's points follow its row decks (characterisation document, section 11). D to Q runs with SLEEP_B high as a combinational point does. Each SLEEP_B to Q run sets the latch's state before the opening, in ngspice from `characterise.opening_deck` and in the solver from the same sequence (section 5). Its steps settle for four fanout-of-four delays of the point's corner, which ngspice measures for each point, as characterisation does for each corner. The hold search of a SLEEP_B point starts at that settling time rather than at 1 ns. A latch run steps its whole sequence at the largest step of its window, and at 0.66 V and -40 C a fanout-of-four delay of 1.96 us makes each settle 7.8 us long, which a first hold of 1 ns would have stepped at 1 ps. The first deck of that search ran for 20 minutes without ending in a development run on the working tree after commit 9b19ed6, which was stopped there and whose files were not kept.
+
 Each point then runs twice more with the threshold shifts of aged netlists (architecture 5.4, second check). The first takes the default mission's shifts of the set's aged corner nearest in temperature and then in supply, so a main-job point at 0.66 V and -40 C takes those of tt_n40C_0v60_aged and every CI point those of tt_n40C_1v80_aged, the CI set's one aged corner. The second takes the harsh mission's shifts of the aged 1.80 V corner chosen the same way. The default mission shifts a threshold by a few millivolts at 1.80 V and far less below it, which moves no delay by as much as the bound, while the harsh mission's tens of millivolts do. ngspice simulates the aged netlist that `ucpathage stress` wrote, read back through `ageing.read_aged_netlist` and merged where parallel transistors carry equal shifts, with a series gate source on each shifted transistor. The solver reads each device's tables at its gate voltage lowered by its shift, in the device's own polarity (section 2). Each aged run starts its holds from those at which the fresh point settled. One worker runs a point and its two aged runs in ngspice one after another, and then those of the three whose holds agree as one solver batch with a shift on each member, as a Monte Carlo batch runs. The members of a batch share its time steps, which the member with the largest truncation error sets. The workers take the points in order of temperature, so that each loads a temperature's tables once. The bound, the holds and the steps are those of the fresh points, and an aged point that misses fails the command as a fresh one does. The unseen points therefore run after `ucpathage stress`, whose aged netlists they read, and the command refuses to start while one is missing. Section 3 of `reports/solver_accuracy.md` gives each aged point's worst figure with its largest shift and the change of its ngspice delay from the fresh point. In the run that it names, the harsh mission's shifts of 12.0 to 26.4 mV moved an ngspice delay by up to 110 %, on lpflow_clkinvkapwr_8 A at 0.66 V and -40 C, and the worst of the 576 aged figures is 10.7 % of its bound.
+
+The latch has no aged netlist until its second stress vector is built (characterisation document, section 11.4), so `unseen.aged_points` gives its points none. They run fresh only, the command prints that for each of them with the reason, and each record carries the reason as `fresh_only`.
+
+The table below gives the worst figure of each of the latch's four CI points from `ucpathage unseen --set ci --jobs 4`, a development run on the working tree after commit 9b19ed6 on four cores, whose outputs were not kept. The ngspice time holds the fanout-of-four chain, the hold search and the reference runs.
+
+| arc from | supply (V) | temperature (C) | slew (ns) | load (pF) | worst figure | ngspice | solver | share of bound | solver (s) | ngspice (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| D | 0.66 | -40 | 0.015182 | 0.014573 | fall slew | 712.5 ns | 712.7 ns | 0.5 % | 1.7 | 7.1 |
+| SLEEP_B | 0.66 | -40 | 0.034996 | 0.038194 | rise delay | 13.80 us | 13.79 us | 1.9 % | 3.1 | 12.4 |
+| D | 1.80 | 25 | 0.42862 | 0.0021215 | rise slew | 43.35 ps | 43.47 ps | 5.8 % | 3.0 | 3.0 |
+| SLEEP_B | 1.80 | 25 | 0.98799 | 0.0055603 | rise slew | 72.53 ps | 72.61 ps | 2.3 % | 5.0 | 8.5 |
 
 ## 7 Benchmark
 
@@ -56,3 +71,5 @@ Two tests compare the solver with ngspice on lpflow_clkinvkapwr_8 at 25 C, with 
 | 0.60 V, eight shifts | fall delay | 7.8193 ns | 7.8087 ns | 2.7 % |
 
 A further test reads one NMOS and one PMOS of the solver at 0.6 V of gate drive and 0.9 V across the channel, with no shift and with 30 mV, against the same device table read at the gate voltage lowered by hand. The two agree to 1e-12, and the shift takes current away from both devices. A shift on a device that the cell's netlist does not hold fails with its name. `tests/test_unseen.py` holds the choice of the aged corner in both orders of the corner list, the netlists that each point reads, and an aged netlist that is missing or garbled, which counts as a miss.
+
+Three tests hold the latch. The enable's three edges in series, with the opening started before the closing has ended, equal the hand sum of the two straight edges at a time inside both, and the source's corners are the union of the edges' corners. The list's SLEEP_B point at 1.80 V and 25 C runs as `ucpathage unseen` runs it, and every figure must lie within the bound. A run whose D already sits at its final value, so that Q starts at the rail where it should end, fails in ngspice and in the solver with one and the same message. `tests/test_unseen.py` holds the latch's points in the list and in the CI subset, that they run fresh only and say so, and that a SLEEP_B point's hold search runs opening decks from its settling time.
