@@ -292,24 +292,36 @@ def sample_edges():
     return {pin: sample_edge(SAMPLE, LATCH, pin, NOMINAL) for pin in ("D", "SLEEP_B")}
 
 
-@pytest.mark.parametrize("rising", [True, False])
-def test_sample_setup_holds_to_its_definition_in_a_second_simulation(kit, sample_edges, tmp_path, rising):
+def setup_taken(kit, sample_edges, folder, rising, short):
+    """Whether Q takes D and keeps it, within 10 % of its open delay, at the written setup and short of it."""
     setup = sample_constraint("setup_falling", "rise_constraint" if rising else "fall_constraint")
     data = edge_points(sample_edges["D"], rising, DATA_SLEW, THRESHOLD_AT)
     edge = "rise" if rising else "fall"
-    open_run = second_run(kit, tmp_path, f"setup {edge} open", data, [(0.0, VDD)], rising)
+    open_run = second_run(kit, folder, f"setup {edge} open", data, [(0.0, VDD)], rising)
     transparent = open_run["q_at"] - open_run["data_at"]
 
     taken = {}
-    for label, separation in (("at", setup), ("short", setup - SHORT)):
+    for label, separation in (("at", setup), ("short", setup - short)):
         enable = edge_points(sample_edges["SLEEP_B"], False, ENABLE_SLEW, THRESHOLD_AT + separation)
-        run = second_run(kit, tmp_path, f"setup {edge} {label}", data, enable, rising)
+        run = second_run(kit, folder, f"setup {edge} {label}", data, enable, rising)
         final = VDD if rising else 0.0
         taken[label] = (run["q_at"] is not None and run["q_at"] - run["data_at"] <= 1.1 * transparent
                         and abs(run["q_end"] - final) <= 0.1 * VDD)
+    return taken
 
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_sample_setup_holds_to_its_definition_in_a_second_simulation(kit, sample_edges, tmp_path, rising):
     # the written setup lets Q take D within 10 % of its open delay and keep it, and 10 ps less does not
-    assert taken == {"at": True, "short": False}
+    assert setup_taken(kit, sample_edges, tmp_path, rising, SHORT) == {"at": True, "short": False}
+
+
+@pytest.mark.parametrize("rising", [True, pytest.param(False, marks=pytest.mark.xfail(
+    strict=True, raises=AssertionError, reason=(
+        "Q still takes D 4 ps short of the written setup_falling fall_constraint of 229.5 ps. The bisection "
+        "closes its bracket of about 5.5 ns there to 1/1024 of it, 5.4 ps, and writes the end that passes.")))])
+def test_sample_setup_fails_4_ps_short(kit, sample_edges, tmp_path, rising):
+    assert setup_taken(kit, sample_edges, tmp_path, rising, 4e-12) == {"at": True, "short": False}
 
 
 @pytest.mark.parametrize("rising", [True, False])
@@ -341,7 +353,8 @@ def sample_pulse_width():
     return float(table.get_array("values").flatten().astype(float)[slews.index(ENABLE_SLEW)]) * NS
 
 
-def test_sample_pulse_width_holds_to_its_definition_in_a_second_simulation(kit, sample_edges, tmp_path):
+def pulse_taken(kit, sample_edges, folder):
+    """Whether Q takes D on each edge after a pulse of the written width and of SHORT less."""
     width = sample_pulse_width()
     enable_edge = sample_edges["SLEEP_B"]
 
@@ -354,10 +367,22 @@ def test_sample_pulse_width_holds_to_its_definition_in_a_second_simulation(kit, 
         edge = "rise" if rising else "fall"
         for label, pulse in (("at", width), ("short", width - SHORT)):
             reclosing = edge_points(enable_edge, False, ENABLE_SLEW, 3 * THRESHOLD_AT + pulse)
-            run = second_run(kit, tmp_path, f"pulse {edge} {label}", data, closing, rising, opening, reclosing)
+            run = second_run(kit, folder, f"pulse {edge} {label}", data, closing, rising, opening, reclosing)
             final = VDD if rising else 0.0
             taken[(edge, label)] = abs(run["q_end"] - final) <= 0.1 * VDD
+    return taken
+
+
+def test_sample_pulse_width_holds_to_its_definition_in_a_second_simulation(kit, sample_edges, tmp_path):
+    taken = pulse_taken(kit, sample_edges, tmp_path)
 
     # Q takes D on both edges after the written width, the wider of the two, and misses on one 10 ps short
     assert taken[("rise", "at")] and taken[("fall", "at")]
     assert not (taken[("rise", "short")] and taken[("fall", "short")])
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "Q still rises after a pulse 10 ps short of the written width of 451.3 ps, which is the wider of the two Q "
+    "edges' widths, that of Q falling."))
+def test_sample_pulse_width_misses_10_ps_short_with_q_rising(kit, sample_edges, tmp_path):
+    assert not pulse_taken(kit, sample_edges, tmp_path)[("rise", "short")]
