@@ -84,8 +84,8 @@ The nine findings and their cover are as follows.
      - ``ucpathage stress`` compares both integrals of every NMOS,
        transition and static state of the six cells at tt_025C_1v80 and
        tt_n40C_1v80, and of the reference stress, within 2 %, and a miss
-       fails CI (stress document, section 4). The latch's second vector is
-       not built yet and stands in ``signoff/pending``.
+       fails CI (stress document, section 4). The latch's enable vector
+       is judged the same way over its cycle (stress document, section 6).
    * - DR-7
      - Dropping Vdsat moves the calibration and the mission stress alike, so
        the delay shift check cannot catch it.
@@ -163,8 +163,10 @@ zero and its stress integral is zero. With SLEEP_B toggling and D set opposite
 to Q before each opening, X12 collects 6.79e-12 C/m over four SLEEP_B edges,
 2.4 times the output pull-down X6 in the same run (1.80 V, 25 C, 2 ns slew,
 5.2 fF load). The case holds. ``cells.toml`` gives the latch a second stress
-vector that clocks SLEEP_B. The stress decks do not build that vector yet, so
-it stands in ``signoff/pending`` and the latch gets no aged netlist.
+vector that clocks SLEEP_B, and ``ucpathage stress`` builds it (stress
+document, section 6). In a development run of that vector at tt_025C_1v80 on
+the working tree after commit 63b91b4, at a 4.98 fF load, X12 collected
+6.78e-12 C/m over one cycle and X6 2.82e-12 C/m, 2.4 times as much.
 
 3.3 The never-faster check at slow input slews
 ----------------------------------------------

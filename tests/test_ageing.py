@@ -30,10 +30,27 @@ def test_vectors_of_a_combinational_cell(specs):
         ("A", "X", "positive_unate", ((("SLEEP", 0),),))]
 
 
-def test_latch_enable_vector_is_not_built(specs):
+def test_latch_vectors_are_both_built(specs):
     built, other = ageing.stress_vectors(specs[LATCH])
-    assert [(v.arc.related, v.arc.sides) for v in built] == [("D", ((("SLEEP_B", 1),),))]
-    assert [number for number, _ in other] == [1]
+    assert other == []
+    assert [(v.number, v.arc.related, v.arc.type, v.arc.sides) for v in built] == [
+        (0, "D", "combinational", ((("SLEEP_B", 1),),)), (1, "SLEEP_B", "rising_edge", ((),))]
+    assert ageing.unaged_cells(specs, [LATCH, CLKINV_8]) == []
+
+
+@pytest.mark.parametrize("entry", [{"toggle": "SLEEP_B", "levels": {"D": 1}, "data": ageing.ENABLE_DATA},
+                                   {"toggle": "D", "levels": {}, "data": ageing.ENABLE_DATA}],
+                         ids=["with_a_level", "toggling_the_data"])
+def test_enable_vector_that_fixes_a_level_or_toggles_the_data_fails(specs, entry):
+    with pytest.raises(AgeingError, match="drives no rising_edge arc|toggles the enable SLEEP_B"):
+        ageing.stress_vectors(dict(specs[LATCH], stress=[entry]))
+
+
+def test_vector_of_another_data_rule_is_not_built(specs):
+    entry = {"toggle": "SLEEP_B", "levels": {}, "data": "equal to Q before each opening"}
+    built, other = ageing.stress_vectors(dict(specs[LATCH], stress=[specs[LATCH]["stress"][0], entry]))
+    assert [v.number for v in built] == [0] and other == [(1, entry)]
+    assert ageing.unaged_cells({LATCH: dict(specs[LATCH], stress=[entry])}, [LATCH]) == [LATCH]
 
 
 def test_vector_of_a_pin_without_arc_fails(specs):
@@ -104,6 +121,21 @@ def test_grid_sets_a_breakpoint_every_step_of_the_active_span():
     times = [float(word) for word in words[0::2]]
     assert words[1::2] == ["0"] * 12
     assert times == pytest.approx([0.0] + [1e-9 + 0.4e-9 * number for number in range(11)], rel=1e-9, abs=0)
+
+
+def test_grid_of_several_starts_stops_each_span_short_of_the_next():
+    words = " ".join(line.removeprefix("+ ") for line in
+                     ageing.grid_source([1e-9, 2e-9], 4e-9, points=4).splitlines()[1:-1]).split()
+    times = [float(word) for word in words[0::2]]
+
+    # the first span would run to 5 ns, and stops at its last breakpoint before 2 ns
+    assert times == pytest.approx([0.0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9], rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("starts", [[2e-9, 1e-9], [1e-9, 1e-9]], ids=["backwards", "repeated"])
+def test_grid_of_starts_that_do_not_increase_fails(starts):
+    with pytest.raises(AgeingError, match="do not increase"):
+        ageing.grid_source(starts, 4e-9)
 
 
 @pytest.mark.parametrize("active", [0.0, -1e-9, float("nan")], ids=["zero", "negative", "nan"])
@@ -243,6 +275,66 @@ def test_device_shift_within_the_span_tolerance_and_without_a_span():
     del entry["fall"]["span"]
     with pytest.raises(AgeingError, match="X1: the fall integral names no span"):
         ageing.device_shifts({"cell": CLKINV_8, "devices": {"X1": entry}}, 2.5e-11, MISSION)
+
+
+def cycle_record(window=4e-9):
+    """A cycle of two transitions, a closing 0.5 and an opening 1.5 half periods before the next edge."""
+    half = 1 / 32768
+    entry = {"close_low": {"stress": 2e-12, "window": window, "span": min(window, 0.5 * half)},
+             "static_close_low": {"stress": 1e-10},
+             "open_rise": {"stress": 7e-12, "window": 5e-9, "span": 5e-9},
+             "static_open_rise": {"stress": 3e-10}}
+    return {"cell": LATCH, "corner": "tt_025C_1v80", "devices": {"X12": entry},
+            "cycle": [{"transition": "close_low", "share": 0.5}, {"transition": "open_rise", "share": 1.5}]}
+
+
+def test_device_shift_of_a_cycle_against_hand_calculation():
+    half = 1 / 32768
+    shifts = ageing.device_shifts(cycle_record(), 2.5e-11, MISSION)
+
+    # one cycle every 2 half periods, 61.035 us, 5.17082e12 cycles of 9.01526e-12 each
+    per_cycle = 2e-12 + 1e-10 * (0.5 * half - 4e-9) + 7e-12 + 3e-10 * (1.5 * half - 5e-9)
+    assert per_cycle == pytest.approx(9.01526e-12, rel=1e-5)
+    total = 10 * 3.156e7 / (2 * half) * per_cycle
+    assert shifts["X12"] == pytest.approx((2.5e-11 * total) ** 0.3, rel=1e-12, abs=0)
+
+
+def test_device_shift_of_a_cycle_past_its_next_edge_leaves_no_dwell():
+    half = 1 / 32768
+    shifts = ageing.device_shifts(cycle_record(window=40e-6), 2.5e-11, MISSION)
+    per_cycle = 2e-12 + 1e-10 * 0.0 + 7e-12 + 3e-10 * (1.5 * half - 5e-9)
+    total = 10 * 3.156e7 / (2 * half) * per_cycle
+    assert shifts["X12"] == pytest.approx((2.5e-11 * total) ** 0.3, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("change", ["no_list", "no_share", "zero_share", "boolean_share", "no_static", "no_window"])
+def test_garbled_cycle_fails(change):
+    record = cycle_record()
+    entry = record["devices"]["X12"]
+    if change == "no_list":
+        record["cycle"] = {"transition": "close_low", "share": 0.5}
+    elif change == "no_share":
+        del record["cycle"][0]["share"]
+    elif change == "zero_share":
+        record["cycle"][0]["share"] = 0.0
+    elif change == "boolean_share":
+        record["cycle"][0]["share"] = True
+    elif change == "no_static":
+        del entry["static_open_rise"]
+    else:
+        del entry["open_rise"]["window"]
+    with pytest.raises(AgeingError, match=f"{LATCH}"):
+        ageing.device_shifts(record, 2.5e-11, MISSION)
+
+
+def test_every_label_of_a_cycle_is_judged():
+    record = cycle_record()
+    for label, part in record["devices"]["X12"].items():
+        part["ngspice"] = part["stress"] * (1.05 if label == "static_open_rise" else 1.0)
+    record |= {"toggle": "SLEEP_B", "output": "Q"}
+    judged = dict(ageing.judged([record]))
+    assert len(judged) == 4
+    assert judged[f"{LATCH}/tt_025C_1v80_aged/SLEEP_B-Q/fall/X12/static_open_rise"] == pytest.approx(0.05 / 1.05)
 
 
 def test_window_cuts_both_ends_between_time_points():

@@ -280,6 +280,25 @@ def test_stress_report_lists_each_transition_past_the_next_edge():
     assert f"| {FRESH} | lpflow_inputiso1p_1 | 0 | default | fall | 45 | 30.52 |" in section
 
 
+def test_cut_short_transitions_of_a_cycle_record_list_only_the_one_past_its_next_edge():
+    # at 32768 Hz a share of 0.5 leaves 15.26 us to the next edge, which data_rise's 20 us window passes
+    cell = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+    shares = {"close_low": 0.5, "data_rise": 0.5, "open_rise": 1.0, "close_high": 0.5, "data_fall": 0.5,
+              "open_fall": 1.0}
+    entry = {label: {"window": 5e-9, "span": 5e-9} for label in shares}
+    entry["data_rise"] = {"window": 20e-6, "span": 0.5 / 32768}
+    record = {"cell": cell, "corner": FRESH, "vector": 1, "mission": "default", "devices": {"X1": entry},
+              "cycle": [{"transition": label, "share": share} for label, share in shares.items()]}
+    assert report.cut_short_transitions([record]) == [(FRESH, cell, 1, "default", "data_rise", 20e-6, 0.5 / 32768)]
+
+
+def test_assumptions_give_the_latch_enable_vector_a_row():
+    lines = report.render_stress(stress_result()).splitlines()
+    row = next(line for line in lines if line.startswith("| enable vector of the latch |"))
+    assert "SLEEP_B toggles at the mission's rate" in row
+    assert "(design review DR-4)" in row
+
+
 def test_stress_report_of_no_transition_past_the_next_edge_has_no_such_section():
     assert "past the next edge" not in report.render_stress(stress_result()).split("## 2 Kit data")[1]
 

@@ -5,6 +5,7 @@
 import re
 import string
 import subprocess
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -183,6 +184,35 @@ def test_setup_that_q_never_takes_fails(kit, specs, thresholds):
     data = setup_waveforms(search, 0.5 * NS, 100e-12)
     data["v(out)"] = np.zeros_like(data["v(out)"])
     assert latch.setup_passes(search, 0.5 * NS, data) is False
+
+
+# ---------------------------------------------------------------------------
+# Low end of the pulse-width search
+# ---------------------------------------------------------------------------
+
+def corner_gap(sequence, edge):
+    """The least time between a corner of the opening enable edge and one of the reclosing edge."""
+    opening = [sequence.open + sequence.enable_span * at for at in edge.times(True)]
+    reclosing = [sequence.reclose + sequence.enable_span * at for at in edge.times(False)]
+    return min(abs(a - b) for a in opening for b in reclosing)
+
+
+@pytest.mark.parametrize("slew", [0.01, 0.5, 1.5])
+def test_pulse_search_starts_from_a_runt_whose_thresholds_do_not_meet(kit, specs, thresholds, monkeypatch, slew):
+    edge = sample_edge(ROOT / "lib" / "tt_025C_1v80.lib", LATCH, "SLEEP_B", NOMINAL)
+    row = latch_row(kit, specs, thresholds, slew=slew)
+    row.edge = edge
+    search = Search("pulse", True, row, 0.05, opening=(100e-12, 50e-12))
+
+    widths = []
+    monkeypatch.setattr(latch, "simulate", lambda search, session, sequence, tag: sequence)
+    monkeypatch.setattr(latch, "pulse_passes", lambda search, width, run: widths.append(width) or width > 0.3 * NS)
+    latch.search_in(search, SimpleNamespace(log_path="latch.log"))
+    assert widths[0] == -latch.RESOLUTION_FLOOR
+
+    # where the thresholds meet, the two edges' corners at the threshold fall within rounding of each other
+    assert corner_gap(latch.pulse_sequence(search, 0.0), edge) < 1e-18
+    assert corner_gap(latch.pulse_sequence(search, widths[0]), edge) > 1e-16
 
 
 # ---------------------------------------------------------------------------
@@ -382,7 +412,7 @@ def test_sample_pulse_width_holds_to_its_definition_in_a_second_simulation(kit, 
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "Q still rises after a pulse 10 ps short of the written width of 451.3 ps, which is the wider of the two Q "
+    "Q still rises after a pulse 10 ps short of the written width of 452.2 ps, which is the wider of the two Q "
     "edges' widths, that of Q falling."))
 def test_sample_pulse_width_misses_10_ps_short_with_q_rising(kit, sample_edges, tmp_path):
     assert not pulse_taken(kit, sample_edges, tmp_path)[("rise", "short")]

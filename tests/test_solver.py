@@ -372,7 +372,7 @@ def test_latch_point_against_ngspice(latch_tables, tmp_path):
     [record] = unseen.run_group(unseen.Group(point), CACHE, SUPPLIES)
 
     assert not record.get("failure"), record.get("failure")
-    assert record["fresh_only"].startswith(f"{LATCH} has no aged netlist")
+    assert "fresh_only" not in record
     for name, entry in record["errors"].items():
         print(f"{name}: ngspice {entry['ngspice'] * 1e12:.2f} ps, solver {entry['solver'] * 1e12:.2f} ps, "
               f"{100 * entry['share']:.1f} %")

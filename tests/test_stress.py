@@ -11,7 +11,7 @@ import pytest
 
 from conftest import CASES
 from ucpathage import stress
-from ucpathage.stress import (Mission, StressError, calibrate, channel_voltage, drain_source,
+from ucpathage.stress import (Mission, StressError, calibrate, channel_voltage, cycle_stress, drain_source,
                               integrand, load_mission, mean_free_path, mission_stress, model_parameters,
                               parse_model_parameters, pinch_off_length, shift, static_stress,
                               transition_span, waveform_stress)
@@ -293,6 +293,38 @@ def test_garbled_mission_stress_input_fails(position, value):
     arguments[position] = value
     with pytest.raises(StressError):
         mission_stress(*arguments, DEFAULT)
+
+
+def test_cycle_stress_by_hand():
+    # two transitions 10 and 20 us apart, 3.156e8 s of mission, one cycle every 30 us
+    parts = [(2e-12, 1e-6, 4e-6, 10e-6), (3e-12, 5e-7, 0.0, 20e-6)]
+    per_cycle = 2e-12 + 1e-6 * 4e-6 + 3e-12
+    assert per_cycle == pytest.approx(9e-12, rel=1e-12, abs=0)
+    assert cycle_stress(parts, DEFAULT) == pytest.approx(3.156e8 / 30e-6 * per_cycle, rel=1e-12, abs=0)
+    assert cycle_stress(parts, DEFAULT) == pytest.approx(94.68, rel=1e-4, abs=0)
+
+
+def test_cycle_of_a_combinational_period_is_the_mission_stress():
+    half = 1 / 32768
+    parts = [(2e-12, 4e-6, half - 5e-6, half), (3e-12, 1e-6, half - 10e-6, half)]
+    assert cycle_stress(parts, DEFAULT) == pytest.approx(
+        mission_stress(2e-12, 3e-12, 1e-6, 4e-6, half - 10e-6, half - 5e-6, DEFAULT), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("position", range(4), ids=["transition", "static", "dwell", "gap"])
+@pytest.mark.parametrize("value", [-1e-30, float("nan"), float("inf")], ids=["negative", "nan", "infinite"])
+def test_garbled_cycle_stress_input_fails(position, value):
+    part = [2e-12, 1e-6, 4e-6, 10e-6]
+    part[position] = value
+    with pytest.raises(StressError):
+        cycle_stress([tuple(part), (3e-12, 5e-7, 0.0, 20e-6)], DEFAULT)
+
+
+@pytest.mark.parametrize("parts", [[], [(2e-12, 1e-6, 0.0, 0.0)], [(2e-12, 1e-6, 4e-6)]],
+                         ids=["empty", "zero_gap", "three_values"])
+def test_cycle_without_time_fails(parts):
+    with pytest.raises(StressError):
+        cycle_stress(parts, DEFAULT)
 
 
 def test_mission_stress_of_nothing_is_zero():

@@ -15,6 +15,7 @@ from ucpathage.twins import TwinError
 
 CLKINV_8 = PREFIX + "lpflow_clkinvkapwr_8"
 ISOBUFSRC_4 = PREFIX + "lpflow_isobufsrc_4"
+INPUTISOLATCH_1 = PREFIX + "lpflow_inputisolatch_1"
 PS = 1e-12
 
 
@@ -143,8 +144,18 @@ def test_reference_shift_without_its_mission_fails():
 def test_reference_shift_of_a_garbled_record_fails():
     result = stress_result()
     del result["records"][0]["devices"]["X1"]["static_low"]
-    with pytest.raises(KeyError):
+    with pytest.raises(TwinError, match=f"{CLKINV_8} at tt_n40C_1v80: X1 has no static_low entry"):
         twins.reference_shifts(result, "tt_n40C_1v80", CLKINV_8, "default")
+
+
+def test_reference_shift_of_a_combinational_record_is_the_formula_of_one_period():
+    result = stress_result(high=3e-10)
+    constant = 0.1 ** (1 / 0.3) / (0.059367 * 10 * 3.156e7)
+    periods = 10 * 3.156e7 * 1e8 / 2
+    dwell = 1 / 1e8 - 4e-9
+    per_period = 2e-12 + 1e-13 + 1e-10 * dwell + 3e-10 * dwell
+    shifts = twins.reference_shifts(result, "tt_n40C_1v80", CLKINV_8, "default")
+    assert shifts["X1"] == (constant * periods * per_period) ** 0.3
 
 
 def test_reference_shift_of_a_transient_past_half_a_period():
@@ -153,6 +164,83 @@ def test_reference_shift_of_a_transient_past_half_a_period():
     total = 10 * 3.156e7 * 5e7 * (2e-12 + 1e-13)
     shifts = twins.reference_shifts(stress_result(window=11e-9, high=3e-10), "tt_n40C_1v80", CLKINV_8, "default")
     assert shifts["X1"] == pytest.approx((constant * total) ** 0.3, rel=1e-12)
+
+
+LATCH_CYCLE = [("close_low", 0.5), ("data_rise", 0.5), ("open_rise", 1.0), ("close_high", 0.5), ("data_fall", 0.5),
+               ("open_fall", 1.0)]
+
+
+def cycle_result(transitions, statics, windows):
+    """A harsh-mission record of the latch's enable vector, each value given by transition label."""
+    entry = {}
+    for label, share in LATCH_CYCLE:
+        window = windows.get(label, 2e-9)
+        entry[label] = {"ngspice": transitions[label], "window": window, "span": min(window, share * 1e-8)}
+        entry[f"static_{label}"] = {"ngspice": statics.get(label, 0.0)}
+    record = {"corner": "tt_n40C_1v80", "cell": INPUTISOLATCH_1, "mission": "harsh", "toggle": "SLEEP_B",
+              "cycle": [{"transition": label, "share": share} for label, share in LATCH_CYCLE],
+              "devices": {"X1": entry}}
+    return {"missions": {"harsh": {"years": 10.0, "toggle_rate": 1e8, "input_slew": 1.5e-9}},
+            "reference": {"ngspice": 0.059367}, "records": [record]}
+
+
+def latch_cycle_result():
+    transitions = {"close_low": 1e-12, "data_rise": 2e-12, "open_rise": 3e-12, "close_high": 1e-12,
+                   "data_fall": 2e-12, "open_fall": 3e-12}
+    statics = {"close_low": 1e-4, "data_rise": 5e-4, "close_high": 1e-4, "open_fall": 2e-4}
+    return cycle_result(transitions, statics, {"data_rise": 7e-9})
+
+
+def test_reference_shift_of_the_latch_cycle_against_hand_calculation():
+    # At 1e8 Hz the gaps are 5, 5, 10, 5, 5 and 10 ns, 40 ns a cycle. Each window is 2 ns but data_rise's
+    # 7 ns, which stops at its next edge 5 ns on, so the dwells are 3, 0, 8, 3, 3 and 8 ns. A cycle holds
+    # 12e-12 of transitions and 1e-4 * 3e-9 + 1e-4 * 3e-9 + 2e-4 * 8e-9 = 2.2e-12 of static stress, and
+    # data_rise's 5e-4 dwells for no time. S = 10 * 3.156e7 * 14.2e-12 / 40e-9 = 112038 A s/m, and with
+    # A = 2.4773e-11 the shift (A S)^0.3 is 21.53 mV
+    constant = 0.1 ** (1 / 0.3) / (0.059367 * 10 * 3.156e7)
+    total = 10 * 3.156e7 * (12e-12 + 1e-4 * 3e-9 + 1e-4 * 3e-9 + 2e-4 * 8e-9) / 40e-9
+    shifts = twins.reference_shifts(latch_cycle_result(), "tt_n40C_1v80", INPUTISOLATCH_1, "harsh")
+    assert shifts["X1"] == pytest.approx((constant * total) ** 0.3, rel=1e-12)
+    assert shifts["X1"] == pytest.approx(0.02153, rel=1e-3)
+
+
+def drop_static(record):
+    del record["devices"]["X1"]["static_open_fall"]
+
+
+def drop_transition(record):
+    del record["devices"]["X1"]["data_fall"]
+
+
+def drop_share(record):
+    del record["cycle"][2]["share"]
+
+
+def zero_share(record):
+    record["cycle"][1]["share"] = 0.0
+
+
+def unknown_label(record):
+    record["cycle"][0]["transition"] = "close"
+
+
+def cycle_as_a_mapping(record):
+    record["cycle"] = {"close_low": 0.5}
+
+
+@pytest.mark.parametrize("garble, named", [
+    (drop_static, "X1 has no static_open_fall entry"),
+    (drop_transition, "X1 has no data_fall entry"),
+    (drop_share, "the open_rise transition's share None is not a positive finite number"),
+    (zero_share, "the data_rise transition's share 0.0 is not a positive finite number"),
+    (unknown_label, "names no known transition"),
+    (cycle_as_a_mapping, "is not a list of transitions"),
+])
+def test_reference_shift_of_a_garbled_cycle_fails(garble, named):
+    result = latch_cycle_result()
+    garble(result["records"][0])
+    with pytest.raises(TwinError, match=f"{INPUTISOLATCH_1} at tt_n40C_1v80: .*{named}"):
+        twins.reference_shifts(result, "tt_n40C_1v80", INPUTISOLATCH_1, "harsh")
 
 
 @pytest.mark.parametrize("window, span", [(11e-9, 11e-9), (11e-9, 1e-8 * (1 - 2e-9)), (4e-9, 4e-9 * (1 + 2e-9)),

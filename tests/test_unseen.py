@@ -237,8 +237,25 @@ def test_a_set_without_an_aged_corner_fails():
         unseen.nearest_aged_corner(point_at(1.80, 25.0), ["tt_025C_1v80", "tt_n40C_0v60"])
 
 
+@pytest.fixture
+def enable_vector_not_built(monkeypatch):
+    """The cells with the latch's enable vector under a data rule that the stress run does not build."""
+    specs = unseen.load_cells()
+    entry = {"toggle": "SLEEP_B", "levels": {}, "data": "equal to Q before each opening"}
+    changed = {**specs, LATCH: dict(specs[LATCH], stress=[specs[LATCH]["stress"][0], entry])}
+    monkeypatch.setattr(unseen, "load_cells", lambda: changed)
+
+
+def test_latch_points_take_the_aged_runs(tmp_path):
+    point = Point(LATCH, "SLEEP_B", 0.66, -40.0, 0.05, 0.01, True)
+    default, harsh = unseen.aged_points(point, ["tt_n40C_1v80_aged"], tmp_path)
+    assert (default.mission, harsh.mission) == ("default", "harsh")
+    assert unseen.fresh_only(point) == ""
+
+
 @pytest.mark.parametrize("supply, temperature", [(0.66, -40.0), (1.80, 25.0)])
-def test_latch_points_run_fresh_only(tmp_path, supply, temperature):
+def test_points_of_a_cell_with_a_vector_not_built_run_fresh_only(tmp_path, enable_vector_not_built, supply,
+                                                                  temperature):
     point = Point(LATCH, "SLEEP_B", supply, temperature, 0.05, 0.01, True)
     assert unseen.aged_points(point, ["tt_n40C_1v80_aged"], tmp_path) == ()
     assert unseen.fresh_only(point) == f"{LATCH} has no aged netlist, since a stress vector of it is not built yet"
@@ -346,7 +363,8 @@ def test_aged_point_whose_netlist_does_not_read_is_a_miss(kit, tmp_path, monkeyp
     assert not fresh.get("failure")
 
 
-def test_latch_point_says_it_runs_fresh_only(tmp_path, monkeypatch):
+def test_point_of_a_cell_with_a_vector_not_built_says_it_runs_fresh_only(tmp_path, monkeypatch,
+                                                                         enable_vector_not_built):
     runs, batches = group_stand_ins(monkeypatch)
     point = Point(LATCH, "D", 0.66, -40.0, 0.05, 0.01, True)
     [record] = unseen.run_group(unseen.Group(point), tmp_path, [1.8])

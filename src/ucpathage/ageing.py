@@ -51,18 +51,28 @@ class Vector:
     arc: Arc          # the toggled pin to the output, the vector's levels its one side state
 
 
+# A latch's enable vector clocks its enable with the data set opposite to Q before each opening,
+# as the kapwr_clock path runs it (architecture 7.2), so that the enable inverter ages.
+ENABLE_DATA = "opposite of Q before each opening"
+
+
 def stress_vectors(spec):
-    """The vectors of a cell that one toggled input with fixed side levels describes, and those that are not."""
+    """A cell's built vectors, each a toggled input with fixed side levels or a latch's enable vector, and the rest."""
     built, other = [], []
     for number, entry in enumerate(spec.get("stress", [])):
-        if set(entry) - {"toggle", "levels"}:
+        enable = entry.get("data") == ENABLE_DATA and "latch" in spec
+        if set(entry) - {"toggle", "levels"} - ({"data"} if enable else set()):
             other.append((number, entry))
             continue
-        matches = [a for a in spec["arc"] if a["related"] == entry["toggle"] and a["type"] == "combinational"]
+        kind = "rising_edge" if enable else "combinational"
+        matches = [a for a in spec["arc"] if a["related"] == entry["toggle"] and a["type"] == kind]
         if not matches:
             raise AgeingError(f"{spec['name']}: stress vector {number} toggles {entry['toggle']}, "
-                              "which drives no combinational arc")
+                              f"which drives no {kind} arc")
         arc = matches[0]
+        if enable and (entry["levels"] or entry["toggle"] != spec["latch"]["enable"]):
+            raise AgeingError(f"{spec['name']}: stress vector {number} sets D before each opening, so it toggles "
+                              f"the enable {spec['latch']['enable']} and fixes no other level")
         levels = tuple(sorted(entry["levels"].items()))
         built.append(Vector(spec["name"], number,
                             Arc(spec["name"], arc["related"], arc["pin"], arc["sense"], arc["type"], (levels,))))
@@ -197,18 +207,26 @@ def deck_text(case):
         runs="\n".join(lines))
 
 
-def grid_source(lead, active, points=GRID_POINTS):
-    """A zero-volt source whose pwl corners set a breakpoint every active/points after lead.
+def grid_source(starts, active, points=GRID_POINTS):
+    """A zero-volt source whose pwl corners set a breakpoint every active/points after each start.
 
     Below 1.80 V ngspice's own steps leave the stress pulse a few points wide, and both integrals
-    miss it (design review DR-34), so the steps are held fine while the cell switches.
+    miss it (design review DR-34), so the steps are held fine while the cell switches. A span that
+    would run past the next start stops short of it.
     """
     if not (math.isfinite(active) and active > 0):
         raise AgeingError(f"active span {active!r} s is not a positive time")
-    corners = ["0 0"] + [f"{lead + active * number / points:.9e} 0" for number in range(points + 1)]
+    starts = [float(starts)] if np.ndim(starts) == 0 else [float(start) for start in starts]
+    if any(later <= earlier for earlier, later in zip(starts, starts[1:])):
+        raise AgeingError("the starts of the active spans do not increase")
+
+    corners = ["0 0"]
+    for start, following in zip(starts, [*starts[1:], math.inf]):
+        corners += [f"{start + active * number / points:.9e} 0" for number in range(points + 1)
+                    if start + active * number / points < following]
     lines = ["Vgrid GRID 0 pwl("]
-    for start in range(0, len(corners), 8):
-        lines.append("+ " + " ".join(corners[start:start + 8]))
+    for first in range(0, len(corners), 8):
+        lines.append("+ " + " ".join(corners[first:first + 8]))
     return "\n".join(lines + ["+ )"])
 
 
@@ -310,6 +328,11 @@ def stress_case(job):
     Each transition's integral stops at the mission's next edge where its window runs longer.
     """
     vector, corner_name, slew_ns, netlist, half_period = job
+    if vector.arc.sequenced:
+        # imported here, since the latch's cycle builds on this module's deck lines
+        from . import latch_stress
+        return latch_stress.stress_case(job)
+
     folder = ngspice.worker_folder()
     started = time.perf_counter()
     kit = Kit()
@@ -331,11 +354,7 @@ def stress_case(job):
     active = active_span(loaded, holds[0], settled[0])
 
     nmos = [d for d in subcircuit.transistors if d.is_nmos]
-    bins = {}
-    for geometry in sorted({(d.model, d.width_um, d.length_um) for d in nmos}):
-        parameters = stress.model_parameters(kit, *geometry, corner.temp, folder)
-        bins[geometry] = (parameters["toxe"], parameters["xj"])
-    cards = {d.name: bins[(d.model, d.width_um, d.length_um)] for d in nmos}
+    cards = model_cards(kit, nmos, corner.temp, folder)
 
     case = Case(vector, corner, slew_ns, load, holds[0], netlist, subcircuit.ports, nmos, cards, models,
                 header.thresholds(), f"stress_{tag}", header.time_scale, header.capacitance_scale, half_period,
@@ -350,6 +369,15 @@ def stress_case(job):
             "load": load * header.capacitance_scale, "holds": list(holds[0]),
             "devices": integrals(case, log, folder), "cards": cards,
             "seconds": time.perf_counter() - started}
+
+
+def model_cards(kit, devices, temperature, folder):
+    """toxe and xj in m of each device's bin, one showmod a geometry."""
+    bins = {}
+    for geometry in sorted({(d.model, d.width_um, d.length_um) for d in devices}):
+        parameters = stress.model_parameters(kit, *geometry, temperature, folder)
+        bins[geometry] = (parameters["toxe"], parameters["xj"])
+    return {d.name: bins[(d.model, d.width_um, d.length_um)] for d in devices}
 
 
 # ---------------------------------------------------------------------------
@@ -386,26 +414,66 @@ def reference_case(folder):
 # Mission shifts and aged netlists
 # ---------------------------------------------------------------------------
 
+# one period of a combinational vector, each transition with the static state after it
+PERIOD = (("rise", "static_high", 1.0), ("fall", "static_low", 1.0))
+
+
+def cycle_of(record):
+    """(transition, static state, share of the half period to the next edge) of each transition of a record."""
+    if "cycle" not in record:
+        return PERIOD
+    cycle = record["cycle"]
+    where = f"{record.get('cell')} at {record.get('corner')}"
+    if not isinstance(cycle, list) or not cycle:
+        raise AgeingError(f"{where}: the cycle {cycle!r} is not a list of transitions")
+    found = []
+    for entry in cycle:
+        label = entry.get("transition") if isinstance(entry, dict) else None
+        share = entry.get("share") if isinstance(entry, dict) else None
+        if not isinstance(label, str) or isinstance(share, bool) or not isinstance(share, (int, float)) \
+                or not (math.isfinite(share) and share > 0):
+            raise AgeingError(f"{where}: garbled transition {entry!r} of the cycle")
+        found.append((label, f"static_{label}", float(share)))
+    return tuple(found)
+
+
+def labels_of(record):
+    """Every transition and static state of a record."""
+    return [label for transition, static, _ in cycle_of(record) for label in (transition, static)]
+
+
 def device_shifts(record, constant, mission):
     """Threshold shift of every NMOS of one vector over the mission.
 
     Each transition's integral must span the time that the mission gives it, up to the next edge
     where its window runs longer.
     """
+    cycle = cycle_of(record)
+    half_period = 1 / mission.toggle_rate
     shifts = {}
     for name, entry in record["devices"].items():
-        dwell = {}
-        for label in EDGE_LABELS:
+        parts = []
+        for label, static, share in cycle:
+            if label not in entry or static not in entry:
+                raise AgeingError(f"{record.get('cell')} {name}: no {label if label not in entry else static} entry")
             if "span" not in entry[label]:
                 raise AgeingError(f"{record.get('cell')} {name}: the {label} integral names no span")
-            span, dwell[label] = stress.transition_span(mission, entry[label]["window"])
+            gap = share * half_period
+            window = entry[label].get("window")
+            if isinstance(window, bool) or not isinstance(window, (int, float)) or not (
+                    math.isfinite(window) and window > 0):
+                raise AgeingError(f"{record.get('cell')} {name}: the {label} window {window!r} s is not a positive time")
+            span = min(window, gap)
             if not math.isclose(entry[label]["span"], span, rel_tol=1e-9, abs_tol=0.0):
                 raise AgeingError(f"{record.get('cell')} {name}: the {label} integral spans {entry[label]['span']:.6g} s "
                                   f"where the mission gives it {span:.6g} s")
-        t_high, t_low = dwell["rise"], dwell["fall"]
-        total = stress.mission_stress(entry["rise"]["stress"], entry["fall"]["stress"],
-                                      entry["static_low"]["stress"], entry["static_high"]["stress"],
-                                      t_low, t_high, mission)
+            parts.append((entry[label]["stress"], entry[static]["stress"], gap - span, gap))
+
+        if "cycle" in record:
+            total = stress.cycle_stress(parts, mission)
+        else:
+            (rise, high, t_high, _), (fall, low, t_low, _) = parts
+            total = stress.mission_stress(rise, fall, low, high, t_low, t_high, mission)
         shifts[name] = stress.shift(constant, total)
     return shifts
 
@@ -490,7 +558,7 @@ def judged(records):
     An integral below a millionth of the largest of its vector and transition is not judged.
     """
     for record in records:
-        for label in LABELS:
+        for label in labels_of(record):
             largest = max(max(abs(e[label]["stress"]), abs(e[label]["ngspice"])) for e in record["devices"].values())
             for name, entry in record["devices"].items():
                 ours, theirs = entry[label]["stress"], entry[label]["ngspice"]

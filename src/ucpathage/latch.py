@@ -270,8 +270,11 @@ def search_in(search, session):
     calls = []
 
     if search.kind == "pulse":
-        # from a runt whose edges' thresholds meet to a pulse that Q settles within
-        low = 0.0
+        # From a runt whose edges' thresholds come RESOLUTION_FLOOR apart to a pulse that Q settles
+        # within. Where they meet, the threshold corners of the opening and the reclosing fall
+        # attoseconds apart after rounding, and ngspice stops with too small a time step, as it did
+        # at tt_n40C_1v80_aged in a development run.
+        low = -RESOLUTION_FLOOR
         high = (enable_span * (enable.duration(True) - threshold_time(enable, True, row.thresholds))
                 + enable_span * threshold_time(enable, False, row.thresholds) + row.settle + output_time(search))
 

@@ -873,8 +873,13 @@ def model_lines(result):
         "| current | per unit width, Id / W |",
         f"| stress load and vector | {ageing.FANOUT} times the toggled pin's own charge over swing, the vectors of "
         "`src/ucpathage/cells.toml` |",
-        "| dwell at static bias | the integrand at each static state's operating point, times the half period less "
-        "the edge's transient |",
+        "| dwell at static bias | the integrand at the operating point of each static state of a combinational "
+        "vector, times the time to the next edge less the transient before it |",
+        "| enable vector of the latch | SLEEP_B toggles at the mission's rate, and D moves half way through each "
+        "closed phase so that it is opposite to Q before each opening. The cycle of two openings runs as one "
+        "transient in the mission's time from a transparent start, and each transition's integral covers the whole "
+        "time to the next edge, with no dwell of its own. A closed latch's operating point does not hold its state "
+        "(design review DR-4), and its floating nodes relax for tens of microseconds after an edge |",
         "| transient past the next edge | integrated up to the next edge, with no dwell, and listed in the stress "
         "report |",
         "| devices | NMOS only |",
@@ -962,8 +967,8 @@ def render_stress(result):
         lines += ["", f"## {number} Transitions past the next edge", "",
                   "The window of each transition below, up to the first doubled hold at which its output lay within "
                   "1 % of its rail, runs longer than the time to the mission's next edge. Its integral stops at that "
-                  "edge, and its static states dwell for no time. The model assumes that the next edge finds the cell "
-                  "in the state that the transient had reached.", "",
+                  "edge, and the static state after it dwells for no time. The model assumes that the next edge finds "
+                  "the cell in the state that the transient had reached.", "",
                   "| corner | cell | vector | mission | transition | window (us) | to the next edge (us) |",
                   "|---|---|---|---|---|---|---|"]
         lines += [f"| {corner} | {cell.removeprefix('sky130_fd_sc_hd__')} | {vector} | {mission} | {label} | "
@@ -984,7 +989,8 @@ def cut_short_transitions(records):
     """(corner, cell, vector, mission, transition, window, span) of each transition integrated up to the next edge."""
     rows = []
     for record in records:
-        for label in ("rise", "fall"):
+        labels = [step["transition"] for step in record["cycle"]] if "cycle" in record else EDGES
+        for label in labels:
             entries = [entry[label] for entry in record["devices"].values()]
             if not entries:
                 continue

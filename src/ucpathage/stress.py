@@ -231,6 +231,28 @@ def mission_stress(rise, fall, static_low, static_high, t_low, t_high, mission):
     return mission.years * SECONDS_PER_YEAR * (mission.toggle_rate / 2) * period
 
 
+def cycle_stress(parts, mission):
+    """Stress over the mission of a vector whose cycle holds several transitions.
+
+    parts holds one (transition, static, dwell, gap) a transition, its stress, the integrand of the
+    static state after it, that state's dwell and the time to the cycle's next edge. The cycle
+    repeats over the mission, one cycle every sum of its gaps.
+    """
+    if not parts:
+        raise StressError("a cycle needs at least one transition")
+    for number, values in enumerate(parts):
+        if len(values) != 4:
+            raise StressError(f"transition {number} of the cycle holds {len(values)} values, not four")
+        for name, value in zip(("transition", "static", "dwell", "gap"), values):
+            if not (math.isfinite(value) and value >= 0):
+                raise StressError(f"{name} of transition {number} is {value!r}, not a finite value of zero or more")
+        if not values[3] > 0:
+            raise StressError(f"gap of transition {number} is {values[3]!r}, not a positive time")
+    cycle = sum(gap for _, _, _, gap in parts)
+    total = sum(transition + static * dwell for transition, static, dwell, _ in parts)
+    return mission.years * SECONDS_PER_YEAR * total / cycle
+
+
 def transition_span(mission, transition_window):
     """Time over which one transition is integrated, and the static dwell that follows it, in s.
 

@@ -32,6 +32,10 @@ POWER_LAW          = 0.3
 CALIBRATION_SHIFT  = 0.1     # V in CALIBRATION_YEARS of the reference stress
 CALIBRATION_YEARS  = 10.0
 
+# transition, static state after it, share of the half period
+COMBINATIONAL      = (("rise", "static_high", 1.0), ("fall", "static_low", 1.0))
+LATCH_TRANSITIONS  = ("close_low", "data_rise", "open_rise", "close_high", "data_fall", "open_fall")
+
 
 class TwinError(RuntimeError):
     pass
@@ -42,47 +46,88 @@ class TwinError(RuntimeError):
 # ---------------------------------------------------------------------------
 
 def reference_shifts(stress_result, corner, cell, mission):
-    """Threshold shift of every NMOS from ngspice's own integrals, the larger over the cell's vectors."""
+    """Threshold shift of every NMOS from ngspice's own integrals, the larger over the cell's vectors.
+
+    A record without a cycle is a combinational vector, one rising and one falling transition a period.
+    """
+    where = f"{cell} at {corner}"
     try:
         profile = stress_result["missions"][mission]
         rate = float(stress_result["reference"]["ngspice"])
         records = [r for r in stress_result["records"]
                    if (r["corner"], r["cell"], r["mission"]) == (corner, cell, mission)]
     except (KeyError, TypeError) as error:
-        raise TwinError(f"{cell} at {corner}: the stress result lacks {error}") from error
+        raise TwinError(f"{where}: the stress result lacks {error}") from error
     if profile is None or not records:
-        raise TwinError(f"{cell} at {corner}: the stress result holds no case at the {mission} mission")
+        raise TwinError(f"{where}: the stress result holds no case at the {mission} mission")
     if not (math.isfinite(rate) and rate > 0):
         raise TwinError(f"reference stress rate {rate!r} from ngspice is not positive")
     constant = CALIBRATION_SHIFT ** (1 / POWER_LAW) / (rate * CALIBRATION_YEARS * YEAR_SECONDS)
 
-    half_period = 1 / profile["toggle_rate"]
-    periods = profile["years"] * YEAR_SECONDS * profile["toggle_rate"] / 2
+    toggle_rate = profile["toggle_rate"]
     shifts = {}
     for record in records:
+        cycle = cycle_of(record, where)
+        cycles = profile["years"] * YEAR_SECONDS * toggle_rate / sum(share for _, _, share in cycle)
         for device, entry in record["devices"].items():
-            dwell = {}
-            for edge in OUTPUTS:
-                window, span = entry[edge].get("window"), entry[edge].get("span")
-                if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0
-                           for value in (window, span)):
-                    raise TwinError(f"{cell} at {corner}: {device}'s {edge} transition has the window {window!r} s "
+            per_cycle = 0.0
+            for label, static, share in cycle:
+                transition, stress = integral(entry, label, device, where)
+                _, static_stress = integral(entry, static, device, where)
+                window, span = transition.get("window"), transition.get("span")
+                if not (positive(window) and positive(span)):
+                    raise TwinError(f"{where}: {device}'s {label} transition has the window {window!r} s "
                                     f"and the span {span!r} s")
 
                 # ngspice integrated each transition up to the next edge where its window runs longer
-                expected = min(window, half_period)
+                gap = share / toggle_rate
+                expected = min(window, gap)
                 if not math.isclose(span, expected, rel_tol=1e-9, abs_tol=0.0):
-                    raise TwinError(f"{cell} at {corner}: {device}'s {edge} integral spans {entry[edge]['span']!r} s, "
+                    raise TwinError(f"{where}: {device}'s {label} integral spans {span!r} s, "
                                     f"not the {expected!r} s up to the next edge or its window's end")
-                dwell[edge] = half_period - expected
-            high, low = dwell["rise"], dwell["fall"]
-            per_period = (entry["rise"]["ngspice"] + entry["fall"]["ngspice"]
-                          + entry["static_low"]["ngspice"] * low + entry["static_high"]["ngspice"] * high)
-            if not (math.isfinite(per_period) and per_period >= 0):
-                raise TwinError(f"{cell} at {corner}: {device}'s stress a period is {per_period!r}")
-            value = (constant * periods * per_period) ** POWER_LAW
+                per_cycle += stress + static_stress * (gap - expected)
+
+            if not (math.isfinite(per_cycle) and per_cycle >= 0):
+                raise TwinError(f"{where}: {device}'s stress a cycle is {per_cycle!r}")
+            value = (constant * cycles * per_cycle) ** POWER_LAW
             shifts[device] = max(shifts.get(device, 0.0), value)
     return shifts
+
+
+def positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
+def cycle_of(record, where):
+    """(transition, static state, share) of each transition of a record's cycle, in order."""
+    if "cycle" not in record:
+        return COMBINATIONAL
+    cycle = record["cycle"]
+    if not (isinstance(cycle, list) and cycle):
+        raise TwinError(f"{where}: the cycle {cycle!r} is not a list of transitions")
+
+    steps = []
+    for step in cycle:
+        label, share = (step.get("transition"), step.get("share")) if isinstance(step, dict) else (None, None)
+        if label not in LATCH_TRANSITIONS:
+            raise TwinError(f"{where}: the cycle's step {step!r} names no known transition")
+        if label in [known for known, _, _ in steps]:
+            raise TwinError(f"{where}: the cycle names {label} twice")
+        if not positive(share):
+            raise TwinError(f"{where}: the {label} transition's share {share!r} is not a positive finite number")
+        steps.append((label, f"static_{label}", float(share)))
+    return steps
+
+
+def integral(entry, key, device, where):
+    """One entry of a device and ngspice's integral in it."""
+    part = entry.get(key)
+    if not isinstance(part, dict):
+        raise TwinError(f"{where}: {device} has no {key} entry")
+    value = part.get("ngspice")
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise TwinError(f"{where}: {device}'s {key} entry holds the ngspice integral {value!r}")
+    return part, float(value)
 
 
 # ---------------------------------------------------------------------------

@@ -304,8 +304,8 @@ def aged_points(point, corners, build):
     """The point at its nearest aged corner's shifts, and at the harsh mission's of the nearest 1.80 V one.
 
     The harsh mission's shifts of tens of millivolts move a delay well past the bound, where the
-    default mission's move it by less than the bound below 1.80 V. A point of a cell without aged
-    netlists, the latch until its second stress vector is built, has none.
+    default mission's move it by less than the bound below 1.80 V. A point of a cell with a stress
+    vector not built yet has no aged netlist and none.
     """
     if fresh_only(point):
         return ()

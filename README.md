@@ -146,6 +146,7 @@ The source follows the stages of the design.
 | `src/ucpathage/fanout.py` | fanout-of-four chains, their delay and the slew scale of a supply below 1.80 V |
 | `src/ucpathage/stress.py` | the lucky-electron integral, the mission file, the calibration and the shift |
 | `src/ucpathage/ageing.py` | stress decks, the second simulation and aged netlists |
+| `src/ucpathage/latch_stress.py` | the latch's enable vector, one cycle in the mission's time |
 | `src/ucpathage/twins.py` | fresh, aged, reference and zero-shift instances of aged arcs in one deck, and their checks |
 | `src/ucpathage/stage.py` | stage check of the written input capacitance and of two-stage paths |
 | `src/ucpathage/liberty.py` | the Liberty writer |
@@ -159,6 +160,7 @@ The source follows the stages of the design.
 | `src/ucpathage/decks/latch.sp` | deck template of the latch's runs, its enable three edges in series |
 | `src/ucpathage/decks/fo4.sp` | deck template of a fanout-of-four chain, which also records the driver edge |
 | `src/ucpathage/decks/stress.sp`, `reference_stress.sp` | deck templates of a cell's stress and of the reference stress |
+| `src/ucpathage/decks/stress_latch.sp` | deck template of the latch's enable vector |
 | `src/ucpathage/decks/stage.sp` | deck template of one stage of the stage check |
 | `src/ucpathage/decks/twins.sp` | deck template of the instances of one aged arc at one point |
 | `configs/` | the mission and the corner sets |

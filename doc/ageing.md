@@ -27,7 +27,7 @@ A fresh corner of the set runs lpflow_clkinvkapwr_8 at its five points with the 
 
 ## 3 Reference shift
 
-The reference instance takes each NMOS's shift from ngspice's own integrals of the stress run, which are the second simulation of the stress document, section 4. The calibration against the reference stress, the mission sum with its dwell times and the power law are written a second time in `src/ucpathage/twins.py`, and the reference subcircuit by its own writer there. They share no code with `stress.py` or with the aged-netlist writer, so a fault in either shows as a difference between the aged and reference instances. Where a cell has several stress vectors, each NMOS takes the larger shift.
+The reference instance takes each NMOS's shift from ngspice's own integrals of the stress run, which are the second simulation of the stress document, section 4. The calibration against the reference stress, the mission sum with its dwell times and the power law are written a second time in `src/ucpathage/twins.py`, and the reference subcircuit by its own writer there. They share no code with `stress.py` or with the aged-netlist writer, so a fault in either shows as a difference between the aged and reference instances. Where a cell has several stress vectors, each NMOS takes the larger shift. The latch's enable vector names its cycle of six transitions, each integrated up to the next edge (stress document, section 6), and the reference sums that cycle over the mission in the same way.
 
 ## 4 Checks
 
@@ -39,6 +39,8 @@ The two checks below judge every aged arc and output edge at each of its points.
 | delay shift | the aged shift (aged less fresh delay) lies within 10 % of the reference shift (reference less fresh delay) or within the corner's floor, whichever is larger |
 
 A negative fresh delay, such as the -31.3 ps of lpflow_clkinvkapwr_8 at 1.5 ns and 0.5 fF in the second review's case 3, is judged by the 2 ps floor. Each arc is checked at the default mission and, where the stress run holds it, at the harsh mission on the aged netlists of `build/harsh/netlists/`. The harsh mission runs every cell at tt_n40C_1v80 in CI and at the three 1.80 V corners in the main job. No harsh mission runs below 1.80 V.
+
+The twin decks run the combinational arcs, which for the latch is D to Q with SLEEP_B high. Its SLEEP_B to Q arc needs its state set before each opening in all three instances, which the twin decks do not do yet, so that arc is not checked here and stands in `signoff/pending`.
 
 A miss names its item as the cell, the aged corner, the arc and the output edge, such as `sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_n40C_1v80_aged/A-Y/fall at the harsh mission`. It fails `ucpathage ageing`, and so both `make` commands, after the result and the report are written. A miss whose row stands in `signoff/pending`, under a key such as `ucpathage:ageing:{cell}/{corner}/{arc}/{output}/{mission}`, is printed as open and does not fail. A row whose item was judged and passed fails the run, since it must go.
 

@@ -187,7 +187,7 @@ The constraints follow the kit's templates. Setup and hold are referred to SLEEP
 
 The kit header defines violation_delay_degrade_pct without a value, and the kit's setup_falling group of the latch gives 10 %, which is read from there. At some points the latch stops taking D before its delay has grown by 10 %, and there the setup is the least separation at which it takes D at all.
 
-Each constraint is found by bisection in a worker. One ngspice session in pipe mode serves a search, so the kit's models load once and each run sends its own lines (`ngspice.Session`). Loading them cost about as much as one short run, and on the same searches at tt_025C_1v80 the sessions gave the same values to the bit as one deck a run, in development runs on the working tree after commit 9b19ed6 whose files were not kept. Both ends of the bracket are simulated first and must lie on opposite sides. The bracket then halves until it is no wider than 1/1024 of its starting width or 1 ps, at most 16 simulations in all, and the end that passes is written. A search that runs out of simulations, or whose ends lie on one side, fails the corner. The setup bracket runs from D moving one settling time after the enable has closed to D moving its whole edge and three edge times of Q before the closing, and the hold bracket mirrors it. The pulse bracket runs from a runt whose two crossings meet to a pulse that Q settles within.
+Each constraint is found by bisection in a worker. One ngspice session in pipe mode serves a search, so the kit's models load once and each run sends its own lines (`ngspice.Session`). Loading them cost about as much as one short run, and on the same searches at tt_025C_1v80 the sessions gave the same values to the bit as one deck a run, in development runs on the working tree after commit 9b19ed6 whose files were not kept. Both ends of the bracket are simulated first and must lie on opposite sides. The bracket then halves until it is no wider than 1/1024 of its starting width or 1 ps, at most 16 simulations in all, and the end that passes is written. A search that runs out of simulations, or whose ends lie on one side, fails the corner. The setup bracket runs from D moving one settling time after the enable has closed to D moving its whole edge and three edge times of Q before the closing, and the hold bracket mirrors it. The pulse bracket runs from a runt whose closing crossing comes 1 ps before its opening crossing to a pulse that Q settles within. It started first where the two crossings meet. There the corners of the two edges at the threshold fall within attoseconds of each other after rounding, and ngspice stopped with too small a time step on two pulse searches of the aged latch at tt_n40C_1v80_aged, in a development run on the working tree after commit 63b91b4.
 
 The table below gives the setup and the hold at tt_025C_1v80 in ps, from the step `ucpathage characterise --set ci` of the CI run of commit 9b19ed6. Each row is one enable slew, and the last three columns are D's slews of 0.01, 0.5 and 1.5 ns.
 
@@ -206,12 +206,12 @@ The table below gives the setup and the hold at tt_025C_1v80 in ps, from the ste
 | hold | fall | 0.5 | -44.1 | -186.9 | -396.0 |
 | hold | fall | 1.5 | 46.1 | -77.3 | -276.7 |
 
-The minimum pulse width in the same run was 169.1, 451.3 and 1215.4 ps at enable slews of 0.01, 0.5 and 1.5 ns. The 42 searches took 529 simulations, 12.6 a search.
+The committed samples were written by `ucpathage characterise --set ci` on the working tree after commit 63b91b4, on eight workers, with the pulse bracket of section 11.3. That run gave the same setup and hold to the tenth of a picosecond, and a minimum pulse width of 170.1, 452.2 and 1214.6 ps at enable slews of 0.01, 0.5 and 1.5 ns, each within 1 ps of the CI run of commit 9b19ed6. Its 42 searches at tt_025C_1v80 took 526 simulations, 12.5 a search.
 
 Unit tests hold the bisection to made-up responses and each judgement to made-up waveforms just inside and just past its limit. A second simulation holds the committed sample `lib/tt_025C_1v80.lib` to these definitions at the middle point, 0.5 ns on both slews. It is a deck of its own with `.meas`, the kit's subcircuit as it is and the sample's driver edges. On both D edges the setup and the hold must pass at the written value and fail 10 ps short of it, which lies past the bisection's resolution there. After a pulse of the written width Q must take D on both edges, and 10 ps short it must miss on at least one, since the written width is the wider of the two.
 
 signoff simulates each constraint at one grid point, where the cell must work at the value and be disturbed 30 % short of it, and it compares them only roughly. The second simulation is the project's own check of the three definitions.
 
-### 11.4 What is not built
+### 11.4 Aged corners
 
-The latch has no aged netlist until its second stress vector is built (stress document, section 5), so `ucpathage characterise` and `ucpathage ageing` leave it out of aged corners and print that they do. The solver's unseen points hold the latch fresh only (solver document, section 6). The aged corners and the second stress vector stand in `signoff/pending`.
+The latch's aged netlist takes the larger shift of each NMOS over its two stress vectors (stress document, section 6), and the latch joins the aged corners as it does the fresh ones. Its D to Q arc is checked against its fresh twin (ageing document, section 4). Its SLEEP_B to Q arc is not, and stands in `signoff/pending`.

@@ -40,7 +40,7 @@ The latch's points follow its row decks (characterisation document, section 11).
 
 Each point then runs twice more with the threshold shifts of aged netlists (architecture 5.4, second check). The first takes the default mission's shifts of the set's aged corner nearest in temperature and then in supply, so a main-job point at 0.66 V and -40 C takes those of tt_n40C_0v60_aged and every CI point those of tt_n40C_1v80_aged, the CI set's one aged corner. The second takes the harsh mission's shifts of the aged 1.80 V corner chosen the same way. The default mission shifts a threshold by a few millivolts at 1.80 V and far less below it, which moves no delay by as much as the bound, while the harsh mission's tens of millivolts do. ngspice simulates the aged netlist that `ucpathage stress` wrote, read back through `ageing.read_aged_netlist` and merged where parallel transistors carry equal shifts, with a series gate source on each shifted transistor. The solver reads each device's tables at its gate voltage lowered by its shift, in the device's own polarity (section 2). Each aged run starts its holds from those at which the fresh point settled. One worker runs a point and its two aged runs in ngspice one after another, and then those of the three whose holds agree as one solver batch with a shift on each member, as a Monte Carlo batch runs. The members of a batch share its time steps, which the member with the largest truncation error sets. The workers take the points in order of temperature, so that each loads a temperature's tables once. The bound, the holds and the steps are those of the fresh points, and an aged point that misses fails the command as a fresh one does. The unseen points therefore run after `ucpathage stress`, whose aged netlists they read, and the command refuses to start while one is missing. Section 3 of `reports/solver_accuracy.md` gives each aged point's worst figure with its largest shift and the change of its ngspice delay from the fresh point. In the run that it names, the harsh mission's shifts of 12.0 to 26.4 mV moved an ngspice delay by up to 110 %, on lpflow_clkinvkapwr_8 A at 0.66 V and -40 C, and the worst of the 576 aged figures is 10.7 % of its bound.
 
-The latch has no aged netlist until its second stress vector is built (characterisation document, section 11.4), so `unseen.aged_points` gives its points none. They run fresh only, the command prints that for each of them with the reason, and each record carries the reason as `fresh_only`.
+The latch's points take both aged runs as any other cell's do. A point of a cell that has a stress vector not built yet has no aged netlist, and `unseen.aged_points` gives it none. Such a point runs fresh only, the command prints that with the reason, and its record carries the reason as `fresh_only`.
 
 The table below gives the worst figure of each of the latch's four CI points from `ucpathage unseen --set ci --jobs 4`, a development run on the working tree after commit 9b19ed6 on four cores, whose outputs were not kept. The ngspice time holds the fanout-of-four chain, the hold search and the reference runs.
 
@@ -72,4 +72,4 @@ Two tests compare the solver with ngspice on lpflow_clkinvkapwr_8 at 25 C, with 
 
 A further test reads one NMOS and one PMOS of the solver at 0.6 V of gate drive and 0.9 V across the channel, with no shift and with 30 mV, against the same device table read at the gate voltage lowered by hand. The two agree to 1e-12, and the shift takes current away from both devices. A shift on a device that the cell's netlist does not hold fails with its name. `tests/test_unseen.py` holds the choice of the aged corner in both orders of the corner list, the netlists that each point reads, and an aged netlist that is missing or garbled, which counts as a miss.
 
-Three tests hold the latch. The enable's three edges in series, with the opening started before the closing has ended, equal the hand sum of the two straight edges at a time inside both, and the source's corners are the union of the edges' corners. The list's SLEEP_B point at 1.80 V and 25 C runs as `ucpathage unseen` runs it, and every figure must lie within the bound. A run whose D already sits at its final value, so that Q starts at the rail where it should end, fails in ngspice and in the solver with one and the same message. `tests/test_unseen.py` holds the latch's points in the list and in the CI subset, that they run fresh only and say so, and that a SLEEP_B point's hold search runs opening decks from its settling time.
+Three tests hold the latch. The enable's three edges in series, with the opening started before the closing has ended, equal the hand sum of the two straight edges at a time inside both, and the source's corners are the union of the edges' corners. The list's SLEEP_B point at 1.80 V and 25 C runs as `ucpathage unseen` runs it, and every figure must lie within the bound. A run whose D already sits at its final value, so that Q starts at the rail where it should end, fails in ngspice and in the solver with one and the same message. `tests/test_unseen.py` holds the latch's points in the list and in the CI subset, that they take both aged runs, that a point of a cell with a vector not built yet runs fresh only and says so, and that a SLEEP_B point's hold search runs opening decks from its settling time.
