@@ -9,7 +9,8 @@ import pytest
 
 from conftest import PREFIX, THRESHOLDS
 from ucpathage import cli, edges, ngspice, twins
-from ucpathage.characterise import Corner, combinational_arcs
+from ucpathage import characterise
+from ucpathage.characterise import Corner, combinational_arcs, delay_arcs
 from ucpathage.kit import netlist_text
 from ucpathage.twins import TwinError
 
@@ -383,6 +384,126 @@ def test_aged_and_reference_instances_agree_on_a_cell_that_names_ground_first(ki
     # the pull-up carries no shift, so the rising output barely moves
     rise = results["rise"]
     assert abs(rise["aged"]["delay"] - rise["fresh"]["delay"]) < 0.1 * (fall["aged"]["delay"] - fall["fresh"]["delay"])
+
+
+# ---------------------------------------------------------------------------
+# The latch's opening arc
+# ---------------------------------------------------------------------------
+
+def latch_tables(corner):
+    delays = [[1e-10] * 3 for _ in range(3)]
+    entry = {"slews": [0.01, 0.1, 1.5], "loads": [0.0005, 0.01, 0.2], "capacitance_point": [0.1, 0.01],
+             "tables_s": {f"{kind}_{edge}": delays for kind in ("delay", "slew") for edge in ("rise", "fall")}}
+    return {f"{INPUTISOLATCH_1}/D/Q": entry, f"{INPUTISOLATCH_1}/SLEEP_B/Q": entry}
+
+
+@pytest.mark.parametrize("pins, fails", [(("D", "SLEEP_B"), False), (("SLEEP_B",), True)], ids=["both", "no_data"])
+def test_latch_opening_arc_takes_its_data_pin_and_edge(kit, specs, tmp_path, pins, fails):
+    build = tmp_path / "build"
+    corner = "tt_n40C_0v90_aged"
+    (build / "tables").mkdir(parents=True)
+    (build / "tables" / f"{corner}.json").write_text(json.dumps(latch_tables(corner)))
+    ramp = edges.ramp(corner, THRESHOLDS)
+    edges.save(build / "edges" / f"{corner}.json", corner, "ramp", {f"{INPUTISOLATCH_1}/{pin}": ramp for pin in pins})
+    netlists = build / "netlists" / corner
+    netlists.mkdir(parents=True)
+    (netlists / f"{INPUTISOLATCH_1}.spice").write_text(netlist_text(kit.subcircuit(INPUTISOLATCH_1), {"X12": 1e-5}))
+    result = stress_result()
+    result["records"][0] |= {"corner": "tt_n40C_0v90", "cell": INPUTISOLATCH_1}
+    result["records"][0]["devices"] = {"X12": result["records"][0]["devices"]["X1"]}
+    plan = twins.Plan(build, result, kit, kit.header(), specs)
+
+    if fails:
+        with pytest.raises(TwinError, match=f"no driver edge of {INPUTISOLATCH_1}/D"):
+            twins.aged_points(plan, corner, [INPUTISOLATCH_1], "default", twins.OUTPUTS)
+        return
+    points = twins.aged_points(plan, corner, [INPUTISOLATCH_1], "default", twins.OUTPUTS)
+    assert [(point.arc.related, point.data_pin) for point in points] == [("D", ""), ("SLEEP_B", "D")]
+    assert points[1].data_edge == ramp and points[0].data_edge is None
+
+
+def latch_point(kit, specs, instances, text, settle=0.3e-9, slew=0.1, load=0.005):
+    arc = next(arc for arc in delay_arcs(specs[INPUTISOLATCH_1]) if arc.sequenced)
+    corner = "tt_025C_1v80"
+    header = kit.header()
+    ramp = edges.ramp(corner, header.thresholds())
+    return twins.Point(arc, 0, slew, load, (1e-9, 1e-9), Corner.parse(corner), instances, text,
+                       kit.subcircuit(INPUTISOLATCH_1).ports, kit.model_lines("tt"), header.thresholds(), ramp,
+                       "twins_latch", time_scale=header.time_scale, cap_scale=header.capacitance_scale,
+                       data_pin="D", data_edge=ramp, settle=settle)
+
+
+def opening_waves(point, rising, hold, q_at_open=None, q_end=None):
+    """An enable ramp at its opening and a Q ramp 100 ps after the enable's threshold, 10 ps a point."""
+    sequence = characterise.opening_sequence(point.row, rising, hold)
+    times = np.arange(0.0, sequence.stop + 1e-12, 1e-11)
+    span = 0.1e-9 / 0.6
+    enable = np.where(times < sequence.close, 1.8, 0.0)
+    opening = np.clip((times - sequence.open) / span, 0.0, 1.0)
+    enable = np.where(times >= sequence.open, 1.8 * opening, enable)
+    start, end = (0.0, 1.8) if rising else (1.8, 0.0)
+    threshold = sequence.open + 0.5 * span
+    moved = np.clip((times - threshold - 100e-12) / 50e-12 + 0.5, 0.0, 1.0)
+    q = start + (end - start) * moved
+    if q_at_open is not None:
+        q = np.where((times > sequence.open - 1e-10) & (times <= sequence.open), q_at_open, q)
+    if q_end is not None:
+        q = np.where(times >= sequence.stop - 2e-11, q_end, q)
+    return {"time": times, "v(enable)": enable, "v(out_fresh)": q, "v(out_aged)": q}
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_latch_twin_delay_against_hand_calculation(kit, specs, rising):
+    point = latch_point(kit, specs, {"fresh": INPUTISOLATCH_1, "aged": "aged"}, "")
+    measured = twins.measure_latch_run(opening_waves(point, rising, 1e-9), point, rising, 1e-9)
+
+    # Q crosses its middle 100 ps after the enable's, and its 20 to 80 % takes 0.6 of its 50 ps ramp
+    for label in ("fresh", "aged"):
+        assert measured[label]["delay"] == pytest.approx(100e-12, abs=0.5e-12)
+        assert measured[label]["slew"] == pytest.approx(30e-12, abs=0.5e-12)
+
+
+def test_latch_twin_whose_q_is_not_at_its_start_as_the_enable_opens_fails(kit, specs):
+    point = latch_point(kit, specs, {"fresh": INPUTISOLATCH_1, "aged": "aged"}, "")
+    waves = opening_waves(point, True, 1e-9, q_at_open=0.181)
+    with pytest.raises(TwinError, match="the fresh Q is not at 0 V as the enable opens"):
+        twins.measure_latch_run(waves, point, True, 1e-9)
+
+    waves = opening_waves(point, True, 1e-9, q_at_open=0.179)
+    assert twins.measure_latch_run(waves, point, True, 1e-9) is not None
+
+
+def test_latch_twin_whose_q_has_not_settled_asks_for_a_longer_hold(kit, specs):
+    point = latch_point(kit, specs, {"fresh": INPUTISOLATCH_1, "aged": "aged"}, "")
+    waves = opening_waves(point, True, 1e-9, q_end=1.8 * 0.985)
+    assert twins.measure_latch_run(waves, point, True, 1e-9) is None
+
+
+@pytest.mark.ngspice
+def test_latch_twins_agree_with_the_row_deck_and_the_reference(kit, specs, tmp_path):
+    subcircuit = kit.subcircuit(INPUTISOLATCH_1)
+    shifts = {d.name: 0.02 for d in subcircuit.transistors if d.is_nmos}
+    text = "\n".join([subcircuit.text,
+                      twins.renamed(netlist_text(subcircuit, shifts), INPUTISOLATCH_1, "aged"),
+                      twins.reference_text(subcircuit.text, INPUTISOLATCH_1, "reference", shifts),
+                      twins.reference_text(subcircuit.text, INPUTISOLATCH_1, "zero", dict.fromkeys(shifts, 0.0))])
+    point = latch_point(kit, specs, {"fresh": INPUTISOLATCH_1, "aged": "aged", "reference": "reference",
+                                     "zero": "zero"}, text)
+    ngspice.start_worker(tmp_path)
+    results, _ = twins.simulate(point)
+
+    # the fresh instance against the latch's own row deck at the same point, a second simulation
+    netlist = ngspice.cell_netlist(tmp_path / "latch.spice", subcircuit)
+    row = characterise.Row(point.arc, 0, point.slew, [point.load], [(1e-9, 1e-9)], point.corner, netlist,
+                           subcircuit.ports, point.models, point.thresholds, "row", point.time_scale,
+                           point.cap_scale, edge=point.edge, data_pin="D", data_edge=point.data_edge,
+                           settle=point.settle)
+    row_results = characterise.simulate_row(row)[0]
+    for edge in ("rise", "fall"):
+        assert results[edge]["fresh"]["delay"] == pytest.approx(row_results[f"delay_{edge}"], rel=0.01)
+        assert results[edge]["aged"]["delay"] == pytest.approx(results[edge]["reference"]["delay"], rel=1e-5)
+        assert results[edge]["zero"]["delay"] == results[edge]["fresh"]["delay"]
+        assert results[edge]["aged"]["delay"] > results[edge]["fresh"]["delay"]
 
 
 def twin_record(aged_delay, reference_delay, output="fall", mission="harsh"):

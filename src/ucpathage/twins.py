@@ -5,11 +5,12 @@
 import json
 import math
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import characterise, edges, measure, ngspice
+from . import characterise, edges, fanout, measure, ngspice
 from .characterise import EDGES, EDGES_TO_HOLD, Arc, Corner, Row, output_edge
+from .kit import Kit
 from .project import read_text, write_text
 
 NEVER_FASTER_SHARE = 0.05    # of the fresh delay or slew
@@ -222,11 +223,15 @@ class Point:
     inputs: tuple = EDGES
     time_scale: float = 1e-9
     cap_scale: float = 1e-12
+    data_pin: str = ""
+    data_edge: edges.Edge = None
+    settle: float = 0.0
 
     @property
     def row(self):
         return Row(self.arc, self.side, self.slew, [self.load], [self.holds], self.corner, "", self.ports,
-                   self.models, self.thresholds, self.name, self.time_scale, self.cap_scale, edge=self.edge)
+                   self.models, self.thresholds, self.name, self.time_scale, self.cap_scale, edge=self.edge,
+                   data_pin=self.data_pin, data_edge=self.data_edge, settle=self.settle)
 
 
 def output_net(label):
@@ -239,6 +244,8 @@ def run_output(point, number):
 
 def deck_text(point, runs):
     """One transient a (rising input, hold) run, every instance on the one input source."""
+    if point.arc.sequenced:
+        return latch_deck_text(point, runs)
     row = point.row
     corner = point.corner
     sources, instances = [], []
@@ -269,8 +276,92 @@ def deck_text(point, runs):
         runs="\n".join(lines))
 
 
+def latch_deck_text(point, runs):
+    """One opening run a (Q rising, hold) run, every latch instance on the one enable and data source.
+
+    Each run sets the state of every instance before the opening, as the latch's row decks do (design
+    review DR-4).
+    """
+    row = point.row
+    corner = point.corner
+    enable, data = point.arc.related, point.data_pin
+    sources, instances = [], []
+    for label, subcircuit in point.instances.items():
+        nets = []
+        for port in point.ports:
+            supply = characterise.supply_source(port, corner.vdd)
+            if supply:
+                sources.append(supply)
+            roles = {enable: "ENABLE", data: "DATA", point.arc.pin: output_net(label)}
+            if port not in roles and not supply:
+                raise TwinError(f"{point.name}: latch port {port} is neither enable, data, output nor supply")
+            nets.append(roles.get(port, port))
+        instances += [f"X{label} {' '.join(nets)} {subcircuit}", f"C{label} {output_net(label)} 0 {{cload}}"]
+
+    vectors = ["v(enable)"] + [f"v({output_net(label).lower()})" for label in point.instances]
+    load = point.load * point.cap_scale
+    lines = []
+    for number, (rising, hold) in enumerate(runs):
+        sequence = characterise.opening_sequence(row, rising, hold)
+        lines += [*ngspice.restart_lines(characterise.sequence_parameters(sequence, load, corner.vdd)),
+                  f"tran {sequence.step:.9e} {sequence.stop:.9e} 0 {sequence.step:.9e}",
+                  f"wrdata {run_output(point, number)} {' '.join(vectors)}"]
+
+    first = characterise.sequence_parameters(characterise.opening_sequence(row, runs[0][0], runs[0][1]), load,
+                                             corner.vdd)
+    enable_edge = point.edge
+    return ngspice.deck(
+        "twins_latch.sp", cell=point.arc.cell, related=point.arc.related, pin=point.arc.pin, corner=corner.name,
+        slew=f"{point.slew:g}", load=f"{point.load:g}", process=corner.process, models="\n".join(point.models),
+        subcircuits=point.subcircuits.strip(), temp=corner.temp, vdd=corner.vdd,
+        **{name: first[name] for name in ("close", "open", "reclose", "espan", "data", "dspan", "cload")},
+        supplies="\n".join(dict.fromkeys(sources)),
+        close_pwl=characterise.edge_pwl(enable_edge, False, "close", corner.vdd),
+        open_pwl=characterise.edge_pwl(enable_edge, True, "open", corner.vdd),
+        reclose_pwl=characterise.edge_pwl(enable_edge, False, "reclose", corner.vdd), offset=f"{-corner.vdd:g}",
+        data_pwl=characterise.pwl_text(point.data_edge, "data", "dspan", "drise", "dstart", "dend"),
+        instances="\n".join(instances), runs="\n".join(lines))
+
+
+def measure_latch_run(data, point, rising, hold):
+    """Delay and slew of every latch instance's Q after the opening, or None if one has not settled.
+
+    Every Q must sit at the rail opposite to its final one at the start and as the enable opens.
+    """
+    vdd = point.corner.vdd
+    sequence = characterise.opening_sequence(point.row, rising, hold)
+    names = ["time", "v(enable)"] + [f"v({output_net(label).lower()})" for label in point.instances]
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise TwinError(f"{point.name}: no column {', '.join(missing)} in the twins' waveforms")
+    times = data["time"]
+    start_level = 0.0 if rising else vdd
+
+    outputs = {}
+    for label in point.instances:
+        values = data[f"v({output_net(label).lower()})"]
+        for at, what in ((0.0, "at the start"), (sequence.open, "as the enable opens")):
+            if not measure.settled(times, values, start_level, characterise.START_SHARE * vdd, at):
+                raise TwinError(f"{point.name}: the {label} Q is not at {start_level:g} V {what}; the deck did not "
+                                "set the latch's state")
+        if not measure.settled(times, values, vdd - start_level, measure.SETTLED_FRACTION * vdd, sequence.stop):
+            return None
+        outputs[label] = values
+
+    t_in, _ = measure.edge(times, data["v(enable)"], vdd, True, point.thresholds, start=sequence.open,
+                           stop=sequence.stop, output=False)
+    result = {}
+    for label, values in outputs.items():
+        t_out, slew = measure.edge(times, values, vdd, rising, point.thresholds, start=sequence.open,
+                                   stop=sequence.stop)
+        result[label] = {"delay": t_out - t_in, "slew": slew}
+    return result
+
+
 def measure_run(data, point, rising, hold):
     """Delay and slew of every instance's output after one input edge, or None if one has not settled."""
+    if point.arc.sequenced:
+        return measure_latch_run(data, point, rising, hold)
     vdd = point.corner.vdd
     _, lead, stop = characterise.edge_times(point.row, hold)
     names = ["time", "v(in)"] + [f"v({output_net(label).lower()})" for label in point.instances]
@@ -305,6 +396,8 @@ def simulate(point, retries=HOLD_DOUBLINGS):
     """
     started = time.perf_counter()
     folder = ngspice.worker_folder()
+    if point.arc.sequenced and not point.settle > 0:
+        point = replace(point, settle=settle_time(point))
     holds = dict(zip(EDGES, point.holds))
     pending = list(point.inputs)
     results = {}
@@ -498,12 +591,15 @@ def floor_points(plan, corner):
 
 def arc_points(plan, corner, cell, tables, pin_edges, instances, text, mission, outputs, whole=True):
     points = []
+    spec = plan.specs[cell]
     ports = plan.kit.subcircuit(cell).ports
-    for arc in characterise.combinational_arcs(plan.specs[cell]):
+    for arc in characterise.delay_arcs(spec):
         entry = table_entry(tables, arc, corner.name)
         key = f"{cell}/{arc.related}"
-        if key not in pin_edges:
-            raise TwinError(f"{corner.name}: no driver edge of {key}")
+        data_pin = spec["latch"]["data_in"] if arc.sequenced else ""
+        for needed in [key] + ([f"{cell}/{data_pin}"] if data_pin else []):
+            if needed not in pin_edges:
+                raise TwinError(f"{corner.name}: no driver edge of {needed}")
         inputs = tuple(rising for rising in EDGES if output_edge(arc, rising) in outputs)
         for side in range(len(arc.sides)):
             for number, (slew, load) in enumerate(check_points(entry, whole)):
@@ -511,7 +607,8 @@ def arc_points(plan, corner, cell, tables, pin_edges, instances, text, mission, 
                 points.append(Point(arc, side, slew, load, first_holds(entry, arc, slew, load), corner, instances,
                                     text, ports, plan.kit.model_lines(corner.process), plan.header.thresholds(),
                                     pin_edges[key], name, mission, inputs, plan.header.time_scale,
-                                    plan.header.capacitance_scale))
+                                    plan.header.capacitance_scale, data_pin,
+                                    pin_edges[f"{cell}/{data_pin}"] if data_pin else None))
     return points
 
 
@@ -569,6 +666,21 @@ def run(plan, corners, cells, missions, outputs, jobs, log=print):
 
 def simulate_in_worker(point):
     return simulate(point)
+
+
+_settles = {}
+
+
+def settle_time(point):
+    """Time for which each step of a latch sequence settles, four fanout-of-four delays of the corner.
+
+    The chain runs once a worker and corner, on the kit's fresh cells as the characterisation's does.
+    """
+    name = point.corner.name
+    if name not in _settles:
+        measured = fanout.fo4_delay(point.corner, Kit(), ngspice.worker_folder(), point.thresholds)
+        _settles[name] = characterise.SETTLE_FANOUTS * measured.delay
+    return _settles[name]
 
 
 def write(path, content):

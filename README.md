@@ -163,6 +163,7 @@ The source follows the stages of the design.
 | `src/ucpathage/decks/stress_latch.sp` | deck template of the latch's enable vector |
 | `src/ucpathage/decks/stage.sp` | deck template of one stage of the stage check |
 | `src/ucpathage/decks/twins.sp` | deck template of the instances of one aged arc at one point |
+| `src/ucpathage/decks/twins_latch.sp` | deck template of the latch instances of its SLEEP_B to Q arc at one point |
 | `configs/` | the mission and the corner sets |
 | `tests/cases/unseen_points.toml` | the solver's unseen points, written by `tests/cases/make_unseen_points.py` |
 | `tests/cases/harsh_mission.toml` | the harsh mission of the planted faults |

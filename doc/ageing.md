@@ -40,7 +40,7 @@ The two checks below judge every aged arc and output edge at each of its points.
 
 A negative fresh delay, such as the -31.3 ps of lpflow_clkinvkapwr_8 at 1.5 ns and 0.5 fF in the second review's case 3, is judged by the 2 ps floor. Each arc is checked at the default mission and, where the stress run holds it, at the harsh mission on the aged netlists of `build/harsh/netlists/`. The harsh mission runs every cell at tt_n40C_1v80 in CI and at the three 1.80 V corners in the main job. No harsh mission runs below 1.80 V.
 
-The twin decks run the combinational arcs, which for the latch is D to Q with SLEEP_B high. Its SLEEP_B to Q arc needs its state set before each opening in all three instances, which the twin decks do not do yet, so that arc is not checked here and stands in `signoff/pending`.
+The latch's D to Q arc runs as a combinational arc with SLEEP_B high. Its SLEEP_B to Q arc runs from `src/ucpathage/decks/twins_latch.sp`, in which the four instances share one enable and one data source. Each run sets their state before the opening as the latch's row decks do (characterisation document, section 11.1), and each instance's Q must start at the rail opposite to its final one and sit there as the enable opens. Each step of the sequence settles for four fanout-of-four delays of the corner, from a chain on the kit's fresh cells that each worker runs once a corner.
 
 A miss names its item as the cell, the aged corner, the arc and the output edge, such as `sky130_fd_sc_hd__lpflow_clkinvkapwr_8/tt_n40C_1v80_aged/A-Y/fall at the harsh mission`. It fails `ucpathage ageing`, and so both `make` commands, after the result and the report are written. A miss whose row stands in `signoff/pending`, under a key such as `ucpathage:ageing:{cell}/{corner}/{arc}/{output}/{mission}`, is printed as open and does not fail. A row whose item was judged and passed fails the run, since it must go.
 

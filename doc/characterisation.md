@@ -214,4 +214,4 @@ signoff simulates each constraint at one grid point, where the cell must work at
 
 ### 11.4 Aged corners
 
-The latch's aged netlist takes the larger shift of each NMOS over its two stress vectors (stress document, section 6), and the latch joins the aged corners as it does the fresh ones. Its D to Q arc is checked against its fresh twin (ageing document, section 4). Its SLEEP_B to Q arc is not, and stands in `signoff/pending`.
+The latch's aged netlist takes the larger shift of each NMOS over its two stress vectors (stress document, section 6), and the latch joins the aged corners as it does the fresh ones. Both its arcs are checked against their fresh twins (ageing document, section 4).
