@@ -11,7 +11,7 @@ ngspice before they were entered here. Later findings, DR-10 to DR-15, came
 from measuring what had been built, and so did DR-21, DR-27, DR-33 and DR-34. A
 review of the plan's third turn raised DR-16 to DR-20 and a review of the
 change of input edge raised DR-22 to DR-26. Those that the work so far covers,
-DR-16 to DR-18, DR-20 and DR-22 to DR-26, are entered in section 5. A review of
+DR-16 to DR-20 and DR-22 to DR-26, are entered in section 5. A review of
 the paths and the Monte Carlo run raised DR-28 to DR-32, whose parts are not
 built yet and which are not entered here. The tables name, for each finding,
 what fails, how severe it is, the fix in the design, and the test or run that
@@ -66,16 +66,28 @@ The nine findings and their cover are as follows.
      - high
      - Every latch deck and path stimulus sets the state and asserts that Q
        starts at the opposite rail.
-     - Not built yet. The latch stands in ``signoff/pending``. The
-       combinational arc deck already rejects an output that does not start
-       at the expected rail (``measure_point`` in ``characterise.py``).
+     - ``tests/test_latch.py`` runs the kit's latch with D already at its
+       final value and checks that the row deck fails naming the cell, the
+       corner and where Q stood, and that the deck as written moves Q both
+       ways. ``tests/test_latch_stress.py`` and ``tests/test_twins.py`` hold
+       the stress cycle and the latch's twin decks to the same rule, and
+       ``tests/test_solver.py`` the solver's latch runs. The CI run of commit
+       31e6fe8 characterised SLEEP_B to Q rising and falling at 1.80 V and
+       0.60 V, and signoff's arcs check passed them. The kapwr_clock path is
+       not built yet and stands in ``signoff/pending``.
    * - DR-5
      - Setup and hold defined on a clock-to-Q delay that does not exist at the
        closing edge.
      - medium
      - Setup from a 10 % push-out of the D to Q delay, hold from a Q
        disturbance of at most 10 % of the swing.
-     - Not built yet. The latch constraints stand in ``signoff/pending``.
+     - ``tests/test_latch.py`` holds each judgement to made-up waveforms
+       just inside and just past its limit, and holds the committed sample's
+       setup, hold and pulse width at 0.5 ns on both slews to these
+       definitions in a second simulation of its own (characterisation
+       document, section 11.3). signoff's arcs check simulated the latch's
+       constraints at the CI corners in the CI run of commit 31e6fe8 and
+       passed them.
    * - DR-6
      - A behavioural source cannot read ``@m[id]`` in ngspice 45.
      - high
@@ -422,8 +434,9 @@ refinement and the change of input edge, and are covered as follows.
      - ``reports/cost.md`` gives the thread-seconds of every corner of the
        main job by kind of deck. ``tests/test_merge.py`` checks that eight
        parallel NMOS with one shift become one instance behind one gate
-       source, and that unequal shifts stay apart. The latch is not built
-       yet and stands in ``signoff/pending``.
+       source, and that unequal shifts stay apart. ``reports/cost_ci.md``
+       gives the latch at the three CI corners, over its 300 s, which stands
+       in ``signoff/pending`` with its figures.
    * - DR-18
      - The aged-netlist writer refused any set of shifts other than exactly
        the NMOS, so with the ageing_on_pmos patch the writer stopped with its
@@ -438,6 +451,22 @@ refinement and the change of input edge, and are covered as follows.
        caught by the delay-shift check of lpflow_clkinvkapwr_8 A to Y falling
        at tt_n40C_1v80_aged at the harsh mission, in signoff's faults check
        of the CI run of commit f1f7675.
+   * - DR-19
+     - Setup and hold were to be tested 30 % short of their value. The kit's
+       tt_025C_1v80 latch has a D-rise setup of 0.78 ps at 0.01 ns on both
+       slews and negative holds at all nine points, where 30 % short is
+       still captured or moves toward safety.
+     - medium
+     - Short of a value means the value less the larger of 30 % of its
+       magnitude and a stated step (architecture, section 6.1).
+     - ``tests/test_latch.py`` tests the committed sample at 0.5 ns on both
+       slews, 10 ps short of each value. There the setups are -57.2 ps (D
+       rising) and 229.5 ps (D falling) and the holds 77.9 and -186.9 ps. The
+       step lies past the bisection's resolution there, 5.4 ps, and a case
+       4 ps short stands as a strict xfail in ``signoff/pending``. signoff's own check of the constraints, the cell
+       working at the value and disturbed 30 % short of it, passed at the CI
+       corners in the CI run of commit 31e6fe8, so no entry of the
+       configuration or 'tool:' row was needed.
    * - DR-20
      - A rule on a cell's twist was offered to choose which centres to
        simulate. Bilinear interpolation reproduces a twist exactly, and for
