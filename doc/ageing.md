@@ -6,7 +6,7 @@ An aged corner is a fresh corner's supply and temperature at the end of the miss
 
 The netlist of an aged corner is the aged netlist that `ucpathage stress` writes, `build/netlists/{corner}/{cell}.spice`, and signoff simulates that file. The characteriser reads it back and requires it to be exactly the text that the writer makes of its shifts (`ageing.read_aged_netlist`), so that no deck characterises another netlist. Its own decks then merge parallel transistors whose shifts are equal. A missing aged netlist stops `ucpathage characterise` before any corner runs, naming the cells.
 
-Everything else follows the fresh corner of the same supply and temperature. The starting grid is the kit's index, scaled below 1.80 V by the corner's fanout-of-four delay as for the fresh twin, and the tables refine on their own, because the CI set has no fresh tt_n40C_1v80 whose final grid could serve (design review DR-16). The stage check and its two-stage paths drive and load aged cells. The fanout-of-four chain and the chains that record each pin's driver edge use the kit's fresh cells. They set hold estimates and the shape of the input edge. The default mission moves the delays and slews of lpflow_isobufsrc_4, the source stage, by 2.47 ps at most (`reports/ageing.md`, section 4), and signoff applies whatever edge the Liberty names.
+Everything else follows the fresh corner of the same supply and temperature. The starting grid is the kit's index, scaled below 1.80 V by the corner's fanout-of-four delay as for the fresh twin, and the tables refine on their own, because the CI set has no fresh tt_n40C_1v80 whose final grid could serve (design review DR-16). The stage check and its two-stage paths drive and load aged cells. The fanout-of-four chain and the chains that record each pin's driver edge use the kit's fresh cells. They set hold estimates and the shape of the input edge. In the main job of section 8 the default mission moves the delays and slews of lpflow_isobufsrc_4, the source stage, by 2.47 ps at most at 1.80 V and by 0.13 % of the fresh value at most below it (`reports/ageing.md`, section 4), and signoff applies whatever edge the Liberty names.
 
 signoff judges an aged corner like a fresh one, except that the locked limits set `unlike_kit` and so no median against the kit's tables is taken.
 
@@ -76,14 +76,25 @@ signoff's faults check caught all three in the CI run of commit af461dd, in 267 
 
 ## 8 Results
 
-The table below gives the runs behind `reports/ageing.md`. The main job's stress run and tables came from its commands at commit e9f4255, and its checks from `ucpathage ageing --set main` at commit 48d17de.
+`reports/ageing.md` reads the shifts of `ucpathage stress --set main --harsh tests/cases/harsh_mission.toml` and the tables of `ucpathage characterise --set main`, both run in `make main` at commit 31e6fe8 on six workers while a CI run held the other two cores. The checks and the report come from `ucpathage ageing --set main --jobs 8` at commit 7de3a97, on eight workers with nothing else on the machine. The table below gives the cost of those checks beside the CI run of commit af461dd.
 
 | run | decks | thread-seconds | wall |
 |---|---|---|---|
 | aged corner tt_n40C_1v80_aged, CI run of af461dd, 2 workers | rows, probes, chains and stage check | 678 s | 347 s |
 | checks of the CI set, same run | 90 | 320 s | 160 s |
-| checks of the main set at 48d17de, 6 workers | 372 | 1,390 s | 235 s |
+| checks of the main set at 7de3a97, 8 workers | 450 | 1,417 s | 337 s |
 
-At the default mission the largest NMOS shift is 2.41 mV at tt_n40C_1v80, 2.11 mV at tt_025C_1v80 and 1.70 mV at tt_125C_1v80. Below 1.80 V it falls with the supply and with the temperature, from 0.28 mV at tt_n40C_0v90 to 7.8 uV at tt_125C_0v60. At every aged corner below 1.80 V each delay change between aged and fresh tables lies below the table accuracy. Of the largest changes of its arcs in section 4 of the report, the largest share of the fresh delay is 0.16 %, 289 ps on the falling delay of lpflow_clkinvkapwr_8 at tt_n40C_0v90_aged. At 1.80 V, 94 of the 96 largest changes lie below the table accuracy at every shared point. The other two are the falling delay of lpflow_clkinvkapwr_8 at tt_n40C_1v80_aged and tt_025C_1v80_aged. Each changes by more than 2 ps at a point of small fresh delay, and by 4.96 ps or 0.32 % at most, at 1.5 ns and 1.425 pF. The default mission thus leaves the tables all but unchanged.
+The main set's decks are counted from the report, one for each point of an arc at each mission in its section 5 and five at each fresh corner for the floor.
 
-Every arc passes both checks at the default mission, at all twelve aged corners. Below 1.80 V the zero-shift floor reaches 0.86 ps at tt_n40C_0v60_aged, on delays of microseconds, and the largest delay-shift difference there is 16 % of its bound, on lpflow_isobufsrc_4 SLEEP to X rising. At the harsh mission the aged falling delay of lpflow_clkinvkapwr_8 grows by up to 55.2 ps at tt_n40C_1v80_aged, and the aged and reference instances agree within 0.01 ps. The rising delay of that cell at 1.5 ns and 0.5 fF misses the never-faster bound at tt_025C_1v80_aged and tt_125C_1v80_aged (design review DR-27). Both stand in `signoff/pending` by name with their figures.
+At the default mission the largest NMOS shift is 2.41 mV at tt_n40C_1v80, 2.11 mV at tt_025C_1v80 and 1.70 mV at tt_125C_1v80. Below 1.80 V it falls with the supply and with the temperature, from 0.276 mV at tt_n40C_0v90 to 9.05 uV at tt_125C_0v60. It sits on X11 of the latch at tt_125C_0v60 and tt_125C_0v75, and on X1 of lpflow_clkinvkapwr_8 at every other corner.
+
+At every aged corner below 1.80 V each delay change between aged and fresh tables lies below the table accuracy. Of the largest changes of its arcs in section 4 of the report, the largest share of the fresh delay is 0.16 %, 289 ps on the falling delay of lpflow_clkinvkapwr_8 at tt_n40C_0v90_aged. At 1.80 V, 118 of the 120 largest changes lie below the table accuracy at every shared point. The other two are the falling delay of lpflow_clkinvkapwr_8 at tt_n40C_1v80_aged and tt_025C_1v80_aged. Each changes by more than 2 ps at a point of small fresh delay, and by 4.96 ps or 0.32 % at most, at 1.5 ns and 1.425 pF. The latch's 96 rows, D to Q and SLEEP_B to Q at all twelve aged corners, lie below the table accuracy, and its largest share of the fresh delay is 0.88 %, 2.12 ps on SLEEP_B to Q rising at tt_n40C_1v80_aged. The default mission thus leaves the tables all but unchanged.
+
+At the default mission all 240 arcs and output edges pass both checks at the twelve aged corners, the latch's 48 among them. Below 1.80 V the zero-shift floor reaches 0.86 ps at tt_n40C_0v60_aged, on delays of microseconds, and the largest delay-shift difference there is 16 % of its bound, on lpflow_isobufsrc_4 SLEEP to X rising. At the harsh mission, which runs at the three 1.80 V corners, 58 of the 60 arcs and output edges pass, the latch's 12 among them. Every arc's delay-shift difference there rounds to 0 % of its bound, so the aged and reference instances agree.
+
+The two misses are the rising delay of lpflow_clkinvkapwr_8 at 1.5 ns and 0.5 fF, where the aged cell is faster than its fresh twin by more than the never-faster bound (design review DR-27). The table below gives them as the report lists them. Both stand in `signoff/pending` by name with their figures.
+
+| aged corner | aged less fresh delay | bound |
+|---|---|---|
+| tt_025C_1v80_aged | -12.071 ps | 7.727 ps |
+| tt_125C_1v80_aged | -10.725 ps | 2.302 ps |

@@ -38,9 +38,9 @@ Each point's delays and slews of both edges must agree within 5 % or 2 ps, which
 
 The latch's points follow its row decks (characterisation document, section 11). D to Q runs with SLEEP_B high as a combinational point does. Each SLEEP_B to Q run sets the latch's state before the opening, in ngspice from `characterise.opening_deck` and in the solver from the same sequence (section 5). Its steps settle for four fanout-of-four delays of the point's corner, which ngspice measures for each point, as characterisation does for each corner. The hold search of a SLEEP_B point starts at that settling time rather than at 1 ns. A latch run steps its whole sequence at the largest step of its window, and at 0.66 V and -40 C a fanout-of-four delay of 1.96 us makes each settle 7.8 us long, which a first hold of 1 ns would have stepped at 1 ps. The first deck of that search ran for 20 minutes without ending in a development run on the working tree after commit 9b19ed6, which was stopped there and whose files were not kept.
 
-Each point then runs twice more with the threshold shifts of aged netlists (architecture 5.4, second check). The first takes the default mission's shifts of the set's aged corner nearest in temperature and then in supply, so a main-job point at 0.66 V and -40 C takes those of tt_n40C_0v60_aged and every CI point those of tt_n40C_1v80_aged, the CI set's one aged corner. The second takes the harsh mission's shifts of the aged 1.80 V corner chosen the same way. The default mission shifts a threshold by a few millivolts at 1.80 V and far less below it, which moves no delay by as much as the bound, while the harsh mission's tens of millivolts do. ngspice simulates the aged netlist that `ucpathage stress` wrote, read back through `ageing.read_aged_netlist` and merged where parallel transistors carry equal shifts, with a series gate source on each shifted transistor. The solver reads each device's tables at its gate voltage lowered by its shift, in the device's own polarity (section 2). Each aged run starts its holds from those at which the fresh point settled. One worker runs a point and its two aged runs in ngspice one after another, and then those of the three whose holds agree as one solver batch with a shift on each member, as a Monte Carlo batch runs. The members of a batch share its time steps, which the member with the largest truncation error sets. The workers take the points in order of temperature, so that each loads a temperature's tables once. The bound, the holds and the steps are those of the fresh points, and an aged point that misses fails the command as a fresh one does. The unseen points therefore run after `ucpathage stress`, whose aged netlists they read, and the command refuses to start while one is missing. Section 3 of `reports/solver_accuracy.md` gives each aged point's worst figure with its largest shift and the change of its ngspice delay from the fresh point. In the run that it names, the harsh mission's shifts of 12.0 to 26.4 mV moved an ngspice delay by up to 110 %, on lpflow_clkinvkapwr_8 A at 0.66 V and -40 C, and the worst of the 576 aged figures is 10.7 % of its bound.
+Each point then runs twice more with the threshold shifts of aged netlists (architecture 5.4, second check). The first takes the default mission's shifts of the set's aged corner nearest in temperature and then in supply, so a main-job point at 0.66 V and -40 C takes those of tt_n40C_0v60_aged and every CI point those of tt_n40C_1v80_aged, the CI set's one aged corner. The second takes the harsh mission's shifts of the aged 1.80 V corner chosen the same way. The default mission shifts a threshold by a few millivolts at 1.80 V and far less below it, which moves no delay by as much as the bound, while the harsh mission's tens of millivolts do. ngspice simulates the aged netlist that `ucpathage stress` wrote, read back through `ageing.read_aged_netlist` and merged where parallel transistors carry equal shifts, with a series gate source on each shifted transistor. The solver reads each device's tables at its gate voltage lowered by its shift, in the device's own polarity (section 2). Each aged run starts its holds from those at which the fresh point settled. One worker runs a point and its two aged runs in ngspice one after another, and then those of the three whose holds agree as one solver batch with a shift on each member, as a Monte Carlo batch runs. The members of a batch share its time steps, which the member with the largest truncation error sets. The workers take the points in order of temperature, so that each loads a temperature's tables once. The bound, the holds and the steps are those of the fresh points, and an aged point that misses fails the command as a fresh one does. The unseen points therefore run after `ucpathage stress`, whose aged netlists they read, and the command refuses to start while one is missing. Section 3 of `reports/solver_accuracy.md` gives each aged point's worst figure with its largest shift and the change of its ngspice delay from the fresh point. In the run that it names, `ucpathage unseen --set main --benchmark` at commit 31e6fe8 (section 7), the harsh mission's shifts of 12.0 to 26.4 mV moved an ngspice delay by up to 232 ns, on lpflow_isobufsrc_4 A at 0.66 V and -40 C. They moved the falling delay of lpflow_clkinvkapwr_8 A at 0.83 V and -40 C by 54 %, from 3.53 to 5.43 ns. The worst of the 720 aged figures is 10.7 % of its bound, as is the worst of the 360 fresh figures, both on the rising slew of lpflow_inputiso1p_1 SLEEP at 1.80 V and 25 C.
 
-The latch's points take both aged runs as any other cell's do. A point of a cell that has a stress vector not built yet has no aged netlist, and `unseen.aged_points` gives it none. Such a point runs fresh only, the command prints that with the reason, and its record carries the reason as `fresh_only`.
+The latch's points take both aged runs as any other cell's do, and in that run its 18 points and their 36 aged runs all lie within the bound. A point of a cell that has a stress vector not built yet has no aged netlist, and `unseen.aged_points` gives it none. Such a point runs fresh only, the command prints that with the reason, and its record carries the reason as `fresh_only`.
 
 The table below gives the worst figure of each of the latch's four CI points from `ucpathage unseen --set ci --jobs 4`, a development run on the working tree after commit 9b19ed6 on four cores, whose outputs were not kept. The ngspice time holds the fanout-of-four chain, the hold search and the reference runs.
 
@@ -55,7 +55,7 @@ The table below gives the worst figure of each of the latch's four CI points fro
 
 The benchmark runs 100 samples of lpflow_clkinvkapwr_8 A at tt_025C_1v80, at the middle slew and load of its index, with a threshold shift on every transistor drawn from a normal distribution of 20 mV from a fixed seed. The same samples run as one solver batch and as 100 ngspice decks with series gate sources from `kit.netlist_text`, every transistor kept, one after another on one thread in one run. Each input edge runs as its own transient in both engines. The solver steps by its truncation error with a largest step of the window over 200, as a Monte Carlo batch would, while each deck keeps the row deck's window over 1,000. The report gives both times, their ratio and the worst error of a sample against its deck. In plain numpy, `ucpathage unseen --set main --benchmark` at commit 35a1a26 measured 92.2 s of ngspice against 10.4 s of solver, 8.9 times, short of the aim of ten. The table lookups are therefore compiled with numba. One compiled loop over the devices (`devices._read_points`) evaluates each Newton iteration's devices whole, with the window on every axis, the gather and weighting of each window in one pass, the junction term and the exchange of drain and source, and a second (`solver._scatter`) adds the stamps into the node arrays. On one CI point, lpflow_inputiso1p_1 A at 0.66 V and -40 C, this took a solver run of one circuit from 3.9 to 6.9 s down to 1.6 to 2.2 s with the same 3,367 Newton iterations, in development runs beside other work whose files were not kept. A batch of 100 samples is limited by the table reads themselves and did not change.
 
-With numba the ratio spreads by about a fifth from run to run on the project's machine. The main job's run at commit 126ad94, on an otherwise idle machine, gave 8.44 times. Two development runs of the benchmark alone right after it, whose outputs were not kept, gave 12.0 times at the same commit and 8.4 times at commit a975a7a, which differs from it only outside the benchmark's hot loop. The main job's step `ucpathage unseen --set main --benchmark` at commit e55b1b8, on six cores beside a CI run on the other two, gave 8.22 times. The same step gave 7.65 times at commit e9f4255 and 9.00 times at commit 48d17de, each beside a CI run. On the tables of the 100 mV step (device tables document, section 7) and with the device kernel above, the step at commit 73b58d4 gave 9.79 times on six cores beside a CI run on the other two. That is the run that `reports/solver_accuracy.md` names, and its commit carried one uncommitted change to the code, the step of 100 mV above 1 V, which the next commit made the default. Each run missed the aim of ten. The aim stands in `signoff/pending` until a run that the report names meets it.
+With numba the ratio spreads by about a fifth from run to run on the project's machine. The main job's run at commit 126ad94, on an otherwise idle machine, gave 8.44 times. Two development runs of the benchmark alone right after it, whose outputs were not kept, gave 12.0 times at the same commit and 8.4 times at commit a975a7a, which differs from it only outside the benchmark's hot loop. The main job's step `ucpathage unseen --set main --benchmark` at commit e55b1b8, on six cores beside a CI run on the other two, gave 8.22 times. The same step gave 7.65 times at commit e9f4255 and 9.00 times at commit 48d17de, each beside a CI run. On the tables of the 100 mV step (device tables document, section 7) and with the device kernel above, the step at commit 73b58d4 gave 9.79 times on six cores beside a CI run on the other two. That commit carried the step of 100 mV above 1 V as an uncommitted change, which the next commit made the default. In the same setting the step at commit 31e6fe8 gave 7.74 times, 70.6 s of ngspice against 9.1 s of solver, and that is the run that `reports/solver_accuracy.md` names. Each run missed the aim of ten. The aim stands in `signoff/pending` until a run that the report names meets it.
 
 ## 8 Tests
 

@@ -1,6 +1,6 @@
 # Ageing of the lpflow cells
 
-This report was written by `ucpathage ageing --set main` at commit 48d17deebe10. It reads the shifts of `ucpathage stress --set main --harsh tests/cases/harsh_mission.toml` and the twin decks of `ucpathage ageing --set main` at commit 48d17deebe10.
+This report was written by `ucpathage ageing --set main` at commit 7de3a9762cc6. It reads the shifts of `ucpathage stress --set main --harsh tests/cases/harsh_mission.toml` and the twin decks of `ucpathage ageing --set main` at commit 7de3a9762cc6.
 
 ## 1 Assumptions
 
@@ -16,7 +16,8 @@ The model rests on the assumptions below. They are this project's choices, not t
 | reference stress | sky130_fd_pr__nfet_01v8, W = 1 um, L = 0.15 um, VGS = 0.9 V, VDS = 1.8 V, 25 C, 100 mV in 10 years |
 | current | per unit width, Id / W |
 | stress load and vector | 4 times the toggled pin's own charge over swing, the vectors of `src/ucpathage/cells.toml` |
-| dwell at static bias | the integrand at each static state's operating point, times the half period less the edge's transient |
+| dwell at static bias | the integrand at the operating point of each static state of a combinational vector, times the time to the next edge less the transient before it |
+| enable vector of the latch | SLEEP_B toggles at the mission's rate, and D moves half way through each closed phase so that it is opposite to Q before each opening. The cycle of two openings runs as one transient in the mission's time from a transparent start, and each transition's integral covers the whole time to the next edge, with no dwell of its own. A closed latch's operating point does not hold its state (design review DR-4), and its floating nodes relax for tens of microseconds after an edge |
 | transient past the next edge | integrated up to the next edge, with no dwell, and listed in the stress report |
 | devices | NMOS only |
 | shift | a uniform gate offset, with no change of mobility and no drain-side asymmetry |
@@ -40,10 +41,10 @@ The default mission runs 10 years at 32768 Hz with an input slew of 2 ns, and th
 |---|---|---|---|
 | tt_n40C_0v60_aged | 0.0367 | lpflow_clkinvkapwr_8 | X1 |
 | tt_025C_0v60_aged | 0.0212 | lpflow_clkinvkapwr_8 | X1 |
-| tt_125C_0v60_aged | 0.00779 | lpflow_clkbufkapwr_2 | X1 |
+| tt_125C_0v60_aged | 0.00905 | lpflow_inputisolatch_1 | X11 |
 | tt_n40C_0v75_aged | 0.123 | lpflow_clkinvkapwr_8 | X1 |
 | tt_025C_0v75_aged | 0.0791 | lpflow_clkinvkapwr_8 | X1 |
-| tt_125C_0v75_aged | 0.0355 | lpflow_isobufsrc_4 | X9 |
+| tt_125C_0v75_aged | 0.0376 | lpflow_inputisolatch_1 | X11 |
 | tt_n40C_0v90_aged | 0.276 | lpflow_clkinvkapwr_8 | X1 |
 | tt_025C_0v90_aged | 0.193 | lpflow_clkinvkapwr_8 | X1 |
 | tt_125C_0v90_aged | 0.0962 | lpflow_clkinvkapwr_8 | X1 |
@@ -55,7 +56,7 @@ The default mission runs 10 years at 32768 Hz with an input slew of 2 ns, and th
 
 An aged corner's grid refines on its own, so its tables are compared with its fresh twin's at the points (slew, load) that both grids hold. The table accuracy is the arcs bound of 5 % of the fresh value or 2 ps, whichever is larger. The delay change at every such point is plotted for each aged corner in `ageing_{corner}.png` beside the build.
 
-The table gives the largest change, aged minus fresh, of each arc's delay and slew with the point where it occurs, and 382 of its 384 rows are marked below the table accuracy, where the change at every point is smaller than that accuracy.
+The table gives the largest change, aged minus fresh, of each arc's delay and slew with the point where it occurs, and 478 of its 480 rows are marked below the table accuracy, where the change at every point is smaller than that accuracy.
 
 | corner | cell | arc | output edge | figure | change (ps) | change (%) | at slew (ns) | at load (pF) | source | note |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -75,6 +76,14 @@ The table gives the largest change, aged minus fresh, of each arc's delay and sl
 | tt_n40C_0v60_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | slew | -6.446 | -0.00 % | 1.183e+05 | 0.0005 | tables | below the table accuracy |
 | tt_n40C_0v60_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | delay | +2040.276 | +0.00 % | 1.65e+05 | 0.1648 | tables | below the table accuracy |
 | tt_n40C_0v60_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | slew | +2258.549 | +0.06 % | 5845 | 0.1648 | tables | below the table accuracy |
+| tt_n40C_0v60_aged | lpflow_inputisolatch_1 | D-Q | rise | delay | +1300.891 | +0.00 % | 1.65e+05 | 0.1621 | tables | below the table accuracy |
+| tt_n40C_0v60_aged | lpflow_inputisolatch_1 | D-Q | rise | slew | +156.415 | +0.00 % | 7.158e+04 | 0.003435 | tables | below the table accuracy |
+| tt_n40C_0v60_aged | lpflow_inputisolatch_1 | D-Q | fall | delay | +2371.700 | +0.01 % | 2536 | 0.1621 | tables | below the table accuracy |
+| tt_n40C_0v60_aged | lpflow_inputisolatch_1 | D-Q | fall | slew | +1941.875 | +0.04 % | 5845 | 0.1621 | tables | below the table accuracy |
+| tt_n40C_0v60_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | delay | +32335.032 | +0.04 % | 1.65e+05 | 0.003435 | tables | below the table accuracy |
+| tt_n40C_0v60_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | slew | -2553.114 | -0.09 % | 1.65e+05 | 0.0005 | tables | below the table accuracy |
+| tt_n40C_0v60_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | delay | +20723.049 | +0.02 % | 1.65e+05 | 0.003435 | tables | below the table accuracy |
+| tt_n40C_0v60_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | slew | +2561.176 | +0.09 % | 1.65e+05 | 0.0163 | tables | below the table accuracy |
 | tt_n40C_0v60_aged | lpflow_isobufsrc_16 | A-X | rise | delay | +20977.379 | +0.02 % | 1.65e+05 | 0.1781 | tables | below the table accuracy |
 | tt_n40C_0v60_aged | lpflow_isobufsrc_16 | A-X | rise | slew | +835.501 | +0.01 % | 1.65e+05 | 0.0005 | tables | below the table accuracy |
 | tt_n40C_0v60_aged | lpflow_isobufsrc_16 | A-X | fall | delay | +3386.208 | +0.00 % | 1.65e+05 | 0.1781 | tables | below the table accuracy |
@@ -107,6 +116,14 @@ The table gives the largest change, aged minus fresh, of each arc's delay and sl
 | tt_025C_0v60_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | slew | -0.415 | -0.00 % | 2850 | 0.003454 | tables | below the table accuracy |
 | tt_025C_0v60_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | delay | +124.961 | +0.02 % | 101 | 0.1648 | tables | below the table accuracy |
 | tt_025C_0v60_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | slew | +192.250 | +0.04 % | 19 | 0.1648 | tables | below the table accuracy |
+| tt_025C_0v60_aged | lpflow_inputisolatch_1 | D-Q | rise | delay | +36.470 | +0.00 % | 2850 | 0.1621 | tables | below the table accuracy |
+| tt_025C_0v60_aged | lpflow_inputisolatch_1 | D-Q | rise | slew | +2.158 | +0.00 % | 2850 | 0.00131 | tables | below the table accuracy |
+| tt_025C_0v60_aged | lpflow_inputisolatch_1 | D-Q | fall | delay | +120.943 | +0.01 % | 101 | 0.1621 | tables | below the table accuracy |
+| tt_025C_0v60_aged | lpflow_inputisolatch_1 | D-Q | fall | slew | +182.976 | +0.03 % | 536.4 | 0.1621 | tables | below the table accuracy |
+| tt_025C_0v60_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | delay | +254.849 | +0.00 % | 2850 | 0.1621 | tables | below the table accuracy |
+| tt_025C_0v60_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | slew | -8.538 | -0.01 % | 2850 | 0.00131 | tables | below the table accuracy |
+| tt_025C_0v60_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | delay | +309.823 | +0.01 % | 2850 | 0.1621 | tables | below the table accuracy |
+| tt_025C_0v60_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | slew | +183.082 | +0.03 % | 101 | 0.1621 | tables | below the table accuracy |
 | tt_025C_0v60_aged | lpflow_isobufsrc_16 | A-X | rise | delay | +184.411 | +0.01 % | 2850 | 0.1781 | tables | below the table accuracy |
 | tt_025C_0v60_aged | lpflow_isobufsrc_16 | A-X | rise | slew | +4.596 | +0.00 % | 2850 | 0.001619 | tables | below the table accuracy |
 | tt_025C_0v60_aged | lpflow_isobufsrc_16 | A-X | fall | delay | +33.967 | +0.00 % | 2850 | 0.5768 | tables | below the table accuracy |
@@ -139,6 +156,14 @@ The table gives the largest change, aged minus fresh, of each arc's delay and sl
 | tt_125C_0v60_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | slew | +0.164 | +0.00 % | 165 | 0.003454 | tables | below the table accuracy |
 | tt_125C_0v60_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | delay | +8.084 | +0.01 % | 13.47 | 0.1648 | tables | below the table accuracy |
 | tt_125C_0v60_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | slew | +11.957 | +0.01 % | 31.05 | 0.1648 | tables | below the table accuracy |
+| tt_125C_0v60_aged | lpflow_inputisolatch_1 | D-Q | rise | delay | +1.764 | +0.00 % | 165 | 0.009002 | tables | below the table accuracy |
+| tt_125C_0v60_aged | lpflow_inputisolatch_1 | D-Q | rise | slew | +0.224 | +0.00 % | 165 | 0.009002 | tables | below the table accuracy |
+| tt_125C_0v60_aged | lpflow_inputisolatch_1 | D-Q | fall | delay | +8.289 | +0.00 % | 165 | 0.1621 | tables | below the table accuracy |
+| tt_125C_0v60_aged | lpflow_inputisolatch_1 | D-Q | fall | slew | +11.960 | +0.01 % | 165 | 0.1621 | tables | below the table accuracy |
+| tt_125C_0v60_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | delay | +4.135 | +0.00 % | 165 | 0.009002 | tables | below the table accuracy |
+| tt_125C_0v60_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | slew | +0.776 | +0.02 % | 165 | 0.00131 | tables | below the table accuracy |
+| tt_125C_0v60_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | delay | +11.077 | +0.01 % | 165 | 0.1621 | tables | below the table accuracy |
+| tt_125C_0v60_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | slew | +11.826 | +0.01 % | 13.47 | 0.1621 | tables | below the table accuracy |
 | tt_125C_0v60_aged | lpflow_isobufsrc_16 | A-X | rise | delay | +3.696 | +0.00 % | 165 | 0.1781 | tables | below the table accuracy |
 | tt_125C_0v60_aged | lpflow_isobufsrc_16 | A-X | rise | slew | +0.440 | +0.01 % | 165 | 0.001619 | tables | below the table accuracy |
 | tt_125C_0v60_aged | lpflow_isobufsrc_16 | A-X | fall | delay | +1.971 | +0.01 % | 2.536 | 0.5768 | tables | below the table accuracy |
@@ -171,6 +196,14 @@ The table gives the largest change, aged minus fresh, of each arc's delay and sl
 | tt_n40C_0v75_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | slew | +0.434 | +0.00 % | 4800 | 0.0005 | tables | below the table accuracy |
 | tt_n40C_0v75_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | delay | +143.925 | +0.00 % | 4800 | 0.1648 | tables | below the table accuracy |
 | tt_n40C_0v75_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | slew | +112.535 | +0.09 % | 2082 | 0.1648 | tables | below the table accuracy |
+| tt_n40C_0v75_aged | lpflow_inputisolatch_1 | D-Q | rise | delay | +172.352 | +0.01 % | 4800 | 0.003435 | tables | below the table accuracy |
+| tt_n40C_0v75_aged | lpflow_inputisolatch_1 | D-Q | rise | slew | -4.545 | -0.00 % | 2762 | 0.0005 | tables | below the table accuracy |
+| tt_n40C_0v75_aged | lpflow_inputisolatch_1 | D-Q | fall | delay | +153.220 | +0.00 % | 4800 | 0.1621 | tables | below the table accuracy |
+| tt_n40C_0v75_aged | lpflow_inputisolatch_1 | D-Q | fall | slew | +86.979 | +0.06 % | 2762 | 0.1621 | tables | below the table accuracy |
+| tt_n40C_0v75_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | delay | +2800.406 | +0.10 % | 4800 | 0.009002 | tables | below the table accuracy |
+| tt_n40C_0v75_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | slew | +113.302 | +0.08 % | 4800 | 0.00131 | tables | below the table accuracy |
+| tt_n40C_0v75_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | delay | +1503.194 | +0.05 % | 4800 | 0.003435 | tables | below the table accuracy |
+| tt_n40C_0v75_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | slew | +108.384 | +0.09 % | 4800 | 0.0163 | tables | below the table accuracy |
 | tt_n40C_0v75_aged | lpflow_isobufsrc_16 | A-X | rise | delay | +1541.318 | +0.07 % | 4800 | 0.001619 | tables | below the table accuracy |
 | tt_n40C_0v75_aged | lpflow_isobufsrc_16 | A-X | rise | slew | +34.823 | +0.02 % | 4800 | 0.001619 | tables | below the table accuracy |
 | tt_n40C_0v75_aged | lpflow_isobufsrc_16 | A-X | fall | delay | +200.652 | +0.00 % | 4800 | 0.5768 | tables | below the table accuracy |
@@ -203,6 +236,14 @@ The table gives the largest change, aged minus fresh, of each arc's delay and sl
 | tt_025C_0v75_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | slew | +0.133 | +0.00 % | 172.1 | 0.0005 | tables | below the table accuracy |
 | tt_025C_0v75_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | delay | +21.985 | +0.02 % | 104.1 | 0.1648 | tables | below the table accuracy |
 | tt_025C_0v75_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | slew | +32.791 | +0.10 % | 74.64 | 0.1648 | tables | below the table accuracy |
+| tt_025C_0v75_aged | lpflow_inputisolatch_1 | D-Q | rise | delay | +11.208 | +0.00 % | 240 | 0.06183 | tables | below the table accuracy |
+| tt_025C_0v75_aged | lpflow_inputisolatch_1 | D-Q | rise | slew | +0.301 | +0.00 % | 240 | 0.003435 | tables | below the table accuracy |
+| tt_025C_0v75_aged | lpflow_inputisolatch_1 | D-Q | fall | delay | +21.193 | +0.03 % | 8.501 | 0.1621 | tables | below the table accuracy |
+| tt_025C_0v75_aged | lpflow_inputisolatch_1 | D-Q | fall | slew | +31.060 | +0.09 % | 19.6 | 0.1621 | tables | below the table accuracy |
+| tt_025C_0v75_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | delay | +47.858 | +0.04 % | 240 | 0.0005 | tables | below the table accuracy |
+| tt_025C_0v75_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | slew | +4.575 | +0.13 % | 240 | 0.0005 | tables | below the table accuracy |
+| tt_025C_0v75_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | delay | +65.542 | +0.03 % | 240 | 0.1621 | tables | below the table accuracy |
+| tt_025C_0v75_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | slew | +31.053 | +0.09 % | 1.6 | 0.1621 | tables | below the table accuracy |
 | tt_025C_0v75_aged | lpflow_isobufsrc_16 | A-X | rise | delay | +47.096 | +0.03 % | 240 | 0.01698 | tables | below the table accuracy |
 | tt_025C_0v75_aged | lpflow_isobufsrc_16 | A-X | rise | slew | +1.483 | +0.01 % | 240 | 0.01698 | tables | below the table accuracy |
 | tt_025C_0v75_aged | lpflow_isobufsrc_16 | A-X | fall | delay | +7.565 | +0.00 % | 240 | 0.5768 | tables | below the table accuracy |
@@ -235,6 +276,14 @@ The table gives the largest change, aged minus fresh, of each arc's delay and sl
 | tt_125C_0v75_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | slew | +0.107 | +0.01 % | 28.5 | 0.001314 | tables | below the table accuracy |
 | tt_125C_0v75_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | delay | +4.106 | +0.01 % | 28.5 | 0.1648 | tables | below the table accuracy |
 | tt_125C_0v75_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | slew | +5.874 | +0.04 % | 5.364 | 0.1648 | tables | below the table accuracy |
+| tt_125C_0v75_aged | lpflow_inputisolatch_1 | D-Q | rise | delay | +1.061 | +0.00 % | 28.5 | 0.1621 | tables | below the table accuracy |
+| tt_125C_0v75_aged | lpflow_inputisolatch_1 | D-Q | rise | slew | +0.094 | +0.01 % | 28.5 | 0.0005 | tables | below the table accuracy |
+| tt_125C_0v75_aged | lpflow_inputisolatch_1 | D-Q | fall | delay | +3.984 | +0.02 % | 12.36 | 0.1621 | tables | below the table accuracy |
+| tt_125C_0v75_aged | lpflow_inputisolatch_1 | D-Q | fall | slew | +5.710 | +0.04 % | 1.01 | 0.1621 | tables | below the table accuracy |
+| tt_125C_0v75_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | delay | +2.361 | +0.01 % | 28.5 | 0.1621 | tables | below the table accuracy |
+| tt_125C_0v75_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | slew | -0.240 | -0.06 % | 28.5 | 0.0005 | tables | below the table accuracy |
+| tt_125C_0v75_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | delay | +6.057 | +0.02 % | 28.5 | 0.1621 | tables | below the table accuracy |
+| tt_125C_0v75_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | slew | +5.678 | +0.04 % | 5.364 | 0.1621 | tables | below the table accuracy |
 | tt_125C_0v75_aged | lpflow_isobufsrc_16 | A-X | rise | delay | +2.525 | +0.01 % | 28.5 | 0.5768 | tables | below the table accuracy |
 | tt_125C_0v75_aged | lpflow_isobufsrc_16 | A-X | rise | slew | +0.214 | +0.02 % | 28.5 | 0.005244 | tables | below the table accuracy |
 | tt_125C_0v75_aged | lpflow_isobufsrc_16 | A-X | fall | delay | +1.025 | +0.00 % | 28.5 | 0.5768 | tables | below the table accuracy |
@@ -267,6 +316,14 @@ The table gives the largest change, aged minus fresh, of each arc's delay and sl
 | tt_n40C_0v90_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | slew | -0.075 | -0.00 % | 117.1 | 0.003454 | tables | below the table accuracy |
 | tt_n40C_0v90_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | delay | +17.835 | +0.01 % | 270 | 0.1648 | tables | below the table accuracy |
 | tt_n40C_0v90_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | slew | +17.031 | +0.17 % | 1.8 | 0.1648 | tables | below the table accuracy |
+| tt_n40C_0v90_aged | lpflow_inputisolatch_1 | D-Q | rise | delay | +25.906 | +0.01 % | 270 | 0.02359 | tables | below the table accuracy |
+| tt_n40C_0v90_aged | lpflow_inputisolatch_1 | D-Q | rise | slew | -1.998 | -0.01 % | 270 | 0.002373 | tables | below the table accuracy |
+| tt_n40C_0v90_aged | lpflow_inputisolatch_1 | D-Q | fall | delay | +18.455 | +0.01 % | 270 | 0.1621 | tables | below the table accuracy |
+| tt_n40C_0v90_aged | lpflow_inputisolatch_1 | D-Q | fall | slew | +12.795 | +0.11 % | 4.149 | 0.1621 | tables | below the table accuracy |
+| tt_n40C_0v90_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | delay | +197.278 | +0.16 % | 270 | 0.0005 | tables | below the table accuracy |
+| tt_n40C_0v90_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | slew | +10.281 | +0.13 % | 270 | 0.00131 | tables | below the table accuracy |
+| tt_n40C_0v90_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | delay | +153.345 | +0.09 % | 270 | 0.1621 | tables | below the table accuracy |
+| tt_n40C_0v90_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | slew | +13.518 | +0.12 % | 9.564 | 0.1621 | tables | below the table accuracy |
 | tt_n40C_0v90_aged | lpflow_isobufsrc_16 | A-X | rise | delay | +156.584 | +0.12 % | 270 | 0.01698 | tables | below the table accuracy |
 | tt_n40C_0v90_aged | lpflow_isobufsrc_16 | A-X | rise | slew | +6.664 | +0.06 % | 270 | 0.0005 | tables | below the table accuracy |
 | tt_n40C_0v90_aged | lpflow_isobufsrc_16 | A-X | fall | delay | +21.777 | +0.01 % | 270 | 0.5768 | tables | below the table accuracy |
@@ -299,6 +356,14 @@ The table gives the largest change, aged minus fresh, of each arc's delay and sl
 | tt_025C_0v90_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | slew | -0.019 | -0.00 % | 31.5 | 0.003454 | tables | below the table accuracy |
 | tt_025C_0v90_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | delay | +6.043 | +0.02 % | 31.5 | 0.1648 | tables | below the table accuracy |
 | tt_025C_0v90_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | slew | +8.178 | +0.14 % | 5.929 | 0.1648 | tables | below the table accuracy |
+| tt_025C_0v90_aged | lpflow_inputisolatch_1 | D-Q | rise | delay | +3.186 | +0.01 % | 31.5 | 0.06183 | tables | below the table accuracy |
+| tt_025C_0v90_aged | lpflow_inputisolatch_1 | D-Q | rise | slew | -0.223 | -0.01 % | 31.5 | 0.009002 | tables | below the table accuracy |
+| tt_025C_0v90_aged | lpflow_inputisolatch_1 | D-Q | fall | delay | +5.830 | +0.02 % | 31.5 | 0.1621 | tables | below the table accuracy |
+| tt_025C_0v90_aged | lpflow_inputisolatch_1 | D-Q | fall | slew | +7.853 | +0.13 % | 0.21 | 0.1621 | tables | below the table accuracy |
+| tt_025C_0v90_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | delay | +11.036 | +0.06 % | 31.5 | 0.002373 | tables | below the table accuracy |
+| tt_025C_0v90_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | slew | +1.086 | +0.24 % | 31.5 | 0.0005 | tables | below the table accuracy |
+| tt_025C_0v90_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | delay | +16.296 | +0.06 % | 31.5 | 0.1621 | tables | below the table accuracy |
+| tt_025C_0v90_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | slew | +7.852 | +0.13 % | 5.929 | 0.1621 | tables | below the table accuracy |
 | tt_025C_0v90_aged | lpflow_isobufsrc_16 | A-X | rise | delay | +12.093 | +0.07 % | 31.5 | 0.005244 | tables | below the table accuracy |
 | tt_025C_0v90_aged | lpflow_isobufsrc_16 | A-X | rise | slew | -0.513 | -0.06 % | 22.58 | 0.001619 | tables | below the table accuracy |
 | tt_025C_0v90_aged | lpflow_isobufsrc_16 | A-X | fall | delay | +1.993 | +0.01 % | 31.5 | 0.5768 | tables | below the table accuracy |
@@ -331,6 +396,14 @@ The table gives the largest change, aged minus fresh, of each arc's delay and sl
 | tt_125C_0v90_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | slew | -0.068 | -0.02 % | 9.75 | 0.0005 | tables | below the table accuracy |
 | tt_125C_0v90_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | delay | +2.051 | +0.02 % | 9.75 | 0.1648 | tables | below the table accuracy |
 | tt_125C_0v90_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | slew | +2.694 | +0.06 % | 9.75 | 0.1648 | tables | below the table accuracy |
+| tt_125C_0v90_aged | lpflow_inputisolatch_1 | D-Q | rise | delay | +0.773 | +0.01 % | 9.75 | 0.06183 | tables | below the table accuracy |
+| tt_125C_0v90_aged | lpflow_inputisolatch_1 | D-Q | rise | slew | +0.120 | +0.03 % | 9.75 | 0.00131 | tables | below the table accuracy |
+| tt_125C_0v90_aged | lpflow_inputisolatch_1 | D-Q | fall | delay | +2.032 | +0.04 % | 0.7961 | 0.1621 | tables | below the table accuracy |
+| tt_125C_0v90_aged | lpflow_inputisolatch_1 | D-Q | fall | slew | +2.699 | +0.06 % | 9.75 | 0.1621 | tables | below the table accuracy |
+| tt_125C_0v90_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | delay | +1.780 | +0.02 % | 9.75 | 0.06183 | tables | below the table accuracy |
+| tt_125C_0v90_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | slew | -0.280 | -0.21 % | 9.75 | 0.0005 | tables | below the table accuracy |
+| tt_125C_0v90_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | delay | +3.531 | +0.04 % | 9.75 | 0.1621 | tables | below the table accuracy |
+| tt_125C_0v90_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | slew | +2.656 | +0.06 % | 1.835 | 0.1621 | tables | below the table accuracy |
 | tt_125C_0v90_aged | lpflow_isobufsrc_16 | A-X | rise | delay | +1.889 | +0.03 % | 9.75 | 0.1781 | tables | below the table accuracy |
 | tt_125C_0v90_aged | lpflow_isobufsrc_16 | A-X | rise | slew | +0.242 | +0.09 % | 9.75 | 0.0005 | tables | below the table accuracy |
 | tt_125C_0v90_aged | lpflow_isobufsrc_16 | A-X | fall | delay | +0.544 | +0.01 % | 9.75 | 0.5768 | tables | below the table accuracy |
@@ -363,6 +436,14 @@ The table gives the largest change, aged minus fresh, of each arc's delay and sl
 | tt_n40C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | slew | -0.008 | -0.02 % | 1.5 | 0.0005 | tables | below the table accuracy |
 | tt_n40C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | delay | +1.112 | +0.09 % | 1.5 | 0.1648 | tables | below the table accuracy |
 | tt_n40C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | slew | +1.231 | +0.19 % | 1.075 | 0.1648 | tables | below the table accuracy |
+| tt_n40C_1v80_aged | lpflow_inputisolatch_1 | D-Q | rise | delay | +0.862 | +0.30 % | 1.5 | 0.0005 | tables | below the table accuracy |
+| tt_n40C_1v80_aged | lpflow_inputisolatch_1 | D-Q | rise | slew | +0.078 | +0.24 % | 1.075 | 0.0005 | tables | below the table accuracy |
+| tt_n40C_1v80_aged | lpflow_inputisolatch_1 | D-Q | fall | delay | +1.131 | +0.09 % | 1.5 | 0.1621 | tables | below the table accuracy |
+| tt_n40C_1v80_aged | lpflow_inputisolatch_1 | D-Q | fall | slew | +1.234 | +0.20 % | 0.2823 | 0.1621 | tables | below the table accuracy |
+| tt_n40C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | delay | +2.122 | +0.88 % | 1.5 | 0.00131 | tables | below the table accuracy |
+| tt_n40C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | slew | +0.460 | +2.30 % | 1.5 | 0.0005 | tables | below the table accuracy |
+| tt_n40C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | delay | +3.138 | +0.36 % | 1.5 | 0.1621 | tables | below the table accuracy |
+| tt_n40C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | slew | +1.232 | +0.20 % | 0.6507 | 0.1621 | tables | below the table accuracy |
 | tt_n40C_1v80_aged | lpflow_isobufsrc_16 | A-X | rise | delay | +2.498 | +0.98 % | 1.5 | 0.0005 | tables | below the table accuracy |
 | tt_n40C_1v80_aged | lpflow_isobufsrc_16 | A-X | rise | slew | -0.105 | -0.27 % | 1.5 | 0.0005 | tables | below the table accuracy |
 | tt_n40C_1v80_aged | lpflow_isobufsrc_16 | A-X | fall | delay | +0.325 | +0.05 % | 1.075 | 0.5768 | tables | below the table accuracy |
@@ -395,6 +476,14 @@ The table gives the largest change, aged minus fresh, of each arc's delay and sl
 | tt_025C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | slew | -0.034 | -0.08 % | 1.5 | 0.001314 | tables | below the table accuracy |
 | tt_025C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | delay | +0.968 | +0.09 % | 1.5 | 0.1648 | tables | below the table accuracy |
 | tt_025C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | slew | +1.092 | +0.15 % | 1.5 | 0.1648 | tables | below the table accuracy |
+| tt_025C_1v80_aged | lpflow_inputisolatch_1 | D-Q | rise | delay | +0.724 | +0.16 % | 1.5 | 0.02359 | tables | below the table accuracy |
+| tt_025C_1v80_aged | lpflow_inputisolatch_1 | D-Q | rise | slew | +0.109 | +0.21 % | 1.5 | 0.00131 | tables | below the table accuracy |
+| tt_025C_1v80_aged | lpflow_inputisolatch_1 | D-Q | fall | delay | +0.989 | +0.10 % | 0.6507 | 0.1621 | tables | below the table accuracy |
+| tt_025C_1v80_aged | lpflow_inputisolatch_1 | D-Q | fall | slew | +1.101 | +0.16 % | 0.6507 | 0.1621 | tables | below the table accuracy |
+| tt_025C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | delay | +1.736 | +0.84 % | 1.5 | 0.0005 | tables | below the table accuracy |
+| tt_025C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | slew | +0.237 | +0.79 % | 1.5 | 0.00131 | tables | below the table accuracy |
+| tt_025C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | delay | +2.649 | +0.30 % | 1.5 | 0.1621 | tables | below the table accuracy |
+| tt_025C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | slew | +1.104 | +0.16 % | 0.2823 | 0.1621 | tables | below the table accuracy |
 | tt_025C_1v80_aged | lpflow_isobufsrc_16 | A-X | rise | delay | +2.079 | +0.50 % | 1.5 | 0.1781 | tables | below the table accuracy |
 | tt_025C_1v80_aged | lpflow_isobufsrc_16 | A-X | rise | slew | +0.130 | +0.29 % | 1.5 | 0.0005 | tables | below the table accuracy |
 | tt_025C_1v80_aged | lpflow_isobufsrc_16 | A-X | fall | delay | +0.258 | +0.09 % | 0.1225 | 0.5768 | tables | below the table accuracy |
@@ -427,6 +516,14 @@ The table gives the largest change, aged minus fresh, of each arc's delay and sl
 | tt_125C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | slew | +0.159 | +0.36 % | 1.5 | 0.001314 | tables | below the table accuracy |
 | tt_125C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | delay | +0.856 | +0.10 % | 0.1225 | 0.1648 | tables | below the table accuracy |
 | tt_125C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | slew | +0.978 | +0.12 % | 1.5 | 0.1648 | tables | below the table accuracy |
+| tt_125C_1v80_aged | lpflow_inputisolatch_1 | D-Q | rise | delay | +0.624 | +0.15 % | 1.5 | 0.02359 | tables | below the table accuracy |
+| tt_125C_1v80_aged | lpflow_inputisolatch_1 | D-Q | rise | slew | +0.140 | +0.26 % | 1.5 | 0.00131 | tables | below the table accuracy |
+| tt_125C_1v80_aged | lpflow_inputisolatch_1 | D-Q | fall | delay | +0.882 | +0.10 % | 0.02305 | 0.1621 | tables | below the table accuracy |
+| tt_125C_1v80_aged | lpflow_inputisolatch_1 | D-Q | fall | slew | +0.974 | +0.12 % | 0.1225 | 0.1621 | tables | below the table accuracy |
+| tt_125C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | delay | +1.284 | +0.60 % | 1.5 | 0.00131 | tables | below the table accuracy |
+| tt_125C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | slew | +0.084 | +0.26 % | 1.5 | 0.00131 | tables | below the table accuracy |
+| tt_125C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | delay | +2.121 | +0.22 % | 1.5 | 0.1621 | tables | below the table accuracy |
+| tt_125C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | slew | +0.971 | +0.12 % | 0.2823 | 0.1621 | tables | below the table accuracy |
 | tt_125C_1v80_aged | lpflow_isobufsrc_16 | A-X | rise | delay | +1.589 | +0.72 % | 1.5 | 0.0005 | tables | below the table accuracy |
 | tt_125C_1v80_aged | lpflow_isobufsrc_16 | A-X | rise | slew | -0.119 | -0.21 % | 1.5 | 0.001619 | tables | below the table accuracy |
 | tt_125C_1v80_aged | lpflow_isobufsrc_16 | A-X | fall | delay | -0.466 | -0.11 % | 1.5 | 0.001619 | tables | below the table accuracy |
@@ -457,7 +554,7 @@ The table below gives, for each aged corner by supply and temperature, the large
 
 Each aged arc runs in one deck with its fresh twin, a reference instance whose gate sources take the second simulation's shifts and a zero-shift instance, and it passes where it is never faster than its fresh twin by more than 5 % or 2 ps, whichever is larger, and where its delay shift lies within 10 % of the reference shift or the corner's floor, whichever is larger.
 
-At the default mission of section 3, 192 of the 192 arcs and output edges below pass, each given by its worst point as a share of the bound, where a negative margin is an aged arc faster than its fresh twin.
+At the default mission of section 3, 240 of the 240 arcs and output edges below pass, each given by its worst point as a share of the bound, where a negative margin is an aged arc faster than its fresh twin.
 
 | corner | cell | arc | output edge | points | never-faster margin | shift difference | aged shift (ps) | reference shift (ps) | result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -469,6 +566,10 @@ At the default mission of section 3, 192 of the 192 arcs and output edges below 
 | tt_n40C_0v60_aged | lpflow_inputiso1p_1 | A-X | fall | 1 | +0 % (delay) | 0 % | 690.464 | 690.459 | pass |
 | tt_n40C_0v60_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | 1 | +0 % (slew) | 0 % | 48.954 | 48.954 | pass |
 | tt_n40C_0v60_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | 1 | +0 % (delay) | 0 % | 653.780 | 653.795 | pass |
+| tt_n40C_0v60_aged | lpflow_inputisolatch_1 | D-Q | rise | 1 | +0 % (slew) | 0 % | 207.838 | 207.838 | pass |
+| tt_n40C_0v60_aged | lpflow_inputisolatch_1 | D-Q | fall | 1 | +0 % (delay) | 0 % | 985.905 | 985.907 | pass |
+| tt_n40C_0v60_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | 1 | +0 % (slew) | 0 % | 2816.785 | 2816.785 | pass |
+| tt_n40C_0v60_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | 1 | +0 % (slew) | 0 % | 3326.408 | 3326.401 | pass |
 | tt_n40C_0v60_aged | lpflow_isobufsrc_16 | A-X | rise | 1 | +0 % (slew) | 0 % | 2652.621 | 2652.729 | pass |
 | tt_n40C_0v60_aged | lpflow_isobufsrc_16 | A-X | fall | 1 | +0 % (delay) | 0 % | 1446.263 | 1446.232 | pass |
 | tt_n40C_0v60_aged | lpflow_isobufsrc_16 | SLEEP-X | rise | 1 | +0 % (delay) | 0 % | 10.808 | 10.808 | pass |
@@ -485,6 +586,10 @@ At the default mission of section 3, 192 of the 192 arcs and output edges below 
 | tt_025C_0v60_aged | lpflow_inputiso1p_1 | A-X | fall | 1 | +0 % (delay) | 0 % | 13.593 | 13.593 | pass |
 | tt_025C_0v60_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | 1 | +0 % (slew) | 0 % | 2.736 | 2.736 | pass |
 | tt_025C_0v60_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | 1 | +0 % (delay) | 0 % | 13.007 | 13.007 | pass |
+| tt_025C_0v60_aged | lpflow_inputisolatch_1 | D-Q | rise | 1 | +0 % (slew) | 0 % | 9.505 | 9.505 | pass |
+| tt_025C_0v60_aged | lpflow_inputisolatch_1 | D-Q | fall | 1 | +0 % (delay) | 0 % | 15.278 | 15.278 | pass |
+| tt_025C_0v60_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | 1 | +0 % (slew) | 0 % | 33.961 | 33.961 | pass |
+| tt_025C_0v60_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | 1 | +0 % (delay) | 0 % | 40.122 | 40.122 | pass |
 | tt_025C_0v60_aged | lpflow_isobufsrc_16 | A-X | rise | 1 | +0 % (slew) | 0 % | 31.868 | 31.864 | pass |
 | tt_025C_0v60_aged | lpflow_isobufsrc_16 | A-X | fall | 1 | +0 % (delay) | 0 % | 12.221 | 12.221 | pass |
 | tt_025C_0v60_aged | lpflow_isobufsrc_16 | SLEEP-X | rise | 1 | +0 % (delay) | 0 % | 0.387 | 0.387 | pass |
@@ -501,6 +606,10 @@ At the default mission of section 3, 192 of the 192 arcs and output edges below 
 | tt_125C_0v60_aged | lpflow_inputiso1p_1 | A-X | fall | 1 | +0 % (delay) | 0 % | 0.545 | 0.545 | pass |
 | tt_125C_0v60_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | 1 | +0 % (slew) | 0 % | 0.390 | 0.390 | pass |
 | tt_125C_0v60_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | 1 | +0 % (delay) | 0 % | 0.540 | 0.540 | pass |
+| tt_125C_0v60_aged | lpflow_inputisolatch_1 | D-Q | rise | 1 | +0 % (slew) | 0 % | 0.630 | 0.630 | pass |
+| tt_125C_0v60_aged | lpflow_inputisolatch_1 | D-Q | fall | 1 | +0 % (delay) | 0 % | 0.543 | 0.543 | pass |
+| tt_125C_0v60_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | 1 | +0 % (slew) | 0 % | 1.177 | 1.177 | pass |
+| tt_125C_0v60_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | 1 | +0 % (delay) | 0 % | 1.179 | 1.179 | pass |
 | tt_125C_0v60_aged | lpflow_isobufsrc_16 | A-X | rise | 1 | +0 % (slew) | 0 % | 0.914 | 0.914 | pass |
 | tt_125C_0v60_aged | lpflow_isobufsrc_16 | A-X | fall | 1 | +0 % (delay) | 0 % | 0.215 | 0.215 | pass |
 | tt_125C_0v60_aged | lpflow_isobufsrc_16 | SLEEP-X | rise | 1 | +0 % (slew) | 0 % | 0.008 | 0.008 | pass |
@@ -517,6 +626,10 @@ At the default mission of section 3, 192 of the 192 arcs and output edges below 
 | tt_n40C_0v75_aged | lpflow_inputiso1p_1 | A-X | fall | 1 | +0 % (slew) | 0 % | 81.242 | 81.242 | pass |
 | tt_n40C_0v75_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | 1 | +0 % (slew) | 0 % | 4.000 | 4.000 | pass |
 | tt_n40C_0v75_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | 1 | +0 % (slew) | 0 % | 76.520 | 76.520 | pass |
+| tt_n40C_0v75_aged | lpflow_inputisolatch_1 | D-Q | rise | 1 | +0 % (slew) | 0 % | 22.614 | 22.614 | pass |
+| tt_n40C_0v75_aged | lpflow_inputisolatch_1 | D-Q | fall | 1 | +0 % (slew) | 0 % | 111.544 | 111.544 | pass |
+| tt_n40C_0v75_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | 1 | +0 % (slew) | 0 % | 210.712 | 210.712 | pass |
+| tt_n40C_0v75_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | 1 | +0 % (slew) | 0 % | 288.000 | 288.000 | pass |
 | tt_n40C_0v75_aged | lpflow_isobufsrc_16 | A-X | rise | 1 | +0 % (slew) | 0 % | 202.801 | 202.815 | pass |
 | tt_n40C_0v75_aged | lpflow_isobufsrc_16 | A-X | fall | 1 | +0 % (delay) | 0 % | 124.708 | 124.708 | pass |
 | tt_n40C_0v75_aged | lpflow_isobufsrc_16 | SLEEP-X | rise | 1 | +0 % (delay) | 0 % | 0.573 | 0.573 | pass |
@@ -533,6 +646,10 @@ At the default mission of section 3, 192 of the 192 arcs and output edges below 
 | tt_025C_0v75_aged | lpflow_inputiso1p_1 | A-X | fall | 1 | +0 % (delay) | 0 % | 3.603 | 3.603 | pass |
 | tt_025C_0v75_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | 1 | +0 % (slew) | 0 % | 0.642 | 0.642 | pass |
 | tt_025C_0v75_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | 1 | +0 % (delay) | 0 % | 3.439 | 3.439 | pass |
+| tt_025C_0v75_aged | lpflow_inputisolatch_1 | D-Q | rise | 1 | +0 % (slew) | 0 % | 2.140 | 2.140 | pass |
+| tt_025C_0v75_aged | lpflow_inputisolatch_1 | D-Q | fall | 1 | +0 % (delay) | 0 % | 4.305 | 4.305 | pass |
+| tt_025C_0v75_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | 1 | +0 % (slew) | 0 % | 7.185 | 7.185 | pass |
+| tt_025C_0v75_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | 1 | +0 % (slew) | 0 % | 9.927 | 9.927 | pass |
 | tt_025C_0v75_aged | lpflow_isobufsrc_16 | A-X | rise | 1 | +0 % (slew) | 0 % | 7.548 | 7.548 | pass |
 | tt_025C_0v75_aged | lpflow_isobufsrc_16 | A-X | fall | 1 | +0 % (delay) | 0 % | 3.447 | 3.447 | pass |
 | tt_025C_0v75_aged | lpflow_isobufsrc_16 | SLEEP-X | rise | 1 | +0 % (delay) | 0 % | 0.072 | 0.072 | pass |
@@ -549,6 +666,10 @@ At the default mission of section 3, 192 of the 192 arcs and output edges below 
 | tt_125C_0v75_aged | lpflow_inputiso1p_1 | A-X | fall | 1 | +0 % (delay) | 0 % | 0.355 | 0.355 | pass |
 | tt_125C_0v75_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | 1 | +0 % (slew) | 0 % | 0.259 | 0.259 | pass |
 | tt_125C_0v75_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | 1 | +0 % (delay) | 0 % | 0.351 | 0.351 | pass |
+| tt_125C_0v75_aged | lpflow_inputisolatch_1 | D-Q | rise | 1 | +0 % (slew) | 0 % | 0.326 | 0.326 | pass |
+| tt_125C_0v75_aged | lpflow_inputisolatch_1 | D-Q | fall | 1 | +0 % (delay) | 0 % | 0.376 | 0.376 | pass |
+| tt_125C_0v75_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | 1 | +0 % (slew) | 0 % | 0.606 | 0.606 | pass |
+| tt_125C_0v75_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | 1 | +0 % (delay) | 0 % | 0.726 | 0.726 | pass |
 | tt_125C_0v75_aged | lpflow_isobufsrc_16 | A-X | rise | 1 | +0 % (slew) | 0 % | 0.569 | 0.569 | pass |
 | tt_125C_0v75_aged | lpflow_isobufsrc_16 | A-X | fall | 1 | +0 % (delay) | 0 % | 0.155 | 0.155 | pass |
 | tt_125C_0v75_aged | lpflow_isobufsrc_16 | SLEEP-X | rise | 1 | -0 % (slew) | 0 % | 0.006 | 0.006 | pass |
@@ -565,6 +686,10 @@ At the default mission of section 3, 192 of the 192 arcs and output edges below 
 | tt_n40C_0v90_aged | lpflow_inputiso1p_1 | A-X | fall | 1 | +0 % (slew) | 0 % | 9.432 | 9.432 | pass |
 | tt_n40C_0v90_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | 1 | +0 % (slew) | 0 % | 0.374 | 0.374 | pass |
 | tt_n40C_0v90_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | 1 | +0 % (slew) | 0 % | 8.896 | 8.896 | pass |
+| tt_n40C_0v90_aged | lpflow_inputisolatch_1 | D-Q | rise | 1 | +0 % (slew) | 0 % | 3.315 | 3.315 | pass |
+| tt_n40C_0v90_aged | lpflow_inputisolatch_1 | D-Q | fall | 1 | +0 % (slew) | 0 % | 13.002 | 13.002 | pass |
+| tt_n40C_0v90_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | 1 | +0 % (slew) | 0 % | 20.089 | 20.089 | pass |
+| tt_n40C_0v90_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | 1 | +0 % (slew) | 0 % | 30.238 | 30.238 | pass |
 | tt_n40C_0v90_aged | lpflow_isobufsrc_16 | A-X | rise | 1 | +0 % (slew) | 0 % | 19.953 | 19.952 | pass |
 | tt_n40C_0v90_aged | lpflow_isobufsrc_16 | A-X | fall | 1 | +1 % (delay) | 0 % | 13.459 | 13.459 | pass |
 | tt_n40C_0v90_aged | lpflow_isobufsrc_16 | SLEEP-X | rise | 1 | +0 % (delay) | 0 % | 0.079 | 0.079 | pass |
@@ -581,6 +706,10 @@ At the default mission of section 3, 192 of the 192 arcs and output edges below 
 | tt_025C_0v90_aged | lpflow_inputiso1p_1 | A-X | fall | 1 | +0 % (delay) | 0 % | 1.044 | 1.044 | pass |
 | tt_025C_0v90_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | 1 | +0 % (slew) | 0 % | 0.158 | 0.158 | pass |
 | tt_025C_0v90_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | 1 | +0 % (delay) | 0 % | 1.000 | 1.000 | pass |
+| tt_025C_0v90_aged | lpflow_inputisolatch_1 | D-Q | rise | 1 | +0 % (slew) | 0 % | 0.615 | 0.615 | pass |
+| tt_025C_0v90_aged | lpflow_inputisolatch_1 | D-Q | fall | 1 | +0 % (delay) | 0 % | 1.225 | 1.225 | pass |
+| tt_025C_0v90_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | 1 | +0 % (slew) | 0 % | 1.720 | 1.720 | pass |
+| tt_025C_0v90_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | 1 | +0 % (slew) | 0 % | 2.511 | 2.511 | pass |
 | tt_025C_0v90_aged | lpflow_isobufsrc_16 | A-X | rise | 1 | +0 % (slew) | 0 % | 1.896 | 1.896 | pass |
 | tt_025C_0v90_aged | lpflow_isobufsrc_16 | A-X | fall | 1 | +0 % (delay) | 0 % | 0.781 | 0.781 | pass |
 | tt_025C_0v90_aged | lpflow_isobufsrc_16 | SLEEP-X | rise | 1 | +0 % (delay) | 0 % | 0.015 | 0.015 | pass |
@@ -597,6 +726,10 @@ At the default mission of section 3, 192 of the 192 arcs and output edges below 
 | tt_125C_0v90_aged | lpflow_inputiso1p_1 | A-X | fall | 1 | +0 % (delay) | 0 % | 0.238 | 0.238 | pass |
 | tt_125C_0v90_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | 1 | +0 % (slew) | 0 % | 0.180 | 0.180 | pass |
 | tt_125C_0v90_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | 1 | +0 % (delay) | 0 % | 0.235 | 0.235 | pass |
+| tt_125C_0v90_aged | lpflow_inputisolatch_1 | D-Q | rise | 1 | +0 % (slew) | 0 % | 0.192 | 0.192 | pass |
+| tt_125C_0v90_aged | lpflow_inputisolatch_1 | D-Q | fall | 1 | +0 % (delay) | 0 % | 0.270 | 0.270 | pass |
+| tt_125C_0v90_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | 1 | +0 % (slew) | 0 % | 0.360 | 0.360 | pass |
+| tt_125C_0v90_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | 1 | +0 % (delay) | 0 % | 0.501 | 0.501 | pass |
 | tt_125C_0v90_aged | lpflow_isobufsrc_16 | A-X | rise | 1 | +0 % (slew) | 0 % | 0.354 | 0.354 | pass |
 | tt_125C_0v90_aged | lpflow_isobufsrc_16 | A-X | fall | 1 | +0 % (delay) | 0 % | 0.111 | 0.111 | pass |
 | tt_125C_0v90_aged | lpflow_isobufsrc_16 | SLEEP-X | rise | 1 | -0 % (slew) | 0 % | 0.005 | 0.005 | pass |
@@ -613,13 +746,17 @@ At the default mission of section 3, 192 of the 192 arcs and output edges below 
 | tt_n40C_1v80_aged | lpflow_inputiso1p_1 | A-X | fall | 5 | -2 % (slew) | 0 % | 1.015 | 1.015 | pass |
 | tt_n40C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | 5 | -0 % (slew) | 0 % | 0.001 | 0.001 | pass |
 | tt_n40C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | 5 | -1 % (slew) | 0 % | 0.153 | 0.153 | pass |
+| tt_n40C_1v80_aged | lpflow_inputisolatch_1 | D-Q | rise | 5 | +0 % (slew) | 0 % | 0.863 | 0.863 | pass |
+| tt_n40C_1v80_aged | lpflow_inputisolatch_1 | D-Q | fall | 5 | -2 % (slew) | 0 % | 1.131 | 1.131 | pass |
+| tt_n40C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | 5 | +0 % (slew) | 0 % | 2.115 | 2.115 | pass |
+| tt_n40C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | 5 | -1 % (slew) | 0 % | 0.331 | 0.331 | pass |
 | tt_n40C_1v80_aged | lpflow_isobufsrc_16 | A-X | rise | 5 | -5 % (slew) | 0 % | 0.080 | 0.080 | pass |
 | tt_n40C_1v80_aged | lpflow_isobufsrc_16 | A-X | fall | 5 | -3 % (slew) | 0 % | 0.324 | 0.324 | pass |
 | tt_n40C_1v80_aged | lpflow_isobufsrc_16 | SLEEP-X | rise | 5 | -0 % (delay) | 0 % | -0.000 | -0.000 | pass |
 | tt_n40C_1v80_aged | lpflow_isobufsrc_16 | SLEEP-X | fall | 5 | -0 % (slew) | 0 % | 0.001 | 0.001 | pass |
 | tt_n40C_1v80_aged | lpflow_isobufsrc_4 | A-X | rise | 5 | -13 % (slew) | 0 % | 0.277 | 0.277 | pass |
 | tt_n40C_1v80_aged | lpflow_isobufsrc_4 | A-X | fall | 5 | -1 % (slew) | 0 % | 0.398 | 0.398 | pass |
-| tt_n40C_1v80_aged | lpflow_isobufsrc_4 | SLEEP-X | rise | 5 | -0 % (slew) | 8 % | -0.000 | -0.000 | pass |
+| tt_n40C_1v80_aged | lpflow_isobufsrc_4 | SLEEP-X | rise | 5 | -0 % (slew) | 7 % | -0.000 | -0.000 | pass |
 | tt_n40C_1v80_aged | lpflow_isobufsrc_4 | SLEEP-X | fall | 5 | +0 % (slew) | 0 % | 0.001 | 0.001 | pass |
 | tt_025C_1v80_aged | lpflow_clkbufkapwr_2 | A-X | rise | 5 | -5 % (slew) | 0 % | 1.832 | 1.832 | pass |
 | tt_025C_1v80_aged | lpflow_clkbufkapwr_2 | A-X | fall | 5 | -1 % (delay) | 0 % | 1.219 | 1.219 | pass |
@@ -629,6 +766,10 @@ At the default mission of section 3, 192 of the 192 arcs and output edges below 
 | tt_025C_1v80_aged | lpflow_inputiso1p_1 | A-X | fall | 5 | -0 % (delay) | 0 % | 0.652 | 0.652 | pass |
 | tt_025C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | 5 | -0 % (slew) | 0 % | 0.193 | 0.193 | pass |
 | tt_025C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | 5 | +0 % (slew) | 0 % | 0.196 | 0.196 | pass |
+| tt_025C_1v80_aged | lpflow_inputisolatch_1 | D-Q | rise | 5 | -0 % (slew) | 0 % | 0.059 | 0.059 | pass |
+| tt_025C_1v80_aged | lpflow_inputisolatch_1 | D-Q | fall | 5 | -0 % (slew) | 0 % | 0.982 | 0.982 | pass |
+| tt_025C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | 5 | +0 % (slew) | 0 % | 0.106 | 0.106 | pass |
+| tt_025C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | 5 | -7 % (slew) | 0 % | 0.273 | 0.273 | pass |
 | tt_025C_1v80_aged | lpflow_isobufsrc_16 | A-X | rise | 5 | -0 % (slew) | 0 % | 0.082 | 0.082 | pass |
 | tt_025C_1v80_aged | lpflow_isobufsrc_16 | A-X | fall | 5 | -0 % (delay) | 0 % | 0.093 | 0.093 | pass |
 | tt_025C_1v80_aged | lpflow_isobufsrc_16 | SLEEP-X | rise | 5 | -1 % (delay) | 0 % | 0.001 | 0.001 | pass |
@@ -645,6 +786,10 @@ At the default mission of section 3, 192 of the 192 arcs and output edges below 
 | tt_125C_1v80_aged | lpflow_inputiso1p_1 | A-X | fall | 5 | -2 % (delay) | 0 % | 0.266 | 0.266 | pass |
 | tt_125C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | 5 | -3 % (slew) | 0 % | 0.025 | 0.025 | pass |
 | tt_125C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | 5 | -1 % (delay) | 0 % | -0.263 | -0.263 | pass |
+| tt_125C_1v80_aged | lpflow_inputisolatch_1 | D-Q | rise | 5 | -0 % (slew) | 0 % | 0.620 | 0.620 | pass |
+| tt_125C_1v80_aged | lpflow_inputisolatch_1 | D-Q | fall | 5 | -1 % (slew) | 0 % | 0.684 | 0.684 | pass |
+| tt_125C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | 5 | -0 % (slew) | 0 % | 0.096 | 0.096 | pass |
+| tt_125C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | 5 | -0 % (slew) | 0 % | 0.197 | 0.197 | pass |
 | tt_125C_1v80_aged | lpflow_isobufsrc_16 | A-X | rise | 5 | -0 % (slew) | 0 % | 1.594 | 1.594 | pass |
 | tt_125C_1v80_aged | lpflow_isobufsrc_16 | A-X | fall | 5 | -2 % (delay) | 0 % | 0.077 | 0.077 | pass |
 | tt_125C_1v80_aged | lpflow_isobufsrc_16 | SLEEP-X | rise | 5 | -8 % (delay) | 0 % | -0.780 | -0.780 | pass |
@@ -654,7 +799,7 @@ At the default mission of section 3, 192 of the 192 arcs and output edges below 
 | tt_125C_1v80_aged | lpflow_isobufsrc_4 | SLEEP-X | rise | 5 | -7 % (delay) | 0 % | -0.704 | -0.704 | pass |
 | tt_125C_1v80_aged | lpflow_isobufsrc_4 | SLEEP-X | fall | 5 | +0 % (slew) | 0 % | 0.019 | 0.019 | pass |
 
-At the harsh mission of 10 years at 1e+08 Hz with an input slew of 1.5 ns, 46 of the 48 arcs and output edges below pass, each given by its worst point as a share of the bound, where a negative margin is an aged arc faster than its fresh twin.
+At the harsh mission of 10 years at 1e+08 Hz with an input slew of 1.5 ns, 58 of the 60 arcs and output edges below pass, each given by its worst point as a share of the bound, where a negative margin is an aged arc faster than its fresh twin.
 
 | corner | cell | arc | output edge | points | never-faster margin | shift difference | aged shift (ps) | reference shift (ps) | result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -666,6 +811,10 @@ At the harsh mission of 10 years at 1e+08 Hz with an input slew of 1.5 ns, 46 of
 | tt_n40C_1v80_aged | lpflow_inputiso1p_1 | A-X | fall | 5 | -15 % (slew) | 0 % | 2.820 | 2.820 | pass |
 | tt_n40C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | 5 | -3 % (delay) | 0 % | 0.003 | 0.003 | pass |
 | tt_n40C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | 5 | -20 % (slew) | 0 % | 3.119 | 3.119 | pass |
+| tt_n40C_1v80_aged | lpflow_inputisolatch_1 | D-Q | rise | 5 | -3 % (slew) | 0 % | 0.785 | 0.785 | pass |
+| tt_n40C_1v80_aged | lpflow_inputisolatch_1 | D-Q | fall | 5 | -26 % (slew) | 0 % | 12.366 | 12.366 | pass |
+| tt_n40C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | 5 | +0 % (slew) | 0 % | 22.836 | 22.836 | pass |
+| tt_n40C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | 5 | -10 % (slew) | 0 % | 12.990 | 12.990 | pass |
 | tt_n40C_1v80_aged | lpflow_isobufsrc_16 | A-X | rise | 5 | -4 % (slew) | 0 % | 0.892 | 0.892 | pass |
 | tt_n40C_1v80_aged | lpflow_isobufsrc_16 | A-X | fall | 5 | -12 % (slew) | 0 % | 3.231 | 3.231 | pass |
 | tt_n40C_1v80_aged | lpflow_isobufsrc_16 | SLEEP-X | rise | 5 | -0 % (slew) | 0 % | -0.004 | -0.004 | pass |
@@ -682,6 +831,10 @@ At the harsh mission of 10 years at 1e+08 Hz with an input slew of 1.5 ns, 46 of
 | tt_025C_1v80_aged | lpflow_inputiso1p_1 | A-X | fall | 5 | -4 % (delay) | 0 % | -1.128 | -1.128 | pass |
 | tt_025C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | 5 | -2 % (delay) | 0 % | -0.023 | -0.023 | pass |
 | tt_025C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | 5 | -5 % (slew) | 0 % | 1.865 | 1.865 | pass |
+| tt_025C_1v80_aged | lpflow_inputisolatch_1 | D-Q | rise | 5 | +0 % (slew) | 0 % | 0.657 | 0.657 | pass |
+| tt_025C_1v80_aged | lpflow_inputisolatch_1 | D-Q | fall | 5 | -7 % (slew) | 0 % | 2.699 | 2.699 | pass |
+| tt_025C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | 5 | -24 % (slew) | 0 % | 1.221 | 1.221 | pass |
+| tt_025C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | 5 | +1 % (slew) | 0 % | 3.005 | 3.005 | pass |
 | tt_025C_1v80_aged | lpflow_isobufsrc_16 | A-X | rise | 5 | +0 % (slew) | 0 % | 0.839 | 0.839 | pass |
 | tt_025C_1v80_aged | lpflow_isobufsrc_16 | A-X | fall | 5 | +0 % (slew) | 0 % | 0.135 | 0.135 | pass |
 | tt_025C_1v80_aged | lpflow_isobufsrc_16 | SLEEP-X | rise | 5 | -1 % (delay) | 0 % | -0.002 | -0.002 | pass |
@@ -698,6 +851,10 @@ At the harsh mission of 10 years at 1e+08 Hz with an input slew of 1.5 ns, 46 of
 | tt_125C_1v80_aged | lpflow_inputiso1p_1 | A-X | fall | 5 | -21 % (delay) | 0 % | 2.271 | 2.270 | pass |
 | tt_125C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | rise | 5 | -0 % (slew) | 0 % | 0.647 | 0.647 | pass |
 | tt_125C_1v80_aged | lpflow_inputiso1p_1 | SLEEP-X | fall | 5 | -2 % (slew) | 0 % | 1.358 | 1.358 | pass |
+| tt_125C_1v80_aged | lpflow_inputisolatch_1 | D-Q | rise | 5 | +0 % (slew) | 0 % | 0.918 | 0.918 | pass |
+| tt_125C_1v80_aged | lpflow_inputisolatch_1 | D-Q | fall | 5 | -4 % (slew) | 0 % | -0.193 | -0.193 | pass |
+| tt_125C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | rise | 5 | +0 % (slew) | 0 % | 12.239 | 12.239 | pass |
+| tt_125C_1v80_aged | lpflow_inputisolatch_1 | SLEEP_B-Q | fall | 5 | -4 % (slew) | 0 % | 8.781 | 8.781 | pass |
 | tt_125C_1v80_aged | lpflow_isobufsrc_16 | A-X | rise | 5 | -0 % (slew) | 0 % | 14.698 | 14.698 | pass |
 | tt_125C_1v80_aged | lpflow_isobufsrc_16 | A-X | fall | 5 | -19 % (delay) | 0 % | -2.498 | -2.498 | pass |
 | tt_125C_1v80_aged | lpflow_isobufsrc_16 | SLEEP-X | rise | 5 | -8 % (delay) | 0 % | -0.780 | -0.780 | pass |
@@ -719,26 +876,26 @@ The floor of each corner is the largest difference between the fresh instance an
 | corner | floor (ps) | points measured | largest at |
 |---|---|---|---|
 | tt_n40C_0v60 | 0.135 | 10 | lpflow_clkinvkapwr_8 A-Y rise, 165000 ns, 0.0005 pF |
-| tt_n40C_0v60_aged | 0.86 | 16 | lpflow_isobufsrc_16 A-X rise, 13472.1 ns, 0.0169822 pF |
+| tt_n40C_0v60_aged | 0.86 | 20 | lpflow_isobufsrc_16 A-X rise, 13472.1 ns, 0.0169822 pF |
 | tt_025C_0v60 | 0 | 10 | lpflow_clkinvkapwr_8 A-Y fall, 19 ns, 0.0005 pF |
-| tt_025C_0v60_aged | 0.00282 | 16 | lpflow_isobufsrc_16 A-X rise, 232.701 ns, 0.0169822 pF |
+| tt_025C_0v60_aged | 0.00282 | 20 | lpflow_isobufsrc_16 A-X rise, 232.701 ns, 0.0169822 pF |
 | tt_125C_0v60 | 0 | 10 | lpflow_clkinvkapwr_8 A-Y fall, 1.1 ns, 0.0005 pF |
-| tt_125C_0v60_aged | 2.51e-06 | 16 | lpflow_isobufsrc_16 A-X rise, 13.4721 ns, 0.0169822 pF |
+| tt_125C_0v60_aged | 2.51e-06 | 20 | lpflow_isobufsrc_16 A-X rise, 13.4721 ns, 0.0169822 pF |
 | tt_n40C_0v75 | 8.79e-05 | 10 | lpflow_clkinvkapwr_8 A-Y fall, 32 ns, 1.42457 pF |
-| tt_n40C_0v75_aged | 0.00697 | 16 | lpflow_isobufsrc_16 A-X rise, 391.917 ns, 0.0169822 pF |
+| tt_n40C_0v75_aged | 0.00697 | 20 | lpflow_isobufsrc_16 A-X rise, 391.917 ns, 0.0169822 pF |
 | tt_025C_0v75 | 0 | 10 | lpflow_clkinvkapwr_8 A-Y fall, 1.6 ns, 0.0005 pF |
-| tt_025C_0v75_aged | 0.000114 | 16 | lpflow_isobufsrc_16 A-X rise, 19.5958 ns, 0.0169822 pF |
+| tt_025C_0v75_aged | 0.000114 | 20 | lpflow_isobufsrc_16 A-X rise, 19.5958 ns, 0.0169822 pF |
 | tt_125C_0v75 | 0 | 10 | lpflow_clkinvkapwr_8 A-Y fall, 0.19 ns, 0.0005 pF |
-| tt_125C_0v75_aged | 0 | 16 | lpflow_inputiso1p_1 A-X rise, 2.32701 ns, 0.00907758 pF |
+| tt_125C_0v75_aged | 0 | 20 | lpflow_inputiso1p_1 A-X rise, 2.32701 ns, 0.00907758 pF |
 | tt_n40C_0v90 | 0 | 10 | lpflow_clkinvkapwr_8 A-Y fall, 1.8 ns, 0.0005 pF |
-| tt_n40C_0v90_aged | 0.000374 | 16 | lpflow_isobufsrc_16 A-X rise, 22.0453 ns, 0.0169822 pF |
+| tt_n40C_0v90_aged | 0.000374 | 20 | lpflow_isobufsrc_16 A-X rise, 22.0453 ns, 0.0169822 pF |
 | tt_025C_0v90 | 0 | 10 | lpflow_clkinvkapwr_8 A-Y fall, 0.21 ns, 0.0005 pF |
-| tt_025C_0v90_aged | 1.75e-05 | 16 | lpflow_isobufsrc_16 A-X rise, 2.57195 ns, 0.0169822 pF |
+| tt_025C_0v90_aged | 1.75e-05 | 20 | lpflow_isobufsrc_16 A-X rise, 2.57195 ns, 0.0169822 pF |
 | tt_125C_0v90 | 0 | 10 | lpflow_clkinvkapwr_8 A-Y fall, 0.065 ns, 0.0005 pF |
-| tt_125C_0v90_aged | 0 | 16 | lpflow_inputiso1p_1 A-X rise, 0.796081 ns, 0.00907758 pF |
+| tt_125C_0v90_aged | 0 | 20 | lpflow_inputiso1p_1 A-X rise, 0.796081 ns, 0.00907758 pF |
 | tt_n40C_1v80 | 0 | 10 | lpflow_clkinvkapwr_8 A-Y fall, 0.01 ns, 0.0005 pF |
-| tt_n40C_1v80_aged | 7.44e-07 | 160 | lpflow_isobufsrc_16 A-X rise, 1.5 ns, 0.576792 pF |
+| tt_n40C_1v80_aged | 1.37e-06 | 200 | lpflow_inputisolatch_1 D-Q rise, 0.01 ns, 0.162058 pF |
 | tt_025C_1v80 | 0 | 10 | lpflow_clkinvkapwr_8 A-Y fall, 0.01 ns, 0.0005 pF |
-| tt_025C_1v80_aged | 2.42e-07 | 160 | lpflow_isobufsrc_16 A-X rise, 1.5 ns, 0.0005 pF |
+| tt_025C_1v80_aged | 2.42e-07 | 200 | lpflow_isobufsrc_16 A-X rise, 1.5 ns, 0.0005 pF |
 | tt_125C_1v80 | 0 | 10 | lpflow_clkinvkapwr_8 A-Y fall, 0.01 ns, 0.0005 pF |
-| tt_125C_1v80_aged | 1.07e-07 | 160 | lpflow_isobufsrc_16 A-X rise, 1.5 ns, 0.576792 pF |
+| tt_125C_1v80_aged | 1.07e-07 | 200 | lpflow_isobufsrc_16 A-X rise, 1.5 ns, 0.576792 pF |

@@ -1,6 +1,6 @@
 # Solver accuracy at unseen points
 
-This report was written by `ucpathage unseen --set main --benchmark` at commit 73b58d41a972 with uncommitted changes.
+This report was written by `ucpathage unseen --set main --benchmark` at commit 31e6fe8bc563.
 
 ## 1 Points
 
@@ -8,82 +8,100 @@ Each point is simulated by ngspice on the kit's netlist, its parallel transistor
 
 | cell | arc from | supply (V) | temperature (C) | slew (ns) | load (pF) | worst figure | ngspice | solver | share of bound | result | solver (s) | ngspice (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_inputiso1p_1 | A | 0.66 | -40 | 0.015182 | 0.014716 | fall slew | 485.79 ns | 485.661 ns | 0.5 % | pass | 16.0 | 6.0 |
-| lpflow_inputiso1p_1 | SLEEP | 0.66 | -40 | 0.034996 | 0.038679 | fall slew | 537.662 ns | 537.552 ns | 0.4 % | pass | 17.3 | 7.2 |
-| lpflow_isobufsrc_4 | A | 0.66 | -40 | 0.080668 | 0.15142 | rise delay | 38.9824 us | 38.9647 us | 0.9 % | pass | 16.7 | 7.7 |
-| lpflow_isobufsrc_4 | SLEEP | 0.66 | -40 | 0.18595 | 0.00084049 | fall delay | 2.90262 ns | 2.90034 ns | 1.6 % | pass | 14.2 | 5.9 |
-| lpflow_isobufsrc_16 | A | 0.66 | -40 | 0.42862 | 0.0029139 | rise delay | 1.69512 us | 1.69377 us | 1.6 % | pass | 13.4 | 5.9 |
-| lpflow_isobufsrc_16 | SLEEP | 0.66 | -40 | 0.98799 | 0.0094368 | rise slew | 1.92944 us | 1.92871 us | 0.8 % | pass | 14.8 | 5.8 |
-| lpflow_clkbufkapwr_2 | A | 0.66 | -40 | 0.015182 | 0.020131 | fall slew | 529.252 ns | 529.134 ns | 0.4 % | pass | 2.4 | 6.3 |
-| lpflow_clkinvkapwr_8 | A | 0.66 | -40 | 0.034996 | 0.19499 | fall slew | 180.729 ns | 180.746 ns | 0.2 % | pass | 1.8 | 5.8 |
-| lpflow_inputiso1p_1 | A | 0.66 | 25 | 0.080668 | 0.10166 | fall slew | 101.031 ns | 101.024 ns | 0.1 % | pass | 2.2 | 6.1 |
-| lpflow_inputiso1p_1 | SLEEP | 0.66 | 25 | 0.18595 | 0.0008106 | rise slew | 17.6915 ns | 17.6861 ns | 0.6 % | pass | 2.6 | 5.1 |
-| lpflow_isobufsrc_4 | A | 0.66 | 25 | 0.42862 | 0.002375 | fall slew | 23.7497 ns | 23.7454 ns | 0.4 % | pass | 2.5 | 5.9 |
-| lpflow_isobufsrc_4 | SLEEP | 0.66 | 25 | 0.98799 | 0.006711 | fall delay | 2.55696 ns | 2.55652 ns | 0.3 % | pass | 2.6 | 4.9 |
-| lpflow_isobufsrc_16 | A | 0.66 | 25 | 0.015182 | 0.030561 | fall slew | 22.0086 ns | 22.0027 ns | 0.5 % | pass | 2.4 | 5.3 |
-| lpflow_isobufsrc_16 | SLEEP | 0.66 | 25 | 0.034996 | 0.098971 | rise delay | 154.829 ns | 154.916 ns | 1.1 % | pass | 2.3 | 5.3 |
-| lpflow_clkbufkapwr_2 | A | 0.66 | 25 | 0.080668 | 0.16633 | rise delay | 695.834 ns | 695.759 ns | 0.2 % | pass | 1.5 | 5.1 |
-| lpflow_clkinvkapwr_8 | A | 0.66 | 25 | 0.18595 | 0.0009702 | rise slew | 6.18617 ns | 6.1813 ns | 1.6 % | pass | 2.3 | 3.3 |
-| lpflow_inputiso1p_1 | A | 0.66 | 125 | 0.42862 | 0.0021304 | rise delay | 2.70482 ns | 2.70453 ns | 0.2 % | pass | 1.7 | 3.7 |
-| lpflow_inputiso1p_1 | SLEEP | 0.66 | 125 | 0.98799 | 0.0055993 | fall delay | 9.87582 ns | 9.8754 ns | 0.1 % | pass | 3.5 | 4.7 |
-| lpflow_isobufsrc_4 | A | 0.66 | 125 | 0.015182 | 0.018963 | fall slew | 2.19281 ns | 2.19269 ns | 0.1 % | pass | 1.7 | 5.0 |
-| lpflow_isobufsrc_4 | SLEEP | 0.66 | 125 | 0.034996 | 0.053585 | fall delay | 3.11912 ns | 3.11851 ns | 0.4 % | pass | 2.1 | 5.0 |
-| lpflow_isobufsrc_16 | A | 0.66 | 125 | 0.080668 | 0.32052 | fall delay | 9.11442 ns | 9.11276 ns | 0.4 % | pass | 1.9 | 5.4 |
-| lpflow_isobufsrc_16 | SLEEP | 0.66 | 125 | 0.18595 | 0.00089979 | fall delay | 421.893 ps | 421.776 ps | 0.6 % | pass | 3.2 | 3.6 |
-| lpflow_clkbufkapwr_2 | A | 0.66 | 125 | 0.42862 | 0.0024366 | rise slew | 928.65 ps | 928.758 ps | 0.2 % | pass | 2.0 | 4.4 |
-| lpflow_clkinvkapwr_8 | A | 0.66 | 125 | 0.98799 | 0.013754 | rise delay | 1.22823 ns | 1.22809 ns | 0.2 % | pass | 1.8 | 3.4 |
-| lpflow_inputiso1p_1 | A | 0.83 | -40 | 0.015182 | 0.014716 | fall slew | 19.1869 ns | 19.1904 ns | 0.4 % | pass | 2.1 | 5.7 |
-| lpflow_inputiso1p_1 | SLEEP | 0.83 | -40 | 0.034996 | 0.038679 | fall slew | 21.345 ns | 21.3408 ns | 0.4 % | pass | 3.0 | 6.4 |
-| lpflow_isobufsrc_4 | A | 0.83 | -40 | 0.080668 | 0.15142 | fall delay | 144.424 ns | 144.389 ns | 0.5 % | pass | 2.6 | 6.2 |
-| lpflow_isobufsrc_4 | SLEEP | 0.83 | -40 | 0.18595 | 0.00084049 | rise delay | 56.5006 ns | 56.4731 ns | 1.0 % | pass | 2.1 | 5.2 |
-| lpflow_isobufsrc_16 | A | 0.83 | -40 | 0.42862 | 0.0029139 | rise delay | 55.9499 ns | 55.9013 ns | 1.7 % | pass | 2.1 | 5.2 |
-| lpflow_isobufsrc_16 | SLEEP | 0.83 | -40 | 0.98799 | 0.0094368 | rise delay | 60.4466 ns | 60.4131 ns | 1.1 % | pass | 2.0 | 5.3 |
-| lpflow_clkbufkapwr_2 | A | 0.83 | -40 | 0.015182 | 0.020131 | fall delay | 67.8008 ns | 67.7789 ns | 0.6 % | pass | 2.2 | 5.0 |
-| lpflow_clkinvkapwr_8 | A | 0.83 | -40 | 0.034996 | 0.19499 | fall delay | 3.52515 ns | 3.52482 ns | 0.2 % | pass | 2.1 | 4.4 |
-| lpflow_inputiso1p_1 | A | 0.83 | 25 | 0.080668 | 0.10166 | fall delay | 16.3649 ns | 16.3669 ns | 0.2 % | pass | 2.4 | 5.1 |
-| lpflow_inputiso1p_1 | SLEEP | 0.83 | 25 | 0.18595 | 0.0008106 | rise slew | 1.31548 ns | 1.3152 ns | 0.4 % | pass | 2.6 | 4.6 |
-| lpflow_isobufsrc_4 | A | 0.83 | 25 | 0.42862 | 0.002375 | rise delay | 4.05398 ns | 4.05205 ns | 1.0 % | pass | 2.2 | 4.6 |
-| lpflow_isobufsrc_4 | SLEEP | 0.83 | 25 | 0.98799 | 0.006711 | rise slew | 5.33232 ns | 5.33397 ns | 0.6 % | pass | 2.6 | 3.3 |
-| lpflow_isobufsrc_16 | A | 0.83 | 25 | 0.015182 | 0.030561 | rise slew | 5.80792 ns | 5.8097 ns | 0.6 % | pass | 3.1 | 3.8 |
-| lpflow_isobufsrc_16 | SLEEP | 0.83 | 25 | 0.034996 | 0.098971 | rise slew | 14.6673 ns | 14.6735 ns | 0.8 % | pass | 2.1 | 5.3 |
-| lpflow_clkbufkapwr_2 | A | 0.83 | 25 | 0.080668 | 0.16633 | fall delay | 10.8683 ns | 10.8669 ns | 0.3 % | pass | 2.4 | 5.5 |
-| lpflow_clkinvkapwr_8 | A | 0.83 | 25 | 0.18595 | 0.0009702 | fall slew | 80.346 ps | 80.2882 ps | 1.4 % | pass | 2.6 | 3.8 |
-| lpflow_inputiso1p_1 | A | 0.83 | 125 | 0.42862 | 0.0021304 | rise delay | 742.417 ps | 742.246 ps | 0.5 % | pass | 2.1 | 4.6 |
-| lpflow_inputiso1p_1 | SLEEP | 0.83 | 125 | 0.98799 | 0.0055993 | fall delay | 2.78315 ns | 2.78274 ns | 0.3 % | pass | 2.2 | 4.7 |
-| lpflow_isobufsrc_4 | A | 0.83 | 125 | 0.015182 | 0.018963 | fall delay | 1.30564 ns | 1.30535 ns | 0.4 % | pass | 2.6 | 4.6 |
-| lpflow_isobufsrc_4 | SLEEP | 0.83 | 125 | 0.034996 | 0.053585 | fall delay | 530.397 ps | 530.209 ps | 0.7 % | pass | 3.3 | 3.2 |
-| lpflow_isobufsrc_16 | A | 0.83 | 125 | 0.080668 | 0.32052 | rise delay | 4.25287 ns | 4.25203 ns | 0.4 % | pass | 2.3 | 4.3 |
-| lpflow_isobufsrc_16 | SLEEP | 0.83 | 125 | 0.18595 | 0.00089979 | fall slew | 39.6373 ps | 39.6673 ps | 1.5 % | pass | 3.1 | 2.1 |
-| lpflow_clkbufkapwr_2 | A | 0.83 | 125 | 0.42862 | 0.0024366 | rise slew | 194.325 ps | 194.405 ps | 0.8 % | pass | 1.7 | 4.3 |
-| lpflow_clkinvkapwr_8 | A | 0.83 | 125 | 0.98799 | 0.013754 | rise slew | 242.58 ps | 242.647 ps | 0.6 % | pass | 2.0 | 2.5 |
-| lpflow_inputiso1p_1 | A | 1.80 | -40 | 0.015182 | 0.014716 | rise delay | 160.136 ps | 159.894 ps | 3.0 % | pass | 1.9 | 2.0 |
-| lpflow_inputiso1p_1 | SLEEP | 1.80 | -40 | 0.034996 | 0.038679 | fall delay | 314.57 ps | 314.248 ps | 2.0 % | pass | 3.3 | 4.0 |
-| lpflow_isobufsrc_4 | A | 1.80 | -40 | 0.080668 | 0.15142 | fall delay | 272.428 ps | 272.237 ps | 1.4 % | pass | 2.1 | 4.3 |
-| lpflow_isobufsrc_4 | SLEEP | 1.80 | -40 | 0.18595 | 0.00084049 | rise slew | 38.0525 ps | 38.1964 ps | 7.2 % | pass | 3.2 | 2.4 |
-| lpflow_isobufsrc_16 | A | 1.80 | -40 | 0.42862 | 0.0029139 | rise slew | 30.4568 ps | 30.6338 ps | 8.8 % | pass | 3.2 | 2.5 |
-| lpflow_isobufsrc_16 | SLEEP | 1.80 | -40 | 0.98799 | 0.0094368 | fall delay | 933.551 fs | 858.057 fs | 3.8 % | pass | 2.5 | 2.8 |
-| lpflow_clkbufkapwr_2 | A | 1.80 | -40 | 0.015182 | 0.020131 | fall delay | 117.157 ps | 116.938 ps | 3.7 % | pass | 2.6 | 2.2 |
-| lpflow_clkinvkapwr_8 | A | 1.80 | -40 | 0.034996 | 0.19499 | rise delay | 158.149 ps | 157.941 ps | 2.6 % | pass | 2.7 | 1.5 |
-| lpflow_inputiso1p_1 | A | 1.80 | 25 | 0.080668 | 0.10166 | rise delay | 812.708 ps | 812.421 ps | 0.7 % | pass | 1.8 | 5.1 |
-| lpflow_inputiso1p_1 | SLEEP | 1.80 | 25 | 0.18595 | 0.0008106 | rise slew | 18.7812 ps | 18.995 ps | 10.7 % | pass | 2.4 | 2.9 |
-| lpflow_isobufsrc_4 | A | 1.80 | 25 | 0.42862 | 0.002375 | rise slew | 42.3148 ps | 42.506 ps | 9.0 % | pass | 2.9 | 2.7 |
-| lpflow_isobufsrc_4 | SLEEP | 1.80 | 25 | 0.98799 | 0.006711 | fall delay | 63.5199 ps | 63.4251 ps | 3.0 % | pass | 2.9 | 2.8 |
-| lpflow_isobufsrc_16 | A | 1.80 | 25 | 0.015182 | 0.030561 | rise delay | 113.955 ps | 113.685 ps | 4.7 % | pass | 3.1 | 1.7 |
-| lpflow_isobufsrc_16 | SLEEP | 1.80 | 25 | 0.034996 | 0.098971 | fall delay | 40.0425 ps | 39.955 ps | 4.4 % | pass | 1.7 | 1.8 |
-| lpflow_clkbufkapwr_2 | A | 1.80 | 25 | 0.080668 | 0.16633 | rise delay | 686.922 ps | 686.669 ps | 0.7 % | pass | 2.7 | 3.5 |
-| lpflow_clkinvkapwr_8 | A | 1.80 | 25 | 0.18595 | 0.0009702 | rise delay | 47.314 ps | 47.1674 ps | 6.2 % | pass | 1.4 | 1.9 |
-| lpflow_inputiso1p_1 | A | 1.80 | 125 | 0.42862 | 0.0021304 | rise slew | 36.9505 ps | 37.1009 ps | 7.5 % | pass | 2.2 | 1.8 |
-| lpflow_inputiso1p_1 | SLEEP | 1.80 | 125 | 0.98799 | 0.0055993 | rise slew | 72.3355 ps | 72.4678 ps | 3.7 % | pass | 3.1 | 2.5 |
-| lpflow_isobufsrc_4 | A | 1.80 | 125 | 0.015182 | 0.018963 | fall delay | 124.79 ps | 124.572 ps | 3.5 % | pass | 3.0 | 2.4 |
-| lpflow_isobufsrc_4 | SLEEP | 1.80 | 125 | 0.034996 | 0.053585 | rise delay | 231.589 ps | 231.313 ps | 2.4 % | pass | 2.6 | 2.1 |
-| lpflow_isobufsrc_16 | A | 1.80 | 125 | 0.080668 | 0.32052 | fall delay | 220.474 ps | 220.309 ps | 1.5 % | pass | 2.3 | 3.8 |
-| lpflow_isobufsrc_16 | SLEEP | 1.80 | 125 | 0.18595 | 0.00089979 | rise slew | 42.498 ps | 42.6443 ps | 6.9 % | pass | 1.8 | 2.2 |
-| lpflow_clkbufkapwr_2 | A | 1.80 | 125 | 0.42862 | 0.0024366 | rise slew | 33.024 ps | 33.1737 ps | 7.5 % | pass | 2.0 | 2.5 |
-| lpflow_clkinvkapwr_8 | A | 1.80 | 125 | 0.98799 | 0.013754 | rise delay | 99.7499 ps | 99.6204 ps | 2.6 % | pass | 2.3 | 1.9 |
+| lpflow_inputiso1p_1 | A | 0.66 | -40 | 0.015182 | 0.014716 | fall slew | 485.79 ns | 485.661 ns | 0.5 % | pass | 10.7 | 4.4 |
+| lpflow_inputiso1p_1 | SLEEP | 0.66 | -40 | 0.034996 | 0.038679 | fall slew | 537.662 ns | 537.552 ns | 0.4 % | pass | 9.9 | 4.4 |
+| lpflow_isobufsrc_4 | A | 0.66 | -40 | 0.080668 | 0.15142 | rise delay | 38.9824 us | 38.9647 us | 0.9 % | pass | 10.7 | 4.5 |
+| lpflow_isobufsrc_4 | SLEEP | 0.66 | -40 | 0.18595 | 0.00084049 | fall delay | 2.90262 ns | 2.90034 ns | 1.6 % | pass | 10.9 | 3.7 |
+| lpflow_isobufsrc_16 | A | 0.66 | -40 | 0.42862 | 0.0029139 | rise delay | 1.69512 us | 1.69377 us | 1.6 % | pass | 10.2 | 4.2 |
+| lpflow_isobufsrc_16 | SLEEP | 0.66 | -40 | 0.98799 | 0.0094368 | rise slew | 1.92944 us | 1.92871 us | 0.8 % | pass | 9.4 | 3.7 |
+| lpflow_clkbufkapwr_2 | A | 0.66 | -40 | 0.015182 | 0.020131 | fall slew | 529.252 ns | 529.134 ns | 0.4 % | pass | 1.3 | 3.7 |
+| lpflow_clkinvkapwr_8 | A | 0.66 | -40 | 0.034996 | 0.19499 | fall slew | 180.729 ns | 180.746 ns | 0.2 % | pass | 1.1 | 3.9 |
+| lpflow_inputisolatch_1 | D | 0.66 | -40 | 0.015182 | 0.014573 | fall slew | 712.537 ns | 712.768 ns | 0.6 % | pass | 3.3 | 6.7 |
+| lpflow_inputisolatch_1 | SLEEP_B | 0.66 | -40 | 0.034996 | 0.038194 | rise delay | 13.8006 us | 13.7873 us | 1.9 % | pass | 4.5 | 11.4 |
+| lpflow_inputiso1p_1 | A | 0.66 | 25 | 0.080668 | 0.10166 | fall slew | 101.031 ns | 101.024 ns | 0.1 % | pass | 1.4 | 3.9 |
+| lpflow_inputiso1p_1 | SLEEP | 0.66 | 25 | 0.18595 | 0.0008106 | rise slew | 17.6915 ns | 17.6861 ns | 0.6 % | pass | 1.6 | 3.2 |
+| lpflow_isobufsrc_4 | A | 0.66 | 25 | 0.42862 | 0.002375 | fall slew | 23.7497 ns | 23.7454 ns | 0.4 % | pass | 1.7 | 3.5 |
+| lpflow_isobufsrc_4 | SLEEP | 0.66 | 25 | 0.98799 | 0.006711 | fall delay | 2.55696 ns | 2.55652 ns | 0.3 % | pass | 1.6 | 3.5 |
+| lpflow_isobufsrc_16 | A | 0.66 | 25 | 0.015182 | 0.030561 | fall slew | 22.0086 ns | 22.0027 ns | 0.5 % | pass | 1.5 | 3.5 |
+| lpflow_isobufsrc_16 | SLEEP | 0.66 | 25 | 0.034996 | 0.098971 | rise delay | 154.829 ns | 154.916 ns | 1.1 % | pass | 1.4 | 3.6 |
+| lpflow_clkbufkapwr_2 | A | 0.66 | 25 | 0.080668 | 0.16633 | rise delay | 695.834 ns | 695.759 ns | 0.2 % | pass | 1.4 | 3.3 |
+| lpflow_clkinvkapwr_8 | A | 0.66 | 25 | 0.18595 | 0.0009702 | rise slew | 6.18617 ns | 6.1813 ns | 1.6 % | pass | 1.4 | 2.9 |
+| lpflow_inputisolatch_1 | D | 0.66 | 25 | 0.080668 | 0.1001 | fall delay | 266.344 ns | 266.304 ns | 0.3 % | pass | 2.7 | 5.8 |
+| lpflow_inputisolatch_1 | SLEEP_B | 0.66 | 25 | 0.18595 | 0.00080946 | rise delay | 59.7566 ns | 59.734 ns | 0.8 % | pass | 5.2 | 9.2 |
+| lpflow_inputiso1p_1 | A | 0.66 | 125 | 0.42862 | 0.0021304 | rise delay | 2.70482 ns | 2.70453 ns | 0.2 % | pass | 1.5 | 3.1 |
+| lpflow_inputiso1p_1 | SLEEP | 0.66 | 125 | 0.98799 | 0.0055993 | fall delay | 9.87582 ns | 9.8754 ns | 0.1 % | pass | 1.8 | 3.3 |
+| lpflow_isobufsrc_4 | A | 0.66 | 125 | 0.015182 | 0.018963 | fall slew | 2.19281 ns | 2.19269 ns | 0.1 % | pass | 1.5 | 3.2 |
+| lpflow_isobufsrc_4 | SLEEP | 0.66 | 125 | 0.034996 | 0.053585 | fall delay | 3.11912 ns | 3.11851 ns | 0.4 % | pass | 1.6 | 3.2 |
+| lpflow_isobufsrc_16 | A | 0.66 | 125 | 0.080668 | 0.32052 | fall delay | 9.11442 ns | 9.11276 ns | 0.4 % | pass | 1.7 | 3.2 |
+| lpflow_isobufsrc_16 | SLEEP | 0.66 | 125 | 0.18595 | 0.00089979 | fall delay | 421.893 ps | 421.776 ps | 0.6 % | pass | 2.2 | 2.9 |
+| lpflow_clkbufkapwr_2 | A | 0.66 | 125 | 0.42862 | 0.0024366 | rise slew | 928.65 ps | 928.758 ps | 0.2 % | pass | 1.5 | 2.5 |
+| lpflow_clkinvkapwr_8 | A | 0.66 | 125 | 0.98799 | 0.013754 | rise delay | 1.22823 ns | 1.22809 ns | 0.2 % | pass | 1.2 | 2.2 |
+| lpflow_inputisolatch_1 | D | 0.66 | 125 | 0.42862 | 0.0021215 | rise delay | 6.45426 ns | 6.45337 ns | 0.3 % | pass | 2.8 | 5.2 |
+| lpflow_inputisolatch_1 | SLEEP_B | 0.66 | 125 | 0.98799 | 0.0055603 | fall slew | 3.14332 ns | 3.14349 ns | 0.1 % | pass | 5.7 | 9.2 |
+| lpflow_inputiso1p_1 | A | 0.83 | -40 | 0.015182 | 0.014716 | fall slew | 19.1869 ns | 19.1904 ns | 0.4 % | pass | 1.4 | 4.3 |
+| lpflow_inputiso1p_1 | SLEEP | 0.83 | -40 | 0.034996 | 0.038679 | fall slew | 21.345 ns | 21.3408 ns | 0.4 % | pass | 1.6 | 3.6 |
+| lpflow_isobufsrc_4 | A | 0.83 | -40 | 0.080668 | 0.15142 | fall delay | 144.424 ns | 144.389 ns | 0.5 % | pass | 1.4 | 4.4 |
+| lpflow_isobufsrc_4 | SLEEP | 0.83 | -40 | 0.18595 | 0.00084049 | rise delay | 56.5006 ns | 56.4731 ns | 1.0 % | pass | 1.8 | 2.9 |
+| lpflow_isobufsrc_16 | A | 0.83 | -40 | 0.42862 | 0.0029139 | rise delay | 55.9499 ns | 55.9013 ns | 1.7 % | pass | 1.7 | 3.6 |
+| lpflow_isobufsrc_16 | SLEEP | 0.83 | -40 | 0.98799 | 0.0094368 | rise delay | 60.4466 ns | 60.4131 ns | 1.1 % | pass | 1.8 | 3.7 |
+| lpflow_clkbufkapwr_2 | A | 0.83 | -40 | 0.015182 | 0.020131 | fall delay | 67.8008 ns | 67.7789 ns | 0.6 % | pass | 1.2 | 3.2 |
+| lpflow_clkinvkapwr_8 | A | 0.83 | -40 | 0.034996 | 0.19499 | fall delay | 3.52515 ns | 3.52482 ns | 0.2 % | pass | 1.3 | 2.8 |
+| lpflow_inputisolatch_1 | D | 0.83 | -40 | 0.034996 | 0.038194 | fall slew | 29.1698 ns | 29.1641 ns | 0.4 % | pass | 2.6 | 6.3 |
+| lpflow_inputisolatch_1 | SLEEP_B | 0.83 | -40 | 0.080668 | 0.1001 | fall delay | 210.287 ns | 210.174 ns | 1.1 % | pass | 3.6 | 10.8 |
+| lpflow_inputiso1p_1 | A | 0.83 | 25 | 0.080668 | 0.10166 | fall delay | 16.3649 ns | 16.3669 ns | 0.2 % | pass | 1.7 | 3.6 |
+| lpflow_inputiso1p_1 | SLEEP | 0.83 | 25 | 0.18595 | 0.0008106 | rise slew | 1.31548 ns | 1.3152 ns | 0.4 % | pass | 1.9 | 3.0 |
+| lpflow_isobufsrc_4 | A | 0.83 | 25 | 0.42862 | 0.002375 | rise delay | 4.05398 ns | 4.05205 ns | 1.0 % | pass | 1.6 | 3.1 |
+| lpflow_isobufsrc_4 | SLEEP | 0.83 | 25 | 0.98799 | 0.006711 | rise slew | 5.33232 ns | 5.33397 ns | 0.6 % | pass | 1.8 | 3.0 |
+| lpflow_isobufsrc_16 | A | 0.83 | 25 | 0.015182 | 0.030561 | rise slew | 5.80792 ns | 5.8097 ns | 0.6 % | pass | 2.0 | 3.0 |
+| lpflow_isobufsrc_16 | SLEEP | 0.83 | 25 | 0.034996 | 0.098971 | rise slew | 14.6673 ns | 14.6735 ns | 0.8 % | pass | 1.7 | 3.0 |
+| lpflow_clkbufkapwr_2 | A | 0.83 | 25 | 0.080668 | 0.16633 | fall delay | 10.8683 ns | 10.8669 ns | 0.3 % | pass | 1.3 | 2.9 |
+| lpflow_clkinvkapwr_8 | A | 0.83 | 25 | 0.18595 | 0.0009702 | fall slew | 80.346 ps | 80.2882 ps | 1.4 % | pass | 1.5 | 2.0 |
+| lpflow_inputisolatch_1 | D | 0.83 | 25 | 0.18595 | 0.00080946 | rise delay | 2.81588 ns | 2.81507 ns | 0.6 % | pass | 2.8 | 4.9 |
+| lpflow_inputisolatch_1 | SLEEP_B | 0.83 | 25 | 0.42862 | 0.0021215 | rise delay | 5.83912 ns | 5.83721 ns | 0.7 % | pass | 5.4 | 8.9 |
+| lpflow_inputiso1p_1 | A | 0.83 | 125 | 0.42862 | 0.0021304 | rise delay | 742.417 ps | 742.246 ps | 0.5 % | pass | 1.7 | 3.0 |
+| lpflow_inputiso1p_1 | SLEEP | 0.83 | 125 | 0.98799 | 0.0055993 | fall delay | 2.78315 ns | 2.78274 ns | 0.3 % | pass | 2.0 | 3.0 |
+| lpflow_isobufsrc_4 | A | 0.83 | 125 | 0.015182 | 0.018963 | fall delay | 1.30564 ns | 1.30535 ns | 0.4 % | pass | 2.0 | 3.0 |
+| lpflow_isobufsrc_4 | SLEEP | 0.83 | 125 | 0.034996 | 0.053585 | fall delay | 530.397 ps | 530.209 ps | 0.7 % | pass | 2.2 | 3.2 |
+| lpflow_isobufsrc_16 | A | 0.83 | 125 | 0.080668 | 0.32052 | rise delay | 4.25287 ns | 4.25203 ns | 0.4 % | pass | 1.8 | 3.0 |
+| lpflow_isobufsrc_16 | SLEEP | 0.83 | 125 | 0.18595 | 0.00089979 | fall slew | 39.6373 ps | 39.6673 ps | 1.5 % | pass | 2.3 | 1.6 |
+| lpflow_clkbufkapwr_2 | A | 0.83 | 125 | 0.42862 | 0.0024366 | rise slew | 194.325 ps | 194.405 ps | 0.8 % | pass | 1.6 | 2.4 |
+| lpflow_clkinvkapwr_8 | A | 0.83 | 125 | 0.98799 | 0.013754 | rise slew | 242.58 ps | 242.647 ps | 0.6 % | pass | 1.5 | 2.0 |
+| lpflow_inputisolatch_1 | D | 0.83 | 125 | 0.98799 | 0.0055603 | fall slew | 677.907 ps | 677.983 ps | 0.2 % | pass | 3.4 | 5.0 |
+| lpflow_inputisolatch_1 | SLEEP_B | 0.83 | 125 | 0.015182 | 0.014573 | rise delay | 2.48057 ns | 2.48005 ns | 0.4 % | pass | 4.7 | 9.8 |
+| lpflow_inputiso1p_1 | A | 1.80 | -40 | 0.015182 | 0.014716 | rise delay | 160.136 ps | 159.894 ps | 3.0 % | pass | 1.9 | 1.6 |
+| lpflow_inputiso1p_1 | SLEEP | 1.80 | -40 | 0.034996 | 0.038679 | fall delay | 314.57 ps | 314.248 ps | 2.0 % | pass | 2.8 | 4.0 |
+| lpflow_isobufsrc_4 | A | 1.80 | -40 | 0.080668 | 0.15142 | fall delay | 272.428 ps | 272.237 ps | 1.4 % | pass | 1.9 | 3.7 |
+| lpflow_isobufsrc_4 | SLEEP | 1.80 | -40 | 0.18595 | 0.00084049 | rise slew | 38.0525 ps | 38.1964 ps | 7.2 % | pass | 1.9 | 1.6 |
+| lpflow_isobufsrc_16 | A | 1.80 | -40 | 0.42862 | 0.0029139 | rise slew | 30.4568 ps | 30.6338 ps | 8.8 % | pass | 2.4 | 1.8 |
+| lpflow_isobufsrc_16 | SLEEP | 1.80 | -40 | 0.98799 | 0.0094368 | fall delay | 933.551 fs | 858.057 fs | 3.8 % | pass | 1.7 | 1.7 |
+| lpflow_clkbufkapwr_2 | A | 1.80 | -40 | 0.015182 | 0.020131 | fall delay | 117.157 ps | 116.938 ps | 3.7 % | pass | 1.5 | 1.5 |
+| lpflow_clkinvkapwr_8 | A | 1.80 | -40 | 0.034996 | 0.19499 | rise delay | 158.149 ps | 157.941 ps | 2.6 % | pass | 1.4 | 1.5 |
+| lpflow_inputisolatch_1 | D | 1.80 | -40 | 0.080668 | 0.1001 | fall delay | 625.289 ps | 625.024 ps | 0.8 % | pass | 3.1 | 4.9 |
+| lpflow_inputisolatch_1 | SLEEP_B | 1.80 | -40 | 0.18595 | 0.00080946 | rise slew | 23.1749 ps | 23.2602 ps | 4.3 % | pass | 5.6 | 6.4 |
+| lpflow_inputiso1p_1 | A | 1.80 | 25 | 0.080668 | 0.10166 | rise delay | 812.708 ps | 812.421 ps | 0.7 % | pass | 1.7 | 2.9 |
+| lpflow_inputiso1p_1 | SLEEP | 1.80 | 25 | 0.18595 | 0.0008106 | rise slew | 18.7812 ps | 18.995 ps | 10.7 % | pass | 2.0 | 1.6 |
+| lpflow_isobufsrc_4 | A | 1.80 | 25 | 0.42862 | 0.002375 | rise slew | 42.3148 ps | 42.506 ps | 9.0 % | pass | 2.2 | 1.7 |
+| lpflow_isobufsrc_4 | SLEEP | 1.80 | 25 | 0.98799 | 0.006711 | fall delay | 63.5199 ps | 63.4251 ps | 3.0 % | pass | 1.9 | 1.8 |
+| lpflow_isobufsrc_16 | A | 1.80 | 25 | 0.015182 | 0.030561 | rise delay | 113.955 ps | 113.685 ps | 4.7 % | pass | 2.1 | 1.8 |
+| lpflow_isobufsrc_16 | SLEEP | 1.80 | 25 | 0.034996 | 0.098971 | fall delay | 40.0425 ps | 39.955 ps | 4.4 % | pass | 1.6 | 1.6 |
+| lpflow_clkbufkapwr_2 | A | 1.80 | 25 | 0.080668 | 0.16633 | rise delay | 686.922 ps | 686.669 ps | 0.7 % | pass | 1.6 | 2.7 |
+| lpflow_clkinvkapwr_8 | A | 1.80 | 25 | 0.18595 | 0.0009702 | rise delay | 47.314 ps | 47.1674 ps | 6.2 % | pass | 1.4 | 1.2 |
+| lpflow_inputisolatch_1 | D | 1.80 | 25 | 0.42862 | 0.0021215 | rise slew | 43.3472 ps | 43.4736 ps | 5.8 % | pass | 3.1 | 2.8 |
+| lpflow_inputisolatch_1 | SLEEP_B | 1.80 | 25 | 0.98799 | 0.0055603 | rise slew | 72.5285 ps | 72.6347 ps | 2.9 % | pass | 7.0 | 8.5 |
+| lpflow_inputiso1p_1 | A | 1.80 | 125 | 0.42862 | 0.0021304 | rise slew | 36.9505 ps | 37.1009 ps | 7.5 % | pass | 1.6 | 1.6 |
+| lpflow_inputiso1p_1 | SLEEP | 1.80 | 125 | 0.98799 | 0.0055993 | rise slew | 72.3355 ps | 72.4678 ps | 3.7 % | pass | 2.1 | 1.9 |
+| lpflow_isobufsrc_4 | A | 1.80 | 125 | 0.015182 | 0.018963 | fall delay | 124.79 ps | 124.572 ps | 3.5 % | pass | 2.1 | 1.8 |
+| lpflow_isobufsrc_4 | SLEEP | 1.80 | 125 | 0.034996 | 0.053585 | rise delay | 231.589 ps | 231.313 ps | 2.4 % | pass | 2.5 | 1.7 |
+| lpflow_isobufsrc_16 | A | 1.80 | 125 | 0.080668 | 0.32052 | fall delay | 220.474 ps | 220.309 ps | 1.5 % | pass | 2.7 | 2.8 |
+| lpflow_isobufsrc_16 | SLEEP | 1.80 | 125 | 0.18595 | 0.00089979 | rise slew | 42.498 ps | 42.6443 ps | 6.9 % | pass | 1.7 | 1.7 |
+| lpflow_clkbufkapwr_2 | A | 1.80 | 125 | 0.42862 | 0.0024366 | rise slew | 33.024 ps | 33.1737 ps | 7.5 % | pass | 1.6 | 1.4 |
+| lpflow_clkinvkapwr_8 | A | 1.80 | 125 | 0.98799 | 0.013754 | rise delay | 99.7499 ps | 99.6204 ps | 2.6 % | pass | 1.6 | 1.3 |
+| lpflow_inputisolatch_1 | D | 1.80 | 125 | 0.015182 | 0.014573 | fall delay | 312.944 ps | 312.599 ps | 2.2 % | pass | 3.3 | 2.9 |
+| lpflow_inputisolatch_1 | SLEEP_B | 1.80 | 125 | 0.034996 | 0.038194 | rise delay | 417.738 ps | 417.488 ps | 1.2 % | pass | 5.1 | 7.8 |
 
 ## 2 Result
 
-The worst of the 288 judged figures is the rise slew of lpflow_inputiso1p_1 SLEEP at 1.80 V, 25 C, 0.18595 ns, 0.0008106 pF, at 10.7 % of its bound. No judged figure misses the bound.
+The worst of the 360 judged figures is the rise slew of lpflow_inputiso1p_1 SLEEP at 1.80 V, 25 C, 0.18595 ns, 0.0008106 pF, at 10.7 % of its bound. No judged figure misses the bound.
 
 ## 3 Aged points
 
@@ -107,6 +125,10 @@ Each point runs again with the threshold shifts of an aged netlist, once with th
 | lpflow_clkbufkapwr_2 | A | 0.66 | -40 | 0.015182 | 0.020131 | harsh, tt_n40C_1v80_aged | 20.42 | +130.979 ns | fall slew | 572.56 ns | 572.432 ns | 0.4 % | pass |
 | lpflow_clkinvkapwr_8 | A | 0.66 | -40 | 0.034996 | 0.19499 | default, tt_n40C_0v60_aged | 0.03674 | +112.969 ps | fall slew | 180.91 ns | 180.927 ns | 0.2 % | pass |
 | lpflow_clkinvkapwr_8 | A | 0.66 | -40 | 0.034996 | 0.19499 | harsh, tt_n40C_1v80_aged | 26.44 | +125.38 ns | fall slew | 381.942 ns | 381.99 ns | 0.2 % | pass |
+| lpflow_inputisolatch_1 | D | 0.66 | -40 | 0.015182 | 0.014573 | default, tt_n40C_0v60_aged | 0.0346 | +168.455 ps | fall slew | 712.561 ns | 712.789 ns | 0.6 % | pass |
+| lpflow_inputisolatch_1 | D | 0.66 | -40 | 0.015182 | 0.014573 | harsh, tt_n40C_1v80_aged | 20.08 | +169.13 ns | fall slew | 717.062 ns | 717.23 ns | 0.5 % | pass |
+| lpflow_inputisolatch_1 | SLEEP_B | 0.66 | -40 | 0.034996 | 0.038194 | default, tt_n40C_0v60_aged | 0.0346 | +256.455 ps | rise delay | 13.8007 us | 13.7874 us | 1.9 % | pass |
+| lpflow_inputisolatch_1 | SLEEP_B | 0.66 | -40 | 0.034996 | 0.038194 | harsh, tt_n40C_1v80_aged | 20.08 | +193.459 ns | rise delay | 13.8435 us | 13.838 us | 0.8 % | pass |
 | lpflow_inputiso1p_1 | A | 0.66 | 25 | 0.080668 | 0.10166 | default, tt_025C_0v60_aged | 0.01943 | +17.3358 ps | fall slew | 101.061 ns | 101.054 ns | 0.1 % | pass |
 | lpflow_inputiso1p_1 | A | 0.66 | 25 | 0.080668 | 0.10166 | harsh, tt_025C_1v80_aged | 16.06 | +23.3004 ns | rise delay | 848.956 ns | 848.896 ns | 0.1 % | pass |
 | lpflow_inputiso1p_1 | SLEEP | 0.66 | 25 | 0.18595 | 0.0008106 | default, tt_025C_0v60_aged | 0.01943 | +3.18659 ps | rise slew | 17.6915 ns | 17.6861 ns | 0.6 % | pass |
@@ -123,6 +145,10 @@ Each point runs again with the threshold shifts of an aged netlist, once with th
 | lpflow_clkbufkapwr_2 | A | 0.66 | 25 | 0.080668 | 0.16633 | harsh, tt_025C_1v80_aged | 18.28 | +37.8555 ns | rise delay | 699.258 ns | 699.201 ns | 0.2 % | pass |
 | lpflow_clkinvkapwr_8 | A | 0.66 | 25 | 0.18595 | 0.0009702 | default, tt_025C_0v60_aged | 0.02119 | +546.852 fs | rise slew | 6.18617 ns | 6.1813 ns | 1.6 % | pass |
 | lpflow_clkinvkapwr_8 | A | 0.66 | 25 | 0.18595 | 0.0009702 | harsh, tt_025C_1v80_aged | 22.76 | +775.42 ps | rise slew | 6.18618 ns | 6.18131 ns | 1.6 % | pass |
+| lpflow_inputisolatch_1 | D | 0.66 | 25 | 0.080668 | 0.1001 | default, tt_025C_0v60_aged | 0.02086 | +9.99044 ps | fall delay | 266.354 ns | 266.323 ns | 0.2 % | pass |
+| lpflow_inputisolatch_1 | D | 0.66 | 25 | 0.080668 | 0.1001 | harsh, tt_025C_1v80_aged | 16.61 | +23.8008 ns | fall delay | 290.144 ns | 290.115 ns | 0.2 % | pass |
+| lpflow_inputisolatch_1 | SLEEP_B | 0.66 | 25 | 0.18595 | 0.00080946 | default, tt_025C_0v60_aged | 0.02086 | +3.66133 ps | rise delay | 59.7603 ns | 59.7383 ns | 0.7 % | pass |
+| lpflow_inputisolatch_1 | SLEEP_B | 0.66 | 25 | 0.18595 | 0.00080946 | harsh, tt_025C_1v80_aged | 16.61 | +6.99914 ns | rise slew | 18.9096 ns | 18.9038 ns | 0.6 % | pass |
 | lpflow_inputiso1p_1 | A | 0.66 | 125 | 0.42862 | 0.0021304 | default, tt_125C_0v60_aged | 0.007179 | +156.616 fs | rise delay | 2.70498 ns | 2.70467 ns | 0.2 % | pass |
 | lpflow_inputiso1p_1 | A | 0.66 | 125 | 0.42862 | 0.0021304 | harsh, tt_125C_1v80_aged | 12.04 | +269.226 ps | rise delay | 2.97405 ns | 2.97369 ns | 0.2 % | pass |
 | lpflow_inputiso1p_1 | SLEEP | 0.66 | 125 | 0.98799 | 0.0055993 | default, tt_125C_0v60_aged | 0.007179 | +163.817 fs | fall delay | 9.87599 ns | 9.87557 ns | 0.1 % | pass |
@@ -139,6 +165,10 @@ Each point runs again with the threshold shifts of an aged netlist, once with th
 | lpflow_clkbufkapwr_2 | A | 0.66 | 125 | 0.42862 | 0.0024366 | harsh, tt_125C_1v80_aged | 14.99 | +491.554 ps | fall slew | 1.10772 ns | 1.10782 ns | 0.2 % | pass |
 | lpflow_clkinvkapwr_8 | A | 0.66 | 125 | 0.98799 | 0.013754 | default, tt_125C_0v60_aged | 0.007433 | +98.3224 fs | rise delay | 1.22823 ns | 1.22809 ns | 0.2 % | pass |
 | lpflow_clkinvkapwr_8 | A | 0.66 | 125 | 0.98799 | 0.013754 | harsh, tt_125C_1v80_aged | 17.28 | +264.603 ps | rise delay | 1.22917 ns | 1.22903 ns | 0.2 % | pass |
+| lpflow_inputisolatch_1 | D | 0.66 | 125 | 0.42862 | 0.0021215 | default, tt_125C_0v60_aged | 0.009052 | +247.03 fs | rise delay | 6.45451 ns | 6.45357 ns | 0.3 % | pass |
+| lpflow_inputisolatch_1 | D | 0.66 | 125 | 0.42862 | 0.0021215 | harsh, tt_125C_1v80_aged | 13.26 | +433.937 ps | rise delay | 6.8882 ns | 6.88732 ns | 0.3 % | pass |
+| lpflow_inputisolatch_1 | SLEEP_B | 0.66 | 125 | 0.98799 | 0.0055603 | default, tt_125C_0v60_aged | 0.009052 | +360.196 fs | rise delay | 10.0565 ns | 10.0561 ns | 0.1 % | pass |
+| lpflow_inputisolatch_1 | SLEEP_B | 0.66 | 125 | 0.98799 | 0.0055603 | harsh, tt_125C_1v80_aged | 13.26 | +731.09 ps | fall slew | 3.42059 ns | 3.42086 ns | 0.2 % | pass |
 | lpflow_inputiso1p_1 | A | 0.83 | -40 | 0.015182 | 0.014716 | default, tt_n40C_0v90_aged | 0.2296 | +33.8717 ps | fall slew | 19.1902 ns | 19.1934 ns | 0.3 % | pass |
 | lpflow_inputiso1p_1 | A | 0.83 | -40 | 0.015182 | 0.014716 | harsh, tt_n40C_1v80_aged | 19.44 | +2.91729 ns | fall slew | 19.4911 ns | 19.4932 ns | 0.2 % | pass |
 | lpflow_inputiso1p_1 | SLEEP | 0.83 | -40 | 0.034996 | 0.038679 | default, tt_n40C_0v90_aged | 0.2296 | +38.2552 ps | fall slew | 21.3512 ns | 21.3473 ns | 0.4 % | pass |
@@ -155,6 +185,10 @@ Each point runs again with the threshold shifts of an aged netlist, once with th
 | lpflow_clkbufkapwr_2 | A | 0.83 | -40 | 0.015182 | 0.020131 | harsh, tt_n40C_1v80_aged | 20.42 | +2.99627 ns | fall delay | 70.7971 ns | 70.7751 ns | 0.6 % | pass |
 | lpflow_clkinvkapwr_8 | A | 0.83 | -40 | 0.034996 | 0.19499 | default, tt_n40C_0v90_aged | 0.2765 | +15.2225 ps | fall delay | 3.54037 ns | 3.54004 ns | 0.2 % | pass |
 | lpflow_clkinvkapwr_8 | A | 0.83 | -40 | 0.034996 | 0.19499 | harsh, tt_n40C_1v80_aged | 26.44 | +1.90315 ns | fall delay | 5.4283 ns | 5.42787 ns | 0.2 % | pass |
+| lpflow_inputisolatch_1 | D | 0.83 | -40 | 0.034996 | 0.038194 | default, tt_n40C_0v90_aged | 0.2362 | +52.1876 ps | fall slew | 29.1755 ns | 29.1697 ns | 0.4 % | pass |
+| lpflow_inputisolatch_1 | D | 0.83 | -40 | 0.034996 | 0.038194 | harsh, tt_n40C_1v80_aged | 20.08 | +5.08396 ns | fall slew | 29.6636 ns | 29.6536 ns | 0.7 % | pass |
+| lpflow_inputisolatch_1 | SLEEP_B | 0.83 | -40 | 0.080668 | 0.1001 | default, tt_n40C_0v90_aged | 0.2362 | +46.6254 ps | fall delay | 210.334 ns | 210.237 ns | 0.9 % | pass |
+| lpflow_inputisolatch_1 | SLEEP_B | 0.83 | -40 | 0.080668 | 0.1001 | harsh, tt_n40C_1v80_aged | 20.08 | +5.87897 ns | fall delay | 216.166 ns | 216.089 ns | 0.7 % | pass |
 | lpflow_inputiso1p_1 | A | 0.83 | 25 | 0.080668 | 0.10166 | default, tt_025C_0v90_aged | 0.1623 | +9.54607 ps | fall delay | 16.3745 ns | 16.3765 ns | 0.2 % | pass |
 | lpflow_inputiso1p_1 | A | 0.83 | 25 | 0.080668 | 0.10166 | harsh, tt_025C_1v80_aged | 16.06 | +1.06015 ns | fall delay | 17.4251 ns | 17.4271 ns | 0.2 % | pass |
 | lpflow_inputiso1p_1 | SLEEP | 0.83 | 25 | 0.18595 | 0.0008106 | default, tt_025C_0v90_aged | 0.1623 | +2.08229 ps | rise slew | 1.31549 ns | 1.31521 ns | 0.4 % | pass |
@@ -171,6 +205,10 @@ Each point runs again with the threshold shifts of an aged netlist, once with th
 | lpflow_clkbufkapwr_2 | A | 0.83 | 25 | 0.080668 | 0.16633 | harsh, tt_025C_1v80_aged | 18.28 | +1.49557 ns | fall delay | 12.3638 ns | 12.3625 ns | 0.2 % | pass |
 | lpflow_clkinvkapwr_8 | A | 0.83 | 25 | 0.18595 | 0.0009702 | default, tt_025C_0v90_aged | 0.1934 | +232.192 fs | fall slew | 80.5375 ps | 80.4821 ps | 1.4 % | pass |
 | lpflow_clkinvkapwr_8 | A | 0.83 | 25 | 0.18595 | 0.0009702 | harsh, tt_025C_1v80_aged | 22.76 | +32.4685 ps | fall slew | 107.665 ps | 107.591 ps | 1.4 % | pass |
+| lpflow_inputisolatch_1 | D | 0.83 | 25 | 0.18595 | 0.00080946 | default, tt_025C_0v90_aged | 0.1805 | +2.64665 ps | rise delay | 2.81702 ns | 2.81614 ns | 0.6 % | pass |
+| lpflow_inputisolatch_1 | D | 0.83 | 25 | 0.18595 | 0.00080946 | harsh, tt_025C_1v80_aged | 16.61 | +324.883 ps | rise delay | 2.96086 ns | 2.96001 ns | 0.6 % | pass |
+| lpflow_inputisolatch_1 | SLEEP_B | 0.83 | 25 | 0.42862 | 0.0021215 | default, tt_025C_0v90_aged | 0.1805 | +3.32829 ps | rise delay | 5.84098 ns | 5.83906 ns | 0.7 % | pass |
+| lpflow_inputisolatch_1 | SLEEP_B | 0.83 | 25 | 0.42862 | 0.0021215 | harsh, tt_025C_1v80_aged | 16.61 | +431.01 ps | rise delay | 6.07194 ns | 6.06967 ns | 0.7 % | pass |
 | lpflow_inputiso1p_1 | A | 0.83 | 125 | 0.42862 | 0.0021304 | default, tt_125C_0v90_aged | 0.08935 | +272.032 fs | rise delay | 742.586 ps | 742.407 ps | 0.5 % | pass |
 | lpflow_inputiso1p_1 | A | 0.83 | 125 | 0.42862 | 0.0021304 | harsh, tt_125C_1v80_aged | 12.04 | +35.0151 ps | rise delay | 768.376 ps | 768.217 ps | 0.4 % | pass |
 | lpflow_inputiso1p_1 | SLEEP | 0.83 | 125 | 0.98799 | 0.0055993 | default, tt_125C_0v90_aged | 0.08935 | +359.828 fs | fall delay | 2.78351 ns | 2.78309 ns | 0.3 % | pass |
@@ -187,6 +225,10 @@ Each point runs again with the threshold shifts of an aged netlist, once with th
 | lpflow_clkbufkapwr_2 | A | 0.83 | 125 | 0.42862 | 0.0024366 | harsh, tt_125C_1v80_aged | 14.99 | +46.1882 ps | rise slew | 198.972 ps | 199.048 ps | 0.8 % | pass |
 | lpflow_clkinvkapwr_8 | A | 0.83 | 125 | 0.98799 | 0.013754 | default, tt_125C_0v90_aged | 0.09617 | +193.209 fs | rise slew | 242.575 ps | 242.642 ps | 0.6 % | pass |
 | lpflow_clkinvkapwr_8 | A | 0.83 | 125 | 0.98799 | 0.013754 | harsh, tt_125C_1v80_aged | 17.28 | +34.7214 ps | rise slew | 241.718 ps | 241.791 ps | 0.6 % | pass |
+| lpflow_inputisolatch_1 | D | 0.83 | 125 | 0.98799 | 0.0055603 | default, tt_125C_0v90_aged | 0.08986 | +373.133 fs | fall delay | 3.59044 ns | 3.59008 ns | 0.2 % | pass |
+| lpflow_inputisolatch_1 | D | 0.83 | 125 | 0.98799 | 0.0055603 | harsh, tt_125C_1v80_aged | 13.26 | +55.5351 ps | fall slew | 706.781 ps | 706.89 ps | 0.3 % | pass |
+| lpflow_inputisolatch_1 | SLEEP_B | 0.83 | 125 | 0.015182 | 0.014573 | default, tt_125C_0v90_aged | 0.08986 | +683.977 fs | rise delay | 2.48098 ns | 2.48047 ns | 0.4 % | pass |
+| lpflow_inputisolatch_1 | SLEEP_B | 0.83 | 125 | 0.015182 | 0.014573 | harsh, tt_125C_1v80_aged | 13.26 | +108.068 ps | rise delay | 2.54796 ns | 2.5475 ns | 0.4 % | pass |
 | lpflow_inputiso1p_1 | A | 1.80 | -40 | 0.015182 | 0.014716 | default, tt_n40C_1v80_aged | 1.756 | +227.001 fs | rise delay | 160.177 ps | 159.935 ps | 3.0 % | pass |
 | lpflow_inputiso1p_1 | A | 1.80 | -40 | 0.015182 | 0.014716 | harsh, tt_n40C_1v80_aged | 19.44 | +2.55431 ps | rise delay | 160.593 ps | 160.35 ps | 3.0 % | pass |
 | lpflow_inputiso1p_1 | SLEEP | 1.80 | -40 | 0.034996 | 0.038679 | default, tt_n40C_1v80_aged | 1.756 | +341.682 fs | fall delay | 314.911 ps | 314.592 ps | 2.0 % | pass |
@@ -203,6 +245,10 @@ Each point runs again with the threshold shifts of an aged netlist, once with th
 | lpflow_clkbufkapwr_2 | A | 1.80 | -40 | 0.015182 | 0.020131 | harsh, tt_n40C_1v80_aged | 20.42 | +1.65113 ps | fall delay | 118.808 ps | 118.591 ps | 3.7 % | pass |
 | lpflow_clkinvkapwr_8 | A | 1.80 | -40 | 0.034996 | 0.19499 | default, tt_n40C_1v80_aged | 2.409 | +364.733 fs | rise delay | 158.149 ps | 157.941 ps | 2.6 % | pass |
 | lpflow_clkinvkapwr_8 | A | 1.80 | -40 | 0.034996 | 0.19499 | harsh, tt_n40C_1v80_aged | 26.44 | +4.10196 ps | rise delay | 158.141 ps | 157.933 ps | 2.6 % | pass |
+| lpflow_inputisolatch_1 | D | 1.80 | -40 | 0.080668 | 0.1001 | default, tt_n40C_1v80_aged | 1.813 | +739.399 fs | fall delay | 626.028 ps | 625.764 ps | 0.8 % | pass |
+| lpflow_inputisolatch_1 | D | 1.80 | -40 | 0.080668 | 0.1001 | harsh, tt_n40C_1v80_aged | 20.08 | +8.33725 ps | fall delay | 633.626 ps | 633.359 ps | 0.8 % | pass |
+| lpflow_inputisolatch_1 | SLEEP_B | 1.80 | -40 | 0.18595 | 0.00080946 | default, tt_n40C_1v80_aged | 1.813 | +566.912 fs | rise slew | 23.1782 ps | 23.2877 ps | 5.5 % | pass |
+| lpflow_inputisolatch_1 | SLEEP_B | 1.80 | -40 | 0.18595 | 0.00080946 | harsh, tt_n40C_1v80_aged | 20.08 | +6.23258 ps | rise slew | 23.2123 ps | 23.3313 ps | 6.0 % | pass |
 | lpflow_inputiso1p_1 | A | 1.80 | 25 | 0.080668 | 0.10166 | default, tt_025C_1v80_aged | 1.483 | +623.566 fs | rise delay | 812.811 ps | 812.525 ps | 0.7 % | pass |
 | lpflow_inputiso1p_1 | A | 1.80 | 25 | 0.080668 | 0.10166 | harsh, tt_025C_1v80_aged | 16.06 | +6.96626 ps | rise delay | 813.813 ps | 813.546 ps | 0.7 % | pass |
 | lpflow_inputiso1p_1 | SLEEP | 1.80 | 25 | 0.18595 | 0.0008106 | default, tt_025C_1v80_aged | 1.483 | +129.949 fs | rise slew | 18.7795 ps | 18.9935 ps | 10.7 % | pass |
@@ -219,6 +265,10 @@ Each point runs again with the threshold shifts of an aged netlist, once with th
 | lpflow_clkbufkapwr_2 | A | 1.80 | 25 | 0.080668 | 0.16633 | harsh, tt_025C_1v80_aged | 18.28 | +8.26757 ps | rise delay | 688.224 ps | 687.976 ps | 0.7 % | pass |
 | lpflow_clkinvkapwr_8 | A | 1.80 | 25 | 0.18595 | 0.0009702 | default, tt_025C_1v80_aged | 2.114 | +323.658 fs | rise delay | 47.2747 ps | 47.128 ps | 6.2 % | pass |
 | lpflow_clkinvkapwr_8 | A | 1.80 | 25 | 0.18595 | 0.0009702 | harsh, tt_025C_1v80_aged | 22.76 | +3.50728 ps | rise delay | 46.9261 ps | 46.7797 ps | 6.2 % | pass |
+| lpflow_inputisolatch_1 | D | 1.80 | 25 | 0.42862 | 0.0021215 | default, tt_025C_1v80_aged | 1.554 | +239.221 fs | rise slew | 43.3466 ps | 43.4788 ps | 6.1 % | pass |
+| lpflow_inputisolatch_1 | D | 1.80 | 25 | 0.42862 | 0.0021215 | harsh, tt_025C_1v80_aged | 16.61 | +2.67098 ps | rise slew | 43.3403 ps | 43.4733 ps | 6.1 % | pass |
+| lpflow_inputisolatch_1 | SLEEP_B | 1.80 | 25 | 0.98799 | 0.0055603 | default, tt_025C_1v80_aged | 1.554 | +1.50735 ps | rise slew | 72.533 ps | 72.6292 ps | 2.7 % | pass |
+| lpflow_inputisolatch_1 | SLEEP_B | 1.80 | 25 | 0.98799 | 0.0055603 | harsh, tt_025C_1v80_aged | 16.61 | +16.1995 ps | rise slew | 72.5795 ps | 72.6766 ps | 2.7 % | pass |
 | lpflow_inputiso1p_1 | A | 1.80 | 125 | 0.42862 | 0.0021304 | default, tt_125C_1v80_aged | 1.244 | +440.398 fs | rise slew | 36.9529 ps | 37.116 ps | 8.2 % | pass |
 | lpflow_inputiso1p_1 | A | 1.80 | 125 | 0.42862 | 0.0021304 | harsh, tt_125C_1v80_aged | 12.04 | +4.27581 ps | rise slew | 36.9749 ps | 37.1262 ps | 7.6 % | pass |
 | lpflow_inputiso1p_1 | SLEEP | 1.80 | 125 | 0.98799 | 0.0055993 | default, tt_125C_1v80_aged | 1.244 | +648.654 fs | rise slew | 72.337 ps | 72.4755 ps | 3.8 % | pass |
@@ -235,9 +285,13 @@ Each point runs again with the threshold shifts of an aged netlist, once with th
 | lpflow_clkbufkapwr_2 | A | 1.80 | 125 | 0.42862 | 0.0024366 | harsh, tt_125C_1v80_aged | 14.99 | +4.83078 ps | rise slew | 33.1428 ps | 33.2904 ps | 7.4 % | pass |
 | lpflow_clkinvkapwr_8 | A | 1.80 | 125 | 0.98799 | 0.013754 | default, tt_125C_1v80_aged | 1.701 | +1.03339 ps | rise delay | 99.1759 ps | 99.0456 ps | 2.6 % | pass |
 | lpflow_clkinvkapwr_8 | A | 1.80 | 125 | 0.98799 | 0.013754 | harsh, tt_125C_1v80_aged | 17.28 | +10.5576 ps | rise delay | 93.9622 ps | 93.8316 ps | 2.8 % | pass |
+| lpflow_inputisolatch_1 | D | 1.80 | 125 | 0.015182 | 0.014573 | default, tt_125C_1v80_aged | 1.373 | +214.879 fs | fall delay | 313.159 ps | 312.815 ps | 2.2 % | pass |
+| lpflow_inputisolatch_1 | D | 1.80 | 125 | 0.015182 | 0.014573 | harsh, tt_125C_1v80_aged | 13.26 | +2.04933 ps | fall delay | 314.994 ps | 314.651 ps | 2.2 % | pass |
+| lpflow_inputisolatch_1 | SLEEP_B | 1.80 | 125 | 0.034996 | 0.038194 | default, tt_125C_1v80_aged | 1.373 | +372.41 fs | rise delay | 417.845 ps | 417.596 ps | 1.2 % | pass |
+| lpflow_inputisolatch_1 | SLEEP_B | 1.80 | 125 | 0.034996 | 0.038194 | harsh, tt_125C_1v80_aged | 13.26 | +3.49981 ps | rise delay | 418.729 ps | 418.481 ps | 1.2 % | pass |
 
-The worst of the 576 judged figures is the rise slew of lpflow_inputiso1p_1 SLEEP at 1.80 V, 25 C, 0.18595 ns, 0.0008106 pF, default shifts of tt_025C_1v80_aged, at 10.7 % of its bound. No judged figure misses the bound.
+The worst of the 720 judged figures is the rise slew of lpflow_inputiso1p_1 SLEEP at 1.80 V, 25 C, 0.18595 ns, 0.0008106 pF, default shifts of tt_025C_1v80_aged, at 10.7 % of its bound. No judged figure misses the bound.
 
 ## 4 Benchmark
 
-One run simulated 100 samples of lpflow_clkinvkapwr_8 A at tt_025C_1v80, each with its own threshold shift on every transistor (normal, sigma 20 mV, seed 20261219), as one solver batch and as 100 ngspice decks with series gate sources, one after another on one thread. Each input edge is a transient of its own. The decks step at most a 1,000th of each window and the batch at most a 200th with its own step control. The solver batch took 11.3 s and the decks 110.2 s, so the solver is 9.79 times as fast per sample. Its worst error against the decks over the samples is 20.1 % of the bound.
+One run simulated 100 samples of lpflow_clkinvkapwr_8 A at tt_025C_1v80, each with its own threshold shift on every transistor (normal, sigma 20 mV, seed 20261219), as one solver batch and as 100 ngspice decks with series gate sources, one after another on one thread. Each input edge is a transient of its own. The decks step at most a 1,000th of each window and the batch at most a 200th with its own step control. The solver batch took 9.1 s and the decks 70.6 s, so the solver is 7.74 times as fast per sample. Its worst error against the decks over the samples is 20.1 % of the bound.
