@@ -420,11 +420,11 @@ def sequence_parameters(sequence, load, vdd):
             "drise": int(sequence.data_rises), "dstart": start, "dend": end, "cload": f"{load:.9e}"}
 
 
-def sequence_lines(sequence, load, vdd, output):
+def sequence_lines(sequence, load, vdd, output, vectors=LATCH_VECTORS):
     """Control lines of one latch run from its own operating point, its waveforms written to output."""
     step = sequence.step
     return [*ngspice.restart_lines(sequence_parameters(sequence, load, vdd)),
-            f"tran {step:.9e} {sequence.stop:.9e} 0 {step:.9e}", f"wrdata {output} {' '.join(LATCH_VECTORS)}"]
+            f"tran {step:.9e} {sequence.stop:.9e} 0 {step:.9e}", f"wrdata {output} {' '.join(vectors)}"]
 
 
 def latch_deck(row, runs, kind):

@@ -288,11 +288,11 @@ def latch_deck_text(point, runs):
     sources, instances = [], []
     for label, subcircuit in point.instances.items():
         nets = []
+        roles = {enable: "ENABLE", data: "DATA", point.arc.pin: output_net(label)}
         for port in point.ports:
             supply = characterise.supply_source(port, corner.vdd)
             if supply:
                 sources.append(supply)
-            roles = {enable: "ENABLE", data: "DATA", point.arc.pin: output_net(label)}
             if port not in roles and not supply:
                 raise TwinError(f"{point.name}: latch port {port} is neither enable, data, output nor supply")
             nets.append(roles.get(port, port))
@@ -302,10 +302,8 @@ def latch_deck_text(point, runs):
     load = point.load * point.cap_scale
     lines = []
     for number, (rising, hold) in enumerate(runs):
-        sequence = characterise.opening_sequence(row, rising, hold)
-        lines += [*ngspice.restart_lines(characterise.sequence_parameters(sequence, load, corner.vdd)),
-                  f"tran {sequence.step:.9e} {sequence.stop:.9e} 0 {sequence.step:.9e}",
-                  f"wrdata {run_output(point, number)} {' '.join(vectors)}"]
+        lines += characterise.sequence_lines(characterise.opening_sequence(row, rising, hold), load, corner.vdd,
+                                             run_output(point, number), vectors)
 
     first = characterise.sequence_parameters(characterise.opening_sequence(row, runs[0][0], runs[0][1]), load,
                                              corner.vdd)
