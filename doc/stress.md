@@ -65,11 +65,11 @@ The latch's second vector clocks SLEEP_B at the mission's toggle rate with D set
 | data_fall | D falls | high | 0.5 |
 | open_fall | SLEEP_B rises | low | 1 |
 
-A closed latch has no operating point that holds its state (design review DR-4), and its floating series nodes are kicked past the rails by an edge and relax for tens of microseconds. In a development run at tt_025C_1v80 with a 15 us hold after each edge, the node between X7 and X15 rose to 2.05 V as D rose and was still at 1.90 V 15 us later, and the node between X2 and X4 fell by 0.2 V over the 15 us after the last opening. Neither an operating point nor a settled window therefore stands for the time between edges. `src/ucpathage/latch_stress.py` runs the whole cycle as one transient in the mission's time from a transparent start with D and Q low, from `src/ucpathage/decks/stress_latch.sp`, and each transition's integral covers everything up to the next edge. The transitions have no dwell of their own, and the mission sum of section 3 becomes
+A closed latch has no operating point that holds its state (design review DR-4), and its floating series nodes are kicked past the rails by an edge and relax for tens of microseconds. In a development run at tt_025C_1v80 with a 15 us hold after each edge, on the working tree after commit 63b91b4 and whose files were not kept, the node between X7 and X15 rose to 2.05 V as D rose and was still at 1.90 V 15 us later, and the node between X2 and X4 fell by 0.2 V over the 15 us after the last opening. Neither an operating point nor a settled window therefore stands for the time between edges. `src/ucpathage/latch_stress.py` runs the whole cycle as one transient in the mission's time from a transparent start with D and Q low, from `src/ucpathage/decks/stress_latch.sp`, and each transition's integral covers everything up to the next edge. The transitions have no dwell of their own, and the mission sum of section 3 becomes
 
     S_mission = years 3.156e7 s (S_close_low + S_data_rise + ... + S_open_fall) / (4 / toggle_rate)
 
-The run's largest step is the shortest time between edges over 2,000, and breakpoints hold the steps fine over the active span after each edge, as in section 2. The active span is the input ramp, the later opening's delay and four Q slews, from a run at the stress load. The load is four times the enable's own capacitance, the larger of its four edges' charges over the active span, from a run at the kit's smallest index load. `wrdata` writes sixteen digits here (`set numdgt=15`), since times of tens of microseconds at the default nine digits round the steps of a fraction of a picosecond near an edge. In the development run, the stress.py integral of the second simulation failed on repeated time points before this line was added.
+The run's largest step is the shortest time between edges over 2,000, and breakpoints hold the steps fine over the active span after each edge, as in section 2. The active span is the input ramp, the later opening's delay and four Q slews, from a run at the stress load. The load is four times the enable's own capacitance, the larger of its four edges' charges over the active span, from a run at the kit's smallest index load. `wrdata` writes sixteen digits here (`set numdgt=15`), since times of tens of microseconds at the default nine digits round the steps of a fraction of a picosecond near an edge. In a development run of the cycle at tt_025C_1v80 on the same working tree, before this line was added, the stress.py integral of the second simulation failed on repeated time points.
 
 Each run checks that Q starts low and that it lies within 1 % of the swing of the rail that the cycle gives a lead before each next edge. An opening that does not move Q fails the run with the cell, the corner and the transition, and so does a corner at which the latch does not settle before the mission's next edge. The record of the vector names its cycle, and each NMOS's entry holds the integral of each transition and the integrand just before the next edge, which the second simulation of section 4 judges like any other and which dwells for no time. The checks of aged arcs compute the same sum a second time from ngspice's integrals (ageing document, section 3).
 
