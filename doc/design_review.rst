@@ -8,8 +8,8 @@ ucpathage design review, findings status
 The design review of the architecture raised nine findings, DR-1 to DR-9. A
 second review of the plan raised three more cases, which were each run in
 ngspice before they were entered here. Later findings, DR-10 to DR-15, came
-from measuring what had been built, and so did DR-21, DR-27, DR-33 and DR-34. A
-review of the plan's third turn raised DR-16 to DR-20 and a review of the
+from measuring what had been built, and so did DR-21, DR-27 and DR-33 to DR-35.
+A review of the plan's third turn raised DR-16 to DR-20 and a review of the
 change of input edge raised DR-22 to DR-26. Those that the work so far covers,
 DR-16 to DR-20 and DR-22 to DR-26, are entered in section 5. A review of
 the paths and the Monte Carlo run raised DR-28 to DR-32, whose parts are not
@@ -390,6 +390,13 @@ as follows.
      - ``tests/test_ageing.py`` holds the breakpoints and the active span
        in both orders of the output edges. The second simulation of the
        main job at all twelve stress corners.
+   * - DR-35
+     - A fanout-of-four chain of lpflow_clkinvkapwr_8 timed on the written
+       tt_n40C_0v60 Liberty is more than 10 % fast from the driving cell's
+       output.
+     - high
+     - Open until the path stage is built.
+     - ``ucpathage:paths`` in ``signoff/pending``.
 
 5 Findings of the reviews of the third turn
 ===========================================

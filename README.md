@@ -22,7 +22,7 @@ The two commands below are all a new machine needs. Each makes the virtual envir
 | command | what it does |
 |---|---|
 | `make main` | the main job on the default mission (`configs/mission.toml`): the device tables, the stress of every NMOS at the twelve fresh corners with its aged netlists, the solver's whole list of unseen points fresh and aged with its benchmark, every built corner of `configs/corners.toml` set `main`, the checks of aged arcs with the ageing report, `signoff run signoff/lpflow.toml` and its two reports, and the cost of each corner and step |
-| `make test` | the test command: the device tables, then pytest beside the stress and its second simulation at the CI set's two 1.80 V corners and the solver's 30 CI points fresh and aged, the CI sample afresh (set `ci`), the checks of its aged arcs, `signoff run signoff/lpflow_ci.toml` whole, the cost of each corner and step, and the list of open items |
+| `make test` | the test command: the device tables, then pytest beside the stress and its second simulation at the CI set's two 1.80 V corners and the solver's 34 CI points fresh and aged, the CI sample afresh (set `ci`), the checks of its aged arcs, `signoff run signoff/lpflow_ci.toml` whole, the cost of each corner and step, and the list of open items |
 
 The device tables end with their playback in ngspice, and a point that misses fails both commands, as does an unseen point where the solver misses ngspice. Characterisation ends with the stage check of every input capacitance and of every two-stage path, and a pin or a path that misses fails both commands after the rest of the corner is written. The stress run precedes the unseen points and the characterisation, because the aged unseen points and the aged corners read the aged netlists that it writes. A miss of the checks of aged arcs fails both commands after their result and report are written, unless its row stands in `signoff/pending` (ageing document, section 4). CI runs `bash .ci/run`, which installs what is missing and then calls `make test`. pytest runs on one thread, so `make test` runs it beside the stress run and the unseen points rather than leave a core idle, and each target's output appears when the target ends. Every step runs under `ucpathage step`, which keeps its wall time and thread-seconds for the cost report. `JOBS=N` sets the number of ngspice runs at once (default: `nproc`, the cores that the process may run on). Each run uses one ngspice thread in its worker's own run folder under `build/run/`.
 

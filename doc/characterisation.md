@@ -73,7 +73,7 @@ Two tests hold the check to ngspice at one stage, lpflow_clkbufkapwr_2 driving l
 
 The hold is the driver's settling estimate at the pin's capacitance plus the receiving arc's at its smallest slew and middle load. A hold after which any net lies more than 1 % of the supply from its rail doubles, at most four times, and then the deck fails. A net that does not start within 10 % of its rail fails the deck at once.
 
-The same decks are two-stage paths. The whole delay from the driver's input to the receiver's output is compared with the sum that OpenSTA forms from the tables, the driver's delay at the pin edge's written capacitance and the receiver's delay at the slew that the driver's table gives there, each read linearly between index points and beyond the index from its end intervals. Every path must agree within 10 %, and the receiver's own error, its table delay at that slew against its delay from the real pin in the same deck, is reported beside it. A test runs OpenSTA on the committed sample `lib/tt_025C_1v80.lib` for lpflow_clkbufkapwr_2 into lpflow_clkinvkapwr_8 and holds the sum to its arrival within 2 fs on both edges.
+The same decks are two-stage paths. The whole delay from the driver's input to the receiver's output is compared with the sum that OpenSTA forms from the tables, the driver's delay at the pin edge's written capacitance and the receiver's delay at the slew that the driver's table gives there, each read linearly between index points and beyond the index from its end intervals. Every path must agree within 10 %, and the receiver's own error, its table delay at that slew against its delay from the real pin in the same deck, is reported beside it. The check loads each driver with one receiver. At tt_n40C_0v60 a chain of lpflow_clkinvkapwr_8 with a fanout of four at every node fails the 10 % path bound, because its receivers draw charge above the delay threshold that the written capacitance leaves out. A test runs OpenSTA on the committed sample `lib/tt_025C_1v80.lib` for lpflow_clkbufkapwr_2 into lpflow_clkinvkapwr_8 and holds the sum to its arrival within 2 fs on both edges.
 
 A pin that misses, or a receiver whose path misses, leaves its cell out of the written Liberty of that corner, and `ucpathage characterise` ends with an error that names the pin and its share of the bound or its path error. The cell then stands in `signoff/pending` by name with that error until it passes. The capacitance report gives, for each corner and pin, the written values, the charge over swing and the worst stage.
 
