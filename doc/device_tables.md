@@ -101,4 +101,4 @@ The second drives the gate, drain and bulk of the same two devices along a path 
 
 ## 9 Time
 
-The design budgets 10 min on two cores for the 14 sessions of the CI set (architecture, section 8.4). On the 50 mV grid with the binary rawfile of section 3 they took 529 s of wall time and 1036 thread-seconds in the CI run of commit b603520. On the 100 mV grid of section 7 they took 271 s and 536 thread-seconds in the CI run of commit 28530f7, and 191 s and 377 thread-seconds in the CI run of commit 31e6fe8, which `reports/cost_ci.md` gives in its section 3. `reports/device_tables.md` gives the time of each session of the main set from the run that it names.
+The design budgets 10 min on two cores for the 14 sessions of the CI set (architecture, section 8.4). On the 50 mV grid with the binary rawfile of section 3 they took 529 s of wall time and 1036 thread-seconds in the CI run of commit b603520. On the 100 mV grid of section 7 they took 271 s and 536 thread-seconds in the CI run of commit 28530f7, 191 s and 377 thread-seconds in the CI run of commit 31e6fe8 beside the main job, and 146 s and 288 thread-seconds in the CI run of commit 14ad53d, which `reports/cost_ci.md` gives in its section 3. `reports/device_tables.md` gives the time of each session of the main set from the run that it names.

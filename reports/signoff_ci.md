@@ -1,6 +1,6 @@
 # Sign-off of lpflow_ci
 
-This report was written by `ucpathage report signoff/lpflow_ci.toml` from `signoff run signoff/lpflow_ci.toml` at commit 31e6fe8bc563. Its verdict line was `SIGNOFF OPEN`.
+This report was written by `ucpathage report signoff/lpflow_ci.toml` from `signoff run signoff/lpflow_ci.toml` at commit 14ad53db6c00. Its verdict line was `SIGNOFF OPEN`.
 
 ## 1 Checks
 
